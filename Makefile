@@ -1,0 +1,47 @@
+# NIARA build
+
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEM ?= xschem
+IVERILOG ?= iverilog
+CONFIG := signoff/niara.toml
+
+leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
+netlists := $(addprefix build/xschem/,$(addsuffix .spice,$(leaves)))
+rtl := $(wildcard rtl/*.sv)
+
+.PHONY: all netlist rtl test check loop signoff clean
+
+all: netlist rtl
+
+# netlist every leaf
+netlist: $(netlists)
+
+build/xschem/%.spice: xschem/%.sch xschemrc $(wildcard xschem/asap7/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# compile the logic for d_cosim and the unit benches
+rtl: build/rtl/loop_logic.vvp
+
+build/rtl/loop_logic.vvp: $(rtl)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s loop_logic $(rtl)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# run the transistor loop at the typical corner
+loop: all
+	signoff sim $(CONFIG) loop --corner tt
+
+# run every sign-off configuration, whole
+signoff: all
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "== signoff run $$config"; signoff run $$config; done
+
+check: test signoff
+
+clean:
+	rm -rf build

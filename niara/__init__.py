@@ -1,0 +1,1 @@
+"""NIARA measurement and model code."""

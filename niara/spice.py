@@ -1,0 +1,59 @@
+"""Running ngspice decks and reading what they wrote"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    """A simulation that failed, aborted or left no data."""
+
+
+def run(deck_text, folder, name, minutes=60):
+    """Write the deck into folder, run ngspice on one thread, and return the log text.
+
+    ngspice can exit 0 after an aborted analysis, so the log must show the transient's data rows.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                  env=environment, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{deck} ran past {minutes} minutes") from None
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {deck}; see {log}")
+    check_log(text, str(log))
+    return text
+
+
+def check_log(text, where="log"):
+    """Raise unless the log shows a finished analysis and no error."""
+    for line in text.splitlines():
+        if re.match(r"\s*(Error|.*\bfatal\b|doAnalyses: TRAN:  Timestep too small)", line, re.I):
+            raise SimulationError(f"{where}: {line.strip()}")
+    if not re.search(r"No\. of Data Rows\s*:\s*[1-9]", text):
+        raise SimulationError(f"{where}: the analysis left no data rows")
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file as a dict: 'time' plus one array for each name in order."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise SimulationError(f"{path} holds {data.shape[1]} columns, expected {2 * len(names)}")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns
