@@ -22,6 +22,11 @@ build/xschem/%.spice: xschem/%.sch xschemrc $(wildcard xschem/asap7/*.sym)
 	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
+# regenerate the generated leaves from xschem/leaves/
+.PHONY: schematics
+schematics:
+	$(PYTHON) tools/leafgen.py
+
 # compile the logic for d_cosim and the unit benches
 rtl: build/rtl/loop_logic.vvp
 

@@ -36,9 +36,9 @@ adac [dup ddn duptrk ddntrk dclip dnear] [up dn up_trk dn_trk clip near] pfd_dac
 bpump vss out i={icp*(v(up)-v(dn))/0.7*(v(en)>0.35 ? 1 : 0)}
 .ends chargepump
 
-* oscillator: phase integrator with a linear tuning law
-.subckt vco vctrl b0 b1 b2 b3 vbn out_p out_n vdd vss f0=6e9 kv=2.7e9 v0=0.35
-bfreq vss ph i={f0 + kv*(v(vctrl)-v0)}
+* oscillator: phase integrator with the tuning law fitted at the lock point
+.subckt vco vctrl b0 b1 b2 b3 vbn out_p out_n vdd vss
+bfreq vss ph i={vco_f0 + vco_kv*(v(vctrl)-vco_v0)}
 cph ph vss 1
 bout_p out_p vss v={0.35*(1+tanh(30*sin(2*pi*v(ph))))}
 bout_n out_n vss v={0.35*(1-tanh(30*sin(2*pi*v(ph))))}

@@ -12,7 +12,7 @@ class SimulationError(RuntimeError):
     """A simulation that failed, aborted or left no data."""
 
 
-def run(deck_text, folder, name, minutes=60):
+def run(deck_text, folder, name, minutes=60, rows=True):
     """Write the deck into folder, run ngspice on one thread, and return the log text.
 
     ngspice can exit 0 after an aborted analysis, so the log must show the transient's data rows.
@@ -32,16 +32,24 @@ def run(deck_text, folder, name, minutes=60):
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited {done.returncode} on {deck}; see {log}")
-    check_log(text, str(log))
+    check_log(text, str(log), rows)
     return text
 
 
-def check_log(text, where="log"):
-    """Raise unless the log shows a finished analysis and no error."""
+def run_op(deck_text, folder, name, minutes=10):
+    """Run a deck whose only analysis is an operating point, and return the log text."""
+    text = run(deck_text, folder, name, minutes, rows=False)
+    if re.search(r"(?i)operating point .*failed|could not be simulated", text):
+        raise SimulationError(f"{folder}/{name}.log: the operating point failed")
+    return text
+
+
+def check_log(text, where="log", rows=True):
+    """Raise unless the log shows no error and, for a transient, a finished analysis."""
     for line in text.splitlines():
         if re.match(r"\s*(Error|.*\bfatal\b|doAnalyses: TRAN:  Timestep too small)", line, re.I):
             raise SimulationError(f"{where}: {line.strip()}")
-    if not re.search(r"No\. of Data Rows\s*:\s*[1-9]", text):
+    if rows and not re.search(r"No\. of Data Rows\s*:\s*[1-9]", text):
         raise SimulationError(f"{where}: the analysis left no data rows")
 
 

@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+# Output buffer and clock gate bench
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from niara import phase_measure as pm  # noqa: E402
+
+LOAD = 20e-15
+CLOCK_EDGE = 20e-12
+ENABLE_EDGE = 25e-12
+SOURCE_OHMS = 1e3
+SETTLE = 8
+HOLD = 5
+SWEEP = 48
+STEADY = 12
+PROBE = 4
+BISECT = 18
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
+                   r"timestep too small|unable to find definition|unknown model", re.I | re.M)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_PROCESS")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"buffer: run me through signoff ({', '.join(missing)} not set)")
+    return {name: os.environ[name] for name in names}
+
+
+def deck(env, freq, toggles, stop, saved, tag):
+    period = 1.0 / freq
+    high = period / 2 - CLOCK_EDGE
+
+    # enable source, inverted by the bench inverter
+    points = ["0 {vdd}"]
+    level = 1
+    for at in toggles:
+        points += [f"{at - ENABLE_EDGE / 2:.12e} {{{'vdd' if level else '0'}}}",
+                   f"{at + ENABLE_EDGE / 2:.12e} {{{'0' if level else 'vdd'}}}"]
+        level = 1 - level
+
+    return f"""* buffer at {freq / 1e9:g} GHz
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.option method=trap
+
+vbench vdrv 0 {{vdd}}
+vdut vdd 0 {{vdd}}
+
+* ring stand-in, a pulse through a resistor and an inverter per phase
+vsp sp 0 pulse(0 {{vdd}} {period / 2:.12e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.12e} {period:.12e})
+vsn sn 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.12e} {period:.12e})
+rsp sp spr {SOURCE_OHMS:g}
+rsn sn snr {SOURCE_OHMS:g}
+N1 in_p spr vdrv vdrv pmos_lvt nfin=2 l=21n
+N2 in_p spr 0 0 nmos_lvt nfin=2 l=21n
+N3 in_n snr vdrv vdrv pmos_lvt nfin=2 l=21n
+N4 in_n snr 0 0 nmos_lvt nfin=2 l=21n
+
+* enable from the reference domain
+ven se 0 pwl({' '.join(points)})
+rse se ser {SOURCE_OHMS:g}
+N5 clk_en ser vdrv vdrv pmos_lvt nfin=2 l=21n
+N6 clk_en ser 0 0 nmos_lvt nfin=2 l=21n
+
+xbuf in_p in_n clk clkb vdd 0 outbuf
+xgate clk clk_en out vdd 0 clkgate
+cload out 0 {LOAD:g}
+
+.tran 0.5p {stop:.12e} 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave_{tag}.txt {' '.join(saved)}
+.endc
+.end
+"""
+
+
+def simulate(env, freq, toggles, stop, saved, tag):
+    folder = Path(env["SIGNOFF_DIR"])
+    (folder / f"buffer_{tag}.sp").write_text(deck(env, freq, toggles, stop, saved, tag))
+    done = subprocess.run(["ngspice", "-b", f"buffer_{tag}.sp"], cwd=folder,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"buffer_{tag}.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        sys.exit(f"buffer: ngspice failed on {tag}, see {folder}/buffer_{tag}.log")
+
+    # an aborted run can exit 0, so check that the record reaches the end
+    wave = pm.read_columns(folder / f"wave_{tag}.txt")
+    if wave["time"][-1] < stop * (1 - 1e-9):
+        sys.exit(f"buffer: {tag} stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
+    return wave
+
+
+def captured(env, freq, when, rising, vdd):
+    # Move the enable in period PROBE and look at the first flop half a period
+    # after the clock's next falling edge, before the following edge can reach it.
+    period = 1.0 / freq
+    toggles = [when] if rising else [period, when]
+    check = (PROBE + 1.5) * period
+    wave = simulate(env, freq, toggles, check + 10e-12, ["v(xgate.q1)"], "probe")
+    q1 = np.interp(check, wave["time"], wave["v(xgate.q1)"])
+    return (q1 > vdd / 2) == rising
+
+
+def sampling_edge(env, freq, rising, vdd):
+    """Bracket of enable times, phase within the period, around the first flop's decision."""
+    period = 1.0 / freq
+    early, late = PROBE * period, (PROBE + 1) * period
+    if not captured(env, freq, early, rising, vdd) or captured(env, freq, late, rising, vdd):
+        sys.exit(f"buffer: first flop does not sample once a period at {freq / 1e9:g} GHz")
+    for _ in range(BISECT):
+        middle = 0.5 * (early + late)
+        if captured(env, freq, middle, rising, vdd):
+            early = middle
+        else:
+            late = middle
+    return early - PROBE * period, late - PROBE * period
+
+
+def toggle_times(period, aligned):
+    # The sweep steps each toggle by period / (SWEEP - 1), so rising and falling
+    # enables each cover one whole period. The aligned toggles come after it.
+    start = SETTLE * period
+    step = HOLD * period + period / (SWEEP - 1)
+    times = [start + k * step for k in range(SWEEP)]
+    base = np.ceil(times[-1] / period) * period + HOLD * period
+    times += [base + k * HOLD * period + phase for k, phase in enumerate(aligned)]
+    times.append(np.ceil(times[-1] / period) * period + HOLD * period)
+    return times
+
+
+def measure(wave, freq, toggles, steady, vdd):
+    period = 1.0 / freq
+    mid = vdd / 2
+    t, out = wave["time"], wave["v(out)"]
+    gating = [(toggles[0] - period, t[-1])]
+
+    # check that the output stops once per disable
+    disables = (len(toggles) - 1) // 2
+    long_low = [p for p in pm.phases(t, out, mid)
+                if p.level == 0 and p.width > 1.5 * period and p.start > gating[0][0]]
+    if len(long_low) != disables:
+        sys.exit(f"buffer: output stopped {len(long_low)} times for {disables} disables "
+                 f"at {freq / 1e9:g} GHz")
+
+    worst = pm.worst_phase(t, out, mid, period, windows=gating, band=vdd / 4)
+    hold, setup = pm.low_phase_margins(t, wave["v(clk)"], wave["v(xgate.en)"], mid, gating[0])
+    return {
+        "min_phase_pct": worst.pct,
+        "worst_at_ns": worst.start * 1e9,
+        "en_hold_ps": hold * 1e12,
+        "en_setup_ps": setup * 1e12,
+        "duty_pct": pm.duty_pct(t, out, mid, steady),
+        "duty_clk_pct": pm.duty_pct(t, wave["v(clk)"], mid, steady),
+        "delay_ps": pm.edge_delay(t, wave["v(in_p)"], out, mid, steady) * 1e12,
+        "power_mw": -pm.mean_over(t, wave["i(vdut)"], steady) * vdd * 1e3,
+    }
+
+
+def run(env, freq, vdd, tag):
+    period = 1.0 / freq
+
+    # find where the first flop decides, for each enable direction
+    begun = time.time()
+    rise = sampling_edge(env, freq, True, vdd)
+    fall = sampling_edge(env, freq, False, vdd)
+    print(f"buffer: {tag} decision at {rise[0] * 1e12:.3f} ps (enable) and {fall[0] * 1e12:.3f} ps "
+          f"(disable) into the period, found in {time.time() - begun:.0f} s", file=sys.stderr)
+
+    # sweep, then toggles on both sides of each decision
+    begun = time.time()
+    toggles = toggle_times(period, [rise[0], fall[0], rise[1], fall[1]])
+    steady = (toggles[-1] + 4 * period, toggles[-1] + (4 + STEADY) * period)
+    stop = steady[1] + period / 4
+    saved = ["v(in_p)", "v(in_n)", "v(clk)", "v(clk_en)", "v(out)", "i(vdut)", "v(xgate.en)"]
+    wave = simulate(env, freq, toggles, stop, saved, tag)
+    print(f"buffer: {tag} gating run of {len(toggles)} toggles took {time.time() - begun:.0f} s",
+          file=sys.stderr)
+    return measure(wave, freq, toggles, steady, vdd)
+
+
+def main():
+    env = environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    freqs = [4.0e9, 6.0e9]
+    if env["SIGNOFF_PROCESS"] == "ff":
+        freqs.append(7.5e9)
+
+    begun = time.time()
+    results = {}
+    for freq in freqs:
+        tag = f"{freq / 1e9:g}".replace(".", "g")
+        tag = tag if "g" in tag else tag + "g"
+        results[freq] = run(env, freq, vdd, tag)
+        for name, value in results[freq].items():
+            stem, unit = name.rsplit("_", 1)
+            print(f"{stem}_{tag}_{unit} = {value:.4g}")
+
+    # figures for the rows
+    nominal = results[6.0e9]
+    print(f"min_phase_pct = {min(r['min_phase_pct'] for r in results.values()):.4g}")
+    print(f"en_hold_ps = {min(r['en_hold_ps'] for r in results.values()):.4g}")
+    print(f"en_setup_ps = {min(r['en_setup_ps'] for r in results.values()):.4g}")
+    print(f"duty_pct = {nominal['duty_pct']:.4g}")
+    print(f"delay_ps = {nominal['delay_ps']:.4g}")
+    print(f"power_mw = {nominal['power_mw']:.4g}")
+    print(f"run_s = {time.time() - begun:.0f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+# Charge-pump bench
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from niara import pump_measure as pm  # noqa: E402
+
+POINTS = 5
+EDGE = 20e-12
+QUIET = (0.5e-9, 1.5e-9)
+# name, start, width, drives up, drives dn, charge window
+PULSES = [
+    ("up_long", 2e-9, 1e-9, True, False, (1.5e-9, 7e-9)),
+    ("dn_long", 8e-9, 1e-9, False, True, (7.5e-9, 13e-9)),
+    ("up_short", 14e-9, 100e-12, True, False, (13.5e-9, 17.5e-9)),
+    ("dn_short", 18e-9, 100e-12, False, True, (17.5e-9, 21.5e-9)),
+    ("both", 22e-9, 30e-12, True, True, (21.5e-9, 26e-9)),
+]
+STOP = 26e-9
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
+                   r"timestep too small|unable to find definition|unknown model", re.I | re.M)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"pump: run me through signoff ({', '.join(missing)} not set)")
+    return {name: os.environ[name] for name in names}
+
+
+def pwl(pulses, use, vdd):
+    points = [(0.0, 0.0)]
+    for _, start, width, *drive, _ in pulses:
+        if drive[use]:
+            points += [(start, 0.0), (start + EDGE, vdd), (start + width, vdd), (start + width + EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in points) + ")"
+
+
+def circuit(env, up_wave, dn_wave, en_level):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "",
+        ".subckt drive_inv a y vdd vss",
+        "np y a vdd vdd pmos_lvt nfin=3 l=21n",
+        "nn y a vss vss nmos_lvt nfin=2 l=21n",
+        ".ends",
+        ".subckt drive_big a y vdd vss",
+        "np y a vdd vdd pmos_lvt nfin=12 l=21n",
+        "nn y a vss vss nmos_lvt nfin=8 l=21n",
+        ".ends",
+        "",
+        "vsupply vdd 0 {vdd}",
+        "xbias 0 vbn vbp vpreset vdd 0 bias",
+        "nfoot vfoot vbn 0 0 nmos_slvt nfin=24 l=42n",
+        "vfoot vfoot 0 {vdd/2}",
+        "",
+        f"vupin upin 0 {up_wave}",
+        f"vdnin dnin 0 {dn_wave}",
+        f"venin enin 0 {en_level:.4g}",
+    ]
+    # one driver chain per input and pump, as the PFD and logic give each pump its own
+    for pump, last in (("trk", "drive_inv"), ("acq", "drive_big")):
+        for signal in ("up", "dn", "en"):
+            lines += [
+                f"r{signal}{pump} {signal}in {signal}{pump}0 1k",
+                f"c{signal}{pump} {signal}{pump}0 0 1f",
+                f"x{signal}{pump}1 {signal}{pump}0 {signal}{pump}1 vdd 0 drive_inv",
+                f"c{signal}{pump}1 {signal}{pump}1 0 1f",
+                f"x{signal}{pump}2 {signal}{pump}1 {signal}{pump} vdd 0 {last}",
+            ]
+    lines += [
+        "",
+        "xtrk uptrk dntrk entrk vbn vbp outtrk vdd 0 chargepump",
+        "vtrk outtrk 0 {vout}",
+        "* m=4 on an X line leaves OSDI FinFETs unscaled in ngspice, so the acquisition pump is four copies.",
+    ]
+    lines += [f"xacq{k} upacq dnacq enacq vbn vbp outacq vdd 0 chargepump" for k in range(1, 5)]
+    lines += ["vacq outacq 0 {vout}", f".param vout={vdd / 2:.4g}", ".option method=trap"]
+    return lines
+
+
+def window(vdd):
+    low, high = 0.15, vdd - 0.15
+    return [low + k * (high - low) / (POINTS - 1) for k in range(POINTS)]
+
+
+def pulse_deck(env, levels, folder):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = ["NIARA pump bench, charge per pulse over the control window"]
+    lines += circuit(env, pwl(PULSES, 0, vdd), pwl(PULSES, 1, vdd), vdd)
+    lines += [".control", "set num_threads=1"]
+    for k, level in enumerate(levels):
+        lines += [f"alterparam vout={level:.5g}", "reset", f"tran 1p {STOP:.4e} 0 2p",
+                  f"wrdata {folder}/pulse{k}.txt i(vtrk) i(vacq)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leak_deck(env, levels, folder):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = ["NIARA pump bench, parked output current"]
+    lines += circuit(env, f"{vdd:.4g}", f"{vdd:.4g}", 0.0)
+    step = (levels[-1] - levels[0]) / (len(levels) - 1)
+    lines += [".control", "set num_threads=1"]
+    for source in ("vtrk", "vacq"):
+        lines += [f"dc {source} {levels[0]:.5g} {levels[-1]:.5g} {step:.5g}",
+                  f"wrdata {folder}/leak_{source}.txt i({source})", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(text, folder, name):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+    output = log.read_text(errors="replace")
+    found = ERROR.search(output)
+    if done.returncode != 0 or found:
+        sys.exit(f"pump: {name} failed ({found.group(0).strip() if found else f'exit {done.returncode}'}); see {log}")
+
+
+def figures(folder, levels):
+    out = {}
+    for pump, column in (("trk", "i(vtrk)"), ("acq", "i(vacq)")):
+        rows = []
+        for k, level in enumerate(levels):
+            data = pm.read_columns(folder / f"pulse{k}.txt", ["i(vtrk)", "i(vacq)"])
+            q = {name: pm.pulse_charge(data["time"], data[column], span, QUIET)
+                 for name, _, _, _, _, span in PULSES}
+            rows.append((level, q))
+        middle = rows[len(rows) // 2][1]
+        out[f"{pump}_i_up_ua"] = middle["up_long"] / 1e-9 * 1e6
+        out[f"{pump}_i_dn_ua"] = -middle["dn_long"] / 1e-9 * 1e6
+        currents = [q["up_long"] / 1e-9 for _, q in rows] + [-q["dn_long"] / 1e-9 for _, q in rows]
+        out[f"{pump}_i_min_ua"] = min(currents) * 1e6
+        out[f"{pump}_i_max_ua"] = max(currents) * 1e6
+        out[f"{pump}_mismatch_pct"] = abs(pm.worst(pm.mismatch_pct(q["up_long"], q["dn_long"]) for _, q in rows))
+        out[f"{pump}_short_mismatch_pct"] = abs(pm.worst(pm.mismatch_pct(q["up_short"], q["dn_short"])
+                                                         for _, q in rows))
+        out[f"{pump}_lock_charge_fc"] = abs(pm.worst(q["both"] for _, q in rows)) * 1e15
+        sweep = pm.read_sweep(folder / f"leak_v{pump}.txt", [f"i(v{pump})"])
+        out[f"{pump}_leak_na"] = abs(pm.worst(sweep[f"i(v{pump})"])) * 1e9
+        for level, q in rows:
+            print(f"  {pump} vctrl {level:.3f} V: up {q['up_long'] / 1e-9 * 1e6:.2f} uA, "
+                  f"down {-q['dn_long'] / 1e-9 * 1e6:.2f} uA, "
+                  f"mismatch {pm.mismatch_pct(q['up_long'], q['dn_long']):+.3f} %, "
+                  f"short {pm.mismatch_pct(q['up_short'], q['dn_short']):+.2f} %, "
+                  f"both {q['both'] * 1e15:+.3f} fC")
+    return out
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    levels = window(float(env["SIGNOFF_VDD"]))
+    began = time.time()
+
+    print(f"pump: pulses at vctrl {', '.join(f'{v:.3f}' for v in levels)} V", flush=True)
+    run(pulse_deck(env, levels, folder), folder, "pulses")
+    print(f"pump: pulses done in {time.time() - began:.0f} s; parked sweep", flush=True)
+    run(leak_deck(env, levels, folder), folder, "leak")
+
+    for name, value in figures(folder, levels).items():
+        print(f"{name} = {value:.6g}")
+    print(f"pump: done in {time.time() - began:.0f} s", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,187 @@
+Output buffer and clock gate
+============================
+
+The output path turns the ring's pseudo-differential clock into one single-ended clock and
+gates it so that a pulse is never cut short. It is built from two leaves. ``outbuf`` converts
+``in_p`` and ``in_n`` into the ungated clock ``clk``. ``clkgate`` resynchronises ``clk_en`` to
+that clock, gates the clock and drives ``clk_out`` into its 20 fF load.
+
+Design
+------
+
+Differential to single-ended
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each ring output drives a 2-fin inverter. The two inverter outputs (``a`` and ``b``) are tied
+together by a pair of 1-fin inverters connected back to back, so one half cannot switch without
+pulling the other along. The edges therefore follow the crossing of ``in_p`` and ``in_n`` rather
+than the threshold of either input inverter. Two 3-fin inverters buffer ``a`` and ``b``. The one
+on ``a`` gives ``clk``, in phase with ``in_p``. The one on ``b`` gives the complementary clock on
+``out`` and is there to load ``a`` and ``b`` equally. You can leave ``out`` open.
+
+Gate and driver
+~~~~~~~~~~~~~~~
+
+``clkgate`` contains:
+
+- two 4-fin inverters that make the local clock phases (``cn``, ``cp``) for the flops and the
+  latch,
+- two static master-slave flops (pass gates with clocked-inverter keepers, 2 fins throughout)
+  that resynchronise ``clk_en`` on the falling edge of ``clk``,
+- a latch of the same kind, transparent while ``clk`` is low, whose output is buffered to the
+  net ``en`` by a 3-fin inverter,
+- a NAND of ``clk`` and ``en``, followed by three inverters of 3, 6 and 16 fins that drive ``out``.
+
+The flops sample on the falling edge, so a new enable reaches the NAND in the middle of the low
+phase, where it cannot change the output. Flops on the rising edge would race the latch as it
+closes on that same edge, with a margin of about one gate delay. The NAND takes ``clk`` straight
+from the port rather than from the local clock, so its clock input has fallen before ``en`` can
+move. The latch keeps a late enable (for example after a long metastable event in the first
+flop) out of the high phase. The bench reports both margins as ``en_hold_ps`` (falling edge to
+``en``) and ``en_setup_ps`` (``en`` to the next rising edge).
+
+Ports
+-----
+
+======= ======== ========= ==================================================
+Leaf    Port     Direction Function
+======= ======== ========= ==================================================
+outbuf  in_p     input     ring output, true phase
+outbuf  in_n     input     ring output, complementary phase
+outbuf  clk      output    single-ended clock, in phase with ``in_p``
+outbuf  out      output    complementary clock, balances the two halves
+clkgate clk      input     clock from ``outbuf``
+clkgate clk_en   input     enable, asynchronous to ``clk``
+clkgate out      output    gated clock, drives 20 fF
+both    vdd, vss supply
+======= ======== ========= ==================================================
+
+Connect the leaves in the analog top as follows.
+
+=========================== ==========================
+From                        To
+=========================== ==========================
+vco ``out_p``, ``out_n``    outbuf ``in_p``, ``in_n``
+outbuf ``clk``              clkgate ``clk``
+logic ``clk_en``            clkgate ``clk_en``
+clkgate ``out``             ``clk_out`` (20 fF)
+outbuf ``out``              open
+=========================== ==========================
+
+``outbuf`` has 12 FinFETs (24 fins) and ``clkgate`` has 56 FinFETs (166 fins), all lvt at the
+minimum length.
+
+Operation
+---------
+
+The first whole pulse appears two to three clock periods after ``clk_en`` rises, and the output
+stops the same time after ``clk_en`` falls. Every pulse that reaches ``out`` is a whole high
+phase of ``clk``, so the output duty cycle is that of ``clk`` plus the skew of the driver.
+
+The flops have no reset. Hold ``clk_en`` low for at least three clock periods after the ring
+starts, so that whatever state the flops power up in is flushed before the output is used.
+In the bench, one pulse leaves the gate before the low enable has passed through.
+
+Bench
+-----
+
+Run the bench with ``signoff sim signoff/niara.toml buffer --corner tt``. It runs 4.0 and
+6.0 GHz at every corner and adds 7.5 GHz at ff, near the top of the oscillator's range there.
+
+The stimulus is built as follows:
+
+- each ring phase is a pulse source with 20 ps edges, 1 kΩ of source resistance and a 2-fin
+  inverter,
+- ``clk_en`` comes from a PWL source with 25 ps edges through 1 kΩ and a 2-fin inverter,
+- ``out`` is loaded by 20 fF.
+
+At each frequency the bench first bisects, in short runs of 18 steps, the time at which the
+first flop just captures a rising enable, and then a falling one. The gating run then applies
+48 toggles, each five periods plus 1/47 of a period after the last, so that rising and falling
+enables each sweep the whole period. Four more toggles sit at both ends of the two bisection
+brackets, which are narrower than 1 fs. The enable then stays high, and duty, delay and power
+are taken over the last 12 periods.
+
+``min_phase_pct`` is the shortest high or low phase at ``out``, measured at vdd/2 from one period
+before the first toggle to the end, in percent of the period. A runt that passes vdd/4 or 3vdd/4
+and turns back without reaching vdd/2 counts as a phase of its width at that level. The bench
+stops with an error if the output does not stop once for each disable.
+
+=================== =======================================================================
+Figure              Meaning
+=================== =======================================================================
+min_phase_pct       shortest output phase through gating, all frequencies (row gate_phase)
+en_hold_ps          least time from a falling edge of ``clk`` to a change of ``en``
+en_setup_ps         least time from a change of ``en`` to the next rising edge of ``clk``
+duty_pct            output duty cycle at 6 GHz, enable held high
+delay_ps            ``in_p`` rising to ``out`` rising at 6 GHz
+power_mw            supply power of both leaves with the 20 fF load at 6 GHz
+=================== =======================================================================
+
+The same figures are printed for each frequency with a tag in the name (``min_phase_4g_pct``,
+``duty_7g5_pct``), together with the duty cycle of ``clk`` alone (``duty_clk_6g_pct``).
+
+Results
+-------
+
+From ``signoff sim signoff/niara.toml buffer --corner CORNER`` for CORNER in tt, ss and ff:
+
+====== ============= ========== =========== ======== ======== ========
+Corner min_phase_pct en_hold_ps en_setup_ps duty_pct delay_ps power_mw
+====== ============= ========== =========== ======== ======== ========
+tt     49.74         32.9       48.0        50.25    41.2     0.092
+ss     49.44         44.0       36.2        49.49    56.7     0.080
+ff     49.29         25.5       39.2        50.56    31.0     0.107
+====== ============= ========== =========== ======== ======== ========
+
+At ff the shortest phase and the setup margin come from the 7.5 GHz run, where the duty cycle
+is 50.70 % and the power 0.133 mW. The shortest phase is an ordinary phase of the running clock.
+The first and last pulses of every burst, and the low phases next to them, are as wide to
+within 0.01 % of the period. The least setup margin (36.2 ps at ss and 6 GHz) is set by the
+path from the falling edge through the second flop, the latch and the ``en`` buffer, so at ss
+the margin would run out near 10.5 GHz.
+
+Wire load doubled
+~~~~~~~~~~~~~~~~~
+
+From ``signoff sim signoff/niara.toml buffer --corner CORNER --at cwire=0.3e-15``:
+
+====== ============= ========== =========== ======== ======== ========
+Corner min_phase_pct en_hold_ps en_setup_ps duty_pct delay_ps power_mw
+====== ============= ========== =========== ======== ======== ========
+tt     49.46         40.6       40.5        50.53    46.3     0.097
+ss     49.81         55.3       25.3        49.87    64.0     0.085
+====== ============= ========== =========== ======== ======== ========
+
+The shortest phase moves by less than 0.4 % of the period. The setup margin at ss and 6 GHz
+falls by 11 ps and is the figure most sensitive to wire load.
+
+.. figure:: ../outbuf_gate.png
+
+   ``clk_en`` toggled at the first flop's decision time, 6 GHz, tt. From the 6 GHz gating run of
+   ``signoff sim signoff/niara.toml buffer --corner tt``.
+
+Design failures
+---------------
+
+Output duty cycle low at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut used a NAND with a 3-fin series pull-down. ``signoff sim signoff/niara.toml
+buffer --corner tt`` gave ``duty_pct = 48.81`` and ``min_phase_pct = 48.8``, although ``clk``
+itself was at 49.98 %, and the output came out lower still at ss. The two series devices made
+the NAND output fall more slowly than it rose, which delays every rising edge of ``out``. Widening the series pull-down to 5 fins brought the same command to
+``duty_pct = 50.25`` at tt, and the duty cycle now stays between 49.5 % and 50.7 % over the
+corners and frequencies.
+
+Enable setup margin lost with doubled wire load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 1-fin devices in the flops and the latch, ``signoff sim signoff/niara.toml buffer --corner
+tt --at cwire=0.3e-15`` gave ``en_setup_6g_ps = 25.53`` against 39.91 with the normal wire load.
+At ss, which had 24.4 ps with the normal load, that loss would use up nearly the whole margin.
+A wire load of 0.3 fF is more than twice the gate capacitance of a 1-fin inverter, so every node
+on the path from the falling edge to ``en`` was slowed almost in proportion to the wire load.
+The flops and the latch now use 2 fins, the local clock inverters 4 fins and the ``en`` buffer
+3 fins. With that change the same command gives ``en_setup_6g_ps = 40.5`` at tt, and ss keeps
+25.3 ps with the doubled load (see Wire load doubled).

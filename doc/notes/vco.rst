@@ -1,0 +1,217 @@
+Ring oscillator
+===============
+
+The oscillator is a ring of three pseudo-differential stages (``ring_stage``),
+each loaded by its own 4-bit switched-capacitor bank (``band_bank``). The
+subcircuit ``vco`` in ``spice/vco.sp`` connects them. In each stage, ``in_p``
+drives ``out_n`` and ``in_n`` drives ``out_p``, so a stage follows its input
+differentially and a chain of stages connects ``out_p`` to the next ``in_p``.
+The ring closes with one twist (stage 3 ``out_p`` returns to stage 1 ``in_n``),
+which gives the odd inversion. If you build the replica delay chain from
+``ring_stage``, you get no inversion per stage.
+
+Every stage is two rvt inverters with a pair of cross-coupled lvt inverters
+across the outputs. All four nfets return to a shared tail node. Two slvt
+footers pull the tail to ``vss``. The fixed one, gated by ``vbn``, sets the
+floor current of every band, and the one gated by ``vctrl`` adds current and
+sets K_vco. The pfets are not starved, so the outputs stay high a little
+longer than low (54 % at vdd/2 at ss in band 1). Every device of the ring is at 42 nm, twice
+the minimum length, to keep flicker noise down.
+
+The bank grounds the bottom plate of a capacitor on each output when its bit
+is high, so a higher code is a slower band and band 0 (code 0) is the fastest.
+The capacitors are binary weighted, with a 3.4 fF unit times ``cscale``. Each
+switch is an lvt nfet at minimum length, 8 fins per unit, to keep its
+on-resistance far below the reactance of its capacitor.
+
+Ports
+-----
+
+=========  ====  ==========================================================
+Port       Dir   Meaning
+=========  ====  ==========================================================
+vctrl      in    control voltage from the loop filter, 0.15 V to vdd - 0.15 V
+b0 to b3   in    band code, b0 least significant, high adds capacitance
+vbn        in    bias block's nfet mirror voltage
+out_p      out   oscillator output, rising with ``out_n`` falling
+out_n      out   complementary output
+vdd, vss   --    supply
+=========  ====  ==========================================================
+
+``ring_stage`` has the ports ``in_p in_n out_p out_n vctrl vbn vdd vss`` and
+``band_bank`` has ``out_p out_n b0 b1 b2 b3 vdd vss``. The bank does not use
+``vdd``.
+
+Devices
+-------
+
+==========  ========  ====  =======  ===============================================
+Cell        Device    Kind  Fins     Purpose
+==========  ========  ====  =======  ===============================================
+ring_stage  N1, N3    pfet  96       inverter pull-up (rvt)
+ring_stage  N2, N4    nfet  96       inverter pull-down to the tail (rvt)
+ring_stage  N5 to N8  both  72       cross-coupled latch, 0.75 of the inverter (lvt)
+ring_stage  N9        nfet  36       fixed footer on ``vbn`` (slvt)
+ring_stage  N10       nfet  32       control footer on ``vctrl`` (slvt)
+band_bank   N1 to N8  nfet  8 to 64  band switches, 8 fins per unit (lvt, 21 nm)
+==========  ========  ====  =======  ===============================================
+
+The ``vco`` subcircuit holds 54 FinFETs and 87 capacitors (30 + 24 devices,
+21 + 66 capacitors of which 24 are band capacitors).
+
+Note that an instance multiplier ``m=`` on an X line does not multiply the
+BSIM-CMG devices in ngspice 45. Two instances of a two-fin nfet, one with
+``m=4``, drew the same current. Each bank switch is therefore drawn with its
+own fin count.
+
+Bias assumption
+---------------
+
+``vbn`` is the gate voltage of a diode-connected slvt nfet, 1 fin at 42 nm,
+that carries 20 µA. This is about 0.48 V at tt. The fixed footer mirrors it
+36 to 1. The bench holds the 20 µA constant over corners. A bias current
+that follows absolute temperature over the resistor spread is 1.12 times as
+large at ss, and it starves the ring less there. In a run of bands 0 and 1
+alone, that current cut the worst ss seam from 9.7 % to 7.8 %. The bias
+block's diode must match this one, or the footer must be resized.
+
+Bench
+-----
+
+The command bench ``vco`` (``benches/vco.py``) sweeps all 16 bands and seven
+``vctrl`` points spread evenly across the window. It runs one ngspice process
+for each band. Each point is a transient with trap integration and a 1 ps
+maximum step, kicked by an initial condition on the outputs. The first
+period is skipped and the frequency is averaged over four whole periods of
+``out_p - out_n``. The ring draws from its own supply, so the power is that
+of the ring and banks alone. ``vbn`` comes from an ideal 20 µA source into
+the diode described above. ``out_p`` drives a divider input and an output
+buffer inverter, and ``out_n`` drives a buffer inverter and a dummy, each
+3 pfet and 2 nfet fins.
+
+The full table is written to ``$SIGNOFF_DIR/vco_table_CORNER.csv``. The
+figures it prints are these.
+
+======================  =====================================================
+Figure                  Meaning
+======================  =====================================================
+f_low_ghz               lowest frequency of the slowest band at the window bottom
+f_high_ghz              highest frequency of the fastest band at the window top
+overlap_pct             worst of the 15 seams, in percent of the seam frequency
+kvco_ghz_per_v          slope at the 6.0 GHz lock point
+kvco_bottom_ghz_per_v   slope of the lock band between the two lowest points
+kvco_top_ghz_per_v      slope of the lock band between the two highest points
+lock_band               band whose ``vctrl`` for 6.0 GHz lies nearest mid-window
+lock_vctrl              that ``vctrl``, interpolated
+power_mw                ring and bank power at the lock point
+======================  =====================================================
+
+The project row ``vco_footer_gain`` holds ``kvco_bottom_ghz_per_v`` to at
+least 0.5 GHz/V at every corner, so a control footer that stops conducting at
+0.15 V fails the bench.
+
+The seam between band k and band k + 1 runs from the bottom of band k to the
+top of band k + 1. A higher band that is not slower at both ends stops the
+bench with an error, because the band search relies on the order.
+
+Results
+-------
+
+Each corner was run with ``signoff sim signoff/niara.toml vco --corner CORNER``.
+Slow and cold (ss models, 0.665 V, -40 °C, ``rscale`` and ``cscale`` 1.2)
+is no corner of the specification. It was run by hand, with the same bench
+and cells, from a header written for it.
+
+==========  ========  =========  =======  ==============  ====  ==========  =======  ========
+Corner      f_low     f_high     Overlap  K_vco at 6 GHz  Band  lock_vctrl  Power    Run time
+==========  ========  =========  =======  ==============  ====  ==========  =======  ========
+tt          2.80 GHz  9.20 GHz   24.4 %   6.72 GHz/V      4     0.379 V     1.08 mW  188 s
+ss          2.03 GHz  7.06 GHz   9.07 %   3.20 GHz/V      1     0.395 V     0.73 mW  268 s
+ff          3.51 GHz  11.34 GHz  44.9 %   11.87 GHz/V     8     0.361 V     1.54 mW  203 s
+ss, -40 °C  2.23 GHz  8.60 GHz   15.3 %   7.00 GHz/V      2     0.345 V     0.76 mW  238 s
+==========  ========  =========  =======  ==============  ====  ==========  =======  ========
+
+The worst seam is between bands 0 and 1 at every corner, because the unit
+step is largest against the smallest node capacitance there. The run times
+are on one core. With the wire load doubled
+(``signoff sim signoff/niara.toml vco --corner tt --at cwire=0.3e-15``),
+f_high falls to 8.95 GHz, f_low to 2.78 GHz, and the worst seam is 25.0 %.
+
+.. image:: ../vco_tuning.png
+
+The plot shows the tt table. You make it with
+``python3 benches/vco.py --plot build/signoff/niara.sim.vco/spec/vco/tt/vco_table_tt.csv doc/vco_tuning.png``
+after the tt run.
+
+K_vco along the window
+----------------------
+
+The control footer is in weak inversion at the bottom of the window, so the
+tuning curve is S-shaped. The table gives K_vco/f of the lock band between
+adjacent points, by the middle of each interval.
+
+===========  =========  =========  =========  =========  =========  =========
+Corner       0.18 V     0.25 V     0.31 V     0.38 V     0.45 V     0.52 V
+===========  =========  =========  =========  =========  =========  =========
+tt           0.35 /V    0.98 /V    1.30 /V    1.11 /V    0.77 /V    0.51 /V
+ss           0.34 /V    0.63 /V    0.76 /V    0.68 /V    0.53 /V    0.39 /V
+ff           0.40 /V    1.57 /V    2.10 /V    1.66 /V    1.03 /V    0.60 /V
+ss, -40 °C   0.13 /V    0.65 /V    1.17 /V    1.14 /V    0.84 /V    0.56 /V
+===========  =========  =========  =========  =========  =========  =========
+
+At ss the points sit slightly lower, because the window ends at 0.515 V. In
+lock the band search leaves ``vctrl`` near mid-window, where K_vco is near its
+peak. The loop filter must be sized from the measured lock-point slope, which
+is 0.53 f_vco per volt at ss, 1.12 at tt and 1.98 at ff.
+
+Design failures
+---------------
+
+Control footer off at the window bottom
+    Checked before sizing, an lvt control footer carries 13 nA a fin at
+    0.15 V at tt and 3 nA at ff and -40 °C, so the oscillator had no gain
+    there. It is slvt now, which
+    gives 56 nA a fin at ff and -40 °C. K_vco still falls to 0.4 f_vco per
+    volt at the bottom at ff and to 0.13 at slow and cold. This is not fixed.
+    It is harmless while lock sits mid-window, but you should not park
+    ``vctrl`` at the window bottom.
+
+Band 0 too fast and the ss seam open
+    Rvt inverters were chosen over lvt first, because they run about 0.75
+    times as fast at every corner for the same capacitance. With a latch half
+    the inverter and a fixed footer 1.5 times the control footer, band 0
+    still ran at 9.5 to 11.7 GHz at tt, the seam between bands 0 and 1 was
+    1.9 % open at ss, and the slowest band stayed at 4.28 GHz at ff. The
+    latch is 0.75 of the inverter now, which lowers band 0 with device
+    capacitance that ``cscale`` does not move. The fixed footer was cut to
+    36 fins against 32 on ``vctrl``, which raised the ss tuning range to
+    22 %. The unit capacitor was then reduced by a quarter, for a 9 % worst
+    seam at ss.
+
+Binary switches not binary
+    The first bank model scaled bits 1 to 3 with ``m=`` on the instance.
+    Band 8 then ran faster than band 7, because the switch did not grow with
+    its capacitor (see the note under Devices). Every switch now has its own
+    fin count.
+
+K_vco spread over corners
+    K_vco at the lock point is 3.7 times higher at ff than at ss, and twice
+    the planned 0.4 to 0.5 f_vco per volt at tt. Degenerating the control
+    footer with a resistor was tried to flatten it. The ratio of mid-window
+    slopes moved only from 2.8 to 2.7, and the ss seam fell to about 5 %,
+    so the resistor was left out. Weak-inversion bias current partly offsets the
+    spread, because I·R is 1.34 at 125 °C and 0.78 at -40 °C.
+
+Bench run time
+    The first bench swept nine points with a 0.3 ns start-up skip and ran
+    6.6 minutes at tt. The ring settles within its first period from the
+    initial condition, so the bench now skips one period, averages four and
+    sweeps seven points, which takes about 3 minutes at tt.
+
+Open points
+-----------
+
+The divider must divide 10 % above ``f_high_ghz`` at ff, which is 12.5 GHz.
+Phase noise has not been estimated yet. The ring power is 1.08 mW at
+6.0 GHz at tt, well inside its 4 mW share, so it can be scaled up if the
+jitter estimate needs it.

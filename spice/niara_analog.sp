@@ -1,0 +1,32 @@
+* NIARA analog top
+
+.subckt niara_analog ref p0 p1 p2 p3 p4 b0 b1 b2 b3 acq_en trk_en clk_en preset pd
++ div_clk clip near clk_out vctrl vdd vss
+
+* bias, and the ring's own footer bias
+xbias pd vbn vbp vpreset vdd vss bias
+xring_bias vbp vbn_ring vdd vss ring_bias
+
+* composite pfd
+xpfd ref div_clk vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd
+
+* tracking pump, and the acquisition pump as four copies
+* m=4 on the X line would not reach the OSDI FinFETs, so the copies are written out.
+xcp_trk up_trk dn_trk trk_en vbn vbp vctrl vdd vss chargepump
+xcp_acq1 up dn acq_en vbn vbp vctrl vdd vss chargepump
+xcp_acq2 up dn acq_en vbn vbp vctrl vdd vss chargepump
+xcp_acq3 up dn acq_en vbn vbp vctrl vdd vss chargepump
+xcp_acq4 up dn acq_en vbn vbp vctrl vdd vss chargepump
+
+* loop filter
+xlf vctrl preset vpreset vdd vss loop_filter
+
+* oscillator and divider
+xvco vctrl b0 b1 b2 b3 vbn_ring vco_p vco_n vdd vss vco
+xmmd vco_p p0 p1 p2 p3 p4 div_clk vdd vss mmd
+
+* output buffer and gate
+xob vco_p vco_n clk clk_out_int vdd vss outbuf
+xgate clk clk_en clk_out vdd vss clkgate
+
+.ends niara_analog

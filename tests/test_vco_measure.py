@@ -1,0 +1,193 @@
+"""Tests of the oscillator measurements"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from niara import vco_measure as vm
+
+CASES = Path(__file__).parent / "cases"
+
+
+def sine_pair(freq, stop, step=1e-12, phase=0.3):
+    time = np.arange(0.0, stop, step)
+    plus = 0.35 + 0.35 * np.sin(2 * np.pi * freq * time + phase)
+    return time, plus, 0.7 - plus
+
+
+def linear_rows(bands, slopes=None):
+    """Bands 10 % apart with 20 % tuning each, f = f0 (1 + 0.5 (v - 0.15))."""
+    rows = []
+    for band in bands:
+        f0 = 8.0 / 1.1**band
+        for vctrl in np.linspace(0.15, 0.55, 5):
+            slope = 0.5 if slopes is None else slopes[band]
+            rows.append((band, vctrl, f0 * (1 + slope * (vctrl - 0.15)), 1.0 + vctrl))
+    return rows
+
+
+def test_rising_crossings_known_times():
+    time = np.linspace(0.0, 1e-9, 1001)
+    signal = np.cos(2 * np.pi * time / 0.5e-9)
+    print("crossings", vm.rising_crossings(time, signal))
+    assert vm.rising_crossings(time, signal) == pytest.approx([0.375e-9, 0.875e-9], abs=1e-13)
+
+
+def test_oscillation_known_frequency():
+    time, plus, minus = sine_pair(6.0e9, 3e-9)
+    freq, start, stop = vm.oscillation(time, plus, minus, skip=0.3e-9)
+    print("frequency", freq)
+    assert freq == pytest.approx(6.0e9, rel=1e-4)
+    assert start >= 0.3e-9 and stop <= 3e-9
+
+
+def test_oscillation_swapped_outputs_same_frequency():
+    time, plus, minus = sine_pair(4.5e9, 3e-9)
+    assert vm.oscillation(time, minus, plus, 0.2e-9)[0] == pytest.approx(4.5e9, rel=1e-4)
+
+
+def test_oscillation_not_fooled_by_harmonic_ripple():
+    time, plus, minus = sine_pair(5.0e9, 3e-9)
+    ripple = 0.05 * np.sin(2 * np.pi * 10e9 * time)
+    freq = vm.oscillation(time, plus + ripple, minus, 0.2e-9)[0]
+    assert freq == pytest.approx(5.0e9, rel=1e-3)
+
+
+def test_oscillation_too_short_raises():
+    time, plus, minus = sine_pair(2.0e9, 1.5e-9)
+    with pytest.raises(ValueError):
+        vm.oscillation(time, plus, minus, 0.3e-9, periods=4)
+
+
+def test_oscillation_flat_raises():
+    time = np.linspace(0, 2e-9, 2001)
+    with pytest.raises(ValueError):
+        vm.oscillation(time, np.full_like(time, 0.7), np.zeros_like(time), 0.1e-9)
+
+
+def test_waveform_garbled_raises():
+    time, plus, minus = sine_pair(5e9, 1e-9)
+    plus[10] = np.nan
+    with pytest.raises(ValueError):
+        vm.oscillation(time, plus, minus, 0.0)
+    with pytest.raises(ValueError):
+        vm.oscillation(time[:-1], minus, minus, 0.0)
+    with pytest.raises(ValueError):
+        vm.rising_crossings(time[::-1], minus)
+
+
+def test_window_mean_known_value():
+    time = np.linspace(0, 1e-9, 1001)
+    current = -1e-3 * (1 + np.sin(2 * np.pi * 5e9 * time))
+    assert vm.window_mean(time, current, 0.1e-9, 0.9e-9) == pytest.approx(-1e-3, rel=1e-4)
+    assert vm.window_mean(time, time, 0.2e-9, 0.4e-9) == pytest.approx(0.3e-9, rel=1e-6)
+
+
+def test_window_mean_outside_raises():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        vm.window_mean(time, time, 0.5e-9, 1.5e-9)
+    with pytest.raises(ValueError):
+        vm.window_mean(time, time, 0.5e-9, 0.5e-9)
+
+
+def test_seam_overlaps_known_answer():
+    tuning = vm.curves(linear_rows(range(3)))
+    seams = vm.seam_overlaps(tuning)
+    # band k bottom 8/1.1^k, band k+1 top 1.2 times 8/1.1^(k+1)
+    low = 1.0
+    high = 1.2 / 1.1
+    expected = 100 * (high - low) / (0.5 * (high + low))
+    print("seams", seams, "expected", expected)
+    assert seams == pytest.approx([expected, expected], rel=1e-9)
+    assert expected == pytest.approx(8.7, abs=0.05)
+
+
+def test_seam_gap_is_negative():
+    rows = linear_rows(range(2), slopes={0: 0.1, 1: 0.1})
+    overlap = vm.seam_overlaps(vm.curves(rows))[0]
+    assert overlap < 0
+    assert overlap == pytest.approx(100 * (1.04 / 1.1 - 1) / (0.5 * (1.04 / 1.1 + 1)), rel=1e-9)
+
+
+def test_worst_seam_either_order():
+    slopes = {0: 0.5, 1: 0.3, 2: 0.5, 3: 0.5}
+    seams = vm.seam_overlaps(vm.curves(linear_rows(range(4), slopes)))
+    value, index = vm.worst(seams)
+    assert index == 0 and value == pytest.approx(seams[0])
+    slopes = {0: 0.5, 1: 0.5, 2: 0.5, 3: 0.3}
+    seams = vm.seam_overlaps(vm.curves(linear_rows(range(4), slopes)))
+    value, index = vm.worst(seams)
+    assert index == 2 and value < seams[0]
+    assert vm.worst([3.0, 7.0]) == (3.0, 0)
+    assert vm.worst([7.0, 3.0]) == (3.0, 1)
+
+
+def test_band_out_of_order_raises():
+    rows = [(0, 0.15, 5.0, 1), (0, 0.55, 6.0, 1), (1, 0.15, 5.5, 1), (1, 0.55, 6.5, 1)]
+    with pytest.raises(ValueError):
+        vm.seam_overlaps(vm.curves(rows))
+
+
+def test_curves_bad_rows_raise():
+    with pytest.raises(ValueError):
+        vm.curves([])
+    with pytest.raises(ValueError):
+        vm.curves([(0, 0.15, float("nan")), (0, 0.3, 6.0)])
+    with pytest.raises(ValueError):
+        vm.curves([(0, 0.15, 5.0), (0, 0.15, 6.0)])
+    with pytest.raises(ValueError):
+        vm.curves([(0, 0.15)])
+    with pytest.raises(ValueError):
+        vm.seam_overlaps(vm.curves([(0, 0.15, 5.0), (0, 0.3, 6.0), (2, 0.15, 4.0), (2, 0.3, 4.5)]))
+
+
+def test_worst_empty_raises():
+    with pytest.raises(ValueError):
+        vm.worst([])
+    with pytest.raises(ValueError):
+        vm.worst([1.0, float("nan")])
+
+
+def test_crossing_vctrl_interpolates():
+    vctrl, slope, segment = vm.crossing_vctrl([0.15, 0.35, 0.55], [5.0, 6.0, 8.0], 7.0)
+    assert vctrl == pytest.approx(0.45)
+    assert slope == pytest.approx(10.0)
+    assert segment == 1
+    assert vm.crossing_vctrl([0.15, 0.55], [5.0, 5.5], 6.0) is None
+    with pytest.raises(ValueError):
+        vm.crossing_vctrl([0.15, 0.55], [5.0], 6.0)
+
+
+def test_lock_point_picks_nearest_middle_either_order():
+    # band 0 meets 6 GHz at 0.25 V, band 1 at 0.40 V: band 1 is nearer 0.35 V
+    rows = [(0, 0.15, 5.5, 1), (0, 0.55, 7.5, 1), (1, 0.15, 5.0, 1), (1, 0.55, 6.0 + 0.15 / 0.25, 1)]
+    band, vctrl, slope, _ = vm.lock_point(vm.curves(rows), 6.0, 0.35)
+    assert band == 1 and vctrl == pytest.approx(0.40)
+    assert slope == pytest.approx((6.6 - 5.0) / 0.4)
+    rows = [(0, 0.15, 5.0, 1), (0, 0.55, 6.6, 1), (1, 0.15, 4.0, 1), (1, 0.55, 6.2, 1)]
+    band, vctrl, _, _ = vm.lock_point(vm.curves(rows), 6.0, 0.35)
+    assert band == 0 and vctrl == pytest.approx(0.40)
+
+
+def test_lock_point_unreachable_raises():
+    rows = linear_rows(range(2))
+    with pytest.raises(ValueError):
+        vm.lock_point(vm.curves(rows), 20.0, 0.35)
+
+
+def test_table_round_trip(tmp_path):
+    rows = linear_rows(range(2))
+    path = tmp_path / "table.csv"
+    vm.write_rows(path, rows)
+    back = vm.read_rows(path)
+    assert len(back) == len(rows)
+    assert back[3][2] == pytest.approx(rows[3][2], rel=1e-4)
+
+
+def test_table_garbled_raises():
+    with pytest.raises(ValueError):
+        vm.read_rows(CASES / "vco_table_garbled.csv")
+    with pytest.raises(FileNotFoundError):
+        vm.read_rows(CASES / "no_such_table.csv")

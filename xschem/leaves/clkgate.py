@@ -1,0 +1,80 @@
+# Clock gate leaf
+
+title = "Glitch-free clock gate and output driver"
+
+ports = [
+    ("in", "clk"),
+    ("in", "clk_en"),
+    ("out", "out"),
+    ("io", "vdd"),
+    ("io", "vss"),
+]
+
+# transistor: name, kind, drain, gate, source, nfin, l, reason
+# resistor or capacitor: name, kind, p, n, value, reason
+parts = [
+    ("N1", "pfet_lvt", "cn", "clk", "vdd", 4, "21n", "4 fins: drives ten 2-fin clock gates"),
+    ("N2", "nfet_lvt", "cn", "clk", "vss", 4, "21n", "4 fins: drives ten 2-fin clock gates"),
+    ("N3", "pfet_lvt", "cp", "cn", "vdd", 4, "21n", "4 fins: drives ten 2-fin clock gates"),
+    ("N4", "nfet_lvt", "cp", "cn", "vss", 4, "21n", "4 fins: drives ten 2-fin clock gates"),
+    ("N5", "nfet_lvt", "f1m", "cp", "clk_en", 2, "21n", "2 fins: master pass gate, open while clk is high, fast against wire load"),
+    ("N6", "pfet_lvt", "f1m", "cn", "clk_en", 2, "21n", "2 fins: master pass gate, open while clk is high, fast against wire load"),
+    ("N7", "pfet_lvt", "f1mb", "f1m", "vdd", 2, "21n", "2 fins: master inverter, fast against wire load"),
+    ("N8", "nfet_lvt", "f1mb", "f1m", "vss", 2, "21n", "2 fins: master inverter, fast against wire load"),
+    ("N9", "pfet_lvt", "f1k1u", "f1mb", "vdd", 2, "21n", "2 fins: master keeper, on while clk is low, fast against wire load"),
+    ("N10", "pfet_lvt", "f1m", "cp", "f1k1u", 2, "21n", "2 fins: master keeper, on while clk is low, fast against wire load"),
+    ("N11", "nfet_lvt", "f1m", "cn", "f1k1d", 2, "21n", "2 fins: master keeper, on while clk is low, fast against wire load"),
+    ("N12", "nfet_lvt", "f1k1d", "f1mb", "vss", 2, "21n", "2 fins: master keeper, on while clk is low, fast against wire load"),
+    ("N13", "nfet_lvt", "f1s", "cn", "f1mb", 2, "21n", "2 fins: slave pass gate, open while clk is low, fast against wire load"),
+    ("N14", "pfet_lvt", "f1s", "cp", "f1mb", 2, "21n", "2 fins: slave pass gate, open while clk is low, fast against wire load"),
+    ("N15", "pfet_lvt", "q1", "f1s", "vdd", 2, "21n", "2 fins: slave inverter, fast against wire load"),
+    ("N16", "nfet_lvt", "q1", "f1s", "vss", 2, "21n", "2 fins: slave inverter, fast against wire load"),
+    ("N17", "pfet_lvt", "f1k2u", "q1", "vdd", 2, "21n", "2 fins: slave keeper, on while clk is high, fast against wire load"),
+    ("N18", "pfet_lvt", "f1s", "cn", "f1k2u", 2, "21n", "2 fins: slave keeper, on while clk is high, fast against wire load"),
+    ("N19", "nfet_lvt", "f1s", "cp", "f1k2d", 2, "21n", "2 fins: slave keeper, on while clk is high, fast against wire load"),
+    ("N20", "nfet_lvt", "f1k2d", "q1", "vss", 2, "21n", "2 fins: slave keeper, on while clk is high, fast against wire load"),
+    ("N21", "nfet_lvt", "f2m", "cp", "q1", 2, "21n", "2 fins: master pass gate, open while clk is high, fast against wire load"),
+    ("N22", "pfet_lvt", "f2m", "cn", "q1", 2, "21n", "2 fins: master pass gate, open while clk is high, fast against wire load"),
+    ("N23", "pfet_lvt", "f2mb", "f2m", "vdd", 2, "21n", "2 fins: master inverter, fast against wire load"),
+    ("N24", "nfet_lvt", "f2mb", "f2m", "vss", 2, "21n", "2 fins: master inverter, fast against wire load"),
+    ("N25", "pfet_lvt", "f2k1u", "f2mb", "vdd", 2, "21n", "2 fins: master keeper, on while clk is low, fast against wire load"),
+    ("N26", "pfet_lvt", "f2m", "cp", "f2k1u", 2, "21n", "2 fins: master keeper, on while clk is low, fast against wire load"),
+    ("N27", "nfet_lvt", "f2m", "cn", "f2k1d", 2, "21n", "2 fins: master keeper, on while clk is low, fast against wire load"),
+    ("N28", "nfet_lvt", "f2k1d", "f2mb", "vss", 2, "21n", "2 fins: master keeper, on while clk is low, fast against wire load"),
+    ("N29", "nfet_lvt", "f2s", "cn", "f2mb", 2, "21n", "2 fins: slave pass gate, open while clk is low, fast against wire load"),
+    ("N30", "pfet_lvt", "f2s", "cp", "f2mb", 2, "21n", "2 fins: slave pass gate, open while clk is low, fast against wire load"),
+    ("N31", "pfet_lvt", "q2", "f2s", "vdd", 2, "21n", "2 fins: slave inverter, fast against wire load"),
+    ("N32", "nfet_lvt", "q2", "f2s", "vss", 2, "21n", "2 fins: slave inverter, fast against wire load"),
+    ("N33", "pfet_lvt", "f2k2u", "q2", "vdd", 2, "21n", "2 fins: slave keeper, on while clk is high, fast against wire load"),
+    ("N34", "pfet_lvt", "f2s", "cn", "f2k2u", 2, "21n", "2 fins: slave keeper, on while clk is high, fast against wire load"),
+    ("N35", "nfet_lvt", "f2s", "cp", "f2k2d", 2, "21n", "2 fins: slave keeper, on while clk is high, fast against wire load"),
+    ("N36", "nfet_lvt", "f2k2d", "q2", "vss", 2, "21n", "2 fins: slave keeper, on while clk is high, fast against wire load"),
+    ("N37", "nfet_lvt", "l", "cn", "q2", 2, "21n", "2 fins: latch pass gate, open while clk is low, fast against wire load"),
+    ("N38", "pfet_lvt", "l", "cp", "q2", 2, "21n", "2 fins: latch pass gate, open while clk is low, fast against wire load"),
+    ("N39", "pfet_lvt", "lb", "l", "vdd", 2, "21n", "2 fins: latch inverter, fast against wire load"),
+    ("N40", "nfet_lvt", "lb", "l", "vss", 2, "21n", "2 fins: latch inverter, fast against wire load"),
+    ("N41", "pfet_lvt", "lku", "lb", "vdd", 2, "21n", "2 fins: latch keeper, on while clk is high, fast against wire load"),
+    ("N42", "pfet_lvt", "l", "cn", "lku", 2, "21n", "2 fins: latch keeper, on while clk is high, fast against wire load"),
+    ("N43", "nfet_lvt", "l", "cp", "lkd", 2, "21n", "2 fins: latch keeper, on while clk is high, fast against wire load"),
+    ("N44", "nfet_lvt", "lkd", "lb", "vss", 2, "21n", "2 fins: latch keeper, on while clk is high, fast against wire load"),
+    ("N45", "pfet_lvt", "en", "lb", "vdd", 3, "21n", "3 fins: drives the nand enable input"),
+    ("N46", "nfet_lvt", "en", "lb", "vss", 3, "21n", "3 fins: drives the nand enable input"),
+    ("N47", "pfet_lvt", "g1", "clk", "vdd", 2, "21n", "2 fins: nand pull-up, clk side"),
+    ("N48", "pfet_lvt", "g1", "en", "vdd", 2, "21n", "2 fins: nand pull-up, enable side"),
+    ("N49", "nfet_lvt", "g1", "clk", "gs", 5, "21n", "5 fins: series pull-down, brings the duty to 50 %"),
+    ("N50", "nfet_lvt", "gs", "en", "vss", 5, "21n", "5 fins: enable side of the series pull-down"),
+    ("N51", "pfet_lvt", "g2", "g1", "vdd", 3, "21n", "3 fins: fanout 3 from the nand"),
+    ("N52", "nfet_lvt", "g2", "g1", "vss", 3, "21n", "3 fins: fanout 3 from the nand"),
+    ("N53", "pfet_lvt", "g3", "g2", "vdd", 6, "21n", "6 fins: fanout 3"),
+    ("N54", "nfet_lvt", "g3", "g2", "vss", 6, "21n", "6 fins: fanout 3"),
+    ("N55", "pfet_lvt", "out", "g3", "vdd", 16, "21n", "16 fins: 20 fF load at 7.5 GHz"),
+    ("N56", "nfet_lvt", "out", "g3", "vss", 16, "21n", "16 fins: 20 fF load at 7.5 GHz"),
+]
+
+wire_prefix = "C"
+wire_load = [
+    "cn", "clk", "cp", "f1m", "clk_en", "f1mb", "f1k1u", "f1k1d",
+    "f1s", "q1", "f1k2u", "f1k2d", "f2m", "f2mb", "f2k1u", "f2k1d",
+    "f2s", "q2", "f2k2u", "f2k2d", "l", "lb", "lku", "lkd",
+    "en", "g1", "gs", "g2", "g3", "out",
+]
