@@ -10,7 +10,7 @@ leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(addprefix build/xschem/,$(addsuffix .spice,$(leaves)))
 rtl := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl test check loop signoff clean
+.PHONY: all netlist rtl test check loop behavioural signoff clean
 
 all: netlist rtl
 
@@ -40,6 +40,10 @@ test: all
 # run the transistor loop at the typical corner
 loop: all
 	signoff sim $(CONFIG) loop --corner tt
+
+# close the loop on behavioural blocks, to size the filter
+behavioural:
+	$(PYTHON) benches/loop_behavioural.py
 
 # run every sign-off configuration, whole
 signoff: all

@@ -27,8 +27,6 @@ START_ERROR_LIMIT = 0.1
 LOCK_PRELOAD = 8
 CYCLES = 32
 LEVELS = ("pfd", "vco", "mmd")
-BEHAVIOURAL = ("pfd", "chargepump", "vco", "mmd")
-PREFIXES = {"pfd": "xpfd.", "chargepump": "xcp_", "vco": "xvco.", "mmd": "xmmd."}
 
 
 def environment():
@@ -43,20 +41,10 @@ def environment():
     return folder, header, netlist, vdd, os.environ.get("SIGNOFF_CORNER", "tt")
 
 
-def deck(header, netlist, band, vctrl, rest, stop, data, reference_delay=None, reset_held=False, behavioural=(),
-         kvco=0.0):
+def deck(header, netlist, band, vctrl, rest, stop, data, reference_delay=None, reset_held=False):
     """The loop deck: analog top in transistors, logic through d_cosim, bench drivers and loads."""
-    lines = ["NIARA loop at N = 24", f".include {header}"]
-
-    # stand-ins come first, since ngspice keeps the first definition of a subcircuit
-    if behavioural:
-        lines += stand_ins(behavioural)
-        lines.append(f".param vco_f0={F_TARGET:.6e} vco_v0={vctrl:.6f} vco_kv={kvco:.6e}")
-    lines.append(f".include {netlist}")
-    for level in LEVELS:
-        if level not in behavioural:
-            lines.append(f".include {ROOT / 'spice' / (level + '.sp')}")
-    lines.append(f".include {ROOT / 'spice' / 'niara_analog.sp'}")
+    lines = ["NIARA loop at N = 24", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'spice' / (level + '.sp')}" for level in LEVELS]
 
     # bench driver between the logic and the IP
     lines += [
@@ -78,8 +66,9 @@ def deck(header, netlist, band, vctrl, rest, stop, data, reference_delay=None, r
         lines.append(f"vref ref_src 0 pulse(0 {{vdd}} {reference_delay:.6e} {EDGE:.3e} {EDGE:.3e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})")
     lines += ["rref ref_src ref_in 200", "cref ref_in 0 1f", "xref_rx ref_in ref vdd_b 0 bench_driver"]
 
-    # reset, released after 0.5 ns unless held
-    reset = "vrst rst_a 0 0" if reset_held else "vrst rst_a 0 pwl(0 0 0.5n 0 0.52n {vdd})"
+    # reset with a falling edge, so the logic's asynchronous resets fire, released at 0.5 ns unless held
+    release = "" if reset_held else " 0.5n 0 0.52n {vdd}"
+    reset = "vrst rst_a 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0" + release + ")"
     lines.append(reset)
 
     # logic
@@ -92,7 +81,7 @@ def deck(header, netlist, band, vctrl, rest, stop, data, reference_delay=None, r
         "aone d_one logic_one",
         "azero d_zero logic_zero",
         f"alogic [d_ref d_div d_rst d_clip d_near {' '.join(constants)}] "
-        "[d_r4 d_r3 d_r2 d_r1 d_r0 d_acq d_trk d_lock d_clken] loop_logic",
+        "[d_r4 d_r3 d_r2 d_r1 d_r0 d_acq d_trk d_lock d_clken] null loop_logic",
         "aout [d_r4 d_r3 d_r2 d_r1 d_r0 d_acq d_trk d_lock d_clken] [r4 r3 r2 r1 r0 acq_a trk_a lock clken_a] logic_dac",
         f".model loop_logic d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT / 'build' / 'rtl' / 'loop_logic.vvp'}\"] delay=1p",
         ".model clock_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
@@ -123,15 +112,10 @@ def deck(header, netlist, band, vctrl, rest, stop, data, reference_delay=None, r
     ]
 
     # start at the locked control voltage
-    lines.append(f".ic v(vctrl)={vctrl:.6f} v(xip.xlf.c1)={vctrl:.6f}")
-    if "vco" not in behavioural:
-        lines.append(".ic v(xip.vco_p)=0 v(xip.vco_n)={vdd}")
-    replaced = tuple(PREFIXES[name] for name in behavioural)
+    lines.append(f".ic v(vctrl)={vctrl:.6f} v(xip.xlf.c1)={vctrl:.6f} v(xip.vco_p)=0 v(xip.vco_n)={{vdd}}")
     for node, value in sorted(rest.items()):
-        if node != "xlf.c1" and not node.startswith(replaced) and not (node in INNER and "pfd" in behavioural):
+        if node != "xlf.c1":
             lines.append(f".ic v(xip.{node})={value:.6f}")
-    if "vco" in behavioural:
-        lines.append(".ic v(xip.xvco.ph)=0")
     lines += [
         ".option method=gear",
         f".tran 1p {stop:.6e} 0 2p",
@@ -143,18 +127,6 @@ def deck(header, netlist, band, vctrl, rest, stop, data, reference_delay=None, r
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def stand_ins(names):
-    """The behavioural subcircuits named, taken from the development models."""
-    text = (ROOT / "benches" / "behavioural.sp").read_text()
-    found = []
-    for name in names:
-        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends {name}$", text)
-        if not match:
-            raise SystemExit(f"loop: benches/behavioural.sp has no stand-in for {name}")
-        found.append(match[0])
-    return found
 
 
 COLUMNS = ("ref", "div", "vco", "clk_out", "vctrl", "acq_en", "lock", "i_vdd")
@@ -331,15 +303,10 @@ def measure(waves, vdd, cycles):
 
 def main():
     parser = argparse.ArgumentParser(description="NIARA loop bench")
-    parser.add_argument("--behavioural", default="", help="comma-separated blocks to replace by stand-ins")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     arguments = parser.parse_args()
-    behavioural = tuple(name for name in arguments.behavioural.split(",") if name)
-    unknown = set(behavioural) - set(BEHAVIOURAL)
-    if unknown:
-        raise SystemExit(f"loop: no stand-in for {', '.join(sorted(unknown))}")
     folder, header, netlist, vdd, corner = environment()
-    print(f"loop bench at {corner}, {vdd} V" + (f", stand-ins for {', '.join(behavioural)}" if behavioural else ""), flush=True)
+    print(f"loop bench at {corner}, {vdd} V", flush=True)
 
     # find the locked control voltage at this corner
     band, vctrl, slope = lock_point(folder, header, netlist, vdd)
@@ -353,8 +320,7 @@ def main():
         rest = rest_point(folder, header, netlist, band, vctrl)
         waves, seconds, points = simulate(folder, "loop_start",
                                           deck(header, netlist, band, vctrl, rest, stop, "loop_start.txt",
-                                               reference_delay=probe, reset_held=True, behavioural=behavioural,
-                                               kvco=slope))
+                                               reference_delay=probe, reset_held=True))
         start_frequency = vco_frequency(waves, vdd, after=2e-9)
         start_error = 100 * (start_frequency / F_TARGET - 1)
         print(f"start run at vctrl {vctrl:.5f} V: {start_frequency / 1e9:.5f} GHz, {start_error:+.4f} %", flush=True)
@@ -379,8 +345,7 @@ def main():
     delay = first - PHASE_STEP - path - EDGE / 2
     stop = delay + (arguments.cycles + 0.5) * T_REF
     waves, seconds, points = simulate(folder, "loop", deck(header, netlist, band, vctrl, rest, stop, "loop.txt",
-                                                           reference_delay=delay, behavioural=behavioural,
-                                                           kvco=slope))
+                                                           reference_delay=delay))
     print(f"closed run: {points} time points in {seconds:.0f} s, {1e3 * seconds / points:.2f} ms a point", flush=True)
 
     errors, settle, flag, acq_fall = measure(waves, vdd, arguments.cycles)

@@ -15,7 +15,7 @@ from niara import spice  # noqa: E402
 
 # Band 0 at the top of the control window, plus 10 %. These follow the oscillator
 # bench at each corner and must be raised if that bench reports a faster band 0.
-TEST_FREQ = {"tt": 10.1e9, "ss": 7.8e9, "ff": 12.0e9}
+TEST_FREQ = {"tt": 10.2e9, "ss": 8.0e9, "ff": 12.5e9}
 SPEED_STEPS = (1.15, 1.3)
 POWER_FREQ = 6.0e9
 POWER_RATIO = 24

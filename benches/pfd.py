@@ -3,6 +3,7 @@
 
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -10,6 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from niara import pfd_measure as pm  # noqa: E402
 from niara.spice import SimulationError, read_wrdata, run  # noqa: E402
+
+Bias = namedtuple("Bias", "vbp vbn")
 
 PS = 1e-12
 PERIOD = 4e-9
@@ -50,27 +53,33 @@ N2 y a vss vss nmos_lvt nfin=2 l=21n
 """
 
 
-def supplies(vbn, band):
+def supplies(bias, band):
+    # The ring_bias leaf runs in every deck, as in the loop, from the bias block's vbp.
+    # Its node starts at the settled value because every transient starts from uic.
     bands = "".join(f"vb{bit} b{bit} 0 {VDD * ((band >> bit) & 1)}\n" for bit in range(4))
-    return f"vdd vdd 0 {{vdd}}\nvss vss 0 0\nvctrl vctrl 0 {VCTRL:.4f}\nvbn vbn 0 {vbn:.5f}\n" + bands
+    return ("vdd vdd 0 {vdd}\nvss vss 0 0\n"
+            f"vctrl vctrl 0 {VCTRL:.4f}\nvbp vbp 0 {bias.vbp:.5f}\n"
+            "xring_bias vbp vbn_ring vdd vss ring_bias\n"
+            f".ic v(vbn_ring)={bias.vbn:.5f}\n" + bands)
 
 
 def bias_deck():
-    return (f"* bias for the window chain\n{include(HEADER)}{include(NETLIST)}"
+    return (f"* bias for the ring and the window chain\n{include(HEADER)}{include(NETLIST)}"
             "vdd vdd 0 pwl(0 0 100n {vdd})\nvpd pd 0 0\n"
             "xbias pd vbn vbp vpreset vdd 0 bias\n"
+            "xring_bias vbp vbn_ring vdd 0 ring_bias\n"
             ".tran 1n 1.2u 0 2n uic\n"
-            ".control\nrun\nwrdata bias.txt v(vbn)\n.endc\n.end\n")
+            ".control\nrun\nwrdata bias.txt v(vbp) v(vbn_ring)\n.endc\n.end\n")
 
 
 def include(path):
     return f'.include "{path}"\n' if path else ""
 
 
-def vco_deck(vbn, band, name):
+def vco_deck(bias, band, name):
     return (f"* ring period\n{include(HEADER)}{include(NETLIST)}"
-            f'.include "{ROOT / "spice/vco.sp"}"\n{supplies(vbn, band)}{LOADS}'
-            "xvco vctrl b0 b1 b2 b3 vbn out_p out_n vdd vss vco\n"
+            f'.include "{ROOT / "spice/vco.sp"}"\n{supplies(bias, band)}{LOADS}'
+            "xvco vctrl b0 b1 b2 b3 vbn_ring out_p out_n vdd vss vco\n"
             "xlp out_p vdd vss pump_in\nxln out_n vdd vss pump_in\n"
             f".ic v(out_p)=0 v(out_n)={VDD}\n"
             ".option method=trap\n.tran 1p 6n 0 1p uic\n"
@@ -90,18 +99,18 @@ def fb_source(phases):
     return "vfb fbs 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in knots) + ")\n"
 
 
-def pfd_deck(phases, name, vbn, band):
+def pfd_deck(phases, name, bias, band):
     # Start from zero (uic): the operating point of the latches and the chain fails at ff, -40 C,
     # and the warm-up cycles set every latch before the steps that count.
     stop = START + len(phases) * PERIOD
     probes = " ".join(f"v({net})" for net in NETS)
     return (f"* phase detector steps\n{include(HEADER)}{include(NETLIST)}"
-            f'.include "{ROOT / "spice/pfd.sp"}"\n{supplies(vbn, band)}{LOADS}'
+            f'.include "{ROOT / "spice/pfd.sp"}"\n{supplies(bias, band)}{LOADS}'
             f"vref refs 0 pulse({{vdd}} 0 {START:.4e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})\n"
             + fb_source(phases) +
             "rref refs refr 500\nrfb fbs fbr 500\n"
             "xinr refr ref vdd vss clock_in\nxinf fbr fb vdd vss clock_in\n"
-            "xdut ref fb vctrl vbn b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd\n"
+            "xdut ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd\n"
             + "".join(f"xla{k} up vdd vss pump_in\nxlb{k} dn vdd vss pump_in\n" for k in range(4)) +
             "xltu up_trk vdd vss pump_in\nxltd dn_trk vdd vss pump_in\n"
             "xlc clip vdd vss flag_in\nxln near vdd vss flag_in\n"
@@ -109,19 +118,19 @@ def pfd_deck(phases, name, vbn, band):
             f".control\nrun\nwrdata {name}.txt {probes}\n.endc\n.end\n")
 
 
-def simulate_steps(phases, name, vbn, tvco, band=BAND):
+def simulate_steps(phases, name, bias, tvco, band=BAND):
     # Send one long launch before the steps that count. The first one after the operating point
     # runs slow, because the band-bank nodes behind open switches start from their DC values.
     warmup = [0.0, FAR[0] * tvco]
     print(f"pfd: {name}, band {band}, {len(phases)} cycles", flush=True)
-    run(pfd_deck(warmup + phases, name, vbn, band), HERE, name)
+    run(pfd_deck(warmup + phases, name, bias, band), HERE, name)
     waves = read_wrdata(HERE / f"{name}.txt", NETS)
     return pm.step_table(waves, VDD / 2, PERIOD, first=len(warmup))
 
 
-def ring_period(vbn, band):
+def ring_period(bias, band):
     name = f"vco{band}"
-    run(vco_deck(vbn, band, name), HERE, name)
+    run(vco_deck(bias, band, name), HERE, name)
     ring = read_wrdata(HERE / f"{name}.txt", ["out_p"])
     return pm.period(ring["time"], ring["out_p"], VDD / 2, skip=2e-9)
 
@@ -129,13 +138,14 @@ def ring_period(vbn, band):
 def main():
     print("pfd: bias", flush=True)
     run(bias_deck(), HERE, "bias")
-    vbn = float(read_wrdata(HERE / "bias.txt", ["vbn"])["vbn"][-1])
-    print(f"pfd: vbn {vbn:.4f} V, ring period", flush=True)
-    tvco = ring_period(vbn, BAND)
+    settled = read_wrdata(HERE / "bias.txt", ["vbp", "vbn_ring"])
+    bias = Bias(float(settled["vbp"][-1]), float(settled["vbn_ring"][-1]))
+    print(f"pfd: vbp {bias.vbp:.4f} V, vbn_ring {bias.vbn:.4f} V, ring period", flush=True)
+    tvco = ring_period(bias, BAND)
 
     # coarse steps, then two well beyond the window
     far = [sign * factor * tvco for factor in FAR for sign in (1, -1)]
-    steps = simulate_steps([p * PS for p in COARSE] + far, "coarse", vbn, tvco)
+    steps = simulate_steps([p * PS for p in COARSE] + far, "coarse", bias, tvco)
     t_rst = pm.reset_delay(steps)
     window = pm.window_width(steps, 2.0 * tvco)
     dt = (window.up + window.dn) / 2
@@ -148,13 +158,13 @@ def main():
         side = 0 if sign > 0 else 1
         edge = window[side] + pm.gate_delay(steps, 250 * PS)[side] - t_rst
         fine += [sign * (edge + k * PS) for k in (-9, -5, 5, 9)]
-    steps += simulate_steps(fine, "fine", vbn, tvco)
+    steps += simulate_steps(fine, "fine", bias, tvco)
 
     # window ratio at the band ends
     ratios = [dt / tvco]
     for band in EDGE_BANDS:
-        period_band = ring_period(vbn, band)
-        ends = simulate_steps([FAR[0] * period_band, -FAR[0] * period_band], f"band{band}", vbn, period_band, band)
+        period_band = ring_period(bias, band)
+        ends = simulate_steps([FAR[0] * period_band, -FAR[0] * period_band], f"band{band}", bias, period_band, band)
         edge_window = pm.window_width(ends, 2.0 * period_band)
         ratios.append((edge_window.up + edge_window.dn) / 2 / period_band)
 
@@ -163,6 +173,7 @@ def main():
     flag_errors = pm.clip_errors(steps, window, GUARD, offset) + pm.near_errors(steps)
     figures = {
         "band": BAND,
+        "vbn_ring_v": bias.vbn,
         "vctrl_v": VCTRL,
         "tvco_ps": tvco / PS,
         "t_rst_ps": t_rst / PS,

@@ -2,25 +2,12 @@
 
 import numpy as np
 
+from niara import waveform
+
 
 def crossings(time, voltage, level, rising=True):
     """Times at which voltage crosses level, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.shape != voltage.shape or time.size < 2:
-        raise ValueError("time and voltage must be equal 1-D arrays of two or more points")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(voltage)):
-        raise ValueError("waveform holds a non-finite value")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time is not monotonic")
-    above = voltage >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = voltage[index], voltage[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return waveform.edges(time, voltage, level, 1 if rising else -1, strict=False)
 
 
 def phase_errors(reference_edges, divider_edges):

@@ -2,19 +2,7 @@
 
 import numpy as np
 
-
-def _checked(time, voltage):
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.size < 2:
-        raise ValueError("a waveform needs at least two samples")
-    if voltage.shape != time.shape:
-        raise ValueError(f"signal has {voltage.size} samples against {time.size} time points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise ValueError("waveform holds NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must rise strictly")
-    return time, voltage
+from niara import waveform
 
 
 def _edge_list(edges, name):
@@ -28,12 +16,7 @@ def _edge_list(edges, name):
 
 def rising_edges(time, voltage, threshold):
     """Interpolated times at which voltage rises through threshold."""
-    time, voltage = _checked(time, voltage)
-    above = voltage >= threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    v0, v1 = voltage[index], voltage[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    return waveform.edges(time, voltage, threshold, 1)
 
 
 def interval_counts(clock_edges, out_edges):
@@ -55,7 +38,7 @@ def words_at(time, bits, instants, threshold):
     instants = np.asarray(instants, dtype=float)
     word = np.zeros(instants.size, dtype=int)
     for weight, voltage in enumerate(bits):
-        time, voltage = _checked(time, voltage)
+        time, voltage = waveform.checked(time, voltage)
         if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
             raise ValueError("an instant lies outside the waveform")
         word += (np.interp(instants, time, voltage) >= threshold).astype(int) << weight
@@ -114,7 +97,7 @@ def chain_delay(out_edges, chain):
 
 def mean_power(time, current, vdd, start, stop):
     """Mean power drawn from a supply whose source current is current (negative when delivering)."""
-    time, current = _checked(time, current)
+    time, current = waveform.checked(time, current)
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError("the averaging window must lie inside the waveform")
     inside = (time > start) & (time < stop)

@@ -4,26 +4,10 @@ from collections import namedtuple
 
 import numpy as np
 
+from niara import waveform
+
 Phase = namedtuple("Phase", "start width level")
 Worst = namedtuple("Worst", "pct start level")
-
-
-def _checked(time, *signals):
-    time = np.asarray(time, dtype=float)
-    if time.ndim != 1 or time.size < 2:
-        raise ValueError("a waveform needs at least two samples")
-    arrays = []
-    for signal in signals:
-        signal = np.asarray(signal, dtype=float)
-        if signal.shape != time.shape:
-            raise ValueError(f"signal has {signal.size} samples against {time.size} time points")
-        arrays.append(signal)
-    stacked = np.concatenate([time] + arrays)
-    if not np.all(np.isfinite(stacked)):
-        raise ValueError("waveform holds NaN or infinite values")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time is not monotonic")
-    return (time, *arrays)
 
 
 def _positive(value, name):
@@ -35,14 +19,7 @@ def _positive(value, name):
 
 def crossings(time, voltage, threshold):
     """Times at which voltage crosses threshold, linearly interpolated, with +1 for rising and -1 for falling."""
-    time, voltage = _checked(time, voltage)
-    above = voltage >= threshold
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    v0, v1 = voltage[index], voltage[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    at = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-    direction = np.where(above[index + 1], 1, -1)
-    return at, direction
+    return waveform.crossings(time, voltage, threshold, strict=False)
 
 
 def phases(time, voltage, threshold, band=None):
@@ -119,7 +96,7 @@ def _window(time, window):
 
 def duty_pct(time, voltage, threshold, window=None):
     """High time over whole periods (rising edge to rising edge) inside window, in percent."""
-    time, voltage = _checked(time, voltage)
+    time, voltage = waveform.checked(time, voltage, strict=False)
     t0, t1 = _window(time, window)
     at, direction = crossings(time, voltage, threshold)
     keep = (at >= t0) & (at <= t1)
@@ -138,7 +115,7 @@ def edge_delay(time, source, target, threshold, window=None, direction=1):
     Every target edge is paired with the latest source edge before it, so the delay must be
     shorter than one period of the source.
     """
-    time, source, target = _checked(time, source, target)
+    time, source, target = waveform.checked(time, source, target, strict=False)
     t0, t1 = _window(time, window)
     src_at, src_dir = crossings(time, source, threshold)
     dst_at, dst_dir = crossings(time, target, threshold)
@@ -160,7 +137,7 @@ def low_phase_margins(time, clock, data, threshold, window=None):
     A data edge inside a high phase gives negative margins (its distance to the low phase on
     either side), so a gate fed by the data can be judged by the sign alone.
     """
-    time, clock, data = _checked(time, clock, data)
+    time, clock, data = waveform.checked(time, clock, data, strict=False)
     t0, t1 = _window(time, window)
     clk_at, clk_dir = crossings(time, clock, threshold)
     data_at, _ = crossings(time, data, threshold)
@@ -183,7 +160,7 @@ def low_phase_margins(time, clock, data, threshold, window=None):
 
 def mean_over(time, value, window=None):
     """Time average of value over window (trapezoidal)."""
-    time, value = _checked(time, value)
+    time, value = waveform.checked(time, value, strict=False)
     t0, t1 = _window(time, window)
     if t0 < time[0] or t1 > time[-1]:
         raise ValueError("window lies outside the record")

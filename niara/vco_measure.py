@@ -4,29 +4,12 @@ import csv
 
 import numpy as np
 
-
-def _waveform(time, signal):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.size < 3:
-        raise ValueError("a waveform needs at least three samples")
-    if signal.shape != time.shape:
-        raise ValueError(f"signal has {signal.size} samples against {time.size} time points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("waveform holds NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must rise strictly")
-    return time, signal
+from niara import waveform
 
 
 def rising_crossings(time, signal, level=0.0):
     """Interpolated times at which signal rises through level."""
-    time, signal = _waveform(time, signal)
-    above = signal >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    v0, v1 = signal[index], signal[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return waveform.edges(time, signal, level, 1, min_samples=3)
 
 
 def oscillation(time, plus, minus, skip, periods=4):
@@ -35,8 +18,7 @@ def oscillation(time, plus, minus, skip, periods=4):
     Rising zero crossings of plus - minus after skip bound whole periods, and the
     frequency is their count over the span. Returns (frequency, start, stop).
     """
-    time, plus = _waveform(time, plus)
-    _, minus = _waveform(time, minus)
+    time, plus, minus = waveform.checked(time, plus, minus, min_samples=3)
     edges = rising_crossings(time, plus - minus)
     edges = edges[edges >= skip]
     if edges.size < periods + 1:
@@ -46,7 +28,7 @@ def oscillation(time, plus, minus, skip, periods=4):
 
 def window_mean(time, signal, start, stop):
     """Time average of signal over [start, stop], by the trapezoid rule on the samples inside."""
-    time, signal = _waveform(time, signal)
+    time, signal = waveform.checked(time, signal, min_samples=3)
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError("the window must lie inside the waveform and have a length")
     inside = (time > start) & (time < stop)
