@@ -92,8 +92,8 @@ def deck(header, netlist, band, vctrl, rest, stop, data, reference_delay=None, r
     ]
     for bit in range(5):
         lines.append(f"xdrive_r{bit} r{bit} p{bit} vdd_b 0 bench_driver")
-    for name in ("acq", "trk", "clken"):
-        lines.append(f"xdrive_{name} {name}_a {name}_en vdd_b 0 bench_driver")
+    for source, port in (("acq_a", "acq_en"), ("trk_a", "trk_en"), ("clken_a", "clk_en")):
+        lines.append(f"xdrive_{port} {source} {port} vdd_b 0 bench_driver")
 
     # band code and static controls
     for bit in range(4):
