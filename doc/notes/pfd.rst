@@ -6,8 +6,8 @@ window Δt after the first edge of each cycle. The window comes from a replica
 of the oscillator: nine copies of ``ring_stage``, each loaded by its own
 ``band_bank``, on the same ``vctrl``, footer bias and band code as the ring. Six
 stage delays make one VCO period, so the window is meant to be 1.5 T_vco in
-every band and at every corner. In the chain it comes out near 1.35 T_vco
-(see Results). The level ``pfd`` in ``spice/pfd.sp`` joins two
+every band and at every corner. In the chain it comes out between 1.29 and
+1.38 T_vco (see Results). The level ``pfd`` in ``spice/pfd.sp`` joins two
 leaves and the chain:
 
 - ``pfd_core`` holds the two resettable flip-flops and the reset gate.
@@ -192,6 +192,8 @@ are the 6.0 GHz lock points of the oscillator bench, and the ring runs at
 Corner  Band  vctrl  vbn_ring  T_vco  t_rst  Δt     Δt/T   Δt/T, bands    W_lock  Flags  Gain   Slope  Run time
 ======  ====  =====  ========  =====  =====  =====  =====  =============  ======  =====  =====  =====  ========
 tt      4     0.379  0.483     166.4  35.7   223.8  1.345  1.324..1.371   28      0      0      1.001  22 min
+ss      1     0.395  0.552     167.1  48.0   218.6  1.309  1.295..1.378   42      1      0      1.001  21 min
+ff      8     0.361  0.429     165.5  27.8   225.2  1.361  1.355..1.365   18      0      0      1.001  20 min
 ======  ====  =====  ========  =====  =====  =====  =====  =============  ======  =====  =====  =====  ========
 
 Times are in picoseconds and voltages in volts. "Δt/T, bands" spans the lock
@@ -203,13 +205,24 @@ band 15 at 3.47 GHz (287.8 ps) with Δt = 394.7 ps. The three points fit
 Δt = 1.41 T_vco − 10 ps, so the ratio is now lowest in the fastest band. With
 the footer at 0.48 V the chain stages switch faster than they did at 0.22 V,
 and the six-inverter ``up_d`` delay now cancels more than the launch offset.
-The ratio sits near 1.35, below the 1.5 T_vco that the NIARA design review
-derives (DR-2). Taking the window from the tenth stage (with an eleventh as
-its load) would add about 0.16 T_vco in every band and bring it near 1.5.
+At ss the fit is Δt = 1.42 T_vco − 19 ps, because the ``up_d`` inverters
+slow down more than the chain, which runs at the locked T_vco. Band 0 runs at
+6.68 GHz there (149.8 ps) with Δt = 193.9 ps, a ratio of 1.295, which misses
+the 1.3 bound of ``pfd_dt_ratio_low``. The ratio sits near 1.3 to 1.35, below
+the 1.5 T_vco that the NIARA design review derives (DR-2). Taking the window
+from the tenth stage (with an eleventh as its load) would add about
+0.16 T_vco in every band and bring it near 1.5, at a cost of one
+``ring_stage`` and one ``band_bank`` (18 devices).
+
+The ss flag error is at +172.6 ps. ``clip`` was set with the pulse, less the
+gate's own shortening, 5.4 ps short of the clipped width, while ``up_trk``
+was already 1.7 ps shorter than in an unclipped cycle. The register and the
+gates share ``arrivedb``, so ``clip`` follows the onset of the cut, and at ss
+the soft window edge is wider than the 4 ps guard (see the design notes).
 
 W_lock does not depend on the chain. It is the difference between the fixed
-inverter chain and the reset delay, and the earlier runs with the old bias
-gave 18 ps at ff and 42 ps at ss. A lock window that follows the corner less
+inverter chain and the reset delay, so it moves more than either of them, from
+18 ps at ff to 42 ps at ss, and ff misses the 20 ps bound of ``pfd_w_lock``. A lock window that follows the corner less
 would take part of its delay from a source that holds still at lock, such as
 one replica stage, whose delay is T_vco / 6 at every corner.
 
