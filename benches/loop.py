@@ -45,6 +45,7 @@ def deck(header, netlist, band, vctrl, rest, stop, data, reference_delay=None, r
     """The loop deck: analog top in transistors, logic through d_cosim, bench drivers and loads."""
     lines = ["NIARA loop at N = 24", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / 'spice' / (level + '.sp')}" for level in LEVELS]
+    lines.append(f".include {ROOT / 'spice' / 'niara_analog.sp'}")
 
     # bench driver between the logic and the IP
     lines += [
@@ -198,29 +199,36 @@ vip vdd 0 {{vdd}}
 vctl vctrl 0 {vctrl:.6f}
 vlow low 0 0
 vhigh high 0 {{vdd}}
-xbias low vbn vbp vpreset vdd 0 bias
-xring_bias vbp vbn_ring vdd 0 ring_bias
 {body}
 .control
-op
-print all
+{analysis}
 .endc
 .end
 """
 
-# The pumps, filter and PFD converge without help. The divider's dynamic nodes need a
-# shunt to ground, which in turn stops the PFD from converging, so each part has its own run.
-REST_PARTS = {
-    "pumps and pfd": (
-        "xcp_trk low low low vbn vbp vctrl vdd 0 chargepump\n"
-        + "".join(f"xcp_acq{copy} low low low vbn vbp vctrl vdd 0 chargepump\n" for copy in range(1, 5))
-        + "xlf vctrl low vpreset vdd 0 loop_filter\n"
-        "xpfd low low vctrl vbn_ring {bands} up dn up_trk dn_trk clip near vdd 0 pfd\n"),
-    "divider": (
-        ".option rshunt=1e9\n"
-        "xmmd low {ratio} div_clk vdd 0 mmd\n"),
-}
+OPERATING_POINT = "op\nprint all"
+
+# The PFD has no operating point at ff, so it settles from zero with its bias held instead.
+SETTLE = "set filetype=ascii\ntran 1p 4n 3.99n uic\nwrite {raw}"
+
+# The divider's dynamic nodes need a shunt to ground to converge, which the pumps do not want.
+REST_PARTS = (
+    ("bias, pumps and filter",
+     "xbias low vbn vbp vpreset vdd 0 bias\n"
+     "xring_bias vbp vbn_ring vdd 0 ring_bias\n"
+     "xcp_trk low low low vbn vbp vctrl vdd 0 chargepump\n"
+     + "".join(f"xcp_acq{copy} low low low vbn vbp vctrl vdd 0 chargepump\n" for copy in range(1, 5))
+     + "xlf vctrl low vpreset vdd 0 loop_filter\n"),
+    ("divider",
+     ".option rshunt=1e9\n"
+     "xmmd low {ratio} div_clk vdd 0 mmd\n"),
+)
+PFD_PART = "vring vbn_ring 0 {vbn_ring:.6f}\nxpfd low low vctrl vbn_ring {bands} up dn up_trk dn_trk clip near vdd 0 pfd\n"
 INNER = {"vbn", "vbp", "vpreset", "vbn_ring", "up", "dn", "up_trk", "dn_trk"}
+
+
+def kept(name):
+    return "#" not in name and (name.startswith("x") or name in INNER)
 
 
 def rest_point(folder, header, netlist, band, vctrl):
@@ -232,18 +240,29 @@ def rest_point(folder, header, netlist, band, vctrl):
     bands = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
     ratio = " ".join("high" if (N >> bit) & 1 else "low" for bit in range(5))
     values = {}
-    for index, (part, body) in enumerate(REST_PARTS.items()):
+    for index, (part, body) in enumerate(REST_PARTS):
         text = REST.format(part=part, header=header, netlist=netlist, root=ROOT, vctrl=vctrl,
-                           body=body.format(bands=bands, ratio=ratio))
+                           body=body.format(ratio=ratio), analysis=OPERATING_POINT)
         log = spice.run_op(text, folder, f"rest{index}")
-        found = 0
+        found = {}
         for line in log.splitlines():
             match = re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match and "#" not in match[1] and (match[1].startswith("x") or match[1] in INNER):
-                values[match[1]] = float(match[2])
-                found += 1
+            if match and kept(match[1]):
+                found[match[1]] = float(match[2])
         if not found:
             raise spice.SimulationError(f"the operating point of the {part} printed no node")
+        values.update(found)
+
+    # settle the PFD at the bias just found
+    raw = Path(folder) / "rest_pfd.raw"
+    text = REST.format(part="pfd", header=header, netlist=netlist, root=ROOT, vctrl=vctrl,
+                       body=PFD_PART.format(vbn_ring=values["vbn_ring"], bands=bands),
+                       analysis=SETTLE.format(raw=raw.name))
+    spice.run(text, folder, "rest_pfd")
+    settled = {name: value for name, value in spice.read_raw_last(raw).items() if kept(name) and name != "vbn_ring"}
+    if not any(name.startswith("xpfd.") for name in settled):
+        raise spice.SimulationError("the settled PFD wrote no node")
+    values.update(settled)
     return values
 
 

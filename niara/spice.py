@@ -65,3 +65,27 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         columns[name] = data[:, 2 * index + 1]
     return columns
+
+
+def read_raw_last(path):
+    """Node voltages at the last point of an ASCII raw file, by node name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        first = lines.index("Variables:") + 1
+        names = [lines[first + index].split()[1] for index in range(count)]
+        start = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path} is not an ASCII raw file") from None
+    values = [line.split()[-1] for line in lines[start:] if line.strip()]
+    if len(values) < count or len(values) % count:
+        raise SimulationError(f"{path} ends inside a point")
+    last = values[-count:]
+    found = {}
+    for name, value in zip(names, last):
+        name = name[2:-1] if name.startswith(("v(", "V(")) and name.endswith(")") else name
+        found[name] = float(value)
+    return found

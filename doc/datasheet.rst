@@ -1,0 +1,145 @@
+NIARA datasheet
+===============
+
+NIARA generates a 4.0 to 6.0 GHz clock from a 250 MHz reference. It is a
+charge-pump PLL with a three-stage differential ring oscillator, a 4-bit
+band bank, a multi-modulus divider driven by a MASH 1-1-1 modulator and a
+composite PFD that clips each tracking pump pulse to Δt in lock. This sheet
+describes the first complete loop, which locks in integer mode at N = 24 on
+transistors at the typical corner. Every figure says whether it comes from
+the schematic in ngspice or from an analysis, and names the run that made it.
+ASAP7 has no drawn analog block here, so no figure is from an extracted
+layout.
+
+Operating conditions
+--------------------
+
+==================  ==============================================
+Supply              0.70 V (0.665 to 0.735 V)
+Temperature         -40 to 125 C
+Process             ASAP7 FinFET predictive models, tt, ss and ff
+Reference           250 MHz
+Output              4.0 to 6.0 GHz into 20 fF
+Passives            ideal R and C, ±20 % (rscale and cscale)
+Wire load           0.15 fF on every local net
+==================  ==============================================
+
+Frequency plan and Δt
+---------------------
+
+The output is f_out = (NI + F/65536) x 250 MHz, with NI from 16 to 24 and a
+16-bit fraction F. The MASH 1-1-1 adds y in -3 to +4 to NI, so the divider
+runs from 13 to 28.
+
+The divider phase error that the modulator leaves is x T_vco, where x is the
+second difference of the last stage's quantisation error. For a busy
+modulator x = e(n) - 2 e(n-1) + e(n-2) with e uniform over one LSB, so x lies
+within ±2 with an rms of 0.707. Clipping at c = Δt/T_vco keeps a share
+g = P(|x| < c) of the cycles unclipped, and g is the fractional-mode
+detector gain:
+
+====  ==========  =================
+c     g           Cycles clipped
+====  ==========  =================
+0.5   0.479       52 %
+1.0   0.833       17 %
+1.3   0.943       5.7 %
+1.5   0.979       2.1 %
+1.7   0.996       0.5 %
+====  ==========  =================
+
+(Monte Carlo over 4 million samples of uniform e.) Δt is set to
+1.5 T_vco, where only the tails of the modulator error are clipped and the
+largest steps reach the filter at 1.5 T_vco in place of 2 T_vco. The window
+is a replica of nine ring-stage delays on the ring's own vctrl, footer bias
+and band code, so it follows T_vco over bands and corners.
+
+The measured window is shorter than the target. The PFD bench gives
+Δt/T_vco of PFD_RATIOS at the lock point (tt, ss, ff), and 1.295 to 1.378
+over bands 0 and 15 and the lock band (``signoff sim signoff/niara.toml pfd
+--corner CORNER``). From a step, nine stages of the nearly sinusoidal ring
+last about 1.3 to 1.4 periods, not 1.5. Taking the window from a tenth stage
+is the planned fix, and until then c is about 1.35 and g about 0.96.
+
+Ports
+-----
+
+The analog top ``niara_analog`` (``spice/niara_analog.sp``):
+
+=============  =====  ====================================================
+Port           Dir    Meaning
+=============  =====  ====================================================
+ref            in     250 MHz reference, full swing
+p0 to p4       in     divider ratio from the logic, 13 to 28
+b0 to b3       in     band code, high adds capacitance, band 0 fastest
+acq_en         in     acquisition pump on
+trk_en         in     tracking pump on
+clk_en         in     output clock enable, resynchronised inside
+preset         in     ties vctrl and the C1 node to vpreset
+pd             in     bias power-down
+div_clk        out    divider output, rising edge is the timing edge
+clip           out    last cycle outlasted Δt, registered at the PFD reset
+near           out    last cycle stayed inside W_lock, registered at reset
+clk_out        out    gated output clock
+vctrl          inout  control voltage (filter node)
+vdd, vss       supply
+=============  =====  ====================================================
+
+The logic top ``loop_logic`` and its ``d_cosim`` bit order are described in
+the design notes (loop logic).
+
+Modes
+-----
+
+The logic that exists today runs the loop from reset. The start-up sequencer,
+band search, loss-of-reference detection and the register block are not
+built yet, and their rows stand in ``signoff/pending``.
+
+===========  ====================  ========================================
+State        Pumps                 Entered by
+===========  ====================  ========================================
+reset        parked                ``rst_n`` low
+acquire      tracking and acq.     reset released, or loss of lock
+track        tracking              lock
+===========  ====================  ========================================
+
+In integer mode lock rises after 16 consecutive ``near`` cycles and falls
+after 4 misses in a sliding window of 16. In fractional mode lock is judged
+on the count of ``clip`` in disjoint 64-cycle windows (lock at 4 or fewer,
+loss at 12 or more). ``clip`` and ``near`` are captured through two
+flip-flops on the falling reference edge. A preload of the lock count
+(``lock_preload``) shortens a transistor run. ``clk_en`` is high whenever the
+loop is out of reset. There are no registers yet.
+
+Loop
+----
+
+=====================  =======================  ===========================
+Quantity               Value                    Source
+=====================  =======================  ===========================
+Tracking pump          25.5 µA (tt)             pump bench, tt
+Acquisition pump       4 x tracking, 102 µA     pump bench, tt
+Filter                 R 1.5 kΩ, C1 100 pF,     chosen from the measured
+                       C2 6 pF                  K_vco (design notes)
+K_vco at 6.0 GHz       6.7 GHz/V (tt), 3.2      oscillator bench
+                       (ss), 11.9 (ff)
+Closed-loop BW         2.7 MHz (tt), 1.8 (ss),  linear analysis, not the
+(tracking)             3.6 (ff)                 model; the row is pending
+Phase margin           54° (tt), 54 (ss),       linear analysis, not the
+                       50 (ff)                  model; the row is pending
+=====================  =======================  ===========================
+
+LOOP_TABLE
+
+Block figures
+-------------
+
+BLOCK_TABLE
+
+Not yet given
+-------------
+
+The jitter budget (from ``.noise`` and the ring's impulse sensitivity
+function), the fractional spur, cold-start timing, start-up timing, area,
+the wire-load report and the duty cycle under mismatch come with the model,
+the sequencer and the flow. Each stands in ``signoff/pending``.
