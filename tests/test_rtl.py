@@ -51,7 +51,8 @@ def test_unit_bench(bench):
 
     # compile
     source = ROOT / "tests" / "rtl" / f"{bench}.sv"
-    built = run(["iverilog", "-g2012", "-o", image, "-s", bench, *SOURCES, source])
+    built = run(["iverilog", "-g2012", "-I", source.parent, "-o", image, "-s", bench,
+                 *SOURCES, source])
     assert built.returncode == 0, f"{bench} does not compile"
 
     # run and read the final count

@@ -3,6 +3,8 @@
 
 module acq_switch_tb;
 
+    `include "checks.svh"
+
     localparam int PERIOD = 4000;
 
     logic clk = 1'b0;
@@ -10,8 +12,6 @@ module acq_switch_tb;
     logic lock = 1'b0;
     logic acq_en, trk_en, clk_en;
 
-    int passed = 0;
-    int failed = 0;
     int edges = 0;
     int acq_fall = -1;
     int acq_rise = -1;
@@ -24,14 +24,13 @@ module acq_switch_tb;
     always @(negedge acq_en) acq_fall = edges;
     always @(posedge acq_en) acq_rise = edges;
 
-    task automatic check(input bit ok, input string name);
-        if (ok) begin
-            passed++;
-            $display("  ok    %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s", name);
-        end
+    // move lock between edges, then wait three edges
+    task automatic move_lock(input logic value, output int lock_edge);
+        repeat (4) @(posedge clk);
+        #(100);
+        lock = value;
+        lock_edge = edges;
+        repeat (3) @(posedge clk);
     endtask
 
     initial begin
@@ -61,21 +60,13 @@ module acq_switch_tb;
 
         // switch to tracking on lock
         $display("track");
-        repeat (4) @(posedge clk);
-        #(100);
-        lock = 1'b1;
-        lock_edge = edges;
-        repeat (3) @(posedge clk);
+        move_lock(1'b1, lock_edge);
         check(acq_en === 1'b0 && acq_fall == lock_edge + 1, "acq_en falls one edge after lock");
         check(trk_en === 1'b1, "tracking pump stays on in lock");
 
         // switch back on loss
         $display("loss");
-        repeat (4) @(posedge clk);
-        #(100);
-        lock = 1'b0;
-        lock_edge = edges;
-        repeat (3) @(posedge clk);
+        move_lock(1'b0, lock_edge);
         check(acq_en === 1'b1 && acq_rise == lock_edge + 1, "acq_en rises one edge after loss");
         check(trk_en === 1'b1, "tracking pump stays on after loss");
 
@@ -89,7 +80,7 @@ module acq_switch_tb;
         check(acq_en === 1'b0 && trk_en === 1'b0 && clk_en === 1'b0,
               "reset parks both pumps at once");
 
-        $display("%0d passed, %0d failed", passed, failed);
+        summary();
         $finish;
     end
 

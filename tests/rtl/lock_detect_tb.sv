@@ -3,6 +3,8 @@
 
 module lock_detect_tb;
 
+    `include "checks.svh"
+
     localparam int PERIOD = 4000;
     localparam int PFD_DELAY = 60;
     localparam int LATENCY = 2;
@@ -15,8 +17,6 @@ module lock_detect_tb;
     logic [3:0] preload = '0;
     logic       lock;
 
-    int passed = 0;
-    int failed = 0;
     int edges = 0;
     int rise_edge = -1;
     int fall_edge = -1;
@@ -34,16 +34,6 @@ module lock_detect_tb;
     always @(dut.near_meta or dut.clip_meta)
         if (rst_n && clk !== 1'b0)
             late_captures++;
-
-    task automatic check(input bit ok, input string name);
-        if (ok) begin
-            passed++;
-            $display("  ok    %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s", name);
-        end
-    endtask
 
     // present one cycle's PFD result after a rising edge
     task automatic present(input logic near_value, input logic clip_value, input int delay);
@@ -172,7 +162,7 @@ module lock_detect_tb;
             present(1'b0, n % 64 < 4, PFD_DELAY);
         check(lock === 1'b1, "4 clips per 64 lock");
 
-        $display("%0d passed, %0d failed", passed, failed);
+        summary();
         $finish;
     end
 

@@ -3,6 +3,8 @@
 
 module loop_logic_tb;
 
+    `include "checks.svh"
+
     localparam int PERIOD = 4000;
     localparam int DIV_OFFSET = 50;
     localparam int PFD_DELAY = 60;
@@ -19,8 +21,6 @@ module loop_logic_tb;
     logic [4:0]  ratio;
     logic        acq_en, trk_en, lock, clk_en;
 
-    int passed = 0;
-    int failed = 0;
     int edges = 0;
     int lock_rise = -1;
     int acq_fall = -1;
@@ -37,16 +37,6 @@ module loop_logic_tb;
     always @(posedge ref_clk) edges++;
     always @(posedge lock) lock_rise = edges;
     always @(negedge acq_en) acq_fall = edges;
-
-    task automatic check(input bit ok, input string name);
-        if (ok) begin
-            passed++;
-            $display("  ok    %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s", name);
-        end
-    endtask
 
     // Icarus 13 returns 1 from $isunknown on a concatenation even when every
     // bit is known, so the check uses the XOR reduction, which is X on any X or Z.
@@ -176,7 +166,7 @@ module loop_logic_tb;
         check(outputs_known() && ratio === 5'd20 && lock === 1'b0 && acq_en === 1'b0 &&
               trk_en === 1'b0 && clk_en === 1'b0, "reset in lock clears every output at once");
 
-        $display("%0d passed, %0d failed", passed, failed);
+        summary();
         $finish;
     end
 
