@@ -87,14 +87,29 @@ Time step too small at a logic edge
   the points. The loop bench uses Gear at 2 ps.
 
 Time per step
-  The closed run at tt took 1548 s for 67,750 time points (22.8 ms a point)
-  over 130 ns of simulated time, on one core while five other simulations
-  ran on the machine. The whole bench at one corner, with its lock-point
-  search and start run, takes about 33 minutes, which is over the 30 minutes
-  a corner that the specification allows for a single run. The two-run form
-  (a settling run with behavioural oscillator and divider fitted at the
-  corner, and ten reference cycles on transistors started in lock) is left
-  for the next step.
+  The analog top holds 861 FinFETs (PFD with its replica chain 328, divider 197, five pump copies 180, output path 68, oscillator 54, bias 28, filter switches 6), and the bench adds 60 in its drivers. The closed run at tt took 2024 s for
+  67,788 time points (29.9 ms a point) over 130 ns of simulated time, Gear at
+  a 2 ps limit, on one core while another simulation ran on the machine
+  (``signoff sim signoff/niara.toml loop --corner tt``, the run that stopped
+  on the missing ``clk_en`` drive). With its lock-point search, operating
+  points and start run the bench takes about 40 minutes a corner, which is
+  over the 30 minutes a corner that the specification allows for a single
+  run. The two-run form (a settling run with behavioural oscillator and
+  divider fitted at the corner, and ten reference cycles on transistors
+  started in lock) is left for the next step.
+
+Output gate never enabled
+  The bench drove the logic's ``clk_en`` onto a net of another name, so the
+  gate's enable floated low and ``clk_out`` never toggled. The run reported
+  "no complete phase in the waveform" for ``min_phase_pct``. The driver now
+  lands on the IP's ``clk_en`` port.
+
+No operating point for the PFD at ff
+  At ff the PFD and its replica chain have no operating point that ngspice
+  finds, with or without a shunt to ground or a larger gmin. The bench now
+  settles the PFD for 4 ns from zero, with its footer bias and vctrl held at
+  the values the bias operating point gives, and takes the last point as the
+  PFD's starting values.
 
 .. include:: notes/vco.rst
 .. include:: notes/pump.rst

@@ -3,8 +3,15 @@
 
 module mash111_tb;
 
+    `include "checks.svh"
+
     localparam int PERIOD = 4000;
     localparam int CYCLES = 65536;
+    localparam int MODEL_CYCLES = 4096;
+    // The design registers each stage's residue before the next stage adds it,
+    // so its y lags the textbook cascade by two cycles.
+    localparam int LATENCY = 2;
+    localparam longint LFSR_PERIOD = (longint'(1) << 23) - 1;
 
     logic              clk = 1'b0;
     logic              rst_n = 1'b0;
@@ -15,22 +22,19 @@ module mash111_tb;
     logic signed [3:0] y;
     logic [4:0]        ratio;
 
-    int passed = 0;
-    int failed = 0;
+    // textbook modulator state
+    int model_acc1, model_acc2, model_acc3;
+    int model_c2_last, model_c3_last, model_c3_before;
+    int model_out [LATENCY];
+
+    logic signed [3:0] trace_off [MODEL_CYCLES];
+    logic signed [3:0] trace_on [MODEL_CYCLES];
+    logic [15:0]       fractions [6] = '{16'd1, 16'd1024, 16'd12345, 16'd32768, 16'd43690,
+                                         16'd65535};
 
     mash111 dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
-
-    task automatic check(input bit ok, input string name);
-        if (ok) begin
-            passed++;
-            $display("  ok    %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s", name);
-        end
-    endtask
 
     // restart the modulator from a cleared state
     task automatic start(input logic [4:0] integer_part, input logic [15:0] fraction,
@@ -92,8 +96,104 @@ module mash111_tb;
                                                integer_part, fraction));
     endtask
 
+    // clear the textbook modulator
+    task automatic model_reset();
+        model_acc1      = 0;
+        model_acc2      = 0;
+        model_acc3      = 0;
+        model_c2_last   = 0;
+        model_c3_last   = 0;
+        model_c3_before = 0;
+        for (int k = 0; k < LATENCY; k++)
+            model_out[k] = 0;
+    endtask
+
+    // step three cascaded accumulators and cancel their errors
+    function automatic int model_step(input int fraction, input int dither_bit);
+        int sum, c1, c2, c3, out;
+
+        sum        = model_acc1 + fraction + dither_bit;
+        c1         = sum / 65536;
+        model_acc1 = sum % 65536;
+
+        sum        = model_acc2 + model_acc1;
+        c2         = sum / 65536;
+        model_acc2 = sum % 65536;
+
+        sum        = model_acc3 + model_acc2;
+        c3         = sum / 65536;
+        model_acc3 = sum % 65536;
+
+        out = c1 + (c2 - model_c2_last) + (c3 - 2 * model_c3_last + model_c3_before);
+        model_c2_last   = c2;
+        model_c3_before = model_c3_last;
+        model_c3_last   = c3;
+        return out;
+    endfunction
+
+    // compare y and the ratio with the textbook modulator cycle by cycle
+    task automatic run_model(input logic [4:0] integer_part, input logic [15:0] fraction,
+                             input logic dither);
+        int expected, mismatches, first_bad;
+        start(integer_part, fraction, dither);
+        model_reset();
+        mismatches = 0;
+        first_bad  = -1;
+
+        for (int n = 0; n < MODEL_CYCLES; n++) begin
+            // The model takes the design's own dither bit for the coming edge,
+            // so the LFSR is checked separately by its period.
+            expected = model_out[LATENCY - 1];
+            for (int k = LATENCY - 1; k > 0; k--)
+                model_out[k] = model_out[k - 1];
+            model_out[0] = model_step(fraction, dut.dither === 1'b1);
+
+            @(negedge clk);
+            if (dither)
+                trace_on[n] = y;
+            else
+                trace_off[n] = y;
+            if (y !== 4'(expected) || int'(ratio) != int'(integer_part) + expected) begin
+                mismatches++;
+                if (first_bad < 0)
+                    first_bad = n;
+            end
+        end
+
+        $display("  NI %0d F %0d dither %0d: %0d of %0d cycles differ", integer_part, fraction,
+                 dither, mismatches, MODEL_CYCLES);
+        if (mismatches > 0)
+            $display("  first difference on cycle %0d", first_bad);
+        check(mismatches == 0, $sformatf("y matches the textbook model NI %0d F %0d dither %0d",
+                                         integer_part, fraction, dither));
+    endtask
+
+    // time the dither LFSR until its state repeats
+    task automatic lfsr_period();
+        logic [22:0] seed;
+        longint      started, period;
+        start(5'd20, 16'd1024, 1'b1);
+        @(negedge clk);
+        seed    = dut.lfsr;
+        started = $time;
+        @(negedge clk);
+
+        // wait for the seed to return or for the full period to pass
+        fork
+            wait (dut.lfsr == seed);
+            #((LFSR_PERIOD + 1) * PERIOD);
+        join_any
+        disable fork;
+        @(negedge clk);
+
+        period = ($time - started) / PERIOD;
+        $display("  seed %h returns after %0d cycles", seed, period);
+        check(seed != 0 && period == LFSR_PERIOD, "dither LFSR has the full 2^23 - 1 period");
+    endtask
+
     initial begin
         bit constant;
+        int changed;
 
         $display("mash111_tb");
         repeat (3) @(negedge clk);
@@ -142,7 +242,27 @@ module mash111_tb;
         run_mean(5'd16, 16'd1, 1'b1, 2);
         run_mean(5'd23, 16'd65535, 1'b1, 2);
 
-        $display("%0d passed, %0d failed", passed, failed);
+        // compare with the textbook modulator
+        $display("textbook model");
+        foreach (fractions[k]) begin
+            run_model(5'd16 + 5'(k), fractions[k], 1'b0);
+            run_model(5'd16 + 5'(k), fractions[k], 1'b1);
+
+            // check that the dither moves the output
+            changed = 0;
+            for (int n = 0; n < MODEL_CYCLES; n++)
+                if (trace_on[n] !== trace_off[n])
+                    changed++;
+            $display("  F %0d: dither changes y on %0d of %0d cycles", fractions[k], changed,
+                     MODEL_CYCLES);
+            check(changed > 0, $sformatf("dither changes y at F %0d", fractions[k]));
+        end
+
+        // run the LFSR through its period
+        $display("dither LFSR period");
+        lfsr_period();
+
+        summary();
         $finish;
     end
 
