@@ -55,7 +55,7 @@ is a replica of nine ring-stage delays on the ring's own vctrl, footer bias
 and band code, so it follows T_vco over bands and corners.
 
 The measured window is shorter than the target. The PFD bench gives
-Δt/T_vco of PFD_RATIOS at the lock point (tt, ss, ff), and 1.295 to 1.378
+Δt/T_vco of 1.345, 1.309 and 1.361 at the lock point (tt, ss, ff), and 1.295 to 1.378
 over bands 0 and 15 and the lock band (``signoff sim signoff/niara.toml pfd
 --corner CORNER``). From a step, nine stages of the nearly sinusoidal ring
 last about 1.3 to 1.4 periods, not 1.5. Taking the window from a tenth stage
@@ -129,12 +129,64 @@ Phase margin           54° (tt), 54 (ss),       linear analysis, not the
                        50 (ff)                  model; the row is pending
 =====================  =======================  ===========================
 
-LOOP_TABLE
+The lock run (``loop`` bench, the CI run of commit bccfc21) closes the whole
+analog top in transistors at N = 24, integer mode, with the logic in Icarus.
+It starts at the locked control voltage with a 50 ps phase error, both pumps
+on and the lock count preloaded with 8.
+
+=========================================  ========  ========  ========  =========
+Figure                                     tt        ss        ff        Limit
+=========================================  ========  ========  ========  =========
+Lock band                                  4         1         9
+Start vctrl (V)                            0.3797    0.4034    0.3775
+Start frequency error (%)                  +0.004    -0.013    -0.035    0.1
+Cycles to the lock flag                    25        25        25        40
+Cycles to 8-cycle mean below 20 ps         12        16        11        40
+Shortest output phase across the switch    46.7 %    47.6 %    45.4 %    40 %
+IP supply power in lock (mW)               1.67      1.41      2.23      40 (tt)
+Time per step (ms), steps                  33.7,     33.2,     35.0,
+                                           67,789    67,298    71,351
+=========================================  ========  ========  ========  =========
+
+The power is that of the IP's own supply over the last four reference
+cycles, in track. It excludes the logic, which is simulated in Verilog, and
+the bench's drivers.
+
+.. image:: loop_lock.png
 
 Block figures
 -------------
 
-BLOCK_TABLE
+Each figure is from the CI run of commit bccfc21, bench and corner as
+given.
+
+==============================================  ========  ========  ========
+Figure (bench)                                  tt        ss        ff
+==============================================  ========  ========  ========
+Lowest, highest frequency (GHz) (vco)           2.80,     2.03,     3.51,
+                                                9.20      7.06      11.34
+Worst band seam (%) (vco)                       24.4      9.07      44.9
+K_vco at 6.0 GHz (GHz/V) (vco)                  6.72      3.20      11.87
+Oscillator power at 6.0 GHz (mW) (vco)          1.08      0.73      1.54
+Tracking pump up/down (µA) (pump)               25.5/25.6 29.2/29.3 25.4/25.5
+Pump mismatch, 1 ns pulses (%) (pump)           0.36      1.23      0.38
+Pump leakage parked (nA) (pump)                 0.02      1.13      0.04
+Preset error at 2.5 µs (mV) (preset)            0.00003   0.00003   0.00002
+Bias start-up (µs) (bias)                       0.19      0.18      0.15
+T_vco at the lock point (ps) (pfd)              166.4     167.1     165.5
+Reset delay t_rst (ps) (pfd)                    35.7      48.0      27.8
+Δt (ps) (pfd)                                   223.8     218.6     225.2
+W_lock (ps) (pfd)                               28        42        18
+Divider test frequency (GHz) (mmd)              10.2      8.0       12.5
+Divider ratio errors, 13 to 28 (mmd)            0         0         0
+Divider clock-to-out (ps) (mmd)                 70.6      94.7      54.6
+Shortest gated output phase (%) (buffer)        49.7      49.4      49.3
+Output duty cycle at 6 GHz (%) (buffer)         50.3      49.5      50.6
+==============================================  ========  ========  ========
+
+The ff PFD figures are from ``signoff sim signoff/niara.toml pfd --corner
+ff`` on the same bench version (its CI run had not printed when this sheet
+was written).
 
 Not yet given
 -------------
