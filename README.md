@@ -89,7 +89,7 @@ make check
 
 `make check` runs pytest on the measurement code, the logic testbenches and
 the schematic generator, then `signoff run` on every configuration in
-`signoff/`. It took 65 minutes on 8 cores in the run above, most of it the loop bench at three corners (about 45 minutes each, side by side).
+`signoff/`. It took 63 minutes on 8 cores in the run above, most of it the loop bench at three corners (about 45 minutes each, side by side).
 
 ## Tree
 
