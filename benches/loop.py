@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from niara import loop_measure, spice  # noqa: E402
+from niara.oscillator import lock_point, vco_frequency  # noqa: E402
 from niara.phase_measure import min_phase_pct  # noqa: E402
 
 N = 24
@@ -143,53 +144,6 @@ def simulate(folder, name, text, minutes=60):
     return waves, seconds, int(points[1]) if points else len(waves["time"])
 
 
-def vco_frequency(waves, vdd, after=1.0e-9):
-    """Mean frequency of the oscillator from its rising edges after the start-up transient."""
-    edges = loop_measure.crossings(waves["time"], waves["vco"], vdd / 2)
-    edges = edges[edges > after]
-    if edges.size < 4:
-        raise spice.SimulationError("the oscillator made fewer than four edges")
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
-
-def oscillator_deck(header, netlist, band, vctrl, stop, data):
-    """The oscillator with its bias and its real loads: divider input, output buffer and gate."""
-    bits = "\n".join(f"vband{bit} b{bit} 0 {{{'vdd' if (band >> bit) & 1 else '0'}}}" for bit in range(4))
-    return f"""NIARA oscillator at the loop's loads
-.include {header}
-.include {netlist}
-.include {ROOT / 'spice' / 'vco.sp'}
-vip vdd_ip 0 {{vdd}}
-vctl vctrl 0 {vctrl:.6f}
-vpd pd 0 0
-vclken clk_en 0 0
-{bits}
-xbias pd vbn vbp vpreset vdd_ip 0 bias
-xring_bias vbp vbn_ring vdd_ip 0 ring_bias
-xvco vctrl b0 b1 b2 b3 vbn_ring vco_p vco_n vdd_ip 0 vco
-xin vco_p ck0 vdd_ip 0 mmd_inbuf
-xob vco_p vco_n clk clk_out_int vdd_ip 0 outbuf
-xgate clk clk_en clk_out vdd_ip 0 clkgate
-cload clk_out 0 20f
-.ic v(vco_p)=0 v(vco_n)={{vdd}}
-.option method=trap
-.tran 1p {stop:.6e} 0 1p
-.control
-run
-wrdata {data} v(vco_p)
-.endc
-.end
-"""
-
-
-def oscillator_frequency(folder, header, netlist, vdd, band, vctrl, name):
-    """Frequency of the loaded oscillator at one band and control voltage."""
-    stop = 3e-9
-    spice.run(oscillator_deck(header, netlist, band, vctrl, stop, f"{name}.txt"), folder, name)
-    waves = spice.read_wrdata(Path(folder) / f"{name}.txt", ("vco",))
-    return vco_frequency(waves, vdd, after=1e-9)
-
-
 REST = """NIARA blocks at rest, {part}
 .include {header}
 .include {netlist}
@@ -264,47 +218,6 @@ def rest_point(folder, header, netlist, band, vctrl):
         raise spice.SimulationError("the settled PFD wrote no node")
     values.update(settled)
     return values
-
-
-def lock_point(folder, header, netlist, vdd):
-    """Band and control voltage for 6.0 GHz: the band nearest 6.0 GHz at mid-window, then a secant."""
-    low, high = 0.15, vdd - 0.15
-    middle = 0.5 * (low + high)
-    cache = {}
-
-    def at_middle(band):
-        if band not in cache:
-            cache[band] = oscillator_frequency(folder, header, netlist, vdd, band, middle, f"osc_band{band}")
-            print(f"band {band:2d}: {cache[band] / 1e9:.4f} GHz at {middle:.3f} V", flush=True)
-        return cache[band]
-
-    # bisect the bands, which slow down as the code rises
-    first, last = 0, 15
-    if at_middle(first) < F_TARGET or at_middle(last) > F_TARGET:
-        raise spice.SimulationError("6.0 GHz lies outside the bands at mid-window")
-    while last - first > 1:
-        centre = (first + last) // 2
-        if at_middle(centre) >= F_TARGET:
-            first = centre
-        else:
-            last = centre
-    band = min((first, last), key=lambda code: abs(at_middle(code) - F_TARGET))
-
-    # refine by secant on the loaded oscillator
-    points = [(middle, at_middle(band))]
-    slope = F_TARGET / 1.0
-    vctrl = middle + (F_TARGET - points[0][1]) / slope
-    for step in range(6):
-        vctrl = float(np.clip(vctrl, low, high))
-        frequency = oscillator_frequency(folder, header, netlist, vdd, band, vctrl, f"osc_refine{step}")
-        points.append((vctrl, frequency))
-        print(f"band {band}: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz", flush=True)
-        if abs(frequency / F_TARGET - 1) < 2e-4:
-            return band, vctrl, slope
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        slope = (f1 - f0) / (v1 - v0)
-        vctrl += (F_TARGET - frequency) / slope
-    raise spice.SimulationError("the lock point search did not converge")
 
 
 def measure(waves, vdd, cycles):
