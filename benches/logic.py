@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""NIARA logic bench"""
+
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from niara import logic_measure  # noqa: E402
+
+RTL = ROOT / "rtl"
+BENCHES = ROOT / "tests" / "rtl"
+BANDS = ROOT / "tests" / "cases" / "vco_bands_tt.csv"
+COMPILE_SECONDS = 300
+RUN_SECONDS = 1800
+RESET_BENCH = "niara_reset_tb"
+TOP_BENCH = "niara_logic_tb"
+
+
+def folder():
+    if len(sys.argv) > 1:
+        return Path(sys.argv[1]).resolve()
+    try:
+        return Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise SystemExit("logic: give a work folder or run this bench through signoff") from None
+
+
+def run(command, log, seconds):
+    """Run a command into a log file; returns (output, return code, timed out)."""
+    try:
+        result = subprocess.run([str(part) for part in command], cwd=ROOT, capture_output=True,
+                                text=True, timeout=seconds)
+        output, code, late = result.stdout + result.stderr, result.returncode, False
+    except subprocess.TimeoutExpired as expired:
+        output = expired.stdout or ""
+        if isinstance(output, bytes):
+            output = output.decode(errors="replace")
+        code, late = -1, True
+    log.write_text(output)
+    return output, code, late
+
+
+def bench(name, sources, work):
+    """Compile and run one self-checking bench; returns (failures, output)."""
+    image = work / f"{name}.vvp"
+
+    # compile
+    built, code, late = run(["iverilog", "-g2012", "-I", BENCHES, "-o", image, "-s", name,
+                             *sources, BENCHES / f"{name}.sv"], work / f"{name}.compile.log",
+                            COMPILE_SECONDS)
+    if code != 0 or late or not image.exists():
+        print(built.rstrip(), flush=True)
+        print(f"{name}: does not compile", flush=True)
+        return 1, ""
+
+    # run
+    begun = time.time()
+    output, code, late = run(["vvp", "-n", image, f"+bands={BANDS}"], work / f"{name}.log",
+                             RUN_SECONDS)
+    count, reason = logic_measure.failures(output, code, late)
+    for line in output.splitlines():
+        if "FAIL" in line or "ERROR" in line.upper():
+            print(f"{name}: {line.strip()}", flush=True)
+    state = f"{count} failed" + (f" ({reason})" if reason else "")
+    print(f"{name}: {state} in {time.time() - begun:.0f} s", flush=True)
+    return count, output
+
+
+def main():
+    work = folder()
+    work.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise SystemExit(f"logic: {tool} is not installed")
+
+    # collect the design and the benches
+    benches = sorted(path.stem for path in BENCHES.glob("*_tb.sv"))
+    support = sorted(path for path in BENCHES.glob("*.sv") if not path.stem.endswith("_tb"))
+    sources = sorted(RTL.glob("*.sv")) + support
+    for needed in (TOP_BENCH, RESET_BENCH):
+        if needed not in benches:
+            raise SystemExit(f"logic: tests/rtl/{needed}.sv is missing")
+    print(f"{len(benches)} benches over {len(sources)} sources", flush=True)
+
+    # run every bench
+    begun = time.time()
+    total = 0
+    outputs = {}
+    for name in benches:
+        print(f"{name}: running", flush=True)
+        count, outputs[name] = bench(name, sources, work)
+        total += count
+
+    # read the two figures
+    missing = []
+    figures = {}
+    for name, bench_name in (("unknown_outputs", RESET_BENCH), ("lor_periods", TOP_BENCH)):
+        try:
+            figures[name] = logic_measure.figure(outputs[bench_name], name)
+        except logic_measure.MeasureError as error:
+            missing.append(f"{bench_name}: {error}")
+
+    print(f"failures = {total}")
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+    print(f"done in {time.time() - begun:.0f} s", flush=True)
+    if missing:
+        raise SystemExit("logic: " + "; ".join(missing))
+
+
+if __name__ == "__main__":
+    main()
