@@ -46,14 +46,14 @@ def run(command, log, seconds):
     return output, code, late
 
 
-def bench(name, sources, work):
+def bench(source, sources, work, seconds=RUN_SECONDS):
     """Compile and run one self-checking bench; returns (failures, output)."""
+    name = source.stem
     image = work / f"{name}.vvp"
 
     # compile
     built, code, late = run(["iverilog", "-g2012", "-I", BENCHES, "-o", image, "-s", name,
-                             *sources, BENCHES / f"{name}.sv"], work / f"{name}.compile.log",
-                            COMPILE_SECONDS)
+                             *sources, source], work / f"{name}.compile.log", COMPILE_SECONDS)
     if code != 0 or late or not image.exists():
         print(built.rstrip(), flush=True)
         print(f"{name}: does not compile", flush=True)
@@ -61,8 +61,7 @@ def bench(name, sources, work):
 
     # run
     begun = time.time()
-    output, code, late = run(["vvp", "-n", image, f"+bands={BANDS}"], work / f"{name}.log",
-                             RUN_SECONDS)
+    output, code, late = run(["vvp", "-n", image, f"+bands={BANDS}"], work / f"{name}.log", seconds)
     count, reason = logic_measure.failures(output, code, late)
     for line in output.splitlines():
         if "FAIL" in line or "ERROR" in line.upper():
@@ -94,7 +93,7 @@ def main():
     outputs = {}
     for name in benches:
         print(f"{name}: running", flush=True)
-        count, outputs[name] = bench(name, sources, work)
+        count, outputs[name] = bench(BENCHES / f"{name}.sv", sources, work)
         total += count
 
     # read the two figures

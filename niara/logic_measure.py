@@ -5,6 +5,7 @@ import re
 
 SUMMARY = re.compile(r"^\s*(\S+) passed, (\S+) failed\s*$")
 FIGURE = re.compile(r"^\s*(\w+) = (.*?)\s*$")
+FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+")
 
 
 class MeasureError(ValueError):
@@ -12,8 +13,11 @@ class MeasureError(ValueError):
 
 
 def summary(text):
-    """Passed and failed counts from the last line of a bench that has any text."""
-    lines = [line for line in text.splitlines() if line.strip()]
+    """Passed and failed counts from the last line a bench printed.
+
+    The simulator's own note of where $finish was called may follow the count.
+    """
+    lines = [line for line in text.splitlines() if line.strip() and not FINISH.match(line)]
     if not lines:
         raise MeasureError("the bench printed nothing")
     found = SUMMARY.match(lines[-1])

@@ -10,6 +10,7 @@ CLEAN = "niara_logic_tb\n  ok    mode off\n  FAIL  lor in track\nlor_periods = 2
 def test_summary_reads_the_last_line():
     assert lm.summary(CLEAN) == (41, 1)
     assert lm.summary("3 passed, 0 failed\n\n") == (3, 0)
+    assert lm.summary("3 passed, 2 failed\ntests/rtl/a_tb.sv:40: $finish called at 500 (1ps)\n") == (3, 2)
 
 
 def test_summary_refuses_a_missing_or_garbled_count():
