@@ -4,22 +4,25 @@
 module lock_detect (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       restart,
     input  logic       fractional,
     input  logic       near,
     input  logic       clip,
+    input  logic       \large ,
     input  logic [3:0] preload,
+    input  logic [6:0] lock_clips,
+    input  logic [6:0] loss_clips,
     output logic       lock
 );
 
-    localparam int LOCK_RUN        = 16;
-    localparam int LOSS_WINDOW     = 16;
-    localparam int LOSS_MISSES     = 4;
-    localparam int FRAC_WINDOW     = 64;
-    localparam int FRAC_LOCK_CLIPS = 4;
-    localparam int FRAC_LOSS_CLIPS = 12;
+    localparam int LOCK_RUN    = 16;
+    localparam int LOSS_WINDOW = 16;
+    localparam int LOSS_MISSES = 4;
+    localparam int FRAC_WINDOW = 64;
 
     logic                   near_meta, near_sync;
     logic                   clip_meta, clip_sync;
+    logic                   large_meta, large_sync, large_late, large_aligned;
     logic                   valid_meta, valid_sync;
     logic [3:0]             run;
     logic [LOSS_WINDOW-1:0] misses;
@@ -28,11 +31,14 @@ module lock_detect (
     logic [5:0]             window_cycle;
     logic [6:0]             clips;
     logic [6:0]             clip_total;
+    logic                   counted_clip;
     logic                   run_done, too_many_misses, window_end;
 
     // synchronise PFD results
     // The PFD updates near and clip just after the rising reference edge,
     // so both flops sample on the falling edge to stay clear of that update.
+    // A restart empties the valid pipeline, so results judged before it are
+    // dropped in the same way as after reset.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
             near_meta  <= 1'b0;
@@ -46,17 +52,37 @@ module lock_detect (
             near_sync  <= near_meta;
             clip_meta  <= clip;
             clip_sync  <= clip_meta;
-            valid_meta <= 1'b1;
-            valid_sync <= valid_meta;
+            valid_meta <= !restart;
+            valid_sync <= valid_meta && !restart;
+        end
+
+    // align the modulator flag with its clip
+    // The modulator raises the flag with the ratio of divider cycle n. That
+    // ratio sets cycle n + 1, whose closing edge meets reference edge n + 2,
+    // and the PFD holds that clip until edge n + 3. Two more falling-edge
+    // flops after the synchroniser pair the flag with the clip it explains.
+    // In lock the divider edge sits within 2 T_vco of the reference edge, so
+    // the falling-edge sample is half a reference period clear of both.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            large_meta    <= 1'b0;
+            large_sync    <= 1'b0;
+            large_late    <= 1'b0;
+            large_aligned <= 1'b0;
+        end else begin
+            large_meta    <= \large ;
+            large_sync    <= large_meta;
+            large_late    <= large_sync;
+            large_aligned <= large_late;
         end
 
     // count consecutive near cycles
-    // The count has no asynchronous reset because it loads the bench-start
-    // preload on every clock while reset is held. Nothing is counted until
-    // the synchroniser holds a real sample, because its reset value would
-    // read as a miss and clear the preload.
+    // The count has no asynchronous reset because it loads the preload on
+    // every clock while reset is held. Nothing is counted until the
+    // synchroniser holds a real sample, because its reset value would read
+    // as a miss and clear the preload.
     always_ff @(posedge clk)
-        if (!rst_n)
+        if (!rst_n || restart)
             run <= preload;
         else if (!valid_sync)
             run <= run;
@@ -81,21 +107,23 @@ module lock_detect (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             misses <= '0;
+        else if (restart)
+            misses <= '0;
         else if (valid_sync)
             misses <= misses_next;
 
     // count clips per fractional window
-    assign window_end = valid_sync && window_cycle == FRAC_WINDOW - 1;
-    assign clip_total = clips + {6'b0, clip_sync};
+    // A clip in a cycle whose own modulator error is large is excused,
+    // because the settled loop clips there by design.
+    assign counted_clip = clip_sync && !large_aligned;
+    assign window_end   = valid_sync && window_cycle == FRAC_WINDOW - 1;
+    assign clip_total   = clips + {6'b0, counted_clip};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             window_cycle <= '0;
             clips        <= '0;
-        end else if (!valid_sync) begin
-            window_cycle <= '0;
-            clips        <= '0;
-        end else if (window_end) begin
+        end else if (restart || !valid_sync || window_end) begin
             window_cycle <= '0;
             clips        <= '0;
         end else begin
@@ -107,10 +135,12 @@ module lock_detect (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             lock <= 1'b0;
+        else if (restart)
+            lock <= 1'b0;
         else if (fractional) begin
-            if (window_end && !lock && clip_total <= FRAC_LOCK_CLIPS)
+            if (window_end && !lock && clip_total <= lock_clips)
                 lock <= 1'b1;
-            else if (window_end && lock && clip_total >= FRAC_LOSS_CLIPS)
+            else if (window_end && lock && clip_total >= loss_clips)
                 lock <= 1'b0;
         end else begin
             if (!lock && run_done)
