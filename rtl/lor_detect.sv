@@ -9,24 +9,24 @@ module lor_detect (
     output logic lor
 );
 
-    // A judgement spans as many divider periods as it takes to cover one
-    // reference period with margin. The span comes from the reference edges
-    // counted over eight earlier divider periods.
-    localparam int HISTORY = 10;
+    localparam int HISTORY = 18;
 
-    logic [4:0] ref_count, ref_gray;
-    logic [4:0] seen [HISTORY];
-    logic [4:0] edges_per_eight;
-    logic [4:0] window_start;
+    logic [5:0] ref_count, ref_gray;
+    logic [5:0] seen [HISTORY];
+    logic [5:0] edges_per_sixteen;
+    logic [5:0] window_start, window_start_fall;
+    logic [5:0] seen_fall [3];
+    logic [1:0] span_fall;
     logic [1:0] span;
-    logic [3:0] fill;
+    logic [4:0] fill;
     logic       filled;
     logic       enable_meta, enable_sync;
     logic       armed, quiet, moving;
-    logic       lor_held;
+    logic       armed_fall, quiet_fall, moving_fall;
+    logic       lor_rise, lor_fall;
 
-    function automatic logic [4:0] to_binary(input logic [4:0] gray);
-        for (int i = 4; i >= 0; i--)
+    function automatic logic [5:0] to_binary(input logic [5:0] gray);
+        for (int i = 5; i >= 0; i--)
             to_binary[i] = ^(gray >> i);
     endfunction
 
@@ -40,8 +40,8 @@ module lor_detect (
             ref_count <= '0;
             ref_gray  <= '0;
         end else begin
-            ref_count <= ref_count + 5'd1;
-            ref_gray  <= (ref_count + 5'd1) ^ ((ref_count + 5'd1) >> 1);
+            ref_count <= ref_count + 6'd1;
+            ref_gray  <= (ref_count + 6'd1) ^ ((ref_count + 6'd1) >> 1);
         end
 
     // sample the count on every divider edge
@@ -63,7 +63,7 @@ module lor_detect (
         if (!rst_n)
             fill <= '0;
         else if (!filled)
-            fill <= fill + 4'd1;
+            fill <= fill + 5'd1;
 
     assign filled = fill == HISTORY;
 
@@ -80,45 +80,77 @@ module lor_detect (
     assign armed = enable_sync && filled;
 
     // choose the judgement span
-    // With E reference edges counted over eight divider periods P, 8P lies
-    // between (E - 1) and (E + 1) reference periods. One period is judged when
-    // E >= 10 (P >= 4.5 ns), two when E >= 6 (P >= 2.5 ns), else three, so
-    // every span exceeds a reference period by at least 0.5 ns and the
-    // decision comes within 16 ns down to P = 8 ns.
-    assign edges_per_eight = to_binary(seen[1]) - to_binary(seen[HISTORY-1]);
+    // A judgement covers 1 to 3 divider periods P, enough to hold a reference
+    // period with margin. With E reference edges counted over 16 earlier
+    // periods, 16 P lies within one reference period of E. E >= 21 gives one
+    // period (P >= 5 ns), E >= 15 two (P >= 3.5 ns), else three. The longest
+    // span that still decides within 16 ns is taken, because a span that is
+    // long in periods also rides out a faster divider after a band change.
+    assign edges_per_sixteen = to_binary(seen[1]) - to_binary(seen[HISTORY-1]);
 
     always_ff @(posedge div_clk or negedge rst_n)
         if (!rst_n)
             span <= 2'd3;
-        else if (!filled || edges_per_eight <= 5'd5)
+        else if (!filled || edges_per_sixteen <= 6'd14)
             span <= 2'd3;
-        else if (edges_per_eight <= 5'd9)
+        else if (edges_per_sixteen <= 6'd20)
             span <= 2'd2;
         else
             span <= 2'd1;
 
-    assign window_start = seen[span - 2'd1];
-
-    // judge the reference
+    // judge the reference on both divider edges
     // quiet compares the live count with the sample that opened the span, so
     // lor rises on the edge that closes the first empty span. While the
-    // reference runs, the span holds an edge at least 0.5 ns before it
-    // closes. That edge's Gray bit differs from window_start and is stable,
-    // so the equality stays low while a second edge coincides with the
-    // divider edge, as it does in lock. lor falls on sampled values only.
-    assign quiet  = ref_gray == window_start;
-    assign moving = seen[0] != seen[1];
+    // reference runs, every span holds an edge at least 0.5 ns before it
+    // closes. That edge's Gray bit differs from the opening sample and is
+    // stable, so the equality stays low while a second edge coincides with
+    // the divider edge, as it does in lock. lor falls on sampled values only.
+    //
+    // The falling edge comes two or three VCO periods after the rising one.
+    // Judging spans that end on it as well cuts the worst delay from 2P to
+    // about 2P less that high time, which brings 120 to 125 MHz inside 16 ns.
+    assign window_start = seen[span - 2'd1];
+    assign quiet        = ref_gray == window_start;
+    assign moving       = seen[0] != seen[1];
 
     always_ff @(posedge div_clk or negedge rst_n)
         if (!rst_n)
-            lor_held <= 1'b0;
+            lor_rise <= 1'b0;
         else if (!armed)
-            lor_held <= 1'b0;
-        else if (lor_held)
-            lor_held <= !moving;
+            lor_rise <= 1'b0;
+        else if (lor_rise)
+            lor_rise <= !moving;
         else
-            lor_held <= quiet;
+            lor_rise <= quiet;
 
-    assign lor = lor_held && enable;
+    always_ff @(negedge div_clk or negedge rst_n)
+        if (!rst_n) begin
+            for (int i = 0; i < 3; i++)
+                seen_fall[i] <= '0;
+            span_fall  <= 2'd3;
+            armed_fall <= 1'b0;
+        end else begin
+            seen_fall[0] <= ref_gray;
+            seen_fall[1] <= seen_fall[0];
+            seen_fall[2] <= seen_fall[1];
+            span_fall    <= span;
+            armed_fall   <= armed;
+        end
+
+    assign window_start_fall = seen_fall[span_fall - 2'd1];
+    assign quiet_fall        = ref_gray == window_start_fall;
+    assign moving_fall       = seen_fall[0] != seen_fall[1];
+
+    always_ff @(negedge div_clk or negedge rst_n)
+        if (!rst_n)
+            lor_fall <= 1'b0;
+        else if (!armed_fall)
+            lor_fall <= 1'b0;
+        else if (lor_fall)
+            lor_fall <= !moving_fall;
+        else
+            lor_fall <= quiet_fall;
+
+    assign lor = (lor_rise || lor_fall) && enable;
 
 endmodule
