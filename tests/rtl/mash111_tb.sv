@@ -16,21 +16,24 @@ module mash111_tb;
     logic              clk = 1'b0;
     logic              rst_n = 1'b0;
     logic              enable = 1'b0;
+    logic              freeze = 1'b0;
     logic              dither_en = 1'b0;
     logic [15:0]       frac = '0;
     logic [4:0]        ni = 5'd24;
     logic signed [3:0] y;
     logic [4:0]        ratio;
+    logic              \large ;
 
     // textbook modulator state
     int model_acc1, model_acc2, model_acc3;
     int model_c2_last, model_c3_last, model_c3_before;
     int model_out [LATENCY];
+    int model_in [LATENCY];
 
     logic signed [3:0] trace_off [MODEL_CYCLES];
     logic signed [3:0] trace_on [MODEL_CYCLES];
-    logic [15:0]       fractions [6] = '{16'd1, 16'd1024, 16'd12345, 16'd32768, 16'd43690,
-                                         16'd65535};
+    logic [15:0]       fractions [8] = '{16'd1, 16'd1024, 16'd12345, 16'd16384, 16'd32768,
+                                         16'd43690, 16'd49152, 16'd65535};
 
     mash111 dut (.*);
 
@@ -104,8 +107,10 @@ module mash111_tb;
         model_c2_last   = 0;
         model_c3_last   = 0;
         model_c3_before = 0;
-        for (int k = 0; k < LATENCY; k++)
+        for (int k = 0; k < LATENCY; k++) begin
             model_out[k] = 0;
+            model_in[k]  = 0;
+        end
     endtask
 
     // step three cascaded accumulators and cancel their errors
@@ -131,22 +136,34 @@ module mash111_tb;
         return out;
     endfunction
 
-    // compare y and the ratio with the textbook modulator cycle by cycle
+    // compare y, the ratio and the large-error flag with the textbook modulator
+    // The phase error is the running sum of 65536 y less the input that the
+    // same output carries, in units of 1/65536 T_vco.
     task automatic run_model(input logic [4:0] integer_part, input logic [15:0] fraction,
                              input logic dither);
-        int expected, mismatches, first_bad;
+        int     expected, mismatches, first_bad, flag_mismatches, large_cycles, dither_bit;
+        longint phase, worst;
         start(integer_part, fraction, dither);
         model_reset();
-        mismatches = 0;
-        first_bad  = -1;
+        mismatches      = 0;
+        flag_mismatches = 0;
+        large_cycles    = 0;
+        first_bad       = -1;
+        phase           = 0;
+        worst           = 0;
 
         for (int n = 0; n < MODEL_CYCLES; n++) begin
             // The model takes the design's own dither bit for the coming edge,
             // so the LFSR is checked separately by its period.
             expected = model_out[LATENCY - 1];
-            for (int k = LATENCY - 1; k > 0; k--)
+            phase   += 65536 * expected - model_in[LATENCY - 1];
+            for (int k = LATENCY - 1; k > 0; k--) begin
                 model_out[k] = model_out[k - 1];
-            model_out[0] = model_step(fraction, dut.dither === 1'b1);
+                model_in[k]  = model_in[k - 1];
+            end
+            dither_bit   = dut.dither === 1'b1;
+            model_out[0] = model_step(fraction, dither_bit);
+            model_in[0]  = fraction + dither_bit;
 
             @(negedge clk);
             if (dither)
@@ -158,14 +175,75 @@ module mash111_tb;
                 if (first_bad < 0)
                     first_bad = n;
             end
+            if (\large !== (phase > 65536 || phase < -65536))
+                flag_mismatches++;
+            if (\large === 1'b1)
+                large_cycles++;
+            if (phase > worst)
+                worst = phase;
+            if (-phase > worst)
+                worst = -phase;
         end
 
-        $display("  NI %0d F %0d dither %0d: %0d of %0d cycles differ", integer_part, fraction,
-                 dither, mismatches, MODEL_CYCLES);
+        $display("  NI %0d F %0d dither %0d: %0d of %0d cycles differ, largest phase error %.3f T_vco, large on %0d cycles",
+                 integer_part, fraction, dither, mismatches, MODEL_CYCLES, real'(worst) / 65536.0,
+                 large_cycles);
         if (mismatches > 0)
             $display("  first difference on cycle %0d", first_bad);
         check(mismatches == 0, $sformatf("y matches the textbook model NI %0d F %0d dither %0d",
                                          integer_part, fraction, dither));
+        check(flag_mismatches == 0 && worst < 2 * 65536,
+              $sformatf("large follows the phase error over 1.0 T_vco NI %0d F %0d dither %0d",
+                        integer_part, fraction, dither));
+    endtask
+
+    // freeze the modulator part way through and compare with a free run
+    task automatic run_freeze();
+        logic signed [3:0] free_run [600];
+        logic signed [3:0] held_y;
+        logic [15:0]       held_acc1;
+        logic [22:0]       held_lfsr;
+        bit                still, same;
+
+        // record a free run from reset
+        @(negedge clk);
+        rst_n = 1'b0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        start(5'd20, 16'd12345, 1'b1);
+        for (int n = 0; n < 600; n++) begin
+            @(negedge clk);
+            free_run[n] = y;
+        end
+
+        // repeat it with 100 frozen cycles after cycle 200
+        @(negedge clk);
+        rst_n = 1'b0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        start(5'd20, 16'd12345, 1'b1);
+        same = 1'b1;
+        for (int n = 0; n < 200; n++) begin
+            @(negedge clk);
+            same &= y === free_run[n];
+        end
+        freeze    = 1'b1;
+        held_y    = y;
+        held_acc1 = dut.acc1;
+        held_lfsr = dut.lfsr;
+        still     = 1'b1;
+        for (int n = 0; n < 100; n++) begin
+            @(negedge clk);
+            still &= y === held_y && ratio === 5'd20 + 5'(held_y) && dut.acc1 === held_acc1
+                  && dut.lfsr === held_lfsr;
+        end
+        freeze = 1'b0;
+        for (int n = 200; n < 600; n++) begin
+            @(negedge clk);
+            same &= y === free_run[n];
+        end
+        check(still, "freeze holds y, the ratio, the accumulators and the LFSR");
+        check(same, "a frozen run resumes the free-running sequence");
     endtask
 
     // time the dither LFSR until its state repeats
@@ -257,6 +335,10 @@ module mash111_tb;
                      MODEL_CYCLES);
             check(changed > 0, $sformatf("dither changes y at F %0d", fractions[k]));
         end
+
+        // freeze part way
+        $display("freeze");
+        run_freeze();
 
         // run the LFSR through its period
         $display("dither LFSR period");
