@@ -64,7 +64,7 @@ def bench(source, sources, work, seconds=RUN_SECONDS):
     output, code, late = run(["vvp", "-n", image, f"+bands={BANDS}"], work / f"{name}.log", seconds)
     count, reason = logic_measure.failures(output, code, late)
     for line in output.splitlines():
-        if "FAIL" in line or "ERROR" in line.upper():
+        if "FAIL" in line:
             print(f"{name}: {line.strip()}", flush=True)
     state = f"{count} failed" + (f" ({reason})" if reason else "")
     print(f"{name}: {state} in {time.time() - begun:.0f} s", flush=True)

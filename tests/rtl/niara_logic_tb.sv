@@ -49,6 +49,7 @@ module niara_logic_tb;
     int  edges = 0;
     real worst_lor = 0.0;
     int  lor_cases = 0;
+    int  return_edge = 0;
 
     niara_logic dut (.*);
 
@@ -296,7 +297,9 @@ module niara_logic_tb;
 
         // resume on the reference grid
         ref_running = 1'b1;
-        repeat (16) @(posedge ref_clk);
+        @(posedge ref_clk);
+        return_edge = edges;
+        repeat (15) @(posedge ref_clk);
         check(lor === 1'b0, $sformatf("%s: lor low once the reference returns", name));
     endtask
 
@@ -428,6 +431,27 @@ module niara_logic_tb;
         end
         order_check("fractional retunes");
 
+        // loss of lock in track, fractional then integer
+        $display("loss of lock");
+        for (int k = 0; k < 2; k++) begin
+            string name;
+            name = k ? "integer" : "fractional";
+            if (k) begin
+                set_frequency(20, 0, error);
+                wait_mode(TRACK, PRESET_CYCLES + SEARCH_LIMIT + LOCK_LIMIT, waited);
+            end
+            toggles = acq_toggles;
+            stub.jammed = 1'b1;
+            for (waited = 0; waited < 200 && lock; waited++)
+                @(posedge ref_clk);
+            check(!lock && acq_en && trk_en, $sformatf("%s: lock lost after %0d bad cycles, both pumps on", name, waited));
+            mode_of(mode);
+            check(mode == ACQUIRE, $sformatf("%s: loss of lock returns to acquire (mode %0d)", name, mode));
+            stub.jammed = 1'b0;
+            wait_mode(TRACK, LOCK_LIMIT, waited);
+            check(waited >= 0 && acq_toggles - toggles == 2, $sformatf("%s: lock again", name));
+        end
+
         // reference gap in track, then loss of lock
         $display("reference gap in track");
         toggles = acq_toggles;
@@ -485,7 +509,8 @@ module niara_logic_tb;
         mode_of(mode);
         check(mode == PRESET, $sformatf("preset resumes after the gap (mode %0d)", mode));
         wait_mode(SEARCH, PRESET_CYCLES + 50, waited);
-        check(waited >= PRESET_CYCLES - 40, $sformatf("preset restarted after the gap (%0d more cycles)", waited));
+        waited = edges - return_edge;
+        check(waited >= PRESET_CYCLES - BIAS_CYCLES, $sformatf("preset restarted after the gap (%0d more cycles)", waited));
 
         for (int step = 0; step < 4; step++) begin
             band_before = band;
