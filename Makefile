@@ -10,7 +10,7 @@ leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(addprefix build/xschem/,$(addsuffix .spice,$(leaves)))
 rtl := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl test check loop behavioural signoff clean
+.PHONY: all netlist rtl test check loop loop-full behavioural signoff clean
 
 all: netlist rtl
 
@@ -41,9 +41,14 @@ build/rtl/loop_logic.vvp: $(rtl)
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# run the transistor loop at the typical corner
+# run the loop bench (settling run and lock run) at the typical corner
 loop: all
 	signoff sim $(CONFIG) loop --corner tt
+
+# run the single full transistor loop at one corner, outside CI
+CORNER ?= tt
+loop-full: all
+	NIARA_LOOP_FORM=full signoff sim $(CONFIG) loop --corner $(CORNER) --out build/work/loop-full-$(CORNER)
 
 # close the loop on behavioural blocks, to size the filter
 behavioural:

@@ -4,8 +4,10 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from niara import loop_measure, spice  # noqa: E402
-from niara.oscillator import lock_point, vco_frequency  # noqa: E402
+from niara.oscillator import (frequency_table, lock_point, oscillator_frequency, table_frequency,  # noqa: E402
+                              vco_frequency)
 from niara.phase_measure import min_phase_pct  # noqa: E402
 
 N = 24
@@ -25,9 +28,26 @@ PHASE_STEP = 50e-12
 EDGE = 20e-12
 SETTLE_LIMIT = 20e-12
 START_ERROR_LIMIT = 0.1
-LOCK_PRELOAD = 8
-CYCLES = 32
+WORKERS = 3
+
+# settling run
+SETTLE_CYCLES = 42
+SETTLE_STEP = "5p"
+TABLE_OFFSETS = (-0.2, -0.12, -0.06, -0.03, 0.03, 0.06, 0.12, 0.2)
+
+# lock run on the whole transistor deck
+LOCK_CYCLES = 10
+LOCK_PRELOAD = 14
+STEP_CYCLE = 7
+STEP = 20e-12
+SIGN_TOLERANCE = 0.05e-12
+
+# single transistor run of the whole settling, outside CI
+FULL_CYCLES = 32
+FULL_PRELOAD = 8
+
 LEVELS = ("pfd", "vco", "mmd")
+WRAPPER = ROOT / "benches" / "niara_logic_cosim.sv"
 
 
 def environment():
@@ -42,9 +62,41 @@ def environment():
     return folder, header, netlist, vdd, os.environ.get("SIGNOFF_CORNER", "tt")
 
 
-def deck(header, netlist, band, vctrl, rest, stop, data, reference_delay=None, reset_held=False):
-    """The loop deck: analog top in transistors, logic through d_cosim, bench drivers and loads."""
-    lines = ["NIARA loop at N = 24", f".include {header}", f".include {netlist}"]
+def compile_logic(folder, name, sources, **parameters):
+    """Compile the wrapper and niara_logic for d_cosim, with the run's parameters."""
+    image = Path(folder) / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", "niara_logic_cosim"]
+    command += [f"-Pniara_logic_cosim.{key}={value}" for key, value in parameters.items()]
+    command += [str(WRAPPER)] + [str(source) for source in sources]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise spice.SimulationError(f"the logic does not compile for {name}:\n{done.stdout}{done.stderr}")
+    return image
+
+
+def reference_source(edges, stop):
+    """PWL reference whose rising edges cross mid-swing at the given times."""
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - EDGE / 2:.6e} 0", f"{edge + EDGE / 2:.6e} {{vdd}}",
+                   f"{edge + T_REF / 2 - EDGE / 2:.6e} {{vdd}}", f"{edge + T_REF / 2 + EDGE / 2:.6e} 0"]
+    points.append(f"{stop:.6e} 0")
+    return "vref ref_src 0 pwl(" + " ".join(points) + ")"
+
+
+def reference_edges(first, cycles, step_cycle=None, step=0.0):
+    """Reference edge times, shifted by step from edge step_cycle on."""
+    edges = first + T_REF * np.arange(cycles + 1)
+    if step_cycle is not None:
+        edges[step_cycle:] += step
+    return edges
+
+
+def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behavioural=None):
+    """The loop deck: the analog top in transistors, or its core around a behavioural oscillator and
+    divider, with the logic through d_cosim and bench drivers and loads."""
+    title = "NIARA settling run" if behavioural else "NIARA loop on transistors"
+    lines = [f"{title} at N = {N}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / 'spice' / (level + '.sp')}" for level in LEVELS]
     lines.append(f".include {ROOT / 'spice' / 'niara_analog.sp'}")
 
@@ -62,42 +114,44 @@ def deck(header, netlist, band, vctrl, rest, stop, data, reference_delay=None, r
     lines += ["vip vdd_ip 0 {vdd}", "vbench vdd_b 0 {vdd}"]
 
     # reference through a source impedance and a receiver
-    if reference_delay is None:
-        lines.append("vref ref_src 0 0")
-    else:
-        lines.append(f"vref ref_src 0 pulse(0 {{vdd}} {reference_delay:.6e} {EDGE:.3e} {EDGE:.3e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})")
-    lines += ["rref ref_src ref_in 200", "cref ref_in 0 1f", "xref_rx ref_in ref vdd_b 0 bench_driver"]
-
-    # reset with a falling edge, so the logic's asynchronous resets fire, released at 0.5 ns unless held
-    release = "" if reset_held else " 0.5n 0 0.52n {vdd}"
-    reset = "vrst rst_a 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0" + release + ")"
-    lines.append(reset)
+    lines += [reference_source(edges, stop), "rref ref_src ref_in 200", "cref ref_in 0 1f",
+              "xref_rx ref_in ref vdd_b 0 bench_driver"]
 
     # logic
-    ni = [(N >> bit) & 1 for bit in range(4, -1, -1)]
-    preload = [(LOCK_PRELOAD >> bit) & 1 for bit in range(3, -1, -1)]
-    constants = ["d_one" if bit else "d_zero" for bit in ni] + ["d_zero"] * 17 + ["d_one" if bit else "d_zero" for bit in preload]
+    outputs = ["d_r4", "d_r3", "d_r2", "d_r1", "d_r0", "d_b3", "d_b2", "d_b1", "d_b0", "d_preset", "d_acq",
+               "d_trk", "d_clken", "d_biaspd", "d_lock", "d_lor", "d_calfail", "d_model"]
+    edge_pin = "d_vco" if behavioural else "d_div"
     lines += [
-        "aclocks [ref div_clk] [d_ref d_div] clock_adc",
-        "aflags [rst_a clip near] [d_rst d_clip d_near] data_adc",
-        "aone d_one logic_one",
-        "azero d_zero logic_zero",
-        f"alogic [d_ref d_div d_rst d_clip d_near {' '.join(constants)}] "
-        "[d_r4 d_r3 d_r2 d_r1 d_r0 d_acq d_trk d_lock d_clken] null loop_logic",
-        "aout [d_r4 d_r3 d_r2 d_r1 d_r0 d_acq d_trk d_lock d_clken] [r4 r3 r2 r1 r0 acq_a trk_a lock clken_a] logic_dac",
-        f".model loop_logic d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT / 'build' / 'rtl' / 'loop_logic.vvp'}\"] delay=1p",
+        "aclocks [ref] [d_ref] clock_adc",
+        "aflags [clip near] [d_clip d_near] data_adc",
+        f"alogic [d_ref {edge_pin} d_clip d_near] [{' '.join(outputs)}] null niara_logic",
+        "aout [d_r4 d_r3 d_r2 d_r1 d_r0 d_acq d_trk d_lock d_clken d_preset d_biaspd d_lor] "
+        "[r4 r3 r2 r1 r0 acq_a trk_a lock clken_a preset_l biaspd_l lor] logic_dac",
+        f".model niara_logic d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"] delay=1p",
         ".model clock_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         ".model data_adc adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)",
         ".model logic_dac dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)",
-        ".model logic_one d_pullup",
-        ".model logic_zero d_pulldown",
     ]
-    for bit in range(5):
-        lines.append(f"xdrive_r{bit} r{bit} p{bit} vdd_b 0 bench_driver")
-    for source, port in (("acq_a", "acq_en"), ("trk_a", "trk_en"), ("clken_a", "clk_en")):
+    if behavioural:
+        voltages, frequencies = behavioural["table"]
+        lines += [
+            "aosc vctrl d_vco oscillator",
+            ".model oscillator d_osc(cntl_array=[" + " ".join(f"{value:.6f}" for value in voltages) + "] "
+            "freq_array=[" + " ".join(f"{value:.6e}" for value in frequencies) + "] "
+            "duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
+            "adivider [d_model] [model_a] logic_dac",
+            "xdrive_div model_a div_clk vdd_b 0 bench_driver",
+        ]
+    else:
+        lines.append("adivider [div_clk] [d_div] clock_adc")
+    # The core has no divider or output gate, so the settling run drives only the pumps.
+    drives = [("acq_a", "acq_en"), ("trk_a", "trk_en")]
+    if not behavioural:
+        drives += [(f"r{bit}", f"p{bit}") for bit in range(5)] + [("clken_a", "clk_en")]
+    for source, port in drives:
         lines.append(f"xdrive_{port} {source} {port} vdd_b 0 bench_driver")
 
-    # band code and static controls
+    # band code, preset and bias power-down held by the bench, the logic's own outputs only watched
     for bit in range(4):
         level = "{vdd}" if (band >> bit) & 1 else "0"
         lines += [f"vband{bit} band{bit}_a 0 {level}", f"xdrive_b{bit} band{bit}_a b{bit} vdd_b 0 bench_driver"]
@@ -105,43 +159,74 @@ def deck(header, netlist, band, vctrl, rest, stop, data, reference_delay=None, r
               "vpd pd_a 0 0", "xdrive_pd pd_a pd vdd_b 0 bench_driver"]
 
     # the IP, its output load and the logic's input loads
-    lines += [
-        "xip ref p0 p1 p2 p3 p4 b0 b1 b2 b3 acq_en trk_en clk_en preset pd div_clk clip near clk_out vctrl vdd_ip 0 niara_analog",
-        "cload clk_out 0 20f",
-        "cdiv_in div_clk 0 1f",
-        "cflag_in clip 0 0.5f",
-        "cnear_in near 0 0.5f",
-    ]
+    if behavioural:
+        prefix = "xcore."
+        lines.append("xcore ref div_clk b0 b1 b2 b3 acq_en trk_en preset pd clip near vctrl vbn_ring vdd_ip 0 niara_core")
+    else:
+        prefix = "xip.xcore."
+        lines.append("xip ref p0 p1 p2 p3 p4 b0 b1 b2 b3 acq_en trk_en clk_en preset pd div_clk clip near "
+                     "clk_out vctrl vdd_ip 0 niara_analog")
+        lines.append("cload clk_out 0 20f")
+    lines += ["cdiv_in div_clk 0 1f", "cflag_in clip 0 0.5f", "cnear_in near 0 0.5f"]
 
     # start at the locked control voltage
-    lines.append(f".ic v(vctrl)={vctrl:.6f} v(xip.xlf.c1)={vctrl:.6f} v(xip.vco_p)=0 v(xip.vco_n)={{vdd}}")
+    lines.append(f".ic v(vctrl)={vctrl:.6f} v({prefix}xlf.c1)={vctrl:.6f}")
+    if not behavioural:
+        lines.append(".ic v(xip.vco_p)=0 v(xip.vco_n)={vdd}")
     for node, value in sorted(rest.items()):
-        if node != "xlf.c1":
-            lines.append(f".ic v(xip.{node})={value:.6f}")
+        if node == "xlf.c1":
+            continue
+        if node.startswith("xmmd."):
+            if not behavioural:
+                lines.append(f".ic v(xip.{node})={value:.6f}")
+        elif node == "vbn_ring":
+            lines.append(f".ic v({'' if behavioural else 'xip.'}vbn_ring)={value:.6f}")
+        else:
+            lines.append(f".ic v({prefix}{node})={value:.6f}")
+
+    probes = "v(ref) v(div_clk) v(vctrl) v(acq_en) v(trk_en) v(lock) v(preset_l) v(biaspd_l) v(lor)"
+    if not behavioural:
+        probes += " v(xip.vco_p) v(clk_out) i(vip)"
     lines += [
         ".option method=gear",
-        f".tran 1p {stop:.6e} 0 2p",
+        f".tran 1p {stop:.6e} 0 {behavioural['step'] if behavioural else '2p'}",
         ".control",
         "run",
         "rusage traniter trantime tranpoints",
-        f"wrdata {data} v(ref) v(div_clk) v(xip.vco_p) v(clk_out) v(vctrl) v(acq_en) v(lock) i(vip)",
+        f"wrdata {data} {probes}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-COLUMNS = ("ref", "div", "vco", "clk_out", "vctrl", "acq_en", "lock", "i_vdd")
+COLUMNS = ("ref", "div", "vctrl", "acq_en", "trk_en", "lock", "preset", "bias_pd", "lor")
+TRANSISTOR_COLUMNS = COLUMNS + ("vco", "clk_out", "i_vdd")
 
 
-def simulate(folder, name, text, minutes=60):
-    """Run one deck and return its waveforms, wall time and time points."""
+def simulate(folder, name, text, columns, minutes=60):
+    """Run one deck and return its waveforms, log, wall time and time points."""
     start = time.monotonic()
     log = spice.run(text, folder, name, minutes)
     seconds = time.monotonic() - start
-    waves = spice.read_wrdata(Path(folder) / f"{name}.txt", COLUMNS)
+    waves = spice.read_wrdata(Path(folder) / f"{name}.txt", columns)
     points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
-    return waves, seconds, int(points[1]) if points else len(waves["time"])
+    return waves, log, seconds, int(points[1]) if points else len(waves["time"])
+
+
+def boot_state(log, band):
+    """The logic's state when its boot clock stopped, from the wrapper's message in the log."""
+    match = re.search(r"boot done at (\d+) ps, acq_en (\S) trk_en (\S) band (\d+) ratio (\d+)", log)
+    if not match:
+        raise spice.SimulationError("the logic printed no boot message")
+    if "refused" in log:
+        raise spice.SimulationError("the logic refused a register write")
+    boot = {"ps": int(match[1]), "acq_en": match[2], "trk_en": match[3], "band": int(match[4]),
+            "ratio": int(match[5])}
+    if boot["band"] != band or boot["ratio"] != N:
+        raise spice.SimulationError(f"the logic booted with band {boot['band']} and ratio {boot['ratio']}, "
+                                    f"not {band} and {N}")
+    return boot
 
 
 REST = """NIARA blocks at rest, {part}
@@ -185,7 +270,7 @@ def kept(name):
     return "#" not in name and (name.startswith("x") or name in INNER)
 
 
-def rest_point(folder, header, netlist, band, vctrl):
+def rest_point(folder, header, netlist, band, vctrl, workers=1):
     """Node voltages of every block but the ring and the output stage, at rest, as .ic values.
 
     The whole loop has no operating point that ngspice finds, so the loop's own operating point
@@ -193,8 +278,9 @@ def rest_point(folder, header, netlist, band, vctrl):
     """
     bands = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
     ratio = " ".join("high" if (N >> bit) & 1 else "low" for bit in range(5))
-    values = {}
-    for index, (part, body) in enumerate(REST_PARTS):
+
+    def solve(index):
+        part, body = REST_PARTS[index]
         text = REST.format(part=part, header=header, netlist=netlist, root=ROOT, vctrl=vctrl,
                            body=body.format(ratio=ratio), analysis=OPERATING_POINT)
         log = spice.run_op(text, folder, f"rest{index}")
@@ -205,7 +291,12 @@ def rest_point(folder, header, netlist, band, vctrl):
                 found[match[1]] = float(match[2])
         if not found:
             raise spice.SimulationError(f"the operating point of the {part} printed no node")
-        values.update(found)
+        return found
+
+    values = {}
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(REST_PARTS)))) as pool:
+        for found in pool.map(solve, range(len(REST_PARTS))):
+            values.update(found)
 
     # settle the PFD at the bias just found
     raw = Path(folder) / "rest_pfd.raw"
@@ -220,42 +311,131 @@ def rest_point(folder, header, netlist, band, vctrl):
     return values
 
 
-def measure(waves, vdd, cycles):
-    """Loop figures from the closed run."""
-    t = waves["time"]
-    reference = loop_measure.crossings(t, waves["ref"], vdd / 2)
-    divider = loop_measure.crossings(t, waves["div"], vdd / 2)
-    errors = loop_measure.phase_errors(reference, divider)[:cycles]
-    settle = loop_measure.settle_cycles(errors, SETTLE_LIMIT)
-    lock_rise = loop_measure.crossings(t, waves["lock"], vdd / 2)
-    flag = loop_measure.flag_cycles(reference, lock_rise[0] if lock_rise.size else None)
-    acq_fall = loop_measure.crossings(t, waves["acq_en"], vdd / 2, rising=False)
-    return errors, settle, flag, acq_fall
+DIVIDER = """NIARA divider on the loaded oscillator
+.include {header}
+.include {netlist}
+.include {root}/spice/vco.sp
+.include {root}/spice/mmd.sp
+vip vdd_ip 0 {{vdd}}
+vctl vctrl 0 {vctrl:.6f}
+vpd pd 0 0
+vclken clk_en 0 0
+vlow low 0 0
+vhigh high 0 {{vdd}}
+xbias pd vbn vbp vpreset vdd_ip 0 bias
+xring_bias vbp vbn_ring vdd_ip 0 ring_bias
+xvco vctrl {bands} vbn_ring vco_p vco_n vdd_ip 0 vco
+xmmd vco_p {ratio} div_clk vdd_ip 0 mmd
+xob vco_p vco_n clk clk_out_int vdd_ip 0 outbuf
+xgate clk clk_en clk_out vdd_ip 0 clkgate
+cload clk_out 0 20f
+cdiv div_clk 0 1f
+.option rshunt=1e9
+.ic v(vco_p)=0 v(vco_n)={{vdd}}
+.option method=trap
+.tran 1p {stop:.6e} 0 2p
+.control
+run
+wrdata {data} v(vco_p) v(div_clk)
+.endc
+.end
+"""
 
 
-def main():
-    parser = argparse.ArgumentParser(description="NIARA loop bench")
-    parser.add_argument("--cycles", type=int, default=CYCLES)
-    arguments = parser.parse_args()
-    folder, header, netlist, vdd, corner = environment()
-    print(f"loop bench at {corner}, {vdd} V", flush=True)
+def divider_run(folder, header, netlist, vdd, band, vctrl):
+    """Delay of the transistor divider at ratio N on the loaded oscillator at the lock point."""
+    bands = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
+    ratio = " ".join("high" if (N >> bit) & 1 else "low" for bit in range(5))
+    stop = 1e-9 + 2.3 * N / F_TARGET
+    text = DIVIDER.format(header=header, netlist=netlist, root=ROOT, vctrl=vctrl, bands=bands, ratio=ratio,
+                          stop=stop, data="divider.txt")
+    spice.run(text, folder, "divider")
+    waves = spice.read_wrdata(Path(folder) / "divider.txt", ("vco", "div"))
+    oscillator = loop_measure.crossings(waves["time"], waves["vco"], vdd / 2)
+    divider = loop_measure.crossings(waves["time"], waves["div"], vdd / 2)
+    oscillator = oscillator[oscillator > 0.5e-9]
+    divider = divider[divider > 1e-9]
+    if divider.size < 2:
+        raise spice.SimulationError("the divider run made fewer than two output edges")
+    errors, counts = loop_measure.count_errors(oscillator, divider, N)
+    if errors:
+        raise spice.SimulationError(f"the divider run counted {counts.tolist()}, not {N}")
+    return float(np.mean(loop_measure.divider_delay(oscillator, divider)))
 
-    # find the locked control voltage at this corner
-    band, vctrl, slope = lock_point(folder, header, netlist, vdd)
-    print(f"lock_band = {band}")
-    print(f"lock_vctrl = {vctrl:.5f}")
 
-    # time the first divider edge and the reference path, with the pumps parked
+def power_mw(waves, vdd, window):
+    inside = (waves["time"] >= window[0]) & (waves["time"] <= window[1])
+    return -1e3 * vdd * np.trapezoid(waves["i_vdd"][inside], waves["time"][inside]) / (window[1] - window[0])
+
+
+def watched_low(waves, vdd, after, names):
+    """Fail if a logic output that the bench holds low for the IP rose in the logic after boot."""
+    late = waves["time"] > after
+    for name in names:
+        if np.any(waves[name][late] > vdd / 2):
+            raise spice.SimulationError(f"the logic raised {name} during the run")
+
+
+def settling_run(folder, header, netlist, vdd, band, vctrl, rest, table, delay, sources):
+    """Behavioural oscillator and divider around the transistor core: flag and settle cycles."""
+    fit = {"table": table, "step": SETTLE_STEP}
+    start = table_frequency(table, vctrl)
+    start_error = 100 * (start / F_TARGET - 1)
+    print(f"settling run: start {start / 1e9:.5f} GHz from the fitted table, {start_error:+.4f} %", flush=True)
+    if abs(start_error) > START_ERROR_LIMIT:
+        raise SystemExit(f"loop: the settling run starts {start_error:.3f} % off 6.0 GHz, over {START_ERROR_LIMIT} %")
+    delay_ps = int(round(1e12 * delay))
+
+    # find the first divider edge at the PFD with the logic left off
+    image = compile_logic(folder, "logic_settle_probe", sources, NI=N, MANUAL_BAND=band, ENABLE=0,
+                          MODEL_DIVIDER=1, DIVIDER_DELAY=delay_ps)
     probe = 1.0e-9
-    stop = 8e-9
+    stop = probe + 2 * N / F_TARGET
+    waves, log, seconds, points = simulate(folder, "settle_probe",
+                                           deck(header, netlist, band, vctrl, rest, stop, "settle_probe.txt", image,
+                                                [probe], behavioural=fit), COLUMNS)
+    divider = loop_measure.crossings(waves["time"], waves["div"], vdd / 2)
+    reference = loop_measure.crossings(waves["time"], waves["ref"], vdd / 2)
+    if divider.size == 0 or reference.size == 0:
+        raise spice.SimulationError("the settling probe shows no divider or reference edge")
+    path = reference[0] - probe
+    print(f"settling probe: reference path {1e12 * path:.1f} ps, first divider edge {1e9 * divider[0]:.4f} ns "
+          f"({points} points in {seconds:.0f} s)", flush=True)
+
+    # close the loop with the reference 50 ps ahead of the divider at the PFD
+    first = divider[0] - PHASE_STEP - path
+    stop = first + (SETTLE_CYCLES + 0.5) * T_REF
+    image = compile_logic(folder, "logic_settle", sources, NI=N, MANUAL_BAND=band, ENABLE=1, MODEL_DIVIDER=1,
+                          DIVIDER_DELAY=delay_ps)
+    waves, log, seconds, points = simulate(folder, "settle",
+                                           deck(header, netlist, band, vctrl, rest, stop, "settle.txt", image,
+                                                reference_edges(first, SETTLE_CYCLES), behavioural=fit), COLUMNS)
+    boot = boot_state(log, band)
+    return {"waves": waves, "seconds": seconds, "points": points, "boot": boot, "start_error": start_error}
+
+
+def lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, workers, rest=None, cycles=LOCK_CYCLES,
+             lead=0.0, preload=LOCK_PRELOAD, step_cycle=STEP_CYCLE, step=STEP):
+    """The whole transistor deck from the locked control voltage, the reference lead ahead of the divider.
+
+    The lock run is ten cycles in lock through the pump switch with a small reference step. The full
+    form is the old single run, 50 ps ahead and 32 cycles long.
+    """
+    start_image = compile_logic(folder, "logic_start", sources, NI=N, MANUAL_BAND=band, ENABLE=0)
+
+    # check the start frequency and time the first divider edge, with the pumps parked
+    probe = 1.0e-9
+    stop = 5.5e-9
     for attempt in range(3):
-        rest = rest_point(folder, header, netlist, band, vctrl)
-        waves, seconds, points = simulate(folder, "loop_start",
-                                          deck(header, netlist, band, vctrl, rest, stop, "loop_start.txt",
-                                               reference_delay=probe, reset_held=True))
+        if rest is None or attempt:
+            rest = rest_point(folder, header, netlist, band, vctrl, workers)
+        waves, log, seconds, points = simulate(folder, "loop_start",
+                                               deck(header, netlist, band, vctrl, rest, stop, "loop_start.txt",
+                                                    start_image, [probe]), TRANSISTOR_COLUMNS)
         start_frequency = vco_frequency(waves, vdd, after=2e-9)
         start_error = 100 * (start_frequency / F_TARGET - 1)
-        print(f"start run at vctrl {vctrl:.5f} V: {start_frequency / 1e9:.5f} GHz, {start_error:+.4f} %", flush=True)
+        print(f"start run at vctrl {vctrl:.5f} V: {start_frequency / 1e9:.5f} GHz, {start_error:+.4f} % "
+              f"({points} points in {seconds:.0f} s)", flush=True)
         if abs(start_error) < START_ERROR_LIMIT / 2:
             break
         vctrl -= start_error / 100 * F_TARGET / slope
@@ -263,47 +443,186 @@ def main():
     reference = loop_measure.crossings(waves["time"], waves["ref"], vdd / 2)
     if divider.size == 0 or reference.size == 0:
         raise spice.SimulationError("the start run shows no divider or reference edge")
-    path = reference[0] - (probe + EDGE / 2)
-    print(f"reference path delay {1e12 * path:.1f} ps, first divider edge at {1e9 * divider[0]:.4f} ns", flush=True)
-    print(f"start_vctrl = {vctrl:.5f}")
-    print(f"start_error_pct = {start_error:.4f}")
+    path = reference[0] - probe
+    print(f"lock run: reference path {1e12 * path:.1f} ps, first divider edge at {1e9 * divider[0]:.4f} ns",
+          flush=True)
     if abs(start_error) > START_ERROR_LIMIT:
-        raise SystemExit(f"loop: the start is {start_error:.3f} % off 6.0 GHz, over {START_ERROR_LIMIT} %")
+        raise SystemExit(f"loop: the lock run starts {start_error:.3f} % off 6.0 GHz, over {START_ERROR_LIMIT} %")
 
-    # close the loop with the reference 50 ps ahead of the divider at the PFD
+    # close the loop with the reference lead ahead, and delay it by a small step later on
     first = divider[0]
-    while first - PHASE_STEP - path < 0.6e-9:
+    while first - lead - path < 0.6e-9:
         first += N / start_frequency
-    delay = first - PHASE_STEP - path - EDGE / 2
-    stop = delay + (arguments.cycles + 0.5) * T_REF
-    waves, seconds, points = simulate(folder, "loop", deck(header, netlist, band, vctrl, rest, stop, "loop.txt",
-                                                           reference_delay=delay))
-    print(f"closed run: {points} time points in {seconds:.0f} s, {1e3 * seconds / points:.2f} ms a point", flush=True)
+    first -= lead + path
+    stop = first + (cycles - 0.5) * T_REF
+    image = compile_logic(folder, "logic_lock", sources, NI=N, MANUAL_BAND=band, ENABLE=1, LOCK_PRELOAD=preload)
+    edges = reference_edges(first, cycles, step_cycle, step)
+    waves, log, seconds, points = simulate(folder, "loop", deck(header, netlist, band, vctrl, rest, stop, "loop.txt",
+                                                                image, edges), TRANSISTOR_COLUMNS)
+    boot = boot_state(log, band)
+    return {"waves": waves, "seconds": seconds, "points": points, "boot": boot, "start_error": start_error,
+            "vctrl": vctrl}
 
-    errors, settle, flag, acq_fall = measure(waves, vdd, arguments.cycles)
-    print("phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in errors), flush=True)
+
+def main():
+    parser = argparse.ArgumentParser(description="NIARA loop bench")
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the logic's sources")
+    parser.add_argument("--full", action="store_true", default=os.environ.get("NIARA_LOOP_FORM") == "full",
+                        help="the single 32-cycle transistor run in place of the two runs")
+    arguments = parser.parse_args()
+    folder, header, netlist, vdd, corner = environment()
+    sources = sorted(arguments.rtl.glob("*.sv"))
+    form = "single full transistor run" if arguments.full else "settling run and lock run"
+    print(f"loop bench at {corner}, {vdd} V, {form}", flush=True)
+    began = time.monotonic()
+
+    # find the locked control voltage at this corner
+    band, vctrl, slope = lock_point(folder, header, netlist, vdd, workers=WORKERS)
+    print(f"lock_band = {band}")
+    print(f"lock_vctrl = {vctrl:.5f}")
+
+    if arguments.full:
+        full = lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, WORKERS, cycles=FULL_CYCLES,
+                        lead=PHASE_STEP, preload=FULL_PRELOAD, step_cycle=None, step=0.0)
+        report_full(full, vdd)
+        print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
+        return
+
+    # fit the behavioural oscillator and divider at this corner
+    low, high = 0.15, vdd - 0.15
+    voltages = [vctrl] + [float(np.clip(vctrl + offset, low, high)) for offset in TABLE_OFFSETS]
+    voltages = sorted(set(round(value, 6) for value in voltages))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        delay_job = pool.submit(divider_run, folder, header, netlist, vdd, band, vctrl)
+        rest_job = pool.submit(rest_point, folder, header, netlist, band, vctrl)
+        table_jobs = [pool.submit(oscillator_frequency, folder, header, netlist, vdd, band, value, f"osc_table{index}")
+                      for index, value in enumerate(voltages)]
+        frequencies = [job.result() for job in table_jobs]
+        delay = delay_job.result()
+        rest = rest_job.result()
+    for value, frequency in zip(voltages, frequencies):
+        print(f"band {band}: table point {value:.4f} V, {frequency / 1e9:.5f} GHz", flush=True)
+    table = frequency_table(voltages, frequencies)
+    print(f"divider delay {1e12 * delay:.1f} ps after the oscillator edge", flush=True)
+
+    # run the settling run and the lock run side by side
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        settle_job = pool.submit(settling_run, folder, header, netlist, vdd, band, vctrl, rest, table, delay, sources)
+        locked = lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, 1, rest=rest)
+        settled = settle_job.result()
+    report(settled, locked, vdd)
+    print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
+
+
+def report_full(full, vdd):
+    waves = full["waves"]
+    t = waves["time"]
+    reference = loop_measure.crossings(t, waves["ref"], vdd / 2)
+    divider = loop_measure.crossings(t, waves["div"], vdd / 2)
+    errors = loop_measure.phase_errors(reference, divider)[:FULL_CYCLES]
+    print(f"full run: boot done at {full['boot']['ps']} ps with acq_en {full['boot']['acq_en']}, "
+          f"{full['points']} points in {full['seconds']:.0f} s, {1e3 * full['seconds'] / full['points']:.2f} ms a point",
+          flush=True)
+    print("full run phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in errors))
+    watched_low(waves, vdd, 0.5e-9, ("preset", "bias_pd", "lor"))
+    settle = loop_measure.settle_cycles(errors, SETTLE_LIMIT)
+    lock_rise = loop_measure.crossings(t, waves["lock"], vdd / 2)
+    flag = loop_measure.flag_cycles(reference, lock_rise[0] if lock_rise.size else None)
+    acq_fall = loop_measure.crossings(t, waves["acq_en"], vdd / 2, rising=False)
     if settle is None:
         raise SystemExit("loop: the phase error never settled below 20 ps")
     if flag is None:
         raise SystemExit("loop: the lock flag never rose")
-    if acq_fall.size == 0 or acq_fall[-1] > waves["time"][-1] - 2 * T_REF:
+    if acq_fall.size == 0 or acq_fall[-1] > t[-1] - 2 * T_REF:
         raise SystemExit("loop: acq_en did not fall inside the run")
-
-    # output phases across the pump switch, and power in lock
     switch = acq_fall[-1]
-    period = 1 / F_TARGET
-    window = (switch - 3 * T_REF, min(switch + 3 * T_REF, waves["time"][-1]))
-    phase = min_phase_pct(waves["time"], waves["clk_out"], vdd / 2, period, windows=[window])
-    lock_window = (waves["time"][-1] - 4 * T_REF, waves["time"][-1])
-    inside = (waves["time"] >= lock_window[0])
-    power = -vdd * np.trapezoid(waves["i_vdd"][inside], waves["time"][inside]) / (lock_window[1] - lock_window[0])
-
+    window = (switch - 3 * T_REF, min(switch + 3 * T_REF, t[-1]))
+    phase = min_phase_pct(t, waves["clk_out"], vdd / 2, 1 / F_TARGET, windows=[window])
+    print("figure, run: every figure from the single full transistor run")
+    print(f"start_error_pct = {full['start_error']:.4f}")
     print(f"flag_cycles = {flag}")
     print(f"settle_cycles = {settle}")
-    print(f"power_mw = {1e3 * power:.4f}")
+    print(f"power_mw = {power_mw(waves, vdd, (t[-1] - 4 * T_REF, t[-1])):.4f}")
     print(f"min_phase_pct = {phase:.3f}")
     print(f"acq_fall_ns = {1e9 * switch:.3f}")
-    print(f"seconds_per_point_ms = {1e3 * seconds / points:.3f}")
+    print(f"start_vctrl = {full['vctrl']:.5f}")
+    print(f"full_ms_per_point = {1e3 * full['seconds'] / full['points']:.3f}")
+    print(f"full_points = {full['points']}")
+
+
+def report(settled, locked, vdd):
+    # settling run: flag and settle cycles
+    waves = settled["waves"]
+    t = waves["time"]
+    reference = loop_measure.crossings(t, waves["ref"], vdd / 2)
+    divider = loop_measure.crossings(t, waves["div"], vdd / 2)
+    errors = loop_measure.phase_errors(reference, divider)[:SETTLE_CYCLES]
+    print(f"settling run: boot done at {settled['boot']['ps']} ps with acq_en {settled['boot']['acq_en']}, "
+          f"{settled['points']} points in {settled['seconds']:.0f} s, "
+          f"{1e3 * settled['seconds'] / settled['points']:.2f} ms a point", flush=True)
+    print("settling run phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in errors))
+    watched_low(waves, vdd, 0.5e-9, ("preset", "bias_pd", "lor"))
+    if settled["boot"]["acq_en"] != "1":
+        raise SystemExit("loop: the settling run did not start with the acquisition pump on")
+    settle = loop_measure.settle_cycles(errors, SETTLE_LIMIT)
+    lock_rise = loop_measure.crossings(t, waves["lock"], vdd / 2)
+    flag = loop_measure.flag_cycles(reference, lock_rise[0] if lock_rise.size else None)
+    acq_fall = loop_measure.crossings(t, waves["acq_en"], vdd / 2, rising=False)
+    if settle is None:
+        raise SystemExit("loop: the settling run's phase error never settled below 20 ps")
+    if flag is None:
+        raise SystemExit("loop: the lock flag never rose in the settling run")
+    if acq_fall.size == 0 or acq_fall[0] < lock_rise[0]:
+        raise SystemExit("loop: acq_en did not fall after lock in the settling run")
+
+    # lock run: counts, correction sign, power and the output through the switch
+    waves = locked["waves"]
+    t = waves["time"]
+    reference = loop_measure.crossings(t, waves["ref"], vdd / 2)
+    divider = loop_measure.crossings(t, waves["div"], vdd / 2)
+    oscillator = loop_measure.crossings(t, waves["vco"], vdd / 2)
+    lock_errors = loop_measure.phase_errors(reference, divider)
+    print(f"lock run: boot done at {locked['boot']['ps']} ps with acq_en {locked['boot']['acq_en']}, "
+          f"{locked['points']} points in {locked['seconds']:.0f} s, "
+          f"{1e3 * locked['seconds'] / locked['points']:.2f} ms a point", flush=True)
+    print("lock run phase error by cycle (ps): " + " ".join(f"{1e12 * error:.2f}" for error in lock_errors))
+    watched_low(waves, vdd, 0.5e-9, ("preset", "bias_pd", "lor"))
+    if locked["boot"]["acq_en"] != "1":
+        raise SystemExit("loop: the lock run did not start with the acquisition pump on")
+    count_errors, counts = loop_measure.count_errors(oscillator, divider[divider > oscillator[0]], N)
+    print("lock run oscillator edges by divider period: " + " ".join(str(count) for count in counts))
+    sign_errors = loop_measure.sign_errors(lock_errors, STEP_CYCLE, SIGN_TOLERANCE)
+    acq_fall = loop_measure.crossings(t, waves["acq_en"], vdd / 2, rising=False)
+    if acq_fall.size == 0 or acq_fall[-1] > t[-1] - 2 * T_REF:
+        raise SystemExit("loop: acq_en did not fall inside the lock run")
+    switch = acq_fall[-1]
+    period = 1 / F_TARGET
+    window = (max(switch - 3 * T_REF, reference[0]), min(switch + 3 * T_REF, t[-1]))
+    phase = min_phase_pct(t, waves["clk_out"], vdd / 2, period, windows=[window])
+    power = power_mw(waves, vdd, (t[-1] - 4 * T_REF, t[-1]))
+
+    print("figure, run")
+    print(f"flag_cycles = {flag}")
+    print("  from the settling run (behavioural oscillator and divider, transistor PFD, pumps, filter, bias)")
+    print(f"settle_cycles = {settle}")
+    print("  from the settling run")
+    print(f"settle_start_error_pct = {settled['start_error']:.4f}")
+    print("  from the settling run (fitted table at the start vctrl)")
+    print(f"start_error_pct = {locked['start_error']:.4f}")
+    print("  from the lock run's start on the whole transistor deck")
+    print(f"count_errors = {count_errors}")
+    print(f"  from the lock run ({counts.size} divider periods)")
+    print(f"sign_errors = {sign_errors}")
+    print(f"  from the lock run ({1e12 * STEP:.0f} ps reference step at cycle {STEP_CYCLE})")
+    print(f"power_mw = {power:.4f}")
+    print("  from the lock run, last four reference cycles in track")
+    print(f"min_phase_pct = {phase:.3f}")
+    print(f"  from the lock run, acq_en falls at {1e9 * switch:.3f} ns")
+    print(f"start_vctrl = {locked['vctrl']:.5f}")
+    print(f"settle_ms_per_point = {1e3 * settled['seconds'] / settled['points']:.3f}")
+    print(f"settle_points = {settled['points']}")
+    print(f"lock_ms_per_point = {1e3 * locked['seconds'] / locked['points']:.3f}")
+    print(f"lock_points = {locked['points']}")
 
 
 if __name__ == "__main__":

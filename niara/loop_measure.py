@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from niara import waveform
+from niara import mmd_measure, waveform
 
 
 def crossings(time, voltage, level, rising=True):
@@ -53,3 +53,50 @@ def flag_cycles(reference_edges, flag_time):
     if flag_time is None or not np.isfinite(flag_time):
         return None
     return int(np.count_nonzero(reference_edges <= flag_time))
+
+
+def _edge_times(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name} must be a non-empty flat list of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} must rise strictly")
+    return edges
+
+
+def divider_delay(oscillator_edges, divider_edges):
+    """Delay of each divider edge after the latest oscillator edge before it.
+
+    Whole oscillator periods only renumber the edges, so the delay is known modulo one period.
+    """
+    oscillator_edges = _edge_times(oscillator_edges, "oscillator edges")
+    divider_edges = _edge_times(divider_edges, "divider edges")
+    index = np.searchsorted(oscillator_edges, divider_edges, side="left") - 1
+    kept = index >= 0
+    if not np.any(kept):
+        raise ValueError("no divider edge has an oscillator edge before it")
+    return divider_edges[kept] - oscillator_edges[index[kept]]
+
+
+def count_errors(oscillator_edges, divider_edges, ratio):
+    """Divider periods that hold other than ratio oscillator edges, and the counts themselves."""
+    counts = mmd_measure.interval_counts(oscillator_edges, divider_edges)
+    return int(np.count_nonzero(counts != ratio)), counts
+
+
+def sign_errors(errors, step, tolerance):
+    """Cycles after a phase step whose error did not move towards zero by at least tolerance.
+
+    errors[step] is the first error after the step. A loop that corrects with the wrong sign,
+    or not at all, scores every cycle.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("phase errors must be a flat list of finite values")
+    if not 0 <= step <= errors.size - 3:
+        raise ValueError(f"need at least two cycles after the step, have {errors.size - step - 1}")
+    if abs(errors[step]) <= 2 * tolerance:
+        raise ValueError("the step left no phase error to correct")
+    before = errors[step:-1]
+    moves = np.diff(errors[step:])
+    return int(np.count_nonzero(moves * np.sign(before) > -tolerance))

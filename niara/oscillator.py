@@ -1,5 +1,6 @@
 """Loaded oscillator runs: frequency at a band and control voltage, and the lock point"""
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -56,32 +57,46 @@ def oscillator_frequency(folder, header, netlist, vdd, band, vctrl, name):
     return vco_frequency(waves, vdd, after=1e-9)
 
 
-def lock_point(folder, header, netlist, vdd, target=6.0e9):
-    """Band and control voltage for a target frequency: the band nearest it at mid-window, then a secant."""
+def _measure_all(jobs, workers):
+    """Run oscillator jobs (argument tuples of oscillator_frequency), up to workers at once."""
+    if workers <= 1 or len(jobs) <= 1:
+        return [oscillator_frequency(*job) for job in jobs]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: oscillator_frequency(*job), jobs))
+
+
+def lock_point(folder, header, netlist, vdd, target=6.0e9, workers=1):
+    """Band and control voltage for a target frequency: the band nearest it at mid-window, then a secant.
+
+    With several workers the bands are searched with that many probes a round.
+    """
     low, high = 0.15, vdd - 0.15
     middle = 0.5 * (low + high)
     cache = {}
 
-    def at_middle(band):
-        if band not in cache:
-            cache[band] = oscillator_frequency(folder, header, netlist, vdd, band, middle, f"osc_band{band}")
-            print(f"band {band:2d}: {cache[band] / 1e9:.4f} GHz at {middle:.3f} V", flush=True)
-        return cache[band]
+    def at_middle(bands):
+        missing = [band for band in dict.fromkeys(bands) if band not in cache]
+        jobs = [(folder, header, netlist, vdd, band, middle, f"osc_band{band}") for band in missing]
+        for band, frequency in zip(missing, _measure_all(jobs, workers)):
+            cache[band] = frequency
+            print(f"band {band:2d}: {frequency / 1e9:.4f} GHz at {middle:.3f} V", flush=True)
 
-    # bisect the bands, which slow down as the code rises
+    # search the bands, which slow down as the code rises
     first, last = 0, 15
-    if at_middle(first) < target or at_middle(last) > target:
+    at_middle([first, last] + ([(first + last) // 2] if workers > 2 else []))
+    if cache[first] < target or cache[last] > target:
         raise spice.SimulationError(f"{target / 1e9:.3f} GHz lies outside the bands at mid-window")
-    while last - first > 1:
-        centre = (first + last) // 2
-        if at_middle(centre) >= target:
-            first = centre
-        else:
-            last = centre
-    band = min((first, last), key=lambda code: abs(at_middle(code) - target))
+    while True:
+        first = max(band for band in cache if band <= last and cache[band] >= target)
+        last = min(band for band in cache if band > first and cache[band] < target)
+        if last - first <= 1:
+            break
+        probes = max(1, min(workers, last - first - 1))
+        at_middle([first + round((last - first) * (index + 1) / (probes + 1)) for index in range(probes)])
+    band = min((first, last), key=lambda code: abs(cache[code] - target))
 
     # refine by secant on the loaded oscillator
-    points = [(middle, at_middle(band))]
+    points = [(middle, cache[band])]
     slope = target / 1.0
     vctrl = middle + (target - points[0][1]) / slope
     for step in range(6):
@@ -95,3 +110,33 @@ def lock_point(folder, header, netlist, vdd, target=6.0e9):
         slope = (f1 - f0) / (v1 - v0)
         vctrl += (target - frequency) / slope
     raise spice.SimulationError("the lock point search did not converge")
+
+
+def frequency_table(voltages, frequencies):
+    """Check a tuning table for a controlled oscillator: finite, sorted by voltage, frequency rising."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.ndim != 1 or voltages.shape != frequencies.shape or voltages.size < 2:
+        raise ValueError("a tuning table needs at least two voltage and frequency pairs")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(frequencies))):
+        raise ValueError("the tuning table holds a non-finite value")
+    order = np.argsort(voltages)
+    voltages, frequencies = voltages[order], frequencies[order]
+    if np.any(np.diff(voltages) <= 0):
+        raise ValueError("the tuning table repeats a control voltage")
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("the oscillator frequency must rise with the control voltage over the table")
+    return voltages, frequencies
+
+
+def table_frequency(table, vctrl):
+    """Frequency at a control voltage, interpolated in the table and extended linearly past its ends."""
+    voltages, frequencies = table
+    if vctrl <= voltages[0]:
+        index = 0
+    elif vctrl >= voltages[-1]:
+        index = voltages.size - 2
+    else:
+        index = int(np.searchsorted(voltages, vctrl)) - 1
+    slope = (frequencies[index + 1] - frequencies[index]) / (voltages[index + 1] - voltages[index])
+    return float(frequencies[index] + slope * (vctrl - voltages[index]))

@@ -1,14 +1,15 @@
 * NIARA analog top
 
-.subckt niara_analog ref p0 p1 p2 p3 p4 b0 b1 b2 b3 acq_en trk_en clk_en preset pd
-+ div_clk clip near clk_out vctrl vdd vss
+* bias, detector, pumps and filter
+* The settling run closes the loop on this part alone, around behavioural oscillator and divider.
+.subckt niara_core ref fb b0 b1 b2 b3 acq_en trk_en preset pd clip near vctrl vbn_ring vdd vss
 
 * bias, and the ring's own footer bias
 xbias pd vbn vbp vpreset vdd vss bias
 xring_bias vbp vbn_ring vdd vss ring_bias
 
 * composite pfd
-xpfd ref div_clk vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd
+xpfd ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd
 
 * tracking pump, and the acquisition pump as four copies
 * m=4 on the X line would not reach the OSDI FinFETs, so the copies are written out.
@@ -20,6 +21,13 @@ xcp_acq4 up dn acq_en vbn vbp vctrl vdd vss chargepump
 
 * loop filter
 xlf vctrl preset vpreset vdd vss loop_filter
+
+.ends niara_core
+
+.subckt niara_analog ref p0 p1 p2 p3 p4 b0 b1 b2 b3 acq_en trk_en clk_en preset pd
++ div_clk clip near clk_out vctrl vdd vss
+
+xcore ref div_clk b0 b1 b2 b3 acq_en trk_en preset pd clip near vctrl vbn_ring vdd vss niara_core
 
 * oscillator and divider
 xvco vctrl b0 b1 b2 b3 vbn_ring vco_p vco_n vdd vss vco

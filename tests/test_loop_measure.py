@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from niara.loop_measure import crossings, flag_cycles, phase_errors, settle_cycles
+from niara.loop_measure import (count_errors, crossings, divider_delay, flag_cycles, phase_errors, settle_cycles,
+                                sign_errors)
 
 
 def square(time, period, delay, high=0.7):
@@ -83,3 +84,76 @@ def test_flag_cycles_counts_reference_edges_before_the_flag():
     assert flag_cycles(reference, 85.5e-9) == 22
     assert flag_cycles(reference, 0.5e-9) == 0
     assert flag_cycles(reference, None) is None
+
+
+def test_divider_delay_known_answer():
+    print("divider edges 37 ps after every 24th oscillator edge")
+    oscillator = 1e-9 + np.arange(100) / 6e9
+    divider = oscillator[23::24] + 37e-12
+    assert divider_delay(oscillator, divider) == pytest.approx([37e-12] * divider.size, abs=1e-15)
+
+
+def test_divider_delay_is_taken_modulo_one_period():
+    print("a delay longer than one oscillator period")
+    period = 1 / 6e9
+    oscillator = 1e-9 + np.arange(100) * period
+    divider = oscillator[23::24] + period + 20e-12
+    assert divider_delay(oscillator, divider) == pytest.approx([20e-12] * divider.size, abs=1e-15)
+
+
+def test_divider_delay_rejects_garbled_input():
+    print("empty, unsorted and early edges")
+    with pytest.raises(ValueError):
+        divider_delay([], [1e-9])
+    with pytest.raises(ValueError):
+        divider_delay([2e-9, 1e-9], [3e-9])
+    with pytest.raises(ValueError):
+        divider_delay([5e-9], [1e-9])
+
+
+def test_count_errors_known_answer():
+    print("24 edges in every period, then one period of 23")
+    oscillator = np.arange(200) / 6e9
+    divider = oscillator[[10, 34, 58, 81, 105]] + 10e-12
+    errors, counts = count_errors(oscillator, divider, 24)
+    assert counts.tolist() == [24, 24, 23, 24]
+    assert errors == 1
+    assert count_errors(oscillator, oscillator[[10, 34, 58]] + 10e-12, 24)[0] == 0
+
+
+def test_count_errors_catches_half_and_double_rates():
+    print("divide by 12 and by 48")
+    oscillator = np.arange(300) / 6e9
+    assert count_errors(oscillator, oscillator[5::12][:6] + 1e-12, 24)[0] == 5
+    assert count_errors(oscillator, oscillator[5::48][:4] + 1e-12, 24)[0] == 3
+
+
+def test_count_errors_rejects_short_input():
+    print("one divider edge")
+    with pytest.raises(ValueError):
+        count_errors(np.arange(50) / 6e9, [1e-9], 24)
+
+
+def test_sign_errors_zero_for_a_decaying_error():
+    print("a lagging and a leading step that both decay")
+    decaying = np.r_[np.zeros(6), -20e-12 * 0.8 ** np.arange(4)]
+    assert sign_errors(decaying, 6, 0.05e-12) == 0
+    assert sign_errors(-decaying, 6, 0.05e-12) == 0
+
+
+def test_sign_errors_count_growth_and_standstill():
+    print("an error that grows, and one that stays")
+    growing = np.r_[np.zeros(6), -20e-12 * 1.2 ** np.arange(4)]
+    assert sign_errors(growing, 6, 0.05e-12) == 3
+    standing = np.r_[np.zeros(6), np.full(4, 20e-12)]
+    assert sign_errors(standing, 6, 0.05e-12) == 3
+
+
+def test_sign_errors_reject_garbled_input():
+    print("too few cycles, no step, non-finite")
+    with pytest.raises(ValueError):
+        sign_errors(np.full(8, 20e-12), 6, 0.05e-12)
+    with pytest.raises(ValueError):
+        sign_errors(np.zeros(10), 6, 0.05e-12)
+    with pytest.raises(ValueError):
+        sign_errors(np.r_[np.zeros(6), np.nan, 1e-12, 1e-12, 1e-12], 6, 0.05e-12)

@@ -15,12 +15,14 @@ sys.path.insert(0, str(ROOT))
 
 from niara import loop_measure, spice  # noqa: E402
 
-COLUMNS = ("ref", "div", "vco", "clk_out", "vctrl", "acq_en", "lock", "i_vdd")
+# columns of the loop bench's settling run (settle.txt)
+COLUMNS = ("ref", "div", "vctrl", "acq_en", "trk_en", "lock", "preset", "bias_pd", "lor")
 
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit("usage: plot_lock.py LOOP_WRDATA PICTURE")
+        sys.exit("usage: plot_lock.py SETTLE_WRDATA PICTURE")
+    print(f"reading {sys.argv[1]}", flush=True)
     waves = spice.read_wrdata(sys.argv[1], COLUMNS)
     vdd = float(np.max(waves["ref"]))
     time = waves["time"]
@@ -44,7 +46,7 @@ def main():
     for axes in (upper, lower):
         for edge in fall:
             axes.axvline(1e9 * edge, color="tab:red", linewidth=0.7)
-    upper.set_title("Lock at N = 24, tt (acq_en falls at the red line)")
+    upper.set_title("Settling run at N = 24, tt (acq_en falls at the red line)")
     figure.tight_layout()
     figure.savefig(sys.argv[2])
     print(f"plot written to {sys.argv[2]}")
