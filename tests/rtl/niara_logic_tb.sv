@@ -187,16 +187,20 @@ module niara_logic_tb;
         return best;
     endfunction
 
-    // accept the other bracketing band where both are equally near within the count step
+    // Accept the other bracketing band when it is as near as the best within two
+    // count steps (1/256 each), because the count can't tell them apart.
     function automatic bit band_fits(input int found, input real target);
         int best = nearest_band(target);
-        real gap;
+        real distance_found, distance_best;
         if (found == best)
             return 1'b1;
-        if (found < 0 || found > 15)
+        if (found != best + 1 && found != best - 1)
             return 1'b0;
-        gap = (stub.preset_ghz[found] - target) ** 2 - (stub.preset_ghz[best] - target) ** 2;
-        return (found == best + 1 || found == best - 1) && gap < (0.004 * target) ** 2 * 4.0;
+        distance_found = stub.preset_ghz[found] - target;
+        distance_best = stub.preset_ghz[best] - target;
+        distance_found = distance_found < 0.0 ? -distance_found : distance_found;
+        distance_best = distance_best < 0.0 ? -distance_best : distance_best;
+        return distance_found - distance_best < 2.0 * target / 256.0;
     endfunction
 
     // outputs the mode table gives for a mode
@@ -532,7 +536,8 @@ module niara_logic_tb;
         // reference present at fixed divider rates
         $display("reference present at fixed divider rates");
         start(20, 0, 32'h1, 32'h0, 1.0);
-        wait_mode(PRESET, 20, waited);
+        wait_mode(TRACK, PRESET_CYCLES + SEARCH_LIMIT + LOCK_LIMIT, waited);
+        check(waited >= 0, "fixed rates: start from track");
         begin : rates
             real rates_mhz[5];
             rates_mhz = '{124.0, 135.0, 148.0, 250.0, 500.0};
