@@ -46,6 +46,7 @@ module niara_logic (
 
     logic        freq_toggle;
     logic [2:0]  freq_sync;
+    logic        primed;
     logic [4:0]  div_ni;
     logic [15:0] div_frac;
     logic [1:0]  modulator_sync, freeze_sync, dither_sync;
@@ -196,7 +197,9 @@ module niara_logic (
 
     // pass the frequency word to the divider domain
     // NI and F stay put between accepted writes, so the divider side loads all
-    // bits once the write toggle has passed its synchroniser.
+    // bits once the write toggle has passed its synchroniser. It also loads
+    // them on its first edge after reset, because the ring may not run while
+    // the bias is down and two writes in that time would leave no toggle.
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n)
             freq_toggle <= 1'b0;
@@ -206,6 +209,7 @@ module niara_logic (
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
             freq_sync      <= '0;
+            primed         <= 1'b0;
             div_ni         <= 5'd20;
             div_frac       <= 16'd0;
             modulator_sync <= '0;
@@ -216,7 +220,8 @@ module niara_logic (
             modulator_sync <= {modulator_sync[0], modulator_on};
             freeze_sync    <= {freeze_sync[0], freeze};
             dither_sync    <= {dither_sync[0], dither_en};
-            if (freq_sync[2] != freq_sync[1]) begin
+            primed         <= 1'b1;
+            if (!primed || freq_sync[2] != freq_sync[1]) begin
                 div_ni   <= ni;
                 div_frac <= frac;
             end
