@@ -17,7 +17,7 @@ RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 BANDS = ROOT / "tests" / "cases" / "vco_bands_tt.csv"
 COMPILE_SECONDS = 300
-RUN_SECONDS = 1800
+RUN_SECONDS = 600
 RESET_BENCH = "niara_reset_tb"
 TOP_BENCH = "niara_logic_tb"
 
