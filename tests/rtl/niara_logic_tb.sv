@@ -26,7 +26,6 @@ module niara_logic_tb;
     localparam int SEARCH = 2;
     localparam int ACQUIRE = 3;
     localparam int TRACK = 4;
-    localparam int HOLD = 5;
     localparam int CAL_FAIL = 6;
     localparam int MANUAL = 7;
 
@@ -77,6 +76,7 @@ module niara_logic_tb;
     always @(negedge clk_en)
         clk_en_low_since = edges;
 
+    // Reset counts as clk_en low long before, so the first preset is in order.
     always @(negedge rst_n)
         clk_en_low_since = edges - 100;
 
@@ -240,7 +240,7 @@ module niara_logic_tb;
     // pass through preset and search into track, checking each mode on the way
     task automatic cold_start(input string name, input int ni, input int frac,
                               input logic [31:0] control, input real scale);
-        int waited, expected;
+        int waited;
         real target;
 
         start(ni, frac, control, 32'h0, scale);
@@ -268,7 +268,7 @@ module niara_logic_tb;
     endtask
 
     // stop the reference after a rising edge and time the loss-of-reference response
-    task automatic reference_gap(input string name, input int periods, input bit expect_lor);
+    task automatic reference_gap(input string name, input int periods);
         real last_edge, parked;
         logic [3:0] band_before;
         logic clk_en_before;
@@ -289,15 +289,13 @@ module niara_logic_tb;
             band_held &= band === band_before;
             clk_en_held &= clk_en === clk_en_before;
         end
-        if (expect_lor) begin
-            parked = parked < 0.0 ? periods : (parked - last_edge) / PERIOD;
-            check(parked <= LOR_LIMIT, $sformatf("%s: lor and pumps parked after %.2f periods", name, parked));
-            check(band_held, $sformatf("%s: band held through the gap", name));
-            check(clk_en_held, $sformatf("%s: clk_en held through the gap", name));
-            if (parked > worst_lor)
-                worst_lor = parked;
-            lor_cases++;
-        end
+        parked = parked < 0.0 ? periods : (parked - last_edge) / PERIOD;
+        check(parked <= LOR_LIMIT, $sformatf("%s: lor and pumps parked after %.2f periods", name, parked));
+        check(band_held, $sformatf("%s: band held through the gap", name));
+        check(clk_en_held, $sformatf("%s: clk_en held through the gap", name));
+        if (parked > worst_lor)
+            worst_lor = parked;
+        lor_cases++;
 
         // resume on the reference grid
         ref_running = 1'b1;
@@ -459,7 +457,7 @@ module niara_logic_tb;
         // reference gap in track, then loss of lock
         $display("reference gap in track");
         toggles = acq_toggles;
-        reference_gap("track", GAP_PERIODS, 1'b1);
+        reference_gap("track", GAP_PERIODS);
         wait_mode(TRACK, LOCK_LIMIT, waited);
         check(waited >= 0, "track: lock again after the gap");
         check(acq_toggles - toggles >= 2, "track: acquisition restarted after the gap");
@@ -509,7 +507,7 @@ module niara_logic_tb;
         start(20, 0, 32'h1, 32'h0, 1.0);
         wait_mode(PRESET, 20, waited);
         cycles(200);
-        reference_gap("preset", GAP_PERIODS, 1'b1);
+        reference_gap("preset", GAP_PERIODS);
         mode_of(mode);
         check(mode == PRESET, $sformatf("preset resumes after the gap (mode %0d)", mode));
         wait_mode(SEARCH, PRESET_CYCLES + 50, waited);
@@ -519,7 +517,7 @@ module niara_logic_tb;
         for (int step = 0; step < 4; step++) begin
             band_before = band;
             cycles(128);
-            reference_gap($sformatf("search step %0d", step + 1), GAP_PERIODS, 1'b1);
+            reference_gap($sformatf("search step %0d", step + 1), GAP_PERIODS);
             mode_of(mode);
             check(mode == SEARCH, $sformatf("search step %0d: search resumes (mode %0d)", step + 1, mode));
             for (int wait_edges = 0; wait_edges < 600 && band == band_before; wait_edges++)
@@ -528,7 +526,7 @@ module niara_logic_tb;
         wait_mode(ACQUIRE, SEARCH_LIMIT, waited);
         check(waited >= 0 && band_fits(band, 5.0), $sformatf("search through gaps finds band %0d (nearest %0d)",
                                                              band, nearest_band(5.0)));
-        reference_gap("acquire", GAP_PERIODS, 1'b1);
+        reference_gap("acquire", GAP_PERIODS);
         wait_mode(TRACK, LOCK_LIMIT, waited);
         check(waited >= 0, "acquire restarted after the gap locks");
         order_check("gaps");
@@ -549,7 +547,7 @@ module niara_logic_tb;
                     stayed &= lor === 1'b0;
                 end
                 check(stayed, $sformatf("div_clk %.0f MHz: no lor with the reference present", rates_mhz[k]));
-                reference_gap($sformatf("div_clk %.0f MHz", rates_mhz[k]), GAP_PERIODS, 1'b1);
+                reference_gap($sformatf("div_clk %.0f MHz", rates_mhz[k]), GAP_PERIODS);
             end
             stub.forced_div_mhz = 0.0;
         end
@@ -641,7 +639,7 @@ module niara_logic_tb;
             check(mode == MANUAL, $sformatf("manual: stays in manual on lock (mode %0d)", mode));
             check_outputs(MANUAL, "manual");
 
-            reference_gap("manual", GAP_PERIODS, 1'b1);
+            reference_gap("manual", GAP_PERIODS);
             mode_of(mode);
             check(mode == MANUAL, $sformatf("manual: resumes after the gap (mode %0d)", mode));
             for (waited = 0; waited < LOCK_LIMIT && !lock; waited++)
