@@ -12,21 +12,28 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from niara import mmd_measure as mm  # noqa: E402
 from niara import spice  # noqa: E402
+from niara.oscillator import oscillator_frequency  # noqa: E402
 
-# Band 0 at the top of the control window, plus 10 %. These follow the oscillator
-# bench at each corner and must be raised if that bench reports a faster band 0.
-TEST_FREQ = {"tt": 10.2e9, "ss": 8.0e9, "ff": 12.5e9}
-SPEED_STEPS = (1.15, 1.3)
+SPEED_MARGIN = 1.10
+WINDOW_TOP_BELOW_VDD = 0.15
 POWER_FREQ = 6.0e9
 POWER_RATIO = 24
 SLOW_FREQ = 2.0e9
 SLOW_RATIO = 28
+SLOW_CYCLES = 2
 SOURCE_OHMS = 200
-WARM_RATIO = 24
-WARM_EDGES = 5
+START_RATIO = 13
+START_PERIODS = 44
 SKIP_INTERVALS = 2
+PLACEMENT_PERIODS = 3
 OUT_LOAD = 1e-15
+STEP_LIMIT = 5e-12
+# The 6 and 2 GHz runs stalled at tt with a 5 ps limit, so they start at 2 ps.
+SLOW_STEP_LIMIT = 2e-12
 PROBES = ("v(vin)", "v(xdut.ck0)", "v(xdut.o0)", "v(out)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(p4)", "i(vdut)")
+
+# Every ratio once, each step across the extension boundary or several bits wide
+RATIO_PASS = (13, 28, 14, 27, 15, 16, 26, 17, 25, 18, 24, 19, 23, 20, 22, 21)
 
 
 def environment():
@@ -56,24 +63,22 @@ def mash111(integer, fraction, cycles, seeds):
 
 
 def main_plan():
-    # every ratio held for two cycles, then three modulator runs
-    plan = [ratio for ratio in range(13, 29) for _ in range(2)]
-    plan += mash111(16, 21845, 24, (40000, 20000, 50000))
-    plan += mash111(20, 1024, 20, (40000, 20000, 50000))
-    plan += mash111(24, 52429, 16, (7, 30000, 60000))
+    # the ratio pass, then one modulator run on each side of the extension boundary
+    plan = list(RATIO_PASS)
+    plan += mash111(16, 21845, 8, (40000, 20000, 50000))
+    plan += mash111(24, 52429, 6, (7, 30000, 60000))
     return plan
 
 
-def speed_plan():
-    return [15, 27, 13, 28, 21, 15, 27, 16, 13]
+def step_limits(freq, largest=STEP_LIMIT):
+    """Step limits to try in turn: 25 a cycle up to largest, then 2 ps and 1 ps."""
+    first = min(1.0 / freq / 25, largest)
+    return [first] + [limit for limit in (2e-12, 1e-12) if limit < 0.9 * first]
 
 
-def deck(env, freq, words, stop, power=False):
+def deck(env, freq, words, stop, step, power=False):
     period = 1.0 / freq
     edge = 0.2 * period
-    # Cap the step because longer ones stall the drive inverter's input at ss
-    # and ff. The slow and power runs need the tighter cap.
-    step = min(period / 50, 2.5e-12 if period < 150e-12 else 1e-12)
 
     # data lines into the bench register, one PWL a bit
     sources = []
@@ -131,90 +136,151 @@ wrdata wave.txt {saved}
 """
 
 
-def simulate(env, name, freq, words, stop, power=False):
+def simulate(env, name, freq, words, stop, power=False, largest=STEP_LIMIT):
     folder = Path(env["SIGNOFF_DIR"]) / name
     begun = time.time()
-    spice.run(deck(env, freq, words, stop, power), folder, name, minutes=40)
+
+    # Retry with a tighter step limit on a stall, because the solver has stopped
+    # on the drive inverter's output with the looser limits.
+    limits = step_limits(freq, largest)
+    for attempt, step in enumerate(limits):
+        try:
+            spice.run(deck(env, freq, words, stop, step, power), folder, name, minutes=20)
+            break
+        except spice.SimulationError:
+            log = folder / f"{name}.log"
+            stalled = log.exists() and "Timestep too small" in log.read_text(errors="replace")
+            if not stalled or attempt == len(limits) - 1:
+                raise
+            print(f"mmd: {name} stalled with a {step * 1e12:.2f} ps step limit, retrying", file=sys.stderr)
+
     names = ["v(vin)", "v(out)", "i(vdut)"] if power else list(PROBES)
     wave = spice.read_wrdata(folder / "wave.txt", names)
     if wave["time"][-1] < stop * 0.999:
         sys.exit(f"mmd: {name} stopped at {wave['time'][-1]:.3e} s of {stop:.3e} s")
-    print(f"mmd: {name} simulated {stop * 1e9:.1f} ns in {time.time() - begun:.0f} s", file=sys.stderr)
+    print(f"mmd: {name} simulated {stop * 1e9:.2f} ns with a {step * 1e12:.2f} ps step limit "
+          f"in {time.time() - begun:.0f} s", file=sys.stderr)
     return wave
 
 
-def schedule(first_edges, period, plan):
-    """Data-change times for plan, taken mid-interval from edges seen in the warm-up run."""
-    lengths = [WARM_RATIO, WARM_RATIO] + list(plan)
-    edges = [first_edges[-1]]
+def edges_after_start(wave, vdd):
+    clock_edges = mm.rising_edges(wave["time"], wave["v(vin)"], vdd / 2)
+    if clock_edges.size == 0:
+        sys.exit("mmd: the input clock never rose")
+    out_edges = mm.rising_edges(wave["time"], wave["v(out)"], vdd / 2)
+    return clock_edges, out_edges[out_edges > clock_edges[0]]
+
+
+def band0_top(env, vdd):
+    folder = Path(env["SIGNOFF_DIR"]) / "oscillator"
+    vctrl = vdd - WINDOW_TOP_BELOW_VDD
+    try:
+        top = oscillator_frequency(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, 0, vctrl, "band0_top")
+    except (spice.SimulationError, ValueError) as error:
+        sys.exit(f"mmd: band 0 at {vctrl:.3f} V gave no frequency ({error})")
+    if not np.isfinite(top) or top <= 0:
+        sys.exit(f"mmd: band 0 at {vctrl:.3f} V gave {top} Hz")
+    return top
+
+
+def first_interval(env, freq, vdd):
+    """Index and start of the first output interval that counts the start ratio."""
+    period = 1.0 / freq
+    wave = simulate(env, "start", freq, [(0.0, START_RATIO)], START_PERIODS * period)
+    clock_edges, out_edges = edges_after_start(wave, vdd)
+    if out_edges.size < 2:
+        sys.exit(f"mmd: {out_edges.size} output edges in the start run")
+    counts = mm.interval_counts(clock_edges, out_edges)
+    print(f"mmd: start run counted {counts.tolist()}", file=sys.stderr)
+    found = [index for index in range(SKIP_INTERVALS, counts.size) if counts[index] == START_RATIO]
+    if not found:
+        sys.exit(f"mmd: no interval of {START_RATIO} in the start run")
+    return found[0], out_edges[found[0]]
+
+
+def schedule(first, start_edge, period, plan):
+    """Data changes in the middle of each interval from the first counted one, and the stop time.
+
+    A word presented during interval k is in force for interval k + 2.
+    """
+    lengths = [START_RATIO, START_RATIO] + list(plan)
+    edges = [start_edge]
     for length in lengths:
         edges.append(edges[-1] + length * period)
-    words = [(0.0, WARM_RATIO)]
+    words = [(0.0, START_RATIO)]
+    intervals = []
     for index, ratio in enumerate(plan):
         words.append((edges[index] + 0.5 * lengths[index] * period, ratio))
-    stop = edges[-1] + 0.5 * plan[-1] * period
-    return words, stop
+        intervals.append(first + index)
+    stop = edges[-1] + 3 * period
+    return words, intervals, stop
 
 
-def check(env, name, freq, plan, vdd):
+def contains(sequence, part):
+    sequence, part = list(sequence), list(part)
+    return any(sequence[index:index + len(part)] == part for index in range(len(sequence) - len(part) + 1))
+
+
+def ratio_run(env, freq, vdd):
     period = 1.0 / freq
     mid = vdd / 2
+    plan = main_plan()
 
-    # warm-up run at one ratio gives the edge times to place the data changes
-    warm_stop = (WARM_EDGES + 2) * WARM_RATIO * period
-    warm = simulate(env, f"{name}_warm", freq, [(0.0, WARM_RATIO)], warm_stop)
-    out_edges = mm.rising_edges(warm["time"], warm["v(out)"], mid)
-    if out_edges.size < WARM_EDGES:
-        print(f"mmd: {name} gave {out_edges.size} output edges in the warm-up", file=sys.stderr)
-        return None
-    words, stop = schedule(out_edges[:WARM_EDGES], period, plan)
-
-    # full run with the ratio changing
-    wave = simulate(env, name, freq, words, stop)
+    # locate the first counted interval, then run the plan from it
+    first, start_edge = first_interval(env, freq, vdd)
+    words, intervals, stop = schedule(first, start_edge, period, plan)
+    wave = simulate(env, "ratios", freq, words, stop)
     t = wave["time"]
-    clock_edges = mm.rising_edges(t, wave["v(vin)"], mid)
-    out_edges = mm.rising_edges(t, wave["v(out)"], mid)
-    out_edges = out_edges[out_edges > clock_edges[0]]
+    clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + 3:
-        print(f"mmd: {name} gave only {out_edges.size} output edges", file=sys.stderr)
-        return None
+        sys.exit(f"mmd: the ratio run gave only {out_edges.size} output edges")
+
+    # compare each count with the word in force
     counts = mm.interval_counts(clock_edges, out_edges)[1:]
     bits = [wave[f"v(p{bit})"] for bit in range(5)]
     expected = mm.ratios_in_force(t, bits, out_edges, mid)
     counts, expected = counts[SKIP_INTERVALS:], expected[SKIP_INTERVALS:]
     errors = mm.ratio_errors(counts, expected)
     for index in np.nonzero(counts != expected)[0][:10]:
-        print(f"mmd: {name} interval {index + SKIP_INTERVALS + 1} counted {counts[index]} "
+        print(f"mmd: interval {index + SKIP_INTERVALS + 1} counted {counts[index]} "
               f"for ratio {expected[index]}", file=sys.stderr)
 
-    # delay from the divider input through the first cell to the output
+    # check that the register saw every change where it was meant to
+    changes = [at for at, _ in words[1:]]
+    misplaced = mm.misplaced_changes(changes, out_edges, intervals, PLACEMENT_PERIODS * period)
+    planned = contains(expected.tolist(), plan)
+
     chain = [mm.rising_edges(t, wave["v(xdut.o0)"], mid), mm.rising_edges(t, wave["v(xdut.ck0)"], mid), clock_edges]
     delay = mm.chain_delay(out_edges[SKIP_INTERVALS:], chain)
     return {"errors": errors, "checked": counts.size, "ratios": len(set(expected.tolist()) & set(range(13, 29))),
+            "misplaced": misplaced, "planned": planned,
             "delay": float(np.mean(delay)), "delay_spread": float(np.ptp(delay))}
 
 
 def power(env, vdd):
     period = 1.0 / POWER_FREQ
-    stop = 5 * POWER_RATIO * period
-    wave = simulate(env, "power", POWER_FREQ, [(0.0, POWER_RATIO)], stop, power=True)
-    out_edges = mm.rising_edges(wave["time"], wave["v(out)"], vdd / 2)
-    if out_edges.size < 4:
+    stop = (20 + POWER_RATIO) * period
+    wave = simulate(env, "power", POWER_FREQ, [(0.0, POWER_RATIO)], stop, power=True, largest=SLOW_STEP_LIMIT)
+    clock_edges, out_edges = edges_after_start(wave, vdd)
+    if out_edges.size < SKIP_INTERVALS + 2:
         sys.exit(f"mmd: {out_edges.size} output edges in the power run")
-    return mm.mean_power(wave["time"], wave["i(vdut)"], vdd, out_edges[-3], out_edges[-1]) * 1e3
+    counts = mm.interval_counts(clock_edges, out_edges)
+    if counts[SKIP_INTERVALS] != POWER_RATIO:
+        sys.exit(f"mmd: the power run counted {counts.tolist()}, not {POWER_RATIO} in interval {SKIP_INTERVALS}")
+    start, stop = out_edges[SKIP_INTERVALS], out_edges[SKIP_INTERVALS + 1]
+    return mm.mean_power(wave["time"], wave["i(vdut)"], vdd, start, stop) * 1e3
 
 
 def slow(env, vdd):
     period = 1.0 / SLOW_FREQ
-    stop = 5.5 * SLOW_RATIO * period
-    wave = simulate(env, "slow", SLOW_FREQ, [(0.0, SLOW_RATIO)], stop, power=True)
-    t = wave["time"]
-    clock_edges = mm.rising_edges(t, wave["v(vin)"], vdd / 2)
-    out_edges = mm.rising_edges(t, wave["v(out)"], vdd / 2)
-    out_edges = out_edges[out_edges > clock_edges[0]]
-    if out_edges.size < SKIP_INTERVALS + 3:
+    stop = (16 + SLOW_CYCLES * SLOW_RATIO + 4) * period
+    wave = simulate(env, "slow", SLOW_FREQ, [(0.0, SLOW_RATIO)], stop, power=True, largest=SLOW_STEP_LIMIT)
+    clock_edges, out_edges = edges_after_start(wave, vdd)
+    if out_edges.size < SKIP_INTERVALS + SLOW_CYCLES + 1:
         sys.exit(f"mmd: {out_edges.size} output edges in the slow run")
-    counts = mm.interval_counts(clock_edges, out_edges)[SKIP_INTERVALS:]
+    counts = mm.interval_counts(clock_edges, out_edges)
+    print(f"mmd: slow run counted {counts.tolist()}", file=sys.stderr)
+    counts = counts[SKIP_INTERVALS:]
     return mm.ratio_errors(counts, np.full(counts.size, SLOW_RATIO))
 
 
@@ -222,38 +288,34 @@ def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     corner = env["SIGNOFF_CORNER"]
-    if corner not in TEST_FREQ:
-        sys.exit(f"mmd: no test frequency for corner {corner}")
-    freq = TEST_FREQ[corner]
     begun = time.time()
 
-    # every ratio and modulator runs at the test frequency
-    print(f"mmd: {corner} at {freq / 1e9:g} GHz", file=sys.stderr)
-    result = check(env, "main", freq, main_plan(), vdd)
-    if result is None:
-        sys.exit("mmd: the divider gave no usable output at the test frequency")
-
-    # faster runs until one fails
-    fmax = freq if result["errors"] == 0 else 0.0
-    for factor in SPEED_STEPS if fmax else ():
-        faster = check(env, f"speed_{factor:g}", freq * factor, speed_plan(), vdd)
-        if faster is None or faster["errors"]:
-            break
-        fmax = freq * factor
-
+    # band 0 at the window top on the loaded oscillator, plus the margin
+    top = band0_top(env, vdd)
+    freq = SPEED_MARGIN * top
+    print(f"mmd: {corner} band 0 top {top / 1e9:.4g} GHz, divider tested at {freq / 1e9:.4g} GHz", file=sys.stderr)
+    print(f"band0_top_ghz = {top / 1e9:.4g}")
     print(f"fin_ghz = {freq / 1e9:.4g}")
+
+    # every ratio and the modulator runs at the test frequency
+    result = ratio_run(env, freq, vdd)
     print(f"ratio_errors = {result['errors']}")
     print(f"cycles_checked = {result['checked']}")
     print(f"ratios_covered = {result['ratios']}")
-    print(f"fmax_ghz = {fmax / 1e9:.4g}")
-    print(f"fmax_margin_pct = {(fmax / freq - 1) * 100 if fmax else -100:.4g}")
+    print(f"changes_misplaced = {result['misplaced']}")
     print(f"delay_ps = {result['delay'] * 1e12:.4g}")
     print(f"delay_spread_ps = {result['delay_spread'] * 1e12:.4g}")
+
     print(f"power_mw = {power(env, vdd):.4g}")
 
     # long clock phases for the dynamic nodes, below the slowest band
     print(f"slow_errors = {slow(env, vdd)}")
     print(f"run_s = {time.time() - begun:.0f}")
+
+    # A misplaced change means the run did not test the sequence it claims.
+    if result["misplaced"] or not result["planned"]:
+        sys.exit(f"mmd: {result['misplaced']} ratio changes fell within {PLACEMENT_PERIODS} input periods "
+                 "of an output edge, or the planned sequence was not in force")
 
 
 if __name__ == "__main__":

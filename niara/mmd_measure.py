@@ -105,3 +105,23 @@ def mean_power(time, current, vdd, start, stop):
     values = np.interp(grid, time, current)
     charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
     return -vdd * charge / (stop - start)
+
+
+def misplaced_changes(changes, out_edges, intervals, margin):
+    """Data changes that do not lie inside their own output interval with margin to spare.
+
+    changes[k] is meant for the interval (out[intervals[k]], out[intervals[k] + 1]).
+    A change outside the recorded edges counts as misplaced.
+    """
+    out_edges = _edge_list(out_edges, "output edges")
+    changes = np.asarray(changes, dtype=float)
+    intervals = np.asarray(intervals, dtype=int)
+    if changes.shape != intervals.shape or changes.ndim != 1:
+        raise ValueError(f"{changes.size} changes against {intervals.size} intervals")
+    if margin < 0:
+        raise ValueError("the margin must not be negative")
+    inside = (intervals >= 0) & (intervals + 1 < out_edges.size)
+    start = out_edges[np.clip(intervals, 0, out_edges.size - 1)]
+    stop = out_edges[np.clip(intervals + 1, 0, out_edges.size - 1)]
+    placed = inside & (changes > start + margin) & (changes < stop - margin)
+    return int(np.count_nonzero(~placed))

@@ -157,3 +157,28 @@ def test_mean_power_rejects_window_outside():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(ValueError):
         mm.mean_power(time, np.zeros_like(time), 0.7, 0.5e-9, 2e-9)
+
+
+def test_misplaced_changes_known_count():
+    clock, out = divided([13, 20, 28, 16])
+    changes = [out[0] + 6 * PERIOD, out[1] + 1 * PERIOD, out[2] + 14 * PERIOD]
+    misplaced = mm.misplaced_changes(changes, out, [0, 1, 2], 3 * PERIOD)
+    print("misplaced", misplaced)
+    assert misplaced == 1
+    assert mm.misplaced_changes(changes, out, [0, 1, 1], 3 * PERIOD) == 2
+
+
+def test_misplaced_changes_past_last_edge():
+    clock, out = divided([13, 20])
+    assert mm.misplaced_changes([out[-1] + PERIOD], out, [len(out) - 1], 0.0) == 1
+    assert mm.misplaced_changes([out[0] + 5 * PERIOD], out, [-1], 0.0) == 1
+
+
+def test_misplaced_changes_reject_garbled():
+    clock, out = divided([13, 20])
+    with pytest.raises(ValueError):
+        mm.misplaced_changes([1e-9, 2e-9], out, [0], 0.0)
+    with pytest.raises(ValueError):
+        mm.misplaced_changes([1e-9], out[::-1], [0], 0.0)
+    with pytest.raises(ValueError):
+        mm.misplaced_changes([1e-9], out, [0], -1e-12)
