@@ -31,7 +31,7 @@ module lock_detect (
     logic [5:0]             window_cycle;
     logic [6:0]             clips;
     logic [6:0]             clip_total;
-    logic                   counted_clip;
+    logic                   counted_clip, window_good, last_window_good;
     logic                   run_done, too_many_misses, window_end;
 
     // synchronise PFD results
@@ -131,6 +131,20 @@ module lock_detect (
             clips        <= clip_total;
         end
 
+    // remember a good window
+    // Fractional lock needs two good windows in a row. The excused cycles
+    // are the ones in which a slowly slipping loop would clip first, so one
+    // window lets a slip through while its phase passes zero.
+    assign window_good = clip_total <= lock_clips;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            last_window_good <= 1'b0;
+        else if (restart || !fractional)
+            last_window_good <= 1'b0;
+        else if (window_end)
+            last_window_good <= window_good;
+
     // set and clear lock
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
@@ -138,7 +152,7 @@ module lock_detect (
         else if (restart)
             lock <= 1'b0;
         else if (fractional) begin
-            if (window_end && !lock && clip_total <= lock_clips)
+            if (window_end && !lock && window_good && last_window_good)
                 lock <= 1'b1;
             else if (window_end && lock && clip_total >= loss_clips)
                 lock <= 1'b0;
