@@ -223,6 +223,12 @@ module lock_detect_tb;
         frequency_error  = 0.0;
         gain             = LOOP_GAIN;
         fractional       = fraction != 0;
+
+        // clock the disabled modulator so that it clears its state
+        repeat (3) begin
+            #(PERIOD / 2) div_clk = 1'b1;
+            #(PERIOD / 2) div_clk = 1'b0;
+        end
         repeat (2) @(posedge clk);
         modulator_enable = 1'b1;
         loop_drives      = 1'b1;
@@ -265,7 +271,8 @@ module lock_detect_tb;
 
     // settle the loop, restart the detector and hold lock
     task automatic settled_loop(input logic [4:0] integer_part, input logic [15:0] fraction,
-                                input logic dither, input real clip_at, input real offset);
+                                input logic dither, input real clip_at, input real offset,
+                                input bit expect_lock = 1'b1);
         int    first, lock_cycles;
         string name;
         name = $sformatf("NI %0d F %0d dither %0d clip %.1f offset %+.2f", integer_part, fraction,
@@ -281,8 +288,12 @@ module lock_detect_tb;
         lock_cycles = rise_edge < 0 ? -1 : rise_edge - first;
         $display("  %s: lock after %0d cycles, clips per window %0d raw and %0d counted, %0d of %0d clips excused",
                  name, lock_cycles, raw_worst, counted_worst, excused_total, clip_total_seen);
-        check(rise_edge >= 0 && lock_cycles <= 2 * 64 + 4 && fall_edge < 0 && lock === 1'b1,
-              $sformatf("%s: lock within two windows and held for %0d cycles", name, LOOP_CYCLES));
+        if (expect_lock)
+            check(rise_edge >= 0 && lock_cycles <= 2 * 64 + 4 && fall_edge < 0 && lock === 1'b1,
+                  $sformatf("%s: lock within two windows and held for %0d cycles", name,
+                            LOOP_CYCLES));
+        else
+            check(rise_edge < 0, $sformatf("%s, excuse off: never locked", name));
         stop_loop();
     endtask
 
@@ -514,6 +525,11 @@ module lock_detect_tb;
         settled_loop(5'd18, 16'd12345, 1'b0, 1.3, -0.25);
         settled_loop(5'd24, 16'd1, 1'b0, 1.3, 0.25);
         settled_loop(5'd16, 16'd65535, 1'b1, 1.7, -0.25);
+
+        // show the failure that the excuse removes
+        excuse = 1'b0;
+        settled_loop(5'd20, 16'd16384, 1'b0, 1.3, 0.25, 1'b0);
+        excuse = 1'b1;
 
         // real loss of lock
         $display("frequency error");
