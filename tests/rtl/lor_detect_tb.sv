@@ -93,9 +93,11 @@ module lor_detect_tb;
     endtask
 
     // stop the reference on a rising edge and time lor
-    // A lead of 0 puts a rising divider edge on the last reference edge. The
-    // slowest cases put the last reference edge just after a rising or a
-    // falling divider edge. A lead below 0 stops on whatever edge comes next.
+    // The lead is the time from a rising divider edge to the last reference
+    // edge. A lead of 0 makes them coincide, and leads of 1 ps and of the high
+    // time plus 1 ps put the last reference edge just after a rising or a
+    // falling divider edge, the slowest cases. A lead below 0 stops on
+    // whatever edge comes next.
     task automatic stop_once(input bit high, input int lead, output longint latency,
                              output bit held);
         longint divider_edge, stop_edge, target;
@@ -188,7 +190,7 @@ module lor_detect_tb;
             else if (stop == STOPS + 2)
                 lead = div_period - 1;
             else
-                lead = div_period - div_high - 1;
+                lead = div_high + 1;
             stop_once(stop % 2 == 1, lead, latency, held);
             if (latency < 0 || latency > worst)
                 worst = latency < 0 ? 10 * LIMIT : latency;
