@@ -34,7 +34,9 @@ module lor_detect (
     // Every rising reference edge advances the count by one Gray step, so a
     // divider-domain sample taken during an edge reads either neighbour and
     // never a false value. No edge can be lost between samples, which is the
-    // sticky flag of the architecture in a form that needs no clear.
+    // sticky flag of the architecture in a form that needs no clear. The
+    // reset comes from the divider domain, and a release next to a reference
+    // edge can only delay the first step.
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             ref_count <= '0;
@@ -44,9 +46,9 @@ module lor_detect (
             ref_gray  <= (ref_count + 6'd1) ^ ((ref_count + 6'd1) >> 1);
         end
 
-    // sample the count on every divider edge
-    // seen[0] is the only flop that samples the count asynchronously. Its
-    // output is used no earlier than the next divider edge, which gives it a
+    // sample the count on every rising divider edge
+    // seen[0] and seen_fall[0] are the only registers that sample the count.
+    // Each is read no earlier than the next edge of its kind, which gives it a
     // full divider period (2 ns or more) to resolve.
     always_ff @(posedge div_clk or negedge rst_n)
         if (!rst_n) begin
