@@ -89,6 +89,10 @@ module loop_stub #(
         align = 1'b1;
     endtask
 
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
     // note reference edges
     always @(posedge ref_clk)
         last_ref = $realtime;
@@ -126,6 +130,9 @@ module loop_stub #(
                 next_rise = next_rise + PERIOD;
                 continue;
             end
+            // The divider retimes the word on its own rising edge, so the ratio
+            // presented during one cycle sets the length of the next.
+            modulus = (^ratio === 1'bx || ratio < 5'd8) ? 20 : ratio;
             div_clk = 1'b1;
             div_edges++;
 
@@ -139,8 +146,8 @@ module loop_stub #(
                 if (jammed)
                     present(late + PFD_DELAY, 1'b1, 1'b0);
                 else
-                    present(late + PFD_DELAY, error_ps > 1.5 * period_vco - CLIP_MARGIN,
-                            error_ps < W_LOCK && error_ps > -W_LOCK);
+                    present(late + PFD_DELAY, magnitude(error_ps) > 1.5 * period_vco - CLIP_MARGIN,
+                            magnitude(error_ps) < W_LOCK);
             end
 
             // move frequency and phase toward the target while a pump is on
@@ -157,7 +164,6 @@ module loop_stub #(
             // high for two oscillator periods, then the rest of the ratio
             #(2.0 * period_vco);
             div_clk = 1'b0;
-            modulus = (^ratio === 1'bx || ratio < 5'd8) ? 20 : ratio;
             if (forced_div_mhz > 0.0)
                 next_rise = next_rise + 1.0e6 / forced_div_mhz;
             else
