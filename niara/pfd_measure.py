@@ -124,6 +124,19 @@ def window_width(steps, beyond):
     return Sides(float(np.mean(up)), float(np.mean(dn)))
 
 
+def clip_point(window, t_rst):
+    """Phase error at which the window starts to cut: the mean clipped width less the reset delay.
+
+    The tracking pulse of an error e is e + t_rst wide, so the window of width dt clips at dt - t_rst.
+    """
+    if t_rst <= 0:
+        raise ValueError("the reset delay must be positive")
+    clip = (window.up + window.dn) / 2 - t_rst
+    if clip <= 0:
+        raise ValueError(f"the window ({min(window) * 1e12:.1f} ps) is no wider than the reset delay")
+    return clip
+
+
 def gate_delay(steps, below):
     """Median shortening of the leading pulse by its tracking gate (up side, dn side), over cycles with |phase| under below."""
     found = []

@@ -175,6 +175,20 @@ def test_clip_uses_the_window_of_its_side_either_order():
     assert pm.clip_errors(late, pm.Sides(290 * PS, 290 * PS), 2 * PS) == 0
 
 
+def test_clip_point_is_window_less_reset_delay():
+    steps = pm.step_table(detector([0, 400 * PS, -400 * PS], t_rst=40 * PS, window=290 * PS), MID, PERIOD)
+    window = pm.window_width(steps, 300 * PS)
+    t_rst = pm.reset_delay(steps)
+    assert t_rst == pytest.approx(40 * PS, abs=0.1 * PS)
+    assert pm.clip_point(window, t_rst) == pytest.approx(250 * PS, abs=0.2 * PS)
+    assert pm.clip_point(pm.Sides(240 * PS, 260 * PS), 50 * PS) == pytest.approx(200 * PS)
+    assert pm.clip_point(pm.Sides(260 * PS, 240 * PS), 50 * PS) == pytest.approx(200 * PS)
+    with pytest.raises(ValueError):
+        pm.clip_point(pm.Sides(30 * PS, 30 * PS), 35 * PS)
+    with pytest.raises(ValueError):
+        pm.clip_point(window, -t_rst)
+
+
 def test_gate_delay_per_side_either_order():
     steps = [step(0, 35, 35, 32, 32), step(100, 135, 35, 132.5, 31), step(-100, 35, 135, 31, 131),
              step(400, 435, 35, 250, 0), step(-400, 35, 435, 0, 250)]
