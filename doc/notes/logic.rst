@@ -1,205 +1,321 @@
-Loop logic
-==========
+Logic
+=====
 
-The loop logic is the SystemVerilog that acts during a lock run. It contains
-the MASH 1-1-1 modulator that sets the divider ratio, the lock detector, and
-the switch that turns the acquisition pump off in lock. The top module is
-``loop_logic`` (``rtl/loop_logic.sv``). You compile it for ngspice with
-``make rtl``, which writes ``build/rtl/loop_logic.vvp``, and you load that file
-into a ``d_cosim`` instance with ``simulation="ivlng"``.
+The logic is synthesisable SystemVerilog in two clock domains. The reference
+domain runs on ``ref_clk`` (250 MHz, also the APB clock) and holds the
+register block, the sequencer, the lock detector and the reference side of the
+band search. The divider domain runs on ``div_clk`` and holds the MASH 1-1-1,
+the band-search counter and the loss-of-reference (LOR) detector, which must
+keep working while the reference is missing. The top module is ``niara_logic``
+in ``rtl/niara_logic.sv``, and ``make rtl`` compiles it into
+``build/rtl/niara_logic.vvp``.
 
-The modulator runs on ``div_clk``. The lock detector and the pump switch run on
-``ref_clk``. Each domain has its own reset synchroniser, so ``rst_n`` clears
-every register at once and is released on the second rising edge of each clock.
+=================  =========================================================
+Module             Contents
+=================  =========================================================
+``niara_regs``     APB registers
+``sequencer``      modes, timers, gate ordering, hold, cal_fail
+``band_search``    counting binary search and its divider-side counter
+``mash111``        modulator, with ``freeze`` and the large-error flag
+``lock_detect``    integer and fractional lock rules
+``lor_detect``     loss of reference, judged in the divider domain
+``niara_logic``    top, reset synchronisers, domain crossings, pump gating
+=================  =========================================================
+
+``rst_n`` is asynchronous and active low. Each domain has its own
+two-flop synchroniser, so every register clears at once and is released on
+the second rising edge of its own clock. Note that the divider domain stays in
+reset until the ring runs, because the bias is powered down in off.
 
 Ports
 -----
 
-=================  ===== ======= ========================================================
-Port               Dir   Domain  Meaning
-=================  ===== ======= ========================================================
-ref_clk            in            250 MHz reference
-div_clk            in            divider output
-rst_n              in    async   active-low reset
-clip               in    ref     last cycle outlasted Δt (PFD)
-near               in    ref     last cycle stayed inside W_lock (PFD)
-ni[4:0]            in    static  integer part, 16 to 24
-frac[15:0]         in    static  fraction F, in units of 1/65536
-dither_en          in    static  LSB dither on
-lock_preload[3:0]  in    static  consecutive-near count loaded while ``rst_n`` is low
-ratio[4:0]         out   div     divider ratio NI + y, 13 to 28 (to the MMD)
-acq_en             out   ref     acquisition pump on
-trk_en             out   ref     tracking pump on
-lock               out   ref     lock flag
-clk_en             out   ref     output clock gate enable
-=================  ===== ======= ========================================================
+================  ===  =====  ===========  =================================================
+Port              Dir  Width  Domain       Meaning
+================  ===  =====  ===========  =================================================
+ref_clk           in   1                   250 MHz reference and APB clock
+div_clk           in   1                   divider output, rising edge is the timing edge
+rst_n             in   1      async        reset, active low
+clip              in   1      PFD          last cycle's tracking pulse outlasted Δt
+near              in   1      PFD          last cycle's error stayed inside W_lock
+paddr             in   8      ref          APB address, word aligned
+psel              in   1      ref          APB select
+penable           in   1      ref          APB enable
+pwrite            in   1      ref          APB write
+pwdata            in   32     ref          APB write data
+prdata            out  32     ref          APB read data, known whatever the address
+pready            out  1                   always 1
+pslverr           out  1      ref          high in the access phase of a refused write
+band              out  4      ref          band code, 0 fastest, 15 slowest
+ratio             out  5      div          divider ratio NI + y, 13 to 28
+preset_en         out  1      ref          ties vctrl and the C1 node to vpreset
+acq_en            out  1      ref and lor  acquisition pump on
+trk_en            out  1      ref and lor  tracking pump on
+clk_en            out  1      ref          output clock gate enable
+bias_pd           out  1      ref          bias power-down, high only in off
+lock              out  1      ref          lock flag
+lor               out  1      div          loss of reference
+cal_fail          out  1      ref          calibration failed
+================  ===  =====  ===========  =================================================
 
-The static inputs cross into ``div_clk`` without synchronisation. They must
-not change while ``rst_n`` is high.
+``clip`` and ``near`` change just after each PFD reset, and the lock detector
+samples them on the falling reference edge through two flops.
 
-d_cosim node order
-------------------
-
-``d_cosim`` maps the ports in declaration order and every vector MSB first.
-
-====== ========= =================
-Group  Positions Signal
-====== ========= =================
-input  1         ref_clk
-input  2         div_clk
-input  3         rst_n
-input  4         clip
-input  5         near
-input  6 to 10   ni[4] to ni[0]
-input  11 to 26  frac[15] to frac[0]
-input  27        dither_en
-input  28 to 31  lock_preload[3] to lock_preload[0]
-output 1 to 5    ratio[4] to ratio[0]
-output 6         acq_en
-output 7         trk_en
-output 8         lock
-output 9         clk_en
-====== ========= =================
-
-``tests/cases/cosim_smoke.sp`` is a working deck with this order. Set these
-options in your own deck:
-
-* The clock bridges need a single threshold (``in_low = in_high = vdd/2``).
-  With a band, a slow edge passes through the unknown state, and Icarus counts
-  0 to X and X to 1 as two rising edges.
-* ``d_cosim`` delays its outputs by 1 ns unless you give ``delay=1p``.
-* ``sim_args`` is resolved from the directory ngspice runs in. The smoke deck
-  uses ``build/rtl/loop_logic.vvp`` and runs from the project root.
-
-Modulator
+Registers
 ---------
 
-The modulator is a MASH 1-1-1 of three 16-bit accumulators. Each accumulator
-adds the previous stage's registered residue, and the carries are delayed to
-match, so the noise-cancellation network gives::
+Every register is 32 bits wide. Unused bits and unmapped addresses read 0.
 
-    y[n] = c1[n-2] + c2[n-1] - c2[n-2] + c3[n] - 2 c3[n-1] + c3[n-2]
+=======  ======  ======  ======================  =====  ==========================================
+Address  Name    Access  Field                   Reset  Meaning
+=======  ======  ======  ======================  =====  ==========================================
+0x00     CTRL    RW      [0] enable              0      run the sequencer
+                         [1] dither_en           0      LSB dither in the modulator
+                         [2] manual_en           0      manual band
+                         [7:4] manual_band       0      band used in manual
+0x04     FREQ    RW      [4:0] NI                20     integer part, 16 to 24
+                         [31:16] F               0      fraction in units of 1/65536
+0x08     LOCK    RW      [6:0] frac_lock_clips   4      clips per 64-cycle window to lock
+                         [14:8] frac_loss_clips  12     clips per 64-cycle window to lose lock
+0x0C     STATUS  RO      [2:0] mode              0      mode code (table below)
+                         [7:4] band              8      band in use
+                         [8] lock                0      lock flag
+                         [9] lor                 0      loss of reference, in the reference domain
+                         [10] cal_fail           0      calibration failed
+0x10     TEST    RW      [3:0] lock_preload      0      consecutive-near count loaded on each
+                                                        entry to acquire
+                         [8] skip_preset         0      manual enters acquire at once, no preset
+=======  ======  ======  ======================  =====  ==========================================
 
-with y from -3 to +4 and ``ratio = ni + y``. The modulator is enabled when
-``frac`` is not zero. When it is disabled, the accumulators and the carry
-history are cleared and y is 0, so integer mode gives ``ratio = ni`` in every
-cycle. ``ratio`` also equals ``ni`` during reset.
+A FREQ write with NI below 16, NI above 24, or NI = 24 with F not zero is
+refused. ``pslverr`` is then high in the access phase and FREQ keeps its value.
+Every accepted FREQ write restarts the run while enabled, even when it writes
+the value already held. ``skip_preset`` serves short transistor runs that start
+at the locked control voltage.
 
-With ``dither_en`` set, bit 0 of a 23-bit LFSR (x^23 + x^18 + 1) is added to the
-LSB of the first accumulator. This moves the mean ratio up by half an LSB of F
-(about 1.9 kHz at the output), which is not corrected.
+Modes
+-----
 
-Without dither, the sum of y over the 65536 cycles that follow the two-cycle
-pipeline fill is F within one count, and the accumulated divider phase error
-stays below 2 T_vco.
+==========  ====  =======================  ===================  ==============  =========  ======
+Mode        Code  Pumps (acq_en, trk_en)   Band                 Modulator       preset_en  clk_en
+==========  ====  =======================  ===================  ==============  =========  ======
+off         0     (0, 0)                   held                 off, ratio NI   0          0
+preset      1     (0, 0)                   8, or manual_band    off             1          0
+search      2     (0, 0)                   searching            off             1          0
+acquire     3     (1, 1)                   held                 on if F ≠ 0     0          1
+track       4     (0, 1)                   held                 on if F ≠ 0     0          1
+hold        5     (0, 0)                   held                 frozen          as before  as before
+cal_fail    6     (0, 0)                   nearest end band     off             0          0
+manual      7     (!lock, 1)               manual_band          on if F ≠ 0     0          1
+==========  ====  =======================  ===================  ==============  =========  ======
 
-Lock detection
---------------
+``bias_pd`` is high only in off, and ``cal_fail`` only in cal_fail. The LOR
+detector is enabled in every mode except off and cal_fail. It stays enabled in
+hold, so that ``lor`` remains valid until the reference is back.
 
-``near`` and ``clip`` come from PFD flip-flops that update when the tri-state
-PFD resets, just after the rising reference edge. Both go through a two-flop
-synchroniser clocked on the falling edge of ``ref_clk``, so each result is
-sampled half a period after it settles and exactly once. A valid flag runs
-through the same flops, and nothing is counted until it has passed.
+==========  =========================================================  ==========
+From        Event                                                      To
+==========  =========================================================  ==========
+any         enable low                                                 off
+off         enable high                                                preset
+enabled     accepted FREQ write, change of manual_en, or new           preset
+            manual_band in manual
+preset      bias wait and preset done, automatic                       search
+preset      bias wait and preset done, manual                          manual
+search      search done                                                acquire
+acquire     lock                                                       track
+track       loss of lock                                               acquire
+acquire     first timeout                                              preset
+acquire     second timeout, or first timeout after a search that       cal_fail
+            ended in an end band with nothing bracketing
+preset,     reference missing                                          hold
+search,
+acquire,
+track,
+manual
+hold        reference back                                             the interrupted mode (track returns to acquire)
+==========  =========================================================  ==========
 
-The rule depends on the mode:
+With ``skip_preset`` set, every start in manual (enable, FREQ write, new
+``manual_band``) goes straight to manual. The gate is shut and the pumps are parked for 4
+cycles before the band changes.
 
-============ ================================ =====================================
-Mode         Lock rises                       Lock falls
-============ ================================ =====================================
-integer      16 consecutive near cycles       4 cycles without near in the last 16
-(F = 0)                                       (sliding window)
-fractional   at most 4 clips in a 64-cycle    at least 12 clips in a 64-cycle window
-(F > 0)      window                           (disjoint windows)
-============ ================================ =====================================
+A lock in track clears the timeout count, so a timeout after a lock counts as
+the first. There is no acquire timeout in manual. In cal_fail ``lor`` is not
+judged. cal_fail lasts until enable falls or a FREQ write restarts the run.
 
-The gap between the two thresholds is the hysteresis of the pump switch. In
-integer mode a single miss never drops lock, and a single miss in every 16
-cycles never lets it rise. The fractional thresholds are the register defaults
-and are fixed until the register block exists.
+Timing
+------
 
-While ``rst_n`` is low, the consecutive-near count holds ``lock_preload``
-(0 to 15), so lock then needs 16 minus the preload near cycles. With ``near``
-present in every cycle from reset, ``lock`` rises on the (19 - preload)th rising
-edge of ``ref_clk`` after ``rst_n`` rises, and ``acq_en`` falls one edge later.
-For ``acq_en`` to fall within a ten-cycle transistor run, the preload must be
-at least 10.
+All counts are in reference cycles, from the edge on which the mode changes.
 
-Pump switch
+==============================================  ========================================
+Event                                           Timing
+==============================================  ========================================
+bias wait at the start of preset                50 (preset_en low)
+preset with the switch closed                   625 (2.5 µs)
+one search step                                 16 settle + 256 count + about 6 to read
+whole search (4 steps, 5 when band 0 is tried)  1111 to 1116, or 1393 to 1395
+acquire timeout                                 2000
+clk_en after preset_en falls or the band is     1
+set for acquire or manual
+band or preset_en after clk_en falls            at least 4
+lock detector restart on each entry to acquire  1-cycle pulse on the first cycle
+==============================================  ========================================
+
+The search figures come from ``band_search_tb`` (below). Because ``preset_en``
+rises only after the bias wait, every preset starts at least 50 cycles after
+``clk_en`` fell, and the band is set to 8 (or ``manual_band``) on the same
+edge. In cal_fail the band moves to the nearest end band exactly 4 cycles after
+``clk_en`` falls. ``clk_en`` never rises on the edge where the band or
+``preset_en`` changes, and hold keeps it as it was.
+
+The lock flag is ignored in the cycle of the restart pulse, because the lock
+detector clears it only at the end of that cycle.
+
+Band search
 -----------
 
-=============== ======== ======== ========
-State           acq_en   trk_en   clk_en
-=============== ======== ======== ========
-reset           0        0        0
-enabled         1        1        1
-enabled, lock   0        1        1
-=============== ======== ======== ========
+The search is a successive approximation over the 16 bands, which starts at
+band 8. Each step counts ``div_clk`` rising edges over W = 256 reference
+cycles with the modulator off (ratio NI). A band is fast when
 
-All three outputs are registered on ``ref_clk``, so they change one edge after
-``lock`` and never glitch. The mode table and the sequencer will add the other
-states.
+    count · NI · 65536 ≥ W · (NI · 65536 + F)
+
+and a fast band keeps its bit. After the last bit, the search has measured the
+faster band c of the pair that brackets the target and also c + 1, and it takes
+c when
+
+    (count_c + count_c+1) · NI · 65536 ≤ 2 W · (NI · 65536 + F)
+
+that is, when c is the nearer of the two. When no trial was fast, band 0 is
+measured in a fifth step. A search that finds every band fast ends at band 15,
+and one that finds band 0 slow ends at band 0. Both are flagged as end bands
+with nothing bracketing, and the sequencer acquires there. A divider clock that
+never answers counts as zero, which drives the search to band 0.
+
+A reference gap during a step makes the sequencer pass through hold. The step
+is dropped and counted again from its settle time once the reference is back,
+and the steps already taken are kept.
+
+Crossings
+---------
+
+========================  =============  ==============================================
+Signal                    Direction      Scheme
+========================  =============  ==============================================
+count window (gate)       ref to div     two flops, then a third as acknowledge
+count acknowledge         div to ref     two flops
+count value (11 bits)     div to ref     read whole once the acknowledge is seen low
+lor                       div to ref     sets two flops asynchronously, released
+                                         through them
+NI and F                  ref to div     held between writes, loaded on a toggle
+                                         through two flops and on the first edge
+                                         after reset
+modulator on, freeze,     ref to div     two flops each
+dither_en
+acq_en, trk_en            lor gating     ANDed with ``!lor`` after the register
+========================  =============  ==============================================
+
+The counter runs only while its synchronised gate is high, so the count is the
+number of ``div_clk`` rising edges inside the 256-cycle gate, shifted by a
+fixed two-edge latency at both ends. Whatever the ratio of the clocks, the
+count differs from W · f_div / f_ref by less than one. At the target
+(about 256 counts) one count is 0.39 % of the frequency, and over the search
+range (120 to 500 MHz, 123 to 512 counts) it is 0.8 % to 0.2 %. The
+counter is frozen from before the acknowledge falls until the next window
+opens, so all 11 bits are stable when the reference side reads them.
+
+The LOR flops are set by ``lor`` itself, so the sequencer sees a gap on the
+first reference edge after it, even when the detector has already cleared
+``lor``. The pumps are gated by ``lor`` directly, because the sequencer's
+registers cannot move while the reference is missing.
 
 Verification
 ------------
 
-Each module has a self-checking Icarus testbench in ``tests/rtl/`` that prints
-its cases as it runs and ends with a pass and fail count. ``tests/test_rtl.py``
-compiles and runs every bench and the co-simulation deck. Results of
-``python3 -m pytest -s tests/test_rtl.py`` (Icarus 13.0, ngspice 45):
+Each module has a self-checking Icarus testbench in ``tests/rtl/`` that
+includes ``checks.svh``, prints its cases as it runs and ends with a pass and
+fail count. You run one with::
 
-================== ====== ======================================================
-Bench              Result Cases
-================== ====== ======================================================
-mash111_tb         24/24  integer mode constant, disable clears, mean ratio and
-                          y range at five fractions, phase error, dither on
-lock_detect_tb     18/18  exact lock edge, preload 0, 5 and 15, one miss per 16,
-                          near changing on the rising edge, loss after 4 misses,
-                          fractional windows at 4, 5, 11 and 12 clips
-acq_switch_tb      8/8    reset values, acq_en falls on lock and rises on loss
-loop_logic_tb      15/15  outputs known 1 ps after reset and after it, ratio 24,
-                          lock at edge 19 and 11 (preload 8), loss, 20 + 1/64
-cosim_smoke.sp     pass   ratio 24, lock on edge 11 with preload 8, acq_en on
-                          edge 12, loss on edge 40, relock on edge 60
-================== ====== ======================================================
+    iverilog -g2012 -Wall -I tests/rtl -o build/rtl/sequencer_tb.vvp -s sequencer_tb rtl/*.sv tests/rtl/sequencer_tb.sv
+    vvp -n build/rtl/sequencer_tb.vvp
 
-The reset tests fail on any X or Z output. The co-simulation checks the bit
-order too, because a preload read LSB first would put lock on edge 18.
+==================  =======  ====  ==========================================================
+Bench               Result   Time  Cases
+==================  =======  ====  ==========================================================
+niara_regs_tb       134/134  0 s   reset values, read back of every field, unused bits,
+                                   unmapped addresses, STATUS read only, 5 accepted and 7
+                                   refused FREQ words, pslverr only in the access phase
+sequencer_tb        184/184  1 s   preset and search timing, lock and loss, both timeouts
+                                   with their counts, end bands, FREQ writes in every mode,
+                                   reference gaps in every enabled mode, enable low in every
+                                   mode, manual with and without preset, the mode table and
+                                   the gate ordering on every cycle
+band_search_tb      136/136  1 s   five frequency words, every bracket with the nearer band
+                                   on either side, both end bands, the band 0 step, a
+                                   reference gap in a count, a dead divider, a restart
+==================  =======  ====  ==========================================================
+
+``sequencer_tb`` watched 65 band changes and 21 preset starts, none of them
+less than 4 cycles after ``clk_en`` fell, and no ``clk_en`` rise with
+``preset_en`` high. ``band_search_tb`` checked every count against its
+divider rate (500 down to 120 MHz, and up to 540 MHz in the bracket cases),
+and the worst error was 0.952 counts. The whole logic with the loop around it
+is checked by ``niara_logic_tb`` and ``niara_reset_tb``.
+
+A synthesis of the top with
+``yosys -p 'read_slang rtl/*.sv --top niara_logic; synth -top niara_logic'``
+(Yosys 0.69) gives 2969 cells, no latch and no warning. The logic has not been
+through the OpenROAD flow.
 
 Design failures
 ---------------
 
-**Preload lost after reset.** The synchroniser flops reset to 0, and the
-counter read them as two misses in the first cycles after reset, which cleared
-the preloaded count. A valid flag now passes through the synchroniser, and the
-count, the miss window and the clip window wait for it.
+**Port named large.** ``large`` is a Verilog keyword (a charge strength), so
+Icarus and slang both refuse it as a port name. The modulator and the lock
+detector declare the port as the escaped identifier ``\large``, and the top
+connects it as ``.\large (large_error)``.
 
-**Double clocking in co-simulation.** With the clock bridges at
-``in_low = 0.3`` and ``in_high = 0.4`` and 400 ps edges, lock rose on edge 5 in
-place of edge 11. The bridge passes through the unknown state on each edge, and
-Icarus treats both halves as a clock edge. The clock bridges now use a single
-threshold at vdd/2. The data bridges keep the band, because ``near`` and
-``clip`` settle half a period before they are sampled.
+**Two asynchronous loads on the LOR flops.** The first top gave the LOR flops
+an asynchronous reset and an asynchronous set from ``lor``. Yosys with
+``read_slang`` stops with "multiple asynchronous loads unsupported". The flops
+now keep only the set. ``lor`` is low throughout reset, and the reset mask on
+their output keeps the STATUS bit known before the first reference edge.
 
-**Outputs 1 ns late in co-simulation.** Every ``d_cosim`` output lagged the
-clock by 1 ns, a quarter of a reference period, because that is the default
-``delay`` of the model. The deck sets ``delay=1p``.
+**Frequency word lost while the ring is off.** The divider side first loaded
+NI and F only on a change of the synchronised write toggle. In off the ring may
+not run, so two writes there would return the toggle to its old value and the
+divider would keep NI = 20. Found in review of the crossing. The divider side
+now also loads the word on its first edge after reset.
 
-**Reset without an edge in Icarus.** A testbench that declared ``rst_n`` with
-an initial value of 0 gave no falling edge, so the asynchronous resets never
-ran and the outputs stayed X until the first clock. The benches now start
-``rst_n`` unknown and drive it low, as the bridge does at time 0.
+**Enumerated states from a conditional.** Icarus 13 refuses an enum state
+assigned from ``?:`` ("requires an explicit cast"). The sequencer uses
+``if`` branches for those assignments.
 
-**Unknown check that always failed.** In Icarus 13, ``$isunknown`` on a
-concatenation returns 1 even when every bit is known. The reset test uses the
-XOR reduction of the outputs, which is X on any X or Z bit.
+**Testbench hang on an unknown band.** A behavioural divider whose period is
+computed from an unknown band waits zero time, so the simulation never leaves
+time 0. The band search bench toggles at a fixed rate until the band is known.
+``$isunknown`` on a concatenation still returns 1 in Icarus 13 when every bit
+is known, so the benches test unknowns with the XOR reduction.
 
-Not yet covered
----------------
+**Preload lost after reset, double clocking and late outputs in
+co-simulation, reset without an edge.** These were found on the first loop
+logic and are still fixed. The lock detector waits for a valid flag through its
+synchroniser before it counts. The clock bridges of a ``d_cosim`` deck need a
+single threshold at vdd/2 and ``delay=1p``. Benches start ``rst_n`` unknown and
+drive it low, so the asynchronous resets run at time 0.
 
-The sequencer, band search, loss-of-reference detection, the register block
-and the mode table are not part of this logic yet. The fractional lock
-thresholds are fixed at their defaults, and the static inputs are not
-synchronised into ``div_clk``. The logic has not been through the OpenROAD
-flow. A Yosys synthesis of ``loop_logic`` (read_slang, synth, check) reports
-no problems.
+Limitations
+-----------
+
+* A reference gap too short for ``lor`` (under about 4 periods) during a count
+  stretches that window and can bias one step by the missing edges.
+* ``lor`` contains the LOR enable combinationally, so ``freeze`` can change
+  off the divider edge when the sequencer enters or leaves off or cal_fail.
+  The modulator is being turned off at those moments.
+* ``pslverr`` is unknown while ``psel`` is unknown, and a CTRL, LOCK or TEST
+  write with unknown data stores it.
+* A FREQ write during hold passes one cycle in preset before hold resumes.
+* The pump-current code that the first-loop review asks for (FL-1) is not part
+  of this logic.
