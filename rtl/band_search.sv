@@ -40,9 +40,11 @@ module band_search (
     logic [10:0] count;
 
     // count div_clk while the gate is open
-    // The count is frozen from the edge before gate_ack falls until the next
-    // window opens, so the reference side may read all bits at once after
-    // seeing gate_ack low through its own synchroniser.
+    // Both ends of the window see the same two-edge latency, so the count is
+    // the number of divider edges inside the W-cycle gate and lies within one
+    // of W f_div / f_ref whatever the clock ratio. The count is frozen from the
+    // edge before gate_ack falls until the next window opens, so the reference
+    // side may read all bits at once after seeing gate_ack low.
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
             gate_meta <= 1'b0;

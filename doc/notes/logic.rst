@@ -220,7 +220,9 @@ acq_en, trk_en            lor gating     ANDed with ``!lor`` after the register
 The counter runs only while its synchronised gate is high, so the count is the
 number of ``div_clk`` rising edges inside the 256-cycle gate, shifted by a
 fixed two-edge latency at both ends. Whatever the ratio of the clocks, the
-count differs from W · f_div / f_ref by less than one. At the target
+count differs from W · f_div / f_ref by less than one count. It can reach one
+count only when divider edges meet both ends of the gate inside the
+synchroniser's metastability window. At the target
 (about 256 counts) one count is 0.39 % of the frequency, and over the search
 range (120 to 500 MHz, 123 to 512 counts) it is 0.8 % to 0.2 %. The
 counter is frozen from before the acknowledge falls until the next window
