@@ -155,7 +155,7 @@ Event                                           Timing
 bias wait at the start of preset                50 (preset_en low)
 preset with the switch closed                   625 (2.5 µs)
 one search step                                 16 settle + 256 count + about 6 to read
-whole search (4 steps, 5 when band 0 is tried)  1111 to 1116, or 1393 to 1395
+whole search (4 steps, 5 when band 0 is tried)  1109 to 1116, or 1393 to 1407
 acquire timeout                                 2000
 clk_en after preset_en falls or the band is     1
 set for acquire or manual
@@ -254,16 +254,17 @@ sequencer_tb        184/184  1 s   preset and search timing, lock and loss, both
                                    reference gaps in every enabled mode, enable low in every
                                    mode, manual with and without preset, the mode table and
                                    the gate ordering on every cycle
-band_search_tb      136/136  1 s   five frequency words, every bracket with the nearer band
-                                   on either side, both end bands, the band 0 step, a
-                                   reference gap in a count, a dead divider, a restart
+band_search_tb      157/157  1 s   five frequency words, seven fixed divider rates from 120
+                                   to 500 MHz, every bracket with the nearer band on either
+                                   side, both end bands, the band 0 step, a reference gap
+                                   in a count, a dead divider, a restart
 ==================  =======  ====  ==========================================================
 
 ``sequencer_tb`` watched 65 band changes and 21 preset starts, none of them
 less than 4 cycles after ``clk_en`` fell, and no ``clk_en`` rise with
 ``preset_en`` high. ``band_search_tb`` checked every count against its
-divider rate (500 down to 120 MHz, and up to 540 MHz in the bracket cases),
-and the worst error was 0.952 counts. The whole logic with the loop around it
+divider rate (120 to 540 MHz, including 124, 135, 148, 250 and 500 MHz), and
+the worst error was 0.952 counts. The whole logic with the loop around it
 is checked by ``niara_logic_tb`` and ``niara_reset_tb``.
 
 A synthesis of the top with

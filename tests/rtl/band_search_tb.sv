@@ -25,6 +25,7 @@ module band_search_tb;
     logic [10:0] last_count;
 
     real         vco_hz [16];
+    real         rates [7] = '{120.0e6, 124.0e6, 135.0e6, 148.0e6, 250.0e6, 333.3e6, 500.0e6};
     bit          ref_running = 1'b1;
     bit          div_running = 1'b1;
     int          steps;
@@ -99,7 +100,7 @@ module band_search_tb;
     endtask
 
     // run one search and compare it with the ideal
-    task automatic search(input string name, input int limit);
+    task automatic search(input string name, input int limit, input bit judge = 1'b1);
         int cycles;
         int expected;
         bit expected_end;
@@ -113,8 +114,11 @@ module band_search_tb;
         end
         ideal_band(expected, expected_end);
         check(done === 1'b1, $sformatf("%s: search ends within %0d cycles (%0d)", name, limit, cycles));
-        check(band == expected && end_band == expected_end,
-              $sformatf("%s: band %0d end %b (ideal %0d end %b)", name, band, end_band, expected, expected_end));
+        if (judge)
+            check(band == expected && end_band == expected_end,
+                  $sformatf("%s: band %0d end %b (ideal %0d end %b)", name, band, end_band, expected, expected_end));
+        else
+            check(end_band, $sformatf("%s: band %0d, an end band", name, band));
         check(!busy, $sformatf("%s: search idle at the end", name));
     endtask
 
@@ -155,6 +159,17 @@ module band_search_tb;
         ni   = 5'd23;
         frac = 16'd65535;
         search("NI 23, F 65535", 3000);
+
+        // fixed divider rates from the loss-of-reference cases, every band alike
+        $display("fixed divider rates");
+        ni   = 5'd20;
+        frac = 16'd0;
+        foreach (rates[r]) begin
+            for (int b = 0; b < 16; b++)
+                vco_hz[b] = rates[r] * 20.0;
+            // 250 MHz sits exactly on the NI 20 target, so either end band is right
+            search($sformatf("every band at %.1f MHz", rates[r] / 1.0e6), 3000, rates[r] != 250.0e6);
+        end
 
         // each bracket in turn, with the nearer band on either side
         $display("every bracket");
