@@ -180,7 +180,7 @@ module sequencer (
                     if (state == BIAS)
                         band <= manual_mode ? manual_target : PRESET_BAND;
                 SEARCH:
-                    if (state == SEARCH || search_done)
+                    if (state == SEARCH)
                         band <= search_band;
                 ACQUIRE:
                     if (state == SEARCH)
@@ -194,7 +194,7 @@ module sequencer (
                 default: ;
             endcase
 
-            // start or resume the search
+            // start the search
             if (next_state == SEARCH && state == PRESET)
                 search_start <= 1'b1;
 
