@@ -184,18 +184,20 @@ logic``). You can run one of them alone, for example::
     vvp -n lor.vvp
 
 The figures below come from these single runs (Icarus 13, no corner applies).
+The times are those of the logic bench run, except the loss-of-reference bench,
+which took 6 s alone and 11 s there.
 
 ================ ======= ====== ====================================================
 Bench            Checks  Time   Cases
 ================ ======= ====== ====================================================
-lor_detect_tb    82/82   6 s    14 divider rates from 120 to 500 MHz, 16 stops each
+lor_detect_tb    82/82   11 s   14 divider rates from 120 to 500 MHz, 16 stops each
                                 with the phase swept; locked divider coincident,
                                 5 ps either side and wandering 2 T_vco; steps of
                                 rate; enable low
 lock_detect_tb   59/59   18 s   integer lock, loss, preload and restart; programmed
                                 thresholds; flag alignment; 14 settled loops; 6
                                 frequency steps; 8 slipping loops
-mash111_tb       67/67   5 min  textbook model with ``large`` at 8 fractions, dither
+mash111_tb       67/67   198 s  textbook model with ``large`` at 8 fractions, dither
                                 on and off; freeze against a free run; LFSR period
 ================ ======= ====== ====================================================
 
