@@ -31,7 +31,7 @@ START_ERROR_LIMIT = 0.1
 WORKERS = 3
 
 # settling run
-SETTLE_CYCLES = 42
+SETTLE_CYCLES = 36
 SETTLE_STEP = "5p"
 TABLE_OFFSETS = (-0.2, -0.12, -0.06, -0.03, 0.03, 0.06, 0.12, 0.2)
 
@@ -426,9 +426,10 @@ def lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, workers,
     # check the start frequency and time the first divider edge, with the pumps parked
     probe = 1.0e-9
     stop = 5.5e-9
+    # The rest point moves little with a correction of a few millivolts, so it is solved once.
+    if rest is None:
+        rest = rest_point(folder, header, netlist, band, vctrl, workers)
     for attempt in range(3):
-        if rest is None or attempt:
-            rest = rest_point(folder, header, netlist, band, vctrl, workers)
         waves, log, seconds, points = simulate(folder, "loop_start",
                                                deck(header, netlist, band, vctrl, rest, stop, "loop_start.txt",
                                                     start_image, [probe]), TRANSISTOR_COLUMNS)
@@ -451,7 +452,7 @@ def lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, workers,
 
     # close the loop with the reference lead ahead, and delay it by a small step later on
     first = divider[0]
-    while first - lead - path < 0.6e-9:
+    while first - lead - path < 0.3e-9:
         first += N / start_frequency
     first -= lead + path
     stop = first + (cycles - 0.5) * T_REF
@@ -562,7 +563,7 @@ def report(settled, locked, vdd):
           f"{1e3 * settled['seconds'] / settled['points']:.2f} ms a point", flush=True)
     print("settling run phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in errors))
     watched_low(waves, vdd, 0.5e-9, ("preset", "bias_pd", "lor"))
-    if settled["boot"]["acq_en"] != "1":
+    if settled["boot"]["acq_en"] != "1" or 1e-12 * settled["boot"]["ps"] >= reference[0]:
         raise SystemExit("loop: the settling run did not start with the acquisition pump on")
     settle = loop_measure.settle_cycles(errors, SETTLE_LIMIT)
     lock_rise = loop_measure.crossings(t, waves["lock"], vdd / 2)
@@ -587,7 +588,7 @@ def report(settled, locked, vdd):
           f"{1e3 * locked['seconds'] / locked['points']:.2f} ms a point", flush=True)
     print("lock run phase error by cycle (ps): " + " ".join(f"{1e12 * error:.2f}" for error in lock_errors))
     watched_low(waves, vdd, 0.5e-9, ("preset", "bias_pd", "lor"))
-    if locked["boot"]["acq_en"] != "1":
+    if locked["boot"]["acq_en"] != "1" or 1e-12 * locked["boot"]["ps"] >= reference[0]:
         raise SystemExit("loop: the lock run did not start with the acquisition pump on")
     count_errors, counts = loop_measure.count_errors(oscillator, divider[divider > oscillator[0]], N)
     print("lock run oscillator edges by divider period: " + " ".join(str(count) for count in counts))

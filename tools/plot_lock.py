@@ -46,7 +46,7 @@ def main():
     for axes in (upper, lower):
         for edge in fall:
             axes.axvline(1e9 * edge, color="tab:red", linewidth=0.7)
-    upper.set_title("Settling run at N = 24, tt (acq_en falls at the red line)")
+    upper.set_title("Settling run, N = 24, tt (acq_en falls at red)")
     figure.tight_layout()
     figure.savefig(sys.argv[2])
     print(f"plot written to {sys.argv[2]}")
