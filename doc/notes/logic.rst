@@ -269,7 +269,7 @@ is checked by ``niara_logic_tb`` and ``niara_reset_tb``.
 
 A synthesis of the top with
 ``yosys -p 'read_slang rtl/*.sv --top niara_logic; synth -top niara_logic'``
-(Yosys 0.69) gives 2969 cells, no latch and no warning. The logic has not been
+(Yosys 0.69) gives 2967 cells, no latch and no warning. The logic has not been
 through the OpenROAD flow.
 
 Design failures
