@@ -152,6 +152,7 @@ def simulate(env, name, freq, words, stop, power=False, largest=STEP_LIMIT):
             stalled = log.exists() and "Timestep too small" in log.read_text(errors="replace")
             if not stalled or attempt == len(limits) - 1:
                 raise
+            log.rename(folder / f"{name}_stalled_{attempt}.log")
             print(f"mmd: {name} stalled with a {step * 1e12:.2f} ps step limit, retrying", file=sys.stderr)
 
     names = ["v(vin)", "v(out)", "i(vdut)"] if power else list(PROBES)
