@@ -82,10 +82,11 @@ def circuit(env, up_wave, dn_wave, en_level):
         "",
         "xtrk uptrk dntrk entrk vbn vbp outtrk vdd 0 chargepump",
         "vtrk outtrk 0 {vout}",
-        "* m=4 on an X line leaves OSDI FinFETs unscaled in ngspice, so the acquisition pump is four copies.",
+        "xacq upacq dnacq enacq vbn vbp outacq vdd 0 chargepump_acq",
+        "vacq outacq 0 {vout}",
+        f".param vout={vdd / 2:.4g}",
+        ".option method=trap",
     ]
-    lines += [f"xacq{k} upacq dnacq enacq vbn vbp outacq vdd 0 chargepump" for k in range(1, 5)]
-    lines += ["vacq outacq 0 {vout}", f".param vout={vdd / 2:.4g}", ".option method=trap"]
     return lines
 
 
@@ -153,12 +154,18 @@ def figures(folder, levels):
         out[f"{pump}_lock_charge_fc"] = abs(pm.worst(q["both"] for _, q in rows)) * 1e15
         sweep = pm.read_sweep(folder / f"leak_v{pump}.txt", [f"i(v{pump})"])
         out[f"{pump}_leak_na"] = abs(pm.worst(sweep[f"i(v{pump})"])) * 1e9
+        out[f"{pump}_currents"] = currents
         for level, q in rows:
             print(f"  {pump} vctrl {level:.3f} V: up {q['up_long'] / 1e-9 * 1e6:.2f} uA, "
                   f"down {-q['dn_long'] / 1e-9 * 1e6:.2f} uA, "
                   f"mismatch {pm.mismatch_pct(q['up_long'], q['dn_long']):+.3f} %, "
                   f"short {pm.mismatch_pct(q['up_short'], q['dn_short']):+.2f} %, "
                   f"both {q['both'] * 1e15:+.3f} fC")
+
+    # acquisition over tracking, up and down at every level
+    ratios = pm.current_ratios(out.pop("acq_currents"), out.pop("trk_currents"))
+    out["acq_ratio_min"] = float(ratios.min())
+    out["acq_ratio_max"] = float(ratios.max())
     return out
 
 

@@ -76,3 +76,16 @@ def read_sweep(path, names):
     columns = read_columns(path, names)
     columns["sweep"] = columns.pop("time")
     return columns
+
+
+def current_ratios(numerators, denominators):
+    """Ratio of each current to its partner, both given as magnitudes in the same order."""
+    numerators = np.asarray(numerators, dtype=float)
+    denominators = np.asarray(denominators, dtype=float)
+    if numerators.shape != denominators.shape or numerators.ndim != 1 or numerators.size == 0:
+        raise MeasureError(f"{numerators.size} currents against {denominators.size} partners")
+    if not (np.all(np.isfinite(numerators)) and np.all(np.isfinite(denominators))):
+        raise MeasureError("a current is NaN or infinite")
+    if np.any(numerators <= 0) or np.any(denominators <= 0):
+        raise MeasureError("every current must be a positive magnitude")
+    return numerators / denominators

@@ -74,3 +74,21 @@ def test_read_columns_refuses_garbled_and_missing_files(tmp_path):
         pm.read_columns(CASES / "pump_wrdata.txt", ["i(vtrk)"])
     with pytest.raises(pm.MeasureError):
         pm.read_columns(tmp_path / "absent.txt", ["i(vtrk)"])
+
+
+def test_current_ratios_known_values():
+    ratios = pm.current_ratios([100e-6, 96e-6], [25e-6, 25e-6])
+    print("ratios", ratios)
+    assert ratios == pytest.approx([4.0, 3.84])
+    assert pm.current_ratios([25e-6], [100e-6]) == pytest.approx([0.25])
+
+
+def test_current_ratios_refuse_bad_input():
+    with pytest.raises(pm.MeasureError):
+        pm.current_ratios([100e-6], [25e-6, 25e-6])
+    with pytest.raises(pm.MeasureError):
+        pm.current_ratios([100e-6], [-25e-6])
+    with pytest.raises(pm.MeasureError):
+        pm.current_ratios([float("nan")], [25e-6])
+    with pytest.raises(pm.MeasureError):
+        pm.current_ratios([], [])
