@@ -1,9 +1,8 @@
 Charge pumps, loop filter and bias
 ==================================
 
-The loop below the VCO is built from three leaves. ``chargepump`` is instanced once for the
-tracking pump (25 uA) and four times in parallel for the acquisition pump (100 uA).
-``loop_filter`` holds R, C1, C2 and the preset switch. ``bias`` is a constant-gm reference
+The loop below the VCO is built from four leaves. ``chargepump`` is the tracking pump
+(25 uA) and ``chargepump_acq`` the acquisition pump (100 uA). ``loop_filter`` holds R, C1, C2 and the preset switch. ``bias`` is a constant-gm reference
 that gives the mirror gate voltages ``vbn`` and ``vbp`` and the buffered preset level
 ``vpreset``. Every device is an ASAP7 FinFET, and every R and C is ideal and scaled by
 ``rscale`` or ``cscale``.
@@ -50,12 +49,30 @@ sources run into the dump node and no switch to ``out`` is closed.
      - supply
      -
 
-You must instance the acquisition pump as four copies of the leaf with their pins in
-parallel. ngspice 45 applies ``m=4`` on an X line to the ideal R and C of the subcircuit
-but not to the OSDI FinFETs, so an ``m=4`` instance draws the tracking current with its
-compensation capacitors four times too large.
+The tracking pump draws 78 uA from ``vdd`` at tt (sources, replica, amplifier and dump
+buffer).
 
-Each instance draws 78 uA from ``vdd`` at tt (sources, replica, amplifier and dump buffer).
+Acquisition pump
+~~~~~~~~~~~~~~~~
+
+``chargepump_acq`` has the ports of ``chargepump`` and the same circuit with four times
+the sources, switches, dummies and switch drivers (up source 160 fins, down source 100
+fins, switches 40 fins). The replica branch keeps its size, so it is one twentieth of the
+main branch, and one matching amplifier and one dump buffer serve the whole pump. Each
+replica device runs at the current density of its main device, because the ratio of fins
+and of currents is the same. The dump buffer's output devices are four times larger, and
+``C1``, ``C3`` and the ``vbn`` filter are sized as four tracking pumps in parallel (4 pF,
+2 pF, 10 kOhm with 2 pF), so the kicks a unit of source sees are unchanged.
+
+The leaf replaces four copies of ``chargepump`` in parallel, which were used because
+``m=4`` on an X line does not scale the OSDI FinFETs (see the design notes). It holds 36
+FinFETs, 2 resistors and 4 capacitors, against 144, 8 and 16 for the copies, so the
+transistor loop loses 108 FinFETs, 6 resistors, 12 capacitors and 78 wire capacitors.
+
+Against the four copies, the pump bench gives the same 1 ns mismatch and leakage within
+0.2 points at every corner. The 100 ps mismatch moved from 3.45, 4.63 and 3.24 % to 1.89,
+3.60 and 4.05 % and the 30 ps charge from 0.33, 0.51 and 0.27 fC to 0.19, 0.39 and
+0.29 fC (tt, ss, ff). The figures are in Results.
 
 Loop filter
 -----------
@@ -101,8 +118,8 @@ Two mirror branches drive the diode-connected references:
      - Preset level for ``loop_filter``. It sources or sinks 100 uA within the figure below.
 
 Another device kind or length on ``vbn`` or ``vbp`` gives another current, so it must be
-measured before use. Load the nodes with gates only. Each pump instance adds 0.5 pF to
-``vbn`` through its 40 kOhm filter.
+measured before use. Load the nodes with gates only. The tracking pump adds 0.5 pF to
+``vbn`` through its 40 kOhm filter, and the acquisition pump 2 pF through 10 kOhm.
 
 ``pd`` high stops the core, pulls ``vbn`` to ``vss``, ``vbp`` to ``vdd`` and opens the
 divider. The whole leaf draws 216 uA at tt, most of it in the ``vpreset`` output stage.
@@ -114,7 +131,7 @@ Run each bench at one corner with, for example,
 ``signoff sim signoff/niara.toml pump --corner tt``.
 
 ``pump``
-  A command bench (``benches/pump.py``). The bias, a tracking pump and the four-copy
+  A command bench (``benches/pump.py``). The bias, a tracking pump and an
   acquisition pump have their outputs held at five levels across 0.15 V to vdd - 0.15 V.
   Pulses come from a PWL source through 1 kOhm and two inverters: 1 ns up, 1 ns down,
   100 ps up, 100 ps down, then 30 ps on both. The charge of each pulse, less the idle
@@ -146,6 +163,8 @@ Run each bench at one corner with, for example,
      - Worst current into ``out`` with ``en`` low
    * - pump.acq_*
      - The same for the acquisition pump
+   * - pump.acq_ratio_min, acq_ratio_max
+     - Lowest and highest acquisition over tracking current, up and down at each level
    * - preset.error_mv
      - Larger of ``|vctrl - vpreset|`` and ``|c1 - vpreset|`` at 2.5 us
    * - preset.settle_us
@@ -164,7 +183,9 @@ Results
 The figures below come from ``signoff sim signoff/niara.toml BENCH --corner CORNER`` on
 the schematics, and the preset figures are with the filter values above. ss runs at
 0.665 V and 125 C with R and C 20 % high, ff at 0.735 V and -40 C with R and C 20 % low.
-The control window is 0.15 V to vdd - 0.15 V at each corner.
+The control window is 0.15 V to vdd - 0.15 V at each corner. The pump bench figures are
+from ``signoff sim signoff/niara.toml pump --corner CORNER -j 1`` with the acquisition leaf
+(commit 0336e43), and the tracking figures of those runs equal the earlier ones.
 
 .. list-table:: Pump bench
    :header-rows: 1
@@ -205,35 +226,40 @@ The control window is 0.15 V to vdd - 0.15 V at each corner.
      - 0.045
      - 10
    * - acq_i_up_ua / acq_i_dn_ua
-     - 101.9 / 102.3
-     - 116.8 / 117.4
-     - 101.7 / 101.9
+     - 101.9 / 102.1
+     - 116.9 / 117.3
+     - 101.8 / 102.0
      -
    * - acq_i_min_ua .. acq_i_max_ua
-     - 92.8 .. 104.4
-     - 103.5 .. 120.0
-     - 92.6 .. 104.4
+     - 92.7 .. 104.4
+     - 103.5 .. 119.9
+     - 92.5 .. 104.6
      -
    * - acq_mismatch_pct
-     - 0.40
-     - 1.24
-     - 0.32
+     - 0.25
+     - 1.14
+     - 0.35
      - 2
    * - acq_short_mismatch_pct
-     - 3.45
-     - 4.63
-     - 3.24
+     - 1.89
+     - 3.60
+     - 4.05
      -
    * - acq_lock_charge_fc
-     - 0.33
-     - 0.51
-     - 0.27
+     - 0.19
+     - 0.39
+     - 0.29
      -
    * - acq_leak_na
-     - 0.098
+     - 0.099
      - 4.52
      - 0.18
      - 10
+   * - acq_ratio_min .. acq_ratio_max
+     - 3.993 .. 4.001
+     - 3.998 .. 4.002
+     - 3.993 .. 4.006
+     - 3.88 .. 4.12
 
 The current follows the bias, so it is 15 % higher at ss, and it falls by about 10 %
 towards the bottom of the window, where the down source and its switch share 0.15 V.
@@ -304,9 +330,9 @@ window at ss, where the up source and the matching amplifier run short of headro
      - ss
      - ff
    * - pump
-     - 142 s
-     - 120 s
-     - 178 s
+     - 176 s
+     - 164 s
+     - 112 s
    * - preset
      - 309 s
      - 294 s
@@ -315,6 +341,9 @@ window at ss, where the up source and the matching amplifier run short of headro
      - 116 s
      - 109 s
      - 156 s
+
+Each pump run shared the machine with one divider bench run, so its time is an upper
+bound for the bench alone.
 
 
 Design notes
@@ -340,8 +369,9 @@ A one-stage dump buffer cannot carry the source current
 ``m=4`` does not scale the FinFETs
   A DC operating point of one instance with ``m=1`` and one with ``m=4`` (scratch, tt,
   ``out`` at 0.35 V) gave 25.51 uA for both. ngspice 45 applies the multiplier to the
-  ideal R and C but not to OSDI devices. The benches instance four copies, and the analog
-  top level must do the same.
+  ideal R and C but not to OSDI devices. The benches first instanced four copies, each
+  with its own replica, amplifiers and capacitors. The acquisition pump is now its own
+  leaf, ``chargepump_acq``, with four times the sources and switches and one amplifier.
 
 Steering kicks on ``vbn`` upset the match
   With every pump gate on the bare ``vbn``,
