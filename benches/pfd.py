@@ -3,6 +3,7 @@
 
 import os
 import sys
+import time
 from collections import namedtuple
 from pathlib import Path
 
@@ -10,25 +11,30 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from niara import pfd_measure as pm  # noqa: E402
+from niara.oscillator import lock_point, oscillator_frequency  # noqa: E402
 from niara.spice import SimulationError, read_wrdata, run  # noqa: E402
 
 Bias = namedtuple("Bias", "vbp vbn")
+Point = namedtuple("Point", "band vctrl")
 
 PS = 1e-12
-PERIOD = 4e-9
-START = 1e-9
+TARGET = 6.0e9
+# The reference period is nine VCO periods, at least 1.5 ns, in place of the 4 ns of the loop.
+# The chain is back at rest before the next edge after the longest step, and every flag has
+# settled well before the falling reference edge.
+PERIODS_PER_CYCLE = 9
+SHORTEST_CYCLE = 1.5e-9
+SETTLE = 0.3e-9
 EDGE = 20 * PS
-FB_HIGH = 600 * PS
-COARSE = [0, 10, -10, 20, -20, 30, -30, 40, -40, 50, -50, 200, -200, 400, -400]
-FAR = (2.2,)
+NEAR_STEPS = [0, 20, -20, 30, -30, 40, -40]
+LONG_STEPS = [200, 400]
+FAR = 2.2
 EDGE_BANDS = (0, 15)
 GUARD = 4 * PS
 NETS = ["ref", "fb", "up", "dn", "up_trk", "dn_trk", "clip", "near"]
-# 6.0 GHz lock point of the oscillator bench at each corner: band code and vctrl
-LOCK = {"tt": (4, 0.379), "ss": (1, 0.395), "ff": (8, 0.361)}
 
 VDD = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-BAND, VCTRL = LOCK.get(os.environ.get("SIGNOFF_CORNER", ""), (8, VDD / 2))
+CORNER = os.environ.get("SIGNOFF_CORNER", "")
 HERE = Path(os.environ.get("SIGNOFF_DIR", "."))
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
@@ -53,12 +59,34 @@ N2 y a vss vss nmos_lvt nfin=2 l=21n
 """
 
 
-def supplies(bias, band):
+class Clock:
+    """Wall and simulator CPU seconds spent in each part of the bench, printed as it goes."""
+
+    def __init__(self):
+        self.start = self.last = self.now()
+
+    @staticmethod
+    def now():
+        times = os.times()
+        return time.monotonic(), times.children_user + times.children_system
+
+    def lap(self, part, since=None):
+        now = self.now()
+        since = since or self.last
+        print(f"pfd: {part} took {now[0] - since[0]:.0f} s, {now[1] - since[1]:.0f} s of simulator CPU", flush=True)
+        self.last = now
+
+
+def include(path):
+    return f'.include "{path}"\n'
+
+
+def supplies(bias, point):
     # The ring_bias leaf runs in every deck, as in the loop, from the bias block's vbp.
     # Its node starts at the settled value because every transient starts from uic.
-    bands = "".join(f"vb{bit} b{bit} 0 {VDD * ((band >> bit) & 1)}\n" for bit in range(4))
+    bands = "".join(f"vb{bit} b{bit} 0 {VDD * ((point.band >> bit) & 1)}\n" for bit in range(4))
     return ("vdd vdd 0 {vdd}\nvss vss 0 0\n"
-            f"vctrl vctrl 0 {VCTRL:.4f}\nvbp vbp 0 {bias.vbp:.5f}\n"
+            f"vctrl vctrl 0 {point.vctrl:.5f}\nvbp vbp 0 {bias.vbp:.5f}\n"
             "xring_bias vbp vbn_ring vdd vss ring_bias\n"
             f".ic v(vbn_ring)={bias.vbn:.5f}\n" + bands)
 
@@ -72,116 +100,135 @@ def bias_deck():
             ".control\nrun\nwrdata bias.txt v(vbp) v(vbn_ring)\n.endc\n.end\n")
 
 
-def include(path):
-    return f'.include "{path}"\n' if path else ""
+def cycle_time(tvco):
+    return max(SHORTEST_CYCLE, PERIODS_PER_CYCLE * tvco)
 
 
-def vco_deck(bias, band, name):
-    return (f"* ring period\n{include(HEADER)}{include(NETLIST)}"
-            f'.include "{ROOT / "spice/vco.sp"}"\n{supplies(bias, band)}{LOADS}'
-            "xvco vctrl b0 b1 b2 b3 vbn_ring out_p out_n vdd vss vco\n"
-            "xlp out_p vdd vss pump_in\nxln out_n vdd vss pump_in\n"
-            f".ic v(out_p)=0 v(out_n)={VDD}\n"
-            ".option method=trap\n.tran 1p 6n 0 1p uic\n"
-            f".control\nrun\nwrdata {name}.txt v(out_p)\n.endc\n.end\n")
-
-
-def fb_source(phases):
-    """Inverted feedback clock, one pulse per reference cycle at that cycle's phase.
-
-    The pulse is short so that large steps of opposite sign cannot put the knots out of order.
-    """
+def clock_source(name, node, rises, width):
+    """Inverted clock with one high pulse of the given width at each rise, knots on a 10 fs grid."""
     knots = [(0.0, VDD)]
-    for cycle, phase in enumerate(phases):
-        rise = START + cycle * PERIOD + phase
-        fall = rise + FB_HIGH
+    for rise in rises:
+        fall = rise + width
         knots += [(rise, VDD), (rise + EDGE, 0.0), (fall, 0.0), (fall + EDGE, VDD)]
-    return "vfb fbs 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in knots) + ")\n"
+    text = " ".join(f"{round(t * 1e14) / 1e14:.7e} {v:.4f}" for t, v in knots)
+    return f"{name} {node} 0 pwl({text})\n"
 
 
-def pfd_deck(phases, name, bias, band):
+def pfd_deck(phases, name, bias, point, period):
     # Start from zero (uic): the operating point of the latches and the chain fails at ff, -40 C,
-    # and the warm-up cycles set every latch before the steps that count.
-    stop = START + len(phases) * PERIOD
+    # and the warm-up cycle sets every latch before the steps that count.
+    start = SETTLE + max(0.0, -min(phases))
+    stop = start + len(phases) * period
     probes = " ".join(f"v({net})" for net in NETS)
     return (f"* phase detector steps\n{include(HEADER)}{include(NETLIST)}"
-            f'.include "{ROOT / "spice/pfd.sp"}"\n{supplies(bias, band)}{LOADS}'
-            f"vref refs 0 pulse({{vdd}} 0 {START:.4e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})\n"
-            + fb_source(phases) +
+            f'.include "{ROOT / "spice/pfd.sp"}"\n{supplies(bias, point)}{LOADS}'
+            + clock_source("vref", "refs", [start + cycle * period for cycle in range(len(phases))], period / 2)
+            # The feedback pulse lasts a quarter period, so that long steps of opposite sign keep the knots in order.
+            + clock_source("vfb", "fbs", [start + cycle * period + phase for cycle, phase in enumerate(phases)], period / 4) +
             "rref refs refr 500\nrfb fbs fbr 500\n"
             "xinr refr ref vdd vss clock_in\nxinf fbr fb vdd vss clock_in\n"
             "xdut ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd\n"
             + "".join(f"xla{k} up vdd vss pump_in\nxlb{k} dn vdd vss pump_in\n" for k in range(4)) +
             "xltu up_trk vdd vss pump_in\nxltd dn_trk vdd vss pump_in\n"
             "xlc clip vdd vss flag_in\nxln near vdd vss flag_in\n"
-            f".option method=trap\n.tran 1p {stop:.4e} 0 1p uic\n"
+            # Limit the step to 0.9 ps. With a 1 ps limit, ngspice cut its step to 1.25e-24 s at a
+            # feedback corner and aborted the run.
+            f".option method=trap\n.tran 1p {stop:.4e} 0 0.9p uic\n"
             f".control\nrun\nwrdata {name}.txt {probes}\n.endc\n.end\n")
 
 
-def simulate_steps(phases, name, bias, tvco, band=BAND):
-    # Send one long launch before the steps that count. The first one after the operating point
-    # runs slow, because the band-bank nodes behind open switches start from their DC values.
-    warmup = [0.0, FAR[0] * tvco]
-    print(f"pfd: {name}, band {band}, {len(phases)} cycles", flush=True)
-    run(pfd_deck(warmup + phases, name, bias, band), HERE, name)
+def simulate_steps(phases, name, bias, point, tvco):
+    # Send one long launch before the steps that count. The first one after the start runs slow,
+    # because the band-bank nodes behind open switches start from their DC values. It leads with
+    # the feedback, so that no long pulse of the other sign follows while the chain recovers.
+    warmup = [-FAR * tvco]
+    period = cycle_time(tvco)
+    print(f"pfd: {name}, band {point.band}, {len(phases)} cycles of {period * 1e9:.2f} ns", flush=True)
+    run(pfd_deck(warmup + phases, name, bias, point, period), HERE, name)
     waves = read_wrdata(HERE / f"{name}.txt", NETS)
-    return pm.step_table(waves, VDD / 2, PERIOD, first=len(warmup))
+    return pm.step_table(waves, VDD / 2, period, first=len(warmup))
 
 
-def ring_period(bias, band):
-    name = f"vco{band}"
-    run(vco_deck(bias, band, name), HERE, name)
-    ring = read_wrdata(HERE / f"{name}.txt", ["out_p"])
-    return pm.period(ring["time"], ring["out_p"], VDD / 2, skip=2e-9)
+def ring_period(point, name):
+    frequency = oscillator_frequency(HERE, HEADER, NETLIST, VDD, point.band, point.vctrl, name)
+    print(f"pfd: band {point.band} at {point.vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz", flush=True)
+    return 1 / frequency
+
+
+def settled_bias():
+    run(bias_deck(), HERE, "bias")
+    settled = read_wrdata(HERE / "bias.txt", ["vbp", "vbn_ring"])
+    return Bias(float(settled["vbp"][-1]), float(settled["vbn_ring"][-1]))
 
 
 def main():
-    print("pfd: bias", flush=True)
-    run(bias_deck(), HERE, "bias")
-    settled = read_wrdata(HERE / "bias.txt", ["vbp", "vbn_ring"])
-    bias = Bias(float(settled["vbp"][-1]), float(settled["vbn_ring"][-1]))
-    print(f"pfd: vbp {bias.vbp:.4f} V, vbn_ring {bias.vbn:.4f} V, ring period", flush=True)
-    tvco = ring_period(bias, BAND)
+    if not (HEADER and NETLIST):
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the header and the netlist")
+    clock = Clock()
+    print(f"pfd: corner {CORNER or 'unnamed'}, {VDD} V", flush=True)
 
-    # coarse steps, then two well beyond the window
-    far = [sign * factor * tvco for factor in FAR for sign in (1, -1)]
-    steps = simulate_steps([p * PS for p in COARSE] + far, "coarse", bias, tvco)
+    # bias of the ring and the chain
+    bias = settled_bias()
+    print(f"pfd: vbp {bias.vbp:.4f} V, vbn_ring {bias.vbn:.4f} V", flush=True)
+    clock.lap("bias")
+
+    # find the 6.0 GHz lock point of the loaded oscillator
+    try:
+        point = Point(*lock_point(HERE, HEADER, NETLIST, VDD, TARGET)[:2])
+    except SimulationError as error:
+        raise SimulationError(f"no {TARGET / 1e9:.1f} GHz lock point at corner {CORNER}: {error}") from None
+    tvco = ring_period(point, "osc_lock")
+    clock.lap("lock point")
+
+    # Send the long steps that the feedback leads before those that the reference leads, so that no
+    # long pulse of the other sign follows while the chain recovers.
+    long_steps = [p * PS for p in LONG_STEPS] + [FAR * tvco]
+    coarse = [p * PS for p in NEAR_STEPS] + [-p for p in long_steps] + long_steps
+    steps = simulate_steps(coarse, "coarse", bias, point, tvco)
     t_rst = pm.reset_delay(steps)
     window = pm.window_width(steps, 2.0 * tvco)
-    dt = (window.up + window.dn) / 2
+    clock.lap("coarse steps")
 
     # bracket the near and clip edges on each side
     reach = pm.lock_window(steps)
-    fine = []
-    for sign, found in ((1, reach.up), (-1, reach.dn)):
-        fine += [sign * (found + k * 2 * PS) for k in range(1, 5)]
-        side = 0 if sign > 0 else 1
-        edge = window[side] + pm.gate_delay(steps, 250 * PS)[side] - t_rst
-        fine += [sign * (edge + k * PS) for k in (-9, -5, 5, 9)]
-    steps += simulate_steps(fine, "fine", bias, tvco)
+    offset = pm.gate_delay(steps, 250 * PS)
+    near_edges = [sign * (found + k * 2.5 * PS) for sign, found in ((1, reach.up), (-1, reach.dn)) for k in (1, 2, 3)]
+    clip_edges = [sign * (window[side] + offset[side] - t_rst + k * PS)
+                  for side, sign in ((1, -1), (0, 1)) for k in (-9, -5, 5, 9)]
+    fine = near_edges + clip_edges
+    steps += simulate_steps(fine, "fine", bias, point, tvco)
+    clock.lap("fine steps")
 
-    # window ratio at the band ends
-    ratios = [dt / tvco]
+    # clip point at the band ends, at the same control voltage
+    clip = pm.clip_point(window, t_rst)
+    ratios = [clip / tvco]
     for band in EDGE_BANDS:
-        period_band = ring_period(bias, band)
-        ends = simulate_steps([FAR[0] * period_band, -FAR[0] * period_band], f"band{band}", bias, period_band, band)
-        edge_window = pm.window_width(ends, 2.0 * period_band)
-        ratios.append((edge_window.up + edge_window.dn) / 2 / period_band)
+        edge_point = Point(band, point.vctrl)
+        period = ring_period(edge_point, f"osc_band{band}_lock")
+        ends = simulate_steps([-FAR * period, FAR * period], f"band{band}", bias, edge_point, period)
+        edge_window = pm.window_width(ends, 2.0 * period)
+        edge_clip = pm.clip_point(edge_window, t_rst)
+        print(f"pfd: band {band}: T_vco {period / PS:.1f} ps, dt {(edge_clip + t_rst) / PS:.1f} ps, "
+              f"clip {edge_clip / PS:.1f} ps, {edge_clip / period:.3f} T_vco", flush=True)
+        ratios.append(edge_clip / period)
+    clock.lap("band ends")
 
     reach = pm.lock_window(steps)
     offset = pm.gate_delay(steps, 250 * PS)
     flag_errors = pm.clip_errors(steps, window, GUARD, offset) + pm.near_errors(steps)
+    dt = (window.up + window.dn) / 2
     figures = {
-        "band": BAND,
+        "band": point.band,
+        "vctrl_v": point.vctrl,
         "vbn_ring_v": bias.vbn,
-        "vctrl_v": VCTRL,
         "tvco_ps": tvco / PS,
         "t_rst_ps": t_rst / PS,
         "dt_ps": dt / PS,
         "dt_skew_ps": abs(window.up - window.dn) / PS,
-        "dt_over_tvco": dt / tvco,
-        "dt_ratio_min": min(ratios),
-        "dt_ratio_max": max(ratios),
+        "clip_ps": clip / PS,
+        "clip_over_tvco": clip / tvco,
+        "clip_ratio_min": min(ratios),
+        "clip_ratio_max": max(ratios),
         "w_lock_ps": min(reach) / PS,
         "w_lock_skew_ps": abs(reach.up - reach.dn) / PS,
         "pfd_flag_errors": flag_errors,
@@ -192,6 +239,7 @@ def main():
     for s in sorted(steps, key=lambda s: s.phase):
         print(f"pfd: phase {s.phase / PS:8.1f} ps  up {s.up / PS:6.1f}  dn {s.dn / PS:6.1f}  "
               f"up_trk {s.up_trk / PS:6.1f}  dn_trk {s.dn_trk / PS:6.1f}  clip {s.clip}  near {s.near}")
+    clock.lap("whole bench", clock.start)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
