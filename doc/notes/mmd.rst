@@ -104,37 +104,53 @@ Run the bench at one corner with::
 ``benches/mmd.py`` drives ``in`` from a pulse source through 200 ohm and an
 inverter, which stands in for the ring's output stage. A register of five
 ``mmd_retime`` flip-flops, clocked by ``out`` as the logic is, drives
-``p[4:0]``, and ``out`` is loaded by an inverter and 1 fF. The bench first runs
-seven output cycles at ratio 24 to find the edge times, then repeats the run with the
-register's data changing in the middle of each output cycle. Every ratio from
-13 to 28 is held for two cycles, followed by three MASH 1-1-1 sequences
-(NI = 16, 20 and 24) that change the ratio every cycle and cross the
-extension boundary.
+``p[4:0]``, and ``out`` is loaded by an inverter and 1 fF.
+
+The test frequency is found first. The bench runs the loaded oscillator (the
+deck of ``niara/oscillator.py``) in band 0 with ``vctrl`` at vdd - 0.15 V and
+tests the divider 10 % above that frequency. If the oscillator gives no
+frequency, the bench fails, so it runs at any corner name and follows every
+change to the ring.
+
+The ratio run at the test frequency then checks these sequences, with the
+register's data presented in the middle of each output cycle:
+
+* every ratio from 13 to 28 once, changing every cycle, ordered so that each
+  step crosses the extension boundary or flips several bits (13, 28, 14, 27, 15, 16, 26, 17,
+  25, 18, 24, 19, 23, 20, 22, 21),
+* eight cycles of a MASH 1-1-1 at NI = 16 and F = 21845/65536, which ranges
+  over 14 to 19 and crosses the extension boundary,
+* six cycles of a MASH 1-1-1 at NI = 24 and F = 52429/65536 (23 to 26).
+
+A short run at ratio 13 first finds the first output cycle that counts the
+word, and the data changes are timed from its edges. After the ratio run the
+bench checks that every change fell at least three input periods from an
+output edge and that the planned sequence was in force. Otherwise it fails,
+because the run would not have tested what it claims.
 
 The ratio in force for each cycle is read from ``p[4:0]`` in the middle of the
 previous cycle, and the count is the number of input edges between two rising
-edges of ``out`` (``niara/mmd_measure.py``). The speed runs repeat a short
-sequence at 1.15 and 1.3 times the test frequency and stop at the first
-failure. Power is the divider's supply alone at 6 GHz and ratio 24.
+edges of ``out`` (``niara/mmd_measure.py``). Power is the divider's supply
+alone over one output cycle at 6 GHz and ratio 24. A last run at 2 GHz and
+ratio 28, below the slowest band, checks that the TSPC nodes hold through the
+longest clock phases.
 
-The test frequency is 10 % above the top of band 0 at the top of the control
-window. The oscillator bench gave 9.20 GHz for that at tt and 7.06 GHz at ss,
-so the divider is tested at 10.1 and 7.8 GHz. No ff figure was available, so
-ff is tested at 12.0 GHz, which is 30 % above the tt oscillator. When the
-oscillator changes, you must update ``TEST_FREQ`` in the bench. A last run at
-2 GHz and ratio 28, below the slowest band, checks that the TSPC nodes hold
-through the longest clock phases.
+The runs at the test frequency limit the step to 1/25 of the input period,
+or 5 ps at most, and the 6 and 2 GHz runs to 2 ps. If ngspice stops with
+"Timestep too small", the run is repeated with the next tighter limit (2 ps,
+then 1 ps), and the log names the limit used.
 
 ======================  ===========================================================
 Figure                  Meaning
 ======================  ===========================================================
-``fin_ghz``             test frequency at this corner
+``band0_top_ghz``       loaded oscillator in band 0, ``vctrl`` at vdd - 0.15 V
+``fin_ghz``             test frequency, 1.1 times ``band0_top_ghz``
 ``ratio_errors``        cycles whose count differs from the ratio in force (row ``mmd_ratio_errors``, at most 0)
 ``cycles_checked``      cycles compared
 ``ratios_covered``      distinct ratios of 13 to 28 seen (row ``mmd_ratios_covered``, at least 16)
-``fmax_ghz``            highest frequency of the speed runs that counted right
-``fmax_margin_pct``     ``fmax_ghz`` over the test frequency
+``changes_misplaced``   data changes within three input periods of an output edge (must be 0)
 ``delay_ps``            input edge to ``out`` rising edge
+``delay_spread_ps``     spread of ``delay_ps`` over the checked cycles
 ``power_mw``            divider supply at 6 GHz, ratio 24
 ``slow_errors``         miscounted cycles at 2 GHz, ratio 28 (row ``mmd_slow_errors``, at most 0)
 ``run_s``               bench run time
@@ -143,41 +159,31 @@ Figure                  Meaning
 Results
 -------
 
-Each column is one ``signoff sim signoff/niara.toml mmd --corner CORNER`` run
-on the schematic.
+Each column is one run of ``signoff sim signoff/niara.toml mmd --corner
+CORNER -j 1`` on the schematic at commit 8951693. ss runs at 0.665 V and
+125 C, ff at 0.735 V and -40 C.
 
 ======================  =========  =========  =========
 Figure                  tt         ss         ff
 ======================  =========  =========  =========
-``fin_ghz``             10.1       7.8        12.0
+``band0_top_ghz``       9.19       7.042      11.37
+``fin_ghz``             10.11      7.746      12.5
 ``ratio_errors``        0          0          0
-``cycles_checked``      95         95         95
+``cycles_checked``      31         31         31
 ``ratios_covered``      16         16         16
-``fmax_ghz``            13.13      10.14      13.8
-``delay_ps``            70.5       94.7       54.7
-``power_mw``            0.0168     0.0146     0.0204
-``slow_errors``         0          0          not run
-``run_s``               about 970  1094       see below
+``changes_misplaced``   0          0          0
+``delay_ps``            71.41      95.84      54.8
+``delay_spread_ps``     0.50       0.51       0.43
+``power_mw``            0.0172     0.0149     0.0214
+``slow_errors``         0          0          0
+``run_s``               346        444        707
 ======================  =========  =========  =========
 
-At tt and ss both speed runs passed, so ``fmax_ghz`` there is a lower bound
-(1.3 times the test frequency). At ff the run at 15.6 GHz miscounted three
-cycles of odd ratio (15, 21 and 13), each one short, so the ff limit lies
-between 13.8 and 15.6 GHz.
-
-Two runs did not finish, and their last figures are partial:
-
-* The tt run stopped in its last step, the 2 GHz run, because the count check
-  then required input edges after the last output edge. The check now only
-  requires an input edge inside the last interval. The tt ``slow_errors``
-  figure is that run's waveform counted again with the corrected check (five
-  cycles of 28). Its run time is the sum of the simulation times in its log.
-* The ff run stopped at the power step with "Timestep too small" on the drive
-  inverter's input (6 GHz, 2.5 ps step limit). The ff ``power_mw`` figure is
-  the same deck run by hand with a 1 ps limit, which the bench now uses for
-  the power and slow runs. The ff slow run was not reached, and the bench
-  with the 1 ps limit has not yet been run through ``signoff sim`` at any
-  corner.
+The ratio run took 170 s at tt with a 3.96 ps step limit, against 1,472 s for
+the 193 ns run it replaces. At ff the ratio run stalled at a 3.2 ps limit and
+ran again at 2 ps (456 s), which makes ff the longest corner. Each run shared
+the machine with at most one other divider or pump bench run and with other
+work, so ``run_s`` is an upper bound for the bench alone.
 
 Design failures
 ---------------
@@ -242,3 +248,41 @@ at 2 GHz. The ff power run of the bench (6 GHz, -40 C) later stalled the same
 way with a 2.5 ps limit and ran with 1 ps. The bench now limits the step to
 2.5 ps at the test frequency and above, and to 1 ps for the power and 2 GHz
 runs.
+
+Bench over its time budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bench held every ratio for two cycles, ran three modulator
+sequences of 16 to 24 cycles, repeated a short sequence at 1.15 and 1.3 times
+the test frequency and ran five cycles at 2 GHz with a 1 ps step limit. Its
+ratio run alone simulated 193 ns at 10.2 GHz (1,472 s at tt), and with the
+other benches sharing the cores it took 41 to 45 minutes a corner against a
+45-minute budget, so CI failed on a time-out. The bench now runs each ratio
+once with the ratio changing every cycle, two short modulator runs, one
+output cycle for power and two cycles at 2 GHz. The speed runs were dropped,
+because no row reads them. The budget is 40 minutes, more than three times
+the longest corner in the results above (ff, 707 s).
+
+Test frequency typed per corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The test frequency was a constant for tt, ss and ff copied from an earlier
+oscillator bench, so a change to the ring would leave it stale without a
+failure, and no other corner name could run. The bench now measures band 0 at
+the window top on the loaded oscillator at run time and fails when it gets
+no frequency.
+
+Stalls at low input frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 5 ps step limit the 6 GHz power run stopped at tt with "Timestep too
+small; time = 1.13417e-09" on the node between the 200 ohm source resistor
+and the drive inverter. Hand decks at 2 GHz (tt) stopped in the same way on
+the inverter output with a 10 ps limit, also without the resistor, with gear
+integration and with trap damping (``xmu=0.45``), and ran with a 5 ps limit
+and 20 ps input edges. The ff ratio run stalled at a 3.2 ps limit on the
+resistor node (time = 1.45804e-08) and ran at 2 ps. No setting was found that
+removes the stall, so the
+6 and 2 GHz runs start at a 2 ps limit and every run steps down to 1 ps on a
+stall. The bench first looked for the message in the exception rather than in
+the log, so the first stalled power run ended the bench. It now reads the log.
