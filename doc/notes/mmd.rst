@@ -272,19 +272,18 @@ failure, and no other corner name could run. The bench now measures band 0 at
 the window top on the loaded oscillator at run time and fails when it gets
 no frequency.
 
-Stalls at low input frequency
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Solver stalls on the input drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With a 5 ps step limit the 6 GHz power run stopped at tt with "Timestep too
-small; time = 1.13417e-09" on the node between the 200 ohm source resistor
-and the drive inverter. Hand decks at 2 GHz (tt) stopped in the same way on
-the inverter output with a 10 ps limit, also without the resistor, with gear
+small; time = 1.13417e-09" on the node between the 200 ohm source resistor and
+the drive inverter. Hand decks at 2 GHz (tt) stopped in the same way on the
+inverter output with a 10 ps limit, also without the resistor, with gear
 integration and with trap damping (``xmu=0.45``), and ran with a 5 ps limit
 and 20 ps input edges. The ff ratio run stalled at a 3.2 ps limit on the
 resistor node (time = 1.45804e-08) and ran at 2 ps. The same deck by hand
 without the resistor stalled earlier, at 3.46 ns on the inverter output. No
-setting was found that
-removes the stall, so the
-6 and 2 GHz runs start at a 2 ps limit and every run steps down to 1 ps on a
-stall. The bench first looked for the message in the exception rather than in
-the log, so the first stalled power run ended the bench. It now reads the log.
+setting was found that removes the stall, so the 6 and 2 GHz runs start at a 2
+ps limit and every run steps down to 1 ps on a stall. The bench first looked
+for the message in the exception rather than in the log, so the first stalled
+power run ended the bench. It now reads the log.
