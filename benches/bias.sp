@@ -11,12 +11,8 @@ npdn pd pdsrc 0 0 nmos_lvt nfin=2 l=21n
 xbias pd vbn vbp vpreset vdd 0 bias
 
 * next stages: both pumps parked, the filter, a VCO footer stand-in
-* m=4 on an X line leaves OSDI FinFETs unscaled in ngspice, so the acquisition pump is four copies.
 xtrk 0 0 0 vbn vbp vctrl vdd 0 chargepump
-xacq1 0 0 0 vbn vbp vctrl vdd 0 chargepump
-xacq2 0 0 0 vbn vbp vctrl vdd 0 chargepump
-xacq3 0 0 0 vbn vbp vctrl vdd 0 chargepump
-xacq4 0 0 0 vbn vbp vctrl vdd 0 chargepump
+xacq 0 0 0 vbn vbp vctrl vdd 0 chargepump_acq
 vpre preset 0 0
 xlf vctrl preset vpreset vdd 0 loop_filter
 nfoot vfoot vbn 0 0 nmos_slvt nfin=24 l=42n

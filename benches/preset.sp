@@ -18,11 +18,7 @@ xlf vctrl preset vpreset vdd 0 loop_filter
 
 * next stages: both pumps parked, VCO footers on vctrl and vbn
 xtrk 0 0 0 vbn vbp vctrl vdd 0 chargepump
-* m=4 on an X line leaves OSDI FinFETs unscaled in ngspice, so the acquisition pump is four copies.
-xacq1 0 0 0 vbn vbp vctrl vdd 0 chargepump
-xacq2 0 0 0 vbn vbp vctrl vdd 0 chargepump
-xacq3 0 0 0 vbn vbp vctrl vdd 0 chargepump
-xacq4 0 0 0 vbn vbp vctrl vdd 0 chargepump
+xacq 0 0 0 vbn vbp vctrl vdd 0 chargepump_acq
 nfootc vfoot vctrl 0 0 nmos_slvt nfin=24 l=42n
 nfootb vfoot vbn 0 0 nmos_slvt nfin=24 l=42n
 vfoot vfoot 0 {vdd/2}
