@@ -131,9 +131,9 @@ def pfd_deck(phases, name, bias, point, period):
             + "".join(f"xla{k} up vdd vss pump_in\nxlb{k} dn vdd vss pump_in\n" for k in range(4)) +
             "xltu up_trk vdd vss pump_in\nxltd dn_trk vdd vss pump_in\n"
             "xlc clip vdd vss flag_in\nxln near vdd vss flag_in\n"
-            # Limit the step to 0.9 ps. With a 1 ps limit, ngspice cut its step to 1.25e-24 s at a
-            # feedback corner and aborted the run.
-            f".option method=trap\n.tran 1p {stop:.4e} 0 0.9p uic\n"
+            # Set minbreak to 1e-16 s. With the default, ngspice cut its step to 1.25e-24 s at a
+            # corner of the feedback source and aborted the run.
+            f".option method=trap minbreak=1e-16\n.tran 1p {stop:.4e} 0 1p uic\n"
             f".control\nrun\nwrdata {name}.txt {probes}\n.endc\n.end\n")
 
 
