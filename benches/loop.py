@@ -28,7 +28,7 @@ PHASE_STEP = 50e-12
 EDGE = 20e-12
 SETTLE_LIMIT = 20e-12
 START_ERROR_LIMIT = 0.1
-WORKERS = 3
+WORKERS = int(os.environ.get("NIARA_LOOP_WORKERS", "3"))
 
 # settling run
 SETTLE_CYCLES = 36
@@ -255,14 +255,20 @@ REST_PARTS = (
     ("bias, pumps and filter",
      "xbias low vbn vbp vpreset vdd 0 bias\n"
      "xring_bias vbp vbn_ring vdd 0 ring_bias\n"
-     "xcp_trk low low low vbn vbp vctrl vdd 0 chargepump\n"
-     + "".join(f"xcp_acq{copy} low low low vbn vbp vctrl vdd 0 chargepump\n" for copy in range(1, 5))
+     "xcp_trk low low {enable} vbn vbp vctrl vdd 0 chargepump\n"
+     + "".join(f"xcp_acq{copy} low low {{enable}} vbn vbp vctrl vdd 0 chargepump\n" for copy in range(1, 5))
      + "xlf vctrl low vpreset vdd 0 loop_filter\n"),
     ("divider",
      ".option rshunt=1e9\n"
      "xmmd low {ratio} div_clk vdd 0 mmd\n"),
 )
-PFD_PART = "vring vbn_ring 0 {vbn_ring:.6f}\nxpfd low low vctrl vbn_ring {bands} up dn up_trk dn_trk clip near vdd 0 pfd\n"
+# An edge on both inputs at once takes the PFD through its reset. The divider input then rests at the
+# level the loop starts with, because a level that differs at time zero reads as a divider edge.
+PFD_PART = ("vring vbn_ring 0 {vbn_ring:.6f}\nvref_in ref_in 0 pulse(0 {{vdd}} 2n 20p 20p 0.5n 10n)\n"
+            "vfb_in fb_in 0 {fb}\n"
+            "xpfd ref_in fb_in vctrl vbn_ring {bands} up dn up_trk dn_trk clip near vdd 0 pfd\n")
+FB_LOW = "pulse(0 {vdd} 2n 20p 20p 0.5n 10n)"
+FB_HIGH = "pwl(0 0 2n 0 2.02n {vdd})"
 INNER = {"vbn", "vbp", "vpreset", "vbn_ring", "up", "dn", "up_trk", "dn_trk"}
 
 
@@ -270,24 +276,27 @@ def kept(name):
     return "#" not in name and (name.startswith("x") or name in INNER)
 
 
-def rest_point(folder, header, netlist, band, vctrl, workers=1):
+def rest_point(folder, header, netlist, band, vctrl, workers=1, pumps_on=False, model_divider=False):
     """Node voltages of every block but the ring and the output stage, at rest, as .ic values.
 
     The whole loop has no operating point that ngspice finds, so the loop's own operating point
-    is solved with these nodes held, and they are released at the start of the transient.
+    is solved with these nodes held, and they are released at the start of the transient. The
+    closed runs take the pumps enabled, because the logic turns them on 56 ps into the run.
     """
+    tag = ("rest_on" if pumps_on else "rest") + ("_model" if model_divider else "")
     bands = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
     ratio = " ".join("high" if (N >> bit) & 1 else "low" for bit in range(5))
 
     def solve(index):
         part, body = REST_PARTS[index]
         text = REST.format(part=part, header=header, netlist=netlist, root=ROOT, vctrl=vctrl,
-                           body=body.format(ratio=ratio), analysis=OPERATING_POINT)
-        log = spice.run_op(text, folder, f"rest{index}")
+                           body=body.format(ratio=ratio, enable="high" if pumps_on else "low"),
+                           analysis=OPERATING_POINT)
+        log = spice.run_op(text, folder, f"{tag}{index}")
         found = {}
         for line in log.splitlines():
             match = re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match and kept(match[1]):
+            if match and (kept(match[1]) or match[1] == "div_clk"):
                 found[match[1]] = float(match[2])
         if not found:
             raise spice.SimulationError(f"the operating point of the {part} printed no node")
@@ -298,12 +307,14 @@ def rest_point(folder, header, netlist, band, vctrl, workers=1):
         for found in pool.map(solve, range(len(REST_PARTS))):
             values.update(found)
 
-    # settle the PFD at the bias just found
-    raw = Path(folder) / "rest_pfd.raw"
+    # settle the PFD at the bias just found, its divider input at the divider's own rest level
+    divider_high = values.pop("div_clk", 0.0) > values["vpreset"]
+    fb = FB_HIGH if divider_high and not model_divider else FB_LOW
+    raw = Path(folder) / f"{tag}_pfd.raw"
     text = REST.format(part="pfd", header=header, netlist=netlist, root=ROOT, vctrl=vctrl,
-                       body=PFD_PART.format(vbn_ring=values["vbn_ring"], bands=bands),
+                       body=PFD_PART.format(vbn_ring=values["vbn_ring"], bands=bands, fb=fb),
                        analysis=SETTLE.format(raw=raw.name))
-    spice.run(text, folder, "rest_pfd")
+    spice.run(text, folder, f"{tag}_pfd")
     settled = {name: value for name, value in spice.read_raw_last(raw).items() if kept(name) and name != "vbn_ring"}
     if not any(name.startswith("xpfd.") for name in settled):
         raise spice.SimulationError("the settled PFD wrote no node")
@@ -376,7 +387,7 @@ def watched_low(waves, vdd, after, names):
             raise spice.SimulationError(f"the logic raised {name} during the run")
 
 
-def settling_run(folder, header, netlist, vdd, band, vctrl, rest, table, delay, sources):
+def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table, delay, sources):
     """Behavioural oscillator and divider around the transistor core: flag and settle cycles."""
     fit = {"table": table, "step": SETTLE_STEP}
     start = table_frequency(table, vctrl)
@@ -392,7 +403,7 @@ def settling_run(folder, header, netlist, vdd, band, vctrl, rest, table, delay, 
     probe = 1.0e-9
     stop = probe + 2 * N / F_TARGET
     waves, log, seconds, points = simulate(folder, "settle_probe",
-                                           deck(header, netlist, band, vctrl, rest, stop, "settle_probe.txt", image,
+                                           deck(header, netlist, band, vctrl, rest_on, stop, "settle_probe.txt", image,
                                                 [probe], behavioural=fit), COLUMNS)
     divider = loop_measure.crossings(waves["time"], waves["div"], vdd / 2)
     reference = loop_measure.crossings(waves["time"], waves["ref"], vdd / 2)
@@ -408,13 +419,14 @@ def settling_run(folder, header, netlist, vdd, band, vctrl, rest, table, delay, 
     image = compile_logic(folder, "logic_settle", sources, NI=N, MANUAL_BAND=band, ENABLE=1, MODEL_DIVIDER=1,
                           DIVIDER_DELAY=delay_ps)
     waves, log, seconds, points = simulate(folder, "settle",
-                                           deck(header, netlist, band, vctrl, rest, stop, "settle.txt", image,
+                                           deck(header, netlist, band, vctrl, rest_on, stop, "settle.txt", image,
                                                 reference_edges(first, SETTLE_CYCLES), behavioural=fit), COLUMNS)
     boot = boot_state(log, band)
     return {"waves": waves, "seconds": seconds, "points": points, "boot": boot, "start_error": start_error}
 
 
-def lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, workers, rest=None, cycles=LOCK_CYCLES,
+def lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, workers, rest=None, rest_on=None,
+             cycles=LOCK_CYCLES,
              lead=0.0, preload=LOCK_PRELOAD, step_cycle=STEP_CYCLE, step=STEP):
     """The whole transistor deck from the locked control voltage, the reference lead ahead of the divider.
 
@@ -429,6 +441,8 @@ def lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, workers,
     # The rest point moves little with a correction of a few millivolts, so it is solved once.
     if rest is None:
         rest = rest_point(folder, header, netlist, band, vctrl, workers)
+    if rest_on is None:
+        rest_on = rest_point(folder, header, netlist, band, vctrl, workers, pumps_on=True)
     for attempt in range(3):
         waves, log, seconds, points = simulate(folder, "loop_start",
                                                deck(header, netlist, band, vctrl, rest, stop, "loop_start.txt",
@@ -458,7 +472,7 @@ def lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, workers,
     stop = first + (cycles - 0.5) * T_REF
     image = compile_logic(folder, "logic_lock", sources, NI=N, MANUAL_BAND=band, ENABLE=1, LOCK_PRELOAD=preload)
     edges = reference_edges(first, cycles, step_cycle, step)
-    waves, log, seconds, points = simulate(folder, "loop", deck(header, netlist, band, vctrl, rest, stop, "loop.txt",
+    waves, log, seconds, points = simulate(folder, "loop", deck(header, netlist, band, vctrl, rest_on, stop, "loop.txt",
                                                                 image, edges), TRANSISTOR_COLUMNS)
     boot = boot_state(log, band)
     return {"waves": waves, "seconds": seconds, "points": points, "boot": boot, "start_error": start_error,
@@ -496,11 +510,15 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         delay_job = pool.submit(divider_run, folder, header, netlist, vdd, band, vctrl)
         rest_job = pool.submit(rest_point, folder, header, netlist, band, vctrl)
+        rest_on_job = pool.submit(rest_point, folder, header, netlist, band, vctrl, pumps_on=True)
+        model_job = pool.submit(rest_point, folder, header, netlist, band, vctrl, pumps_on=True, model_divider=True)
         table_jobs = [pool.submit(oscillator_frequency, folder, header, netlist, vdd, band, value, f"osc_table{index}")
                       for index, value in enumerate(voltages)]
         frequencies = [job.result() for job in table_jobs]
         delay = delay_job.result()
         rest = rest_job.result()
+        rest_on = rest_on_job.result()
+        rest_model = model_job.result()
     for value, frequency in zip(voltages, frequencies):
         print(f"band {band}: table point {value:.4f} V, {frequency / 1e9:.5f} GHz", flush=True)
     table = frequency_table(voltages, frequencies)
@@ -508,8 +526,9 @@ def main():
 
     # run the settling run and the lock run side by side
     with ThreadPoolExecutor(max_workers=1) as pool:
-        settle_job = pool.submit(settling_run, folder, header, netlist, vdd, band, vctrl, rest, table, delay, sources)
-        locked = lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, 1, rest=rest)
+        settle_job = pool.submit(settling_run, folder, header, netlist, vdd, band, vctrl, rest, rest_model, table,
+                                 delay, sources)
+        locked = lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, 1, rest=rest, rest_on=rest_on)
         settled = settle_job.result()
     report(settled, locked, vdd)
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
