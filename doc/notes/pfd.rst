@@ -2,13 +2,16 @@ Phase detector
 ==============
 
 The phase detector is a tri-state PFD whose tracking outputs are clipped to a
-window Δt after the first edge of each cycle. The window comes from a replica
-of the oscillator: nine copies of ``ring_stage``, each loaded by its own
-``band_bank``, on the same ``vctrl``, footer bias and band code as the ring. Six
-stage delays make one VCO period, so the window is meant to be 1.5 T_vco in
-every band and at every corner. In the chain it comes out between 1.29 and
-1.38 T_vco (see Results). The level ``pfd`` in ``spice/pfd.sp`` joins two
-leaves and the chain:
+window Δt after the first edge of each cycle. The tracking pulse of a phase
+error e is e + t_rst wide, where t_rst is the reset delay, so the window cuts
+it at the clip point e_clip = Δt - t_rst. The clip point is set to about
+1.5 T_vco in every band and at every corner. It comes from a replica of the
+oscillator: ten copies of ``ring_stage``, each loaded by its own
+``band_bank``, on the same ``vctrl``, footer bias and band code as the ring,
+launched through a replica of the core's reset path. The chain's delay follows
+T_vco, and the replica makes Δt grow with t_rst, so the clip point holds over
+bands and corners. The level ``pfd`` in ``spice/pfd.sp`` joins two leaves and
+the chain:
 
 - ``pfd_core`` holds the two resettable flip-flops and the reset gate.
 - ``pfd_window`` launches the chain, gates the tracking pulses and registers
@@ -42,7 +45,7 @@ The leaves have these ports.
 Leaf            Ports
 ==============  ==========================================================================
 pfd_core        ``ref fb up dn vdd vss``
-pfd_window      ``up dn arrive_p arrive_n launch_p launch_n up_trk dn_trk clip near vdd vss``
+pfd_window      ``up dn arrive lock_tap launch_p launch_n up_trk dn_trk clip near vdd vss``
 ==============  ==========================================================================
 
 Core
@@ -63,39 +66,47 @@ the width of the later pulse, about 35 ps at tt.
 Window
 ------
 
-The window opens at the first of ``up`` and ``dn`` (a NOR of the two) and
-launches the chain through a taper to two 24-fin inverters. ``launch_p``
-rises first and ``launch_n`` is its inverse, one gate later. The chain's
-ninth output ``ch9_p`` drives a receiver inverter, whose output
-``arrivedb`` closes both gates ``up_trk = up_d & arrivedb`` and
-``dn_trk = dn_d & arrivedb``. A tenth ``ring_stage`` with its outputs open
-loads the ninth exactly as the ring would.
+The window opens at the first of ``up`` and ``dn``. A NOR of the two drives
+four gates that copy the core's reset path: an inverter of 2 fins as the
+reset inverter, a gate with a 2-fin pull-down as the arm clear, a gate with a
+2-fin pull-up as the output latch, and an inverter at the output driver's
+fanout. A taper to two 24-fin inverters then launches the chain. ``launch_p``
+rises first and ``launch_n`` is its inverse, one gate later. The replica
+delays the launch by about t_rst and slows down with t_rst over corners, which
+the tracking pulse also carries, so the clip point is left with the chain
+delay.
 
-``up_d`` and ``dn_d`` are ``up`` and ``dn`` delayed by six inverters (1 fin,
-42 nm). The delay cancels most of the launch offset, so the tracking pulse sees
-a window that starts where the chain does. Both sides keep the same delay,
-so the gain is not changed.
+The tenth chain output ``ch10_p`` drives the receiver (``arrive``), a 4-fin
+inverter whose output ``arrivedb`` closes both gates
+``up_trk = up_d & arrivedb`` and ``dn_trk = dn_d & arrivedb``. An eleventh
+``ring_stage`` with its outputs open loads the tenth as the ring would.
+``up_d`` and ``dn_d`` are ``up`` and ``dn`` delayed by two inverters (1 fin,
+42 nm), which take off part of the launch and receiver offset. Both sides keep
+the same delay, so the gain is not changed.
 
 The flags are registered by two master-slave C2MOS flip-flops clocked by
 ``flag``, which is ``up_d`` OR ``dn_d``. The master is open while the pulse is
 high and the output changes when the pulse ends, that is when the PFD has
 reset.
 
-- ``clip`` samples ``arrived`` (the chain has delivered its edge).
-- ``near`` samples the end of a fixed chain of seven inverters (1 fin, 42 nm,
-  the last of 3 fins) started by ``flag``. It is set when the pulse ended
-  before this chain did, which is when the phase error is less than W_lock.
+- ``clip`` samples ``arrived``, a slow inverter (1 fin, 42 nm) on
+  ``arrivedb``. It is set when the window closed before the pulse ended.
+  The slow inverter makes the flag follow the end of the cut, not its onset.
+- ``near`` samples ``lock_late``, a slow inverter (1 fin, 42 nm) on the
+  second chain output ``ch2_p`` (``lock_tap``). It is set when the pulse ended
+  before the chain passed its second stage. W_lock is two stage delays, which
+  track T_vco, less the difference between the flag clock and the launch,
+  which is made of gates on both sides.
 
 Flag timing
 ~~~~~~~~~~~
 
-``clip`` and ``near`` change only at the end of a cycle's pulse, 90 to 100 ps
+``clip`` and ``near`` change only at the end of a cycle's pulse, about 80 ps
 after the PFD reset at tt, and then hold until the end of the next cycle's
-pulse. In lock that is about 150 ps after the rising reference edge, and
-about 530 ps after it at the largest step of the bench (400 ps). The logic samples both flags through its synchroniser on the falling
-reference edge, 2 ns later, so it never sees them change on the edge that
-clocks it. A cycle with no pulse at all (no edge on either input) leaves the
-flags unchanged.
+pulse. The logic samples both flags through its synchroniser on the falling
+reference edge, 2 ns after the rising edge, so it never sees them change on
+the edge that clocks it. A cycle with no pulse at all (no edge on either
+input) leaves the flags unchanged.
 
 ``flagb`` lags ``flag`` by one inverter. The flip-flops rely on this order:
 with the complement leading, the master and the slave are both open for
@@ -110,62 +121,66 @@ launch or the receiver.
 
 - A pulse shorter than about one stage delay dies in the first stages. That
   is harmless, because the window only matters for pulses longer than Δt, and
-  the flags are sampled at the end of the pulse, long before the chain would
-  have delivered.
+  ``near`` is decided at the end of the pulse, while the second stage is still
+  rising.
 - The trailing edge runs through the chain about twice as slowly as the
   leading edge, because ``launch_n`` then follows ``launch_p`` the wrong way
-  round. It is back at rest long before the next cycle.
-- In the chain, nine stages last about 1.4 T_vco, not 1.5 T_vco, because a
-  stage driven by a full-swing step switches faster than in the ring, whose
-  waveforms are nearly sinusoidal. The launch, the first stage and the
-  receiver add a fixed offset, and the ``up_d`` delay takes off slightly more
-  than that at the ring's own bias. The ratio is therefore lowest in the
-  fastest band, and it sits near 1.35 rather than 1.5.
+  round. After the longest step of the bench, ``ch10_p`` is back at rest
+  0.8 ns after the reference edge at tt.
+- A stage in the chain lasts about 28 ps at 6.0 GHz, 0.167 T_vco, at every
+  corner. The first two stages, driven by the full-swing launch, are faster.
 
 Bench
 -----
 
-The command bench ``pfd`` (``benches/pfd.py``) runs five ngspice decks at a
-corner:
+The command bench ``pfd`` (``benches/pfd.py``) finds its own operating point
+and then runs four detector decks at a corner:
 
 #. The ``bias`` and ``ring_bias`` leaves from a supply ramp, for that
    corner's ``vbp`` and ``vbn_ring``.
-#. The ring (``spice/vco.sp``) at the 6.0 GHz lock point of the oscillator
-   bench (band and ``vctrl`` for the corner), for T_vco.
-#. The detector over coarse phase steps: 0, ±10, ±20, ±30, ±40, ±50, ±200,
-   ±400 ps and ±2.2 T_vco.
-#. Fine steps at 2 ps past the last near cycle on each side, and at ±3 and
-   ±6 ps around the phase whose pulse equals Δt.
-#. The ring and two far steps in bands 0 and 15, for the ratio at the band
-   ends.
+#. The 6.0 GHz lock point of the loaded oscillator, from
+   ``niara.oscillator.lock_point`` as in the loop bench, then T_vco there.
+   A corner where no band reaches 6.0 GHz fails the bench with a message
+   that names the corner.
+#. The detector over coarse phase steps: 0, ±20, ±30, ±40, ±200, ±400 ps and
+   ±2.2 T_vco.
+#. Fine steps at 2.5, 5 and 7.5 ps past the last near cycle on each side,
+   and at ±5 and ±9 ps around the phase whose pulse equals Δt.
+#. T_vco and two far steps in bands 0 and 15 at the lock ``vctrl``, for the
+   clip point at the band ends.
 
-The ring and the chain are biased as in the loop. Every deck after the
-first runs its own ``ring_bias`` leaf from a source at the settled ``vbp``,
-so ``vbn_ring`` sees the diode's impedance, and the node starts at its
-settled value.
+The ring and the chain are biased as in the loop. Every detector deck runs
+its own ``ring_bias`` leaf from a source at the settled ``vbp``, so
+``vbn_ring`` sees the diode's impedance, and the node starts at its settled
+value.
 
-``ref`` and ``fb`` come from pulse sources with 20 ps edges through 500 Ω and
-a 2-fin inverter each. ``up`` and ``dn`` each drive four copies of the
-pump's input gate, as the acquisition pump does, and ``up_trk`` and
-``dn_trk`` one copy each. ``clip`` and ``near`` drive one small inverter each.
-Each step is one reference cycle, and the flags are read at its falling
-reference edge. The first two cycles are a warm-up (see the design notes) and
-are not counted.
+``ref`` and ``fb`` come from sources with 20 ps edges through 500 Ω and a
+2-fin inverter each. ``up`` and ``dn`` each drive four copies of the pump's
+input gate, as the acquisition pump does, and ``up_trk`` and ``dn_trk`` one
+copy each. ``clip`` and ``near`` drive one small inverter each. Each step is
+one reference cycle of nine VCO periods, at least 1.5 ns, and the flags are
+read at its falling reference edge. The chain has recovered from the longest
+step well before the next cycle, and the flags have settled well before they
+are read, so the 4 ns period of the loop is not needed. Long steps that the
+feedback leads come before those that the reference leads. The first cycle of
+every deck is a warm-up and is not counted.
 
 The measurement code is ``niara/pfd_measure.py`` (tests in
-``tests/test_pfd_measure.py``). The bench prints these figures.
+``tests/test_pfd_measure.py``). The bench prints its progress with the wall
+and simulator CPU time of each part, and these figures.
 
 ===================  ===========================================================================
 Figure               Meaning
 ===================  ===========================================================================
-band, vctrl_v        operating point of the ring and the chain
+band, vctrl_v        6.0 GHz lock point of the loaded oscillator
 vbn_ring_v           settled footer bias of the ring and the chain
-tvco_ps              ring period at that point
+tvco_ps              ring period at the lock point
 t_rst_ps             wider of ``up`` and ``dn`` with aligned edges
 dt_ps                Δt, the mean width of the clipped ``up_trk`` and ``dn_trk``
 dt_skew_ps           difference of the two clipped widths
-dt_over_tvco         Δt / T_vco at the operating point
-dt_ratio_min, _max   smallest and largest Δt / T_vco over the operating band and bands 0 and 15
+clip_ps              clip point Δt − t_rst
+clip_over_tvco       clip point over T_vco at the lock point
+clip_ratio_min, max  smallest and largest clip point over T_vco in the lock band and bands 0 and 15
 w_lock_ps            largest phase error below which every cycle sets ``near``, worse side
 w_lock_skew_ps       difference between the two sides
 pfd_flag_errors      cycles with a wrong ``clip`` or ``near``
@@ -173,6 +188,9 @@ pfd_gain_errors      steps where up − dn (or the tracking pair) falls with the
 gain_slope           slope of up − dn width against phase within ±200 ps
 cycles               counted cycles
 ===================  ===========================================================================
+
+The clip point at bands 0 and 15 takes t_rst from the lock band, because the
+core does not see the band.
 
 A ``clip`` is wrong when it disagrees with the pulse outlasting Δt. The pulse
 is taken less the tracking gate's own shortening (the median of ``up`` minus
@@ -183,48 +201,66 @@ window of its side.
 Results
 -------
 
-Each corner was run with ``signoff sim signoff/niara.toml pfd --corner CORNER``,
-with the ring and the chain biased from ``ring_bias``. The band and ``vctrl``
-are the 6.0 GHz lock points of the oscillator bench, and the ring runs at
-6.0 GHz there.
+Each corner was run on commit 3baec3b with
+``signoff sim signoff/niara.toml pfd --corner CORNER -j 1 --out build/work/pfd-pfd-CORNER-b``
+(CORNER is tt, ss or ff). The band and ``vctrl`` are the 6.0 GHz lock points
+that the bench found, and T_vco is the loaded oscillator's period there.
 
-======  ====  =====  ========  =====  =====  =====  =====  =============  ======  =====  =====  =====  ========
-Corner  Band  vctrl  vbn_ring  T_vco  t_rst  Δt     Δt/T   Δt/T, bands    W_lock  Flags  Gain   Slope  Run time
-======  ====  =====  ========  =====  =====  =====  =====  =============  ======  =====  =====  =====  ========
-tt      4     0.379  0.483     166.4  35.7   223.8  1.345  1.324..1.371   28      0      0      1.001  22 min
-ss      1     0.395  0.552     167.1  48.0   218.6  1.309  1.295..1.378   42      1      0      1.001  21 min
-ff      8     0.361  0.429     165.5  27.8   225.2  1.361  1.355..1.365   18      0      0      1.001  20 min
-======  ====  =====  ========  =====  =====  =====  =====  =============  ======  =====  =====  =====  ========
+======  ====  ======  ========  =====  =====  =====  =====  ======  =============  ======  =====  =====  =====
+Corner  Band  vctrl   vbn_ring  T_vco  t_rst  Δt     Clip   Clip/T  Clip/T, bands  W_lock  Flags  Gain   Slope
+======  ====  ======  ========  =====  =====  =====  =====  ======  =============  ======  =====  =====  =====
+tt      4     0.3785  0.483     166.7  35.7   295.6  259.9  1.560   1.557..1.562   30      0      0      1.001
+ss      1     0.4010  0.552     166.7  48.0   306.4  258.5  1.551   1.546..1.571   30      0      0      1.002
+ff      9     0.3775  0.429     166.6  27.8   287.9  260.1  1.561   1.557..1.571   32.5    0      0      1.001
+======  ====  ======  ========  =====  =====  =====  =====  ======  =============  ======  =====  =====  =====
 
-Times are in picoseconds and voltages in volts. "Δt/T, bands" spans the lock
-band and bands 0 and 15. "Flags" is ``pfd_flag_errors`` and "Gain" is
-``pfd_gain_errors``.
+Times are in picoseconds and voltages in volts. "Clip" is Δt − t_rst,
+"Clip/T, bands" spans the lock band and bands 0 and 15 at the lock ``vctrl``,
+"Flags" is ``pfd_flag_errors`` and "Gain" is ``pfd_gain_errors``.
 
-At tt, band 0 runs at 8.14 GHz (T_vco 122.8 ps) with Δt = 162.6 ps, and
-band 15 at 3.47 GHz (287.8 ps) with Δt = 394.7 ps. The three points fit
-Δt = 1.41 T_vco − 10 ps, so the ratio is now lowest in the fastest band. With
-the footer at 0.48 V the chain stages switch faster than they did at 0.22 V,
-and the six-inverter ``up_d`` delay now cancels more than the launch offset.
-At ss the fit is Δt = 1.42 T_vco − 19 ps, because the ``up_d`` inverters
-slow down more than the chain, which runs at the locked T_vco. Band 0 runs at
-6.68 GHz there (149.8 ps) with Δt = 193.9 ps, a ratio of 1.295, which misses
-the 1.3 bound of ``pfd_dt_ratio_low``. The ratio sits near 1.3 to 1.35, below
-the 1.5 T_vco that the NIARA design review derives (DR-2). Taking the window
-from the tenth stage (with an eleventh as its load) would add about
-0.16 T_vco in every band and bring it near 1.5, at a cost of one
-``ring_stage`` and one ``band_bank`` (18 devices).
+The bands at the lock ``vctrl`` give these points.
 
-The ss flag error is at +172.6 ps. ``clip`` was set with the pulse, less the
-gate's own shortening, 5.4 ps short of the clipped width, while ``up_trk``
-was already 1.7 ps shorter than in an unclipped cycle. The register and the
-gates share ``arrivedb``, so ``clip`` follows the onset of the cut, and at ss
-the soft window edge is wider than the 4 ps guard (see the design notes).
+======  ====  =====  =====  =====  ======
+Corner  Band  T_vco  Δt     Clip   Clip/T
+======  ====  =====  =====  =====  ======
+tt      0     123.1  227.3  191.6  1.557
+tt      15    288.1  485.8  450.2  1.562
+ss      0     149.4  279.0  231.1  1.546
+ss      15    422.9  712.1  664.1  1.571
+ff      0     108.5  198.1  170.4  1.571
+ff      15    205.4  347.6  319.8  1.557
+======  ====  =====  =====  =====  ======
 
-W_lock does not depend on the chain. It is the difference between the fixed
-inverter chain and the reset delay, so it moves more than either of them, from
-18 ps at ff to 42 ps at ss, and ff misses the 20 ps bound of ``pfd_w_lock``. A lock window that follows the corner less
-would take part of its delay from a source that holds still at lock, such as
-one replica stage, whose delay is T_vco / 6 at every corner.
+The clip point is 1.55 to 1.57 T_vco over bands and corners. Δt moves with
+t_rst (287.9 ps at ff to 306.4 ps at ss), so the clip point stays within
+2 ps of 259 ps at 6.0 GHz. The clip point is above the 1.5 T_vco of the plan
+by about 10 ps, because a chain stage lasts 0.167 T_vco and the fixed gates
+around it add a little, and it lies inside the 1.3 to 1.7 of the rows with
+room on both sides.
+
+W_lock is 30 to 32.5 ps at the three corners, because two chain stages
+(56 ps) set it and the gates on either side of the comparison slow down
+together. Every ``clip`` agrees with the pulse length at the ±5 and ±9 ps
+steps around the clip edge, with the 4 ps guard of the bench.
+
+Bench time
+~~~~~~~~~~
+
+The bench prints the time of each part. In the runs above, with other
+simulations sharing the machine, it took 12.4, 13.1 and 11.8 minutes at tt, ss
+and ff, almost all of it simulator CPU time.
+
+==================  ===========  =========================================
+Part                Seconds      Note
+==================  ===========  =========================================
+bias                1            1.2 µs at a 1 ns step
+lock point          124 to 128   eight or nine 3 ns runs of the oscillator
+coarse steps        209 to 215   14 cycles of 1.5 ns
+fine steps          223 to 253   15 cycles of 1.5 ns
+band ends           143 to 196   two oscillator runs and two decks of 3 cycles
+==================  ===========  =========================================
+
+The budget in ``signoff/parts/pfd.toml`` is 45 minutes.
 
 Device count
 ------------
@@ -233,14 +269,18 @@ Device count
 Part                            Devices  Fins   Note
 ==============================  =======  =====  ==========================================
 pfd_core                        42       72     two flip-flops, reset gate
-pfd_window                      114      274    launch, gates, delays, two flag registers
-ring_stage, 10 copies           100      7400   nine in the chain, one as its load
-band_bank, 9 copies             72       2160   one on every chain stage
-Total                           328      9906
+pfd_window                      94       261    replica, launch, gates, two flag registers
+ring_stage, 11 copies           110      8140   ten in the chain, one as its load
+band_bank, 10 copies            80       2400   one on every chain stage
+Total                           326      10873
 ==============================  =======  =====  ==========================================
 
-Almost all of the fins are in the replica, which follows the ring's own
-sizes. The chain draws current only while a pulse runs through it.
+The tenth stage and its bank add 18 devices. Taking ``near`` from the chain
+in place of a seven-inverter delay, and shortening the ``up_d`` and ``dn_d``
+delays from six inverters to two, remove 20, and the replica adds 8, so the
+PFD has two devices fewer than with nine stages. Almost all of the fins are
+in the replica, which follows the ring's own sizes. The chain draws current
+only while a pulse runs through it.
 
 Design notes
 ------------
@@ -289,7 +329,7 @@ Each failure below was met during the design, with its cause and its fix.
    steps that count.
 #. **Feedback steps overlapping.** In the bench, a large step followed by a
    large step of the other sign put the feedback source's knots out of order.
-   The feedback pulse is now 600 ps wide.
+   The feedback pulse is now a quarter of the reference period wide.
 #. **Ring at 3.3 to 3.7 GHz in the bench.** The bench first took the chain's
    footer bias from the ``bias`` leaf's ``vbn`` (about 1 µA a fin,
    0.214 to 0.224 V), so at the oscillator bench's lock points the ring ran at
@@ -297,3 +337,44 @@ Each failure below was met during the design, with its cause and its fix.
    and 1.288 in band 15 at ss). The ring and the chain now take ``vbn_ring``
    from the ``ring_bias`` leaf, as in the loop, and the ring runs at 6.0 GHz
    at the lock points.
+#. **Clip point at 1.02 to 1.19 T_vco.** The nine-stage window gave
+   Δt = 223.8, 218.6 and 225.2 ps with t_rst = 35.7, 48.0 and 27.8 ps at tt,
+   ss and ff (pfd bench of the last CI run before this change), and the rows
+   judged Δt/T_vco. The tracking pulse of an error e is e + t_rst wide, so the
+   clip point was Δt − t_rst, 1.13, 1.02 and 1.19 T_vco.
+   Nine to 16 % of modulator cycles clipped. The rows now judge
+   (Δt − t_rst)/T_vco, and the window was lengthened (next two notes).
+#. **Clip point still moving with t_rst (attempt 1).** Ten stages, launched
+   through the reset-path replica, with ``up_d`` still six inverters long,
+   gave Δt = 263.1, 261.1 and 263.5 ps at tt, ss and ff with t_rst = 35.7,
+   48.0 and 27.8 ps, so the clip point was 1.36, 1.28 and 1.41 T_vco (coarse
+   deck of ``signoff sim signoff/niara.toml pfd --corner CORNER -j 1 --out
+   build/work/pfd-pfd-CORNER`` on the working tree before commit 5c7cc8c).
+   The six 42-nm ``up_d`` inverters slowed down at ss as much as the replica,
+   so Δt stayed put while t_rst moved. With ``up_d`` cut to two inverters
+   (attempt 2, commit 5c7cc8c), Δt follows t_rst and the clip point is the
+   same at every corner (Results).
+#. **near too narrow (attempt 1).** With ``near`` sampling a 1-fin, 21-nm
+   inverter on ``ch2_p`` and the flag clock behind six ``up_d`` inverters,
+   ``near`` was set only with aligned edges at tt and ff, and not even then at
+   ss, so W_lock was below 20 ps (same runs as the previous note). The flag
+   clock came too late. The two-inverter ``up_d`` moves it 24 ps earlier at
+   tt, and a 42-nm inverter on the tap adds a few picoseconds back. In
+   attempt 2 ``near`` is set at ±30 ps and clear at ±40 ps at every corner.
+#. **Fine deck aborted.** The fine deck stopped at tt, ss and ff with
+   "Timestep too small ... timestep = 1.25e-24" on a band-bit source, exactly
+   at a corner of the feedback or reference source, with both pulse and PWL
+   sources. Gear integration, ``rshunt`` and a wider ``abstol`` stop at the
+   same instant, and moving every knot by 0.1 ps moves the stop with it (tt
+   deck alone, run by hand). A 0.9 ps step limit passes, and so does
+   ``minbreak=1e-16`` at the 1 ps step. The bench first used the 0.9 ps limit
+   (commit 5c7cc8c), which made the detector decks about 60 % slower, and now
+   sets ``minbreak``.
+#. **Feedback knots before time zero.** With the deck starting 0.3 ns before
+   the first reference edge, the warm-up step that the feedback leads put the
+   first feedback corner before zero, and the core saw no aligned cycle. Every
+   deck now starts after its largest lead.
+#. **Lock point without its cells.** The loaded oscillator of the lock point
+   search contains ``mmd_inbuf``, ``outbuf`` and ``clkgate``, which were
+   missing from the bench's cell list, so ngspice stopped on an unknown
+   subcircuit. They are listed now.
