@@ -276,11 +276,11 @@ Total                           326      10873
 ==============================  =======  =====  ==========================================
 
 The tenth stage and its bank add 18 devices. Taking ``near`` from the chain
-in place of a seven-inverter delay, and shortening the ``up_d`` and ``dn_d``
-delays from six inverters to two, remove 20, and the replica adds 8, so the
-PFD has two devices fewer than with nine stages. Almost all of the fins are
-in the replica, which follows the ring's own sizes. The chain draws current
-only while a pulse runs through it.
+through one inverter in place of a seven-inverter delay removes 12, shortening
+the ``up_d`` and ``dn_d`` delays from six inverters to two removes 16, and the
+replica adds 8, so the PFD has two devices fewer than with nine stages.
+Almost all of the fins are in the replica, which follows the ring's own
+sizes. The chain draws current only while a pulse runs through it.
 
 Design notes
 ------------
@@ -314,8 +314,9 @@ Each failure below was met during the design, with its cause and its fix.
    ``arrived`` is the inverse of ``arrivedb`` and the flag clock is ``up_d``
    OR ``dn_d``.
 #. **Receiver load out of date.** The receiver was first sized as a ring-stage
-   input (48 fins), and the ring stage then grew to 96 fins. A tenth
-   ``ring_stage`` now loads the ninth, so the load follows the ring.
+   input (48 fins), and the ring stage then grew to 96 fins. A spare
+   ``ring_stage`` now loads the last chain stage, so the load follows the
+   ring.
 #. **Soft window edge.** The gate cuts a pulse gradually over its last few
    picoseconds, so a single Δt can't separate clipped from unclipped cycles to
    2 ps. The second tt run counted one error at +394 ps, where the pulse was
