@@ -72,9 +72,11 @@ reset inverter, a gate with a 2-fin pull-down as the arm clear, a gate with a
 2-fin pull-up as the output latch, and an inverter at the output driver's
 fanout. A taper to two 24-fin inverters then launches the chain. ``launch_p``
 rises first and ``launch_n`` is its inverse, one gate later. The replica
-delays the launch by about t_rst and slows down with t_rst over corners, which
-the tracking pulse also carries, so the clip point is left with the chain
-delay.
+adds about 15 ps to the launch at tt and scales over corners as t_rst does
+(20 ps at ss, 11.5 ps at ff, from the probed coarse deck of attempt 2 in the
+design notes). Together with the launch taper, the receiver and ``up_d``, the
+fixed gates then add about as much to Δt as t_rst adds to the tracking pulse,
+so the clip point is left with the chain delay.
 
 The tenth chain output ``ch10_p`` drives the receiver (``arrive``), a 4-fin
 inverter whose output ``arrivedb`` closes both gates
