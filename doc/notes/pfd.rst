@@ -355,8 +355,10 @@ Each failure below was met during the design, with its cause and its fix.
    build/work/pfd-pfd-CORNER`` on the working tree before commit 5c7cc8c).
    The six 42-nm ``up_d`` inverters slowed down at ss as much as the replica,
    so Δt stayed put while t_rst moved. With ``up_d`` cut to two inverters
-   (attempt 2, commit 5c7cc8c), Δt follows t_rst and the clip point is the
-   same at every corner (Results).
+   (attempt 2, the circuit of commit 5c7cc8c), Δt follows t_rst and the clip
+   point is the same at every corner (Results). The internal delays quoted in
+   Window and Chain behaviour come from a run of attempt 2 with the same
+   command whose coarse deck also wrote the chain and window nodes.
 #. **near too narrow (attempt 1).** With ``near`` sampling a 1-fin, 21-nm
    inverter on ``ch2_p`` and the flag clock behind six ``up_d`` inverters,
    ``near`` was set only with aligned edges at tt and ff, and not even then at
