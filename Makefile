@@ -28,15 +28,11 @@ schematics:
 	$(PYTHON) tools/leafgen.py
 
 # compile the logic for d_cosim and the unit benches
-rtl: build/rtl/niara_logic.vvp build/rtl/loop_logic.vvp
+rtl: build/rtl/niara_logic.vvp
 
 build/rtl/niara_logic.vvp: $(rtl)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -s niara_logic $(rtl)
-
-build/rtl/loop_logic.vvp: $(rtl)
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ -s loop_logic $(rtl)
 
 test: all
 	$(PYTHON) -m pytest -q tests
