@@ -9,13 +9,149 @@ Closing the loop
 ----------------
 
 The loop bench (``benches/loop.py``, ``signoff sim signoff/niara.toml loop
---corner tt``) finds the band and control voltage for 6.0 GHz on the
-oscillator with its real loads, solves the bias, pumps, filter, PFD and
-divider at rest, checks the start frequency in the whole netlist with the
-pumps parked, then closes the loop with the reference 50 ps ahead of the
-divider at the PFD inputs. The logic runs in Icarus through ``d_cosim`` and
-drives the IP through real inverters. The figures of the closed run are
-listed in the datasheet.
+--corner tt``, or ``make loop``) closes the loop in two runs, because a
+single transistor run of the whole settling takes about 40 minutes a corner.
+Both runs start at N = 24 in integer mode with the logic already in acquire,
+and they run side by side in two ngspice processes of one thread each.
+
+========  ==========================================  =======================
+Run       Circuit                                     Figures
+========  ==========================================  =======================
+settling  PFD, pumps, filter and bias in transistors  ``flag_cycles``,
+          (``niara_core``) around a behavioural       ``settle_cycles``
+          oscillator and divider fitted at the
+          corner
+lock      the whole analog top in transistors         ``count_errors``,
+          (``niara_analog``)                          ``sign_errors``,
+                                                      ``power_mw``,
+                                                      ``min_phase_pct``
+========  ==========================================  =======================
+
+The bench prints the run that gave each figure beside it, and it fails if
+either run fails, aborts or misses its pump switch.
+
+Set-up at each corner
+  The bench finds the band and control voltage for 6.0 GHz on the
+  oscillator with its real loads, probing three bands a round and then
+  refining by secant. It then measures, three runs at a time, the loaded
+  oscillator at nine control voltages of the lock band (from 0.2 V below to
+  0.2 V above the lock point, clipped to the window), the transistor divider
+  at ratio 24 on the loaded oscillator, and the bias, pumps, filter, divider
+  and PFD at rest. The PFD rests after one reset edge, with its divider
+  input at the level that the divider (or the behavioural divider) starts
+  with. Nothing is shared with another bench or kept between runs. The
+  environment variable ``NIARA_LOOP_WORKERS`` lowers the number of set-up
+  runs made at once (3 by default), so that two corners can share the
+  machine.
+
+Logic in acquire from the first edge
+  Both runs co-simulate ``niara_logic`` in Icarus through ``d_cosim``,
+  behind the bench-only wrapper ``benches/niara_logic_cosim.sv``. The wrapper
+  runs a private boot clock (4 ps period) on ``ref_clk``, which is also
+  ``pclk``, and on ``div_clk``. It releases ``rst_n`` and makes the APB
+  writes a user would make: FREQ with NI = 24, TEST with ``skip_preset`` and
+  the lock preload, and CTRL with ``enable``, ``manual_en`` and the lock band
+  as ``manual_band``. The boot clock stops in the cycle in which ``acq_en``
+  rises, because every further boot cycle would sample ``near`` and move the
+  preloaded count. The logic is in acquire 56 ps into each run. The bench
+  fails unless the wrapper's boot message shows ``acq_en`` high, the lock
+  band and ratio 24 before the first reference edge. The bench itself holds
+  ``preset`` and ``pd`` low, and it fails if the logic raises
+  ``preset_en``, ``bias_pd`` or ``lor`` during a run. The wrapper is
+  compiled in the run folder with ``iverilog -P`` for each run's NI, F,
+  dither, manual band, lock preload, enable and divider model.
+
+  ngspice ties the first node of a ``d_cosim`` vector to the most
+  significant bit. This was found with a three-bit test module, and
+  ``tests/test_cosim.py`` checks it (ratio 24 read in reverse would be 3,
+  band 4 would be 2).
+
+  ============  =====  ======================================================
+  Vector        Bits   Nodes, first to last
+  ============  =====  ======================================================
+  input         4      ``ref_clk``, divider input (``div_clk``, or the
+                       oscillator in the settling run), ``clip``, ``near``
+  output        18     ``ratio[4:0]``, ``band[3:0]``, ``preset_en``,
+                       ``acq_en``, ``trk_en``, ``clk_en``, ``bias_pd``,
+                       ``lock``, ``lor``, ``cal_fail``, behavioural divider
+  ============  =====  ======================================================
+
+Settling run
+  The oscillator is an XSPICE ``d_osc`` whose frequency table holds the nine
+  loaded-oscillator points of the lock band, interpolated linearly. Its
+  edges enter the wrapper, where a bench-only divider counts them with the
+  ratio that the logic gives and loads the ratio on its own output edge, as
+  the transistor divider's retiming does. The divider output is delayed by
+  the divider delay measured at the corner, taken after the oscillator edge
+  and modulo one oscillator period, and it reaches the PFD through a DAC
+  bridge and two real inverters. These stand-ins are allowed for this run
+  only, and no ideal source, switch, delay or amplifier sits inside
+  ``niara_core``. The start frequency error is read from the table at the
+  start control voltage. A probe with the logic left off times the first
+  divider edge at the PFD. The run then starts with the reference 50 ps
+  ahead of it and the lock count at its reset value (0), and lasts 36
+  reference cycles. A lock flag later than that fails the bench.
+
+Lock run
+  The whole analog top starts at the locked control voltage and C1 node.
+  A start run of 5.5 ns with the logic left off (pumps parked) checks the
+  frequency, which must be within 0.1 %, and a second start run is made at
+  a corrected voltage when the error exceeds 0.05 %. The run then starts
+  phase aligned on the first divider edge, with the lock count preloaded to
+  14, so that lock and the pump switch fall at about the fifth reference
+  edge. The reference is delayed by 20 ps from the eighth edge on. ``count_errors``
+  counts the divider periods that hold other than 24 oscillator cycles, and
+  ``sign_errors`` counts the cycles after the step whose phase error did not
+  move towards zero by at least 0.05 ps. ``power_mw`` is the IP's own
+  supply over the last four cycles, in track, and ``min_phase_pct`` is the
+  shortest output phase within three reference cycles of the ``acq_en``
+  fall.
+
+Single transistor run
+  ``make loop-full`` (``NIARA_LOOP_FORM=full signoff sim signoff/niara.toml
+  loop --corner tt``, another corner with ``CORNER=ss``) runs the former
+  single form outside CI. The whole transistor deck runs 32 reference cycles
+  from a 50 ps error, with the lock count preloaded to 8, through the same
+  wrapper and ``niara_logic``. The datasheet keeps its figures from the CI
+  run of commit bccfc21, which used the former logic top.
+
+Time and size
+  The analog top holds 879 FinFETs: PFD with its replica chain 346, divider
+  197, five pump copies 180, output gate and buffer 68, oscillator 54, bias
+  and ring bias 28, filter switches 6. The settling run simulates the 560 of
+  ``niara_core`` and 40 in the bench's drivers, and the lock run the whole
+  top and 60 in the drivers.
+
+  The run at tt (``signoff sim signoff/niara.toml loop --corner tt -j 1``,
+  commit 86b18b3) took 21.2 minutes while other benches shared the eight
+  cores, with the two runs side by side. The budget in the configuration is
+  75 minutes.
+
+  ================  ======  ========  ===========  ==========================
+  Run               Points  Time (s)  ms a point   Step control
+  ================  ======  ========  ===========  ==========================
+  settling probe    1983    34        17           Gear, 5 ps limit
+  settling          32890   502       15.3         Gear, 5 ps limit
+  start (two runs)  2785,   124,      45, 39       Gear, 2 ps limit
+                    2782    109
+  lock              19472   753       38.7         Gear, 2 ps limit
+  ================  ======  ========  ===========  ==========================
+
+  ==============================  ==========  =============================
+  Figure at tt                    Value       Run
+  ==============================  ==========  =============================
+  ``flag_cycles``                 24          settling
+  ``settle_cycles``               10          settling
+  start error (%)                 -0.0001     settling (table)
+  start error (%)                 -0.0017     lock (start run, 0.37953 V)
+  ``count_errors``                0           lock (9 divider periods)
+  ``sign_errors``                 0           lock (20 ps step)
+  ``power_mw``                    1.756       lock
+  ``min_phase_pct``               46.7        lock (acq_en falls 16.6 ns)
+  ==============================  ==========  =============================
+
+  The plot ``doc/loop_lock.png`` is made from this settling run by
+  ``tools/plot_lock.py``.
 
 Loop filter from the measured oscillator gain
   The plan's filter (R = 5 kOhm, C1 = 65 pF, C2 = 4 pF) was sized for K_vco
@@ -46,7 +182,9 @@ Stand-ins inside the transistor loop bench
   a reference edge about 20 ns into every run (Gear or trapezoidal
   integration, 1 ps or 2 ps step limit, longer bridge and co-simulation
   delays all failed alike), so it was taken out, and the whole transistor
-  loop was closed at once. The failures of that step are the ones below.
+  loop was closed at once. The settling run now keeps the PFD and pumps in
+  transistors and uses a ``d_osc`` oscillator and a divider inside the
+  co-simulated logic in place of those subcircuits.
 
 Acquisition pump instanced with m=4 gave the tracking current
   ngspice 45 applies ``m`` on an X line to the ideal R and C inside the
@@ -77,8 +215,8 @@ Logic registers never reset
   The reset source started at 0 V, so Icarus saw no falling edge on
   ``rst_n`` and the lock detector stayed unknown, which the output bridge
   showed as 0. ``acq_en`` never rose and the pumps stayed parked while the
-  phase error grew by 15 ps a cycle. The reset now starts high and falls at
-  0.1 ns.
+  phase error grew by 15 ps a cycle. The reset then started high and fell at
+  0.1 ns. The logic wrapper now drives ``rst_n`` itself, low at time zero.
 
 Time step too small at a logic edge
   With trapezoidal integration and a 2 ps step limit the closed run stopped
@@ -86,17 +224,17 @@ Time step too small at a logic edge
   limit ran through, and so did Gear integration at 2 ps, which takes half
   the points. The loop bench uses Gear at 2 ps.
 
-Time per step
-  The analog top holds 861 FinFETs (PFD with its replica chain 328, divider 197, five pump copies 180, output path 68, oscillator 54, bias 28, filter switches 6), and the bench adds 60 in its drivers. The closed run at tt took 2024 s for
-  67,788 time points (29.9 ms a point) over 130 ns of simulated time, Gear at
-  a 2 ps limit, on one core while another simulation ran on the machine
-  (``signoff sim signoff/niara.toml loop --corner tt``, the run that stopped
-  on the missing ``clk_en`` drive). With its lock-point search, operating
-  points and start run the bench takes about 40 minutes a corner, which is
-  over the 30 minutes a corner that the specification allows for a single
-  run. The two-run form (a settling run with behavioural oscillator and
-  divider fitted at the corner, and ten reference cycles on transistors
-  started in lock) is left for the next step.
+Single run over 30 minutes
+  The single transistor run held 861 FinFETs (PFD with its replica chain
+  328, divider 197, five pump copies 180, output path 68, oscillator 54, bias
+  28, filter switches 6) and 60 in the bench's drivers. The closed run at tt
+  took 2024 s for 67,788 time points (29.9 ms a point) over 130 ns of
+  simulated time, Gear at a 2 ps limit, on one core while another simulation
+  ran on the machine (``signoff sim signoff/niara.toml loop --corner tt``,
+  the run that stopped on the missing ``clk_en`` drive). With its lock-point
+  search, operating points and start run the bench took about 40 minutes a
+  corner, over the 30 minutes a corner that the specification allows for a
+  single run, so the bench now uses the two runs above.
 
 Output gate never enabled
   The bench drove the logic's ``clk_en`` onto a net of another name, so the
@@ -110,6 +248,53 @@ No operating point for the PFD at ff
   settles the PFD for 4 ns from zero, with its footer bias and vctrl held at
   the values the bias operating point gives, and takes the last point as the
   PFD's starting values.
+
+Settling run stopped at a PFD edge
+  With Gear integration and a 20 ps step limit the settling deck stopped
+  with "Timestep too small" at the first reference edge (1.04 ns), and with
+  a 10 ps limit at the first divider edge (4.07 ns). Trapezoidal
+  integration at 10 ps stopped at 4.0 ns. A 2 ps limit ran through but took
+  4547 points for the 9 ns probe, against 1987 at a 5 ps limit, which also
+  ran through. The settling run uses Gear at a 5 ps limit.
+
+Singular matrix on the unused ratio drivers
+  The first settling deck kept the bench's inverters for the ratio bits and
+  ``clk_en``, whose outputs drive nothing once the divider and the output
+  gate are left out. ngspice reported a singular matrix at those drivers
+  and the probe stopped at 50 ps. The settling run now drives only the
+  pumps.
+
+Start value of vbn_ring on a missing node
+  ``vbn_ring`` is a port of ``niara_core``, so an ``.ic`` on
+  ``xcore.vbn_ring`` named a node that does not exist, and ngspice ignored
+  it. The ``.ic`` now names the net one level up.
+
+Control voltage pulled down before the first reference edge
+  The first lock run at tt placed the first reference edge on the second
+  divider edge (4.6 ns), as the former bench did, because the first divider
+  edge comes at 0.59 ns. With the pumps on from 56 ps, the PFD held ``dn``
+  from the first divider edge until the first reference edge, and vctrl
+  fell from 0.380 V to 0.27 V. The oscillator then ran at 5.43 GHz and the
+  phase error reached 2.3 ns in five cycles. The first reference edge is now
+  paired with the first divider edge.
+
+Start error of the whole deck
+  At tt the lock point of the loaded oscillator (0.37853 V) gives -0.108 %
+  in the whole transistor deck, over the 0.1 % limit, so the bench makes a
+  second start run at the corrected voltage.
+
+Divider level at time zero read as an edge
+  With the pumps on from 56 ps, vctrl in the lock run fell from 0.3795 V to
+  0.3697 V before the first edge, and the phase error of the run started
+  in lock grew from 2 ps to 74 ps, so near never held and ``acq_en`` never
+  fell (``signoff sim signoff/niara.toml loop --corner tt``). The start run
+  with the pumps parked stayed flat. The divider's operating point has its
+  output high, while the PFD had been settled with both inputs low, so the
+  PFD took the high level at time zero as a divider edge and held ``dn``
+  until the first reference edge. Solving the pumps enabled, or holding the
+  enables high through the boot, did not change the drop. The PFD is now
+  settled after one reset edge with its divider input at the divider's own
+  rest level (low for the behavioural divider).
 
 .. include:: notes/vco.rst
 .. include:: notes/pump.rst
