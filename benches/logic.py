@@ -105,6 +105,15 @@ def main():
         except logic_measure.MeasureError as error:
             missing.append(f"{bench_name}: {error}")
 
+    # take the worst loss-of-reference latency of any bench that times it
+    # The detector's own bench sweeps divider rates down to 120 MHz, below any the top bench reaches.
+    if "lor_periods" in figures:
+        latencies = [figures["lor_periods"]]
+        for bench_name, text in outputs.items():
+            if bench_name != TOP_BENCH and "lor_periods =" in text:
+                latencies.append(logic_measure.figure(text, "lor_periods"))
+        figures["lor_periods"] = logic_measure.worst(latencies)
+
     print(f"failures = {total}")
     for name, value in figures.items():
         print(f"{name} = {value:g}")
