@@ -34,9 +34,11 @@ runs from 13 to 28.
 The divider phase error that the modulator leaves is x T_vco, where x is the
 second difference of the last stage's quantisation error. For a busy
 modulator x = e(n) - 2 e(n-1) + e(n-2) with e uniform over one LSB, so x lies
-within ±2 with an rms of 0.707. Clipping at c = Δt/T_vco keeps a share
-g = P(|x| < c) of the cycles unclipped, and g is the fractional-mode
-detector gain:
+within ±2 with an rms of 0.707. The tracking pulse of a phase error e is
+e + t_rst wide, and the window cuts it Δt after the pulse starts, so the
+clip point in phase error is Δt - t_rst. Clipping at c = (Δt - t_rst)/T_vco
+keeps a share g = P(|x| < c) of the cycles unclipped, and g is the
+fractional-mode detector gain:
 
 ====  ==========  =================
 c     g           Cycles clipped
@@ -48,18 +50,18 @@ c     g           Cycles clipped
 1.7   0.996       0.5 %
 ====  ==========  =================
 
-(Monte Carlo over 4 million samples of uniform e.) Δt is set to
+(Monte Carlo over 4 million samples of uniform e.) The clip point is set to
 1.5 T_vco, where only the tails of the modulator error are clipped and the
 largest steps reach the filter at 1.5 T_vco in place of 2 T_vco. The window
-is a replica of nine ring-stage delays on the ring's own vctrl, footer bias
-and band code, so it follows T_vco over bands and corners.
+is launched through a replica of the core's reset path, so it opens t_rst
+late, and it closes after ten replica ring stages on the ring's own vctrl,
+footer bias and band code, so it follows T_vco over bands and corners.
 
-The measured window is shorter than the target. The PFD bench gives
-Δt/T_vco of 1.345, 1.309 and 1.361 at the lock point (tt, ss, ff), and 1.295 to 1.378
-over bands 0 and 15 and the lock band (``signoff sim signoff/niara.toml pfd
---corner CORNER``). From a step, nine stages of the nearly sinusoidal ring
-last about 1.3 to 1.4 periods, not 1.5. Taking the window from a tenth stage
-is the planned fix, and until then c is about 1.35 and g about 0.96.
+The PFD bench gives a clip point of 1.560, 1.551 and 1.561 T_vco at the lock
+point (tt, ss, ff) and 1.546 to 1.571 over bands 0 and 15 and the lock band
+(``signoff sim signoff/niara.toml pfd --corner CORNER`` on commit 3baec3b).
+At c = 1.55 to 1.56 about 1.5 % of the modulator's cycles clip and g is
+0.985.
 
 Ports
 -----
@@ -88,28 +90,128 @@ vdd, vss       supply
 The logic top ``loop_logic`` and its ``d_cosim`` bit order are described in
 the design notes (loop logic).
 
-Modes
+Logic
 -----
 
-The logic that exists today runs the loop from reset. The start-up sequencer,
-band search, loss-of-reference detection and the register block are not
-built yet, and their rows stand in ``signoff/pending``.
+The logic top ``niara_logic`` (``rtl/niara_logic.sv``) runs the loop from
+power-up: bias wait, preset, counting band search, acquisition and tracking,
+with loss-of-lock and loss-of-reference handling. It runs in two clock
+domains, the reference (250 MHz, also the APB clock) and the divider output.
+You program it over APB and start it with ``enable``. Its ports and the
+design of each module are in the design notes (Logic).
 
-===========  ====================  ========================================
-State        Pumps                 Entered by
-===========  ====================  ========================================
-reset        parked                ``rst_n`` low
-acquire      tracking and acq.     reset released, or loss of lock
-track        tracking              lock
-===========  ====================  ========================================
+Registers
+~~~~~~~~~
 
-In integer mode lock rises after 16 consecutive ``near`` cycles and falls
-after 4 misses in a sliding window of 16. In fractional mode lock is judged
-on the count of ``clip`` in disjoint 64-cycle windows (lock at 4 or fewer,
-loss at 12 or more). ``clip`` and ``near`` are captured through two
-flip-flops on the falling reference edge. A preload of the lock count
-(``lock_preload``) shortens a transistor run. ``clk_en`` is high whenever the
-loop is out of reset. There are no registers yet.
+Every register is 32 bits wide. Unused bits and unmapped addresses read 0.
+
+=======  ======  ======  ======================  =====  ==========================================
+Address  Name    Access  Field                   Reset  Meaning
+=======  ======  ======  ======================  =====  ==========================================
+0x00     CTRL    RW      [0] enable              0      run the sequencer
+                         [1] dither_en           0      LSB dither in the modulator
+                         [2] manual_en           0      manual band
+                         [7:4] manual_band       0      band used in manual
+0x04     FREQ    RW      [4:0] NI                20     integer part, 16 to 24
+                         [31:16] F               0      fraction in units of 1/65536
+0x08     LOCK    RW      [6:0] frac_lock_clips   4      clips per 64-cycle window to lock
+                         [14:8] frac_loss_clips  12     clips per 64-cycle window to lose lock
+0x0C     STATUS  RO      [2:0] mode              0      mode code (table below)
+                         [7:4] band              8      band in use
+                         [8] lock                0      lock flag
+                         [9] lor                 0      loss of reference, in the reference domain
+                         [10] cal_fail           0      calibration failed
+0x10     TEST    RW      [3:0] lock_preload      0      consecutive-near count loaded on each
+                                                        entry to acquire
+                         [8] skip_preset         0      manual enters acquire at once, no preset
+=======  ======  ======  ======================  =====  ==========================================
+
+A FREQ write with NI below 16, NI above 24, or NI = 24 with F not zero is
+refused. ``pslverr`` is then high in the access phase and FREQ keeps its value.
+Every accepted FREQ write restarts the run while enabled, even when it writes
+the value already held. ``skip_preset`` serves short transistor runs that start
+at the locked control voltage.
+
+Modes
+~~~~~
+
+==========  ====  =======================  ===================  ==============  =========  ======
+Mode        Code  Pumps (acq_en, trk_en)   Band                 Modulator       preset_en  clk_en
+==========  ====  =======================  ===================  ==============  =========  ======
+off         0     (0, 0)                   held                 off, ratio NI   0          0
+preset      1     (0, 0)                   8, or manual_band    off             1          0
+search      2     (0, 0)                   searching            off             1          0
+acquire     3     (1, 1)                   held                 on if F ≠ 0     0          1
+track       4     (0, 1)                   held                 on if F ≠ 0     0          1
+hold        5     (0, 0)                   held                 frozen          as before  as before
+cal_fail    6     (0, 0)                   nearest end band     off             0          0
+manual      7     (!lock, 1)               manual_band          on if F ≠ 0     0          1
+==========  ====  =======================  ===================  ==============  =========  ======
+
+``bias_pd`` is high only in off, and ``cal_fail`` only in cal_fail. The LOR
+detector is enabled in every mode except off and cal_fail. It stays enabled in
+hold, so that ``lor`` remains valid until the reference is back.
+
+==========  =========================================================  ==========
+From        Event                                                      To
+==========  =========================================================  ==========
+any         enable low                                                 off
+off         enable high                                                preset
+enabled     accepted FREQ write, change of manual_en, or new           preset
+            manual_band in manual
+preset      bias wait and preset done, automatic                       search
+preset      bias wait and preset done, manual                          manual
+search      search done                                                acquire
+acquire     lock                                                       track
+track       loss of lock                                               acquire
+acquire     first timeout                                              preset
+acquire     second timeout, or first timeout after a search that       cal_fail
+            ended in an end band with nothing bracketing
+preset,     reference missing                                          hold
+search,
+acquire,
+track,
+manual
+hold        reference back                                             the interrupted mode (track returns to acquire)
+==========  =========================================================  ==========
+
+With ``skip_preset`` set, every start in manual (enable, FREQ write, new
+``manual_band``) goes straight to manual. The gate is shut and the pumps are parked for 4
+cycles before the band changes.
+
+A lock in track clears the timeout count, so a timeout after a lock counts as
+the first. There is no acquire timeout in manual. In cal_fail ``lor`` is not
+judged. cal_fail lasts until enable falls or a FREQ write restarts the run.
+
+Start-up
+~~~~~~~~
+
+All counts are reference cycles of 4 ns. The figures are from the logic
+bench's runs against a behavioural oscillator with the typical band table
+(``signoff sim signoff/niara.toml logic``); the cold start on the fitted
+model is not built yet.
+
+=====================  ====================  ===============================
+Phase                  Cycles                Time
+=====================  ====================  ===============================
+Bias wait              50                    0.2 µs
+Preset                 625                   2.5 µs
+Band search            1109 to 1116          4.4 µs (5.6 µs with the band 0
+                       (1393 to 1407 with    step)
+                       a band 0 step)
+Acquisition timeout    2000                  8 µs
+=====================  ====================  ===============================
+
+In integer mode lock rises after 16 consecutive ``near`` cycles (counted from
+``lock_preload``) and falls after 4 misses in a sliding window of 16. In
+fractional mode lock is judged on the ``clip`` count of disjoint 64-cycle
+windows: it rises after two windows in a row at or below
+``frac_lock_clips`` and falls after a window at or above
+``frac_loss_clips``. A cycle whose own modulator phase error exceeds
+1.0 T_vco is not counted, because the logic knows that error exactly and a
+settled loop clips there by design. ``lor`` rises within 4 reference periods
+of the last reference edge for a divider clock from 120 to 500 MHz, parks
+both pumps directly and freezes the modulator.
 
 Loop
 ----

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any design work by readers who had no part in
 it and worked concrete cases by hand. A second reading of the plan and the
 specification added four more cases (R2-1 to R2-4), also found by reading,
-with nothing simulated. This table keeps every finding in the project's
-terms, with the test or run that covers it. A cover marked pending is not
-built yet and stands in ``signoff/pending``.
+with nothing simulated. The first closed loop was then reviewed in the same
+way, on its netlists, waveforms, datasheet and a whole CI run, which added
+eleven findings (FL-1 to FL-11). This table keeps every finding in the
+project's terms, with the test or run that covers it. A cover marked pending
+is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,28 +27,36 @@ built yet and stands in ``signoff/pending``.
      - Lock depends on the mode. Integer mode counts consecutive ``near``
        cycles. Fractional mode counts clips over disjoint 64-cycle windows,
        locking at 4 or fewer and losing lock at 12 or more.
-     - Built in the lock detector and its unit testbench
-       (``tests/rtl/lock_detect_tb.sv``). The logic bench against the model
-       at 20 + 1/64, 16 + 1/256 and 23 + 255/256 is pending (``model``).
+     - Built in the lock detector and its testbench
+       (``tests/rtl/lock_detect_tb.sv``: 14 settled loops hold lock for
+       10,000 cycles, a 0.2 or 0.5 % frequency step drops it within 88
+       cycles). The bench against the model at 20 + 1/64, 16 + 1/256 and
+       23 + 255/256 is pending (``cocotb_bench``).
    * - DR-2
      - A short Δt folds the shaped modulator noise into a flat in-band floor
        (4 to 9 ps rms for c = 0.3 to 0.8) and lowers the fractional gain, so
        bandwidth and phase margin fall at ff where an inverter chain is
        shortest.
      - high
-     - Δt = 1.5 T_vco from nine replica ring-stage delays, biased by vctrl
-       and loaded by a replica band bank, so c tracks the ring over bands
-       and corners.
-     - Built: the ``pfd`` bench prints ``dt_over_tvco`` at every corner and
-       the project row ``pfd_dt_ratio`` holds it. The model rows and the
-       c sweep are pending (``model``).
+     - A clip point of 1.5 T_vco from ten replica ring-stage delays,
+       biased by vctrl and loaded by a replica band bank, launched through a
+       replica of the reset delay, so c tracks the ring over bands and
+       corners.
+     - Built: the ``pfd`` bench prints ``clip_over_tvco`` at every corner
+       and the project rows ``pfd_clip_ratio``, ``pfd_clip_ratio_low`` and
+       ``pfd_clip_ratio_high`` hold it. The model rows and the c sweep are
+       pending (``model``).
    * - DR-3
      - At ss and NI = 24 every search step reads "faster" and the search
        ends in band 0 with nothing bracketing, which set ``cal_fail``.
      - high
      - A search that ends at an end band acquires there. ``cal_fail`` is set
        only if that acquisition fails to lock within 2000 cycles.
-     - Pending with the sequencer (``sequencer``).
+     - Built: ``tests/rtl/niara_logic_tb.sv`` runs the search against the
+       ss and ff band tables scaled to meet 6.0 and 4.0 GHz with no margin
+       (acquires in the end band) and a target 10 % beyond the end band
+       (``cal_fail`` after the acquire timeout). The model cold start is
+       pending (``model``).
    * - DR-4
      - A reference gap during search, or a write of NI in track, leaves the
        loop acquiring in a wrong band with vctrl railed.
@@ -54,7 +64,10 @@ built yet and stands in ``signoff/pending``.
      - Hold returns to search when entered from search. A write of NI or F
        restarts preset and search. An acquire timeout returns to search
        once, then sets ``cal_fail``.
-     - Pending with the sequencer (``sequencer``).
+     - Built: ``tests/rtl/sequencer_tb.sv`` and
+       ``tests/rtl/niara_logic_tb.sv`` check hold from every state, writes
+       of NI and F in every mode and both timeouts. Lock back within 20 µs
+       on the model is pending (``cocotb_bench``).
    * - DR-5
      - A weak-inversion beta multiplier makes I·R follow absolute
        temperature, so the bandwidth reaches 4 MHz at ss.
@@ -68,7 +81,12 @@ built yet and stands in ``signoff/pending``.
      - medium
      - Every reference edge sets a sticky flag, read and cleared through two
        flip-flops in the divider domain.
-     - Pending with the loss-of-reference detector (``sequencer``).
+     - Built, with a Gray count of reference edges sampled on both
+       divider edges in place of the sticky flag: ``tests/rtl/lor_detect_tb.sv``
+       finds no false ``lor`` at 14 divider rates from 120 to 500 MHz and
+       ``lor`` within 3.99 reference periods at each. A band step in search
+       can raise ``lor`` for two divider periods (``lor_band_step`` in
+       ``signoff/pending``).
    * - DR-7
      - The output was judged through the pump switch, but no run contained
        the switch.
@@ -110,8 +128,12 @@ built yet and stands in ``signoff/pending``.
      - Judge fractional lock on a separate, longer replica window
        (over 2 T_vco + t_rst), so modulator steps alone never count. Add
        cold starts at F = 1/4 and 3/4 with dither off.
-     - Still open: the fractional lock detector counts the Δt clips.
-       Listed in ``signoff/pending`` (``fractional_lock_window``).
+     - Fixed at its cause in the logic instead: the modulator knows its
+       own phase error exactly, and cycles where it exceeds 1.0 T_vco are
+       not counted. ``tests/rtl/lock_detect_tb.sv`` locks settled loops at
+       F = 1/4 and 3/4 with dither off (8 clips a window without the
+       excuse) and holds them for 10,000 cycles. The cold starts at these
+       fractions on the model are pending (``cocotb_bench``).
    * - R2-2
      - ``clip`` released on the reference edge that samples it, so errors of
        one polarity go uncounted and a slipping loop can look locked.
@@ -127,12 +149,130 @@ built yet and stands in ``signoff/pending``.
      - medium
      - Raise ``lor`` and hold the band from every enabled state, and restart
        the interrupted count when the reference returns.
-     - Pending with the sequencer (``sequencer``).
+     - Built: ``lor`` is judged in preset, search, acquire, track and
+       manual, and ``tests/rtl/niara_logic_tb.sv`` stops and restores the
+       reference in each (worst 3.45 periods there, 3.99 in
+       ``tests/rtl/lor_detect_tb.sv``).
    * - R2-4
      - No mode defines ``clk_en``, so a retune can clock the chip above
        6.0 GHz during band search.
      - medium
      - ``clk_en`` is off in off, preset, search and ``cal_fail``, and the
        output is gated off before any preset or band change.
-     - Pending with the sequencer (``sequencer``). The gate itself is
-       built and its phases are checked by the ``buffer`` bench.
+     - Built: the sequencer's mode table has a ``clk_en`` column, and
+       ``tests/rtl/sequencer_tb.sv`` finds no band change or preset less
+       than 4 cycles after ``clk_en`` falls (65 band changes, 21 presets).
+       The gate's phases are checked by the ``buffer`` bench.
+   * - FL-1
+     - K_vco at 6 GHz is 3.2, 6.7 and 11.9 GHz/V at ss, tt and ff (0.53 to
+       1.98 f_vco per volt) while the tracking current stays near 25 µA. A
+       linear analysis on the datasheet's own figures gives a closed-loop
+       bandwidth of 1.8 to 4.0 MHz over the corners, 5.1 MHz at ff with R
+       and C 20 % high, and 33° of phase margin at ss with R and C 20 % low.
+     - high
+     - Spread the range over bands rather than over vctrl, or calibrate the
+       loop gain: the sequencer measures K_vco with its counter and sets a
+       pump-current code.
+     - Pending with the model rows ``bandwidth`` and ``phase_margin``.
+   * - FL-2
+     - Every leaf is written by a generator from a Python description and
+       renders as a grid of unconnected devices with net labels, so it
+       cannot be read or edited as a schematic.
+     - high
+     - Draw each leaf in xschem as a designer would, split leaves of more
+       than about 40 devices, delete the generator and show that the
+       netlists are unchanged device for device.
+     - Pending (``drawn_leaves``).
+   * - FL-3
+     - One transistor loop run takes about 40 minutes a corner, over the 30
+       minutes for which the specification allows a single run.
+     - medium
+     - The two-run form: a settling run with a behavioural oscillator and
+       divider fitted at the corner, and ten reference cycles on the whole
+       transistor deck started in lock. The single run stays as
+       ``make loop-full``.
+     - Built: the ``loop`` bench runs the settling run and the ten-cycle
+       lock run side by side at every corner, and each figure names its
+       run. ``make loop-full`` keeps the single 32-cycle run.
+   * - FL-4
+     - The clip point in phase error is Δt - t_rst, because the tracking
+       pulse of an error e is e + t_rst wide. The PFD gave 1.13, 1.02 and
+       1.19 T_vco at tt, ss and ff against the plan's 1.5, so 9 to 16 % of
+       modulator cycles clip and the folded modulator noise alone is about
+       2 to 2.7 ps rms. W_lock was 18 ps at ff, and one flag was judged
+       wrong at ss.
+     - high
+     - Set the clip point itself to 1.5 T_vco, judge (Δt - t_rst)/T_vco in
+       the project's rows, take part of W_lock from a replica delay.
+     - Built: the ``pfd`` bench judges ``clip_over_tvco``,
+       ``clip_ratio_min`` and ``clip_ratio_max`` (1.546 to 1.571 over the
+       bands and corners), ``w_lock_ps`` (30 to 32.5 ps) and
+       ``pfd_flag_errors`` (0) in the project's PFD rows. The jitter row is
+       pending (``model``).
+   * - FL-5
+     - The acquisition pump is four full copies of the tracking pump, each
+       with its own two amplifiers, because ``m=4`` on a subcircuit line
+       does not reach the OSDI devices.
+     - low
+     - One acquisition pump leaf with four times the sources and switches
+       and one amplifier.
+     - Built: ``chargepump_acq``, checked by the ``pump`` bench
+       (``pump_mismatch_acq``, ``pump_leak_acq`` and the current ratio rows
+       ``pump_acq_ratio_low`` and ``pump_acq_ratio_high``). It saves 108
+       FinFETs, 6 resistors and 12 capacitors against the four copies.
+   * - FL-6
+     - The lock-count preload is a pin of the logic top and serves only a
+       run started in lock.
+     - low
+     - A test field of the register block.
+     - Built: ``lock_preload`` in the TEST register, loaded on each
+       entry to acquire; checked by ``tests/rtl/niara_regs_tb.sv``,
+       ``tests/rtl/lock_detect_tb.sv`` and the manual-to-track case of
+       ``tests/rtl/niara_logic_tb.sv``, and used by the ``loop`` bench's
+       lock run.
+   * - FL-7
+     - The pending row for the layout fault waited for a drawn analog block,
+       but on ASAP7 the layout is the logic's routed block.
+     - low
+     - The layout fault goes with the logic's OpenROAD flow.
+     - The pending row ``fault_layout`` now says so.
+   * - FL-8
+     - The PFD and divider benches took their operating point from
+       per-corner constants typed from earlier runs, and the PFD bench fell
+       back silently to band 8 at vdd/2 at any other corner.
+     - medium
+     - Find the 6.0 GHz band and vctrl, and band 0's top frequency, at run
+       time, and fail where they cannot be found.
+     - Built: the ``pfd`` bench finds the 6.0 GHz band and vctrl with
+       the loop bench's lock-point search, and the ``mmd`` bench measures
+       band 0 at the window top, at any corner; either fails where the point
+       cannot be found.
+   * - FL-9
+     - CI was not reliably green: a fresh clone took 97 minutes on 8 cores
+       and the divider bench passed its 45-minute budget under load.
+     - high
+     - Size each bench to its purpose, take the loop to the two-run form,
+       and give every bench a budget of at least twice its time under load.
+     - Built: the divider bench runs each ratio once with the ratio
+       changing every cycle (170 s for the ratio run at tt against 1,472 s),
+       the PFD bench runs cycles of nine oscillator periods, and the loop
+       runs in two forms. Every bench has a budget of at least twice its
+       time in the CI run that the README names.
+   * - FL-10
+     - The buffer bench drives the output stage from pulse sources, whose
+       duty cycle (50.3 % at tt) is not the ring's (53.2 % at tt in the
+       closed loop), so the duty rows would be judged on a waveform that
+       the IP never sees.
+     - medium
+     - Drive the buffer and duty benches from the ring at the lock point
+       with its real loads, and correct the skew at its cause.
+     - Pending (``duty_bench``).
+   * - FL-11
+     - The loop run released the logic's reset 0.5 ns into the run, so the
+       acquisition pump came on only at the third reference edge and the
+       50 ps error went uncorrected for three cycles.
+     - low
+     - Start both loop runs with the logic out of reset and in acquire.
+     - Built: the bench-only wrapper ``benches/niara_logic_cosim.sv``
+       makes the register writes before the first reference edge, and the
+       ``loop`` bench fails unless ``acq_en`` is high then.
