@@ -137,18 +137,27 @@ Time and size
   lock              19472   753       38.7         Gear, 2 ps limit
   ================  ======  ========  ===========  ==========================
 
-  ==============================  ==========  =============================
-  Figure at tt                    Value       Run
-  ==============================  ==========  =============================
-  ``flag_cycles``                 24          settling
-  ``settle_cycles``               10          settling
-  start error (%)                 -0.0001     settling (table)
-  start error (%)                 -0.0017     lock (start run, 0.37953 V)
-  ``count_errors``                0           lock (9 divider periods)
-  ``sign_errors``                 0           lock (20 ps step)
-  ``power_mw``                    1.756       lock
-  ``min_phase_pct``               46.7        lock (acq_en falls 16.6 ns)
-  ==============================  ==========  =============================
+  The run at ss (the same command with ``--corner ss``, the same bench
+  code) took 25.4 minutes, partly beside the tt run.
+
+  ==========================  ========  ========  ============================
+  Figure                      tt        ss        Run
+  ==========================  ========  ========  ============================
+  ``flag_cycles``             24        26        settling
+  ``settle_cycles``           10        13        settling
+  start error (%)             -0.0001   -0.0058   settling (table)
+  start error (%)             -0.0017   -0.0084   lock (second start run)
+  ``count_errors``            0         0         lock (9 divider periods)
+  ``sign_errors``             0         0         lock (20 ps step)
+  ``power_mw``                1.756     1.429     lock
+  ``min_phase_pct``           46.7      47.6      lock
+  lock run points, ms each    19472,    21045,    lock
+                              38.7      38.9
+  settling points, ms each    32890,    31784,    settling
+                              15.3      18.1
+  ==========================  ========  ========  ============================
+
+  The ff corner has not been run in this form yet.
 
   The plot ``doc/loop_lock.png`` is made from this settling run by
   ``tools/plot_lock.py``.
