@@ -116,9 +116,12 @@ Single transistor run
   run of commit bccfc21, which used the former logic top.
 
 Time and size
-  The analog top holds 879 FinFETs: PFD with its replica chain 346, divider
-  197, five pump copies 180, output gate and buffer 68, oscillator 54, bias
-  and ring bias 28, filter switches 6. The settling run simulates the 560 of
+  The analog top holds 771 FinFETs: PFD with its replica chain 346, divider
+  197, tracking and acquisition pumps 72, output gate and buffer 68,
+  oscillator 54, bias and ring bias 28, filter switches 6. The one-leaf
+  acquisition pump took 108 FinFETs out of the four copies used until then
+  (879 in all, 560 in ``niara_core``), and the runs at tt and ss named below
+  were made with the copies. The settling run simulates the 452 of
   ``niara_core`` and 40 in the bench's drivers, and the lock run the whole
   top and 60 in the drivers.
 
@@ -198,7 +201,9 @@ Stand-ins inside the transistor loop bench
 Acquisition pump instanced with m=4 gave the tracking current
   ngspice 45 applies ``m`` on an X line to the ideal R and C inside the
   subcircuit but not to the OSDI FinFETs, so an ``m=4`` pump drew 25 uA.
-  The analog top now writes out four copies of the pump.
+  The analog top wrote out four copies of the pump, each with its own
+  two matching amplifiers. It now uses ``chargepump_acq``, one leaf with four
+  times the sources and switches and one amplifier (pump notes).
 
 Ring stalled on the bias block's vbn
   The ring's footers were sized on a one-fin diode at 20 uA (0.48 V at tt),

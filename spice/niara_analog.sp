@@ -11,13 +11,9 @@ xring_bias vbp vbn_ring vdd vss ring_bias
 * composite pfd
 xpfd ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd
 
-* tracking pump, and the acquisition pump as four copies
-* m=4 on the X line would not reach the OSDI FinFETs, so the copies are written out.
+* tracking pump and acquisition pump
 xcp_trk up_trk dn_trk trk_en vbn vbp vctrl vdd vss chargepump
-xcp_acq1 up dn acq_en vbn vbp vctrl vdd vss chargepump
-xcp_acq2 up dn acq_en vbn vbp vctrl vdd vss chargepump
-xcp_acq3 up dn acq_en vbn vbp vctrl vdd vss chargepump
-xcp_acq4 up dn acq_en vbn vbp vctrl vdd vss chargepump
+xcp_acq up dn acq_en vbn vbp vctrl vdd vss chargepump_acq
 
 * loop filter
 xlf vctrl preset vpreset vdd vss loop_filter
