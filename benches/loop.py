@@ -32,7 +32,7 @@ WORKERS = int(os.environ.get("NIARA_LOOP_WORKERS", "3"))
 
 # settling run
 SETTLE_CYCLES = 36
-SETTLE_STEP = "5p"
+SETTLE_STEPS = ("5p", "2p", "1p")
 TABLE_OFFSETS = (-0.2, -0.12, -0.06, -0.03, 0.03, 0.06, 0.12, 0.2)
 
 # lock run on the whole transistor deck
@@ -63,7 +63,14 @@ def environment():
 
 
 def compile_logic(folder, name, sources, **parameters):
-    """Compile the wrapper and niara_logic for d_cosim, with the run's parameters."""
+    """Compile the wrapper and niara_logic for d_cosim, with the run's parameters.
+
+    ngspice lowercases the deck, sim_args included, so the deck names the image relative to the run
+    folder, where ngspice runs; a full path with a capital letter would load nothing and leave the
+    logic's outputs at zero.
+    """
+    if name != name.lower():
+        raise spice.SimulationError(f"the logic image name {name} must be lower case")
     image = Path(folder) / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-o", str(image), "-s", "niara_logic_cosim"]
     command += [f"-Pniara_logic_cosim.{key}={value}" for key, value in parameters.items()]
@@ -127,7 +134,7 @@ def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behaviour
         f"alogic [d_ref {edge_pin} d_clip d_near] [{' '.join(outputs)}] null niara_logic",
         "aout [d_r4 d_r3 d_r2 d_r1 d_r0 d_acq d_trk d_lock d_clken d_preset d_biaspd d_lor] "
         "[r4 r3 r2 r1 r0 acq_a trk_a lock clken_a preset_l biaspd_l lor] logic_dac",
-        f".model niara_logic d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"] delay=1p",
+        f".model niara_logic d_cosim simulation=\"ivlng\" sim_args=[\"{Path(image).name}\"] delay=1p",
         ".model clock_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         ".model data_adc adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)",
         ".model logic_dac dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)",
@@ -256,8 +263,8 @@ REST_PARTS = (
      "xbias low vbn vbp vpreset vdd 0 bias\n"
      "xring_bias vbp vbn_ring vdd 0 ring_bias\n"
      "xcp_trk low low {enable} vbn vbp vctrl vdd 0 chargepump\n"
-     "xcp_acq low low {enable} vbn vbp vctrl vdd 0 chargepump_acq\n"
-     "xlf vctrl low vpreset vdd 0 loop_filter\n"),
+     + "".join(f"xcp_acq{copy} low low {{enable}} vbn vbp vctrl vdd 0 chargepump\n" for copy in range(1, 5))
+     + "xlf vctrl low vpreset vdd 0 loop_filter\n"),
     ("divider",
      ".option rshunt=1e9\n"
      "xmmd low {ratio} div_clk vdd 0 mmd\n"),
@@ -387,9 +394,29 @@ def watched_low(waves, vdd, after, names):
             raise spice.SimulationError(f"the logic raised {name} during the run")
 
 
+# ngspice can stall on a step it rejects, or back up behind a time the co-simulated logic has
+# already reached ("time reversal"); a smaller step limit takes another path through the same circuit.
+SETTLE_RETRY = ("Timestep too small", "time reversal")
+
+
+def settle_simulate(folder, name, fit, text):
+    """Run a settling deck at the first step limit that runs through, from the largest down."""
+    for step in SETTLE_STEPS:
+        fit["step"] = step
+        try:
+            return simulate(folder, name, text(), COLUMNS)
+        except spice.SimulationError:
+            log = Path(folder) / f"{name}.log"
+            reason = log.read_text(errors="replace") if log.exists() else ""
+            stalled = [cause for cause in SETTLE_RETRY if cause in reason]
+            if not stalled or step == SETTLE_STEPS[-1]:
+                raise
+            print(f"{name}: {stalled[0]} at a {step} step limit, run again smaller", flush=True)
+
+
 def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table, delay, sources):
     """Behavioural oscillator and divider around the transistor core: flag and settle cycles."""
-    fit = {"table": table, "step": SETTLE_STEP}
+    fit = {"table": table, "step": SETTLE_STEPS[0]}
     start = table_frequency(table, vctrl)
     start_error = 100 * (start / F_TARGET - 1)
     print(f"settling run: start {start / 1e9:.5f} GHz from the fitted table, {start_error:+.4f} %", flush=True)
@@ -402,9 +429,8 @@ def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table
                           MODEL_DIVIDER=1, DIVIDER_DELAY=delay_ps)
     probe = 1.0e-9
     stop = probe + 2 * N / F_TARGET
-    waves, log, seconds, points = simulate(folder, "settle_probe",
-                                           deck(header, netlist, band, vctrl, rest_on, stop, "settle_probe.txt", image,
-                                                [probe], behavioural=fit), COLUMNS)
+    waves, log, seconds, points = settle_simulate(folder, "settle_probe", fit, lambda: deck(
+        header, netlist, band, vctrl, rest_on, stop, "settle_probe.txt", image, [probe], behavioural=fit))
     divider = loop_measure.crossings(waves["time"], waves["div"], vdd / 2)
     reference = loop_measure.crossings(waves["time"], waves["ref"], vdd / 2)
     if divider.size == 0 or reference.size == 0:
@@ -418,11 +444,12 @@ def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table
     stop = first + (SETTLE_CYCLES + 0.5) * T_REF
     image = compile_logic(folder, "logic_settle", sources, NI=N, MANUAL_BAND=band, ENABLE=1, MODEL_DIVIDER=1,
                           DIVIDER_DELAY=delay_ps)
-    waves, log, seconds, points = simulate(folder, "settle",
-                                           deck(header, netlist, band, vctrl, rest_on, stop, "settle.txt", image,
-                                                reference_edges(first, SETTLE_CYCLES), behavioural=fit), COLUMNS)
+    waves, log, seconds, points = settle_simulate(folder, "settle", fit, lambda: deck(
+        header, netlist, band, vctrl, rest_on, stop, "settle.txt", image, reference_edges(first, SETTLE_CYCLES),
+        behavioural=fit))
     boot = boot_state(log, band)
-    return {"waves": waves, "seconds": seconds, "points": points, "boot": boot, "start_error": start_error}
+    return {"waves": waves, "seconds": seconds, "points": points, "boot": boot, "start_error": start_error,
+            "step": fit["step"]}
 
 
 def lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, workers, rest=None, rest_on=None,
@@ -641,6 +668,7 @@ def report(settled, locked, vdd):
     print(f"start_vctrl = {locked['vctrl']:.5f}")
     print(f"settle_ms_per_point = {1e3 * settled['seconds'] / settled['points']:.3f}")
     print(f"settle_points = {settled['points']}")
+    print(f"settle_step_ps = {settled['step'][:-1]}")
     print(f"lock_ms_per_point = {1e3 * locked['seconds'] / locked['points']:.3f}")
     print(f"lock_points = {locked['points']}")
 

@@ -84,11 +84,8 @@ clip           out    last cycle outlasted Δt, registered at the PFD reset
 near           out    last cycle stayed inside W_lock, registered at reset
 clk_out        out    gated output clock
 vctrl          inout  control voltage (filter node)
-vdd, vss       supply
+vdd, vss       io     supply
 =============  =====  ====================================================
-
-The logic top ``loop_logic`` and its ``d_cosim`` bit order are described in
-the design notes (loop logic).
 
 Logic
 -----
@@ -148,7 +145,8 @@ cal_fail    6     (0, 0)                   nearest end band     off             
 manual      7     (!lock, 1)               manual_band          on if F ≠ 0     0          1
 ==========  ====  =======================  ===================  ==============  =========  ======
 
-``bias_pd`` is high only in off, and ``cal_fail`` only in cal_fail. The LOR
+Preset begins with a 50-cycle bias wait, during which ``preset_en`` is
+still low. ``bias_pd`` is high only in off, and ``cal_fail`` only in cal_fail. The LOR
 detector is enabled in every mode except off and cal_fail. It stays enabled in
 hold, so that ``lor`` remains valid until the reference is back.
 

@@ -116,12 +116,11 @@ Single transistor run
   run of commit bccfc21, which used the former logic top.
 
 Time and size
-  The analog top holds 771 FinFETs: PFD with its replica chain 346, divider
-  197, tracking and acquisition pumps 72, output gate and buffer 68,
-  oscillator 54, bias and ring bias 28, filter switches 6. The one-leaf
-  acquisition pump took 108 FinFETs out of the four copies used until then
-  (879 in all, 560 in ``niara_core``), and the runs at tt and ss named below
-  were made with the copies. The settling run simulates the 452 of
+  The analog top holds 879 FinFETs: PFD with its replica chain 346, divider
+  197, five pump copies 180, output gate and buffer 68, oscillator 54, bias
+  and ring bias 28, filter switches 6. The one-leaf acquisition pump would
+  take 108 of them out, but it stalls the settling run (below), so the
+  analog top keeps the four copies. The settling run simulates the 560 of
   ``niara_core`` and 40 in the bench's drivers, and the lock run the whole
   top and 60 in the drivers.
 
@@ -201,9 +200,10 @@ Stand-ins inside the transistor loop bench
 Acquisition pump instanced with m=4 gave the tracking current
   ngspice 45 applies ``m`` on an X line to the ideal R and C inside the
   subcircuit but not to the OSDI FinFETs, so an ``m=4`` pump drew 25 uA.
-  The analog top wrote out four copies of the pump, each with its own
-  two matching amplifiers. It now uses ``chargepump_acq``, one leaf with four
-  times the sources and switches and one amplifier (pump notes).
+  The analog top writes out four copies of the pump, each with its own
+  two matching amplifiers. ``chargepump_acq``, one leaf with four times the
+  sources and switches and one amplifier, passes the pump bench (pump notes)
+  but is not yet in the loop (below).
 
 Ring stalled on the bias block's vbn
   The ring's footers were sized on a one-fin diode at 20 uA (0.48 V at tt),
@@ -271,6 +271,28 @@ Settling run stopped at a PFD edge
   4547 points for the 9 ns probe, against 1987 at a 5 ps limit, which also
   ran through. The settling run uses Gear at a 5 ps limit.
 
+Settling run stalls with the one-leaf acquisition pump
+  With the four pump copies replaced by ``chargepump_acq``, the CI run of
+  commit e852d26 stopped the settling run at tt with "time reversal" in the
+  Icarus co-simulation (ngspice rejected a step after the logic had already
+  advanced to 7.981 ns) and the ff settling probe with "Timestep too small"
+  at 4.03 ns, next to a singular matrix at the internal node of the
+  acquisition pump's dummy switch. The ss corner ran through. Rerun by hand,
+  the tt deck stopped at the same time again, and the ff probe ran through
+  at a 2 ps limit. The analog top went back to the four copies, which had
+  run through at tt and ss at 5 ps, until the leaf's dummy switch is mended.
+  The bench also runs a settling deck again at a 2 ps, then a 1 ps, step
+  limit when either message ends it, and prints the limit it used
+  (``settle_step_ps``).
+
+Logic image not found under a capital letter
+  Runs in a folder whose path held a capital letter loaded no logic, because
+  ngspice lowercases the whole deck, the ``sim_args`` of ``d_cosim``
+  included, and Icarus then could not open the image ("Unable to open input
+  file"). The logic's outputs stayed at zero, and the bench failed on the
+  missing boot message. The deck now names the image relative to the run
+  folder, and image names are lower case.
+
 Singular matrix on the unused ratio drivers
   The first settling deck kept the bench's inverters for the ratio bits and
   ``clk_en``, whose outputs drive nothing once the divider and the output
@@ -316,3 +338,4 @@ Divider level at time zero read as an edge
 .. include:: notes/pfd.rst
 .. include:: notes/outbuf.rst
 .. include:: notes/logic.rst
+.. include:: notes/divider_domain.rst

@@ -216,10 +216,12 @@ is not built yet and stands in ``signoff/pending``.
      - low
      - One acquisition pump leaf with four times the sources and switches
        and one amplifier.
-     - Built: ``chargepump_acq``, checked by the ``pump`` bench
-       (``pump_mismatch_acq``, ``pump_leak_acq`` and the current ratio rows
-       ``pump_acq_ratio_low`` and ``pump_acq_ratio_high``). It saves 108
-       FinFETs, 6 resistors and 12 capacitors against the four copies.
+     - Built and checked by the ``pump`` bench (``pump_mismatch_acq``,
+       ``pump_leak_acq``, ``pump_acq_ratio_low`` and ``pump_acq_ratio_high``):
+       ``chargepump_acq`` saves 108 FinFETs, 6 resistors and 12 capacitors
+       against the four copies. It is not yet in the analog top, because it
+       stalled the loop's settling run at tt and ff (``acq_leaf_in_loop`` in
+       ``signoff/pending``).
    * - FL-6
      - The lock-count preload is a pin of the logic top and serves only a
        run started in lock.

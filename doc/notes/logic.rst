@@ -61,88 +61,11 @@ cal_fail          out  1      ref          calibration failed
 ``clip`` and ``near`` change just after each PFD reset, and the lock detector
 samples them on the falling reference edge through two flops.
 
-Registers
----------
+Registers and modes
+-------------------
 
-Every register is 32 bits wide. Unused bits and unmapped addresses read 0.
-
-=======  ======  ======  ======================  =====  ==========================================
-Address  Name    Access  Field                   Reset  Meaning
-=======  ======  ======  ======================  =====  ==========================================
-0x00     CTRL    RW      [0] enable              0      run the sequencer
-                         [1] dither_en           0      LSB dither in the modulator
-                         [2] manual_en           0      manual band
-                         [7:4] manual_band       0      band used in manual
-0x04     FREQ    RW      [4:0] NI                20     integer part, 16 to 24
-                         [31:16] F               0      fraction in units of 1/65536
-0x08     LOCK    RW      [6:0] frac_lock_clips   4      clips per 64-cycle window to lock
-                         [14:8] frac_loss_clips  12     clips per 64-cycle window to lose lock
-0x0C     STATUS  RO      [2:0] mode              0      mode code (table below)
-                         [7:4] band              8      band in use
-                         [8] lock                0      lock flag
-                         [9] lor                 0      loss of reference, in the reference domain
-                         [10] cal_fail           0      calibration failed
-0x10     TEST    RW      [3:0] lock_preload      0      consecutive-near count loaded on each
-                                                        entry to acquire
-                         [8] skip_preset         0      manual enters acquire at once, no preset
-=======  ======  ======  ======================  =====  ==========================================
-
-A FREQ write with NI below 16, NI above 24, or NI = 24 with F not zero is
-refused. ``pslverr`` is then high in the access phase and FREQ keeps its value.
-Every accepted FREQ write restarts the run while enabled, even when it writes
-the value already held. ``skip_preset`` serves short transistor runs that start
-at the locked control voltage.
-
-Modes
------
-
-==========  ====  =======================  ===================  ==============  =========  ======
-Mode        Code  Pumps (acq_en, trk_en)   Band                 Modulator       preset_en  clk_en
-==========  ====  =======================  ===================  ==============  =========  ======
-off         0     (0, 0)                   held                 off, ratio NI   0          0
-preset      1     (0, 0)                   8, or manual_band    off             1          0
-search      2     (0, 0)                   searching            off             1          0
-acquire     3     (1, 1)                   held                 on if F ≠ 0     0          1
-track       4     (0, 1)                   held                 on if F ≠ 0     0          1
-hold        5     (0, 0)                   held                 frozen          as before  as before
-cal_fail    6     (0, 0)                   nearest end band     off             0          0
-manual      7     (!lock, 1)               manual_band          on if F ≠ 0     0          1
-==========  ====  =======================  ===================  ==============  =========  ======
-
-``bias_pd`` is high only in off, and ``cal_fail`` only in cal_fail. The LOR
-detector is enabled in every mode except off and cal_fail. It stays enabled in
-hold, so that ``lor`` remains valid until the reference is back.
-
-==========  =========================================================  ==========
-From        Event                                                      To
-==========  =========================================================  ==========
-any         enable low                                                 off
-off         enable high                                                preset
-enabled     accepted FREQ write, change of manual_en, or new           preset
-            manual_band in manual
-preset      bias wait and preset done, automatic                       search
-preset      bias wait and preset done, manual                          manual
-search      search done                                                acquire
-acquire     lock                                                       track
-track       loss of lock                                               acquire
-acquire     first timeout                                              preset
-acquire     second timeout, or first timeout after a search that       cal_fail
-            ended in an end band with nothing bracketing
-preset,     reference missing                                          hold
-search,
-acquire,
-track,
-manual
-hold        reference back                                             the interrupted mode (track returns to acquire)
-==========  =========================================================  ==========
-
-With ``skip_preset`` set, every start in manual (enable, FREQ write, new
-``manual_band``) goes straight to manual. The gate is shut and the pumps are parked for 4
-cycles before the band changes.
-
-A lock in track clears the timeout count, so a timeout after a lock counts as
-the first. There is no acquire timeout in manual. In cal_fail ``lor`` is not
-judged. cal_fail lasts until enable falls or a FREQ write restarts the run.
+The register map, the mode table with its transitions and the start-up
+figures are given in the datasheet (Logic), which the testbenches follow.
 
 Timing
 ------
