@@ -4,9 +4,11 @@ NIARA datasheet
 NIARA generates a 4.0 to 6.0 GHz clock from a 250 MHz reference. It is a
 charge-pump PLL with a three-stage differential ring oscillator, a 4-bit
 band bank, a multi-modulus divider driven by a MASH 1-1-1 modulator and a
-composite PFD that clips each tracking pump pulse to Δt in lock. This sheet
-describes the first complete loop, which locks in integer mode at N = 24 on
-transistors at the typical corner. Every figure says whether it comes from
+composite PFD that clips each tracking pump pulse to Δt in lock. Its logic
+runs the loop from power-up through a counting band search to lock, and you
+program it over APB. This sheet describes the loop as it locks in integer
+mode at N = 24 on transistors, and the logic as its testbenches check it;
+the loop model and the logic's layout are not built yet. Every figure says whether it comes from
 the schematic in ngspice or from an analysis, and names the run that made it.
 ASAP7 has no drawn analog block here, so no figure is from an extracted
 layout.
@@ -37,7 +39,7 @@ modulator x = e(n) - 2 e(n-1) + e(n-2) with e uniform over one LSB, so x lies
 within ±2 with an rms of 0.707. The tracking pulse of a phase error e is
 e + t_rst wide, and the window cuts it Δt after the pulse starts, so the
 clip point in phase error is Δt - t_rst. Clipping at c = (Δt - t_rst)/T_vco
-keeps a share g = P(|x| < c) of the cycles unclipped, and g is the
+keeps a share g = P(\|x\| < c) of the cycles unclipped, and g is the
 fractional-mode detector gain:
 
 ====  ==========  =================
@@ -229,69 +231,118 @@ Phase margin           54° (tt), 54 (ss),       linear analysis, not the
                        50 (ff)                  model; the row is pending
 =====================  =======================  ===========================
 
-The lock run (``loop`` bench, the CI run of commit bccfc21) closes the whole
-analog top in transistors at N = 24, integer mode, with the logic in Icarus.
-It starts at the locked control voltage with a 50 ps phase error, both pumps
-on and the lock count preloaded with 8.
+The ``loop`` bench closes the loop at N = 24 in integer mode in two runs,
+from the locked control voltage that it finds at each corner, with the logic
+already in acquire. The settling run puts the transistor PFD, pumps, filter
+and bias around a behavioural oscillator and divider fitted at the corner by
+the bench's own oscillator and divider runs, and starts with a 50 ps phase
+error. The lock run is ten reference cycles on the whole analog top in
+transistors, started in lock with the lock count preloaded with 14, through
+the acquisition-to-tracking switch and a 20 ps reference step at the
+seventh edge. The figures are from the CI run of commit f69439f. At ff the
+settling run stopped with "Timestep too small" at 5, 2 and 1 ps step limits
+(at 39.9 ns and 59.9 ns of the run for 5 and 1 ps), so the bench printed no
+figure there; the lock run at ff ran through. The ff loop rows stand in
+``signoff/pending``.
 
-=========================================  ========  ========  ========  =========
-Figure                                     tt        ss        ff        Limit
-=========================================  ========  ========  ========  =========
+=========================================  ========  ========  ========  =========  ========
+Figure                                     tt        ss        ff        Limit      Run
+=========================================  ========  ========  ========  =========  ========
 Lock band                                  4         1         9
-Start vctrl (V)                            0.3797    0.4034    0.3775
-Start frequency error (%)                  +0.004    -0.013    -0.035    0.1
-Cycles to the lock flag                    25        25        25        40
-Cycles to 8-cycle mean below 20 ps         12        16        11        40
-Shortest output phase across the switch    46.7 %    47.6 %    45.4 %    40 %
-IP supply power in lock (mW)               1.67      1.41      2.23      40 (tt)
-Time per step (ms), steps                  33.7,     33.2,     35.0,
-                                           67,789    67,298    71,351
-=========================================  ========  ========  ========  =========
+Start frequency error (%)                  -0.0001   -0.0058   –         0.1        settling
+Cycles to the lock flag                    24        26        –         40         settling
+Cycles to 8-cycle mean below 20 ps         10        13        –         40         settling
+Settling step limit (ps)                   5         5         –                    settling
+Start frequency error (%)                  -0.0017   -0.0084   –         0.1        lock
+Divider periods not of 24 cycles           0         0         –         0          lock
+Corrections of the wrong sign              0         0         –         0          lock
+Shortest output phase across the switch    46.7 %    47.6 %    –         40 %       lock
+IP supply power in lock (mW)               1.76      1.43      –         40 (tt)    lock
+Points, ms a point (settling)              32,890,   31,784,   –
+                                           23.8      24.9
+Points, ms a point (lock)                  19,472,   21,045,   –
+                                           53.2      51.1
+Bench time under CI load (minutes)         33.3      34.0      –
+=========================================  ========  ========  ========  =========  ========
 
 The power is that of the IP's own supply over the last four reference
 cycles, in track. It excludes the logic, which is simulated in Verilog, and
 the bench's drivers.
 
+The single transistor run of the former bench (``make loop-full`` keeps it)
+gave these figures in the CI run of commit bccfc21, with the former logic
+top, which released its reset 0.5 ns into the run, and the lock count
+preloaded with 8.
+
+=========================================  ========  ========  ========  =========
+Figure                                     tt        ss        ff        Limit
+=========================================  ========  ========  ========  =========
+Start frequency error (%)                  +0.004    -0.013    -0.035    0.1
+Cycles to the lock flag                    25        25        25        40
+Cycles to 8-cycle mean below 20 ps         12        16        11        40
+Shortest output phase across the switch    46.7 %    47.6 %    45.4 %    40 %
+IP supply power in lock (mW)               1.67      1.41      2.23      40 (tt)
+=========================================  ========  ========  ========  =========
+
 .. image:: loop_lock.png
+
+The plot is the settling run at tt (``signoff sim signoff/niara.toml loop
+--corner tt`` on commit 86b18b3, with the same settling figures as above).
 
 Block figures
 -------------
 
-Each figure is from the CI run of commit bccfc21, bench and corner as
-given.
+Each figure is from the CI run of commit f69439f, bench as given.
 
-==============================================  ========  ========  ========
-Figure (bench)                                  tt        ss        ff
-==============================================  ========  ========  ========
-Lowest, highest frequency (GHz) (vco)           2.80,     2.03,     3.51,
-                                                9.20      7.06      11.34
-Worst band seam (%) (vco)                       24.4      9.07      44.9
-K_vco at 6.0 GHz (GHz/V) (vco)                  6.72      3.20      11.87
-Oscillator power at 6.0 GHz (mW) (vco)          1.08      0.73      1.54
-Tracking pump up/down (µA) (pump)               25.5/25.6 29.2/29.3 25.4/25.5
-Pump mismatch, 1 ns pulses (%) (pump)           0.36      1.23      0.38
-Pump leakage parked (nA) (pump)                 0.02      1.13      0.04
-Preset error at 2.5 µs (mV) (preset)            0.00003   0.00003   0.00002
-Bias start-up (µs) (bias)                       0.19      0.18      0.15
-T_vco at the lock point (ps) (pfd)              166.4     167.1     165.5
-Reset delay t_rst (ps) (pfd)                    35.7      48.0      27.8
-Δt (ps) (pfd)                                   223.8     218.6     225.2
-W_lock (ps) (pfd)                               28        42        18
-Divider test frequency (GHz) (mmd)              10.2      8.0       12.5
-Divider ratio errors, 13 to 28 (mmd)            0         0         0
-Divider clock-to-out (ps) (mmd)                 70.6      94.7      54.6
-Shortest gated output phase (%) (buffer)        49.7      49.4      49.3
-Output duty cycle at 6 GHz (%) (buffer)         50.3      49.5      50.6
-==============================================  ========  ========  ========
+=====================================================  =========  =========  =========
+Figure (bench)                                         tt         ss         ff
+=====================================================  =========  =========  =========
+Lowest frequency (GHz) (vco)                           2.80       2.03       3.51
+Highest frequency (GHz) (vco)                          9.20       7.06       11.34
+Worst band seam (%) (vco)                              24.4       9.07       44.9
+K_vco at 6.0 GHz (GHz/V) (vco)                         6.72       3.20       11.87
+Oscillator power at 6.0 GHz (mW) (vco)                 1.08       0.73       1.54
+Tracking pump up (µA) (pump)                           25.5       29.2       25.4
+Tracking pump down (µA) (pump)                         25.6       29.3       25.5
+Tracking pump mismatch, 1 ns pulses (%) (pump)         0.36       1.23       0.38
+Tracking pump leakage parked (nA) (pump)               0.02       1.13       0.05
+Acquisition leaf, current over tracking (pump)         3.99-4.00  4.00       3.99-4.01
+Acquisition leaf mismatch (%) (pump)                   0.25       1.14       0.35
+Acquisition leaf leakage parked (nA) (pump)            0.10       4.52       0.18
+Preset settle to 5 mV (µs) (preset)                    0.33       0.48       0.23
+Bias start-up (µs) (bias)                              0.19       0.18       0.15
+vpreset shift at 100 µA (mV) (bias)                    1.66       3.83       0.90
+T_vco at the lock point (ps) (pfd)                     166.7      166.7      166.6  
+Reset delay t_rst (ps) (pfd)                           35.7       48.0       27.8   
+Δt (ps) (pfd)                                          295.6      306.4      287.9  
+Clip point Δt - t_rst over T_vco (pfd)                 1.560      1.551      1.561  
+W_lock (ps) (pfd)                                      30         30         32.5   
+Divider test frequency, band 0 top + 10 % (GHz) (mmd)  10.11      7.75       12.50
+Divider ratio errors, 13 to 28 (mmd)                   0          0          0
+Divider clock-to-out (ps) (mmd)                        71.4       95.8       54.8
+Shortest gated output phase (%) (buffer)               49.7       49.4       49.3
+Output duty cycle at 6 GHz (%) (buffer)                50.3       49.5       50.6
+=====================================================  =========  =========  =========
 
-The ff PFD figures are from ``signoff sim signoff/niara.toml pfd --corner
-ff`` on the same bench version (its CI run had not printed when this sheet
-was written).
+The acquisition leaf (``chargepump_acq``) is measured by the pump bench but
+is not yet in the analog top, which keeps four copies of the tracking pump
+(design notes, Closing the loop).
+
+Logic
+~~~~~
+
+The ``logic`` bench (the same CI run) runs every testbench in
+``tests/rtl/`` in Icarus: no failed check, no output unknown after reset,
+and ``lor`` within 3.99 reference periods at the worst divider rate
+(120 MHz) of the loss-of-reference testbench, 3.45 in the top-level bench.
+Yosys maps the logic top to 2967 cells with no latch (``read_slang`` and
+``synth``, run by hand); the placed and routed area waits for the flow.
 
 Not yet given
 -------------
 
 The jitter budget (from ``.noise`` and the ring's impulse sensitivity
-function), the fractional spur, cold-start timing, start-up timing, area,
-the wire-load report and the duty cycle under mismatch come with the model,
-the sequencer and the flow. Each stands in ``signoff/pending``.
+function), the fractional spur, the cold-start time on the model, the loop
+bandwidth and phase margin, area, the wire-load report and the duty cycle
+under mismatch come with the model and the flow. Each stands in
+``signoff/pending``.

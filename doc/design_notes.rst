@@ -159,7 +159,9 @@ Time and size
                               15.3      18.1
   ==========================  ========  ========  ============================
 
-  The ff corner has not been run in this form yet.
+  At ff, in the CI run of commit f69439f, the lock run ran through but the
+  settling run stopped at every step limit (below), so the bench gave no
+  figure there.
 
   The plot ``doc/loop_lock.png`` is made from this settling run by
   ``tools/plot_lock.py``.
@@ -278,12 +280,20 @@ Settling run stalls with the one-leaf acquisition pump
   advanced to 7.981 ns) and the ff settling probe with "Timestep too small"
   at 4.03 ns, next to a singular matrix at the internal node of the
   acquisition pump's dummy switch. The ss corner ran through. Rerun by hand,
-  the tt deck stopped at the same time again, and the ff probe ran through
-  at a 2 ps limit. The analog top went back to the four copies, which had
+  the tt deck stopped at the same time again and, at a 2 ps limit, with
+  "Timestep too small" at 27.9 ns; the ff probe ran through at 2 ps. The analog top went back to the four copies, which had
   run through at tt and ss at 5 ps, until the leaf's dummy switch is mended.
   The bench also runs a settling deck again at a 2 ps, then a 1 ps, step
   limit when either message ends it, and prints the limit it used
   (``settle_step_ps``).
+
+Settling run stalls at ff
+  With the four pump copies, the settling run at ff stopped with "Timestep
+  too small" at a 5 ps limit (39.9 ns), at 2 ps, and at 1 ps (59.9 ns,
+  "trouble with node vpd#branch", the bench's source behind the bias
+  power-down driver), in the CI run of commit f69439f. The same corner's
+  lock run, on the whole transistor deck, ran through. The cause is not
+  found yet, and the ff loop rows stand in ``signoff/pending``.
 
 Logic image not found under a capital letter
   Runs in a folder whose path held a capital letter loaded no logic, because

@@ -7,11 +7,14 @@ It is a pre-layout design on predictive models.
 
 The loop is a charge-pump PLL around a three-stage differential ring with a
 4-bit band bank, a multi-modulus divider of TSPC 2/3 cells driven by a MASH
-1-1-1 modulator, and a composite PFD. In lock, a replica of nine ring-stage
-delays clips each tracking pump pulse to Δt = 1.5 T_vco, so the modulator's
-largest phase steps reach the filter reduced in size while the loop gain
-stays near one. The acquisition pump (four times the tracking current)
-carries the loop until the lock detector switches it off.
+1-1-1 modulator, and a composite PFD. In lock, a window of ten replica
+ring-stage delays, launched a reset delay late, clips each tracking pump
+pulse at a phase error of 1.5 T_vco, so the modulator's largest phase steps
+reach the filter reduced in size while the detector gain stays near one. The
+acquisition pump (four times the tracking current) carries the loop until
+the lock detector switches it off. The logic runs the loop from power-up:
+bias wait, preset, a counting band search, acquisition and tracking, with
+loss-of-lock and loss-of-reference handling, programmed over APB.
 
 ```
             +------------------+ up_trk,dn_trk  +----------+
@@ -22,8 +25,8 @@ carries the loop until the lock detector switches it off.
     |              |                                              | preset switch |   +--------------------+     |
     |              v                                              +---------------+        ^ band[3:0]           v
     |       +-----------------------------------------------+                              |          +-----------------+
-    |       | logic (SystemVerilog): MASH 1-1-1, lock       |------------------------------+          | outbuf, clkgate |--> clk_out
-    |       | detector, acquisition-to-tracking switch      |--> ratio[4:0] --+                       +-----------------+
+    |       | logic (SystemVerilog): APB registers,         |------------------------------+          | outbuf, clkgate |--> clk_out
+    |       | sequencer, band search, lock, LOR, MASH 1-1-1 |--> ratio[4:0] --+                       +-----------------+
     |       +-----------------------------------------------+                 v
     +---------------------------------------------------------------- mmd (TSPC 2/3 chain) <-- vco_p
                      bias (constant-gm) and ring_bias: vbn, vbp, vbn_ring, vpreset
@@ -31,41 +34,55 @@ carries the loop until the lock detector switches it off.
 
 ## Results
 
-Every figure below comes from the CI run of commit bccfc21 (`make check` in a fresh clone, 2026-12-20), on the schematics
-(no layout is drawn on ASAP7). tt is 0.70 V and 25 C, ss 0.665 V and 125 C
-with R and C 20 % high, ff 0.735 V and -40 C with R and C 20 % low. A row
-marked pending stands in `signoff/pending` with its reason.
+Every figure below comes from the CI run of commit f69439f (`make check` in a
+fresh clone, 2026-12-20), on the schematics (no layout is drawn on ASAP7).
+tt is 0.70 V and 25 C, ss 0.665 V and 125 C with R and C 20 % high, ff
+0.735 V and -40 C with R and C 20 % low. A row marked pending stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | vco_low: lowest frequency of the slowest band (GHz) | ≤ 4.0 | 2.80 | 2.03 | 3.51 | met |
 | vco_high: highest frequency of the fastest band (GHz) | ≥ 6.0 | 9.20 | 7.06 | 11.34 | met |
 | band_overlap: worst seam (%) | ≥ 5 | 24.4 | 9.07 | 44.9 | met |
-| lock_tt_flag, lock_flag: cycles to the lock flag | ≤ 40 | 25 | 25 | 25 | met |
-| lock_tt_settle, lock_settle: cycles to 8-cycle mean below 20 ps | ≤ 40 | 12 | 16 | 11 | met |
-| power: IP supply in lock at 6.0 GHz (mW) | ≤ 40 (tt) | 1.67 | 1.41 | 2.23 | met |
-| switch_phase: shortest output phase across the pump switch (%) | ≥ 40 | 46.7 | 47.6 | 45.4 | met |
+| lock_tt_flag, lock_flag: cycles to the lock flag (settling run) | ≤ 40 | 24 | 26 | no figure | met at tt and ss, pending at ff |
+| lock_tt_settle, lock_settle: cycles to 8-cycle mean below 20 ps (settling run) | ≤ 40 | 10 | 13 | no figure | met at tt and ss, pending at ff |
+| power: IP supply in lock at 6.0 GHz (mW) (lock run) | ≤ 40 (tt) | 1.76 | 1.43 | no figure | met |
+| switch_phase: shortest output phase across the pump switch (%) (lock run) | ≥ 40 | 46.7 | 47.6 | no figure | met at tt and ss, pending at ff |
 | gate_phase: shortest output phase through gating (%) | ≥ 40 | 49.7 | 49.4 | 49.3 | met |
+| logic_bench: failed checks of the logic bench | 0 | 0 | | | met |
+| logic_reset: outputs unknown after reset | 0 | 0 | | | met |
+| loss_of_reference: reference periods to lor and parked pumps | ≤ 4 | 3.99 | | | met |
 | agreement, cold_start, bandwidth, phase_margin, jitter, spur | see the specification | | | | pending (model not built) |
-| logic_bench, logic_reset, loss_of_reference | see the specification | | | | pending (logic bench not built) |
 | setup_slack, hold_slack, route_violations | see the specification | | | | pending (flow not built) |
 | jitter_stretch, duty_stretch_low, duty_stretch_high | stretch | | | | not measured |
 
-The loop rows come from the `loop` bench: the whole analog top in
-transistors at N = 24 in integer mode, the logic in Icarus through
-`d_cosim`, started at the locked control voltage with a 50 ps phase error
-(start error +0.004 %, -0.013 % and -0.035 % from 6.0 GHz) and the lock
-count preloaded with 8. The power excludes the logic and the bench drivers.
+The loop rows come from the `loop` bench in two runs, each named beside its
+figure by the bench. The settling run closes the transistor PFD, pumps,
+filter and bias around a behavioural oscillator and divider fitted at the
+corner by the bench's own oscillator and divider runs, from the locked
+control voltage with a 50 ps phase error. The lock run is ten reference
+cycles on the whole analog top in transistors, started in lock with the
+lock count preloaded, through the acquisition-to-tracking switch and a
+20 ps reference step; it shows 24 oscillator cycles in every divider period
+and a correction of the right sign at tt and ss. At ff the settling run
+stops with "Timestep too small" at 5, 2 and 1 ps step limits, so the bench
+gives no figure there and the loop rows stand pending at ff; the former
+single transistor run locked at ff in 25 and 11 cycles (commit bccfc21). Both start with
+the logic (in Icarus through `d_cosim`) already in acquire. The power
+excludes the logic and the bench drivers. The logic rows come from the
+`logic` bench, which runs every testbench in `tests/rtl/` in Icarus.
 
-![Lock at N = 24, tt](doc/loop_lock.png)
+![Settling run at N = 24, tt](doc/loop_lock.png)
 
-The plot is generated by `python3 tools/plot_lock.py build/signoff/niara/spec/loop/tt/loop.txt doc/loop_lock.png` from that run's waveform. The tuning curves (`doc/vco_tuning.png`) are generated by `python3 benches/vco.py --plot TABLE PICTURE` from the oscillator bench's table.
+The plot is generated by `python3 tools/plot_lock.py WAVEFORM doc/loop_lock.png` from the waveform of the settling run at tt (`signoff sim signoff/niara.toml loop --corner tt`, commit 86b18b3, whose settling figures equal those above). The tuning curves (`doc/vco_tuning.png`) are generated by `python3 benches/vco.py --plot TABLE PICTURE` from the oscillator bench's table.
 
 The project's own rows (`signoff/parts/*.toml`) guard the design review's
-findings at block level. All pass at every corner except three PFD rows,
-which are pending: Δt/T_vco is 1.295 at ss in band 0 (row minimum 1.3),
-W_lock is 18 ps at ff (row minimum 20 ps), and one clip flag at ss is
-judged wrong by the bench. The datasheet lists the block figures.
+findings at block level, and all pass at every corner: among them the PFD's
+clip point (1.546 to 1.571 T_vco over the bands and corners, against 1.3 to
+1.7), its lock window W_lock (30 to 32.5 ps) and flag errors (0), and the
+divider's ratio errors (0) at 10 % above band 0's top. The datasheet lists
+the block figures.
 
 ## Running it
 
@@ -89,19 +106,28 @@ Run the tests and the whole sign-off (this is what CI runs):
 make check
 ```
 
-`make check` runs pytest on the measurement code, the logic testbenches and
-the schematic generator, then `signoff run` on every configuration in
-`signoff/`. It took 63 minutes on 8 cores in the run above, most of it the loop bench at three corners (about 45 minutes each, side by side).
+`make check` runs pytest on the measurement code and the schematic
+generator, then `signoff run` on every configuration in `signoff/`; the
+logic testbenches run inside it as the `logic` bench. The run above took
+46 minutes on 8 cores and about 285 CPU-minutes, so on a 2-core
+machine it would take over two hours, past the 120 minutes that CI allows;
+this stands in `signoff/pending` (`ci_two_cores`). The longest benches are
+the loop (about 34 minutes a corner under that load), the PFD, the buffer
+and the oscillator (12 to 14 minutes a corner).
+
+`make loop-full` runs the former single 32-cycle transistor run at one
+corner outside CI. It has not been run with the present logic; the
+datasheet keeps its figures from commit bccfc21.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf schematics, one block a file, and the ASAP7 device symbols. The leaves are generated by `tools/leafgen.py` from the descriptions in `xschem/leaves/` (`make schematics`). |
-| `spice/` | Hand-written levels above the leaves: `pfd`, `vco`, `mmd` and the analog top `niara_analog`. |
-| `rtl/` | SystemVerilog logic that acts in the loop. |
-| `benches/` | ngspice decks and the command benches that `signoff` runs. |
+| `spice/` | Hand-written levels above the leaves: `pfd`, `vco`, `mmd`, and the analog top `niara_analog` with its core `niara_core` (bias, PFD, pumps and filter). |
+| `rtl/` | The logic: top `niara_logic`, registers, sequencer, band search, lock detector, loss-of-reference detector and MASH 1-1-1. |
+| `benches/` | ngspice decks, the command benches that `signoff` runs, and the bench-only `d_cosim` wrapper of the logic. |
 | `niara/` | Measurement code used by the benches. |
-| `tests/` | pytest, the logic testbenches (`tests/rtl/`) and test inputs (`tests/cases/`). |
+| `tests/` | pytest, the logic testbenches (`tests/rtl/`), test inputs (`tests/cases/`) and the planted faults (`tests/faults/`). |
 | `signoff/` | The sign-off configuration, its locked limits and the pending list. |
 | `doc/` | Datasheet, design review, design notes and plots. |
