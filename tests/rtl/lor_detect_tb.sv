@@ -93,7 +93,7 @@ module lor_detect_tb;
     endtask
 
     // stop the reference on a rising edge and time lor
-    // The lead is the time from a rising divider edge to the last reference
+    // Each case sets a lead, the time from a rising divider edge to the last reference
     // edge. A lead of 0 makes them coincide, and leads of 1 ps and of the high
     // time plus 1 ps put the last reference edge just after a rising or a
     // falling divider edge, the slowest cases. A lead below 0 stops on
