@@ -18,10 +18,14 @@ TARGET_GHZ = 6.0
 # vbn comes from a diode-connected slvt nfet (one fin, 42 nm) carrying the constant-gm
 # current, as the bias block is assumed to build it.
 BIAS_CURRENT = 20e-6
-SKIP_PERIODS = 1
-SKIP_MIN = 0.05e-9
+# The ring needs about four periods after the kick to settle within 0.02 % in period, so
+# those are skipped, and the figure then no longer depends on how long the transient ran.
+SKIP_PERIODS = 4
 AVERAGE_PERIODS = 4
-FIRST_GUESS_HZ = 4.0e9
+SPAN_PERIODS = SKIP_PERIODS + AVERAGE_PERIODS + 0.6
+ATTEMPTS = 3
+FIRST_GUESS_HZ = 1.5e9
+SPARSE = (0, POINTS // 2, POINTS - 1)
 PROBES = ("v(out_p)", "v(out_n)", "i(vring)")
 
 
@@ -38,14 +42,14 @@ def window(vdd):
     return [low + (high - low) * k / (POINTS - 1) for k in range(POINTS)]
 
 
-def deck(env, band, points, stop):
+def deck(env, band, runs):
     bits = "\n".join(f"Vb{k} b{k} 0 {{{'vdd' if (band >> k) & 1 else '0'}}}" for k in range(4))
-    runs = []
-    for index, vctrl in enumerate(points):
-        runs += [f"alter vctl dc={vctrl:.4f}",
-                 f"tran 1p {stop:.4g} 0 1p",
-                 f"wrdata b{band}_v{index}.txt {' '.join(PROBES)}",
-                 "destroy all"]
+    control = []
+    for index, vctrl, stop in runs:
+        control += [f"alter vctl dc={vctrl:.4f}",
+                    f"tran 1p {stop:.4g} 0 1p",
+                    f"wrdata b{band}_v{index}.txt {' '.join(PROBES)}",
+                    "destroy all"]
     return f"""* vco band {band}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -54,7 +58,7 @@ def deck(env, band, points, stop):
 * supplies, ring separate from its loads
 Vring vdd_ring 0 {{vdd}}
 Vload vdd_load 0 {{vdd}}
-Vctl vctrl 0 {points[0]:.4f}
+Vctl vctrl 0 {runs[0][1]:.4f}
 {bits}
 
 * bias mirror input
@@ -82,7 +86,7 @@ Cl4 dum 0 {{cwire}}
 .option method=trap
 
 .control
-{chr(10).join(runs)}
+{chr(10).join(control)}
 .endc
 """
 
@@ -91,43 +95,73 @@ def measure(folder, band, index, vdd, stop):
     data = spice.read_wrdata(Path(folder) / f"b{band}_v{index}.txt", PROBES)
     if data["time"][-1] < 0.99 * stop:
         raise spice.SimulationError(f"band {band} point {index} stopped at {data['time'][-1]:.3g} s")
-    guess = vm.rising_crossings(data["time"], data["v(out_p)"] - data["v(out_n)"])
-    period = (guess[-1] - guess[0]) / max(guess.size - 1, 1) if guess.size > 1 else stop
-    skip = max(SKIP_MIN, SKIP_PERIODS * period)
-    freq, start, end = vm.oscillation(data["time"], data["v(out_p)"], data["v(out_n)"], skip, AVERAGE_PERIODS)
+    freq, start, end = vm.oscillation(data["time"], data["v(out_p)"], data["v(out_n)"], SKIP_PERIODS, AVERAGE_PERIODS)
     power = -vdd * vm.window_mean(data["time"], data["i(vring)"], start, end)
     return freq, power
 
 
-def run_band(env, band, points, vdd, slowest):
-    stop = SKIP_MIN + (SKIP_PERIODS + AVERAGE_PERIODS + 1.5) / slowest
-    for attempt in range(2):
-        spice.run(deck(env, band, points, stop), env["SIGNOFF_DIR"], f"vco_b{band}")
-        try:
-            return [measure(env["SIGNOFF_DIR"], band, k, vdd, stop) for k in range(len(points))]
-        except ValueError as error:
-            if attempt:
-                raise
-            print(f"band {band}: {error}; running longer", flush=True)
-            stop *= 2
+def period_bound(results, band, index):
+    """Longest period the point can have: that of the nearest slower band or lower vctrl already run."""
+    known = [1.0 / freq for (other, below), (freq, _) in results.items() if other >= band and below <= index]
+    return min(known) if known else 1.0 / FIRST_GUESS_HZ
+
+
+def run_points(env, band, indices, points, vdd, results):
+    """Run the points of one band in one ngspice process, and rerun longer any that ended too early."""
+    stops = {index: SPAN_PERIODS * period_bound(results, band, index) for index in indices}
+    waiting = list(indices)
+    for attempt in range(ATTEMPTS):
+        name = f"vco_b{band}" if attempt == 0 else f"vco_b{band}_again{attempt}"
+        spice.run(deck(env, band, [(k, points[k], stops[k]) for k in waiting]), env["SIGNOFF_DIR"], name)
+        short = []
+        for index in waiting:
+            try:
+                results[(band, index)] = measure(env["SIGNOFF_DIR"], band, index, vdd, stops[index])
+            except ValueError as error:
+                if attempt == ATTEMPTS - 1:
+                    raise
+                print(f"band {band} point {index}: {error}; running longer", flush=True)
+                stops[index] *= 2
+                short.append(index)
+        waiting = short
+        if not waiting:
+            return
+
+
+def tuning_of(results, points, bands):
+    rows = [(band, points[index], freq / 1e9) for (band, index), (freq, _) in results.items() if band in bands]
+    return vm.curves(rows)
 
 
 def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     points = window(vdd)
+    middle = 0.5 * (points[0] + points[-1])
     begun = time.time()
-    rows = []
-    slowest = FIRST_GUESS_HZ
+    results = {}
 
-    # sweep every band across the window
-    for band in BANDS:
-        results = run_band(env, band, points, vdd, slowest)
-        for vctrl, (freq, power) in zip(points, results):
-            rows.append((band, vctrl, freq / 1e9, power * 1e3))
-        slowest = 0.85 * min(freq for freq, _ in results)
-        print(f"band {band:2d}: {results[0][0] / 1e9:.3f} to {results[-1][0] / 1e9:.3f} GHz"
+    # sweep both window ends and the middle, slowest band first
+    for band in reversed(BANDS):
+        if (band + 1, 0) in results:
+            run_points(env, band, SPARSE, points, vdd, results)
+        else:
+            run_points(env, band, SPARSE[:1], points, vdd, results)
+            run_points(env, band, SPARSE[1:], points, vdd, results)
+        print(f"band {band:2d}: {results[(band, 0)][0] / 1e9:.3f} to {results[(band, POINTS - 1)][0] / 1e9:.3f} GHz"
               f" ({time.time() - begun:.0f} s)", flush=True)
+
+    # fill the lock bands, or every band if a curve does not rise or bands cross
+    full = [band for band in BANDS]
+    if vm.rising_and_ordered(tuning_of(results, points, BANDS)):
+        full = vm.lock_candidates(tuning_of(results, points, BANDS), TARGET_GHZ, middle)
+    else:
+        print("a curve does not rise or two bands cross; sweeping every point", flush=True)
+    for band in full:
+        rest = [index for index in range(POINTS) if (band, index) not in results]
+        run_points(env, band, rest, points, vdd, results)
+        print(f"band {band:2d}: all {POINTS} points ({time.time() - begun:.0f} s)", flush=True)
+    rows = sorted((band, points[index], freq / 1e9, power * 1e3) for (band, index), (freq, power) in results.items())
     table = Path(env["SIGNOFF_DIR"]) / f"vco_table_{env['SIGNOFF_CORNER']}.csv"
     vm.write_rows(table, rows)
     print(f"table written to {table}", flush=True)
@@ -142,11 +176,10 @@ def main():
     print(f"worst seam: bands {seam} and {seam + 1}", flush=True)
 
     # lock point at 6.0 GHz
-    middle = 0.5 * (points[0] + points[-1])
-    band, vctrl, slope, segment = vm.lock_point(tuning, TARGET_GHZ, middle)
-    power_band = [row[3] for row in rows if row[0] == band]
+    band, vctrl, slope, segment = vm.lock_point({band: tuning[band] for band in full}, TARGET_GHZ, middle)
     share = (vctrl - points[segment]) / (points[segment + 1] - points[segment])
-    power = power_band[segment] + share * (power_band[segment + 1] - power_band[segment])
+    below, above = results[(band, segment)][1], results[(band, segment + 1)][1]
+    power = 1e3 * (below + share * (above - below))
     v_band, f_band = tuning[band]
     kvco_bottom = (f_band[1] - f_band[0]) / (v_band[1] - v_band[0])
     kvco_top = (f_band[-1] - f_band[-2]) / (v_band[-1] - v_band[-2])

@@ -15,15 +15,19 @@ def rising_crossings(time, signal, level=0.0):
 def oscillation(time, plus, minus, skip, periods=4):
     """Frequency and averaging window of a differential oscillation.
 
-    Rising zero crossings of plus - minus after skip bound whole periods, and the
-    frequency is their count over the span. Returns (frequency, start, stop).
+    Rising zero crossings of plus - minus bound whole periods. The first skip
+    periods after the first crossing are left out, and the frequency is periods
+    over the span of the next periods. Returns (frequency, start, stop).
     """
+    if int(skip) != skip or skip < 0 or int(periods) != periods or periods < 1:
+        raise ValueError(f"skip ({skip}) and periods ({periods}) must be whole counts, periods at least 1")
+    skip, periods = int(skip), int(periods)
     time, plus, minus = waveform.checked(time, plus, minus, min_samples=3)
     edges = rising_crossings(time, plus - minus)
-    edges = edges[edges >= skip]
-    if edges.size < periods + 1:
-        raise ValueError(f"only {max(edges.size - 1, 0)} whole periods after {skip:g} s, {periods} needed")
-    return (edges.size - 1) / (edges[-1] - edges[0]), edges[0], edges[-1]
+    if edges.size < skip + periods + 1:
+        raise ValueError(f"only {max(edges.size - 1, 0)} whole periods, {skip} skipped and {periods} averaged needed")
+    start, stop = edges[skip], edges[skip + periods]
+    return periods / (stop - start), start, stop
 
 
 def window_mean(time, signal, start, stop):
@@ -132,6 +136,42 @@ def lock_point(tuning, target, middle):
     if best is None:
         raise ValueError(f"no band reaches {target} inside the window")
     return best
+
+
+def rising_and_ordered(tuning):
+    """True when every curve rises at each point and each band is slower than the one before at every shared vctrl."""
+    bands = _bands_in_order(tuning)
+    for band in bands:
+        if np.any(np.diff(tuning[band][1]) <= 0):
+            return False
+    for fast, slow in zip(bands[:-1], bands[1:]):
+        v_fast, f_fast = tuning[fast]
+        v_slow, f_slow = tuning[slow]
+        shared, in_fast, in_slow = np.intersect1d(v_fast, v_slow, return_indices=True)
+        if shared.size == 0 or np.any(f_slow[in_slow] >= f_fast[in_fast]):
+            return False
+    return True
+
+
+def lock_candidates(tuning, target, middle):
+    """Bands that can hold the lock point, from curves sampled at both window ends and at middle.
+
+    This holds only for curves that pass rising_and_ordered. The crossing vctrl then
+    grows with the band, so the crossing nearest middle belongs either to the slowest
+    band that meets target at or below middle or to the fastest band that meets it
+    above middle.
+    """
+    bands = _bands_in_order(tuning)
+    below, above = [], []
+    for band in bands:
+        vctrl, freq = tuning[band]
+        at = np.flatnonzero(np.isclose(vctrl, middle, rtol=0.0, atol=1e-9))
+        if at.size != 1:
+            raise ValueError(f"band {band} has no point at {middle} V")
+        if not freq[0] <= target <= freq[-1]:
+            continue
+        (below if freq[at[0]] >= target else above).append(band)
+    return sorted(below[-1:] + above[:1])
 
 
 def read_rows(path):

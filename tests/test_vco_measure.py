@@ -34,45 +34,88 @@ def test_rising_crossings_known_times():
     assert vm.rising_crossings(time, signal) == pytest.approx([0.375e-9, 0.875e-9], abs=1e-13)
 
 
+def settling_pair(periods, step=0.5e-12):
+    """Square-ish differential pair whose rising crossings come after the given periods."""
+    edges = 20e-12 + np.concatenate(([0.0], np.cumsum(periods)))
+    time = np.arange(0.0, edges[-1] + 0.5 * periods[-1], step)
+    phase = np.interp(time, edges, np.arange(edges.size), left=-0.05, right=edges.size - 1 + 0.5)
+    plus = 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+    return time, plus, 0.7 - plus
+
+
 def test_oscillation_known_frequency():
     time, plus, minus = sine_pair(6.0e9, 3e-9)
-    freq, start, stop = vm.oscillation(time, plus, minus, skip=0.3e-9)
+    freq, start, stop = vm.oscillation(time, plus, minus, skip=1)
     print("frequency", freq)
     assert freq == pytest.approx(6.0e9, rel=1e-4)
-    assert start >= 0.3e-9 and stop <= 3e-9
+    assert stop - start == pytest.approx(4 / 6.0e9, rel=1e-4)
+    assert start == pytest.approx((2 - 0.3 / (2 * np.pi)) / 6.0e9, rel=1e-4)
+
+
+def test_oscillation_skips_whole_periods_after_the_first_crossing():
+    # two slow start-up periods, then 100 ps; three skipped periods leave the start-up out
+    periods = [150e-12, 120e-12, 100e-12] + [100e-12] * 6
+    time, plus, minus = settling_pair(periods)
+    freq, start, stop = vm.oscillation(time, plus, minus, skip=3, periods=4)
+    print("settled", freq, start, stop)
+    assert freq == pytest.approx(10.0e9, rel=1e-4)
+    assert start == pytest.approx(20e-12 + 370e-12, abs=0.2e-12)
+    assert stop == pytest.approx(20e-12 + 770e-12, abs=0.2e-12)
+    early = vm.oscillation(time, plus, minus, skip=1, periods=4)[0]
+    print("one skipped", early)
+    assert early == pytest.approx(4 / 420e-12, rel=1e-4)
+
+
+def test_oscillation_does_not_depend_on_run_length():
+    periods = [150e-12, 120e-12] + [100e-12, 101e-12, 102e-12, 103e-12] + [110e-12] * 8
+    time, plus, minus = settling_pair(periods)
+    short = time < 20e-12 + sum(periods[:7])
+    whole = vm.oscillation(time, plus, minus, skip=2, periods=4)[0]
+    cut = vm.oscillation(time[short], plus[short], minus[short], skip=2, periods=4)[0]
+    print("whole", whole, "cut", cut)
+    assert whole == pytest.approx(cut, rel=1e-9)
+    assert whole == pytest.approx(4 / 406e-12, rel=1e-4)
 
 
 def test_oscillation_swapped_outputs_same_frequency():
     time, plus, minus = sine_pair(4.5e9, 3e-9)
-    assert vm.oscillation(time, minus, plus, 0.2e-9)[0] == pytest.approx(4.5e9, rel=1e-4)
+    assert vm.oscillation(time, minus, plus, 1)[0] == pytest.approx(4.5e9, rel=1e-4)
 
 
 def test_oscillation_not_fooled_by_harmonic_ripple():
     time, plus, minus = sine_pair(5.0e9, 3e-9)
     ripple = 0.05 * np.sin(2 * np.pi * 10e9 * time)
-    freq = vm.oscillation(time, plus + ripple, minus, 0.2e-9)[0]
+    freq = vm.oscillation(time, plus + ripple, minus, 1)[0]
     assert freq == pytest.approx(5.0e9, rel=1e-3)
 
 
 def test_oscillation_too_short_raises():
-    time, plus, minus = sine_pair(2.0e9, 1.5e-9)
+    time, plus, minus = sine_pair(2.0e9, 4.4e-9)
+    assert vm.oscillation(time, plus, minus, 3, periods=4)[0] == pytest.approx(2.0e9, rel=1e-4)
     with pytest.raises(ValueError):
-        vm.oscillation(time, plus, minus, 0.3e-9, periods=4)
+        vm.oscillation(time, plus, minus, 4, periods=4)
+
+
+def test_oscillation_bad_counts_raise():
+    time, plus, minus = sine_pair(5.0e9, 3e-9)
+    for skip, periods in ((0.3e-9, 4), (-1, 4), (1, 0), (1, 2.5)):
+        with pytest.raises(ValueError):
+            vm.oscillation(time, plus, minus, skip, periods)
 
 
 def test_oscillation_flat_raises():
     time = np.linspace(0, 2e-9, 2001)
     with pytest.raises(ValueError):
-        vm.oscillation(time, np.full_like(time, 0.7), np.zeros_like(time), 0.1e-9)
+        vm.oscillation(time, np.full_like(time, 0.7), np.zeros_like(time), 1)
 
 
 def test_waveform_garbled_raises():
     time, plus, minus = sine_pair(5e9, 1e-9)
     plus[10] = np.nan
     with pytest.raises(ValueError):
-        vm.oscillation(time, plus, minus, 0.0)
+        vm.oscillation(time, plus, minus, 0)
     with pytest.raises(ValueError):
-        vm.oscillation(time[:-1], minus, minus, 0.0)
+        vm.oscillation(time[:-1], minus, minus, 0)
     with pytest.raises(ValueError):
         vm.rising_crossings(time[::-1], minus)
 
@@ -175,6 +218,45 @@ def test_lock_point_unreachable_raises():
     rows = linear_rows(range(2))
     with pytest.raises(ValueError):
         vm.lock_point(vm.curves(rows), 20.0, 0.35)
+
+
+def sampled_rows(bands, indices=(0, 2, 4)):
+    vctrl = np.linspace(0.15, 0.55, 5)
+    return [row for row in linear_rows(bands) if any(np.isclose(row[1], vctrl[k]) for k in indices)]
+
+
+def test_rising_and_ordered():
+    assert vm.rising_and_ordered(vm.curves(sampled_rows(range(4))))
+    assert vm.rising_and_ordered(vm.curves(linear_rows(range(4))))
+    bent = [(b, v, f if not (b == 2 and v > 0.5) else f * 0.9, p) for b, v, f, p in linear_rows(range(4))]
+    assert not vm.rising_and_ordered(vm.curves(bent))
+    crossed = [(b, v, f if not (b == 1 and np.isclose(v, 0.35)) else f * 1.2, p) for b, v, f, p in linear_rows(range(4))]
+    assert not vm.rising_and_ordered(vm.curves(crossed))
+    crossed = [(b, v, f if not (b == 2 and np.isclose(v, 0.35)) else f * 1.2, p) for b, v, f, p in linear_rows(range(4))]
+    assert not vm.rising_and_ordered(vm.curves(crossed))
+
+
+def test_lock_candidates_match_the_full_search():
+    # bands 10 % apart, 20 % tuning, middle at 1.1 times the bottom
+    full = vm.curves(linear_rows(range(8)))
+    sparse = vm.curves(sampled_rows(range(8)))
+    for target in (9.5, 7.9, 6.0, 5.3, 4.6, 4.2):
+        candidates = vm.lock_candidates(sparse, target, 0.35)
+        expected = vm.lock_point(full, target, 0.35)
+        print("target", target, "candidates", candidates, "full search", expected[:2])
+        assert 1 <= len(candidates) <= 2 and expected[0] in candidates
+        assert vm.lock_point({band: full[band] for band in candidates}, target, 0.35) == expected
+    assert vm.lock_candidates(sparse, 5.3, 0.35) == [5, 6]
+    assert vm.lock_candidates(sparse, 6.0, 0.35) == [4]
+    assert vm.lock_candidates(sparse, 9.6, 0.35) == [0]
+    assert vm.lock_candidates(sparse, 4.2, 0.35) == [7]
+    assert vm.lock_candidates(sparse, 20.0, 0.35) == []
+    assert vm.lock_candidates(sparse, 4.0, 0.35) == []
+
+
+def test_lock_candidates_need_the_middle_point():
+    with pytest.raises(ValueError):
+        vm.lock_candidates(vm.curves(sampled_rows(range(3), (0, 1, 4))), 6.0, 0.35)
 
 
 def test_table_round_trip(tmp_path):
