@@ -25,7 +25,6 @@ AVERAGE_PERIODS = 4
 SPAN_PERIODS = SKIP_PERIODS + AVERAGE_PERIODS + 0.6
 ATTEMPTS = 3
 FIRST_GUESS_HZ = 1.5e9
-SPARSE = (0, POINTS // 2, POINTS - 1)
 PROBES = ("v(out_p)", "v(out_n)", "i(vring)")
 
 
@@ -42,15 +41,19 @@ def window(vdd):
     return [low + (high - low) * k / (POINTS - 1) for k in range(POINTS)]
 
 
-def deck(env, band, runs):
-    bits = "\n".join(f"Vb{k} b{k} 0 {{{'vdd' if (band >> k) & 1 else '0'}}}" for k in range(4))
+def deck(env, runs):
+    """One transient for each (band, index, vctrl, stop), the band set by its code sources."""
+    first = runs[0][0]
+    bits = "\n".join(f"Vb{k} b{k} 0 {{{'vdd' if (first >> k) & 1 else '0'}}}" for k in range(4))
+    vdd = float(env["SIGNOFF_VDD"])
     control = []
-    for index, vctrl, stop in runs:
+    for band, index, vctrl, stop in runs:
+        control += [f"alter vb{k} dc={vdd if (band >> k) & 1 else 0:g}" for k in range(4)]
         control += [f"alter vctl dc={vctrl:.4f}",
                     f"tran 1p {stop:.4g} 0 1p",
                     f"wrdata b{band}_v{index}.txt {' '.join(PROBES)}",
                     "destroy all"]
-    return f"""* vco band {band}
+    return f"""* vco bands {' '.join(str(band) for band in sorted({run[0] for run in runs}))}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {ROOT / 'spice' / 'vco.sp'}
@@ -58,7 +61,7 @@ def deck(env, band, runs):
 * supplies, ring separate from its loads
 Vring vdd_ring 0 {{vdd}}
 Vload vdd_load 0 {{vdd}}
-Vctl vctrl 0 {runs[0][1]:.4f}
+Vctl vctrl 0 {runs[0][2]:.4f}
 {bits}
 
 * bias mirror input
@@ -106,31 +109,30 @@ def period_bound(results, band, index):
     return min(known) if known else 1.0 / FIRST_GUESS_HZ
 
 
-def run_points(env, band, indices, points, vdd, results):
-    """Run the points of one band in one ngspice process, and rerun longer any that ended too early."""
-    stops = {index: SPAN_PERIODS * period_bound(results, band, index) for index in indices}
-    waiting = list(indices)
+def run_points(env, name, wanted, points, vdd, results):
+    """Run the (band, index) points in one ngspice process, and rerun longer any that ended too early."""
+    stops = {point: SPAN_PERIODS * period_bound(results, *point) for point in wanted}
+    waiting = list(wanted)
     for attempt in range(ATTEMPTS):
-        name = f"vco_b{band}" if attempt == 0 else f"vco_b{band}_again{attempt}"
-        spice.run(deck(env, band, [(k, points[k], stops[k]) for k in waiting]), env["SIGNOFF_DIR"], name)
+        runs = [(band, index, points[index], stops[(band, index)]) for band, index in waiting]
+        spice.run(deck(env, runs), env["SIGNOFF_DIR"], name if attempt == 0 else f"{name}_again{attempt}")
         short = []
-        for index in waiting:
+        for band, index in waiting:
             try:
-                results[(band, index)] = measure(env["SIGNOFF_DIR"], band, index, vdd, stops[index])
+                results[(band, index)] = measure(env["SIGNOFF_DIR"], band, index, vdd, stops[(band, index)])
             except ValueError as error:
                 if attempt == ATTEMPTS - 1:
                     raise
                 print(f"band {band} point {index}: {error}; running longer", flush=True)
-                stops[index] *= 2
-                short.append(index)
+                stops[(band, index)] *= 2
+                short.append((band, index))
         waiting = short
         if not waiting:
             return
 
 
-def tuning_of(results, points, bands):
-    rows = [(band, points[index], freq / 1e9) for (band, index), (freq, _) in results.items() if band in bands]
-    return vm.curves(rows)
+def tuning_of(results, points):
+    return vm.curves([(band, points[index], freq / 1e9) for (band, index), (freq, _) in results.items()])
 
 
 def main():
@@ -138,29 +140,35 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     points = window(vdd)
     middle = 0.5 * (points[0] + points[-1])
+    top = POINTS - 1
     begun = time.time()
     results = {}
 
-    # sweep both window ends and the middle, slowest band first
+    # sweep both window ends, slowest band first
     for band in reversed(BANDS):
         if (band + 1, 0) in results:
-            run_points(env, band, SPARSE, points, vdd, results)
+            run_points(env, f"vco_b{band}", [(band, 0), (band, top)], points, vdd, results)
         else:
-            run_points(env, band, SPARSE[:1], points, vdd, results)
-            run_points(env, band, SPARSE[1:], points, vdd, results)
-        print(f"band {band:2d}: {results[(band, 0)][0] / 1e9:.3f} to {results[(band, POINTS - 1)][0] / 1e9:.3f} GHz"
+            run_points(env, f"vco_b{band}", [(band, 0)], points, vdd, results)
+            run_points(env, f"vco_b{band}_top", [(band, top)], points, vdd, results)
+        print(f"band {band:2d}: {results[(band, 0)][0] / 1e9:.3f} to {results[(band, top)][0] / 1e9:.3f} GHz"
               f" ({time.time() - begun:.0f} s)", flush=True)
 
+    # add the middle to every band that spans 6.0 GHz
+    reaching = vm.reaches(tuning_of(results, points), TARGET_GHZ)
+    if reaching:
+        run_points(env, "vco_middle", [(band, POINTS // 2) for band in reaching], points, vdd, results)
+        print(f"middle of bands {', '.join(map(str, reaching))} ({time.time() - begun:.0f} s)", flush=True)
+
     # fill the lock bands, or every band if a curve does not rise or bands cross
-    full = [band for band in BANDS]
-    if vm.rising_and_ordered(tuning_of(results, points, BANDS)):
-        full = vm.lock_candidates(tuning_of(results, points, BANDS), TARGET_GHZ, middle)
+    if vm.rising_and_ordered(tuning_of(results, points)):
+        full = vm.lock_candidates(tuning_of(results, points), TARGET_GHZ, middle)
     else:
         print("a curve does not rise or two bands cross; sweeping every point", flush=True)
-    for band in full:
-        rest = [index for index in range(POINTS) if (band, index) not in results]
-        run_points(env, band, rest, points, vdd, results)
-        print(f"band {band:2d}: all {POINTS} points ({time.time() - begun:.0f} s)", flush=True)
+        full = list(BANDS)
+    rest = [(band, index) for band in full for index in range(POINTS) if (band, index) not in results]
+    run_points(env, "vco_fill", rest, points, vdd, results)
+    print(f"all {POINTS} points of bands {', '.join(map(str, full))} ({time.time() - begun:.0f} s)", flush=True)
     rows = sorted((band, points[index], freq / 1e9, power * 1e3) for (band, index), (freq, power) in results.items())
     table = Path(env["SIGNOFF_DIR"]) / f"vco_table_{env['SIGNOFF_CORNER']}.csv"
     vm.write_rows(table, rows)

@@ -153,23 +153,29 @@ def rising_and_ordered(tuning):
     return True
 
 
-def lock_candidates(tuning, target, middle):
-    """Bands that can hold the lock point, from curves sampled at both window ends and at middle.
+def reaches(tuning, target):
+    """Bands whose curve spans target between its window ends."""
+    return [band for band, (_, freq) in sorted(tuning.items()) if freq[0] <= target <= freq[-1]]
 
-    This holds only for curves that pass rising_and_ordered. The crossing vctrl then
-    grows with the band, so the crossing nearest middle belongs either to the slowest
-    band that meets target at or below middle or to the fastest band that meets it
-    above middle.
+
+def lock_candidates(tuning, target, middle):
+    """Bands that can hold the lock point, from curves sampled at both window ends.
+
+    Every band that meets target must also be sampled at middle, and the curves must
+    pass rising_and_ordered. The crossing vctrl then grows with the band, so the
+    crossing nearest middle belongs either to the slowest band that meets target at or
+    below middle or to the fastest band that meets it above middle.
     """
     bands = _bands_in_order(tuning)
+    reaching = reaches(tuning, target)
     below, above = [], []
     for band in bands:
         vctrl, freq = tuning[band]
+        if band not in reaching:
+            continue
         at = np.flatnonzero(np.isclose(vctrl, middle, rtol=0.0, atol=1e-9))
         if at.size != 1:
-            raise ValueError(f"band {band} has no point at {middle} V")
-        if not freq[0] <= target <= freq[-1]:
-            continue
+            raise ValueError(f"band {band} meets {target} but has no point at {middle} V")
         (below if freq[at[0]] >= target else above).append(band)
     return sorted(below[-1:] + above[:1])
 

@@ -254,9 +254,18 @@ def test_lock_candidates_match_the_full_search():
     assert vm.lock_candidates(sparse, 4.0, 0.35) == []
 
 
-def test_lock_candidates_need_the_middle_point():
+def test_lock_candidates_need_the_middle_point_only_where_target_is_met():
+    ends = vm.curves(sampled_rows(range(8), (0, 4)))
     with pytest.raises(ValueError):
-        vm.lock_candidates(vm.curves(sampled_rows(range(3), (0, 1, 4))), 6.0, 0.35)
+        vm.lock_candidates(ends, 6.0, 0.35)
+    # band 4 alone spans 6.0 GHz, so only band 4 needs its middle
+    mixed = vm.curves([row for row in linear_rows(range(8)) if row[0] == 4 or row[1] in (0.15, 0.55)])
+    print("mixed", {band: len(curve[0]) for band, curve in mixed.items()})
+    assert vm.reaches(mixed, 6.0) == [4]
+    assert vm.lock_candidates(mixed, 6.0, 0.35) == [4]
+    assert vm.reaches(mixed, 5.3) == [5, 6]
+    with pytest.raises(ValueError):
+        vm.lock_candidates(mixed, 5.3, 0.35)
 
 
 def test_table_round_trip(tmp_path):
