@@ -18,12 +18,12 @@ LOAD = 20e-15
 CLOCK_EDGE = 20e-12
 ENABLE_EDGE = 25e-12
 SOURCE_OHMS = 1e3
-SETTLE = 8
-HOLD = 5
+SETTLE = 4
+HOLD = 3
 SWEEP = 48
 STEADY = 12
-PROBE = 4
-BISECT = 18
+PROBE = 2
+BISECT = 14
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|unable to find definition|unknown model", re.I | re.M)
 
@@ -107,8 +107,10 @@ def simulate(env, freq, toggles, stop, saved, tag):
 def captured(env, freq, when, rising, vdd):
     # Move the enable in period PROBE and look at the first flop half a period
     # after the clock's next falling edge, before the following edge can reach it.
+    # A falling enable rises a quarter period in, so the output is already running
+    # at the decision as in the gating run. Its load on clk moves the decision by 0.8 ps.
     period = 1.0 / freq
-    toggles = [when] if rising else [period, when]
+    toggles = [when] if rising else [period / 4, when]
     check = (PROBE + 1.5) * period
     wave = simulate(env, freq, toggles, check + 10e-12, ["v(xgate.q1)"], "probe")
     q1 = np.interp(check, wave["time"], wave["v(xgate.q1)"])

@@ -1,0 +1,58 @@
+# Buffer bench enable schedule
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("buffer_bench", ROOT / "benches" / "buffer.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+PERIOD = 1 / 6.0e9
+ALIGNED = [103.3e-12, 109.0e-12, 103.3e-12 + 10e-15, 109.0e-12 + 10e-15]
+
+
+@pytest.fixture
+def toggles():
+    return np.array(bench.toggle_times(PERIOD, ALIGNED))
+
+
+def test_count_ends_enabled(toggles):
+    print(f"{toggles.size} toggles")
+    assert toggles.size == bench.SWEEP + len(ALIGNED) + 1
+    assert toggles.size % 2 == 1
+
+
+def test_sweep_spacing(toggles):
+    gaps = np.diff(toggles[:bench.SWEEP])
+    step = bench.HOLD * PERIOD + PERIOD / (bench.SWEEP - 1)
+    assert toggles[0] == pytest.approx(bench.SETTLE * PERIOD, rel=1e-12)
+    assert np.allclose(gaps, step, rtol=1e-9, atol=0)
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_sweep_covers_period(toggles, first):
+    # rising enables are the even toggles, falling ones the odd
+    phase = np.sort(np.mod(toggles[first:bench.SWEEP:2] - toggles[first], PERIOD)) / PERIOD
+    gaps = np.diff(np.concatenate([phase, [phase[0] + 1]]))
+    print(f"{'falling' if first else 'rising'}: {phase.size} phases, widest gap {gaps.max():.4f}")
+    assert gaps.max() <= 2 / (bench.SWEEP - 1) + 1e-9
+    assert gaps.max() >= 2 / (bench.SWEEP - 1) - 1e-9
+
+
+def test_aligned_phases(toggles):
+    aligned = toggles[bench.SWEEP:bench.SWEEP + len(ALIGNED)]
+    phase = aligned - np.floor(aligned / PERIOD + 1e-6) * PERIOD
+    assert np.allclose(phase, ALIGNED, rtol=0, atol=1e-18)
+    assert aligned[0] - toggles[bench.SWEEP - 1] >= bench.HOLD * PERIOD
+
+
+def test_toggles_leave_time_to_pass(toggles):
+    # every change must clear both flops and the latch before the next one
+    gaps = np.diff(toggles)
+    print(f"shortest gap {gaps.min() / PERIOD:.3f} periods")
+    assert gaps.min() > (bench.HOLD - 1) * PERIOD
+    assert bench.HOLD >= 3
