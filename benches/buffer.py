@@ -22,8 +22,9 @@ SETTLE = 4
 HOLD = 3
 SWEEP = 48
 STEADY = 12
-PROBE = 2
+PROBE = 1
 BISECT = 14
+NARROW = 16
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|unable to find definition|unknown model", re.I | re.M)
 
@@ -104,32 +105,53 @@ def simulate(env, freq, toggles, stop, saved, tag):
     return wave
 
 
+def probe_period(rising):
+    # A falling enable rises a quarter period in, so the output is already running at
+    # its decision as in the gating run. The load of the running gate on clk moves that
+    # decision by 0.8 ps, so it is probed one period later than a rising enable.
+    return PROBE if rising else PROBE + 1
+
+
 def captured(env, freq, when, rising, vdd):
-    # Move the enable in period PROBE and look at the first flop half a period
+    # Move the enable in its probe period and look at the first flop half a period
     # after the clock's next falling edge, before the following edge can reach it.
-    # A falling enable rises a quarter period in, so the output is already running
-    # at the decision as in the gating run. Its load on clk moves the decision by 0.8 ps.
     period = 1.0 / freq
     toggles = [when] if rising else [period / 4, when]
-    check = (PROBE + 1.5) * period
+    check = (probe_period(rising) + 1.5) * period
     wave = simulate(env, freq, toggles, check + 10e-12, ["v(xgate.q1)"], "probe")
     q1 = np.interp(check, wave["time"], wave["v(xgate.q1)"])
     return (q1 > vdd / 2) == rising
 
 
-def sampling_edge(env, freq, rising, vdd):
-    """Bracket of enable times, phase within the period, around the first flop's decision."""
+def sampling_edge(env, freq, rising, vdd, near=None):
+    """Bracket of enable times, phase within the period, around the first flop's decision.
+
+    With near (a phase), the search starts from the sixteenth of a period after it if the
+    decision lies there, and from the whole period if not. The bracket ends up
+    period / 2**BISECT wide either way.
+    """
     period = 1.0 / freq
-    early, late = PROBE * period, (PROBE + 1) * period
-    if not captured(env, freq, early, rising, vdd) or captured(env, freq, late, rising, vdd):
-        sys.exit(f"buffer: first flop does not sample once a period at {freq / 1e9:g} GHz")
-    for _ in range(BISECT):
+    origin = probe_period(rising) * period
+    early, late, steps = origin, origin + period, BISECT
+
+    # try the narrow start first
+    if near is not None and near + period / NARROW < period:
+        low, high = origin + near, origin + near + period / NARROW
+        if captured(env, freq, low, rising, vdd) and not captured(env, freq, high, rising, vdd):
+            early, late, steps = low, high, BISECT - int(np.log2(NARROW))
+
+    # check the whole period unless the narrow start held
+    if steps == BISECT:
+        if not captured(env, freq, early, rising, vdd) or captured(env, freq, late, rising, vdd):
+            sys.exit(f"buffer: first flop does not sample once a period at {freq / 1e9:g} GHz")
+
+    for _ in range(steps):
         middle = 0.5 * (early + late)
         if captured(env, freq, middle, rising, vdd):
             early = middle
         else:
             late = middle
-    return early - PROBE * period, late - PROBE * period
+    return early - origin, late - origin
 
 
 def toggle_times(period, aligned):
@@ -178,7 +200,7 @@ def run(env, freq, vdd, tag):
     # find where the first flop decides, for each enable direction
     begun = time.time()
     rise = sampling_edge(env, freq, True, vdd)
-    fall = sampling_edge(env, freq, False, vdd)
+    fall = sampling_edge(env, freq, False, vdd, near=rise[0])
     print(f"buffer: {tag} decision at {rise[0] * 1e12:.3f} ps (enable) and {fall[0] * 1e12:.3f} ps "
           f"(disable) into the period, found in {time.time() - begun:.0f} s", file=sys.stderr)
 

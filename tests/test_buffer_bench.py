@@ -56,3 +56,41 @@ def test_toggles_leave_time_to_pass(toggles):
     print(f"shortest gap {gaps.min() / PERIOD:.3f} periods")
     assert gaps.min() > (bench.HOLD - 1) * PERIOD
     assert bench.HOLD >= 3
+
+
+class FakeFlop:
+    """First flop that captures an enable moved before decision (a phase) in its probe period."""
+
+    def __init__(self, decision):
+        self.decision = decision
+        self.calls = 0
+
+    def __call__(self, env, freq, when, rising, vdd):
+        self.calls += 1
+        origin = bench.probe_period(rising) / freq
+        return when - origin < self.decision
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("decision, near, calls", [
+    (103.3e-12, None, 2 + bench.BISECT),
+    (109.0e-12, 103.3e-12, 2 + bench.BISECT - 4),
+    (103.3e-12, 109.0e-12, 3 + bench.BISECT),
+    (109.0e-12, 90.0e-12, 4 + bench.BISECT),
+    (40.0e-12, 103.3e-12, 3 + bench.BISECT),
+])
+def test_bisection_brackets_decision(monkeypatch, rising, decision, near, calls):
+    flop = FakeFlop(decision)
+    monkeypatch.setattr(bench, "captured", flop)
+    early, late = bench.sampling_edge({}, 6.0e9, rising, 0.7, near=near)
+    print(f"bracket {early * 1e12:.4f} to {late * 1e12:.4f} ps in {flop.calls} runs")
+    assert early < decision <= late
+    assert late - early == pytest.approx(PERIOD / 2 ** bench.BISECT, rel=1e-6)
+    assert flop.calls == calls
+
+
+def test_bisection_fails_without_decision(monkeypatch):
+    flop = FakeFlop(2 * PERIOD)
+    monkeypatch.setattr(bench, "captured", flop)
+    with pytest.raises(SystemExit):
+        bench.sampling_edge({}, 6.0e9, True, 0.7)
