@@ -22,7 +22,7 @@ SETTLE = 4
 HOLD = 3
 SWEEP = 48
 STEADY = 12
-PROBE = 1
+PROBE = 2
 BISECT = 14
 NARROW = 16
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
@@ -105,20 +105,23 @@ def simulate(env, freq, toggles, stop, saved, tag):
     return wave
 
 
-def probe_period(rising):
-    # A falling enable rises a quarter period in, so the output is already running at
-    # its decision as in the gating run. The load of the running gate on clk moves that
-    # decision by 0.8 ps, so it is probed one period later than a rising enable.
-    return PROBE if rising else PROBE + 1
-
-
 def captured(env, freq, when, rising, vdd):
-    # Move the enable in its probe period and look at the first flop half a period
+    # Move the enable in period PROBE and look at the first flop half a period
     # after the clock's next falling edge, before the following edge can reach it.
+    # A falling enable rises a quarter period in.
     period = 1.0 / freq
     toggles = [when] if rising else [period / 4, when]
-    check = (probe_period(rising) + 1.5) * period
-    wave = simulate(env, freq, toggles, check + 10e-12, ["v(xgate.q1)"], "probe")
+    check = (PROBE + 1.5) * period
+    wave = simulate(env, freq, toggles, check + 10e-12, ["v(xgate.q1)", "v(xgate.en)"], "probe")
+
+    # The running gate loads clk and moves the decision by 0.8 ps, so the gate must pass
+    # pulses at a falling decision and be stopped at a rising one, as in the gating run.
+    # The flops power up in any state, which takes until the second period to flush.
+    en = np.interp((PROBE + 0.5) * period, wave["time"], wave["v(xgate.en)"])
+    if (en > vdd / 2) == rising:
+        sys.exit(f"buffer: gate {'running' if rising else 'stopped'} at the decision "
+                 f"of a {'rising' if rising else 'falling'} enable at {freq / 1e9:g} GHz")
+
     q1 = np.interp(check, wave["time"], wave["v(xgate.q1)"])
     return (q1 > vdd / 2) == rising
 
@@ -131,7 +134,7 @@ def sampling_edge(env, freq, rising, vdd, near=None):
     period / 2**BISECT wide either way.
     """
     period = 1.0 / freq
-    origin = probe_period(rising) * period
+    origin = PROBE * period
     early, late, steps = origin, origin + period, BISECT
 
     # try the narrow start first

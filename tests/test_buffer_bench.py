@@ -67,7 +67,7 @@ class FakeFlop:
 
     def __call__(self, env, freq, when, rising, vdd):
         self.calls += 1
-        origin = bench.probe_period(rising) / freq
+        origin = bench.PROBE / freq
         return when - origin < self.decision
 
 
@@ -94,3 +94,29 @@ def test_bisection_fails_without_decision(monkeypatch):
     monkeypatch.setattr(bench, "captured", flop)
     with pytest.raises(SystemExit):
         bench.sampling_edge({}, 6.0e9, True, 0.7)
+
+
+def probe_wave(en_level, q1_level, freq=6.0e9):
+    time = np.linspace(0, (bench.PROBE + 1.6) / freq, 200)
+    return {"time": time,
+            "v(xgate.en)": np.full(time.size, 0.7 * en_level),
+            "v(xgate.q1)": np.full(time.size, 0.7 * q1_level)}
+
+
+@pytest.mark.parametrize("rising, en, q1, expected", [
+    (True, 0, 1, True),
+    (True, 0, 0, False),
+    (False, 1, 0, True),
+    (False, 1, 1, False),
+])
+def test_probe_reads_first_flop(monkeypatch, rising, en, q1, expected):
+    monkeypatch.setattr(bench, "simulate", lambda *args: probe_wave(en, q1))
+    assert bench.captured({}, 6.0e9, bench.PROBE / 6.0e9, rising, 0.7) == expected
+
+
+@pytest.mark.parametrize("rising, en", [(True, 1), (False, 0)])
+def test_probe_refuses_wrong_gate_state(monkeypatch, rising, en):
+    # the gate must be stopped before a rising enable and running before a falling one
+    monkeypatch.setattr(bench, "simulate", lambda *args: probe_wave(en, 1 - en))
+    with pytest.raises(SystemExit):
+        bench.captured({}, 6.0e9, bench.PROBE / 6.0e9, rising, 0.7)
