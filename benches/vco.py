@@ -18,8 +18,8 @@ TARGET_GHZ = 6.0
 # vbn comes from a diode-connected slvt nfet (one fin, 42 nm) carrying the constant-gm
 # current, as the bias block is assumed to build it.
 BIAS_CURRENT = 20e-6
-# The ring needs about four periods after the kick to settle within 0.02 % in period, so
-# those are skipped, and the figure then no longer depends on how long the transient ran.
+# The tail nodes need about four periods after the kick to reach their running level, so
+# those periods are skipped and the figure does not depend on how long the transient ran.
 SKIP_PERIODS = 4
 AVERAGE_PERIODS = 4
 SPAN_PERIODS = SKIP_PERIODS + AVERAGE_PERIODS + 0.6
@@ -167,8 +167,9 @@ def main():
         print("a curve does not rise or two bands cross; sweeping every point", flush=True)
         full = list(BANDS)
     rest = [(band, index) for band in full for index in range(POINTS) if (band, index) not in results]
-    run_points(env, "vco_fill", rest, points, vdd, results)
-    print(f"all {POINTS} points of bands {', '.join(map(str, full))} ({time.time() - begun:.0f} s)", flush=True)
+    if rest:
+        run_points(env, "vco_fill", rest, points, vdd, results)
+        print(f"all {POINTS} points of bands {', '.join(map(str, full))} ({time.time() - begun:.0f} s)", flush=True)
     rows = sorted((band, points[index], freq / 1e9, power * 1e3) for (band, index), (freq, power) in results.items())
     table = Path(env["SIGNOFF_DIR"]) / f"vco_table_{env['SIGNOFF_CORNER']}.csv"
     vm.write_rows(table, rows)

@@ -78,19 +78,41 @@ block's diode must match this one, or the footer must be resized.
 Bench
 -----
 
-The command bench ``vco`` (``benches/vco.py``) sweeps all 16 bands and seven
-``vctrl`` points spread evenly across the window. It runs one ngspice process
-for each band. Each point is a transient with trap integration and a 1 ps
-maximum step, kicked by an initial condition on the outputs. The first
-period is skipped and the frequency is averaged over four whole periods of
-``out_p - out_n``. The ring draws from its own supply, so the power is that
-of the ring and banks alone. ``vbn`` comes from an ideal 20 µA source into
-the diode described above. ``out_p`` drives a divider input and an output
-buffer inverter, and ``out_n`` drives a buffer inverter and a dummy, each
-3 pfet and 2 nfet fins.
+The command bench ``vco`` (``benches/vco.py``) measures the 16 bands at seven
+``vctrl`` points spread evenly across the window, and it runs only the points
+that its figures read. Each point is a transient with trap integration and a
+1 ps maximum step, kicked by an initial condition on the outputs. The first
+four periods after the first rising crossing of ``out_p - out_n`` are skipped,
+and the frequency is averaged over the next four whole periods. The power is
+averaged over the same four periods. The ring draws from its own supply, so
+the power is that of the ring and banks alone. ``vbn`` comes from an ideal
+20 µA source into the diode described above. ``out_p`` drives a divider input
+and an output buffer inverter, and ``out_n`` drives a buffer inverter and a
+dummy, each 3 pfet and 2 nfet fins.
 
-The full table is written to ``$SIGNOFF_DIR/vco_table_CORNER.csv``. The
-figures it prints are these.
+The bands are run from band 15 (the slowest) to band 0, at both window ends.
+Each transient lasts 8.6 periods of the nearest slower point that has already
+run (the same point of the band below, or a lower ``vctrl`` of the same band),
+so it is long enough without a guess. Only band 15 at the window bottom
+starts from an assumed 1.5 GHz. A point that ends with fewer than eight whole
+periods is run again twice as long, at most twice. The middle point is then
+run in every band that spans 6.0 GHz, and the other four points in the lock
+candidates. These are the slowest band that meets 6.0 GHz at or below
+mid-window and the fastest band that meets it above.
+
+This gives the figures of a full sweep as long as every tuning curve rises
+with ``vctrl`` and every band is slower than the one before at each point.
+The band edges are then the window ends, and the ``vctrl`` at which a band
+meets 6.0 GHz grows with the band, so only the two candidates can hold the
+lock point. The bench checks both conditions at every point it has run, and
+it sweeps all seven points of every band if either fails. In the full sweeps
+of the CI run of 87b2960, every curve rose by at least 45 MHz from point to
+point and adjacent bands were at least 90 MHz apart, at tt, ss and ff.
+
+The table is written to ``$SIGNOFF_DIR/vco_table_CORNER.csv``. It holds all
+seven points of the lock candidates and the two or three points run in every
+other band, so a plot of it draws those bands as straight lines. The
+figures the bench prints are these.
 
 ======================  =====================================================
 Figure                  Meaning
@@ -125,23 +147,98 @@ and cells, from a header written for it.
 ==========  ========  =========  =======  ==============  ====  ==========  =======  ========
 Corner      f_low     f_high     Overlap  K_vco at 6 GHz  Band  lock_vctrl  Power    Run time
 ==========  ========  =========  =======  ==============  ====  ==========  =======  ========
-tt          2.80 GHz  9.20 GHz   24.4 %   6.72 GHz/V      4     0.379 V     1.08 mW  188 s
-ss          2.03 GHz  7.06 GHz   9.07 %   3.20 GHz/V      1     0.395 V     0.73 mW  268 s
-ff          3.51 GHz  11.34 GHz  44.9 %   11.87 GHz/V     8     0.361 V     1.54 mW  203 s
+tt          2.80 GHz  9.19 GHz   24.5 %   6.73 GHz/V      4     0.380 V     1.08 mW  151 s
+ss          2.03 GHz  7.06 GHz   9.11 %   3.21 GHz/V      1     0.395 V     0.73 mW  207 s
+ff          3.50 GHz  11.33 GHz  45.0 %   11.89 GHz/V     8     0.361 V     1.54 mW  221 s
 ss, -40 °C  2.23 GHz  8.60 GHz   15.3 %   7.00 GHz/V      2     0.345 V     0.76 mW  238 s
 ==========  ========  =========  =======  ==============  ====  ==========  =======  ========
+
+The tt, ss and ff rows are the runs of 6686497 listed under Bench sizing.
+The slow and cold row was run with the earlier form of the bench, which
+averaged every period after the first.
 
 The worst seam is between bands 0 and 1 at every corner, because the unit
 step is largest against the smallest node capacitance there. The run times
 are on one core. With the wire load doubled
-(``signoff sim signoff/niara.toml vco --corner tt --at cwire=0.3e-15``),
-f_high falls to 8.95 GHz, f_low to 2.78 GHz, and the worst seam is 25.0 %.
+(``signoff sim signoff/niara.toml vco --corner tt --at cwire=0.3e-15``,
+earlier bench), f_high falls to 8.95 GHz, f_low to 2.78 GHz, and the worst seam is 25.0 %.
 
 .. image:: ../vco_tuning.png
 
-The plot shows the tt table. You make it with
+The plot shows the tt table of the earlier bench, which holds every point of
+every band. You make it with
 ``python3 benches/vco.py --plot build/signoff/niara.sim.vco/spec/vco/tt/vco_table_tt.csv doc/vco_tuning.png``
 after the tt run.
+
+Bench sizing
+------------
+
+The earlier bench ran all seven points of every band, 112 transients of
+1.2 to 2.7 ns at tt. Each lasted 0.05 ns plus 6.5 periods at 0.85 times the
+slowest frequency of the band before, and band 0 assumed 4 GHz, so it ran
+twice as long as it needed. The bench was cut in three ways, and the 1 ps
+step was kept.
+
+* Only the points that a figure reads are run, which are 45 of the 112 at tt
+  (the window ends of every band, the middle of bands 2 to 6 and all points
+  of bands 3 and 4).
+* Each transient lasts 8.6 periods of a slower point that has already run,
+  in place of a guess.
+* The four averaged periods follow four skipped ones, so a frequency no
+  longer depends on the length of its transient.
+
+The simulated time at tt fell from 215 ns to 88 ns. The CPU time is user
+plus system time of ``/usr/bin/time -f "%U user %S sys %e wall" signoff sim
+signoff/niara.toml vco --corner tt -j 1 --out build/work/size-vco-NAME``,
+with no other simulation of this bench running.
+
+===========  =======  ========  =========  ========
+Bench        Corner   CPU       Wall       Points
+===========  =======  ========  =========  ========
+9f6cd7d      tt       449 s     454 s      112
+6686497      tt       151 s     151 s      45
+6686497      ss       205 s     207 s      42
+6686497      ff       214 s     221 s      53
+===========  =======  ========  =========  ========
+
+The CPU time at tt fell by 66 %. At ff, 13 bands span 6.0 GHz and need
+their middle point, so ff costs the most. The figures were compared with a
+reference run at tt, which is the sized bench with a 0.5 ps step and 12
+skipped periods (an edit of ``SKIP_PERIODS`` and of the ``tran`` line, not
+committed, run with ``--out build/work/size-vco-reference``). The tolerance of a figure is the error of the earlier bench
+against that reference, and the sized bench must come no further from the
+reference than that.
+
+=====================  ==========  ==========  ==========  ==========
+Figure                 9f6cd7d     6686497     Reference   Tolerance
+=====================  ==========  ==========  ==========  ==========
+f_low_ghz              2.7979      2.7973      2.7973      0.0006
+f_high_ghz             9.1962      9.1941      9.1931      0.0031
+overlap_pct            24.434      24.525      24.537      0.103
+kvco_ghz_per_v         6.7233      6.7345      6.7350      0.0117
+kvco_bottom_ghz_per_v  1.7471      1.7477      1.7476      0.0005
+kvco_top_ghz_per_v     3.4021      3.4096      3.4091      0.0070
+lock_band              4           4           4           0
+lock_vctrl             0.3792      0.3797      0.3797      0.0005
+power_mw               1.0784      1.0795      1.0802      0.0018
+=====================  ==========  ==========  ==========  ==========
+
+Every figure of the sized bench lies nearer the reference than the earlier
+one. The largest moves are 0.091 points of ``overlap_pct`` and 0.22 % of
+``kvco_top_ghz_per_v``. Both are differences of two frequencies, so a small
+error of each becomes a large one of the figure. Point by point, the earlier
+frequencies were up to 0.17 % above the reference (band 1 at the window
+bottom), and the sized ones are within 0.020 % of it, which also bounds the
+error of the 1 ps step. The ring power of the sized bench is up to 0.20 %
+below the reference (band 0 at the window bottom), against 0.38 % for the
+earlier bench.
+
+At ss and ff the sized bench was compared with the CI run of 87b2960. Its
+frequencies moved by at most 0.029 % at ss and 0.33 % at ff. The largest
+move is band 1 at the window bottom at ff, where the CI figure averaged the
+second to seventh periods (6.4322 GHz) and the sized bench the fifth to
+eighth (6.4108 GHz), and the eighth period alone gives 6.4103 GHz. Every row
+of the bench is met at the three corners.
 
 K_vco along the window
 ----------------------
@@ -204,9 +301,29 @@ K_vco spread over corners
 
 Bench run time
     The first bench swept nine points with a 0.3 ns start-up skip and ran
-    6.6 minutes at tt. The ring settles within its first period from the
-    initial condition, so the bench now skips one period, averages four and
-    sweeps seven points, which takes about 3 minutes at tt.
+    6.6 minutes at tt. It was cut to seven points, one skipped period and
+    four averaged, which still took 7.5 minutes of CPU at tt. The ring had
+    not settled after one period (see the next entry), and the bench was
+    resized as described under Bench sizing.
+
+Frequency set by the run length
+    From the initial condition, two of the three tail nodes start at 0 V
+    and charge to their running level (0.13 V in band 0 at the window
+    bottom at tt) over about four periods, and the ring runs fast
+    meanwhile. In band 0 at the window bottom at tt, the second period was
+    0.93 % shorter than the sixteenth, the third 0.23 % and the fifth
+    0.03 %. The earlier bench averaged every whole period after the first up
+    to the end of a transient whose length came from the band before, so a
+    frequency moved with the run length. Against the reference run under
+    Bench sizing, it was up to 0.17 % high at tt. The bench now skips four
+    periods and averages exactly four. Presetting the tail nodes to their
+    running level let bands 8 and 15 settle within two periods, but in
+    band 0 the mean of the third to sixth periods was still 0.04 % off, so
+    the preset was left out. These period figures come from a diagnostic
+    edit of the bench (not committed) that ran band 0 at both window ends,
+    band 8 mid-window and band 15 at the bottom for 16 periods each, with
+    and without the preset, at tt
+    (``signoff sim signoff/niara.toml vco --corner tt -j 1 --out build/work/size-vco-diag``).
 
 Open points
 -----------
