@@ -189,25 +189,28 @@ step was kept.
 
 The simulated time at tt fell from 215 ns to 88 ns. The CPU time is user
 plus system time of ``/usr/bin/time -f "%U user %S sys %e wall" signoff sim
-signoff/niara.toml vco --corner tt -j 1 --out build/work/size-vco-NAME``,
-with no other simulation of this bench running.
+signoff/niara.toml vco --corner CORNER -j 1 --out build/work/FOLDER``, with no
+other simulation of this bench running.
 
-===========  =======  ========  =========  ========
-Bench        Corner   CPU       Wall       Points
-===========  =======  ========  =========  ========
-9f6cd7d      tt       449 s     454 s      112
-6686497      tt       151 s     151 s      45
-6686497      ss       205 s     207 s      42
-6686497      ff       214 s     221 s      53
-===========  =======  ========  =========  ========
+=======  ======  =====  =====  ======  ======================
+Bench    Corner  CPU    Wall   Points  FOLDER
+=======  ======  =====  =====  ======  ======================
+9f6cd7d  tt      449 s  454 s  112     ``size-vco-before``
+6686497  tt      151 s  151 s  45      ``size-vco-after-2``
+6686497  ss      205 s  207 s  42      ``size-vco-after-ss``
+6686497  ff      214 s  221 s  53      ``size-vco-after-ff``
+09e21a1  tt      124 s  126 s  45      ``size-vco-after-3``
+=======  ======  =====  =====  ======  ======================
 
-The CPU time at tt fell by 66 %. At ff, 13 bands span 6.0 GHz and need
+The CPU time at tt fell by 66 %. The two tt runs of the sized bench ran the
+same transients and printed the same figures, so the load of the shared
+machine moves the CPU time by about 20 %. At ff, 13 bands span 6.0 GHz and need
 their middle point, so ff costs the most. The figures were compared with a
-reference run at tt, which is the sized bench with a 0.5 ps step and 12
-skipped periods (an edit of ``SKIP_PERIODS`` and of the ``tran`` line, not
-committed, run with ``--out build/work/size-vco-reference``). The tolerance of a figure is the error of the earlier bench
-against that reference, and the sized bench must come no further from the
-reference than that.
+reference run at tt (``size-vco-reference``), which is the sized bench with
+a 0.5 ps step and 12 skipped periods, an edit of ``SKIP_PERIODS`` and of the
+``tran`` line that was not committed. The tolerance of a figure is the error
+of the earlier bench against that reference, and the sized bench must come
+no further from the reference than that.
 
 =====================  ==========  ==========  ==========  ==========
 Figure                 9f6cd7d     6686497     Reference   Tolerance
@@ -223,8 +226,8 @@ lock_vctrl             0.3792      0.3797      0.3797      0.0005
 power_mw               1.0784      1.0795      1.0802      0.0018
 =====================  ==========  ==========  ==========  ==========
 
-Every figure of the sized bench lies nearer the reference than the earlier
-one. The largest moves are 0.091 points of ``overlap_pct`` and 0.22 % of
+Every figure of the sized bench lies at least as near the reference as the
+earlier one. The largest moves are 0.091 points of ``overlap_pct`` and 0.22 % of
 ``kvco_top_ghz_per_v``. Both are differences of two frequencies, so a small
 error of each becomes a large one of the figure. Point by point, the earlier
 frequencies were up to 0.17 % above the reference (band 1 at the window
