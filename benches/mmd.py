@@ -20,16 +20,18 @@ POWER_FREQ = 6.0e9
 POWER_RATIO = 24
 SLOW_FREQ = 2.0e9
 SLOW_RATIO = 28
-SLOW_CYCLES = 2
+SLOW_CYCLES = 1
 SOURCE_OHMS = 200
 START_RATIO = 13
-START_PERIODS = 44
+START_PERIODS = 30
 SKIP_INTERVALS = 2
 PLACEMENT_PERIODS = 3
 OUT_LOAD = 1e-15
 STEP_LIMIT = 5e-12
-# The 6 and 2 GHz runs stalled at tt with a 5 ps limit, so they start at 2 ps.
-SLOW_STEP_LIMIT = 2e-12
+# The 6 and 2 GHz runs stalled at tt with a 5 ps limit. The 2 GHz run ran at
+# 4 ps, but the 6 GHz run stalled at ff with 2.5 ps, so it starts at 2 ps.
+POWER_STEP_LIMIT = 2e-12
+SLOW_STEP_LIMIT = 4e-12
 PROBES = ("v(vin)", "v(xdut.ck0)", "v(xdut.o0)", "v(out)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(p4)", "i(vdut)")
 
 # Every ratio once, each step across the extension boundary or several bits wide
@@ -260,8 +262,8 @@ def ratio_run(env, freq, vdd):
 
 def power(env, vdd):
     period = 1.0 / POWER_FREQ
-    stop = (20 + POWER_RATIO) * period
-    wave = simulate(env, "power", POWER_FREQ, [(0.0, POWER_RATIO)], stop, power=True, largest=SLOW_STEP_LIMIT)
+    stop = (17 + POWER_RATIO) * period
+    wave = simulate(env, "power", POWER_FREQ, [(0.0, POWER_RATIO)], stop, power=True, largest=POWER_STEP_LIMIT)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + 2:
         sys.exit(f"mmd: {out_edges.size} output edges in the power run")
@@ -274,7 +276,7 @@ def power(env, vdd):
 
 def slow(env, vdd):
     period = 1.0 / SLOW_FREQ
-    stop = (16 + SLOW_CYCLES * SLOW_RATIO + 4) * period
+    stop = (16 + SLOW_CYCLES * SLOW_RATIO + 1) * period
     wave = simulate(env, "slow", SLOW_FREQ, [(0.0, SLOW_RATIO)], stop, power=True, largest=SLOW_STEP_LIMIT)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + SLOW_CYCLES + 1:
