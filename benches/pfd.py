@@ -10,8 +10,10 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from niara import pfd_measure as pm  # noqa: E402
-from niara.oscillator import lock_point, oscillator_frequency  # noqa: E402
+from niara.oscillator import oscillator_deck, vco_frequency  # noqa: E402
 from niara.spice import SimulationError, read_wrdata, run  # noqa: E402
 
 Bias = namedtuple("Bias", "vbp vbn")
@@ -21,14 +23,21 @@ PS = 1e-12
 TARGET = 6.0e9
 # The reference period is nine VCO periods, at least 1.5 ns, in place of the 4 ns of the loop.
 # The chain is back at rest before the next edge after the longest step, and every flag has
-# settled well before the falling reference edge.
+# settled well before the falling reference edge. A 1 ns period moves the clipped width by up to
+# 0.8 ps at tt, because the chain has not fully recovered from the step before.
 PERIODS_PER_CYCLE = 9
 SHORTEST_CYCLE = 1.5e-9
+# The oscillator runs 2 ns and is measured from 1 ns on. The slowest band can make fewer than
+# four edges by then, so it runs 3 ns, as does any other run that falls short.
+OSCILLATOR_STOPS = (2e-9, 3e-9)
+SLOWEST_BAND = 15
 SETTLE = 0.3e-9
 EDGE = 20 * PS
 NEAR_STEPS = [0, 20, -20, 30, -30, 40, -40]
 LONG_STEPS = [200, 400]
 FAR = 2.2
+# One step each side of the clip edge, just outside the guard, tests the clip flag where it turns.
+CLIP_OFFSETS = (-5, 5)
 EDGE_BANDS = (0, 15)
 GUARD = 4 * PS
 NETS = ["ref", "fb", "up", "dn", "up_trk", "dn_trk", "clip", "near"]
@@ -149,8 +158,61 @@ def simulate_steps(phases, name, bias, point, tvco):
     return pm.step_table(waves, VDD / 2, period, first=len(warmup))
 
 
+def ring_frequency(band, vctrl, name):
+    """Frequency of the loaded oscillator of niara.oscillator, from its edges after 1 ns."""
+    stops = OSCILLATOR_STOPS[-1:] if band == SLOWEST_BAND else OSCILLATOR_STOPS
+    for stop in stops:
+        run(oscillator_deck(HEADER, NETLIST, band, vctrl, stop, f"{name}.txt"), HERE, name)
+        waves = read_wrdata(HERE / f"{name}.txt", ("vco",))
+        try:
+            return vco_frequency(waves, VDD, after=1e-9)
+        except SimulationError:
+            if stop == stops[-1]:
+                raise
+            print(f"pfd: {name} made too few edges in {stop * 1e9:.0f} ns, running it longer", flush=True)
+
+
+def lock_point():
+    """Band and control voltage for TARGET, and the frequency there, as niara.oscillator.lock_point finds them.
+
+    The bands are searched by their period, which is close to linear in the code, in place of a
+    bisection, and the last secant run gives the frequency at the lock point.
+    """
+    low, high = 0.15, VDD - 0.15
+    middle = 0.5 * (low + high)
+    found = {}
+
+    # find the bands around the target at mid-window
+    for _ in range(16):
+        probes = pm.band_probes(found, TARGET)
+        if not probes:
+            break
+        for band in probes:
+            found[band] = ring_frequency(band, middle, f"osc_band{band}")
+            print(f"band {band:2d}: {found[band] / 1e9:.4f} GHz at {middle:.3f} V", flush=True)
+    else:
+        raise SimulationError("the band search did not converge")
+    band = min(pm.bracket(found, TARGET), key=lambda code: abs(found[code] - TARGET))
+
+    # refine by secant on the loaded oscillator
+    points = [(middle, found[band])]
+    slope = TARGET / 1.0
+    vctrl = middle + (TARGET - points[0][1]) / slope
+    for step in range(6):
+        vctrl = float(np.clip(vctrl, low, high))
+        frequency = ring_frequency(band, vctrl, f"osc_refine{step}")
+        points.append((vctrl, frequency))
+        print(f"band {band}: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz", flush=True)
+        if abs(frequency / TARGET - 1) < 2e-4:
+            return Point(band, vctrl), frequency
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        slope = (f1 - f0) / (v1 - v0)
+        vctrl += (TARGET - frequency) / slope
+    raise SimulationError("the lock point search did not converge")
+
+
 def ring_period(point, name):
-    frequency = oscillator_frequency(HERE, HEADER, NETLIST, VDD, point.band, point.vctrl, name)
+    frequency = ring_frequency(point.band, point.vctrl, name)
     print(f"pfd: band {point.band} at {point.vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz", flush=True)
     return 1 / frequency
 
@@ -174,15 +236,18 @@ def main():
 
     # find the 6.0 GHz lock point of the loaded oscillator
     try:
-        point = Point(*lock_point(HERE, HEADER, NETLIST, VDD, TARGET)[:2])
-    except SimulationError as error:
+        point, frequency = lock_point()
+    except (SimulationError, ValueError) as error:
         raise SimulationError(f"no {TARGET / 1e9:.1f} GHz lock point at corner {CORNER}: {error}") from None
-    tvco = ring_period(point, "osc_lock")
+    print(f"pfd: band {point.band} at {point.vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz", flush=True)
+    tvco = 1 / frequency
     clock.lap("lock point")
 
     # Send the long steps that the feedback leads before those that the reference leads, so that no
     # long pulse of the other sign follows while the chain recovers.
-    long_steps = [p * PS for p in LONG_STEPS] + [FAR * tvco]
+    long_steps = [p * PS for p in LONG_STEPS]
+    if max(long_steps) < 2.0 * tvco:
+        long_steps.append(FAR * tvco)
     coarse = [p * PS for p in NEAR_STEPS] + [-p for p in long_steps] + long_steps
     steps = simulate_steps(coarse, "coarse", bias, point, tvco)
     t_rst = pm.reset_delay(steps)
@@ -194,7 +259,7 @@ def main():
     offset = pm.gate_delay(steps, 250 * PS)
     near_edges = [sign * (found + k * 2.5 * PS) for sign, found in ((1, reach.up), (-1, reach.dn)) for k in (1, 2, 3)]
     clip_edges = [sign * (window[side] + offset[side] - t_rst + k * PS)
-                  for side, sign in ((1, -1), (0, 1)) for k in (-9, -5, 5, 9)]
+                  for side, sign in ((1, -1), (0, 1)) for k in CLIP_OFFSETS]
     fine = near_edges + clip_edges
     steps += simulate_steps(fine, "fine", bias, point, tvco)
     clock.lap("fine steps")
