@@ -23,8 +23,8 @@ PS = 1e-12
 TARGET = 6.0e9
 # The reference period is nine VCO periods, at least 1.5 ns, in place of the 4 ns of the loop.
 # The chain is back at rest before the next edge after the longest step, and every flag has
-# settled well before the falling reference edge. A 1 ns period moves the clipped width by up to
-# 0.8 ps at tt, because the chain has not fully recovered from the step before.
+# settled well before the falling reference edge. A 1 ns period moved the clipped width by up to
+# 0.8 ps at tt, because the step before still acts after 1 ns.
 PERIODS_PER_CYCLE = 9
 SHORTEST_CYCLE = 1.5e-9
 # The oscillator runs 2 ns and is measured from 1 ns on. The slowest band can make fewer than
