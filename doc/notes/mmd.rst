@@ -133,12 +133,13 @@ previous cycle, and the count is the number of input edges between two rising
 edges of ``out`` (``niara/mmd_measure.py``). Power is the divider's supply
 alone over one output cycle at 6 GHz and ratio 24. A last run at 2 GHz and
 ratio 28, below the slowest band, checks that the TSPC nodes hold through the
-longest clock phases.
+longest clock phases. It counts the first output cycle after the two start-up
+cycles.
 
 The runs at the test frequency limit the step to 1/25 of the input period,
-or 5 ps at most, and the 6 and 2 GHz runs to 2 ps. If ngspice stops with
-"Timestep too small", the run is repeated with the next tighter limit (2 ps,
-then 1 ps), and the log names the limit used.
+or 5 ps at most, the 6 GHz run to 2 ps and the 2 GHz run to 4 ps. If ngspice
+stops with "Timestep too small", the run is repeated with the next tighter
+limit (2 ps, then 1 ps), and the log names the limit used.
 
 ======================  ===========================================================
 Figure                  Meaning
@@ -184,6 +185,63 @@ the 193 ns run it replaces. At ff the ratio run stalled at a 3.2 ps limit and
 ran again at 2 ps (456 s), which makes ff the longest corner. Each run shared
 the machine with at most one other divider or pump bench run and with other
 work, so ``run_s`` is an upper bound for the bench alone.
+
+Bench sizing
+------------
+
+The bench was sized to what its rows read, so that it fits CI on fewer cores.
+Three runs were cut:
+
+* The 2 GHz run counts one output cycle of 28 after the two start-up cycles
+  (it counted two) and stops about three input periods after the end of
+  that cycle, so it simulates 22.5 ns in place of 38 ns. Every output cycle
+  starts from the same end-of-cycle state, and within one 14 ns cycle every
+  cell passes through its longest clock phases, so the second cycle only
+  repeated the state sequence of the first.
+* The 2 GHz run limits the step to 4 ps (it used 2 ps). At 2 GHz this is
+  still 125 steps an input period, and only the count is read from it.
+* The start run stops after 30 input periods (it ran 44), which still shows
+  the first interval of 13 after the start-up intervals of 6 and 8. The power
+  run stops three input periods after its counted cycle (41 periods, it ran
+  44).
+
+The ratio run and the 6 GHz power run were left as they were. Together they
+take about three quarters of the bench. The ratio run already holds every
+ratio once, and its two modulator runs are the modulator part of row
+``mmd_ratio_errors``. Its step limit can't be raised. With the same deck at
+tt, a 5 ps limit stopped with "Timestep too small" at 0.69 ns and an 8 ps
+limit at 0.21 ns, both on node ``sr``. In the stalled decks the trap rule
+rings from step to step on that node, the gate capacitance behind the 200 ohm
+source (20 to 120 uV about the settled level), and the Newton iteration fails
+there. Gear integration at 3.96 ps gave a ``delay_ps`` of 72.54 ps over the
+five cycles it reached against 71.41 ps, and stalled at 12.4 ns. The 6 GHz run
+stays at 2 ps, because it once stalled at ff with 2.5 ps. The KLU solver gave
+the same time points but no CPU time gain that showed through the load on
+the machine, so the decks keep the default solver.
+
+The sized bench printed the same figures as before at tt, digit for digit,
+and the same figures at ss and ff as the last CI run of those corners. Each
+column below is one run of ``/usr/bin/time signoff sim signoff/niara.toml mmd
+--corner CORNER -j 1``, before the sizing (tt) and after it (tt, ss, ff),
+with other simulations sharing the 8 cores. The run rows are the seconds that
+the bench prints. Identical decks took up to 10 % more or less time from one
+run to the next under that load, and short decks more.
+
+==================  ==========  ==========  ==========  ==========
+Run                 tt before   tt after    ss after    ff after
+==================  ==========  ==========  ==========  ==========
+oscillator, start   34 s        30 s        24 s        33 s
+ratio run           257 s       235 s       263 s       381 s
+power run           39 s        29 s        38 s        27 s
+2 GHz run           148 s       41 s        51 s        102 s
+bench, user + sys   476 s       334 s       373 s       542 s
+bench, wall         480 s       338 s       378 s       545 s
+==================  ==========  ==========  ==========  ==========
+
+At ff both the ratio run and the 2 GHz run stalled at their first limit
+(3.2 ps at 14.6 ns, 4 ps at 2.9 ns) and ran again at 2 ps, so ff remains the
+longest corner. The last CI run printed ``run_s`` of 462 s at ss and 633 s at
+ff for the bench before the sizing.
 
 Design failures
 ---------------
