@@ -95,11 +95,19 @@ The stimulus is built as follows:
 - ``clk_en`` comes from a PWL source with 25 ps edges through 1 kΩ and a 2-fin inverter,
 - ``out`` is loaded by 20 fF.
 
-At each frequency the bench first bisects, in short runs of 18 steps, the time at which the
-first flop just captures a rising enable, and then a falling one. The gating run then applies
-48 toggles, each five periods plus 1/47 of a period after the last, so that rising and falling
-enables each sweep the whole period. Four more toggles sit at both ends of the two bisection
-brackets, which are narrower than 1 fs. The enable then stays high, and duty, delay and power
+At each frequency the bench first bisects, in short runs, the time at which the first flop
+just captures a rising enable, and then a falling one. Each search ends with a bracket of
+1/16384 of the period (15 fs at 4 GHz), finer than the 0.01 % to which ``min_phase_pct`` is
+printed. Both enables are probed in the third period, after the flops have flushed their
+power-up state. For a falling enable the enable first rises a quarter period in, so that the
+gate is already passing pulses at the decision, as it is in the gating run. The bench stops
+with an error if the gate is running at a rising decision or stopped at a falling one. The
+falling search starts from the 1/16 of a period after the rising decision and falls back to the
+whole period if the decision is not there.
+
+The gating run then applies 48 toggles, each three periods plus 1/47 of a period after the
+last, so that rising and falling enables each sweep the whole period. Four more toggles sit at
+both ends of the two bisection brackets. The enable then stays high, and duty, delay and power
 are taken over the last 12 periods.
 
 ``min_phase_pct`` is the shortest high or low phase at ``out``, measured at vdd/2 from one period
@@ -130,7 +138,7 @@ From ``signoff sim signoff/niara.toml buffer --corner CORNER`` for CORNER in tt,
 Corner min_phase_pct en_hold_ps en_setup_ps duty_pct delay_ps power_mw
 ====== ============= ========== =========== ======== ======== ========
 tt     49.74         32.9       48.0        50.25    41.2     0.092
-ss     49.44         44.0       36.2        49.49    56.7     0.080
+ss     49.43         44.0       36.2        49.49    56.7     0.080
 ff     49.29         25.5       39.2        50.56    31.0     0.107
 ====== ============= ========== =========== ======== ======== ========
 
@@ -159,7 +167,73 @@ falls by 11 ps and is the figure most sensitive to wire load.
 .. figure:: ../outbuf_gate.png
 
    ``clk_en`` toggled at the first flop's decision time, 6 GHz, tt. From the 6 GHz gating run of
-   ``signoff sim signoff/niara.toml buffer --corner tt``.
+   ``signoff sim signoff/niara.toml buffer --corner tt``, made with the earlier schedule of
+   toggles five periods apart (see Bench sizing).
+
+Bench sizing
+------------
+
+The bench was sized to use less CPU time without changing what it measures. The gating run
+now spaces its toggles three periods apart instead of five and holds the enable low for four
+periods before the first one instead of eight. A change of ``clk_en`` reaches ``en`` within
+two periods and the output then stays low for about three periods after each disable, so every
+stop is still counted. The probes start the enable in the third period instead of the fifth,
+the bisection takes 14 steps instead of 18, and the falling search starts from a sixteenth of a
+period. The maximum time step stays at 1 ps.
+
+The 18-step bracket (about 1 fs) was finer than the gating run can reproduce. In the 4 and
+6 GHz gating runs of the earlier bench at tt, both falling bracket toggles were captured at
+the same clock edge and the rising pair in reverse order, so the decision in the long run
+differs from that of the short probe runs by more than 1 fs. With the 14-step bracket of 1/16384 of the
+period, the rising pair at 6 GHz falls on both sides of the decision in the gating run at tt,
+and the other three pairs fall on one side of it, as all four did before.
+
+CPU time is user plus system time from ``/usr/bin/time`` around ``signoff sim
+signoff/niara.toml buffer --corner CORNER -j 1``. Other runs kept the load average of the
+eight cores between 3 and 10, and the same 4 GHz gating deck took 69 s in one run and 107 s in
+another, so the times below vary by some 30 %. The number of simulated clock periods, which sets
+most of the cost, fell by 45 % (from 508 to 278 a frequency, probes included).
+
+The tt times before are from the bench as it was, run the same way. The ss and ff times before
+are the wall times of those corners in the last CI run, which ran several benches at once.
+
+============ ================ =============== ================
+Corner       Before (s)       After, CPU (s)  After, wall (s)
+============ ================ =============== ================
+tt, first    562.6 (CPU)      331.2           339.2
+tt, second   484.6 (CPU)      342.1           361.0
+ss           572 (wall, CI)   226.9           230.4
+ff           683 (wall, CI)   360.6           367.6
+============ ================ =============== ================
+
+At tt the before and after runs were made in two pairs, each after the other. The first pair
+shows a cut of 41 % and the second, whose before run met a lighter load than its after run,
+a cut of 29 %.
+
+Every figure printed at tt is unchanged to its printed digits. At ss and ff, against the last CI
+run, ``min_phase_6g_pct`` at ss moved by 0.01 % and ``en_hold_ps``, ``en_setup_ps`` and their
+per-frequency forms by 0.01 ps, and nothing else moved. Each figure was allowed to move by its
+own resolution: 0.02 % of the period for the phase and duty figures (the spread of the nominally
+equal output phases within one run), 0.03 ps for ``en_hold_ps`` and ``en_setup_ps`` (the spread
+of the margins of equal ``en`` edges within one run) and one printed digit for ``delay_ps`` and
+``power_mw``, which repeat exactly from period to period. ``worst_at_ns`` marks which of many equal phases came out shortest and moves with
+the schedule.
+
+Bench failures met while sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``signoff sim signoff/niara.toml buffer --corner tt``, a falling enable probed two periods
+in, one period after the enable rose, was found 0.76 ps early (145.905 ps against 146.664 ps at
+4 GHz). The gate had not yet passed a pulse, and
+the running gate loads ``clk`` enough to move its falling edge. The enable now rises a quarter
+period in. With ``--corner ss``, a rising enable probed in the second period was found 0.81 ps
+late (145.752 ps against 144.940 ps at 4 GHz), because at ss the flops power up with ``q1`` and
+``q2`` high and the gate runs for the first period. Both directions are now probed in the third
+period, and the bench checks the state of ``en`` half a period before each decision.
+
+With ``--corner tt``, a maximum time step of 2 ps halved the number of time points but moved ``en_hold_4g_ps``
+by 0.23 ps, ``delay_4g_ps`` by 0.30 ps and ``min_phase_4g_pct`` by 0.02 %, so the 1 ps step
+was kept.
 
 Design failures
 ---------------
