@@ -116,7 +116,7 @@ def captured(env, freq, when, rising, vdd):
 
     # The running gate loads clk and moves the decision by 0.8 ps, so the gate must pass
     # pulses at a falling decision and be stopped at a rising one, as in the gating run.
-    # The flops power up in any state, which takes until the second period to flush.
+    # The flops power up in any state and are flushed by the end of the second period.
     en = np.interp((PROBE + 0.5) * period, wave["time"], wave["v(xgate.en)"])
     if (en > vdd / 2) == rising:
         sys.exit(f"buffer: gate {'running' if rising else 'stopped'} at the decision "
