@@ -140,14 +140,17 @@ and then runs four detector decks at a corner:
 
 #. The ``bias`` and ``ring_bias`` leaves from a supply ramp, for that
    corner's ``vbp`` and ``vbn_ring``.
-#. The 6.0 GHz lock point of the loaded oscillator, from
-   ``niara.oscillator.lock_point`` as in the loop bench, then T_vco there.
+#. The 6.0 GHz lock point of the loaded oscillator, found as
+   ``niara.oscillator.lock_point`` finds it for the loop bench: the pair of
+   bands around 6.0 GHz at mid-window, the nearer of the two, then a secant
+   on ``vctrl`` to within 2e-4. T_vco is taken from the last secant run.
    A corner where no band reaches 6.0 GHz fails the bench with a message
    that names the corner.
-#. The detector over coarse phase steps: 0, ±20, ±30, ±40, ±200, ±400 ps and
-   ±2.2 T_vco.
+#. The detector over coarse phase steps: 0, ±20, ±30, ±40, ±200 and
+   ±400 ps. Steps of ±2.2 T_vco are added only where 400 ps is less than
+   2 T_vco, which is never the case at 6.0 GHz.
 #. Fine steps at 2.5, 5 and 7.5 ps past the last near cycle on each side,
-   and at ±5 and ±9 ps around the phase whose pulse equals Δt.
+   and at ±5 ps around the phase whose pulse equals Δt.
 #. T_vco and two far steps in bands 0 and 15 at the lock ``vctrl``, for the
    clip point at the band ends.
 
@@ -248,21 +251,90 @@ steps around the clip edge, with the 4 ps guard of the bench.
 Bench time
 ~~~~~~~~~~
 
-The bench prints the time of each part. In the runs above, with other
-simulations sharing the machine, it took 12.4, 13.1 and 11.8 minutes at tt, ss
-and ff, almost all of it simulator CPU time.
+The bench prints the wall and simulator CPU time of each part. Run with
+``signoff sim signoff/niara.toml pfd --corner CORNER -j 1 --out
+build/work/size-pfd-after-2`` (``-ss`` and ``-ff`` appended to the folder
+for those corners) on commit b075f07 (ff on 8c2f621, which changes only a
+comment), with other simulations sharing the machine, the parts took these
+seconds of simulator CPU time. The whole runs took 623, 677 and 678 s of CPU
+time and 629, 685 and 696 s of wall time at tt, ss and ff.
 
-==================  ===========  =========================================
-Part                Seconds      Note
-==================  ===========  =========================================
-bias                1            1.2 µs at a 1 ns step
-lock point          124 to 128   eight or nine 3 ns runs of the oscillator
-coarse steps        209 to 215   14 cycles of 1.5 ns
-fine steps          223 to 253   15 cycles of 1.5 ns
-band ends           143 to 196   two oscillator runs and two decks of 3 cycles
-==================  ===========  =========================================
+============  ===  ===  ===  ====================================================
+Part          tt   ss   ff   Note
+============  ===  ===  ===  ====================================================
+bias          0    0    0    1.2 µs at a 1 ns step
+lock point    83   62   69   six or seven oscillator runs of 2 ns (band 15: 3 ns)
+coarse steps  224  223  233  12 cycles of 1.5 ns
+fine steps    153  196  190  11 cycles of 1.5 ns
+band ends     159  191  180  two oscillator runs and two decks of 3 cycles
+whole bench   618  672  672
+============  ===  ===  ===  ====================================================
 
 The budget in ``signoff/parts/pfd.toml`` is 45 minutes.
+
+Bench sizing
+~~~~~~~~~~~~
+
+The bench runs only the cycles and oscillator runs that its rows need. Run
+at tt with ``/usr/bin/time -f "%U user %S sys %e wall" signoff sim
+signoff/niara.toml pfd --corner tt -j 1 --out build/work/size-pfd-before``
+on commit 9f6cd7d, it took 862 s of CPU time (user and system) and 867 s of
+wall time, with other simulations sharing the machine. The same command into ``build/work/size-pfd-after-2`` on commit
+b075f07 took 623 s of CPU time and 629 s of wall time, 28 % less. These parts
+were cut:
+
+- The band search of the lock point. The period of the loaded ring grows
+  almost linearly with the band code, so the bench interpolates the period
+  between the bands it knows in place of bisecting. It runs three or four
+  bands at mid-window in place of six (tt, ss and ff of the last CI run). The
+  pair around 6.0 GHz, the choice of the nearer band and the secant are those
+  of ``niara.oscillator.lock_point``.
+- The separate T_vco run at the lock point, which repeated the deck of the
+  last secant run. T_vco now comes from that run.
+- One third of every oscillator run. The runs stop at 2 ns in place of 3 ns
+  and are measured from 1 ns on, as before. On the oscillator waveforms of
+  the run before, the frequency from the edges up to 2 ns differs from that
+  up to 3 ns by at most 3e-5, against the 2e-4 to which the secant
+  converges. Band 15 runs 3 ns, because it can make fewer than four edges by
+  2 ns.
+- The ±2.2 T_vco steps of the coarse deck. At 6.0 GHz they lie between the
+  ±200 and ±400 ps steps, and the ±400 ps steps are already beyond the
+  2 T_vco from which the clipped width is taken.
+- The ±9 ps steps around the clip edge. The ±5 ps steps, just outside the
+  4 ps guard, test ``clip`` on both sides of the point where it turns.
+
+The figures moved by no more than their resolution. For pulse widths and
+the quantities made from them this is taken as 0.1 ps, and for
+``dt_skew_ps`` as the spread between the two clipped cycles of one side in
+the runs before (0.08 ps at tt, 0.2 ps at ff). For ``vctrl_v`` and
+``tvco_ps`` it is the window of ±2e-4 of 6.0 GHz in which the secant stops
+(±0.033 ps of T_vco), and for ``w_lock_ps`` the 2.5 ps step. At tt every
+figure printed the same digits as before except these.
+
+=============  ======  =====  ===========================================
+Figure         Before  After  Reason
+=============  ======  =====  ===========================================
+dt_skew_ps     2.024   1.958  one clipped cycle a side in place of two
+cycles         27      21     six steps fewer
+=============  ======  =====  ===========================================
+
+At ss and ff (the same command, with ``--corner ss`` into
+``build/work/size-pfd-after-2-ss`` on commit b075f07 and ``--corner ff``
+into ``build/work/size-pfd-after-2-ff`` on commit 8c2f621) every row is met,
+and the figures are compared with the last CI run. At ss only
+``dt_skew_ps`` (2.736 to 2.725 ps) and ``cycles`` changed. At ff the secant
+stopped one run later, because the second run gave 2.03e-4 in place of
+1.97e-4 above 6.0 GHz, so ``vctrl_v`` fell by 0.11 mV (0.3775 to 0.3774 V)
+and ``tvco_ps`` rose by 0.034 ps (166.6 to 166.7 ps), both inside the window
+of the secant. ``dt_skew_ps`` moved from 1.531 to 1.402 ps, within the
+0.2 ps spread of the clipped cycles at ff, and Δt, the clip points and
+W_lock printed the same digits. The ngspice runs of the bench wrote 26 %,
+27 % and 24 % fewer time points in total at tt, ss and ff than before (the
+run before at tt, the CI run at ss and ff), which measures the cut without
+the load of the machine.
+
+Two larger cuts were tried and left out, because they change what the bench
+measures (design notes 16 and 17).
 
 Device count
 ------------
@@ -383,3 +455,17 @@ Each failure below was met during the design, with its cause and its fix.
    search contains ``mmd_inbuf``, ``outbuf`` and ``clkgate``, which were
    missing from the bench's cell list, so ngspice stopped on an unknown
    subcircuit. They are listed now.
+#. **Detector decks at a longer step.** With the step limit of the coarse
+   deck raised from 1 ps to 2, 3, 4 or 5 ps (the tt deck of the bench, run by
+   hand), ngspice stopped with "Timestep too small" between 0.37 and 9.8 ns,
+   at a step of 1.25e-12 times the limit. Gear integration, ``trtol=1`` and
+   ``itl4=50`` stop as well, and with ``vbn_ring`` held by a source the run
+   stops on ``refr`` in place of ``vbn_ring``. Once a step fails to
+   converge, none of the retries at an eighth of the step converges down to
+   the minimum step. The detector decks keep the 1 ps limit.
+#. **Shorter reference cycle.** A cycle of six VCO periods, at least 1 ns,
+   with the reference high for 0.75 ns as before, made the tt bench 24 %
+   cheaper. The clipped widths grew by 0.45 to 0.78 ps and the full pulses
+   moved by up to 0.1 ps, because the step before still acts after 1 ns
+   (``build/work/size-pfd-after-1``, the tt command of Bench sizing). The
+   cycle stays at nine VCO periods, at least 1.5 ns.
