@@ -164,12 +164,6 @@ ss     49.81         55.3       25.3        49.87    64.0     0.085
 The shortest phase moves by less than 0.4 % of the period. The setup margin at ss and 6 GHz
 falls by 11 ps and is the figure most sensitive to wire load.
 
-.. figure:: ../outbuf_gate.png
-
-   ``clk_en`` toggled at the first flop's decision time, 6 GHz, tt. From the 6 GHz gating run of
-   ``signoff sim signoff/niara.toml buffer --corner tt``, made with the earlier schedule of
-   toggles five periods apart (see Bench sizing).
-
 Bench sizing
 ------------
 

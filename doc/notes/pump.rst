@@ -263,10 +263,8 @@ from ``signoff sim signoff/niara.toml pump --corner CORNER -j 1`` with the acqui
 
 The current follows the bias, so it is 15 % higher at ss, and it falls by about 10 %
 towards the bottom of the window, where the down source and its switch share 0.15 V.
-Up and down fall together, as the plot shows. The worst 1 ns mismatch is at the top of the
+Up and down fall together. The worst 1 ns mismatch is at the top of the
 window at ss, where the up source and the matching amplifier run short of headroom.
-
-.. image:: ../pump_currents.png
 
 .. list-table:: Preset and bias benches
    :header-rows: 1
