@@ -28,11 +28,11 @@ PHASE_STEP = 50e-12
 EDGE = 20e-12
 SETTLE_LIMIT = 20e-12
 START_ERROR_LIMIT = 0.1
-WORKERS = int(os.environ.get("NIARA_LOOP_WORKERS", "3"))
+WORKERS = int(os.environ.get("NIARA_LOOP_WORKERS", str(min(3, os.cpu_count() or 1))))
 
 # settling run
 SETTLE_CYCLES = 36
-SETTLE_STEPS = ("5p", "2p", "1p")
+SETTLE_STEP = "3p"
 TABLE_OFFSETS = (-0.2, -0.12, -0.06, -0.03, 0.03, 0.06, 0.12, 0.2)
 
 # lock run on the whole transistor deck
@@ -83,11 +83,14 @@ def compile_logic(folder, name, sources, **parameters):
 
 def reference_source(edges, stop):
     """PWL reference whose rising edges cross mid-swing at the given times."""
-    points = ["0 0"]
+    corners = [(0.0, "0")]
     for edge in edges:
-        points += [f"{edge - EDGE / 2:.6e} 0", f"{edge + EDGE / 2:.6e} {{vdd}}",
-                   f"{edge + T_REF / 2 - EDGE / 2:.6e} {{vdd}}", f"{edge + T_REF / 2 + EDGE / 2:.6e} 0"]
-    points.append(f"{stop:.6e} 0")
+        corners += [(edge - EDGE / 2, "0"), (edge + EDGE / 2, "{vdd}"),
+                    (edge + T_REF / 2 - EDGE / 2, "{vdd}"), (edge + T_REF / 2 + EDGE / 2, "0")]
+    # ngspice warns of a PWL whose times do not increase, so no corner lies at or past the stop time
+    corners = [corner for corner in corners if corner[0] < stop]
+    level = corners[-1][1]
+    points = [f"{time:.6e} {value}" for time, value in corners] + [f"{stop:.6e} {level}"]
     return "vref ref_src 0 pwl(" + " ".join(points) + ")"
 
 
@@ -194,6 +197,12 @@ def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behaviour
     probes = "v(ref) v(div_clk) v(vctrl) v(acq_en) v(trk_en) v(lock) v(preset_l) v(biaspd_l) v(lor)"
     if not behavioural:
         probes += " v(xip.vco_p) v(clk_out) i(vip)"
+    else:
+        # At ff the settling run stopped with "Timestep too small" on a reference edge, at some edge
+        # for nearly every step limit and solver option tried. A 1 TOhm shunt on every node (0.4 pA
+        # at the control voltage, against 25 pA of pump leakage), 10 pA and 10 uV absolute
+        # tolerances and a 3 ps step limit run through at every corner.
+        lines.append(".option rshunt=1e12 abstol=1e-11 vntol=1e-5")
     lines += [
         ".option method=gear",
         f".tran 1p {stop:.6e} 0 {behavioural['step'] if behavioural else '2p'}",
@@ -254,8 +263,9 @@ vhigh high 0 {{vdd}}
 
 OPERATING_POINT = "op\nprint all"
 
-# The PFD has no operating point at ff, so it settles from zero with its bias held instead.
-SETTLE = "set filetype=ascii\ntran 1p 4n 3.99n uic\nwrite {raw}"
+# The PFD has no operating point at ff, so it settles from zero with its bias held instead. The step
+# limit is given, because with a start time ngspice limits the step to a fiftieth of the saved span.
+SETTLE = "set filetype=ascii\ntran 1p 4n 3.99n 2p uic\nwrite {raw}"
 
 # The divider's dynamic nodes need a shunt to ground to converge, which the pumps do not want.
 REST_PARTS = (
@@ -394,29 +404,9 @@ def watched_low(waves, vdd, after, names):
             raise spice.SimulationError(f"the logic raised {name} during the run")
 
 
-# ngspice can stall on a step it rejects, or back up behind a time the co-simulated logic has
-# already reached ("time reversal"); a smaller step limit takes another path through the same circuit.
-SETTLE_RETRY = ("Timestep too small", "time reversal")
-
-
-def settle_simulate(folder, name, fit, text):
-    """Run a settling deck at the first step limit that runs through, from the largest down."""
-    for step in SETTLE_STEPS:
-        fit["step"] = step
-        try:
-            return simulate(folder, name, text(), COLUMNS)
-        except spice.SimulationError:
-            log = Path(folder) / f"{name}.log"
-            reason = log.read_text(errors="replace") if log.exists() else ""
-            stalled = [cause for cause in SETTLE_RETRY if cause in reason]
-            if not stalled or step == SETTLE_STEPS[-1]:
-                raise
-            print(f"{name}: {stalled[0]} at a {step} step limit, run again smaller", flush=True)
-
-
 def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table, delay, sources):
     """Behavioural oscillator and divider around the transistor core: flag and settle cycles."""
-    fit = {"table": table, "step": SETTLE_STEPS[0]}
+    fit = {"table": table, "step": SETTLE_STEP}
     start = table_frequency(table, vctrl)
     start_error = 100 * (start / F_TARGET - 1)
     print(f"settling run: start {start / 1e9:.5f} GHz from the fitted table, {start_error:+.4f} %", flush=True)
@@ -429,8 +419,8 @@ def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table
                           MODEL_DIVIDER=1, DIVIDER_DELAY=delay_ps)
     probe = 1.0e-9
     stop = probe + 2 * N / F_TARGET
-    waves, log, seconds, points = settle_simulate(folder, "settle_probe", fit, lambda: deck(
-        header, netlist, band, vctrl, rest_on, stop, "settle_probe.txt", image, [probe], behavioural=fit))
+    waves, log, seconds, points = simulate(folder, "settle_probe", deck(
+        header, netlist, band, vctrl, rest_on, stop, "settle_probe.txt", image, [probe], behavioural=fit), COLUMNS)
     divider = loop_measure.crossings(waves["time"], waves["div"], vdd / 2)
     reference = loop_measure.crossings(waves["time"], waves["ref"], vdd / 2)
     if divider.size == 0 or reference.size == 0:
@@ -444,9 +434,9 @@ def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table
     stop = first + (SETTLE_CYCLES + 0.5) * T_REF
     image = compile_logic(folder, "logic_settle", sources, NI=N, MANUAL_BAND=band, ENABLE=1, MODEL_DIVIDER=1,
                           DIVIDER_DELAY=delay_ps)
-    waves, log, seconds, points = settle_simulate(folder, "settle", fit, lambda: deck(
+    waves, log, seconds, points = simulate(folder, "settle", deck(
         header, netlist, band, vctrl, rest_on, stop, "settle.txt", image, reference_edges(first, SETTLE_CYCLES),
-        behavioural=fit))
+        behavioural=fit), COLUMNS)
     boot = boot_state(log, band)
     return {"waves": waves, "seconds": seconds, "points": points, "boot": boot, "start_error": start_error,
             "step": fit["step"]}

@@ -281,19 +281,44 @@ Settling run stalls with the one-leaf acquisition pump
   at 4.03 ns, next to a singular matrix at the internal node of the
   acquisition pump's dummy switch. The ss corner ran through. Rerun by hand,
   the tt deck stopped at the same time again and, at a 2 ps limit, with
-  "Timestep too small" at 27.9 ns; the ff probe ran through at 2 ps. The analog top went back to the four copies, which had
-  run through at tt and ss at 5 ps, until the leaf's dummy switch is mended.
-  The bench also runs a settling deck again at a 2 ps, then a 1 ps, step
-  limit when either message ends it, and prints the limit it used
-  (``settle_step_ps``).
+  "Timestep too small" at 27.9 ns; the ff probe ran through at 2 ps. The
+  analog top went back to the four copies, which had run through at tt and
+  ss at 5 ps, until the leaf's dummy switch is mended.
 
 Settling run stalls at ff
   With the four pump copies, the settling run at ff stopped with "Timestep
-  too small" at a 5 ps limit (39.9 ns), at 2 ps, and at 1 ps (59.9 ns,
-  "trouble with node vpd#branch", the bench's source behind the bias
-  power-down driver), in the CI run of commit f69439f. The same corner's
-  lock run, on the whole transistor deck, ran through. The cause is not
-  found yet, and the ff loop rows stand in ``signoff/pending``.
+  too small" at a 5 ps limit (39.9 ns), at 2 ps, and at 1 ps (59.9 ns), in
+  the CI run of commit f69439f. Every stop fell on a reference edge with the
+  divider edge a few picoseconds away, and ngspice cut the step from a few
+  picoseconds down to 1e-23 s without converging ("cause unrecorded"). The
+  lock run on the whole transistor deck ran through. On that run's ff deck,
+  run by hand to 62 ns at a 5 ps limit, Gear stopped at the same instant
+  with ``minbreak`` of 1e-16, with a relative tolerance of 2e-3, with a
+  low-pass filter on the behavioural oscillator's control input, and with
+  either clock bridge changed, and Gear of first order stopped at 47.9 ns.
+  Trapezoidal integration, KLU, a 4 ps limit, a 1 TOhm node shunt, a gmin of
+  1e-10 and wider absolute tolerances each ran through that span. On the
+  deck that the present bench writes at ff, which differs only in the PFD's
+  rest values and the last corner of the reference source, Gear at 5 ps with
+  the shunt and the wider tolerances, with KLU, with a gmin of 1e-9 or 1e-10,
+  or with the flag bridges changed or removed all stopped at the same edge
+  (39.93 ns), trapezoidal integration stopped at 7.98 ns, and a 4 ps limit at
+  103.9 ns. The shunt with 10 pA and 10 µV absolute tolerances at a 3 ps
+  limit ran the full 150 ns. The settling deck now uses those settings. The
+  stop moves with small numerical changes and has no cause found yet in the
+  circuit, so it may come back at another corner or on another machine.
+  Note that the PFD bench meets the same stops at step limits of 2 ps and
+  more (PFD notes). The bench no longer reruns a stalled deck at a smaller
+  limit, because ``signoff`` voids a run whose output names an ngspice
+  error, so a rerun could not give a figure.
+
+Rest point of the PFD at a 0.2 ps step
+  The PFD's rest point comes from 4 ns of transient saved from 3.99 ns.
+  With a start time and no step limit, ngspice limits the step to a
+  fiftieth of the saved span, 0.2 ps, so each of the loop bench's three PFD
+  settles took 200 to 240 s at tt. With a 2 ps limit one takes 14 s, and the
+  rest values move by at most 6.6 mV, on an internal node of the clip
+  register (ff, by hand).
 
 Logic image not found under a capital letter
   Runs in a folder whose path held a capital letter loaded no logic, because
