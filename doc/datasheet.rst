@@ -269,19 +269,28 @@ The power is that of the IP's own supply over the last four reference
 cycles, in track. It excludes the logic, which is simulated in Verilog, and
 the bench's drivers.
 
-The single transistor run of the former bench (``make loop-full`` keeps it)
-gave these figures in the CI run of commit bccfc21, with the former logic
-top, which released its reset 0.5 ns into the run, and the lock count
-preloaded with 8.
+The single transistor run (``make loop-full CORNER=tt``, and ss and ff) is
+kept outside CI. It is the whole analog top in transistors for 32 reference
+cycles from the locked control voltage with a 50 ps phase error, the logic in
+acquire from the first edge and the lock count preloaded with 8. It was run
+with the bench as it stands in commit a4c0d26 (the full run's decks do not
+depend on the settling run's settings changed there) and gave these
+figures. Its rows that need
+the lock run (corrections of the wrong sign, divider periods) and the model
+(agreement) are not printed, so the make target ends with an error after the
+figures.
 
 =========================================  ========  ========  ========  =========
 Figure                                     tt        ss        ff        Limit
 =========================================  ========  ========  ========  =========
-Start frequency error (%)                  +0.004    -0.013    -0.035    0.1
-Cycles to the lock flag                    25        25        25        40
-Cycles to 8-cycle mean below 20 ps         12        16        11        40
-Shortest output phase across the switch    46.7 %    47.6 %    45.4 %    40 %
-IP supply power in lock (mW)               1.67      1.41      2.23      40 (tt)
+Start frequency error (%)                  -0.0017   -0.0084   -0.0097   0.1
+Cycles to the lock flag                    23        27        22        40
+Cycles to 8-cycle mean below 20 ps         10        13        9         40
+Shortest output phase across the switch    46.7 %    47.6 %    45.5 %    40 %
+IP supply power in lock (mW)               1.67      1.43      2.23      40 (tt)
+Points, ms a point                         63,784,   65,287,   67,422,
+                                           50.6      48.8      51.6
+Bench time (minutes)                       62.6      62.0      62.7
 =========================================  ========  ========  ========  =========
 
 .. image:: loop_lock.png
