@@ -28,7 +28,7 @@ PHASE_STEP = 50e-12
 EDGE = 20e-12
 SETTLE_LIMIT = 20e-12
 START_ERROR_LIMIT = 0.1
-WORKERS = int(os.environ.get("NIARA_LOOP_WORKERS", str(min(3, os.cpu_count() or 1))))
+WORKERS = int(os.environ.get("NIARA_LOOP_WORKERS", str(min(3, len(os.sched_getaffinity(0))))))
 
 # settling run
 SETTLE_CYCLES = 36
