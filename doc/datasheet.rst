@@ -239,31 +239,33 @@ the bench's own oscillator and divider runs, and starts with a 50 ps phase
 error. The lock run is ten reference cycles on the whole analog top in
 transistors, started in lock with the lock count preloaded with 14, through
 the acquisition-to-tracking switch and a 20 ps reference step at the
-seventh edge. The figures are from the CI run of commit f69439f. At ff the
-settling run stopped with "Timestep too small" at 5, 2 and 1 ps step limits
-(at 39.9 ns and 59.9 ns of the run for 5 and 1 ps), so the bench printed no
-figure there; the lock run at ff ran through. The ff loop rows stand in
-``signoff/pending``.
+seventh edge. The figures are from the CI run of commit fd65b78.
 
 =========================================  ========  ========  ========  =========  ========
 Figure                                     tt        ss        ff        Limit      Run
 =========================================  ========  ========  ========  =========  ========
 Lock band                                  4         1         9
-Start frequency error (%)                  -0.0001   -0.0058   –         0.1        settling
-Cycles to the lock flag                    24        26        –         40         settling
-Cycles to 8-cycle mean below 20 ps         10        13        –         40         settling
-Settling step limit (ps)                   5         5         –                    settling
-Start frequency error (%)                  -0.0017   -0.0084   –         0.1        lock
-Divider periods not of 24 cycles           0         0         –         0          lock
-Corrections of the wrong sign              0         0         –         0          lock
-Shortest output phase across the switch    46.7 %    47.6 %    –         40 %       lock
-IP supply power in lock (mW)               1.76      1.43      –         40 (tt)    lock
-Points, ms a point (settling)              32,890,   31,784,   –
-                                           23.8      24.9
-Points, ms a point (lock)                  19,472,   21,045,   –
-                                           53.2      51.1
-Bench time under CI load (minutes)         33.3      34.0      –
+Start frequency error (%)                  -0.0001   -0.0058   +0.0198   0.1        settling
+Cycles to the lock flag                    23        27        22        40         settling
+Cycles to 8-cycle mean below 20 ps         10        13        9         40         settling
+Settling step limit (ps)                   3         3         3                    settling
+Start frequency error (%)                  -0.0017   -0.0084   -0.0097   0.1        lock
+Divider periods not of 24 cycles           0         0         0         0          lock
+Corrections of the wrong sign              0         0         0         0          lock
+Shortest output phase across the switch    46.7 %    47.6 %    45.5 %    40 %       lock
+IP supply power in lock (mW)               1.76      1.43      2.28      40 (tt)    lock
+Points, ms a point (settling)              51,566,   50,929,   52,456,
+                                           23.2      23.8      23.3
+Points, ms a point (lock)                  19,472,   21,045,   20,577,
+                                           50.8      51.3      59.4
+Bench time under CI load (minutes)         28.8      28.9      28.3
 =========================================  ========  ========  ========  =========  ========
+
+In track the phase error at ff drifts from -4 ps to -13 ps over the last
+twelve cycles of the settling run, and the lock run recovers from its 20 ps
+step by about 1 ps a cycle, against 0.5 to 0.9 ps at tt and ss. Both stay
+well inside the lock window. The tracking bandwidth at each corner waits for
+the model (the bandwidth row is pending).
 
 The power is that of the IP's own supply over the last four reference
 cycles, in track. It excludes the logic, which is simulated in Verilog, and
@@ -295,21 +297,21 @@ Bench time (minutes)                       62.6      62.0      62.7
 
 .. image:: loop_lock.png
 
-The plot is the settling run at tt (``signoff sim signoff/niara.toml loop
---corner tt`` on commit 86b18b3, with the same settling figures as above).
+The plot is the settling run at tt from the CI run of commit fd65b78
+(``tools/plot_lock.py`` on its ``settle.txt``).
 
 Block figures
 -------------
 
-Each figure is from the CI run of commit f69439f, bench as given.
+Each figure is from the CI run of commit fd65b78, bench as given.
 
 =====================================================  =========  =========  =========
 Figure (bench)                                         tt         ss         ff
 =====================================================  =========  =========  =========
-Lowest frequency (GHz) (vco)                           2.80       2.03       3.51
-Highest frequency (GHz) (vco)                          9.20       7.06       11.34
-Worst band seam (%) (vco)                              24.4       9.07       44.9
-K_vco at 6.0 GHz (GHz/V) (vco)                         6.72       3.20       11.87
+Lowest frequency (GHz) (vco)                           2.80       2.03       3.50
+Highest frequency (GHz) (vco)                          9.19       7.06       11.33
+Worst band seam (%) (vco)                              24.5       9.11       45.0
+K_vco at 6.0 GHz (GHz/V) (vco)                         6.73       3.21       11.89
 Oscillator power at 6.0 GHz (mW) (vco)                 1.08       0.73       1.54
 Tracking pump up (µA) (pump)                           25.5       29.2       25.4
 Tracking pump down (µA) (pump)                         25.6       29.3       25.5
@@ -321,11 +323,11 @@ Acquisition leaf leakage parked (nA) (pump)            0.10       4.52       0.1
 Preset settle to 5 mV (µs) (preset)                    0.33       0.48       0.23
 Bias start-up (µs) (bias)                              0.19       0.18       0.15
 vpreset shift at 100 µA (mV) (bias)                    1.66       3.83       0.90
-T_vco at the lock point (ps) (pfd)                     166.7      166.7      166.6  
-Reset delay t_rst (ps) (pfd)                           35.7       48.0       27.8   
-Δt (ps) (pfd)                                          295.6      306.4      287.9  
-Clip point Δt - t_rst over T_vco (pfd)                 1.560      1.551      1.561  
-W_lock (ps) (pfd)                                      30         30         32.5   
+T_vco at the lock point (ps) (pfd)                     166.7      166.7      166.7
+Reset delay t_rst (ps) (pfd)                           35.7       48.0       27.8
+Δt (ps) (pfd)                                          295.6      306.4      287.9
+Clip point Δt - t_rst over T_vco (pfd)                 1.560      1.551      1.561
+W_lock (ps) (pfd)                                      30         30         32.5
 Divider test frequency, band 0 top + 10 % (GHz) (mmd)  10.11      7.75       12.50
 Divider ratio errors, 13 to 28 (mmd)                   0          0          0
 Divider clock-to-out (ps) (mmd)                        71.4       95.8       54.8

@@ -193,7 +193,10 @@ is not built yet and stands in ``signoff/pending``.
        ``make loop-full``.
      - Built: the ``loop`` bench runs the settling run and the ten-cycle
        lock run side by side at every corner, and each figure names its
-       run. ``make loop-full`` keeps the single 32-cycle run.
+       run; in the CI run of commit fd65b78 it met every loop row at tt,
+       ss and ff in 28 to 29 minutes a corner. ``make loop-full`` keeps
+       the single 32-cycle run, whose figures at three corners are in the
+       datasheet.
    * - FL-4
      - The clip point in phase error is Δt - t_rst, because the tracking
        pulse of an error e is e + t_rst wide. The PFD gave 1.13, 1.02 and
@@ -258,8 +261,10 @@ is not built yet and stands in ``signoff/pending``.
      - Built: the divider bench runs each ratio once with the ratio
        changing every cycle (170 s for the ratio run at tt against 1,472 s),
        the PFD bench runs cycles of nine oscillator periods, and the loop
-       runs in two forms. Every bench has a budget of at least twice its
-       time in the CI run that the README names.
+       runs in two forms. The oscillator, buffer, divider and PFD benches
+       were then sized again (28 to 66 % less CPU time at tt, notes of each
+       block), and the CI run of commit fd65b78 took 37.6 minutes on 8
+       cores. Every bench has a budget of over twice its time in that run.
    * - FL-10
      - The buffer bench drives the output stage from pulse sources, whose
        duty cycle (50.3 % at tt) is not the ring's (53.2 % at tt in the
