@@ -114,7 +114,9 @@ logic testbenches run inside it as the `logic` bench. The CI run above took
 37.6 minutes on 8 cores and 235 CPU-minutes. The longest benches under that
 load were the loop (29 minutes a corner), the PFD (11 to 13), the divider
 (7 to 11) and the buffer (6 to 8); each bench's budget in `signoff/parts/`
-is over twice its longest corner in that run. TWO_CORE_RESULT
+is over twice its longest corner in that run.
+Whether CI lands on a 2-core machine inside its 120 minutes is not yet shown
+by a run, and stands in `signoff/pending` (`ci_two_cores`).
 
 `make loop-full CORNER=tt` (or ss, ff) runs the single 32-cycle transistor
 loop at one corner outside CI, in about an hour. The datasheet gives its
