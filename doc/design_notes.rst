@@ -142,6 +142,12 @@ Time and size
   The run at ss (the same command with ``--corner ss``, the same bench
   code) took 25.4 minutes, partly beside the tt run.
 
+  With the settling run at a 3 ps limit (commit a4c0d26, the three corners
+  run side by side with ``signoff sim signoff/niara.toml loop --corner C
+  -j 1``), the bench took 19.5, 19.5 and 18.8 minutes at tt, ss and ff and
+  about 35 CPU-minutes at each. The settling run took 51,566, 50,929 and
+  52,456 points in 664, 673 and 659 s, and the lock run 724, 742 and 801 s.
+
   ==========================  ========  ========  ============================
   Figure                      tt        ss        Run
   ==========================  ========  ========  ============================
@@ -271,7 +277,8 @@ Settling run stopped at a PFD edge
   a 10 ps limit at the first divider edge (4.07 ns). Trapezoidal
   integration at 10 ps stopped at 4.0 ns. A 2 ps limit ran through but took
   4547 points for the 9 ns probe, against 1987 at a 5 ps limit, which also
-  ran through. The settling run uses Gear at a 5 ps limit.
+  ran through. The settling run used Gear at a 5 ps limit until it stalled
+  at ff (below).
 
 Settling run stalls with the one-leaf acquisition pump
   With the four pump copies replaced by ``chargepump_acq``, the CI run of
