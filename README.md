@@ -115,8 +115,11 @@ logic testbenches run inside it as the `logic` bench. The CI run above took
 load were the loop (29 minutes a corner), the PFD (11 to 13), the divider
 (7 to 11) and the buffer (6 to 8); each bench's budget in `signoff/parts/`
 is over twice its longest corner in that run.
-Whether CI lands on a 2-core machine inside its 120 minutes is not yet shown
-by a run, and stands in `signoff/pending` (`ci_two_cores`).
+A fresh clone of commit abad286 (the same benches, the loop bench's worker
+count taken from the cores the process may use) ran `.ci/run` limited to two
+cores (`taskset -c 0,1`) in 115.1 minutes, exit 0 and `SIGNOFF OPEN`, inside
+CI's 120 minutes by under five. That thin margin stands in `signoff/pending`
+(`ci_two_cores`).
 
 `make loop-full CORNER=tt` (or ss, ff) runs the single 32-cycle transistor
 loop at one corner outside CI, in about an hour. The datasheet gives its
