@@ -1,0 +1,213 @@
+"""Tests of the loop model"""
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import linalg, signal
+
+from niara import model
+
+ROOT = Path(__file__).resolve().parents[1]
+VOLTAGES = [0.15, 0.25, 0.35, 0.45, 0.55]
+BAND4 = [4.78e9, 5.13e9, 5.795e9, 6.43e9, 6.805e9]
+
+
+def typed_fit(**changes):
+    """A fit typed from the tt figures of the loop and pump benches (band 4 rows scaled for bands 0 and 15)."""
+    values = dict(corner="tt", vdd=0.7, f_ref=250e6,
+                  bands={0: (VOLTAGES, [1.3555 * f for f in BAND4]), 15: (VOLTAGES, [0.578 * f for f in BAND4]),
+                         4: (VOLTAGES, BAND4)},
+                  pump_vctrl=[0.15, 0.55], pump_up=[25.5e-6, 25.5e-6], pump_dn=[25.5e-6, 25.5e-6], leakage=0.0,
+                  r=1.5e3, c1=100e-12, c2=6e-12, t_rst=35.7e-12, delta_t=295.6e-12, w_lock=30e-12,
+                  divider_delay=68.3e-12, vpreset=0.35)
+    values.update(changes)
+    return model.LoopFit(**values)
+
+
+def test_filter_matches_state_space():
+    print("constant current into R-C1-C2 against the matrix exponential")
+    r, c1, c2, current, span = 1.5e3, 100e-12, 6e-12, 30e-6, 7e-9
+    a = np.array([[-1 / (r * c2), 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
+    b = np.array([1 / c2, 0.0])
+    start = np.array([0.30, 0.32])
+    augmented = np.zeros((3, 3))
+    augmented[:2, :2] = a
+    augmented[:2, 2] = b * current
+    expected = (linalg.expm(augmented * span) @ np.append(start, 1.0))[:2]
+    found = model.Filter(r, c1, c2).step(start[0], start[1], current, span)
+    assert np.allclose(found, expected, rtol=0, atol=1e-9)
+
+    # the integral of vctrl against a fine sum of the closed form
+    times = np.linspace(0, span, 20001)
+    samples = [model.Filter(r, c1, c2).vctrl_at(start[0], start[1], current, t) for t in times]
+    assert model.Filter(r, c1, c2).area(start[0], start[1], current, span) == pytest.approx(
+        np.trapezoid(samples, times), rel=1e-7)
+
+
+def test_divider_edge_after_ratio_periods():
+    print("divider edge after exactly 24 periods with the pumps off")
+    fit = typed_fit()
+    vctrl = 0.40
+    frequency = fit.frequency(4, vctrl)
+    loop = model.Loop(fit, vctrl, vctrl, 4, [1e-6], ratio=24)
+    kind, when = loop.next_edge()
+    assert kind == "div"
+    assert when == pytest.approx(24 / frequency + fit.divider_delay, abs=1e-15)
+
+    # the new ratio takes effect from the next period
+    loop.set_controls(ratio=20)
+    _, second = loop.next_edge()
+    _, third = loop.next_edge()
+    assert second - when == pytest.approx(24 / frequency, abs=1e-15)
+    assert third - second == pytest.approx(20 / frequency, abs=1e-15)
+
+
+def test_zero_error_stays_zero():
+    print("zero phase error at the lock point stays zero")
+    fit = typed_fit()
+    vctrl = fit.lock_vctrl(4, 6e9)
+    run = model.cycles(fit, 4, vctrl, 60, 24, dither=False, acq=True, trk=True, start_error=0.0)
+    assert np.max(np.abs(run["errors"])) < 0.01e-12
+
+
+def test_sign_of_correction():
+    print("a reference that leads pulls the divider edge in, one that lags pushes it out")
+    fit = typed_fit()
+    vctrl = fit.lock_vctrl(4, 6e9)
+    for error in (20e-12, -20e-12):
+        run = model.cycles(fit, 4, vctrl, 6, 24, dither=False, trk=True, start_error=error)
+        moves = np.diff(run["errors"])
+        assert np.all(np.sign(moves) == -np.sign(error))
+
+
+def test_settling_follows_linear_poles():
+    print("a 20 ps error settles as the linear loop's step response")
+    fit = typed_fit()
+    vctrl = fit.lock_vctrl(4, 6e9)
+    step = 20e-12
+    run = model.cycles(fit, 4, vctrl, 60, 24, dither=False, trk=True, start_error=step)
+    up, dn = fit.pump(vctrl)
+    gain = (up + dn) / 2 * fit.gain(4, vctrl) / 24
+    tau = fit.r * fit.c1 * fit.c2 / (fit.c1 + fit.c2)
+    total = fit.c1 + fit.c2
+    # e/step = 1/(1 + G), G = I K_vco (1 + s R C1) / (N s^2 C (1 + s tau)), the charge averaged over T_ref
+    numerator = [total * tau, total, 0, 0]
+    denominator = [total * tau, total, gain * fit.r * fit.c1, gain]
+    times = np.arange(60) / fit.f_ref
+    _, response = signal.step((numerator, denominator), T=times)
+    difference = np.max(np.abs(run["errors"] - step * response))
+    print(f"largest difference {1e12 * difference:.2f} ps")
+    assert difference < 0.1 * step
+
+    # twice the pump would not pass
+    doubled = model.cycles(typed_fit(pump_up=[51e-6, 51e-6], pump_dn=[51e-6, 51e-6]), 4, vctrl, 60, 24,
+                           dither=False, trk=True, start_error=step)
+    assert np.max(np.abs(doubled["errors"] - step * response)) > 0.2 * step
+
+
+def test_crossover_known_answer():
+    print("crossover of a loop whose zero and pole lie far from it: I R K_vco / (2 pi N)")
+    fit = typed_fit(c1=10e-9, c2=0.2e-12)
+    vctrl = fit.lock_vctrl(4, 6e9)
+    analysis = model.linear(fit, 4, vctrl, 24)
+    expected = 25.5e-6 * fit.r * fit.gain(4, vctrl) / (2 * math.pi * 24)
+    assert analysis.crossover_hz == pytest.approx(expected, rel=0.02)
+    assert 80 < analysis.phase_margin_deg < 90
+    halved = model.linear(fit, 4, vctrl, 24, gain=0.5)
+    assert halved.crossover_hz == pytest.approx(expected / 2, rel=0.02)
+
+
+def test_bandwidth_is_closed_loop_3db():
+    print("bandwidth: closed-loop -3 dB, above the crossover for a loop with some peaking")
+    fit = typed_fit()
+    vctrl = fit.lock_vctrl(4, 6e9)
+    analysis = model.linear(fit, 4, vctrl, 24)
+    index = np.searchsorted(analysis.frequencies, analysis.bandwidth_hz)
+    assert abs(analysis.closed_loop[index]) == pytest.approx(1 / math.sqrt(2), abs=0.01)
+    assert analysis.bandwidth_hz > analysis.crossover_hz
+    assert 40 < analysis.phase_margin_deg < 70
+
+
+def test_iid_mash_known_answers():
+    print("clipped i.i.d. MASH 1-1-1: floor at c = 0.836, none unclipped, gain at c = 0.5")
+    errors = model.iid_mash_error(2 ** 22, seed=7)
+    floor = model.folded_floor(errors, 0.836)
+    print(f"floor {floor:.5f} T_vco^2 a cycle")
+    assert abs(10 * math.log10(floor / 0.0101)) < 1.0
+    assert model.folded_floor(errors, 3.0) < 1e-3 * 0.0101
+    assert model.clip_gain(errors, 0.5) == pytest.approx(0.479, abs=0.005)
+    assert model.clip_gain(errors, 2.01) == 1.0
+
+
+def test_mash_error_range():
+    print("the modulator's error stays within 2 periods and its mean ratio is N.F")
+    ratios = model.Mash111(20, 1024, dither=False).ratios(65536 + 2)
+    assert ratios.min() >= 17 and ratios.max() <= 24
+    assert np.mean(ratios[2:65538]) == pytest.approx(20 + 1024 / 65536, abs=1e-4)
+    assert np.max(np.abs(model.mash_error(ratios, 20, 1024))) <= 2.0 + 1e-9
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_mash_matches_rtl(tmp_path):
+    print("Python MASH 1-1-1 against rtl/mash111.sv in Icarus, every output")
+    cases = [(24, 1, 0), (20, 1024, 1), (16, 65535, 1), (23, 12345, 0), (18, 32768, 1)]
+    count = 3000
+    bench = tmp_path / "mash_compare.sv"
+    lines = ["`timescale 1ps/1ps", "module mash_compare;",
+             "logic clk = 0, rst_n = 0, enable = 0, freeze = 0, dither_en = 0;",
+             "logic [15:0] frac = 0; logic [4:0] ni = 0; logic signed [3:0] y; logic [4:0] ratio; logic large_error;",
+             "mash111 dut (.clk, .rst_n, .enable, .freeze, .dither_en, .frac, .ni, .y, .ratio, .\\large (large_error));",
+             "always #2000 clk = ~clk;", "initial begin"]
+    for ni, frac, dither in cases:
+        lines += [f"rst_n = 0; enable = 0; ni = {ni}; frac = {frac}; dither_en = {dither};",
+                  "#1000 rst_n = 1; @(negedge clk); enable = 1;",
+                  f"repeat ({count}) begin @(posedge clk); #1 $display(\"ratio %0d\", ratio); end",
+                  "@(negedge clk);"]
+    lines += ["$finish;", "end", "endmodule"]
+    bench.write_text("\n".join(lines) + "\n")
+    image = tmp_path / "mash.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(bench), str(ROOT / "rtl" / "mash111.sv")],
+                   check=True)
+    printed = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+    rtl = np.array([int(line.split()[1]) for line in printed.splitlines() if line.startswith("ratio ")])
+    assert rtl.size == count * len(cases)
+    for index, (ni, frac, dither) in enumerate(cases):
+        python = model.Mash111(ni, frac, bool(dither)).ratios(count + 1)[1:]
+        assert np.array_equal(python, rtl[index * count:(index + 1) * count]), (ni, frac, dither)
+
+
+def test_fit_json_round_trip():
+    print("a fit survives JSON and a garbled one fails")
+    fit = typed_fit(pump_codes={3: 0.5})
+    again = model.LoopFit.from_json(fit.to_json())
+    assert again.frequency(9, 0.4) == pytest.approx(fit.frequency(9, 0.4))
+    assert again.pump_scale(3) == 0.5
+    with pytest.raises(model.ModelError):
+        model.LoopFit.from_json(fit.to_json()[:-20])
+    broken = fit.to_json().replace('"t_rst"', '"t_reset"')
+    with pytest.raises(model.ModelError):
+        model.LoopFit.from_json(broken)
+    with pytest.raises(model.ModelError):
+        typed_fit(delta_t=20e-12)
+    with pytest.raises(model.ModelError):
+        typed_fit(bands={4: ([0.2, 0.3], [6e9, 5e9])})
+
+
+def test_band_interpolation_in_code():
+    print("a band without a row takes its period between the rows by code")
+    fit = typed_fit()
+    period = 1 / fit.frequency(4, 0.35) + 2 / 11 * (1 / fit.frequency(15, 0.35) - 1 / fit.frequency(4, 0.35))
+    assert fit.frequency(6, 0.35) == pytest.approx(1 / period)
+    assert fit.frequency(4, 0.35) == pytest.approx(5.795e9)
+
+    # a local row moves its band onto the measured points
+    local = typed_fit(bands={0: (VOLTAGES, [1.3555 * f for f in BAND4]), 15: (VOLTAGES, [0.578 * f for f in BAND4]),
+                             9: ([0.39, 0.41], [5.0e9, 5.1e9])})
+    assert local.frequency(9, 0.39) == pytest.approx(5.0e9)
+    assert local.frequency(9, 0.41) == pytest.approx(5.1e9)
+    assert local.gain(9, 0.40) == pytest.approx(5e9, rel=0.05)
+    assert fit.frequency(3, 0.35) > fit.frequency(4, 0.35) > fit.frequency(5, 0.35)
