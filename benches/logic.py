@@ -11,15 +11,41 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from niara import logic_measure  # noqa: E402
+from niara import coldstart, logic_measure  # noqa: E402
 
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 BANDS = ROOT / "tests" / "cases" / "vco_bands_tt.csv"
+MODEL_FIT = ROOT / "tests" / "cases" / "model_tt.json"
 COMPILE_SECONDS = 300
 RUN_SECONDS = 600
 RESET_BENCH = "niara_reset_tb"
 TOP_BENCH = "niara_logic_tb"
+HOLD_CYCLES = 10000
+F_ONE = 65536
+
+# closed-loop cases against the model with the typed tt parameter set
+MODEL_CASES = [
+    {"name": "hold_20_1_64", "kind": "fractional_hold", "ni": 20, "frac": F_ONE // 64, "dither": True,
+     "hold_cycles": HOLD_CYCLES},
+    {"name": "hold_16_1_256", "kind": "fractional_hold", "ni": 16, "frac": F_ONE // 256, "dither": True,
+     "hold_cycles": HOLD_CYCLES},
+    {"name": "hold_23_255_256", "kind": "fractional_hold", "ni": 23, "frac": F_ONE * 255 // 256, "dither": True,
+     "hold_cycles": HOLD_CYCLES},
+    {"name": "hold_20_1_4_no_dither", "kind": "fractional_hold", "ni": 20, "frac": F_ONE // 4,
+     "hold_cycles": HOLD_CYCLES},
+    {"name": "hold_20_3_4_no_dither", "kind": "fractional_hold", "ni": 20, "frac": F_ONE * 3 // 4,
+     "hold_cycles": HOLD_CYCLES},
+    {"name": "step_0p5_percent", "kind": "frequency_step", "ni": 20, "frac": F_ONE // 64, "dither": True,
+     "step": 0.005, "drop_cycles": 64},
+    {"name": "cal_fail_short_band_table", "kind": "cold_start", "ni": 24, "frac": 0, "expect": "cal_fail",
+     "band_edge": {"band": 0, "hz": 6.0e9 / 1.1, "vctrl": "vdd"}},
+    {"name": "reference_gap_in_lock", "kind": "reference_gap", "ni": 20, "frac": F_ONE // 64, "dither": True,
+     "gap_periods": 12},
+    {"name": "retune_16_to_24", "kind": "retune", "ni": 16, "frac": 0, "retune_ni": 24,
+     "relock_cycles": 5000},
+    {"name": "cold_start_20_1_64", "kind": "cold_start", "ni": 20, "frac": F_ONE // 64, "dither": True},
+]
 
 
 def folder():
@@ -71,6 +97,23 @@ def bench(source, sources, work, seconds=RUN_SECONDS):
     return count, output
 
 
+def model_cases(work):
+    """Run the closed-loop cases; returns (failures, loss-of-reference latencies)."""
+    try:
+        fit = coldstart.typed_fit(MODEL_FIT)
+        results = coldstart.run_cases(fit, work, MODEL_CASES,
+                                      report=lambda line: print(f"model {line}", flush=True), keep_going=True)
+    except Exception as error:
+        print(f"model cases: could not run ({error})", flush=True)
+        for case in MODEL_CASES:
+            print(f"model {case['name']}: FAIL: not run", flush=True)
+        return len(MODEL_CASES), []
+    failed = sum(1 for result in results if not result["passed"])
+    latencies = [result["lor_periods"] for result in results if "lor_periods" in result]
+    print(f"model cases: {failed} of {len(results)} failed", flush=True)
+    return failed, latencies
+
+
 def main():
     work = folder()
     work.mkdir(parents=True, exist_ok=True)
@@ -96,6 +139,11 @@ def main():
         count, outputs[name] = bench(BENCHES / f"{name}.sv", sources, work)
         total += count
 
+    # close the logic around the model
+    print(f"model cases: {len(MODEL_CASES)} against {MODEL_FIT.relative_to(ROOT)}", flush=True)
+    failed, latencies = model_cases(work / "cocotb")
+    total += failed
+
     # read the two figures
     missing = []
     figures = {}
@@ -108,7 +156,7 @@ def main():
     # take the worst loss-of-reference latency of any bench that times it
     # The detector's own bench sweeps divider rates down to 120 MHz, below any the top bench reaches.
     if "lor_periods" in figures:
-        latencies = [figures["lor_periods"]]
+        latencies = [figures["lor_periods"]] + latencies
         for bench_name, text in outputs.items():
             if bench_name != TOP_BENCH and "lor_periods =" in text:
                 latencies.append(logic_measure.figure(text, "lor_periods"))

@@ -42,9 +42,11 @@ def corner_cases(corner):
     return cases
 
 
-def band_scale(fit, band, hz):
-    """Factor that puts an end band's far edge on hz: band 0's top or band 15's bottom of the window."""
-    volts = fit.vdd - 0.15 if band == 0 else 0.15
+def band_scale(fit, band, hz, volts=None):
+    """Factor that puts an end band's far edge on hz: band 0's top or band 15's bottom of the window,
+    or the band's frequency at a given control voltage."""
+    if volts is None:
+        volts = fit.vdd - 0.15 if band == 0 else 0.15
     return hz / float(fit.frequency(band, volts))
 
 
@@ -55,7 +57,10 @@ def scaled_fit(fit, case):
     edge = case.get("band_edge")
     if not edge:
         return fit
-    factor = band_scale(fit, int(edge["band"]), float(edge["hz"]))
+    volts = edge.get("vctrl")
+    if volts == "vdd":
+        volts = fit.vdd
+    factor = band_scale(fit, int(edge["band"]), float(edge["hz"]), volts)
     data = json.loads(fit.to_json())
     for row in data["bands"].values():
         row[1] = [frequency * factor for frequency in row[1]]
@@ -113,7 +118,7 @@ def run_case(runner, fit, folder, case):
             sys.path.insert(0, path)
     try:
         runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, build_dir=folder / "cocotb_build",
-                    test_dir=folder, extra_env=environment, results_xml=f"{name}.results.xml",
+                    test_dir=folder, extra_env=environment, results_xml=str(folder.resolve() / f"{name}.results.xml"),
                     log_file=log)
     except (SystemExit, Exception) as error:
         raise ColdStartError(f"{name}: the simulation failed ({error}), see {log}") from None
@@ -125,15 +130,22 @@ def run_case(runner, fit, folder, case):
     return result
 
 
-def run_cases(fit, folder, cases, report=print, rtl=RTL):
-    """Run cases against one fit; each result is printed as it comes."""
+def run_cases(fit, folder, cases, report=print, rtl=RTL, keep_going=False):
+    """Run cases against one fit; each result is printed as it comes. With keep_going, a case that
+    cannot run is returned as failed, else it raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     runner = build(folder, rtl)
     results = []
     for case in cases:
         begun = time.time()
-        result = run_case(runner, fit, folder, dict(case, cycle_limit=case.get("cycle_limit", cycle_limit(case))))
+        try:
+            result = run_case(runner, fit, folder, dict(case, cycle_limit=case.get("cycle_limit", cycle_limit(case))))
+        except ColdStartError as error:
+            if not keep_going:
+                raise
+            result = {"name": case["name"], "passed": False, "reason": str(error), "error": "not run",
+                      "ref_cycles": 0}
         result["seconds"] = time.time() - begun
         report(describe(result))
         results.append(result)
@@ -141,8 +153,11 @@ def run_cases(fit, folder, cases, report=print, rtl=RTL):
 
 
 def cycle_limit(case):
+    """Reference cycles after which a case is stopped undecided: a cold start with both acquire
+    timeouts, then whatever the case runs after lock."""
     limit_us = float(case.get("lock_limit_us", LOCK_LIMIT_US))
-    return int(limit_us * 250) + 2 * ACQUIRE_TIMEOUT + 1000
+    after = sum(int(case.get(key, 0)) for key in ("hold_cycles", "relock_cycles", "gap_periods"))
+    return int(limit_us * 250) + 2 * ACQUIRE_TIMEOUT + 1000 + after
 
 
 def describe(result):
@@ -180,9 +195,16 @@ def cold_start(fit, folder, cases, report=print):
 
 
 def slowest_lock(results):
-    """Slowest lock time over the cases that must lock, in microseconds."""
-    times = [result["lock_us"] for result in results if "lock_us" in result]
-    expected = [result for result in results if result.get("expect", "lock") == "lock"]
-    if not times or len(times) < len(expected):
-        raise ColdStartError("a lock case has no lock time")
+    """Slowest lock time over the cases that must lock, in microseconds. A late lock is returned for
+    the limit to judge; a lock case without a lock time, or a cal_fail case that failed, raises."""
+    times = []
+    for result in results:
+        if result.get("expect", "lock") == "lock":
+            if "lock_us" not in result:
+                raise ColdStartError(f"{result['name']} has no lock time: {result.get('reason', '')}")
+            times.append(result["lock_us"])
+        elif not result["passed"]:
+            raise ColdStartError(f"{result['name']}: {result['reason']}")
+    if not times:
+        raise ColdStartError("no case that must lock")
     return max(times)

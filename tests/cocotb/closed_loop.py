@@ -147,6 +147,7 @@ class Harness:
         self.steps = []
         self.counting = None
         self.verdict = {}
+        self.trace = [] if case.get("trace") else None
 
     def push(self, time, kind, value=None):
         heapq.heappush(self.heap, (time, self.sequence, kind, value))
@@ -218,6 +219,9 @@ class Harness:
                 self.watch_search()
             for watcher in list(self.watchers):
                 watcher(self)
+            if self.trace is not None:
+                self.trace.append((self.now, self.loop.last_error, self.loop.vctrl, self.outputs.get("mode"),
+                                   self.outputs.get("lock"), self.outputs.get("acq_en"), self.outputs.get("band")))
 
     def fire(self, time, kind, value):
         dut = self.dut
@@ -452,7 +456,8 @@ async def retune(harness, case):
     """Write a new NI in track; clk_en stays low through preset and search, lock comes back."""
     await cold_start(harness, case)
     verdict = harness.verdict
-    await hold_lock(harness, case, int(case.get("settle_cycles", 256)))
+    await harness.run_cycles(int(case.get("settle_cycles", 256)))
+    await harness.run_until(lambda h: h.output("lock"), ACQUIRE_TIMEOUT, "track before the write")
     harness.apb.write(FREQ, int(case["retune_ni"]))
     written = harness.now
     gated = {"bad": []}
@@ -517,6 +522,8 @@ async def run_case(dut):
     result.update(expect=case.get("expect", "lock"), events_us=harness.times_us(), steps=harness.steps, ref_cycles=harness.ref_cycles,
                   div_edges=harness.div_edges, cpu_seconds=clock.process_time() - begun,
                   cal_fail=bool(harness.output("cal_fail")))
+    if harness.trace is not None:
+        result["trace"] = harness.trace
     Path(os.environ["NIARA_RESULT"]).write_text(json.dumps(result, indent=1))
     dut._log.info("%s: %s %s", case["name"], "PASS" if result["passed"] else "FAIL", result["reason"])
 

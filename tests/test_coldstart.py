@@ -1,0 +1,173 @@
+# Cold starts and closed-loop cases under cocotb
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+from niara import coldstart
+from niara.model import LoopFit, ModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+TYPED = ROOT / "tests" / "cases" / "model_tt.json"
+
+
+@pytest.fixture(scope="module")
+def fit():
+    return coldstart.typed_fit(TYPED)
+
+
+def result(name, lock_us=None, passed=True, expect="lock"):
+    entry = {"name": name, "passed": passed, "reason": "" if passed else "late", "expect": expect,
+             "ref_cycles": 100, "seconds": 1.0}
+    if lock_us is not None:
+        entry["lock_us"] = lock_us
+    return entry
+
+
+# typed parameter set
+def test_typed_set_loads(fit):
+    print("typed tt set: band 0 top", fit.frequency(0, 0.55))
+    assert fit.corner == "tt"
+    assert fit.frequency(0, 0.55) == pytest.approx(9.1962e9)
+    assert fit.frequency(15, 0.15) == pytest.approx(2.7979e9)
+
+
+def test_typed_set_without_source_fails(tmp_path):
+    data = json.loads(TYPED.read_text())
+    del data["source"]
+    path = tmp_path / "bare.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.typed_fit(path)
+
+
+def test_garbled_typed_set_fails(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text(TYPED.read_text().replace('"r": 1500.0', '"r": "fifteen hundred"'))
+    with pytest.raises(ModelError):
+        coldstart.typed_fit(path)
+
+
+# band table scaling
+def test_band_scale_puts_band_0_top_on_target(fit):
+    factor = coldstart.band_scale(fit, 0, 6.0e9)
+    print("band 0 scale for 6 GHz:", factor)
+    assert factor == pytest.approx(6.0e9 / 9.1962e9)
+
+
+def test_band_scale_uses_band_15_bottom(fit):
+    assert coldstart.band_scale(fit, 15, 4.0e9) == pytest.approx(4.0e9 / 2.7979e9)
+
+
+def test_scaled_fit_moves_every_band(fit):
+    case = {"band_edge": {"band": 0, "hz": 6.0e9}}
+    scaled = coldstart.scaled_fit(fit, case)
+    assert isinstance(scaled, LoopFit)
+    assert scaled.frequency(0, 0.55) == pytest.approx(6.0e9)
+    ratio = scaled.frequency(9, 0.35) / fit.frequency(9, 0.35)
+    assert ratio == pytest.approx(6.0e9 / 9.1962e9)
+    assert coldstart.scaled_fit(fit, {}) is fit
+
+
+def test_scaled_fit_at_vdd(fit):
+    scaled = coldstart.scaled_fit(fit, {"band_edge": {"band": 0, "hz": 5.0e9, "vctrl": "vdd"}})
+    assert scaled.frequency(0, fit.vdd) == pytest.approx(5.0e9)
+    assert scaled.frequency(0, 0.55) < 5.0e9
+
+
+# corner cases
+def test_corner_cases_add_end_bands_at_ss_and_ff():
+    names = {corner: [case["name"] for case in coldstart.corner_cases(corner)] for corner in ("tt", "ss", "ff")}
+    print(names)
+    assert len(names["tt"]) == 3
+    assert len(names["ss"]) == 5 and len(names["ff"]) == 5
+    ss = coldstart.corner_cases("ss")
+    assert [case.get("expect", "lock") for case in ss].count("cal_fail") == 1
+    short = [case for case in ss if case.get("expect") == "cal_fail"][0]
+    assert short["band_edge"]["hz"] == pytest.approx(6.0e9 / 1.1)
+    long = [case for case in coldstart.corner_cases("ff") if case.get("expect") == "cal_fail"][0]
+    assert long["band_edge"]["hz"] == pytest.approx(4.4e9)
+
+
+# figures
+def test_slowest_lock_in_both_orders():
+    first = [result("a", 8.0), result("b", 11.5), result("c", expect="cal_fail")]
+    assert coldstart.slowest_lock(first) == 11.5
+    assert coldstart.slowest_lock(list(reversed(first))) == 11.5
+
+
+def test_slowest_lock_without_a_time_fails():
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.slowest_lock([result("a", 8.0), result("b")])
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.slowest_lock([])
+
+
+def test_slowest_lock_keeps_a_late_lock():
+    assert coldstart.slowest_lock([result("a", 8.0), result("b", 25.0, passed=False)]) == 25.0
+
+
+def test_slowest_lock_with_a_failed_cal_fail_case_fails():
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.slowest_lock([result("a", 8.0), result("b", passed=False, expect="cal_fail")])
+
+
+def test_timing_counts_from_reset_release():
+    entry = dict(result("a", 7.0), events_us={"reset_release": 0.01, "preset": 0.05, "ring_start": 0.21,
+                                              "preset_en": 0.25, "search": 2.75, "acquire": 7.2,
+                                              "lock": 7.71},
+                 steps=[{"band": 8, "start_us": 2.82, "end_us": 3.87, "count": 230}])
+    phases, steps = coldstart.timing(entry)
+    assert phases["preset"] == pytest.approx(0.24)
+    assert phases["search"] == pytest.approx(2.74)
+    assert phases["lock"] == pytest.approx(7.70)
+    assert steps[0]["start_us"] == pytest.approx(2.81) and steps[0]["count"] == 230
+
+
+def test_timing_without_reset_fails():
+    with pytest.raises(KeyError):
+        coldstart.timing(dict(result("a"), events_us={"lock": 7.0}, steps=[]))
+
+
+# runs under cocotb
+def test_short_case_end_to_end(fit, tmp_path):
+    case = {"name": "short", "kind": "short_run", "ni": 20, "frac": 0, "cycles": 300, "cycle_limit": 400}
+    results = coldstart.run_cases(fit, tmp_path, [case])
+    print(coldstart.describe(results[0]))
+    assert results[0]["passed"], results[0]["reason"]
+    assert results[0]["mode"] == "preset"
+    assert 300 < results[0]["ref_cycles"] < 320
+
+    # the ring runs at band 8 and vpreset from the bias start-up on, divided by 20
+    events = results[0]["events_us"]
+    end_us = 0.004 * results[0]["ref_cycles"]
+    expected = (end_us - events["ring_start"]) * 1e-6 * fit.frequency(8, fit.vpreset) / 20
+    print(f"divider edges {results[0]['div_edges']}, expected {expected:.1f}")
+    assert abs(results[0]["div_edges"] - expected) < 2
+
+
+def test_failing_case_is_reported(fit, tmp_path):
+    case = {"name": "never", "kind": "cold_start", "ni": 20, "frac": 0, "lock_limit_us": 1.0,
+            "cycle_limit": 600}
+    results = coldstart.run_cases(fit, tmp_path, [case])
+    print(coldstart.describe(results[0]))
+    assert not results[0]["passed"]
+    assert results[0]["error"] == "cycle limit"
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.cold_start(fit, tmp_path / "again", [case])
+
+
+def test_missing_cocotb_fails(fit, tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "cocotb_tools.runner", None)
+    case = {"name": "short", "kind": "short_run", "ni": 20, "frac": 0, "cycles": 100}
+    with pytest.raises(coldstart.ColdStartError, match="cocotb"):
+        coldstart.run_cases(fit, tmp_path, [case])
+
+
+def test_missing_result_fails(fit, tmp_path):
+    case = {"name": "unknown_kind", "kind": "no_such_kind", "ni": 20, "frac": 0, "cycle_limit": 100}
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.run_cases(fit, tmp_path, [case])
+    results = coldstart.run_cases(fit, tmp_path / "kept", [case], keep_going=True)
+    assert not results[0]["passed"] and results[0]["error"] == "not run"
