@@ -129,7 +129,8 @@ def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behaviour
 
     # logic
     outputs = ["d_r4", "d_r3", "d_r2", "d_r1", "d_r0", "d_b3", "d_b2", "d_b1", "d_b0", "d_preset", "d_acq",
-               "d_trk", "d_clken", "d_biaspd", "d_lock", "d_lor", "d_calfail", "d_model"]
+               "d_trk", "d_clken", "d_biaspd", "d_lock", "d_lor", "d_calfail", "d_model", "d_c3", "d_c2", "d_c1",
+               "d_c0", "d_high"]
     edge_pin = "d_vco" if behavioural else "d_div"
     lines += [
         "aclocks [ref] [d_ref] clock_adc",

@@ -9,11 +9,12 @@ module niara_logic_cosim #(
     parameter int LOCK_PRELOAD = 0,
     parameter int ENABLE       = 1,
     parameter int MODEL_DIVIDER = 0,
-    parameter int DIVIDER_DELAY = 0
+    parameter int DIVIDER_DELAY = 0,
+    parameter int PUMP_CODE    = -1
 ) (
     // ngspice ties the first node of a vector to its most significant bit
     input  logic [3:0]  pins_in,
-    output logic [17:0] pins_out
+    output logic [22:0] pins_out
 );
 
     localparam int BOOT_HALF   = 2;
@@ -29,10 +30,13 @@ module niara_logic_cosim #(
     logic [3:0]  band;
     logic [4:0]  ratio;
     logic preset_en, acq_en, trk_en, clk_en, bias_pd, lock, lor, cal_fail;
+    logic [3:0]  pump_code;
+    logic        preset_high;
     logic write_refused;
 
     assign {ref_pin, edge_pin, clip, near} = pins_in;
-    assign pins_out = {ratio, band, preset_en, acq_en, trk_en, clk_en, bias_pd, lock, lor, cal_fail, model_div};
+    assign pins_out = {ratio, band, preset_en, acq_en, trk_en, clk_en, bias_pd, lock, lor, cal_fail, model_div,
+                       pump_code, preset_high};
 
     // Run the register writes on a private boot clock that stands in for pclk, so the logic
     // is in acquire before the first reference edge. The divider domain needs the same clock
@@ -43,7 +47,8 @@ module niara_logic_cosim #(
     niara_logic logic_top (
         .ref_clk, .div_clk, .rst_n, .clip, .near,
         .paddr, .psel, .penable, .pwrite, .pwdata, .prdata, .pready, .pslverr,
-        .band, .ratio, .preset_en, .acq_en, .trk_en, .clk_en, .bias_pd, .lock, .lor, .cal_fail
+        .band, .ratio, .preset_en, .acq_en, .trk_en, .clk_en, .bias_pd, .lock, .lor, .cal_fail,
+        .pump_code, .preset_high
     );
 
     // write one register over APB
@@ -84,6 +89,8 @@ module niara_logic_cosim #(
         repeat (3) @(posedge boot_clk);
         apb_write(8'h04, {F[15:0], 11'd0, NI[4:0]});
         apb_write(8'h10, {23'd0, 1'b1, 4'd0, LOCK_PRELOAD[3:0]});
+        if (PUMP_CODE >= 0)
+            apb_write(8'h14, {23'd0, 1'b1, 4'd0, PUMP_CODE[3:0]});
         if (ENABLE)
             apb_write(8'h00, {24'd0, MANUAL_BAND[3:0], 1'b0, 1'b1, DITHER[0], 1'b1});
 
@@ -95,8 +102,8 @@ module niara_logic_cosim #(
         booting = 1'b0;
         if (write_refused)
             $display("niara_logic_cosim: a register write was refused");
-        $display("niara_logic_cosim: boot done at %0t ps, acq_en %b trk_en %b band %0d ratio %0d",
-                 $time, acq_en, trk_en, band, ratio);
+        $display("niara_logic_cosim: boot done at %0t ps, acq_en %b trk_en %b band %0d ratio %0d pump_code %0d",
+                 $time, acq_en, trk_en, band, ratio, pump_code);
     end
 
     // behavioural divider, settling run only

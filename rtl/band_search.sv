@@ -14,7 +14,8 @@ module band_search (
     output logic        busy,
     output logic        done,
     output logic        end_band,
-    output logic [10:0] last_count
+    output logic [10:0] last_count,
+    output logic [10:0] band_count
 );
 
     localparam int WINDOW   = 256;
@@ -105,6 +106,7 @@ module band_search (
             done       <= 1'b0;
             end_band   <= 1'b0;
             last_count <= '0;
+            band_count <= '0;
         end else begin
             done <= 1'b0;
 
@@ -179,19 +181,21 @@ module band_search (
                             if (fast)
                                 step <= CHOOSING;
                             else begin
-                                step     <= IDLE;
-                                busy     <= 1'b0;
-                                done     <= 1'b1;
-                                end_band <= 1'b1;
+                                step       <= IDLE;
+                                busy       <= 1'b0;
+                                done       <= 1'b1;
+                                end_band   <= 1'b1;
+                                band_count <= measured;
                             end
                         end else if (bit_index != 2'd0) begin
                             bit_index <= bit_index - 2'd1;
                             band      <= kept | (4'd1 << (bit_index - 2'd1));
                         end else if (kept == 4'd15) begin
-                            step     <= IDLE;
-                            busy     <= 1'b0;
-                            done     <= 1'b1;
-                            end_band <= 1'b1;
+                            step       <= IDLE;
+                            busy       <= 1'b0;
+                            done       <= 1'b1;
+                            end_band   <= 1'b1;
+                            band_count <= measured;
                         end else if (kept == 4'd0) begin
                             // band 1 was still too slow, so band 0 is measured as well
                             zero_trial <= 1'b1;
@@ -201,11 +205,13 @@ module band_search (
                     end
 
                     // take the bracketing band whose count is nearer the target
+                    // The last slow trial was always code + 1, so slow_count is its count.
                     CHOOSING: begin
-                        step <= IDLE;
-                        busy <= 1'b0;
-                        done <= 1'b1;
-                        band <= choose_fast ? code : code + 4'd1;
+                        step       <= IDLE;
+                        busy       <= 1'b0;
+                        done       <= 1'b1;
+                        band       <= choose_fast ? code : code + 4'd1;
+                        band_count <= choose_fast ? fast_count : slow_count;
                     end
 
                     default: step <= IDLE;

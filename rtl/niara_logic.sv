@@ -24,8 +24,14 @@ module niara_logic (
     output logic        bias_pd,
     output logic        lock,
     output logic        lor,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic [3:0]  pump_code,
+    output logic        preset_high
 );
+
+    localparam logic [2:0] MODE_SEARCH = 3'd2;
+    localparam logic [2:0] MODE_HOLD   = 3'd5;
+    localparam logic [3:0] REFERENCE_CODE = 4'd5;
 
     logic [1:0]  ref_reset, div_reset;
     logic        ref_rst_n, div_rst_n;
@@ -42,6 +48,10 @@ module niara_logic (
     logic        modulator_on, freeze, lock_restart, lor_enable, lock_raw;
     logic        search_start, search_pause, search_done, search_end;
     logic [3:0]  search_band;
+    logic        bands_done;
+    logic [10:0] band_count;
+    logic        code_force, calibrating, calibrated;
+    logic [3:0]  forced_code, calibrated_code;
     logic        lor_meta, lor_seen, lor_ref;
 
     logic        freq_toggle;
@@ -91,11 +101,14 @@ module niara_logic (
         .frac_loss_clips (frac_loss_clips),
         .lock_preload    (lock_preload),
         .skip_preset     (skip_preset),
+        .code_force      (code_force),
+        .forced_code     (forced_code),
         .mode            (mode),
         .band            (band),
         .lock            (lock),
         .lor             (lor_ref),
-        .cal_fail        (cal_fail)
+        .cal_fail        (cal_fail),
+        .pump_code       (pump_code)
     );
 
     assign fractional = frac != 16'd0;
@@ -160,10 +173,41 @@ module niara_logic (
         .frac       (frac),
         .band       (search_band),
         .busy       (),
-        .done       (search_done),
+        .done       (bands_done),
         .end_band   (search_end),
-        .last_count ()
+        .last_count (),
+        .band_count (band_count)
     );
+
+    // calibrate the loop gain on the chosen band
+    // The calibration is the search's last step, so the sequencer sees the search
+    // end only when it is done, and a forced code skips it.
+    assign calibrating = mode == MODE_SEARCH || mode == MODE_HOLD;
+
+    gain_calibration #(.REFERENCE(REFERENCE_CODE)) gain (
+        .ref_clk     (ref_clk),
+        .ref_rst_n   (ref_rst_n),
+        .div_clk     (div_clk),
+        .div_rst_n   (div_rst_n),
+        .run         (calibrating),
+        .start       (bands_done && !code_force),
+        .pause       (search_pause),
+        .count_low   (band_count),
+        .preset_high (preset_high),
+        .busy        (),
+        .done        (calibrated),
+        .code        (calibrated_code),
+        .count_high  ()
+    );
+
+    assign search_done = (bands_done && code_force) || calibrated;
+
+    // hold the pump code
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n)
+            pump_code <= REFERENCE_CODE;
+        else
+            pump_code <= code_force ? forced_code : calibrated_code;
 
     // park the pumps as soon as the reference goes missing
     // lor gates the pumps directly because the sequencer cannot move without

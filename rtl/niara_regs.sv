@@ -24,12 +24,15 @@ module niara_regs (
     output logic [6:0]  frac_loss_clips,
     output logic [3:0]  lock_preload,
     output logic        skip_preset,
+    output logic        code_force,
+    output logic [3:0]  forced_code,
 
     input  logic [2:0]  mode,
     input  logic [3:0]  band,
     input  logic        lock,
     input  logic        lor,
-    input  logic        cal_fail
+    input  logic        cal_fail,
+    input  logic [3:0]  pump_code
 );
 
     localparam logic [7:0] ADDR_CTRL   = 8'h00;
@@ -37,6 +40,7 @@ module niara_regs (
     localparam logic [7:0] ADDR_LOCK   = 8'h08;
     localparam logic [7:0] ADDR_STATUS = 8'h0C;
     localparam logic [7:0] ADDR_TEST   = 8'h10;
+    localparam logic [7:0] ADDR_GAIN   = 8'h14;
 
     logic       access;
     logic [4:0] new_ni;
@@ -67,6 +71,8 @@ module niara_regs (
             frac_loss_clips <= 7'd12;
             lock_preload    <= 4'd0;
             skip_preset     <= 1'b0;
+            code_force      <= 1'b0;
+            forced_code     <= 4'd5;
         end else begin
             freq_write <= 1'b0;
             if (access)
@@ -91,6 +97,10 @@ module niara_regs (
                         lock_preload <= pwdata[3:0];
                         skip_preset  <= pwdata[8];
                     end
+                    ADDR_GAIN: begin
+                        forced_code <= pwdata[3:0];
+                        code_force  <= pwdata[8];
+                    end
                     default: ;
                 endcase
         end
@@ -105,6 +115,7 @@ module niara_regs (
             ADDR_LOCK:   prdata = {17'd0, frac_loss_clips, 1'b0, frac_lock_clips};
             ADDR_STATUS: prdata = {21'd0, cal_fail, lor, lock, band, 1'b0, mode};
             ADDR_TEST:   prdata = {23'd0, skip_preset, 4'd0, lock_preload};
+            ADDR_GAIN:   prdata = {12'd0, pump_code, 7'd0, code_force, 4'd0, forced_code};
             default:     prdata = 32'd0;
         endcase
 

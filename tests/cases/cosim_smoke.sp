@@ -24,7 +24,8 @@ adata [clip_a near_a] [clip_d near_d] bridge_data
 * logic behind the bench wrapper, most significant bit first on both vectors
 adut [ref_d div_d clip_d near_d]
 +    [ratio4_d ratio3_d ratio2_d ratio1_d ratio0_d band3_d band2_d band1_d band0_d
-+     preset_d acq_d trk_d clken_d biaspd_d lock_d lor_d calfail_d model_d] null dut
++     preset_d acq_d trk_d clken_d biaspd_d lock_d lor_d calfail_d model_d
++     code3_d code2_d code1_d code0_d high_d] null dut
 .model dut d_cosim simulation="ivlng" sim_args=["build/rtl/niara_logic_cosim.vvp"] delay=1p
 
 * output bridges

@@ -22,7 +22,7 @@ module band_search_tb;
     logic [15:0] frac = 16'd0;
     logic [3:0]  band;
     logic        busy, done, end_band;
-    logic [10:0] last_count;
+    logic [10:0] last_count, band_count;
 
     real         vco_hz [16];
     real         rates [7] = '{120.0e6, 124.0e6, 135.0e6, 148.0e6, 250.0e6, 333.3e6, 500.0e6};

@@ -8,6 +8,7 @@ module loop_stub #(
     input  logic [3:0] band,
     input  logic [4:0] ratio,
     input  logic       preset_en,
+    input  logic       preset_high,
     input  logic       acq_en,
     input  logic       trk_en,
     output logic       div_clk,
@@ -28,6 +29,7 @@ module loop_stub #(
 
     // Knobs the testbench sets
     real scale = 1.0;
+    real high_rise = 0.08;
     real target_ghz = 5.0;
     real forced_div_mhz = 0.0;
     bit  jammed = 1'b0;
@@ -98,9 +100,9 @@ module loop_stub #(
         last_ref = $realtime;
 
     // hold the preset frequency, and follow a band change
-    always @(preset_en or band or scale)
+    always @(preset_en or preset_high or band or scale)
         if (preset_en)
-            f_ghz = preset_ghz[band] * scale;
+            f_ghz = preset_ghz[band] * scale * (preset_high === 1'b1 ? 1.0 + high_rise : 1.0);
 
     always @(band)
         if (!preset_en && $time > 0)

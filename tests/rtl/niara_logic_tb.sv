@@ -43,6 +43,8 @@ module niara_logic_tb;
     logic [3:0]  band;
     logic [4:0]  ratio;
     logic        preset_en, acq_en, trk_en, clk_en, bias_pd, lock, lor, cal_fail;
+    logic [3:0]  pump_code;
+    logic        preset_high;
 
     bit  ref_running = 1'b1;
     int  edges = 0;
@@ -53,7 +55,7 @@ module niara_logic_tb;
     niara_logic dut (.*);
 
     loop_stub #(.PERIOD(PERIOD)) stub (
-        .ref_clk, .band, .ratio, .preset_en, .acq_en, .trk_en, .div_clk, .clip, .near
+        .ref_clk, .band, .ratio, .preset_en, .preset_high, .acq_en, .trk_en, .div_clk, .clip, .near
     );
 
     // reference that can stop low and resume on its own grid
@@ -354,8 +356,8 @@ module niara_logic_tb;
         check(data == 32'h0, $sformatf("TEST resets to 0 (%h)", data));
         read(STATUS, data);
         check(data[2:0] == OFF && data[10:8] == 3'b000, $sformatf("STATUS resets to off (%h)", data));
-        read(8'h14, data);
-        check(data == 32'h0, $sformatf("unmapped 0x14 reads 0 (%h)", data));
+        read(8'h18, data);
+        check(data == 32'h0, $sformatf("unmapped 0x18 reads 0 (%h)", data));
         read(8'hFC, data);
         check(data == 32'h0, $sformatf("unmapped 0xFC reads 0 (%h)", data));
         check(pready === 1'b1, "pready high");
@@ -609,6 +611,53 @@ module niara_logic_tb;
         mode_of(mode);
         check(mode == OFF && !cal_fail, "enable low in cal_fail enters off");
         stub.jammed = 1'b0;
+
+        // loop-gain calibration at the end of the search, and a forced code
+        $display("gain calibration");
+        begin : gain
+            int highs;
+            int searched;
+            int forced;
+            logic [31:0] word;
+
+            // The stub's preset frequency rises 8 % at preset_high, so the ideal scale is
+            // 15/16 / 0.08 = 11.7 and the code 5 or 6 with the counts' quantisation.
+            highs = 0;
+            start(20, 0, 32'h1, 32'h0, 1.0);
+            wait_mode(SEARCH, PRESET_CYCLES + 100, waited);
+            for (searched = 0; searched < SEARCH_LIMIT && !acq_en; searched++) begin
+                @(posedge ref_clk);
+                if (preset_high && !preset_en)
+                    highs = -1000;
+                if (preset_high && highs >= 0)
+                    highs++;
+            end
+            check(highs >= 356 && highs <= 370, $sformatf("calibrated: preset_high for %0d cycles, inside the preset", highs));
+            check(pump_code == 4'd5 || pump_code == 4'd6, $sformatf("calibrated: code %0d for an 8 %% rise", pump_code));
+            read(8'h14, word);
+            check(word[19:16] == pump_code && !word[8], $sformatf("GAIN reads the code in use (%h)", word));
+            wait_mode(TRACK, LOCK_LIMIT, waited);
+            check(waited >= 0, "calibrated: lock and track");
+
+            // a forced code applies at once and skips the calibration
+            write(8'h14, 32'h109, error);
+            cycles(2);
+            check(pump_code == 4'd9, $sformatf("forced code 9 in track (%0d)", pump_code));
+            rst_n = 1'b0;
+            cycles(4);
+            check(pump_code == 4'd5, $sformatf("reset returns the reference code (%0d)", pump_code));
+            start(20, 0, 32'h1, 32'h0, 1.0);
+            write(8'h14, 32'h10C, error);
+            wait_mode(SEARCH, PRESET_CYCLES + 100, waited);
+            forced = 0;
+            for (waited = 0; waited < SEARCH_LIMIT && !acq_en; waited++) begin
+                @(posedge ref_clk);
+                forced += preset_high;
+            end
+            check(forced == 0 && pump_code == 4'd12, $sformatf("forced: no calibration, code %0d", pump_code));
+            check(waited < searched - 300, $sformatf("forced: search ends %0d cycles sooner", searched - waited));
+            write(CTRL, 32'h0, error);
+        end
 
         // manual mode through preset
         $display("manual mode");

@@ -20,6 +20,9 @@ module niara_regs_tb;
     logic [2:0]  mode = 3'd4;
     logic [3:0]  band = 4'd9;
     logic        lock = 1'b1, lor = 1'b0, cal_fail = 1'b1;
+    logic        code_force;
+    logic [3:0]  forced_code;
+    logic [3:0]  pump_code = 4'd9;
     logic [31:0] value;
     logic        error;
     int          pulses;
@@ -35,7 +38,8 @@ module niara_regs_tb;
 
     function automatic bit outputs_known();
         return (^{prdata, pready, pslverr, enable, dither_en, manual_en, manual_band, ni, frac,
-                  freq_write, frac_lock_clips, frac_loss_clips, lock_preload, skip_preset}) !== 1'bx;
+                  freq_write, frac_lock_clips, frac_loss_clips, lock_preload, skip_preset,
+                  code_force, forced_code}) !== 1'bx;
     endfunction
 
     // drive one APB write, returning pslverr from the access phase
@@ -123,7 +127,8 @@ module niara_regs_tb;
         expect_read(8'h08, 32'h0000_0C04, "LOCK reset");
         expect_read(8'h0C, 32'h0000_0594, "STATUS from its inputs");
         expect_read(8'h10, 32'h0000_0000, "TEST reset");
-        expect_read(8'h14, 32'h0000_0000, "unmapped 14");
+        expect_read(8'h14, 32'h0009_0005, "GAIN reset, reference code forced off, code in use from its input");
+        expect_read(8'h18, 32'h0000_0000, "unmapped 18");
         expect_read(8'h02, 32'h0000_0000, "unaligned 02");
         expect_read(8'hFC, 32'h0000_0000, "unmapped FC");
 
@@ -145,6 +150,14 @@ module niara_regs_tb;
         check(lock_preload == 4'hF && skip_preset, "TEST fields set");
         write(8'h10, 32'h0000_000A, error);
         check(lock_preload == 4'd10 && !skip_preset, "TEST fields follow the write");
+        write(8'h14, 32'hFFFF_FFFF, error);
+        check(error === 1'b0, "GAIN write has no pslverr");
+        expect_read(8'h14, 32'h0009_010F, "GAIN all ones, code in use read-only");
+        check(code_force && forced_code == 4'hF, "GAIN fields set");
+        write(8'h14, 32'h0000_0003, error);
+        check(!code_force && forced_code == 4'd3, "GAIN fields follow the write");
+        pump_code = 4'd12;
+        expect_read(8'h14, 32'h000C_0003, "GAIN reads the code in use");
 
         // STATUS is read-only and follows its inputs
         write(8'h0C, 32'hFFFF_FFFF, error);
@@ -206,7 +219,8 @@ module niara_regs_tb;
 
         // reset clears every register
         @(negedge pclk) presetn = 1'b0;
-        #1 check(enable === 1'b0 && ni === 5'd20 && frac === 16'd0 && lock_preload === 4'd0, "reset clears the registers");
+        #1 check(enable === 1'b0 && ni === 5'd20 && frac === 16'd0 && lock_preload === 4'd0
+                 && code_force === 1'b0 && forced_code === 4'd5, "reset clears the registers");
         @(negedge pclk) presetn = 1'b1;
         check(outputs_known(), "outputs known after the second reset");
 

@@ -6,7 +6,7 @@ module niara_reset_tb;
     `include "checks.svh"
 
     localparam int PERIOD = 4000;
-    localparam int OUTPUT_BITS = 51;
+    localparam int OUTPUT_BITS = 56;
 
     logic        ref_clk = 1'b0;
     logic        div_clk;
@@ -22,6 +22,8 @@ module niara_reset_tb;
     logic [3:0]  band;
     logic [4:0]  ratio;
     logic        preset_en, acq_en, trk_en, clk_en, bias_pd, lock, lor, cal_fail;
+    logic [3:0]  pump_code;
+    logic        preset_high;
 
     bit ref_running = 1'b1;
     bit watching = 1'b0;
@@ -31,7 +33,7 @@ module niara_reset_tb;
     niara_logic dut (.*);
 
     loop_stub #(.PERIOD(PERIOD)) stub (
-        .ref_clk, .band, .ratio, .preset_en, .acq_en, .trk_en, .div_clk, .clip, .near
+        .ref_clk, .band, .ratio, .preset_en, .preset_high, .acq_en, .trk_en, .div_clk, .clip, .near
     );
 
     always begin
@@ -43,7 +45,7 @@ module niara_reset_tb;
     end
 
     assign outputs = {prdata, pready, pslverr, band, ratio, preset_en, acq_en, trk_en, clk_en,
-                      bias_pd, lock, lor, cal_fail};
+                      bias_pd, lock, lor, cal_fail, pump_code, preset_high};
 
     // mark every output bit seen unknown once watching starts
     task automatic look();
