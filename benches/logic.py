@@ -25,6 +25,8 @@ HOLD_CYCLES = 10000
 F_ONE = 65536
 
 # closed-loop cases against the model with the typed tt parameter set
+# Lock is declared at the end of a 64-cycle clip window, so the early step
+# lands about 2 cycles into a window and the late one about 42.
 MODEL_CASES = [
     {"name": "hold_20_1_64", "kind": "fractional_hold", "ni": 20, "frac": F_ONE // 64, "dither": True,
      "hold_cycles": HOLD_CYCLES},
@@ -36,8 +38,11 @@ MODEL_CASES = [
      "hold_cycles": HOLD_CYCLES},
     {"name": "hold_20_3_4_no_dither", "kind": "fractional_hold", "ni": 20, "frac": F_ONE * 3 // 4,
      "hold_cycles": HOLD_CYCLES},
-    {"name": "step_0p5_percent", "kind": "frequency_step", "ni": 20, "frac": F_ONE // 64, "dither": True,
-     "step": 0.005, "drop_cycles": 64},
+    {"name": "hold_24_integer", "kind": "fractional_hold", "ni": 24, "frac": 0, "hold_cycles": HOLD_CYCLES},
+    {"name": "step_0p5_percent_early", "kind": "frequency_step", "ni": 20, "frac": F_ONE // 64, "dither": True,
+     "step": 0.005, "drop_cycles": 64, "settle_cycles": 512},
+    {"name": "step_0p5_percent_late", "kind": "frequency_step", "ni": 20, "frac": F_ONE // 64, "dither": True,
+     "step": 0.005, "drop_cycles": 64, "settle_cycles": 552},
     {"name": "cal_fail_short_band_table", "kind": "cold_start", "ni": 24, "frac": 0, "expect": "cal_fail",
      "band_edge": {"band": 0, "hz": 6.0e9 / 1.1, "vctrl": "vdd"}},
     {"name": "reference_gap_in_lock", "kind": "reference_gap", "ni": 20, "frac": F_ONE // 64, "dither": True,

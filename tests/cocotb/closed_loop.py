@@ -186,9 +186,13 @@ class Harness:
                 self.bias_low_at = self.now
         if "mode" in changed:
             self.events.setdefault(MODES[values["mode"]], self.now)
-        for name in ("lock", "cal_fail", "lor", "preset_en", "clk_en"):
+        for name in ("lock", "cal_fail", "lor", "preset_en", "clk_en", "preset_high"):
             if changed.get(name):
                 self.events.setdefault(name, self.now)
+        if "preset_high" in changed and not values["preset_high"] and "preset_high" in self.events:
+            self.events.setdefault("preset_high_end", self.now)
+        if changed.get("mode") == ACQUIRE and "calibration" not in self.verdict:
+            self.note_calibration()
 
     def next_event(self):
         if self.pending is None:
@@ -297,6 +301,17 @@ class Harness:
             self.counting.update(count=int(search.measured.value), end_us=self.now * 1e6)
             self.steps.append(self.counting)
             self.counting = None
+
+    # note the loop-gain calibration's counts and code on the way into acquire
+    def note_calibration(self):
+        dut = self.dut
+        if not hasattr(dut, "pump_code"):
+            return
+        found = {"pump_code": int(dut.pump_code.value)}
+        for owner, name in (("search", "band_count"), ("gain", "count_high")):
+            if hasattr(dut, owner) and hasattr(getattr(dut, owner), name):
+                found[name] = int(getattr(getattr(dut, owner), name).value)
+        self.verdict["calibration"] = found
 
     async def start(self):
         dut = self.dut
@@ -518,6 +533,8 @@ async def run_case(dut):
         result.update(passed=False, reason=str(limit), error="cycle limit")
     except HarnessError as error:
         result.update(passed=False, reason=str(error), error="harness")
+    except Exception as error:
+        result.update(passed=False, reason=f"{type(error).__name__}: {error}", error="crash")
     result.update(harness.verdict)
     result.update(expect=case.get("expect", "lock"), events_us=harness.times_us(), steps=harness.steps, ref_cycles=harness.ref_cycles,
                   div_edges=harness.div_edges, cpu_seconds=clock.process_time() - begun,
