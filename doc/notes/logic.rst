@@ -245,3 +245,60 @@ Limitations
 * A FREQ write during hold passes one cycle in preset before hold resumes.
 * The pump-current code that the first-loop review asks for (FL-1) is not part
   of this logic.
+
+Closed loop against the model
+-----------------------------
+
+The logic bench also runs ``niara_logic`` in Icarus under cocotb 2.1 with the
+edge-by-edge loop model (``niara/model.py``) as its analog part. The harness
+is ``tests/cocotb/closed_loop.py`` and the runner is ``niara/coldstart.py``,
+which compiles the RTL once and runs each case in its own simulator process.
+The model bench calls the same runner for the cold starts at its own corner,
+with the fit it has just measured.
+
+Each step of the harness takes the next event, which is either the model's
+next clock edge or one of its own (a falling edge or a PFD result), drives it
+into the logic, waits for the logic to settle and hands every changed output
+to the model with ``set_controls``. The model is asked for its next edge only
+after that, so a new ratio, band or pump state counts from the edge that
+caused it.
+
+=====================  =======================================================
+Signal                 Driven as
+=====================  =======================================================
+``ref_clk``            model reference edges, 50 % duty
+``div_clk``            model divider edges, high for 2.5 oscillator periods
+                       (the divider's output is high for two or three input
+                       periods) or half the divider period if that is shorter
+``clip``, ``near``     the cycle's result at the PFD reset, t_rst after the
+                       later edge, held to the next reset
+APB                    one transfer at a time, set up on falling reference
+                       edges
+``rst_n``              low from time 0, released at 10 ns
+=====================  =======================================================
+
+The model records a PFD cycle's flags only when it passes the reset on its
+way to the following edge, which is a reference period too late for the lock
+detector's falling-edge sample. The harness therefore computes clip and near
+from the PFD state at the closing edge, with the model's rule, and stops the
+case if the model's own record later disagrees.
+
+``lor`` is the only output that changes on a falling divider edge. It reaches
+the model at the model's next edge, at most one divider period late, while the
+down pump of the unanswered divider edge is still on.
+
+The bias is modelled as a start-up time. After ``bias_pd`` falls, the ring
+runs once 190 ns have passed (the bias bench's start-up at tt) and the divider
+makes no edge before that. The filter starts at vpreset, because the model
+ties vctrl and the C1 node to it ideally. The preset bench gives 0.33 µs to
+settle within 5 mV at tt, well inside the 2.5 µs preset.
+
+Cases
+~~~~~
+
+The logic bench takes its loop from ``tests/cases/model_tt.json``, a
+parameter set typed from the tt block figures of the datasheet and the tt
+band table, with the source of each number in the file. A case that stops
+without a verdict after its cycle budget fails, and so does one that cannot
+be compiled or run.
+
