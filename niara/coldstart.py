@@ -169,6 +169,12 @@ def describe(result):
     text += f" ({result['ref_cycles']} cycles, {result['seconds']:.1f} s)"
     if result["reason"]:
         text += f": {result['reason']}"
+    if result.get("kind") == "cold_start" and "events_us" in result:
+        phases, steps = timing(result)
+        text += "; " + ", ".join(f"{name} {value:.2f}" for name, value in phases.items()) + " us"
+        text += "; steps " + " ".join(f"{step['band']}:{step['count']}" for step in steps)
+        if "calibration" in result:
+            text += "; calibration " + " ".join(f"{key} {value}" for key, value in result["calibration"].items())
     return text
 
 

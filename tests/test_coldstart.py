@@ -165,8 +165,23 @@ def test_missing_cocotb_fails(fit, tmp_path, monkeypatch):
         coldstart.run_cases(fit, tmp_path, [case])
 
 
-def test_missing_result_fails(fit, tmp_path):
+def test_unknown_case_kind_fails(fit, tmp_path):
     case = {"name": "unknown_kind", "kind": "no_such_kind", "ni": 20, "frac": 0, "cycle_limit": 100}
+    results = coldstart.run_cases(fit, tmp_path, [case])
+    print(coldstart.describe(results[0]))
+    assert not results[0]["passed"] and results[0]["error"] == "crash"
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.cold_start(fit, tmp_path / "again", [case])
+
+
+class GarbledFit:
+    def to_json(self):
+        return "{"
+
+
+def test_missing_result_fails(fit, tmp_path, monkeypatch):
+    monkeypatch.setattr(coldstart, "scaled_fit", lambda fit, case: GarbledFit())
+    case = {"name": "garbled_fit", "kind": "short_run", "ni": 20, "frac": 0, "cycles": 100}
     with pytest.raises(coldstart.ColdStartError):
         coldstart.run_cases(fit, tmp_path, [case])
     results = coldstart.run_cases(fit, tmp_path / "kept", [case], keep_going=True)
