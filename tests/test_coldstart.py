@@ -186,3 +186,70 @@ def test_missing_result_fails(fit, tmp_path, monkeypatch):
         coldstart.run_cases(fit, tmp_path, [case])
     results = coldstart.run_cases(fit, tmp_path / "kept", [case], keep_going=True)
     assert not results[0]["passed"] and results[0]["error"] == "not run"
+
+
+# harness parts
+@pytest.fixture(scope="module")
+def harness():
+    sys.path.insert(0, str(ROOT / "tests" / "cocotb"))
+    import closed_loop
+    return closed_loop
+
+
+def edges(reference, count):
+    source = iter(reference)
+    return [round(next(source) * 1e9, 3) for _ in range(count)]
+
+
+def test_reference_gap_drops_edges(harness):
+    reference = harness.Reference(4e-9, 4e-9)
+    reference.gap_at, reference.gap_periods = 3, 5
+    assert edges(reference, 5) == [4.0, 8.0, 12.0, 36.0, 40.0]
+
+
+def test_reference_step_changes_period(harness):
+    reference = harness.Reference(4e-9, 4e-9)
+    reference.step_at, reference.step_period = 2, 4e-9 / 1.005
+    times = edges(reference, 5)
+    assert times[:3] == [4.0, 8.0, 12.0]
+    assert times[4] - times[3] == pytest.approx(3.980, abs=1e-3)
+    assert times[3] - times[2] == pytest.approx(3.980, abs=1e-3)
+
+
+class Signal:
+    def __init__(self, value=0):
+        self.value = value
+
+
+class Bus:
+    def __init__(self):
+        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "pslverr"):
+            setattr(self, name, Signal())
+        self.prdata = Signal(0x1234)
+
+
+def test_apb_write_then_read(harness):
+    bus = Bus()
+    apb = harness.Apb(bus)
+    apb.write(0x04, 0x0400_0014)
+    apb.read(0x0C)
+    seen = []
+    for _ in range(6):
+        apb.step()
+        seen.append((bus.psel.value, bus.penable.value, bus.pwrite.value, bus.paddr.value))
+    print(seen)
+    assert seen[0] == (1, 0, 1, 0x04) and seen[1] == (1, 1, 1, 0x04)
+    assert seen[2] == (1, 0, 0, 0x0C) and seen[3] == (1, 1, 0, 0x0C)
+    assert seen[4][:2] == (0, 0) and not apb.busy
+    assert apb.reads == [(0x0C, 0x1234)] and apb.refused == []
+
+
+def test_apb_records_a_refused_write(harness):
+    bus = Bus()
+    apb = harness.Apb(bus)
+    apb.write(0x04, 25)
+    apb.step()
+    apb.step()
+    bus.pslverr.value = 1
+    apb.step()
+    assert apb.refused == [(0x04, 25)]
