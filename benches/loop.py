@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from niara import loop_measure, spice  # noqa: E402
+from niara import loop_measure, model, model_fit, spice  # noqa: E402
 from niara.oscillator import (frequency_table, lock_point, oscillator_frequency, table_frequency,  # noqa: E402
                               vco_frequency)
 from niara.phase_measure import min_phase_pct  # noqa: E402
@@ -45,6 +45,16 @@ SIGN_TOLERANCE = 0.05e-12
 # single transistor run of the whole settling, outside CI
 FULL_CYCLES = 32
 FULL_PRELOAD = 8
+
+# model rows: bandwidth cases over the frequency plan, spur fractions at NI = 20
+MODEL_CASES = (("16 + 1/256", 16, 256), ("20 + 1/64", 20, 1024), ("23 + 255/256", 23, 65280), ("24", 24, 0))
+JITTER_CASE = "20 + 1/64"
+SPUR_NI = 20
+SPUR_FRACTIONS = (("1/256", 256), ("1/128", 512), ("1/64", 1024), ("1/16", 4096), ("1/4", 16384), ("1/3", 21845),
+                  ("1/2", 32768), ("1 - 1/256", 65280), ("16/65536", 16))
+SPUR_SETTLE = 1024
+SPUR_CYCLES = 16384
+MODULATOR_CYCLES = 16384
 
 LEVELS = ("pfd", "vco", "mmd")
 WRAPPER = ROOT / "benches" / "niara_logic_cosim.sv"
@@ -502,8 +512,12 @@ def main():
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the logic's sources")
     parser.add_argument("--full", action="store_true", default=os.environ.get("NIARA_LOOP_FORM") == "full",
                         help="the single 32-cycle transistor run in place of the two runs")
+    parser.add_argument("--model", action="store_true", help="the model rows alone: block fit, then the model")
     arguments = parser.parse_args()
     folder, header, netlist, vdd, corner = environment()
+    if arguments.model:
+        model_bench(folder, header, netlist, vdd, corner)
+        return
     sources = sorted(arguments.rtl.glob("*.sv"))
     form = "single full transistor run" if arguments.full else "settling run and lock run"
     print(f"loop bench at {corner}, {vdd} V, {form}", flush=True)
@@ -532,11 +546,13 @@ def main():
         model_job = pool.submit(rest_point, folder, header, netlist, band, vctrl, pumps_on=True, model_divider=True)
         table_jobs = [pool.submit(oscillator_frequency, folder, header, netlist, vdd, band, value, f"osc_table{index}")
                       for index, value in enumerate(voltages)]
+        blocks_job = pool.submit(model_blocks, folder, header, netlist, vdd, band, vctrl)
         frequencies = [job.result() for job in table_jobs]
         delay = delay_job.result()
         rest = rest_job.result()
         rest_on = rest_on_job.result()
         rest_model = model_job.result()
+        blocks = blocks_job.result()
     for value, frequency in zip(voltages, frequencies):
         print(f"band {band}: table point {value:.4f} V, {frequency / 1e9:.5f} GHz", flush=True)
     table = frequency_table(voltages, frequencies)
@@ -549,7 +565,41 @@ def main():
         locked = lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, 1, rest=rest, rest_on=rest_on)
         settled = settle_job.result()
     report(settled, locked, vdd)
+    fit = model.LoopFit(corner=corner, vdd=vdd, f_ref=F_REF, bands={band: table}, divider_delay=delay, **blocks)
+    compare(settled, fit, band, vctrl, vdd)
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
+
+
+def model_blocks(folder, header, netlist, vdd, band, vctrl):
+    """Pump, filter, bias and detector figures for the model at the lock point."""
+    bias = model_fit.bias_point(folder, header, netlist)
+    pump_vctrl, up, dn, leakage = model_fit.pump_currents(folder, header, netlist, vdd)
+    detector = model_fit.detector_steps(folder, header, netlist, vdd, bias, band, vctrl, 1 / F_TARGET)
+    print(f"model blocks: t_rst {1e12 * detector['t_rst']:.1f} ps, Δt {1e12 * detector['delta_t']:.1f} ps, "
+          f"W_lock {1e12 * detector['w_lock']:.1f} ps, pump up {1e6 * np.interp(vctrl, pump_vctrl, up):.2f} uA, "
+          f"down {1e6 * np.interp(vctrl, pump_vctrl, dn):.2f} uA at the lock point", flush=True)
+    return dict(pump_vctrl=pump_vctrl.tolist(), pump_up=up.tolist(), pump_dn=dn.tolist(),
+                leakage=float(np.interp(vctrl, pump_vctrl, leakage)), t_rst=detector["t_rst"],
+                delta_t=detector["delta_t"], w_lock=detector["w_lock"], vpreset=bias["vpreset"],
+                **model_fit.filter_values(netlist, header))
+
+
+def compare(settled, fit, band, vctrl, vdd):
+    """The model on the settling run's case, and the agreement of the two phase errors."""
+    waves = settled["waves"]
+    t = waves["time"]
+    reference = loop_measure.crossings(t, waves["ref"], vdd / 2)
+    divider = loop_measure.crossings(t, waves["div"], vdd / 2)
+    errors = loop_measure.phase_errors(reference, divider)[:SETTLE_CYCLES]
+    acq_fall = loop_measure.crossings(t, waves["acq_en"], vdd / 2, rising=False)
+    acq_until = acq_fall[0] - reference[0] if acq_fall.size else None
+    run = model.cycles(fit, band, vctrl, errors.size, N, dither=False, acq=True, trk=True, start_error=errors[0],
+                       acq_until=acq_until)
+    agreement = model.agreement_pct(run["errors"], errors, PHASE_STEP)
+    print("model phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in run["errors"]))
+    print(f"agreement_pct = {agreement:.2f}")
+    print(f"  largest difference over {errors.size} cycles between the model (fit of this run: table, pump, "
+          f"detector, divider, filter) and the settling run, in percent of {1e12 * PHASE_STEP:.0f} ps")
 
 
 def report_full(full, vdd):
@@ -662,6 +712,123 @@ def report(settled, locked, vdd):
     print(f"settle_step_ps = {settled['step'][:-1]}")
     print(f"lock_ms_per_point = {1e3 * locked['seconds'] / locked['points']:.3f}")
     print(f"lock_points = {locked['points']}")
+
+
+def pump_code(fit, band, ni):
+    """The calibration's pump code for a band, or None while the pump has no measured code."""
+    if not fit.pump_codes:
+        return None
+    from niara import calibration
+    return calibration.code_for(float(fit.frequency(band, fit.vpreset)), float(fit.frequency(band, fit.vpreset_high)),
+                                ni)
+
+
+def detector_gain(ni, frac, clip):
+    """Share of cycles that the window leaves unclipped with the modulator on, dither on (1 in integer mode)."""
+    if frac == 0:
+        return 1.0
+    ratios = model.Mash111(ni, frac, dither=True).ratios(MODULATOR_CYCLES + 2)[2:]
+    return model.clip_gain(model.mash_error(ratios, ni, frac + 0.5), clip)
+
+
+def model_bench(folder, header, netlist, vdd, corner):
+    """Fit the blocks at this corner, then the model rows."""
+    print(f"model bench at {corner}, {vdd} V", flush=True)
+    timer = model_fit.Timer()
+    targets = [(ni + frac / 65536) * F_REF for _, ni, frac in MODEL_CASES]
+    fit, points = model_fit.measure(folder, header, netlist, vdd, corner, targets, WORKERS, timer)
+    path = Path(folder) / "model_fit.json"
+    path.write_text(fit.to_json())
+    six = points[-1]
+    clip = fit.clip_point() * float(fit.frequency(*six))
+    print(f"clip point {clip:.3f} T_vco at 6.0 GHz, held in periods over bands by the replica chain", flush=True)
+    if not fit.pump_codes:
+        print("pump: no pump-current code in the netlist, so every case runs at the pump as built", flush=True)
+
+    # bandwidth and phase margin of the tracking loop
+    started = timer.now()
+    results = []
+    for (name, ni, frac), (band, vctrl) in zip(MODEL_CASES, points):
+        code = pump_code(fit, band, ni)
+        gain = detector_gain(ni, frac, clip)
+        loop = model.linear(fit, band, vctrl, ni + frac / 65536, code, gain)
+        results.append((name, loop))
+        print(f"case {name}: band {band}, vctrl {vctrl:.4f} V, K_vco {loop.kvco / 1e9:.2f} GHz/V, pump code "
+              f"{'as built' if code is None else code}, I_trk {1e6 * loop.current / gain:.2f} uA, g {gain:.3f}, "
+              f"bandwidth {loop.bandwidth_hz / 1e6:.3f} MHz, crossover {loop.crossover_hz / 1e6:.3f} MHz, "
+              f"phase margin {loop.phase_margin_deg:.1f} deg", flush=True)
+    timer.parts["linear"] = timer.now() - started
+    lowest = min(results, key=lambda item: item[1].bandwidth_hz)
+    highest = max(results, key=lambda item: item[1].bandwidth_hz)
+    chosen = lowest if lowest[1].bandwidth_hz / 1e6 < 4e6 / highest[1].bandwidth_hz else highest
+    margin = min(results, key=lambda item: item[1].phase_margin_deg)
+
+    # fractional spurs from the cycle model, dither on, fitted mismatch and leakage
+    started = timer.now()
+    spurs = []
+    for name, frac in SPUR_FRACTIONS:
+        target = (SPUR_NI + frac / 65536) * F_REF
+        (band, vctrl), = model_fit.case_points(fit, [target], fit.vpreset)
+        run = model.cycles(fit, band, vctrl, SPUR_SETTLE + SPUR_CYCLES, SPUR_NI, frac, dither=True,
+                           code=pump_code(fit, band, SPUR_NI), trk=True)
+        level, frequency = model.spur_dbc(run["output"][SPUR_SETTLE:],
+                                          model.spur_frequencies(frac / 65536, SPUR_CYCLES))
+        spurs.append((name, level, frequency))
+        print(f"spur at {SPUR_NI} + {name}: {level:.1f} dBc at {frequency * F_REF / 1e3:.1f} kHz "
+              f"(band {band}, {SPUR_CYCLES} cycles after {SPUR_SETTLE})", flush=True)
+    timer.parts["spur"] = timer.now() - started
+    worst = max(spurs, key=lambda item: item[1])
+
+    # cold start and jitter from their own modules
+    coldstart_us = jitter_ps = None
+    started = timer.now()
+    try:
+        from niara import coldstart
+    except ImportError as error:
+        print(f"cold start: not run, niara.coldstart cannot be imported ({error})", flush=True)
+    else:
+        try:
+            results_cold = coldstart.cold_start(fit, Path(folder) / "coldstart", coldstart.corner_cases(corner))
+            coldstart_us = coldstart.slowest_lock(results_cold)
+        except Exception as error:  # every failure leaves the figure out, so its row fails
+            print(f"cold start: failed, {error}", flush=True)
+    timer.parts["cold start"] = timer.now() - started
+    started = timer.now()
+    try:
+        from niara import noise
+    except ImportError as error:
+        print(f"jitter: not run, niara.noise cannot be imported ({error})", flush=True)
+    else:
+        index = [name for name, _, _ in MODEL_CASES].index(JITTER_CASE)
+        band, _ = points[index]
+        try:
+            jitter_ps, _ = noise.jitter(folder, header, netlist, vdd, fit, model=model, point=points[index],
+                                        code=pump_code(fit, band, MODEL_CASES[index][1]), workers=WORKERS)
+        except Exception as error:  # every failure leaves the figure out, so its row fails
+            print(f"jitter: failed, {error}", flush=True)
+    timer.parts["jitter"] = timer.now() - started
+
+    print("figure, run")
+    print(f"bw_mhz = {chosen[1].bandwidth_hz / 1e6:.4f}")
+    print(f"  case {chosen[0]}, the {'lowest' if chosen is lowest else 'highest'} over the cases; linear tracking "
+          f"loop on the fit of this run")
+    print(f"crossover_mhz = {chosen[1].crossover_hz / 1e6:.4f}")
+    print(f"  case {chosen[0]}")
+    print(f"pm_deg = {margin[1].phase_margin_deg:.2f}")
+    print(f"  case {margin[0]}, the lowest over the cases")
+    print(f"spur_dbc = {worst[1]:.2f}")
+    print(f"  at {SPUR_NI} + {worst[0]}, {worst[2] * F_REF / 1e3:.1f} kHz; cycle model on the fit of this run")
+    if coldstart_us is not None:
+        print(f"coldstart_us = {coldstart_us:.3f}")
+        print("  slowest lock over the cold-start cases; logic in cocotb around the model on the fit of this run")
+    if jitter_ps is not None:
+        print(f"jitter_ps = {jitter_ps:.3f}")
+        print(f"  estimate at {JITTER_CASE}; ring ISF and device noise from this run, shaped by the model's loop")
+    print(f"clip_over_tvco = {clip:.4f}")
+    print(f"w_lock_ps = {1e12 * fit.w_lock:.2f}")
+    for part, seconds in timer.parts.items():
+        print(f"cpu seconds, {part}: {seconds:.0f}")
+    print(f"model_cpu_s = {timer.now():.0f}")
 
 
 if __name__ == "__main__":

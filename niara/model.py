@@ -90,7 +90,7 @@ class LoopFit:
             raise ModelError(f"band {band} is outside 0 to 15")
         grid = np.arange(0.0, self.vdd + GRID_STEP / 2, GRID_STEP)
         full = self._full_rows()
-        if band in full:
+        if band in full or (band in self.bands and len(full) < 2):
             frequency = _extended(self.bands[band], grid)
         else:
             if len(full) < 2:
@@ -519,14 +519,15 @@ def iid_mash_error(count, seed=1):
 
 
 def cycles(fit, band, vctrl, count, ni, frac=0, dither=True, ratios=None, code=None, acq=False, trk=True,
-           start_error=0.0, noise=None, seed=1):
+           start_error=0.0, noise=None, seed=1, acq_until=None):
     """Run the loop for count reference cycles in one mode, with the modulator's ratio on each divider edge.
 
     start_error is the first divider edge's delay after the first reference edge (s, positive when the
     reference leads). noise may hold "reference" (s rms on each reference edge), "oscillator" (periods rms
     of phase added each cycle) and "charge" (C rms into the filter each cycle), drawn from seed.
-    Returns per cycle the phase error (s), vctrl at the reference edge, the clip flag and the output
-    phase (periods) against the ideal N.F at the reference edge.
+    The acquisition pump, when on, goes off at the first reference edge at or after acq_until (s from the
+    first reference edge). Returns per cycle the phase error (s), vctrl at the reference edge and the
+    output phase (periods) against the ideal N.F at the reference edge.
     """
     t_ref = 1 / fit.f_ref
     noise = noise or {}
@@ -558,6 +559,8 @@ def cycles(fit, band, vctrl, count, ni, frac=0, dither=True, ratios=None, code=N
     for _ in range(4 * count + 16):
         kind, when = loop.next_edge()
         if kind == "ref":
+            if acq_until is not None and loop.acq and when - edges[0] >= acq_until - 1e-15:
+                loop.set_controls(acq=False)
             if reference_index < count:
                 voltages[reference_index] = loop.vctrl
                 output[reference_index] = loop.total_phase - phase - nominal * fit.f_ref * when
@@ -579,6 +582,25 @@ def cycles(fit, band, vctrl, count, ni, frac=0, dither=True, ratios=None, code=N
     pairs = min(count, len(refs), len(divs))
     errors[:pairs] = np.asarray(divs[:pairs]) - np.asarray(refs[:pairs])
     return {"errors": errors, "vctrl": voltages, "output": output, "loop": loop}
+
+
+def agreement_pct(model_errors, run_errors, step):
+    """Largest difference between the model's and a run's phase error, cycle by cycle, in percent of the step.
+
+    Both lists start at the first reference edge of the step. A loop gain off by a factor of two moves
+    the settling of a phase step by about a third of the step within the first ten cycles.
+    """
+    model_errors = np.asarray(model_errors, dtype=float)
+    run_errors = np.asarray(run_errors, dtype=float)
+    if model_errors.ndim != 1 or run_errors.ndim != 1 or min(model_errors.size, run_errors.size) < 8:
+        raise ModelError("the agreement needs at least eight cycles of both")
+    count = min(model_errors.size, run_errors.size)
+    difference = np.abs(model_errors[:count] - run_errors[:count])
+    if not np.all(np.isfinite(difference)):
+        raise ModelError("a phase error of the agreement is not finite")
+    if step == 0:
+        raise ModelError("the agreement needs a phase step")
+    return float(100 * np.max(difference) / abs(step))
 
 
 # linear analysis of the tracking loop
@@ -638,3 +660,45 @@ def _cross(frequencies, values, index, level):
     f0, f1 = math.log(frequencies[index - 1]), math.log(frequencies[index])
     v0, v1 = values[index - 1], values[index]
     return math.exp(f0 + (level - v0) * (f1 - f0) / (v1 - v0))
+
+
+# spurs from the output phase
+def spur_frequencies(fraction, length, harmonics=8):
+    """Fractional spur frequencies (cycles per reference cycle, 0 to 0.5) that a run of length resolves."""
+    found = set()
+    for harmonic in range(1, harmonics + 1):
+        frequency = (harmonic * fraction) % 1.0
+        frequency = min(frequency, 1.0 - frequency)
+        if frequency * length >= 2:
+            found.add(round(frequency * length) / length)
+    return sorted(found)
+
+
+def spur_dbc(output, frequencies):
+    """Largest spur (dBc, frequency) among frequencies, from the output phase (periods) once per reference cycle.
+
+    A phase tone of beta radians peak makes two sidebands of beta/2 each against the carrier, so a spur is
+    20 log10(beta / 2). The phase is detrended and Hann-windowed, and each frequency takes the largest of
+    its bin and the two beside it.
+    """
+    phase = np.asarray(output, dtype=float)
+    if phase.ndim != 1 or phase.size < 64:
+        raise ModelError("the output phase needs at least 64 cycles")
+    if not np.all(np.isfinite(phase)):
+        raise ModelError("the output phase holds a non-finite value")
+    if not frequencies:
+        raise ModelError("no spur frequency to look at")
+    index = np.arange(phase.size)
+    phase = phase - np.polyval(np.polyfit(index, phase, 1), index)
+    window = np.hanning(phase.size)
+    amplitude = 2 * np.abs(np.fft.rfft(phase * window)) / window.sum() * 2 * math.pi
+    worst = None
+    for frequency in frequencies:
+        center = int(round(frequency * phase.size))
+        if not 1 <= center < amplitude.size - 1:
+            raise ModelError(f"the spur at {frequency:g} of the reference lies outside the spectrum")
+        beta = float(np.max(amplitude[center - 1:center + 2]))
+        level = 20 * math.log10(max(beta, 1e-15) / 2)
+        if worst is None or level > worst[0]:
+            worst = (level, frequency)
+    return worst

@@ -211,3 +211,40 @@ def test_band_interpolation_in_code():
     assert local.frequency(9, 0.41) == pytest.approx(5.1e9)
     assert local.gain(9, 0.40) == pytest.approx(5e9, rel=0.05)
     assert fit.frequency(3, 0.35) > fit.frequency(4, 0.35) > fit.frequency(5, 0.35)
+
+
+def test_spur_known_tone():
+    print("a 0.01 rad phase tone is a -46.0 dBc spur, and the larger of two tones wins in either order")
+    length = 4096
+    index = np.arange(length)
+    tone = 0.01 / (2 * math.pi) * np.sin(2 * math.pi * 64 / length * index)
+    level, frequency = model.spur_dbc(tone, [64 / length])
+    assert level == pytest.approx(20 * math.log10(0.005), abs=0.1)
+    assert frequency == 64 / length
+
+    small = 0.002 / (2 * math.pi) * np.sin(2 * math.pi * 256 / length * index)
+    for frequencies in ([64 / length, 256 / length], [256 / length, 64 / length]):
+        assert model.spur_dbc(tone + small, frequencies)[1] == 64 / length
+        assert model.spur_dbc(3 * small + tone / 5, frequencies)[1] == 256 / length
+
+    # a drift in phase is a frequency offset, not a spur
+    assert model.spur_dbc(tone + 1e-3 * index, [64 / length])[0] == pytest.approx(level, abs=0.1)
+
+
+def test_spur_refuses_bad_input():
+    print("a short, non-finite or empty spur input fails")
+    with pytest.raises(model.ModelError):
+        model.spur_dbc(np.zeros(10), [0.1])
+    broken = np.zeros(1024)
+    broken[5] = np.nan
+    with pytest.raises(model.ModelError):
+        model.spur_dbc(broken, [0.1])
+    with pytest.raises(model.ModelError):
+        model.spur_dbc(np.zeros(1024), [])
+
+
+def test_spur_frequencies_fold():
+    print("fractional spur frequencies fold into half the reference")
+    assert model.spur_frequencies(1 / 4, 1024, harmonics=3) == [0.25, 0.5]
+    assert model.spur_frequencies(255 / 256, 1024, harmonics=1) == [1 / 256]
+    assert model.spur_frequencies(1 / 65536, 1024, harmonics=1) == []

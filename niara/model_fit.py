@@ -1,0 +1,483 @@
+"""Block measurements for the loop model at one corner"""
+
+import os
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from niara import loop_measure, pfd_measure, spice
+from niara.model import LoopFit, ModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+F_REF = 250e6
+EDGE = 20e-12
+ROW_BANDS = (0, 15)
+ROW_POINTS = 4
+LOCAL_STEP = 12e-3
+OSCILLATOR_STOP = 1.2e-9
+SLOW_STOP = 2.8e-9
+OSCILLATOR_FROM = 0.4e-9
+RINGS_PER_DECK = 4
+DIVIDER_RATIO = 16
+PFD_CYCLE = 1.5e-9
+PFD_STEP = 400e-12
+ACQ_COPIES = 4
+
+
+class Timer:
+    """CPU seconds of this process and its simulators, by part."""
+
+    def __init__(self):
+        self.parts = {}
+
+    @staticmethod
+    def now():
+        times = os.times()
+        return times.user + times.system + times.children_user + times.children_system
+
+    def run(self, part, function, *arguments):
+        start, wall = self.now(), time.monotonic()
+        result = function(*arguments)
+        self.parts[part] = self.parts.get(part, 0.0) + self.now() - start
+        print(f"model fit: {part} took {time.monotonic() - wall:.0f} s, {self.parts[part]:.0f} CPU-s so far",
+              flush=True)
+        return result
+
+
+def _bits(value, width, high="{vdd}"):
+    return [high if (value >> bit) & 1 else "0" for bit in range(width)]
+
+
+# oscillator
+def ring_deck(header, netlist, rings, stop, data):
+    """Loaded rings side by side on one bias, each at its own band and control voltage.
+
+    Each ring carries the loads it has in the IP: the divider's input buffer, the output buffer and
+    the gate with 20 fF behind it.
+    """
+    lines = ["NIARA oscillator rows", f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'spice' / 'vco.sp'}",
+             "vip vdd_ip 0 {vdd}", "vpd pd 0 0", "vclken clk_en 0 0"]
+    probes = []
+    for index, (band, vctrl) in enumerate(rings):
+        bits = _bits(band, 4)
+        # Each ring has its own bias, because the rings' kicks on a shared footer bias move their frequency.
+        lines += [f"xbias{index} pd vbn{index} vbp{index} vpreset{index} vdd_ip 0 bias",
+                  f"xring_bias{index} vbp{index} vbn_ring{index} vdd_ip 0 ring_bias",
+                  f"vctl{index} vctrl{index} 0 {vctrl:.6f}"]
+        lines += [f"vband{index}_{bit} b{index}_{bit} 0 {level}" for bit, level in enumerate(bits)]
+        lines += [f"xvco{index} vctrl{index} {' '.join(f'b{index}_{bit}' for bit in range(4))} vbn_ring{index} "
+                  f"vco_p{index} vco_n{index} vdd_ip 0 vco",
+                  f"xin{index} vco_p{index} ck{index} vdd_ip 0 mmd_inbuf",
+                  f"xob{index} vco_p{index} vco_n{index} clk{index} clk_out_int{index} vdd_ip 0 outbuf",
+                  f"xgate{index} clk{index} clk_en clk_out{index} vdd_ip 0 clkgate",
+                  f"cload{index} clk_out{index} 0 20f",
+                  f".ic v(vco_p{index})=0 v(vco_n{index})={{vdd}}"]
+        probes.append(f"v(vco_p{index})")
+    lines += [".option method=trap", f".tran 1p {stop:.6e} 0 1p", ".control", "run",
+              f"wrdata {data} {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_frequencies(folder, header, netlist, vdd, rings, name):
+    """Frequency of each loaded ring in one deck."""
+    # The slow bands need a longer run for four edges.
+    stop = OSCILLATOR_STOP if max(band for band, _ in rings) < 8 else SLOW_STOP
+    spice.run(ring_deck(header, netlist, rings, stop, f"{name}.txt"), folder, name)
+    names = [f"vco{index}" for index in range(len(rings))]
+    waves = spice.read_wrdata(Path(folder) / f"{name}.txt", names)
+    found = []
+    for column, (band, vctrl) in zip(names, rings):
+        edges = loop_measure.crossings(waves["time"], waves[column], vdd / 2)
+        edges = edges[edges > OSCILLATOR_FROM]
+        if edges.size < 4:
+            raise spice.SimulationError(f"{name}: band {band} at {vctrl:.4f} V made fewer than four edges")
+        found.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return found
+
+
+def measure_rings(folder, header, netlist, vdd, rings, tag, workers):
+    """Frequencies of many (band, vctrl) rings, a few to a deck."""
+    groups = [rings[start:start + RINGS_PER_DECK] for start in range(0, len(rings), RINGS_PER_DECK)]
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        jobs = [pool.submit(ring_frequencies, folder, header, netlist, vdd, group, f"{tag}{index}")
+                for index, group in enumerate(groups)]
+        return [frequency for job in jobs for frequency in job.result()]
+
+
+def row_voltages(vdd):
+    return [round(value, 6) for value in np.linspace(0.15, vdd - 0.15, ROW_POINTS)]
+
+
+# bias operating point
+BIAS = """NIARA bias at rest
+.include {header}
+.include {netlist}
+vip vdd 0 {{vdd}}
+vpd pd 0 0
+xbias pd vbn vbp vpreset vdd 0 bias
+xring_bias vbp vbn_ring vdd 0 ring_bias
+.control
+op
+print v(vbn) v(vbp) v(vpreset) v(vbn_ring)
+.endc
+.end
+"""
+
+
+def bias_point(folder, header, netlist):
+    log = spice.run_op(BIAS.format(header=header, netlist=netlist), folder, "model_bias")
+    found = {}
+    for name in ("vbn", "vbp", "vpreset", "vbn_ring"):
+        match = re.search(rf"(?im)^\s*v\({name}\)\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise spice.SimulationError(f"the bias operating point printed no v({name})")
+        found[name] = float(match[1])
+    return found
+
+
+# pumps
+PUMP = """NIARA pump currents against vctrl
+.include {header}
+.include {netlist}
+vip vdd 0 {{vdd}}
+vpd pd 0 0
+vhigh high 0 {{vdd}}
+vlow low 0 0
+vpreset_off preset 0 0
+xbias pd vbn vbp vpreset vdd 0 bias
+vout out 0 {middle:.4f}
+vmu out outu 0
+vmd out outd 0
+vml out outl 0
+xup high low high vbn vbp outu vdd 0 chargepump
+xdn low high high vbn vbp outd vdd 0 chargepump
+{parked}xlf outl preset vpreset vdd 0 loop_filter
+.control
+dc vout {low:.4f} {high:.4f} {step:.4f}
+wrdata {data} i(vmu) i(vmd) i(vml)
+.endc
+.end
+"""
+
+
+def pump_currents(folder, header, netlist, vdd):
+    """Tracking pump up and down currents and the parked leakage of the whole pump set against vctrl.
+
+    Every pump of the core sits on vctrl, so the leakage is that of the tracking pump and the four
+    acquisition copies parked, with the filter's open preset switch.
+    """
+    low, high = 0.15, vdd - 0.15
+    parked = "".join(f"xpark{copy} high high low vbn vbp outl vdd 0 chargepump\n" for copy in range(1 + ACQ_COPIES))
+    text = PUMP.format(header=header, netlist=netlist, middle=vdd / 2, low=low, high=high + 1e-6, step=0.025,
+                       parked=parked, data="model_pump.txt")
+    spice.run(text, folder, "model_pump", rows=False)
+    return pump_table(spice.read_wrdata(Path(folder) / "model_pump.txt", ("up", "dn", "leak")))
+
+
+def pump_table(data):
+    """Control voltage, up and down currents (both positive) and leakage into vctrl from the sweep's columns.
+
+    ngspice writes the swept source as the first column, and a source's current flows from its plus node,
+    so a pump that sources current into vctrl reads negative.
+    """
+    vctrl = np.asarray(data["time"], dtype=float)
+    up, dn, leakage = -np.asarray(data["up"]), np.asarray(data["dn"]), -np.asarray(data["leak"])
+    if vctrl.size < 3 or np.any(np.diff(vctrl) <= 0):
+        raise ModelError("the pump sweep wrote no rising control voltage")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn)) and np.all(np.isfinite(leakage))):
+        raise ModelError("the pump sweep holds a non-finite current")
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise ModelError("a pump sweep gave a current of the wrong sign")
+    return vctrl, up, dn, leakage
+
+
+# phase detector
+DETECTOR = """NIARA detector at the lock point
+.include {header}
+.include {netlist}
+.include {root}/spice/pfd.sp
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vctrl vctrl 0 {vctrl:.5f}
+vbp vbp 0 {vbp:.5f}
+xring_bias vbp vbn_ring vdd vss ring_bias
+.ic v(vbn_ring)={vbn_ring:.5f}
+{bands}
+.subckt pump_in a vdd vss
+N1 y a vdd vdd pmos_lvt nfin=3 l=21n
+N2 y vdd vdd vdd pmos_lvt nfin=3 l=21n
+N3 y a x vss nmos_lvt nfin=4 l=21n
+N4 x vdd vss vss nmos_lvt nfin=4 l=21n
+N5 z y vdd vdd pmos_lvt nfin=3 l=21n
+N6 z y vss vss nmos_lvt nfin=2 l=21n
+.ends
+.subckt flag_in a vdd vss
+N1 y a vdd vdd pmos_lvt nfin=1 l=21n
+N2 y a vss vss nmos_lvt nfin=1 l=21n
+.ends
+.subckt clock_in a y vdd vss
+N1 y a vdd vdd pmos_lvt nfin=2 l=21n
+N2 y a vss vss nmos_lvt nfin=2 l=21n
+.ends
+{ref}{fb}rref refs refr 500
+rfb fbs fbr 500
+xinr refr ref vdd vss clock_in
+xinf fbr fb vdd vss clock_in
+xdut ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd
+{loads}xltu up_trk vdd vss pump_in
+xltd dn_trk vdd vss pump_in
+xlc clip vdd vss flag_in
+xln near vdd vss flag_in
+.option method=trap minbreak=1e-16
+.tran 1p {stop:.4e} 0 1p uic
+.control
+run
+wrdata {data} v(ref) v(fb) v(up) v(dn) v(up_trk) v(dn_trk) v(clip) v(near) v(xdut.xwin.flag) v(xdut.xwin.lock_late)
+.endc
+.end
+"""
+DETECTOR_NETS = ("ref", "fb", "up", "dn", "up_trk", "dn_trk", "clip", "near", "flag", "lock_late")
+
+
+def clock_source(name, node, rises, width, vdd):
+    """Inverted clock (a receiver inverts it again) with one pulse of width at each rise."""
+    knots = [(0.0, vdd)]
+    for rise in rises:
+        knots += [(rise, vdd), (rise + EDGE, 0.0), (rise + width, 0.0), (rise + width + EDGE, vdd)]
+    text = " ".join(f"{round(t * 1e14) / 1e14:.7e} {v:.4f}" for t, v in knots)
+    return f"{name} {node} 0 pwl({text})\n"
+
+
+def detector_steps(folder, header, netlist, vdd, bias, band, vctrl, tvco):
+    """One warm-up launch, then an aligned cycle and a long step of each sign."""
+    phases = [-2.2 * tvco, 0.0, PFD_STEP, -PFD_STEP]
+    start = 0.3e-9 + 2.2 * tvco
+    stop = start + len(phases) * PFD_CYCLE
+    rises = [start + cycle * PFD_CYCLE for cycle in range(len(phases))]
+    text = DETECTOR.format(
+        header=header, netlist=netlist, root=ROOT, vctrl=vctrl, vbp=bias["vbp"], vbn_ring=bias["vbn_ring"],
+        bands="\n".join(f"vb{bit} b{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(4)),
+        ref=clock_source("vref", "refs", rises, PFD_CYCLE / 2, vdd),
+        fb=clock_source("vfb", "fbs", [rise + phase for rise, phase in zip(rises, phases)], PFD_CYCLE / 4, vdd),
+        loads="".join(f"xla{copy} up vdd vss pump_in\nxlb{copy} dn vdd vss pump_in\n" for copy in range(ACQ_COPIES)),
+        stop=stop, data="model_pfd.txt")
+    spice.run(text, folder, "model_pfd")
+    waves = spice.read_wrdata(Path(folder) / "model_pfd.txt", DETECTOR_NETS)
+    return detector_figures(waves, vdd)
+
+
+def detector_figures(waves, vdd):
+    """t_rst, Δt and W_lock from an aligned cycle and a long step of each sign, after a warm-up cycle.
+
+    W_lock comes from the long steps: near is set when the flag clock falls (t_rst and the flag gates
+    after the later edge) before lock_late falls (two chain stages after the first edge).
+    """
+    steps = pfd_measure.step_table(waves, vdd / 2, PFD_CYCLE, first=1)
+    if len(steps) != 3:
+        raise ModelError(f"the detector run gave {len(steps)} counted cycles, not 3")
+    t_rst = pfd_measure.reset_delay(steps)
+    window = pfd_measure.window_width(steps, 0.5 * PFD_STEP)
+    time = waves["time"]
+    ref = pfd_measure.edges(time, waves["ref"], vdd / 2, 1)
+    fb = pfd_measure.edges(time, waves["fb"], vdd / 2, 1)
+    flag_falls = pfd_measure.edges(time, waves["flag"], vdd / 2, -1)
+    late_falls = pfd_measure.edges(time, waves["lock_late"], vdd / 2, -1)
+    reaches = []
+    for cycle in (2, 3):
+        first, later = sorted((ref[cycle], fb[np.argmin(np.abs(fb - ref[cycle]))]))
+        flag = flag_falls[(flag_falls > later) & (flag_falls < later + 0.5 * PFD_CYCLE)]
+        late = late_falls[(late_falls > first) & (late_falls < later)]
+        if flag.size == 0 or late.size == 0:
+            raise ModelError(f"cycle {cycle} of the detector run shows no flag clock or lock tap edge")
+        reaches.append((late[0] - first) - (flag[0] - later))
+    w_lock = min(reaches)
+    if w_lock <= 0:
+        raise ModelError(f"the lock window came out at {w_lock * 1e12:.1f} ps")
+    return {"t_rst": t_rst, "delta_t": (window.up + window.dn) / 2, "w_lock": w_lock,
+            "w_lock_sides": reaches}
+
+
+# divider
+DIVIDER = """NIARA divider delay on the loaded oscillator
+.include {header}
+.include {netlist}
+.include {root}/spice/vco.sp
+.include {root}/spice/mmd.sp
+vip vdd_ip 0 {{vdd}}
+vctl vctrl 0 {vctrl:.6f}
+vpd pd 0 0
+vclken clk_en 0 0
+{sources}
+xbias pd vbn vbp vpreset vdd_ip 0 bias
+xring_bias vbp vbn_ring vdd_ip 0 ring_bias
+xvco vctrl b0 b1 b2 b3 vbn_ring vco_p vco_n vdd_ip 0 vco
+xmmd vco_p p0 p1 p2 p3 p4 div_clk vdd_ip 0 mmd
+xob vco_p vco_n clk clk_out_int vdd_ip 0 outbuf
+xgate clk clk_en clk_out vdd_ip 0 clkgate
+cload clk_out 0 20f
+cdiv div_clk 0 1f
+.option rshunt=1e9
+.ic v(vco_p)=0 v(vco_n)={{vdd}}
+.option method=trap
+.tran 1p {stop:.6e} 0 2p
+.control
+run
+wrdata {data} v(vco_p) v(div_clk)
+.endc
+.end
+"""
+
+
+def divider_delay(folder, header, netlist, vdd, band, vctrl, ratio, frequency):
+    """Delay of the divider's output edge after the oscillator edge that ends its count."""
+    sources = [f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(_bits(band, 4))]
+    sources += [f"vp{bit} p{bit} 0 {level}" for bit, level in enumerate(_bits(ratio, 5))]
+    stop = 1e-9 + 2.3 * ratio / frequency
+    text = DIVIDER.format(header=header, netlist=netlist, root=ROOT, vctrl=vctrl, sources="\n".join(sources),
+                          stop=stop, data="model_divider.txt")
+    spice.run(text, folder, "model_divider")
+    waves = spice.read_wrdata(Path(folder) / "model_divider.txt", ("vco", "div"))
+    oscillator = loop_measure.crossings(waves["time"], waves["vco"], vdd / 2)
+    divider = loop_measure.crossings(waves["time"], waves["div"], vdd / 2)
+    oscillator = oscillator[oscillator > 0.5e-9]
+    divider = divider[divider > 1e-9]
+    if divider.size < 2:
+        raise spice.SimulationError("the divider run made fewer than two output edges")
+    errors, counts = loop_measure.count_errors(oscillator, divider, ratio)
+    if errors:
+        raise spice.SimulationError(f"the divider run counted {counts.tolist()}, not {ratio}")
+    return float(np.mean(loop_measure.divider_delay(oscillator, divider)))
+
+
+# the filter as netlisted
+def filter_values(netlist, header):
+    """R, C1 and C2 of the loop_filter leaf, with the corner's rscale and cscale applied."""
+    text = Path(netlist).read_text()
+    match = re.search(r"(?ims)^\.subckt\s+loop_filter\b(.*?)^\.ends", text)
+    if not match:
+        raise ModelError("the netlist holds no loop_filter")
+    scales = {}
+    for name in ("rscale", "cscale"):
+        found = re.search(rf"(?im)^\.param\s+{name}\s*=\s*([-+0-9.eE]+)", Path(header).read_text())
+        if not found:
+            raise ModelError(f"the header sets no {name}")
+        scales[name] = float(found[1])
+    values = {}
+    for name, first, second, key in (("R1", "vctrl", "c1", "r"), ("C1", "c1", "vss", "c1"),
+                                     ("C2", "vctrl", "vss", "c2")):
+        line = re.search(rf"(?im)^{name}\s+{first}\s+{second}\s+(\S+)", match[1])
+        if not line:
+            raise ModelError(f"loop_filter holds no {name} from {first} to {second}")
+        values[key] = _value(line[1].strip("{}'"), scales)
+    return values
+
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def _value(text, scales):
+    product = 1.0
+    for factor in text.split("*"):
+        factor = factor.strip().lower()
+        if factor in scales:
+            product *= scales[factor]
+            continue
+        match = re.fullmatch(r"([-+0-9.e]+?)(meg|[fpnumk])?", factor)
+        if not match:
+            raise ModelError(f"cannot read the value {text}")
+        product *= float(match[1]) * UNITS.get(match[2] or "", 1.0)
+    return product
+
+
+# the whole fit
+def case_points(table, targets, vpreset):
+    """Band and control voltage for each target from a provisional fit: the band whose lock point lies
+    nearest the preset level, as the counting search at the preset level picks it."""
+    points = []
+    for target in targets:
+        found = [(abs(vctrl - vpreset), band, vctrl) for band in range(16)
+                 if (vctrl := table.lock_vctrl(band, target)) is not None]
+        if not found:
+            raise ModelError(f"no band reaches {target / 1e9:.4f} GHz inside the window")
+        _, band, vctrl = min(found)
+        points.append((band, vctrl))
+    return points
+
+
+def measure(folder, header, netlist, vdd, corner, targets, workers=1, timer=None):
+    """Measure every block the model uses at this corner and return the fit and the case lock points."""
+    timer = timer or Timer()
+    folder = Path(folder)
+
+    # bias, pumps and filter
+    bias = timer.run("bias", bias_point, folder, header, netlist)
+    pump_vctrl, up, dn, leakage = timer.run("pump", pump_currents, folder, header, netlist, vdd)
+    passives = filter_values(netlist, header)
+    window = (pump_vctrl >= 0.15 - 1e-9) & (pump_vctrl <= vdd - 0.15 + 1e-9)
+    worst_leak = float(leakage[window][np.argmax(np.abs(leakage[window]))])
+    print(f"pump at {vdd / 2:.3f} V: up {1e6 * np.interp(vdd / 2, pump_vctrl, up):.2f} uA, "
+          f"down {1e6 * np.interp(vdd / 2, pump_vctrl, dn):.2f} uA, worst parked leakage {1e9 * worst_leak:.3f} nA",
+          flush=True)
+    print(f"filter: R {passives['r']:.1f} Ohm, C1 {1e12 * passives['c1']:.2f} pF, C2 {1e12 * passives['c2']:.2f} pF",
+          flush=True)
+
+    # oscillator rows of the end bands
+    voltages = row_voltages(vdd)
+    rings = [(band, vctrl) for band in ROW_BANDS for vctrl in voltages]
+    found = timer.run("oscillator rows", measure_rings, folder, header, netlist, vdd, rings, "model_rows", workers)
+    bands = {band: (voltages, found[index * len(voltages):(index + 1) * len(voltages)])
+             for index, band in enumerate(ROW_BANDS)}
+    for band, (row_v, row_f) in bands.items():
+        print(f"band {band:2d}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in zip(row_v, row_f)),
+              flush=True)
+    common = dict(corner=corner, vdd=vdd, f_ref=F_REF, pump_vctrl=pump_vctrl.tolist(), pump_up=up.tolist(),
+                  pump_dn=dn.tolist(), leakage=worst_leak, t_rst=35e-12, delta_t=300e-12, w_lock=30e-12,
+                  divider_delay=0.0, vpreset=bias["vpreset"], **passives)
+    provisional = LoopFit(bands=bands, **common)
+
+    # local rows at the case lock points
+    points = case_points(provisional, targets, bias["vpreset"])
+    local = sorted({(band, round(vctrl, 3)) for band, vctrl in points})
+    rings = [(band, vctrl + offset) for band, vctrl in local for offset in (-LOCAL_STEP, LOCAL_STEP)]
+    found = timer.run("oscillator at the cases", measure_rings, folder, header, netlist, vdd, rings, "model_local",
+                      workers)
+    for index, (band, vctrl) in enumerate(local):
+        row = [vctrl - LOCAL_STEP, vctrl + LOCAL_STEP]
+        measured = found[2 * index:2 * index + 2]
+        predicted = [provisional.frequency(band, value) for value in row]
+        print(f"band {band:2d}: local row at {vctrl:.3f} V, " + ", ".join(f"{f / 1e9:.4f}" for f in measured)
+              + " GHz (rows by code gave " + ", ".join(f"{f / 1e9:.4f}" for f in predicted) + ")", flush=True)
+        if band in bands:
+            merged = sorted(set(zip(bands[band][0], bands[band][1])) | set(zip(row, measured)))
+            bands[band] = ([v for v, _ in merged], [f for _, f in merged])
+        else:
+            bands[band] = (row, measured)
+    table = LoopFit(bands=bands, **common)
+    points = case_points(table, targets, bias["vpreset"])
+
+    # detector and divider at the 6.0 GHz lock point
+    band, vctrl = points[int(np.argmax(targets))]
+    tvco = 1 / table.frequency(band, vctrl)
+    with ThreadPoolExecutor(max_workers=max(1, min(2, workers))) as pool:
+        detector_job = pool.submit(timer.run, "detector", detector_steps, folder, header, netlist, vdd, bias, band,
+                                   vctrl, tvco)
+        delay_job = pool.submit(timer.run, "divider", divider_delay, folder, header, netlist, vdd, band, vctrl,
+                                DIVIDER_RATIO, 1 / tvco)
+        detector = detector_job.result()
+        delay = delay_job.result()
+    print(f"detector at band {band}, {vctrl:.4f} V: t_rst {1e12 * detector['t_rst']:.1f} ps, "
+          f"Δt {1e12 * detector['delta_t']:.1f} ps, clip point {(detector['delta_t'] - detector['t_rst']) / tvco:.3f} "
+          f"T_vco, W_lock {1e12 * detector['w_lock']:.1f} ps (sides "
+          + ", ".join(f"{1e12 * side:.1f}" for side in detector["w_lock_sides"]) + ")", flush=True)
+    print(f"divider delay {1e12 * delay:.1f} ps after the oscillator edge", flush=True)
+    common.update(t_rst=detector["t_rst"], delta_t=detector["delta_t"], w_lock=detector["w_lock"],
+                  divider_delay=delay)
+    runs = {"oscillator": "loaded rings of bands 0 and 15 and at the case lock points",
+            "pump": "DC sweeps of the tracking pump, up or down held on, and the parked pump set",
+            "detector": "one detector transient at the 6.0 GHz lock point",
+            "divider": f"divider at ratio {DIVIDER_RATIO} on the loaded oscillator at the 6.0 GHz lock point"}
+    return LoopFit(bands=bands, runs=runs, **common), points
