@@ -27,6 +27,7 @@ KICKS = 16
 KICK_SPACING = 2
 KICK_START = 1.2e-9
 RECOVERY = 1.2
+SPREAD_LIMIT = 0.01
 ISF_STEP = "1p"
 
 # device noise fit
@@ -172,16 +173,19 @@ def kick_shifts(rising, falling, kicks, period, recovery=RECOVERY):
     # count half periods from the first kept edge
     index = np.round((edges - edges[0]) / (period / 2))
     if np.any(np.diff(index) <= 0):
-        raise NoiseError("the edge train skips or repeats a half period")
-    half = period / 2
+        raise NoiseError("the edge train repeats a half period")
+    scale = index[-1]
     steps = (since > 0).astype(float)
-    matrix = np.column_stack([np.ones_like(edges), index * half, (index * half) ** 2 / period, falls, steps])
-    solution, residual, rank, _ = np.linalg.lstsq(matrix, edges - edges[0], rcond=None)
+    matrix = np.column_stack([np.ones_like(edges), index / scale, (index / scale) ** 2, falls, steps])
+    offsets = (edges - edges[0]) / period
+    solution, _, rank, _ = np.linalg.lstsq(matrix, offsets, rcond=None)
     if rank < matrix.shape[1]:
         raise NoiseError("some kick has no settled edge after it")
-    fitted = matrix @ solution
-    spread = np.max(np.abs(fitted - (edges - edges[0])))
-    return solution[4:], period * solution[1], edges[0] + solution[0], spread
+    spread = float(np.max(np.abs(matrix @ solution - offsets))) * period
+    if spread > SPREAD_LIMIT * period:
+        raise NoiseError(f"the edges stray {spread * 1e12:.2f} ps from a steady train with steps")
+    measured = 2 * period * solution[1] / scale
+    return solution[4:] * period, measured, edges[0] + solution[0] * period, spread
 
 
 def kick_phases(kicks, first_edge, period):
