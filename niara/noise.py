@@ -9,6 +9,8 @@ import numpy as np
 
 from niara import spice, waveform
 
+ROOT = Path(__file__).resolve().parents[1]
+
 F_REF = 250e6
 F_OUT = (20 + 1 / 64) * F_REF
 RATIO = F_OUT / F_REF
@@ -85,6 +87,101 @@ def probe_stage(netlist_text):
     return f".subckt ring_stage_probe {ports} tail\n{body}.ends ring_stage_probe\n"
 
 
+def probe_ring(vco_text):
+    """A copy of the vco subcircuit whose first stage is the probe, with s1_p, s1_n and its tail as ports."""
+    ports, body = subcircuit(vco_text, "vco")
+    lines, found = [], False
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == "xs1" and fields[-1] == "ring_stage":
+            line, found = " ".join(fields[:-1] + ["tail1", "ring_stage_probe"]), True
+        lines.append(line)
+    if not found:
+        raise NoiseError("the vco subcircuit has no first stage xs1 of ring_stage")
+    return f".subckt vco_probe {ports} s1_p s1_n tail1\n" + "\n".join(lines) + "\n.ends vco_probe\n"
+
+
+def instance(netlist_text, cell, name, nets):
+    """An instance line of a netlist cell, its ports connected by name."""
+    ports = subcircuit(netlist_text, cell)[0].split()
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise NoiseError(f"{cell} ports {missing} have no connection in the noise decks")
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def bias_instance(netlist_text):
+    """The bias block on, at its first preset level."""
+    return instance(netlist_text, "bias", "xbias", {"pd": "0", "high": "0", "vbn": "vbn", "vbp": "vbp",
+                                                     "vpreset": "vpreset", "vdd": "vdd", "vss": "0"})
+
+
+# ring impulse sensitivity run
+KICK_CHARGE = 1e-15
+KICK_RISE = 1e-12
+KICK_WIDTH = 1e-12
+KICKS = 16
+KICK_SPACING = 2
+KICK_START = 1.2e-9
+RECOVERY = 1.2
+SPREAD_LIMIT = 0.01
+ISF_STEP = "1p"
+
+# device noise fit
+NOISE_FREQUENCIES = "dec 1 1e3 1e10"
+PUMP_FREQUENCIES = "dec 4 1e3 1e9"
+FIT_TOLERANCE = 0.05
+PHASES = 24
+GATE_STEP = 1e-3
+
+# modulator run
+MODULATOR_CYCLES = 1 << 18
+
+
+class NoiseError(RuntimeError):
+    """A noise simulation or table that cannot give an estimate."""
+
+
+STAGES = 3
+STAGE_NODES = ("in_p", "in_n", "out_p", "out_n", "tail", "vctrl", "vbn", "vdd", "vss")
+
+
+def stage_devices(netlist_text):
+    """The ring stage's FinFETs from the netlist: name, model, fins, length and drain, gate, source, bulk."""
+    body = subcircuit(netlist_text, "ring_stage")[1]
+    devices = []
+    for line in body.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("N"):
+            continue
+        fins = re.search(r"(?i)\bnfin=(\d+)", line)
+        length = re.search(r"(?i)\bl=(\S+)", line)
+        if len(fields) < 6 or not fins or not length:
+            raise NoiseError(f"cannot read the ring_stage device line: {line.strip()}")
+        nodes = tuple(fields[1:5])
+        strange = [node for node in nodes if node not in STAGE_NODES]
+        if strange:
+            raise NoiseError(f"ring_stage {fields[0]} connects to {strange}, which the noise estimate does not know")
+        devices.append((fields[0], fields[5], int(fins[1]), length[1]) + nodes)
+    if not devices:
+        raise NoiseError("ring_stage holds no FinFET")
+    return devices
+
+
+def subcircuit(netlist_text, name):
+    """Port line and body of one subcircuit in a netlist."""
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)\n(.*?)^\.ends\b[^\n]*$", netlist_text, re.S | re.M | re.I)
+    if not match:
+        raise NoiseError(f"the netlist holds no subcircuit {name}")
+    return match.group(1).strip(), match.group(2)
+
+
+def probe_stage(netlist_text):
+    """A copy of ring_stage with its tail node brought out as a last port, so a kick can reach it."""
+    ports, body = subcircuit(netlist_text, "ring_stage")
+    return f".subckt ring_stage_probe {ports} tail\n{body}.ends ring_stage_probe\n"
+
+
 # ring impulse sensitivity
 
 def kick_times(period, count=KICKS, start=KICK_START, spacing=KICK_SPACING):
@@ -92,8 +189,10 @@ def kick_times(period, count=KICKS, start=KICK_START, spacing=KICK_SPACING):
     return start + np.arange(count) * (spacing + 1 / count) * period
 
 
-def isf_deck(header, netlist, probe, band, vctrl, node, period, data, count=KICKS):
+def isf_deck(header, netlist, band, vctrl, node, period, data, count=KICKS):
     """The loaded ring at its lock point, with charge kicks on one node of stage 1 (s1_n or tail1)."""
+    text = Path(netlist).read_text()
+    ring = probe_stage(text) + probe_ring((ROOT / "spice" / "vco.sp").read_text())
     bits = "\n".join(f"vband{bit} b{bit} 0 {{{'vdd' if (band >> bit) & 1 else '0'}}}" for bit in range(4))
     times = kick_times(period, count)
     current = KICK_CHARGE / (KICK_RISE + KICK_WIDTH)
@@ -101,27 +200,25 @@ def isf_deck(header, netlist, probe, band, vctrl, node, period, data, count=KICK
     repeat = times[1] - times[0]
     stop = times[-1] + (KICK_SPACING + 1) * period
     kick = (f"ikick 0 {node} pulse(0 {current:.6e} {delay:.6e} {KICK_RISE:.3e} {KICK_RISE:.3e} "
-            f"{KICK_WIDTH:.3e} {repeat:.6e})") if node else "* no kick"
+            f"{KICK_WIDTH:.3e} {repeat:.6e})")
+    loads = [bias_instance(text),
+             instance(text, "ring_bias", "xring_bias", {"vbp": "vbp", "vbn_ring": "vbn_ring", "vdd": "vdd",
+                                                         "vss": "0"}),
+             instance(text, "mmd_inbuf", "xin", {"in": "vco_p", "ck": "ck0", "vdd": "vdd", "vss": "0"}),
+             instance(text, "outbuf", "xob", {"in_p": "vco_p", "in_n": "vco_n", "clk": "clk", "out": "clk_out_int",
+                                              "vdd": "vdd", "vss": "0"}),
+             instance(text, "clkgate", "xgate", {"clk": "clk", "clk_en": "0", "out": "clk_out", "vdd": "vdd",
+                                                 "vss": "0"})]
+    body = "\n".join(loads)
     return f"""NIARA ring impulse sensitivity
 .include {header}
 .include {netlist}
-{probe}
-vip vdd_ip 0 {{vdd}}
+{ring}
+vip vdd 0 {{vdd}}
 vctl vctrl 0 {vctrl:.6f}
-vpd pd 0 0
-vclken clk_en 0 0
 {bits}
-xbias pd vbn vbp vpreset vdd_ip 0 bias
-xring_bias vbp vbn_ring vdd_ip 0 ring_bias
-xs1 vco_n vco_p s1_p s1_n vctrl vbn_ring vdd_ip 0 tail1 ring_stage_probe
-xs2 s1_p s1_n s2_p s2_n vctrl vbn_ring vdd_ip 0 ring_stage
-xs3 s2_p s2_n vco_p vco_n vctrl vbn_ring vdd_ip 0 ring_stage
-xb1 s1_p s1_n b0 b1 b2 b3 vdd_ip 0 band_bank
-xb2 s2_p s2_n b0 b1 b2 b3 vdd_ip 0 band_bank
-xb3 vco_p vco_n b0 b1 b2 b3 vdd_ip 0 band_bank
-xin vco_p ck0 vdd_ip 0 mmd_inbuf
-xob vco_p vco_n clk clk_out_int vdd_ip 0 outbuf
-xgate clk clk_en clk_out vdd_ip 0 clkgate
+{body}
+xvco vctrl b0 b1 b2 b3 vbn_ring vco_p vco_n vdd 0 s1_p s1_n tail1 vco_probe
 cload clk_out 0 20f
 {kick}
 .ic v(vco_p)=0 v(vco_n)={{vdd}}
@@ -222,13 +319,11 @@ def stage_trajectory(waves, period, first_edge, points=PHASES):
 
 def measure_isf(folder, header, netlist, band, vctrl, period, workers=2):
     """Impulse sensitivity of a stage output and of a stage tail, and the node voltages over a cycle."""
-    text = Path(netlist).read_text()
-    probe = probe_stage(text)
     jobs = {"out": "s1_n", "tail": "tail1"}
 
     def run(item):
         name, node = item
-        spice.run(isf_deck(header, netlist, probe, band, vctrl, node, period, f"isf_{name}.txt"), folder,
+        spice.run(isf_deck(header, netlist, band, vctrl, node, period, f"isf_{name}.txt"), folder,
                   f"isf_{name}")
         return name, spice.read_wrdata(Path(folder) / f"isf_{name}.txt", ISF_COLUMNS)
 
@@ -417,17 +512,14 @@ PUMP_NOISE = """NIARA pump and bias noise
 .include {header}
 .include {netlist}
 vip vdd 0 {vdd}
-vpd pd 0 0
 vhigh high 0 {vdd}
 vlow low 0 0
-xbias pd vbn vbp vpreset vdd 0 bias
-xring_bias vbp vbn_ring vdd 0 ring_bias
+{bias}
 vin gin 0 0 ac 1
 rin gin 0 1k
 vouton outon 0 {vctrl:.6f}
 vouidle outidle 0 {vctrl:.6f}
-{pumping}
-{idle}
+{pumps}
 hon son 0 vouton 1
 hidle sidle 0 vouidle 1
 .control
@@ -445,22 +537,33 @@ wrdata {tag}_vbn.txt onoise_spectrum
 """
 
 
-def pump_instance(netlist_text, name, up, dn, out):
-    """A chargepump instance, its ports connected by name."""
-    ports = subcircuit(netlist_text, "chargepump")[0].split()
-    nets = {"up": up, "dn": dn, "en": "high", "vbn": "vbn", "vbp": "vbp", "out": out, "vdd": "vdd", "vss": "0"}
-    unknown = [port for port in ports if port not in nets]
-    if unknown:
-        raise NoiseError(f"chargepump ports {unknown} have no connection in the pump noise deck")
-    return f"{name} " + " ".join(nets[port] for port in ports) + " chargepump"
+def pump_bias(netlist_text, code):
+    """The bias lines of the pump deck, with the pump current DAC at code when the netlist has one.
+
+    Returns the lines and the net that the pumps take as vbn.
+    """
+    lines = [bias_instance(netlist_text),
+             instance(netlist_text, "ring_bias", "xring_bias", {"vbp": "vbp", "vbn_ring": "vbn_ring", "vdd": "vdd",
+                                                                 "vss": "0"})]
+    if not re.search(r"(?im)^\.subckt\s+pump_dac\b", netlist_text):
+        return lines, "vbn"
+    if code is None:
+        raise NoiseError("the netlist has a pump current DAC, so the estimate needs the pump code")
+    nets = {"vbp": "vbp", "vbn_cp": "vbn_cp", "vdd": "vdd", "vss": "0"}
+    nets.update({f"code{bit}": "high" if (int(code) >> bit) & 1 else "low" for bit in range(4)})
+    lines.append(instance(netlist_text, "pump_dac", "xdac", nets))
+    return lines, "vbn_cp"
 
 
-def pump_noise(folder, header, netlist, vdd, vctrl):
+def pump_noise(folder, header, netlist, vdd, vctrl, code=None):
     """Output current noise of the tracking pump pumping (up and dn on) and idle, and the ring bias noise."""
     text = Path(netlist).read_text()
+    lines, vbn = pump_bias(text, code)
+    pumps = [instance(text, "chargepump", name, {"up": level, "dn": level, "en": "high", "vbn": vbn, "vbp": "vbp",
+                                                 "out": out, "vdd": "vdd", "vss": "0"})
+             for name, level, out in (("xon", "high", "outon"), ("xidle", "low", "outidle"))]
     deck = PUMP_NOISE.format(header=header, netlist=netlist, vdd=vdd, vctrl=vctrl, frequencies=PUMP_FREQUENCIES,
-                             tag="pump_noise", pumping=pump_instance(text, "xon", "high", "high", "outon"),
-                             idle=pump_instance(text, "xidle", "low", "low", "outidle"))
+                             tag="pump_noise", bias="\n".join(lines), pumps="\n".join(pumps))
     spice.run(deck, folder, "pump_noise", rows=False)
     found = {}
     for part in ("on", "idle", "vbn"):
@@ -677,7 +780,7 @@ def jitter(folder, header, netlist, vdd, fit, model=None, point=None, code=None,
           f"floor {model.folded_floor(error, c):.5f} T_vco^2 a cycle; pump duty {duty:.3f}", flush=True)
 
     # pump and bias
-    pumps = pump_noise(folder, header, netlist, vdd, vctrl)
+    pumps = pump_noise(folder, header, netlist, vdd, vctrl, fit.pump_code if code is None else code)
 
     # shape by the tracking loop at the jitter point
     linear = model.linear(fit, band, vctrl, RATIO, code, gain=gain)
