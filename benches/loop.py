@@ -19,6 +19,7 @@ from niara import loop_measure, model, model_fit, spice  # noqa: E402
 from niara.oscillator import (frequency_table, lock_point, oscillator_frequency, table_frequency,  # noqa: E402
                               vco_frequency)
 from niara.phase_measure import min_phase_pct  # noqa: E402
+from niara import calibration  # noqa: E402
 
 N = 24
 F_REF = 250e6
@@ -172,21 +173,27 @@ def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behaviour
     for source, port in drives:
         lines.append(f"xdrive_{port} {source} {port} vdd_b 0 bench_driver")
 
+    # pump code from the logic, which the bench boots with the calibration's code forced
+    lines.append("acode [d_c3 d_c2 d_c1 d_c0] [q3_a q2_a q1_a q0_a] logic_dac")
+    lines += [f"xdrive_q{bit} q{bit}_a q{bit} vdd_b 0 bench_driver" for bit in range(4)]
+
     # band code, preset and bias power-down held by the bench, the logic's own outputs only watched
     for bit in range(4):
         level = "{vdd}" if (band >> bit) & 1 else "0"
         lines += [f"vband{bit} band{bit}_a 0 {level}", f"xdrive_b{bit} band{bit}_a b{bit} vdd_b 0 bench_driver"]
     lines += ["vpreset preset_a 0 0", "xdrive_preset preset_a preset vdd_b 0 bench_driver",
+              "vpreset_high preset_high_a 0 0", "xdrive_preset_high preset_high_a preset_high vdd_b 0 bench_driver",
               "vpd pd_a 0 0", "xdrive_pd pd_a pd vdd_b 0 bench_driver"]
 
     # the IP, its output load and the logic's input loads
     if behavioural:
         prefix = "xcore."
-        lines.append("xcore ref div_clk b0 b1 b2 b3 acq_en trk_en preset pd clip near vctrl vbn_ring vdd_ip 0 niara_core")
+        lines.append("xcore ref div_clk b0 b1 b2 b3 acq_en trk_en preset preset_high pd q0 q1 q2 q3 clip near vctrl "
+                     "vbn_ring vdd_ip 0 niara_core")
     else:
         prefix = "xip.xcore."
-        lines.append("xip ref p0 p1 p2 p3 p4 b0 b1 b2 b3 acq_en trk_en clk_en preset pd div_clk clip near "
-                     "clk_out vctrl vdd_ip 0 niara_analog")
+        lines.append("xip ref p0 p1 p2 p3 p4 b0 b1 b2 b3 acq_en trk_en clk_en preset preset_high pd q0 q1 q2 q3 "
+                     "div_clk clip near clk_out vctrl vdd_ip 0 niara_analog")
         lines.append("cload clk_out 0 20f")
     lines += ["cdiv_in div_clk 0 1f", "cflag_in clip 0 0.5f", "cnear_in near 0 0.5f"]
 
@@ -281,10 +288,11 @@ SETTLE = "set filetype=ascii\ntran 1p 4n 3.99n 2p uic\nwrite {raw}"
 # The divider's dynamic nodes need a shunt to ground to converge, which the pumps do not want.
 REST_PARTS = (
     ("bias, pumps and filter",
-     "xbias low vbn vbp vpreset vdd 0 bias\n"
+     "xbias low low vbn vbp vpreset vdd 0 bias\n"
      "xring_bias vbp vbn_ring vdd 0 ring_bias\n"
-     "xcp_trk low low {enable} vbn vbp vctrl vdd 0 chargepump\n"
-     + "".join(f"xcp_acq{copy} low low {{enable}} vbn vbp vctrl vdd 0 chargepump\n" for copy in range(1, 5))
+     "xdac {code} vbp vbn_cp vdd 0 pump_dac\n"
+     "xcp_trk low low {enable} vbn_cp vbp vctrl vdd 0 chargepump\n"
+     + "".join(f"xcp_acq{copy} low low {{enable}} vbn_cp vbp vctrl vdd 0 chargepump\n" for copy in range(1, 5))
      + "xlf vctrl low vpreset vdd 0 loop_filter\n"),
     ("divider",
      ".option rshunt=1e9\n"
@@ -297,14 +305,52 @@ PFD_PART = ("vring vbn_ring 0 {vbn_ring:.6f}\nvref_in ref_in 0 pulse(0 {{vdd}} 2
             "xpfd ref_in fb_in vctrl vbn_ring {bands} up dn up_trk dn_trk clip near vdd 0 pfd\n")
 FB_LOW = "pulse(0 {vdd} 2n 20p 20p 0.5n 10n)"
 FB_HIGH = "pwl(0 0 2n 0 2.02n {vdd})"
-INNER = {"vbn", "vbp", "vpreset", "vbn_ring", "up", "dn", "up_trk", "dn_trk"}
+INNER = {"vbn", "vbp", "vpreset", "vbn_ring", "vbn_cp", "up", "dn", "up_trk", "dn_trk"}
 
 
 def kept(name):
     return "#" not in name and (name.startswith("x") or name in INNER)
 
 
-def rest_point(folder, header, netlist, band, vctrl, workers=1, pumps_on=False, model_divider=False):
+PRESET_LEVEL = """NIARA preset level, preset_high {state}
+.include {header}
+.include {netlist}
+vip vdd 0 {{vdd}}
+vhigh high 0 {level}
+xbias 0 high vbn vbp vpreset vdd 0 bias
+.control
+op
+print v(vpreset)
+.endc
+.end
+"""
+
+
+def calibration_code(folder, header, netlist, vdd, band):
+    """The pump code that the logic's calibration chooses in the lock band at this corner.
+
+    The oscillator runs at both preset levels, and niara.calibration turns the two frequencies into
+    the counts and the code, as the logic does. The hardware counts may differ by one edge each."""
+    levels = []
+    for state, level in (("low", "0"), ("high", "{vdd}")):
+        log = spice.run_op(PRESET_LEVEL.format(state=state, level=level, header=header, netlist=netlist), folder,
+                           f"preset_{state}")
+        match = re.search(r"(?im)^\s*v\(vpreset\)\s*=\s*([-+0-9.eE]+)\s*$", log)
+        if not match:
+            raise spice.SimulationError(f"the preset level with preset_high {state} printed no v(vpreset)")
+        levels.append(float(match[1]))
+    frequencies = [oscillator_frequency(folder, header, netlist, vdd, band, level, f"calibration_{state}")
+                   for level, state in zip(levels, ("low", "high"))]
+    code = calibration.code_for(frequencies[0], frequencies[1], N)
+    low, high = (calibration.count(frequency, N) for frequency in frequencies)
+    print(f"calibration: band {band}, vpreset {levels[0]:.4f} V at {frequencies[0] / 1e9:.5f} GHz, "
+          f"vpreset_high {levels[1]:.4f} V at {frequencies[1] / 1e9:.5f} GHz, counts {low} and {high}, "
+          f"pump_code {code}", flush=True)
+    return code
+
+
+def rest_point(folder, header, netlist, band, vctrl, workers=1, pumps_on=False, model_divider=False,
+               code=calibration.REFERENCE_CODE):
     """Node voltages of every block but the ring and the output stage, at rest, as .ic values.
 
     The whole loop has no operating point that ngspice finds, so the loop's own operating point
@@ -314,11 +360,12 @@ def rest_point(folder, header, netlist, band, vctrl, workers=1, pumps_on=False, 
     tag = ("rest_on" if pumps_on else "rest") + ("_model" if model_divider else "")
     bands = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
     ratio = " ".join("high" if (N >> bit) & 1 else "low" for bit in range(5))
+    code_bits = " ".join("high" if (code >> bit) & 1 else "low" for bit in range(4))
 
     def solve(index):
         part, body = REST_PARTS[index]
         text = REST.format(part=part, header=header, netlist=netlist, root=ROOT, vctrl=vctrl,
-                           body=body.format(ratio=ratio, enable="high" if pumps_on else "low"),
+                           body=body.format(ratio=ratio, enable="high" if pumps_on else "low", code=code_bits),
                            analysis=OPERATING_POINT)
         log = spice.run_op(text, folder, f"{tag}{index}")
         found = {}
@@ -361,7 +408,7 @@ vpd pd 0 0
 vclken clk_en 0 0
 vlow low 0 0
 vhigh high 0 {{vdd}}
-xbias pd vbn vbp vpreset vdd_ip 0 bias
+xbias pd low vbn vbp vpreset vdd_ip 0 bias
 xring_bias vbp vbn_ring vdd_ip 0 ring_bias
 xvco vctrl {bands} vbn_ring vco_p vco_n vdd_ip 0 vco
 xmmd vco_p {ratio} div_clk vdd_ip 0 mmd
@@ -415,7 +462,8 @@ def watched_low(waves, vdd, after, names):
             raise spice.SimulationError(f"the logic raised {name} during the run")
 
 
-def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table, delay, sources):
+def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table, delay, sources,
+                 code=calibration.REFERENCE_CODE):
     """Behavioural oscillator and divider around the transistor core: flag and settle cycles."""
     fit = {"table": table, "step": SETTLE_STEP}
     start = table_frequency(table, vctrl)
@@ -427,7 +475,7 @@ def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table
 
     # find the first divider edge at the PFD with the logic left off
     image = compile_logic(folder, "logic_settle_probe", sources, NI=N, MANUAL_BAND=band, ENABLE=0,
-                          MODEL_DIVIDER=1, DIVIDER_DELAY=delay_ps)
+                          MODEL_DIVIDER=1, DIVIDER_DELAY=delay_ps, PUMP_CODE=code)
     probe = 1.0e-9
     stop = probe + 2 * N / F_TARGET
     waves, log, seconds, points = simulate(folder, "settle_probe", deck(
@@ -444,7 +492,7 @@ def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table
     first = divider[0] - PHASE_STEP - path
     stop = first + (SETTLE_CYCLES + 0.5) * T_REF
     image = compile_logic(folder, "logic_settle", sources, NI=N, MANUAL_BAND=band, ENABLE=1, MODEL_DIVIDER=1,
-                          DIVIDER_DELAY=delay_ps)
+                          DIVIDER_DELAY=delay_ps, PUMP_CODE=code)
     waves, log, seconds, points = simulate(folder, "settle", deck(
         header, netlist, band, vctrl, rest_on, stop, "settle.txt", image, reference_edges(first, SETTLE_CYCLES),
         behavioural=fit), COLUMNS)
@@ -455,22 +503,22 @@ def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table
 
 def lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, workers, rest=None, rest_on=None,
              cycles=LOCK_CYCLES,
-             lead=0.0, preload=LOCK_PRELOAD, step_cycle=STEP_CYCLE, step=STEP):
+             lead=0.0, preload=LOCK_PRELOAD, step_cycle=STEP_CYCLE, step=STEP, code=calibration.REFERENCE_CODE):
     """The whole transistor deck from the locked control voltage, the reference lead ahead of the divider.
 
     The lock run is ten cycles in lock through the pump switch with a small reference step. The full
     form is the old single run, 50 ps ahead and 32 cycles long.
     """
-    start_image = compile_logic(folder, "logic_start", sources, NI=N, MANUAL_BAND=band, ENABLE=0)
+    start_image = compile_logic(folder, "logic_start", sources, NI=N, MANUAL_BAND=band, ENABLE=0, PUMP_CODE=code)
 
     # check the start frequency and time the first divider edge, with the pumps parked
     probe = 1.0e-9
     stop = 5.5e-9
     # The rest point moves little with a correction of a few millivolts, so it is solved once.
     if rest is None:
-        rest = rest_point(folder, header, netlist, band, vctrl, workers)
+        rest = rest_point(folder, header, netlist, band, vctrl, workers, code=code)
     if rest_on is None:
-        rest_on = rest_point(folder, header, netlist, band, vctrl, workers, pumps_on=True)
+        rest_on = rest_point(folder, header, netlist, band, vctrl, workers, pumps_on=True, code=code)
     for attempt in range(3):
         waves, log, seconds, points = simulate(folder, "loop_start",
                                                deck(header, netlist, band, vctrl, rest, stop, "loop_start.txt",
@@ -498,7 +546,8 @@ def lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, workers,
         first += N / start_frequency
     first -= lead + path
     stop = first + (cycles - 0.5) * T_REF
-    image = compile_logic(folder, "logic_lock", sources, NI=N, MANUAL_BAND=band, ENABLE=1, LOCK_PRELOAD=preload)
+    image = compile_logic(folder, "logic_lock", sources, NI=N, MANUAL_BAND=band, ENABLE=1, LOCK_PRELOAD=preload,
+                          PUMP_CODE=code)
     edges = reference_edges(first, cycles, step_cycle, step)
     waves, log, seconds, points = simulate(folder, "loop", deck(header, netlist, band, vctrl, rest_on, stop, "loop.txt",
                                                                 image, edges), TRANSISTOR_COLUMNS)
@@ -527,10 +576,12 @@ def main():
     band, vctrl, slope = lock_point(folder, header, netlist, vdd, workers=WORKERS)
     print(f"lock_band = {band}")
     print(f"lock_vctrl = {vctrl:.5f}")
+    code = calibration_code(folder, header, netlist, vdd, band)
+    print(f"pump_code = {code}")
 
     if arguments.full:
         full = lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, WORKERS, cycles=FULL_CYCLES,
-                        lead=PHASE_STEP, preload=FULL_PRELOAD, step_cycle=None, step=0.0)
+                        lead=PHASE_STEP, preload=FULL_PRELOAD, step_cycle=None, step=0.0, code=code)
         report_full(full, vdd)
         print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
         return
@@ -541,9 +592,10 @@ def main():
     voltages = sorted(set(round(value, 6) for value in voltages))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         delay_job = pool.submit(divider_run, folder, header, netlist, vdd, band, vctrl)
-        rest_job = pool.submit(rest_point, folder, header, netlist, band, vctrl)
-        rest_on_job = pool.submit(rest_point, folder, header, netlist, band, vctrl, pumps_on=True)
-        model_job = pool.submit(rest_point, folder, header, netlist, band, vctrl, pumps_on=True, model_divider=True)
+        rest_job = pool.submit(rest_point, folder, header, netlist, band, vctrl, code=code)
+        rest_on_job = pool.submit(rest_point, folder, header, netlist, band, vctrl, pumps_on=True, code=code)
+        model_job = pool.submit(rest_point, folder, header, netlist, band, vctrl, pumps_on=True, model_divider=True,
+                                code=code)
         table_jobs = [pool.submit(oscillator_frequency, folder, header, netlist, vdd, band, value, f"osc_table{index}")
                       for index, value in enumerate(voltages)]
         blocks_job = pool.submit(model_blocks, folder, header, netlist, vdd, band, vctrl)
@@ -561,8 +613,9 @@ def main():
     # run the settling run and the lock run side by side
     with ThreadPoolExecutor(max_workers=1) as pool:
         settle_job = pool.submit(settling_run, folder, header, netlist, vdd, band, vctrl, rest, rest_model, table,
-                                 delay, sources)
-        locked = lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, 1, rest=rest, rest_on=rest_on)
+                                 delay, sources, code)
+        locked = lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, 1, rest=rest, rest_on=rest_on,
+                          code=code)
         settled = settle_job.result()
     report(settled, locked, vdd)
     fit = model.LoopFit(corner=corner, vdd=vdd, f_ref=F_REF, bands={band: table}, divider_delay=delay, **blocks)
@@ -724,7 +777,7 @@ def pump_code(fit, band, ni):
 
 
 def detector_gain(ni, frac, clip):
-    """Share of cycles that the window leaves unclipped with the modulator on, dither on (1 in integer mode)."""
+    """Share of cycles whose modulator error (dither on) stays inside clip periods (1 in integer mode)."""
     if frac == 0:
         return 1.0
     ratios = model.Mash111(ni, frac, dither=True).ratios(MODULATOR_CYCLES + 2)[2:]
@@ -739,8 +792,7 @@ def model_bench(folder, header, netlist, vdd, corner):
     fit, points = model_fit.measure(folder, header, netlist, vdd, corner, targets, WORKERS, timer)
     path = Path(folder) / "model_fit.json"
     path.write_text(fit.to_json())
-    six = points[-1]
-    clip = fit.clip_point() * float(fit.frequency(*six))
+    clip = fit.clip_point(*points[-1])
     print(f"clip point {clip:.3f} T_vco at 6.0 GHz, held in periods over bands by the replica chain", flush=True)
     if not fit.pump_codes:
         print("pump: no pump-current code in the netlist, so every case runs at the pump as built", flush=True)
@@ -750,11 +802,15 @@ def model_bench(folder, header, netlist, vdd, corner):
     results = []
     for (name, ni, frac), (band, vctrl) in zip(MODEL_CASES, points):
         code = pump_code(fit, band, ni)
-        gain = detector_gain(ni, frac, clip)
+        # Both tracking pulses end at the window, so the net charge follows the error up to Δt.
+        net = fit.window(band, vctrl) * float(fit.frequency(band, vctrl))
+        gain = detector_gain(ni, frac, net)
+        leading = detector_gain(ni, frac, fit.clip_point(band, vctrl))
         loop = model.linear(fit, band, vctrl, ni + frac / 65536, code, gain)
         results.append((name, loop))
         print(f"case {name}: band {band}, vctrl {vctrl:.4f} V, K_vco {loop.kvco / 1e9:.2f} GHz/V, pump code "
-              f"{'as built' if code is None else code}, I_trk {1e6 * loop.current / gain:.2f} uA, g {gain:.3f}, "
+              f"{'as built' if code is None else code}, I_trk {1e6 * loop.current / gain:.2f} uA, g {gain:.3f} "
+              f"(P(|x| < {net:.3f}); {leading:.3f} at the leading pulse's clip point), "
               f"bandwidth {loop.bandwidth_hz / 1e6:.3f} MHz, crossover {loop.crossover_hz / 1e6:.3f} MHz, "
               f"phase margin {loop.phase_margin_deg:.1f} deg", flush=True)
     timer.parts["linear"] = timer.now() - started

@@ -40,6 +40,7 @@ class LoopFit:
     divider_delay: float
     vpreset: float
     vpreset_high: float = None
+    window_period: float = None
     acq_ratio: float = 4.0
     pump_code: int = 0
     pump_codes: dict = field(default_factory=dict)
@@ -55,7 +56,8 @@ class LoopFit:
         self.check()
 
     def check(self):
-        for name in ("f_ref", "r", "c1", "c2", "t_rst", "delta_t", "w_lock", "vdd"):
+        for name in ("f_ref", "r", "c1", "c2", "t_rst", "delta_t", "w_lock", "vdd") + (
+                ("window_period",) if self.window_period is not None else ()):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ModelError(f"the fit's {name} is {value!r}, not a positive number")
@@ -151,9 +153,20 @@ class LoopFit:
         dn = np.interp(vctrl, self.pump_vctrl, self.pump_dn)
         return scale * float(up), scale * float(dn)
 
-    def clip_point(self):
-        """Clip point in phase error (s): a tracking pulse is e + t_rst wide and the window cuts it at delta_t."""
-        return self.delta_t - self.t_rst
+    def clip_point(self, band=None, vctrl=None):
+        """Clip point in phase error (s): a tracking pulse is e + t_rst wide and the window cuts it at delta_t.
+
+        The window's chain is a replica of the ring, so its part of the window follows the oscillator
+        period from the point where delta_t was measured (window_period) to the given band and vctrl.
+        """
+        clip = self.delta_t - self.t_rst
+        if band is None or self.window_period is None:
+            return clip
+        return clip / (self.window_period * float(self.frequency(band, vctrl)))
+
+    def window(self, band, vctrl):
+        """Window width Δt at a band and control voltage."""
+        return self.t_rst + self.clip_point(band, vctrl)
 
     # exchange with a child process
     def to_json(self):
@@ -256,6 +269,7 @@ class Loop:
         self.up = self.dn = False
         self.up_start = self.dn_start = None
         self.window_end = None
+        self.window_width = fit.delta_t
         self.reset_at = None
         self.flags = (False, False, None)
         self.last_error = None
@@ -432,14 +446,15 @@ class Loop:
         else:
             return
         if self.up != self.dn:
-            self.window_end = self.time + self.fit.delta_t
+            self.window_width = self.fit.window(self.band, self.vctrl)
+            self.window_end = self.time + self.window_width
         else:
             self.reset_at = self.time + self.fit.t_rst
 
     def _reset(self):
         error = self.dn_start - self.up_start
         width = self.reset_at - min(self.up_start, self.dn_start)
-        self.flags = (width > self.fit.delta_t, abs(error) <= self.fit.w_lock, self.time)
+        self.flags = (width > self.window_width, abs(error) <= self.fit.w_lock, self.time)
         self.last_error = error
         self.up = self.dn = False
         self.reset_at = None
@@ -695,7 +710,7 @@ def spur_dbc(output, frequencies):
     worst = None
     for frequency in frequencies:
         center = int(round(frequency * phase.size))
-        if not 1 <= center < amplitude.size - 1:
+        if not 1 <= center < amplitude.size:
             raise ModelError(f"the spur at {frequency:g} of the reference lies outside the spectrum")
         beta = float(np.max(amplitude[center - 1:center + 2]))
         level = 20 * math.log10(max(beta, 1e-15) / 2)

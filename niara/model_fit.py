@@ -15,13 +15,12 @@ ROOT = Path(__file__).resolve().parents[1]
 F_REF = 250e6
 EDGE = 20e-12
 ROW_BANDS = (0, 15)
-ROW_POINTS = 4
 LOCAL_STEP = 12e-3
 OSCILLATOR_STOP = 1.2e-9
 SLOW_STOP = 2.8e-9
 OSCILLATOR_FROM = 0.4e-9
 RINGS_PER_DECK = 4
-DIVIDER_RATIO = 16
+DIVIDER_RATIO = 13
 PFD_CYCLE = 1.5e-9
 PFD_STEP = 400e-12
 ACQ_COPIES = 4
@@ -108,8 +107,9 @@ def measure_rings(folder, header, netlist, vdd, rings, tag, workers):
         return [frequency for job in jobs for frequency in job.result()]
 
 
-def row_voltages(vdd):
-    return [round(value, 6) for value in np.linspace(0.15, vdd - 0.15, ROW_POINTS)]
+def row_voltages(vdd, vpreset):
+    """The window's ends and the preset level, where the band search counts."""
+    return sorted({0.15, round(vpreset, 4), round(vdd - 0.15, 6)})
 
 
 # bias operating point
@@ -426,7 +426,7 @@ def measure(folder, header, netlist, vdd, corner, targets, workers=1, timer=None
           flush=True)
 
     # oscillator rows of the end bands
-    voltages = row_voltages(vdd)
+    voltages = row_voltages(vdd, bias["vpreset"])
     rings = [(band, vctrl) for band in ROW_BANDS for vctrl in voltages]
     found = timer.run("oscillator rows", measure_rings, folder, header, netlist, vdd, rings, "model_rows", workers)
     bands = {band: (voltages, found[index * len(voltages):(index + 1) * len(voltages)])
@@ -475,7 +475,7 @@ def measure(folder, header, netlist, vdd, corner, targets, workers=1, timer=None
           + ", ".join(f"{1e12 * side:.1f}" for side in detector["w_lock_sides"]) + ")", flush=True)
     print(f"divider delay {1e12 * delay:.1f} ps after the oscillator edge", flush=True)
     common.update(t_rst=detector["t_rst"], delta_t=detector["delta_t"], w_lock=detector["w_lock"],
-                  divider_delay=delay)
+                  divider_delay=delay, window_period=tvco)
     runs = {"oscillator": "loaded rings of bands 0 and 15 and at the case lock points",
             "pump": "DC sweeps of the tracking pump, up or down held on, and the parked pump set",
             "detector": "one detector transient at the 6.0 GHz lock point",

@@ -248,3 +248,34 @@ def test_spur_frequencies_fold():
     assert model.spur_frequencies(1 / 4, 1024, harmonics=3) == [0.25, 0.5]
     assert model.spur_frequencies(255 / 256, 1024, harmonics=1) == [1 / 256]
     assert model.spur_frequencies(1 / 65536, 1024, harmonics=1) == []
+
+
+def test_window_follows_period():
+    print("the window's chain part follows the oscillator period from where it was measured")
+    fit = typed_fit(window_period=1 / 6e9)
+    vctrl = fit.lock_vctrl(15, 4e9) or 0.35
+    ratio = fit.frequency(15, vctrl) * (1 / 6e9)
+    assert fit.clip_point(15, vctrl) == pytest.approx((295.6e-12 - 35.7e-12) / ratio)
+    assert fit.window(15, vctrl) == pytest.approx(35.7e-12 + (295.6e-12 - 35.7e-12) / ratio)
+    assert typed_fit().window(15, vctrl) == pytest.approx(295.6e-12)
+
+
+def test_window_clips_net_charge_at_delta_t():
+    print("both tracking pulses end at the window: the net charge follows the error up to Δt, then stops")
+    fit = typed_fit()
+    vctrl = fit.lock_vctrl(4, 6e9)
+    charges = []
+    for error in (100e-12, 280e-12, 400e-12, 600e-12):
+        loop = model.Loop(fit, vctrl, vctrl, 4, [1e-9, 1e-6], ratio=24,
+                          phase=24 - fit.frequency(4, vctrl) * (1e-9 + error - fit.divider_delay))
+        loop.set_controls(trk=True)
+        # the reference edge, this cycle's divider edge, then the next divider edge after the reset
+        for _ in range(3):
+            loop.next_edge()
+        charges.append(loop.charge)
+        assert loop.flags[0] == (error + fit.t_rst > fit.delta_t)
+    up, _ = fit.pump(vctrl)
+    assert charges[0] == pytest.approx(up * 100e-12, rel=1e-3)
+    assert charges[1] == pytest.approx(up * 280e-12, rel=1e-3)
+    assert charges[2] == pytest.approx(up * fit.delta_t, rel=1e-3)
+    assert charges[3] == pytest.approx(up * fit.delta_t, rel=1e-3)
