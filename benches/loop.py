@@ -626,15 +626,16 @@ def main():
 def model_blocks(folder, header, netlist, vdd, band, vctrl):
     """Pump, filter, bias and detector figures for the model at the lock point."""
     bias = model_fit.bias_point(folder, header, netlist)
-    pump_vctrl, up, dn, leakage = model_fit.pump_currents(folder, header, netlist, vdd)
+    pump_vctrl, up, dn, leakage, reference, scales = model_fit.pump_currents(folder, header, netlist, vdd)
     detector = model_fit.detector_steps(folder, header, netlist, vdd, bias, band, vctrl, 1 / F_TARGET)
     print(f"model blocks: t_rst {1e12 * detector['t_rst']:.1f} ps, Δt {1e12 * detector['delta_t']:.1f} ps, "
           f"W_lock {1e12 * detector['w_lock']:.1f} ps, pump up {1e6 * np.interp(vctrl, pump_vctrl, up):.2f} uA, "
           f"down {1e6 * np.interp(vctrl, pump_vctrl, dn):.2f} uA at the lock point", flush=True)
     return dict(pump_vctrl=pump_vctrl.tolist(), pump_up=up.tolist(), pump_dn=dn.tolist(),
                 leakage=float(np.interp(vctrl, pump_vctrl, leakage)), t_rst=detector["t_rst"],
-                delta_t=detector["delta_t"], w_lock=detector["w_lock"], vpreset=bias["vpreset"],
-                **model_fit.filter_values(netlist, header))
+                delta_t=detector["delta_t"], w_lock=detector["w_lock"], window_period=1 / F_TARGET,
+                vpreset=bias["vpreset"], vpreset_high=bias["vpreset_high"], pump_code=reference or 0,
+                pump_codes=scales, **model_fit.filter_values(netlist, header))
 
 
 def compare(settled, fit, band, vctrl, vdd):

@@ -50,6 +50,30 @@ def _bits(value, width, high="{vdd}"):
     return [high if (value >> bit) & 1 else "0" for bit in range(width)]
 
 
+def subckt_ports(text, cell):
+    """Port names of a subcircuit in a netlist's text, or None when the netlist has no such cell."""
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", text)
+    if not match:
+        return None
+    return match[1].replace("\n+", " ").split()
+
+
+def place(text, cell, name, nets):
+    """An instance line of a leaf, its nets given by port name, so that a port added later fails here."""
+    ports = subckt_ports(text, cell)
+    if ports is None:
+        raise ModelError(f"the netlist holds no {cell}")
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise ModelError(f"{cell} has ports {', '.join(missing)} that the model's decks do not drive")
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def bias_line(text, name, suffix="", high="0", pd="pd", supply="vdd"):
+    return place(text, "bias", name, {"pd": pd, "high": high, "vbn": f"vbn{suffix}", "vbp": f"vbp{suffix}",
+                                      "vpreset": f"vpreset{suffix}", "vdd": supply, "vss": "0"})
+
+
 # oscillator
 def ring_deck(header, netlist, rings, stop, data):
     """Loaded rings side by side on one bias, each at its own band and control voltage.
@@ -57,6 +81,7 @@ def ring_deck(header, netlist, rings, stop, data):
     Each ring carries the loads it has in the IP: the divider's input buffer, the output buffer and
     the gate with 20 fF behind it.
     """
+    text = Path(netlist).read_text()
     lines = ["NIARA oscillator rows", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice' / 'vco.sp'}",
              "vip vdd_ip 0 {vdd}", "vpd pd 0 0", "vclken clk_en 0 0"]
@@ -64,8 +89,9 @@ def ring_deck(header, netlist, rings, stop, data):
     for index, (band, vctrl) in enumerate(rings):
         bits = _bits(band, 4)
         # Each ring has its own bias, because the rings' kicks on a shared footer bias move their frequency.
-        lines += [f"xbias{index} pd vbn{index} vbp{index} vpreset{index} vdd_ip 0 bias",
-                  f"xring_bias{index} vbp{index} vbn_ring{index} vdd_ip 0 ring_bias",
+        lines += [bias_line(text, f"xbias{index}", str(index), supply="vdd_ip"),
+                  place(text, "ring_bias", f"xring_bias{index}", {"vbp": f"vbp{index}", "vbn_ring": f"vbn_ring{index}",
+                                                                 "vdd": "vdd_ip", "vss": "0"}),
                   f"vctl{index} vctrl{index} 0 {vctrl:.6f}"]
         lines += [f"vband{index}_{bit} b{index}_{bit} 0 {level}" for bit, level in enumerate(bits)]
         lines += [f"xvco{index} vctrl{index} {' '.join(f'b{index}_{bit}' for bit in range(4))} vbn_ring{index} "
@@ -118,20 +144,29 @@ BIAS = """NIARA bias at rest
 .include {netlist}
 vip vdd 0 {{vdd}}
 vpd pd 0 0
-xbias pd vbn vbp vpreset vdd 0 bias
-xring_bias vbp vbn_ring vdd 0 ring_bias
+{bias}
+{bias_high}
+{ring_bias}
 .control
 op
-print v(vbn) v(vbp) v(vpreset) v(vbn_ring)
+print v(vbn) v(vbp) v(vpreset) v(vbn_ring) v(vpreset_high)
 .endc
 .end
 """
 
 
 def bias_point(folder, header, netlist):
-    log = spice.run_op(BIAS.format(header=header, netlist=netlist), folder, "model_bias")
+    """Bias voltages at rest, and the preset level with the second level selected where the bias has one."""
+    text = Path(netlist).read_text()
+    second = "high" in (subckt_ports(text, "bias") or [])
+    deck = BIAS.format(header=header, netlist=netlist, bias=bias_line(text, "xbias"),
+                       bias_high=bias_line(text, "xbias_high", "_high", high="vdd") if second else
+                       "vpreset_high vpreset_high vpreset 0",
+                       ring_bias=place(text, "ring_bias", "xring_bias",
+                                       {"vbp": "vbp", "vbn_ring": "vbn_ring", "vdd": "vdd", "vss": "0"}))
+    log = spice.run_op(deck, folder, "model_bias")
     found = {}
-    for name in ("vbn", "vbp", "vpreset", "vbn_ring"):
+    for name in ("vbn", "vbp", "vpreset", "vbn_ring", "vpreset_high"):
         match = re.search(rf"(?im)^\s*v\({name}\)\s*=\s*([-+0-9.eE]+)", log)
         if not match:
             raise spice.SimulationError(f"the bias operating point printed no v({name})")
@@ -148,34 +183,76 @@ vpd pd 0 0
 vhigh high 0 {{vdd}}
 vlow low 0 0
 vpreset_off preset 0 0
-xbias pd vbn vbp vpreset vdd 0 bias
-vout out 0 {middle:.4f}
-vmu out outu 0
-vmd out outd 0
-vml out outl 0
-xup high low high vbn vbp outu vdd 0 chargepump
-xdn low high high vbn vbp outd vdd 0 chargepump
-{parked}xlf outl preset vpreset vdd 0 loop_filter
+{body}
 .control
 dc vout {low:.4f} {high:.4f} {step:.4f}
-wrdata {data} i(vmu) i(vmd) i(vml)
+wrdata {data} {probes}
 .endc
 .end
 """
 
 
+def pump_deck(text, header, netlist, vdd, codes, reference):
+    """Tracking pumps with up held on at every code, one with down held on and the parked pump set at the
+    reference code, and the filter with its preset switch open, each through its own 0 V source."""
+    lines = [bias_line(text, "xbias"), f"vout out 0 {vdd / 2:.4f}"]
+
+    def source(code):
+        if code is None:
+            return "vbn"
+        nets = {f"code{bit}": "high" if (code >> bit) & 1 else "low" for bit in range(4)}
+        nets.update(vbp="vbp", vbn_cp=f"vbn_cp{code}", vdd="vdd", vss="0")
+        lines.append(place(text, "pump_dac", f"xdac{code}", nets))
+        return f"vbn_cp{code}"
+
+    def pump(name, up, dn, enable, bias, out):
+        return place(text, "chargepump", name, {"up": up, "dn": dn, "en": enable, "vbn": bias, "vbp": "vbp",
+                                                "out": out, "vdd": "vdd", "vss": "0"})
+
+    probes = []
+    biases = {code: source(code) for code in codes}
+    for code in codes:
+        label = "ref" if code is None else code
+        lines += [f"vmu{label} out outu{label} 0", pump(f"xup{label}", "high", "low", "high", biases[code],
+                                                         f"outu{label}")]
+        probes.append(f"i(vmu{label})")
+    lines += ["vmd out outd 0", pump("xdn", "low", "high", "high", biases[reference], "outd"),
+              "vml out outl 0"]
+    lines += [pump(f"xpark{copy}", "high", "high", "low", biases[reference], "outl") for copy in range(1 + ACQ_COPIES)]
+    lines.append(place(text, "loop_filter", "xlf", {"vctrl": "outl", "preset": "preset", "vpreset": "vpreset",
+                                                  "vdd": "vdd", "vss": "0"}))
+    probes += ["i(vmd)", "i(vml)"]
+    return PUMP.format(header=header, netlist=netlist, body="\n".join(lines), low=0.15, high=vdd - 0.15 + 1e-6,
+                       step=0.025, probes=" ".join(probes), data="model_pump.txt")
+
+
 def pump_currents(folder, header, netlist, vdd):
-    """Tracking pump up and down currents and the parked leakage of the whole pump set against vctrl.
+    """Tracking pump up and down currents at the reference code, the parked leakage of the whole pump set,
+    and each code's current over the reference code's, against vctrl.
 
     Every pump of the core sits on vctrl, so the leakage is that of the tracking pump and the four
     acquisition copies parked, with the filter's open preset switch.
     """
-    low, high = 0.15, vdd - 0.15
-    parked = "".join(f"xpark{copy} high high low vbn vbp outl vdd 0 chargepump\n" for copy in range(1 + ACQ_COPIES))
-    text = PUMP.format(header=header, netlist=netlist, middle=vdd / 2, low=low, high=high + 1e-6, step=0.025,
-                       parked=parked, data="model_pump.txt")
-    spice.run(text, folder, "model_pump", rows=False)
-    return pump_table(spice.read_wrdata(Path(folder) / "model_pump.txt", ("up", "dn", "leak")))
+    text = Path(netlist).read_text()
+    if subckt_ports(text, "pump_dac") is None:
+        codes, reference = [None], None
+    else:
+        from niara import calibration
+        codes, reference = list(range(calibration.CODES)), calibration.REFERENCE_CODE
+    spice.run(pump_deck(text, header, netlist, vdd, codes, reference), folder, "model_pump", rows=False)
+    names = [f"up{code}" for code in codes] + ["dn", "leak"]
+    data = spice.read_wrdata(Path(folder) / "model_pump.txt", names)
+    labels = {code: f"up{code}" for code in codes}
+    vctrl, up, dn, leakage = pump_table({"time": data["time"], "up": data[labels[reference]], "dn": data["dn"],
+                                         "leak": data["leak"]})
+    scales = {}
+    for code in codes:
+        if code is None:
+            continue
+        _, current, _, _ = pump_table({"time": data["time"], "up": data[labels[code]], "dn": data["dn"],
+                                       "leak": data["leak"]})
+        scales[code] = float(np.mean(current / up))
+    return vctrl, up, dn, leakage, reference, scales
 
 
 def pump_table(data):
@@ -204,7 +281,7 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 vctrl vctrl 0 {vctrl:.5f}
 vbp vbp 0 {vbp:.5f}
-xring_bias vbp vbn_ring vdd vss ring_bias
+{ring_bias}
 .ic v(vbn_ring)={vbn_ring:.5f}
 {bands}
 .subckt pump_in a vdd vss
@@ -258,8 +335,11 @@ def detector_steps(folder, header, netlist, vdd, bias, band, vctrl, tvco):
     start = 0.3e-9 + 2.2 * tvco
     stop = start + len(phases) * PFD_CYCLE
     rises = [start + cycle * PFD_CYCLE for cycle in range(len(phases))]
+    cells = Path(netlist).read_text()
     text = DETECTOR.format(
         header=header, netlist=netlist, root=ROOT, vctrl=vctrl, vbp=bias["vbp"], vbn_ring=bias["vbn_ring"],
+        ring_bias=place(cells, "ring_bias", "xring_bias", {"vbp": "vbp", "vbn_ring": "vbn_ring", "vdd": "vdd",
+                                                           "vss": "vss"}),
         bands="\n".join(f"vb{bit} b{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(4)),
         ref=clock_source("vref", "refs", rises, PFD_CYCLE / 2, vdd),
         fb=clock_source("vfb", "fbs", [rise + phase for rise, phase in zip(rises, phases)], PFD_CYCLE / 4, vdd),
@@ -312,8 +392,8 @@ vctl vctrl 0 {vctrl:.6f}
 vpd pd 0 0
 vclken clk_en 0 0
 {sources}
-xbias pd vbn vbp vpreset vdd_ip 0 bias
-xring_bias vbp vbn_ring vdd_ip 0 ring_bias
+{bias}
+{ring_bias}
 xvco vctrl b0 b1 b2 b3 vbn_ring vco_p vco_n vdd_ip 0 vco
 xmmd vco_p p0 p1 p2 p3 p4 div_clk vdd_ip 0 mmd
 xob vco_p vco_n clk clk_out_int vdd_ip 0 outbuf
@@ -337,7 +417,11 @@ def divider_delay(folder, header, netlist, vdd, band, vctrl, ratio, frequency):
     sources = [f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(_bits(band, 4))]
     sources += [f"vp{bit} p{bit} 0 {level}" for bit, level in enumerate(_bits(ratio, 5))]
     stop = 1e-9 + 2.3 * ratio / frequency
+    cells = Path(netlist).read_text()
     text = DIVIDER.format(header=header, netlist=netlist, root=ROOT, vctrl=vctrl, sources="\n".join(sources),
+                          bias=bias_line(cells, "xbias", supply="vdd_ip"),
+                          ring_bias=place(cells, "ring_bias", "xring_bias",
+                                          {"vbp": "vbp", "vbn_ring": "vbn_ring", "vdd": "vdd_ip", "vss": "0"}),
                           stop=stop, data="model_divider.txt")
     spice.run(text, folder, "model_divider")
     waves = spice.read_wrdata(Path(folder) / "model_divider.txt", ("vco", "div"))
@@ -415,7 +499,9 @@ def measure(folder, header, netlist, vdd, corner, targets, workers=1, timer=None
 
     # bias, pumps and filter
     bias = timer.run("bias", bias_point, folder, header, netlist)
-    pump_vctrl, up, dn, leakage = timer.run("pump", pump_currents, folder, header, netlist, vdd)
+    pump_vctrl, up, dn, leakage, reference, scales = timer.run("pump", pump_currents, folder, header, netlist, vdd)
+    if scales:
+        print("pump code scales: " + ", ".join(f"{code}: {scale:.3f}" for code, scale in scales.items()), flush=True)
     passives = filter_values(netlist, header)
     window = (pump_vctrl >= 0.15 - 1e-9) & (pump_vctrl <= vdd - 0.15 + 1e-9)
     worst_leak = float(leakage[window][np.argmax(np.abs(leakage[window]))])
@@ -436,7 +522,8 @@ def measure(folder, header, netlist, vdd, corner, targets, workers=1, timer=None
               flush=True)
     common = dict(corner=corner, vdd=vdd, f_ref=F_REF, pump_vctrl=pump_vctrl.tolist(), pump_up=up.tolist(),
                   pump_dn=dn.tolist(), leakage=worst_leak, t_rst=35e-12, delta_t=300e-12, w_lock=30e-12,
-                  divider_delay=0.0, vpreset=bias["vpreset"], **passives)
+                  divider_delay=0.0, vpreset=bias["vpreset"], vpreset_high=bias["vpreset_high"],
+                  pump_code=reference or 0, pump_codes=scales, **passives)
     provisional = LoopFit(bands=bands, **common)
 
     # local rows at the case lock points

@@ -114,3 +114,15 @@ def test_filter_values(tmp_path):
         model_fit.filter_values(netlist, header)
     with pytest.raises(ModelError):
         model_fit._value("1.5q*rscale", {"rscale": 1.0})
+
+
+def test_place_by_port_name():
+    print("a leaf is placed by its port names, and a port the deck does not drive fails")
+    text = ".subckt bias pd high vbn vbp vpreset vdd vss\n.ends\n.subckt pump_dac code0 code1\n+ vbp vbn_cp vdd vss\n.ends\n"
+    assert model_fit.subckt_ports(text, "pump_dac") == ["code0", "code1", "vbp", "vbn_cp", "vdd", "vss"]
+    assert model_fit.bias_line(text, "xb", high="vdd") == "xb pd vdd vbn vbp vpreset vdd 0 bias"
+    assert model_fit.subckt_ports(text, "ring_bias") is None
+    with pytest.raises(ModelError):
+        model_fit.place(text, "pump_dac", "xd", {"code0": "a", "vbp": "b", "vbn_cp": "c", "vdd": "d", "vss": "e"})
+    with pytest.raises(ModelError):
+        model_fit.place(text, "ring_bias", "xr", {})
