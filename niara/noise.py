@@ -25,7 +25,7 @@ REFERENCE_FLOOR_DBC = -150.0
 KICK_CHARGE = 1e-15
 KICK_RISE = 1e-12
 KICK_WIDTH = 1e-12
-KICKS = 16
+KICKS = 20
 KICK_SPACING = 2
 KICK_START = 1.2e-9
 RECOVERY = 1.2
@@ -36,7 +36,7 @@ ISF_STEP = "1p"
 NOISE_FREQUENCIES = "dec 1 1e3 1e10"
 PUMP_FREQUENCIES = "dec 4 1e3 1e9"
 FIT_TOLERANCE = 0.05
-PHASES = 24
+PHASES = 48
 GATE_STEP = 1e-3
 
 # modulator run
@@ -114,72 +114,6 @@ def bias_instance(netlist_text):
     """The bias block on, at its first preset level."""
     return instance(netlist_text, "bias", "xbias", {"pd": "0", "high": "0", "vbn": "vbn", "vbp": "vbp",
                                                      "vpreset": "vpreset", "vdd": "vdd", "vss": "0"})
-
-
-# ring impulse sensitivity run
-KICK_CHARGE = 1e-15
-KICK_RISE = 1e-12
-KICK_WIDTH = 1e-12
-KICKS = 16
-KICK_SPACING = 2
-KICK_START = 1.2e-9
-RECOVERY = 1.2
-SPREAD_LIMIT = 0.01
-ISF_STEP = "1p"
-
-# device noise fit
-NOISE_FREQUENCIES = "dec 1 1e3 1e10"
-PUMP_FREQUENCIES = "dec 4 1e3 1e9"
-FIT_TOLERANCE = 0.05
-PHASES = 24
-GATE_STEP = 1e-3
-
-# modulator run
-MODULATOR_CYCLES = 1 << 18
-
-
-class NoiseError(RuntimeError):
-    """A noise simulation or table that cannot give an estimate."""
-
-
-STAGES = 3
-STAGE_NODES = ("in_p", "in_n", "out_p", "out_n", "tail", "vctrl", "vbn", "vdd", "vss")
-
-
-def stage_devices(netlist_text):
-    """The ring stage's FinFETs from the netlist: name, model, fins, length and drain, gate, source, bulk."""
-    body = subcircuit(netlist_text, "ring_stage")[1]
-    devices = []
-    for line in body.splitlines():
-        fields = line.split()
-        if not fields or not fields[0].upper().startswith("N"):
-            continue
-        fins = re.search(r"(?i)\bnfin=(\d+)", line)
-        length = re.search(r"(?i)\bl=(\S+)", line)
-        if len(fields) < 6 or not fins or not length:
-            raise NoiseError(f"cannot read the ring_stage device line: {line.strip()}")
-        nodes = tuple(fields[1:5])
-        strange = [node for node in nodes if node not in STAGE_NODES]
-        if strange:
-            raise NoiseError(f"ring_stage {fields[0]} connects to {strange}, which the noise estimate does not know")
-        devices.append((fields[0], fields[5], int(fins[1]), length[1]) + nodes)
-    if not devices:
-        raise NoiseError("ring_stage holds no FinFET")
-    return devices
-
-
-def subcircuit(netlist_text, name):
-    """Port line and body of one subcircuit in a netlist."""
-    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)\n(.*?)^\.ends\b[^\n]*$", netlist_text, re.S | re.M | re.I)
-    if not match:
-        raise NoiseError(f"the netlist holds no subcircuit {name}")
-    return match.group(1).strip(), match.group(2)
-
-
-def probe_stage(netlist_text):
-    """A copy of ring_stage with its tail node brought out as a last port, so a kick can reach it."""
-    ports, body = subcircuit(netlist_text, "ring_stage")
-    return f".subckt ring_stage_probe {ports} tail\n{body}.ends ring_stage_probe\n"
 
 
 # ring impulse sensitivity

@@ -296,3 +296,28 @@ def test_header_temperature(tmp_path):
     header.write_text("* ss\n.param vdd=0.665\n")
     with pytest.raises(noise.NoiseError):
         noise.header_temperature(header)
+
+
+def test_probe_ring_brings_out_the_first_stage():
+    print("vco subcircuit with stage 1 as the probe")
+    vco = """.subckt vco vctrl b0 b1 b2 b3 vbn out_p out_n vdd vss
+Xs1 out_n out_p s1_p s1_n vctrl vbn vdd vss ring_stage
+Xs2 s1_p s1_n s2_p s2_n vctrl vbn vdd vss ring_stage
+.ends vco
+"""
+    probe = noise.probe_ring(vco)
+    assert probe.startswith(".subckt vco_probe vctrl b0 b1 b2 b3 vbn out_p out_n vdd vss s1_p s1_n tail1\n")
+    assert "Xs1 out_n out_p s1_p s1_n vctrl vbn vdd vss tail1 ring_stage_probe" in probe
+    assert "Xs2 s1_p s1_n s2_p s2_n vctrl vbn vdd vss ring_stage" in probe
+    with pytest.raises(noise.NoiseError):
+        noise.probe_ring(vco.replace("Xs1", "Xa1"))
+
+
+def test_instance_connects_ports_by_name_and_refuses_a_new_port():
+    print("instance lines of a cell")
+    cell = ".subckt pump up dn en out vdd vss\nN1 out up vdd vdd pmos_lvt nfin=2 l=21n\n.ends\n"
+    nets = {"up": "a", "dn": "b", "en": "c", "out": "d", "vdd": "vdd", "vss": "0", "spare": "x"}
+    assert noise.instance(cell, "pump", "xp", nets) == "xp a b c d vdd 0 pump"
+    del nets["en"]
+    with pytest.raises(noise.NoiseError):
+        noise.instance(cell, "pump", "xp", nets)
