@@ -183,7 +183,8 @@ def timing(result):
     events = result["events_us"]
     start = events["reset_release"]
     names = {"enable": "preset", "bias_up": "ring_start", "preset": "preset_en", "search": "search",
-             "acquire": "acquire", "lock": "lock", "cal_fail": "cal_fail"}
+             "calibrate": "preset_high", "calibrated": "preset_high_end", "acquire": "acquire", "lock": "lock",
+             "cal_fail": "cal_fail"}
     phases = {name: events[event] - start for name, event in names.items() if event in events}
     steps = [dict(step, start_us=step["start_us"] - start, end_us=step["end_us"] - start)
              for step in result["steps"]]
