@@ -793,7 +793,7 @@ def model_bench(folder, header, netlist, vdd, corner):
     fit, points = model_fit.measure(folder, header, netlist, vdd, corner, targets, WORKERS, timer)
     path = Path(folder) / "model_fit.json"
     path.write_text(fit.to_json())
-    clip = fit.clip_point(*points[-1])
+    clip = fit.clip_point(*points[-1]) * float(fit.frequency(*points[-1]))
     print(f"clip point {clip:.3f} T_vco at 6.0 GHz, held in periods over bands by the replica chain", flush=True)
     if not fit.pump_codes:
         print("pump: no pump-current code in the netlist, so every case runs at the pump as built", flush=True)
@@ -806,7 +806,7 @@ def model_bench(folder, header, netlist, vdd, corner):
         # Both tracking pulses end at the window, so the net charge follows the error up to Δt.
         net = fit.window(band, vctrl) * float(fit.frequency(band, vctrl))
         gain = detector_gain(ni, frac, net)
-        leading = detector_gain(ni, frac, fit.clip_point(band, vctrl))
+        leading = detector_gain(ni, frac, fit.clip_point(band, vctrl) * float(fit.frequency(band, vctrl)))
         loop = model.linear(fit, band, vctrl, ni + frac / 65536, code, gain)
         results.append((name, loop))
         print(f"case {name}: band {band}, vctrl {vctrl:.4f} V, K_vco {loop.kvco / 1e9:.2f} GHz/V, pump code "

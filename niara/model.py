@@ -547,19 +547,21 @@ def cycles(fit, band, vctrl, count, ni, frac=0, dither=True, ratios=None, code=N
     t_ref = 1 / fit.f_ref
     noise = noise or {}
     generator = np.random.default_rng(seed)
-    jitter = generator.normal(0.0, noise.get("reference", 0.0), count + 2)
-    edges = t_ref * np.arange(1, count + 3) + jitter
     if ratios is None:
         modulator = Mash111(ni, frac, dither)
         ratios = modulator.ratios(count + 4) if frac or dither else np.full(count + 4, ni)
     ratios = np.asarray(ratios, dtype=int)
     if ratios.size < count + 2:
         raise ModelError("the ratio sequence is shorter than the run")
-    f_start = fit.frequency(band, vctrl)
-    first_div = edges[0] + start_error
-    phase = ratios[0] - f_start * (first_div - fit.divider_delay)
-    if phase < 0:
-        raise ModelError("the first divider period is shorter than the time to the first edge")
+
+    # The oscillator starts a divider period at time zero, and the reference is placed start_error ahead.
+    f_start = float(fit.frequency(band, vctrl))
+    first = ratios[0] / f_start + fit.divider_delay - start_error
+    if first < 0:
+        raise ModelError(f"a start error of {start_error:g} s is longer than the first divider period")
+    jitter = generator.normal(0.0, noise.get("reference", 0.0), count + 2)
+    edges = np.maximum(first + t_ref * np.arange(count + 2) + jitter, 0.0)
+    phase = 0.0
     loop = Loop(fit, vctrl, vctrl, band, iter(edges), ratio=ratios[1], phase=phase)
     loop.period_count = int(ratios[0])
     loop.set_controls(acq=acq, trk=trk, code=code)

@@ -17,7 +17,8 @@ EDGE = 20e-12
 ROW_BANDS = (0, 15)
 LOCAL_STEP = 12e-3
 OSCILLATOR_STOP = 1.2e-9
-SLOW_STOP = 2.8e-9
+SLOW_STOP = 2.0e-9
+LONGEST_STOP = 3.2e-9
 OSCILLATOR_FROM = 0.4e-9
 RINGS_PER_DECK = 4
 DIVIDER_RATIO = 13
@@ -108,20 +109,25 @@ def ring_deck(header, netlist, rings, stop, data):
 
 
 def ring_frequencies(folder, header, netlist, vdd, rings, name):
-    """Frequency of each loaded ring in one deck."""
-    # The slow bands need a longer run for four edges.
-    stop = OSCILLATOR_STOP if max(band for band, _ in rings) < 8 else SLOW_STOP
-    spice.run(ring_deck(header, netlist, rings, stop, f"{name}.txt"), folder, name)
+    """Frequency of each loaded ring in one deck.
+
+    The slow bands run longer, and a deck in which a ring makes fewer than four edges runs once more
+    at the longest stop.
+    """
+    stops = (OSCILLATOR_STOP, SLOW_STOP, LONGEST_STOP) if max(band for band, _ in rings) < 8 else (
+        SLOW_STOP, LONGEST_STOP)
     names = [f"vco{index}" for index in range(len(rings))]
-    waves = spice.read_wrdata(Path(folder) / f"{name}.txt", names)
-    found = []
-    for column, (band, vctrl) in zip(names, rings):
-        edges = loop_measure.crossings(waves["time"], waves[column], vdd / 2)
-        edges = edges[edges > OSCILLATOR_FROM]
-        if edges.size < 4:
-            raise spice.SimulationError(f"{name}: band {band} at {vctrl:.4f} V made fewer than four edges")
-        found.append((edges.size - 1) / (edges[-1] - edges[0]))
-    return found
+    for stop in stops:
+        spice.run(ring_deck(header, netlist, rings, stop, f"{name}.txt"), folder, name)
+        waves = spice.read_wrdata(Path(folder) / f"{name}.txt", names)
+        edges = [loop_measure.crossings(waves["time"], waves[column], vdd / 2) for column in names]
+        edges = [found[found > OSCILLATOR_FROM] for found in edges]
+        short = [(band, vctrl) for (band, vctrl), found in zip(rings, edges) if found.size < 4]
+        if not short:
+            return [(found.size - 1) / (found[-1] - found[0]) for found in edges]
+        print(f"{name}: band {short[0][0]} at {short[0][1]:.4f} V made fewer than four edges by "
+              f"{1e9 * stop:.1f} ns", flush=True)
+    raise spice.SimulationError(f"{name}: a ring made fewer than four edges by {1e9 * LONGEST_STOP:.1f} ns")
 
 
 def measure_rings(folder, header, netlist, vdd, rings, tag, workers):
