@@ -8,7 +8,7 @@ cpd pdsrc 0 1f
 npdp pd pdsrc vdd vdd pmos_lvt nfin=2 l=21n
 npdn pd pdsrc 0 0 nmos_lvt nfin=2 l=21n
 
-xbias pd vbn vbp vpreset vdd 0 bias
+xbias pd 0 vbn vbp vpreset vdd 0 bias
 
 * next stages: both pumps parked, the filter, a VCO footer stand-in
 xtrk 0 0 0 vbn vbp vctrl vdd 0 chargepump

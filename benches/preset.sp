@@ -2,7 +2,7 @@ NIARA preset of the loop filter from power-up
 
 * supply ramp, bias enabled
 vsupply vdd 0 pwl(0 0 100n {vdd})
-xbias 0 vbn vbp vpreset vdd 0 bias
+xbias 0 high vbn vbp vpreset vdd 0 bias
 
 * preset from the sequencer, high from power-up
 vpresetin presetin 0 pwl(0 0 100n {vdd})
@@ -16,6 +16,16 @@ npre2n preset preset1 0 0 nmos_lvt nfin=2 l=21n
 
 xlf vctrl preset vpreset vdd 0 loop_filter
 
+* second preset level for the gain calibration, from 2.55 us to 3.15 us
+vhighin highin 0 pwl(0 0 2.55u 0 2.55002u {vdd} 3.15u {vdd} 3.15002u 0)
+rhigh highin high0 1k
+chigh0 high0 0 1f
+nhigh1p high1 high0 vdd vdd pmos_lvt nfin=3 l=21n
+nhigh1n high1 high0 0 0 nmos_lvt nfin=2 l=21n
+chigh1 high1 0 1f
+nhigh2p high high1 vdd vdd pmos_lvt nfin=3 l=21n
+nhigh2n high high1 0 0 nmos_lvt nfin=2 l=21n
+
 * next stages: both pumps parked, VCO footers on vctrl and vbn
 xtrk 0 0 0 vbn vbp vctrl vdd 0 chargepump
 xacq 0 0 0 vbn vbp vctrl vdd 0 chargepump_acq
@@ -25,7 +35,7 @@ vfoot vfoot 0 {vdd/2}
 
 * Limit the step to 20 ps, because at 1 ns ngspice stalls on the bias start-up at ff.
 .option method=trap
-.tran 10p 2.6u 0 20p uic
+.tran 10p 3.75u 0 20p uic
 
 .control
 set num_threads=1
@@ -38,7 +48,7 @@ let errmax = errv + worse*(errc - errv)
 meas tran e_v find errv at=2.5u
 meas tran e_c find errc at=2.5u
 meas tran vpre find v(vpreset) at=2.5u
-meas tran t_in when errmax=5m fall=last
+meas tran t_in when errmax=5m fall=last to=2.5u
 let error = 1000*max(e_v, e_c)
 let settle = t_in*1e6
 echo "error_mv = $&error"
@@ -46,5 +56,23 @@ let ev = 1000*e_v
 echo "vctrl_error_mv = $&ev"
 echo "settle_us = $&settle"
 echo "vpreset_v = $&vpre"
+
+* the second level: its step, and the settling of both nodes to within 1 mV after each edge
+meas tran vhigh find v(vpreset) at=3.14u
+meas tran vback find v(vpreset) at=3.74u
+let step = 1000*(vhigh - vpre)
+echo "high_step_mv = $&step"
+let rise = abs(v(vctrl) - vhigh)
+let risec = abs(v(xlf.c1) - vhigh)
+let riseworst = rise + (risec gt rise)*(risec - rise)
+meas tran t_high when riseworst=1m fall=last from=2.55u to=3.15u
+let fall = abs(v(vctrl) - vback)
+let fallc = abs(v(xlf.c1) - vback)
+let fallworst = fall + (fallc gt fall)*(fallc - fall)
+meas tran t_back when fallworst=1m fall=last from=3.15u
+let high_settle = (t_high - 2.55u)*1e9
+let low_settle = (t_back - 3.15u)*1e9
+echo "high_settle_ns = $&high_settle"
+echo "low_settle_ns = $&low_settle"
 .endc
 .end

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from niara import pump_measure as pm  # noqa: E402
+from niara.calibration import REFERENCE_CODE  # noqa: E402
 
 POINTS = 5
 EDGE = 20e-12
@@ -24,6 +25,8 @@ PULSES = [
     ("both", 22e-9, 30e-12, True, True, (21.5e-9, 26e-9)),
 ]
 STOP = 26e-9
+# smallest and largest codes that the calibration chooses at the corners and passive crossings, and the reference
+CODES = (2, REFERENCE_CODE, 11)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|unable to find definition|unknown model", re.I | re.M)
 
@@ -60,9 +63,15 @@ def circuit(env, up_wave, dn_wave, en_level):
         ".ends",
         "",
         "vsupply vdd 0 {vdd}",
-        "xbias 0 vbn vbp vpreset vdd 0 bias",
+        "xbias 0 0 vbn vbp vpreset vdd 0 bias",
         "nfoot vfoot vbn 0 0 nmos_slvt nfin=24 l=42n",
         "vfoot vfoot 0 {vdd/2}",
+        "",
+        "* pump current code",
+        "xdac q0 q1 q2 q3 vbp vbn_cp vdd 0 pump_dac",
+    ]
+    lines += [f"vq{bit} q{bit} 0 {{q{bit}v}}" for bit in range(4)]
+    lines += [
         "",
         f"vupin upin 0 {up_wave}",
         f"vdnin dnin 0 {dn_wave}",
@@ -80,11 +89,12 @@ def circuit(env, up_wave, dn_wave, en_level):
             ]
     lines += [
         "",
-        "xtrk uptrk dntrk entrk vbn vbp outtrk vdd 0 chargepump",
+        "xtrk uptrk dntrk entrk vbn_cp vbp outtrk vdd 0 chargepump",
         "vtrk outtrk 0 {vout}",
-        "xacq upacq dnacq enacq vbn vbp outacq vdd 0 chargepump_acq",
+        "xacq upacq dnacq enacq vbn_cp vbp outacq vdd 0 chargepump_acq",
         "vacq outacq 0 {vout}",
         f".param vout={vdd / 2:.4g}",
+        " ".join([".param"] + [f"q{bit}v={vdd if (REFERENCE_CODE >> bit) & 1 else 0:.4g}" for bit in range(4)]),
         ".option method=trap",
     ]
     return lines
@@ -95,14 +105,21 @@ def window(vdd):
     return [low + k * (high - low) / (POINTS - 1) for k in range(POINTS)]
 
 
+def code_levels(code, vdd):
+    # alterparam takes one parameter a command
+    return [f"alterparam q{bit}v={vdd if (code >> bit) & 1 else 0:.4g}" for bit in range(4)]
+
+
 def pulse_deck(env, levels, folder):
     vdd = float(env["SIGNOFF_VDD"])
     lines = ["NIARA pump bench, charge per pulse over the control window"]
     lines += circuit(env, pwl(PULSES, 0, vdd), pwl(PULSES, 1, vdd), vdd)
     lines += [".control", "set num_threads=1"]
-    for k, level in enumerate(levels):
-        lines += [f"alterparam vout={level:.5g}", "reset", f"tran 1p {STOP:.4e} 0 2p",
-                  f"wrdata {folder}/pulse{k}.txt i(vtrk) i(vacq)", "destroy all"]
+    for code in CODES:
+        for k, level in enumerate(levels):
+            lines += code_levels(code, vdd) + [f"alterparam vout={level:.5g}", "reset",
+                      f"tran 1p {STOP:.4e} 0 2p", f"wrdata {folder}/pulse{code}_{k}.txt i(vtrk) i(vacq)",
+                      "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -113,9 +130,11 @@ def leak_deck(env, levels, folder):
     lines += circuit(env, f"{vdd:.4g}", f"{vdd:.4g}", 0.0)
     step = (levels[-1] - levels[0]) / (len(levels) - 1)
     lines += [".control", "set num_threads=1"]
-    for source in ("vtrk", "vacq"):
-        lines += [f"dc {source} {levels[0]:.5g} {levels[-1]:.5g} {step:.5g}",
-                  f"wrdata {folder}/leak_{source}.txt i({source})", "destroy all"]
+    for code in CODES:
+        lines += code_levels(code, vdd) + ["reset"]
+        for source in ("vtrk", "vacq"):
+            lines += [f"dc {source} {levels[0]:.5g} {levels[-1]:.5g} {step:.5g}",
+                      f"wrdata {folder}/leak{code}_{source}.txt i({source})", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -133,12 +152,12 @@ def run(text, folder, name):
         sys.exit(f"pump: {name} failed ({found.group(0).strip() if found else f'exit {done.returncode}'}); see {log}")
 
 
-def figures(folder, levels):
+def code_figures(folder, levels, code):
     out = {}
     for pump, column in (("trk", "i(vtrk)"), ("acq", "i(vacq)")):
         rows = []
         for k, level in enumerate(levels):
-            data = pm.read_columns(folder / f"pulse{k}.txt", ["i(vtrk)", "i(vacq)"])
+            data = pm.read_columns(folder / f"pulse{code}_{k}.txt", ["i(vtrk)", "i(vacq)"])
             q = {name: pm.pulse_charge(data["time"], data[column], span, QUIET)
                  for name, _, _, _, _, span in PULSES}
             rows.append((level, q))
@@ -152,11 +171,11 @@ def figures(folder, levels):
         out[f"{pump}_short_mismatch_pct"] = abs(pm.worst(pm.mismatch_pct(q["up_short"], q["dn_short"])
                                                          for _, q in rows))
         out[f"{pump}_lock_charge_fc"] = abs(pm.worst(q["both"] for _, q in rows)) * 1e15
-        sweep = pm.read_sweep(folder / f"leak_v{pump}.txt", [f"i(v{pump})"])
+        sweep = pm.read_sweep(folder / f"leak{code}_v{pump}.txt", [f"i(v{pump})"])
         out[f"{pump}_leak_na"] = abs(pm.worst(sweep[f"i(v{pump})"])) * 1e9
         out[f"{pump}_currents"] = currents
         for level, q in rows:
-            print(f"  {pump} vctrl {level:.3f} V: up {q['up_long'] / 1e-9 * 1e6:.2f} uA, "
+            print(f"  code {code} {pump} vctrl {level:.3f} V: up {q['up_long'] / 1e-9 * 1e6:.2f} uA, "
                   f"down {-q['dn_long'] / 1e-9 * 1e6:.2f} uA, "
                   f"mismatch {pm.mismatch_pct(q['up_long'], q['dn_long']):+.3f} %, "
                   f"short {pm.mismatch_pct(q['up_short'], q['dn_short']):+.2f} %, "
@@ -169,13 +188,35 @@ def figures(folder, levels):
     return out
 
 
+# figures judged by a row take the worst code, the currents are those of the reference code
+WORST = ("mismatch_pct", "short_mismatch_pct", "lock_charge_fc", "leak_na")
+
+
+def figures(folder, levels):
+    by_code = {code: code_figures(folder, levels, code) for code in CODES}
+    out = dict(by_code[REFERENCE_CODE])
+    for name in out:
+        values = [by_code[code][name] for code in CODES]
+        if name.endswith(WORST):
+            out[name] = max(values)
+        elif name == "acq_ratio_min":
+            out[name] = min(values)
+        elif name == "acq_ratio_max":
+            out[name] = max(values)
+    for code in CODES:
+        if code != REFERENCE_CODE:
+            out.update({f"{name}_code{code}": value for name, value in by_code[code].items()})
+    return out
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     levels = window(float(env["SIGNOFF_VDD"]))
     began = time.time()
 
-    print(f"pump: pulses at vctrl {', '.join(f'{v:.3f}' for v in levels)} V", flush=True)
+    print(f"pump: codes {', '.join(str(code) for code in CODES)}, pulses at vctrl "
+          f"{', '.join(f'{v:.3f}' for v in levels)} V", flush=True)
     run(pulse_deck(env, levels, folder), folder, "pulses")
     print(f"pump: pulses done in {time.time() - began:.0f} s; parked sweep", flush=True)
     run(leak_deck(env, levels, folder), folder, "leak")

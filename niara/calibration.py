@@ -192,13 +192,24 @@ def design_case(corner, tuning, ni, frac, r, c1, c2, rscale=None, cscale=None):
     f_low = tuning.frequency(band, corner.vpreset)
     f_high = tuning.frequency(band, corner.vpreset + corner.step)
     code = code_for(f_low, f_high, ni)
-    # The bias current, and the pump with it, scales inversely with the bias resistor.
-    i_cp = corner.i_trk * pump_scale(code) * corner.rscale / rscale
-    loop = Loop(i_cp=i_cp, kvco=tuning.gain(band, vctrl), n=n, r=r * rscale, c1=c1 * cscale, c2=c2 * cscale,
-                gain=1.0 if frac == 0 else clip_gain(corner.clip))
-    result = figures(loop)
-    result.update(band=band, vctrl=vctrl, code=code, i_ua=i_cp * 1e6, kvco_ghz=loop.kvco / 1e9,
-                  measured=(f_high / f_low - 1) / corner.step, local=loop.kvco / target)
+
+    # Each hardware count can be one edge off, so the codes of the counts one off either way are tried too.
+    low, high = count(f_low, ni), count(f_high, ni)
+    codes = sorted({choose_code(low + a, high + b) for a in (-1, 0, 1) for b in (-1, 0, 1)})
+
+    def run(chosen):
+        # The bias current, and the pump with it, scales inversely with the bias resistor.
+        i_cp = corner.i_trk * pump_scale(chosen) * corner.rscale / rscale
+        loop = Loop(i_cp=i_cp, kvco=tuning.gain(band, vctrl), n=n, r=r * rscale, c1=c1 * cscale,
+                    c2=c2 * cscale, gain=1.0 if frac == 0 else clip_gain(corner.clip))
+        return figures(loop), i_cp, loop.kvco
+
+    result, i_cp, kvco = run(code)
+    spread = [run(chosen)[0] for chosen in codes]
+    result.update(band=band, vctrl=vctrl, code=code, codes=codes, i_ua=i_cp * 1e6, kvco_ghz=kvco / 1e9,
+                  measured=(f_high / f_low - 1) / corner.step, local=kvco / target,
+                  bw_low=min(item["bw_mhz"] for item in spread), bw_high=max(item["bw_mhz"] for item in spread),
+                  pm_low=min(item["pm_deg"] for item in spread))
     return result
 
 
@@ -215,7 +226,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     print(f"filter R {args.r:.0f}, C1 {args.c1 * 1e12:.1f} pF, C2 {args.c2 * 1e12:.1f} pF", flush=True)
-    print("corner     R,C   word          band code  I_uA  Kvco  K/f meas/local  crossover   BW    PM")
+    print("corner     R,C   word          band code  I_uA  Kvco  K/f meas/local  crossover   BW    PM"
+          "   codes  BW range     PM least")
     for text in args.corner:
         try:
             name, table, i_trk, vpreset, step, rscale, cscale, clip = text.split(":")
@@ -229,7 +241,9 @@ def main(argv=None):
                 case = design_case(corner, tuning, ni, frac, args.r, args.c1, args.c2, passives, passives)
                 print(f"{corner.name:9s} {passives:4.2f}  {ni:2d} + {frac:5d}/2^16  {case['band']:3d} {case['code']:4d} "
                       f"{case['i_ua']:5.1f} {case['kvco_ghz']:5.2f}  {case['measured']:4.2f}/{case['local']:4.2f}  "
-                      f"{case['crossover_mhz']:6.2f} {case['bw_mhz']:6.2f} {case['pm_deg']:5.1f}", flush=True)
+                      f"{case['crossover_mhz']:6.2f} {case['bw_mhz']:6.2f} {case['pm_deg']:5.1f}   "
+                      f"{case['codes'][0]:2d}-{case['codes'][-1]:2d}  {case['bw_low']:4.2f}-{case['bw_high']:4.2f}  "
+                      f"{case['pm_low']:5.1f}", flush=True)
             if passives == 1.0:
                 break
     return 0

@@ -2,32 +2,35 @@
 
 * bias, detector, pumps and filter
 * The settling run closes the loop on this part alone, around behavioural oscillator and divider.
-.subckt niara_core ref fb b0 b1 b2 b3 acq_en trk_en preset pd clip near vctrl vbn_ring vdd vss
+.subckt niara_core ref fb b0 b1 b2 b3 acq_en trk_en preset preset_high pd q0 q1 q2 q3 clip near vctrl vbn_ring
++ vdd vss
 
-* bias, and the ring's own footer bias
-xbias pd vbn vbp vpreset vdd vss bias
+* bias, the ring's own footer bias, and the pump current set by the code
+xbias pd preset_high vbn vbp vpreset vdd vss bias
 xring_bias vbp vbn_ring vdd vss ring_bias
+xdac q0 q1 q2 q3 vbp vbn_cp vdd vss pump_dac
 
 * composite pfd
 xpfd ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd
 
 * tracking pump, and the acquisition pump as four copies
 * The one-leaf acquisition pump stalls the settling run (design notes), so the copies stay for now.
-xcp_trk up_trk dn_trk trk_en vbn vbp vctrl vdd vss chargepump
-xcp_acq1 up dn acq_en vbn vbp vctrl vdd vss chargepump
-xcp_acq2 up dn acq_en vbn vbp vctrl vdd vss chargepump
-xcp_acq3 up dn acq_en vbn vbp vctrl vdd vss chargepump
-xcp_acq4 up dn acq_en vbn vbp vctrl vdd vss chargepump
+xcp_trk up_trk dn_trk trk_en vbn_cp vbp vctrl vdd vss chargepump
+xcp_acq1 up dn acq_en vbn_cp vbp vctrl vdd vss chargepump
+xcp_acq2 up dn acq_en vbn_cp vbp vctrl vdd vss chargepump
+xcp_acq3 up dn acq_en vbn_cp vbp vctrl vdd vss chargepump
+xcp_acq4 up dn acq_en vbn_cp vbp vctrl vdd vss chargepump
 
 * loop filter
 xlf vctrl preset vpreset vdd vss loop_filter
 
 .ends niara_core
 
-.subckt niara_analog ref p0 p1 p2 p3 p4 b0 b1 b2 b3 acq_en trk_en clk_en preset pd
-+ div_clk clip near clk_out vctrl vdd vss
+.subckt niara_analog ref p0 p1 p2 p3 p4 b0 b1 b2 b3 acq_en trk_en clk_en preset preset_high pd
++ q0 q1 q2 q3 div_clk clip near clk_out vctrl vdd vss
 
-xcore ref div_clk b0 b1 b2 b3 acq_en trk_en preset pd clip near vctrl vbn_ring vdd vss niara_core
+xcore ref div_clk b0 b1 b2 b3 acq_en trk_en preset preset_high pd q0 q1 q2 q3 clip near vctrl vbn_ring vdd vss
++ niara_core
 
 * oscillator and divider
 xvco vctrl b0 b1 b2 b3 vbn_ring vco_p vco_n vdd vss vco

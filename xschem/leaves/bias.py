@@ -4,6 +4,7 @@ title = "Constant-gm bias"
 
 ports = [
     ("in", "pd"),
+    ("in", "high"),
     ("out", "vbn"),
     ("out", "vbp"),
     ("out", "vpreset"),
@@ -36,8 +37,13 @@ parts = [
     ("N15", "nfet_slvt", "vbn", "vbn", "vss", 20, "42n", "vbn reference, 1 uA a fin"),
     ("N16", "nfet_slvt", "vbp", "vbn", "vss", 19, "42n", "19 fins: the higher drain voltage gives 20 uA"),
     ("N17", "pfet_slvt", "vbp", "vbp", "vdd", 20, "42n", "vbp reference, 1 uA a fin"),
-    ("R3", "res", "vdd", "vref", "200k*rscale", "vdd/2 divider"),
-    ("R4", "res", "vref", "nd", "200k*rscale", "vdd/2 divider"),
+    ("R3", "res", "vdd", "vref", "150k*rscale", "vdd/2 divider, 75k seen from vref"),
+    ("R4", "res", "vref", "nd", "150k*rscale", "vdd/2 divider"),
+    ("N27", "pfet_slvt", "step", "vbp", "vdd", 1, "42n", "one unit into the divider lifts vref by 75 mV, proportional to absolute temperature as the pump current is"),
+    ("N28", "pfet_lvt", "vref", "highb", "step", 2, "21n", "steers the unit into vref while high"),
+    ("N29", "pfet_lvt", "vss", "high", "step", 2, "21n", "dumps the unit otherwise, so it is ready at once"),
+    ("N30", "pfet_lvt", "highb", "high", "vdd", 2, "21n", "local highb"),
+    ("N31", "nfet_lvt", "highb", "high", "vss", 2, "21n", "local highb"),
     ("N18", "nfet_lvt", "nd", "pdb", "vss", 4, "21n", "opens the divider in power-down"),
     ("C1", "capa", "vref", "vss", "0.5p*cscale", "0.5p: vref settles in 0.4 us at ss"),
     ("N19", "nfet_slvt", "ot", "vbn", "vss", 10, "42n", "10 uA tail"),
@@ -55,6 +61,6 @@ parts = [
 
 wire_prefix = "CW"
 wire_load = [
-    "pd", "vbn", "vbp", "vpreset", "pdb", "na", "nb", "nr",
-    "ns", "vref", "nd", "ot", "oa", "o1", "cz",
+    "pd", "high", "vbn", "vbp", "vpreset", "pdb", "na", "nb", "nr",
+    "ns", "vref", "nd", "ot", "oa", "o1", "cz", "step", "highb",
 ]

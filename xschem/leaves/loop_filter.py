@@ -13,9 +13,9 @@ ports = [
 # transistor: name, kind, drain, gate, source, nfin, l, reason
 # resistor or capacitor: name, kind, p, n, value, reason
 parts = [
-    ("R1", "res", "vctrl", "c1", "1.5k*rscale", "R = 1.5k: 2.7 MHz closed-loop bandwidth at tt with the measured K_vco of 6.7 GHz/V"),
-    ("C1", "capa", "c1", "vss", "100p*cscale", "C1 = 100p: zero at 1.06 MHz, under the crossover"),
-    ("C2", "capa", "vctrl", "vss", "6p*cscale", "C2 = 6p: C1/C2 = 16.7, 54 deg at tt and 50 deg at ff"),
+    ("R1", "res", "vctrl", "c1", "2.7k*rscale", "R = 2.7k: zero at 0.59 MHz, so the phase margin holds 51 deg with R and C 20 % low once the pump code fixes the gain"),
+    ("C1", "capa", "c1", "vss", "100p*cscale", "C1 = 100p: kept, the zero moved by R alone"),
+    ("C2", "capa", "vctrl", "vss", "5p*cscale", "C2 = 5p: pole at 12 MHz, near the best phase over the passive spread"),
     ("N1", "pfet_lvt", "presetb", "preset", "vdd", 2, "21n", "local presetb"),
     ("N2", "nfet_lvt", "presetb", "preset", "vss", 2, "21n", "local presetb"),
     ("N3", "nfet_lvt", "vctrl", "preset", "vpreset", 8, "21n", "preset gate on vctrl"),
