@@ -133,7 +133,7 @@ def run_case(runner, fit, folder, case):
 def run_cases(fit, folder, cases, report=print, rtl=RTL, keep_going=False):
     """Run cases against one fit; each result is printed as it comes. With keep_going, a case that
     cannot run is returned as failed, else it raises."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     runner = build(folder, rtl)
     results = []
@@ -215,3 +215,36 @@ def slowest_lock(results):
     if not times:
         raise ColdStartError("no case that must lock")
     return max(times)
+
+
+def main():
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Cold starts of the logic around the loop model")
+    parser.add_argument("fit", help="typed parameter set (tests/cases/model_*.json) or a LoopFit JSON file")
+    parser.add_argument("--cases", default="tt", help="corner whose cold-start cases to run (tt, ss or ff)")
+    parser.add_argument("--out", required=True, help="run folder")
+    arguments = parser.parse_args()
+
+    # read the fit
+    from niara.model import LoopFit
+
+    text = Path(arguments.fit).read_text()
+    fit = typed_fit(arguments.fit) if '"source"' in text else LoopFit.from_json(text)
+    print(f"cold starts: {fit.corner} fit from {arguments.fit}, {arguments.cases} cases", flush=True)
+
+    # run and report
+    results = cold_start(fit, arguments.out, corner_cases(arguments.cases),
+                         report=lambda line: print(line, flush=True))
+    failed = [result["name"] for result in results if not result["passed"]]
+    try:
+        print(f"slowest lock {slowest_lock(results):.2f} us")
+    except ColdStartError as error:
+        print(f"no slowest lock: {error}")
+    print(f"{len(results) - len(failed)} passed, {len(failed)} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.path.insert(0, str(ROOT))
+    sys.exit(main())
