@@ -2,6 +2,7 @@
 """Phase detector bench"""
 
 import os
+import re
 import sys
 import time
 from collections import namedtuple
@@ -13,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from niara import pfd_measure as pm  # noqa: E402
-from niara.oscillator import oscillator_deck, vco_frequency  # noqa: E402
+from niara.oscillator import band_period, lock_point, oscillator_frequency  # noqa: E402
 from niara.spice import SimulationError, read_wrdata, run  # noqa: E402
 
 Bias = namedtuple("Bias", "vbp vbn")
@@ -27,11 +28,11 @@ TARGET = 6.0e9
 # 0.8 ps at tt, because the step before still acts after 1 ns.
 PERIODS_PER_CYCLE = 9
 SHORTEST_CYCLE = 1.5e-9
-# The oscillator runs 2 ns and is measured from 1 ns on. The slowest band can make fewer than
-# four edges by then, so it runs 3 ns, as does any other run that falls short.
-OSCILLATOR_STOPS = (2e-9, 3e-9)
-SLOWEST_BAND = 15
 SETTLE = 0.3e-9
+# The run stops 0.6 of a cycle after the last reference edge. Every pulse of that cycle has ended
+# and its flags are read at the falling reference edge, half a cycle in, so the rest of the cycle
+# would add only idle time.
+LAST_CYCLE = 0.6
 EDGE = 20 * PS
 NEAR_STEPS = [0, 20, -20, 30, -30, 40, -40]
 LONG_STEPS = [200, 400]
@@ -48,15 +49,23 @@ HERE = Path(os.environ.get("SIGNOFF_DIR", "."))
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
 
-LOADS = """
-.subckt pump_in a vdd vss
-N1 y a vdd vdd pmos_lvt nfin=3 l=21n
+PUMP_INPUT = """N1 y a vdd vdd pmos_lvt nfin=3 l=21n
 N2 y vdd vdd vdd pmos_lvt nfin=3 l=21n
 N3 y a x vss nmos_lvt nfin=4 l=21n
 N4 x vdd vss vss nmos_lvt nfin=4 l=21n
 N5 z y vdd vdd pmos_lvt nfin=3 l=21n
 N6 z y vss vss nmos_lvt nfin=2 l=21n
-.ends
+"""
+# The four pump inputs on up and on dn switch together, so each set is one copy with four times
+# the fins. On the first 4 ns of the tt coarse deck this moved no edge by 0.01 fs and cut the
+# simulator time by a fifth.
+PUMP_INPUTS = 4
+WIDE_PUMP_INPUT = re.sub(r"nfin=(\d+)", lambda found: f"nfin={PUMP_INPUTS * int(found.group(1))}", PUMP_INPUT)
+LOADS = f"""
+.subckt pump_in a vdd vss
+{PUMP_INPUT}.ends
+.subckt pump_in{PUMP_INPUTS} a vdd vss
+{WIDE_PUMP_INPUT}.ends
 .subckt flag_in a vdd vss
 N1 y a vdd vdd pmos_lvt nfin=1 l=21n
 N2 y a vss vss nmos_lvt nfin=1 l=21n
@@ -103,7 +112,7 @@ def supplies(bias, point):
 def bias_deck():
     return (f"* bias for the ring and the window chain\n{include(HEADER)}{include(NETLIST)}"
             "vdd vdd 0 pwl(0 0 100n {vdd})\nvpd pd 0 0\n"
-            "xbias pd vbn vbp vpreset vdd 0 bias\n"
+            "xbias pd 0 vbn vbp vpreset vdd 0 bias\n"
             "xring_bias vbp vbn_ring vdd 0 ring_bias\n"
             ".tran 1n 1.2u 0 2n uic\n"
             ".control\nrun\nwrdata bias.txt v(vbp) v(vbn_ring)\n.endc\n.end\n")
@@ -127,7 +136,7 @@ def pfd_deck(phases, name, bias, point, period):
     # Start from zero (uic): the operating point of the latches and the chain fails at ff, -40 C,
     # and the warm-up cycle sets every latch before the steps that count.
     start = SETTLE + max(0.0, -min(phases))
-    stop = start + len(phases) * period
+    stop = start + (len(phases) - 1 + LAST_CYCLE) * period
     probes = " ".join(f"v({net})" for net in NETS)
     return (f"* phase detector steps\n{include(HEADER)}{include(NETLIST)}"
             f'.include "{ROOT / "spice/pfd.sp"}"\n{supplies(bias, point)}{LOADS}'
@@ -137,7 +146,7 @@ def pfd_deck(phases, name, bias, point, period):
             "rref refs refr 500\nrfb fbs fbr 500\n"
             "xinr refr ref vdd vss clock_in\nxinf fbr fb vdd vss clock_in\n"
             "xdut ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd\n"
-            + "".join(f"xla{k} up vdd vss pump_in\nxlb{k} dn vdd vss pump_in\n" for k in range(4)) +
+            + f"xla up vdd vss pump_in{PUMP_INPUTS}\nxlb dn vdd vss pump_in{PUMP_INPUTS}\n" +
             "xltu up_trk vdd vss pump_in\nxltd dn_trk vdd vss pump_in\n"
             "xlc clip vdd vss flag_in\nxln near vdd vss flag_in\n"
             # Set minbreak to 1e-16 s. With the default, ngspice cut its step to 1.25e-24 s at a
@@ -155,64 +164,14 @@ def simulate_steps(phases, name, bias, point, tvco):
     print(f"pfd: {name}, band {point.band}, {len(phases)} cycles of {period * 1e9:.2f} ns", flush=True)
     run(pfd_deck(warmup + phases, name, bias, point, period), HERE, name)
     waves = read_wrdata(HERE / f"{name}.txt", NETS)
-    return pm.step_table(waves, VDD / 2, period, first=len(warmup))
+    steps = pm.step_table(waves, VDD / 2, period, first=len(warmup))
+    if len(steps) != len(phases):
+        raise SimulationError(f"{name}: {len(steps)} of {len(phases)} cycles were read")
+    return steps
 
 
-def ring_frequency(band, vctrl, name):
-    """Frequency of the loaded oscillator of niara.oscillator, from its edges after 1 ns."""
-    stops = OSCILLATOR_STOPS[-1:] if band == SLOWEST_BAND else OSCILLATOR_STOPS
-    for stop in stops:
-        run(oscillator_deck(HEADER, NETLIST, band, vctrl, stop, f"{name}.txt"), HERE, name)
-        waves = read_wrdata(HERE / f"{name}.txt", ("vco",))
-        try:
-            return vco_frequency(waves, VDD, after=1e-9)
-        except SimulationError:
-            if stop == stops[-1]:
-                raise
-            print(f"pfd: {name} made too few edges in {stop * 1e9:.0f} ns, running it longer", flush=True)
-
-
-def lock_point():
-    """Band and control voltage for TARGET, and the frequency there, as niara.oscillator.lock_point finds them.
-
-    The bands are searched by their period, which is close to linear in the code, in place of a
-    bisection, and the last secant run gives the frequency at the lock point.
-    """
-    low, high = 0.15, VDD - 0.15
-    middle = 0.5 * (low + high)
-    found = {}
-
-    # find the bands around the target at mid-window
-    for _ in range(16):
-        probes = pm.band_probes(found, TARGET)
-        if not probes:
-            break
-        for band in probes:
-            found[band] = ring_frequency(band, middle, f"osc_band{band}")
-            print(f"band {band:2d}: {found[band] / 1e9:.4f} GHz at {middle:.3f} V", flush=True)
-    else:
-        raise SimulationError("the band search did not converge")
-    band = min(pm.bracket(found, TARGET), key=lambda code: abs(found[code] - TARGET))
-
-    # refine by secant on the loaded oscillator
-    points = [(middle, found[band])]
-    slope = TARGET / 1.0
-    vctrl = middle + (TARGET - points[0][1]) / slope
-    for step in range(6):
-        vctrl = float(np.clip(vctrl, low, high))
-        frequency = ring_frequency(band, vctrl, f"osc_refine{step}")
-        points.append((vctrl, frequency))
-        print(f"band {band}: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz", flush=True)
-        if abs(frequency / TARGET - 1) < 2e-4:
-            return Point(band, vctrl), frequency
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        slope = (f1 - f0) / (v1 - v0)
-        vctrl += (TARGET - frequency) / slope
-    raise SimulationError("the lock point search did not converge")
-
-
-def ring_period(point, name):
-    frequency = ring_frequency(point.band, point.vctrl, name)
+def ring_period(point, name, guess):
+    frequency = oscillator_frequency(HERE, HEADER, NETLIST, VDD, point.band, point.vctrl, name, period=guess)
     print(f"pfd: band {point.band} at {point.vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz", flush=True)
     return 1 / frequency
 
@@ -235,10 +194,12 @@ def main():
     clock.lap("bias")
 
     # find the 6.0 GHz lock point of the loaded oscillator
+    runs = {}
     try:
-        point, frequency = lock_point()
+        band, vctrl, _ = lock_point(HERE, HEADER, NETLIST, VDD, TARGET, found=runs)
     except (SimulationError, ValueError) as error:
         raise SimulationError(f"no {TARGET / 1e9:.1f} GHz lock point at corner {CORNER}: {error}") from None
+    point, frequency = Point(band, vctrl), runs[(band, vctrl)]
     print(f"pfd: band {point.band} at {point.vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz", flush=True)
     tvco = 1 / frequency
     clock.lap("lock point")
@@ -265,11 +226,15 @@ def main():
     clock.lap("fine steps")
 
     # clip point at the band ends, at the same control voltage
+    # The ring period grows almost linearly with the band code, so each run is sized from the
+    # line through the lock band and the bands already run at this vctrl.
     clip = pm.clip_point(window, t_rst)
     ratios = [clip / tvco]
+    frequencies = {point.band: frequency}
     for band in EDGE_BANDS:
         edge_point = Point(band, point.vctrl)
-        period = ring_period(edge_point, f"osc_band{band}_lock")
+        period = ring_period(edge_point, f"osc_band{band}_lock", band_period(frequencies, band))
+        frequencies[band] = 1 / period
         ends = simulate_steps([-FAR * period, FAR * period], f"band{band}", bias, edge_point, period)
         edge_window = pm.window_width(ends, 2.0 * period)
         edge_clip = pm.clip_point(edge_window, t_rst)

@@ -100,6 +100,11 @@ def step_table(waves, threshold, ref_period, first=0):
         steps.append(Step(fb[0] - edge, row["up"], row["dn"], row["up_trk"], row["dn_trk"], **flags))
     if not steps:
         raise ValueError("no complete reference cycle with one feedback edge")
+
+    # A pulse cut off by the end of the run would be left out, and its cycle read as no pulse.
+    for name in PULSES:
+        if level_at(time, waves[name], time[-1], threshold):
+            raise ValueError(f"{name} is still high at the end of the run")
     return steps
 
 
@@ -219,36 +224,3 @@ def gain_slope(steps, span):
     phase = np.array([s.phase for s in inside])
     net = np.array([s.up - s.dn for s in inside])
     return float(np.polyfit(phase, net, 1)[0])
-
-
-def band_probes(frequencies, target, bands=16):
-    """Bands to run next in the search for the pair that brackets target, fastest band first.
-
-    frequencies maps band codes already run to their frequency. The two end bands come first. Then
-    the period, which grows almost linearly with the band code, is interpolated inside the known
-    bracket to pick the two codes around target. An empty list means the bracket is adjacent.
-    """
-    last_band = bands - 1
-    ends = [band for band in (0, last_band) if band not in frequencies]
-    if ends:
-        return ends
-    for band, frequency in frequencies.items():
-        if not (0 <= band <= last_band and np.isfinite(frequency) and frequency > 0):
-            raise ValueError(f"band {band} has no valid frequency ({frequency!r})")
-    if frequencies[0] < target or frequencies[last_band] > target:
-        raise ValueError(f"{target / 1e9:.3f} GHz lies outside the bands")
-    first, last = bracket(frequencies, target)
-    if last - first <= 1:
-        return []
-    low, high = 1 / frequencies[first], 1 / frequencies[last]
-    guess = first + (last - first) * (1 / target - low) / (high - low)
-    below = int(np.clip(np.floor(guess), first, last - 1))
-    probes = [band for band in (below, below + 1) if first < band < last and band not in frequencies]
-    return probes or [(first + last) // 2]
-
-
-def bracket(frequencies, target):
-    """The fastest band at or above target and the next run band below it, as (first, last)."""
-    first = max(band for band, frequency in frequencies.items() if frequency >= target)
-    last = min(band for band, frequency in frequencies.items() if band > first and frequency < target)
-    return first, last

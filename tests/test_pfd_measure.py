@@ -233,53 +233,11 @@ def test_missing_or_garbled_input_raises():
         pm.gain_slope([step(0, 35, 35)], 200 * PS)
 
 
-def ring(band, fastest=128 * PS, per_band=11.4 * PS):
-    return 1 / (fastest + per_band * band)
-
-
-def search(frequency, target=6.0e9, rounds=16):
-    found = {}
-    for _ in range(rounds):
-        probes = pm.band_probes(found, target)
-        if not probes:
-            return pm.bracket(found, target), found
-        for band in probes:
-            found[band] = frequency(band)
-    raise AssertionError("the band search did not end")
-
-
-def test_band_search_known_answer():
-    (first, last), found = search(ring)
-    assert (first, last) == (3, 4)
-    assert sorted(found) == [0, 3, 4, 15]
-    (first, last), found = search(lambda band: ring(band, 156 * PS, 19 * PS))
-    assert (first, last) == (0, 1)
-    assert len(found) == 3
-
-
-def test_band_search_finds_the_bracket_off_the_model():
-    # Bends the period away from a straight line, so that the first guess misses.
-    bent = [1 / (110 * PS + 2 * PS * band + 1.6 * PS * band ** 2) for band in range(16)]
-    (first, last), found = search(lambda band: bent[band])
-    assert bent[first] >= 6.0e9 > bent[last]
-    assert last == first + 1
-    assert len(found) <= 8
-
-
-def test_band_probes_either_order_of_the_run():
-    found = {15: ring(15), 0: ring(0), 8: ring(8)}
-    assert pm.band_probes(found, 6.0e9) == [3, 4]
-    assert pm.band_probes(dict(reversed(list(found.items()))), 6.0e9) == [3, 4]
-    assert pm.bracket({4: ring(4), 3: ring(3)}, 6.0e9) == (3, 4)
-
-
-def test_band_probes_reject_bad_input():
-    assert pm.band_probes({}, 6.0e9) == [0, 15]
-    with pytest.raises(ValueError, match="outside"):
-        pm.band_probes({0: ring(0), 15: ring(15)}, 9.0e9)
-    with pytest.raises(ValueError, match="outside"):
-        pm.band_probes({0: ring(15), 15: ring(0)}, 6.0e9)
-    with pytest.raises(ValueError):
-        pm.band_probes({0: ring(0), 15: ring(15), 4: np.nan}, 6.0e9)
-    with pytest.raises(ValueError):
-        pm.band_probes({0: ring(0), 15: ring(15), 4: -1.0}, 6.0e9)
+def test_pulse_cut_off_by_the_end_of_the_run_raises():
+    print("run stopped inside the last up pulse")
+    waves = detector([0, 400 * PS])
+    assert len(pm.step_table(waves, MID, PERIOD)) == 2
+    last_edge = 1000 * PS + PERIOD
+    cut = waves["time"] < last_edge + 300 * PS
+    with pytest.raises(ValueError, match="up is still high"):
+        pm.step_table({name: value[cut] for name, value in waves.items()}, MID, PERIOD)
