@@ -707,7 +707,7 @@ def jitter(folder, header, netlist, vdd, fit, model=None, point=None, code=None,
 
     # modulator through the clipped detector
     error = modulator_error(model)
-    c = fit.clip_point() * F_OUT
+    c = fit.clip_point(band, vctrl) * F_OUT
     gain = float(np.mean(np.abs(error) < c))
     duty = (fit.t_rst + np.mean(np.minimum(np.abs(error), c)) / F_OUT / 2) * fit.f_ref
     print(f"modulator: error rms {np.std(error):.3f} T_vco, clip point {c:.3f} T_vco, gain {gain:.3f}, "
