@@ -1,0 +1,246 @@
+Phase noise and jitter estimate
+==============================
+
+The jitter row is an estimate. ngspice has no periodic noise analysis, and its
+devices are silent in a transient, so the estimate is built analytically from
+two kinds of simulation: charge kicks into the running ring, which give its
+impulse sensitivity function (ISF), and ``.noise`` runs at the ring's bias
+points and on the pump and bias blocks, which give the noise sources. The
+sources are then shaped by the model's linear tracking loop at the jitter point
+(NI = 20, F = 1024, 5.00390625 GHz) and integrated from 10 kHz to 100 MHz. A
+noiseless transient is never read as random jitter.
+
+``niara.noise.jitter`` does all of this at one corner. The model bench calls it
+with the corner's fit and the jitter point's band and ``vctrl`` from that fit,
+and prints ``jitter_ps``. Every deck and data file of the estimate goes into
+``noise/`` in the bench's run folder.
+
+Ring
+----
+
+Impulse sensitivity
+~~~~~~~~~~~~~~~~~~~
+
+The ring is run exactly as in the IP: the ``vco`` subcircuit with its bias,
+footer bias, divider input buffer, output buffer and gate with 20 fF behind
+it, at the jitter point's band and ``vctrl``. Only the first stage is swapped
+for a copy of ``ring_stage`` whose tail node is a port, so a kick can reach
+it. Two transients run side by side, with trap integration and a 1 ps step:
+
+- 20 kicks on ``s1_n``, a stage output,
+- 20 kicks on the stage 1 tail.
+
+Each kick is 1 fC (a 0.5 mA pulse with 1 ps edges and a 1 ps top). The first
+comes 1.2 ns in, after the start-up, and the kicks follow every 2 + 1/20
+periods, so the 20 kicks step once through the cycle. A kick of 0.5 fC gave
+half the shift, so the kicks are small.
+
+The edges are the crossings of ``vco_p - vco_n`` in both directions. A least
+squares fit takes them as a steady train (start, period, a slow drift and an
+offset of the falling edges) plus one step at each kick. Edges less than 1.2
+periods after a kick are left out while the amplitude recovers (the shift
+settles to within 3 fs of 500 fs one period after a kick). The fit fails if
+any kept edge strays more than 1 % of a period from it, if a half period
+repeats, or if a kick has no settled edge after it. A step of Δt at charge q
+is an ISF of h = -2π Δt / (T q) in rad/C.
+
+The samples are turned into a smooth ISF on 48 phases through their Fourier
+series. ``out_p`` takes the ``out_n`` ISF half a cycle later. The three stages
+are taken as alike, so the third stage's extra load (divider input and
+output buffer) is not resolved.
+
+Device noise
+~~~~~~~~~~~~
+
+The node voltages of stage 1 over one settled cycle before the first kick give
+each device's drain, gate, source and bulk voltage at 48 phases. Every
+``ring_stage`` FinFET is placed at every phase in one deck, each held by ideal
+sources, and a chain of current-controlled sources sums their drain currents
+into one output. One ``.noise`` run then gives each device's own drain current
+noise at 1 kHz to 10 GHz, one point a decade. Each density is fitted as
+S(f) = S_w + K / f, and the fit must hold within 5 % at every point. The same
+deck takes the transconductance of the footers by a 1 mV step of their gates.
+
+A device's noise current leaves its drain node and enters its source node, so
+it sees the weight w = h(source) - h(drain). With three stages alike, the
+frequency noise of the ring is
+
+- white: A_w = 3 Σ mean(w² S_w), over the phases and devices,
+- flicker: A_f = 3 Σ mean(w √K)², so only the ISF's mean upconverts flicker,
+
+and its phase noise is L(f) = (A_w + A_f / f) / (2 (2πf)²). This is the
+Hajimiri and Lee result with the one-sided density written out: a white
+current of density S through an ISF h makes the phase a random walk of
+variance h_rms² S τ / 2 over a time τ. A pytest checks that figure against a
+Monte Carlo walk.
+
+As a check of the ISF's scale, the same weights and the ``vctrl`` footer's
+transconductance give the oscillator gain. The bench prints it beside the
+fit's gain. At tt they agreed within 2.4 % (6.81 against 6.65 GHz/V).
+
+Noise parameters of the models
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ASAP7 model cards have an empty noise section, so every noise parameter
+takes its BSIM-CMG default. ``showmod`` in ngspice 45 on the loaded OSDI model
+shows the values below for both ``nmos_*`` and ``pmos_*``, and they match the
+defaults in the BSIM-CMG 111.0.0 Verilog-A source in the PDK
+(``bsimcmg_parameters.include``).
+
+=========  ===================  ============================================
+Parameter  Value                Meaning
+=========  ===================  ============================================
+NOIA       6.25e39              flicker, low-field term
+NOIB       3.125e24             flicker
+NOIC       8.75e7               flicker
+EF         1.0                  flicker frequency exponent
+EM         4.1e7 V/m            flicker, saturation field
+LINTNOI    0                    length offset for flicker
+TNOIMOD    0                    charge-based channel thermal noise
+NTNOI      1.0                  channel thermal noise factor
+=========  ===================  ============================================
+
+The cards set ``rdsmod = 0`` and ``igcmod = 1``, so the source and drain
+resistances add thermal noise and the gate current adds shot noise. The cards'
+``version = 107`` is not a parameter of the OSDI model and is ignored. The
+flicker defaults are those of a generic bulk process. They put the corner of
+a ring footer near 1 MHz and that of the ring as a whole near 0.26 MHz (tt),
+so the flicker part of the estimate is only as good as those defaults.
+
+Pump, filter and bias
+---------------------
+
+The tracking pump is placed twice in one ``.noise`` deck with its bias, the
+ring's footer bias and, where the netlist has it, the pump current DAC at the
+loop's code. One copy pumps (``up`` and ``dn`` high), the other is idle (both
+low, ``en`` high). Each output is held at the jitter point's ``vctrl`` and its
+current noise read through a current-controlled source. The same deck gives
+the noise of ``vbn_ring``.
+
+In lock each source is on for t_rst plus half the mean clipped modulator error
+in every reference period, which is a duty d near 2.3 %. The white part of
+the pumping density passes as d and its flicker excess as d², because the
+flicker current is held through each pulse and reaches the filter as a charge.
+The white level is the pumping density's least value from 1 to 100 MHz, since
+the pump's own filters roll it off above the band. The idle density passes as
+1 - d.
+
+The pump noise is a timing error i T_ref / (g I_trk) at the detector. The
+resistor's 4kTR reaches ``vctrl`` through C1 / (C1 + C2 + sRC1C2). The
+``vbn_ring`` noise moves the ring through the footer gain, the ISF weights
+times the ``vbn`` footer's transconductance.
+
+Modulator and reference
+-----------------------
+
+The divider's phase error is taken from 2^18 cycles of the model's MASH 1-1-1
+at F = 1024 with the dither on. The dither lifts the mean ratio by half an LSB,
+so the error is taken about its fitted line, not its mean. It is clipped at
+c = (Δt - t_rst) / T_vco at the jitter point, and its spectrum is taken by
+Welch's method (Hann, 2^14 cycles a segment). Dividing by the detector gain g =
+P(|x| < c) refers it to the detector input. The clipped spectrum holds the
+shaped modulator noise, the folded floor and the F = 1/64 tone at 3.9 MHz.
+
+The reference is a floor of -150 dBc/Hz at 250 MHz, multiplied by N² to the
+output.
+
+Loop and total
+--------------
+
+``model.linear`` gives the closed-loop transfer H at the jitter point, with
+the detector gain g. The ring, the footer bias and the resistor are shaped
+by |1 - H|², and the pump, modulator and reference by |H|². The spectra are
+summed on 401 points from 10 kHz to 100 MHz and integrated by the trapezoid
+rule.
+
+The estimate leaves out the divider and output buffer (0.3 ps in the
+architecture's budget), the band switches' channel noise, the parked
+acquisition pump, the detector's own jitter and the noise of the window's
+replica chain. The ISF of the third stage, which carries the divider and
+buffer loads, is taken to be that of the first.
+
+The bench writes two tables beside its figures:
+
+==============================  ================================================
+File                            Contents
+==============================  ================================================
+``noise_spectrum_CORNER.csv``   L(f) in dBc/Hz of each source and the total
+``noise_jitter_CORNER.csv``     rms jitter in ps of each source and the total
+==============================  ================================================
+
+To draw them, run ``tools/plot_noise.py RUN_FOLDER CORNER PICTURE``.
+
+Results
+-------
+
+The jitter by source, in ps rms from 10 kHz to 100 MHz, against the
+architecture's budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Budget
+     - tt
+   * - ring
+     - 1.5
+     - 1.50
+   * - ring footer bias (``vbn_ring``)
+     -
+     - 16.45
+   * - pump
+     - 1.0 with the resistor
+     - 0.52
+   * - filter resistor
+     -
+     - 0.96
+   * - modulator with folding
+     - 0.8
+     - 1.38
+   * - reference
+     -
+     - 0.08
+   * - total
+     - 2.5
+     - 16.61
+
+The tt column was made by ``jitter`` on the fit, header and cells that
+``signoff sim signoff/niara.toml model --corner tt -j 1`` left in its run
+folder, run by hand, because that bench stopped in its cold start before
+the jitter. It took 84 CPU-s. The loop there had a bandwidth of 5.33 MHz, a
+phase margin of 62.4° and a clip point of 1.556 T_vco (g = 0.985).
+
+Design failures met
+-------------------
+
+Footer bias noise
+~~~~~~~~~~~~~~~~~
+
+``vbn_ring`` carries the bias block's noise, 0.35 µV/√Hz at 10 kHz and 0.10
+to 0.07 µV/√Hz from 1 to 100 MHz at tt, most of it from the beta multiplier's
+core (its devices and 15.5 kΩ resistor) and the one-fin diode of
+``ring_bias``. The fixed footer carries most of the ring current, so the
+footer gain is as large as the oscillator gain (7.0 GHz/V by the ISF, 6.9
+GHz/V from two transients with ``vbn_ring`` forced 5 mV apart at tt). Nothing
+filters this node, and the loop removes its noise only below its bandwidth.
+It makes 16 ps of the estimate at tt. A low-pass on ``vbn_ring`` at the ring
+would cure it: a first-order corner of 30 kHz leaves 0.36 ps and one of
+100 kHz leaves 1.1 ps (the tt spectra and loop above, filtered in the
+estimate). The cure
+belongs in the bias leaves and is not made here.
+
+Modulator error with the dither on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The running sum of ratio - N.F climbs by half an LSB a cycle with the dither
+on, about 2 periods over 2^18 cycles. Taken about its mean, the error then
+spread to ±2.9 periods with an rms of 0.91, and the clipped floor came out
+wrong. Taken about its fitted line it is ±2.0 periods with an rms of 0.71.
+
+ngspice noise plots
+~~~~~~~~~~~~~~~~~~~
+
+After a ``noise`` command in a control block, the current plot holds the
+integrated noise, and the plots are numbered together with the operating
+points. Each deck therefore runs its noise analyses first and names
+``noise1``, ``noise3`` and ``noise5`` before it writes a spectrum.
