@@ -2,6 +2,7 @@
 """NIARA loop bench"""
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -562,7 +563,14 @@ def main():
     parser.add_argument("--full", action="store_true", default=os.environ.get("NIARA_LOOP_FORM") == "full",
                         help="the single 32-cycle transistor run in place of the two runs")
     parser.add_argument("--model", action="store_true", help="the model rows alone: block fit, then the model")
+    parser.add_argument("--compare-full", type=Path, metavar="RUN",
+                        help="compare the model with a kept full transistor run's folder, outside signoff")
+    parser.add_argument("--fit", type=Path, help="model bench fit (model_fit.json) of the same corner and leaves")
+    parser.add_argument("--table", type=Path, help="loop bench log of the same corner, for the lock band's table")
     arguments = parser.parse_args()
+    if arguments.compare_full:
+        compare_full(arguments.compare_full, arguments.fit, arguments.table)
+        return
     folder, header, netlist, vdd, corner = environment()
     if arguments.model:
         model_bench(folder, header, netlist, vdd, corner)
@@ -638,13 +646,13 @@ def model_blocks(folder, header, netlist, vdd, band, vctrl):
                 pump_codes=scales, **model_fit.filter_values(netlist, header))
 
 
-def compare(settled, fit, band, vctrl, vdd):
+def compare(settled, fit, band, vctrl, vdd, cycles=SETTLE_CYCLES, name="settling run"):
     """The model on the settling run's case, and the agreement of the two phase errors."""
     waves = settled["waves"]
     t = waves["time"]
     reference = loop_measure.crossings(t, waves["ref"], vdd / 2)
     divider = loop_measure.crossings(t, waves["div"], vdd / 2)
-    errors = loop_measure.phase_errors(reference, divider)[:SETTLE_CYCLES]
+    errors = loop_measure.phase_errors(reference, divider)[:cycles]
     acq_fall = loop_measure.crossings(t, waves["acq_en"], vdd / 2, rising=False)
     acq_until = acq_fall[0] - reference[0] if acq_fall.size else None
     run = model.cycles(fit, band, vctrl, errors.size, N, dither=False, acq=True, trk=True, start_error=errors[0],
@@ -653,7 +661,26 @@ def compare(settled, fit, band, vctrl, vdd):
     print("model phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in run["errors"]))
     print(f"agreement_pct = {agreement:.2f}")
     print(f"  largest difference over {errors.size} cycles between the model (fit of this run: table, pump, "
-          f"detector, divider, filter) and the settling run, in percent of {1e12 * PHASE_STEP:.0f} ps")
+          f"detector, divider, filter) and the {name}, in percent of {1e12 * PHASE_STEP:.0f} ps")
+
+
+def compare_full(run, fit_path, table_log):
+    """The model against a full transistor run that was kept, with the lock band's table from a loop bench log."""
+    if fit_path is None or table_log is None:
+        raise SystemExit("loop: --compare-full needs --fit and --table")
+    data = json.loads(Path(fit_path).read_text())
+    points = re.findall(r"band (\d+): table point ([0-9.]+) V, ([0-9.]+) GHz", Path(table_log).read_text())
+    found = re.search(r"lock_band = (\d+)\s+lock_vctrl = ([0-9.]+)", Path(table_log).read_text())
+    log = (Path(run) / "command.log").read_text()
+    if not points or not found or "full run phase error" not in log:
+        raise SystemExit("loop: the table log or the full run's log lacks its lines")
+    band, vctrl = int(found[1]), float(found[2])
+    data["bands"][str(band)] = [[float(v) for _, v, _ in points], [1e9 * float(f) for _, _, f in points]]
+    fit = model.LoopFit.from_json(json.dumps(data))
+    vdd = fit.vdd
+    waves = spice.read_wrdata(Path(run) / "loop.txt", TRANSISTOR_COLUMNS)
+    print(f"full run {run} against the fit {fit_path} with band {band} from {table_log}")
+    compare({"waves": waves}, fit, band, vctrl, vdd, cycles=FULL_CYCLES, name="full transistor run")
 
 
 def report_full(full, vdd):

@@ -116,7 +116,7 @@ class LoopFit:
         grid, frequency = self.curve(band)
         return np.interp(vctrl, grid, frequency)
 
-    def gain(self, band, vctrl, step=5e-3):
+    def gain(self, band, vctrl, step=1e-3):
         """Oscillator gain in Hz/V, a centred difference over step."""
         return float((self.frequency(band, vctrl + step) - self.frequency(band, vctrl - step)) / (2 * step))
 

@@ -22,6 +22,7 @@ LONGEST_STOP = 3.2e-9
 OSCILLATOR_FROM = 0.4e-9
 RINGS_PER_DECK = 4
 DIVIDER_RATIO = 13
+LOCAL_ROUNDS = 2
 PFD_CYCLE = 1.5e-9
 PFD_STEP = 400e-12
 ACQ_COPIES = 4
@@ -484,6 +485,15 @@ def _value(text, scales):
 
 
 # the whole fit
+def _centred(row, vctrl, reach=1.5 * LOCAL_STEP):
+    """Whether a band's measured row has a point within reach of vctrl on each side."""
+    if row is None:
+        return False
+    voltages = np.asarray(row[0])
+    return bool(np.any((voltages <= vctrl) & (voltages >= vctrl - reach))
+                and np.any((voltages >= vctrl) & (voltages <= vctrl + reach)))
+
+
 def case_points(table, targets, vpreset):
     """Band and control voltage for each target from a provisional fit: the band whose lock point lies
     nearest the preset level, as the counting search at the preset level picks it."""
@@ -532,25 +542,33 @@ def measure(folder, header, netlist, vdd, corner, targets, workers=1, timer=None
                   pump_code=reference or 0, pump_codes=scales, **passives)
     provisional = LoopFit(bands=bands, **common)
 
-    # local rows at the case lock points
-    points = case_points(provisional, targets, bias["vpreset"])
-    local = sorted({(band, round(vctrl, 3)) for band, vctrl in points})
-    rings = [(band, vctrl + offset) for band, vctrl in local for offset in (-LOCAL_STEP, LOCAL_STEP)]
-    found = timer.run("oscillator at the cases", measure_rings, folder, header, netlist, vdd, rings, "model_local",
-                      workers)
-    for index, (band, vctrl) in enumerate(local):
-        row = [vctrl - LOCAL_STEP, vctrl + LOCAL_STEP]
-        measured = found[2 * index:2 * index + 2]
-        predicted = [provisional.frequency(band, value) for value in row]
-        print(f"band {band:2d}: local row at {vctrl:.3f} V, " + ", ".join(f"{f / 1e9:.4f}" for f in measured)
-              + " GHz (rows by code gave " + ", ".join(f"{f / 1e9:.4f}" for f in predicted) + ")", flush=True)
-        if band in bands:
-            merged = sorted(set(zip(bands[band][0], bands[band][1])) | set(zip(row, measured)))
+    # local rows at the case lock points, centred again where a lock point falls off its row's middle
+    table = provisional
+    for round_index in range(LOCAL_ROUNDS):
+        points = case_points(table, targets, bias["vpreset"])
+        if round_index:
+            points = [(band, vctrl) for band, vctrl in points
+                      if not _centred(bands.get(band), vctrl)]
+            if not points:
+                break
+        local = sorted({(band, round(vctrl, 3)) for band, vctrl in points})
+        rings = [(band, vctrl + offset) for band, vctrl in local for offset in (-LOCAL_STEP, LOCAL_STEP)]
+        found = timer.run("oscillator at the cases", measure_rings, folder, header, netlist, vdd, rings,
+                          f"model_local{round_index}_", workers)
+        for index, (band, vctrl) in enumerate(local):
+            row = [vctrl - LOCAL_STEP, vctrl + LOCAL_STEP]
+            measured = found[2 * index:2 * index + 2]
+            predicted = [table.frequency(band, value) for value in row]
+            print(f"band {band:2d}: local row at {vctrl:.3f} V, " + ", ".join(f"{f / 1e9:.4f}" for f in measured)
+                  + " GHz (the fit before gave " + ", ".join(f"{f / 1e9:.4f}" for f in predicted) + ")", flush=True)
+            old = set(zip(*bands[band])) if band in bands else set()
+            merged = sorted(old | set(zip(row, measured)))
             bands[band] = ([v for v, _ in merged], [f for _, f in merged])
-        else:
-            bands[band] = (row, measured)
-    table = LoopFit(bands=bands, **common)
+        table = LoopFit(bands=bands, **common)
     points = case_points(table, targets, bias["vpreset"])
+    for band, vctrl in points:
+        if not _centred(bands.get(band), vctrl, 2 * LOCAL_STEP):
+            raise ModelError(f"the lock point {vctrl:.4f} V of band {band} lies outside its measured row")
 
     # detector and divider at the 6.0 GHz lock point
     band, vctrl = points[int(np.argmax(targets))]

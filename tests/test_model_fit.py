@@ -126,3 +126,14 @@ def test_place_by_port_name():
         model_fit.place(text, "pump_dac", "xd", {"code0": "a", "vbp": "b", "vbn_cp": "c", "vdd": "d", "vss": "e"})
     with pytest.raises(ModelError):
         model_fit.place(text, "ring_bias", "xr", {})
+
+
+def test_centred_row():
+    print("a lock point counts as centred with a row point within 18 mV on each side")
+    row = ([0.300, 0.324], [5.8e9, 6.0e9])
+    assert model_fit._centred(row, 0.312)
+    assert model_fit._centred(row, 0.318)
+    assert not model_fit._centred(row, 0.320)
+    assert not model_fit._centred(row, 0.330)
+    assert not model_fit._centred(None, 0.312)
+    assert model_fit._centred(row, 0.320, reach=0.024)

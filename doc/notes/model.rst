@@ -1,0 +1,185 @@
+Loop model
+==========
+
+The loop model (``niara/model.py``) follows the loop edge by edge. It is
+fitted at each corner to transistor runs of the oscillator, the pumps, the
+detector and the divider (``niara/model_fit.py``), and it carries the rows
+that the specification gives to the model: cold start, tracking bandwidth,
+phase margin, jitter and the fractional spur. The loop bench compares it with
+the transistor settling run for the agreement row.
+
+Model
+-----
+
+The model holds the filter state (``vctrl`` and the C1 node), the oscillator
+phase counted in periods since the last divider boundary, and the state of
+the phase detector. Between two events every current is constant, so each
+quantity follows in closed form:
+
+- The filter's total charge rises as I t, and the voltage across R relaxes
+  with tau = R C1 C2 / (C1 + C2) towards I R C1 / (C1 + C2). ``vctrl`` and its
+  integral over a span are exact.
+- The oscillator frequency is taken from the band's tuning curve, linear in
+  ``vctrl`` about the start of the span. A span in which ``vctrl`` would move
+  more than 2 mV is split, so the curve's bend costs nothing measurable.
+- The divider boundary falls when the phase reaches the ratio in force. It
+  is found by Newton steps on the closed-form phase. The divider's output
+  edge follows the boundary by the fitted divider delay. A new ratio counts
+  from the next divider period, as the retimed ``p[4:0]`` of the divider does.
+
+The events are the reference edges, the divider edges, the end of the
+detector's reset and the end of its window.
+
+The detector is a tri-state PFD. ``up`` rises at a reference edge and ``dn``
+at a divider edge, and both fall t_rst after the later of the two. The
+window opens at the first edge and closes Δt later. Both tracking pulses end
+at the window, so the net tracking charge of a cycle follows the error up to
+Δt and stops there. The leading pulse alone is cut at Δt - t_rst, which is
+the clip point that sets ``clip``. ``near`` is set when the error is within
+W_lock. Both flags change at the reset and hold until the next one.
+
+The chain part of the window (Δt - t_rst) is a replica of the ring, so the
+model scales it with the oscillator period from the point where the detector
+was measured. W_lock is kept at its measured value.
+
+The acquisition pump carries four times the tracking current on the
+unclipped ``up`` and ``dn``. Both pumps take their up and down currents from
+the pump fit at the present ``vctrl`` and pump code. The parked leakage of
+the whole pump set flows at all times. With ``preset`` high, ``vctrl`` and the
+C1 node are held at ``vpreset`` (or the second level) and no pump acts.
+
+Interface
+~~~~~~~~~
+
+=====================  ===================================================================
+Name                   Use
+=====================  ===================================================================
+``LoopFit``            Everything fitted at one corner, with ``frequency(band, vctrl)``,
+                       ``gain``, ``pump``, ``pump_scale(code)``, ``window`` and
+                       ``to_json``/``from_json`` for a child process
+``Loop``               The event model: ``set_controls`` applies the logic's outputs,
+                       ``next_edge`` returns the next ``("ref" | "div", time)``, ``flags``
+                       holds (clip, near, time) of the last finished cycle
+``Mash111``            The modulator as ``rtl/mash111.sv`` builds it, dither included
+``cycles``             A run of many reference cycles in one mode, with the phase error,
+                       ``vctrl`` and the output phase per cycle, and optional seeded noise
+``linear``             Open and closed loop of the tracking loop at a lock point:
+                       ``bandwidth_hz``, ``crossover_hz`` and ``phase_margin_deg``
+=====================  ===================================================================
+
+Bands without a measured row take the period interpolated linearly in the
+band code between bands 0 and 15, because the binary-weighted band bank adds
+capacitance in proportion to the code. A band with a local row is corrected
+onto its measured points.
+
+Linear loop
+~~~~~~~~~~~
+
+The tracking loop's open-loop gain is
+
+    G(s) = g I_trk Z(s) K_vco / (N s) exp(-s (T_ref/2 + t_div))
+
+with Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s tau)), I_trk the mean of the
+fitted up and down currents at the lock point and code, and K_vco the slope
+of the fitted tuning curve there. The detector gain g is the share of cycles
+whose modulator error lies inside the net-charge clip (Δt in periods), from
+16384 cycles of ``Mash111`` with dither on, and 1 in integer mode. The bench
+also prints g at the leading pulse's clip point (Δt - t_rst). The bandwidth
+is the closed-loop -3 dB frequency of G/(1 + G).
+
+Fit
+---
+
+``model_fit.measure`` runs these decks at the bench's corner, from
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and fails on any run that does
+not give its figure.
+
+==============  =====================================================================
+Part            Deck
+==============  =====================================================================
+bias            Operating point of ``bias`` and ``ring_bias``, with the second preset
+                level where the bias has one
+pump            DC sweep from 0.15 V to vdd - 0.15 V of a tracking pump with ``up``
+                held on (at every code where the pump DAC exists), one with ``dn``
+                held on, and the parked pump set with the open preset switch
+filter          R, C1 and C2 read from ``loop_filter`` in the netlist, times rscale or
+                cscale from the header
+oscillator      Loaded rings of bands 0 and 15 at 0.15 V, ``vpreset`` and vdd - 0.15 V,
+                then two points 12 mV either side of each case's lock point
+detector        One transient of the PFD at the 6.0 GHz lock point: a warm-up launch,
+                an aligned cycle (t_rst), and ±400 ps (Δt, W_lock)
+divider         The divider at ratio 13 on the loaded oscillator at the lock point
+==============  =====================================================================
+
+Each ring in an oscillator deck has its own ``bias`` and ``ring_bias``, with
+the loads it has in the IP. W_lock is read from the long steps: ``near`` is
+set when the flag clock falls (t_rst and the flag gates after the later edge)
+before ``lock_late`` falls (two chain stages after the first edge). The leaves
+are placed by port name, so a port added to a leaf stops the fit with its
+name in place of a silent miswiring.
+
+Model bench
+-----------
+
+Run it at one corner with
+``signoff sim signoff/niara.toml model --corner tt -j 1 --out build/work/model-model-tt``.
+It prints one line for each case, then the figures.
+
+============================  ==========================================================================
+Figure                        Meaning
+============================  ==========================================================================
+``bw_mhz``                    Bandwidth over 16 + 1/256, 20 + 1/64, 23 + 255/256 and 24. The lowest case is
+                              taken if lowest/1 MHz is below 4 MHz/highest, else the highest, so a case
+                              outside either limit fails the row. The line names the case.
+``crossover_mhz``             Open-loop crossover of the same case
+``pm_deg``                    Lowest phase margin over the cases
+``spur_dbc``                  Worst fractional spur over the fractions below, dither on
+``coldstart_us``              Slowest cold-start lock over ``niara.coldstart``'s cases for the corner
+``jitter_ps``                 Jitter estimate of ``niara.noise`` at 20 + 1/64
+``clip_over_tvco``            Clip point Δt - t_rst over T_vco at 6.0 GHz
+============================  ==========================================================================
+
+The spur runs ``cycles`` at NI = 20 for the fractions 1/256, 1/128, 1/64,
+1/16, 1/4, 1/3, 1/2, 1 - 1/256 and 16/65536, each for 1024 cycles to settle
+and 16384 to measure, with the fitted mismatch and leakage. The output phase
+is sampled at every reference edge, detrended and Hann-windowed. A phase
+tone of beta radians peak makes two sidebands of beta/2 against the carrier,
+so a spur is 20 log10(beta/2) dBc. The first eight harmonics of the fraction,
+folded into half the reference, are searched, and each takes the largest of
+its bin and the two beside it. Spurs closer to the carrier than two bins
+(30.5 kHz) are not resolved.
+
+When ``niara.coldstart`` or ``niara.noise`` cannot be imported or fails, its
+figure is not printed, so its row fails.
+
+Agreement
+---------
+
+The loop bench measures the pump, bias and detector as the model bench does
+and takes the settling run's own oscillator table and divider delay. The
+model then runs the settling run's case: the same band and start ``vctrl``,
+the run's first phase error (50 ps, the reference leading), the acquisition
+pump on from the first edge and off at the reference edge where the run's
+``acq_en`` fell. ``agreement_pct`` is the largest difference between the
+model's and the run's phase error over the run's 36 cycles, in percent of
+50 ps. A loop gain off by a factor of two moves the settling of the step by
+about a third of the step within the first ten cycles
+(``tests/test_model.py``), so that error cannot pass the 20 % of the row.
+
+The settling run is not the whole loop on transistors: it closes the
+transistor detector, pumps, filter and bias around a behavioural oscillator
+and divider fitted at the corner.
+
+Design failures met
+-------------------
+
+- Rings sharing one bias. The first oscillator decks put several rings on
+  one ``bias`` and ``ring_bias``. Their kicks moved the shared footer bias,
+  and the band 4 ring ran 0.55 % fast at 0.3785 V against the loop bench's
+  lone ring. Each ring now has its own bias, and the same point gives
+  6.0002 GHz against 6.0000.
+- A fixed window. With Δt held at its 6.0 GHz value, the window at 5.0 GHz
+  cut the tracking pulses at 1.49 T_vco, and the spur at 20 + 1/256 came out
+  at -34.4 dBc. The chain part of the window now follows the period, as the
+  replica does (the detector bench gives 1.546 to 1.571 T_vco over bands),
+  and the same case gives -57.5 dBc.
