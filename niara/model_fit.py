@@ -42,9 +42,9 @@ class Timer:
     def run(self, part, function, *arguments):
         start, wall = self.now(), time.monotonic()
         result = function(*arguments)
-        self.parts[part] = self.parts.get(part, 0.0) + self.now() - start
-        print(f"model fit: {part} took {time.monotonic() - wall:.0f} s, {self.parts[part]:.0f} CPU-s so far",
-              flush=True)
+        spent = self.now() - start
+        self.parts[part] = self.parts.get(part, 0.0) + spent
+        print(f"model fit: {part} took {time.monotonic() - wall:.0f} s and {spent:.0f} CPU-s", flush=True)
         return result
 
 
@@ -573,13 +573,13 @@ def measure(folder, header, netlist, vdd, corner, targets, workers=1, timer=None
     # detector and divider at the 6.0 GHz lock point
     band, vctrl = points[int(np.argmax(targets))]
     tvco = 1 / table.frequency(band, vctrl)
-    with ThreadPoolExecutor(max_workers=max(1, min(2, workers))) as pool:
-        detector_job = pool.submit(timer.run, "detector", detector_steps, folder, header, netlist, vdd, bias, band,
-                                   vctrl, tvco)
-        delay_job = pool.submit(timer.run, "divider", divider_delay, folder, header, netlist, vdd, band, vctrl,
-                                DIVIDER_RATIO, 1 / tvco)
-        detector = detector_job.result()
-        delay = delay_job.result()
+    def detector_and_divider():
+        with ThreadPoolExecutor(max_workers=max(1, min(2, workers))) as pool:
+            detector_job = pool.submit(detector_steps, folder, header, netlist, vdd, bias, band, vctrl, tvco)
+            delay_job = pool.submit(divider_delay, folder, header, netlist, vdd, band, vctrl, DIVIDER_RATIO, 1 / tvco)
+            return detector_job.result(), delay_job.result()
+
+    detector, delay = timer.run("detector and divider", detector_and_divider)
     print(f"detector at band {band}, {vctrl:.4f} V: t_rst {1e12 * detector['t_rst']:.1f} ps, "
           f"Δt {1e12 * detector['delta_t']:.1f} ps, clip point {(detector['delta_t'] - detector['t_rst']) / tvco:.3f} "
           f"T_vco, W_lock {1e12 * detector['w_lock']:.1f} ps (sides "

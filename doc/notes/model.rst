@@ -141,7 +141,7 @@ Figure                        Meaning
 
 The spur runs ``cycles`` at NI = 20 for the fractions 1/256, 1/128, 1/64,
 1/16, 1/4, 1/3, 1/2, 1 - 1/256 and 16/65536, each for 1024 cycles to settle
-and 16384 to measure, with the fitted mismatch and leakage. The output phase
+and 8192 to measure, with the fitted mismatch and leakage. The output phase
 is sampled at every reference edge, detrended and Hann-windowed. A phase
 tone of beta radians peak makes two sidebands of beta/2 against the carrier,
 so a spur is 20 log10(beta/2) dBc. The first eight harmonics of the fraction,
