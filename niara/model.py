@@ -643,7 +643,10 @@ def linear(fit, band, vctrl, ratio, code=None, gain=1.0, points=4000):
     """
     t_ref = 1 / fit.f_ref
     up, dn = fit.pump(vctrl, code)
-    current = gain * (up + dn) / 2
+    # In integer mode a pump mismatch parks the loop where only the weaker pump's pulse moves with the
+    # error, so that pump sets the gain. The modulator's error spreads over both signs, so both count.
+    integer = abs(ratio - round(ratio)) < 1e-9
+    current = gain * (min(up, dn) if integer else (up + dn) / 2)
     kvco = fit.gain(band, vctrl)
     if kvco <= 0:
         raise ModelError("the oscillator gain is not positive at the lock point")

@@ -279,3 +279,17 @@ def test_window_clips_net_charge_at_delta_t():
     assert charges[1] == pytest.approx(up * 280e-12, rel=1e-3)
     assert charges[2] == pytest.approx(up * fit.delta_t, rel=1e-3)
     assert charges[3] == pytest.approx(up * fit.delta_t, rel=1e-3)
+
+
+def test_mismatch_sets_integer_gain():
+    print("in integer mode the weaker pump sets the gain, whichever it is; in fractional mode the mean")
+    vctrl = 0.40
+    strong = typed_fit(pump_up=[25e-6, 25e-6], pump_dn=[12.5e-6, 12.5e-6])
+    weak = typed_fit(pump_up=[12.5e-6, 12.5e-6], pump_dn=[25e-6, 25e-6])
+    for fit in (strong, weak):
+        assert model.linear(fit, 4, vctrl, 24).current == pytest.approx(12.5e-6)
+        assert model.linear(fit, 4, vctrl, 20 + 1 / 64).current == pytest.approx(18.75e-6)
+
+    # the event model parks the loop where the weaker pump's pulse carries the error
+    run = model.cycles(strong, 4, strong.lock_vctrl(4, 6e9), 400, 24, dither=False, trk=True)
+    assert run["errors"][-1] == pytest.approx(-strong.t_rst, abs=1e-12)
