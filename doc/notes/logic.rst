@@ -302,3 +302,100 @@ band table, with the source of each number in the file. A case that stops
 without a verdict after its cycle budget fails, and so does one that cannot
 be compiled or run.
 
+The figures below are from ``signoff sim signoff/niara.toml logic -j 1 --out
+build/work/cocotb-logic2`` on commit 4bb0ca9 (Icarus 13, cocotb 2.1.0). The
+whole logic bench took 344 s on one core, of which the model cases took
+129 s. Times are wall-clock seconds for each case, compile excluded.
+
+=========================  ===========================================  ======  ========================  ====
+Case                       Check                                        Result  Figure                    Time
+=========================  ===========================================  ======  ========================  ====
+hold_20_1_64               20 + 1/64, dither on: lock held and acq_en   PASS    lock 9.81 µs              18 s
+                           low for 10^4 cycles
+hold_16_1_256              16 + 1/256, dither on, as above              PASS    lock 9.81 µs              19 s
+hold_23_255_256            23 + 255/256, dither on, as above            PASS    lock 9.82 µs              18 s
+hold_20_1_4_no_dither      20 + 1/4, dither off, as above               PASS    lock 9.81 µs              15 s
+hold_20_3_4_no_dither      20 + 3/4, dither off, as above               PASS    lock 9.81 µs              14 s
+hold_24_integer            24, integer: as above                        FAIL    lock lost 15 cycles in    13 s
+step_0p5_percent_early     0.5 % reference step about 2 cycles into a   PASS    lock lost after 62        4 s
+                           clip window: lock lost within 64 cycles              cycles
+step_0p5_percent_late      the same step about 42 cycles into a window  FAIL    lock lost after 86        5 s
+                                                                                cycles
+cal_fail_short_band_table  band 0 scaled to 6.0/1.1 GHz at vctrl = vdd, PASS    cal_fail 2000 cycles      8 s
+                           NI = 24: cal_fail by the acquire timeout             after acquire
+reference_gap_in_lock      12 missing edges in track: lor within 4      PASS    lor 2.07 periods, lock    5 s
+                           periods, pumps parked, lock back within              back 0.79 µs after the
+                           2000 cycles                                          reference
+retune_16_to_24            NI 16 to 24 written in track: clk_en low     PASS    lock back 9.44 µs after   7 s
+                           in preset and search and before the band             the write
+                           moves, lock back within 20 µs
+cold_start_20_1_64         cold start, lock within 20 µs                PASS    lock 9.81 µs              4 s
+=========================  ===========================================  ======  ========================  ====
+
+Cold start at tt
+~~~~~~~~~~~~~~~~
+
+``python3 niara/coldstart.py tests/cases/model_tt.json --cases tt --out
+build/work/cocotb-cold-tt`` runs the model bench's three tt cold starts on the
+typed set. Times are from the release of ``rst_n`` (enable is written 4
+cycles later).
+
+=======================  ========  ===========  ========
+Event (µs)               NI = 16   20 + 1/64    NI = 24
+=======================  ========  ===========  ========
+ring running             0.22      0.22         0.22
+preset_en rises          0.23      0.23         0.23
+search starts            2.73      2.73         2.73
+calibration count        7.18      7.19         7.19
+starts (preset_high)
+preset_high falls        8.63      8.63         8.63
+acquire                  9.03      9.03         9.03
+lock                     9.45      9.81         9.45
+search (band: count)     8:293     8:234        8:195
+                         12:242    4:297        4:248
+                         10:265    6:262        2:286
+                         11:254    7:249        3:267
+band, pump_code          11, 8     6, 7         3, 8
+calibration counts       254, 271  262, 281     248, 265
+=======================  ========  ===========  ========
+
+The slowest lock is 9.81 µs, against the specification's 20 µs. The search
+takes 4.45 µs and the loop-gain calibration 1.85 µs.
+
+Findings
+~~~~~~~~
+
+**Integer lock lost after the pump switch.** At NI = 24 the lock flag rises
+while the phase error is still decaying (17.6 ps, falling by about 6 % a
+cycle with both pumps on). When acq_en falls, the filter loses the
+acquisition pump's share of the I·R step, the error grows to 38 ps, beyond
+W_lock, and four misses drop lock 15 cycles later. The loop then relocks
+and holds. The same happens at NI = 16 and 20 on the typed set. The case
+``hold_24_integer`` keeps this as a listed miss.
+
+**Fractional loss of lock waits for the window end.** A 0.5 % reference step
+makes the loop clip on almost every cycle after about 14 cycles, but loss is
+judged only at the end of each 64-cycle window. A step about 42 cycles into a
+window leaves too few clips in that window, and lock falls at the end of the
+next one, 86 cycles after the step. The case ``step_0p5_percent_late`` keeps
+this as a listed miss.
+
+**End-band cases 10 % beyond the band lock in the model.** Run with the
+ss and ff cold-start cases on the typed tt set (``--cases ss`` and
+``--cases ff``), a band 0 scaled 10 % short of 6.0 GHz at the window top
+locks at vctrl = 0.688 V, and a band 15 scaled 10 % above 4.0 GHz at the
+window bottom locks at 0.058 V, both at about 11.6 and 9.9 µs and without
+cal_fail. The model extends each tuning row past 0.15 V and vdd - 0.15 V and
+holds the pump currents flat there, so nothing stops the loop outside the
+pump's window. Both end-band cases that must lock do lock (10.86 and
+9.74 µs).
+
+**PFD flags a reference period late.** The model sets a cycle's clip and
+near when it passes the reset on its way to the next edge. Handed on then,
+they would reach the lock detector one sample late and misalign the
+modulator's excuse. The harness predicts them at the closing edge and checks
+each against the model's record (no disagreement in any case above).
+
+**Relative run folder.** The simulator runs in the case folder, so a relative
+folder made the harness look for its case file in the wrong place and the
+case fail without a result. The runner now resolves the folder first.
