@@ -253,3 +253,50 @@ def test_apb_records_a_refused_write(harness):
     bus.pslverr.value = 1
     apb.step()
     assert apb.refused == [(0x04, 25)]
+
+
+class Pending:
+    def __init__(self, up_start, dn_start, t_rst=36e-12):
+        self.up_start, self.dn_start = up_start, dn_start
+        self.reset_at = max(up_start, dn_start) + t_rst
+
+
+def test_pfd_result_known_answers(harness, fit):
+    t_rst = fit.t_rst
+    assert harness.pfd_result(Pending(0.0, 20e-12, t_rst), fit)[1:] == (False, True)
+    assert harness.pfd_result(Pending(20e-12, 0.0, t_rst), fit)[1:] == (False, True)
+    assert harness.pfd_result(Pending(0.0, 100e-12, t_rst), fit)[1:] == (False, False)
+
+    # the pulse is the error plus t_rst wide, so it clips just past delta_t - t_rst
+    clip_point = fit.delta_t - t_rst
+    assert harness.pfd_result(Pending(0.0, clip_point - 1e-12, t_rst), fit)[1] is False
+    assert harness.pfd_result(Pending(0.0, clip_point + 1e-12, t_rst), fit)[1] is True
+    assert harness.pfd_result(Pending(clip_point + 1e-12, 0.0, t_rst), fit)[1] is True
+    assert harness.pfd_result(Pending(0.0, 20e-12, t_rst), fit)[0] == pytest.approx(20e-12 + t_rst)
+
+    idle = Pending(0.0, 0.0)
+    idle.reset_at = None
+    assert harness.pfd_result(idle, fit) is None
+
+
+def test_pfd_result_matches_the_model(harness, fit):
+    from niara.model import Loop
+
+    # a free-running loop at band 8 against a 250 MHz reference, pumps parked
+    reference = (4e-9 * (index + 1) for index in range(400))
+    loop = Loop(fit, fit.vpreset, fit.vpreset, 8, reference, ratio=18)
+    loop.set_controls(ratio=18)
+    predicted, compared, seen = {}, 0, set()
+    for _ in range(600):
+        loop.next_edge()
+        closing = harness.pfd_result(loop, fit)
+        if closing is not None:
+            predicted[closing[0]] = closing[1:]
+        clip, near, valid = loop.flags
+        if valid in predicted:
+            assert predicted.pop(valid) == (clip, near)
+            compared += 1
+            seen.add((clip, near))
+    print(f"{compared} PFD cycles compared, flag pairs {sorted(seen)}")
+    assert compared > 100
+    assert {(True, False), (False, False), (False, True)} <= seen

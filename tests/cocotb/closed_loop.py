@@ -111,6 +111,15 @@ class Reference:
             self.time += self.period
 
 
+def pfd_result(loop, fit):
+    """(reset time, clip, near) of the PFD cycle that the model is about to reset, or None."""
+    if loop.reset_at is None:
+        return None
+    error = loop.dn_start - loop.up_start
+    width = loop.reset_at - min(loop.up_start, loop.dn_start)
+    return loop.reset_at, width > fit.delta_t, abs(error) <= fit.w_lock
+
+
 class Harness:
     """Clocks and flags from the model into the logic, controls from the logic into the model."""
 
@@ -274,12 +283,11 @@ class Harness:
     # record when that arrives.
     def watch_flags(self, time):
         loop = self.loop
-        if loop.reset_at is not None and loop.reset_at not in self.predicted:
-            error = loop.dn_start - loop.up_start
-            width = loop.reset_at - min(loop.up_start, loop.dn_start)
-            flags = (width > self.fit.delta_t, abs(error) <= self.fit.w_lock)
-            self.predicted[loop.reset_at] = flags
-            self.push(loop.reset_at, "flags", flags)
+        closing = pfd_result(loop, self.fit)
+        if closing is not None and closing[0] not in self.predicted:
+            reset, clip, near = closing
+            self.predicted[reset] = (clip, near)
+            self.push(reset, "flags", (clip, near))
         clip, near, valid = loop.flags
         if valid is None or valid == self.last_flags:
             return
