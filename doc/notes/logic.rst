@@ -254,7 +254,11 @@ edge-by-edge loop model (``niara/model.py``) as its analog part. The harness
 is ``tests/cocotb/closed_loop.py`` and the runner is ``niara/coldstart.py``,
 which compiles the RTL once and runs each case in its own simulator process.
 The model bench calls the same runner for the cold starts at its own corner,
-with the fit it has just measured.
+with the fit it has just measured. You can run one corner's cold starts on
+any fit with ``python3 niara/coldstart.py FIT --cases CORNER --out FOLDER``.
+``tests/test_coldstart.py`` runs a 300-cycle case end to end and checks that
+a failing case, a crashed case, a garbled fit and a missing cocotb are all
+reported as failures.
 
 Each step of the harness takes the next event, which is either the model's
 next clock edge or one of its own (a falling edge or a PFD result), drives it
