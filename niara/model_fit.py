@@ -23,7 +23,7 @@ OSCILLATOR_FROM = 0.4e-9
 RINGS_PER_DECK = 4
 DIVIDER_RATIO = 13
 LOCAL_ROUNDS = 2
-PFD_CYCLE = 1.5e-9
+PFD_CYCLE = 1.0e-9
 PFD_STEP = 400e-12
 ACQ_COPIES = 4
 
@@ -337,8 +337,9 @@ def clock_source(name, node, rises, width, vdd):
 
 
 def detector_steps(folder, header, netlist, vdd, bias, band, vctrl, tvco):
-    """One warm-up launch, then an aligned cycle and a long step of each sign."""
-    phases = [-2.2 * tvco, 0.0, PFD_STEP, -PFD_STEP]
+    """One warm-up launch, then an aligned cycle and a long step of each sign, 1 ns a cycle."""
+    # The feedback-led step comes first, so that its feedback pulse has ended before the next one starts.
+    phases = [-2.2 * tvco, 0.0, -PFD_STEP, PFD_STEP]
     start = 0.3e-9 + 2.2 * tvco
     stop = start + len(phases) * PFD_CYCLE
     rises = [start + cycle * PFD_CYCLE for cycle in range(len(phases))]

@@ -23,7 +23,7 @@ def square(time, pulses):
 def detector_waves(t_rst=35e-12, delta_t=300e-12, tap=(80e-12, 80e-12), flag=15e-12, phases=None):
     """Detector waveforms over a warm-up cycle and three counted cycles, with known timing."""
     period = model_fit.PFD_CYCLE
-    phases = phases or [-370e-12, 0.0, 400e-12, -400e-12]
+    phases = phases or [-370e-12, 0.0, -400e-12, 400e-12]
     rises = 0.5e-9 + period * np.arange(len(phases))
     time = np.arange(0, rises[-1] + period, 0.1e-12)
     nets = {name: [] for name in ("ref", "fb", "up", "dn", "up_trk", "dn_trk", "clip", "near", "flag", "lock_late")}

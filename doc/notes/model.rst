@@ -107,7 +107,7 @@ filter          R, C1 and C2 read from ``loop_filter`` in the netlist, times rsc
 oscillator      Loaded rings of bands 0 and 15 at 0.15 V, ``vpreset`` and vdd - 0.15 V,
                 then two points 12 mV either side of each case's lock point
 detector        One transient of the PFD at the 6.0 GHz lock point: a warm-up launch,
-                an aligned cycle (t_rst), and ±400 ps (Δt, W_lock)
+                an aligned cycle (t_rst), and ±400 ps (Δt, W_lock), 1 ns a cycle
 divider         The divider at ratio 13 on the loaded oscillator at the lock point
 ==============  =====================================================================
 
