@@ -26,7 +26,7 @@ F_ONE = 65536
 
 # closed-loop cases against the model with the typed tt parameter set
 # Lock is declared at the end of a 64-cycle clip window, so the early step
-# lands about 2 cycles into a window and the late one about 42.
+# lands about 5 cycles into a window and the late one about 45.
 MODEL_CASES = [
     {"name": "hold_20_1_64", "kind": "fractional_hold", "ni": 20, "frac": F_ONE // 64, "dither": True,
      "hold_cycles": HOLD_CYCLES},

@@ -163,7 +163,8 @@ def cycle_limit(case):
 def describe(result):
     """One line for a case: verdict, timing and reason."""
     text = f"{result['name']}: {'PASS' if result['passed'] else 'FAIL'}"
-    for key in ("lock_us", "cal_fail_cycles", "drop_cycles", "lor_periods", "relock_us", "held_cycles"):
+    for key in ("lock_us", "cal_fail_cycles", "drop_cycles", "window_cycle_at_step", "lor_periods", "relock_us",
+                "held_cycles"):
         if key in result:
             text += f" {key}={result[key]:.3f}" if isinstance(result[key], float) else f" {key}={result[key]}"
     text += f" ({result['ref_cycles']} cycles, {result['seconds']:.1f} s)"

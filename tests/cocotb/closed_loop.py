@@ -430,11 +430,25 @@ async def frequency_step(harness, case):
     reference.step_period = harness.period / (1.0 + float(case["step"]))
     reference.step_at = reference.count + 2
     edge = len(harness.ref_rises)
-    await harness.run_until(lambda h: len(h.ref_rises) > edge + 2, 8, "the stepped reference")
-    stepped = harness.ref_rises[edge + 1]
     limit = int(case["drop_cycles"])
+    windows = {}
+
+    def window(h):
+        windows[h.ref_rises[-1]] = int(h.dut.detector.window_cycle.value)
+
+    harness.watchers.append(window)
     await harness.run_until(lambda h: not h.output("lock"), 4 * limit, "loss of lock")
-    cycles = sum(1 for time in harness.ref_rises if stepped < time <= harness.now)
+    harness.watchers.remove(window)
+
+    # count from the last reference edge of the old period
+    rises = harness.ref_rises
+    changed = [index for index in range(edge, len(rises) - 1)
+               if abs(rises[index + 1] - rises[index] - harness.period) > 1e-13]
+    if not changed:
+        raise HarnessError("the reference period did not change")
+    stepped = rises[changed[0]]
+    cycles = sum(1 for time in rises if stepped < time <= harness.now)
+    verdict["window_cycle_at_step"] = windows.get(stepped)
     verdict["drop_cycles"] = cycles
     if cycles > limit:
         raise CaseFailure(f"lock dropped {cycles} cycles after the step, over {limit}")
