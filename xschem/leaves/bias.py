@@ -40,10 +40,7 @@ parts = [
     ("R3", "res", "vdd", "vref", "150k*rscale", "vdd/2 divider, 75k seen from vref"),
     ("R4", "res", "vref", "nd", "150k*rscale", "vdd/2 divider"),
     ("N27", "pfet_slvt", "step", "vbp", "vdd", 1, "42n", "one unit into the divider lifts vref by 75 mV, proportional to absolute temperature as the pump current is"),
-    ("N28", "pfet_lvt", "vref", "highb", "step", 2, "21n", "steers the unit into vref while high"),
-    ("N29", "pfet_lvt", "vss", "high", "step", 2, "21n", "dumps the unit otherwise, so it is ready at once"),
-    ("N30", "pfet_lvt", "highb", "high", "vdd", 2, "21n", "local highb"),
-    ("N31", "nfet_lvt", "highb", "high", "vss", 2, "21n", "local highb"),
+    ("N28", "nfet_slvt", "vref", "high", "step", 2, "21n", "one switch: a steering pair stalled ngspice at the falling edge at ss"),
     ("N18", "nfet_lvt", "nd", "pdb", "vss", 4, "21n", "opens the divider in power-down"),
     ("C1", "capa", "vref", "vss", "0.5p*cscale", "0.5p: vref settles in 0.4 us at ss"),
     ("N19", "nfet_slvt", "ot", "vbn", "vss", 10, "42n", "10 uA tail"),
@@ -62,5 +59,5 @@ parts = [
 wire_prefix = "CW"
 wire_load = [
     "pd", "high", "vbn", "vbp", "vpreset", "pdb", "na", "nb", "nr",
-    "ns", "vref", "nd", "ot", "oa", "o1", "cz", "step", "highb",
+    "ns", "vref", "nd", "ot", "oa", "o1", "cz", "step",
 ]
