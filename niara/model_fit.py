@@ -17,10 +17,12 @@ EDGE = 20e-12
 ROW_BANDS = (0, 15)
 LOCAL_STEP = 12e-3
 OSCILLATOR_STOP = 1.2e-9
-SLOW_STOP = 2.0e-9
 LONGEST_STOP = 3.2e-9
+EDGE_PERIODS = 3.6
+# The rows' band 15 is taken to run no slower than this, the oscillator bench's lowest at ss less margin.
+SLOWEST_ROW = 1.8e9
 OSCILLATOR_FROM = 0.4e-9
-RINGS_PER_DECK = 4
+RINGS_PER_DECK = 3
 DIVIDER_RATIO = 13
 LOCAL_ROUNDS = 2
 PFD_CYCLE = 1.0e-9
@@ -109,17 +111,16 @@ def ring_deck(header, netlist, rings, stop, data):
     return "\n".join(lines) + "\n"
 
 
-def ring_frequencies(folder, header, netlist, vdd, rings, name):
-    """Frequency of each loaded ring in one deck.
+def ring_stop(lowest):
+    """Stop time that gives a ring of the lowest expected frequency five edges after the start-up."""
+    return max(OSCILLATOR_STOP, OSCILLATOR_FROM + EDGE_PERIODS / lowest)
 
-    The slow bands run longer, and a deck in which a ring makes fewer than four edges runs once more
-    at the longest stop.
-    """
-    stops = (OSCILLATOR_STOP, SLOW_STOP, LONGEST_STOP) if max(band for band, _ in rings) < 8 else (
-        SLOW_STOP, LONGEST_STOP)
+
+def ring_frequencies(folder, header, netlist, vdd, rings, name, stop):
+    """Frequency of each loaded ring in one deck, rerun once at the longest stop if a ring falls short."""
     names = [f"vco{index}" for index in range(len(rings))]
-    for stop in stops:
-        spice.run(ring_deck(header, netlist, rings, stop, f"{name}.txt"), folder, name)
+    for attempt in (stop, LONGEST_STOP):
+        spice.run(ring_deck(header, netlist, rings, attempt, f"{name}.txt"), folder, name)
         waves = spice.read_wrdata(Path(folder) / f"{name}.txt", names)
         edges = [loop_measure.crossings(waves["time"], waves[column], vdd / 2) for column in names]
         edges = [found[found > OSCILLATOR_FROM] for found in edges]
@@ -127,17 +128,23 @@ def ring_frequencies(folder, header, netlist, vdd, rings, name):
         if not short:
             return [(found.size - 1) / (found[-1] - found[0]) for found in edges]
         print(f"{name}: band {short[0][0]} at {short[0][1]:.4f} V made fewer than four edges by "
-              f"{1e9 * stop:.1f} ns", flush=True)
+              f"{1e9 * attempt:.1f} ns", flush=True)
     raise spice.SimulationError(f"{name}: a ring made fewer than four edges by {1e9 * LONGEST_STOP:.1f} ns")
 
 
-def measure_rings(folder, header, netlist, vdd, rings, tag, workers):
-    """Frequencies of many (band, vctrl) rings, a few to a deck."""
-    groups = [rings[start:start + RINGS_PER_DECK] for start in range(0, len(rings), RINGS_PER_DECK)]
+def measure_rings(folder, header, netlist, vdd, rings, tag, workers, expected):
+    """Frequencies of many (band, vctrl) rings, a few to a deck, each deck as long as its slowest expected ring."""
+    order = sorted(range(len(rings)), key=lambda index: expected[index])
+    groups = [order[start:start + RINGS_PER_DECK] for start in range(0, len(order), RINGS_PER_DECK)]
+    found = [None] * len(rings)
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        jobs = [pool.submit(ring_frequencies, folder, header, netlist, vdd, group, f"{tag}{index}")
-                for index, group in enumerate(groups)]
-        return [frequency for job in jobs for frequency in job.result()]
+        jobs = [pool.submit(ring_frequencies, folder, header, netlist, vdd, [rings[index] for index in group],
+                            f"{tag}{number}", ring_stop(min(expected[index] for index in group)))
+                for number, group in enumerate(groups)]
+        for group, job in zip(groups, jobs):
+            for index, frequency in zip(group, job.result()):
+                found[index] = frequency
+    return found
 
 
 def row_voltages(vdd, vpreset):
@@ -531,7 +538,9 @@ def measure(folder, header, netlist, vdd, corner, targets, workers=1, timer=None
     # oscillator rows of the end bands
     voltages = row_voltages(vdd, bias["vpreset"])
     rings = [(band, vctrl) for band in ROW_BANDS for vctrl in voltages]
-    found = timer.run("oscillator rows", measure_rings, folder, header, netlist, vdd, rings, "model_rows", workers)
+    expected = [SLOWEST_ROW if band == ROW_BANDS[-1] else 2.5 * SLOWEST_ROW for band, _ in rings]
+    found = timer.run("oscillator rows", measure_rings, folder, header, netlist, vdd, rings, "model_rows", workers,
+                      expected)
     bands = {band: (voltages, found[index * len(voltages):(index + 1) * len(voltages)])
              for index, band in enumerate(ROW_BANDS)}
     for band, (row_v, row_f) in bands.items():
@@ -552,10 +561,18 @@ def measure(folder, header, netlist, vdd, corner, targets, workers=1, timer=None
                       if not _centred(bands.get(band), vctrl)]
             if not points:
                 break
-        local = sorted({(band, round(vctrl, 3)) for band, vctrl in points})
+        local = {}
+        for band, vctrl in points:
+            local.setdefault(band, []).append(vctrl)
+        # Cases in one band share a row when their lock points lie within a quarter of its width.
+        local = sorted((band, round(float(np.mean(values)), 3)) for band, values in local.items()
+                       if max(values) - min(values) < LOCAL_STEP / 2)
+        local += sorted((band, round(vctrl, 3)) for band, vctrl in points
+                        if band not in dict(local))
         rings = [(band, vctrl + offset) for band, vctrl in local for offset in (-LOCAL_STEP, LOCAL_STEP)]
+        expected = [float(table.frequency(band, vctrl)) for band, vctrl in rings]
         found = timer.run("oscillator at the cases", measure_rings, folder, header, netlist, vdd, rings,
-                          f"model_local{round_index}_", workers)
+                          f"model_local{round_index}_", workers, expected)
         for index, (band, vctrl) in enumerate(local):
             row = [vctrl - LOCAL_STEP, vctrl + LOCAL_STEP]
             measured = found[2 * index:2 * index + 2]

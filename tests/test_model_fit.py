@@ -137,3 +137,10 @@ def test_centred_row():
     assert not model_fit._centred(row, 0.330)
     assert not model_fit._centred(None, 0.312)
     assert model_fit._centred(row, 0.320, reach=0.024)
+
+
+def test_ring_stop():
+    print("an oscillator deck runs long enough for its slowest ring to make four edges after the start-up")
+    assert model_fit.ring_stop(6e9) == model_fit.OSCILLATOR_STOP
+    assert model_fit.ring_stop(2e9) == pytest.approx(model_fit.OSCILLATOR_FROM + model_fit.EDGE_PERIODS / 2e9)
+    assert (model_fit.ring_stop(2e9) - model_fit.OSCILLATOR_FROM) * 2e9 >= 3.5
