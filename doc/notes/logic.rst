@@ -307,34 +307,39 @@ without a verdict after its cycle budget fails, and so does one that cannot
 be compiled or run.
 
 The figures below are from ``signoff sim signoff/niara.toml logic -j 1 --out
-build/work/cocotb-logic2`` on commit 4bb0ca9 (Icarus 13, cocotb 2.1.0). The
-whole logic bench took 344 s on one core, of which the model cases took
-129 s. Times are wall-clock seconds for each case, compile excluded.
+build/work/cocotb-logic3`` on commit 3a5e3e8 (Icarus 13, cocotb 2.1.0), run
+while other benches shared the machine. The whole logic bench took 374 s on
+one core, of which the model cases took 147 s. Times are wall-clock seconds
+for each case, compile excluded.
 
 =========================  ===========================================  ======  ========================  ====
 Case                       Check                                        Result  Figure                    Time
 =========================  ===========================================  ======  ========================  ====
-hold_20_1_64               20 + 1/64, dither on: lock held and acq_en   PASS    lock 9.81 µs              18 s
+hold_20_1_64               20 + 1/64, dither on: lock held and acq_en   PASS    lock 9.81 µs              16 s
                            low for 10^4 cycles
-hold_16_1_256              16 + 1/256, dither on, as above              PASS    lock 9.81 µs              19 s
-hold_23_255_256            23 + 255/256, dither on, as above            PASS    lock 9.82 µs              18 s
-hold_20_1_4_no_dither      20 + 1/4, dither off, as above               PASS    lock 9.81 µs              15 s
-hold_20_3_4_no_dither      20 + 3/4, dither off, as above               PASS    lock 9.81 µs              14 s
-hold_24_integer            24, integer: as above                        FAIL    lock lost 15 cycles in    13 s
-step_0p5_percent_early     0.5 % reference step about 2 cycles into a   PASS    lock lost after 62        4 s
-                           clip window: lock lost within 64 cycles              cycles
-step_0p5_percent_late      the same step about 42 cycles into a window  FAIL    lock lost after 86        5 s
+hold_16_1_256              16 + 1/256, dither on, as above              PASS    lock 9.81 µs              17 s
+hold_23_255_256            23 + 255/256, dither on, as above            PASS    lock 9.82 µs              17 s
+hold_20_1_4_no_dither      20 + 1/4, dither off, as above               PASS    lock 9.81 µs              18 s
+hold_20_3_4_no_dither      20 + 3/4, dither off, as above               PASS    lock 9.81 µs              19 s
+hold_24_integer            24, integer: as above                        FAIL    lock lost 15 cycles in    20 s
+step_0p5_percent_early     0.5 % reference step 5 cycles into a clip    PASS    lock lost after 60        7 s
+                           window: lock lost within 64 cycles                   cycles
+step_0p5_percent_late      the same step 45 cycles into a window        FAIL    lock lost after 84        6 s
                                                                                 cycles
-cal_fail_short_band_table  band 0 scaled to 6.0/1.1 GHz at vctrl = vdd, PASS    cal_fail 2000 cycles      8 s
+cal_fail_short_band_table  band 0 scaled to 6.0/1.1 GHz at vctrl = vdd, PASS    cal_fail 2000 cycles      7 s
                            NI = 24: cal_fail by the acquire timeout             after acquire
 reference_gap_in_lock      12 missing edges in track: lor within 4      PASS    lor 2.07 periods, lock    5 s
                            periods, pumps parked, lock back within              back 0.79 µs after the
                            2000 cycles                                          reference
-retune_16_to_24            NI 16 to 24 written in track: clk_en low     PASS    lock back 9.44 µs after   7 s
+retune_16_to_24            NI 16 to 24 written in track: clk_en low     PASS    lock back 9.44 µs after   10 s
                            in preset and search and before the band             the write
                            moves, lock back within 20 µs
-cold_start_20_1_64         cold start, lock within 20 µs                PASS    lock 9.81 µs              4 s
+cold_start_20_1_64         cold start, lock within 20 µs                PASS    lock 9.81 µs              5 s
 =========================  ===========================================  ======  ========================  ====
+
+A step's loss of lock is counted from the last reference edge of the old
+period, and its place in the window is the lock detector's own window count
+at that edge.
 
 Cold start at tt
 ~~~~~~~~~~~~~~~~
@@ -379,9 +384,9 @@ and holds. The same happens at NI = 16 and 20 on the typed set. The case
 
 **Fractional loss of lock waits for the window end.** A 0.5 % reference step
 makes the loop clip on almost every cycle after about 14 cycles, but loss is
-judged only at the end of each 64-cycle window. A step about 42 cycles into a
+judged only at the end of each 64-cycle window. A step 45 cycles into a
 window leaves too few clips in that window, and lock falls at the end of the
-next one, 86 cycles after the step. The case ``step_0p5_percent_late`` keeps
+next one, 84 cycles after the step. The case ``step_0p5_percent_late`` keeps
 this as a listed miss.
 
 **End-band cases 10 % beyond the band lock in the model.** Run with the
