@@ -345,8 +345,8 @@ Cold start at tt
 ~~~~~~~~~~~~~~~~
 
 ``python3 niara/coldstart.py tests/cases/model_tt.json --cases tt --out
-build/work/cocotb-cold-tt`` runs the model bench's three tt cold starts on the
-typed set. Times are from the release of ``rst_n`` (enable is written 4
+build/work/cocotb-cold-tt2`` on commit 932654d runs the model bench's three tt
+cold starts on the typed set. Times are from the release of ``rst_n`` (enable is written 4
 cycles later).
 
 =======================  ========  ===========  ========
@@ -390,8 +390,9 @@ next one, 84 cycles after the step. The case ``step_0p5_percent_late`` keeps
 this as a listed miss.
 
 **End-band cases 10 % beyond the band lock in the model.** Run with the
-ss and ff cold-start cases on the typed tt set (``--cases ss`` and
-``--cases ff``), a band 0 scaled 10 % short of 6.0 GHz at the window top
+ss and ff cold-start cases on the typed tt set (``--cases ss --out
+build/work/cocotb-cold-ssc`` and ``--cases ff --out build/work/cocotb-cold-ffc``
+on commit 4bb0ca9), a band 0 scaled 10 % short of 6.0 GHz at the window top
 locks at vctrl = 0.688 V, and a band 15 scaled 10 % above 4.0 GHz at the
 window bottom locks at 0.058 V, both at about 11.6 and 9.9 µs and without
 cal_fail. The model extends each tuning row past 0.15 V and vdd - 0.15 V and
