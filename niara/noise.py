@@ -27,13 +27,13 @@ KICK_RISE = 1e-12
 KICK_WIDTH = 1e-12
 KICKS = 20
 KICK_SPACING = 2
-KICK_START = 1.2e-9
+KICK_START = 0.8e-9
 RECOVERY = 1.2
 SPREAD_LIMIT = 0.01
 ISF_STEP = "1p"
 
 # device noise fit
-NOISE_FREQUENCIES = "dec 1 1e3 1e10"
+NOISE_FREQUENCIES = "dec 1 1e3 1e9"
 PUMP_FREQUENCIES = "dec 4 1e3 1e9"
 FIT_TOLERANCE = 0.05
 PHASES = 48
@@ -123,21 +123,29 @@ def kick_times(period, count=KICKS, start=KICK_START, spacing=KICK_SPACING):
     return start + np.arange(count) * (spacing + 1 / count) * period
 
 
-def isf_deck(header, netlist, band, vctrl, node, period, data, count=KICKS):
-    """The loaded ring at its lock point, with charge kicks on one node of stage 1 (s1_n or tail1)."""
+def isf_deck(header, netlist, band, vctrl, vbn, node, period, data, count=KICKS):
+    """The loaded ring at its lock point, with charge kicks on one node of stage 1 (s1_n or tail1), or
+    none for the reference run (node None).
+
+    vctrl and the footer bias vbn_ring are held at their operating points. A kick disturbs the footer
+    bias through the footer's gate capacitance, and the one-fin diode that holds it recovers over
+    several periods at ss, so a free vbn_ring would blur the step of each kick into the next. Its own
+    noise is counted apart, through the footer gain.
+    """
     text = Path(netlist).read_text()
     ring = probe_stage(text) + probe_ring((ROOT / "spice" / "vco.sp").read_text())
     bits = "\n".join(f"vband{bit} b{bit} 0 {{{'vdd' if (band >> bit) & 1 else '0'}}}" for bit in range(4))
     times = kick_times(period, count)
     current = KICK_CHARGE / (KICK_RISE + KICK_WIDTH)
-    delay = times[0] - KICK_RISE - KICK_WIDTH / 2
-    repeat = times[1] - times[0]
-    stop = times[-1] + (KICK_SPACING + 1) * period
-    kick = (f"ikick 0 {node} pulse(0 {current:.6e} {delay:.6e} {KICK_RISE:.3e} {KICK_RISE:.3e} "
-            f"{KICK_WIDTH:.3e} {repeat:.6e})")
-    loads = [bias_instance(text),
-             instance(text, "ring_bias", "xring_bias", {"vbp": "vbp", "vbn_ring": "vbn_ring", "vdd": "vdd",
-                                                         "vss": "0"}),
+    stop = times[-1] + (KICK_SPACING + 0.5) * period
+    knots = []
+    for centre in times:
+        start = centre - KICK_RISE - KICK_WIDTH / 2
+        knots += [(start, 0.0), (start + KICK_RISE, current), (start + KICK_RISE + KICK_WIDTH, current),
+                  (start + 2 * KICK_RISE + KICK_WIDTH, 0.0)]
+    points = " ".join(f"{time:.6e} {value:.6e}" for time, value in knots)
+    kick = f"ikick 0 {node} pwl(0 0 {points})" if node else "* the reference run is not kicked"
+    loads = [f"vbias vbn_ring 0 {vbn:.6f}",
              instance(text, "mmd_inbuf", "xin", {"in": "vco_p", "ck": "ck0", "vdd": "vdd", "vss": "0"}),
              instance(text, "outbuf", "xob", {"in_p": "vco_p", "in_n": "vco_n", "clk": "clk", "out": "clk_out_int",
                                               "vdd": "vdd", "vss": "0"}),
@@ -176,52 +184,49 @@ def edge_train(waves):
     return at[sense == 1], at[sense == -1]
 
 
-def kick_shifts(rising, falling, kicks, period, recovery=RECOVERY):
-    """Edge delay caused by each kick, by least squares over the settled edges between kicks.
+def kick_shifts(reference, kicked, kicks, period, recovery=RECOVERY):
+    """Edge delay caused by each kick, against the unkicked run.
 
-    The model is a steady edge train (start, period, a slow drift and an offset for falling edges) plus
-    one step for every kick. Edges less than `recovery` periods after a kick are left out, because the
-    amplitude is still recovering there.
+    reference and kicked are (rising, falling) crossing times of the two runs. Their difference is a
+    constant plus one step at each kick, fitted by least squares over the edges that are not within
+    `recovery` periods after a kick, where the amplitude is still recovering. The unkicked run takes
+    out the ring's own slow settling, which at ss moves the period by 30 fs over the run.
     """
     kicks = np.asarray(kicks, dtype=float)
-    edges = np.concatenate([rising, falling])
-    falls = np.concatenate([np.zeros(rising.size), np.ones(falling.size)])
-    order = np.argsort(edges)
-    edges, falls = edges[order], falls[order]
+    pairs = []
+    for sense in range(2):
+        base, moved = np.asarray(reference[sense], dtype=float), np.asarray(kicked[sense], dtype=float)
+        count = min(base.size, moved.size)
+        if abs(base.size - moved.size) > 1 or count < 4:
+            raise NoiseError("the kicked and unkicked runs do not have the same edges")
+        if np.any(np.abs(moved[:count] - base[:count]) > period / 4):
+            raise NoiseError("a kicked edge moved more than a quarter period")
+        pairs.append(np.column_stack([base[:count], moved[:count] - base[:count]]))
+    edges, delays = np.concatenate(pairs).T
 
-    # keep the edges from one period before the first kick on, away from any kick's recovery
-    start = kicks[0] - 2.5 * period
-    keep = edges > start
+    # keep the edges from the period before the first kick on, away from any kick's recovery
     since = edges[:, None] - kicks[None, :]
     recovering = np.any((since > -0.1 * period) & (since < recovery * period), axis=1)
-    keep &= ~recovering
-    edges, falls, since = edges[keep], falls[keep], since[keep]
-    first = np.argmax(falls == 0)
-    edges, falls, since = edges[first:], falls[first:], since[first:]
-    if edges.size < kicks.size + 6:
-        raise NoiseError(f"only {edges.size} settled edges for {kicks.size} kicks")
-
-    # count half periods from the first kept edge
-    index = np.round((edges - edges[0]) / (period / 2))
-    if np.any(np.diff(index) <= 0):
-        raise NoiseError("the edge train repeats a half period")
-    scale = index[-1]
+    keep = (edges > kicks[0] - 1.5 * period) & ~recovering
+    edges, delays, since = edges[keep], delays[keep], since[keep]
     steps = (since > 0).astype(float)
-    matrix = np.column_stack([np.ones_like(edges), index / scale, (index / scale) ** 2, falls, steps])
-    offsets = (edges - edges[0]) / period
-    solution, _, rank, _ = np.linalg.lstsq(matrix, offsets, rcond=None)
+    matrix = np.column_stack([np.ones_like(edges), steps])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, delays, rcond=None)
     if rank < matrix.shape[1]:
         raise NoiseError("some kick has no settled edge after it")
-    spread = float(np.max(np.abs(matrix @ solution - offsets))) * period
+    spread = float(np.max(np.abs(matrix @ solution - delays)))
     if spread > SPREAD_LIMIT * period:
-        raise NoiseError(f"the edges stray {spread * 1e12:.2f} ps from a steady train with steps")
-    measured = 2 * period * solution[1] / scale
-    return solution[4:] * period, measured, edges[0] + solution[0] * period, spread
+        raise NoiseError(f"the edges stray {spread * 1e12:.2f} ps from a steady delay with steps")
+    return solution[1:], spread
 
 
-def kick_phases(kicks, first_edge, period):
-    """Phase of each kick in cycles, 0 at a rising crossing of the differential output."""
-    return np.mod((np.asarray(kicks) - first_edge) / period, 1.0)
+def kick_phases(kicks, rising):
+    """Phase of each kick in cycles, 0 at a rising crossing of the unkicked differential output."""
+    rising = np.asarray(rising, dtype=float)
+    index = np.searchsorted(rising, kicks) - 1
+    if np.any(index < 0) or np.any(index + 1 >= rising.size):
+        raise NoiseError("a kick lies outside the unkicked edge train")
+    return (np.asarray(kicks) - rising[index]) / (rising[index + 1] - rising[index])
 
 
 def isf_from_shifts(shifts, period, charge=KICK_CHARGE):
@@ -242,7 +247,7 @@ def periodic_resample(phases, values, points):
 
 
 def stage_trajectory(waves, period, first_edge, points=PHASES):
-    """Stage 1 node voltages at evenly spaced phases of one settled cycle before the kicks."""
+    """Stage 1 node voltages at evenly spaced phases of one cycle from first_edge."""
     grid = first_edge + np.arange(points) / points * period
     if grid[0] < waves["time"][0] or grid[-1] > waves["time"][-1]:
         raise NoiseError("the cycle for the bias points lies outside the run")
@@ -251,13 +256,13 @@ def stage_trajectory(waves, period, first_edge, points=PHASES):
     return {node: np.interp(grid, waves["time"], waves[column]) for node, column in columns.items()}
 
 
-def measure_isf(folder, header, netlist, band, vctrl, period, workers=2):
+def measure_isf(folder, header, netlist, band, vctrl, vbn, period, workers=2):
     """Impulse sensitivity of a stage output and of a stage tail, and the node voltages over a cycle."""
-    jobs = {"out": "s1_n", "tail": "tail1"}
+    jobs = {"still": None, "out": "s1_n", "tail": "tail1"}
 
     def run(item):
         name, node = item
-        spice.run(isf_deck(header, netlist, band, vctrl, node, period, f"isf_{name}.txt"), folder,
+        spice.run(isf_deck(header, netlist, band, vctrl, vbn, node, period, f"isf_{name}.txt"), folder,
                   f"isf_{name}")
         return name, spice.read_wrdata(Path(folder) / f"isf_{name}.txt", ISF_COLUMNS)
 
@@ -270,21 +275,25 @@ def measure_isf(folder, header, netlist, band, vctrl, period, workers=2):
 
 
 def isf_analysis(results, period):
-    """ISF samples of each kicked node, the measured period and the stage trajectory, from the two runs."""
+    """ISF samples of each kicked node, the period and the stage trajectory, from the kicked and unkicked runs."""
     kicks = kick_times(period)
+    reference = edge_train(results["still"])
+    rising = reference[0]
+    last = rising[-11:]
+    if last.size < 11 or last[-1] < kicks[-1] + period:
+        raise NoiseError("the unkicked run is too short")
+    measured = (last[-1] - last[0]) / 10
+    phases = kick_phases(kicks, rising)
     found = {}
     for name in results:
-        rising, falling = edge_train(results[name])
-        shifts, measured, first_edge, spread = kick_shifts(rising, falling, kicks, period)
-        phases = kick_phases(kicks, first_edge, measured)
+        if name == "still":
+            continue
+        shifts, spread = kick_shifts(reference, edge_train(results[name]), kicks, measured)
         found[name] = (phases, isf_from_shifts(shifts, measured))
-        print(f"isf {name}: {kicks.size} kicks, period {measured * 1e12:.3f} ps, fit spread "
-              f"{spread * 1e15:.1f} fs, largest shift {np.max(np.abs(shifts)) * 1e15:.0f} fs", flush=True)
-    rising, falling = edge_train(results["out"])
-    settled = rising[rising < kicks[0] - 1.5 * measured]
-    if settled.size < 2:
-        raise NoiseError("no settled cycle before the first kick")
-    trajectory = stage_trajectory(results["out"], measured, settled[-2])
+        print(f"isf {name}: {kicks.size} kicks, fit spread {spread * 1e15:.1f} fs, largest shift "
+              f"{np.max(np.abs(shifts)) * 1e15:.0f} fs", flush=True)
+    print(f"isf: unkicked period {measured * 1e12:.3f} ps", flush=True)
+    trajectory = stage_trajectory(results["still"], measured, last[-2])
     return found, measured, trajectory
 
 
@@ -367,7 +376,7 @@ def read_noise_table(path, names):
 
 
 def read_currents(path, count):
-    """Operating-point currents written by wrdata, one a vector."""
+    """Operating-point values written by wrdata, one a vector."""
     path = Path(path)
     if not path.exists():
         raise NoiseError(f"{path} was not written")
@@ -466,6 +475,8 @@ wrdata {tag}_idle.txt onoise_spectrum
 noise v(vbn_ring) vin {frequencies}
 setplot noise5
 wrdata {tag}_vbn.txt onoise_spectrum
+op
+wrdata {tag}_op.txt v(vbn_ring)
 .endc
 .end
 """
@@ -505,6 +516,7 @@ def pump_noise(folder, header, netlist, vdd, vctrl, code=None):
         if frequency[0] > BAND[0] or frequency[-1] < BAND[1]:
             raise NoiseError(f"the pump noise run does not span {BAND[0]:.0e} to {BAND[1]:.0e} Hz")
         found[part] = (frequency, density[0])
+    found["vbn_ring"] = float(read_currents(Path(folder) / "pump_noise_op.txt", 1)[0])
     return found
 
 
@@ -675,8 +687,13 @@ def jitter(folder, header, netlist, vdd, fit, model=None, point=None, code=None,
         band, vctrl = point
     print(f"noise estimate at band {band}, vctrl {vctrl:.4f} V, {F_OUT / 1e9:.8f} GHz", flush=True)
 
+    # pump and bias, which also give the footer bias operating point
+    pumps = pump_noise(folder, header, netlist, vdd, vctrl, fit.pump_code if code is None else code)
+    print(f"footer bias vbn_ring at {pumps['vbn_ring']:.4f} V", flush=True)
+
     # ring impulse sensitivity and bias points
-    samples, period, trajectory = measure_isf(folder, header, netlist, band, vctrl, 1 / F_OUT, workers)
+    samples, period, trajectory = measure_isf(folder, header, netlist, band, vctrl, pumps["vbn_ring"], 1 / F_OUT,
+                                              workers)
     if abs(period * F_OUT - 1) > 0.01:
         raise NoiseError(f"the kicked ring runs at {1e-9 / period:.4f} GHz, over 1 % from the jitter point")
     isf = node_isf(samples)
@@ -712,9 +729,6 @@ def jitter(folder, header, netlist, vdd, fit, model=None, point=None, code=None,
     duty = (fit.t_rst + np.mean(np.minimum(np.abs(error), c)) / F_OUT / 2) * fit.f_ref
     print(f"modulator: error rms {np.std(error):.3f} T_vco, clip point {c:.3f} T_vco, gain {gain:.3f}, "
           f"floor {model.folded_floor(error, c):.5f} T_vco^2 a cycle; pump duty {duty:.3f}", flush=True)
-
-    # pump and bias
-    pumps = pump_noise(folder, header, netlist, vdd, vctrl, fit.pump_code if code is None else code)
 
     # shape by the tracking loop at the jitter point
     linear = model.linear(fit, band, vctrl, RATIO, code, gain=gain)

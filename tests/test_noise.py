@@ -57,31 +57,49 @@ def test_drain_noise_leaves_the_drain_and_enters_the_source():
     assert flicker == pytest.approx(noise.STAGES * 9.0)
 
 
-def edge_train(shifts, kicks, period=200e-12, start=0.3e-9, stop=None, drift=0.0):
-    stop = stop or kicks[-1] + 4 * period
+def edge_trains(shifts, kicks, period=200e-12, start=0.3e-9, settle=3e-14):
+    """An unkicked train that settles slowly, and the same train with a step at each kick."""
+    stop = kicks[-1] + 4 * period
     count = int((stop - start) / (period / 2))
     half = start + np.arange(count) * period / 2
-    edges = half + drift * (half - start) ** 2 / period
+    still = half + settle * np.exp(-(half - start) / 3e-9) * (half - start) / period
+    moved = still.copy()
     for shift, kick in zip(shifts, kicks):
-        after = edges > kick
         # a recovery wobble in the first period after the kick
-        wobble = np.where((edges > kick) & (edges < kick + period), 0.3 * shift, 0.0)
-        edges = edges + shift * after + wobble
-    return edges[0::2], edges[1::2] + 3e-12
+        wobble = np.where((still > kick) & (still < kick + period), 0.3 * shift, 0.0)
+        moved = moved + shift * (still > kick) + wobble
+    return (still[0::2], still[1::2] + 3e-12), (moved[0::2], moved[1::2] + 3e-12)
 
 
 def test_kick_shifts_recover_known_steps_and_phases():
-    print("synthetic edge train with 16 known steps")
+    print("synthetic edge trains with 20 known steps on a slowly settling ring")
     period = 200e-12
-    kicks = noise.kick_times(period, 16, start=1.0e-9)
-    shifts = 1e-13 * np.sin(2 * np.pi * np.arange(16) / 16 + 0.4)
-    rising, falling = edge_train(shifts, kicks, period, drift=2e-6)
-    found, measured, first, spread = noise.kick_shifts(rising, falling, kicks, period)
-    assert found == pytest.approx(shifts, abs=1e-16)
-    assert measured == pytest.approx(period, rel=1e-6)
-    phases = noise.kick_phases(kicks, first, measured)
+    kicks = noise.kick_times(period, 20, start=1.0e-9)
+    shifts = 1e-13 * np.sin(2 * np.pi * np.arange(20) / 20 + 0.4) - 2e-14
+    still, moved = edge_trains(shifts, kicks, period)
+    found, spread = noise.kick_shifts(still, moved, kicks, period)
+    assert found == pytest.approx(shifts, abs=1e-17)
+    assert spread < 1e-16
+    phases = noise.kick_phases(kicks, still[0])
     expected = (kicks - 0.3e-9) / period
-    assert np.abs(np.angle(np.exp(2j * np.pi * (phases - expected)))) == pytest.approx(np.zeros(16), abs=1e-2)
+    assert np.abs(np.angle(np.exp(2j * np.pi * (phases - expected)))) == pytest.approx(np.zeros(20), abs=1e-2)
+
+
+def test_kick_shifts_refuse_a_glitch_or_mismatched_runs():
+    print("kicked run with a glitch, a stray edge and a missing stretch")
+    period = 200e-12
+    kicks = noise.kick_times(period, 20, start=1.0e-9)
+    still, moved = edge_trains(np.zeros(20), kicks, period)
+    late = moved[0].copy()
+    late[-2] += 0.05 * period
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(still, (late, moved[1]), kicks, period)
+    far = moved[0].copy()
+    far[-2] += 0.4 * period
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(still, (far, moved[1]), kicks, period)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(still, (moved[0][:-5], moved[1]), kicks, period)
 
 
 def test_a_later_edge_is_a_negative_sensitivity():
@@ -89,22 +107,6 @@ def test_a_later_edge_is_a_negative_sensitivity():
     isf = noise.isf_from_shifts([1e-13, -2e-13], 200e-12, 1e-15)
     assert isf[0] < 0 < isf[1]
     assert isf[1] == pytest.approx(2 * np.pi * 2e-13 / (200e-12 * 1e-15))
-
-
-def test_kick_shifts_refuse_a_glitch_or_a_short_train():
-    print("edge train with a glitch, and one too short")
-    period = 200e-12
-    kicks = noise.kick_times(period, 16, start=1.0e-9)
-    rising, falling = edge_train(np.zeros(16), kicks, period)
-    glitch = np.sort(np.append(rising, rising[-2] + 0.3 * period))
-    with pytest.raises(noise.NoiseError):
-        noise.kick_shifts(glitch, falling, kicks, period)
-    late = rising.copy()
-    late[-2:] += 0.05 * period
-    with pytest.raises(noise.NoiseError):
-        noise.kick_shifts(late, falling, kicks, period)
-    with pytest.raises(noise.NoiseError):
-        noise.kick_shifts(rising[:5], falling[:5], kicks, period)
 
 
 def test_periodic_resample_keeps_a_sinusoid():
