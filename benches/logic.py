@@ -47,6 +47,7 @@ MODEL_CASES = [
      "band_edge": {"band": 0, "hz": 6.0e9 / 1.1, "vctrl": "vdd"}},
     {"name": "reference_gap_in_lock", "kind": "reference_gap", "ni": 20, "frac": F_ONE // 64, "dither": True,
      "gap_periods": 12},
+    {"name": "search_gaps_24", "kind": "search_gaps", "ni": 24, "frac": 0, "gap_periods": 12},
     {"name": "retune_16_to_24", "kind": "retune", "ni": 16, "frac": 0, "retune_ni": 24,
      "relock_cycles": 5000},
     {"name": "cold_start_20_1_64", "kind": "cold_start", "ni": 20, "frac": F_ONE // 64, "dither": True},

@@ -156,7 +156,8 @@ def cycle_limit(case):
     """Reference cycles after which a case is stopped undecided: a cold start with both acquire
     timeouts, then whatever the case runs after lock."""
     limit_us = float(case.get("lock_limit_us", LOCK_LIMIT_US))
-    after = sum(int(case.get(key, 0)) for key in ("hold_cycles", "relock_cycles", "gap_periods"))
+    after = sum(int(case.get(key, 0)) for key in ("hold_cycles", "relock_cycles"))
+    after += 8 * int(case.get("gap_periods", 0)) + (2000 if case.get("kind") == "search_gaps" else 0)
     return int(limit_us * 250) + 2 * ACQUIRE_TIMEOUT + 1000 + after
 
 
@@ -164,7 +165,7 @@ def describe(result):
     """One line for a case: verdict, timing and reason."""
     text = f"{result['name']}: {'PASS' if result['passed'] else 'FAIL'}"
     for key in ("lock_us", "cal_fail_cycles", "drop_cycles", "window_cycle_at_step", "lor_periods", "relock_us",
-                "held_cycles"):
+                "held_cycles", "gaps", "lor_events"):
         if key in result:
             text += f" {key}={result[key]:.3f}" if isinstance(result[key], float) else f" {key}={result[key]}"
     text += f" ({result['ref_cycles']} cycles, {result['seconds']:.1f} s)"

@@ -17,6 +17,7 @@ OFF, PRESET, SEARCH, ACQUIRE, TRACK, HOLD, CAL_FAIL, MANUAL = range(8)
 DECIDING = 4
 ACQUIRE_TIMEOUT = 2000
 DIV_HIGH_PERIODS = 2.5
+WINDOW_HALF = 128
 RESET_RELEASE = 10e-9
 BIAS_START = 190e-9
 OUTPUTS = ("band", "ratio", "preset_en", "acq_en", "trk_en", "clk_en", "bias_pd", "lock", "lor",
@@ -527,12 +528,49 @@ async def short_run(harness, case):
         raise CaseFailure(f"still in {MODES[harness.output('mode')]} with {harness.div_edges} divider edges")
 
 
+async def search_gaps(harness, case):
+    """Stop the reference halfway through every count of the search and the calibration; lock must
+    still come within the cold-start limit."""
+    dut = harness.dut
+    gaps = {"windows": 0, "lor": 0, "done": set()}
+
+    # open a gap once in each count window, halfway through it
+    # A window that a gap interrupts is counted again, so each step is keyed
+    # by what it measures and stopped only the first time.
+    def stop(h):
+        search = dut.search
+        keys = []
+        if int(search.gate.value):
+            keys.append(("search", int(search.band.value), int(search.bit_index.value),
+                         int(search.zero_trial.value)))
+        if hasattr(dut, "gain") and int(dut.gain.gate.value):
+            keys.append(("gain",))
+        for key in keys:
+            if key not in gaps["done"]:
+                gaps["done"].add(key)
+                h.reference.gap_at = h.reference.count + WINDOW_HALF
+                h.reference.gap_periods = int(case["gap_periods"])
+                gaps["windows"] += 1
+
+    def count_lor(h):
+        if h.outputs.get("lor") and not gaps.get("high"):
+            gaps["lor"] += 1
+        gaps["high"] = bool(h.outputs.get("lor"))
+
+    harness.watchers += [stop, count_lor]
+    await cold_start(harness, case)
+    harness.verdict.update(gaps=gaps["windows"], lor_events=gaps["lor"])
+    if gaps["lor"] < gaps["windows"]:
+        raise CaseFailure(f"{gaps['windows']} gaps but lor rose {gaps['lor']} times")
+
+
 SCRIPTS = {
     "cold_start": cold_start,
     "fractional_hold": fractional_hold,
     "frequency_step": frequency_step,
     "reference_gap": reference_gap,
     "retune": retune,
+    "search_gaps": search_gaps,
     "short_run": short_run,
 }
 
