@@ -127,10 +127,8 @@ def isf_deck(header, netlist, band, vctrl, vbn, node, period, data, count=KICKS)
     """The loaded ring at its lock point, with charge kicks on one node of stage 1 (s1_n or tail1), or
     none for the reference run (node None).
 
-    vctrl and the footer bias vbn_ring are held at their operating points. A kick disturbs the footer
-    bias through the footer's gate capacitance, and the one-fin diode that holds it recovers over
-    several periods at ss, so a free vbn_ring would blur the step of each kick into the next. Its own
-    noise is counted apart, through the footer gain.
+    vctrl and the footer bias vbn_ring are held at their operating points, so the ISF is that of the
+    ring alone. The noise of vbn_ring is counted apart, through the footer gain.
     """
     text = Path(netlist).read_text()
     ring = probe_stage(text) + probe_ring((ROOT / "spice" / "vco.sp").read_text())

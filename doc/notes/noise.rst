@@ -21,28 +21,32 @@ Ring
 Impulse sensitivity
 ~~~~~~~~~~~~~~~~~~~
 
-The ring is run exactly as in the IP: the ``vco`` subcircuit with its bias,
-footer bias, divider input buffer, output buffer and gate with 20 fF behind
-it, at the jitter point's band and ``vctrl``. Only the first stage is swapped
-for a copy of ``ring_stage`` whose tail node is a port, so a kick can reach
-it. Two transients run side by side, with trap integration and a 1 ps step:
+The ring is run as in the IP: the ``vco`` subcircuit with its divider input
+buffer, output buffer and gate with 20 fF behind it, at the jitter point's
+band and ``vctrl``. The first stage is swapped for a copy of ``ring_stage``
+whose tail node is a port, so a kick can reach it. ``vctrl`` and the footer
+bias ``vbn_ring`` are held at their operating points, the latter taken from
+the bias deck below. Three transients run, two at a time, with trap
+integration and a 1 ps step:
 
 - 20 kicks on ``s1_n``, a stage output,
-- 20 kicks on the stage 1 tail.
+- 20 kicks on the stage 1 tail,
+- no kick, as the reference.
 
-Each kick is 1 fC (a 0.5 mA pulse with 1 ps edges and a 1 ps top). The first
-comes 1.2 ns in, after the start-up, and the kicks follow every 2 + 1/20
-periods, so the 20 kicks step once through the cycle. A kick of 0.5 fC gave
-half the shift, so the kicks are small.
+Each kick is 1 fC (a 0.5 mA pulse with 1 ps edges and a 1 ps top), placed by
+a piecewise-linear source. The first comes 0.8 ns in, and the kicks follow
+every 2 + 1/20 periods, so the 20 kicks step once through the cycle. A kick of
+0.5 fC gave half the shift, so the kicks are small.
 
-The edges are the crossings of ``vco_p - vco_n`` in both directions. A least
-squares fit takes them as a steady train (start, period, a slow drift and an
-offset of the falling edges) plus one step at each kick. Edges less than 1.2
-periods after a kick are left out while the amplitude recovers (the shift
-settles to within 3 fs of 500 fs one period after a kick). The fit fails if
-any kept edge strays more than 1 % of a period from it, if a half period
-repeats, or if a kick has no settled edge after it. A step of Δt at charge q
-is an ISF of h = -2π Δt / (T q) in rad/C.
+The edges are the crossings of ``vco_p - vco_n`` in both directions. The
+delay of each kicked edge behind the same edge of the reference run is fitted
+by least squares as a constant plus one step at each kick. Edges less than
+1.2 periods after a kick are left out while the amplitude recovers (the
+delay settles to within 3 fs of 500 fs one period after a kick). The fit
+fails if any kept edge strays more than 1 % of a period from it, if the two
+runs do not have the same edges, or if a kick has no settled edge after it.
+A step of Δt at charge q is an ISF of h = -2π Δt / (T q) in rad/C, and the
+phase of each kick is read against the reference run's rising edges.
 
 The samples are turned into a smooth ISF on 48 phases through their Fourier
 series. ``out_p`` takes the ``out_n`` ISF half a cycle later. The three stages
@@ -52,13 +56,15 @@ output buffer) is not resolved.
 Device noise
 ~~~~~~~~~~~~
 
-The node voltages of stage 1 over one settled cycle before the first kick give
+The node voltages of stage 1 over the last cycle of the reference run give
 each device's drain, gate, source and bulk voltage at 48 phases. Every
 ``ring_stage`` FinFET is placed at every phase in one deck, each held by ideal
 sources, and a chain of current-controlled sources sums their drain currents
 into one output. One ``.noise`` run then gives each device's own drain current
-noise at 1 kHz to 10 GHz, one point a decade. Each density is fitted as
-S(f) = S_w + K / f, and the fit must hold within 5 % at every point. The same
+noise at 1 kHz to 1 GHz, one point a decade. Each density is fitted as
+S(f) = S_w + K / f, and the fit must hold within 5 % at every point. A device
+in cutoff shows a rise of up to 30 % at 10 GHz through its capacitances,
+which is why the fit stops at 1 GHz. The same
 deck takes the transconductance of the footers by a 1 mV step of their gates.
 
 A device's noise current leaves its drain node and enters its source node, so
@@ -157,7 +163,9 @@ The estimate leaves out the divider and output buffer (0.3 ps in the
 architecture's budget), the band switches' channel noise, the parked
 acquisition pump, the detector's own jitter and the noise of the window's
 replica chain. The ISF of the third stage, which carries the divider and
-buffer loads, is taken to be that of the first.
+buffer loads, is taken to be that of the first. The ring's own noise that a
+stage couples back into ``vbn_ring`` through the footer's gate is not
+counted, because that node is held in the kicked runs.
 
 The bench writes two tables beside its figures:
 
@@ -236,6 +244,19 @@ The running sum of ratio - N.F climbs by half an LSB a cycle with the dither
 on, about 2 periods over 2^18 cycles. Taken about its mean, the error then
 spread to ±2.9 periods with an rms of 0.91, and the clipped floor came out
 wrong. Taken about its fitted line it is ±2.0 periods with an rms of 0.71.
+
+Kicks that repeat and a ring that settles slowly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first kicked runs used a pulse source with the kick spacing as its
+period, and fitted one steady edge train with steps to each run alone. At ss
+the fit strayed by 150 fs and gave an oscillator gain of a third of the
+fit's. Two faults were behind it. A pulse source repeats past the last kick,
+so a 21st kick fell before the end of the run, where no step was fitted. And
+the ring at ss still settles over the run (its period moves by 30 fs in 45
+periods), which a quadratic drift does not follow. The kicks are now placed
+by a piecewise-linear source, and every kicked run is measured against an
+unkicked one, which leaves a spread of 1 fs at ss.
 
 ngspice noise plots
 ~~~~~~~~~~~~~~~~~~~
