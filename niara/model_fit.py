@@ -18,7 +18,7 @@ ROW_BANDS = (0, 15)
 LOCAL_STEP = 12e-3
 OSCILLATOR_STOP = 1.2e-9
 LONGEST_STOP = 3.2e-9
-EDGE_PERIODS = 3.6
+EDGE_PERIODS = 4.3
 # The rows' band 15 is taken to run no slower than this, the oscillator bench's lowest at ss less margin.
 SLOWEST_ROW = 1.8e9
 OSCILLATOR_FROM = 0.4e-9
@@ -112,7 +112,7 @@ def ring_deck(header, netlist, rings, stop, data):
 
 
 def ring_stop(lowest):
-    """Stop time that gives a ring of the lowest expected frequency five edges after the start-up."""
+    """Stop time that gives a ring of the lowest expected frequency at least four edges after the start-up."""
     return max(OSCILLATOR_STOP, OSCILLATOR_FROM + EDGE_PERIODS / lowest)
 
 

@@ -143,4 +143,4 @@ def test_ring_stop():
     print("an oscillator deck runs long enough for its slowest ring to make four edges after the start-up")
     assert model_fit.ring_stop(6e9) == model_fit.OSCILLATOR_STOP
     assert model_fit.ring_stop(2e9) == pytest.approx(model_fit.OSCILLATOR_FROM + model_fit.EDGE_PERIODS / 2e9)
-    assert (model_fit.ring_stop(2e9) - model_fit.OSCILLATOR_FROM) * 2e9 >= 3.5
+    assert (model_fit.ring_stop(2e9) - model_fit.OSCILLATOR_FROM) * 2e9 >= 4.0
