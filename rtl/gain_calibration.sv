@@ -3,8 +3,8 @@
 
 module gain_calibration #(
     parameter int WINDOW      = 256,
-    parameter int RISE_CYCLES = 100,
-    parameter int FALL_CYCLES = 100,
+    parameter int RISE_CYCLES = 160,
+    parameter int FALL_CYCLES = 128,
     parameter int BASE        = 6,
     parameter int REFERENCE   = 5,
     parameter int GAIN_Q16    = 15

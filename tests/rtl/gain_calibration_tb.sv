@@ -7,8 +7,8 @@ module gain_calibration_tb;
 
     localparam real REF_HZ = 250.0e6;
     localparam int  WINDOW = 256;
-    localparam int  RISE_CYCLES = 100;
-    localparam int  FALL_CYCLES = 100;
+    localparam int  RISE_CYCLES = 160;
+    localparam int  FALL_CYCLES = 128;
     localparam int  BASE = 6;
     localparam int  GAIN_Q16 = 15;
 

@@ -632,7 +632,7 @@ module niara_logic_tb;
                 if (preset_high && highs >= 0)
                     highs++;
             end
-            check(highs >= 356 && highs <= 370, $sformatf("calibrated: preset_high for %0d cycles, inside the preset", highs));
+            check(highs >= 416 && highs <= 430, $sformatf("calibrated: preset_high for %0d cycles, inside the preset", highs));
             check(pump_code == 4'd5 || pump_code == 4'd6, $sformatf("calibrated: code %0d for an 8 %% rise", pump_code));
             read(8'h14, word);
             check(word[19:16] == pump_code && !word[8], $sformatf("GAIN reads the code in use (%h)", word));
