@@ -22,7 +22,7 @@ EDGE_PERIODS = 4.3
 # The rows' band 15 is taken to run no slower than this, the oscillator bench's lowest at ss less margin.
 SLOWEST_ROW = 1.8e9
 OSCILLATOR_FROM = 0.4e-9
-RINGS_PER_DECK = 3
+RINGS_PER_DECK = 4
 DIVIDER_RATIO = 13
 LOCAL_ROUNDS = 2
 PFD_CYCLE = 1.0e-9
@@ -147,9 +147,9 @@ def measure_rings(folder, header, netlist, vdd, rings, tag, workers, expected):
     return found
 
 
-def row_voltages(vdd, vpreset):
-    """The window's ends and the preset level, where the band search counts."""
-    return sorted({0.15, round(vpreset, 4), round(vdd - 0.15, 6)})
+def row_voltages(vdd, vpreset, vpreset_high):
+    """The window's ends and the two preset levels, where the band search and the calibration count."""
+    return sorted({0.15, round(vpreset, 4), round(vpreset_high, 4), round(vdd - 0.15, 6)})
 
 
 # bias operating point
@@ -536,7 +536,7 @@ def measure(folder, header, netlist, vdd, corner, targets, workers=1, timer=None
           flush=True)
 
     # oscillator rows of the end bands
-    voltages = row_voltages(vdd, bias["vpreset"])
+    voltages = row_voltages(vdd, bias["vpreset"], bias["vpreset_high"])
     rings = [(band, vctrl) for band in ROW_BANDS for vctrl in voltages]
     expected = [SLOWEST_ROW if band == ROW_BANDS[-1] else 2.5 * SLOWEST_ROW for band, _ in rings]
     found = timer.run("oscillator rows", measure_rings, folder, header, netlist, vdd, rings, "model_rows", workers,

@@ -144,3 +144,9 @@ def test_ring_stop():
     assert model_fit.ring_stop(6e9) == model_fit.OSCILLATOR_STOP
     assert model_fit.ring_stop(2e9) == pytest.approx(model_fit.OSCILLATOR_FROM + model_fit.EDGE_PERIODS / 2e9)
     assert (model_fit.ring_stop(2e9) - model_fit.OSCILLATOR_FROM) * 2e9 >= 4.0
+
+
+def test_row_voltages():
+    print("the end rows hold the window's ends and both preset levels, once each")
+    assert model_fit.row_voltages(0.7, 0.35, 0.425) == [0.15, 0.35, 0.425, 0.55]
+    assert model_fit.row_voltages(0.7, 0.35, 0.35) == [0.15, 0.35, 0.55]

@@ -104,15 +104,19 @@ pump            DC sweep from 0.15 V to vdd - 0.15 V of a tracking pump with ``u
                 held on, and the parked pump set with the open preset switch
 filter          R, C1 and C2 read from ``loop_filter`` in the netlist, times rscale or
                 cscale from the header
-oscillator      Loaded rings of bands 0 and 15 at 0.15 V, ``vpreset`` and vdd - 0.15 V,
-                then two points 12 mV either side of each case's lock point
+oscillator      Loaded rings of bands 0 and 15 at 0.15 V, both preset levels and
+                vdd - 0.15 V, then two points 12 mV either side of each case's lock
+                point, once more around a lock point that lies over 6 mV off the row's
+                middle
 detector        One transient of the PFD at the 6.0 GHz lock point: a warm-up launch,
                 an aligned cycle (t_rst), and ±400 ps (Δt, W_lock), 1 ns a cycle
-divider         The divider at ratio 13 on the loaded oscillator at the lock point
+divider         The divider at ratio 13 on the loaded oscillator at the 6.0 GHz lock point
 ==============  =====================================================================
 
 Each ring in an oscillator deck has its own ``bias`` and ``ring_bias``, with
-the loads it has in the IP. W_lock is read from the long steps: ``near`` is
+the loads it has in the IP. A deck runs until its slowest expected ring has
+made 4.3 periods after 0.4 ns, and once more to 3.2 ns if a ring still makes
+fewer than four edges. W_lock is read from the long steps: ``near`` is
 set when the flag clock falls (t_rst and the flag gates after the later edge)
 before ``lock_late`` falls (two chain stages after the first edge). The leaves
 are placed by port name, so a port added to a leaf stops the fit with its
