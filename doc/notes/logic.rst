@@ -307,34 +307,37 @@ without a verdict after its cycle budget fails, and so does one that cannot
 be compiled or run.
 
 The figures below are from ``signoff sim signoff/niara.toml logic -j 1 --out
-build/work/cocotb-logic3`` on commit 3a5e3e8 (Icarus 13, cocotb 2.1.0), run
-while other benches shared the machine. The whole logic bench took 374 s on
-one core, of which the model cases took 147 s. Times are wall-clock seconds
+build/work/cocotb-logic4`` on commit cc29b5e (Icarus 13, cocotb 2.1.0), run
+while other benches shared the machine. The whole logic bench took 378 s on
+one core, of which the model cases took 156 s. Times are wall-clock seconds
 for each case, compile excluded.
 
 =========================  ===========================================  ======  ========================  ====
 Case                       Check                                        Result  Figure                    Time
 =========================  ===========================================  ======  ========================  ====
-hold_20_1_64               20 + 1/64, dither on: lock held and acq_en   PASS    lock 9.81 µs              16 s
+hold_20_1_64               20 + 1/64, dither on: lock held and acq_en   PASS    lock 9.81 µs              17 s
                            low for 10^4 cycles
-hold_16_1_256              16 + 1/256, dither on, as above              PASS    lock 9.81 µs              17 s
-hold_23_255_256            23 + 255/256, dither on, as above            PASS    lock 9.82 µs              17 s
-hold_20_1_4_no_dither      20 + 1/4, dither off, as above               PASS    lock 9.81 µs              18 s
-hold_20_3_4_no_dither      20 + 3/4, dither off, as above               PASS    lock 9.81 µs              19 s
+hold_16_1_256              16 + 1/256, dither on, as above              PASS    lock 9.81 µs              14 s
+hold_23_255_256            23 + 255/256, dither on, as above            PASS    lock 9.82 µs              18 s
+hold_20_1_4_no_dither      20 + 1/4, dither off, as above               PASS    lock 9.81 µs              20 s
+hold_20_3_4_no_dither      20 + 3/4, dither off, as above               PASS    lock 9.81 µs              21 s
 hold_24_integer            24, integer: as above                        FAIL    lock lost 15 cycles in    20 s
-step_0p5_percent_early     0.5 % reference step 5 cycles into a clip    PASS    lock lost after 60        7 s
+step_0p5_percent_early     0.5 % reference step 5 cycles into a clip    PASS    lock lost after 60        6 s
                            window: lock lost within 64 cycles                   cycles
 step_0p5_percent_late      the same step 45 cycles into a window        FAIL    lock lost after 84        6 s
                                                                                 cycles
-cal_fail_short_band_table  band 0 scaled to 6.0/1.1 GHz at vctrl = vdd, PASS    cal_fail 2000 cycles      7 s
+cal_fail_short_band_table  band 0 scaled to 6.0/1.1 GHz at vctrl = vdd, PASS    cal_fail 2000 cycles      8 s
                            NI = 24: cal_fail by the acquire timeout             after acquire
-reference_gap_in_lock      12 missing edges in track: lor within 4      PASS    lor 2.07 periods, lock    5 s
+reference_gap_in_lock      12 missing edges in track: lor within 4      PASS    lor 2.07 periods, lock    6 s
                            periods, pumps parked, lock back within              back 0.79 µs after the
                            2000 cycles                                          reference
-retune_16_to_24            NI 16 to 24 written in track: clk_en low     PASS    lock back 9.44 µs after   10 s
+search_gaps_24             cold start at NI = 24 with 12 missing edges  PASS    5 gaps, 5 lor events,     6 s
+                           halfway through each search and calibration          lock 12.87 µs
+                           count: lor on each gap, lock within 20 µs
+retune_16_to_24            NI 16 to 24 written in track: clk_en low     PASS    lock back 9.44 µs after   9 s
                            in preset and search and before the band             the write
                            moves, lock back within 20 µs
-cold_start_20_1_64         cold start, lock within 20 µs                PASS    lock 9.81 µs              5 s
+cold_start_20_1_64         cold start, lock within 20 µs                PASS    lock 9.81 µs              6 s
 =========================  ===========================================  ======  ========================  ====
 
 A step's loss of lock is counted from the last reference edge of the old
@@ -379,7 +382,8 @@ while the phase error is still decaying (17.6 ps, falling by about 6 % a
 cycle with both pumps on). When acq_en falls, the filter loses the
 acquisition pump's share of the I·R step, the error grows to 38 ps, beyond
 W_lock, and four misses drop lock 15 cycles later. The loop then relocks
-and holds. The same happens at NI = 16 and 20 on the typed set. The case
+and holds. Holds of the same kind at NI = 16 and 20, run outside the bench,
+lose lock in the same way. The case
 ``hold_24_integer`` keeps this as a listed miss.
 
 **Fractional loss of lock waits for the window end.** A 0.5 % reference step
