@@ -211,7 +211,10 @@ def lock_point(folder, header, netlist, vdd, target=6.0e9, workers=1, found=None
 
     # find the pair of bands around the target at mid-window
     for _ in range(BANDS):
-        probes = band_probes(bands, target)
+        try:
+            probes = band_probes(bands, target)
+        except ValueError as error:
+            raise spice.SimulationError(f"{error} at {middle:.3f} V") from None
         if not probes:
             break
         jobs = [(folder, header, netlist, vdd, band, middle, f"osc_band{band}",

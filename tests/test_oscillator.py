@@ -223,7 +223,7 @@ def test_lock_point_takes_the_nearer_band(monkeypatch):
 def test_lock_point_fails_off_the_bands_or_on_a_dead_control(monkeypatch):
     print("target above band 0, and a ring that does not tune")
     monkeypatch.setattr(oscillator, "oscillator_frequency", Ring())
-    with pytest.raises(ValueError, match="outside"):
+    with pytest.raises(SimulationError, match="outside the bands at 0.350 V"):
         lock_point("folder", "header", "netlist", 0.7, target=9.0e9)
     monkeypatch.setattr(oscillator, "oscillator_frequency", Ring(gain=0.0, bend=0.0))
     with pytest.raises(SimulationError, match="does not speed up"):
