@@ -349,8 +349,8 @@ Cold start at tt
 
 ``python3 niara/coldstart.py tests/cases/model_tt.json --cases tt --out
 build/work/cocotb-cold-tt2`` on commit 932654d runs the model bench's three tt
-cold starts on the typed set. Times are from the release of ``rst_n`` (enable is written 4
-cycles later).
+cold starts on the typed set. Times are from the release of ``rst_n``, and
+enable is written 4 cycles later.
 
 =======================  ========  ===========  ========
 Event (µs)               NI = 16   20 + 1/64    NI = 24
@@ -378,17 +378,18 @@ Findings
 ~~~~~~~~
 
 **Integer lock lost after the pump switch.** At NI = 24 the lock flag rises
-while the phase error is still decaying (17.6 ps, falling by about 6 % a
-cycle with both pumps on). When acq_en falls, the filter loses the
+while the phase error is still decaying. A traced run of the same case, made
+outside the bench, shows 17.6 ps at lock, falling by about 6 % a cycle with
+both pumps on. When acq_en falls, the filter loses the
 acquisition pump's share of the I·R step, the error grows to 38 ps, beyond
 W_lock, and four misses drop lock 15 cycles later. The loop then relocks
 and holds. Holds of the same kind at NI = 16 and 20, run outside the bench,
-lose lock in the same way. The case
-``hold_24_integer`` keeps this as a listed miss.
+lose lock in the same way. The case ``hold_24_integer`` keeps this as a
+listed miss.
 
 **Fractional loss of lock waits for the window end.** A 0.5 % reference step
-makes the loop clip on almost every cycle after about 14 cycles, but loss is
-judged only at the end of each 64-cycle window. A step 45 cycles into a
+moves the phase by 20 ps a cycle, so the loop soon clips on most cycles, but
+loss is judged only at the end of each 64-cycle window. A step 45 cycles into a
 window leaves too few clips in that window, and lock falls at the end of the
 next one, 84 cycles after the step. The case ``step_0p5_percent_late`` keeps
 this as a listed miss.
@@ -397,9 +398,9 @@ this as a listed miss.
 ss and ff cold-start cases on the typed tt set (``--cases ss --out
 build/work/cocotb-cold-ssc`` and ``--cases ff --out build/work/cocotb-cold-ffc``
 on commit 4bb0ca9), a band 0 scaled 10 % short of 6.0 GHz at the window top
-locks at vctrl = 0.688 V, and a band 15 scaled 10 % above 4.0 GHz at the
-window bottom locks at 0.058 V, both at about 11.6 and 9.9 µs and without
-cal_fail. The model extends each tuning row past 0.15 V and vdd - 0.15 V and
+locks at 11.59 µs, and a band 15 scaled 10 % above 4.0 GHz at the window
+bottom locks at 9.87 µs, both without cal_fail. The scaled rows reach the
+target at vctrl = 0.688 V and 0.058 V. The model extends each tuning row past 0.15 V and vdd - 0.15 V and
 holds the pump currents flat there, so nothing stops the loop outside the
 pump's window. Both end-band cases that must lock do lock (10.86 and
 9.74 µs).
