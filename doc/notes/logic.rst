@@ -350,7 +350,7 @@ Cold start at tt
 ``python3 niara/coldstart.py tests/cases/model_tt.json --cases tt --out
 build/work/cocotb-cold-tt2`` on commit 932654d runs the model bench's three tt
 cold starts on the typed set. Times are from the release of ``rst_n``, and
-enable is written 4 cycles later.
+the APB write of enable takes effect 0.03 µs later.
 
 =======================  ========  ===========  ========
 Event (µs)               NI = 16   20 + 1/64    NI = 24
