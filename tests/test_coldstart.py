@@ -300,3 +300,30 @@ def test_pfd_result_matches_the_model(harness, fit):
     print(f"{compared} PFD cycles compared, flag pairs {sorted(seen)}")
     assert compared > 100
     assert {(True, False), (False, False), (False, True)} <= seen
+
+
+# the logic bench's count
+@pytest.fixture(scope="module")
+def logic_bench():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("logic_bench_cases", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_logic_bench_counts_failed_cases(logic_bench, tmp_path, monkeypatch):
+    found = [dict(result("a", 9.0), lor_periods=2.5), result("b", passed=False), result("c", 9.5)]
+    monkeypatch.setattr(logic_bench.coldstart, "run_cases", lambda *args, **kwargs: found)
+    failed, latencies = logic_bench.model_cases(tmp_path)
+    assert (failed, latencies) == (1, [2.5])
+
+
+def test_logic_bench_counts_every_case_when_none_can_run(logic_bench, tmp_path, monkeypatch):
+    def refuse(*args, **kwargs):
+        raise coldstart.ColdStartError("cocotb is not installed")
+
+    monkeypatch.setattr(logic_bench.coldstart, "run_cases", refuse)
+    failed, latencies = logic_bench.model_cases(tmp_path)
+    assert failed == len(logic_bench.MODEL_CASES) and latencies == []
