@@ -256,9 +256,10 @@ def test_apb_records_a_refused_write(harness):
 
 
 class Pending:
-    def __init__(self, up_start, dn_start, t_rst=36e-12):
+    def __init__(self, up_start, dn_start, t_rst=36e-12, window=296e-12):
         self.up_start, self.dn_start = up_start, dn_start
         self.reset_at = max(up_start, dn_start) + t_rst
+        self.window_width = window
 
 
 def test_pfd_result_known_answers(harness, fit):
@@ -267,11 +268,12 @@ def test_pfd_result_known_answers(harness, fit):
     assert harness.pfd_result(Pending(20e-12, 0.0, t_rst), fit)[1:] == (False, True)
     assert harness.pfd_result(Pending(0.0, 100e-12, t_rst), fit)[1:] == (False, False)
 
-    # the pulse is the error plus t_rst wide, so it clips just past delta_t - t_rst
-    clip_point = fit.delta_t - t_rst
-    assert harness.pfd_result(Pending(0.0, clip_point - 1e-12, t_rst), fit)[1] is False
-    assert harness.pfd_result(Pending(0.0, clip_point + 1e-12, t_rst), fit)[1] is True
-    assert harness.pfd_result(Pending(clip_point + 1e-12, 0.0, t_rst), fit)[1] is True
+    # the pulse is the error plus t_rst wide, so it clips just past the window less t_rst
+    for window in (296e-12, 148e-12):
+        clip_point = window - t_rst
+        assert harness.pfd_result(Pending(0.0, clip_point - 1e-12, t_rst, window), fit)[1] is False
+        assert harness.pfd_result(Pending(0.0, clip_point + 1e-12, t_rst, window), fit)[1] is True
+        assert harness.pfd_result(Pending(clip_point + 1e-12, 0.0, t_rst, window), fit)[1] is True
     assert harness.pfd_result(Pending(0.0, 20e-12, t_rst), fit)[0] == pytest.approx(20e-12 + t_rst)
 
     idle = Pending(0.0, 0.0)
@@ -281,6 +283,12 @@ def test_pfd_result_known_answers(harness, fit):
 
 def test_pfd_result_matches_the_model(harness, fit):
     from niara.model import Loop
+
+    # a window measured at 6 GHz, so that it widens at band 8
+    data = json.loads(fit.to_json())
+    data["window_period"] = 1 / 6.0e9
+    fit = LoopFit.from_json(json.dumps(data))
+    assert fit.window(8, fit.vpreset) > 1.2 * fit.delta_t
 
     # a free-running loop at band 8 against a 250 MHz reference, pumps parked
     reference = (4e-9 * (index + 1) for index in range(400))

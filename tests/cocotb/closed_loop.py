@@ -113,12 +113,15 @@ class Reference:
 
 
 def pfd_result(loop, fit):
-    """(reset time, clip, near) of the PFD cycle that the model is about to reset, or None."""
+    """(reset time, clip, near) of the PFD cycle that the model is about to reset, or None.
+
+    The window is the one the model set at the cycle's first edge, because the replica chain follows
+    the band and vctrl."""
     if loop.reset_at is None:
         return None
     error = loop.dn_start - loop.up_start
     width = loop.reset_at - min(loop.up_start, loop.dn_start)
-    return loop.reset_at, width > fit.delta_t, abs(error) <= fit.w_lock
+    return loop.reset_at, width > loop.window_width, abs(error) <= fit.w_lock
 
 
 class Harness:
