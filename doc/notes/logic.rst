@@ -374,6 +374,31 @@ calibration counts       254, 271  262, 281     248, 265
 The slowest lock is 9.81 µs, against the specification's 20 µs. The search
 takes 4.45 µs and the loop-gain calibration 1.85 µs.
 
+Cold starts on the model bench's fits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench writes the fit of its own corner into its run folder for its
+cold starts. The ss and ff fits that its runs in ``build/work/model-model-ss``
+and ``build/work/model-model-ff`` wrote (made while the model was being built,
+not at a commit) were run again with ``python3 niara/coldstart.py
+build/work/model-model-C/spec/model/C/coldstart/ni16.fit.json --cases C --out
+build/work/cocotb-cold-C-modelfit`` on commit 4cd4b50, for C = ss and ff.
+
+=======================  ==================  ==================
+Case                     ss                  ff
+=======================  ==================  ==================
+NI = 16                  lock 9.97 µs        lock 10.12 µs
+20 + 1/64                lock 10.17 µs       lock 9.91 µs
+NI = 24                  lock 11.89 µs       lock 9.51 µs
+end band at the limit    lock 12.21 µs       lock 10.39 µs
+end band 10 % beyond     cal_fail 2000       cal_fail 2000
+                         cycles after        cycles after
+                         acquire             acquire
+=======================  ==================  ==================
+
+The slowest lock is 12.21 µs at ss, where band 0, scaled to reach 6.0 GHz at
+the top of the window, needs the band 0 step of the search.
+
 Findings
 ~~~~~~~~
 
@@ -402,8 +427,10 @@ locks at 11.59 µs, and a band 15 scaled 10 % above 4.0 GHz at the window
 bottom locks at 9.87 µs, both without cal_fail. The scaled rows reach the
 target at vctrl = 0.688 V and 0.058 V. The model extends each tuning row past 0.15 V and vdd - 0.15 V and
 holds the pump currents flat there, so nothing stops the loop outside the
-pump's window. Both end-band cases that must lock do lock (10.86 and
-9.74 µs).
+pump's window, and the typed set's rows are steep enough to reach the target
+there. On the model bench's own ss and ff fits the scaled rows stay short of
+the target even at 0 V and vdd, and both cases end in cal_fail (above). Both
+end-band cases that must lock do lock on the typed set (10.86 and 9.74 µs).
 
 **PFD flags a reference period late.** The model sets a cycle's clip and
 near when it passes the reset on its way to the next edge. Handed on then,
