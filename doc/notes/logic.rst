@@ -348,7 +348,7 @@ Cold start at tt
 ~~~~~~~~~~~~~~~~
 
 ``python3 niara/coldstart.py tests/cases/model_tt.json --cases tt --out
-build/work/cocotb-cold-tt2`` on commit 932654d runs the model bench's three tt
+build/work/cocotb-cold-tt3`` on commit a98c84a runs the model bench's three tt
 cold starts on the typed set. Times are from the release of ``rst_n``, and
 the APB write of enable takes effect 0.03 µs later.
 
@@ -358,43 +358,45 @@ Event (µs)               NI = 16   20 + 1/64    NI = 24
 ring running             0.22      0.22         0.22
 preset_en rises          0.23      0.23         0.23
 search starts            2.73      2.73         2.73
-calibration count        7.18      7.19         7.19
-starts (preset_high)
-preset_high falls        8.63      8.63         8.63
-acquire                  9.03      9.03         9.03
-lock                     9.45      9.81         9.45
+calibration starts       7.18      7.19         7.19
+(preset_high rises)
+preset_high falls        8.87      8.87         8.87
+acquire                  9.38      9.39         9.39
+lock                     9.67      10.17        9.83
 search (band: count)     8:293     8:234        8:195
                          12:242    4:297        4:248
                          10:265    6:262        2:286
                          11:254    7:249        3:267
-band, pump_code          11, 8     6, 7         3, 8
-calibration counts       254, 271  262, 281     248, 265
+band, pump_code          11, 7     6, 7         3, 8
+calibration counts       254, 272  262, 281     248, 265
 =======================  ========  ===========  ========
 
-The slowest lock is 9.81 µs, against the specification's 20 µs. The search
-takes 4.45 µs and the loop-gain calibration 1.85 µs.
+The slowest lock is 10.17 µs, against the specification's 20 µs. The search
+takes 4.45 µs and the loop-gain calibration 2.2 µs up to acquire.
 
 Cold starts on the model bench's fits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model bench writes the fit of its own corner into its run folder for its
-cold starts. The ss and ff fits that its runs in ``build/work/model-model-ss``
-and ``build/work/model-model-ff`` wrote (made while the model was being built,
-not at a commit) were run again with ``python3 niara/coldstart.py
-build/work/model-model-C/spec/model/C/coldstart/ni16.fit.json --cases C --out
-build/work/cocotb-cold-C-modelfit`` on commit 4cd4b50, for C = ss and ff.
+cold starts. The fits that its runs in ``build/work/model-model-tt3``,
+``build/work/model-model-ss`` and ``build/work/model-model-ff`` wrote (made
+while the model was being built, not at a commit) were run again with
+``python3 niara/coldstart.py FIT --cases C --out
+build/work/cocotb-cold-C-modelfit``, FIT being the run's
+``coldstart/ni16.fit.json``, on commit 4cd4b50 for ss and ff and a98c84a for
+tt. Each entry that is not cal_fail is the lock time.
 
-=======================  ==================  ==================
-Case                     ss                  ff
-=======================  ==================  ==================
-NI = 16                  lock 9.97 µs        lock 10.12 µs
-20 + 1/64                lock 10.17 µs       lock 9.91 µs
-NI = 24                  lock 11.89 µs       lock 9.51 µs
-end band at the limit    lock 12.21 µs       lock 10.39 µs
-end band 10 % beyond     cal_fail 2000       cal_fail 2000
-                         cycles after        cycles after
-                         acquire             acquire
-=======================  ==================  ==================
+=======================  ========  ==================  ==================
+Case                     tt        ss                  ff
+=======================  ========  ==================  ==================
+NI = 16                  9.84 µs   9.97 µs             10.12 µs
+20 + 1/64                10.17 µs  10.17 µs            9.91 µs
+NI = 24                  10.05 µs  11.89 µs            9.51 µs
+end band at the limit              12.21 µs            10.39 µs
+end band 10 % beyond               cal_fail 2000       cal_fail 2000
+                                   cycles after        cycles after
+                                   acquire             acquire
+=======================  ========  ==================  ==================
 
 The slowest lock is 12.21 µs at ss, where band 0, scaled to reach 6.0 GHz at
 the top of the window, needs the band 0 step of the search.
