@@ -627,7 +627,7 @@ def main():
         settled = settle_job.result()
     report(settled, locked, vdd)
     fit = model.LoopFit(corner=corner, vdd=vdd, f_ref=F_REF, bands={band: table}, divider_delay=delay, **blocks)
-    compare(settled, fit, band, vctrl, vdd)
+    compare(settled, fit, band, vctrl, vdd, code=code)
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
 
 
@@ -646,7 +646,7 @@ def model_blocks(folder, header, netlist, vdd, band, vctrl):
                 pump_codes=scales, **model_fit.filter_values(netlist, header))
 
 
-def compare(settled, fit, band, vctrl, vdd, cycles=SETTLE_CYCLES, name="settling run"):
+def compare(settled, fit, band, vctrl, vdd, cycles=SETTLE_CYCLES, name="settling run", code=None):
     """The model on the settling run's case, and the agreement of the two phase errors."""
     waves = settled["waves"]
     t = waves["time"]
@@ -656,7 +656,7 @@ def compare(settled, fit, band, vctrl, vdd, cycles=SETTLE_CYCLES, name="settling
     acq_fall = loop_measure.crossings(t, waves["acq_en"], vdd / 2, rising=False)
     acq_until = acq_fall[0] - reference[0] if acq_fall.size else None
     run = model.cycles(fit, band, vctrl, errors.size, N, dither=False, acq=True, trk=True, start_error=errors[0],
-                       acq_until=acq_until)
+                       acq_until=acq_until, code=code if fit.pump_codes else None)
     agreement = model.agreement_pct(run["errors"], errors, PHASE_STEP)
     print("model phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in run["errors"]))
     print(f"agreement_pct = {agreement:.2f}")
