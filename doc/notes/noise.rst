@@ -82,7 +82,8 @@ Monte Carlo walk.
 
 As a check of the ISF's scale, the same weights and the ``vctrl`` footer's
 transconductance give the oscillator gain. The bench prints it beside the
-fit's gain. At tt they agreed within 2.4 % (6.81 against 6.65 GHz/V).
+fit's gain. The ISF's figure came out 7 % high at tt and 6 % high at ss
+(see the results below).
 
 Noise parameters of the models
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -110,7 +111,7 @@ The cards set ``rdsmod = 0`` and ``igcmod = 1``, so the source and drain
 resistances add thermal noise and the gate current adds shot noise. The cards'
 ``version = 107`` is not a parameter of the OSDI model and is ignored. The
 flicker defaults are those of a generic bulk process. They put the corner of
-a ring footer near 1 MHz and that of the ring as a whole near 0.26 MHz (tt),
+a ring footer near 1 MHz and that of the ring as a whole near 0.28 MHz (tt),
 so the flicker part of the estimate is only as good as those defaults.
 
 Pump, filter and bias
@@ -182,7 +183,9 @@ Results
 -------
 
 The jitter by source, in ps rms from 10 kHz to 100 MHz, against the
-architecture's budget:
+architecture's budget. Each column is the model bench at one corner,
+``NIARA_LOOP_WORKERS=1 signoff sim signoff/niara.toml model --corner CORNER
+-j 1``, with the pump code that the calibration chose at the jitter point.
 
 .. list-table::
    :header-rows: 1
@@ -190,33 +193,77 @@ architecture's budget:
    * - Source
      - Budget
      - tt
+     - ss
    * - ring
      - 1.5
-     - 1.50
+     - 1.76
+     - 2.44
    * - ring footer bias (``vbn_ring``)
      -
-     - 16.45
+     - 20.55
+     - 7.04
    * - pump
      - 1.0 with the resistor
-     - 0.52
+     - 0.55
+     - 0.39
    * - filter resistor
      -
-     - 0.96
+     - 1.15
+     - 0.89
    * - modulator with folding
      - 0.8
-     - 1.38
+     - 1.03
+     - 0.86
    * - reference
      -
-     - 0.08
+     - 0.06
+     - 0.06
    * - total
      - 2.5
-     - 16.61
+     - 20.69
+     - 7.56
 
-The tt column was made by ``jitter`` on the fit, header and cells that
-``signoff sim signoff/niara.toml model --corner tt -j 1`` left in its run
-folder, run by hand, because that bench stopped in its cold start before
-the jitter. It took 84 CPU-s. The loop there had a bandwidth of 5.33 MHz, a
-phase margin of 62.4° and a clip point of 1.556 T_vco (g = 0.985).
+.. list-table:: The loop and the ring at the jitter point
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - band, ``vctrl``
+     - 6, 0.3317 V
+     - 2, 0.2940 V
+   * - pump code
+     - 8
+     - 10
+   * - bandwidth, phase margin
+     - 3.63 MHz, 63.4°
+     - 3.44 MHz, 63.4°
+   * - clip point, g
+     - 1.556 T_vco, 0.985
+     - 1.552 T_vco, 0.985
+   * - oscillator gain, by the ISF and by the fit
+     - 7.13, 6.66 GHz/V
+     - 4.18, 3.96 GHz/V
+   * - footer bias gain
+     - 7.37 GHz/V
+     - 3.84 GHz/V
+   * - ring flicker corner
+     - 0.28 MHz
+     - 0.15 MHz
+   * - largest kick shift, fit spread
+     - 1005 fs, 0.4 fs
+     - 1416 fs, 1.5 fs
+
+The estimate took 124 CPU-s at tt and at ss, most of it in the three ring
+transients, a little over the two minutes a corner that it was sized for.
+The ff column is missing, because the model bench stopped in its oscillator
+rows at ff before the jitter.
+
+.. figure:: ../noise_tt.png
+
+   Phase noise by source at tt, drawn by ``python3 tools/plot_noise.py
+   build/work/noise-model-tt/spec/model/tt tt doc/noise_tt.png`` from the tt
+   run above.
 
 Design failures met
 -------------------
@@ -227,14 +274,17 @@ Footer bias noise
 ``vbn_ring`` carries the bias block's noise, 0.35 µV/√Hz at 10 kHz and 0.10
 to 0.07 µV/√Hz from 1 to 100 MHz at tt, most of it from the beta multiplier's
 core (its devices and 15.5 kΩ resistor) and the one-fin diode of
-``ring_bias``. The fixed footer carries most of the ring current, so the
-footer gain is as large as the oscillator gain (7.0 GHz/V by the ISF, 6.9
-GHz/V from two transients with ``vbn_ring`` forced 5 mV apart at tt). Nothing
+``ring_bias`` (per-device contributions of a tt ``.noise`` run at 1 MHz). The fixed footer carries most of the ring current, so the
+footer gain is as large as the oscillator gain (7.3 GHz/V by the ISF at tt, and 6.9
+GHz/V from two transients of an earlier netlist with ``vbn_ring`` forced 5 mV
+apart at tt). Nothing
 filters this node, and the loop removes its noise only below its bandwidth.
-It makes 16 ps of the estimate at tt. A low-pass on ``vbn_ring`` at the ring
-would cure it: a first-order corner of 30 kHz leaves 0.36 ps and one of
-100 kHz leaves 1.1 ps (the tt spectra and loop above, filtered in the
-estimate). The cure
+It makes 20.5 ps of the estimate at tt and 7.0 ps at ss. A low-pass on
+``vbn_ring`` at the ring would cure it. Filtering the same spectra in the
+estimate, a first-order corner of 30 kHz leaves 0.55 ps at tt and 0.25 ps at
+ss, and one of 100 kHz leaves 1.65 and 0.71 ps. The filter's own resistor
+adds its 4kTR behind the same corner, so a small resistor and a large
+capacitor serve best. The cure
 belongs in the bias leaves and is not made here.
 
 Modulator error with the dither on
