@@ -356,7 +356,7 @@ wrdata {op_data}_vctrl.txt {currents}
 def read_noise_table(path, names):
     """Frequencies and one noise density row per name (A^2/Hz) from a wrdata file of amplitude densities."""
     path = Path(path)
-    if not path.exists():
+    if not path.exists() or path.stat().st_size == 0:
         raise NoiseError(f"{path} was not written")
     try:
         data = np.loadtxt(path, ndmin=2)
@@ -596,7 +596,7 @@ def integrated_jitter(frequency, ssb, f_out=F_OUT, band=BAND):
     return float(np.sqrt(variance) / (2 * np.pi * f_out))
 
 
-def shaped_sources(frequency, loop, parts, fit, band, vctrl, temperature):
+def shaped_sources(frequency, loop, parts, fit, temperature):
     """Output single-sideband phase noise (rad^2/Hz) of every source through the tracking loop.
 
     loop is the model's linear analysis at the jitter point; parts holds the ring coefficients, the
@@ -735,15 +735,20 @@ def jitter(folder, header, netlist, vdd, fit, model=None, point=None, code=None,
              "vbn": spectrum_at(*pumps["vbn"], GRID),
              "pump": gated_pump(GRID, pumps["on"], pumps["idle"], duty),
              "modulator": clipped_spectrum(error, c, GRID, fit.f_ref)}
-    sources = shaped_sources(GRID, loop, parts, fit, band, vctrl, temperature)
+    sources = shaped_sources(GRID, loop, parts, fit, temperature)
     jitters = {name: 1e12 * integrated_jitter(GRID, density) for name, density in sources.items()}
     total = 1e12 * integrated_jitter(GRID, sum(sources.values()))
     jitters["total"] = total
-    write_tables(Path(folder).parent, GRID, sources, jitters, getattr(fit, "corner", "corner"))
+    write_tables(Path(folder).parent, GRID, sources, jitters, fit.corner)
     print(f"loop at the jitter point: bandwidth {linear.bandwidth_hz / 1e6:.2f} MHz, "
           f"phase margin {linear.phase_margin_deg:.1f} deg", flush=True)
     for name, value in jitters.items():
         print(f"jitter estimate, {name}: {value:.3f} ps rms", flush=True)
+    pump_and_resistor = float(np.hypot(jitters["pump"], jitters["filter resistor"]))
+    print(f"against the budget: ring {jitters['ring']:.2f} ps ({BUDGET_PS['ring']}), modulator "
+          f"{jitters['modulator']:.2f} ps ({BUDGET_PS['modulator']}), pump and resistor {pump_and_resistor:.2f} ps "
+          f"({BUDGET_PS['pump and resistor']}), divider and buffers not estimated ({BUDGET_PS['divider and buffers']})",
+          flush=True)
     table = [{"source": name, "frequency": GRID, "ssb_dbc": 10 * np.log10(np.maximum(density, 1e-300)),
               "jitter_ps": jitters[name]} for name, density in sources.items()]
     return total, table

@@ -282,7 +282,7 @@ def test_reference_floor_reaches_the_output_times_the_ratio_squared():
     loop = {"closed": np.ones(2, dtype=complex), "kvco": 6e9, "current": 25e-6, "gain": 1.0}
     parts = {"ring": (0.0, 0.0), "footer_gain": 0.0, "vbn": np.zeros(2), "pump": np.full(2, 1e-22),
              "modulator": np.zeros(2)}
-    sources = noise.shaped_sources(frequency, loop, parts, fit, 6, 0.35, 300.0)
+    sources = noise.shaped_sources(frequency, loop, parts, fit, 300.0)
     assert sources["reference"] == pytest.approx(1e-15 * noise.RATIO ** 2)
     # a pump noise current i is a timing error i T_ref / I at the input
     expected = (2 * np.pi * F_OUT) ** 2 / 2 * 1e-22 * (4e-9 / 25e-6) ** 2
