@@ -83,7 +83,9 @@ Monte Carlo walk.
 As a check of the ISF's scale, the same weights and the ``vctrl`` footer's
 transconductance give the oscillator gain. The bench prints it beside the
 fit's gain. The ISF's figure came out 7 % high at tt and 6 % high at ss
-(see the results below).
+(see the results below), so the ring's terms are probably pessimistic by about
+as much. The third stage, whose heavier load the first stage's ISF does not
+resolve, would explain it, but no run with kicks on the third stage was made.
 
 Noise parameters of the models
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
