@@ -26,7 +26,7 @@ buffer, output buffer and gate with 20 fF behind it, at the jitter point's
 band and ``vctrl``. The first stage is swapped for a copy of ``ring_stage``
 whose tail node is a port, so a kick can reach it. ``vctrl`` and the footer
 bias ``vbn_ring`` are held at their operating points, the latter taken from
-the bias deck below. Three transients run, two at a time, with trap
+the bias deck below. Three transients run, up to two at a time, with trap
 integration and a 1 ps step:
 
 - 20 kicks on ``s1_n``, a stage output,
@@ -41,8 +41,9 @@ every 2 + 1/20 periods, so the 20 kicks step once through the cycle. A kick of
 The edges are the crossings of ``vco_p - vco_n`` in both directions. The
 delay of each kicked edge behind the same edge of the reference run is fitted
 by least squares as a constant plus one step at each kick. Edges less than
-1.2 periods after a kick are left out while the amplitude recovers (the
-delay settles to within 3 fs of 500 fs one period after a kick). The fit
+1.2 periods after a kick are left out while the amplitude recovers. In a
+run with one kick of 1 fC at tt, the period after the kick's own period was
+12 fs long of the rest, against a shift of 517 fs, and the next one 3 fs. The fit
 fails if any kept edge strays more than 1 % of a period from it, if the two
 runs do not have the same edges, or if a kick has no settled edge after it.
 A step of Δt at charge q is an ISF of h = -2π Δt / (T q) in rad/C, and the
@@ -111,8 +112,8 @@ NTNOI      1.0                  channel thermal noise factor
 
 The cards set ``rdsmod = 0`` and ``igcmod = 1``, so the source and drain
 resistances add thermal noise and the gate current adds shot noise. The cards'
-``version = 107`` is not a parameter of the OSDI model and is ignored. The
-flicker defaults are those of a generic bulk process. They put the corner of
+``version = 107`` is not a parameter of the OSDI model and is ignored. No
+flicker data of the kit stands behind these defaults. They put the corner of
 a ring footer near 1 MHz and that of the ring as a whole near 0.28 MHz (tt),
 so the flicker part of the estimate is only as good as those defaults.
 
