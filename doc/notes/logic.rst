@@ -307,22 +307,22 @@ without a verdict after its cycle budget fails, and so does one that cannot
 be compiled or run.
 
 The figures below are from ``signoff sim signoff/niara.toml logic -j 1 --out
-build/work/cocotb-logic4`` on commit cc29b5e (Icarus 13, cocotb 2.1.0), run
-while other benches shared the machine. The whole logic bench took 378 s on
-one core, of which the model cases took 156 s. Times are wall-clock seconds
+build/work/cocotb-logic5`` on commit a98c84a (Icarus 13, cocotb 2.1.0), run
+while other benches shared the machine. The whole logic bench took 320 s on
+one core, of which the model cases took 147 s. Times are wall-clock seconds
 for each case, compile excluded.
 
 =========================  ===========================================  ======  ========================  ====
 Case                       Check                                        Result  Figure                    Time
 =========================  ===========================================  ======  ========================  ====
-hold_20_1_64               20 + 1/64, dither on: lock held and acq_en   PASS    lock 9.81 µs              17 s
+hold_20_1_64               20 + 1/64, dither on: lock held and acq_en   PASS    lock 10.17 µs             11 s
                            low for 10^4 cycles
-hold_16_1_256              16 + 1/256, dither on, as above              PASS    lock 9.81 µs              14 s
-hold_23_255_256            23 + 255/256, dither on, as above            PASS    lock 9.82 µs              18 s
-hold_20_1_4_no_dither      20 + 1/4, dither off, as above               PASS    lock 9.81 µs              20 s
-hold_20_3_4_no_dither      20 + 3/4, dither off, as above               PASS    lock 9.81 µs              21 s
-hold_24_integer            24, integer: as above                        FAIL    lock lost 15 cycles in    20 s
-step_0p5_percent_early     0.5 % reference step 5 cycles into a clip    PASS    lock lost after 60        6 s
+hold_16_1_256              16 + 1/256, dither on, as above              PASS    lock 10.16 µs             17 s
+hold_23_255_256            23 + 255/256, dither on, as above            PASS    lock 10.17 µs             17 s
+hold_20_1_4_no_dither      20 + 1/4, dither off, as above               PASS    lock 10.17 µs             16 s
+hold_20_3_4_no_dither      20 + 3/4, dither off, as above               PASS    lock 10.16 µs             25 s
+hold_24_integer            24, integer: as above                        FAIL    lock lost 15 cycles in    17 s
+step_0p5_percent_early     0.5 % reference step 5 cycles into a clip    PASS    lock lost after 60        5 s
                            window: lock lost within 64 cycles                   cycles
 step_0p5_percent_late      the same step 45 cycles into a window        FAIL    lock lost after 84        6 s
                                                                                 cycles
@@ -332,12 +332,12 @@ reference_gap_in_lock      12 missing edges in track: lor within 4      PASS    
                            periods, pumps parked, lock back within              back 0.79 µs after the
                            2000 cycles                                          reference
 search_gaps_24             cold start at NI = 24 with 12 missing edges  PASS    5 gaps, 5 lor events,     6 s
-                           halfway through each search and calibration          lock 12.87 µs
+                           halfway through each search and calibration          lock 13.57 µs
                            count: lor on each gap, lock within 20 µs
-retune_16_to_24            NI 16 to 24 written in track: clk_en low     PASS    lock back 9.44 µs after   9 s
+retune_16_to_24            NI 16 to 24 written in track: clk_en low     PASS    lock back 9.82 µs after   8 s
                            in preset and search and before the band             the write
                            moves, lock back within 20 µs
-cold_start_20_1_64         cold start, lock within 20 µs                PASS    lock 9.81 µs              6 s
+cold_start_20_1_64         cold start, lock within 20 µs                PASS    lock 10.17 µs             6 s
 =========================  ===========================================  ======  ========================  ====
 
 A step's loss of lock is counted from the last reference edge of the old
