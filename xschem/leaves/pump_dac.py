@@ -1,10 +1,10 @@
 # Pump current DAC leaf
 
-title = "Pump DAC: 6 + code units into a 22-fin diode"
+title = "Pump DAC: 6 + code units into a 25-fin diode"
 
 notes = [
     "vbn_cp replaces vbn at every pump, so the tracking and acquisition pumps scale together.",
-    "At code 5 the tracking pump carries 14 uA at tt.",
+    "At code 5 the tracking pump carries 12.4 uA at tt.",
 ]
 
 ports = [
@@ -42,7 +42,7 @@ parts = [
     ("N19", "nfet_lvt", "code2b", "code2", "vss", 2, "21n", "local complement"),
     ("N20", "pfet_lvt", "code3b", "code3", "vdd", 2, "21n", "local complement"),
     ("N21", "nfet_lvt", "code3b", "code3", "vss", 2, "21n", "local complement"),
-    ("N22", "nfet_slvt", "vbn_cp", "vbn_cp", "vss", 22, "42n", "22 fins: 14 uA in the tracking pump at code 5 for R = 2.7k, with the units 9 % above a bias unit at this drain voltage"),
+    ("N22", "nfet_slvt", "vbn_cp", "vbn_cp", "vss", 25, "42n", "25 fins: 12.4 uA in the tracking pump at code 5 for R = 2.7k, with the units 9 % above a bias unit at this drain voltage"),
     ("C1", "capa", "vbn_cp", "vss", "0.5p*cscale", "holds vbn_cp through the pumps' steering kicks"),
 ]
 
