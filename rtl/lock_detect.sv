@@ -19,6 +19,7 @@ module lock_detect (
     localparam int LOSS_WINDOW = 16;
     localparam int LOSS_MISSES = 4;
     localparam int FRAC_WINDOW = 64;
+    localparam int SETTLE      = 128;
 
     logic                   near_meta, near_sync;
     logic                   clip_meta, clip_sync;
@@ -28,6 +29,8 @@ module lock_detect (
     logic [LOSS_WINDOW-1:0] misses;
     logic [LOSS_WINDOW-1:0] misses_next;
     logic [4:0]             miss_count;
+    logic [7:0]             settle_cycle;
+    logic                   settling, missed;
     logic [5:0]             window_cycle;
     logic [6:0]             clips;
     logic [6:0]             clip_total;
@@ -93,8 +96,26 @@ module lock_detect (
 
     assign run_done = valid_sync && near_sync && run == LOCK_RUN - 1;
 
+    // time the pump switch transient after lock
+    // Lock turns the acquisition pump off, and the tracking loop then settles
+    // with a phase error that peaks at over twice the error at lock, past
+    // W_lock, for tens of cycles. For the first SETTLE cycles in lock only a
+    // clip counts as a miss, so the switch cannot drop lock. A loss that
+    // clips is still caught at once, and one that does not is caught when
+    // near is judged again.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            settle_cycle <= '0;
+        else if (restart || !lock)
+            settle_cycle <= '0;
+        else if (valid_sync && settling)
+            settle_cycle <= settle_cycle + 8'd1;
+
+    assign settling = settle_cycle != SETTLE;
+
     // count misses in the sliding window
-    assign misses_next = {misses[LOSS_WINDOW-2:0], ~near_sync};
+    assign missed      = lock && settling ? clip_sync : ~near_sync;
+    assign misses_next = {misses[LOSS_WINDOW-2:0], missed};
 
     always_comb begin
         miss_count = '0;
@@ -146,6 +167,9 @@ module lock_detect (
             last_window_good <= window_good;
 
     // set and clear lock
+    // Fractional loss is taken on the cycle in which the window's running
+    // count reaches the threshold. Waiting for the window end would let a
+    // step late in one window run on to the end of the next.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             lock <= 1'b0;
@@ -154,7 +178,7 @@ module lock_detect (
         else if (fractional) begin
             if (window_end && !lock && window_good && last_window_good)
                 lock <= 1'b1;
-            else if (window_end && lock && clip_total >= loss_clips)
+            else if (valid_sync && lock && clip_total >= loss_clips)
                 lock <= 1'b0;
         end else begin
             if (!lock && run_done)

@@ -8,6 +8,9 @@ module lock_detect_tb;
     localparam int PERIOD = 4000;
     localparam int PFD_DELAY = 60;
     localparam int LATENCY = 2;
+    localparam int SETTLE = 128;
+    localparam int LOSS_MISSES = 4;
+    localparam int FRAC_WINDOW = 64;
 
     // behavioural loop
     localparam int LOOP_CYCLES = 10000;
@@ -15,6 +18,15 @@ module lock_detect_tb;
     localparam int PFD_REPORT = 700;
     localparam real NEAR_WINDOW = 0.15;
     localparam real LOOP_GAIN = 1.0 / 64.0;
+
+    // integer loop through the pump switch, in ps
+    // The gains are per reference cycle and give the tracking loop about
+    // 2.5 MHz of bandwidth. The acquisition pump multiplies both by five.
+    localparam real W_LOCK = 30.0;
+    localparam real CLIP_ERROR = 250.0;
+    localparam real TRACK_PROPORTIONAL = 0.04;
+    localparam real TRACK_INTEGRAL = 0.0011;
+    localparam real ACQUIRE_GAIN = 5.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -50,6 +62,13 @@ module lock_detect_tb;
     // window statistics
     int         raw_in_window, counted_in_window, raw_worst, counted_worst, excused_total;
     int         clip_total_seen;
+
+    // switched loop statistics
+    int         misses_in_lock;
+    real        peak_in_lock;
+    int         open_edge;
+    int         start_edge;
+    real        open_error;
 
     int edges = 0;
     int rise_edge = -1;
@@ -130,6 +149,53 @@ module lock_detect_tb;
         $display("  delay %0d ps: lock rose %0d edges after the first near", delay,
                  rise_edge - first);
         check(rise_edge == first + 15 + LATENCY, name);
+    endtask
+
+    // run an integer loop whose gain falls fivefold at lock
+    // The acquisition loop is overdamped, so the error decays slowly and
+    // lock comes before it has settled. The integral path then holds a
+    // frequency offset that the weaker tracking loop takes tens of cycles
+    // to remove, and the error overshoots W_lock. The loop opens after
+    // open_after cycles in lock, where the phase drifts by drift a cycle.
+    task automatic switched_loop(input real start, input int cycles, input int open_after,
+                                 input real drift);
+        real error, integral, gain, correction;
+        int  locked_cycles;
+        reset_detector(4'd0, 1'b0, 1'b0);
+        error          = start;
+        integral       = -(ACQUIRE_GAIN * TRACK_PROPORTIONAL - TRACK_INTEGRAL / TRACK_PROPORTIONAL) * start;
+        locked_cycles  = 0;
+        misses_in_lock = 0;
+        peak_in_lock   = 0.0;
+        open_edge      = -1;
+        start_edge     = edges;
+        for (int n = 0; n < cycles; n++) begin
+            present(error <= W_LOCK && error >= -W_LOCK, error > CLIP_ERROR || error < -CLIP_ERROR,
+                    PFD_DELAY);
+
+            // step the loop with the pump state of this cycle
+            if (rise_edge >= 0)
+                locked_cycles++;
+            if (rise_edge >= 0 && fall_edge < 0) begin
+                misses_in_lock += error > W_LOCK || error < -W_LOCK;
+                if (error > peak_in_lock)
+                    peak_in_lock = error;
+                if (-error > peak_in_lock)
+                    peak_in_lock = -error;
+            end
+            if (open_after >= 0 && locked_cycles > open_after) begin
+                if (open_edge < 0) begin
+                    open_edge  = edges;
+                    open_error = error;
+                end
+                error += drift;
+            end else begin
+                gain       = lock === 1'b1 ? 1.0 : ACQUIRE_GAIN;
+                correction = gain * TRACK_PROPORTIONAL * error + integral;
+                integral  += gain * TRACK_INTEGRAL * error;
+                error     -= correction;
+            end
+        end
     endtask
 
     // fold a phase error into one divider period around zero
@@ -321,8 +387,8 @@ module lock_detect_tb;
         repeat (4 * 64) @(posedge clk);
         loss_cycles = fall_edge < 0 ? -1 : fall_edge - first;
         $display("  %s: lock lost after %0d cycles", name, loss_cycles);
-        check(fall_edge >= 0 && loss_cycles <= 2 * 64 + 4,
-              $sformatf("%s: loss within two windows", name));
+        check(fall_edge >= 0 && loss_cycles <= FRAC_WINDOW,
+              $sformatf("%s: loss within %0d cycles", name, FRAC_WINDOW));
         stop_loop();
     endtask
 
@@ -394,6 +460,19 @@ module lock_detect_tb;
         // lose lock in the sliding window
         $display("loss of lock");
         lock_after(4'd0, "locked before the loss cases");
+        for (int n = 0; n < 60; n++)
+            present(n < 10, 1'b0, PFD_DELAY);
+        check(lock === 1'b1 && fall_edge == -1, "50 misses without a clip in the settling keep lock");
+        misses_kept = edges;
+        for (int n = 0; n < 16; n++)
+            present(1'b0, n % 4 == 0, PFD_DELAY);
+        repeat (4) present(1'b1, 1'b0, PFD_DELAY);
+        $display("  lock fell %0d edges after the clips started", fall_edge - misses_kept);
+        check(lock === 1'b0 && fall_edge == misses_kept + 13 + LATENCY,
+              "4 clips in 16 in the settling drop lock on the 4th clip");
+
+        lock_after(4'd0, "locked again");
+        repeat (SETTLE) present(1'b1, 1'b0, PFD_DELAY);
         for (int n = 0; n < 40; n++)
             present(n % 6 != 0, 1'b0, PFD_DELAY);
         check(lock === 1'b1 && fall_edge == -1, "3 misses in every 16 keep lock");
@@ -455,6 +534,23 @@ module lock_detect_tb;
         lock_clips = 7'd4;
         loss_clips = 7'd12;
 
+        // clip on every cycle from late in a window
+        // The first 6 clips fall in one window and the rest in the next, so
+        // neither window's total would be judged before the second ends.
+        $display("fractional loss late in a window");
+        reset_detector(4'd0, 1'b1, 1'b0);
+        for (int n = 0; n < 3 * 64; n++)
+            present(1'b0, n % 64 == 10, PFD_DELAY);
+        while (dut.window_cycle != 6'(FRAC_WINDOW - 8))
+            present(1'b0, 1'b0, PFD_DELAY);
+        check(lock === 1'b1, "locked before the late clips");
+        misses_kept = edges;
+        fall_edge   = -1;
+        repeat (FRAC_WINDOW) present(1'b0, 1'b1, PFD_DELAY);
+        $display("  lock fell %0d edges after the first clip", fall_edge - misses_kept);
+        check(lock === 1'b0 && fall_edge == misses_kept + 6 + 12 + LATENCY,
+              "lock falls on the 12th clip of the window that follows");
+
         // excuse clips flagged by the modulator
         $display("excused clips");
         reset_detector(4'd0, 1'b1, 1'b0);
@@ -483,6 +579,7 @@ module lock_detect_tb;
         $display("  preload 10: lock rose %0d edges after the restart edge", rise_edge - restart_edge);
         check(rise_edge == restart_edge + 2 + (15 - 10),
               "restart loads the preload and drops the two samples in flight");
+        repeat (SETTLE) present(1'b1, 1'b0, PFD_DELAY);
         for (int n = 0; n < 16; n++)
             present(n % 5 != 0, 1'b0, PFD_DELAY);
         repeat (4) present(1'b1, 1'b0, PFD_DELAY);
@@ -506,6 +603,35 @@ module lock_detect_tb;
                  rise_edge - restart_edge);
         check(rise_edge == restart_edge + 2, "misses in flight at the restart do not clear the preload");
         preload = 4'd0;
+
+        // switch the pump at lock
+        $display("integer loop through the pump switch");
+        switched_loop(60.0, 600, -1, 0.0);
+        $display("  lock %0d edges after the start, %0d misses in lock, peak %.1f ps",
+                 rise_edge - start_edge, misses_in_lock, peak_in_lock);
+        check(misses_in_lock > 2 * LOSS_MISSES && peak_in_lock > W_LOCK,
+              "the switch takes the error past W_lock");
+        check(rise_edge >= 0 && fall_edge < 0 && lock === 1'b1, "lock holds through the switch");
+
+        switched_loop(60.0, 300, 20, 20.0);
+        $display("  opened 20 cycles into lock at %.1f ps with 20 ps a cycle: lock fell %0d edges later",
+                 open_error, fall_edge - open_edge);
+        check(fall_edge >= 0
+              && fall_edge - open_edge <= $ceil((CLIP_ERROR - open_error) / 20.0) + LOSS_MISSES + LATENCY,
+              "an open loop in the settling drops lock once it clips 4 times");
+
+        switched_loop(60.0, 300, 20, 1.0);
+        $display("  opened 20 cycles into lock with 1 ps a cycle: lock fell %0d edges after lock",
+                 fall_edge - rise_edge);
+        check(fall_edge >= 0 && fall_edge - rise_edge <= SETTLE + LOSS_MISSES + LATENCY,
+              "a slow drift in the settling drops lock when near is judged again");
+
+        switched_loop(60.0, 400, SETTLE + 20, 1.0);
+        $display("  opened after the settling at %.1f ps with 1 ps a cycle: lock fell %0d edges later",
+                 open_error, fall_edge - open_edge);
+        check(fall_edge >= 0
+              && fall_edge - open_edge <= $ceil(W_LOCK - open_error) + LOSS_MISSES + LATENCY,
+              "a slow drift after the settling drops lock on near");
 
         // settled fractional loops
         // The divider error is the modulator's own plus a static offset, and
