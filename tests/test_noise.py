@@ -323,3 +323,25 @@ def test_instance_connects_ports_by_name_and_refuses_a_new_port():
     del nets["en"]
     with pytest.raises(noise.NoiseError):
         noise.instance(cell, "pump", "xp", nets)
+
+
+def test_tables_round_trip_through_the_plot_reader(tmp_path):
+    print("noise tables written and read back")
+    import importlib.util
+    from pathlib import Path
+
+    spec = importlib.util.spec_from_file_location("plot_noise", Path(__file__).parents[1] / "tools" / "plot_noise.py")
+    plot = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plot)
+    frequency = np.logspace(4, 8, 5)
+    sources = {"ring": np.full(5, 1e-10), "pump": np.full(5, 1e-12)}
+    jitters = {"ring": 4.5, "pump": 0.45, "total": 4.52}
+    spectrum, summary = noise.write_tables(tmp_path, frequency, sources, jitters, "tt")
+    points, levels = plot.read_spectrum(spectrum)
+    assert points == pytest.approx(frequency, rel=1e-6)
+    assert levels["ring"] == pytest.approx(np.full(5, -100.0), abs=1e-3)
+    assert levels["total"] == pytest.approx(np.full(5, 10 * np.log10(1.01e-10)), abs=1e-3)
+    assert plot.read_jitter(summary) == pytest.approx(jitters)
+    spectrum.write_text("frequency_hz,ring,total\n1e4,-100\n")
+    with pytest.raises(SystemExit):
+        plot.read_spectrum(spectrum)
