@@ -121,6 +121,108 @@ A reference gap during a step makes the sequencer pass through hold. The step
 is dropped and counted again from its settle time once the reference is back,
 and the steps already taken are kept.
 
+Lock detector
+-------------
+
+``lock_detect`` judges lock on the PFD's ``near`` and ``clip`` flags, which it
+samples on the falling reference edge through two flops, so every count below
+reaches ``lock`` two cycles after the flag. ``restart`` (each entry to
+acquire) clears lock and every count and loads ``lock_preload`` into the near
+count.
+
+=================  ==========================================  ==============================================
+Mode               Lock rises                                  Lock falls
+=================  ==========================================  ==============================================
+integer            16 consecutive ``near`` cycles, counted     4 cycles without ``near`` in a sliding 16,
+                   from ``lock_preload``                       or 4 clips in 16 during the first 128 cycles
+                                                               in lock
+fractional         at the end of the second 64-cycle window    on the cycle in which the window's count
+                   in a row with at most ``frac_lock_clips``   reaches ``frac_loss_clips``
+=================  ==========================================  ==============================================
+
+Fractional windows are disjoint and a clip whose cycle the modulator flags
+as large is not counted. The fractional loss rule gives a settled loop
+exactly the verdicts of a judgement at the window end, because a count that
+reaches the threshold early also reaches it at the end. It only takes the
+loss sooner.
+
+The 128 cycles of clip-based loss in integer mode cover the tracking loop's
+settling after lock turns the acquisition pump off. At lock the error is
+still decaying on the overdamped acquisition loop and the filter's integral
+path holds a frequency offset that the proportional path cancels. When the
+pump current drops fivefold the offset shows, and the error rises to over
+twice its value at lock before the integral path removes it. In the model
+runs below the error was back inside W_lock 64 cycles after lock, and about
+90 cycles after it with a 0.05 % step on top, so 128 cycles leave room for
+the slowest tracking bandwidth (1.9 MHz). A loss that clips, such as an open
+loop or a 0.5 % frequency step, is still caught at once. A drift too slow to
+clip within the 128 cycles is caught by the ``near`` rule once they end (132
+cycles after lock for the testbench's slow drift). What declares lock is
+unchanged, so the loop bench's preloaded lock run keeps its lock edge and
+pump switch.
+
+``lock_detect_tb`` (Icarus 13, ``vvp -n build/rtl/lock_detect_tb.vvp`` after
+the compile shown under Verification, on commit bea0b89) passes 70 of 70
+checks. Its switched loop is an integer loop with per-cycle gains for about
+2.5 MHz of tracking bandwidth, five times higher until lock, started at
+60 ps.
+
+=============================================  ==============================================
+Case                                           Result
+=============================================  ==============================================
+switch at lock, loop closed                    lock held over 600 cycles, 50 misses in lock,
+                                               peak 44.1 ps
+loop opened 20 cycles into lock, 20 ps a       lock falls 16 cycles after opening
+cycle
+loop opened 20 cycles into lock, 1 ps a cycle  lock falls 132 cycles after lock
+loop opened after the 128 cycles, 1 ps a       lock falls 40 cycles after opening (from
+cycle                                          -4.4 ps)
+fractional clips on every cycle from window    lock falls on the 12th clip of the next
+cycle 58                                       window, 20 cycles after the first clip
+behavioural 0.2 % and 0.5 % steps at window    lock falls 27 to 54 cycles after the step
+cycles 0 to 60                                 (44 to 88 before the fix)
+=============================================  ==============================================
+
+Design failures
+~~~~~~~~~~~~~~~
+
+**Integer lock lost through the pump switch.** In the logic bench's
+``hold_24_integer`` the lock flag rose with the phase error at 17.6 ps and
+falling about 3 % a cycle with both pumps on. When ``acq_en`` fell, the error
+grew to 38 ps, beyond W_lock (30 ps), four misses dropped lock 15 cycles
+later, the acquisition pump returned and the loop relocked, so ``acq_en``
+toggled. Integer holds at NI = 16 and 20 failed the same way. The cause is the
+loss rule, which judged the switch transient as a loss. The fix is the
+clip-based loss for the first 128 cycles in lock. With it, a traced run of the
+same case (the bench's case with ``"trace": true`` and a 600-cycle hold,
+through ``niara.coldstart.run_cases`` on the typed tt set, on commit bea0b89)
+peaks at 46.4 ps 32 cycles after lock and is beyond W_lock from cycle 10 to
+63, then back inside. The cost is that a small frequency step that the loop
+follows inside the 128 cycles no longer drops lock. A 0.05 % reference step
+about 10 cycles into lock, run the same way (``frequency_step`` with
+``settle_cycles`` 8), peaks at 76 ps, is back inside W_lock about 90 cycles
+after lock and holds lock, while the same step after 512 cycles in lock drops
+it 30 cycles after the step. A 0.5 % step drops lock 20 cycles after the step
+when it comes about 10 cycles into lock and 8 cycles after it when it comes
+after 512. Integer holds of 10^4 cycles at NI = 16 and 20, run
+the same way, keep lock (lock at 9.67 and 9.76 µs).
+
+**Fractional loss of lock waited for the window end.** A 0.5 % reference step
+moves the phase by 20 ps a cycle, so the loop soon clips on most cycles, but
+loss was judged only at the end of each 64-cycle window. A step 45 cycles into
+a window left too few clips in that window, and lock fell at the end of the
+next one, 84 cycles after the step, against the 64 cycles of the design
+review (DR-1). The fix takes the loss on the cycle in which the running count
+reaches ``frac_loss_clips``.
+
+The logic bench (``signoff sim signoff/niara.toml logic -j 1 --out
+build/work/lock-logic-1`` on commit bea0b89) reports no failure in any
+Icarus bench or in the 13 model cases. Lock
+falls 36 cycles after the step in ``step_0p5_percent_early`` (window cycle 5,
+60 before the fix) and 39 in ``step_0p5_percent_late`` (window cycle 45, 84
+before), and ``hold_24_integer`` holds lock and ``acq_en`` low for 10^4 cycles
+after lock at 9.83 µs.
+
 Crossings
 ---------
 
@@ -404,22 +506,8 @@ the top of the window, needs the band 0 step of the search.
 Findings
 ~~~~~~~~
 
-**Integer lock lost after the pump switch.** At NI = 24 the lock flag rises
-while the phase error is still decaying. A traced run of the same case, made
-outside the bench, shows 17.6 ps at lock, falling by about 6 % a cycle with
-both pumps on. When acq_en falls, the filter loses the
-acquisition pump's share of the I·R step, the error grows to 38 ps, beyond
-W_lock, and four misses drop lock 15 cycles later. The loop then relocks
-and holds. Holds of the same kind at NI = 16 and 20, run outside the bench,
-lose lock in the same way. The case ``hold_24_integer`` keeps this as a
-listed miss.
-
-**Fractional loss of lock waits for the window end.** A 0.5 % reference step
-moves the phase by 20 ps a cycle, so the loop soon clips on most cycles, but
-loss is judged only at the end of each 64-cycle window. A step 45 cycles into a
-window leaves too few clips in that window, and lock falls at the end of the
-next one, 84 cycles after the step. The case ``step_0p5_percent_late`` keeps
-this as a listed miss.
+The two lock-detector faults that these cases found are described under Lock
+detector, with their fixes.
 
 **End-band cases 10 % beyond the band lock in the model.** Run with the
 ss and ff cold-start cases on the typed tt set (``--cases ss --out
