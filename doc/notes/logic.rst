@@ -164,7 +164,7 @@ pump switch.
 ``lock_detect_tb`` (Icarus 13, ``vvp -n build/rtl/lock_detect_tb.vvp`` after
 the compile shown under Verification, on commit bea0b89) passes 70 of 70
 checks. Its switched loop is an integer loop with per-cycle gains for about
-2.5 MHz of tracking bandwidth, five times higher until lock, started at
+1.8 MHz of tracking bandwidth, five times higher until lock, started at
 60 ps.
 
 =============================================  ==============================================

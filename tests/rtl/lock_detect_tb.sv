@@ -21,7 +21,7 @@ module lock_detect_tb;
 
     // integer loop through the pump switch, in ps
     // The gains are per reference cycle and give the tracking loop about
-    // 2.5 MHz of bandwidth. The acquisition pump multiplies both by five.
+    // 1.8 MHz of bandwidth. The acquisition pump multiplies both by five.
     localparam real W_LOCK = 30.0;
     localparam real CLIP_ERROR = 250.0;
     localparam real TRACK_PROPORTIONAL = 0.04;
