@@ -162,7 +162,7 @@ unchanged, so the loop bench's preloaded lock run keeps its lock edge and
 pump switch.
 
 ``lock_detect_tb`` (Icarus 13, ``vvp -n build/rtl/lock_detect_tb.vvp`` after
-the compile shown under Verification, on commit bea0b89) passes 70 of 70
+the compile shown under Verification, on commit bea0b89) passes 69 of 69
 checks. Its switched loop is an integer loop with per-cycle gains for about
 1.8 MHz of tracking bandwidth, five times higher until lock, started at
 60 ps.
