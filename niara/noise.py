@@ -123,7 +123,7 @@ def kick_times(period, count=KICKS, start=KICK_START, spacing=KICK_SPACING):
     return start + np.arange(count) * (spacing + 1 / count) * period
 
 
-def isf_deck(header, netlist, band, vctrl, vbn, node, period, data, count=KICKS):
+def isf_deck(header, netlist, band, vctrl, vbn, node, period, data, count=KICKS, source=None):
     """The loaded ring at its lock point, with charge kicks on one node of stage 1 (s1_n or tail1), or
     none for the reference run (node None).
 
@@ -143,6 +143,7 @@ def isf_deck(header, netlist, band, vctrl, vbn, node, period, data, count=KICKS)
                   (start + 2 * KICK_RISE + KICK_WIDTH, 0.0)]
     points = " ".join(f"{time:.6e} {value:.6e}" for time, value in knots)
     kick = f"ikick 0 {node} pwl(0 0 {points})" if node else "* the reference run is not kicked"
+    kick = source or kick
     loads = [f"vbias vbn_ring 0 {vbn:.6f}",
              instance(text, "mmd_inbuf", "xin", {"in": "vco_p", "ck": "ck0", "vdd": "vdd", "vss": "0"}),
              instance(text, "outbuf", "xob", {"in_p": "vco_p", "in_n": "vco_n", "clk": "clk", "out": "clk_out_int",
@@ -293,6 +294,42 @@ def isf_analysis(results, period):
     print(f"isf: unkicked period {measured * 1e12:.3f} ps", flush=True)
     trajectory = stage_trajectory(results["still"], measured, last[-2])
     return found, measured, trajectory
+
+
+# check of the ISF by an injected noise current
+
+def period_jitter(isf, period, density):
+    """rms period jitter (s) of a white current of one-sided density (A^2/Hz) through an ISF (rad/C)."""
+    return period / (2 * np.pi) * float(np.sqrt(np.mean(np.asarray(isf) ** 2) * density / 2 * period))
+
+
+def injection_check(folder, header, netlist, band, vctrl, vbn, density, seed, step=1e-12):
+    """Period jitter of the ring with a seeded white current into s1_n, against the ISF's prediction.
+
+    folder must hold the kicked and unkicked runs of a jitter estimate at the same point. Returns the
+    measured and predicted rms period jitter (s) and the count of periods measured.
+    """
+    folder = Path(folder)
+    period = 1 / F_OUT
+    stop = kick_times(period)[-1] + (KICK_SPACING + 0.5) * period
+    times = np.arange(0.0, stop, step)
+    current = np.random.default_rng(seed).normal(0.0, np.sqrt(density / (2 * step)), times.size)
+    current[times < KICK_START] = 0.0
+    points = " ".join(f"{time:.4e} {value:.4e}" for time, value in zip(times, current))
+    name = f"injected_{seed}"
+    spice.run(isf_deck(header, netlist, band, vctrl, vbn, "s1_n", period, f"{name}.txt",
+                       source=f"inoise 0 s1_n pwl({points})"), folder, name)
+    results = {key: spice.read_wrdata(folder / f"isf_{key}.txt", ISF_COLUMNS) for key in ("still", "out")}
+    found, measured_period, _ = isf_analysis(results, period)
+    still = edge_train(results["still"])[0]
+    moved = edge_train(spice.read_wrdata(folder / f"{name}.txt", ISF_COLUMNS))[0]
+    count = min(still.size, moved.size)
+    if abs(still.size - moved.size) > 1 or count < 20:
+        raise NoiseError("the injected and unkicked runs do not have the same edges")
+    delay = (moved[:count] - still[:count])[still[:count] > KICK_START + period]
+    measured = float(np.std(np.diff(delay)))
+    predicted = period_jitter(periodic_resample(*found["out"], PHASES), measured_period, density)
+    return measured, predicted, delay.size - 1
 
 
 # device noise at the cycle's bias points

@@ -345,3 +345,12 @@ def test_tables_round_trip_through_the_plot_reader(tmp_path):
     spectrum.write_text("frequency_hz,ring,total\n1e4,-100\n")
     with pytest.raises(SystemExit):
         plot.read_spectrum(spectrum)
+
+
+def test_period_jitter_of_a_known_isf():
+    print("period jitter of white current through a flat ISF")
+    period, density = 200e-12, 1e-21
+    isf = np.full(16, 1e13)
+    expected = period / (2 * np.pi) * np.sqrt(1e26 * density / 2 * period)
+    assert noise.period_jitter(isf, period, density) == pytest.approx(expected)
+    assert noise.period_jitter(2 * isf, period, density) == pytest.approx(2 * expected)

@@ -81,6 +81,19 @@ current of density S through an ISF h makes the phase a random walk of
 variance h_rms² S τ / 2 over a time τ. A pytest checks that figure against a
 Monte Carlo walk.
 
+The ISF and this formula were checked together on the tt run below.
+``noise.injection_check`` adds a seeded white current of 2e-21 A²/Hz (a
+piecewise-linear source with a new value every picosecond) into ``s1_n`` of
+the same ring, and takes the period jitter of its rising edges against the
+unkicked run. Over four seeds (11 to 14, 40 periods each) the rms period
+jitter was 188, 219, 163 and 204 fs, which pools to 195 fs against the 189 fs
+that the measured ISF predicts. With 160 periods, the pooled variance is
+good to about 11 %. Each seed was run with ``python3 -c "from niara import
+noise; print(noise.injection_check('build/work/noise-model-tt/spec/model/tt/noise',
+'build/work/noise-model-tt/spec/model/tt/header.spice',
+'build/work/noise-model-tt/spec/model/tt/cells.spice', 6, 0.3317, 0.4827,
+2e-21, SEED))"``.
+
 As a check of the ISF's scale, the same weights and the ``vctrl`` footer's
 transconductance give the oscillator gain. The bench prints it beside the
 fit's gain. The ISF's figure came out 7 % high at tt and 6 % high at ss
