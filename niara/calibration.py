@@ -1,4 +1,4 @@
-"""Loop-gain calibration: the logic's code choice and the design arithmetic behind it"""
+"""Loop-gain calibration"""
 
 import argparse
 import csv

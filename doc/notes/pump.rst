@@ -3,7 +3,7 @@ Charge pumps, loop filter and bias
 
 The loop below the VCO is built from five leaves. ``chargepump`` is the tracking pump
 and ``chargepump_acq`` the acquisition pump, four times as strong. ``pump_dac`` sets the
-current of both from a 4-bit pump code, 14 uA and 56 uA at the reference code 5 at tt.
+current of both from a 4-bit pump code, 12.4 uA and 49.6 uA at the reference code 5 at tt.
 ``loop_filter`` holds R, C1, C2 and the preset switch. ``bias`` is a constant-gm reference
 that gives the mirror gate voltages ``vbn`` and ``vbp`` and the buffered preset level
 ``vpreset``, with a second, higher level for the loop-gain calibration. Every device is an
@@ -44,7 +44,7 @@ sources run into the dump node and no switch to ``out`` is closed.
      - Logic level, low parks the pump
    * - vbn
      - in
-     - Bias gate voltage (see Bias)
+     - ``vbn_cp`` from ``pump_dac`` in the IP, so every current of the pump follows the code
    * - vbp
      - in
      - Not used inside the pump
@@ -55,8 +55,8 @@ sources run into the dump node and no switch to ``out`` is closed.
      - supply
      -
 
-The tracking pump draws 78 uA from ``vdd`` at tt (sources, replica, amplifier and dump
-buffer).
+The tracking pump drew 78 uA from ``vdd`` at tt with 25 uA sources (sources, replica,
+amplifier and dump buffer). All of it scales with the code.
 
 Acquisition pump
 ~~~~~~~~~~~~~~~~
@@ -90,7 +90,8 @@ pump. Six units are always on and the code adds 1, 2, 4 and 8 units, so the pump
 into the diode or to ``vss``, so its source never starves and a code change settles in the
 pumps' own 40 kOhm filters. The units run about 9 % above a bias unit, because their drains
 sit at ``vbn_cp`` (about 0.2 V) and the ``vbp`` reference at 0.24 V below ``vdd``. The
-diode was sized from the pump bench for 14 uA at tt.
+diode was sized from the pump bench for 12.4 uA at tt, which centres the calibrated
+bandwidth (Design figures).
 
 .. list-table:: Ports of ``pump_dac``
    :header-rows: 1
@@ -121,8 +122,8 @@ Loop filter
 ``vss`` and ``C2`` (5 pF) from ``vctrl`` to ``vss``. With the pump code fixing the loop
 gain, the phase margin is set by where the crossover falls against the zero, and the
 ±20 % passives move the zero by a factor of 2.25. R went from 1.5 kOhm to 2.7 kOhm to put
-the zero at 0.59 MHz, and the pump current fell in proportion (25 uA to 14 uA), so the
-crossover stayed near 1.8 MHz. C2 went from 6 pF to 5 pF. The arithmetic is under
+the zero at 0.59 MHz, and the pump current fell in proportion (25 uA to 12.4 uA at tt),
+so the crossover stays between 1.35 and 2 MHz. C2 went from 6 pF to 5 pF. The arithmetic is under
 Loop-gain calibration. Each value is set once in the schematic, with its reason beside it. The loop bench sets ``.ic`` on ``v(x<name>.c1)``,
 so the node name ``c1`` must be kept.
 
