@@ -117,10 +117,22 @@ def ring_stop(lowest):
 
 
 def ring_frequencies(folder, header, netlist, vdd, rings, name, stop):
-    """Frequency of each loaded ring in one deck, rerun once at the longest stop if a ring falls short."""
+    """Frequency of each loaded ring in one deck, rerun once at the longest stop if a ring falls short.
+
+    A deck whose operating point fails is split in two, because four rings with their own bias at ff
+    and -40 C failed where each half converged.
+    """
     names = [f"vco{index}" for index in range(len(rings))]
     for attempt in (stop, LONGEST_STOP):
-        spice.run(ring_deck(header, netlist, rings, attempt, f"{name}.txt"), folder, name)
+        try:
+            spice.run(ring_deck(header, netlist, rings, attempt, f"{name}.txt"), folder, name)
+        except spice.SimulationError as error:
+            if len(rings) == 1:
+                raise
+            print(f"{name}: {error}; splitting the deck", flush=True)
+            half = len(rings) // 2
+            return (ring_frequencies(folder, header, netlist, vdd, rings[:half], f"{name}a", stop)
+                    + ring_frequencies(folder, header, netlist, vdd, rings[half:], f"{name}b", stop))
         waves = spice.read_wrdata(Path(folder) / f"{name}.txt", names)
         edges = [loop_measure.crossings(waves["time"], waves[column], vdd / 2) for column in names]
         edges = [found[found > OSCILLATOR_FROM] for found in edges]
