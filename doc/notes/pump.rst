@@ -544,6 +544,38 @@ about 10 % towards the bottom of the window, as before.
 
 The pump bench runs three codes, so it takes about three times its former time.
 
+The loop bench ran once with the DAC, the new filter and the second preset level, at
+commit 2064dfe: ``NIARA_LOOP_WORKERS=1 signoff sim signoff/niara.toml loop --corner tt -j 1
+--out build/work/gain-loop-tt``. The bench found band 4 and 0.37855 V for 6.0 GHz, ran the
+oscillator at ``vpreset`` (0.3506 V, 5.79989 GHz) and at the high level (0.4268 V,
+6.30377 GHz), counted 247 and 268, and forced code 5 into the logic. Every loop row was
+met.
+
+.. list-table:: Loop bench at tt with code 5
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - flag_cycles / settle_cycles
+     - 24 / 11
+     - 40
+   * - power_mw
+     - 1.64
+     - 40
+   * - min_phase_pct
+     - 46.7
+     - 40
+   * - agreement_pct
+     - 4.02
+     - 20
+   * - count_errors / sign_errors
+     - 0 / 0
+     - 0
+
+The run took 1300 s of wall clock and 2143 s of CPU time while other runs shared the
+machine. The ss and ff loop runs with the DAC were not made.
+
 
 Design notes
 ------------
