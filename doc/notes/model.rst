@@ -174,6 +174,78 @@ The settling run is not the whole loop on transistors: it closes the
 transistor detector, pumps, filter and bias around a behavioural oscillator
 and divider fitted at the corner.
 
+Results
+-------
+
+The model bench was run at each corner with
+``NIARA_LOOP_WORKERS=2 signoff sim signoff/niara.toml model --corner CORNER -j 1 --out build/work/model-model-FOLDER``
+with FOLDER tt4 on commit 805886d, ss2 on commit 02f4087 and ff2 on commit 3b9286e. Every figure is
+from the model, on the schematic fit of that run.
+
+======================  ========  ========  ========  ======================================
+Figure                  tt        ss        ff        Case
+======================  ========  ========  ========  ======================================
+bw_mhz                  2.59      2.69      2.50      highest over the four cases
+lowest bandwidth (MHz)  2.27      2.15      2.41      23 + 255/256
+pm_deg                  60.8      63.6      54.3      lowest over the four cases
+spur_dbc                -59.1     -61.3     -52.6     1/128 (tt), 16/65536 (ss), 1/256 (ff)
+coldstart_us            10.33     12.23     10.79     slowest cold start of the corner's cases
+clip_over_tvco          1.560     1.552     1.561     at 6.0 GHz
+w_lock_ps               29.1      24.0      32.1      narrower side
+======================  ========  ========  ========  ======================================
+
+W_lock from the edge timing reads up to 6 ps under the detector bench's
+stepped figure (30 to 32.5 ps with 2.5 ps steps), most at ss, so the
+model's integer-mode lock is judged slightly late.
+
+The loop bench at tt
+(``NIARA_LOOP_WORKERS=1 signoff sim signoff/niara.toml loop --corner tt -j 1 --out build/work/model-loop-tt``
+on commit 789ba0b, pump code 5) gives ``agreement_pct`` = 1.82. The model's
+phase error follows the settling run's within 0.9 ps over all 36 cycles:
+
+=====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  =====  =====
+Cycle  0     1     2     3     4     5     6     7     8     9     12     16
+=====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  =====  =====
+Run    50.4  47.0  42.8  36.8  30.0  24.0  18.5  12.3  6.7   2.6   -6.6   -8.7
+Model  50.4  47.6  42.9  37.0  30.6  24.1  17.8  12.1  7.0   2.6   -6.0   -8.8
+=====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  =====  =====
+
+Phase errors are in picoseconds, the reference leading.
+
+The full transistor run kept from ``make loop-full`` at tt
+(``build/work/loop-full-tt``, 32 cycles, an earlier design with R = 1.5 kOhm,
+C2 = 6 pF and no pump code) was compared with
+``python3 benches/loop.py --compare-full build/work/loop-full-tt/spec/loop/tt --fit build/work/model-model-tt/spec/model/tt/model_fit.json --table build/work/loop-loop-tt/spec/loop/tt/command.log``.
+The fit is that of the first model bench run at tt on the same leaves, with
+the lock band's table from the loop bench run of that design. The largest
+difference is 4.8 ps, 9.53 % of the step. The model's undershoot reaches
+-7.6 ps against -3.6 ps in the full run. This comparison is a record, not a
+bench figure, and it was not repeated on the present design because the full
+run takes an hour.
+
+Bench time
+~~~~~~~~~~
+
+CPU seconds of the model bench's parts, simulators included, from the runs
+above (two simulations at once, with other work sharing the machine):
+
+=====================  ====  ====  ====
+Part                   tt    ss    ff
+=====================  ====  ====  ====
+pump                   5     5     6
+oscillator rows        99    91    114
+oscillator at cases    82    81    66
+detector and divider   97    109   83
+spur                   18    21    18
+cold start             11    23    30
+jitter                 86    102   91
+whole bench            385   437   413
+=====================  ====  ====  ====
+
+The whole bench is over the 6 CPU-minutes that CI allows it at every
+corner. The loop bench's own additions (the bias, pump and detector decks
+and the model run) took about one CPU-minute of its 36.5 at tt.
+
 Design failures met
 -------------------
 
@@ -182,6 +254,10 @@ Design failures met
   and the band 4 ring ran 0.55 % fast at 0.3785 V against the loop bench's
   lone ring. Each ring now has its own bias, and the same point gives
   6.0002 GHz against 6.0000.
+- An oscillator deck that does not start. At ff and -40 C the operating
+  point of four band 0 rings, each with its own bias, failed ("timestep too
+  small" at the bias's ``pdb``), while one ring and the other three each
+  converged. A deck that fails is now split in two and run again.
 - A fixed window. With Δt held at its 6.0 GHz value, the window at 5.0 GHz
   cut the tracking pulses at 1.49 T_vco, and the spur at 20 + 1/256 came out
   at -34.4 dBc. The chain part of the window now follows the period, as the
