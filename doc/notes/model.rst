@@ -246,6 +246,18 @@ The whole bench is over the 6 CPU-minutes that CI allows it at every
 corner. The loop bench's own additions (the bias, pump and detector decks
 and the model run) took about one CPU-minute of its 36.5 at tt.
 
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/pump_dac_diode.patch`` gives the pump DAC's output diode 12
+fins in place of 25, so every pump carries about twice the current of its
+code, which the calibration does not see because it measures only the
+oscillator. The [[fault]] entry renetlists and expects the bandwidth row to
+fail. On a patched copy of commit 3ce4a35, after ``make netlist``,
+``NIARA_LOOP_WORKERS=2 signoff sim signoff/niara.toml model --corner tt -j 1 --out build/work/model-fault-tt``
+gave a tracking pump of 25.3 uA at code 5 and ``bw_mhz`` = 5.35, so the row
+fails. The fault was not run at ss or ff, nor through ``signoff run``.
+
 Design failures met
 -------------------
 
