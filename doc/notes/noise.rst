@@ -81,8 +81,9 @@ current of density S through an ISF h makes the phase a random walk of
 variance h_rms² S τ / 2 over a time τ. A pytest checks that figure against a
 Monte Carlo walk.
 
-The ISF and this formula were checked together on the tt run below.
-``noise.injection_check`` adds a seeded white current of 2e-21 A²/Hz (a
+The ISF and this formula were checked together at tt, on an earlier model
+bench run into ``build/work/noise-model-tt`` (the same ring, band and
+``vctrl`` as the tt column of the results). ``noise.injection_check`` adds a seeded white current of 2e-21 A²/Hz (a
 piecewise-linear source with a new value every picosecond) into ``s1_n`` of
 the same ring, and takes the period jitter of its rising edges against the
 unkicked run. Over four seeds (11 to 14, 40 periods each) the rms period
@@ -199,9 +200,10 @@ Results
 -------
 
 The jitter by source, in ps rms from 10 kHz to 100 MHz, against the
-architecture's budget. Each column is the model bench at one corner,
+architecture's budget. Each column is one run of the model bench,
 ``NIARA_LOOP_WORKERS=1 signoff sim signoff/niara.toml model --corner CORNER
--j 1``, with the pump code that the calibration chose at the jitter point.
+-j 1``, the last with ``--at cwire=0.3e-15`` added. Every run takes the pump
+code that the calibration chose at the jitter point.
 
 .. list-table::
    :header-rows: 1
@@ -210,75 +212,115 @@ architecture's budget. Each column is the model bench at one corner,
      - Budget
      - tt
      - ss
+     - ff
+     - tt, cwire doubled
    * - ring
      - 1.5
+     - 2.08
+     - 2.71
      - 1.76
-     - 2.44
+     - 2.14
    * - ring footer bias (``vbn_ring``)
      -
-     - 20.55
-     - 7.04
+     - 24.14
+     - 7.86
+     - 30.77
+     - 23.39
    * - pump
      - 1.0 with the resistor
-     - 0.55
-     - 0.39
+     - 0.59
+     - 0.40
+     - 0.68
+     - 0.60
    * - filter resistor
      -
-     - 1.15
-     - 0.89
+     - 1.36
+     - 1.00
+     - 1.67
+     - 1.32
    * - modulator with folding
      - 0.8
-     - 1.03
+     - 0.79
+     - 0.73
+     - 0.87
      - 0.86
    * - reference
      -
      - 0.06
+     - 0.05
      - 0.06
+     - 0.05
    * - total
      - 2.5
-     - 20.69
-     - 7.56
+     - 24.29
+     - 8.42
+     - 30.88
+     - 23.55
 
-.. list-table:: The loop and the ring at the jitter point
+.. list-table:: The loop and the ring at the jitter point, same runs
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
+     - ff
+     - tt, cwire doubled
    * - band, ``vctrl``
-     - 6, 0.3317 V
-     - 2, 0.2940 V
+     - 6, 0.3318 V
+     - 2, 0.2941 V
+     - 14, 0.3757 V
+     - 6, 0.3433 V
    * - pump code
+     - 5
      - 8
-     - 10
+     - 2
+     - 5
    * - bandwidth, phase margin
-     - 3.63 MHz, 63.4°
-     - 3.44 MHz, 63.4°
+     - 2.56 MHz, 61.9°
+     - 2.66 MHz, 64.0°
+     - 2.39 MHz, 54.2°
+     - 2.41 MHz, 61.4°
    * - clip point, g
-     - 1.556 T_vco, 0.985
+     - 1.560 T_vco, 0.986
      - 1.552 T_vco, 0.985
+     - 1.561 T_vco, 0.986
+     - 1.521 T_vco, 0.982
    * - oscillator gain, by the ISF and by the fit
-     - 7.13, 6.66 GHz/V
+     - 7.14, 6.65 GHz/V
      - 4.18, 3.96 GHz/V
+     - 10.18, 9.45 GHz/V
+     - 6.93, 6.22 GHz/V
    * - footer bias gain
      - 7.37 GHz/V
      - 3.84 GHz/V
+     - 11.20 GHz/V
+     - 6.92 GHz/V
    * - ring flicker corner
      - 0.28 MHz
      - 0.15 MHz
+     - 0.38 MHz
+     - 0.26 MHz
    * - largest kick shift, fit spread
-     - 1005 fs, 0.4 fs
-     - 1416 fs, 1.5 fs
+     - 991 fs, 0.4 fs
+     - 1414 fs, 1.5 fs
+     - 683 fs, 0.7 fs
+     - 1013 fs, 1.1 fs
+   * - CPU time of the estimate
+     - 89 s
+     - 83 s
+     - 81 s
+     - 95 s
 
-The estimate took 124 CPU-s at tt and at ss, most of it in the three ring
-transients, a little over the two minutes a corner that it was sized for.
-The ff column is missing, because the model bench stopped in its oscillator
-rows at ff before the jitter.
+The tt and ss runs ran side by side, and so did the ff and the cwire runs.
+Most of the CPU time goes to the three ring transients. Doubling the wire
+load slows the ring, so the jitter point moves up to 0.3433 V in the same
+band, where the oscillator and footer gains are lower, and the estimate moves
+from 24.29 to 23.55 ps.
 
 .. figure:: ../noise_tt.png
 
    Phase noise by source at tt, drawn by ``python3 tools/plot_noise.py
-   build/work/noise-model-tt/spec/model/tt tt doc/noise_tt.png`` from the tt
+   build/work/noise-final-tt/spec/model/tt tt doc/noise_tt.png`` from the tt
    run above.
 
 Design failures met
@@ -288,20 +330,20 @@ Footer bias noise
 ~~~~~~~~~~~~~~~~~
 
 ``vbn_ring`` carries the bias block's noise, 0.35 µV/√Hz at 10 kHz and 0.10
-to 0.07 µV/√Hz from 1 to 100 MHz at tt, most of it from the beta multiplier's
-core (its devices and 15.5 kΩ resistor) and the one-fin diode of
-``ring_bias`` (per-device contributions of a tt ``.noise`` run at 1 MHz). The fixed footer carries most of the ring current, so the
-footer gain is as large as the oscillator gain (7.3 GHz/V by the ISF at tt, and 6.9
-GHz/V from two transients of an earlier netlist with ``vbn_ring`` forced 5 mV
-apart at tt). Nothing
-filters this node, and the loop removes its noise only below its bandwidth.
-It makes 20.5 ps of the estimate at tt and 7.0 ps at ss. A low-pass on
-``vbn_ring`` at the ring would cure it. Filtering the same spectra in the
-estimate, a first-order corner of 30 kHz leaves 0.55 ps at tt and 0.25 ps at
-ss, and one of 100 kHz leaves 1.65 and 0.71 ps. The filter's own resistor
-adds its 4kTR behind the same corner, so a small resistor and a large
-capacitor serve best. The cure
-belongs in the bias leaves and is not made here.
+to 0.07 µV/√Hz from 1 to 100 MHz at tt. In a ``.noise`` run of an earlier
+netlist at 1 MHz, most of it came from the beta multiplier's core (its
+devices and 15.5 kΩ resistor) and the one-fin diode of ``ring_bias``. The
+fixed footer carries most of the ring current, so the footer gain is as large
+as the oscillator gain (7.4 GHz/V by the ISF at tt, and 6.9 GHz/V from two
+transients of an earlier netlist with ``vbn_ring`` forced 5 mV apart at tt).
+Nothing filters this node, and the loop removes its noise only below its
+bandwidth. It makes 24 ps of the estimate at tt, 7.9 ps at ss and 31 ps at ff. A
+low-pass on ``vbn_ring`` at the ring would cure it, because the footer gates
+draw almost no DC current. Filtering the same spectra in the estimate, with
+the filter resistor's own 4kTR added behind the same corner, 200 kΩ with 20 pF
+(40 kHz) leaves 1.15, 0.55 and 1.29 ps at tt, ss and ff, and 100 kΩ with
+50 pF (32 kHz) leaves 0.88, 0.39 and 0.97 ps. The cure belongs in the bias
+leaves and is not made here.
 
 Modulator error with the dither on
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -317,12 +359,14 @@ Kicks that repeat and a ring that settles slowly
 The first kicked runs used a pulse source with the kick spacing as its
 period, and fitted one steady edge train with steps to each run alone. At ss
 the fit strayed by 150 fs and gave an oscillator gain of a third of the
-fit's. Two faults were behind it. A pulse source repeats past the last kick,
-so a 21st kick fell before the end of the run, where no step was fitted. And
-the ring at ss still settles over the run (its period moves by 30 fs in 45
-periods), which a quadratic drift does not follow. The kicks are now placed
-by a piecewise-linear source, and every kicked run is measured against an
-unkicked one, which leaves a spread of 1 fs at ss.
+fit's. A pulse source repeats past the last kick, so a 21st kick fell before
+the end of the run, where no step was fitted. The ring at ss also still
+settles over the run (its period moves by 30 fs in 45 periods), which the
+quadratic drift of that fit follows only roughly. The kicks are now placed by
+a piecewise-linear source, and every kicked run is measured against an
+unkicked one, which leaves a spread of 1.5 fs or less at every corner. The
+unkicked run alone, with the pulse source kept, still strayed by 290 fs, so
+the repeated kick was the main fault.
 
 ngspice noise plots
 ~~~~~~~~~~~~~~~~~~~
