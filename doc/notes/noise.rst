@@ -1,5 +1,5 @@
 Phase noise and jitter estimate
-==============================
+===============================
 
 The jitter row is an estimate. ngspice has no periodic noise analysis, and its
 devices are silent in a transient, so the estimate is built analytically from
@@ -161,8 +161,8 @@ The divider's phase error is taken from 2^18 cycles of the model's MASH 1-1-1
 at F = 1024 with the dither on. The dither lifts the mean ratio by half an LSB,
 so the error is taken about its fitted line, not its mean. It is clipped at
 c = (Δt - t_rst) / T_vco at the jitter point, and its spectrum is taken by
-Welch's method (Hann, 2^14 cycles a segment). Dividing by the detector gain g =
-P(|x| < c) refers it to the detector input. The clipped spectrum holds the
+Welch's method (Hann, 2^14 cycles a segment). Dividing by the detector gain
+``g = P(|x| < c)`` refers it to the detector input. The clipped spectrum holds the
 shaped modulator noise, the folded floor and the F = 1/64 tone at 3.9 MHz.
 
 The reference is a floor of -150 dBc/Hz at 250 MHz, multiplied by N² to the
@@ -173,7 +173,7 @@ Loop and total
 
 ``model.linear`` gives the closed-loop transfer H at the jitter point, with
 the detector gain g. The ring, the footer bias and the resistor are shaped
-by |1 - H|², and the pump, modulator and reference by |H|². The spectra are
+by ``|1 - H|²``, and the pump, modulator and reference by ``|H|²``. The spectra are
 summed on 401 points from 10 kHz to 100 MHz and integrated by the trapezoid
 rule.
 
