@@ -5,9 +5,10 @@
 .subckt niara_core ref fb b0 b1 b2 b3 acq_en trk_en preset preset_high pd q0 q1 q2 q3 clip near vctrl vbn_ring
 + vdd vss
 
-* bias, the ring's own footer bias, and the pump current set by the code
+* bias, the ring's own footer bias and its filter, and the pump current set by the code
 xbias pd preset_high vbn vbp vpreset vdd vss bias
-xring_bias vbp vbn_ring vdd vss ring_bias
+xring_bias vbp vbn_rb vdd vss ring_bias
+xring_filter vbn_rb preset vbn_ring vdd vss ring_filter
 xdac q0 q1 q2 q3 vbp vbn_cp vdd vss pump_dac
 
 * composite pfd
