@@ -252,7 +252,7 @@ Design figures
 
 The table comes from the linear third-order loop in ``niara/calibration.py``, run as
 
-``python3 -m niara.calibration --r 2700 --c2 5e-12 tt:TT:12.40:0.3506:76.18:1:1:1.55 ss:SS:14.64:0.3314:101.24:1.2:1.2:1.55 ff:FF:12.39:0.3686:61.16:0.8:0.8:1.55``
+``python3 -m niara.calibration --r 2700 --c2 5e-12 tt:TT:12.40:0.3506:76.18:1:1:1.55 ss:SS:14.72:0.3314:101.24:1.2:1.2:1.55 ff:FF:12.39:0.3686:61.16:0.8:0.8:1.55``
 
 TT, SS and FF stand for the oscillator tables that
 ``signoff sim signoff/niara.toml vco --corner C -j 1 --out build/work/gain-vco-C`` writes
@@ -285,17 +285,17 @@ The model bench gives the rows themselves.
    * - ss
      - 20 % high
      - 7 .. 11
-     - 18.6 .. 20.0 uA
-     - 1.35 .. 1.82 MHz
-     - 1.86 .. 3.14 MHz
+     - 18.7 .. 20.1 uA
+     - 1.36 .. 1.83 MHz
+     - 1.87 .. 3.16 MHz
      - 62.8 deg
    * - ss
      - 20 % low
      - 7 .. 11
-     - 27.9 .. 29.9 uA
-     - 1.52 .. 1.99 MHz
-     - 2.15 .. 3.30 MHz
-     - 52.1 deg
+     - 28.1 .. 30.1 uA
+     - 1.53 .. 2.00 MHz
+     - 2.16 .. 3.31 MHz
+     - 52.2 deg
    * - ff
      - 20 % low
      - 2 .. 3
@@ -311,8 +311,8 @@ The model bench gives the rows themselves.
      - 2.07 .. 2.49 MHz
      - 63.5 deg
 
-The bandwidth stays between 1.86 and 3.30 MHz against the 1 to 4 MHz of the specification, and the
-phase margin is at least 52.1 deg against 45 deg. The ss tracking current is the one of the 22-fin DAC scaled by 22/25, because the ss pump run of the 25-fin DAC was not made.
+The bandwidth stays between 1.87 and 3.31 MHz against the 1 to 4 MHz of the specification, and the
+phase margin is at least 52.2 deg against 45 deg. At 24.0 the loop bench's own oscillator runs gave code 5 at tt and 7 at ss (Results), inside these ranges.
 
 Cold start
 ~~~~~~~~~~
@@ -405,63 +405,64 @@ and the bias runs of the same leaf at commit 789ba0b.
      - Limit
    * - trk_i_up_ua / trk_i_dn_ua (code 5)
      - 12.40 / 12.40
-     - not run
+     - 14.70 / 14.74
      - 12.42 / 12.37
      - 
    * - trk_i_up_ua at codes 2 and 11
      - 9.13 / 18.87
-     - not run
+     - 10.88 / 22.20
      - 9.14 / 18.92
      - 
    * - trk_i_min_ua .. trk_i_max_ua (code 5)
      - 11.29 .. 12.76
-     - not run
+     - 13.32 .. 15.12
      - 11.21 .. 12.83
      - 
    * - trk_mismatch_pct, worst code
      - 1.11
-     - not run
+     - 0.76
      - 1.83
      - 2
    * - trk_short_mismatch_pct, worst code
      - 9.62
-     - not run
+     - 3.99
      - 17.8
      - 
    * - trk_lock_charge_fc, worst code
      - 0.073
-     - not run
+     - 0.090
      - 0.115
      - 
    * - trk_leak_na, worst code
      - 0.028
-     - not run
+     - 0.74
      - 0.046
      - 10
    * - acq_i_up_ua / acq_i_dn_ua (code 5)
      - 49.57 / 49.49
-     - not run
+     - 58.83 / 58.93
      - 49.70 / 49.54
      - 
    * - acq_mismatch_pct, worst code
      - 1.07
-     - not run
+     - 0.67
      - 1.68
      - 2
    * - acq_leak_na, worst code
      - 0.110
-     - not run
+     - 2.97
      - 0.182
      - 10
    * - acq_ratio_min .. acq_ratio_max
      - 3.991 .. 4.005
-     - not run
+     - 3.997 .. 4.003
      - 3.984 .. 4.016
      - 3.88 .. 4.12
 
-The worst 1 ns mismatch is at code 2 at every corner, at the bottom of the window, where
-the pump's matching amplifier runs on 8/11 of its reference tail. The current falls by
-about 10 % towards the bottom of the window, as before.
+The worst 1 ns mismatch is at code 2 at tt and ff, at the bottom of the window, where the
+pump's matching amplifier runs on 8/11 of its reference tail, and at code 11 at ss, where
+the up source has the least headroom. The current falls by about 10 % towards the bottom
+of the window, as before.
 
 .. list-table:: Preset and bias benches
    :header-rows: 1
@@ -499,27 +500,27 @@ about 10 % towards the bottom of the window, as before.
    * - bias.unit_ua / unit_p_ua
      - 0.985 / 1.005
      - 1.136 / 1.160
-     - not run
+     - 0.976 / 1.002
      - 
    * - bias.vpreset_v
      - 0.351
      - 0.331
-     - not run
+     - 0.369
      - 
    * - bias.vpreset_load_mv
      - 1.66
      - 3.84
-     - not run
+     - 0.90
      - 5
    * - bias.startup_us
      - 0.190
      - 0.182
-     - not run
+     - 0.146
      - 0.2
    * - bias.wake_us
      - 0.134
      - 0.153
-     - not run
+     - 0.092
      - 0.2
 
 .. list-table:: Bench run times on one core (wall clock, other helpers' runs sharing the machine)
@@ -531,7 +532,7 @@ about 10 % towards the bottom of the window, as before.
      - ff
    * - pump
      - 567 s
-     - not run
+     - 445 s
      - 573 s
    * - preset
      - 373 s
@@ -540,7 +541,7 @@ about 10 % towards the bottom of the window, as before.
    * - bias
      - 115 s
      - 100 s
-     - not run
+     - 119 s
 
 The pump bench runs three codes, so it takes about three times its former time.
 
@@ -692,7 +693,8 @@ Open points
 
 - The pump leaves ``vbp`` unused. It stays a port for other blocks.
 - The pump's amplifiers and dump buffer are biased from ``vbn_cp``, so they slow down at the
-  small codes. The 100 ps mismatch (no row) grows to about 15 % at code 2 at ff.
+  small codes. The 100 ps mismatch (no row) grows to 17.8 % at code 2 at ff, at the
+  bottom of the window, and the 1 ns mismatch there is 1.83 % against the 2 % row.
 - The calibration measures K_vco as a secant across the step, while the loop sees the
   slope at the lock point. On the oscillator tables the two differ by up to 15 % (ss at
   20 + 1/64), which the design tables carry.
