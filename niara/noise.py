@@ -518,13 +518,21 @@ wrdata {tag}_op.txt v(vbn_ring)
 
 
 def pump_bias(netlist_text, code):
-    """The bias lines of the pump deck, with the pump current DAC at code when the netlist has one.
+    """The bias lines of the pump deck, with the footer bias filter and the pump current DAC when the netlist
+    has them, the DAC at code.
 
     Returns the lines and the net that the pumps take as vbn.
     """
+    filtered = re.search(r"(?im)^\.subckt\s+ring_filter\b", netlist_text) is not None
     lines = [bias_instance(netlist_text),
-             instance(netlist_text, "ring_bias", "xring_bias", {"vbp": "vbp", "vbn_ring": "vbn_ring", "vdd": "vdd",
-                                                                 "vss": "0"})]
+             instance(netlist_text, "ring_bias", "xring_bias", {"vbp": "vbp", "vdd": "vdd", "vss": "0",
+                                                                 "vbn_ring": "vbn_rb" if filtered else "vbn_ring"})]
+
+    # The footer bias filter runs with its bypass open, as in lock, so its resistor's noise is counted.
+    if filtered:
+        lines.append(instance(netlist_text, "ring_filter", "xring_filter", {"vbn_in": "vbn_rb", "preset": "low",
+                                                                            "vbn_ring": "vbn_ring", "vdd": "vdd",
+                                                                            "vss": "0"}))
     if not re.search(r"(?im)^\.subckt\s+pump_dac\b", netlist_text):
         return lines, "vbn"
     if code is None:

@@ -354,3 +354,39 @@ def test_period_jitter_of_a_known_isf():
     expected = period / (2 * np.pi) * np.sqrt(1e26 * density / 2 * period)
     assert noise.period_jitter(isf, period, density) == pytest.approx(expected)
     assert noise.period_jitter(2 * isf, period, density) == pytest.approx(2 * expected)
+
+
+BIAS_CELLS = """.subckt bias pd high vbn vbp vpreset vdd vss
+.ends
+.subckt ring_bias vbp vbn_ring vdd vss
+.ends
+"""
+RING_FILTER = """.subckt ring_filter vbn_in preset vbn_ring vdd vss
+.ends
+"""
+PUMP_DAC = """.subckt pump_dac code0 code1 code2 code3 vbp vbn_cp vdd vss
+.ends
+"""
+
+
+def test_pump_deck_places_the_footer_filter_open_between_ring_bias_and_the_ring():
+    print("pump deck with the footer bias filter")
+    lines, vbn = noise.pump_bias(BIAS_CELLS + RING_FILTER + PUMP_DAC, 5)
+    assert "xring_bias vbp vbn_rb vdd 0 ring_bias" in lines
+    assert "xring_filter vbn_rb low vbn_ring vdd 0 ring_filter" in lines
+    assert "xdac high low high low vbp vbn_cp vdd 0 pump_dac" in lines
+    assert vbn == "vbn_cp"
+
+
+def test_pump_deck_without_the_filter_keeps_ring_bias_on_the_ring():
+    print("pump deck without the footer bias filter")
+    lines, vbn = noise.pump_bias(BIAS_CELLS, None)
+    assert "xring_bias vbp vbn_ring vdd 0 ring_bias" in lines
+    assert not any("ring_filter" in line for line in lines)
+    assert vbn == "vbn"
+
+
+def test_pump_deck_refuses_a_filter_with_an_unknown_port():
+    print("pump deck with a filter port it can't connect")
+    with pytest.raises(noise.NoiseError):
+        noise.pump_bias(BIAS_CELLS + RING_FILTER.replace("preset", "hold"), None)
