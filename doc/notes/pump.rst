@@ -84,7 +84,7 @@ Pump current DAC
 ----------------
 
 ``pump_dac`` mirrors ``vbp`` in ``pmos_slvt`` units (l = 42n, one fin each) into a
-diode-connected ``nmos_slvt`` of 22 fins, whose gate ``vbn_cp`` replaces ``vbn`` at every
+diode-connected ``nmos_slvt`` of 25 fins, whose gate ``vbn_cp`` replaces ``vbn`` at every
 pump. Six units are always on and the code adds 1, 2, 4 and 8 units, so the pump current is
 (6 + code)/11 of its value at the reference code 5. Each switched group is steered either
 into the diode or to ``vss``, so its source never starves and a code change settles in the
@@ -123,9 +123,10 @@ Loop filter
 gain, the phase margin is set by where the crossover falls against the zero, and the
 ±20 % passives move the zero by a factor of 2.25. R went from 1.5 kOhm to 2.7 kOhm to put
 the zero at 0.59 MHz, and the pump current fell in proportion (25 uA to 12.4 uA at tt),
-so the crossover stays between 1.35 and 2 MHz. C2 went from 6 pF to 5 pF. The arithmetic is under
-Loop-gain calibration. Each value is set once in the schematic, with its reason beside it. The loop bench sets ``.ic`` on ``v(x<name>.c1)``,
-so the node name ``c1`` must be kept.
+so the crossover stays between 1.35 and 2 MHz. C2 went from 6 pF to 5 pF. The arithmetic
+is under Loop-gain calibration. Each value is set once in the schematic, with its reason
+beside it. The loop bench sets ``.ic`` on ``v(x<name>.c1)``, so the node name ``c1`` must
+be kept.
 
 While ``preset`` is high, two transmission gates (lvt, 8 fins on ``vctrl`` and 16 fins on
 ``c1``) tie both nodes to ``vpreset``. An inverter inside the leaf makes the complement.
@@ -174,8 +175,8 @@ Second preset level
 The input ``high`` (the logic's ``preset_high``) switches one ``pmos_slvt`` unit from
 ``vbp`` into the ``vdd/2`` divider (two 150 kOhm resistors), which lifts ``vref``, and
 ``vpreset`` with it, by one unit times 75 kOhm: 76 mV at tt. The step is a bias current
-times a resistor of the filter's kind, so it follows absolute temperature exactly as the
-pump current times R does. The calibration divides by the step, which takes the
+times a resistor of the filter's kind, so it follows absolute temperature as the pump
+current times R does. The calibration divides by the step, which takes the
 temperature spread of I·R (0.78 to 1.34) out of the loop gain, and ``rscale`` drops out of
 both. A single ``nfet_slvt`` switches the unit. A steering pair with a dump path stalled
 ngspice at the falling edge at ss (Design notes).
@@ -213,7 +214,7 @@ The code is the one whose scale 6 + code lies nearest GAIN_Q16/16 × count_low /
 (count_high − count_low), with GAIN_Q16 = 15, rounded half down and limited to 0 to 15.
 A count that does not rise (a dead divider, or no gain) gives code 15.
 ``niara/calibration.py`` holds the same rule in Python (``choose_code``), and
-``tests/test_calibration.py`` runs ``rtl/gain_code.sv`` in Icarus on the same 300-odd count
+``tests/test_calibration.py`` runs ``rtl/gain_code.sv`` in Icarus on the same 300 or so count
 pairs, every tie between two codes included, and compares every code.
 
 .. list-table:: Register GAIN (0x14)
