@@ -243,6 +243,59 @@ At ff both the ratio run and the 2 GHz run stalled at their first limit
 longest corner. The last CI run printed ``run_s`` of 462 s at ss and 633 s at
 ff for the bench before the sizing.
 
+A second round cut only the oscillator run, which the bench shares with the
+loop and detector benches through ``niara/oscillator.py``. It now runs 2 ns
+in place of 3 ns and is measured from 1 to 2 ns, and ``outbuf`` is loaded by
+the clock gate's input stage in place of the whole gate (design notes of the
+phase detector, Bench sizing). ``band0_top_ghz`` rose by 3.1e-5 at tt
+(9.19047 to 9.19075 GHz). Measured from 1 to 2 ns on the 3 ns run of the
+bench before, the same ring gives 9.19076 GHz, so the shorter window accounts
+for the whole change and the lighter load for less than 1e-6. The test
+frequency follows it, so ``delay_ps`` printed 71.4 in place of 71.41 ps.
+Every other figure printed the same digits.
+
+The bench before this round (commit 4bb0ca9, exported to a folder of its own
+with the ``bias`` port of the new preset input tied low) and after it
+(commit a5ddf55 at tt, 8bacb2b at ss and ff, which differ only in an error
+message of the lock point search) were run side by side at each corner, with
+``/usr/bin/time -f "%U user %S sys %e wall" signoff sim signoff/niara.toml
+mmd --corner CORNER -j 1 --out build/work/speed-mmd-CORNER-NAME`` (NAME
+``before2`` and ``after`` at tt, ``before`` and ``after`` at ss and ff). The
+run rows are the seconds that the bench prints, a stalled attempt included,
+and the oscillator row is ``run_s`` less the four other runs, so it holds the
+bench's own Python time as well.
+
+==================  ======  =====  ======  =====  ======  =====
+Run                 tt      tt     ss      ss     ff      ff
+                    before  after  before  after  before  after
+==================  ======  =====  ======  =====  ======  =====
+oscillator          17 s    9 s    12 s    5 s    16 s    7 s
+start run           13 s    10 s   8 s     10 s   13 s    22 s
+ratio run           233 s   234 s  191 s   191 s  292 s   232 s
+power run           36 s    36 s   29 s    30 s   25 s    23 s
+2 GHz run           50 s    52 s   39 s    36 s   79 s    77 s
+bench, user + sys   345 s   337 s  281 s   274 s  427 s   363 s
+bench, wall         351 s   343 s  280 s   273 s  426 s   363 s
+==================  ======  =====  ======  =====  ======  =====
+
+The oscillator run saves 7 to 9 s a corner. The other decks did not change,
+so their rows show the spread under load, and at ff they show where the
+first attempt stalled. At ff the ratio run and the 2 GHz run of both
+benches stalled at their first step limit and ran again at 2 ps. The ratio
+run of the bench before stalled at 14.6 ns and the one after at 1.4 ns, and
+the start run after stalled at 1.4 ns where the one before ran through,
+because the test frequency moved by 2.4e-5 (``band0_top_ghz`` 11.3667 to
+11.3664 GHz, 3.7e-5 the other way at ss). Most of the 64 s between the ff
+columns comes from these stalls, not from the oscillator run. At ss ``fin_ghz`` printed 7.747 in place of
+7.746 GHz and ``delay_spread_ps`` 0.5146 in place of 0.5147 ps, and at ff
+``delay_spread_ps`` 0.4252 in place of 0.4251 ps. Every row's figure printed
+the same digits at all three corners.
+
+The ratio run, the power run and the 2 GHz run were left as they were. The
+ratio run holds every ratio once and the two modulator runs of row
+``mmd_ratio_errors``, and the power and 2 GHz runs each count a single
+output cycle after the start-up.
+
 Design failures
 ---------------
 

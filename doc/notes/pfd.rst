@@ -140,12 +140,12 @@ and then runs four detector decks at a corner:
 
 #. The ``bias`` and ``ring_bias`` leaves from a supply ramp, for that
    corner's ``vbp`` and ``vbn_ring``.
-#. The 6.0 GHz lock point of the loaded oscillator, found as
-   ``niara.oscillator.lock_point`` finds it for the loop bench: the pair of
-   bands around 6.0 GHz at mid-window, the nearer of the two, then a secant
-   on ``vctrl`` to within 2e-4. T_vco is taken from the last secant run.
-   A corner where no band reaches 6.0 GHz fails the bench with a message
-   that names the corner.
+#. The 6.0 GHz lock point of the loaded oscillator, found by
+   ``niara.oscillator.lock_point``, the search that the loop and divider
+   benches use as well: the pair of bands around 6.0 GHz at mid-window, the
+   nearer of the two, then a secant on ``vctrl`` to within 2e-4. T_vco is
+   taken from the last secant run. A corner where no band reaches 6.0 GHz
+   fails the bench with a message that names the corner.
 #. The detector over coarse phase steps: 0, ±20, ±30, ±40, ±200 and
    ±400 ps. Steps of ±2.2 T_vco are added only where 400 ps is less than
    2 T_vco, which is never the case at 6.0 GHz.
@@ -160,11 +160,13 @@ its own ``ring_bias`` leaf from a source at the settled ``vbp``, so
 value.
 
 ``ref`` and ``fb`` come from sources with 20 ps edges through 500 Ω and a
-2-fin inverter each. ``up`` and ``dn`` each drive four copies of the pump's
-input gate, as the acquisition pump does, and ``up_trk`` and ``dn_trk`` one
-copy each. ``clip`` and ``near`` drive one small inverter each. Each step is
-one reference cycle of nine VCO periods, at least 1.5 ns, and the flags are
-read at its falling reference edge. The chain has recovered from the longest
+2-fin inverter each. ``up`` and ``dn`` each drive the input gates of the four
+acquisition pumps, drawn as one copy of the pump's input gate with four times
+the fins, and ``up_trk`` and ``dn_trk`` one copy each. ``clip`` and ``near``
+drive one small inverter each. Each step is one reference cycle of nine VCO
+periods, at least 1.5 ns, and the flags are read at its falling reference
+edge. A deck stops 0.6 cycle after its last reference edge, when every pulse
+of that cycle has ended. The chain has recovered from the longest
 step well before the next cycle, and the flags have settled well before they
 are read, so the 4 ns period of the loop is not needed. Long steps that the
 feedback leads come before those that the reference leads. The first cycle of
@@ -253,24 +255,25 @@ Bench time
 
 The bench prints the wall and simulator CPU time of each part. Run with
 ``signoff sim signoff/niara.toml pfd --corner CORNER -j 1 --out
-build/work/size-pfd-after-2`` (``-ss`` and ``-ff`` appended to the folder
-for those corners) on commit b075f07 (ff on 8c2f621, which changes only a
-comment), with other simulations sharing the machine, the parts took these
-seconds of simulator CPU time. The whole runs took 623, 677 and 678 s of CPU
-time and 629, 685 and 696 s of wall time at tt, ss and ff.
+build/work/speed-pfd-CORNER-after`` (``after2`` at tt) on commit a5ddf55
+(ss and ff on 8bacb2b, which changes only the error that a target outside
+the bands raises), with other simulations sharing the machine, the parts took
+these seconds of simulator CPU time. The whole runs took 424, 494 and 458 s
+of CPU time (user and system) and 432, 495 and 457 s of wall time at tt, ss
+and ff.
 
-============  ===  ===  ===  ====================================================
+============  ===  ===  ===  =====================================================
 Part          tt   ss   ff   Note
-============  ===  ===  ===  ====================================================
+============  ===  ===  ===  =====================================================
 bias          0    0    0    1.2 µs at a 1 ns step
-lock point    83   62   69   six or seven oscillator runs of 2 ns (band 15: 3 ns)
-coarse steps  224  223  233  12 cycles of 1.5 ns
-fine steps    153  196  190  11 cycles of 1.5 ns
-band ends     159  191  180  two oscillator runs and two decks of 3 cycles
-whole bench   618  672  672
-============  ===  ===  ===  ====================================================
+lock point    32   28   42   five or six oscillator runs of 2 ns
+coarse steps  156  151  176  12 cycles of 1.5 ns, the last cut to 0.6 of a cycle
+fine steps    122  143  144  11 cycles of 1.5 ns, the same
+band ends     111  168  92   two oscillator runs and two decks of 3 cycles
+whole bench   421  490  454
+============  ===  ===  ===  =====================================================
 
-The budget in ``signoff/parts/pfd.toml`` is 45 minutes.
+The budget in ``signoff/parts/pfd.toml`` is 35 minutes.
 
 Bench sizing
 ~~~~~~~~~~~~
@@ -335,6 +338,92 @@ the load of the machine.
 
 Two larger cuts were tried and left out, because they change what the bench
 measures (design notes 16 and 17).
+
+A second round cut the bench by another fifth. The bench before it (commit
+4bb0ca9, exported to a folder of its own with only the bias port of design
+note 18 added) and after it (commit a5ddf55, the same files as the tt runs
+of Bench time) were run side by side at tt, so that both saw the same load,
+with ``/usr/bin/time -f "%U user %S sys %e wall" signoff sim
+signoff/niara.toml pfd --corner tt -j 1 --out build/work/speed-pfd-tt-NAME``
+(NAME ``before2`` and ``after2``). The parts took these seconds of simulator
+CPU time.
+
+============  ======  =====  =========================================================
+Part          Before  After  Change
+============  ======  =====  =========================================================
+lock point    70      32     five oscillator runs in place of seven, and a lighter deck
+coarse steps  164     156    deck stops 0.6 cycle after its last edge, merged loads
+fine steps    154     122    the same
+band ends     154     111    the same, and the two oscillator runs sized to their period
+whole bench   542     421
+user + sys    546     424    the whole ``signoff sim`` command
+wall          553     432
+============  ======  =====  =========================================================
+
+These parts were cut:
+
+- The lock point search is ``niara.oscillator.lock_point``, shared with the
+  loop and divider benches. It runs band 0 first and then the codes where
+  the period line through the bands already run crosses 6.0 GHz, so band 15
+  is no longer run at mid-window. The secant starts from a gain of 1.2 times
+  the frequency a volt in place of 6 GHz a volt, and at tt it stopped after
+  two runs in place of three.
+- The oscillator deck loads ``outbuf`` with the clock gate's input stage in
+  place of the whole ``clkgate``, whose 56 devices took a third of each
+  oscillator run. On bands 4 at tt, 0 at ff and 2 at ss the frequency moved
+  by at most 3e-6 (oscillator deck alone, run by hand). A test checks the
+  stage against the ``clkgate`` netlist.
+- The runs at bands 0 and 15 at the lock ``vctrl`` are sized from the line
+  through the lock band and band 0, so band 15 runs 2.4 ns in place of
+  3 ns at tt.
+- The four copies of the pump's input gate on ``up`` and the four on ``dn``
+  are one copy each with four times the fins. On the first 4 ns of the tt
+  coarse deck, run by hand both ways, the time points were the same and no
+  edge moved by 0.01 fs.
+- Each detector deck stops 0.6 cycle after its last reference edge in place
+  of a whole cycle. The flags are read half a cycle in and every pulse of the
+  last step has ended by then. The bench now fails if a deck gives fewer
+  cycles than it sent, or if a pulse is still high at the end of a run.
+
+Every figure printed the same digits except ``vctrl_v``, 0.3785 V before and
+0.3786 V after. The secant stopped at 0.37855 V (6.00025 GHz) in place of
+0.37852 V (5.99997 GHz), both inside its window of 2e-4. The detector decks
+wrote 2,851 fewer time points (5.7 %), and in the step table one
+``up_trk`` width moved from 64.0 to 64.1 ps, a change in the last digit.
+
+The same pair of commands at ss and ff (NAME ``before`` and ``after``, on
+commit 8bacb2b for the bench after) took these seconds of CPU time (user and
+system) for the whole command.
+
+======  ======  =====  ======
+Corner  Before  After  Change
+======  ======  =====  ======
+tt      546     424    -22 %
+ss      610     494    -19 %
+ff      552     458    -17 %
+======  ======  =====  ======
+
+At ss ``vctrl_v`` printed 0.4009 in place of 0.401 V (0.40093 V at
+5.99945 GHz against 0.40099 V at 5.99968 GHz), and two clipped ``dn_trk``
+widths in the step table moved by 0.1 ps in the last digit. At ff the secant
+stopped one run earlier, at 0.37745 V and 6.00081 GHz (1.35e-4 above, inside
+the window) in place of 0.37737 V and 5.99996 GHz, so ``tvco_ps`` printed
+166.6 in place of 166.7 ps and the clip-edge steps, which are placed from
+T_vco, moved by 0.1 ps. ``dt_skew_ps`` went from 1.402 to 1.4 ps and
+``w_lock_skew_ps`` from 0.0047 to 0.0002 ps, both within their spread. Every
+figure that a row reads (``clip_over_tvco``, ``clip_ratio_min``,
+``clip_ratio_max``, ``pfd_flag_errors``, ``w_lock_ps``, ``pfd_gain_errors``
+and ``gain_slope``) printed the same digits at all three corners.
+
+Three more cuts were tried by hand on the tt decks and left out. The KLU
+solver made the first 4 ns of the coarse deck 29 % slower (52 s against
+40 s of CPU time). An ideal source in place of the ``bias`` leaf in the
+oscillator deck moved the frequency by 0.14 %, because ``vbp`` moves with
+the ring's current. A run measured from 0.6 to 1.4 ns in place of 1 to
+2 ns would save 30 % of each oscillator run, but on the oscillator runs
+at tt, ss and ff it differed by up to 1.4e-4 from the 1 to 3 ns window,
+close to the secant's 2e-4, because the ring takes about 1 ns to settle
+after its start.
 
 Device count
 ------------
@@ -469,3 +558,8 @@ Each failure below was met during the design, with its cause and its fix.
    moved by up to 0.1 ps, because the step before still acts after 1 ns
    (``build/work/size-pfd-after-1``, the tt command of Bench sizing). The
    cycle stays at nine VCO periods, at least 1.5 ns.
+#. **Bias leaf with a new input.** The ``bias`` leaf gained the input
+   ``high``, which selects the second preset level, and the bench stopped on
+   its first deck (ngspice exited 1 on ``bias.sp``, because the instance had
+   one node too few). The bias deck and the oscillator deck now tie ``high``
+   low.
