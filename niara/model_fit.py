@@ -73,6 +73,18 @@ def place(text, cell, name, nets):
     return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
 
 
+def footer_bias(text, suffix="", vbp="vbp", supply="vdd", ground="0"):
+    """The ring's footer bias as the IP makes it: ring_bias, then the ring_filter where the netlist has one,
+    with its bypass open as in lock."""
+    ring_bias = {"vbp": f"{vbp}{suffix}", "vdd": supply, "vss": ground}
+    if subckt_ports(text, "ring_filter") is None:
+        return [place(text, "ring_bias", f"xring_bias{suffix}", dict(ring_bias, vbn_ring=f"vbn_ring{suffix}"))]
+    return [place(text, "ring_bias", f"xring_bias{suffix}", dict(ring_bias, vbn_ring=f"vbn_rb{suffix}")),
+            place(text, "ring_filter", f"xring_filter{suffix}",
+                  {"vbn_in": f"vbn_rb{suffix}", "preset": ground, "vbn_ring": f"vbn_ring{suffix}", "vdd": supply,
+                   "vss": ground})]
+
+
 def bias_line(text, name, suffix="", high="0", pd="pd", supply="vdd"):
     return place(text, "bias", name, {"pd": pd, "high": high, "vbn": f"vbn{suffix}", "vbp": f"vbp{suffix}",
                                       "vpreset": f"vpreset{suffix}", "vdd": supply, "vss": "0"})
@@ -93,10 +105,9 @@ def ring_deck(header, netlist, rings, stop, data):
     for index, (band, vctrl) in enumerate(rings):
         bits = _bits(band, 4)
         # Each ring has its own bias, because the rings' kicks on a shared footer bias move their frequency.
-        lines += [bias_line(text, f"xbias{index}", str(index), supply="vdd_ip"),
-                  place(text, "ring_bias", f"xring_bias{index}", {"vbp": f"vbp{index}", "vbn_ring": f"vbn_ring{index}",
-                                                                 "vdd": "vdd_ip", "vss": "0"}),
-                  f"vctl{index} vctrl{index} 0 {vctrl:.6f}"]
+        lines += [bias_line(text, f"xbias{index}", str(index), supply="vdd_ip")]
+        lines += footer_bias(text, str(index), supply="vdd_ip")
+        lines.append(f"vctl{index} vctrl{index} 0 {vctrl:.6f}")
         lines += [f"vband{index}_{bit} b{index}_{bit} 0 {level}" for bit, level in enumerate(bits)]
         lines += [f"xvco{index} vctrl{index} {' '.join(f'b{index}_{bit}' for bit in range(4))} vbn_ring{index} "
                   f"vco_p{index} vco_n{index} vdd_ip 0 vco",
@@ -188,8 +199,7 @@ def bias_point(folder, header, netlist):
     deck = BIAS.format(header=header, netlist=netlist, bias=bias_line(text, "xbias"),
                        bias_high=bias_line(text, "xbias_high", "_high", high="vdd") if second else
                        "vpreset_high vpreset_high vpreset 0",
-                       ring_bias=place(text, "ring_bias", "xring_bias",
-                                       {"vbp": "vbp", "vbn_ring": "vbn_ring", "vdd": "vdd", "vss": "0"}))
+                       ring_bias="\n".join(footer_bias(text)))
     log = spice.run_op(deck, folder, "model_bias")
     found = {}
     for name in ("vbn", "vbp", "vpreset", "vbn_ring", "vpreset_high"):
@@ -308,7 +318,7 @@ vss vss 0 0
 vctrl vctrl 0 {vctrl:.5f}
 vbp vbp 0 {vbp:.5f}
 {ring_bias}
-.ic v(vbn_ring)={vbn_ring:.5f}
+.ic v(vbn_ring)={vbn_ring:.5f}{filter_ic}
 {bands}
 .subckt pump_in a vdd vss
 N1 y a vdd vdd pmos_lvt nfin=3 l=21n
@@ -365,8 +375,8 @@ def detector_steps(folder, header, netlist, vdd, bias, band, vctrl, tvco):
     cells = Path(netlist).read_text()
     text = DETECTOR.format(
         header=header, netlist=netlist, root=ROOT, vctrl=vctrl, vbp=bias["vbp"], vbn_ring=bias["vbn_ring"],
-        ring_bias=place(cells, "ring_bias", "xring_bias", {"vbp": "vbp", "vbn_ring": "vbn_ring", "vdd": "vdd",
-                                                           "vss": "vss"}),
+        ring_bias="\n".join(footer_bias(cells, ground="vss")),
+        filter_ic=f" v(vbn_rb)={bias['vbn_ring']:.5f}" if subckt_ports(cells, "ring_filter") else "",
         bands="\n".join(f"vb{bit} b{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(4)),
         ref=clock_source("vref", "refs", rises, PFD_CYCLE / 2, vdd),
         fb=clock_source("vfb", "fbs", [rise + phase for rise, phase in zip(rises, phases)], PFD_CYCLE / 4, vdd),
@@ -447,8 +457,7 @@ def divider_delay(folder, header, netlist, vdd, band, vctrl, ratio, frequency):
     cells = Path(netlist).read_text()
     text = DIVIDER.format(header=header, netlist=netlist, root=ROOT, vctrl=vctrl, sources="\n".join(sources),
                           bias=bias_line(cells, "xbias", supply="vdd_ip"),
-                          ring_bias=place(cells, "ring_bias", "xring_bias",
-                                          {"vbp": "vbp", "vbn_ring": "vbn_ring", "vdd": "vdd_ip", "vss": "0"}),
+                          ring_bias="\n".join(footer_bias(cells, supply="vdd_ip")),
                           stop=stop, data="model_divider.txt")
     spice.run(text, folder, "model_divider")
     waves = spice.read_wrdata(Path(folder) / "model_divider.txt", ("vco", "div"))

@@ -150,3 +150,12 @@ def test_row_voltages():
     print("the end rows hold the window's ends and both preset levels, once each")
     assert model_fit.row_voltages(0.7, 0.35, 0.425) == [0.15, 0.35, 0.425, 0.55]
     assert model_fit.row_voltages(0.7, 0.35, 0.35) == [0.15, 0.35, 0.55]
+
+
+def test_footer_bias_follows_the_netlist():
+    print("the footer bias takes the ring filter where the netlist has one")
+    plain = ".subckt ring_bias vbp vbn_ring vdd vss\n.ends\n"
+    filtered = plain + ".subckt ring_filter vbn_in preset vbn_ring vdd vss\n.ends\n"
+    assert model_fit.footer_bias(plain, "3") == ["xring_bias3 vbp3 vbn_ring3 vdd 0 ring_bias"]
+    assert model_fit.footer_bias(filtered, "3") == ["xring_bias3 vbp3 vbn_rb3 vdd 0 ring_bias",
+                                                    "xring_filter3 vbn_rb3 0 vbn_ring3 vdd 0 ring_filter"]
