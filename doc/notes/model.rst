@@ -194,6 +194,16 @@ clip_over_tvco          1.560     1.552     1.561     at 6.0 GHz
 w_lock_ps               29.1      24.0      32.1      narrower side
 ======================  ========  ========  ========  ======================================
 
+The passive crossings of FL-1 in the design review were run the same way
+with ``--corner ss --at rscale=0.8 --at cscale=0.8`` (folder ss-rc08, commit
+ec56a49) and ``--corner ff --at rscale=1.2 --at cscale=1.2`` (folder ff-rc12,
+commit a590338). The bandwidth over the four cases is 2.87 to 3.07 MHz with
+a phase margin of 57.3 deg at the first, and 2.17 to 2.42 MHz with 63.6 deg
+at the second, where the calibration chooses code 0 in every case. The
+spur is -58.6 and -54.2 dBc. At the ff crossing the cold start printed no
+figure, because its case with band 15 set 10 % beyond 4.0 GHz locked where
+cal_fail was expected.
+
 W_lock from the edge timing reads up to 6 ps under the detector bench's
 stepped figure (30 to 32.5 ps with 2.5 ps steps), most at ss, so the
 model's integer-mode lock is judged slightly late.
