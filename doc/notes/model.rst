@@ -179,7 +179,8 @@ Results
 
 The model bench was run at each corner with
 ``NIARA_LOOP_WORKERS=2 signoff sim signoff/niara.toml model --corner CORNER -j 1 --out build/work/model-model-FOLDER``
-with FOLDER tt4 on commit 805886d, ss2 on commit 02f4087 and ff2 on commit 3b9286e. Every figure is
+with FOLDER tt5 on commit e8b4758, ss2 on commit 02f4087 and ff2 on commit 3b9286e. The ring filter
+in the footer bias came in between, and the fit takes it where the netlist has it. Every figure is
 from the model, on the schematic fit of that run.
 
 ======================  ========  ========  ========  ======================================
@@ -188,10 +189,10 @@ Figure                  tt        ss        ff        Case
 bw_mhz                  2.59      2.69      2.50      highest over the four cases
 lowest bandwidth (MHz)  2.27      2.15      2.41      23 + 255/256
 pm_deg                  60.8      63.6      54.3      lowest over the four cases
-spur_dbc                -59.1     -61.3     -52.6     1/128 (tt), 16/65536 (ss), 1/256 (ff)
-coldstart_us            10.33     12.23     10.79     slowest cold start of the corner's cases
-clip_over_tvco          1.560     1.552     1.561     at 6.0 GHz
-w_lock_ps               29.1      24.0      32.1      narrower side
+spur_dbc                -59.7     -61.3     -52.6     1/128 (tt), 16/65536 (ss), 1/256 (ff)
+coldstart_us            10.35     12.23     10.79     slowest cold start of the corner's cases
+clip_over_tvco          1.571     1.552     1.561     at 6.0 GHz
+w_lock_ps               29.3      24.0      32.1      narrower side
 ======================  ========  ========  ========  ======================================
 
 The passive crossings of FL-1 in the design review were run the same way
@@ -242,14 +243,14 @@ above (two simulations at once, with other work sharing the machine):
 =====================  ====  ====  ====
 Part                   tt    ss    ff
 =====================  ====  ====  ====
-pump                   5     5     6
-oscillator rows        99    91    114
-oscillator at cases    82    81    66
-detector and divider   97    109   83
+pump                   6     5     6
+oscillator rows        103   91    114
+oscillator at cases    68    81    66
+detector and divider   105   109   83
 spur                   18    21    18
-cold start             11    23    30
-jitter                 86    102   91
-whole bench            385   437   413
+cold start             13    23    30
+jitter                 105   102   91
+whole bench            423   437   413
 =====================  ====  ====  ====
 
 The whole bench is over the 6 CPU-minutes that CI allows it at every
