@@ -189,7 +189,7 @@ Figure                  tt        ss        ff        Case
 bw_mhz                  2.59      2.69      2.50      highest over the four cases
 lowest bandwidth (MHz)  2.27      2.15      2.41      23 + 255/256
 pm_deg                  60.8      63.6      54.3      lowest over the four cases
-spur_dbc                -59.7     -61.3     -52.6     1/128 (tt), 16/65536 (ss), 1/256 (ff)
+spur_dbc                -59.7     -61.3     -52.6     16/65536 (tt, ss), 1/256 (ff)
 coldstart_us            10.35     12.23     10.79     slowest cold start of the corner's cases
 clip_over_tvco          1.571     1.552     1.561     at 6.0 GHz
 w_lock_ps               29.3      24.0      32.1      narrower side
