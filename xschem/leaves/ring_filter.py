@@ -1,6 +1,6 @@
 # Ring bias filter leaf
 
-title = "Ring bias filter: 200k into 20p, bypassed in preset"
+title = "Ring bias filter: 500k into 20p, bypassed in preset"
 
 notes = [
     "The footer gates draw no DC current, so vbn_ring holds the DC value of vbn_in.",
@@ -18,7 +18,7 @@ ports = [
 # transistor: name, kind, drain, gate, source, nfin, l, reason
 # resistor or capacitor: name, kind, p, n, value, reason
 parts = [
-    ("R1", "res", "vbn_in", "vbn_ring", "200k*rscale", "R = 200k: with C1 a corner of 40 kHz, far below the loop bandwidth, so the bias noise that the loop leaves is filtered"),
+    ("R1", "res", "vbn_in", "vbn_ring", "500k*rscale", "R = 500k: corner of 16 kHz with C1, so neither the bias noise nor the resistor noise above it reaches the ring, and the footer gate leakage offsets vbn_ring by 0.3 mV at most"),
     ("C1", "capa", "vbn_ring", "vss", "20p*cscale", "C1 = 20p: small enough that the one-fin diode settles it well inside bias wait and preset once R is bypassed"),
     ("N1", "pfet_lvt", "presetb", "preset", "vdd", 2, "21n", "local presetb"),
     ("N2", "nfet_lvt", "presetb", "preset", "vss", 2, "21n", "local presetb"),
