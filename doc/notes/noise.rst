@@ -135,8 +135,10 @@ Pump, filter and bias
 ---------------------
 
 The tracking pump is placed twice in one ``.noise`` deck with its bias, the
-ring's footer bias and, where the netlist has it, the pump current DAC at the
-loop's code. One copy pumps (``up`` and ``dn`` high), the other is idle (both
+ring's footer bias and, where the netlist has them, the footer bias filter and
+the pump current DAC at the loop's code. The filter's bypass is open
+(``preset`` low), as in lock, so the ``vbn_ring`` noise is the filtered one and
+holds the filter resistor's own noise. One copy pumps (``up`` and ``dn`` high), the other is idle (both
 low, ``en`` high). Each output is held at the jitter point's ``vctrl`` and its
 current noise read through a current-controlled source. The same deck gives
 the noise of ``vbn_ring``.
@@ -195,6 +197,103 @@ File                            Contents
 ==============================  ================================================
 
 To draw them, run ``tools/plot_noise.py RUN_FOLDER CORNER PICTURE``.
+
+Footer bias filter
+------------------
+
+``ring_filter`` is placed in ``niara_core`` between the output of
+``ring_bias`` and ``vbn_ring``, which feeds every footer gate on that node
+(the ring's three stages and the eleven stages of the window's replica chain).
+A 500 kΩ resistor (times ``rscale``) feeds 20 pF (times ``cscale``), a corner
+of 16 kHz at tt, 11 kHz at ss and 25 kHz at ff. The footer gates draw no DC
+current, so ``vbn_ring`` keeps the DC value of ``ring_bias``. The benches that
+place ``ring_bias`` alone (oscillator, detector, divider and buffer benches,
+and the model's fit) therefore drive the footers from the unfiltered node at
+the same DC value.
+
+An RC of 10 µs can't settle inside the preset, and the band search counts the
+ring from the end of the preset on. A transmission gate of two lvt fins a side
+therefore shorts the resistor while ``preset`` is high (bias wait, preset,
+search and calibration) and opens when acquisition starts. In lock the bypass
+is open and the node is filtered.
+
+The checks below come from one small deck per corner, run with ``ngspice -b``
+in a folder holding the ``.spiceinit`` of a sign-off run folder. The deck
+includes the corner's ``header.spice`` from the model run of the same corner
+(below), and ``bias``, ``ring_bias`` and ``ring_filter`` from ``build/xschem``.
+The 14 footers on ``vbn_ring`` are one ``nmos_slvt`` of 504 fins, gate on
+``vbn_ring`` and drain held at 0.15 V. The supply ramps up in 10 ns from zero
+(``uic``), ``preset`` follows it and falls in 50 ps at 4 µs, and the run
+ends at 6 µs. The offsets are two operating points of the same circuit with
+``preset`` low and high. The ss transient deck reads as follows, and the others
+differ only in the header.
+
+.. code-block:: spice
+
+   Ring bias filter: settling in preset, step at release, offset in lock
+   .include build/work/filter-model-ss/spec/model/ss/header.spice
+   .include build/xschem/bias.spice
+   .include build/xschem/ring_bias.spice
+   .include build/xschem/ring_filter.spice
+   vdd vdd 0 pwl 0 0 10n {vdd}
+   vpd pd 0 0
+   vhigh high 0 0
+   vpre preset 0 pwl 0 0 10n {vdd} 4u {vdd} 4.00005u 0
+   xbias pd high vbn vbp vpreset vdd 0 bias
+   xring_bias vbp vbn_rb vdd 0 ring_bias
+   xring_filter vbn_rb preset vbn_ring vdd 0 ring_filter
+   vtail tail 0 0.15
+   nfoot tail vbn_ring 0 0 nmos_slvt nfin=504 l=42n
+   .control
+   tran 2n 6u uic
+   wrdata tran_ss.txt v(vbn_rb) v(vbn_ring)
+   .endc
+   .end
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``vbn_ring`` less ``ring_bias`` output, bypass open (lock)
+     - -58 µV
+     - -254 µV
+     - -15 µV
+   * - the same, bypass closed
+     - -0.6 µV
+     - -2.9 µV
+     - -0.1 µV
+   * - step of ``vbn_ring`` 2 ns after ``preset`` falls
+     - 0.20 µV
+     - 0.33 µV
+     - -0.02 µV
+   * - largest excursion in the 20 ns after ``preset`` falls
+     - 0.39 µV
+     - 0.38 µV
+     - 0.69 µV
+   * - ``vbn_ring`` within 0.1 mV of its final value, from power-up
+     - 2.52 µs
+     - 3.08 µs
+     - 1.44 µs
+   * - ``vbn_ring`` at 2.7 µs (search starts) less its final value
+     - -54 µV
+     - -326 µV
+     - 0 µV
+
+The offset in lock is the footers' gate leakage through the resistor. Without
+the footers it is -2.6 µV at ss, so the switch's own
+leakage hardly counts. The ss offset moves the ring by 1.0 MHz (footer gain
+3.84 GHz/V), which the loop takes up with about 0.25 mV of ``vctrl``. It
+builds up over the filter's time constant after ``preset`` falls. The step
+that the switch's charge leaves on 20 pF is below 1 µV at every corner.
+
+The node is slow to settle from power-up because the bypass puts 20 pF on the
+one-fin diode of ``ring_bias``. Without the filter the same node is within
+0.1 mV at ss after 45 ns. At the start of the search it is still 0.33 mV low
+at ss, which moves the ring by 1.3 MHz (0.025 %), against one count of the
+search's 256-cycle window (0.4 %).
 
 Results
 -------
@@ -342,8 +441,18 @@ low-pass on ``vbn_ring`` at the ring would cure it, because the footer gates
 draw almost no DC current. Filtering the same spectra in the estimate, with
 the filter resistor's own 4kTR added behind the same corner, 200 kΩ with 20 pF
 (40 kHz) leaves 1.15, 0.55 and 1.29 ps at tt, ss and ff, and 100 kΩ with
-50 pF (32 kHz) leaves 0.88, 0.39 and 0.97 ps. The cure belongs in the bias
-leaves and is not made here.
+50 pF (32 kHz) leaves 0.88, 0.39 and 0.97 ps.
+
+The fix is the footer bias filter above. A first build with 200 kΩ and 20 pF
+gave 1.10, 0.39 and 1.83 ps for the footer bias and totals of 2.89, 3.03 and
+3.22 ps (``NIARA_LOOP_WORKERS=1 signoff sim signoff/niara.toml model --corner
+CORNER -j 1 --out build/work/filter-model-CORNER`` at tt, ss and ff). At ff
+the estimate above had left out that R and C are both 20 % low, so the corner
+sits at 62 kHz and the footer gain is the highest (11.1 GHz/V), which left
+0.28 ps below the stretch limit. A larger resistor lowers both the bias
+noise and the resistor's own noise above the corner, which falls as 1/(R C²),
+so the resistor was raised to 500 kΩ. The capacitor was not raised, because it
+sets how slowly the node starts up in preset.
 
 Modulator error with the dither on
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
