@@ -225,8 +225,8 @@ The 14 footers on ``vbn_ring`` are one ``nmos_slvt`` of 504 fins, gate on
 ``vbn_ring`` and drain held at 0.15 V. The supply ramps up in 10 ns from zero
 (``uic``), ``preset`` follows it and falls in 50 ps at 4 µs, and the run
 ends at 6 µs. The offsets are two operating points of the same circuit with
-``preset`` low and high. The ss transient deck reads as follows, and the others
-differ only in the header.
+``preset`` low and high. The ss transient deck, without its measure lines,
+reads as follows, and the others differ only in the header.
 
 .. code-block:: spice
 
