@@ -10,6 +10,7 @@ import numpy as np
 
 from niara import loop_measure, pfd_measure, spice
 from niara.model import LoopFit, ModelError
+from niara.oscillator import GATE_INPUT
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 250e6
@@ -95,7 +96,7 @@ def ring_deck(header, netlist, rings, stop, data):
     """Loaded rings side by side on one bias, each at its own band and control voltage.
 
     Each ring carries the loads it has in the IP: the divider's input buffer, the output buffer and
-    the gate with 20 fF behind it.
+    the input stage of the clock gate, which stands in for the whole gate as in the oscillator deck.
     """
     text = Path(netlist).read_text()
     lines = ["NIARA oscillator rows", f".include {header}", f".include {netlist}",
@@ -113,10 +114,10 @@ def ring_deck(header, netlist, rings, stop, data):
                   f"vco_p{index} vco_n{index} vdd_ip 0 vco",
                   f"xin{index} vco_p{index} ck{index} vdd_ip 0 mmd_inbuf",
                   f"xob{index} vco_p{index} vco_n{index} clk{index} clk_out_int{index} vdd_ip 0 outbuf",
-                  f"xgate{index} clk{index} clk_en clk_out{index} vdd_ip 0 clkgate",
-                  f"cload{index} clk_out{index} 0 20f",
+                  f"xgate{index} clk{index} clk_en vdd_ip 0 gate_input",
                   f".ic v(vco_p{index})=0 v(vco_n{index})={{vdd}}"]
         probes.append(f"v(vco_p{index})")
+    lines.append(GATE_INPUT)
     lines += [".option method=trap", f".tran 1p {stop:.6e} 0 1p", ".control", "run",
               f"wrdata {data} {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
