@@ -546,37 +546,45 @@ of the window, as before.
 
 The pump bench runs three codes, so it takes about three times its former time.
 
-The loop bench ran once with the DAC, the new filter and the second preset level, at
-commit 2064dfe: ``NIARA_LOOP_WORKERS=1 signoff sim signoff/niara.toml loop --corner tt -j 1
---out build/work/gain-loop-tt``. The bench found band 4 and 0.37855 V for 6.0 GHz, ran the
-oscillator at ``vpreset`` (0.3506 V, 5.79989 GHz) and at the high level (0.4268 V,
-6.30377 GHz), counted 247 and 268, and forced code 5 into the logic. Every loop row was
-met.
+The loop bench ran with the DAC, the new filter and the second preset level at tt (commit
+2064dfe) and at ss (commit 6763eff, which adds the ring's footer filter):
+``NIARA_LOOP_WORKERS=1 signoff sim signoff/niara.toml loop --corner C -j 1 --out
+build/work/gain-loop-C`` (the ss folder is ``gain-loop-ss2``). At tt the bench found band 4
+and 0.37855 V for 6.0 GHz, ran the oscillator at ``vpreset`` (0.3506 V, 5.79989 GHz) and at
+the high level (0.4268 V, 6.30377 GHz), counted 247 and 268 and forced code 5 into the
+logic. At ss it found band 1 and 0.40093 V, 5.71732 GHz at 0.3314 V and 6.10579 GHz at
+0.4325 V, counts 243 and 260, and code 7. Every loop row was met at both corners.
 
-.. list-table:: Loop bench at tt with code 5
+.. list-table:: Loop bench with the calibrated code
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt (code 5)
+     - ss (code 7)
      - Limit
    * - flag_cycles / settle_cycles
      - 24 / 11
+     - 28 / 14
      - 40
    * - power_mw
      - 1.64
+     - 1.32
      - 40
    * - min_phase_pct
      - 46.7
+     - 47.8
      - 40
    * - agreement_pct
      - 4.02
+     - 6.65
      - 20
    * - count_errors / sign_errors
      - 0 / 0
+     - 0 / 0
      - 0
 
-The run took 1300 s of wall clock and 2143 s of CPU time while other runs shared the
-machine. The ss and ff loop runs with the DAC were not made.
+The runs took 1300 s (tt) and 1370 s (ss) of wall clock and 2143 s and 2220 s of CPU time
+while other runs shared the machine. The ff loop run with the DAC was not made.
 
 
 Design notes
