@@ -295,6 +295,31 @@ one-fin diode of ``ring_bias``. Without the filter the same node is within
 at ss, which moves the ring by 1.3 MHz (0.025 %), against one count of the
 search's 256-cycle window (0.4 %).
 
+The transistor loop was run once at tt with the filter in the analog top,
+``NIARA_LOOP_WORKERS=1 signoff sim signoff/niara.toml loop --corner tt -j 1
+--out build/work/filter-loop-tt`` (21.6 minutes). Both its settling run on
+``niara_core`` and its lock run on ``niara_analog`` hold the filter, with the
+bypass open. It locked in band 4 at 0.37855 V with pump code 5, and every row
+of the bench held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - lock flag, settled (``flag_cycles``, ``settle_cycles``)
+     - 24, 11 cycles
+   * - start error of the lock run
+     - -0.0021 %
+   * - count errors, sign errors
+     - 0, 0
+   * - power
+     - 1.6352 mW
+   * - least switch phase
+     - 46.83 %
+   * - agreement of the model with the settling run
+     - 4.02 %
+
 Results
 -------
 
@@ -446,7 +471,8 @@ the filter resistor's own 4kTR added behind the same corner, 200 kΩ with 20 pF
 The fix is the footer bias filter above. A first build with 200 kΩ and 20 pF
 gave 1.10, 0.39 and 1.83 ps for the footer bias and totals of 2.89, 3.03 and
 3.22 ps (``NIARA_LOOP_WORKERS=1 signoff sim signoff/niara.toml model --corner
-CORNER -j 1 --out build/work/filter-model-CORNER`` at tt, ss and ff). At ff
+CORNER -j 1 --out build/work/filter-model-CORNER`` at tt, ss and ff, the
+folders since renamed to ``filter200k-model-CORNER``). At ff
 the estimate above had left out that R and C are both 20 % low, so the corner
 sits at 62 kHz and the footer gain is the highest (11.1 GHz/V), which left
 0.28 ps below the stretch limit. A larger resistor lowers both the bias
