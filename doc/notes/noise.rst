@@ -324,10 +324,11 @@ Results
 -------
 
 The jitter by source, in ps rms from 10 kHz to 100 MHz, against the
-architecture's budget. Each column is one run of the model bench,
-``NIARA_LOOP_WORKERS=1 signoff sim signoff/niara.toml model --corner CORNER
--j 1``, the last with ``--at cwire=0.3e-15`` added. Every run takes the pump
-code that the calibration chose at the jitter point.
+architecture's budget, with the footer bias filter (500 kΩ, 20 pF) in place.
+Each column is one run of the model bench, ``NIARA_LOOP_WORKERS=1 signoff sim
+signoff/niara.toml model --corner CORNER -j 1 --out
+build/work/filter-model-CORNER``. Every run takes the pump code that the
+calibration chose at the jitter point.
 
 .. list-table::
    :header-rows: 1
@@ -337,49 +338,46 @@ code that the calibration chose at the jitter point.
      - tt
      - ss
      - ff
-     - tt, cwire doubled
    * - ring
      - 1.5
      - 2.08
      - 2.71
-     - 1.76
-     - 2.14
-   * - ring footer bias (``vbn_ring``)
+     - 1.77
+   * - ring footer bias (``vbn_ring``, filtered, with its resistor)
      -
-     - 24.14
-     - 7.86
-     - 30.77
-     - 23.39
+     - 0.54
+     - 0.22
+     - 0.90
    * - pump
      - 1.0 with the resistor
      - 0.59
      - 0.40
      - 0.68
-     - 0.60
    * - filter resistor
      -
      - 1.36
      - 1.00
      - 1.67
-     - 1.32
    * - modulator with folding
      - 0.8
-     - 0.79
-     - 0.73
-     - 0.87
-     - 0.86
+     - 0.76
+     - 0.72
+     - 0.82
    * - reference
      -
      - 0.06
      - 0.05
      - 0.06
-     - 0.05
    * - total
      - 2.5
-     - 24.29
-     - 8.42
-     - 30.88
-     - 23.55
+     - 2.72
+     - 3.01
+     - 2.80
+
+Every total meets the jitter limit of 5 ps and its stretch of 3.5 ps, and
+none meets the architecture's budget of 2.5 ps. The ring's own noise is over
+its budget at every corner and is now the largest source, and the loop filter
+resistor comes next.
 
 .. list-table:: The loop and the ring at the jitter point, same runs
    :header-rows: 1
@@ -388,64 +386,87 @@ code that the calibration chose at the jitter point.
      - tt
      - ss
      - ff
-     - tt, cwire doubled
    * - band, ``vctrl``
-     - 6, 0.3318 V
-     - 2, 0.2941 V
-     - 14, 0.3757 V
-     - 6, 0.3433 V
+     - 6, 0.3319 V
+     - 2, 0.2942 V
+     - 14, 0.3759 V
    * - pump code
      - 5
      - 8
      - 2
-     - 5
    * - bandwidth, phase margin
-     - 2.56 MHz, 61.9°
+     - 2.57 MHz, 62.0°
      - 2.66 MHz, 64.0°
-     - 2.39 MHz, 54.2°
-     - 2.41 MHz, 61.4°
+     - 2.40 MHz, 54.2°
    * - clip point, g
-     - 1.560 T_vco, 0.986
-     - 1.552 T_vco, 0.985
-     - 1.561 T_vco, 0.986
-     - 1.521 T_vco, 0.982
+     - 1.571 T_vco, 0.987
+     - 1.555 T_vco, 0.985
+     - 1.584 T_vco, 0.988
    * - oscillator gain, by the ISF and by the fit
-     - 7.14, 6.65 GHz/V
-     - 4.18, 3.96 GHz/V
-     - 10.18, 9.45 GHz/V
-     - 6.93, 6.22 GHz/V
+     - 7.14, 6.66 GHz/V
+     - 4.19, 3.96 GHz/V
+     - 10.10, 9.45 GHz/V
    * - footer bias gain
      - 7.37 GHz/V
-     - 3.84 GHz/V
-     - 11.20 GHz/V
-     - 6.92 GHz/V
+     - 3.85 GHz/V
+     - 11.11 GHz/V
+   * - ``vbn_ring``
+     - 0.4827 V
+     - 0.5523 V
+     - 0.4285 V
    * - ring flicker corner
      - 0.28 MHz
      - 0.15 MHz
-     - 0.38 MHz
-     - 0.26 MHz
+     - 0.37 MHz
    * - largest kick shift, fit spread
-     - 991 fs, 0.4 fs
-     - 1414 fs, 1.5 fs
-     - 683 fs, 0.7 fs
-     - 1013 fs, 1.1 fs
+     - 932 fs, 0.7 fs
+     - 1382 fs, 1.0 fs
+     - 663 fs, 0.9 fs
    * - CPU time of the estimate
+     - 117 s
      - 89 s
-     - 83 s
-     - 81 s
-     - 95 s
+     - 91 s
 
-The tt and ss runs ran side by side, and so did the ff and the cwire runs.
-Most of the CPU time goes to the three ring transients. Doubling the wire
-load slows the ring, so the jitter point moves up to 0.3433 V in the same
-band, where the oscillator and footer gains are lower, and the estimate moves
-from 24.29 to 23.55 ps.
+The same runs gave these rows of the model bench, all met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+   * - cold start
+     - 10.17 µs
+     - 12.29 µs
+     - 10.79 µs
+   * - bandwidth (highest over the cases)
+     - 2.593 MHz
+     - 2.697 MHz
+     - 2.501 MHz
+   * - phase margin (least over the cases)
+     - 60.8°
+     - 63.55°
+     - 54.32°
+   * - spur
+     - -59.72 dBc
+     - -61.38 dBc
+     - -56.59 dBc
+   * - jitter
+     - 2.721 ps
+     - 3.012 ps
+     - 2.802 ps
+
+The tt and ss runs overlapped by about two minutes, and the ss and ff runs by
+about three. The whole bench took 5.8, 6.1 and 6.1 minutes of wall time at tt,
+ss and ff. Before the filter the totals were 24.29, 8.42 and 30.88 ps
+(``build/work/noise-final-CORNER``), almost all from the footer bias.
 
 .. figure:: ../noise_tt.png
 
-   Phase noise by source at tt, drawn by ``python3 tools/plot_noise.py
-   build/work/noise-final-tt/spec/model/tt tt doc/noise_tt.png`` from the tt
-   run above.
+   Phase noise by source at tt before the footer bias filter, drawn by
+   ``python3 tools/plot_noise.py build/work/noise-final-tt/spec/model/tt tt
+   doc/noise_tt.png``. The footer bias curve no longer holds.
 
 Design failures met
 -------------------
