@@ -205,8 +205,9 @@ Footer bias filter
 ``ring_bias`` and ``vbn_ring``, which feeds every footer gate on that node
 (the ring's three stages and the eleven stages of the window's replica chain).
 A 500 kΩ resistor (times ``rscale``) feeds 20 pF (times ``cscale``), a corner
-of 16 kHz at tt, 11 kHz at ss and 25 kHz at ff. The footer gates draw no DC
-current, so ``vbn_ring`` keeps the DC value of ``ring_bias``. The benches that
+of 16 kHz at tt, 11 kHz at ss and 25 kHz at ff. The footer gates draw only
+leakage (0.42 nA at ss), so ``vbn_ring`` keeps the DC value of ``ring_bias``
+within the offsets below. The benches that
 place ``ring_bias`` alone (oscillator, detector, divider and buffer benches,
 and the model's fit) therefore drive the footers from the unfiltered node at
 the same DC value.

@@ -3,7 +3,7 @@
 title = "Ring bias filter: 500k into 20p, bypassed in preset"
 
 notes = [
-    "The footer gates draw no DC current, so vbn_ring holds the DC value of vbn_in.",
+    "The footer gates draw only leakage, so vbn_ring holds the DC value of vbn_in within 0.3 mV.",
     "The bypass is closed through bias wait, preset, search and calibration, so the band search sees a settled node.",
 ]
 
