@@ -10,7 +10,9 @@ NIARA logic co-simulation smoke test
 Vref ref_a 0 pulse(0 {vdd} 0.99n 20p 20p 1.98n 4n)
 Vdiv div_a 0 pulse(0 {vdd} 1.02n 20p 20p 1.98n 4n)
 Vnear near_a 0 pwl(0 {vdd} 150.06n {vdd} 150.08n 0 182.06n 0 182.08n {vdd})
-Vclip clip_a 0 0
+* The missed cycles also clip, because for 128 cycles after lock the detector
+* counts only clips as misses.
+Vclip clip_a 0 pwl(0 0 150.06n 0 150.08n {vdd} 182.06n {vdd} 182.08n 0)
 
 * input bridges
 * The clocks get a single threshold. A band between in_low and in_high
