@@ -584,7 +584,11 @@ logic. At ss it found band 1 and 0.40093 V, 5.71732 GHz at 0.3314 V and 6.10579 
      - 0
 
 The runs took 1300 s (tt) and 1370 s (ss) of wall clock and 2143 s and 2220 s of CPU time
-while other runs shared the machine. The ff loop run with the DAC was not made.
+while other runs shared the machine. The ff run (commit ca7734d, band 9, counts 251 and
+279, code 2) failed in its settling run: the phase error fell from 49.8 ps to -15.5 ps by
+cycle 16, held there for ten cycles and then drifted to -23.0 ps by cycle 36, so it never
+stayed below 20 ps. That run also had the ring's footer filter at 500 kOhm, and its cause
+was not found.
 
 
 Design notes
