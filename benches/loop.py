@@ -737,8 +737,10 @@ def report(settled, locked, vdd):
     lock_rise = loop_measure.crossings(t, waves["lock"], vdd / 2)
     flag = loop_measure.flag_cycles(reference, lock_rise[0] if lock_rise.size else None)
     acq_fall = loop_measure.crossings(t, waves["acq_en"], vdd / 2, rising=False)
+    # An unsettled run still gives the lock run's figures and the agreement, and leaves settle_cycles unprinted.
     if settle is None:
-        raise SystemExit("loop: the settling run's phase error never settled below 20 ps")
+        print(f"settling run: the 8-cycle mean phase error did not stay below {1e12 * SETTLE_LIMIT:.0f} ps "
+              f"within {SETTLE_CYCLES} cycles", flush=True)
     if flag is None:
         raise SystemExit("loop: the lock flag never rose in the settling run")
     if acq_fall.size == 0 or acq_fall[0] < lock_rise[0]:
@@ -773,8 +775,11 @@ def report(settled, locked, vdd):
     print("figure, run")
     print(f"flag_cycles = {flag}")
     print("  from the settling run (behavioural oscillator and divider, transistor PFD, pumps, filter, bias)")
-    print(f"settle_cycles = {settle}")
-    print("  from the settling run")
+    if settle is not None:
+        print(f"settle_cycles = {settle}")
+        print("  from the settling run")
+    else:
+        print("settle_cycles is not given: the settling run did not settle")
     print(f"settle_start_error_pct = {settled['start_error']:.4f}")
     print("  from the settling run (fitted table at the start vctrl)")
     print(f"start_error_pct = {locked['start_error']:.4f}")
