@@ -211,7 +211,7 @@ when the reference returns. A frequency write or a new enable restarts the whole
    ends and acquisition starts with the new code.
 
 The code is the one whose scale 6 + code lies nearest GAIN_Q16/16 × count_low /
-(count_high − count_low), with GAIN_Q16 = 15, rounded half down and limited to 0 to 15.
+(count_high − count_low), with GAIN_Q16 = 15, rounded half down and limited to 5 to 15.
 A count that does not rise (a dead divider, or no gain) gives code 15.
 ``niara/calibration.py`` holds the same rule in Python (``choose_code``), and
 ``tests/test_calibration.py`` runs ``rtl/gain_code.sv`` in Icarus on the same 300 or so count
@@ -587,8 +587,19 @@ The runs took 1300 s (tt) and 1370 s (ss) of wall clock and 2143 s and 2220 s of
 while other runs shared the machine. The ff run (commit ca7734d, band 9, counts 251 and
 279, code 2) failed in its settling run: the phase error fell from 49.8 ps to -15.5 ps by
 cycle 16, held there for ten cycles and then drifted to -23.0 ps by cycle 36, so it never
-stayed below 20 ps. That run also had the ring's footer filter at 500 kOhm, and its cause
-was not found.
+stayed below 20 ps. That run also had the ring's footer filter at 500 kOhm.
+
+The same ff run with the code forced to 5 (a scratch copy of the loop bench,
+``signoff sim signoff/niara.toml loop --corner ff``, commit 0584d61) settled in 9 cycles,
+with the lock flag after 22 and an agreement of 11.5 %, while a copy with the footer filter
+at 1 kOhm and code 2 drifted as before. The model on the ff fit shows the same walk at
+code 2 after ``acq_en`` falls, so it is the tracking loop's own tail, not a leak: with
+R and C 20 % low and the smallest pump current, the charge that acquisition leaves on C1
+is worked off too slowly. The code is therefore held at 5 or above (``MIN_CODE`` in
+``rtl/gain_code.sv``, the same floor in ``niara/calibration.py``). At ff the tracking
+bandwidth rises to 2.9 to 3.1 MHz, still inside 4 MHz. At ff with R and C 20 % high it
+rises to 4.0 to 4.5 MHz on the model's linear loop, over the limit, and stands in
+``signoff/pending`` (``gain_crossing_ff_high``).
 
 
 Design notes
