@@ -182,8 +182,28 @@ Loop filter from the measured oscillator gain
   acquisition pump) chose R = 1.5 kOhm, C1 = 100 pF and C2 = 6 pF: a
   closed-loop bandwidth of 2.7, 1.8 and 3.6 MHz at tt, ss and ff with phase
   margins of 54, 54 and 50 degrees, and about 12 MHz with the acquisition
-  pump at tt. This analysis is not the model the specification asks for,
-  so the bandwidth and phase-margin rows stay pending.
+  pump at tt. That first filter was replaced with the loop-gain
+  calibration below.
+
+Loop gain held by a calibrated pump current
+  With a fixed pump current the loop gain followed K_vco/f_vco, which
+  spreads 0.53 to 1.98 per volt over the corners, so the first filter gave
+  1.8 to 4.0 MHz over the corners and 33 degrees at ss with R and C 20 %
+  low. The pump current is now set by a code: after the band search the
+  logic counts the divider at vpreset and at a second preset level one bias
+  unit higher, and chooses the code (5 to 15) that holds I_cp x K_vco/f_vco
+  near constant. A pump DAC scales both pumps by (6 + code)/11, and the
+  filter became R = 2.7 kOhm, C1 = 100 pF and C2 = 5 pF. The choice, its
+  design figures at the corners and crossings, and the code floor of 5 that
+  the ff settling run needed are in the pump notes (Loop-gain calibration).
+  The model bench gives the bandwidth and phase margin rows.
+
+Footer bias filter
+  The jitter estimate first came out at 24 ps at tt, almost all of it noise
+  on the ring's footer bias, which nothing filtered. A 500 kOhm and 20 pF
+  low-pass (``ring_filter``, bypassed while preset is high) brought it to
+  2.7 to 3.0 ps over the corners. The noise notes give the estimate by
+  source.
 
 Behavioural closure at N = 24
   The development deck ``benches/loop_behavioural.sp`` (``make
@@ -381,3 +401,5 @@ Divider level at time zero read as an edge
 .. include:: notes/outbuf.rst
 .. include:: notes/logic.rst
 .. include:: notes/divider_domain.rst
+.. include:: notes/model.rst
+.. include:: notes/noise.rst
