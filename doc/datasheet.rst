@@ -7,9 +7,10 @@ band bank, a multi-modulus divider driven by a MASH 1-1-1 modulator and a
 composite PFD that clips each tracking pump pulse to Δt in lock. Its logic
 runs the loop from power-up through a counting band search to lock, and you
 program it over APB. This sheet describes the loop as it locks in integer
-mode at N = 24 on transistors, and the logic as its testbenches check it;
-the loop model and the logic's layout are not built yet. Every figure says whether it comes from
-the schematic in ngspice or from an analysis, and names the run that made it.
+mode at N = 24 on transistors, the loop model fitted to the blocks at each
+corner, and the logic as its testbenches check it; the logic's layout is not
+built yet. Every figure says whether it comes from the schematic in ngspice,
+from the model or from an analysis, and names the run that made it.
 ASAP7 has no drawn analog block here, so no figure is from an extracted
 layout.
 
@@ -79,8 +80,13 @@ b0 to b3       in     band code, high adds capacitance, band 0 fastest
 acq_en         in     acquisition pump on
 trk_en         in     tracking pump on
 clk_en         in     output clock enable, resynchronised inside
-preset         in     ties vctrl and the C1 node to vpreset
+preset         in     ties vctrl and the C1 node to vpreset, and bypasses
+                      the footer bias filter
+preset_high    in     raises vpreset by one bias unit for the gain
+                      calibration's second count
 pd             in     bias power-down
+q0 to q3       in     pump code: both pumps run at (6 + code)/11 of the
+                      current at code 5
 div_clk        out    divider output, rising edge is the timing edge
 clip           out    last cycle outlasted Δt, registered at the PFD reset
 near           out    last cycle stayed inside W_lock, registered at reset
@@ -123,6 +129,9 @@ Address  Name    Access  Field                   Reset  Meaning
 0x10     TEST    RW      [3:0] lock_preload      0      consecutive-near count loaded on each
                                                         entry to acquire
                          [8] skip_preset         0      manual enters acquire at once, no preset
+0x14     GAIN    RW      [3:0] forced_code       5      pump code used while code_force is set
+                         [8] code_force          0      use forced_code, skip the calibration
+                         [19:16] pump_code       5      code in use (read only)
 =======  ======  ======  ======================  =====  ==========================================
 
 A FREQ write with NI below 16, NI above 24, or NI = 24 with F not zero is
@@ -186,28 +195,53 @@ judged. cal_fail lasts until enable falls or a FREQ write restarts the run.
 Start-up
 ~~~~~~~~
 
-All counts are reference cycles of 4 ns. The figures are from the logic
-bench's runs against a behavioural oscillator with the typical band table
-(``signoff sim signoff/niara.toml logic``); the cold start on the fitted
-model is not built yet.
+A cold start runs the logic (``niara_logic`` in Icarus under cocotb) around
+the loop model fitted at the corner, from reset release to the lock flag.
+The times below are from the ``model`` bench of the CI run of commit
+3f6d0e6, case 20 + 1/64 at tt. All counts are reference cycles of 4 ns.
 
-=====================  ====================  ===============================
-Phase                  Cycles                Time
-=====================  ====================  ===============================
-Bias wait              50                    0.2 µs
-Preset                 625                   2.5 µs
-Band search            1109 to 1116          4.4 µs (5.6 µs with the band 0
-                       (1393 to 1407 with    step)
-                       a band 0 step)
-Acquisition timeout    2000                  8 µs
-=====================  ====================  ===============================
+=========================  ========  ==========  ===================================
+Phase                      Starts    Cycles      Note
+=========================  ========  ==========  ===================================
+Enable written             0.03 µs
+Bias wait                  0.03 µs   50          ring running 0.19 µs after bias_pd
+Preset                     0.23 µs   625         vctrl and C1 at vpreset
+Band search                2.73 µs   4 steps     each step 256 cycles and a settle;
+                                                 a fifth step at ss, NI = 24
+Gain calibration           7.19 µs   about 420   160-cycle wait at vpreset_high, a
+                                                 256-cycle count, code chosen
+Return to vpreset          8.87 µs   128
+Acquisition                9.39 µs
+Lock flag                  10.17 µs
+=========================  ========  ==========  ===================================
+
+=============================================  ==========  ==========  ==========  ========
+Case (model bench, CI run of commit 3f6d0e6)   tt          ss          ff          Limit
+=============================================  ==========  ==========  ==========  ========
+NI = 16                                        9.94 µs     9.62 µs     10.14 µs    20 µs
+NI = 20 + 1/64                                 10.17 µs    10.17 µs    9.91 µs     20 µs
+NI = 24                                        10.09 µs    11.83 µs    9.55 µs     20 µs
+End band just meets the target                             12.29 µs    10.58 µs    20 µs
+                                                           (band 0,    (band 15,
+                                                           NI = 24)    NI = 16)
+Target 10 % beyond the end band                            cal_fail    cal_fail
+                                                           at 18.53    at 17.36
+                                                           µs          µs
+Pump code chosen (NI = 16 / 20 + 1/64 / 24)    5 / 5 / 5   8 / 8 / 9   5 / 5 / 5
+=============================================  ==========  ==========  ==========  ========
+
+The end-band cases scale the fitted band table so that band 0 runs at
+exactly 6.0 GHz at the top of the control window (ss) or band 15 at exactly
+4.0 GHz at its bottom (ff). The search then ends at the end band with
+nothing bracketing and acquires there.
 
 In integer mode lock rises after 16 consecutive ``near`` cycles (counted from
-``lock_preload``) and falls after 4 misses in a sliding window of 16. In
-fractional mode lock is judged on the ``clip`` count of disjoint 64-cycle
-windows: it rises after two windows in a row at or below
-``frac_lock_clips`` and falls after a window at or above
-``frac_loss_clips``. A cycle whose own modulator phase error exceeds
+``lock_preload``) and falls after 4 misses in a sliding window of 16. For the
+first 128 cycles in lock only a clip counts as a miss, so the settling after
+the pump switch does not drop lock. In fractional mode lock is judged on the
+``clip`` count of disjoint 64-cycle windows: it rises after two windows in a
+row at or below ``frac_lock_clips`` and falls on the cycle at which the
+running count of a window reaches ``frac_loss_clips``. A cycle whose own modulator phase error exceeds
 1.0 T_vco is not counted, because the logic knows that error exactly and a
 settled loop clips there by design. ``lor`` rises within 4 reference periods
 of the last reference edge for a divider clock from 120 to 500 MHz, parks
@@ -216,20 +250,129 @@ both pumps directly and freezes the modulator.
 Loop
 ----
 
-=====================  =======================  ===========================
-Quantity               Value                    Source
-=====================  =======================  ===========================
-Tracking pump          25.5 µA (tt)             pump bench, tt
-Acquisition pump       4 x tracking, 102 µA     pump bench, tt
-Filter                 R 1.5 kΩ, C1 100 pF,     chosen from the measured
-                       C2 6 pF                  K_vco (design notes)
-K_vco at 6.0 GHz       6.7 GHz/V (tt), 3.2      oscillator bench
-                       (ss), 11.9 (ff)
-Closed-loop BW         2.7 MHz (tt), 1.8 (ss),  linear analysis, not the
-(tracking)             3.6 (ff)                 model; the row is pending
-Phase margin           54° (tt), 54 (ss),       linear analysis, not the
-                       50 (ff)                  model; the row is pending
-=====================  =======================  ===========================
+=====================  ==========================  ============================
+Quantity               Value                       Source
+=====================  ==========================  ============================
+Tracking pump          (6 + code)/11 x 12.4 µA     pump bench, tt, code 5
+                       at tt, code 5 to 15
+Acquisition pump       4 x tracking                pump bench
+Pump code at 6.0 GHz   5 (tt), 7 to 8 (ss), 5      gain calibration (loop and
+                       (ff)                        model benches)
+Filter                 R 2.7 kΩ, C1 100 pF,        design notes (pump notes,
+                       C2 5 pF                     Loop-gain calibration)
+Footer bias filter     500 kΩ into 20 pF,          noise notes
+                       bypassed in preset
+K_vco at 6.0 GHz       6.7 GHz/V (tt), 3.2 (ss),   oscillator bench
+                       11.9 (ff)
+Closed-loop BW         2.1 to 3.1 MHz over the     model bench (table below)
+(tracking)             corners and the plan
+Phase margin           57.6° least                 model bench (table below)
+=====================  ==========================  ============================
+
+The pump code holds I_cp x K_vco/f_vco near constant: after the band search
+the logic counts the divider at vpreset and at vpreset_high (one bias unit
+higher, 61 to 101 mV over the corners) and chooses the code from the two
+counts. The code is held at 5 or above, because with a smaller tracking
+current the ff loop walks out past 20 ps after the pump switch.
+
+Loop model
+~~~~~~~~~~
+
+The model (``niara/model.py``) is edge by edge: reference and divider
+edges, the tri-state PFD with its reset delay and the Δt clip, both pumps
+against vctrl with their fitted mismatch and leakage, the exact response of
+R, C1 and C2 between events and the oscillator phase from the fitted band
+table. The ``model`` bench fits it at its own corner from oscillator, pump,
+bias, detector and divider runs, then gives the rows. The bandwidth is the
+closed-loop -3 dB frequency of the jitter transfer with the tracking pump
+alone, the crossover that of the open loop, and the detector gain is taken
+at each corner's clip point. Figures from the CI run of commit 3f6d0e6.
+
+==============  =========================  =========================  =========================
+NI + F          tt: BW, crossover, PM      ss: BW, crossover, PM      ff: BW, crossover, PM
+==============  =========================  =========================  =========================
+16 + 1/256      2.54, 1.71 MHz, 61.9°      2.47, 1.65 MHz, 64.0°      2.93, 1.97 MHz, 57.6°
+20 + 1/64       2.59, 1.75 MHz, 62.0°      2.70, 1.78 MHz, 64.0°      3.10, 2.08 MHz, 58.5°
+23 + 255/256    2.27, 1.54 MHz, 60.8°      2.15, 1.45 MHz, 63.6°      3.10, 2.08 MHz, 58.4°
+24              2.27, 1.54 MHz, 60.8°      2.14, 1.44 MHz, 63.6°      3.10, 2.08 MHz, 58.5°
+==============  =========================  =========================  =========================
+
+The limits are 1 to 4 MHz and 45° at least. At the passive crossings,
+which CI does not run, the model bench gave 2.87 to 3.07 MHz and 57.3° at
+ss with R and C 20 % low (``signoff sim signoff/niara.toml model --corner ss
+--at rscale=0.8 --at cscale=0.8``, commit ec56a49), and its fit at ff with R
+and C 20 % high gives 3.96 to 4.45 MHz and 61.8° with the code floor of 5
+(commit a590338). The last is over 4 MHz and stands in ``signoff/pending``.
+
+The ``loop`` bench runs the same model on its own settling run's case and
+prints ``agreement_pct``: the largest difference between the model's and
+the settling run's phase error over the run's 36 reference cycles, as a
+percentage of the 50 ps start. A factor of two in loop gain moves it past
+20 %.
+
+Jitter estimate
+~~~~~~~~~~~~~~~
+
+This is an estimate. The ring's phase noise comes from its impulse
+sensitivity function, measured with 20 charge kicks in one transient on a
+stage output and 20 on a stage tail, and from ``.noise`` of every ring
+device at 48 points of the cycle. The ASAP7 cards carry no noise
+parameters, so BSIM-CMG's default flicker and thermal noise coefficients
+apply (noise notes). Pump, bias and footer-bias noise come from ``.noise``,
+the filter resistor is 4kTR, the modulator error is a seeded MASH 1-1-1
+run through the PFD clipped at the corner's clip point, and the reference
+is a -150 dBc/Hz floor. Every source is shaped by the model's tracking loop
+and integrated from 10 kHz to 100 MHz at 5.00390625 GHz (20 + 1/64).
+Figures in ps rms from the ``model`` bench of the CI run of commit 3f6d0e6.
+
+========================  ========  ========  ========  ========
+Source                    Budget    tt        ss        ff
+========================  ========  ========  ========  ========
+Ring                      1.5       2.08      2.71      1.51
+Footer bias (filtered)              0.54      0.22      0.66
+Pump                      1.0 with  0.59      0.40      0.63
+Filter resistor           the pump  1.36      1.00      1.44
+Modulator, folded         0.8       0.76      0.72      1.04
+Reference                           0.06      0.05      0.06
+Total                     2.5       2.72      3.01      2.50
+========================  ========  ========  ========  ========
+
+The limit is 5 ps and the stretch goal 3.5 ps. The divider and output
+buffers (0.3 ps in the budget), band switches and the detector's own jitter
+are not in the estimate.
+
+.. image:: noise_ss.png
+
+The plot is the ss estimate by source, drawn by ``python3 tools/plot_noise.py``
+from the tables that the ``model`` bench wrote in that run.
+
+Fractional spur
+~~~~~~~~~~~~~~~
+
+The model runs 8192 cycles (after 1024 to settle) with the dither on and
+the fitted pump mismatch and leakage, and the largest line of the output
+phase spectrum away from the carrier gives the spur in dBc. Figures from the
+``model`` bench of the CI run of commit 3f6d0e6, at NI = 20.
+
+==============  ====================  ====================  ====================
+F               tt                    ss                    ff
+==============  ====================  ====================  ====================
+1/256           -62.9 at 0.98 MHz     -71.1 at 6.84 MHz     -56.6 at 0.98 MHz
+1/128           -60.7 at 1.95 MHz     -68.0 at 7.81 MHz     -55.0 at 1.95 MHz
+1/64            -62.4 at 31.3 MHz     -64.8 at 31.3 MHz     -58.0 at 31.3 MHz
+1/16            -65.3 at 78.1 MHz     -67.9 at 78.1 MHz     -60.4 at 78.1 MHz
+1/4             -66.2 at 125 MHz      -71.6 at 125 MHz      -61.2 at 125 MHz
+1/3             -68.4 at 83.3 MHz     -72.6 at 83.3 MHz     -62.3 at 83.3 MHz
+1/2             -66.7 at 125 MHz      -69.5 at 125 MHz      -61.0 at 125 MHz
+1 - 1/256       -68.2 at 7.81 MHz     -69.0 at 7.81 MHz     -60.8 at 0.98 MHz
+16/65536        -59.7 at 61.0 kHz     -61.4 at 61.0 kHz     -57.0 at 61.0 kHz
+Worst           -59.7                 -61.4                 -55.0
+==============  ====================  ====================  ====================
+
+The limit is -35 dBc.
+
+Transistor loop
+~~~~~~~~~~~~~~~
 
 The ``loop`` bench closes the loop at N = 24 in integer mode in two runs,
 from the locked control voltage that it finds at each corner, with the logic
@@ -239,33 +382,36 @@ the bench's own oscillator and divider runs, and starts with a 50 ps phase
 error. The lock run is ten reference cycles on the whole analog top in
 transistors, started in lock with the lock count preloaded with 14, through
 the acquisition-to-tracking switch and a 20 ps reference step at the
-seventh edge. The figures are from the CI run of commit fd65b78.
+seventh edge. Both runs take the pump code that the calibration chooses at
+the corner. The figures are from the CI run of commit 3f6d0e6.
 
 =========================================  ========  ========  ========  =========  ========
 Figure                                     tt        ss        ff        Limit      Run
 =========================================  ========  ========  ========  =========  ========
 Lock band                                  4         1         9
-Start frequency error (%)                  -0.0001   -0.0058   +0.0198   0.1        settling
-Cycles to the lock flag                    23        27        22        40         settling
-Cycles to 8-cycle mean below 20 ps         10        13        9         40         settling
+Pump code                                  5         7         5
+Start frequency error (%)                  +0.0041   -0.0091   +0.0136   0.1        settling
+Cycles to the lock flag                    24        28        22        40         settling
+Cycles to 8-cycle mean below 20 ps         11        14        9         40         settling
+Model against the run (%)                  4.02      6.65      11.46     20         settling
 Settling step limit (ps)                   3         3         3                    settling
-Start frequency error (%)                  -0.0017   -0.0084   -0.0097   0.1        lock
+Start frequency error (%)                  -0.0021   -0.0018   -0.0117   0.1        lock
 Divider periods not of 24 cycles           0         0         0         0          lock
 Corrections of the wrong sign              0         0         0         0          lock
-Shortest output phase across the switch    46.7 %    47.6 %    45.5 %    40 %       lock
-IP supply power in lock (mW)               1.76      1.43      2.28      40 (tt)    lock
-Points, ms a point (settling)              51,566,   50,929,   52,456,
-                                           23.2      23.8      23.3
-Points, ms a point (lock)                  19,472,   21,045,   20,577,
-                                           50.8      51.3      59.4
-Bench time under CI load (minutes)         28.8      28.9      28.3
+Shortest output phase across the switch    46.8 %    47.8 %    46.0 %    40 %       lock
+IP supply power in lock (mW)               1.64      1.32      2.20      40 (tt)    lock
+Points, ms a point (settling)              51,613,   50,903,   52,493,
+                                           24.4      25.0      23.8
+Points, ms a point (lock)                  19,471,   21,049,   20,563,
+                                           55.7      54.2      62.4
+Bench time under CI load (minutes)         30.2      30.4      30.3
 =========================================  ========  ========  ========  =========  ========
 
-In track the phase error at ff drifts from -4 ps to -13 ps over the last
-twelve cycles of the settling run, and the lock run recovers from its 20 ps
-step by about 1 ps a cycle, against 0.5 to 0.9 ps at tt and ss. Both stay
-well inside the lock window. The tracking bandwidth at each corner waits for
-the model (the bandwidth row is pending).
+In track the phase error at ff walks from -8 ps to -16 ps over the last
+ten cycles of the settling run, which the model shows too (-5 to -11 ps):
+the charge that acquisition leaves on C1 is worked off slowly. With the
+pump code at 2, which the calibration alone would choose at ff, the walk
+passed 20 ps, so the code is held at 5 or above.
 
 The power is that of the IP's own supply over the last four reference
 cycles, in track. It excludes the logic, which is simulated in Verilog, and
@@ -297,13 +443,15 @@ Bench time (minutes)                       62.6      62.0      62.7
 
 .. image:: loop_lock.png
 
-The plot is the settling run at tt from the CI run of commit fd65b78
+The plot is the settling run at tt from the CI run of commit 3f6d0e6
 (``tools/plot_lock.py`` on its ``settle.txt``).
 
 Block figures
 -------------
 
-Each figure is from the CI run of commit fd65b78, bench as given.
+Each figure is from the CI run of commit 3f6d0e6, bench as given. The pump
+figures are at code 5, except the mismatch, which is the worst over codes 2,
+5 and 11.
 
 =====================================================  =========  =========  =========
 Figure (bench)                                         tt         ss         ff
@@ -313,17 +461,18 @@ Highest frequency (GHz) (vco)                          9.19       7.06       11.
 Worst band seam (%) (vco)                              24.5       9.11       45.0
 K_vco at 6.0 GHz (GHz/V) (vco)                         6.73       3.21       11.89
 Oscillator power at 6.0 GHz (mW) (vco)                 1.08       0.73       1.54
-Tracking pump up (µA) (pump)                           25.5       29.2       25.4
-Tracking pump down (µA) (pump)                         25.6       29.3       25.5
-Tracking pump mismatch, 1 ns pulses (%) (pump)         0.36       1.23       0.38
-Tracking pump leakage parked (nA) (pump)               0.02       1.13       0.05
-Acquisition leaf, current over tracking (pump)         3.99-4.00  4.00       3.99-4.01
-Acquisition leaf mismatch (%) (pump)                   0.25       1.14       0.35
-Acquisition leaf leakage parked (nA) (pump)            0.10       4.52       0.18
-Preset settle to 5 mV (µs) (preset)                    0.33       0.48       0.23
+Tracking pump up (µA) (pump)                           12.4       14.7       12.4
+Tracking pump down (µA) (pump)                         12.4       14.7       12.4
+Tracking pump mismatch, 1 ns pulses (%) (pump)         1.11       0.76       1.83
+Tracking pump leakage parked (nA) (pump)               0.03       0.74       0.05
+Acquisition leaf, current over tracking (pump)         3.99-4.00  4.00       3.98-4.02
+Acquisition leaf mismatch (%) (pump)                   1.07       0.67       1.68
+Acquisition leaf leakage parked (nA) (pump)            0.11       2.97       0.18
+Preset settle to 5 mV (µs) (preset)                    0.31       0.44       0.21
+vpreset_high step (mV) (preset)                        76.2       101.2      61.2
 Bias start-up (µs) (bias)                              0.19       0.18       0.15
-vpreset shift at 100 µA (mV) (bias)                    1.66       3.83       0.90
-T_vco at the lock point (ps) (pfd)                     166.7      166.7      166.7
+vpreset shift at 100 µA (mV) (bias)                    1.66       3.84       0.90
+T_vco at the lock point (ps) (pfd)                     166.7      166.7      166.6
 Reset delay t_rst (ps) (pfd)                           35.7       48.0       27.8
 Δt (ps) (pfd)                                          295.6      306.4      287.9
 Clip point Δt - t_rst over T_vco (pfd)                 1.560      1.551      1.561
@@ -342,18 +491,20 @@ is not yet in the analog top, which keeps four copies of the tracking pump
 Logic
 ~~~~~
 
-The ``logic`` bench (the same CI run) runs every testbench in
-``tests/rtl/`` in Icarus: no failed check, no output unknown after reset,
+The ``logic`` bench runs every testbench in ``tests/rtl/`` in Icarus, and
+thirteen cases of the logic closed around the loop model under cocotb (the
+design notes, Logic, list them): in the CI run of commit 3f6d0e6 no check
+failed, no output was unknown after reset,
 and ``lor`` within 3.99 reference periods at the worst divider rate
 (120 MHz) of the loss-of-reference testbench, 3.45 in the top-level bench.
-Yosys maps the logic top to 2967 cells with no latch (``read_slang`` and
-``synth``, run by hand); the placed and routed area waits for the flow.
+Yosys maps the logic top to 3972 cells with no latch (``read_slang`` and
+``synth``, run by hand on commit bea0b89); the placed and routed area waits
+for the flow.
 
 Not yet given
 -------------
 
-The jitter budget (from ``.noise`` and the ring's impulse sensitivity
-function), the fractional spur, the cold-start time on the model, the loop
-bandwidth and phase margin, area, the wire-load report and the duty cycle
-under mismatch come with the model and the flow. Each stands in
-``signoff/pending``.
+Area, the wire-load report, the corner crossings, the duty cycle under
+mismatch and the logic's placed and routed timing come with the logic's
+flow and the corner runs. Each stands in ``signoff/pending``, with the
+shortfalls of what is built.

@@ -28,10 +28,13 @@ is not built yet and stands in ``signoff/pending``.
        cycles. Fractional mode counts clips over disjoint 64-cycle windows,
        locking at 4 or fewer and losing lock at 12 or more.
      - Built in the lock detector and its testbench
-       (``tests/rtl/lock_detect_tb.sv``: 14 settled loops hold lock for
-       10,000 cycles, a 0.2 or 0.5 % frequency step drops it within 88
-       cycles). The bench against the model at 20 + 1/64, 16 + 1/256 and
-       23 + 255/256 is pending (``cocotb_bench``).
+       (``tests/rtl/lock_detect_tb.sv``). The ``logic`` bench closes the
+       logic around the loop model under cocotb: lock is held with no
+       ``acq_en`` toggle for 10^4 cycles at 20 + 1/64, 16 + 1/256 and
+       23 + 255/256 with the dither on, and a 0.5 % frequency step drops
+       it within 64 cycles early and late in a clip window, in the CI run
+       of commit 3f6d0e6. Fractional loss is judged on the running count
+       of the window, because loss at the window's end took 84 cycles.
    * - DR-2
      - A short Δt folds the shaped modulator noise into a flat in-band floor
        (4 to 9 ps rms for c = 0.3 to 0.8) and lowers the fractional gain, so
@@ -44,8 +47,13 @@ is not built yet and stands in ``signoff/pending``.
        corners.
      - Built: the ``pfd`` bench prints ``clip_over_tvco`` at every corner
        and the project rows ``pfd_clip_ratio``, ``pfd_clip_ratio_low`` and
-       ``pfd_clip_ratio_high`` hold it. The model rows and the c sweep are
-       pending (``model``).
+       ``pfd_clip_ratio_high`` hold it. The ``model`` bench takes the
+       detector gain at each corner's clip point (g 0.996 to 1.000) for the
+       bandwidth and phase-margin rows, and folds the clipped modulator
+       error into the jitter estimate (0.72 to 1.04 ps), in the CI run of
+       commit 3f6d0e6. The model's test checks the clipped floor at
+       c = 0.836 against the known 0.0101 T_vco² a cycle. The sweep of c
+       from 0.5 to 2 is not in the datasheet.
    * - DR-3
      - At ss and NI = 24 every search step reads "faster" and the search
        ends in band 0 with nothing bracketing, which set ``cal_fail``.
@@ -55,8 +63,11 @@ is not built yet and stands in ``signoff/pending``.
      - Built: ``tests/rtl/niara_logic_tb.sv`` runs the search against the
        ss and ff band tables scaled to meet 6.0 and 4.0 GHz with no margin
        (acquires in the end band) and a target 10 % beyond the end band
-       (``cal_fail`` after the acquire timeout). The model cold start is
-       pending (``model``).
+       (``cal_fail`` after the acquire timeout). The ``model`` bench runs
+       the same cases on the logic around the model fitted at ss and ff:
+       lock in 12.29 µs (ss, NI = 24, band 0 at 6.0 GHz) and 10.58 µs (ff,
+       NI = 16, band 15 at 4.0 GHz), and ``cal_fail`` for a target 10 %
+       beyond the end band, in the CI run of commit 3f6d0e6.
    * - DR-4
      - A reference gap during search, or a write of NI in track, leaves the
        loop acquiring in a wrong band with vctrl railed.
@@ -66,15 +77,21 @@ is not built yet and stands in ``signoff/pending``.
        once, then sets ``cal_fail``.
      - Built: ``tests/rtl/sequencer_tb.sv`` and
        ``tests/rtl/niara_logic_tb.sv`` check hold from every state, writes
-       of NI and F in every mode and both timeouts. Lock back within 20 µs
-       on the model is pending (``cocotb_bench``).
+       of NI and F in every mode and both timeouts. On the model (``logic``
+       bench, cocotb) a write of NI from 16 to 24 in track relocks in
+       9.86 µs with ``clk_en`` low through the retune, and a cold start
+       with a gap in every search and calibration count locks in 13.57 µs.
    * - DR-5
      - A weak-inversion beta multiplier makes I·R follow absolute
        temperature, so the bandwidth reaches 4 MHz at ss.
      - medium
      - The loop budget carries the temperature spread. Bandwidth is the
        closed-loop -3 dB frequency of the jitter transfer.
-     - Pending with the model rows ``bandwidth`` and ``phase_margin``.
+     - The ``model`` bench gives 2.1 to 3.1 MHz and at least 57.6° over
+       16 + 1/256, 20 + 1/64, 23 + 255/256 and 24 at tt, ss and ff in the
+       CI run of commit 3f6d0e6. The loop-gain calibration (FL-1) holds
+       the temperature spread of I·R with it, because its second preset
+       level is one bias unit into the same resistor kind.
    * - DR-6
      - Sampling a reference toggle on a slow ``div_clk`` sees two edges per
        sample and raises ``lor`` with the reference present.
@@ -132,8 +149,9 @@ is not built yet and stands in ``signoff/pending``.
        own phase error exactly, and cycles where it exceeds 1.0 T_vco are
        not counted. ``tests/rtl/lock_detect_tb.sv`` locks settled loops at
        F = 1/4 and 3/4 with dither off (8 clips a window without the
-       excuse) and holds them for 10,000 cycles. The cold starts at these
-       fractions on the model are pending (``cocotb_bench``).
+       excuse) and holds them for 10,000 cycles. On the model, the
+       ``logic`` bench locks and holds 20 + 1/4 and 20 + 3/4 with the
+       dither off for 10^4 cycles.
    * - R2-2
      - ``clip`` released on the reference edge that samples it, so errors of
        one polarity go uncounted and a slipping loop can look locked.
@@ -173,7 +191,15 @@ is not built yet and stands in ``signoff/pending``.
      - Spread the range over bands rather than over vctrl, or calibrate the
        loop gain: the sequencer measures K_vco with its counter and sets a
        pump-current code.
-     - Pending with the model rows ``bandwidth`` and ``phase_margin``.
+     - Built: the loop-gain calibration. The logic counts the divider at
+       vpreset and one bias unit higher, and sets a pump code (5 to 15)
+       that holds I_cp x K_vco/f_vco; a pump DAC scales both pumps, and the
+       filter is R = 2.7 kΩ, C1 = 100 pF, C2 = 5 pF. The ``model`` bench
+       gives 2.1 to 3.1 MHz and at least 57.6° at the three corners (CI run
+       of commit 3f6d0e6), and 2.87 to 3.07 MHz and 57.3° at ss with R and C
+       20 % low. At ff with R and C 20 % high it gives 3.96 to 4.45 MHz,
+       over the limit, because the code is held at 5 or above for the ff
+       settling (``gain_crossing_ff_high`` in ``signoff/pending``).
    * - FL-2
      - Every leaf is written by a generator from a Python description and
        renders as a grid of unconnected devices with net labels, so it
@@ -210,8 +236,10 @@ is not built yet and stands in ``signoff/pending``.
      - Built: the ``pfd`` bench judges ``clip_over_tvco``,
        ``clip_ratio_min`` and ``clip_ratio_max`` (1.546 to 1.571 over the
        bands and corners), ``w_lock_ps`` (30 to 32.5 ps) and
-       ``pfd_flag_errors`` (0) in the project's PFD rows. The jitter row is
-       pending (``model``).
+       ``pfd_flag_errors`` (0) in the project's PFD rows. The jitter row
+       is met: 2.72, 3.01 and 2.50 ps at tt, ss and ff, with the footer
+       bias filter that the estimate called for (CI run of commit
+       3f6d0e6).
    * - FL-5
      - The acquisition pump is four full copies of the tracking pump, each
        with its own two amplifiers, because ``m=4`` on a subcircuit line

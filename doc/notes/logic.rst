@@ -294,7 +294,7 @@ is checked by ``niara_logic_tb`` and ``niara_reset_tb``.
 
 A synthesis of the top with
 ``yosys -p 'read_slang rtl/*.sv --top niara_logic; synth -top niara_logic'``
-(Yosys 0.69) gives 2967 cells, no latch and no warning. The logic has not been
+(Yosys 0.69) gave 2967 cells, no latch and no warning, before the gain calibration; with it the same synthesis gives 3972 cells and no latch (run by hand on commit bea0b89). The logic has not been
 through the OpenROAD flow.
 
 Design failures
@@ -408,39 +408,69 @@ band table, with the source of each number in the file. A case that stops
 without a verdict after its cycle budget fails, and so does one that cannot
 be compiled or run.
 
-The figures below are from ``signoff sim signoff/niara.toml logic -j 1 --out
-build/work/cocotb-logic5`` on commit a98c84a (Icarus 13, cocotb 2.1.0), run
-while other benches shared the machine. The whole logic bench took 320 s on
-one core, of which the model cases took 147 s. Times are wall-clock seconds
-for each case, compile excluded.
+The figures below are from the ``logic`` bench of the CI run of commit
+3f6d0e6 (``.ci/run`` in a fresh clone, Icarus 13, cocotb 2.1). Each case took
+4 to 26 s of wall-clock time there, compile excluded.
 
-=========================  ===========================================  ======  ========================  ====
-Case                       Check                                        Result  Figure                    Time
-=========================  ===========================================  ======  ========================  ====
-hold_20_1_64               20 + 1/64, dither on: lock held and acq_en   PASS    lock 10.17 µs             11 s
-                           low for 10^4 cycles
-hold_16_1_256              16 + 1/256, dither on, as above              PASS    lock 10.16 µs             17 s
-hold_23_255_256            23 + 255/256, dither on, as above            PASS    lock 10.17 µs             17 s
-hold_20_1_4_no_dither      20 + 1/4, dither off, as above               PASS    lock 10.17 µs             16 s
-hold_20_3_4_no_dither      20 + 3/4, dither off, as above               PASS    lock 10.16 µs             25 s
-hold_24_integer            24, integer: as above                        FAIL    lock lost 15 cycles in    17 s
-step_0p5_percent_early     0.5 % reference step 5 cycles into a clip    PASS    lock lost after 60        5 s
-                           window: lock lost within 64 cycles                   cycles
-step_0p5_percent_late      the same step 45 cycles into a window        FAIL    lock lost after 84        6 s
-                                                                                cycles
-cal_fail_short_band_table  band 0 scaled to 6.0/1.1 GHz at vctrl = vdd, PASS    cal_fail 2000 cycles      8 s
-                           NI = 24: cal_fail by the acquire timeout             after acquire
-reference_gap_in_lock      12 missing edges in track: lor within 4      PASS    lor 2.07 periods, lock    6 s
-                           periods, pumps parked, lock back within              back 0.79 µs after the
-                           2000 cycles                                          reference
-search_gaps_24             cold start at NI = 24 with 12 missing edges  PASS    5 gaps, 5 lor events,     6 s
-                           halfway through each search and calibration          lock 13.57 µs
-                           count: lor on each gap, lock within 20 µs
-retune_16_to_24            NI 16 to 24 written in track: clk_en low     PASS    lock back 9.82 µs after   8 s
-                           in preset and search and before the band             the write
-                           moves, lock back within 20 µs
-cold_start_20_1_64         cold start, lock within 20 µs                PASS    lock 10.17 µs             6 s
-=========================  ===========================================  ======  ========================  ====
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Check
+     - Result
+     - Figure
+   * - hold_20_1_64
+     - 20 + 1/64, dither on: lock held and acq_en low for 10^4 cycles
+     - PASS
+     - lock 10.17 µs
+   * - hold_16_1_256
+     - 16 + 1/256, dither on, as above
+     - PASS
+     - lock 10.16 µs
+   * - hold_23_255_256
+     - 23 + 255/256, dither on, as above
+     - PASS
+     - lock 10.17 µs
+   * - hold_20_1_4_no_dither
+     - 20 + 1/4, dither off, as above
+     - PASS
+     - lock 10.17 µs
+   * - hold_20_3_4_no_dither
+     - 20 + 3/4, dither off, as above
+     - PASS
+     - lock 10.16 µs
+   * - hold_24_integer
+     - 24, integer, as above
+     - PASS
+     - lock 9.83 µs
+   * - step_0p5_percent_early
+     - 0.5 % reference step 5 cycles into a clip window: lock lost within 64 cycles
+     - PASS
+     - lock lost after 36 cycles
+   * - step_0p5_percent_late
+     - the same step 45 cycles into a window
+     - PASS
+     - lock lost after 39 cycles
+   * - cal_fail_short_band_table
+     - band 0 scaled to 6.0/1.1 GHz at vctrl = vdd, NI = 24: cal_fail by the acquire timeout
+     - PASS
+     - cal_fail 2000 cycles after acquire
+   * - reference_gap_in_lock
+     - 12 missing edges in track: lor within 4 periods, pumps parked, lock back within 2000 cycles
+     - PASS
+     - lor at 2.07 periods, lock back 0.79 µs after the reference
+   * - search_gaps_24
+     - cold start at NI = 24 with 12 missing edges halfway through each search and calibration count: lor on each gap, lock within 20 µs
+     - PASS
+     - 5 gaps, 5 lor events, lock 13.57 µs
+   * - retune_16_to_24
+     - NI 16 to 24 written in track: clk_en low in preset and search and before the band moves, lock back within 20 µs
+     - PASS
+     - lock back 9.86 µs after the write
+   * - cold_start_20_1_64
+     - cold start, lock within 20 µs
+     - PASS
+     - lock 10.17 µs
 
 A step's loss of lock is counted from the last reference edge of the old
 period, and its place in the window is the lock detector's own window count

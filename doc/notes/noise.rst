@@ -465,9 +465,11 @@ ss and ff. Before the filter the totals were 24.29, 8.42 and 30.88 ps
 
 .. figure:: ../noise_tt.png
 
-   Phase noise by source at tt before the footer bias filter, drawn by
-   ``python3 tools/plot_noise.py build/work/noise-final-tt/spec/model/tt tt
-   doc/noise_tt.png``. The footer bias curve no longer holds.
+   Phase noise by source at tt with the footer bias filter, drawn by
+   ``python3 tools/plot_noise.py build/signoff/niara/spec/model/tt tt
+   doc/noise_tt.png`` from the model bench of the CI run of commit 3f6d0e6
+   (2.72 ps in all). ``doc/noise_ss.png`` is the same plot at ss, the worst
+   corner (3.01 ps).
 
 Design failures met
 -------------------

@@ -13,7 +13,8 @@ pulse at a phase error of 1.5 T_vco, so the modulator's largest phase steps
 reach the filter reduced in size while the detector gain stays near one. The
 acquisition pump (four times the tracking current) carries the loop until
 the lock detector switches it off. The logic runs the loop from power-up:
-bias wait, preset, a counting band search, acquisition and tracking, with
+bias wait, preset, a counting band search, a loop-gain calibration that sets
+the pump current from the oscillator's measured gain, acquisition and tracking, with
 loss-of-lock and loss-of-reference handling, programmed over APB.
 
 ```
@@ -34,8 +35,8 @@ loss-of-lock and loss-of-reference handling, programmed over APB.
 
 ## Results
 
-Every figure below comes from the CI run of commit fd65b78 (`.ci/run` in a
-fresh clone with an empty HOME, 2026-12-20), on the schematics (no layout is
+Every figure below comes from the CI run of commit 3f6d0e6 (`.ci/run` in a
+fresh clone with an empty HOME, 2026-12-21), on the schematics (no layout is
 drawn on ASAP7). tt is 0.70 V and 25 C, ss 0.665 V and 125 C with R and C
 20 % high, ff 0.735 V and -40 C with R and C 20 % low. A row marked pending
 stands in `signoff/pending` with its reason.
@@ -45,18 +46,23 @@ stands in `signoff/pending` with its reason.
 | vco_low: lowest frequency of the slowest band (GHz) | ≤ 4.0 | 2.80 | 2.03 | 3.50 | met |
 | vco_high: highest frequency of the fastest band (GHz) | ≥ 6.0 | 9.19 | 7.06 | 11.33 | met |
 | band_overlap: worst seam (%) | ≥ 5 | 24.5 | 9.11 | 45.0 | met |
-| lock_tt_flag, lock_flag: cycles to the lock flag (settling run) | ≤ 40 | 23 | 27 | 22 | met |
-| lock_tt_settle, lock_settle: cycles to 8-cycle mean below 20 ps (settling run) | ≤ 40 | 10 | 13 | 9 | met |
-| power: IP supply in lock at 6.0 GHz (mW) (lock run) | ≤ 40 (tt) | 1.76 | 1.43 | 2.28 | met |
-| switch_phase: shortest output phase across the pump switch (%) (lock run) | ≥ 40 | 46.7 | 47.6 | 45.5 | met |
+| lock_tt_flag, lock_flag: cycles to the lock flag (settling run) | ≤ 40 | 24 | 28 | 22 | met |
+| lock_tt_settle, lock_settle: cycles to 8-cycle mean below 20 ps (settling run) | ≤ 40 | 11 | 14 | 9 | met |
+| power: IP supply in lock at 6.0 GHz (mW) (lock run) | ≤ 40 (tt) | 1.64 | 1.32 | 2.20 | met |
+| switch_phase: shortest output phase across the pump switch (%) (lock run) | ≥ 40 | 46.8 | 47.8 | 46.0 | met |
 | loop_count_errors, loop_sign_errors (lock run) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | gate_phase: shortest output phase through gating (%) | ≥ 40 | 49.7 | 49.4 | 49.3 | met |
 | logic_bench: failed checks of the logic bench | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | met |
 | loss_of_reference: reference periods to lor and parked pumps | ≤ 4 | 3.99 | | | met |
-| agreement, cold_start, bandwidth, phase_margin, jitter, spur | see the specification | | | | pending (model not built) |
+| cold_start: cold start to lock, logic around the model (µs) | ≤ 20 | 10.17 | 12.29 | 10.58 | met |
+| bandwidth: closed-loop -3 dB, tracking, over the plan (MHz) | 1 to 4 | 2.27 to 2.59 | 2.14 to 2.70 | 2.93 to 3.10 | met |
+| phase_margin: tracking loop, over the plan (deg) | ≥ 45 | 60.8 | 63.6 | 57.6 | met |
+| jitter: 10 kHz to 100 MHz at 20 + 1/64, estimate (ps rms) | ≤ 5 (stretch 3.5) | 2.72 | 3.01 | 2.50 | met, stretch met |
+| spur: worst fractional spur, 1/256 to 1/2 (dBc) | ≤ -35 | -59.7 | -61.4 | -55.0 | met |
+| agreement: model against the settling run (%) | ≤ 20 | 4.02 | 6.65 | 11.46 | met |
 | setup_slack, hold_slack, route_violations | see the specification | | | | pending (flow not built) |
-| jitter_stretch, duty_stretch_low, duty_stretch_high | stretch | | | | not measured |
+| duty_stretch_low, duty_stretch_high | stretch | | | | not measured |
 
 The loop rows come from the `loop` bench in two runs, each named beside its
 figure by the bench. The settling run closes the transistor PFD, pumps,
@@ -69,7 +75,18 @@ lock count preloaded, through the acquisition-to-tracking switch and a
 and a correction of the right sign at every corner. Both runs start with the
 logic (in Icarus through `d_cosim`) already in acquire. The power excludes
 the logic and the bench drivers. The logic rows come from the `logic` bench,
-which runs every testbench in `tests/rtl/` in Icarus.
+which runs every testbench in `tests/rtl/` in Icarus and thirteen cases of
+the logic closed around the loop model under cocotb.
+
+The model rows come from the `model` bench, which fits the edge-by-edge
+loop model (`niara/model.py`) at its own corner from oscillator, pump, bias,
+detector and divider runs. The cold start runs the logic in Icarus under
+cocotb around that model. The bandwidth and phase margin are those of the
+tracking loop over 16 + 1/256, 20 + 1/64, 23 + 255/256 and 24, the spur is
+the worst over nine fractions with the dither on, and the jitter is an
+estimate from the ring's impulse sensitivity function and `.noise`, shaped
+by the model's loop. The `loop` bench runs the same model on its settling
+run's case for the agreement row. The datasheet gives every case.
 
 ![Settling run at N = 24, tt](doc/loop_lock.png)
 
@@ -110,16 +127,17 @@ make check
 
 `make check` runs pytest on the measurement code and the schematic
 generator, then `signoff run` on every configuration in `signoff/`; the
-logic testbenches run inside it as the `logic` bench. The CI run above took
-37.6 minutes on 8 cores and 235 CPU-minutes. The longest benches under that
-load were the loop (29 minutes a corner), the PFD (11 to 13), the divider
-(7 to 11) and the buffer (6 to 8); each bench's budget in `signoff/parts/`
-is over twice its longest corner in that run.
-A fresh clone of commit abad286 (the same benches, the loop bench's worker
-count taken from the cores the process may use) ran `.ci/run` limited to two
-cores (`taskset -c 0,1`) in 115.1 minutes, exit 0 and `SIGNOFF OPEN`, inside
-CI's 120 minutes by under five. That thin margin stands in `signoff/pending`
-(`ci_two_cores`).
+logic testbenches and the cocotb cases run inside it as the `logic` bench.
+The CI run above took 48.1 minutes on 8 cores and 300 CPU-minutes, against
+an aim of 30 minutes. The longest benches under that load were the loop
+(30 minutes a corner), the pump (11 to 12), the PFD (9 to 10), the divider
+(6 to 9), the preset (8) and the model (6 to 7, and again at three corners
+for its planted fault); each bench's time is under half its budget in
+`signoff/parts/`. On two cores those 300 CPU-minutes would take about 150
+minutes, over CI's 120: CI does not yet land on a two-core machine, and
+that stands in `signoff/pending` (`ci_two_cores`). The last run on two
+cores (`taskset -c 0,1`, a fresh clone of commit abad286, before the model
+bench) took 115.1 minutes.
 
 `make loop-full CORNER=tt` (or ss, ff) runs the single 32-cycle transistor
 loop at one corner outside CI, in about an hour. The datasheet gives its
@@ -133,7 +151,7 @@ figures at three corners and the run that made them.
 | `spice/` | Hand-written levels above the leaves: `pfd`, `vco`, `mmd`, and the analog top `niara_analog` with its core `niara_core` (bias, PFD, pumps and filter). |
 | `rtl/` | The logic: top `niara_logic`, registers, sequencer, band search, lock detector, loss-of-reference detector and MASH 1-1-1. |
 | `benches/` | ngspice decks, the command benches that `signoff` runs, and the bench-only `d_cosim` wrapper of the logic. |
-| `niara/` | Measurement code used by the benches. |
-| `tests/` | pytest, the logic testbenches (`tests/rtl/`), test inputs (`tests/cases/`) and the planted faults (`tests/faults/`). |
+| `niara/` | The loop model (`model.py`), its fit to the block runs (`model_fit.py`), the jitter estimate (`noise.py`), the gain calibration's twin of the logic (`calibration.py`), the cold starts under cocotb (`coldstart.py`) and the measurement code used by the benches. |
+| `tests/` | pytest, the logic testbenches (`tests/rtl/`), the cocotb harness that closes the logic around the model (`tests/cocotb/`), test inputs (`tests/cases/`) and the planted faults (`tests/faults/`). |
 | `signoff/` | The sign-off configuration, its locked limits and the pending list. |
 | `doc/` | Datasheet, design review, design notes and plots. |
