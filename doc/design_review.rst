@@ -292,7 +292,10 @@ is not built yet and stands in ``signoff/pending``.
        runs in two forms. The oscillator, buffer, divider and PFD benches
        were then sized again (28 to 66 % less CPU time at tt, notes of each
        block), and the CI run of commit fd65b78 took 37.6 minutes on 8
-       cores. Every bench has a budget of over twice its time in that run.
+       cores. With the model bench and its fault, the CI run of commit
+       3f6d0e6 took 48.1 minutes on 8 cores and 300 CPU-minutes, every bench
+       under half its budget; on two cores that is about 150 minutes, over
+       CI's 120 (``ci_two_cores`` in ``signoff/pending``).
    * - FL-10
      - The buffer bench drives the output stage from pulse sources, whose
        duty cycle (50.3 % at tt) is not the ring's (53.2 % at tt in the
