@@ -52,8 +52,9 @@ is not built yet and stands in ``signoff/pending``.
        bandwidth and phase-margin rows, and folds the clipped modulator
        error into the jitter estimate (0.72 to 1.04 ps), in the CI run of
        commit 3f6d0e6. The model's test checks the clipped floor at
-       c = 0.836 against the known 0.0101 T_vco² a cycle. The sweep of c
-       from 0.5 to 2 is not in the datasheet.
+       c = 0.836 against the known 0.0101 T_vco² a cycle. The datasheet
+       gives g over c from 0.5 to 1.7; the model's folded jitter over c from
+       0.5 to 2 is not given (``clip_sweep`` in ``signoff/pending``).
    * - DR-3
      - At ss and NI = 24 every search step reads "faster" and the search
        ends in band 0 with nothing bracketing, which set ``cal_fail``.
