@@ -300,9 +300,11 @@ NI + F          tt: BW, crossover, PM      ss: BW, crossover, PM      ff: BW, cr
 The limits are 1 to 4 MHz and 45° at least. At the passive crossings,
 which CI does not run, the model bench gave 2.87 to 3.07 MHz and 57.3° at
 ss with R and C 20 % low (``signoff sim signoff/niara.toml model --corner ss
---at rscale=0.8 --at cscale=0.8``, commit ec56a49), and its fit at ff with R
-and C 20 % high gives 3.96 to 4.45 MHz and 61.8° with the code floor of 5
-(commit a590338). The last is over 4 MHz and stands in ``signoff/pending``.
+--at rscale=0.8 --at cscale=0.8``, commit ec56a49, where the codes are 10
+and 11). At ff with R and C 20 % high, the model's linear loop run by hand on
+the fit of the same bench at that crossing (commit a590338), with the code
+floor of 5 applied, gives 3.96 to 4.45 MHz and 61.8°. That is over 4 MHz and
+stands in ``signoff/pending``.
 
 The ``loop`` bench runs the same model on its own settling run's case and
 prints ``agreement_pct``: the largest difference between the model's and
