@@ -32,43 +32,21 @@ module band_search (
     logic [10:0] fast_count;
     logic [10:0] slow_count;
     logic        gate;
-    logic        ack_meta, ack_sync;
+    logic        ack_sync;
     logic        ack_seen;
     logic [10:0] measured;
-
-    // divider side
-    logic        gate_meta, gate_sync, gate_ack;
     logic [10:0] count;
 
-    // count div_clk while the gate is open
-    // Both ends of the window see the same two-edge latency, so the count is
-    // the number of divider edges inside the W-cycle gate and lies within one
-    // of W f_div / f_ref whatever the clock ratio. The count is frozen from the
-    // edge before gate_ack falls until the next window opens, so the reference
-    // side may read all bits at once after seeing gate_ack low.
-    always_ff @(posedge div_clk or negedge div_rst_n)
-        if (!div_rst_n) begin
-            gate_meta <= 1'b0;
-            gate_sync <= 1'b0;
-            gate_ack  <= 1'b0;
-            count     <= '0;
-        end else begin
-            gate_meta <= gate;
-            gate_sync <= gate_meta;
-            gate_ack  <= gate_sync;
-            if (gate_sync)
-                count <= !gate_ack ? 11'd1 : count == 11'h7FF ? count : count + 11'd1;
-        end
-
-    // return the acknowledge
-    always_ff @(posedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) begin
-            ack_meta <= 1'b0;
-            ack_sync <= 1'b0;
-        end else begin
-            ack_meta <= gate_ack;
-            ack_sync <= ack_meta;
-        end
+    // count div_clk over the window
+    gated_count counter (
+        .ref_clk   (ref_clk),
+        .ref_rst_n (ref_rst_n),
+        .div_clk   (div_clk),
+        .div_rst_n (div_rst_n),
+        .gate      (gate),
+        .ack       (ack_sync),
+        .count     (count)
+    );
 
     // compare against the target
     // count / W is compared with (NI + F/65536) / NI after scaling both by NI * 65536

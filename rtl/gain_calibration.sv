@@ -31,38 +31,21 @@ module gain_calibration #(
     step_t       step;
     logic [9:0]  timer;
     logic        gate;
-    logic        ack_meta, ack_sync, ack_seen;
+    logic        ack_sync, ack_seen;
     logic        choose, chosen;
     logic [3:0]  choice;
-
-    // divider side
-    logic        gate_meta, gate_sync, gate_ack;
     logic [10:0] count;
 
-    // count div_clk while the gate is open, as the band search does
-    always_ff @(posedge div_clk or negedge div_rst_n)
-        if (!div_rst_n) begin
-            gate_meta <= 1'b0;
-            gate_sync <= 1'b0;
-            gate_ack  <= 1'b0;
-            count     <= '0;
-        end else begin
-            gate_meta <= gate;
-            gate_sync <= gate_meta;
-            gate_ack  <= gate_sync;
-            if (gate_sync)
-                count <= !gate_ack ? 11'd1 : count == 11'h7FF ? count : count + 11'd1;
-        end
-
-    // return the acknowledge
-    always_ff @(posedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) begin
-            ack_meta <= 1'b0;
-            ack_sync <= 1'b0;
-        end else begin
-            ack_meta <= gate_ack;
-            ack_sync <= ack_meta;
-        end
+    // count div_clk over the window
+    gated_count counter (
+        .ref_clk   (ref_clk),
+        .ref_rst_n (ref_rst_n),
+        .div_clk   (div_clk),
+        .div_rst_n (div_rst_n),
+        .gate      (gate),
+        .ack       (ack_sync),
+        .count     (count)
+    );
 
     // choose the code from the two counts
     gain_code #(.BASE(BASE), .GAIN_Q16(GAIN_Q16)) chooser (
