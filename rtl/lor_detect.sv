@@ -11,7 +11,7 @@ module lor_detect (
 
     localparam int HISTORY = 18;
 
-    logic [5:0] ref_count, ref_gray;
+    logic [5:0] ref_gray;
     logic [5:0] seen [HISTORY];
     logic [5:0] edges_per_sixteen;
     logic [5:0] window_start, window_start_fall;
@@ -20,7 +20,7 @@ module lor_detect (
     logic [1:0] span;
     logic [4:0] fill;
     logic       filled;
-    logic       enable_meta, enable_sync;
+    logic       enable_sync;
     logic       armed, quiet, moving;
     logic       armed_fall, quiet_fall, moving_fall;
     logic       lor_rise, lor_fall;
@@ -31,20 +31,13 @@ module lor_detect (
     endfunction
 
     // count reference edges in Gray code
-    // Every rising reference edge advances the count by one Gray step, so a
-    // divider-domain sample taken during an edge reads either neighbour and
-    // never a false value. No edge can be lost between samples, which is the
-    // sticky flag of the architecture in a form that needs no clear. The
-    // reset comes from the divider domain, and a release next to a reference
-    // edge can only delay the first step.
-    always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
-            ref_count <= '0;
-            ref_gray  <= '0;
-        end else begin
-            ref_count <= ref_count + 6'd1;
-            ref_gray  <= (ref_count + 6'd1) ^ ((ref_count + 6'd1) >> 1);
-        end
+    // No edge can be lost between samples, which is the sticky flag of the
+    // architecture in a form that needs no clear.
+    reference_gray counter (
+        .ref_clk (ref_clk),
+        .rst_n   (rst_n),
+        .gray    (ref_gray)
+    );
 
     // sample the count on every rising divider edge
     // seen[0] and seen_fall[0] are the only registers that sample the count.
@@ -70,14 +63,12 @@ module lor_detect (
     assign filled = fill == HISTORY;
 
     // synchronise enable
-    always_ff @(posedge div_clk or negedge rst_n)
-        if (!rst_n) begin
-            enable_meta <= 1'b0;
-            enable_sync <= 1'b0;
-        end else begin
-            enable_meta <= enable;
-            enable_sync <= enable_meta;
-        end
+    synchroniser enable_synchroniser (
+        .clk   (div_clk),
+        .rst_n (rst_n),
+        .d     (enable),
+        .q     (enable_sync)
+    );
 
     assign armed = enable_sync && filled;
 
