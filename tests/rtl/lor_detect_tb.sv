@@ -227,6 +227,26 @@ module lor_detect_tb;
         end
     endtask
 
+    // step the divider slower and stop the reference soon after
+    task automatic step_then_stop(input real from_mhz, input real to_mhz, input int delay,
+                                  output longint worst);
+        longint latency;
+        bit     held;
+        int     edges;
+        worst = 0;
+        for (int step = 0; step < 8; step++) begin
+            set_divider(from_mhz);
+            #(2000000 + 7919 * step);
+            @(posedge ref_clk);
+            set_divider(to_mhz);
+            #(delay + 613 * step);
+            stop_once(1'b0, -1, latency, held);
+            if (latency < 0 || latency > worst)
+                worst = latency < 0 ? 10 * LIMIT : latency;
+            restart_reference(edges);
+        end
+    endtask
+
     initial begin
         int     rises;
         longint latency;
@@ -299,6 +319,12 @@ module lor_detect_tb;
         // detector cannot tell it from a lost reference in one period.
         step_rate(180.0, 300.0, rises);
         $display("  beyond the step tolerance, 180 to 300 MHz: %0d false rises in 8 steps", rises);
+
+        // A reference lost just after a step to a slower divider is judged on
+        // the span of the old rate until the history has caught up.
+        step_then_stop(305.0, 240.0, 20000, latency);
+        $display("  305 to 240 MHz, reference stopped 20 ns after the step: worst latency %.3f periods",
+                 real'(latency) / REF_PERIOD);
 
         $display("lor_periods = %.3f", worst_periods);
         summary();
