@@ -10,17 +10,22 @@ keep working while the reference is missing. The top module is ``niara_logic``
 in ``rtl/niara_logic.sv``, and ``make rtl`` compiles it into
 ``build/rtl/niara_logic.vvp``.
 
-=================  =========================================================
-Module             Contents
-=================  =========================================================
-``niara_regs``     APB registers
-``sequencer``      modes, timers, gate ordering, hold, cal_fail
-``band_search``    counting binary search and its divider-side counter
-``mash111``        modulator, with ``freeze`` and the large-error flag
-``lock_detect``    integer and fractional lock rules
-``lor_detect``     loss of reference, judged in the divider domain
-``niara_logic``    top, reset synchronisers, domain crossings, pump gating
-=================  =========================================================
+====================  =========================================================
+Module                Contents
+====================  =========================================================
+``niara_regs``        APB registers
+``sequencer``         modes, timers, gate ordering, hold, cal_fail
+``band_search``       counting binary search
+``gain_calibration``  loop-gain calibration at the second preset level
+``gated_count``       divider count over a gated window, used by both of the above
+``mash111``           modulator, with ``freeze`` and the large-error flag
+``lock_detect``       integer and fractional lock rules
+``lor_detect``        loss of reference, judged in the divider domain
+``lor_watch``         loss of reference on a divided ring clock, not yet in the top
+``reference_gray``    Gray count of reference edges for both detectors
+``synchroniser``      two-flop synchroniser
+``niara_logic``       top, reset synchronisers, domain crossings, pump gating
+====================  =========================================================
 
 ``rst_n`` is asynchronous and active low. Each domain has its own
 two-flop synchroniser, so every register clears at once and is released on
@@ -242,7 +247,9 @@ dither_en
 acq_en, trk_en            lor gating     ANDed with ``!lor`` after the register
 ========================  =============  ==============================================
 
-The counter runs only while its synchronised gate is high, so the count is the
+The band search and the gain calibration count with the same module
+(``gated_count``), which holds the gate synchroniser, the counter and the
+acknowledge synchroniser. The counter runs only while its synchronised gate is high, so the count is the
 number of ``div_clk`` rising edges inside the 256-cycle gate, shifted by a
 fixed two-edge latency at both ends. Whatever the ratio of the clocks, the
 count differs from W · f_div / f_ref by less than one count. It can reach one
@@ -257,6 +264,160 @@ The LOR flops are set by ``lor`` itself, so the sequencer sees a gap on the
 first reference edge after it, even when the detector has already cleared
 ``lor``. The pumps are gated by ``lor`` directly, because the sequencer's
 registers cannot move while the reference is missing.
+
+Loss of reference
+-----------------
+
+``lor_detect`` judges the reference on both edges of ``div_clk`` (see the
+divider-domain notes). Its delay follows the divider period P, because it
+can only decide on a divider edge. The worst case is a last reference edge
+just after a falling divider edge, which is seen on the next rising edge and
+judged a whole span later, so a span of one period gives 2P - h (h being the
+high time). No detector clocked by ``div_clk`` alone can do much better,
+because it needs a reference period and a margin after the rising edge that
+first sees the last reference edge.
+
+The divider rates that the detector sees run from band 15 at vpreset and
+NI = 24 in search to band 0 at vpreset and NI = 16, and in lock from ratio 28
+at NI = 24 (214 MHz) to ratio 13 at NI = 16 (308 MHz). The tt band table
+gives 139.7 to 491.7 MHz in search. Scaled by the oscillator bench's lowest
+and highest frequencies at ss and ff (2.03 and 11.33 GHz, against 2.80 and
+9.19 GHz at tt), the search range is about 101 to 606 MHz. The detector's
+bench (``lor_detect_tb``, and the same bench with those two rates added)
+gives:
+
+=========================================  ====================  ===========
+Divider                                    Worst delay           Reference
+                                                                 periods
+=========================================  ====================  ===========
+101 MHz, band 15 at ss, NI = 24 (scaled)   18.98 ns              4.744
+119.8 MHz and above                        15.97 ns or less      3.993
+lock, 214 to 308 MHz and locked cases      13.14 ns or less      3.285
+606 MHz, band 0 at ff, NI = 16 (scaled)    6.46 ns               1.615
+=========================================  ====================  ===========
+
+The binary search measures a slower band only after the faster band above it
+in the search was fast, and the largest such step in the tt table is 0.83
+(band 8 to band 12). Apart from its first step at band 8, the search
+therefore measures no rate below about 207 MHz, and the first step at ss
+and NI = 24 runs at about 138 MHz (scaled). The slower rates are reached in
+manual mode, where a band far from the target is acquired with the control
+voltage at its rail (band 15 at NI = 24 at ss gives about 101 to 119 MHz).
+
+Two more limits come from the span being learned from the last 16 divider
+periods:
+
+* A step to a faster divider (a band step in search) can leave a span
+  without a reference edge. Steps by 1.27 (band 8 to band 4, the largest
+  step of the search in the tt table) from 150 to 400 MHz raised no ``lor``
+  in 96 steps, 200 to 260 MHz none in 8, and 180 to 300 MHz raised it in all
+  8 (10 rises).
+* A step to a slower divider keeps the span of the faster rate until the
+  history has caught up. A reference lost 20 ns after a step from 305 to
+  240 MHz gave ``lor`` after 4.069 periods (``lor_detect_tb`` prints the
+  case without judging it). This was found while the steps were measured.
+
+A reference gap shorter than the delay is not seen at all. During a band
+search count it stretches the gate by the missing periods, so one step can
+count up to about 4 periods of divider edges too many.
+
+Watch on a ring clock
+~~~~~~~~~~~~~~~~~~~~~
+
+``lor_watch`` is the same judgement clocked by ``watch_clk``, a ring phase
+divided by eight (254 MHz to 1.42 GHz over the oscillator's range at ss to
+ff). It samples the reference Gray count on every rising edge and times
+eight reference periods in watch periods (N). The span is 3 (N + 1) / 16
+watch periods, rounded up, which is at least 1.5 reference periods, so a
+band step that makes the ring up to 1.27 times faster still leaves a
+reference edge in every span. Because a watch period is short against the
+reference period, the span also stays short enough after a step to a
+slower ring.
+
+``lor_watch_tb`` runs the watch with a reference stopped high and low at 16
+phases at each rate, steps the ring by 1.27 both ways with the reference
+present and with the reference stopped 8 ns after the step, and leaves out
+one or two reference edges:
+
+=======================================  ==========================
+Case                                     Result
+=======================================  ==========================
+254 to 1420 MHz, 11 rates                3.183 periods at most
+                                         (300 MHz), 1.729 at 1420
+steps up by 1.27 from 254 to 1100 MHz    no ``lor`` in 40 steps
+steps down by 1.27, stopped 8 ns later   3.778 periods at most
+300 to 500 MHz (beyond any band step)    no ``lor`` in 8 steps
+two missing reference edges              ``lor`` in 8 of 8 at every
+                                         rate
+one missing reference edge               ``lor`` in 8 of 8 at 750 MHz
+                                         and above, 0 or 1 below
+``lor`` clears                           within 2 watch edges
+=======================================  ==========================
+
+A ``lor`` from a gap of two or more edges makes the sequencer drop the count
+and repeat the step, so the watch also removes most of the short-gap bias.
+
+The watch needs a new clock input, so ``niara_logic`` does not use it yet.
+To adopt it:
+
+* ``niara_logic`` gains the input ``watch_clk`` and an output ``watch_en``,
+  high from preset to the end of the gain calibration (the band steps), in
+  hold, and whenever ``lor_detect`` has seen a divider slower than 200 MHz
+  (E of 21 or more, as in manual mode on a distant band). The watch takes its
+  reset from a two-flop synchroniser on ``watch_clk`` and its enable from the
+  LOR enable. Its ``lor`` is ORed with the present one, which still covers
+  acquisition and track near 250 MHz.
+* The analog top divides a ring phase by eight with three toggle flops,
+  gated by ``watch_en``, and drives ``watch_clk`` through the co-simulation
+  bridge. With the gate, the loop bench, which starts in manual mode from the
+  locked control voltage, sees no watch edge and no extra co-simulation
+  time. Without it the watch would add about 2.5 times the divider's edges.
+* ``benches/niara_logic_cosim.sv`` passes the new pin, and the loop bench
+  adds one input to the ``d_cosim`` pin vector.
+* The cocotb harness drives ``watch_clk`` from the model's oscillator
+  frequency while ``watch_en`` is high (search and calibration only, about
+  7 µs of each cold start).
+
+Attempts
+~~~~~~~~
+
+=====================  ===============================================  ==============================
+Row                    Tried                                            Gave
+=====================  ===============================================  ==============================
+``lor_high_time``      the present detector on both divider edges       4.744 periods at 101 MHz,
+                                                                        3.993 at 119.8 MHz
+``lor_high_time``      the bound for any ``div_clk`` detector, worked   4 periods down to about
+                       out on paper: T, a margin and the longest        80 MHz, but only if the
+                       divider phase after the edge that sees the last  detector knew where the last
+                       reference edge                                   edge fell in its period,
+                                                                        which takes many periods to
+                                                                        learn and is lost at every
+                                                                        band step
+``lor_high_time``      ``lor_watch`` on a ring clock divided by eight   3.778 periods at most over
+                                                                        254 to 1420 MHz, steps
+                                                                        included; needs the port
+``lor_band_step``      the present detector, steps by 1.27 and 1.67     no ``lor`` in 96 steps by
+                                                                        1.27, 8 of 8 by 1.67
+``lor_band_step``      a span chosen as if the divider were 1.27 times  span 1 then needs P above
+                       faster (worked out on paper)                     5.33 ns and span 2 a P below
+                                                                        5.48 ns, which a 16-period
+                                                                        history cannot tell apart
+``lor_band_step``      ``lor_watch``                                    no ``lor`` in 48 steps up to
+                                                                        1.67; needs the port
+``logic_short_gap``    the present detector                             gaps under its delay pass
+``logic_short_gap``    ``lor_watch``                                    2 missing edges always
+                                                                        caught, 1 from 750 MHz
+``lock_slow_slip``     lock after three good windows in place of two    0.05 % never locked (8
+                       (``lock_detect_tb`` with a sweep of slips at     cases), but 0.04 % and
+                       four F values)                                   0.03 % still locked at
+                                                                        F = 49152, and lock comes
+                                                                        64 cycles later
+=====================  ===============================================  ==============================
+
+With two windows the same sweep declared lock in 3 of 8 cases at 0.05 %,
+1 of 8 at 0.04 % and 3 of 8 at 0.03 %. The three-window rule was not kept,
+because it trades lock time for a lower slip threshold without removing it.
+No attempt was made on the 128-cycle settling window of integer lock.
 
 Verification
 ------------
@@ -283,6 +444,9 @@ band_search_tb      157/157  1 s   five frequency words, seven fixed divider rat
                                    to 500 MHz, every bracket with the nearer band on either
                                    side, both end bands, the band 0 step, a reference gap
                                    in a count, a dead divider, a restart
+lor_watch_tb        62/62    9 s   11 watch rates from 254 to 1420 MHz with 16 stops each,
+                                   ring steps of 1.27 both ways, one and two missing
+                                   reference edges, enable low
 ==================  =======  ====  ==========================================================
 
 ``sequencer_tb`` watched 65 band changes and 21 preset starts, none of them
@@ -294,8 +458,13 @@ is checked by ``niara_logic_tb`` and ``niara_reset_tb``.
 
 A synthesis of the top with
 ``yosys -p 'read_slang rtl/*.sv --top niara_logic; synth -top niara_logic'``
-(Yosys 0.69) gave 2967 cells, no latch and no warning, before the gain calibration; with it the same synthesis gives 3972 cells and no latch (run by hand on commit bea0b89). The logic has not been
-through the OpenROAD flow.
+(Yosys 0.69) gave 2967 cells, no latch and no warning, before the gain
+calibration, and 3972 cells with it (run by hand on commit bea0b89). Run the
+same way, the top gave 4025 cells both before and after the search and the
+calibration shared ``gated_count``, and 4055 cells with the same 665 flops
+once both detectors shared ``reference_gray`` (the difference is in the
+combinational mapping). ``lor_watch`` alone synthesises to 408 cells. The
+logic has not been through the OpenROAD flow.
 
 Design failures
 ---------------
