@@ -1,15 +1,15 @@
 // Loss-of-reference watch on a fast ring clock
 `timescale 1ps/1ps
 
-module lor_watch #(
-    parameter int DEPTH = 16
-) (
+module lor_watch (
     input  logic ref_clk,
     input  logic watch_clk,
     input  logic rst_n,
     input  logic enable,
     output logic lor
 );
+
+    localparam int DEPTH = 12;
 
     logic [5:0] ref_gray;
     logic [5:0] seen [DEPTH];
@@ -18,7 +18,7 @@ module lor_watch #(
     logic [4:0] edges;
     logic [5:0] periods, periods_per_eight;
     logic [9:0] span_scaled;
-    logic [4:0] span;
+    logic [3:0] span;
     logic       measured, enable_sync, armed, quiet, moving, judged;
 
     reference_gray counter (
@@ -71,7 +71,7 @@ module lor_watch #(
     // periods. A band step in search makes the ring at most 1.27 times faster,
     // and a span learned before the step still holds a reference edge after it.
     assign span_scaled = 10'(periods_per_eight + 6'd1) * 10'd12 + 10'd63;
-    assign span        = span_scaled[9:6] >= 4'(DEPTH - 1) ? 5'(DEPTH - 1) : 5'(span_scaled[9:6]);
+    assign span        = span_scaled[9:6];
 
     // synchronise enable
     synchroniser enable_synchroniser (
@@ -87,7 +87,7 @@ module lor_watch #(
     // quiet compares the live count with the sample that opened the span, so
     // lor rises on the edge that closes the first empty span, and falls once
     // a sampled edge is seen again.
-    assign quiet = ref_gray == seen[span - 5'd1];
+    assign quiet = ref_gray == seen[span - 4'd1];
 
     always_ff @(posedge watch_clk or negedge rst_n)
         if (!rst_n)

@@ -463,7 +463,7 @@ calibration, and 3972 cells with it (run by hand on commit bea0b89). Run the
 same way, the top gave 4025 cells both before and after the search and the
 calibration shared ``gated_count``, and 4055 cells with the same 665 flops
 once both detectors shared ``reference_gray`` (the difference is in the
-combinational mapping). ``lor_watch`` alone synthesises to 408 cells. The
+combinational mapping). ``lor_watch`` alone synthesises to 384 cells. The
 logic has not been through the OpenROAD flow.
 
 Design failures
