@@ -318,8 +318,11 @@ periods:
   case without judging it). This was found while the steps were measured.
 
 A reference gap shorter than the delay is not seen at all. During a band
-search count it stretches the gate by the missing periods, so one step can
-count up to about 4 periods of divider edges too many.
+search count it stretches the gate by the missing periods. The same bench
+with one, two and three edges left out 8 times at each of 138, 160, 207, 250,
+300 and 350 MHz raised ``lor`` for 0 to 4, 3 to 8 and 8 of the 8 gaps, so a
+step can count up to two reference periods of divider edges too many (0.8 %
+at 207 MHz) and choose the farther of two bracketing bands.
 
 Watch on a ring clock
 ~~~~~~~~~~~~~~~~~~~~~
@@ -404,7 +407,9 @@ Row                    Tried                                            Gave
                                                                         history cannot tell apart
 ``lor_band_step``      ``lor_watch``                                    no ``lor`` in 48 steps up to
                                                                         1.67; needs the port
-``logic_short_gap``    the present detector                             gaps under its delay pass
+``logic_short_gap``    the present detector, 138 to 350 MHz            two missing edges caught in
+                                                                        3 of 8 at worst, three in
+                                                                        8 of 8
 ``logic_short_gap``    ``lor_watch``                                    2 missing edges always
                                                                         caught, 1 from 750 MHz
 ``lock_slow_slip``     lock after three good windows in place of two    0.05 % never locked (8
@@ -414,7 +419,7 @@ Row                    Tried                                            Gave
                                                                         64 cycles later
 =====================  ===============================================  ==============================
 
-With two windows the same sweep declared lock in 3 of 8 cases at 0.05 %,
+No third attempt was made on ``logic_short_gap``. With two windows the same sweep declared lock in 3 of 8 cases at 0.05 %,
 1 of 8 at 0.04 % and 3 of 8 at 0.03 %. The three-window rule was not kept,
 because it trades lock time for a lower slip threshold without removing it.
 No attempt was made on the 128-cycle settling window of integer lock.
