@@ -419,10 +419,18 @@ Row                    Tried                                            Gave
                                                                         64 cycles later
 =====================  ===============================================  ==============================
 
-No third attempt was made on ``logic_short_gap``. With two windows the same sweep declared lock in 3 of 8 cases at 0.05 %,
+With two windows the same sweep declared lock in 3 of 8 cases at 0.05 %,
 1 of 8 at 0.04 % and 3 of 8 at 0.03 %. The three-window rule was not kept,
 because it trades lock time for a lower slip threshold without removing it.
-No attempt was made on the 128-cycle settling window of integer lock.
+
+For ``lock_settle_window`` the settling time was cut from 128 to 96 and 64
+cycles in ``lock_detect_tb``. With 96 every check passes, the switched loop
+holds lock and the slow drift is reported 100 cycles after lock (132 with
+128). With 64 the drift is reported after 68 cycles, but the check that four
+clips in the settling drop lock fails. Neither was kept, because the model's
+settling with a 0.05 % step returns inside W_lock only about 90 cycles after
+lock, and the slowest tracking bandwidth was not run. No third attempt was
+made on ``logic_short_gap``, ``lock_slow_slip`` or ``lock_settle_window``.
 
 Verification
 ------------
