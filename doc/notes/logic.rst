@@ -283,7 +283,7 @@ at NI = 24 (214 MHz) to ratio 13 at NI = 16 (308 MHz). The tt band table
 gives 139.7 to 491.7 MHz in search. Scaled by the oscillator bench's lowest
 and highest frequencies at ss and ff (2.03 and 11.33 GHz, against 2.80 and
 9.19 GHz at tt), the search range is about 101 to 606 MHz. The detector's
-bench (``lor_detect_tb``, and the same bench with those two rates added)
+bench (``lor_detect_tb``, and the same bench run at the four end rates)
 gives:
 
 =========================================  ====================  ===========
@@ -292,7 +292,8 @@ Divider                                    Worst delay           Reference
 =========================================  ====================  ===========
 101 MHz, band 15 at ss, NI = 24 (scaled)   18.98 ns              4.744
 119.8 MHz and above                        15.97 ns or less      3.993
-lock, 214 to 308 MHz and locked cases      13.14 ns or less      3.285
+214 and 308 MHz (the ratio ends in lock)   13.63 and 12.72 ns    3.407
+locked to the reference, with wander       12.00 ns or less      3.000
 606 MHz, band 0 at ff, NI = 16 (scaled)    6.46 ns               1.615
 =========================================  ====================  ===========
 
@@ -303,6 +304,8 @@ therefore measures no rate below about 207 MHz, and the first step at ss
 and NI = 24 runs at about 138 MHz (scaled). The slower rates are reached in
 manual mode, where a band far from the target is acquired with the control
 voltage at its rail (band 15 at NI = 24 at ss gives about 101 to 119 MHz).
+In the automatic start-up the detector meets 4 periods (3.549 periods at
+135 MHz).
 
 Two more limits come from the span being learned from the last 16 divider
 periods:
