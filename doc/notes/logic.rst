@@ -304,8 +304,9 @@ therefore measures no rate below about 207 MHz, and the first step at ss
 and NI = 24 runs at about 138 MHz (scaled). The slower rates are reached in
 manual mode, where a band far from the target is acquired with the control
 voltage at its rail (band 15 at NI = 24 at ss gives about 101 to 119 MHz).
-In the automatic start-up the detector meets 4 periods (3.549 periods at
-135 MHz).
+On a steady divider at the rates of the automatic start-up the detector
+meets 4 periods (3.549 periods at 135 MHz), but not just after a band step
+(below).
 
 Two more limits come from the span being learned from the last 16 divider
 periods:
