@@ -523,8 +523,9 @@ drive it low, so the asynchronous resets run at time 0.
 Limitations
 -----------
 
-* A reference gap too short for ``lor`` (under about 4 periods) during a count
-  stretches that window and can bias one step by the missing edges.
+* A reference gap too short for ``lor`` (one or two missing edges, see Loss of
+  reference) during a count stretches that window and can bias one step by
+  the missing edges.
 * ``lor`` contains the LOR enable combinationally, so ``freeze`` can change
   off the divider edge when the sequencer enters or leaves off or cal_fail.
   The modulator is being turned off at those moments.
