@@ -16,8 +16,8 @@ module lor_watch (
     logic [5:0] changed;
     logic [1:0] steps;
     logic [4:0] edges;
-    logic [5:0] periods, periods_per_eight;
-    logic [9:0] span_scaled;
+    logic [6:0] periods, periods_per_sixteen;
+    logic [10:0] span_scaled;
     logic [3:0] span;
     logic       measured, enable_sync, armed, quiet, moving, judged;
 
@@ -48,30 +48,35 @@ module lor_watch (
                    + 2'(changed[4]) + 2'(changed[5]);
     assign moving  = changed != '0;
 
-    // time eight reference periods in watch periods
+    // time sixteen reference periods in watch periods
+    // The timing restarts while lor is high, so that a gap never enters it.
     always_ff @(posedge watch_clk or negedge rst_n)
         if (!rst_n) begin
-            edges             <= '0;
-            periods           <= '0;
-            periods_per_eight <= '1;
-            measured          <= 1'b0;
-        end else if (edges + 5'(steps) >= 5'd8 && periods != '0) begin
-            edges             <= edges + 5'(steps) - 5'd8;
-            periods           <= 6'd1;
-            periods_per_eight <= periods;
-            measured          <= 1'b1;
+            edges               <= '0;
+            periods             <= '0;
+            periods_per_sixteen <= '1;
+            measured            <= 1'b0;
+        end else if (judged) begin
+            edges   <= '0;
+            periods <= '0;
+        end else if (edges + 5'(steps) >= 5'd16 && periods != '0) begin
+            edges               <= edges + 5'(steps) - 5'd16;
+            periods             <= 7'd1;
+            periods_per_sixteen <= periods;
+            measured            <= 1'b1;
         end else begin
             edges   <= edges + 5'(steps);
-            periods <= periods == '1 ? periods : periods + 6'd1;
+            periods <= periods == '1 ? periods : periods + 7'd1;
         end
 
     // choose the span
-    // The span is 3 (N + 1) / 16 watch periods rounded up, N being the watch
-    // periods in eight reference periods, so it lasts at least 1.5 reference
-    // periods. A band step in search makes the ring at most 1.27 times faster,
-    // and a span learned before the step still holds a reference edge after it.
-    assign span_scaled = 10'(periods_per_eight + 6'd1) * 10'd12 + 10'd63;
-    assign span        = span_scaled[9:6];
+    // The span is 11 (N + 1) / 128 watch periods rounded up, N being the watch
+    // periods in sixteen reference periods, so it lasts at least 1.37
+    // reference periods. A band step in search makes the ring at most 1.27
+    // times faster, and a span learned before the step still holds a
+    // reference edge after it.
+    assign span_scaled = (11'(periods_per_sixteen) + 11'd1) * 11'd11 + 11'd127;
+    assign span        = span_scaled[10:7];
 
     // synchronise enable
     synchroniser enable_synchroniser (

@@ -334,10 +334,11 @@ Watch on a ring clock
 ``lor_watch`` is the same judgement clocked by ``watch_clk``, a ring phase
 divided by eight (254 MHz to 1.42 GHz over the oscillator's range at ss to
 ff). It samples the reference Gray count on every rising edge and times
-eight reference periods in watch periods (N). The span is 3 (N + 1) / 16
-watch periods, rounded up, which is at least 1.5 reference periods, so a
+sixteen reference periods in watch periods (N). The span is 11 (N + 1) / 128
+watch periods, rounded up, which is at least 1.37 reference periods, so a
 band step that makes the ring up to 1.27 times faster still leaves a
-reference edge in every span. Because a watch period is short against the
+reference edge in every span. The timing restarts while ``lor`` is high, so
+a gap never enters it. Because a watch period is short against the
 reference period, the span also stays short enough after a step to a
 slower ring.
 
@@ -349,15 +350,15 @@ one or two reference edges:
 =======================================  ==========================
 Case                                     Result
 =======================================  ==========================
-254 to 1420 MHz, 11 rates                3.183 periods at most
-                                         (300 MHz), 1.729 at 1420
+254 to 1420 MHz, 11 rates                2.744 periods at most
+                                         (254 MHz), 1.553 at 1420
 steps up by 1.27 from 254 to 1100 MHz    no ``lor`` in 40 steps
-steps down by 1.27, stopped 8 ns later   3.778 periods at most
+steps down by 1.27, stopped 8 ns later   2.942 periods at most
 300 to 500 MHz (beyond any band step)    no ``lor`` in 8 steps
 two missing reference edges              ``lor`` in 8 of 8 at every
                                          rate
-one missing reference edge               ``lor`` in 8 of 8 at 750 MHz
-                                         and above, 0 or 1 below
+one missing reference edge               ``lor`` in 8 of 8 at 500 MHz
+                                         and above, 1 or 2 below
 ``lor`` clears                           within 2 watch edges
 =======================================  ==========================
 
@@ -400,7 +401,7 @@ Row                    Tried                                            Gave
                                                                         which takes many periods to
                                                                         learn and is lost at every
                                                                         band step
-``lor_high_time``      ``lor_watch`` on a ring clock divided by eight   3.778 periods at most over
+``lor_high_time``      ``lor_watch`` on a ring clock divided by eight   2.942 periods at most over
                                                                         254 to 1420 MHz, steps
                                                                         included; needs the port
 ``lor_band_step``      the present detector, steps by 1.27 and 1.67     no ``lor`` in 96 steps by
@@ -415,7 +416,7 @@ Row                    Tried                                            Gave
                                                                         3 of 8 at worst, three in
                                                                         8 of 8
 ``logic_short_gap``    ``lor_watch``                                    2 missing edges always
-                                                                        caught, 1 from 750 MHz
+                                                                        caught, 1 from 500 MHz
 ``lock_slow_slip``     lock after three good windows in place of two    0.05 % never locked (8
                        (``lock_detect_tb`` with a sweep of slips at     cases), but 0.04 % and
                        four F values)                                   0.03 % still locked at
@@ -461,7 +462,7 @@ band_search_tb      157/157  1 s   five frequency words, seven fixed divider rat
                                    to 500 MHz, every bracket with the nearer band on either
                                    side, both end bands, the band 0 step, a reference gap
                                    in a count, a dead divider, a restart
-lor_watch_tb        62/62    9 s   11 watch rates from 254 to 1420 MHz with 16 stops each,
+lor_watch_tb        62/62    11 s  11 watch rates from 254 to 1420 MHz with 16 stops each,
                                    ring steps of 1.27 both ways, one and two missing
                                    reference edges, enable low
 ==================  =======  ====  ==========================================================
@@ -480,7 +481,7 @@ calibration, and 3972 cells with it (run by hand on commit bea0b89). Run the
 same way, the top gave 4025 cells both before and after the search and the
 calibration shared ``gated_count``, and 4055 cells with the same 665 flops
 once both detectors shared ``reference_gray`` (the difference is in the
-combinational mapping). ``lor_watch`` alone synthesises to 384 cells. The
+combinational mapping). ``lor_watch`` alone synthesises to 472 cells. The
 logic has not been through the OpenROAD flow.
 
 Design failures
