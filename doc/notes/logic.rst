@@ -412,7 +412,7 @@ Row                    Tried                                            Gave
                                                                         history cannot tell apart
 ``lor_band_step``      ``lor_watch``                                    no ``lor`` in 48 steps up to
                                                                         1.67; needs the port
-``logic_short_gap``    the present detector, 138 to 350 MHz           two missing edges caught in
+``logic_short_gap``    the present detector, 138 to 350 MHz             two missing edges caught in
                                                                         3 of 8 at worst, three in
                                                                         8 of 8
 ``logic_short_gap``    ``lor_watch``                                    2 missing edges always
