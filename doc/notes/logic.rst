@@ -763,7 +763,7 @@ Commit, command                    CPU         failures  unknown  lor_periods  m
 2bbda3b, ``benches/logic.py``      6.88 min    0         0        3.993        13 of 13 pass
 0f2deaf (``gated_count``),         6.72 min    0         0        3.993        13 of 13 pass
 ``signoff sim``
-654db77 (and ``lor_watch``),       7.02 min    0         0        3.993        13 of 13 pass
+1b3baa8 (and ``lor_watch``),       7.17 min    0         0        3.993        13 of 13 pass
 ``benches/logic.py``
 =================================  ==========  ========  =======  ===========  ============
 
@@ -771,8 +771,8 @@ Every Icarus bench printed the same lines in all three runs, except the new
 ``lor_watch_tb`` and the slower-divider case added to ``lor_detect_tb``, and
 the 13 model cases gave the same figures and cycle counts (for example lock
 at 10.166 µs in ``cold_start_20_1_64`` and ``lor`` at 2.074 periods in
-``reference_gap_in_lock``). The shared counter costs nothing. The 0.14
-CPU-minutes added by the last run are mostly ``lor_watch_tb`` (about 9 s
-alone), while the difference between the first two runs is noise of the
-loaded machine.
+``reference_gap_in_lock``). The shared counter costs nothing. The watch adds
+``lor_watch_tb`` (about 9 s alone). The rest of the difference is noise of
+the loaded machine, which gave 7.02 min for an earlier run with the first
+version of the watch and 6.72 min for the shared counter alone.
 
