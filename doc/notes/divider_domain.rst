@@ -92,8 +92,12 @@ period above one reference period, and a span of two any step to a period
 above 2 ns. A step from a rate at or below 200 MHz (span 1) to a rate above
 250 MHz can leave a span without a reference edge, and ``lor`` can then
 rise for two divider periods. The bench shows this for a step from 180 to
-300 MHz. If the band search can make such a step, ``enable`` should be low
-while the new band settles.
+300 MHz. The detector stays enabled through every band step. Holding
+``enable`` low while a new band settles would hide a reference lost in that
+time and delay ``lor`` past 4 reference periods. A false ``lor`` after a step
+only makes the sequencer pass through hold and count the step again. The
+search steps and their figures are given in the logic notes (Loss of
+reference).
 
 Modulator
 ---------

@@ -21,7 +21,6 @@ Module                Contents
 ``mash111``           modulator, with ``freeze`` and the large-error flag
 ``lock_detect``       integer and fractional lock rules
 ``lor_detect``        loss of reference, judged in the divider domain
-``lor_watch``         loss of reference on a divided ring clock, not yet in the top
 ``reference_gray``    Gray count of reference edges for both detectors
 ``synchroniser``      two-flop synchroniser
 ``niara_logic``       top, reset synchronisers, domain crossings, pump gating
@@ -319,7 +318,9 @@ periods:
 * A step to a slower divider keeps the span of the faster rate until the
   history has caught up. A reference lost 20 ns after a step from 305 to
   240 MHz gave ``lor`` after 4.069 periods (``lor_detect_tb`` prints the
-  case without judging it). This was found while the steps were measured.
+  case without judging it). It belongs with the band-step limit
+  (``lor_band_step``) and is the only measured case in the rates of the
+  automatic start-up that exceeds 4 periods.
 
 A reference gap shorter than the delay is not seen at all. During a band
 search count it stretches the gate by the missing periods. The same bench
@@ -328,114 +329,80 @@ with one, two and three edges left out 8 times at each of 138, 160, 207, 250,
 step can count up to two reference periods of divider edges too many (0.8 %
 at 207 MHz) and choose the farther of two bracketing bands.
 
-Watch on a ring clock
-~~~~~~~~~~~~~~~~~~~~~
-
-``lor_watch`` is the same judgement clocked by ``watch_clk``, a ring phase
-divided by eight (254 MHz to 1.42 GHz over the oscillator's range at ss to
-ff). It samples the reference Gray count on every rising edge and times
-sixteen reference periods in watch periods (N). The span is 11 (N + 1) / 128
-watch periods, rounded up, which is at least 1.37 reference periods, so a
-band step that makes the ring up to 1.27 times faster still leaves a
-reference edge in every span. The timing restarts while ``lor`` is high, so
-a gap never enters it. Because a watch period is short against the
-reference period, the span also stays short enough after a step to a
-slower ring.
-
-``lor_watch_tb`` runs the watch with a reference stopped high and low at 16
-phases at each rate, steps the ring by 1.27 both ways with the reference
-present and with the reference stopped 8 ns after the step, and leaves out
-one or two reference edges:
-
-=======================================  ==========================
-Case                                     Result
-=======================================  ==========================
-254 to 1420 MHz, 11 rates                2.744 periods at most
-                                         (254 MHz), 1.553 at 1420
-steps up by 1.27 from 254 to 1100 MHz    no ``lor`` in 40 steps
-steps down by 1.27, stopped 8 ns later   2.942 periods at most
-300 to 500 MHz (beyond any band step)    no ``lor`` in 8 steps
-two missing reference edges              ``lor`` in 8 of 8 at every
-                                         rate
-one missing reference edge               ``lor`` in 8 of 8 at 500 MHz
-                                         and above, 1 or 2 below
-``lor`` clears                           within 2 watch edges
-=======================================  ==========================
-
-A ``lor`` from a gap of two or more edges makes the sequencer drop the count
-and repeat the step, so the watch also removes most of the short-gap bias.
-
-The watch needs a new clock input, so ``niara_logic`` does not use it yet.
-To adopt it:
-
-* ``niara_logic`` gains the input ``watch_clk`` and an output ``watch_en``,
-  high from preset to the end of the gain calibration (the band steps), in
-  hold, and whenever ``lor_detect`` has seen a divider slower than 200 MHz
-  (E of 21 or more, as in manual mode on a distant band). The watch takes its
-  reset from a two-flop synchroniser on ``watch_clk`` and its enable from the
-  LOR enable. Its ``lor`` is ORed with the present one, which still covers
-  acquisition and track near 250 MHz.
-* The analog top divides a ring phase by eight with three toggle flops,
-  gated by ``watch_en``, and drives ``watch_clk`` through the co-simulation
-  bridge. With the gate, the loop bench, which starts in manual mode from the
-  locked control voltage, sees no watch edge and no extra co-simulation
-  time. Without it the watch would add about 2.5 times the divider's edges.
-* ``benches/niara_logic_cosim.sv`` passes the new pin, and the loop bench
-  adds one input to the ``d_cosim`` pin vector.
-* The cocotb harness drives ``watch_clk`` from the model's oscillator
-  frequency while ``watch_en`` is high (search and calibration only, about
-  7 µs of each cold start).
-
 Attempts
 ~~~~~~~~
 
-=====================  ===============================================  ==============================
-Row                    Tried                                            Gave
-=====================  ===============================================  ==============================
-``lor_high_time``      the present detector on both divider edges       4.744 periods at 101 MHz,
-                                                                        3.993 at 119.8 MHz
-``lor_high_time``      the bound for any ``div_clk`` detector, worked   4 periods down to about
-                       out on paper: T, a margin and the longest        80 MHz, but only if the
-                       divider phase after the edge that sees the last  detector knew where the last
-                       reference edge                                   edge fell in its period,
-                                                                        which takes many periods to
-                                                                        learn and is lost at every
-                                                                        band step
-``lor_high_time``      ``lor_watch`` on a ring clock divided by eight   2.942 periods at most over
-                                                                        254 to 1420 MHz, steps
-                                                                        included; needs the port
-``lor_band_step``      the present detector, steps by 1.27 and 1.67     no ``lor`` in 96 steps by
-                                                                        1.27, 8 of 8 by 1.67
-``lor_band_step``      a span chosen as if the divider were 1.27 times  span 1 then needs P above
-                       faster (worked out on paper)                     5.33 ns and span 2 a P below
-                                                                        5.48 ns, which a 16-period
-                                                                        history cannot tell apart
-``lor_band_step``      ``lor_watch``                                    no ``lor`` in 48 steps up to
-                                                                        1.67; needs the port
-``logic_short_gap``    the present detector, 138 to 350 MHz             two missing edges caught in
-                                                                        3 of 8 at worst, three in
-                                                                        8 of 8
-``logic_short_gap``    ``lor_watch``                                    2 missing edges always
-                                                                        caught, 1 from 500 MHz
-``lock_slow_slip``     lock after three good windows in place of two    0.05 % never locked (8
-                       (``lock_detect_tb`` with a sweep of slips at     cases), but 0.04 % and
-                       four F values)                                   0.03 % still locked at
-                                                                        F = 49152, and lock comes
-                                                                        64 cycles later
-=====================  ===============================================  ==============================
+Each attempt below was simulated, and none was kept in the design. The
+figures of the first three rows come from ``lor_detect_tb`` with 101 MHz added
+to its rates, and the short-gap flag was run in a copy of the same bench that
+leaves out one or two reference edges 8 times at each rate.
 
-With two windows the same sweep declared lock in 3 of 8 cases at 0.05 %,
-1 of 8 at 0.04 % and 3 of 8 at 0.03 %. The three-window rule was not kept,
-because it trades lock time for a lower slip threshold without removing it.
+=======================  ==================================================  ==================================  ==================================
+Row                      Tried                                               Gave                                Not kept because
+=======================  ==================================================  ==================================  ==================================
+``lor_high_time``        the present detector on both divider edges          4.744 periods at 101 MHz, 3.993     the present design
+                                                                             at 119.8 MHz
+``lor_high_time``        an extra span from each falling edge to the next    4.744 and 3.993 periods as before    the sample that first sees the
+                         rising edge at span 1                                                                   last edge still comes up to P - h
+                                                                                                                 after it
+``lor_high_time``        ``lor_watch`` on a ring clock divided by eight      2.942 periods at most over 254 to   needs ports and an analog divider
+                                                                             1420 MHz, steps included            that are not built (below)
+``lor_band_step``        the present detector, steps by 1.27 and 1.67        no ``lor`` in 96 steps by 1.27, 8   the present design
+                                                                             of 8 by 1.67 (180 to 300 MHz)
+``lor_band_step``        span chosen from the last 8 divider periods in      5 of 8 by 1.67, delays and 305 to   still raises ``lor`` on the step,
+                         place of 16                                         240 MHz (4.069) unchanged           with a coarser rate estimate
+``lor_band_step``        ``lor_watch``                                       no ``lor`` in 48 steps up to 1.67   as above
+``logic_short_gap``      the present detector, 138 to 350 MHz                two missing edges caught in 3 of    the present design
+                                                                             8 at worst, three in 8 of 8
+``logic_short_gap``      ``lor_watch``                                       two missing edges always caught,    as above
+                                                                             one from 500 MHz
+``logic_short_gap``      a gap flag on a span one period shorter, to drop    no flag in 4 µs of steady           one missing edge still passes in
+                         and repeat the count it overlaps                    reference at any rate, one missing  up to 7 of 8 cases (1 of 8 caught
+                                                                             edge flagged in 1 to 8 of 8, two    at 138 MHz, 3 at 160 and 300)
+                                                                             in 6 to 8 of 8
+``lock_slow_slip``       three good windows in place of two                  0.05 % never locked, 0.04 % and     trades 64 cycles of lock time
+                                                                             0.03 % still locked at F = 49152    for a lower slip threshold
+``lock_slow_slip``       128-cycle fractional windows with both thresholds   no lock at 0.05 % or 0.04 %, 1 of   22 of 69 checks fail, settled
+                         doubled                                             8 at 0.03 %                         loops lose lock and a 0.2 % step
+                                                                                                                 is lost after 64 cycles
+``lock_slow_slip``       lock only when the two windows' clip counts are     no lock in 8 at 0.05 % or 0.04 %,   the closed-loop cases with it
+                         within one of each other                            1 of 8 at 0.03 %, all 69 checks     were not completed (below)
+                                                                             pass, lock times unchanged
+``lock_settle_window``   settling cut from 128 to 96 and 64 cycles           drift reported after 100 and 68     64 fails the clip check, 96 is
+                                                                             cycles                              close to the model's 90 cycles
+                                                                                                                 with a 0.05 % step
+``lock_settle_window``   lock lost after 64 cycles in a row without          drift reported 74 cycles after      the model's switch transient
+                         ``near`` during the settling                        lock, all 69 checks pass            already misses 53 cycles in a
+                                                                                                                 row at tt
+``lock_settle_window``   settling ended by the first 16-cycle ``near`` run   drift still reported after 132      the drift leaves W_lock before
+                         in lock                                             cycles                              any 16-cycle run
+=======================  ==================================================  ==================================  ==================================
 
-For ``lock_settle_window`` the settling time was cut from 128 to 96 and 64
-cycles in ``lock_detect_tb``. With 96 every check passes, the switched loop
-holds lock and the slow drift is reported 100 cycles after lock (132 with
-128). With 64 the drift is reported after 68 cycles, but the check that four
-clips in the settling drop lock fails. Neither was kept, because the model's
-settling with a 0.05 % step returns inside W_lock only about 90 cycles after
-lock, and the slowest tracking bandwidth was not run. No third attempt was
-made on ``logic_short_gap``, ``lock_slow_slip`` or ``lock_settle_window``.
+The slip figures are from a copy of ``lock_detect_tb`` with a sweep of
+±0.05 %, ±0.04 % and ±0.03 % at NI = 20 and F = 16384, 49152, 12345 and 1024,
+dither off. With the present two-window rule the same sweep declared lock in
+4 of 8 cases at 0.05 %, 1 of 8 at 0.04 % and 3 of 8 at 0.03 %. The
+window-count comparison is the best of the three. It was run with the logic
+bench's 13 closed-loop cases, but the run was stopped before it reached them,
+so its effect on the dithered holds of the model is not known and it was not
+adopted.
+
+``lor_watch`` was built and run on commit 2ee7152 of this branch
+(``rtl/lor_watch.sv`` and ``tests/rtl/lor_watch_tb.sv``, 62 of 62 checks,
+472 cells alone in Yosys), from which it can be restored. It is the
+present judgement clocked by a ring phase divided by eight (254 MHz to
+1.42 GHz at ss to ff), with a span of 11 (N + 1) / 128 watch periods for N
+watch periods in sixteen reference periods. Its worst delay was 2.744
+periods on a steady clock and 2.942 after a step down by 1.27 with the
+reference lost 8 ns later, and it raised no ``lor`` in 48 steps up to 1.67.
+It was taken out because the top does not instantiate it. Adopting it needs:
+
+* a ``watch_clk`` input and a ``watch_en`` output of ``niara_logic``,
+  ``watch_en`` being high in the band steps, in hold and below 200 MHz of
+  divider,
+* a gated divide-by-eight of the ring in the analog top,
+* one more ``d_cosim`` input in the loop bench, and the new pin in the
+  co-simulation wrapper and the cocotb harness.
 
 Verification
 ------------
@@ -462,9 +429,6 @@ band_search_tb      157/157  1 s   five frequency words, seven fixed divider rat
                                    to 500 MHz, every bracket with the nearer band on either
                                    side, both end bands, the band 0 step, a reference gap
                                    in a count, a dead divider, a restart
-lor_watch_tb        62/62    11 s  11 watch rates from 254 to 1420 MHz with 16 stops each,
-                                   ring steps of 1.27 both ways, one and two missing
-                                   reference edges, enable low
 ==================  =======  ====  ==========================================================
 
 ``sequencer_tb`` watched 65 band changes and 21 preset starts, none of them
@@ -481,7 +445,7 @@ calibration, and 3972 cells with it (run by hand on commit bea0b89). Run the
 same way, the top gave 4025 cells both before and after the search and the
 calibration shared ``gated_count``, and 4055 cells with the same 665 flops
 once both detectors shared ``reference_gray`` (the difference is in the
-combinational mapping). ``lor_watch`` alone synthesises to 472 cells. The
+combinational mapping). The
 logic has not been through the OpenROAD flow.
 
 Design failures
