@@ -342,7 +342,7 @@ Row                      Tried                                               Gav
 =======================  ==================================================  ==================================  ==================================
 ``lor_high_time``        the present detector on both divider edges          4.744 periods at 101 MHz, 3.993     the present design
                                                                              at 119.8 MHz
-``lor_high_time``        an extra span from each falling edge to the next    4.744 and 3.993 periods as before    the sample that first sees the
+``lor_high_time``        an extra span from each falling edge to the next    4.744 and 3.993 periods as before   the sample that first sees the
                          rising edge at span 1                                                                   last edge still comes up to P - h
                                                                                                                  after it
 ``lor_high_time``        ``lor_watch`` on a ring clock divided by eight      2.942 periods at most over 254 to   needs ports and an analog divider
