@@ -10,17 +10,21 @@ keep working while the reference is missing. The top module is ``niara_logic``
 in ``rtl/niara_logic.sv``, and ``make rtl`` compiles it into
 ``build/rtl/niara_logic.vvp``.
 
-=================  =========================================================
-Module             Contents
-=================  =========================================================
-``niara_regs``     APB registers
-``sequencer``      modes, timers, gate ordering, hold, cal_fail
-``band_search``    counting binary search and its divider-side counter
-``mash111``        modulator, with ``freeze`` and the large-error flag
-``lock_detect``    integer and fractional lock rules
-``lor_detect``     loss of reference, judged in the divider domain
-``niara_logic``    top, reset synchronisers, domain crossings, pump gating
-=================  =========================================================
+====================  =========================================================
+Module                Contents
+====================  =========================================================
+``niara_regs``        APB registers
+``sequencer``         modes, timers, gate ordering, hold, cal_fail
+``band_search``       counting binary search
+``gain_calibration``  loop-gain calibration at the second preset level
+``gated_count``       divider count over a gated window, used by both of the above
+``mash111``           modulator, with ``freeze`` and the large-error flag
+``lock_detect``       integer and fractional lock rules
+``lor_detect``        loss of reference, judged in the divider domain
+``reference_gray``    Gray count of reference edges for both detectors
+``synchroniser``      two-flop synchroniser
+``niara_logic``       top, reset synchronisers, domain crossings, pump gating
+====================  =========================================================
 
 ``rst_n`` is asynchronous and active low. Each domain has its own
 two-flop synchroniser, so every register clears at once and is released on
@@ -242,7 +246,9 @@ dither_en
 acq_en, trk_en            lor gating     ANDed with ``!lor`` after the register
 ========================  =============  ==============================================
 
-The counter runs only while its synchronised gate is high, so the count is the
+The band search and the gain calibration count with the same module
+(``gated_count``), which holds the gate synchroniser, the counter and the
+acknowledge synchroniser. The counter runs only while its synchronised gate is high, so the count is the
 number of ``div_clk`` rising edges inside the 256-cycle gate, shifted by a
 fixed two-edge latency at both ends. Whatever the ratio of the clocks, the
 count differs from W · f_div / f_ref by less than one count. It can reach one
@@ -257,6 +263,146 @@ The LOR flops are set by ``lor`` itself, so the sequencer sees a gap on the
 first reference edge after it, even when the detector has already cleared
 ``lor``. The pumps are gated by ``lor`` directly, because the sequencer's
 registers cannot move while the reference is missing.
+
+Loss of reference
+-----------------
+
+``lor_detect`` judges the reference on both edges of ``div_clk`` (see the
+divider-domain notes). Its delay follows the divider period P, because it
+can only decide on a divider edge. The worst case is a last reference edge
+just after a falling divider edge, which is seen on the next rising edge and
+judged a whole span later, so a span of one period gives 2P - h (h being the
+high time). No detector clocked by ``div_clk`` alone can do much better,
+because it needs a reference period and a margin after the rising edge that
+first sees the last reference edge.
+
+The divider rates that the detector sees run from band 15 at vpreset and
+NI = 24 in search to band 0 at vpreset and NI = 16, and in lock from ratio 28
+at NI = 24 (214 MHz) to ratio 13 at NI = 16 (308 MHz). The tt band table
+gives 139.7 to 491.7 MHz in search. Scaled by the oscillator bench's lowest
+and highest frequencies at ss and ff (2.03 and 11.33 GHz, against 2.80 and
+9.19 GHz at tt), the search range is about 101 to 606 MHz. The detector's
+bench (``lor_detect_tb``, and the same bench run at the four end rates)
+gives:
+
+=========================================  ====================  ===========
+Divider                                    Worst delay           Reference
+                                                                 periods
+=========================================  ====================  ===========
+101 MHz, band 15 at ss, NI = 24 (scaled)   18.98 ns              4.744
+119.8 MHz and above                        15.97 ns or less      3.993
+214 and 308 MHz (the ratio ends in lock)   13.63 and 12.72 ns    3.407
+locked to the reference, with wander       12.00 ns or less      3.000
+606 MHz, band 0 at ff, NI = 16 (scaled)    6.46 ns               1.615
+=========================================  ====================  ===========
+
+The binary search measures a slower band only after the faster band above it
+in the search was fast, and the largest such step in the tt table is 0.83
+(band 8 to band 12). Apart from its first step at band 8, the search
+therefore measures no rate below about 207 MHz, and the first step at ss
+and NI = 24 runs at about 138 MHz (scaled). The slower rates are reached in
+manual mode, where a band far from the target is acquired with the control
+voltage at its rail (band 15 at NI = 24 at ss gives about 101 to 119 MHz).
+On a steady divider at the rates of the automatic start-up the detector
+meets 4 periods (3.549 periods at 135 MHz), but not just after a band step
+(below).
+
+Two more limits come from the span being learned from the last 16 divider
+periods:
+
+* A step to a faster divider (a band step in search) can leave a span
+  without a reference edge. Steps by 1.27 (band 8 to band 4, the largest
+  step of the search in the tt table) from 150 to 400 MHz raised no ``lor``
+  in 96 steps, 200 to 260 MHz none in 8, and 180 to 300 MHz raised it in all
+  8 (10 rises).
+* A step to a slower divider keeps the span of the faster rate until the
+  history has caught up. A reference lost 20 ns after a step from 305 to
+  240 MHz gave ``lor`` after 4.069 periods (``lor_detect_tb`` prints the
+  case without judging it). It belongs with the band-step limit
+  (``lor_band_step``) and is the only measured case in the rates of the
+  automatic start-up that exceeds 4 periods.
+
+A reference gap shorter than the delay is not seen at all. During a band
+search count it stretches the gate by the missing periods. The same bench
+with one, two and three edges left out 8 times at each of 138, 160, 207, 250,
+300 and 350 MHz raised ``lor`` for 0 to 4, 3 to 8 and 8 of the 8 gaps, so a
+step can count up to two reference periods of divider edges too many (0.8 %
+at 207 MHz) and choose the farther of two bracketing bands.
+
+Attempts
+~~~~~~~~
+
+Each attempt below was simulated, and none was kept in the design. The
+figures of the first three rows come from ``lor_detect_tb`` with 101 MHz added
+to its rates, and the short-gap flag was run in a copy of the same bench that
+leaves out one or two reference edges 8 times at each rate.
+
+=======================  ==================================================  ==================================  ==================================
+Row                      Tried                                               Gave                                Not kept because
+=======================  ==================================================  ==================================  ==================================
+``lor_high_time``        the present detector on both divider edges          4.744 periods at 101 MHz, 3.993     the present design
+                                                                             at 119.8 MHz
+``lor_high_time``        an extra span from each falling edge to the next    4.744 and 3.993 periods as before   the sample that first sees the
+                         rising edge at span 1                                                                   last edge still comes up to P - h
+                                                                                                                 after it
+``lor_high_time``        ``lor_watch`` on a ring clock divided by eight      2.942 periods at most over 254 to   needs ports and an analog divider
+                                                                             1420 MHz, steps included            that are not built (below)
+``lor_band_step``        the present detector, steps by 1.27 and 1.67        no ``lor`` in 96 steps by 1.27, 8   the present design
+                                                                             of 8 by 1.67 (180 to 300 MHz)
+``lor_band_step``        span chosen from the last 8 divider periods in      5 of 8 by 1.67, delays and 305 to   still raises ``lor`` on the step,
+                         place of 16                                         240 MHz (4.069) unchanged           with a coarser rate estimate
+``lor_band_step``        ``lor_watch``                                       no ``lor`` in 48 steps up to 1.67   as above
+``logic_short_gap``      the present detector, 138 to 350 MHz                two missing edges caught in 3 of    the present design
+                                                                             8 at worst, three in 8 of 8
+``logic_short_gap``      ``lor_watch``                                       two missing edges always caught,    as above
+                                                                             one from 500 MHz
+``logic_short_gap``      a gap flag on a span one period shorter, to drop    no flag in 4 µs of steady           one missing edge still passes in
+                         and repeat the count it overlaps                    reference at any rate, one missing  up to 7 of 8 cases (1 of 8 caught
+                                                                             edge flagged in 1 to 8 of 8, two    at 138 MHz, 3 at 160 and 300)
+                                                                             in 6 to 8 of 8
+``lock_slow_slip``       three good windows in place of two                  0.05 % never locked, 0.04 % and     trades 64 cycles of lock time
+                                                                             0.03 % still locked at F = 49152    for a lower slip threshold
+``lock_slow_slip``       128-cycle fractional windows with both thresholds   no lock at 0.05 % or 0.04 %, 1 of   22 of 69 checks fail, settled
+                         doubled                                             8 at 0.03 %                         loops lose lock and a 0.2 % step
+                                                                                                                 is lost after 64 cycles
+``lock_slow_slip``       lock only when the two windows' clip counts are     no lock in 8 at 0.05 % or 0.04 %,   the closed-loop cases with it
+                         within one of each other                            1 of 8 at 0.03 %, all 69 checks     were not completed (below)
+                                                                             pass, lock times unchanged
+``lock_settle_window``   settling cut from 128 to 96 and 64 cycles           drift reported after 100 and 68     64 fails the clip check, 96 is
+                                                                             cycles                              close to the model's 90 cycles
+                                                                                                                 with a 0.05 % step
+``lock_settle_window``   lock lost after 64 cycles in a row without          drift reported 74 cycles after      the model's switch transient
+                         ``near`` during the settling                        lock, all 69 checks pass            already misses 53 cycles in a
+                                                                                                                 row at tt
+``lock_settle_window``   settling ended by the first 16-cycle ``near`` run   drift still reported after 132      the drift leaves W_lock before
+                         in lock                                             cycles                              any 16-cycle run
+=======================  ==================================================  ==================================  ==================================
+
+The slip figures are from a copy of ``lock_detect_tb`` with a sweep of
+±0.05 %, ±0.04 % and ±0.03 % at NI = 20 and F = 16384, 49152, 12345 and 1024,
+dither off. With the present two-window rule the same sweep declared lock in
+4 of 8 cases at 0.05 %, 1 of 8 at 0.04 % and 3 of 8 at 0.03 %. The
+window-count comparison is the best of the three. It was run with the logic
+bench's 13 closed-loop cases, but the run was stopped before it reached them,
+so its effect on the dithered holds of the model is not known and it was not
+adopted.
+
+``lor_watch`` was built and run on commit 2ee7152 of this branch
+(``rtl/lor_watch.sv`` and ``tests/rtl/lor_watch_tb.sv``, 62 of 62 checks,
+472 cells alone in Yosys), from which it can be restored. It is the
+present judgement clocked by a ring phase divided by eight (254 MHz to
+1.42 GHz at ss to ff), with a span of 11 (N + 1) / 128 watch periods for N
+watch periods in sixteen reference periods. Its worst delay was 2.744
+periods on a steady clock and 2.942 after a step down by 1.27 with the
+reference lost 8 ns later, and it raised no ``lor`` in 48 steps up to 1.67.
+It was taken out because the top does not instantiate it. Adopting it needs:
+
+* a ``watch_clk`` input and a ``watch_en`` output of ``niara_logic``,
+  ``watch_en`` being high in the band steps, in hold and below 200 MHz of
+  divider,
+* a gated divide-by-eight of the ring in the analog top,
+* one more ``d_cosim`` input in the loop bench, and the new pin in the
+  co-simulation wrapper and the cocotb harness.
 
 Verification
 ------------
@@ -294,8 +440,13 @@ is checked by ``niara_logic_tb`` and ``niara_reset_tb``.
 
 A synthesis of the top with
 ``yosys -p 'read_slang rtl/*.sv --top niara_logic; synth -top niara_logic'``
-(Yosys 0.69) gave 2967 cells, no latch and no warning, before the gain calibration; with it the same synthesis gives 3972 cells and no latch (run by hand on commit bea0b89). The logic has not been
-through the OpenROAD flow.
+(Yosys 0.69) gave 2967 cells, no latch and no warning, before the gain
+calibration, and 3972 cells with it (run by hand on commit bea0b89). Run the
+same way, the top gave 4025 cells both before and after the search and the
+calibration shared ``gated_count``, and 4055 cells with the same 665 flops
+once both detectors shared ``reference_gray`` (the difference is in the
+combinational mapping). The
+logic has not been through the OpenROAD flow.
 
 Design failures
 ---------------
@@ -337,8 +488,9 @@ drive it low, so the asynchronous resets run at time 0.
 Limitations
 -----------
 
-* A reference gap too short for ``lor`` (under about 4 periods) during a count
-  stretches that window and can bias one step by the missing edges.
+* A reference gap too short for ``lor`` (one or two missing edges, see Loss of
+  reference) during a count stretches that window and can bias one step by
+  the missing edges.
 * ``lor`` contains the LOR enable combinationally, so ``freeze`` can change
   off the divider edge when the sequencer enters or leaves off or cal_fail.
   The modulator is being turned off at those moments.
@@ -561,3 +713,30 @@ each against the model's record (no disagreement in any case above).
 **Relative run folder.** The simulator runs in the case folder, so a relative
 folder made the harness look for its case file in the wrong place and the
 case fail without a result. The runner now resolves the folder first.
+
+Bench sizing
+------------
+
+The logic bench was run before and after the shared counter and the watch on
+a loaded machine. CPU time is user plus system time of the whole command.
+
+=================================  ==========  ========  =======  ===========  ============
+Commit, command                    CPU         failures  unknown  lor_periods  model cases
+                                                         outputs
+=================================  ==========  ========  =======  ===========  ============
+2bbda3b, ``benches/logic.py``      6.88 min    0         0        3.993        13 of 13 pass
+0f2deaf (``gated_count``),         6.72 min    0         0        3.993        13 of 13 pass
+``signoff sim``
+1b3baa8 (and ``lor_watch``),       7.17 min    0         0        3.993        13 of 13 pass
+``benches/logic.py``
+=================================  ==========  ========  =======  ===========  ============
+
+Every Icarus bench printed the same lines in all three runs, except the new
+``lor_watch_tb`` and the slower-divider case added to ``lor_detect_tb``, and
+the 13 model cases gave the same figures and cycle counts (for example lock
+at 10.166 µs in ``cold_start_20_1_64`` and ``lor`` at 2.074 periods in
+``reference_gap_in_lock``). The shared counter costs nothing. The watch adds
+``lor_watch_tb`` (about 9 s alone). The rest of the difference is noise of
+the loaded machine, which gave 7.02 min for an earlier run with the first
+version of the watch and 6.72 min for the shared counter alone.
+
