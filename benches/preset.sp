@@ -33,9 +33,9 @@ nfootc vfoot vctrl 0 0 nmos_slvt nfin=24 l=42n
 nfootb vfoot vbn 0 0 nmos_slvt nfin=24 l=42n
 vfoot vfoot 0 {vdd/2}
 
-* Limit the step to 20 ps, because at 1 ns ngspice stalls on the bias start-up at ff.
+* Limit the step to 200 ps, because at 1 ns ngspice stalls on the bias start-up at ff.
 .option method=trap
-.tran 10p 3.75u 0 20p uic
+.tran 10p 3.75u 0 200p uic
 
 .control
 set num_threads=1
