@@ -15,16 +15,33 @@ from niara.calibration import REFERENCE_CODE  # noqa: E402
 
 POINTS = 5
 EDGE = 20e-12
-QUIET = (0.5e-9, 1.5e-9)
-# name, start, width, drives up, drives dn, charge window
-PULSES = [
-    ("up_long", 2e-9, 1e-9, True, False, (1.5e-9, 7e-9)),
-    ("dn_long", 8e-9, 1e-9, False, True, (7.5e-9, 13e-9)),
-    ("up_short", 14e-9, 100e-12, True, False, (13.5e-9, 17.5e-9)),
-    ("dn_short", 18e-9, 100e-12, False, True, (17.5e-9, 21.5e-9)),
-    ("both", 22e-9, 30e-12, True, True, (21.5e-9, 26e-9)),
+STEP = 50e-12
+GRID = 2e-12
+GRID_SPAN = (10e-12, 80e-12)
+QUIET = (0.2e-9, 0.7e-9)
+FIRST = 1e-9
+LEAD = 0.3e-9
+# name, width, drives up, drives dn, wait after the pulse for the output tail
+SHAPES = [
+    ("up_long", 1e-9, True, False, 2e-9),
+    ("dn_long", 1e-9, False, True, 2e-9),
+    ("up_short", 100e-12, True, False, 1.5e-9),
+    ("dn_short", 100e-12, False, True, 1.5e-9),
+    ("both", 30e-12, True, True, 1.5e-9),
 ]
-STOP = 26e-9
+
+
+def schedule(shapes, first, lead):
+    # each charge window opens lead before its pulse and closes once the tail has died out
+    pulses, start = [], first
+    for name, width, up, dn, wait in shapes:
+        stop = start + width + EDGE + wait
+        pulses.append((name, start, width, up, dn, (start - lead, stop)))
+        start = stop + lead
+    return pulses, pulses[-1][-1][1]
+
+
+PULSES, STOP = schedule(SHAPES, FIRST, LEAD)
 # smallest and largest codes that the calibration chooses at the corners and passive crossings, and the reference
 CODES = (2, REFERENCE_CODE, 11)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
@@ -105,6 +122,17 @@ def window(vdd):
     return [low + k * (high - low) / (POINTS - 1) for k in range(POINTS)]
 
 
+def time_grid(pulses):
+    before, after = GRID_SPAN
+    count = round((before + after) / GRID) + 1
+    times = set()
+    for _, start, width, *_ in pulses:
+        for edge in (start, start + width):
+            times.update(round(edge - before + k * GRID, 13) for k in range(count))
+    points = [(t, 1e-3 * (k % 2)) for k, t in enumerate(sorted(times))]
+    return "pwl(" + " ".join(f"{t:.5e} {v:g}" for t, v in points) + ")"
+
+
 def code_levels(code, vdd):
     # alterparam takes one parameter a command
     return [f"alterparam q{bit}v={vdd if (code >> bit) & 1 else 0:.4g}" for bit in range(4)]
@@ -114,11 +142,16 @@ def pulse_deck(env, levels, folder):
     vdd = float(env["SIGNOFF_VDD"])
     lines = ["NIARA pump bench, charge per pulse over the control window"]
     lines += circuit(env, pwl(PULSES, 0, vdd), pwl(PULSES, 1, vdd), vdd)
+
+    # The charge of a pulse follows how finely its edges are resolved, while the spans between edges
+    # need no fine step. The breakpoints of this unloaded source put time points every 2 ps from just
+    # before each input edge until the switching is over.
+    lines += ["", f"vgrid grid 0 {time_grid(PULSES)}", "rgrid grid 0 1k"]
     lines += [".control", "set num_threads=1"]
     for code in CODES:
         for k, level in enumerate(levels):
             lines += code_levels(code, vdd) + [f"alterparam vout={level:.5g}", "reset",
-                      f"tran 1p {STOP:.4e} 0 2p", f"wrdata {folder}/pulse{code}_{k}.txt i(vtrk) i(vacq)",
+                      f"tran 1p {STOP:.4e} 0 {STEP:.4g}", f"wrdata {folder}/pulse{code}_{k}.txt i(vtrk) i(vacq)",
                       "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
