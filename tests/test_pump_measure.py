@@ -92,3 +92,37 @@ def test_current_ratios_refuse_bad_input():
         pm.current_ratios([float("nan")], [25e-6])
     with pytest.raises(pm.MeasureError):
         pm.current_ratios([], [])
+
+
+def load_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("pump_bench", Path(__file__).parent.parent / "benches" / "pump.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_schedule_keeps_each_pulse_inside_its_own_window():
+    bench = load_bench()
+    print("stop", bench.STOP)
+    assert bench.QUIET[1] <= bench.PULSES[0][-1][0]
+    for (_, start, width, _, _, (low, high)), following in zip(bench.PULSES, bench.PULSES[1:] + [None]):
+        assert low < start and start + width + bench.EDGE < high
+        if following:
+            assert high <= following[-1][0] + 1e-15
+    assert bench.PULSES[-1][-1][1] == pytest.approx(bench.STOP)
+
+
+def test_time_grid_covers_every_input_edge():
+    bench = load_bench()
+    text = bench.time_grid(bench.PULSES)
+    values = [float(v) for v in text[len("pwl("):-1].split()]
+    times = np.array(values[0::2])
+    print("grid points", times.size)
+    assert np.all(np.diff(times) > 0.99 * bench.GRID)
+    before, after = bench.GRID_SPAN
+    for _, start, width, *_ in bench.PULSES:
+        for edge in (start, start + width):
+            near = times[(times >= edge - before - 1e-15) & (times <= edge + after + 1e-15)]
+            assert np.all(np.diff(near) < 1.01 * bench.GRID)
+            assert near.size >= round((before + after) / bench.GRID)
