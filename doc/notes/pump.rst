@@ -334,7 +334,7 @@ Run each bench at one corner with, for example,
   A command bench (``benches/pump.py``). The bias, the pump DAC, a tracking pump and an
   acquisition pump have their outputs held at five levels across 0.15 V to vdd - 0.15 V.
   Pulses come from a PWL source through 1 kOhm and two inverters: 1 ns up, 1 ns down,
-  100 ps up, 100 ps down, then 30 ps on both. The charge of each pulse, less the idle
+  100 ps up, 100 ps down, then 30 ps on both, in 13 ns. The charge of each pulse, less the idle
   current, gives the currents and the mismatch. A DC sweep with ``en`` low and both
   inputs high gives the leakage. The whole set runs at the codes 2, 5 and 11, the
   smallest and largest that the calibration chooses at the corners and passive crossings
@@ -346,7 +346,7 @@ Run each bench at one corner with, for example,
   ``preset`` high (the DR-9 case). ``preset_high`` is raised from 2.55 us to 3.15 us.
 ``bias``
   Power-up, then 100 uA sourced and sunk at ``vpreset``, then a wake from ``pd`` in a
-  second transient with a 5 ps step limit.
+  second transient (see Bench sizing for the step limits).
 
 .. list-table:: Figures printed
    :header-rows: 1
@@ -394,7 +394,8 @@ The figures below come from ``signoff sim signoff/niara.toml BENCH --corner CORN
 R and C 20 % high, ff at 0.735 V and -40 C with R and C 20 % low. The control window is
 0.15 V to vdd - 0.15 V at each corner. The pump runs are of commit b700049 (25-fin DAC
 diode), the preset runs of commit 93173f6 (single step switch, R = 2.7 kOhm, C2 = 5 pF)
-and the bias runs of the same leaf at commit 789ba0b.
+and the bias runs of the same leaf at commit 789ba0b, all with the benches as they were
+before their sizing. Bench sizing gives the figures of the benches now.
 
 .. list-table:: Pump bench, codes 2, 5 and 11
    :header-rows: 1
@@ -524,28 +525,6 @@ of the window, as before.
      - 0.092
      - 0.2
 
-.. list-table:: Bench run times on one core (wall clock, other helpers' runs sharing the machine)
-   :header-rows: 1
-
-   * - Bench
-     - tt
-     - ss
-     - ff
-   * - pump
-     - 567 s
-     - 445 s
-     - 573 s
-   * - preset
-     - 373 s
-     - 384 s
-     - 382 s
-   * - bias
-     - 115 s
-     - 100 s
-     - 119 s
-
-The pump bench runs three codes, so it takes about three times its former time.
-
 The loop bench ran with the DAC, the new filter and the second preset level at tt (commit
 2064dfe) and at ss (commit 6763eff, which adds the ring's footer filter):
 ``NIARA_LOOP_WORKERS=1 signoff sim signoff/niara.toml loop --corner C -j 1 --out
@@ -600,6 +579,189 @@ is worked off too slowly. The code is therefore held at 5 or above (``MIN_CODE``
 bandwidth rises to 2.9 to 3.1 MHz, still inside 4 MHz. At ff with R and C 20 % high it
 rises to 4.0 to 4.5 MHz on the model's linear loop, over the limit, and stands in
 ``signoff/pending`` (``gain_crossing_ff_high``).
+
+
+Bench sizing
+------------
+
+The three benches were sized to the settling that their figures read. Every row, code,
+level and corner stayed, and no limit moved. Unless said otherwise, each CPU time below
+is the user plus system time of one ``/usr/bin/time signoff sim signoff/niara.toml BENCH
+--corner CORNER --out DIR``, with many other simulations sharing the 8 cores (a load of
+40 to 50), so the wall-clock times were four to ten times the CPU times. The time-outs
+(``minutes`` in ``signoff/parts/pump.toml``) are now 10, 5 and 2 minutes for the pump,
+preset and bias benches, at least three times the CPU time of their slowest corner.
+
+Pump bench
+~~~~~~~~~~
+
+The pulse runs take nearly all of the bench. Two things were changed in them.
+
+The schedule is 13.03 ns long in place of 26 ns. The quiet span that gives the idle
+current is 0.2 ns to 0.7 ns, the first pulse starts at 1 ns, and each charge window opens
+0.3 ns before its pulse and closes 2 ns after the end of a 1 ns pulse and 1.5 ns after the
+end of a 100 ps or 30 ps pulse. The waits come from the waveforms of the bench before
+(tt, all three codes): 50 ps after each pulse the output current was within 10 nA of its
+idle value, and the charge still to come was at most the following.
+
+=============  ============  ==========  ==========
+Pulse          After 0.5 ns  After 1 ns  After 2 ns
+=============  ============  ==========  ==========
+1 ns up, down  4.5 aC        2.3 aC      0.9 aC
+100 ps         0.7 aC        0.4 aC      0.12 aC
+30 ps, both    0.04 aC       0.03 aC     0.02 aC
+=============  ============  ==========  ==========
+
+A 1 ns pulse carries 8 fC to 19 fC and a 100 ps pulse 0.8 fC to 1.9 fC, so the charge
+left outside a window is below 0.02 % of its pulse. Note that ``i(vtrk)`` and ``i(vacq)``
+swing by up to 2 uA from one time point to the next after each edge. This is the
+trapezoidal rule ringing on the capacitance of the held output, and the charge sum
+cancels it, so a tail must be read from the mean of neighbouring points.
+
+The step limit is 50 ps, and an unloaded source (``vgrid``) has a breakpoint every 2 ps
+from 10 ps before to 80 ps after each input edge, where the pump switches. The charge of
+a pulse depends on how finely the edges are resolved and not on the step between them.
+The table compares single runs at code 2 and 0.15 V at tt, the point that sets
+``trk_mismatch_pct``, both short-pulse figures and ``trk_lock_charge_fc``.
+
+===================================  ======  ========  =========  ========  ========  =========  ========
+Run                                  Points  trk 1 ns  trk 100ps  trk both  acq 1 ns  acq 100ps  acq both
+===================================  ======  ========  =========  ========  ========  =========  ========
+26 ns schedule, 2 ps (bench before)  13069   1.109 %   9.62 %     0.0725    1.066 %   10.05 %    0.316
+26 ns schedule, 1 ps                 26068   0.992 %   9.36 %     0.0727    1.049 %   10.04 %    0.310
+13 ns schedule, 1 ps                 13098   0.986 %   9.38 %     0.0731    1.040 %   10.08 %    0.311
+13 ns schedule, 4 ps                 3327    1.184 %   9.77 %     0.1012    0.886 %   7.22 %     0.412
+13 ns schedule, 5 ps                 2676    1.396 %   15.65 %    0.1144    1.419 %   14.78 %    0.207
+13 ns, 50 ps, 5 ps grid              1532    1.049 %   9.22 %     0.0727    1.124 %   11.62 %    0.317
+13 ns, 50 ps, 2 ps grid (bench now)  2161    0.997 %   9.42 %     0.0717    1.056 %   10.29 %    0.315
+===================================  ======  ========  =========  ========  ========  =========  ========
+
+The charges are in fC. The shorter schedule moves the 1 ns mismatch by less than 0.01
+points at 1 ps. The bench before was 0.12 points high in ``trk_mismatch_pct`` at its
+2 ps step, against both 1 ps runs, and the bench now is within 0.011 points of them. A
+uniform 10 ps limit stopped with "Timestep too small" at 1.035 ns on ``upacq0`` and at
+4.355 ns on ``xbias.pdb``, a uniform 20 ps limit at 1.031 ns on ``xbias.pdb``, and a
+10 ps grid gave a 100 ps mismatch of 15.6 % for the acquisition pump. The same 5 ps grid with a 20 ps limit gave the same
+charges as with 50 ps, so the spans between edges need no finer step. The single runs
+were scratch decks of ``benches/pump.py`` with the schedule and step changed.
+
+At tt, ``signoff sim`` of the bench before overran its 40-minute time-out under the load
+after 13 of its 15 pulse runs. The whole bench before was then run by a script that sets
+the same ``SIGNOFF_*`` variables, header and cells and calls its ``main``. That run took
+640.0 s of CPU time and printed the before column below. It agrees with the last CI run
+(10.8 to 11.7 CPU-minutes a corner).
+
+==============================  ================  ================
+Figure (tt)                     before            after
+==============================  ================  ================
+trk_i_up_ua / trk_i_dn_ua       12.401 / 12.399   12.394 / 12.387
+trk_i_min_ua .. trk_i_max_ua    11.290 .. 12.756  11.296 .. 12.753
+trk_mismatch_pct                1.109             0.995
+trk_short_mismatch_pct          9.62              9.41
+trk_lock_charge_fc              0.0725            0.0717
+trk_leak_na                     0.0278533         0.0278533
+acq_i_up_ua / acq_i_dn_ua       49.568 / 49.489   49.592 / 49.505
+acq_i_min_ua .. acq_i_max_ua    45.148 .. 50.999  45.151 .. 51.017
+acq_mismatch_pct                1.065             1.056
+acq_short_mismatch_pct          10.05             10.29
+acq_lock_charge_fc              0.316             0.315
+acq_leak_na                     0.110049          0.110049
+acq_ratio_min .. acq_ratio_max  3.9907 .. 4.0049  3.9966 .. 4.0019
+CPU time                        640.0 s           139.1 s
+==============================  ================  ================
+
+Every current moved by 0.04 % or less (the largest change of all 54 printed figures was
+0.033 uA, ``acq_i_dn_ua_code11``), and the leakage did not move. The mismatch and
+short-pulse figures moved by the step error of the bench before, as the single runs above
+show. The ratio bounds moved by 0.006 or less, towards 4.
+
+The ss and ff runs before are those of the Results (commit b700049, the same pump
+leaves and bench). The ``signoff sim`` runs of the unchanged bench at ss and ff were
+heading for the same time-out as the tt run and were stopped, so their CPU times are not
+given.
+
+==============================  ==============  ==============  ==============  ==============
+Figure                          ss before       ss after        ff before       ff after
+==============================  ==============  ==============  ==============  ==============
+trk_i_up_ua / trk_i_dn_ua       14.70 / 14.74   14.70 / 14.74   12.42 / 12.37   12.42 / 12.38
+trk_mismatch_pct                0.76            0.760           1.83            1.627
+trk_short_mismatch_pct          3.99            4.01            17.8            15.83
+trk_lock_charge_fc              0.090           0.089           0.115           0.120
+trk_leak_na                     0.74            0.743           0.046           0.0456
+acq_mismatch_pct                0.67            0.669           1.68            1.640
+acq_leak_na                     2.97            2.971           0.182           0.1816
+acq_ratio_min .. acq_ratio_max  3.997 .. 4.003  3.998 .. 4.003  3.984 .. 4.016  3.991 .. 4.000
+CPU time                        -               157.8 s         -               172.8 s
+==============================  ==============  ==============  ==============  ==============
+
+At ff the mismatch moved more than at tt, so the single runs were repeated there at code 2
+and 0.15 V, the point that sets every mismatch and short-pulse figure at ff.
+
+===================================  ======  ========  =========  ========  ========  =========  ========
+Run (ff)                             Points  trk 1 ns  trk 100ps  trk both  acq 1 ns  acq 100ps  acq both
+===================================  ======  ========  =========  ========  ========  =========  ========
+26 ns schedule, 2 ps (bench before)  13069   1.832 %   17.76 %    0.1150    1.683 %   17.67 %    0.517
+26 ns schedule, 1 ps                 26068   1.634 %   15.70 %    0.1158    1.666 %   16.21 %    0.470
+13 ns schedule, 1 ps                 13098   1.636 %   15.64 %    0.1156    1.665 %   16.15 %    0.469
+13 ns, 50 ps, 2 ps grid (bench now)  2188    1.627 %   15.83 %    0.1198    1.640 %   16.04 %    0.492
+===================================  ======  ========  =========  ========  ========  =========  ========
+
+The bench before read ``trk_mismatch_pct`` 0.20 points high at ff, and the bench now is
+within 0.01 points of the 1 ps runs and within 0.03 points for the acquisition pump. The
+30 ps charge of the acquisition pump is 0.022 fC above the 1 ps runs, where the bench
+before was 0.047 fC above them. At ss no figure moved by more than 0.02 points or
+0.002 fC.
+
+The DC sweep for the leakage was not changed and prints the same figures.
+
+Preset bench
+~~~~~~~~~~~~
+
+The transient runs at a 200 ps step limit in place of 20 ps. The rows read settling to
+5 mV and 1 mV with time constants of hundreds of nanoseconds, and the bias start-up at ff,
+which stalled ngspice at 1 ns, ran through at 200 ps at every corner.
+
+==============  ==========  ===========  ===========  ===========  ===========  ===========
+Figure          tt before   tt after     ss before    ss after     ff before    ff after
+==============  ==========  ===========  ===========  ===========  ===========  ===========
+error_mv        2.8152e-05  2.79307e-05  3.48627e-05  3.42108e-05  2.37684e-05  2.39496e-05
+settle_us       0.305698    0.305697     0.444719     0.444718     0.210253     0.210253
+high_step_mv    76.1791     76.1791      101.24       101.24       61.1577      61.1577
+high_settle_ns  255.341     255.352      501.182      501.183      134.751      134.753
+low_settle_ns   236.868     236.869      386.578      386.578      145.641      145.642
+CPU time        456.9 s     51.5 s       464.7 s      52.8 s       454.7 s      53.1 s
+==============  ==========  ===========  ===========  ===========  ===========  ===========
+
+Every settling time agreed within 0.011 ns, the step within 0.0001 mV, and the 2.5 us
+error, which is a few tens of nanovolts, within 0.7 nV. The tt columns and the runs after
+are ``signoff sim`` runs. The ss and ff runs before are ngspice runs of the unchanged deck
+behind the header and cells that ``signoff sim`` writes, because ``signoff sim`` of the
+deck before overran its time-out at ff under the load.
+
+Bias bench
+~~~~~~~~~~
+
+The wake transient runs at a 100 ps step limit, with a breakpoint every 1 ps from 50 ps
+before the ``pd`` edge to 350 ps after it from the source ``vgrid``, in place of 5 ps
+throughout. The power-up transient was not changed. Uniform limits of 10 ps and 20 ps
+stopped with "Timestep too small" at the ``pd`` edge on node ``pdsrc`` at tt, and so
+did breakpoints every 2.5 ps across the edge at ff.
+
+===============  =========  ========  =========  ========  =========  =========
+Figure           tt before  tt after  ss before  ss after  ff before  ff after
+===============  =========  ========  =========  ========  =========  =========
+vpreset_load_mv  1.6561     1.6561    3.8373     3.8373    0.8963     0.8963
+startup_us       0.189976   0.189976  0.182479   0.182479  0.145731   0.145731
+wake_us          0.134025   0.134027  0.152919   0.152917  0.0923044  0.0923061
+CPU time         141.4 s    13.2 s    140.4 s    14.7 s    138.7 s    15.1 s
+===============  =========  ========  =========  ========  =========  =========
+
+The other figures the bench prints (unit currents, gate voltages, ``vpreset`` and the
+power-down levels) agreed digit for digit, except ``pd_vbn_mv``, which moved in its sixth
+digit. The tt columns and the three runs after are ``signoff sim`` runs. The ss and ff
+runs before are ngspice runs of the unchanged deck behind the same header and cells as
+``signoff sim`` writes, to keep them clear of the time-outs that the load had already
+caused for the preset and pump runs before the change.
 
 
 Design notes
@@ -691,9 +853,9 @@ ngspice stalls on the ``pd`` edges
   limit stopped with "Timestep too small; time = 2.50013e-06" at the ``pd`` edge. An
   inverter driving a pfet whose drain has only a 1 MOhm load and the wire capacitor
   reproduces it at step limits of 50 ps and above and runs at 20 ps (scratch). Gear
-  integration, gmin, reltol, rshunt and KLU did not help. The wake now runs as a second
-  transient at a 5 ps limit, started from zero with ``pd`` high, because the operating
-  point with ``pd`` high does not converge at ff.
+  integration, gmin, reltol, rshunt and KLU did not help. The wake runs as a second
+  transient with 1 ps time points across the ``pd`` edge (Bench sizing), started from zero
+  with ``pd`` high, because the operating point with ``pd`` high does not converge at ff.
 
 ``vbn`` slewed too slowly at power-up
   A 2 pF capacitor on ``vbn`` with the pump filters behind it gave startup_us 0.345 in
@@ -710,15 +872,16 @@ The bias start-up stalls ngspice at ff
   ``signoff sim signoff/niara.toml preset --corner ff`` stopped with "Timestep too small;
   time = 2.182e-07" in the core start-up at a 1 ns step limit. 50 fF on the core nodes
   ``na``, ``nb`` and ``ns`` slows the start-up edge but was not enough alone. The preset
-  bench now runs at a 20 ps limit, which takes 317 s at ff.
+  bench ran at a 20 ps limit, and now at 200 ps (Bench sizing).
 
 Open points
 -----------
 
 - The pump leaves ``vbp`` unused. It stays a port for other blocks.
 - The pump's amplifiers and dump buffer are biased from ``vbn_cp``, so they slow down at the
-  small codes. The 100 ps mismatch (no row) grows to 17.8 % at code 2 at ff, at the
-  bottom of the window, and the 1 ns mismatch there is 1.83 % against the 2 % row.
+  small codes. The 100 ps mismatch (no row) grows to 15.8 % at code 2 at ff, at the
+  bottom of the window, and the 1 ns mismatch there is 1.63 % against the 2 % row (Bench
+  sizing).
 - The calibration measures K_vco as a secant across the step, while the loop sees the
   slope at the lock point. On the oscillator tables the two differ by up to 15 % (ss at
   20 + 1/64), which the design tables carry.
