@@ -23,6 +23,8 @@ BIAS_CURRENT = 20e-6
 SKIP_PERIODS = 4
 AVERAGE_PERIODS = 4
 SPAN_PERIODS = SKIP_PERIODS + AVERAGE_PERIODS + 0.6
+# A guessed period may be up to 6 % short before the ninth edge falls past the stop.
+GUESS_MARGIN = 1.02
 ATTEMPTS = 3
 FIRST_GUESS_HZ = 1.5e9
 PROBES = ("v(out_p)", "v(out_n)", "i(vring)")
@@ -109,9 +111,31 @@ def period_bound(results, band, index):
     return min(known) if known else 1.0 / FIRST_GUESS_HZ
 
 
+def period_guess(results, band, index):
+    """Period to size a point's transient by, from the points already run and never above period_bound.
+
+    Between two points of its band the period is interpolated in vctrl. At a window end with the two
+    next slower bands run, it is extrapolated in the band code, because the period grows almost
+    linearly with the code.
+    """
+    bound = period_bound(results, band, index)
+    periods = {point: 1.0 / freq for point, (freq, _) in results.items()}
+    lower = [other for (same, other) in periods if same == band and other < index]
+    upper = [other for (same, other) in periods if same == band and other > index]
+    if lower and upper:
+        low, high = max(lower), min(upper)
+        share = (index - low) / (high - low)
+        estimate = periods[(band, low)] + share * (periods[(band, high)] - periods[(band, low)])
+    elif (band + 1, index) in periods and (band + 2, index) in periods:
+        estimate = 2 * periods[(band + 1, index)] - periods[(band + 2, index)]
+    else:
+        return bound
+    return min(bound, GUESS_MARGIN * estimate)
+
+
 def run_points(env, name, wanted, points, vdd, results):
     """Run the (band, index) points in one ngspice process, and rerun longer any that ended too early."""
-    stops = {point: SPAN_PERIODS * period_bound(results, *point) for point in wanted}
+    stops = {point: SPAN_PERIODS * period_guess(results, *point) for point in wanted}
     waiting = list(wanted)
     for attempt in range(ATTEMPTS):
         runs = [(band, index, points[index], stops[(band, index)]) for band, index in waiting]

@@ -134,3 +134,19 @@ def test_short_run_is_rerun_longer_then_fails(monkeypatch, tmp_path, capsys):
     bench.main()
     assert "band 15 point 0" in capsys.readouterr().out
     assert [name for name, _, _ in runs][:3] == ["vco_b15", "vco_b15_again1", "vco_b15_top"]
+
+
+def test_guessed_periods_shorten_the_runs(monkeypatch, tmp_path, capsys):
+    bench = load_bench()
+    runs = fake_ngspice(bench, monkeypatch, tmp_path)
+    bench.main()
+    guessed = sum(stop for _, _, stop in runs)
+
+    bench = load_bench()
+    monkeypatch.setattr(bench, "period_guess", bench.period_bound)
+    bounded = fake_ngspice(bench, monkeypatch, tmp_path)
+    bench.main()
+    out = capsys.readouterr().out
+    print("guessed", guessed, "bounded", sum(stop for _, _, stop in bounded))
+    assert "running longer" not in out
+    assert guessed < 0.97 * sum(stop for _, _, stop in bounded)
