@@ -25,6 +25,9 @@ STEADY = 12
 PROBE = 2
 BISECT = 14
 NARROW = 16
+# Gmin stepping fails on the flops' operating point before source stepping finds it. The probes
+# go straight to source stepping, which saves about a third of each probe's CPU time.
+PROBE_OPTIONS = " gminsteps=0 noopiter"
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|unable to find definition|unknown model", re.I | re.M)
 
@@ -37,7 +40,7 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def deck(env, freq, toggles, stop, saved, tag):
+def deck(env, freq, toggles, stop, saved, tag, options=""):
     period = 1.0 / freq
     high = period / 2 - CLOCK_EDGE
 
@@ -52,7 +55,7 @@ def deck(env, freq, toggles, stop, saved, tag):
     return f"""* buffer at {freq / 1e9:g} GHz
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
-.option method=trap
+.option method=trap{options}
 
 vbench vdrv 0 {{vdd}}
 vdut vdd 0 {{vdd}}
@@ -88,9 +91,9 @@ wrdata wave_{tag}.txt {' '.join(saved)}
 """
 
 
-def simulate(env, freq, toggles, stop, saved, tag):
+def simulate(env, freq, toggles, stop, saved, tag, options=""):
     folder = Path(env["SIGNOFF_DIR"])
-    (folder / f"buffer_{tag}.sp").write_text(deck(env, freq, toggles, stop, saved, tag))
+    (folder / f"buffer_{tag}.sp").write_text(deck(env, freq, toggles, stop, saved, tag, options))
     done = subprocess.run(["ngspice", "-b", f"buffer_{tag}.sp"], cwd=folder,
                           capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -112,7 +115,7 @@ def captured(env, freq, when, rising, vdd):
     period = 1.0 / freq
     toggles = [when] if rising else [period / 4, when]
     check = (PROBE + 1.5) * period
-    wave = simulate(env, freq, toggles, check + 10e-12, ["v(xgate.q1)", "v(xgate.en)"], "probe")
+    wave = simulate(env, freq, toggles, check + 10e-12, ["v(xgate.q1)", "v(xgate.en)"], "probe", PROBE_OPTIONS)
 
     # The running gate loads clk and moves the decision by 0.8 ps, so the gate must pass
     # pulses at a falling decision and be stopped at a rising one, as in the gating run.
