@@ -120,3 +120,14 @@ def test_probe_refuses_wrong_gate_state(monkeypatch, rising, en):
     monkeypatch.setattr(bench, "simulate", lambda *args: probe_wave(en, 1 - en))
     with pytest.raises(SystemExit):
         bench.captured({}, 6.0e9, bench.PROBE / 6.0e9, rising, 0.7)
+
+
+def test_only_probes_skip_gmin_stepping(monkeypatch):
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    decks = []
+    monkeypatch.setattr(bench, "simulate", lambda *args: decks.append(bench.deck(env, *args[1:])) or probe_wave(0, 1))
+    bench.captured(env, 6.0e9, bench.PROBE / 6.0e9, True, 0.7)
+    gating = bench.deck(env, 6.0e9, [1e-9], 2e-9, ["v(out)"], "6g")
+    print(decks[0].splitlines()[3], "|", gating.splitlines()[3])
+    assert ".option method=trap gminsteps=0 noopiter" in decks[0].splitlines()
+    assert ".option method=trap" in gating.splitlines()
