@@ -425,6 +425,22 @@ at tt, ss and ff it differed by up to 1.4e-4 from the 1 to 3 ns window,
 close to the secant's 2e-4, because the ring takes about 1 ns to settle
 after its start.
 
+The lock point search needs five oscillator runs at tt and ss and six at
+ff. It runs bands 0, 3 and 4 and two secant steps at tt, bands 0 and 1 and
+three secant steps at ss, and bands 0, 6, 8 and 9 and two secant steps at ff
+(``niara.oscillator.lock_point`` called by hand on the loaded oscillator
+deck of each corner). The first band guess takes a code to add 9 % of
+band 0's period, against 8.9 % at tt, 11.6 % at ss and 5.9 % at ff, and the
+secant starts from a gain of 1.2 times the frequency a volt, against 1.24
+at tt, 0.75 at ss and 1.86 at ff. A step and a gain fitted to band 0's
+frequency would save the fourth band run at ff and the third secant run at
+ss, about 9 s of CPU time each. They were left out, because the saving is
+small and the secant at ss would then stop at another ``vctrl``. On the tt
+runs of the bench, the frequency measured from 1.0 to 1.5 ns differs from
+that of 1 to 2 ns by at most 2.9e-5, but a run must also hold five periods
+after the start-up, which takes it to 1.83 ns at 6.0 GHz, so the run length
+was left as it is.
+
 Device count
 ------------
 
