@@ -243,6 +243,61 @@ second to seventh periods (6.4322 GHz) and the sized bench the fifth to
 eighth (6.4108 GHz), and the eighth period alone gives 6.4103 GHz. Every row
 of the bench is met at the three corners.
 
+A later round sizes each transient from the period that its point is
+expected to have, in place of the period of a slower point already run.
+Between two points of a band already run, the period is interpolated in
+``vctrl``. At a window end with the two next slower bands run, it is
+extrapolated in the band code, because the period grows almost linearly
+with the code. Two percent is added, and a transient never runs longer than
+before. Band 15 keeps its first guess of 1.5 GHz. On the tt points of the
+bench before, the ninth edge, the last that a figure reads, came 8.07 to
+8.19 periods after the start. The transients now end 8.50 to 8.98 periods
+after it, where they ended 8.80 to 10.27 periods after it before, and the
+middle points gain most, because they were sized from the window bottom.
+The simulated time at tt fell by 4 %.
+
+Each frequency and power is read from the fifth to ninth edges, which do not
+depend on where the transient stops. The bench before (commit 2bbda3b) and
+after (commit 87cd76f) were run side by side at each corner, with the command
+and environment that ``signoff sim signoff/niara.toml vco --corner CORNER``
+sets up, under ``/usr/bin/time -f "%U user %S sys %e wall"``. They were run
+outside ``signoff``, because the shared machine ran at a load average of 40
+on 8 cores and ``signoff`` stopped the bench at its time budget. CPU time is
+user plus system time.
+
+======  ==========  ==========  =========  =========
+Corner  CPU before  CPU after   Simulated  Simulated
+                                before     after
+======  ==========  ==========  =========  =========
+tt      186 s       178 s       87.8 ns    84.1 ns
+ss      212 s       206 s       105.3 ns   101.4 ns
+ff      202 s       186 s       92.6 ns    85.4 ns
+======  ==========  ==========  =========  =========
+
+The run folders were ``d-vco-CORNER-before`` and ``d-vco-CORNER-after``. Every figure and every row of the table that the bench writes
+came out the same, digit for digit, at the three corners, and no point was
+run again. The figures at tt are those of the earlier table above, and at
+ss and ff they are:
+
+=====================  ========  ========
+Figure                 ss        ff
+=====================  ========  ========
+f_low_ghz              2.0268    3.5033
+f_high_ghz             7.0612    11.3347
+overlap_pct            9.109     45.030
+kvco_ghz_per_v         3.2088    11.8886
+kvco_bottom_ghz_per_v  1.7646    1.8417
+kvco_top_ghz_per_v     2.4184    4.5147
+lock_band              1         8
+lock_vctrl             0.3950    0.3610
+power_mw               0.7316    1.5370
+=====================  ========  ========
+
+The CPU time fell by 3 to 8 %, about as much as the simulated time. The tt
+bench before also took 186 s of CPU time through ``signoff sim`` at a lower
+load. The time budget of 15 minutes stays more than three times the slowest
+corner (ss, 206 s).
+
 K_vco along the window
 ----------------------
 
