@@ -213,6 +213,40 @@ of the margins of equal ``en`` edges within one run) and one printed digit for `
 ``power_mw``, which repeat exactly from period to period. ``worst_at_ns`` marks which of many equal phases came out shortest and moves with
 the schedule.
 
+The probes now take their operating point by source stepping alone (``.option gminsteps=0
+noopiter``), and the gating runs keep the default. At tt, gmin stepping failed on the flops in
+every probe before source stepping found the operating point. A 6 GHz probe deck of the tt
+run, run by hand, took 2.1 s of CPU time as it was and 1.4 s without gmin stepping, and the
+same deck cut off after 10 ps, nearly all of it operating point, took 1.0 s. At ss and ff gmin stepping succeeds and the probes
+gain only about 10 %.
+
+At tt the operating point moved by less than 1 uV, the probe waveforms by less than 0.4 uV,
+and the bench found the same brackets, wrote the same gating waveforms and printed the same
+figures, digit for digit. At ss and ff the two methods power the flops up in opposite states (``q1`` high after gmin stepping, low after source stepping).
+The flops are flushed before the decision, yet the decision still moved slightly. The decision
+searches alone, run by hand with each form of the bench, gave the same brackets at 4 GHz and
+moved each 6 GHz bracket and the rising 7.5 GHz bracket at ff by one step of 1/16384 of the
+period (10 fs at 6 GHz), because the decision moved across one probe time. The gating
+runs at those frequencies, run by hand with the brackets of both forms, gave the same figures
+at 6 GHz at ss and ff. At 7.5 GHz at ff, ``en_hold_7g5_ps`` moved from 25.48 to 25.47 ps and
+``en_setup_7g5_ps`` from 39.2 to 39.19 ps, within their 0.03 ps resolution, and every other
+figure printed the same digits. At ff ``en_hold_ps`` can print the lower value. The whole
+bench was not run at ss and ff.
+
+CPU time is user plus system time of ``/usr/bin/time`` around the bench command, with the
+environment that ``signoff sim signoff/niara.toml buffer --corner CORNER`` sets up. The runs
+were made outside ``signoff`` because the shared machine ran at a load average of 40 to 50 on
+8 cores, and ``signoff`` stopped the bench at its 20 minute budget. Before and after were run
+side by side.
+
+==================  ========  ========
+Run                 Before    After
+==================  ========  ========
+tt, whole bench     339 s     275 s
+ss, probes only     107 s     94 s
+ff, probes only     150 s     135 s
+==================  ========  ========
+
 Bench failures met while sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
