@@ -262,8 +262,8 @@ after (commit 87cd76f) were run side by side at each corner, with the command
 and environment that ``signoff sim signoff/niara.toml vco --corner CORNER``
 sets up, under ``/usr/bin/time -f "%U user %S sys %e wall"``. They were run
 outside ``signoff``, because the shared machine ran at a load average of 40
-on 8 cores and ``signoff`` stopped the bench at its time budget. CPU time is
-user plus system time.
+on 8 cores and the runs would have passed the 15 minute budget at which
+``signoff`` stops the bench. CPU time is user plus system time.
 
 ======  ==========  ==========  =========  =========
 Corner  CPU before  CPU after   Simulated  Simulated
