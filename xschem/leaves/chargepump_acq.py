@@ -6,6 +6,7 @@ notes = [
     "Sources, switches and switch drivers are four times those of chargepump, 100 uA each way.",
     "One replica branch and one matching amplifier serve the whole up source.",
     "vbp is not used inside the pump. The matching loop sets the up source gate.",
+    "Each dummy has drain and source on out, so gmin stepping reports its inner node as singular, as in chargepump.",
 ]
 
 ports = [
