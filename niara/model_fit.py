@@ -28,7 +28,6 @@ DIVIDER_RATIO = 13
 LOCAL_ROUNDS = 2
 PFD_CYCLE = 1.0e-9
 PFD_STEP = 400e-12
-# The acquisition pump's inputs load the PFD as four tracking pump inputs.
 ACQ_COPIES = 4
 
 
@@ -243,9 +242,9 @@ def pump_deck(text, header, netlist, vdd, codes, reference):
         lines.append(place(text, "pump_dac", f"xdac{code}", nets))
         return f"vbn_cp{code}"
 
-    def pump(name, up, dn, enable, bias, out, cell="chargepump"):
-        return place(text, cell, name, {"up": up, "dn": dn, "en": enable, "vbn": bias, "vbp": "vbp",
-                                        "out": out, "vdd": "vdd", "vss": "0"})
+    def pump(name, up, dn, enable, bias, out):
+        return place(text, "chargepump", name, {"up": up, "dn": dn, "en": enable, "vbn": bias, "vbp": "vbp",
+                                                "out": out, "vdd": "vdd", "vss": "0"})
 
     probes = []
     biases = {code: source(code) for code in codes}
@@ -256,8 +255,7 @@ def pump_deck(text, header, netlist, vdd, codes, reference):
         probes.append(f"i(vmu{label})")
     lines += ["vmd out outd 0", pump("xdn", "low", "high", "high", biases[reference], "outd"),
               "vml out outl 0"]
-    lines += [pump("xpark_trk", "high", "high", "low", biases[reference], "outl"),
-              pump("xpark_acq", "high", "high", "low", biases[reference], "outl", cell="chargepump_acq")]
+    lines += [pump(f"xpark{copy}", "high", "high", "low", biases[reference], "outl") for copy in range(1 + ACQ_COPIES)]
     lines.append(place(text, "loop_filter", "xlf", {"vctrl": "outl", "preset": "preset", "vpreset": "vpreset",
                                                   "vdd": "vdd", "vss": "0"}))
     probes += ["i(vmd)", "i(vml)"]
@@ -269,8 +267,8 @@ def pump_currents(folder, header, netlist, vdd):
     """Tracking pump up and down currents at the reference code, the parked leakage of the whole pump set,
     and each code's current over the reference code's, against vctrl.
 
-    Every pump of the core sits on vctrl, so the leakage is that of the tracking and acquisition pumps
-    parked, with the filter's open preset switch.
+    Every pump of the core sits on vctrl, so the leakage is that of the tracking pump and the four
+    acquisition copies parked, with the filter's open preset switch.
     """
     text = Path(netlist).read_text()
     if subckt_ports(text, "pump_dac") is None:
