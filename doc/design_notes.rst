@@ -116,13 +116,14 @@ Single transistor run
   run of commit bccfc21, which used the former logic top.
 
 Time and size
-  The analog top holds 879 FinFETs: PFD with its replica chain 346, divider
+  The analog top holds 887 FinFETs: PFD with its replica chain 326, divider
   197, five pump copies 180, output gate and buffer 68, oscillator 54, bias
-  and ring bias 28, filter switches 6. The one-leaf acquisition pump would
-  take 108 of them out, but it stalls the settling run (below), so the
-  analog top keeps the four copies. The settling run simulates the 560 of
-  ``niara_core`` and 40 in the bench's drivers, and the lock run the whole
-  top and 60 in the drivers.
+  and ring bias 30, pump DAC 22, filter switches 6 and the ring's footer
+  filter 4. The one-leaf acquisition pump takes 108 FinFETs, 6 resistors and
+  90 capacitors out, leaving 779, 11 and 747, but with it the lock run at tt
+  gave a sign error (below), so the analog top keeps the four copies. The
+  settling run simulates the 568 of ``niara_core`` and 40 in the bench's
+  drivers, and the lock run the whole top and 60 in the drivers.
 
   The run at tt (``signoff sim signoff/niara.toml loop --corner tt -j 1``,
   commit 86b18b3) took 21.2 minutes while other benches shared the eight
@@ -310,7 +311,71 @@ Settling run stalls with the one-leaf acquisition pump
   the tt deck stopped at the same time again and, at a 2 ps limit, with
   "Timestep too small" at 27.9 ns; the ff probe ran through at 2 ps. The
   analog top went back to the four copies, which had run through at tt and
-  ss at 5 ps, until the leaf's dummy switch is mended.
+  ss at 5 ps.
+
+  The singular matrix is not the stop. ngspice reports it while gmin
+  stepping finds the first operating point, at the inner node of a dummy
+  (drain and source both on ``out``) for the four copies as well as for the
+  leaf, and at other leaves' devices (``pump_dac``) too. The stop was traced
+  on the tt settling deck that the bench writes with the leaf, rerun by hand
+  to 20 ns with the old settings (Gear at 5 ps, no node shunt, default
+  tolerances):
+
+  ===========================================  ============================
+  Deck                                         Result
+  ===========================================  ============================
+  four copies                                  ran through
+  leaf                                         "time reversal" at 19.966 ns
+  leaf, each dummy as four 5-fin devices       "time reversal" at 19.966 ns
+  leaf without dummies                         "time reversal" at 19.966 ns
+  leaf, vctrl starting 20 µV higher            ran through
+  four copies, vctrl starting 20 µV higher     ran through
+  ===========================================  ============================
+
+  The dummy switch is therefore not the cause, and the leaf has no fault to
+  mend. In every one of these runs, with the copies as with the leaf, the
+  co-simulation stepped back ("XSPICE time is behind vtime") on a reference
+  edge at the PFD (3.98, 7.98, 15.97 or 19.97 ns), because ngspice rejected
+  a step after the logic had taken it. The run stops only when such a
+  rejected step crosses an event of the logic, which moves with any small
+  numerical change, as in the ff stall below. The leaf stepped back on more
+  edges than the copies (two or three against one in 20 ns), which was not
+  traced further.
+
+  With the settling deck's present settings (3 ps limit, node shunt and
+  absolute tolerances), ``signoff sim signoff/niara.toml loop --corner tt``
+  ran through with the leaf in the analog top, and neither run stepped back.
+  The settling run at ff ran through as well. The copies' figures come from
+  the same command on commit 2bbda3b:
+
+  ==========================  ===========  ===========
+  Figure                      Four copies  Leaf
+  ==========================  ===========  ===========
+  flag_cycles                 24           24
+  settle_cycles               11           11
+  power_mw                    1.6352       1.6223
+  min_phase_pct               46.829       46.812
+  count_errors                0            0
+  sign_errors                 0            1
+  agreement_pct               4.02         6.27
+  settle_points               51613        51676
+  lock_points                 19471        19470
+  bench CPU minutes           42.2         35.3
+  ==========================  ===========  ===========
+
+  The machine was loaded unevenly, so the printed ``lock_ms_per_point``
+  (61.8 and 126.9 ms) compares nothing. On the first 6 ns of each tt lock
+  deck, rerun by hand side by side, the copies took 57.8 ms of CPU time a
+  point and the leaf 50.2 ms.
+
+  The sign error is the first cycle after the 20 ps reference step, in
+  which the phase error moved from -19.64 to -19.61 ps, less than the 0.05
+  ps that the row asks for. With the copies it moved from -19.12 to -19.05
+  ps, so the row holds by a small margin either way. The leaf puts 24
+  amplifier input fins on ``vctrl`` where the copies put 96, and its
+  settling run ended at -8.7 ps against -7.7 ps, so the static phase offset
+  moved by about 1 ps. That was not traced further. The analog top keeps the
+  four copies until the row holds with the leaf.
 
 Settling run stalls at ff
   With the four pump copies, the settling run at ff stopped with "Timestep
