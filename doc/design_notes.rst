@@ -345,8 +345,7 @@ Settling run stalls with the one-leaf acquisition pump
   With the settling deck's present settings (3 ps limit, node shunt and
   absolute tolerances), ``signoff sim signoff/niara.toml loop --corner tt``
   ran through with the leaf in the analog top, and neither run stepped back.
-  The settling run at ff ran through as well. The copies' figures come from
-  the same command on commit 2bbda3b:
+  The copies' figures come from the same command on commit 2bbda3b:
 
   ==========================  ===========  ===========
   Figure                      Four copies  Leaf
@@ -367,6 +366,12 @@ Settling run stalls with the one-leaf acquisition pump
   (61.8 and 126.9 ms) compares nothing. On the first 6 ns of each tt lock
   deck, rerun by hand side by side, the copies took 57.8 ms of CPU time a
   point and the leaf 50.2 ms.
+
+  At ff (``--corner ff``) the leaf ran through and met every row, with
+  flag_cycles 22, settle_cycles 9, power_mw 2.1757, min_phase_pct 45.952, no
+  count or sign error and agreement_pct 12.5, in 38.7 CPU minutes. The CI
+  run of commit 3f6d0e6 gave 22, 9, 2.20, 46.0, 0, 0 and 11.46 with the
+  copies. The ss corner was not run with the leaf.
 
   The sign error is the first cycle after the 20 ps reference step, in
   which the phase error moved from -19.64 to -19.61 ps, less than the 0.05
