@@ -363,9 +363,9 @@ Settling run stalls with the one-leaf acquisition pump
   ==========================  ===========  ===========
 
   The machine was loaded unevenly, so the printed ``lock_ms_per_point``
-  (61.8 and 126.9 ms) compares nothing. On the first 6 ns of each tt lock
-  deck, rerun by hand side by side, the copies took 57.8 ms of CPU time a
-  point and the leaf 50.2 ms.
+  (61.8 ms with the copies, 126.9 ms with the leaf) is not a fair
+  comparison. On the first 6 ns of each tt lock deck, rerun by hand side by
+  side, the copies took 57.8 ms of CPU time a point and the leaf 50.2 ms.
 
   At ff (``--corner ff``) the leaf ran through and met every row, with
   flag_cycles 22, settle_cycles 9, power_mw 2.1757, min_phase_pct 45.952, no
