@@ -33,12 +33,14 @@ START_ERROR_LIMIT = 0.1
 WORKERS = int(os.environ.get("NIARA_LOOP_WORKERS", str(min(3, len(os.sched_getaffinity(0))))))
 
 # settling run
-SETTLE_CYCLES = 36
+SETTLE_CYCLES = 40
 SETTLE_STEP = "3p"
-TABLE_OFFSETS = (-0.2, -0.12, -0.06, -0.03, 0.03, 0.06, 0.12, 0.2)
+TABLE_OFFSETS = (-0.03, 0.03)
 
 # lock run on the whole transistor deck
 LOCK_CYCLES = 10
+START_AFTER = 1.5e-9
+START_STOP = 3.0e-9
 LOCK_PRELOAD = 14
 STEP_CYCLE = 7
 STEP = 20e-12
@@ -350,52 +352,79 @@ def calibration_code(folder, header, netlist, vdd, band):
     return code
 
 
-def rest_point(folder, header, netlist, band, vctrl, workers=1, pumps_on=False, model_divider=False,
-               code=calibration.REFERENCE_CODE):
+def rest_points(folder, header, netlist, band, vctrl, variants, workers=1, code=calibration.REFERENCE_CODE):
     """Node voltages of every block but the ring and the output stage, at rest, as .ic values.
 
+    variants holds (pumps_on, model_divider) pairs, and one dict of values is returned for each.
     The whole loop has no operating point that ngspice finds, so the loop's own operating point
     is solved with these nodes held, and they are released at the start of the transient. The
     closed runs take the pumps enabled, because the logic turns them on 56 ps into the run.
+    A deck that two variants share (the divider, the PFD when the divider rests low) is solved once.
     """
-    tag = ("rest_on" if pumps_on else "rest") + ("_model" if model_divider else "")
     bands = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
     ratio = " ".join("high" if (N >> bit) & 1 else "low" for bit in range(5))
     code_bits = " ".join("high" if (code >> bit) & 1 else "low" for bit in range(4))
+    tags = [("rest_on" if pumps_on else "rest") + ("_model" if model_divider else "")
+            for pumps_on, model_divider in variants]
 
-    def solve(index):
-        part, body = REST_PARTS[index]
-        text = REST.format(part=part, header=header, netlist=netlist, root=ROOT, vctrl=vctrl,
-                           body=body.format(ratio=ratio, enable="high" if pumps_on else "low", code=code_bits),
-                           analysis=OPERATING_POINT)
-        log = spice.run_op(text, folder, f"{tag}{index}")
+    def solve_all(decks, solve):
+        names = {}
+        for text, name in decks:
+            names.setdefault(text, name)
+        with ThreadPoolExecutor(max_workers=max(1, min(workers, len(names)))) as pool:
+            solved = dict(zip(names, pool.map(lambda item: solve(*item), names.items())))
+        return [solved[text] for text, _ in decks]
+
+    def operating_point(text, name):
+        log = spice.run_op(text, folder, name)
         found = {}
         for line in log.splitlines():
             match = re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
             if match and (kept(match[1]) or match[1] == "div_clk"):
                 found[match[1]] = float(match[2])
         if not found:
-            raise spice.SimulationError(f"the operating point of the {part} printed no node")
+            raise spice.SimulationError(f"the operating point of {name} printed no node")
         return found
 
-    values = {}
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(REST_PARTS)))) as pool:
-        for found in pool.map(solve, range(len(REST_PARTS))):
-            values.update(found)
+    # The deck names its raw file only when it runs, so that shared decks match.
+    def pfd_settle(text, name):
+        spice.run(text.replace("{raw}", f"{name}.raw"), folder, name)
+        settled = {key: value for key, value in spice.read_raw_last(Path(folder) / f"{name}.raw").items()
+                   if kept(key) and key != "vbn_ring"}
+        if not any(key.startswith("xpfd.") for key in settled):
+            raise spice.SimulationError("the settled PFD wrote no node")
+        return settled
+
+    # solve each block's operating point
+    decks = []
+    for (pumps_on, _), tag in zip(variants, tags):
+        for index, (part, body) in enumerate(REST_PARTS):
+            text = REST.format(part=part, header=header, netlist=netlist, root=ROOT, vctrl=vctrl,
+                               body=body.format(ratio=ratio, enable="high" if pumps_on else "low", code=code_bits),
+                               analysis=OPERATING_POINT)
+            decks.append((text, f"{tag}{index}"))
+    found = solve_all(decks, operating_point)
+    results = []
+    for index in range(len(variants)):
+        values = {}
+        for part in found[index * len(REST_PARTS):(index + 1) * len(REST_PARTS)]:
+            values.update(part)
+        results.append(values)
 
     # settle the PFD at the bias just found, its divider input at the divider's own rest level
-    divider_high = values.pop("div_clk", 0.0) > values["vpreset"]
-    fb = FB_HIGH if divider_high and not model_divider else FB_LOW
-    raw = Path(folder) / f"{tag}_pfd.raw"
-    text = REST.format(part="pfd", header=header, netlist=netlist, root=ROOT, vctrl=vctrl,
-                       body=PFD_PART.format(vbn_ring=values["vbn_ring"], bands=bands, fb=fb),
-                       analysis=SETTLE.format(raw=raw.name))
-    spice.run(text, folder, f"{tag}_pfd")
-    settled = {name: value for name, value in spice.read_raw_last(raw).items() if kept(name) and name != "vbn_ring"}
-    if not any(name.startswith("xpfd.") for name in settled):
-        raise spice.SimulationError("the settled PFD wrote no node")
-    values.update(settled)
-    return values
+    decks = []
+    for (_, model_divider), tag, values in zip(variants, tags, results):
+        divider_high = values.pop("div_clk", 0.0) > values["vpreset"]
+        fb = FB_HIGH if divider_high and not model_divider else FB_LOW
+        name = f"{tag}_pfd"
+        text = REST.format(part="pfd", header=header, netlist=netlist, root=ROOT, vctrl=vctrl,
+                           body=PFD_PART.format(vbn_ring=values["vbn_ring"], bands=bands, fb=fb),
+                           analysis=SETTLE)
+        decks.append((text, name))
+    settled = solve_all(decks, pfd_settle)
+    for values, part in zip(results, settled):
+        values.update(part)
+    return results
 
 
 DIVIDER = """NIARA divider on the loaded oscillator
@@ -514,17 +543,16 @@ def lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, workers,
 
     # check the start frequency and time the first divider edge, with the pumps parked
     probe = 1.0e-9
-    stop = 5.5e-9
+    stop = START_STOP
     # The rest point moves little with a correction of a few millivolts, so it is solved once.
-    if rest is None:
-        rest = rest_point(folder, header, netlist, band, vctrl, workers, code=code)
-    if rest_on is None:
-        rest_on = rest_point(folder, header, netlist, band, vctrl, workers, pumps_on=True, code=code)
+    if rest is None or rest_on is None:
+        rest, rest_on = rest_points(folder, header, netlist, band, vctrl, ((False, False), (True, False)), workers,
+                                    code=code)
     for attempt in range(3):
         waves, log, seconds, points = simulate(folder, "loop_start",
                                                deck(header, netlist, band, vctrl, rest, stop, "loop_start.txt",
                                                     start_image, [probe]), TRANSISTOR_COLUMNS)
-        start_frequency = vco_frequency(waves, vdd, after=2e-9)
+        start_frequency = vco_frequency(waves, vdd, after=START_AFTER)
         start_error = 100 * (start_frequency / F_TARGET - 1)
         print(f"start run at vctrl {vctrl:.5f} V: {start_frequency / 1e9:.5f} GHz, {start_error:+.4f} % "
               f"({points} points in {seconds:.0f} s)", flush=True)
@@ -581,38 +609,41 @@ def main():
     began = time.monotonic()
 
     # find the locked control voltage at this corner
-    band, vctrl, slope = lock_point(folder, header, netlist, vdd, workers=WORKERS)
+    searched = {}
+    band, vctrl, slope = lock_point(folder, header, netlist, vdd, workers=WORKERS, found=searched)
     print(f"lock_band = {band}")
     print(f"lock_vctrl = {vctrl:.5f}")
-    code = calibration_code(folder, header, netlist, vdd, band)
-    print(f"pump_code = {code}")
 
     if arguments.full:
+        code = calibration_code(folder, header, netlist, vdd, band)
+        print(f"pump_code = {code}")
         full = lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, WORKERS, cycles=FULL_CYCLES,
                         lead=PHASE_STEP, preload=FULL_PRELOAD, step_cycle=None, step=0.0, code=code)
         report_full(full, vdd)
         print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
         return
 
-    # fit the behavioural oscillator and divider at this corner
+    # fit the behavioural oscillator and divider at this corner, the lock point's own run in the table
     low, high = 0.15, vdd - 0.15
-    voltages = [vctrl] + [float(np.clip(vctrl + offset, low, high)) for offset in TABLE_OFFSETS]
-    voltages = sorted(set(round(value, 6) for value in voltages))
+    table_points = {round(vctrl, 6): searched[(band, vctrl)]}
+    voltages = sorted(set(round(float(np.clip(vctrl + offset, low, high)), 6) for offset in TABLE_OFFSETS)
+                      - set(table_points))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        delay_job = pool.submit(divider_run, folder, header, netlist, vdd, band, vctrl)
-        rest_job = pool.submit(rest_point, folder, header, netlist, band, vctrl, code=code)
-        rest_on_job = pool.submit(rest_point, folder, header, netlist, band, vctrl, pumps_on=True, code=code)
-        model_job = pool.submit(rest_point, folder, header, netlist, band, vctrl, pumps_on=True, model_divider=True,
-                                code=code)
+        code_job = pool.submit(calibration_code, folder, header, netlist, vdd, band)
         table_jobs = [pool.submit(oscillator_frequency, folder, header, netlist, vdd, band, value, f"osc_table{index}")
                       for index, value in enumerate(voltages)]
+        delay_job = pool.submit(divider_run, folder, header, netlist, vdd, band, vctrl)
         blocks_job = pool.submit(model_blocks, folder, header, netlist, vdd, band, vctrl)
-        frequencies = [job.result() for job in table_jobs]
+        code = code_job.result()
+        print(f"pump_code = {code}")
+        rest_job = pool.submit(rest_points, folder, header, netlist, band, vctrl,
+                               ((False, False), (True, False), (True, True)), code=code)
+        table_points.update(zip(voltages, (job.result() for job in table_jobs)))
         delay = delay_job.result()
-        rest = rest_job.result()
-        rest_on = rest_on_job.result()
-        rest_model = model_job.result()
+        rest, rest_on, rest_model = rest_job.result()
         blocks = blocks_job.result()
+    voltages = sorted(table_points)
+    frequencies = [table_points[value] for value in voltages]
     for value, frequency in zip(voltages, frequencies):
         print(f"band {band}: table point {value:.4f} V, {frequency / 1e9:.5f} GHz", flush=True)
     table = frequency_table(voltages, frequencies)
