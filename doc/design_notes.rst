@@ -33,16 +33,19 @@ either run fails, aborts or misses its pump switch.
 Set-up at each corner
   The bench finds the band and control voltage for 6.0 GHz on the
   oscillator with its real loads, probing three bands a round and then
-  refining by secant. It then measures, three runs at a time, the loaded
-  oscillator at nine control voltages of the lock band (from 0.2 V below to
-  0.2 V above the lock point, clipped to the window), the transistor divider
-  at ratio 24 on the loaded oscillator, and the bias, pumps, filter, divider
-  and PFD at rest. The PFD rests after one reset edge, with its divider
-  input at the level that the divider (or the behavioural divider) starts
-  with. Nothing is shared with another bench or kept between runs. The
-  environment variable ``NIARA_LOOP_WORKERS`` lowers the number of set-up
-  runs made at once (3 by default), so that two corners can share the
-  machine.
+  refining by secant. It then measures, three runs at a time, the
+  calibration's two oscillator runs, the loaded oscillator 30 mV below and
+  30 mV above the lock point (clipped to the window), the transistor divider
+  at ratio 24 on the loaded oscillator, the model's blocks, and the bias,
+  pumps, filter, divider and PFD at rest. The lock point's own run is the
+  middle point of the table. The rest values are solved for the start run
+  (pumps parked), the lock run and the settling run, and a deck that two of
+  them share is solved once. The PFD rests after one reset edge, with its
+  divider input at the level that the divider (or the behavioural divider)
+  starts with. Nothing is shared with another bench or kept between runs.
+  The environment variable ``NIARA_LOOP_WORKERS`` lowers the number of
+  set-up runs made at once (3 by default), so that two corners can share
+  the machine.
 
 Logic in acquire from the first edge
   Both runs co-simulate ``niara_logic`` in Icarus through ``d_cosim``,
@@ -77,8 +80,8 @@ Logic in acquire from the first edge
   ============  =====  ======================================================
 
 Settling run
-  The oscillator is an XSPICE ``d_osc`` whose frequency table holds the nine
-  loaded-oscillator points of the lock band, interpolated linearly. Its
+  The oscillator is an XSPICE ``d_osc`` whose frequency table holds the
+  three loaded-oscillator points of the lock band, interpolated linearly. Its
   edges enter the wrapper, where a bench-only divider counts them with the
   ratio that the logic gives and loads the ratio on its own output edge, as
   the transistor divider's retiming does. The divider output is delayed by
@@ -89,13 +92,13 @@ Settling run
   ``niara_core``. The start frequency error is read from the table at the
   start control voltage. A probe with the logic left off times the first
   divider edge at the PFD. The run then starts with the reference 50 ps
-  ahead of it and the lock count at its reset value (0), and lasts 36
+  ahead of it and the lock count at its reset value (0), and lasts 40
   reference cycles. A lock flag later than that fails the bench.
 
 Lock run
   The whole analog top starts at the locked control voltage and C1 node.
-  A start run of 5.5 ns with the logic left off (pumps parked) checks the
-  frequency, which must be within 0.1 %, and a second start run is made at
+  A start run of 3 ns with the logic left off (pumps parked) checks the
+  frequency from 1.5 ns on, which must be within 0.1 %, and a second start run is made at
   a corrected voltage when the error exceeds 0.05 %. The run then starts
   phase aligned on the first divider edge, with the lock count preloaded to
   14, so that lock and the pump switch fall at about the fifth reference
