@@ -34,12 +34,11 @@ WORKERS = int(os.environ.get("NIARA_LOOP_WORKERS", str(min(3, len(os.sched_getaf
 
 # settling run
 SETTLE_CYCLES = 40
-SETTLE_STEP = "6p"
+SETTLE_STEP = "3p"
 TABLE_OFFSETS = (-0.03, 0.03)
 
 # lock run on the whole transistor deck
 LOCK_CYCLES = 10
-LOCK_STEP = "3p"
 START_AFTER = 1.5e-9
 START_STOP = 3.0e-9
 LOCK_PRELOAD = 14
@@ -227,7 +226,7 @@ def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behaviour
         lines.append(".option rshunt=1e12 abstol=1e-11 vntol=1e-5")
     lines += [
         ".option method=gear",
-        f".tran 1p {stop:.6e} 0 {behavioural['step'] if behavioural else LOCK_STEP}",
+        f".tran 1p {stop:.6e} 0 {behavioural['step'] if behavioural else '2p'}",
         ".control",
         "run",
         "rusage traniter trantime tranpoints",
@@ -508,7 +507,7 @@ def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table
     image = compile_logic(folder, "logic_settle_probe", sources, NI=N, MANUAL_BAND=band, ENABLE=0,
                           MODEL_DIVIDER=1, DIVIDER_DELAY=delay_ps, PUMP_CODE=code)
     probe = 1.0e-9
-    stop = probe + 1.25 * N / F_TARGET
+    stop = probe + 2 * N / F_TARGET
     waves, log, seconds, points = simulate(folder, "settle_probe", deck(
         header, netlist, band, vctrl, rest_on, stop, "settle_probe.txt", image, [probe], behavioural=fit), COLUMNS)
     divider = loop_measure.crossings(waves["time"], waves["div"], vdd / 2)
