@@ -98,11 +98,11 @@ Settling run
 Lock run
   The whole analog top starts at the locked control voltage and C1 node.
   A start run of 3 ns with the logic left off (pumps parked) checks the
-  frequency from 1.5 ns on, which must be within 0.1 %, and a second start run is made at
-  a corrected voltage when the error exceeds 0.05 %. The run then starts
-  phase aligned on the first divider edge, with the lock count preloaded to
-  14, so that lock and the pump switch fall at about the fifth reference
-  edge. The reference is delayed by 20 ps from the eighth edge on. ``count_errors``
+  frequency from 1.5 ns on, which must be within 0.1 %, and a second start
+  run is made at a corrected voltage when the error exceeds 0.05 %. The run
+  then starts phase aligned on the first divider edge, with the lock count
+  preloaded to 14, so that lock and the pump switch fall at about the fifth
+  reference edge. The reference is delayed by 20 ps from the eighth edge on. ``count_errors``
   counts the divider periods that hold other than 24 oscillator cycles, and
   ``sign_errors`` counts the cycles after the step whose phase error did not
   move towards zero by at least 0.05 ps. ``power_mw`` is the IP's own
@@ -174,6 +174,75 @@ Time and size
 
   The plot ``doc/loop_lock.png`` is made from this settling run by
   ``tools/plot_lock.py``.
+
+Bench sizing
+  The loop bench was sized so that CI fits on fewer cores. Every row and
+  printed figure is kept, and both runs keep their step limits. The cuts
+  are all in the set-up and the start runs:
+
+  * The settling run's table holds three points: the lock point and the
+    loaded oscillator 30 mV below and above it. The lock point's own run
+    from the search is the middle point, in place of a second run at the
+    same voltage. At tt the settling run's control voltage stayed between
+    0.37826 and 0.38022 V (lock point 0.37855 V), so the six outer points of
+    the former table (60 to 200 mV away) entered neither the ``d_osc`` nor
+    the model, and the two segments in use are the same as before.
+  * The three rest points share their decks. The divider's operating point
+    is the same for all three, the bias and pumps differ only between the
+    parked start run and the closed runs, and a PFD deck that comes out
+    the same for two of them (at tt, the start run's and the lock run's)
+    runs once. At tt the bench solved three operating points and two PFD
+    settles in place of six and three.
+  * The start runs stop at 3 ns (they ran 5.5 ns) and read the frequency
+    from 1.5 ns (from 2 ns). At tt the first start run read -0.1112 %
+    against -0.1108 %, and both forms corrected to 0.37952 V.
+  * The calibration's two oscillator runs run beside the table, divider and
+    model block runs.
+
+  The settling run now lasts 40 reference cycles (it lasted 36), so that a
+  flag or a settling up to the limit of the lock rows falls inside the run.
+
+  Larger step limits were tried on decks that the bench wrote, and both
+  stalled at ff, so neither was kept. The settling deck at a 6 ps limit
+  stopped with "Timestep too small" at 3.93 ns. The lock deck at a 3 ps
+  limit stopped at 29.7 ps, during the logic's boot, with "trouble with
+  node ref_in". The two runs take about three quarters of the bench's CPU
+  time, so the sizing gains far less than half of it.
+
+  Both columns are one run of ``/usr/bin/time signoff sim
+  signoff/niara.toml loop --corner tt`` with other simulations sharing the 8
+  cores (load average 20 to 50), before the sizing (commit 2bbda3b) and
+  after it (commit e95f4ae). Identical decks took very different times
+  under that load (the lock run, 61.8 against 140.5 ms a point), so the
+  points compare the two forms better than the seconds do.
+
+  ==========================  ===============  ===============
+  Run or figure               tt before        tt after
+  ==========================  ===============  ===============
+  oscillator runs             16               9
+  rest decks (op, PFD)        6, 3             3, 2
+  settling probe (points)     3084             3084
+  start runs (points)         2783, 2784       1529, 1528
+  settling run (points)       51613, 36 cyc.   57119, 40 cyc.
+  lock run (points)           19471            19475
+  bench, user + sys           2530 s           2331 s
+  bench, wall                 3113 s           3417 s
+  ``flag_cycles``             24               24
+  ``settle_cycles``           11               11
+  settle start error (%)      0.0041           0.0041
+  ``start_error_pct``         -0.0021          -0.0023
+  ``count_errors``            0                0
+  ``sign_errors``             0                0
+  ``power_mw``                1.6352           1.6352
+  ``min_phase_pct``           46.829           46.829
+  ``start_vctrl`` (V)         0.37952          0.37952
+  ``agreement_pct``           4.02             4.02
+  ==========================  ===============  ===============
+
+  The settling run's phase error printed the same digits over the first 36
+  cycles, and the four new cycles read -8.7, -8.7, -9.8 and -9.8 ps. The
+  start voltage differs in its sixth digit, so the lock run's phase error
+  moved by up to 0.05 ps.
 
 Loop filter from the measured oscillator gain
   The plan's filter (R = 5 kOhm, C1 = 65 pF, C2 = 4 pF) was sized for K_vco
