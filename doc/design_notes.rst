@@ -130,7 +130,8 @@ Time and size
   The run at tt (``signoff sim signoff/niara.toml loop --corner tt -j 1``,
   commit 86b18b3) took 21.2 minutes while other benches shared the eight
   cores, with the two runs side by side. The budget in the configuration is
-  75 minutes.
+  120 minutes, three times the bench's CPU time at tt after its sizing
+  (below), rounded up.
 
   ================  ======  ========  ===========  ==========================
   Run               Points  Time (s)  ms a point   Step control
