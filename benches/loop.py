@@ -39,8 +39,8 @@ TABLE_OFFSETS = (-0.03, 0.03)
 
 # lock run on the whole transistor deck
 LOCK_CYCLES = 10
-START_AFTER = 1.5e-9
-START_STOP = 3.0e-9
+START_AFTER = 2e-9
+START_STOP = 5.5e-9
 LOCK_PRELOAD = 14
 STEP_CYCLE = 7
 STEP = 20e-12

@@ -97,8 +97,8 @@ Settling run
 
 Lock run
   The whole analog top starts at the locked control voltage and C1 node.
-  A start run of 3 ns with the logic left off (pumps parked) checks the
-  frequency from 1.5 ns on, which must be within 0.1 %, and a second start
+  A start run of 5.5 ns with the logic left off (pumps parked) checks the
+  frequency from 2 ns on, which must be within 0.1 %, and a second start
   run is made at a corrected voltage when the error exceeds 0.05 %. The run
   then starts phase aligned on the first divider edge, with the lock count
   preloaded to 14, so that lock and the pump switch fall at about the fifth
@@ -194,14 +194,17 @@ Bench sizing
     the same for two of them (at tt, the start run's and the lock run's)
     runs once. At tt the bench solved three operating points and two PFD
     settles in place of six and three.
-  * The start runs stop at 3 ns (they ran 5.5 ns) and read the frequency
-    from 1.5 ns (from 2 ns). At tt the first start run read -0.1112 %
-    against -0.1108 %, and both forms corrected to 0.37952 V.
   * The calibration's two oscillator runs run beside the table, divider and
     model block runs.
 
   The settling run now lasts 40 reference cycles (it lasted 36), so that a
   flag or a settling up to the limit of the lock rows falls inside the run.
+
+  Start runs of 3 ns, read from 1.5 ns, were tried and taken out again. At
+  tt the first one read -0.1112 % against -0.1108 % from the 5.5 ns run, but
+  at ss the divider's output rests high and its first rising edge comes
+  after 3 ns, so the bench stopped with "the start run shows no divider or
+  reference edge". The start runs are back at 5.5 ns, read from 2 ns.
 
   Larger step limits were tried on decks that the bench wrote, and both
   stalled at ff, so neither was kept. The settling deck at a 6 ps limit
@@ -213,9 +216,10 @@ Bench sizing
   Both columns are one run of ``/usr/bin/time signoff sim
   signoff/niara.toml loop --corner tt`` with other simulations sharing the 8
   cores (load average 20 to 50), before the sizing (commit 2bbda3b) and
-  after it (commit e95f4ae). Identical decks took very different times
-  under that load (the lock run, 61.8 against 140.5 ms a point), so the
-  points compare the two forms better than the seconds do.
+  after it (commit e95f4ae, which still had the 3 ns start runs). Identical
+  decks took very different times under that load (the lock run, 61.8
+  against 140.5 ms a point), so the points compare the two forms better
+  than the seconds do.
 
   ==========================  ===============  ===============
   Run or figure               tt before        tt after
