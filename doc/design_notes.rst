@@ -130,7 +130,7 @@ Time and size
   The run at tt (``signoff sim signoff/niara.toml loop --corner tt -j 1``,
   commit 86b18b3) took 21.2 minutes while other benches shared the eight
   cores, with the two runs side by side. The budget in the configuration is
-  120 minutes, three times the bench's CPU time at tt after its sizing
+  125 minutes, three times the bench's CPU time at ff after its sizing
   (below), rounded up.
 
   ================  ======  ========  ===========  ==========================
@@ -248,6 +248,17 @@ Bench sizing
   cycles, and the four new cycles read -8.7, -8.7, -9.8 and -9.8 ps. The
   start voltage differs in its sixth digit, so the lock run's phase error
   moved by up to 0.05 ps.
+
+  At ff the sized bench (``signoff sim signoff/niara.toml loop --corner
+  ff``, with the 3 ns start run, which needed no correction there) took
+  2407 s of user and system time and printed ``flag_cycles`` 22,
+  ``settle_cycles`` 9, ``count_errors`` and ``sign_errors`` 0, ``power_mw``
+  2.2028, ``min_phase_pct`` 45.955 and ``agreement_pct`` 11.80, against
+  22, 9, 0, 0, 2.20, 46.0 and 11.46 in the last CI run. The settling run ran
+  through the 40 cycles at 3 ps (58,087 points). Its phase error drifts
+  from -12 ps to -18 ps over the last ten cycles while the model's reaches
+  -12 ps, and the largest difference, 11.8 % of 50 ps, falls in cycle 37.
+  Over the first 36 cycles it is 11.4 % from the printed values.
 
 Loop filter from the measured oscillator gain
   The plan's filter (R = 5 kOhm, C1 = 65 pF, C2 = 4 pF) was sized for K_vco
