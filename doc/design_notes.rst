@@ -249,6 +249,15 @@ Bench sizing
   start voltage differs in its sixth digit, so the lock run's phase error
   moved by up to 0.05 ps.
 
+  The bench as committed, with the 5.5 ns start runs (commit f7ba839), was
+  then run at tt and ss side by side on a machine with little other load.
+  At tt it took 2380 s of user and system time and printed every figure of
+  the before column, digit for digit (lock run 19,471 points). At ss it took
+  2320 s and printed ``flag_cycles`` 28, ``settle_cycles`` 14,
+  ``count_errors`` and ``sign_errors`` 0, ``power_mw`` 1.3223,
+  ``min_phase_pct`` 47.792 and ``agreement_pct`` 6.65, against 28, 14, 0,
+  0, 1.32, 47.8 and 6.65 in the last CI run.
+
   At ff the sized bench (``signoff sim signoff/niara.toml loop --corner
   ff``, with the 3 ns start run, which needed no correction there) took
   2407 s of user and system time and printed ``flag_cycles`` 22,
