@@ -33,16 +33,19 @@ either run fails, aborts or misses its pump switch.
 Set-up at each corner
   The bench finds the band and control voltage for 6.0 GHz on the
   oscillator with its real loads, probing three bands a round and then
-  refining by secant. It then measures, three runs at a time, the loaded
-  oscillator at nine control voltages of the lock band (from 0.2 V below to
-  0.2 V above the lock point, clipped to the window), the transistor divider
-  at ratio 24 on the loaded oscillator, and the bias, pumps, filter, divider
-  and PFD at rest. The PFD rests after one reset edge, with its divider
-  input at the level that the divider (or the behavioural divider) starts
-  with. Nothing is shared with another bench or kept between runs. The
-  environment variable ``NIARA_LOOP_WORKERS`` lowers the number of set-up
-  runs made at once (3 by default), so that two corners can share the
-  machine.
+  refining by secant. It then measures, three runs at a time, the
+  calibration's two oscillator runs, the loaded oscillator 30 mV below and
+  30 mV above the lock point (clipped to the window), the transistor divider
+  at ratio 24 on the loaded oscillator, the model's blocks, and the bias,
+  pumps, filter, divider and PFD at rest. The lock point's own run is the
+  middle point of the table. The rest values are solved for the start run
+  (pumps parked), the lock run and the settling run, and a deck that two of
+  them share is solved once. The PFD rests after one reset edge, with its
+  divider input at the level that the divider (or the behavioural divider)
+  starts with. Nothing is shared with another bench or kept between runs.
+  The environment variable ``NIARA_LOOP_WORKERS`` lowers the number of
+  set-up runs made at once (3 by default), so that two corners can share
+  the machine.
 
 Logic in acquire from the first edge
   Both runs co-simulate ``niara_logic`` in Icarus through ``d_cosim``,
@@ -77,8 +80,8 @@ Logic in acquire from the first edge
   ============  =====  ======================================================
 
 Settling run
-  The oscillator is an XSPICE ``d_osc`` whose frequency table holds the nine
-  loaded-oscillator points of the lock band, interpolated linearly. Its
+  The oscillator is an XSPICE ``d_osc`` whose frequency table holds the
+  three loaded-oscillator points of the lock band, interpolated linearly. Its
   edges enter the wrapper, where a bench-only divider counts them with the
   ratio that the logic gives and loads the ratio on its own output edge, as
   the transistor divider's retiming does. The divider output is delayed by
@@ -89,17 +92,17 @@ Settling run
   ``niara_core``. The start frequency error is read from the table at the
   start control voltage. A probe with the logic left off times the first
   divider edge at the PFD. The run then starts with the reference 50 ps
-  ahead of it and the lock count at its reset value (0), and lasts 36
+  ahead of it and the lock count at its reset value (0), and lasts 40
   reference cycles. A lock flag later than that fails the bench.
 
 Lock run
   The whole analog top starts at the locked control voltage and C1 node.
   A start run of 5.5 ns with the logic left off (pumps parked) checks the
-  frequency, which must be within 0.1 %, and a second start run is made at
-  a corrected voltage when the error exceeds 0.05 %. The run then starts
-  phase aligned on the first divider edge, with the lock count preloaded to
-  14, so that lock and the pump switch fall at about the fifth reference
-  edge. The reference is delayed by 20 ps from the eighth edge on. ``count_errors``
+  frequency from 2 ns on, which must be within 0.1 %, and a second start
+  run is made at a corrected voltage when the error exceeds 0.05 %. The run
+  then starts phase aligned on the first divider edge, with the lock count
+  preloaded to 14, so that lock and the pump switch fall at about the fifth
+  reference edge. The reference is delayed by 20 ps from the eighth edge on. ``count_errors``
   counts the divider periods that hold other than 24 oscillator cycles, and
   ``sign_errors`` counts the cycles after the step whose phase error did not
   move towards zero by at least 0.05 ps. ``power_mw`` is the IP's own
@@ -128,7 +131,8 @@ Time and size
   The run at tt (``signoff sim signoff/niara.toml loop --corner tt -j 1``,
   commit 86b18b3) took 21.2 minutes while other benches shared the eight
   cores, with the two runs side by side. The budget in the configuration is
-  75 minutes.
+  125 minutes, three times the bench's CPU time at ff after its sizing
+  (below), rounded up.
 
   ================  ======  ========  ===========  ==========================
   Run               Points  Time (s)  ms a point   Step control
@@ -172,6 +176,99 @@ Time and size
 
   The plot ``doc/loop_lock.png`` is made from this settling run by
   ``tools/plot_lock.py``.
+
+Bench sizing
+  The loop bench was sized so that CI fits on fewer cores. Every row and
+  printed figure is kept, and both runs keep their step limits. The cuts
+  are all in the set-up and the start runs:
+
+  * The settling run's table holds three points: the lock point and the
+    loaded oscillator 30 mV below and above it. The lock point's own run
+    from the search is the middle point, in place of a second run at the
+    same voltage. At tt the settling run's control voltage stayed between
+    0.37826 and 0.38022 V (lock point 0.37855 V), so the six outer points of
+    the former table (60 to 200 mV away) entered neither the ``d_osc`` nor
+    the model, and the two segments in use are the same as before.
+  * The three rest points share their decks. The divider's operating point
+    is the same for all three, the bias and pumps differ only between the
+    parked start run and the closed runs, and a PFD deck that comes out
+    the same for two of them (at tt, the start run's and the lock run's)
+    runs once. At tt the bench solved three operating points and two PFD
+    settles in place of six and three.
+  * The calibration's two oscillator runs run beside the table, divider and
+    model block runs.
+
+  The settling run now lasts 40 reference cycles (it lasted 36), so that a
+  flag or a settling up to the limit of the lock rows falls inside the run.
+
+  Start runs of 3 ns, read from 1.5 ns, were tried and taken out again. At
+  tt the first one read -0.1112 % against -0.1108 % from the 5.5 ns run, but
+  at ss the divider's output rests high and its first rising edge comes
+  after 3 ns, so the bench stopped with "the start run shows no divider or
+  reference edge". The start runs are back at 5.5 ns, read from 2 ns.
+
+  Larger step limits were tried on decks that the bench wrote, and both
+  stalled at ff, so neither was kept. The settling deck at a 6 ps limit
+  stopped with "Timestep too small" at 3.93 ns. The lock deck at a 3 ps
+  limit stopped at 29.7 ps, during the logic's boot, with "trouble with
+  node ref_in". The two runs take about three quarters of the bench's CPU
+  time, so the sizing gains far less than half of it.
+
+  Both columns are one run of ``/usr/bin/time signoff sim
+  signoff/niara.toml loop --corner tt`` with other simulations sharing the 8
+  cores (load average 20 to 50), before the sizing (commit 2bbda3b) and
+  after it (commit e95f4ae, which still had the 3 ns start runs). Identical
+  decks took very different times under that load (the lock run, 61.8
+  against 140.5 ms a point), so the points compare the two forms better
+  than the seconds do.
+
+  ==========================  ===============  ===============
+  Run or figure               tt before        tt after
+  ==========================  ===============  ===============
+  oscillator runs             16               9
+  rest decks (op, PFD)        6, 3             3, 2
+  settling probe (points)     3084             3084
+  start runs (points)         2783, 2784       1529, 1528
+  settling run (points)       51613, 36 cyc.   57119, 40 cyc.
+  lock run (points)           19471            19475
+  bench, user + sys           2530 s           2331 s
+  bench, wall                 3113 s           3417 s
+  ``flag_cycles``             24               24
+  ``settle_cycles``           11               11
+  settle start error (%)      0.0041           0.0041
+  ``start_error_pct``         -0.0021          -0.0023
+  ``count_errors``            0                0
+  ``sign_errors``             0                0
+  ``power_mw``                1.6352           1.6352
+  ``min_phase_pct``           46.829           46.829
+  ``start_vctrl`` (V)         0.37952          0.37952
+  ``agreement_pct``           4.02             4.02
+  ==========================  ===============  ===============
+
+  The settling run's phase error printed the same digits over the first 36
+  cycles, and the four new cycles read -8.7, -8.7, -9.8 and -9.8 ps. The
+  start voltage differs in its sixth digit, so the lock run's phase error
+  moved by up to 0.05 ps.
+
+  The bench as committed, with the 5.5 ns start runs (commit f7ba839), was
+  then run at tt and ss side by side on a machine with little other load.
+  At tt it took 2380 s of user and system time and printed every figure of
+  the before column, digit for digit (lock run 19,471 points). At ss it took
+  2320 s and printed ``flag_cycles`` 28, ``settle_cycles`` 14,
+  ``count_errors`` and ``sign_errors`` 0, ``power_mw`` 1.3223,
+  ``min_phase_pct`` 47.792 and ``agreement_pct`` 6.65, against 28, 14, 0,
+  0, 1.32, 47.8 and 6.65 in the last CI run.
+
+  At ff the sized bench (``signoff sim signoff/niara.toml loop --corner
+  ff``, with the 3 ns start run, which needed no correction there) took
+  2407 s of user and system time and printed ``flag_cycles`` 22,
+  ``settle_cycles`` 9, ``count_errors`` and ``sign_errors`` 0, ``power_mw``
+  2.2028, ``min_phase_pct`` 45.955 and ``agreement_pct`` 11.80, against
+  22, 9, 0, 0, 2.20, 46.0 and 11.46 in the last CI run. The settling run ran
+  through the 40 cycles at 3 ps (58,087 points). Its phase error drifts
+  from -12 ps to -18 ps over the last ten cycles while the model's reaches
+  -12 ps, and the largest difference, 11.8 % of 50 ps, falls in cycle 37.
+  Over the first 36 cycles it is 11.4 % from the printed values.
 
 Loop filter from the measured oscillator gain
   The plan's filter (R = 5 kOhm, C1 = 65 pF, C2 = 4 pF) was sized for K_vco
