@@ -398,56 +398,9 @@ def rest_point(folder, header, netlist, band, vctrl, workers=1, pumps_on=False, 
     return values
 
 
-DIVIDER = """NIARA divider on the loaded oscillator
-.include {header}
-.include {netlist}
-.include {root}/spice/vco.sp
-.include {root}/spice/mmd.sp
-vip vdd_ip 0 {{vdd}}
-vctl vctrl 0 {vctrl:.6f}
-vpd pd 0 0
-vclken clk_en 0 0
-vlow low 0 0
-vhigh high 0 {{vdd}}
-xbias pd low vbn vbp vpreset vdd_ip 0 bias
-xring_bias vbp vbn_ring vdd_ip 0 ring_bias
-xvco vctrl {bands} vbn_ring vco_p vco_n vdd_ip 0 vco
-xmmd vco_p {ratio} div_clk vdd_ip 0 mmd
-xob vco_p vco_n clk clk_out_int vdd_ip 0 outbuf
-xgate clk clk_en clk_out vdd_ip 0 clkgate
-cload clk_out 0 20f
-cdiv div_clk 0 1f
-.option rshunt=1e9
-.ic v(vco_p)=0 v(vco_n)={{vdd}}
-.option method=trap
-.tran 1p {stop:.6e} 0 2p
-.control
-run
-wrdata {data} v(vco_p) v(div_clk)
-.endc
-.end
-"""
-
-
 def divider_run(folder, header, netlist, vdd, band, vctrl):
     """Delay of the transistor divider at ratio N on the loaded oscillator at the lock point."""
-    bands = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
-    ratio = " ".join("high" if (N >> bit) & 1 else "low" for bit in range(5))
-    stop = 1e-9 + 2.3 * N / F_TARGET
-    text = DIVIDER.format(header=header, netlist=netlist, root=ROOT, vctrl=vctrl, bands=bands, ratio=ratio,
-                          stop=stop, data="divider.txt")
-    spice.run(text, folder, "divider")
-    waves = spice.read_wrdata(Path(folder) / "divider.txt", ("vco", "div"))
-    oscillator = loop_measure.crossings(waves["time"], waves["vco"], vdd / 2)
-    divider = loop_measure.crossings(waves["time"], waves["div"], vdd / 2)
-    oscillator = oscillator[oscillator > 0.5e-9]
-    divider = divider[divider > 1e-9]
-    if divider.size < 2:
-        raise spice.SimulationError("the divider run made fewer than two output edges")
-    errors, counts = loop_measure.count_errors(oscillator, divider, N)
-    if errors:
-        raise spice.SimulationError(f"the divider run counted {counts.tolist()}, not {N}")
-    return float(np.mean(loop_measure.divider_delay(oscillator, divider)))
+    return model_fit.divider_delay(folder, header, netlist, vdd, band, vctrl, N, F_TARGET, name="divider")
 
 
 def power_mw(waves, vdd, window):

@@ -450,7 +450,7 @@ wrdata {data} v(vco_p) v(div_clk)
 """
 
 
-def divider_delay(folder, header, netlist, vdd, band, vctrl, ratio, frequency):
+def divider_delay(folder, header, netlist, vdd, band, vctrl, ratio, frequency, name="model_divider"):
     """Delay of the divider's output edge after the oscillator edge that ends its count."""
     sources = [f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(_bits(band, 4))]
     sources += [f"vp{bit} p{bit} 0 {level}" for bit, level in enumerate(_bits(ratio, 5))]
@@ -459,9 +459,9 @@ def divider_delay(folder, header, netlist, vdd, band, vctrl, ratio, frequency):
     text = DIVIDER.format(header=header, netlist=netlist, root=ROOT, vctrl=vctrl, sources="\n".join(sources),
                           bias=bias_line(cells, "xbias", supply="vdd_ip"),
                           ring_bias="\n".join(footer_bias(cells, supply="vdd_ip")),
-                          stop=stop, data="model_divider.txt")
-    spice.run(text, folder, "model_divider")
-    waves = spice.read_wrdata(Path(folder) / "model_divider.txt", ("vco", "div"))
+                          stop=stop, data=f"{name}.txt")
+    spice.run(text, folder, name)
+    waves = spice.read_wrdata(Path(folder) / f"{name}.txt", ("vco", "div"))
     oscillator = loop_measure.crossings(waves["time"], waves["vco"], vdd / 2)
     divider = loop_measure.crossings(waves["time"], waves["div"], vdd / 2)
     oscillator = oscillator[oscillator > 0.5e-9]

@@ -392,36 +392,29 @@ wrdata {op_data}_vctrl.txt {currents}
 
 def read_noise_table(path, names):
     """Frequencies and one noise density row per name (A^2/Hz) from a wrdata file of amplitude densities."""
-    path = Path(path)
-    if not path.exists() or path.stat().st_size == 0:
-        raise NoiseError(f"{path} was not written")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise NoiseError(f"{path} is garbled: {error}") from None
-    if data.shape[1] != 2 * len(names) or data.shape[0] < 3:
-        raise NoiseError(f"{path} holds {data.shape[1]} columns and {data.shape[0]} rows, "
-                         f"expected {2 * len(names)} columns")
-    frequency = data[:, 0]
-    if not np.all(np.isfinite(data)) or np.any(data[:, 1::2] < 0):
-        raise NoiseError(f"{path} holds a non-finite or negative density")
-    if np.any(np.diff(frequency) <= 0) or np.any(data[:, 0::2] != frequency[:, None]):
-        raise NoiseError(f"{path} does not share one rising frequency column")
-    return frequency, (data[:, 1::2] ** 2).T
+        data = spice.read_wrdata(path, names, least=3)
+    except spice.SimulationError as error:
+        raise NoiseError(str(error)) from None
+    frequency = data["time"]
+    densities = np.array([data[name] for name in names])
+    if np.any(densities < 0):
+        raise NoiseError(f"{path} holds a negative density")
+    if np.any(np.diff(frequency) <= 0):
+        raise NoiseError(f"{path} has no rising frequency column")
+    return frequency, densities ** 2
 
 
 def read_currents(path, count):
     """Operating-point values written by wrdata, one a vector."""
-    path = Path(path)
-    if not path.exists():
-        raise NoiseError(f"{path} was not written")
+    names = [str(index) for index in range(count)]
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise NoiseError(f"{path} is garbled: {error}") from None
-    if data.shape != (1, 2 * count) or not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path} holds {data.shape}, expected one row of {2 * count} columns")
-    return data[0, 1::2]
+        data = spice.read_wrdata(path, names, least=1)
+    except spice.SimulationError as error:
+        raise NoiseError(str(error)) from None
+    if data["time"].size != 1:
+        raise NoiseError(f"{path} holds {data['time'].size} rows, expected one")
+    return np.array([data[name][0] for name in names])
 
 
 def flicker_fit(frequency, density, tolerance=FIT_TOLERANCE):

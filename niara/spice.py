@@ -53,14 +53,28 @@ def check_log(text, where="log", rows=True):
         raise SimulationError(f"{where}: the analysis left no data rows")
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file as a dict: 'time' plus one array for each name in order."""
+def read_wrdata(path, names, least=2):
+    """Columns of an ngspice wrdata file as a dict: 'time' plus one array for each name in order.
+
+    wrdata writes each vector beside its own copy of the scale, so every copy must match the first.
+    An operating point writes one row, so least can be 1.
+    """
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"{path} was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
-        raise SimulationError(f"{path} holds {data.shape[1]} columns, expected {2 * len(names)}")
+    if path.stat().st_size == 0:
+        raise SimulationError(f"{path} is empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path} is garbled: {error}") from None
+    if data.shape[1] != 2 * len(names) or data.shape[0] < least:
+        raise SimulationError(f"{path} holds {data.shape[1]} columns and {data.shape[0]} rows, expected "
+                              f"{2 * len(names)} columns and at least {least} rows")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds a non-finite value")
+    if np.any(data[:, 0::2] != data[:, :1]):
+        raise SimulationError(f"{path} does not share one scale column")
     columns = {"time": data[:, 0]}
     for index, name in enumerate(names):
         columns[name] = data[:, 2 * index + 1]

@@ -70,6 +70,31 @@ def test_wrdata_wrong_column_count_or_missing_raises(tmp_path):
         read_wrdata(tmp_path / "absent.txt", ("ref",))
 
 
+def test_wrdata_operating_point_row_needs_least_one(tmp_path):
+    print("one operating-point row")
+    path = tmp_path / "op.txt"
+    path.write_text(" 0 -1.5e-4 0 -2.5e-4\n")
+    columns = read_wrdata(path, ("a", "b"), least=1)
+    assert columns["a"] == pytest.approx([-1.5e-4])
+    assert columns["b"] == pytest.approx([-2.5e-4])
+    with pytest.raises(SimulationError):
+        read_wrdata(path, ("a", "b"))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Error: no such vector v(out)\n",
+    "0 0.1 0 0.7\n1e-12 nan 1e-12 0.6\n",
+    "0 0.1 0 0.7\n1e-12 0.2 2e-12 0.6\n",
+])
+def test_wrdata_garbled_raises(tmp_path, text):
+    print("empty, text, non-finite or split scale")
+    path = tmp_path / "loop.txt"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        read_wrdata(path, ("ref", "div"))
+
+
 def test_log_needs_data_rows_and_no_error():
     check_log("No. of Data Rows : 120\n")
     check_log("op done\n", rows=False)
