@@ -20,14 +20,21 @@ LOCAL_STEP = 12e-3
 OSCILLATOR_STOP = 1.2e-9
 LONGEST_STOP = 3.2e-9
 EDGE_PERIODS = 4.3
-# The rows' band 15 is taken to run no slower than this, the oscillator bench's lowest at ss less margin.
+# Band 0 is taken to run no slower than 2.5 times this, the oscillator bench's lowest at ss less margin.
 SLOWEST_ROW = 1.8e9
+# Band 15 runs at 0.42 to 0.43 of band 0 at the same vctrl at tt. The bank grows by cscale at ss, so less
+# margin is taken for it. A ring that falls short is run again to the longest stop.
+SLOW_SHARE = 0.33
 OSCILLATOR_FROM = 0.4e-9
 RINGS_PER_DECK = 4
 DIVIDER_RATIO = 13
+# Counting starts at 0.4 ns, where at tt the divider's count is already whole and the ring's period is within
+# 0.1 ps of its last.
+DIVIDER_FROM = 0.4e-9
 LOCAL_ROUNDS = 2
 PFD_CYCLE = 1.0e-9
 PFD_STEP = 400e-12
+PFD_TAIL = 0.75
 ACQ_COPIES = 4
 
 
@@ -371,8 +378,9 @@ def detector_steps(folder, header, netlist, vdd, bias, band, vctrl, tvco):
     # The feedback-led step comes first, so that its feedback pulse has ended before the next one starts.
     phases = [-2.2 * tvco, 0.0, -PFD_STEP, PFD_STEP]
     start = 0.3e-9 + 2.2 * tvco
-    stop = start + len(phases) * PFD_CYCLE
     rises = [start + cycle * PFD_CYCLE for cycle in range(len(phases))]
+    # The run ends once the last cycle's reference has fallen and its flag clock has had time to fall.
+    stop = rises[-1] + PFD_TAIL * PFD_CYCLE
     cells = Path(netlist).read_text()
     text = DETECTOR.format(
         header=header, netlist=netlist, root=ROOT, vctrl=vctrl, vbp=bias["vbp"], vbn_ring=bias["vbn_ring"],
@@ -454,7 +462,7 @@ def divider_delay(folder, header, netlist, vdd, band, vctrl, ratio, frequency, n
     """Delay of the divider's output edge after the oscillator edge that ends its count."""
     sources = [f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(_bits(band, 4))]
     sources += [f"vp{bit} p{bit} 0 {level}" for bit, level in enumerate(_bits(ratio, 5))]
-    stop = 1e-9 + 2.3 * ratio / frequency
+    stop = DIVIDER_FROM + 2.3 * ratio / frequency
     cells = Path(netlist).read_text()
     text = DIVIDER.format(header=header, netlist=netlist, root=ROOT, vctrl=vctrl, sources="\n".join(sources),
                           bias=bias_line(cells, "xbias", supply="vdd_ip"),
@@ -464,8 +472,8 @@ def divider_delay(folder, header, netlist, vdd, band, vctrl, ratio, frequency, n
     waves = spice.read_wrdata(Path(folder) / f"{name}.txt", ("vco", "div"))
     oscillator = loop_measure.crossings(waves["time"], waves["vco"], vdd / 2)
     divider = loop_measure.crossings(waves["time"], waves["div"], vdd / 2)
-    oscillator = oscillator[oscillator > 0.5e-9]
-    divider = divider[divider > 1e-9]
+    oscillator = oscillator[oscillator > DIVIDER_FROM / 2]
+    divider = divider[divider > DIVIDER_FROM]
     if divider.size < 2:
         raise spice.SimulationError("the divider run made fewer than two output edges")
     errors, counts = loop_measure.count_errors(oscillator, divider, ratio)
@@ -557,12 +565,17 @@ def measure(folder, header, netlist, vdd, corner, targets, workers=1, timer=None
     print(f"filter: R {passives['r']:.1f} Ohm, C1 {1e12 * passives['c1']:.2f} pF, C2 {1e12 * passives['c2']:.2f} pF",
           flush=True)
 
-    # oscillator rows of the end bands
+    # oscillator rows of the end bands, band 15 timed from band 0
     voltages = row_voltages(vdd, bias["vpreset"], bias["vpreset_high"])
-    rings = [(band, vctrl) for band in ROW_BANDS for vctrl in voltages]
-    expected = [SLOWEST_ROW if band == ROW_BANDS[-1] else 2.5 * SLOWEST_ROW for band, _ in rings]
-    found = timer.run("oscillator rows", measure_rings, folder, header, netlist, vdd, rings, "model_rows", workers,
-                      expected)
+
+    def end_rows():
+        fast = measure_rings(folder, header, netlist, vdd, [(ROW_BANDS[0], vctrl) for vctrl in voltages],
+                             "model_rows_fast", workers, [2.5 * SLOWEST_ROW] * len(voltages))
+        slow = measure_rings(folder, header, netlist, vdd, [(ROW_BANDS[-1], vctrl) for vctrl in voltages],
+                             "model_rows_slow", workers, [SLOW_SHARE * frequency for frequency in fast])
+        return fast + slow
+
+    found = timer.run("oscillator rows", end_rows)
     bands = {band: (voltages, found[index * len(voltages):(index + 1) * len(voltages)])
              for index, band in enumerate(ROW_BANDS)}
     for band, (row_v, row_f) in bands.items():

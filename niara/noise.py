@@ -255,13 +255,13 @@ def stage_trajectory(waves, period, first_edge, points=PHASES):
     return {node: np.interp(grid, waves["time"], waves[column]) for node, column in columns.items()}
 
 
-def measure_isf(folder, header, netlist, band, vctrl, vbn, period, workers=2):
+def measure_isf(folder, header, netlist, band, vctrl, vbn, period, workers=2, kicks=KICKS):
     """Impulse sensitivity of a stage output and of a stage tail, and the node voltages over a cycle."""
     jobs = {"still": None, "out": "s1_n", "tail": "tail1"}
 
     def run(item):
         name, node = item
-        spice.run(isf_deck(header, netlist, band, vctrl, vbn, node, period, f"isf_{name}.txt"), folder,
+        spice.run(isf_deck(header, netlist, band, vctrl, vbn, node, period, f"isf_{name}.txt", kicks), folder,
                   f"isf_{name}")
         return name, spice.read_wrdata(Path(folder) / f"isf_{name}.txt", ISF_COLUMNS)
 
@@ -270,12 +270,12 @@ def measure_isf(folder, header, netlist, band, vctrl, vbn, period, workers=2):
             results = dict(pool.map(run, jobs.items()))
     else:
         results = dict(map(run, jobs.items()))
-    return isf_analysis(results, period)
+    return isf_analysis(results, period, kicks)
 
 
-def isf_analysis(results, period):
+def isf_analysis(results, period, count=KICKS):
     """ISF samples of each kicked node, the period and the stage trajectory, from the kicked and unkicked runs."""
-    kicks = kick_times(period)
+    kicks = kick_times(period, count)
     reference = edge_train(results["still"])
     rising = reference[0]
     last = rising[-11:]
@@ -698,7 +698,7 @@ def write_tables(folder, frequency, sources, jitters, corner):
     return spectrum, summary
 
 
-def jitter(folder, header, netlist, vdd, fit, model=None, point=None, code=None, workers=2):
+def jitter(folder, header, netlist, vdd, fit, model=None, point=None, code=None, workers=2, kicks=KICKS):
     """Integrated jitter estimate (ps rms, 10 kHz to 100 MHz at 5.00390625 GHz) and its table by source.
 
     model is the loop model module (niara.model when None). point is the band and control voltage of
@@ -729,7 +729,7 @@ def jitter(folder, header, netlist, vdd, fit, model=None, point=None, code=None,
 
     # ring impulse sensitivity and bias points
     samples, period, trajectory = measure_isf(folder, header, netlist, band, vctrl, pumps["vbn_ring"], 1 / F_OUT,
-                                              workers)
+                                              workers, kicks)
     if abs(period * F_OUT - 1) > 0.01:
         raise NoiseError(f"the kicked ring runs at {1e-9 / period:.4f} GHz, over 1 % from the jitter point")
     isf = node_isf(samples)
