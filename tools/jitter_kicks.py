@@ -18,7 +18,7 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
-def estimate(run, out, kicks, pump_frequencies):
+def estimate(run, out, kicks):
     """One jitter estimate on a model bench run's fit, header and netlist, with its own kick count."""
     fit = model.LoopFit.from_json((run / "model_fit.json").read_text())
     (band, vctrl), = model_fit.case_points(fit, [noise.F_OUT], fit.vpreset)
@@ -26,7 +26,6 @@ def estimate(run, out, kicks, pump_frequencies):
     if fit.pump_codes:
         code = calibration.code_for(float(fit.frequency(band, fit.vpreset)),
                                     float(fit.frequency(band, fit.vpreset_high)), 20)
-    noise.PUMP_FREQUENCIES = pump_frequencies
     folder = out / f"kicks{kicks}"
     began = time.monotonic()
     total, table = noise.jitter(folder, run / "header.spice", run / "cells.spice", fit.vdd, fit, model=model,
@@ -40,14 +39,13 @@ def main():
     parser.add_argument("run", type=Path, help="model bench run folder with model_fit.json, header.spice, cells.spice")
     parser.add_argument("out", type=Path, help="folder for the estimates")
     parser.add_argument("--kicks", type=int, nargs="+", default=[20, 16, 12, 10, 8])
-    parser.add_argument("--pump-frequencies", default=noise.PUMP_FREQUENCIES)
     parser.add_argument("--workers", type=int, default=1)
     arguments = parser.parse_args()
 
     # run one estimate a kick count
     began = cpu_seconds()
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
-        jobs = [pool.submit(estimate, arguments.run, arguments.out, kicks, arguments.pump_frequencies)
+        jobs = [pool.submit(estimate, arguments.run, arguments.out, kicks)
                 for kicks in arguments.kicks]
         results = [job.result() for job in jobs]
 
