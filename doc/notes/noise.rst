@@ -471,6 +471,67 @@ ss and ff. Before the filter the totals were 24.29, 8.42 and 30.88 ps
    (2.72 ps in all). ``doc/noise_ss.png`` is the same plot at ss, the worst
    corner (3.01 ps).
 
+Kick count
+----------
+
+The three ISF runs take most of the estimate's CPU time. The pump noise deck
+takes 1.3 CPU-s and the device noise deck 2.8 CPU-s, so their frequency
+points were not changed. To see whether 20 kicks are enough, the whole
+estimate was run at tt on the fit of one model bench run with every count
+from 8 to 32, with
+
+``python3 tools/jitter_kicks.py RUN OUT --kicks 16 12 10 8 --workers 4``
+
+and again with ``--kicks 24 32 --workers 2``, where RUN is the tt folder of
+the model bench run on the unchanged bench (the 20-kick figures are that
+run's own). The same count is used on ``s1_n`` and on the tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kicks
+     - 8
+     - 10
+     - 12
+     - 16
+     - 20
+     - 24
+     - 32
+   * - ring (ps)
+     - 2.227
+     - 1.955
+     - 2.113
+     - 2.060
+     - 2.081
+     - 2.101
+     - 2.132
+   * - ring footer bias (ps)
+     - 0.518
+     - 0.539
+     - 0.528
+     - 0.526
+     - 0.535
+     - 0.535
+     - 0.535
+   * - total (ps)
+     - 2.831
+     - 2.627
+     - 2.744
+     - 2.704
+     - 2.721
+     - 2.737
+     - 2.760
+
+Below 16 kicks the total swings by up to 4 % from one count to the next. From
+16 kicks on it climbs steadily, by about 0.02 ps for every four kicks, and it
+has not settled at 32. The estimate at 20 kicks is therefore not converged:
+it reads 1.4 % under the 32-kick figure, and the ring part 2.4 % under. The
+count stays at 20, so the bench's figure is unchanged. Note that it may read a
+few percent low. Fewer kicks would save about a fifth of the estimate's time
+at 16 kicks, but they would move the figure further down, so the count was
+not lowered. The four estimates from 8 to 16 kicks took 301 CPU-s in all, and
+the two at 24 and 32 kicks took 339 CPU-s.
+
 Design failures met
 -------------------
 
