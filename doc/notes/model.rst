@@ -116,9 +116,15 @@ divider         The divider at ratio 13 on the loaded oscillator at the 6.0 GHz 
 Each ring in an oscillator deck has its own ``bias`` and ``ring_bias``, with
 the loads it has in the IP. A deck runs until its slowest expected ring has
 made 4.3 periods after 0.4 ns, and once more to 3.2 ns if a ring still makes
-fewer than four edges. W_lock is read from the long steps: ``near`` is
-set when the flag clock falls (t_rst and the flag gates after the later edge)
-before ``lock_late`` falls (two chain stages after the first edge). The leaves
+fewer than four edges. Band 0 is expected no slower than 4.5 GHz. Band 15
+runs after it and is expected at 0.33 of band 0 at the same ``vctrl`` (0.42
+to 0.43 at tt), which leaves room for the larger bank at ss. The detector run
+ends 0.75 ns after its last reference edge, once the last flag clock has
+fallen, and the divider's edges are counted from 0.4 ns.
+
+W_lock is read from the long steps: ``near`` is set when the flag clock falls
+(t_rst and the flag gates after the later edge) before ``lock_late`` falls
+(two chain stages after the first edge). The leaves
 are placed by port name, so a port added to a leaf stops the fit with its
 name in place of a silent miswiring.
 
