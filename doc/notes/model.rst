@@ -240,28 +240,121 @@ difference is 4.8 ps, 9.53 % of the step. The model's undershoot reaches
 bench figure, and it was not repeated on the present design because the full
 run takes an hour.
 
-Bench time
-~~~~~~~~~~
+Bench sizing
+~~~~~~~~~~~~
 
-CPU seconds of the model bench's parts, simulators included, from the runs
-above (two simulations at once, with other work sharing the machine):
+The bench prints the CPU seconds of its parts, simulators included. At tt,
+before the sizing below, ``signoff sim signoff/niara.toml model --corner tt``
+of the unchanged bench (run with eight other benches on the machine) took
+410 CPU-s:
 
-=====================  ====  ====  ====
-Part                   tt    ss    ff
-=====================  ====  ====  ====
-pump                   6     5     6
-oscillator rows        103   91    114
-oscillator at cases    68    81    66
-detector and divider   105   109   83
-spur                   18    21    18
-cold start             13    23    30
-jitter                 105   102   91
-whole bench            423   437   413
-=====================  ====  ====  ====
+=====================  =====
+Part                   CPU-s
+=====================  =====
+pump                   5
+oscillator rows        75
+oscillator at cases    48
+detector and divider   122
+spur                   20
+cold start             15
+jitter                 123
+whole bench            410
+=====================  =====
 
-The whole bench is over the 6 CPU-minutes that CI allows it at every
-corner. The loop bench's own additions (the bias, pump and detector decks
-and the model run) took about one CPU-minute of its 36.5 at tt.
+Most of the bench is transistor runs that are already at the length their
+figures need, so the sizing only trims three decks:
+
+- Band 15 rows. The deck ran until a ring at 1.8 GHz would have made 4.3
+  periods, 2.79 ns at every corner, while band 15 runs at 2.79 GHz and more
+  at tt. It now runs after band 0 and takes 0.33 of band 0's frequency as
+  its expectation, 2.37 ns at tt. The band 15 rings hold their period to
+  0.01 ps from their first period, so the shorter run moves their
+  frequencies by 3 ppm at most, well under the 0.1 MHz they are printed to.
+- Detector. The run went on for a whole 1 ns cycle after the last
+  reference edge. It now ends 0.75 ns after it, 0.24 ns after the last flag
+  clock falls. The shorter run is the same waveform cut short, so t_rst, Δt
+  and W_lock are unchanged to the femtosecond.
+- Divider. Edges were counted from 1 ns, and the run lasted 1 ns plus 2.3
+  divider periods. Counting now starts at 0.4 ns. At tt the delay of the
+  first counted edge is within 0.03 ps of the later ones, and the mean moves
+  by 0.01 ps.
+
+The loop bench takes the same divider run at ratio 24, so its run is 0.6 ns
+shorter too. The old and the new deck of each, from the same netlist at tt,
+were run side by side under the same load, with ``ngspice -b`` under
+``/usr/bin/time``:
+
+==========================  ========  ========  =========  =========
+Deck                        Before    After     Before     After
+                            (ns)      (ns)      (CPU-s)    (CPU-s)
+==========================  ========  ========  =========  =========
+band 15 rows (four rings)   2.79      2.37      44.8       37.7
+detector                    4.67      4.42      61.8       57.8
+divider at ratio 13         5.98      5.38      41.6       38.4
+==========================  ========  ========  =========  =========
+
+That is 14 CPU-s, about 3.5 % of the bench. A divider run at ratio 24 on the
+loop bench's deck and on the shared deck gave 68.29 and 68.28 ps, in 81 and
+78 CPU-s.
+
+These were not changed, each for its reason:
+
+- The band 0 rows and the rows at the cases. Band 0 rings settle slowly
+  (their period still grows by about 0.06 ps over the run), and the case
+  rows cut to four edges read up to 25 ppm off their full runs. Cutting
+  either would move the slopes at the cases by up to 0.1 %, and the
+  bandwidth with them.
+- The ISF kick count. The jitter estimate is not yet converged at 20 kicks
+  (see the noise notes), so fewer kicks would move the figure down.
+- The pump sweep (6 CPU-s), the ``.noise`` points (4 CPU-s in all) and the
+  detector's max step. A detector run with a 3 ps max step stopped with
+  "timestep too small" at ``vbn_rb``.
+- The cold-start cases. The three at every corner reach different bands by
+  different search steps, and the two more at ss and ff are the end-band
+  cases of DR-3 in the design review.
+- The spur's nine fractions. 16/65536 gives the worst spur at tt and ss.
+
+The sized bench was run at each corner on a copy of commit 9280abb whose
+model bench had ``minutes = 90``, because the first runs, with six model
+benches and other work on the machine, passed the 30 minutes and were
+stopped. The command was
+``signoff sim signoff/niara.toml model --corner CORNER --out OUT`` under
+``/usr/bin/time``, three corners at once with other work on the machine.
+Every figure at tt is the same as before to the last printed digit, and at
+ss and ff every figure matches the last CI run to the digits it gives.
+
+=====================  ========  ========  ========  ========
+Figure                 tt before tt        ss        ff
+=====================  ========  ========  ========  ========
+bw_mhz                 2.5926    2.5926    2.6969    3.1033
+crossover_mhz          1.7494    1.7494    1.7816    2.0826
+pm_deg                 60.80     60.80     63.55     57.64
+spur_dbc               -59.72    -59.72    -61.38    -54.98
+coldstart_us           10.170    10.170    12.286    10.582
+jitter_ps              2.721     2.721     3.012     2.503
+clip_over_tvco         1.5712    1.5712    1.5550    1.5844
+w_lock_ps              29.31     29.31     24.05     32.60
+=====================  ========  ========  ========  ========
+
+=====================  ========  ========  ========  ========
+CPU-s                  tt before tt        ss        ff
+=====================  ========  ========  ========  ========
+pump                   5         6         6         9
+oscillator rows        75        77        75        83
+oscillator at cases    48        56        67        59
+detector and divider   122       104       106       106
+spur                   20        18        18        20
+cold start             15        13        25        29
+jitter                 123       122       124       131
+whole command          414       401       426       444
+=====================  ========  ========  ========  ========
+
+The whole command is user plus system time from ``/usr/bin/time``. The load
+on the machine moves a part's CPU time by up to a fifth from run to run
+(the oscillator rows took no less time, although their deck is shorter),
+so the side-by-side runs above are the measure of the sizing. The slowest
+corner, ff, took 7.4 CPU-minutes, and the bench's ``minutes`` stays at 30,
+over three times that.
 
 Planted fault
 ~~~~~~~~~~~~~
@@ -270,10 +363,31 @@ Planted fault
 fins in place of 25, so every pump carries about twice the current of its
 code, which the calibration does not see because it measures only the
 oscillator. The [[fault]] entry renetlists and expects the bandwidth row to
-fail. On a patched copy of commit 3ce4a35, after ``make netlist``,
-``NIARA_LOOP_WORKERS=2 signoff sim signoff/niara.toml model --corner tt -j 1 --out build/work/model-fault-tt``
-gave a tracking pump of 25.3 uA at code 5 and ``bw_mhz`` = 5.35, so the row
-fails. The fault was not run at ss or ff, nor through ``signoff run``.
+fail. The model bench is the only bench that prints a model row, so the
+fault reruns it whole, and the sizing above is what makes the fault's run
+shorter. The fault doubles the loop gain, which lifts the bandwidth over its
+limit at every corner, while the phase margin rises with it, so the
+bandwidth row stays the one that names the fault.
+
+The patch was applied with ``patch -p1`` to a copy of commit 9280abb, with
+``minutes = 90`` as above, and ``make netlist`` was run there. The model
+bench then ran at each corner with
+``signoff sim signoff/niara.toml model --corner CORNER --out OUT``:
+
+=============================  ========  ========  ========
+Figure                         tt        ss        ff
+=============================  ========  ========  ========
+tracking pump at vdd/2 (uA)    25.31     29.66     25.43
+bw_mhz                         5.3624    5.5648    6.1846
+bw_mhz without the fault       2.5926    2.6969    3.1033
+lowest case bandwidth (MHz)    4.582     4.399     5.761
+pm_deg                         62.38     59.26     62.41
+CPU time (s)                   403       430       440
+=============================  ========  ========  ========
+
+The bandwidth row (1 to 4 MHz) was missed at every corner, by 1.36 MHz or
+more, and it was the only row missed. The fault was not run through
+``signoff run``.
 
 Design failures met
 -------------------
