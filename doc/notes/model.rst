@@ -323,31 +323,31 @@ stopped. The command was
 Every figure at tt is the same as before to the last printed digit, and at
 ss and ff every figure matches the last CI run to the digits it gives.
 
-=====================  ========  ========  ========  ========
-Figure                 tt before tt        ss        ff
-=====================  ========  ========  ========  ========
-bw_mhz                 2.5926    2.5926    2.6969    3.1033
-crossover_mhz          1.7494    1.7494    1.7816    2.0826
-pm_deg                 60.80     60.80     63.55     57.64
-spur_dbc               -59.72    -59.72    -61.38    -54.98
-coldstart_us           10.170    10.170    12.286    10.582
-jitter_ps              2.721     2.721     3.012     2.503
-clip_over_tvco         1.5712    1.5712    1.5550    1.5844
-w_lock_ps              29.31     29.31     24.05     32.60
-=====================  ========  ========  ========  ========
+=====================  ==========  ========  ========  ========
+Figure                 tt before   tt        ss        ff
+=====================  ==========  ========  ========  ========
+bw_mhz                 2.5926      2.5926    2.6969    3.1033
+crossover_mhz          1.7494      1.7494    1.7816    2.0826
+pm_deg                 60.80       60.80     63.55     57.64
+spur_dbc               -59.72      -59.72    -61.38    -54.98
+coldstart_us           10.170      10.170    12.286    10.582
+jitter_ps              2.721       2.721     3.012     2.503
+clip_over_tvco         1.5712      1.5712    1.5550    1.5844
+w_lock_ps              29.31       29.31     24.05     32.60
+=====================  ==========  ========  ========  ========
 
-=====================  ========  ========  ========  ========
-CPU-s                  tt before tt        ss        ff
-=====================  ========  ========  ========  ========
-pump                   5         6         6         9
-oscillator rows        75        77        75        83
-oscillator at cases    48        56        67        59
-detector and divider   122       104       106       106
-spur                   20        18        18        20
-cold start             15        13        25        29
-jitter                 123       122       124       131
-whole command          414       401       426       444
-=====================  ========  ========  ========  ========
+=====================  ==========  ========  ========  ========
+CPU-s                  tt before   tt        ss        ff
+=====================  ==========  ========  ========  ========
+pump                   5           6         6         9
+oscillator rows        75          77        75        83
+oscillator at cases    48          56        67        59
+detector and divider   122         104       106       106
+spur                   20          18        18        20
+cold start             15          13        25        29
+jitter                 123         122       124       131
+whole command          414         401       426       444
+=====================  ==========  ========  ========  ========
 
 The whole command is user plus system time from ``/usr/bin/time``. The load
 on the machine moves a part's CPU time by up to a fifth from run to run
