@@ -314,7 +314,7 @@ These were not changed, each for its reason:
   cases of DR-3 in the design review.
 - The spur's nine fractions. 16/65536 gives the worst spur at tt and ss.
 
-The sized bench was run at each corner on a copy of commit 9280abb whose
+The sized bench was run at each corner on a copy of commit 1fdb400 whose
 model bench had ``minutes = 90``, because the first runs, with six model
 benches and other work on the machine, passed the 30 minutes and were
 stopped. The command was
@@ -369,7 +369,7 @@ shorter. The fault doubles the loop gain, which lifts the bandwidth over its
 limit at every corner, while the phase margin rises with it, so the
 bandwidth row stays the one that names the fault.
 
-The patch was applied with ``patch -p1`` to a copy of commit 9280abb, with
+The patch was applied with ``patch -p1`` to a copy of commit 1fdb400, with
 ``minutes = 90`` as above, and ``make netlist`` was run there. The model
 bench then ran at each corner with
 ``signoff sim signoff/niara.toml model --corner CORNER --out OUT``:
