@@ -255,13 +255,13 @@ def stage_trajectory(waves, period, first_edge, points=PHASES):
     return {node: np.interp(grid, waves["time"], waves[column]) for node, column in columns.items()}
 
 
-def measure_isf(folder, header, netlist, band, vctrl, vbn, period, workers=2):
+def measure_isf(folder, header, netlist, band, vctrl, vbn, period, workers=2, kicks=KICKS):
     """Impulse sensitivity of a stage output and of a stage tail, and the node voltages over a cycle."""
     jobs = {"still": None, "out": "s1_n", "tail": "tail1"}
 
     def run(item):
         name, node = item
-        spice.run(isf_deck(header, netlist, band, vctrl, vbn, node, period, f"isf_{name}.txt"), folder,
+        spice.run(isf_deck(header, netlist, band, vctrl, vbn, node, period, f"isf_{name}.txt", kicks), folder,
                   f"isf_{name}")
         return name, spice.read_wrdata(Path(folder) / f"isf_{name}.txt", ISF_COLUMNS)
 
@@ -270,12 +270,12 @@ def measure_isf(folder, header, netlist, band, vctrl, vbn, period, workers=2):
             results = dict(pool.map(run, jobs.items()))
     else:
         results = dict(map(run, jobs.items()))
-    return isf_analysis(results, period)
+    return isf_analysis(results, period, kicks)
 
 
-def isf_analysis(results, period):
+def isf_analysis(results, period, count=KICKS):
     """ISF samples of each kicked node, the period and the stage trajectory, from the kicked and unkicked runs."""
-    kicks = kick_times(period)
+    kicks = kick_times(period, count)
     reference = edge_train(results["still"])
     rising = reference[0]
     last = rising[-11:]
@@ -392,36 +392,29 @@ wrdata {op_data}_vctrl.txt {currents}
 
 def read_noise_table(path, names):
     """Frequencies and one noise density row per name (A^2/Hz) from a wrdata file of amplitude densities."""
-    path = Path(path)
-    if not path.exists() or path.stat().st_size == 0:
-        raise NoiseError(f"{path} was not written")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise NoiseError(f"{path} is garbled: {error}") from None
-    if data.shape[1] != 2 * len(names) or data.shape[0] < 3:
-        raise NoiseError(f"{path} holds {data.shape[1]} columns and {data.shape[0]} rows, "
-                         f"expected {2 * len(names)} columns")
-    frequency = data[:, 0]
-    if not np.all(np.isfinite(data)) or np.any(data[:, 1::2] < 0):
-        raise NoiseError(f"{path} holds a non-finite or negative density")
-    if np.any(np.diff(frequency) <= 0) or np.any(data[:, 0::2] != frequency[:, None]):
-        raise NoiseError(f"{path} does not share one rising frequency column")
-    return frequency, (data[:, 1::2] ** 2).T
+        data = spice.read_wrdata(path, names, least=3)
+    except spice.SimulationError as error:
+        raise NoiseError(str(error)) from None
+    frequency = data["time"]
+    densities = np.array([data[name] for name in names])
+    if np.any(densities < 0):
+        raise NoiseError(f"{path} holds a negative density")
+    if np.any(np.diff(frequency) <= 0):
+        raise NoiseError(f"{path} has no rising frequency column")
+    return frequency, densities ** 2
 
 
 def read_currents(path, count):
     """Operating-point values written by wrdata, one a vector."""
-    path = Path(path)
-    if not path.exists():
-        raise NoiseError(f"{path} was not written")
+    names = [str(index) for index in range(count)]
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise NoiseError(f"{path} is garbled: {error}") from None
-    if data.shape != (1, 2 * count) or not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path} holds {data.shape}, expected one row of {2 * count} columns")
-    return data[0, 1::2]
+        data = spice.read_wrdata(path, names, least=1)
+    except spice.SimulationError as error:
+        raise NoiseError(str(error)) from None
+    if data["time"].size != 1:
+        raise NoiseError(f"{path} holds {data['time'].size} rows, expected one")
+    return np.array([data[name][0] for name in names])
 
 
 def flicker_fit(frequency, density, tolerance=FIT_TOLERANCE):
@@ -705,7 +698,7 @@ def write_tables(folder, frequency, sources, jitters, corner):
     return spectrum, summary
 
 
-def jitter(folder, header, netlist, vdd, fit, model=None, point=None, code=None, workers=2):
+def jitter(folder, header, netlist, vdd, fit, model=None, point=None, code=None, workers=2, kicks=KICKS):
     """Integrated jitter estimate (ps rms, 10 kHz to 100 MHz at 5.00390625 GHz) and its table by source.
 
     model is the loop model module (niara.model when None). point is the band and control voltage of
@@ -736,7 +729,7 @@ def jitter(folder, header, netlist, vdd, fit, model=None, point=None, code=None,
 
     # ring impulse sensitivity and bias points
     samples, period, trajectory = measure_isf(folder, header, netlist, band, vctrl, pumps["vbn_ring"], 1 / F_OUT,
-                                              workers)
+                                              workers, kicks)
     if abs(period * F_OUT - 1) > 0.01:
         raise NoiseError(f"the kicked ring runs at {1e-9 / period:.4f} GHz, over 1 % from the jitter point")
     isf = node_isf(samples)
