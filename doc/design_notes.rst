@@ -270,6 +270,40 @@ Bench sizing
   -12 ps, and the largest difference, 11.8 % of 50 ps, falls in cycle 37.
   Over the first 36 cycles it is 11.4 % from the printed values.
 
+  Three more forms of the settling deck were run by hand, on the decks
+  that the sized bench wrote at tt, ss and ff (40 cycles, Gear, the node
+  shunt and the absolute tolerances kept), to take the 3 ps limit off the
+  quiet part of each cycle. Over 95 % of the settling run's steps sit at
+  the limit, so the limit, not the circuit, sets its 57,000 points. None
+  ran through at every corner, so the bench keeps 3 ps:
+
+  * A 20 ps limit with an unconnected PWL source whose corners add a
+    breakpoint every 2 ps over the logic's boot (the first 300 ps) and
+    every 3 ps from 40 ps before to 80 ps after each reference edge. It ran
+    through at ss (21,870 points and 480 s, against about 1,200 s at 3 ps)
+    and on the first 24 ns at tt (3,843 points against 8,260, phase error
+    within 0.7 ps of the 3 ps run), but stopped with "Timestep too small"
+    at 90.1 ns at tt and at 6.14 ns at ff, each on a falling divider edge
+    from the logic's divider. A 10 ps limit stopped at 26.1 ns at ff.
+  * The same with the oscillator and divider as one ``d_osc`` at the
+    oscillator's table over N (its rising edge is the divider edge, and the
+    divider delay is its output delay), so that no edge at the oscillator
+    rate enters the co-simulation. With breakpoints around each reference
+    edge, and around the point 2 ns later where the divider falls, it
+    stopped at every corner at 10 and 20 ps limits, between 1.9 and 10.2 ns
+    (one ss run at 10 ps was stopped by hand at 42 ns). With breakpoints
+    over the detector's whole window (80 ps before to 500 ps after each
+    reference edge, 3 and 4 ps apart) at 20 ps, every corner stopped near
+    10.2 ns.
+
+  The two stops that were traced (tt and ff, first form) fell on a falling
+  divider edge, which the logic sends to ngspice. As in the stall notes
+  above, a step that ngspice rejects after the co-simulation has taken an
+  event cannot be taken back. The other stops were not traced. A dense grid of breakpoints also
+  costs time, because each one restarts the integration with a short step
+  (a grid over 600 ps of each cycle gave 6,900 points for 24 ns, against
+  8,260 at 3 ps).
+
 Loop filter from the measured oscillator gain
   The plan's filter (R = 5 kOhm, C1 = 65 pF, C2 = 4 pF) was sized for K_vco
   of 0.45 f_vco per volt. The oscillator bench measured 6.7 GHz/V at 6 GHz at

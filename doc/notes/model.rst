@@ -364,10 +364,13 @@ fins in place of 25, so every pump carries about twice the current of its
 code, which the calibration does not see because it measures only the
 oscillator. The [[fault]] entry renetlists and expects the bandwidth row to
 fail. The model bench is the only bench that prints a model row, so the
-fault reruns it whole, and the sizing above is what makes the fault's run
-shorter. The fault doubles the loop gain, which lifts the bandwidth over its
-limit at every corner, while the phase margin rises with it, so the
-bandwidth row stays the one that names the fault.
+fault reruns it whole. A fault reruns its row at every corner that the row
+lists, so the entry names the project's row ``bandwidth_tt``, the
+bandwidth at tt alone with the limits of the specification's row, and the
+fault costs one model bench in place of three. The fault doubles the loop
+gain, which lifts the bandwidth over its limit at every corner (table
+below), while the phase margin rises with it, so the bandwidth stays the
+figure that names the fault.
 
 The patch was applied with ``patch -p1`` to a copy of commit 1fdb400, with
 ``minutes = 90`` as above, and ``make netlist`` was run there. The model
