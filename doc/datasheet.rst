@@ -198,7 +198,7 @@ Start-up
 A cold start runs the logic (``niara_logic`` in Icarus under cocotb) around
 the loop model fitted at the corner, from reset release to the lock flag.
 The times below are from the ``model`` bench of the CI run of commit
-3f6d0e6, case 20 + 1/64 at tt. All counts are reference cycles of 4 ns.
+9308e7c, case 20 + 1/64 at tt. All counts are reference cycles of 4 ns.
 
 =========================  ========  ==========  ===================================
 Phase                      Starts    Cycles      Note
@@ -216,7 +216,7 @@ Lock flag                  10.17 µs
 =========================  ========  ==========  ===================================
 
 =============================================  ==========  ==========  ==========  ========
-Case (model bench, CI run of commit 3f6d0e6)   tt          ss          ff          Limit
+Case (model bench, CI run of commit 9308e7c)   tt          ss          ff          Limit
 =============================================  ==========  ==========  ==========  ========
 NI = 16                                        9.94 µs     9.62 µs     10.14 µs    20 µs
 NI = 20 + 1/64                                 10.17 µs    10.17 µs    9.91 µs     20 µs
@@ -286,7 +286,7 @@ table. The ``model`` bench fits it at its own corner from oscillator, pump,
 bias, detector and divider runs, then gives the rows. The bandwidth is the
 closed-loop -3 dB frequency of the jitter transfer with the tracking pump
 alone, the crossover that of the open loop, and the detector gain is taken
-at each corner's clip point. Figures from the CI run of commit 3f6d0e6.
+at each corner's clip point. Figures from the CI run of commit 9308e7c.
 
 ==============  =========================  =========================  =========================
 NI + F          tt: BW, crossover, PM      ss: BW, crossover, PM      ff: BW, crossover, PM
@@ -308,7 +308,7 @@ stands in ``signoff/pending``.
 
 The ``loop`` bench runs the same model on its own settling run's case and
 prints ``agreement_pct``: the largest difference between the model's and
-the settling run's phase error over the run's 36 reference cycles, as a
+the settling run's phase error over the run's 40 reference cycles, as a
 percentage of the 50 ps start. A factor of two in loop gain moves it past
 20 %.
 
@@ -325,7 +325,7 @@ the filter resistor is 4kTR, the modulator error is a seeded MASH 1-1-1
 run through the PFD clipped at the corner's clip point, and the reference
 is a -150 dBc/Hz floor. Every source is shaped by the model's tracking loop
 and integrated from 10 kHz to 100 MHz at 5.00390625 GHz (20 + 1/64).
-Figures in ps rms from the ``model`` bench of the CI run of commit 3f6d0e6.
+Figures in ps rms from the ``model`` bench of the CI run of commit 9308e7c.
 
 ========================  ========  ========  ========  ========
 Source                    Budget    tt        ss        ff
@@ -346,7 +346,8 @@ are not in the estimate.
 .. image:: noise_ss.png
 
 The plot is the ss estimate by source, drawn by ``python3 tools/plot_noise.py``
-from the tables that the ``model`` bench wrote in that run.
+from the tables that the ``model`` bench wrote in the CI run of commit
+3f6d0e6, which printed the same figures.
 
 Fractional spur
 ~~~~~~~~~~~~~~~
@@ -354,7 +355,7 @@ Fractional spur
 The model runs 8192 cycles (after 1024 to settle) with the dither on and
 the fitted pump mismatch and leakage, and the largest line of the output
 phase spectrum away from the carrier gives the spur in dBc. Figures from the
-``model`` bench of the CI run of commit 3f6d0e6, at NI = 20.
+``model`` bench of the CI run of commit 9308e7c, at NI = 20.
 
 ==============  ====================  ====================  ====================
 F               tt                    ss                    ff
@@ -385,7 +386,9 @@ error. The lock run is ten reference cycles on the whole analog top in
 transistors, started in lock with the lock count preloaded with 14, through
 the acquisition-to-tracking switch and a 20 ps reference step at the
 seventh edge. Both runs take the pump code that the calibration chooses at
-the corner. The figures are from the CI run of commit 3f6d0e6.
+the corner. The settling run lasts 40 reference cycles, the window of the
+lock rows. The figures are from the CI run of commit 9308e7c, on six cores
+(the two-core run printed the same figures).
 
 =========================================  ========  ========  ========  =========  ========
 Figure                                     tt        ss        ff        Limit      Run
@@ -395,22 +398,23 @@ Pump code                                  5         7         5
 Start frequency error (%)                  +0.0041   -0.0091   +0.0136   0.1        settling
 Cycles to the lock flag                    24        28        22        40         settling
 Cycles to 8-cycle mean below 20 ps         11        14        9         40         settling
-Model against the run (%)                  4.02      6.65      11.46     20         settling
+Model against the run (%)                  4.02      6.65      11.80     20         settling
 Settling step limit (ps)                   3         3         3                    settling
 Start frequency error (%)                  -0.0021   -0.0018   -0.0117   0.1        lock
 Divider periods not of 24 cycles           0         0         0         0          lock
 Corrections of the wrong sign              0         0         0         0          lock
 Shortest output phase across the switch    46.8 %    47.8 %    46.0 %    40 %       lock
 IP supply power in lock (mW)               1.64      1.32      2.20      40 (tt)    lock
-Points, ms a point (settling)              51,613,   50,903,   52,493,
-                                           24.4      25.0      23.8
+Points, ms a point (settling)              57,119,   56,331,   58,087,
+                                           29.0      29.5      28.5
 Points, ms a point (lock)                  19,471,   21,049,   20,563,
-                                           55.7      54.2      62.4
-Bench time under CI load (minutes)         30.2      30.4      30.3
+                                           66.9      64.7      74.0
+Bench time under CI load (minutes)         34.4      34.2      33.1
 =========================================  ========  ========  ========  =========  ========
 
-In track the phase error at ff walks from -8 ps to -16 ps over the last
-ten cycles of the settling run, which the model shows too (-5 to -11 ps):
+In track the phase error at ff walks from -12 ps to -18 ps over the last
+ten cycles of the settling run, which the model shows more weakly (to
+-12 ps), and the agreement's largest difference falls in cycle 37:
 the charge that acquisition leaves on C1 is worked off slowly. With the
 pump code at 2, which the calibration alone would choose at ff, the walk
 passed 20 ps, so the code is held at 5 or above.
@@ -445,13 +449,13 @@ Bench time (minutes)                       62.6      62.0      62.7
 
 .. image:: loop_lock.png
 
-The plot is the settling run at tt from the CI run of commit 3f6d0e6
-(``tools/plot_lock.py`` on its ``settle.txt``).
+The plot is the settling run at tt from the six-core CI run of commit
+9308e7c (``tools/plot_lock.py`` on its ``settle.txt``).
 
 Block figures
 -------------
 
-Each figure is from the CI run of commit 3f6d0e6, bench as given. The pump
+Each figure is from the CI run of commit 9308e7c, bench as given. The pump
 figures are at code 5, except the mismatch, which is the worst over codes 2,
 5 and 11.
 
@@ -465,10 +469,10 @@ K_vco at 6.0 GHz (GHz/V) (vco)                         6.73       3.21       11.
 Oscillator power at 6.0 GHz (mW) (vco)                 1.08       0.73       1.54
 Tracking pump up (µA) (pump)                           12.4       14.7       12.4
 Tracking pump down (µA) (pump)                         12.4       14.7       12.4
-Tracking pump mismatch, 1 ns pulses (%) (pump)         1.11       0.76       1.83
+Tracking pump mismatch, 1 ns pulses (%) (pump)         0.99       0.76       1.63
 Tracking pump leakage parked (nA) (pump)               0.03       0.74       0.05
-Acquisition leaf, current over tracking (pump)         3.99-4.00  4.00       3.98-4.02
-Acquisition leaf mismatch (%) (pump)                   1.07       0.67       1.68
+Acquisition leaf, current over tracking (pump)         4.00       4.00       3.99-4.00
+Acquisition leaf mismatch (%) (pump)                   1.06       0.67       1.64
 Acquisition leaf leakage parked (nA) (pump)            0.11       2.97       0.18
 Preset settle to 5 mV (µs) (preset)                    0.31       0.44       0.21
 vpreset_high step (mV) (preset)                        76.2       101.2      61.2
@@ -495,7 +499,7 @@ Logic
 
 The ``logic`` bench runs every testbench in ``tests/rtl/`` in Icarus, and
 thirteen cases of the logic closed around the loop model under cocotb (the
-design notes, Logic, list them): in the CI run of commit 3f6d0e6 no check
+design notes, Logic, list them): in the CI run of commit 9308e7c no check
 failed, no output was unknown after reset,
 and ``lor`` within 3.99 reference periods at the worst divider rate
 (120 MHz) of the loss-of-reference testbench, 3.45 in the top-level bench.

@@ -595,6 +595,38 @@ Divider level at time zero read as an edge
   settled after one reset edge with its divider input at the divider's own
   rest level (low for the behavioural divider).
 
+Repeated code
+-------------
+
+The divider-side gated count of the band search and the gain calibration
+is one module (``rtl/gated_count.sv``), the loop bench and the model fit
+run one divider deck (``niara.model_fit.divider_delay``), and the noise
+estimate reads its tables through ``niara.spice.read_wrdata``. ``duplicates
+--most 30`` on the whole tree of commit 9308e7c lists 94 pairs, 59 of them
+boilerplate of shape alone. The rest are kept for these reasons:
+
+- The two pump leaf descriptions (``xschem/leaves/chargepump.py`` and
+  ``chargepump_acq.py``) describe two leaves with the same topology. They
+  go when the leaves are drawn in xschem.
+- The reference-side sequences of the band search and the calibration
+  (settle, count window, drain) share their shape but differ in the settle
+  time, its condition and the step that follows the drain. The counter and
+  its synchronisers, which were the same to the letter, are shared.
+- The testbenches repeat the top's port declarations and their preambles
+  (``niara_logic_tb``, ``niara_reset_tb``, the wrapper
+  ``niara_logic_cosim``), as each must instantiate the top.
+- The port lists of the logic modules (``niara_logic``, ``niara_regs``,
+  ``sequencer``, ``lock_detect``) match in shape only.
+- ``rtl/lor_detect.sv`` judges the reference once on each divider edge,
+  and ``rtl/mash111.sv`` spells out its second and third accumulator
+  stages. Each pair runs on its own edge or stage.
+- The detector's input loads (``pump_in``, ``flag_in``, ``clock_in``) are
+  written in the PFD bench and in the model fit's detector deck. Both
+  load the detector as the analog top does, and a shared text would tie
+  the bench to the model's module.
+- The loop bench's printed reports for the two-run and the single form
+  repeat their print statements.
+
 .. include:: notes/vco.rst
 .. include:: notes/pump.rst
 .. include:: notes/mmd.rst

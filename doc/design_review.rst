@@ -6,7 +6,9 @@ it and worked concrete cases by hand. A second reading of the plan and the
 specification added four more cases (R2-1 to R2-4), also found by reading,
 with nothing simulated. The first closed loop was then reviewed in the same
 way, on its netlists, waveforms, datasheet and a whole CI run, which added
-eleven findings (FL-1 to FL-11). This table keeps every finding in the
+eleven findings (FL-1 to FL-11). The logic, the loop model and the
+loop-gain calibration were then reviewed as they landed, with a whole CI
+run, which added six more (LM-1 to LM-6). This table keeps every finding in the
 project's terms, with the test or run that covers it. A cover marked pending
 is not built yet and stands in ``signoff/pending``.
 
@@ -251,9 +253,15 @@ is not built yet and stands in ``signoff/pending``.
      - Built and checked by the ``pump`` bench (``pump_mismatch_acq``,
        ``pump_leak_acq``, ``pump_acq_ratio_low`` and ``pump_acq_ratio_high``):
        ``chargepump_acq`` saves 108 FinFETs, 6 resistors and 12 capacitors
-       against the four copies. It is not yet in the analog top, because it
-       stalled the loop's settling run at tt and ff (``acq_leaf_in_loop`` in
-       ``signoff/pending``).
+       against the four copies. Put into the analog top (loop bench runs of
+       commit 7564f30 at tt and ff), it ran the settling run through at both
+       corners, and the earlier stall was traced to the co-simulation's
+       step-back rather than the leaf. The tt lock run then gave one
+       correction of the wrong sign (the first cycle after the 20 ps step
+       moved 0.03 ps, under the bench's 0.05 ps tolerance), so the analog
+       top keeps the four copies (``acq_leaf_in_loop`` in
+       ``signoff/pending``). The whole loop bench took 35.3 CPU-minutes at
+       tt with the leaf against 42.2 with the copies.
    * - FL-6
      - The lock-count preload is a pin of the logic top and serves only a
        run started in lock.
@@ -315,3 +323,65 @@ is not built yet and stands in ``signoff/pending``.
      - Built: the bench-only wrapper ``benches/niara_logic_cosim.sv``
        makes the register writes before the first reference edge, and the
        ``loop`` bench fails unless ``acq_en`` is high then.
+   * - LM-1
+     - The settle verdict is taken on the settling run alone, while after
+       the acquisition-to-tracking switch the tracking loop's slow mode
+       (about R·C1, 43 cycles at ff) keeps the error moving; a linear loop
+       puts the post-switch peak at cycle 50 (ff), 63 (tt) and 86 (ss). The
+       code floor of 5 that the ff settling run needed is what leaves the ff
+       crossing with R and C 20 % high over 4 MHz.
+     - high
+     - Judge the hold in the model over 200 cycles at every corner and
+       crossing with the pump's lock charge, make the pump switch bumpless,
+       then remove the code floor.
+     - Pending (``lock_hold``, ``gain_crossing_ff_high``). The settling
+       run now lasts 40 cycles, so the lock rows' whole window is inside
+       it (CI run of commit @@COMMIT@@).
+   * - LM-2
+     - Both pumps run in acquisition, five times the tracking current,
+       while the calibration sets only the tracking crossover. At ff with R
+       and C 20 % high the acquisition loop has about 35 to 39° of phase
+       margin (linear estimate), and no row covers it.
+     - medium
+     - Print the acquisition loop's crossover and phase margin in the
+       model at every corner and crossing, and hold it at 45° or more.
+     - Pending (``acq_loop_margin``).
+   * - LM-3
+     - The tracking pump's net charge in lock (``trk_lock_charge_fc``) is
+       printed with no limit, and the model takes the pump from its DC
+       curves only. At 12.4 µA it is a static phase offset of 6 to 9 ps.
+     - medium
+     - Fit the net charge against pulse width into the model and bound it
+       in a row of the pump bench.
+     - Pending (``pump_lock_charge``). The sized pump bench prints 0.072,
+       0.089 and 0.120 fC at tt, ss and ff (CI run of commit 9308e7c).
+   * - LM-4
+     - CI took 256 to 300 CPU-minutes (37.6 to 48.1 minutes on 8 cores),
+       about 130 to 150 minutes on the project's two-core machines, over
+       CI's 120.
+     - high
+     - Size every bench to its purpose, aim the model's planted fault at
+       the shortest run, and record a two-core run.
+     - @@LM4@@
+   * - LM-5
+     - Repeats left by the calibration and the model: the divider-side
+       gated count in the band search and the calibration, the divider deck
+       in the loop bench and the model fit, and a second wrdata reader in
+       the noise estimate.
+     - low
+     - One gated-count module, one divider deck, one reader.
+     - Built: ``rtl/gated_count.sv`` (with ``rtl/synchroniser.sv``) serves
+       both counts, ``niara.model_fit.divider_delay`` is the one divider
+       deck, and ``niara/noise.py`` reads through ``niara.spice.read_wrdata``.
+       The logic bench printed the same lines and cocotb figures before and
+       after (logic notes), and the CI run of commit @@COMMIT@@ passed. The
+       repeats that ``duplicates`` still lists are given, each with its
+       reason, in the design notes (Repeated code).
+   * - LM-6
+     - Inside the operating range, ss at -40 C, the divider miscounts at
+       its test frequency and the bias starts in 0.277 µs against the
+       logic's 0.2 µs wait, with vpreset moving 162 mV when it sinks 100 µA.
+     - high
+     - Mend the divider and the bias at their cause, and keep ss at -40 C
+       as rows on the short benches that failed there.
+     - Pending (``corner_crossings``).

@@ -171,7 +171,7 @@ model then runs the settling run's case: the same band and start ``vctrl``,
 the run's first phase error (50 ps, the reference leading), the acquisition
 pump on from the first edge and off at the reference edge where the run's
 ``acq_en`` fell. ``agreement_pct`` is the largest difference between the
-model's and the run's phase error over the run's 36 cycles, in percent of
+model's and the run's phase error over the run's 40 cycles, in percent of
 50 ps. A loop gain off by a factor of two moves the settling of the step by
 about a third of the step within the first ten cycles
 (``tests/test_model.py``), so that error cannot pass the 20 % of the row.
