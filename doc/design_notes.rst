@@ -297,9 +297,13 @@ Bench sizing
     10.2 ns.
 
   The two stops that were traced (tt and ff, first form) fell on a falling
-  divider edge, which the logic sends to ngspice. As in the stall notes
-  above, a step that ngspice rejects after the co-simulation has taken an
-  event cannot be taken back. The other stops were not traced. A dense grid of breakpoints also
+  divider edge, which the logic sends to ngspice. With the logic taken out
+  of the ff deck of the second form (its outputs held by sources at their
+  boot values), the run stopped at the same instant, 4.33 ns, and with
+  trapezoidal integration at 6.09 ns, so the co-simulation is not what
+  stops the longer steps: the transistor core does not converge from a long
+  step at some detector and divider edges. The other stops were not
+  traced. A dense grid of breakpoints also
   costs time, because each one restarts the integration with a short step
   (a grid over 600 ps of each cycle gave 6,900 points for 24 ns, against
   8,260 at 3 ps).
@@ -626,6 +630,9 @@ boilerplate of shape alone. The rest are kept for these reasons:
   the bench to the model's module.
 - The loop bench's printed reports for the two-run and the single form
   repeat their print statements.
+- ``niara/pump_measure.py`` and ``niara/phase_measure.py`` keep their own
+  wrdata readers, with their own error types, which their tests of garbled
+  input expect. They are the next to go through ``niara.spice.read_wrdata``.
 
 .. include:: notes/vco.rst
 .. include:: notes/pump.rst
