@@ -303,10 +303,20 @@ Bench sizing
   trapezoidal integration at 6.09 ns, so the co-simulation is not what
   stops the longer steps: the transistor core does not converge from a long
   step at some detector and divider edges. The other stops were not
-  traced. A dense grid of breakpoints also
-  costs time, because each one restarts the integration with a short step
-  (a grid over 600 ps of each cycle gave 6,900 points for 24 ns, against
-  8,260 at 3 ps).
+  traced. A dense grid of breakpoints also costs time, because each one
+  restarts the integration with a short step (a grid over 600 ps of each
+  cycle gave 6,900 points for 24 ns, against 8,260 at 3 ps).
+
+  One cut was measured and not yet taken. The settling deck drives eleven
+  inputs that hold still through the run (band bits, ``preset``,
+  ``preset_high``, ``pd`` and the pump code) through the two-inverter bench
+  driver. With each of them driven by a source that copies the driver's
+  input through 2 kOhm, the first 24 ns of the tt deck took 126 s in place
+  of 150 s, with the same 8,260 points and the same phase error at every
+  edge to 1 fs (both runs by hand, side by side). The lock run has sixteen
+  such inputs. The change waits for a run at every corner, because the lock
+  run's correction-sign figure moves by a few hundredths of a picosecond
+  with any change of the deck.
 
 Loop filter from the measured oscillator gain
   The plan's filter (R = 5 kOhm, C1 = 65 pF, C2 = 4 pF) was sized for K_vco
