@@ -313,7 +313,7 @@ Bench sizing
   driver. With each of them driven by a source that copies the driver's
   input through 2 kOhm, the first 24 ns of the tt deck took 126 s in place
   of 150 s, with the same 8,260 points and the same phase error at every
-  edge to 1 fs (both runs by hand, side by side). The lock run has sixteen
+  edge to 1 fs (runs by hand, on cores the CI run did not use). The lock run has sixteen
   such inputs. The change waits for a run at every corner, because the lock
   run's correction-sign figure moves by a few hundredths of a picosecond
   with any change of the deck.
