@@ -66,6 +66,11 @@ stands in `signoff/pending` with its reason.
 | setup_slack, hold_slack, route_violations | see the specification | | | | pending (flow not built) |
 | duty_stretch_low, duty_stretch_high | stretch | | | | not measured |
 
+The agreement at ff reads 11.80 % against 11.46 % in the run before the
+sizing, because the settling run and the comparison now span 40 cycles,
+and at ff the run drifts to -18 ps in its last cycles while the model
+reaches -12 ps. Every other figure of the table is unchanged.
+
 The loop rows come from the `loop` bench in two runs, each named beside its
 figure by the bench. The settling run closes the transistor PFD, pumps,
 filter and bias around a behavioural oscillator and divider fitted at the
