@@ -304,7 +304,8 @@ is not built yet and stands in ``signoff/pending``.
        cores. With the model bench and its fault, the CI run of commit
        3f6d0e6 took 48.1 minutes on 8 cores and 300 CPU-minutes, every bench
        under half its budget; on two cores that is about 150 minutes, over
-       CI's 120 (``ci_two_cores`` in ``signoff/pending``).
+       CI's 120 (``ci_two_cores`` in ``signoff/pending``). The sizing that
+       followed is under LM-4.
    * - FL-10
      - The buffer bench drives the output stage from pulse sources, whose
        duty cycle (50.3 % at tt) is not the ring's (53.2 % at tt in the
@@ -336,7 +337,7 @@ is not built yet and stands in ``signoff/pending``.
        then remove the code floor.
      - Pending (``lock_hold``, ``gain_crossing_ff_high``). The settling
        run now lasts 40 cycles, so the lock rows' whole window is inside
-       it (CI run of commit @@COMMIT@@).
+       it (CI run of commit 9308e7c).
    * - LM-2
      - Both pumps run in acquisition, five times the tracking current,
        while the calibration sets only the tracking crossover. At ff with R
@@ -362,7 +363,13 @@ is not built yet and stands in ``signoff/pending``.
      - high
      - Size every bench to its purpose, aim the model's planted fault at
        the shortest run, and record a two-core run.
-     - @@LM4@@
+     - Open (``ci_two_cores``). The pump, preset, bias, buffer,
+       oscillator and model benches were sized (README, CI time), and the
+       model's fault reruns one bench. The CI run of commit 9308e7c took
+       119.0 minutes and 233 CPU-minutes on two cores and 52.7 minutes
+       and 250 CPU-minutes on six: the transistor loop, half of it, keeps
+       its step limits, because every longer step tried stalled at some
+       corner (design notes, Bench sizing).
    * - LM-5
      - Repeats left by the calibration and the model: the divider-side
        gated count in the band search and the calibration, the divider deck
@@ -374,7 +381,7 @@ is not built yet and stands in ``signoff/pending``.
        both counts, ``niara.model_fit.divider_delay`` is the one divider
        deck, and ``niara/noise.py`` reads through ``niara.spice.read_wrdata``.
        The logic bench printed the same lines and cocotb figures before and
-       after (logic notes), and the CI run of commit @@COMMIT@@ passed. The
+       after (logic notes), and the CI run of commit 9308e7c passed. The
        repeats that ``duplicates`` still lists are given, each with its
        reason, in the design notes (Repeated code).
    * - LM-6

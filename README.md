@@ -139,39 +139,43 @@ logic testbenches and the cocotb cases run inside it as the `logic` bench.
 
 ## CI time
 
-The CI run above took @@CI2WALL@@ minutes on two cores and 52.7 minutes on six, with
-@@CI2CPU@@ and 250 CPU-minutes (user and system time of the whole `.ci/run`,
-measured by `/usr/bin/time`). That is over the aim of 30 minutes on 8 cores
-and @@TWOCORE_VERDICT@@. The benches were sized, but the
-transistor loop, which is half of the CPU time, could not be made shorter
-without a step limit that stalls (design notes, Bench sizing), so CI does
-not yet fit two cores within 90 minutes, and that stands in
-`signoff/pending` (`ci_two_cores`).
+The CI run above took 119.0 minutes on two cores and 52.7 minutes on six,
+the two side by side on separate cores, with 233 and 250 CPU-minutes (user
+and system time of the whole `.ci/run`, measured by `/usr/bin/time`). That
+is over the aim of 30 minutes on 8 cores and past the 90 minutes that two
+cores allow, and inside CI's 120-minute limit by one minute only. The
+benches were sized, but the transistor loop, half of the CPU time, could not
+be made shorter without a step limit that stalls (design notes, Bench
+sizing), so CI does not yet fit two cores within 90 minutes, and that
+stands in `signoff/pending` (`ci_two_cores`). The 8-core time of this
+commit was not measured.
 
 The table gives each bench's CPU-minutes at one corner. The first column
 was measured at tt on the benches before sizing (commit 2bbda3b), each bench
 alone under `/usr/bin/time` but with other simulations sharing the machine.
 The others sum the CPU time of each bench's processes, sampled every 2 s
-from `/proc`, in the six-core CI run above. The plain decks (`preset`,
+from `/proc`, in the two-core CI run above. The plain decks (`preset`,
 `bias`) were not sampled there, and their figures come from the runs in the
-pump notes. Each
-bench's time stays under half its budget in `signoff/parts/`.
+pump notes. In the two-core run every bench took under half its budget in
+`signoff/parts/` (the loop bench 33 to 42 minutes a corner against 125).
+In the six-core run the logic bench took 10.1 minutes against 20, and its
+budget has since been raised to 30 minutes.
 
 | Bench | Before, tt | tt | ss | ff | What changed |
 |---|---|---|---|---|---|
-| `loop` | 42.2 | 42.1 | 42.0 | 41.7 | tuning table from the lock point and two runs, shared rest decks; the settling run now spans 40 cycles (36 before) |
-| `model` | 6.9 | 6.6 | 7.1 | 7.2 | shorter band 15, detector and divider runs; the divider deck shared with the loop bench |
-| `pfd` | not changed | 8.9 | 9.8 | 8.6 | none found that keeps its figures (PFD notes) |
-| `mmd` | not changed | 5.4 | 5.5 | 7.6 | none found that keeps its figures |
-| `buffer` | 5.7 | 3.8 | 3.7 | 4.7 | probe decks find their operating point by source stepping alone |
-| `vco` | 3.1 | 2.7 | 3.1 | 2.9 | each run sized from the interpolated period |
-| `pump` | 10.7 | 2.1 | 2.5 | 2.7 | pulse schedule cut to the output tails, 50 ps step limit with 2 ps points at each input edge |
+| `loop` | 42.2 | 41.5 | 41.3 | 41.6 | tuning table from the lock point and two runs, shared rest decks; the settling run now spans 40 cycles (36 before) |
+| `model` | 6.9 | 6.3 | 6.8 | 7.7 | shorter band 15, detector and divider runs; the divider deck shared with the loop bench |
+| `pfd` | not changed | 6.8 | 7.7 | 7.1 | not changed: its 1 ps step limit and nine-period cycle are held by the stalls and figure moves in the PFD notes |
+| `mmd` | not changed | 4.7 | 4.5 | 6.5 | not changed: each ratio already runs one cycle (divider notes, Bench sizing) |
+| `buffer` | 5.7 | 3.4 | 2.8 | 3.3 | probe decks find their operating point by source stepping alone |
+| `vco` | 3.1 | 2.6 | 3.0 | 2.7 | each run sized from the interpolated period |
+| `pump` | 10.7 | 1.8 | 2.2 | 2.4 | pulse schedule cut to the output tails, 50 ps step limit with 2 ps points at each input edge |
 | `preset` | 7.6 | 0.86 | 0.88 | 0.89 | 200 ps step limit (20 ps before) |
 | `bias` | 2.4 | 0.22 | 0.25 | 0.25 | wake run at 100 ps with 1 ps points across the `pd` edge |
-| `logic` | 6.9 | 6.3 | | | one gated-count module; no corners |
+| `logic` | 6.9 | 5.1 | | | one gated-count module; no corners |
 
 The two planted faults rerun the `model` bench at tt (the fault's row is the
-bandwidth at tt) and the `logic` bench, 4.8 and 7.3 CPU-minutes in the same
+bandwidth at tt) and the `logic` bench, 4.4 and 6.1 CPU-minutes in the same
 run. The loop bench alone is half of the CI's CPU time. pytest
 takes under a minute. Each change and its runs are in the block's notes
 (Bench sizing).
