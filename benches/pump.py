@@ -144,8 +144,8 @@ def pulse_deck(env, levels, folder):
     lines += circuit(env, pwl(PULSES, 0, vdd), pwl(PULSES, 1, vdd), vdd)
 
     # The charge of a pulse follows how finely its edges are resolved, while the spans between edges
-    # need no fine step. The breakpoints of this unloaded source put time points every 2 ps from just
-    # before each input edge until the switching is over.
+    # need no fine step. The breakpoints of this source, which drives only its own resistor, put time
+    # points every 2 ps from just before each input edge until the switching is over.
     lines += ["", f"vgrid grid 0 {time_grid(PULSES)}", "rgrid grid 0 1k"]
     lines += [".control", "set num_threads=1"]
     for code in CODES:
