@@ -54,9 +54,22 @@ MODEL_CASES = [
 ]
 
 
-def folder():
-    if len(sys.argv) > 1:
-        return Path(sys.argv[1]).resolve()
+def arguments():
+    """The work folder, and the one testbench to run when --only names it."""
+    words = sys.argv[1:]
+    only = None
+    if "--only" in words:
+        at = words.index("--only")
+        if at + 1 >= len(words):
+            raise SystemExit("logic: --only needs a testbench name")
+        only = words[at + 1]
+        del words[at:at + 2]
+    return folder(words), only
+
+
+def folder(words):
+    if words:
+        return Path(words[0]).resolve()
     try:
         return Path(os.environ["SIGNOFF_DIR"])
     except KeyError:
@@ -121,7 +134,7 @@ def model_cases(work):
 
 
 def main():
-    work = folder()
+    work, only = arguments()
     work.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
@@ -131,6 +144,14 @@ def main():
     benches = sorted(path.stem for path in BENCHES.glob("*_tb.sv"))
     support = sorted(path for path in BENCHES.glob("*.sv") if not path.stem.endswith("_tb"))
     sources = sorted(RTL.glob("*.sv")) + support
+
+    # one testbench alone, for a planted fault that it catches
+    if only is not None:
+        if only not in benches:
+            raise SystemExit(f"logic: tests/rtl/{only}.sv is missing")
+        count, _ = bench(BENCHES / f"{only}.sv", sources, work)
+        print(f"failures = {count}")
+        return
     for needed in (TOP_BENCH, RESET_BENCH):
         if needed not in benches:
             raise SystemExit(f"logic: tests/rtl/{needed}.sv is missing")

@@ -60,6 +60,9 @@ SPUR_SETTLE = 1024
 SPUR_CYCLES = 8192
 MODULATOR_CYCLES = 16384
 
+# output resistance of a bench driver that holds a still input
+STILL_SOURCE = "2k"
+
 LEVELS = ("pfd", "vco", "mmd")
 WRAPPER = ROOT / "benches" / "niara_logic_cosim.sv"
 
@@ -172,21 +175,28 @@ def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behaviour
     # The core has no divider or output gate, so the settling run drives only the pumps.
     drives = [("acq_a", "acq_en"), ("trk_a", "trk_en")]
     if not behavioural:
-        drives += [(f"r{bit}", f"p{bit}") for bit in range(5)] + [("clken_a", "clk_en")]
+        drives.append(("clken_a", "clk_en"))
     for source, port in drives:
         lines.append(f"xdrive_{port} {source} {port} vdd_b 0 bench_driver")
 
+    # Inputs that hold still after the logic's boot see a copy of their level through a driver's
+    # output resistance, in place of the two-inverter driver, which only cost simulator time.
+    still = [(f"q{bit}_a", f"q{bit}") for bit in range(4)]
+    if not behavioural:
+        still += [(f"r{bit}", f"p{bit}") for bit in range(5)]
+
     # pump code from the logic, which the bench boots with the calibration's code forced
     lines.append("acode [d_c3 d_c2 d_c1 d_c0] [q3_a q2_a q1_a q0_a] logic_dac")
-    lines += [f"xdrive_q{bit} q{bit}_a q{bit} vdd_b 0 bench_driver" for bit in range(4)]
 
     # band code, preset and bias power-down held by the bench, the logic's own outputs only watched
     for bit in range(4):
         level = "{vdd}" if (band >> bit) & 1 else "0"
-        lines += [f"vband{bit} band{bit}_a 0 {level}", f"xdrive_b{bit} band{bit}_a b{bit} vdd_b 0 bench_driver"]
-    lines += ["vpreset preset_a 0 0", "xdrive_preset preset_a preset vdd_b 0 bench_driver",
-              "vpreset_high preset_high_a 0 0", "xdrive_preset_high preset_high_a preset_high vdd_b 0 bench_driver",
-              "vpd pd_a 0 0", "xdrive_pd pd_a pd vdd_b 0 bench_driver"]
+        lines.append(f"vband{bit} band{bit}_a 0 {level}")
+        still.append((f"band{bit}_a", f"b{bit}"))
+    lines += ["vpreset preset_a 0 0", "vpreset_high preset_high_a 0 0", "vpd pd_a 0 0"]
+    still += [("preset_a", "preset"), ("preset_high_a", "preset_high"), ("pd_a", "pd")]
+    for source, port in still:
+        lines += [f"bhold_{port} {port}_held 0 v=v({source})", f"rhold_{port} {port}_held {port} {STILL_SOURCE}"]
 
     # the IP, its output load and the logic's input loads
     if behavioural:

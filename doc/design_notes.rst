@@ -307,6 +307,27 @@ Bench sizing
   restarts the integration with a short step (a grid over 600 ps of each
   cycle gave 6,900 points for 24 ns, against 8,260 at 3 ps).
 
+  Two more forms were run by hand on the tt settling deck of the bench at
+  commit 3129652, to rule out the co-simulation as the cause:
+
+  * The oscillator and divider as an analog phase integrator (a current
+    source of f(vctrl)/N into a capacitor, the table of the three fitted
+    points) and a divider output of tanh(k sin 2 pi phase) through the bench
+    driver, so that no event enters the divider path. At 3 ps it ran the first
+    24 ns in 150 s, as the ``d_osc`` form does. At 20 ps it stopped with
+    "Timestep too small" on the first falling divider edge (2.03 ns) with k of
+    10, 30 and 170, and at 10 ps on the first rising edge (4.02 ns). With the
+    logic, the flag bridges and the code bridges also taken out (their levels
+    held by sources), so that the deck held no event-driven part at all, it
+    stopped at 20.5 ps, on the reference input (``trouble with node
+    ref_in``). Gear of order one and trapezoidal integration stopped sooner,
+    and ``itl4 = 100`` or ``trtol = 1`` did not move the stop.
+  * A charge tolerance of 1e-18 C (``chgtol``, 1e-14 by default, above the
+    gate charge of most devices here), so that the step control sees the
+    devices' own charge. At 3 and 20 ps limits the 24 ns deck had not
+    finished after 5 minutes, twice what the 3 ps run without it takes, and
+    was stopped by hand, so it gains nothing even if it runs through.
+
   One cut was measured and not yet taken. The settling deck drives eleven
   inputs that hold still through the run (band bits, ``preset``,
   ``preset_high``, ``pd`` and the pump code) through the two-inverter bench
