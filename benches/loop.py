@@ -59,6 +59,7 @@ SPUR_FRACTIONS = (("1/256", 256), ("1/128", 512), ("1/64", 1024), ("1/16", 4096)
 SPUR_SETTLE = 1024
 SPUR_CYCLES = 8192
 MODULATOR_CYCLES = 16384
+HOLD_CYCLES = 200
 
 # output resistance of a bench driver that holds a still input
 STILL_SOURCE = "2k"
@@ -811,6 +812,37 @@ def detector_gain(ni, frac, clip):
     return model.clip_gain(model.mash_error(ratios, ni, frac + 0.5), clip)
 
 
+def hold_run(fit, band, vctrl, code):
+    """The settling run's case in the model over HOLD_CYCLES, and its largest 8-cycle mean |phase error|
+    over the windows that start at the settle cycle or later, the settle cycle counted over the settling
+    run's own length."""
+    run = model.cycles(fit, band, vctrl, HOLD_CYCLES, N, dither=False, acq=True, trk=True, start_error=PHASE_STEP,
+                       code=code, lock=(detector := model.LockDetect()))
+    errors = run["errors"]
+    print(f"hold: band {band}, {vctrl:.4f} V, pump code {'as built' if code is None else code}, reference "
+          f"{1e12 * PHASE_STEP:.0f} ps ahead, lock flag at cycle "
+          f"{'none' if detector.flag_edge is None else detector.flag_edge + 1}, acquisition pump off from cycle "
+          f"{'none' if detector.acq_off_edge is None else detector.acq_off_edge + 1}, lock "
+          f"{'held' if detector.lock else 'lost'} at the end", flush=True)
+    print("hold phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in errors), flush=True)
+    means = np.convolve(np.abs(errors), np.ones(8) / 8, mode="valid")
+    ends = np.arange(8, errors.size + 1)
+    settle = loop_measure.settle_cycles(errors[:SETTLE_CYCLES], SETTLE_LIMIT)
+    if settle is None:
+        print(f"hold: the 8-cycle mean did not stay below {1e12 * SETTLE_LIMIT:.0f} ps within {SETTLE_CYCLES} "
+              f"cycles, so hold_ps is not given", flush=True)
+        return {"hold": None, "settle": None, "peak": int(ends[np.argmax(means)]), "errors": errors}
+    # windows that start at the settle cycle, so that the settling itself is not counted
+    after = ends - 8 >= settle - 1
+    peak = int(ends[after][np.argmax(means[after])])
+    print(f"hold: settled at cycle {settle} over the first {SETTLE_CYCLES}, largest 8-cycle mean "
+          f"{1e12 * means[ends == peak][0]:.2f} ps in the window ending at cycle {peak}, largest |phase error| "
+          f"{1e12 * np.max(np.abs(errors[settle - 1:])):.2f} ps at cycle "
+          f"{settle + int(np.argmax(np.abs(errors[settle - 1:])))}",
+          flush=True)
+    return {"hold": float(means[ends == peak][0]), "settle": settle, "peak": peak, "errors": errors}
+
+
 def model_bench(folder, header, netlist, vdd, corner):
     """Fit the blocks at this corner, then the model rows."""
     print(f"model bench at {corner}, {vdd} V", flush=True)
@@ -824,9 +856,26 @@ def model_bench(folder, header, netlist, vdd, corner):
     if not fit.pump_codes:
         print("pump: no pump-current code in the netlist, so every case runs at the pump as built", flush=True)
 
+    # settling case: the loop bench's lock point rule and the calibration's code
+    settle_band, settle_vctrl = fit.lock_band(F_TARGET)
+    settle_code = pump_code(fit, settle_band, N)
+
+    # tracking pump's short-pulse charge at that code, into every later model run
+    rows = timer.run("lock charge", model_fit.lock_charge, folder, header, netlist, vdd,
+                     fit.pump_code if settle_code is None else settle_code, settle_vctrl)
+    fit.lock_charge = model_fit.fitted_lock_charge(rows, fit.t_rst)
+    path.write_text(fit.to_json())
+    up, dn = fit.pump(settle_vctrl, settle_code)
+    lock_offset = -fit.lock_charge / min(up, dn)
+    print(f"lock charge at band {settle_band}, {settle_vctrl:.4f} V, pump code "
+          f"{'as built' if settle_code is None else settle_code}, up and down pulsed together: "
+          + ", ".join(f"{1e12 * width:.0f} ps {1e15 * charge:+.4f} fC" for width, charge in rows)
+          + f"; {1e15 * fit.lock_charge:+.4f} fC at t_rst {1e12 * fit.t_rst:.1f} ps, a static offset of "
+          f"{1e12 * lock_offset:+.2f} ps at {1e6 * min(up, dn):.2f} uA", flush=True)
+
     # bandwidth and phase margin of the tracking loop
     started = timer.now()
-    results = []
+    results, acquisition = [], []
     for (name, ni, frac), (band, vctrl) in zip(MODEL_CASES, points):
         code = pump_code(fit, band, ni)
         # Both tracking pulses end at the window, so the net charge follows the error up to Δt.
@@ -840,11 +889,24 @@ def model_bench(folder, header, netlist, vdd, corner):
               f"(P(|x| < {net:.3f}); {leading:.3f} at the leading pulse's clip point), "
               f"bandwidth {loop.bandwidth_hz / 1e6:.3f} MHz, crossover {loop.crossover_hz / 1e6:.3f} MHz, "
               f"phase margin {loop.phase_margin_deg:.1f} deg", flush=True)
+
+        # The acquisition pump has no window, so it adds acq_ratio at full detector gain.
+        acquiring = model.linear(fit, band, vctrl, ni + frac / 65536, code, gain + fit.acq_ratio)
+        acquisition.append((name, acquiring))
+        print(f"case {name}, acquisition: {1 + fit.acq_ratio:.1f} times the tracking current, crossover "
+              f"{acquiring.crossover_hz / 1e6:.3f} MHz, phase margin {acquiring.phase_margin_deg:.1f} deg, "
+              f"bandwidth {acquiring.bandwidth_hz / 1e6:.3f} MHz", flush=True)
     timer.parts["linear"] = timer.now() - started
+    acq_margin = min(acquisition, key=lambda item: item[1].phase_margin_deg)
     lowest = min(results, key=lambda item: item[1].bandwidth_hz)
     highest = max(results, key=lambda item: item[1].bandwidth_hz)
     chosen = lowest if lowest[1].bandwidth_hz / 1e6 < 4e6 / highest[1].bandwidth_hz else highest
     margin = min(results, key=lambda item: item[1].phase_margin_deg)
+
+    # settling case over the hold, the acquisition pump off when the logic's lock flag rises
+    started = timer.now()
+    hold = hold_run(fit, settle_band, settle_vctrl, settle_code)
+    timer.parts["hold"] = timer.now() - started
 
     # fractional spurs from the cycle model, dither on, fitted mismatch and leakage
     started = timer.now()
@@ -899,6 +961,17 @@ def model_bench(folder, header, netlist, vdd, corner):
     print(f"  case {chosen[0]}")
     print(f"pm_deg = {margin[1].phase_margin_deg:.2f}")
     print(f"  case {margin[0]}, the lowest over the cases")
+    print(f"acq_pm_deg = {acq_margin[1].phase_margin_deg:.2f}")
+    print(f"  case {acq_margin[0]}, the lowest over the cases; linear loop with both pumps on")
+    print(f"acq_crossover_mhz = {acq_margin[1].crossover_hz / 1e6:.4f}")
+    print(f"  case {acq_margin[0]}")
+    if hold["hold"] is not None:
+        print(f"hold_ps = {1e12 * hold['hold']:.2f}")
+        print(f"  settling case over {HOLD_CYCLES} cycles, largest 8-cycle mean |phase error| in a window from "
+              f"the settle cycle {hold['settle']} on, the window ending at cycle {hold['peak']}")
+    print(f"hold_peak_cycle = {hold['peak']}")
+    print(f"lock_charge_fc = {1e15 * fit.lock_charge:.4f}")
+    print(f"lock_offset_ps = {1e12 * lock_offset:.3f}")
     print(f"spur_dbc = {worst[1]:.2f}")
     print(f"  at {SPUR_NI} + {worst[0]}, {worst[2] * F_REF / 1e3:.1f} kHz; cycle model on the fit of this run")
     if coldstart_us is not None:

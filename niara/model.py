@@ -20,7 +20,9 @@ class LoopFit:
 
     bands maps a band code to its measured tuning row, (control voltages, frequencies). Bands without a
     row take the period interpolated linearly in the band code between the nearest rows that cover
-    the window, which the band bank's binary-weighted capacitors make nearly exact.
+    the window, which the band bank's binary-weighted capacitors make nearly exact. lock_charge is
+    the tracking pump's net charge (C, positive into vctrl) when its up and down pulses run together
+    for the reset delay, as they do in every cycle that the window does not clip.
     """
 
     corner: str
@@ -42,6 +44,7 @@ class LoopFit:
     vpreset_high: float = None
     window_period: float = None
     acq_ratio: float = 4.0
+    lock_charge: float = 0.0
     pump_code: int = 0
     pump_codes: dict = field(default_factory=dict)
     runs: dict = field(default_factory=dict)
@@ -56,6 +59,8 @@ class LoopFit:
         self.check()
 
     def check(self):
+        if not (isinstance(self.lock_charge, (int, float)) and math.isfinite(self.lock_charge)):
+            raise ModelError(f"the fit's lock_charge is {self.lock_charge!r}, not a number")
         for name in ("f_ref", "r", "c1", "c2", "t_rst", "delta_t", "w_lock", "vdd") + (
                 ("window_period",) if self.window_period is not None else ()):
             value = getattr(self, name)
@@ -456,9 +461,71 @@ class Loop:
         width = self.reset_at - min(self.up_start, self.dn_start)
         self.flags = (width > self.window_width, abs(error) <= self.fit.w_lock, self.time)
         self.last_error = error
+
+        # short-pulse charge of the tracking pump, left out where the window ended both pulses
+        if self.trk and not self.preset and not self.flags[0] and self.fit.lock_charge:
+            self.inject(self.fit.lock_charge)
         self.up = self.dn = False
         self.reset_at = None
         self.window_end = None
+
+
+class LockDetect:
+    """The integer-mode lock flag and the acquisition pump's enable as the logic clocks them.
+
+    Each reference edge takes the PFD result of the cycle two edges back, because near and clip pass
+    two falling-edge flops. Sixteen near results in a row set lock on the edge that sees the
+    sixteenth, and the sequencer's output register drops acq_en one edge later, with lock on its
+    pin. For the first 128 cycles in lock only a clip counts as a miss, then any cycle out of near
+    does, and four misses in the last sixteen cycles clear lock.
+    """
+
+    RUN = 16
+    SETTLE = 128
+    WINDOW = 16
+    MISSES = 4
+
+    def __init__(self, preload=0):
+        self.run = int(preload)
+        self.lock = False
+        self.acq = True
+        self.settle = 0
+        self.misses = []
+        self.flag_edge = None
+        self.acq_off_edge = None
+        self.edges = 0
+
+    def edge(self, result):
+        """One rising reference edge; result is (clip, near) of the cycle two edges back, or None before
+        the first. Returns acq_en after the edge."""
+        lock_before = self.lock
+        if result is not None:
+            clip, near = bool(result[0]), bool(result[1])
+            done = near and self.run == self.RUN - 1
+            if not near:
+                self.run = 0
+            elif self.run != self.RUN - 1:
+                self.run += 1
+            settling = self.settle != self.SETTLE
+            missed = clip if self.lock and settling else not near
+            self.misses = (self.misses + [missed])[-self.WINDOW:]
+            if self.lock and settling:
+                self.settle += 1
+            if not self.lock and done:
+                self.lock = True
+            elif self.lock and sum(self.misses) >= self.MISSES:
+                self.lock = False
+        if not self.lock:
+            self.settle = 0
+
+        # the sequencer registers acq_en and lock from the detector's flag before this edge
+        self.acq = not lock_before
+        if lock_before and self.flag_edge is None:
+            self.flag_edge = self.edges
+        if not self.acq and self.acq_off_edge is None:
+            self.acq_off_edge = self.edges
+        self.edges += 1
+        return self.acq
 
 
 class Mash111:
@@ -534,15 +601,16 @@ def iid_mash_error(count, seed=1):
 
 
 def cycles(fit, band, vctrl, count, ni, frac=0, dither=True, ratios=None, code=None, acq=False, trk=True,
-           start_error=0.0, noise=None, seed=1, acq_until=None):
+           start_error=0.0, noise=None, seed=1, acq_until=None, lock=None):
     """Run the loop for count reference cycles in one mode, with the modulator's ratio on each divider edge.
 
     start_error is the first divider edge's delay after the first reference edge (s, positive when the
     reference leads). noise may hold "reference" (s rms on each reference edge), "oscillator" (periods rms
     of phase added each cycle) and "charge" (C rms into the filter each cycle), drawn from seed.
     The acquisition pump, when on, goes off at the first reference edge at or after acq_until (s from the
-    first reference edge). Returns per cycle the phase error (s), vctrl at the reference edge and the
-    output phase (periods) against the ideal N.F at the reference edge.
+    first reference edge). With lock, a LockDetect, the acquisition pump follows the logic's lock flag
+    instead. Returns per cycle the phase error (s), vctrl at the reference edge and the output phase
+    (periods) against the ideal N.F at the reference edge.
     """
     t_ref = 1 / fit.f_ref
     noise = noise or {}
@@ -573,11 +641,20 @@ def cycles(fit, band, vctrl, count, ni, frac=0, dither=True, ratios=None, code=N
     output = np.zeros(count)
     reference_index = divider_index = 0
     refs, divs = [], []
+    results, seen = [], None
     for _ in range(4 * count + 16):
         kind, when = loop.next_edge()
         if kind == "ref":
             if acq_until is not None and loop.acq and when - edges[0] >= acq_until - 1e-15:
                 loop.set_controls(acq=False)
+            if lock is not None:
+                if loop.flags[2] is not None and loop.flags[2] != seen:
+                    seen = loop.flags[2]
+                    results.append(loop.flags[:2])
+                back = reference_index - 2
+                acquiring = lock.edge(results[back] if 0 <= back < len(results) else None)
+                if acquiring != loop.acq:
+                    loop.set_controls(acq=acquiring)
             if reference_index < count:
                 voltages[reference_index] = loop.vctrl
                 output[reference_index] = loop.total_phase - phase - nominal * fit.f_ref * when

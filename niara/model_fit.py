@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from niara import loop_measure, pfd_measure, spice
+from niara.pump_measure import pulse_charge
 from niara.model import LoopFit, ModelError
 from niara.oscillator import GATE_INPUT
 
@@ -315,6 +316,102 @@ def pump_table(data):
         raise ModelError("a pump sweep gave a current of the wrong sign")
     return vctrl, up, dn, leakage
 
+
+
+# tracking pump's charge with up and down pulsed together
+LOCK_WIDTHS = (15e-12, 25e-12, 35e-12, 45e-12, 60e-12)
+LOCK_FIRST = 1.0e-9
+LOCK_LEAD = 0.2e-9
+LOCK_TAIL = 1.5e-9
+LOCK_QUIET = (0.3e-9, 0.8e-9)
+
+LOCK_CHARGE = """NIARA tracking pump, up and down pulsed together
+.include {header}
+.include {netlist}
+.subckt lock_drive a y vdd vss
+N1 m a vdd vdd pmos_lvt nfin=3 l=21n
+N2 m a vss vss nmos_lvt nfin=2 l=21n
+N3 y m vdd vdd pmos_lvt nfin=3 l=21n
+N4 y m vss vss nmos_lvt nfin=2 l=21n
+.ends
+vip vdd 0 {{vdd}}
+vpd pd 0 0
+vhigh high 0 {{vdd}}
+vlow low 0 0
+{bias}
+{dac}
+vpulse pulse_src 0 {wave}
+rpulse_up pulse_src up_in 1k
+cpulse_up up_in 0 1f
+xdrive_up up_in up vdd 0 lock_drive
+rpulse_dn pulse_src dn_in 1k
+cpulse_dn dn_in 0 1f
+xdrive_dn dn_in dn vdd 0 lock_drive
+{pump}
+vout out 0 {vctrl:.5f}
+.option method=trap
+.tran 1p {stop:.6e} 0 1p
+.control
+set num_threads=1
+run
+wrdata {data} i(vout)
+.endc
+.end
+"""
+
+
+def lock_schedule():
+    """Start and charge window of each pulse pair, and the run's stop time."""
+    pulses, start = [], LOCK_FIRST
+    for width in LOCK_WIDTHS:
+        stop = start + width + EDGE + LOCK_TAIL
+        pulses.append((width, start, (start - LOCK_LEAD, stop)))
+        start = stop + LOCK_LEAD
+    return pulses, pulses[-1][2][1]
+
+
+def lock_charge(folder, header, netlist, vdd, code, vctrl):
+    """Net charge into vctrl (C) of the tracking pump at a code when up and down pulse together, at each
+    of LOCK_WIDTHS, the output held at vctrl.
+
+    Both inputs see one pulse source through matched drivers, as the PFD's reset ends both pulses at once.
+    The step is held at 1 ps, because a 2 ps step moved these charges of a few hundredths of a fC by
+    up to half their value.
+    """
+    text = Path(netlist).read_text()
+    pulses, stop = lock_schedule()
+    knots = [(0.0, 0.0)]
+    for width, start, _ in pulses:
+        knots += [(start, 0.0), (start + EDGE, vdd), (start + width, vdd), (start + width + EDGE, 0.0)]
+    wave = "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in knots) + ")"
+    if subckt_ports(text, "pump_dac") is None:
+        dac, bias_net = "", "vbn"
+    else:
+        nets = {f"code{bit}": "high" if (code >> bit) & 1 else "low" for bit in range(4)}
+        nets.update(vbp="vbp", vbn_cp="vbn_cp", vdd="vdd", vss="0")
+        dac, bias_net = place(text, "pump_dac", "xdac", nets), "vbn_cp"
+    pump = place(text, "chargepump", "xtrk", {"up": "up", "dn": "dn", "en": "high", "vbn": bias_net, "vbp": "vbp",
+                                              "out": "out", "vdd": "vdd", "vss": "0"})
+    deck = LOCK_CHARGE.format(header=header, netlist=netlist, bias=bias_line(text, "xbias"), dac=dac, wave=wave,
+                              pump=pump, vctrl=vctrl, stop=stop, data="model_lock.txt")
+    spice.run(deck, folder, "model_lock")
+    waves = spice.read_wrdata(Path(folder) / "model_lock.txt", ["current"])
+
+    # vout's plus node is the pump's output, so charge into vctrl reads positive
+    current = np.asarray(waves["current"], dtype=float)
+    return [(width, pulse_charge(waves["time"], current, window, LOCK_QUIET)) for width, _, window in pulses]
+
+
+def fitted_lock_charge(rows, width):
+    """Charge at a pulse width, linear between the measured widths. The charge does not follow a straight
+    line in the width, so no line is fitted through them all."""
+    widths = np.array([row[0] for row in rows], dtype=float)
+    charges = np.array([row[1] for row in rows], dtype=float)
+    if widths.size < 2 or np.any(np.diff(widths) <= 0) or not np.all(np.isfinite(charges)):
+        raise ModelError("the lock charge needs two or more finite charges at rising widths")
+    if not widths[0] <= width <= widths[-1]:
+        raise ModelError(f"the reset delay {1e12 * width:.1f} ps lies outside the pulsed widths")
+    return float(np.interp(width, widths, charges))
 
 # phase detector
 DETECTOR = """NIARA detector at the lock point
