@@ -856,7 +856,7 @@ def model_bench(folder, header, netlist, vdd, corner):
     if not fit.pump_codes:
         print("pump: no pump-current code in the netlist, so every case runs at the pump as built", flush=True)
 
-    # settling case: the loop bench's lock point rule and the calibration's code
+    # settling case at the loop bench's lock point and the calibration's code
     settle_band, settle_vctrl = fit.lock_band(F_TARGET)
     settle_code = pump_code(fit, settle_band, N)
 

@@ -45,7 +45,11 @@ was measured. W_lock is kept at its measured value.
 The acquisition pump carries four times the tracking current on the
 unclipped ``up`` and ``dn``. Both pumps take their up and down currents from
 the pump fit at the present ``vctrl`` and pump code. The parked leakage of
-the whole pump set flows at all times. With ``preset`` high, ``vctrl`` and the
+the whole pump set flows at all times. In every cycle that the window does
+not clip, the tracking pump's up and down pulses run together for t_rst,
+and the fitted net charge of that overlap (``lock_charge``) is added to
+``vctrl`` at the reset. The acquisition pump's own short-pulse charge is not
+fitted and is left out. With ``preset`` high, ``vctrl`` and the
 C1 node are held at ``vpreset`` (or the second level) and no pump acts.
 
 Interface
@@ -65,6 +69,8 @@ Name                   Use
                        ``vctrl`` and the output phase per cycle, and optional seeded noise
 ``linear``             Open and closed loop of the tracking loop at a lock point:
                        ``bandwidth_hz``, ``crossover_hz`` and ``phase_margin_deg``
+``LockDetect``         The integer-mode lock flag and ``acq_en`` as the logic clocks them,
+                       for ``cycles(lock=...)``
 =====================  ===================================================================
 
 Bands without a measured row take the period interpolated linearly in the
@@ -111,6 +117,9 @@ oscillator      Loaded rings of bands 0 and 15 at 0.15 V, both preset levels and
 detector        One transient of the PFD at the 6.0 GHz lock point: a warm-up launch,
                 an aligned cycle (t_rst), and ±400 ps (Δt, W_lock), 1 ns a cycle
 divider         The divider at ratio 13 on the loaded oscillator at the 6.0 GHz lock point
+lock charge     One transient of the tracking pump at the settling case's code, its
+                output held at the case's ``vctrl``, with ``up`` and ``dn`` pulsed
+                together from one source at 15, 25, 35, 45 and 60 ps
 ==============  =====================================================================
 
 Each ring in an oscillator deck has its own ``bias`` and ``ring_bias``, with
@@ -147,6 +156,13 @@ Figure                        Meaning
 ``coldstart_us``              Slowest cold-start lock over ``niara.coldstart``'s cases for the corner
 ``jitter_ps``                 Jitter estimate of ``niara.noise`` at 20 + 1/64
 ``clip_over_tvco``            Clip point Δt - t_rst over T_vco at 6.0 GHz
+``acq_pm_deg``                Lowest phase margin of the acquisition loop over the four cases
+``acq_crossover_mhz``         Open-loop crossover of the acquisition loop in the same case
+``hold_ps``                   Largest 8-cycle mean \|phase error\| of the settling case over 200 cycles,
+                              from the settle cycle on
+``hold_peak_cycle``           Last cycle of the window that gives ``hold_ps``
+``lock_charge_fc``            Tracking pump's net charge a cycle with both pulses t_rst wide
+``lock_offset_ps``            Static phase error that this charge sets, -q / I_trk
 ============================  ==========================================================================
 
 The spur runs ``cycles`` at NI = 20 for the fractions 1/256, 1/128, 1/64,
@@ -179,6 +195,94 @@ about a third of the step within the first ten cycles
 The settling run is not the whole loop on transistors: it closes the
 transistor detector, pumps, filter and bias around a behavioural oscillator
 and divider fitted at the corner.
+
+Hold and acquisition
+--------------------
+
+The settling run ends after 40 cycles, while the tracking loop's slow mode
+(about R C1) still moves the phase error after the acquisition pump turns
+off. The model bench therefore runs the settling run's case for 200
+cycles. The band and start ``vctrl`` are the lock point that lies nearest
+mid-window, as the loop bench's search picks it, the pump code is the
+calibration's for that band at N = 24, and the reference starts 50 ps ahead.
+Both pumps are on from the first edge. The acquisition pump goes off when
+the logic's lock flag rises, by ``LockDetect``, which follows
+``rtl/lock_detect.sv`` in integer mode and the sequencer's output register:
+
+- Each rising reference edge takes ``near`` and ``clip`` of the cycle two
+  edges back, because both pass two flops clocked on the falling edge.
+- Sixteen ``near`` cycles in a row set the detector's lock on the edge that
+  sees the sixteenth, and the sequencer drops ``acq_en`` and raises ``lock``
+  one edge later.
+- For 128 cycles after lock only a clip counts as a miss, then every cycle
+  out of ``near`` does. Four misses in the last sixteen cycles clear lock,
+  and ``acq_en`` rises again.
+
+``tests/test_model_hold.py`` runs ``rtl/lock_detect.sv`` in Icarus on 575
+cycles of ``near`` and ``clip`` that lock and lose lock four times each, and
+requires the same lock after every edge from ``LockDetect``. At tt the model
+raises the flag at cycle 24, as the loop bench's settling run at tt does
+(``flag_cycles`` = 24).
+
+``hold_ps`` is the largest 8-cycle mean of \|phase error\| over the windows
+that start at the settle cycle or later, up to cycle 200. The settle cycle is
+counted by ``niara.loop_measure.settle_cycles`` over the first 40 cycles, the
+settling run's length. A case that has not settled by then prints no
+``hold_ps``, so its row fails. The row ``model_hold`` holds it at 20 ps, the
+settle limit, at every corner.
+
+The tracking pump's short-pulse charge comes from its own deck (table of
+the fit). Both inputs are driven from one PWL source through matched RC and
+two-inverter drivers, and the charge of each pulse pair is the charge into
+the held output less the idle current, as the pump bench takes it. The
+charge at t_rst is interpolated between the pulsed widths, because it does
+not follow a straight line in the width. The deck runs at a 1 ps step. At
+2 ps the charges, a few hundredths of a fC, moved by up to half their value.
+
+The acquisition loop is the linear loop with detector gain g + 4, since the
+acquisition pump carries four tracking currents and has no window. It is
+taken at each of the four cases with the case's code, and the row
+``model_acq_margin`` holds its lowest phase margin at 45 deg at every
+corner.
+
+The model bench ran at each corner before (commit 7889d16) and after this
+change (commit c1a87b1) with
+``signoff sim signoff/niara.toml model --corner CORNER --out OUT``, two
+corners at a time:
+
+=====================  ========  ========  ========  ========  ========  ========
+Figure                 tt        tt        ss        ss        ff        ff
+                       before    after     before    after     before    after
+=====================  ========  ========  ========  ========  ========  ========
+bw_mhz                 2.5926    2.5926    2.6969    2.6969    3.1033    FF_BW
+crossover_mhz          1.7494    1.7494    1.7816    1.7816    2.0826    FF_CO
+pm_deg                 60.80     60.80     63.55     63.55     57.64     FF_PM
+spur_dbc               -59.72    -60.11    -61.38    -58.19    -54.98    FF_SPUR
+coldstart_us           10.170    10.170    12.286    12.294    10.582    FF_COLD
+jitter_ps              2.721     2.721     3.012     3.012     2.503     FF_JIT
+clip_over_tvco         1.5712    1.5712    1.5550    1.5550    1.5844    FF_CLIP
+w_lock_ps              29.31     29.31     24.05     24.05     32.60     FF_WL
+acq_pm_deg                       49.56               42.55               FF_APM
+acq_crossover_mhz                7.2609              6.9265              FF_ACO
+hold_ps                          12.17               8.47                FF_HOLD
+hold_peak_cycle                  71                  24                  FF_PEAK
+lock_charge_fc                   0.0128              -0.0592             FF_LQ
+lock_offset_ps                   -1.022              3.159               FF_LO
+CPU-s, command         359.8     359.8     380.9     405.8     392.1     FF_CPU
+=====================  ========  ========  ========  ========  ========  ========
+
+The lock charge deck took 18 to 19 CPU-s, and the hold run and the
+acquisition loop under 1 CPU-s. The settling case ran at band 4 and code 5
+at tt, band 1 and code 8 at ss (the loop bench's calibration gave code 7
+there), and FF_CASE at ff. Its flag rose at cycle 24, 26 and FF_FLAG.
+
+The lock charge moves the spur and cold-start figures, because every model
+run now carries it. At ss the charge of -0.059 fC sets a static offset of
++3.2 ps, and the worst spur rises from -61.4 to -58.2 dBc at 16/65536.
+
+The acquisition loop misses 45 deg at ss (42.6 deg at 20 + 1/64, crossover
+6.93 MHz).FF_ACQ_NOTE The
+loop filter and the pump are unchanged, so ``model_acq_margin`` fails there.
 
 Results
 -------
@@ -394,6 +498,17 @@ more, and it was the only row missed. The fault was not run through
 
 Design failures met
 -------------------
+
+- The lock charge's sign. The first lock charge deck negated the held
+  source's current, as the pump sweep must for its sources, whose plus node
+  faces away from the pump. In this deck the plus node is the pump's output,
+  so the charge came out with the wrong sign (-0.08 fC at code 2 and 0.15 V
+  at tt, where the pump bench gives +0.072 fC for a 30 ps pulse pair). The
+  current is now taken as read, and the same point gives +0.08 fC.
+- A hold figure that counted the settling. The first ``hold_ps`` took every
+  8-cycle window that ends at or after the settle cycle, so the window that
+  ends there, still under 20 ps by one count, set the figure (18.9 ps at tt
+  on the fit of the run before). The windows now start at the settle cycle.
 
 - Rings sharing one bias. The first oscillator decks put several rings on
   one ``bias`` and ``ring_bias``. Their kicks moved the shared footer bias,
