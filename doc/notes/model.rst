@@ -254,35 +254,46 @@ corners at a time:
 Figure                 tt        tt        ss        ss        ff        ff
                        before    after     before    after     before    after
 =====================  ========  ========  ========  ========  ========  ========
-bw_mhz                 2.5926    2.5926    2.6969    2.6969    3.1033    FF_BW
-crossover_mhz          1.7494    1.7494    1.7816    1.7816    2.0826    FF_CO
-pm_deg                 60.80     60.80     63.55     63.55     57.64     FF_PM
-spur_dbc               -59.72    -60.11    -61.38    -58.19    -54.98    FF_SPUR
-coldstart_us           10.170    10.170    12.286    12.294    10.582    FF_COLD
-jitter_ps              2.721     2.721     3.012     3.012     2.503     FF_JIT
-clip_over_tvco         1.5712    1.5712    1.5550    1.5550    1.5844    FF_CLIP
-w_lock_ps              29.31     29.31     24.05     24.05     32.60     FF_WL
-acq_pm_deg                       49.56               42.55               FF_APM
-acq_crossover_mhz                7.2609              6.9265              FF_ACO
-hold_ps                          12.17               8.47                FF_HOLD
-hold_peak_cycle                  71                  24                  FF_PEAK
-lock_charge_fc                   0.0128              -0.0592             FF_LQ
-lock_offset_ps                   -1.022              3.159               FF_LO
-CPU-s, command         359.8     359.8     380.9     405.8     392.1     FF_CPU
+bw_mhz                 2.5926    2.5926    2.6969    2.6969    3.1033    3.1033
+crossover_mhz          1.7494    1.7494    1.7816    1.7816    2.0826    2.0826
+pm_deg                 60.80     60.80     63.55     63.55     57.64     57.64
+spur_dbc               -59.72    -60.11    -61.38    -58.19    -54.98    -54.73
+coldstart_us           10.170    10.170    12.286    12.294    10.582    10.578
+jitter_ps              2.721     2.721     3.012     3.012     2.503     2.503
+clip_over_tvco         1.5712    1.5712    1.5550    1.5550    1.5844    1.5844
+w_lock_ps              29.31     29.31     24.05     24.05     32.60     32.60
+acq_pm_deg                       49.56               42.55               53.08
+acq_crossover_mhz                7.2609              6.9265              8.7891
+hold_ps                          12.17               8.47                14.22
+hold_peak_cycle                  71                  24                  59
+lock_charge_fc                   0.0128              -0.0592             0.0412
+lock_offset_ps                   -1.022              3.159               -3.315
+CPU-s, command         359.8     359.8     380.9     405.8     392.1     458.7
 =====================  ========  ========  ========  ========  ========  ========
 
-The lock charge deck took 18 to 19 CPU-s, and the hold run and the
-acquisition loop under 1 CPU-s. The settling case ran at band 4 and code 5
+The lock charge deck took 18 to 21 CPU-s, and the hold run and the
+acquisition loop under 1 CPU-s. The ff run after the change took 66.6 CPU-s
+more than the one before, of which the unchanged parts took 47 CPU-s (the
+jitter 11, the detector and divider 17), with a load average of 9.5 on the
+8 cores. The settling case ran at band 4 and code 5
 at tt, band 1 and code 8 at ss (the loop bench's calibration gave code 7
-there), and FF_CASE at ff. Its flag rose at cycle 24, 26 and FF_FLAG.
+there), and band 9 and code 5 at ff. Its flag rose at cycle 24, 26 and 22.
+
+The hold peaks at cycle 71 (tt) and 59 (ff), 47 and 37 cycles after the
+acquisition pump turns off. At ss the error after the switch stays under the
+error at the switch, so the largest window ends at cycle 24. At ff the model
+trails the transistor settling run, which the design review (finding LM-1)
+gives at -7.6 ps at cycle 22 and -17.2 ps at cycle 36, against -4.6 and
+-10.7 ps in the model. The ff ``hold_ps`` of 14.2 ps may therefore read
+about 6 ps low.
 
 The lock charge moves the spur and cold-start figures, because every model
 run now carries it. At ss the charge of -0.059 fC sets a static offset of
 +3.2 ps, and the worst spur rises from -61.4 to -58.2 dBc at 16/65536.
 
 The acquisition loop misses 45 deg at ss (42.6 deg at 20 + 1/64, crossover
-6.93 MHz).FF_ACQ_NOTE The
-loop filter and the pump are unchanged, so ``model_acq_margin`` fails there.
+6.93 MHz). It meets 45 deg at tt (49.6 deg) and ff (53.1 deg). The loop
+filter and the pump are unchanged, so ``model_acq_margin`` fails at ss.
 
 Results
 -------
