@@ -317,7 +317,6 @@ def pump_table(data):
     return vctrl, up, dn, leakage
 
 
-
 # tracking pump's charge with up and down pulsed together
 LOCK_WIDTHS = (15e-12, 25e-12, 35e-12, 45e-12, 60e-12)
 LOCK_FIRST = 1.0e-9

@@ -236,7 +236,8 @@ the fit). Both inputs are driven from one PWL source through matched RC and
 two-inverter drivers, and the charge of each pulse pair is the charge into
 the held output less the idle current, as the pump bench takes it. The
 charge at t_rst is interpolated between the pulsed widths, because it does
-not follow a straight line in the width. The deck runs at a 1 ps step. At
+not follow a straight line in the width. Every model run of the bench takes
+this one charge, including the cases at other codes and lock points. The deck runs at a 1 ps step. At
 2 ps the charges, a few hundredths of a fC, moved by up to half their value.
 
 The acquisition loop is the linear loop with detector gain g + 4, since the
