@@ -328,16 +328,44 @@ Bench sizing
     finished after 5 minutes, twice what the 3 ps run without it takes, and
     was stopped by hand, so it gains nothing even if it runs through.
 
-  One cut was measured and not yet taken. The settling deck drives eleven
-  inputs that hold still through the run (band bits, ``preset``,
-  ``preset_high``, ``pd`` and the pump code) through the two-inverter bench
-  driver. With each of them driven by a source that copies the driver's
-  input through 2 kOhm, the first 24 ns of the tt deck took 126 s in place
-  of 150 s, with the same 8,260 points and the same phase error at every
-  edge to 1 fs (runs by hand, on cores the CI run did not use). The lock run has sixteen
-  such inputs. The change waits for a run at every corner, because the lock
-  run's correction-sign figure moves by a few hundredths of a picosecond
-  with any change of the deck.
+  The inputs that hold still through a run (band bits, ``preset``,
+  ``preset_high``, ``pd``, the pump code and, in the lock run, the ratio
+  bits) are driven by a source that copies the driver's input through
+  2 kOhm, in place of the two-inverter bench driver: eleven inputs in the
+  settling deck and sixteen in the lock deck. The decks of the tt runs
+  before (commit 3129652) and after (commit 7889d16) were cut to 24 ns
+  (settling) and 8 ns (lock) and run side by side, so that both saw the
+  same load. The settling deck took 154 s against 164 s (8,275 and 8,260
+  points), and the lock deck 205 s against 221 s (4,062 points each), so the
+  two long runs take about 6 % less. The whole bench at each corner
+  (``signoff sim signoff/niara.toml loop --corner C``, the three corners side
+  by side with other simulations on the machine) printed:
+
+  =====================  ========  ========  ========  ========  ========  ========
+  Figure                 tt        tt        ss        ss        ff        ff
+                         before    after     before    after     before    after
+  =====================  ========  ========  ========  ========  ========  ========
+  ``flag_cycles``        24        24        28        28        22        22
+  ``settle_cycles``      11        11        14        14        9         9
+  ``start_error_pct``    -0.0021   -0.0019   -0.0018   -0.0017   -0.0117   -0.0117
+  ``count_errors``       0         0         0         0         0         0
+  ``sign_errors``        0         0         0         0         0         0
+  first move (ps)        0.07      0.06      0.41      0.39      0.21      0.23
+  ``power_mw``           1.6352    1.6352    1.3223    1.3224    2.2028    2.2060
+  ``min_phase_pct``      46.829    46.829    47.792    47.792    45.955    45.954
+  ``agreement_pct``      4.02      3.34      6.65      6.72      11.80     12.17
+  =====================  ========  ========  ========  ========  ========  ========
+
+  The first move is the lock run's phase error in the first cycle after the
+  20 ps step, towards zero, which ``sign_errors`` holds at 0.05 ps or more.
+  The before columns are the loop bench of the two-core CI run of commit
+  9308e7c. The start voltage moved in its
+  fifth digit (0.37951 against 0.37952 V at tt), and with it the lock run's
+  phase error by up to 0.03 ps at tt, 0.08 ps at ss and 0.17 ps at ff, and
+  the settling run's first divider edge by 0.7 ps at tt, which moved
+  ``agreement_pct`` there by 0.7 points. Under the load
+  of the three corners and other work (load average 8 to 14), the bench took
+  2,247, 2,218 and 2,227 s of user and system time at tt, ss and ff.
 
 Loop filter from the measured oscillator gain
   The plan's filter (R = 5 kOhm, C1 = 65 pF, C2 = 4 pF) was sized for K_vco
