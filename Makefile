@@ -10,7 +10,7 @@ leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(addprefix build/xschem/,$(addsuffix .spice,$(leaves)))
 rtl := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl test check loop loop-full behavioural signoff clean
+.PHONY: all netlist rtl test check loop loop-full crossings behavioural signoff clean
 
 all: netlist rtl
 
@@ -45,6 +45,14 @@ loop: all
 CORNER ?= tt
 loop-full: all
 	NIARA_LOOP_FORM=full signoff sim $(CONFIG) loop --corner $(CORNER) --out build/work/loop-full-$(CORNER)
+
+# run the model bench at the passive crossings, outside CI
+# A crossing that misses a row still runs the other, and the target then fails.
+crossings: all
+	@status=0; \
+	signoff sim $(CONFIG) model --corner ss --at rscale=0.8 --at cscale=0.8 --out build/work/crossing-ss-low || status=1; \
+	signoff sim $(CONFIG) model --corner ff --at rscale=1.2 --at cscale=1.2 --out build/work/crossing-ff-high || status=1; \
+	exit $$status
 
 # close the loop on behavioural blocks, to size the filter
 behavioural:

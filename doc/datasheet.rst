@@ -297,14 +297,38 @@ NI + F          tt: BW, crossover, PM      ss: BW, crossover, PM      ff: BW, cr
 24              2.27, 1.54 MHz, 60.8°      2.14, 1.44 MHz, 63.6°      3.10, 2.08 MHz, 58.5°
 ==============  =========================  =========================  =========================
 
-The limits are 1 to 4 MHz and 45° at least. At the passive crossings,
-which CI does not run, the model bench gave 2.87 to 3.07 MHz and 57.3° at
-ss with R and C 20 % low (``signoff sim signoff/niara.toml model --corner ss
---at rscale=0.8 --at cscale=0.8``, commit ec56a49, where the codes are 10
-and 11). At ff with R and C 20 % high, the model's linear loop run by hand on
-the fit of the same bench at that crossing (commit a590338), with the code
-floor of 5 applied, gives 3.96 to 4.45 MHz and 61.8°. That is over 4 MHz and
-stands in ``signoff/pending``.
+The limits are 1 to 4 MHz and 45° at least.
+
+Passive crossings
+~~~~~~~~~~~~~~~~~
+
+CI does not run the passive crossings. ``make crossings`` runs the model
+bench at ss with R and C 20 % low and at ff with R and C 20 % high
+(``signoff sim signoff/niara.toml model --corner ss --at rscale=0.8 --at
+cscale=0.8``, and the same at ff with 1.2). Its run of commit 301df60 gave:
+
+===============================  ==================  ==================
+Figure                           ss, R and C -20 %   ff, R and C +20 %
+===============================  ==================  ==================
+Tracking bandwidth (MHz)         2.88 to 3.07        3.95 to 4.46, missed
+Tracking phase margin            57.3°               61.7°
+Acquisition crossover, margin    8.68 MHz, 53.2°     9.59 MHz, 32.3°, missed
+Hold over 200 cycles (ps)        7.11 (cycle 52)     14.75 (cycle 18)
+Cold start, slowest (µs)         11.23               failed (below)
+Pump code at 6.0 GHz             11                  5 (the floor)
+Lock charge (fC), offset (ps)    -0.130, +3.9        0.066, -8.1
+===============================  ==================  ==================
+
+At ff with R and C 20 % high the calibration asks for a code under the
+floor of 5, so the tracking bandwidth passes 4 MHz in three of the four
+cases (``gain_crossing_ff_high`` in ``signoff/pending``), and the
+acquisition loop, at five times that current, keeps 32.3 to 34.8° of
+phase margin. Every cold start locks there, but the case with a target
+10 % beyond band 15 (``ni16_band15_10pct_long``) locks where ``cal_fail`` is
+expected (``coldstart_cal_fail_crossing``), because the model extends the
+tuning rows linearly past the control window. At ss with R and C 20 % low
+every row is met, and its case with a target 10 % beyond band 0 ends in
+``cal_fail``.
 
 The ``loop`` bench runs the same model on its own settling run's case and
 prints ``agreement_pct``: the largest difference between the model's and
