@@ -204,6 +204,8 @@ def code_figures(folder, levels, code):
         out[f"{pump}_short_mismatch_pct"] = abs(pm.worst(pm.mismatch_pct(q["up_short"], q["dn_short"])
                                                          for _, q in rows))
         out[f"{pump}_lock_charge_fc"] = abs(pm.worst(q["both"] for _, q in rows)) * 1e15
+        out[f"{pump}_lock_offset_ps"] = abs(pm.worst(pm.lock_offset(q["both"], q["up_long"], q["dn_long"], 1e-9)
+                                                     for _, q in rows)) * 1e12
         sweep = pm.read_sweep(folder / f"leak{code}_v{pump}.txt", [f"i(v{pump})"])
         out[f"{pump}_leak_na"] = abs(pm.worst(sweep[f"i(v{pump})"])) * 1e9
         out[f"{pump}_currents"] = currents
@@ -212,7 +214,8 @@ def code_figures(folder, levels, code):
                   f"down {-q['dn_long'] / 1e-9 * 1e6:.2f} uA, "
                   f"mismatch {pm.mismatch_pct(q['up_long'], q['dn_long']):+.3f} %, "
                   f"short {pm.mismatch_pct(q['up_short'], q['dn_short']):+.2f} %, "
-                  f"both {q['both'] * 1e15:+.3f} fC")
+                  f"both {q['both'] * 1e15:+.3f} fC "
+                  f"({pm.lock_offset(q['both'], q['up_long'], q['dn_long'], 1e-9) * 1e12:+.2f} ps)")
 
     # acquisition over tracking, up and down at every level
     ratios = pm.current_ratios(out.pop("acq_currents"), out.pop("trk_currents"))
@@ -222,7 +225,7 @@ def code_figures(folder, levels, code):
 
 
 # figures judged by a row take the worst code, the currents are those of the reference code
-WORST = ("mismatch_pct", "short_mismatch_pct", "lock_charge_fc", "leak_na")
+WORST = ("mismatch_pct", "short_mismatch_pct", "lock_charge_fc", "lock_offset_ps", "leak_na")
 
 
 def figures(folder, levels):

@@ -61,6 +61,20 @@ def mismatch_pct(q_up, q_dn):
     return 100.0 * (q_up + q_dn) / (0.5 * (q_up - q_dn))
 
 
+def lock_offset(q_net, q_up, q_dn, width):
+    """Static phase offset in seconds: net charge of equal up and down pulses over the mean pump current,
+    which comes from the charges of one up and one down pulse of the given width."""
+    if not width > 0:
+        raise MeasureError(f"pulse width {width:g} s is not positive")
+    if not q_up > 0:
+        raise MeasureError(f"up charge {q_up:g} C is not positive")
+    if not q_dn < 0:
+        raise MeasureError(f"down charge {q_dn:g} C is not negative")
+    if not np.isfinite(q_net):
+        raise MeasureError("net charge is NaN or infinite")
+    return float(q_net) / (0.5 * (q_up - q_dn) / width)
+
+
 def worst(values):
     """The value of largest magnitude, sign kept."""
     values = [float(v) for v in values]

@@ -40,6 +40,22 @@ def test_mismatch_refuses_swapped_charges():
         pm.mismatch_pct(25e-15, 25e-15)
 
 
+def test_lock_offset_is_net_charge_over_the_mean_current():
+    offset = pm.lock_offset(0.03e-15, 10.1e-15, -9.9e-15, 1e-9)
+    print("offset", offset)
+    assert offset == pytest.approx(3e-12)
+    assert pm.lock_offset(-0.03e-15, 10e-15, -10e-15, 1e-9) == pytest.approx(-3e-12)
+
+
+def test_lock_offset_refuses_bad_charges():
+    with pytest.raises(pm.MeasureError):
+        pm.lock_offset(0.03e-15, -10e-15, 10e-15, 1e-9)
+    with pytest.raises(pm.MeasureError):
+        pm.lock_offset(0.03e-15, 10e-15, -10e-15, 0.0)
+    with pytest.raises(pm.MeasureError):
+        pm.lock_offset(float("nan"), 10e-15, -10e-15, 1e-9)
+
+
 def test_worst_keeps_sign_in_either_order():
     assert pm.worst([0.3, -1.2, 0.9]) == -1.2
     assert pm.worst([-1.2, 0.3, 0.9]) == -1.2
