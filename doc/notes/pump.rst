@@ -26,9 +26,14 @@ current at the present ``out`` voltage. This is what holds the mismatch over the
 control window, because a plain mirror of any length moves by 15 % to 17 % between 0.1 V and
 0.55 V of drain voltage.
 
-``up`` and ``dn`` are gated with ``en`` by a NAND, and an inverter after each NAND gives
-the complement for the dump switch. Half-size dummies sit on ``out``. With ``en`` low both
-sources run into the dump node and no switch to ``out`` is closed.
+``up`` and ``dn`` are gated with ``en`` by a NAND. Two inverters after each NAND give a
+copy delayed by two gate delays, and each source's out switch and dump switch are driven
+from the NAND output and the delayed copy. The out switch closes on the first edge of a
+pulse and opens on the delayed last edge, while the dump switch opens only while both are
+in. Every steering edge is therefore made before it is broken, so the source drain is
+always held by ``out`` or by the dump node when a switch moves (see Net charge in lock).
+Half-size dummies sit on ``out``. With ``en`` low both sources run into the dump node and
+no switch to ``out`` is closed.
 
 .. list-table:: Ports of ``chargepump``
    :header-rows: 1
@@ -71,14 +76,261 @@ and of currents is the same. The dump buffer's output devices are four times lar
 2 pF, 10 kOhm with 2 pF), so the kicks a unit of source sees are unchanged.
 
 The leaf replaces four copies of ``chargepump`` in parallel, which were used because
-``m=4`` on an X line does not scale the OSDI FinFETs (see the design notes). It holds 36
-FinFETs, 2 resistors and 4 capacitors, against 144, 8 and 16 for the copies, so the
-transistor loop loses 108 FinFETs, 6 resistors, 12 capacitors and 78 wire capacitors.
+``m=4`` on an X line does not scale the OSDI FinFETs (see the design notes). It holds 60
+FinFETs, 2 resistors and 4 capacitors, against 240, 8 and 16 for the copies, so the
+transistor loop loses 180 FinFETs, 6 resistors, 12 capacitors and 114 wire capacitors.
 
 Against the four copies, the pump bench gives the same 1 ns mismatch and leakage within
 0.2 points at every corner. The 100 ps mismatch moved from 3.45, 4.63 and 3.24 % to 1.89,
 3.60 and 4.05 % and the 30 ps charge from 0.33, 0.51 and 0.27 fC to 0.19, 0.39 and
 0.29 fC (tt, ss, ff). The figures are in Results.
+
+Net charge in lock
+~~~~~~~~~~~~~~~~~~
+
+In lock both tracking pulses end at the detector's window, so the pump sees equal up and
+down pulses, and any net charge they leave on ``vctrl`` is a static phase offset of the
+charge over the pump current. The pump bench measures it with a 30 ps pulse on both
+inputs (``trk_lock_charge_fc``), and the row ``pump_lock_charge`` holds it to 0.025 fC.
+That is 3 ps at 8.3 uA, the least code-2 tracking current over the window at tt and ff.
+The bench also prints the offset in picoseconds at each code (``trk_lock_offset_ps``).
+
+Before the change the figure was 0.072, 0.089 and 0.120 fC at tt, ss and ff. The charges
+of the bench's pulses at tt locate it. The difference between the 1 ns and 100 ps charges
+gives each current, and up and down matched within 0.2 % at every code and level, so the
+whole 1 ns mismatch and the whole 30 ps charge were a fixed charge a pulse. Fitted over
+codes 2 and 11 at 0.35 V, an up pulse gave 0.049 fC more than its current times its width
+less 3.4 ps of current, and a down pulse 0.052 fC less plus 3.6 ps of current. Together
+that is 0.10 fC less 7.0 ps times the current, +0.033 fC at code 2 and -0.035 fC at code
+11.
+
+The fixed part is the channel charge of the out switches. Scratch runs of the bench's
+pulse deck (tracking pump alone, tt) gave the following.
+
+- Without both dummies the net charge moved by 0.005 fC or less. A dummy has both ends on
+  ``out``, so it returns every charge it takes within a pulse and cannot trim the net.
+- With the four steering switches at 5 fins in place of 10 it moved by -0.065 fC at code 2
+  and -0.05 fC at code 11, so the fixed part follows the switch size.
+- The up out switch closed before its dump switch opened and opened before the dump switch
+  closed again. Its source drain was held at the first edge and floating at the last, so
+  the channel charge split differently at the two edges. The down side had the opposite
+  order. With a pfet on one side and an nfet on the other, both sides left positive charge
+  on ``out``, and in lock the two added.
+- Opening the dump first on both sides (an inverter added on the up side) gave +0.11 fC
+  at 0.15 V and -0.09 fC at 0.55 V, and closing the out switch first on both sides gave
+  -0.11 fC and +0.08 fC. A floating drain moves during the gap by an amount that depends
+  on the level, and the charge it leaves then follows the level.
+
+The steering is now made before it is broken at both edges of both sides, so each drain is
+held whenever a switch moves. Two inverters after each input NAND give a copy delayed by
+two gate delays (``upb``, ``dnb``). The up out switch takes the AND of ``upn`` and ``upb``
+(a NAND and an inverter), and the up dump switch their NOR. The down out switch takes the
+NAND of ``dnn`` and ``dnb``, and the down dump switch the NAND of ``dna`` and ``dnc``, the
+inverse of ``dnb``. The new gates use 6-fin parallel and 8-fin series devices. The
+pull-up of the up delay inverter is 2 fins, which lengthens the up pulse against the down
+pulse. ``chargepump_acq`` has the same gates at four times the fins.
+
+.. list-table:: Scratch runs, tt, tracking pump, net charge of the 30 ps pulse
+   :header-rows: 1
+
+   * - Steering
+     - Code 2, 0.15 / 0.35 / 0.55 V
+     - Code 11, 0.15 / 0.35 / 0.55 V
+   * - Before
+     - +0.072 / +0.033 / +0.052 fC
+     - +0.030 / -0.035 / -0.006 fC
+   * - Overlap at both edges, 3-fin and 4-fin gates
+     - -0.046 / -0.034 / -0.039 fC
+     - -0.058 / -0.045 / -0.041 fC
+   * - The same, 2-fin delay pull-up
+     - -0.034 / -0.022 / -0.026 fC
+     - -0.025 / -0.008 / -0.004 fC
+   * - 6-fin and 8-fin gates, 6-fin delay pull-up
+     - -0.029 / -0.016 / -0.028 fC
+     - -0.042 / -0.030 / -0.026 fC
+   * - 6-fin and 8-fin gates, 2-fin delay pull-up (leaf)
+     - -0.014 / +0.001 / -0.008 fC
+     - -0.003 / +0.016 / +0.021 fC
+
+The down delay inverter's pull-up at 2, 3, 10 and 14 fins in place of 6 made the worst
+figure larger in every case (scratch, tt, 3-fin and 4-fin gates). The scratch decks have no
+wire load on the new nets, which the leaf has. The bench on the leaf reads 0.017, 0.059 and
+0.035 fC, so the row is met at tt and not at ss and ff.
+
+.. list-table:: Pump bench before and after the steering change
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - trk_i_up_ua / trk_i_dn_ua
+     - 12.394 / 12.387
+     - 12.361 / 12.394
+     - 14.70 / 14.74
+     - 14.708 / 14.733
+     - 12.42 / 12.38
+     - 12.361 / 12.390
+   * - trk_i_min_ua .. trk_i_max_ua
+     - 11.296 .. 12.753
+     - 11.362 .. 12.697
+     -
+     - 13.382 .. 15.069
+     -
+     - 11.311 .. 12.757
+   * - trk_mismatch_pct
+     - 0.995
+     - 1.258
+     - 0.760
+     - 0.907
+     - 1.627
+     - 1.568
+   * - trk_short_mismatch_pct
+     - 9.41
+     - 1.23
+     - 4.01
+     - 2.52
+     - 15.83
+     - 6.89
+   * - trk_lock_charge_fc
+     - 0.0717
+     - 0.0170
+     - 0.089
+     - 0.0595
+     - 0.120
+     - 0.0350
+   * - trk_lock_offset_ps
+     -
+     - 1.39
+     -
+     - 2.63
+     -
+     - 3.75
+   * - trk_leak_na
+     - 0.0279
+     - 0.0277
+     - 0.743
+     - 0.742
+     - 0.0456
+     - 0.0457
+   * - acq_i_up_ua / acq_i_dn_ua
+     - 49.592 / 49.505
+     - 49.444 / 49.542
+     -
+     - 58.851 / 58.923
+     -
+     - 49.439 / 49.534
+   * - acq_i_min_ua .. acq_i_max_ua
+     - 45.151 .. 51.017
+     - 45.427 .. 50.766
+     -
+     - 53.524 .. 60.267
+     -
+     - 45.222 .. 51.012
+   * - acq_mismatch_pct
+     - 1.056
+     - 1.140
+     - 0.669
+     - 0.784
+     - 1.640
+     - 1.462
+   * - acq_short_mismatch_pct
+     - 10.29
+     - 1.50
+     -
+     - 2.56
+     - 16.04
+     - 5.32
+   * - acq_lock_charge_fc
+     - 0.315
+     - 0.087
+     -
+     - 0.269
+     - 0.492
+     - 0.126
+   * - acq_lock_offset_ps
+     -
+     - 1.96
+     -
+     - 2.97
+     -
+     - 3.54
+   * - acq_leak_na
+     - 0.110
+     - 0.110
+     - 2.971
+     - 2.966
+     - 0.1816
+     - 0.1821
+   * - acq_ratio_min .. acq_ratio_max
+     - 3.9966 .. 4.0019
+     - 3.9960 .. 4.0038
+     - 3.998 .. 4.003
+     - 3.9978 .. 4.0047
+     - 3.991 .. 4.000
+     - 3.9952 .. 4.0042
+   * - CPU time
+     - 127.0 s
+     - 217.1 s
+     - 157.8 s
+     - 221.3 s
+     - 172.8 s
+     - 210.3 s
+
+Every run is ``/usr/bin/time signoff sim signoff/niara.toml pump --corner CORNER --out
+DIR``, the tt run before on commit 7889d16 and the runs after on the leaf above. The ss and
+ff columns before are those of Bench sizing (same leaf and bench), and the ff acquisition
+figures before are its run at code 2 and 0.15 V, which sets them. Figures left blank were
+not printed in those tables. The grid step was checked on the new leaf at the worst points
+of ss (code 11, 0.515 V) and ff (code 2, 0.585 V) against a 1 ps step limit, and the 30 ps
+charge agreed within 0.002 fC and the 1 ns mismatch within 0.01 points.
+
+The 1 ns mismatch now comes from the top of the window, where the dump node drifts by
+about 10 mV during a 1 ns up pulse at code 2 and the overlap at the last edge lets that
+difference reach ``out``. It is at most 1.57 % against the 2 % row. The CPU time per run
+rose with the 48 new devices, and the machine's load rose too. Scratch runs of the old
+and new leaf side by side (tracking pump alone, six runs) took 33.5 s and 42.8 s.
+
+The remaining charge is a time offset between the up and down widths that changes over
+corners. At ss the up pulse is longer by 1.3 to 2.6 ps at every code. At ff the down
+pulse is longer by up to 3.7 ps at code 2 and by less than 0.8 ps at code 11. The up out
+switch is a pfet and takes an active-low gate through one more stage than the nfet down
+out switch, so the two widths follow different rise and fall delays. Trims tried on the
+leaf at ff (scratch, tracking pump) moved code 11 more than code 2.
+
+.. list-table:: Trims tried at ff, net charge over codes 2 and 11 and 0.15 to 0.55 V
+   :header-rows: 1
+
+   * - Change from the leaf
+     - ff
+     - tt
+   * - None
+     - -0.034 .. +0.003 fC
+     - -0.014 .. +0.021 fC
+   * - Up delay pull-up 1 fin
+     - -0.013 .. +0.060 fC
+     -
+   * - Delay pull-downs 8 fins (shorter first overlap)
+     - -0.052 .. -0.018 fC
+     -
+   * - Up dump NOR series pfets 4 fins
+     - -0.039 .. -0.015 fC
+     -
+   * - Up dump NOR series pfets 16 fins
+     - -0.016 .. +0.043 fC
+     -
+   * - Down dump NAND series nfets 4 fins
+     - -0.022 .. +0.026 fC
+     - +0.001 .. +0.041 fC
+   * - Down dump NAND series nfets 6 fins
+     - -0.029 .. +0.013 fC
+     - -0.007 .. +0.027 fC
+   * - Down dump NAND series nfets 16 fins
+     - -0.048 .. -0.027 fC
+     -
 
 Pump current DAC
 ----------------
@@ -363,6 +615,9 @@ Run each bench at one corner with, for example,
      - The same with 100 ps pulses
    * - pump.trk_lock_charge_fc
      - Worst net charge of a 30 ps pulse on both inputs
+   * - pump.trk_lock_offset_ps
+     - The same charge over the mean of the up and down current at its own level, the
+       static phase offset it gives in lock. Each level's value is in the progress lines.
    * - pump.trk_leak_na
      - Worst current into ``out`` with ``en`` low
    * - pump.acq_*
@@ -395,7 +650,8 @@ R and C 20 % high, ff at 0.735 V and -40 C with R and C 20 % low. The control wi
 0.15 V to vdd - 0.15 V at each corner. The pump runs are of commit b700049 (25-fin DAC
 diode), the preset runs of commit 93173f6 (single step switch, R = 2.7 kOhm, C2 = 5 pF)
 and the bias runs of the same leaf at commit 789ba0b, all with the benches as they were
-before their sizing. Bench sizing gives the figures of the benches now.
+before their sizing. Bench sizing gives the figures of the benches now, and Net charge in
+lock those of the pump leaves with their present steering.
 
 .. list-table:: Pump bench, codes 2, 5 and 11
    :header-rows: 1
@@ -589,8 +845,9 @@ level and corner stayed, and no limit moved. Unless said otherwise, each CPU tim
 is the user plus system time of one ``/usr/bin/time signoff sim signoff/niara.toml BENCH
 --corner CORNER --out DIR``, with many other simulations sharing the 8 cores (a load of
 40 to 50), so the wall-clock times were four to ten times the CPU times. The time-outs
-(``minutes`` in ``signoff/parts/pump.toml``) are now 10, 5 and 2 minutes for the pump,
-preset and bias benches, at least three times the CPU time of their slowest corner.
+(``minutes`` in ``signoff/parts/pump.toml``) are now 12, 5 and 2 minutes for the pump,
+preset and bias benches, at least three times the CPU time of their slowest corner. The
+pump bench went from 10 to 12 minutes with the steering gates of Net charge in lock.
 
 Pump bench
 ~~~~~~~~~~
@@ -839,14 +1096,13 @@ Steering kicks on ``vbn`` upset the match
   same command gives 0.36 % and 0.40 %.
 
 Both switches open for one gate delay
-  The dump-switch gate is one inverter behind the out-switch gate, so for a few
+  The dump-switch gate was one inverter behind the out-switch gate, so for a few
   picoseconds at the end of an up pulse and the start of a down pulse neither switch
-  conducts. The down charge is larger by about 0.08 fC a pulse, which is 3 % of a 100 ps
-  pulse and 0.3 % of a 1 ns pulse. Larger NAND gates and complement inverters took it from
-  3.8 % to 3.0 % (scratch, tt, 100 ps). An extra inverter on the up side, so that both
-  sides open the dump first, centred it at mid-window but left +7.3 % and -6.2 % at the
-  window ends (scratch), so it was not kept. No row bounds the short-pulse figures. They
-  are printed for the loop model (trk_short_mismatch_pct, trk_lock_charge_fc).
+  conducted. Larger NAND gates and complement inverters took the 100 ps mismatch from
+  3.8 % to 3.0 % (scratch, tt). An extra inverter on the up side, so that both sides open
+  the dump first, centred it at mid-window but left +7.3 % and -6.2 % at the window ends
+  (scratch). The net charge in lock that this order left was 0.072 fC at tt, and the
+  steering is now made before it is broken at both edges (Net charge in lock).
 
 ngspice stalls on the ``pd`` edges
   ``signoff sim signoff/niara.toml bias --corner tt`` with one transient at a 1 ns step
@@ -888,8 +1144,9 @@ Open points
 - The loop bench runs the transistor loop in manual band with the code forced to the one
   that ``niara.calibration`` computes from two oscillator runs at the two preset levels. The
   logic's own calibration runs in the RTL testbenches and the model's cold starts.
-- The 100 ps and 30 ps figures show a constant charge offset of about 0.08 fC a pulse
-  (0.13 fC at ss), which the loop model should carry as a static phase offset.
+- The net charge in lock is 0.017, 0.059 and 0.035 fC at tt, ss and ff against the
+  0.025 fC row (Net charge in lock). At ss and ff it is over the row, and the loop model
+  should carry it as a static phase offset of up to 2.6 ps at ss and 3.7 ps at ff.
 - ``bias.startup_us`` is 0.190 us at tt against the 0.2 us budget, because of the
   start-up capacitors above.
 - Mismatch runs with seeded threshold offsets have not been made. The replica loop does
