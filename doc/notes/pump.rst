@@ -127,7 +127,7 @@ two gate delays (``upb``, ``dnb``). The up out switch takes the AND of ``upn`` a
 (a NAND and an inverter), and the up dump switch their NOR. The down out switch takes the
 NAND of ``dnn`` and ``dnb``, and the down dump switch the NAND of ``dna`` and ``dnc``, the
 inverse of ``dnb``. The new gates use 6-fin parallel and 8-fin series devices. The
-pull-up of the up delay inverter is 2 fins, which lengthens the up pulse against the down
+pull-up of the up delay inverter is 3 fins, which lengthens the up pulse against the down
 pulse. ``chargepump_acq`` has the same gates at four times the fins.
 
 .. list-table:: Scratch runs, tt, tracking pump, net charge of the 30 ps pulse
@@ -148,14 +148,45 @@ pulse. ``chargepump_acq`` has the same gates at four times the fins.
    * - 6-fin and 8-fin gates, 6-fin delay pull-up
      - -0.029 / -0.016 / -0.028 fC
      - -0.042 / -0.030 / -0.026 fC
-   * - 6-fin and 8-fin gates, 2-fin delay pull-up (leaf)
+   * - 6-fin and 8-fin gates, 2-fin delay pull-up
      - -0.014 / +0.001 / -0.008 fC
      - -0.003 / +0.016 / +0.021 fC
 
-The down delay inverter's pull-up at 2, 3, 10 and 14 fins in place of 6 made the worst
-figure larger in every case (scratch, tt, 3-fin and 4-fin gates). The scratch decks have no
-wire load on the new nets, which the leaf has. The bench on the leaf reads 0.017, 0.059 and
-0.035 fC, so the row is met at tt and not at ss and ff.
+With 3-fin and 4-fin gates and the 2-fin up delay pull-up, the down delay inverter's
+pull-up at 2, 3, 10 and 14 fins in place of 6 made the worst figure larger in every case
+(scratch, tt). These scratch decks have no wire load on the new nets. With the wire loads
+and the 2-fin pull-up, the pump bench read 0.017, 0.059 and 0.035 fC at tt, ss and ff
+(217.1 s, 221.3 s and 210.3 s of CPU time). The up pulse was then longer by 1.3 to 2.6 ps
+at ss at every code, and the down pulse longer by up to 3.7 ps at ff at code 2. The weak
+pull-up is a pfet delay and follows the corner, so the pull-up was set over the three
+corners.
+
+.. list-table:: Up delay pull-up, scratch runs with wire loads, net charge over codes 2 and 11 and 0.15 to 0.55 V
+   :header-rows: 1
+
+   * - Pull-up
+     - tt
+     - ss
+     - ff
+   * - 2 fins
+     - -0.013 .. +0.017 fC
+     - +0.009 .. +0.049 fC
+     - -0.034 .. +0.003 fC
+   * - 3 fins (leaf)
+     - -0.024 .. -0.008 fC
+     - -0.011 .. +0.005 fC
+     - -0.035 .. -0.007 fC
+   * - 4 fins
+     - -0.031 .. -0.021 fC
+     - -0.030 .. -0.010 fC
+     - -0.041 .. -0.022 fC
+   * - 6 fins
+     - -0.043 .. -0.030 fC
+     - -0.055 .. -0.021 fC
+     - -0.050 .. -0.028 fC
+
+The ss and ff scratch decks kept the tt input and code levels (0.7 V) and the levels
+0.15 V to 0.55 V. With the 2-fin pull-up they read within 0.008 fC of the bench at ff.
 
 .. list-table:: Pump bench before and after the steering change
    :header-rows: 1
@@ -288,9 +319,9 @@ not printed in those tables. The grid step was checked on the new leaf at the wo
 of ss (code 11, 0.515 V) and ff (code 2, 0.585 V) against a 1 ps step limit, and the 30 ps
 charge agreed within 0.002 fC and the 1 ns mismatch within 0.01 points.
 
-The 1 ns mismatch now comes from the top of the window, where the dump node drifts by
-about 10 mV during a 1 ns up pulse at code 2 and the overlap at the last edge lets that
-difference reach ``out``. It is at most 1.57 % against the 2 % row. The CPU time per run
+The 1 ns mismatch is now largest at the top of the window at code 2, against the 2 %
+row. There the dump node drifts by 11 mV during a 1 ns up pulse (scratch, tt), and the
+overlap at the last edge joins it to ``out`` through both switches. The CPU time per run
 rose with the 48 new devices, and the machine's load rose too. Scratch runs of the old
 and new leaf side by side (tracking pump alone, six runs) took 33.5 s and 42.8 s.
 
@@ -304,7 +335,7 @@ leaf at ff (scratch, tracking pump) moved code 11 more than code 2.
 .. list-table:: Trims tried at ff, net charge over codes 2 and 11 and 0.15 to 0.55 V
    :header-rows: 1
 
-   * - Change from the leaf
+   * - Change from the 2-fin delay pull-up
      - ff
      - tt
    * - None

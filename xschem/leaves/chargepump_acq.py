@@ -35,7 +35,7 @@ parts = [
     ("N10", "nfet_lvt", "nd", "en", "vss", 32, "21n", "same NAND as the up side"),
     ("N11", "pfet_lvt", "dna", "dnn", "vdd", 24, "21n", "same inverter as the up side"),
     ("N12", "nfet_lvt", "dna", "dnn", "vss", 16, "21n", "same inverter as the up side"),
-    ("N37", "pfet_lvt", "upb", "upa", "vdd", 8, "21n", "8 fins: slow rise trims the up width against the down width"),
+    ("N37", "pfet_lvt", "upb", "upa", "vdd", 12, "21n", "12 fins: slow rise trims the up width against the down width"),
     ("N38", "nfet_lvt", "upb", "upa", "vss", 16, "21n", "delayed up, sets the overlap"),
     ("N39", "pfet_lvt", "upm", "upn", "vdd", 12, "21n", "out switch on from the first up edge to the delayed one"),
     ("N40", "pfet_lvt", "upm", "upb", "vdd", 12, "21n", "matches N39"),
