@@ -156,8 +156,9 @@ With 3-fin and 4-fin gates and the 2-fin up delay pull-up, the down delay invert
 pull-up at 2, 3, 10 and 14 fins in place of 6 made the worst figure larger in every case
 (scratch, tt). These scratch decks have no wire load on the new nets. With the wire loads
 and the 2-fin pull-up, the pump bench read 0.017, 0.059 and 0.035 fC at tt, ss and ff
-(217.1 s, 221.3 s and 210.3 s of CPU time). The up pulse was then longer by 1.3 to 2.6 ps
-at ss at every code, and the down pulse longer by up to 3.7 ps at ff at code 2. The weak
+(217.1 s, 221.3 s and 210.3 s of CPU time, with ``trk_mismatch_pct`` 1.258, 0.907
+and 1.568). The up pulse was then longer by 1.3 to 2.6 ps at ss at every code, and the
+down pulse longer by up to 3.7 ps at ff at code 2. The weak
 pull-up is a pfet delay and follows the corner, so the pull-up was set over the three
 corners.
 
@@ -200,11 +201,11 @@ The ss and ff scratch decks kept the tt input and code levels (0.7 V) and the le
      - ff after
    * - trk_i_up_ua / trk_i_dn_ua
      - 12.394 / 12.387
-     - 12.361 / 12.394
+     - 12.354 / 12.394
      - 14.70 / 14.74
-     - 14.708 / 14.733
+     - 14.689 / 14.733
      - 12.42 / 12.38
-     - 12.361 / 12.390
+     - 12.359 / 12.390
    * - trk_i_min_ua .. trk_i_max_ua
      - 11.296 .. 12.753
      - 11.362 .. 12.697
@@ -214,46 +215,46 @@ The ss and ff scratch decks kept the tt input and code levels (0.7 V) and the le
      - 11.311 .. 12.757
    * - trk_mismatch_pct
      - 0.995
-     - 1.258
+     - 1.197
      - 0.760
-     - 0.907
+     - 0.943
      - 1.627
-     - 1.568
+     - 1.421
    * - trk_short_mismatch_pct
      - 9.41
-     - 1.23
+     - 2.27
      - 4.01
-     - 2.52
+     - 0.66
      - 15.83
-     - 6.89
+     - 6.65
    * - trk_lock_charge_fc
      - 0.0717
-     - 0.0170
+     - 0.0240
      - 0.089
-     - 0.0595
+     - 0.0149
      - 0.120
-     - 0.0350
+     - 0.0401
    * - trk_lock_offset_ps
      -
-     - 1.39
+     - 2.64
      -
-     - 2.63
+     - 0.66
      -
-     - 3.75
+     - 4.30
    * - trk_leak_na
      - 0.0279
-     - 0.0277
+     - 0.0276
      - 0.743
      - 0.742
      - 0.0456
-     - 0.0457
+     - 0.0456
    * - acq_i_up_ua / acq_i_dn_ua
      - 49.592 / 49.505
-     - 49.444 / 49.542
+     - 49.416 / 49.542
      -
-     - 58.851 / 58.923
+     - 58.787 / 58.923
      -
-     - 49.439 / 49.534
+     - 49.430 / 49.534
    * - acq_i_min_ua .. acq_i_max_ua
      - 45.151 .. 51.017
      - 45.427 .. 50.766
@@ -263,59 +264,59 @@ The ss and ff scratch decks kept the tt input and code levels (0.7 V) and the le
      - 45.222 .. 51.012
    * - acq_mismatch_pct
      - 1.056
-     - 1.140
+     - 1.064
      - 0.669
-     - 0.784
+     - 0.812
      - 1.640
-     - 1.462
+     - 1.349
    * - acq_short_mismatch_pct
      - 10.29
-     - 1.50
+     - 2.59
      -
-     - 2.56
+     - 0.91
      - 16.04
-     - 5.32
+     - 5.30
    * - acq_lock_charge_fc
      - 0.315
-     - 0.087
+     - 0.101
      -
-     - 0.269
+     - 0.108
      - 0.492
-     - 0.126
+     - 0.150
    * - acq_lock_offset_ps
      -
-     - 1.96
+     - 3.03
      -
-     - 2.97
+     - 1.19
      -
-     - 3.54
+     - 4.20
    * - acq_leak_na
      - 0.110
-     - 0.110
+     - 0.109
      - 2.971
-     - 2.966
+     - 2.970
      - 0.1816
-     - 0.1821
+     - 0.1818
    * - acq_ratio_min .. acq_ratio_max
      - 3.9966 .. 4.0019
-     - 3.9960 .. 4.0038
+     - 3.9970 .. 4.0044
      - 3.998 .. 4.003
-     - 3.9978 .. 4.0047
+     - 3.9988 .. 4.0050
      - 3.991 .. 4.000
-     - 3.9952 .. 4.0042
+     - 3.9962 .. 4.0028
    * - CPU time
      - 127.0 s
-     - 217.1 s
+     - 197.8 s
      - 157.8 s
-     - 221.3 s
+     - 202.9 s
      - 172.8 s
-     - 210.3 s
+     - 225.9 s
 
 Every run is ``/usr/bin/time signoff sim signoff/niara.toml pump --corner CORNER --out
-DIR``, the tt run before on commit 7889d16 and the runs after on the leaf above. The ss and
-ff columns before are those of Bench sizing (same leaf and bench), and the ff acquisition
+DIR``, the tt run before on commit 7889d16 and the runs after on the leaf above (3-fin
+up delay pull-up). The ss and ff columns before are those of Bench sizing (same leaf and bench), and the ff acquisition
 figures before are its run at code 2 and 0.15 V, which sets them. Figures left blank were
-not printed in those tables. The grid step was checked on the new leaf at the worst points
+not printed in those tables. The grid step was checked on the 2-fin leaf at the worst points
 of ss (code 11, 0.515 V) and ff (code 2, 0.585 V) against a 1 ps step limit, and the 30 ps
 charge agreed within 0.002 fC and the 1 ns mismatch within 0.01 points.
 
@@ -323,14 +324,16 @@ The 1 ns mismatch is now largest at the top of the window at code 2, against the
 row. There the dump node drifts by 11 mV during a 1 ns up pulse (scratch, tt), and the
 overlap at the last edge joins it to ``out`` through both switches. The CPU time per run
 rose with the 48 new devices, and the machine's load rose too. Scratch runs of the old
-and new leaf side by side (tracking pump alone, six runs) took 33.5 s and 42.8 s.
+and new leaf side by side (tracking pump alone, six runs, 2-fin pull-up) took 33.5 s and
+42.8 s.
 
-The remaining charge is a time offset between the up and down widths that changes over
-corners. At ss the up pulse is longer by 1.3 to 2.6 ps at every code. At ff the down
-pulse is longer by up to 3.7 ps at code 2 and by less than 0.8 ps at code 11. The up out
-switch is a pfet and takes an active-low gate through one more stage than the nfet down
-out switch, so the two widths follow different rise and fall delays. Trims tried on the
-leaf at ff (scratch, tracking pump) moved code 11 more than code 2.
+The row is met at tt (0.024 fC) and ss (0.015 fC) and missed at ff (0.040 fC). At ff
+the down pulse is longer than the up pulse at every code and level, by up to 4.3 ps at
+code 2 and 1.8 ps at code 11, both at the ends of the window. The up out switch is a pfet
+and takes an active-low gate through one more stage than the nfet down out switch, so the
+two widths follow different rise and fall delays, and a trim that centres one corner
+moves another. Other trims of the leaf with the 2-fin pull-up at ff (scratch) moved code
+11 more than code 2.
 
 .. list-table:: Trims tried at ff, net charge over codes 2 and 11 and 0.15 to 0.55 V
    :header-rows: 1
@@ -340,7 +343,7 @@ leaf at ff (scratch, tracking pump) moved code 11 more than code 2.
      - tt
    * - None
      - -0.034 .. +0.003 fC
-     - -0.014 .. +0.021 fC
+     - -0.013 .. +0.017 fC
    * - Up delay pull-up 1 fin
      - -0.013 .. +0.060 fC
      -
@@ -1175,9 +1178,9 @@ Open points
 - The loop bench runs the transistor loop in manual band with the code forced to the one
   that ``niara.calibration`` computes from two oscillator runs at the two preset levels. The
   logic's own calibration runs in the RTL testbenches and the model's cold starts.
-- The net charge in lock is 0.017, 0.059 and 0.035 fC at tt, ss and ff against the
-  0.025 fC row (Net charge in lock). At ss and ff it is over the row, and the loop model
-  should carry it as a static phase offset of up to 2.6 ps at ss and 3.7 ps at ff.
+- The net charge in lock is 0.024, 0.015 and 0.040 fC at tt, ss and ff against the
+  0.025 fC row (Net charge in lock). At ff it is over the row, a static phase offset of up
+  to 4.3 ps at code 2, which the loop model should carry.
 - ``bias.startup_us`` is 0.190 us at tt against the 0.2 us budget, because of the
   start-up capacitors above.
 - Mismatch runs with seeded threshold offsets have not been made. The replica loop does
