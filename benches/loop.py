@@ -306,8 +306,8 @@ REST_PARTS = (
      "xring_bias vbp vbn_ring vdd 0 ring_bias\n"
      "xdac {code} vbp vbn_cp vdd 0 pump_dac\n"
      "xcp_trk low low {enable} vbn_cp vbp vctrl vdd 0 chargepump\n"
-     + "".join(f"xcp_acq{copy} low low {{enable}} vbn_cp vbp vctrl vdd 0 chargepump\n" for copy in range(1, 5))
-     + "xlf vctrl low vpreset vdd 0 loop_filter\n"),
+     "xcp_acq low low {enable} vbn_cp vbp vctrl vdd 0 chargepump_acq\n"
+     "xlf vctrl low vpreset vdd 0 loop_filter\n"),
     ("divider",
      ".option rshunt=1e9\n"
      "xmmd low {ratio} div_clk vdd 0 mmd\n"),

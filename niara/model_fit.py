@@ -250,9 +250,9 @@ def pump_deck(text, header, netlist, vdd, codes, reference):
         lines.append(place(text, "pump_dac", f"xdac{code}", nets))
         return f"vbn_cp{code}"
 
-    def pump(name, up, dn, enable, bias, out):
-        return place(text, "chargepump", name, {"up": up, "dn": dn, "en": enable, "vbn": bias, "vbp": "vbp",
-                                                "out": out, "vdd": "vdd", "vss": "0"})
+    def pump(name, up, dn, enable, bias, out, cell="chargepump"):
+        return place(text, cell, name, {"up": up, "dn": dn, "en": enable, "vbn": bias, "vbp": "vbp",
+                                        "out": out, "vdd": "vdd", "vss": "0"})
 
     probes = []
     biases = {code: source(code) for code in codes}
@@ -263,7 +263,8 @@ def pump_deck(text, header, netlist, vdd, codes, reference):
         probes.append(f"i(vmu{label})")
     lines += ["vmd out outd 0", pump("xdn", "low", "high", "high", biases[reference], "outd"),
               "vml out outl 0"]
-    lines += [pump(f"xpark{copy}", "high", "high", "low", biases[reference], "outl") for copy in range(1 + ACQ_COPIES)]
+    lines += [pump("xpark_trk", "high", "high", "low", biases[reference], "outl"),
+              pump("xpark_acq", "high", "high", "low", biases[reference], "outl", cell="chargepump_acq")]
     lines.append(place(text, "loop_filter", "xlf", {"vctrl": "outl", "preset": "preset", "vpreset": "vpreset",
                                                   "vdd": "vdd", "vss": "0"}))
     probes += ["i(vmd)", "i(vml)"]
@@ -275,8 +276,8 @@ def pump_currents(folder, header, netlist, vdd):
     """Tracking pump up and down currents at the reference code, the parked leakage of the whole pump set,
     and each code's current over the reference code's, against vctrl.
 
-    Every pump of the core sits on vctrl, so the leakage is that of the tracking pump and the four
-    acquisition copies parked, with the filter's open preset switch.
+    Every pump of the core sits on vctrl, so the leakage is that of the tracking and acquisition pumps
+    parked, with the filter's open preset switch.
     """
     text = Path(netlist).read_text()
     if subckt_ports(text, "pump_dac") is None:

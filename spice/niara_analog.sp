@@ -14,13 +14,9 @@ xdac q0 q1 q2 q3 vbp vbn_cp vdd vss pump_dac
 * composite pfd
 xpfd ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd
 
-* tracking pump, and the acquisition pump as four copies
-* With the one-leaf acquisition pump the lock run gave a sign error (design notes), so the copies stay for now.
+* tracking pump and acquisition pump
 xcp_trk up_trk dn_trk trk_en vbn_cp vbp vctrl vdd vss chargepump
-xcp_acq1 up dn acq_en vbn_cp vbp vctrl vdd vss chargepump
-xcp_acq2 up dn acq_en vbn_cp vbp vctrl vdd vss chargepump
-xcp_acq3 up dn acq_en vbn_cp vbp vctrl vdd vss chargepump
-xcp_acq4 up dn acq_en vbn_cp vbp vctrl vdd vss chargepump
+xcp_acq up dn acq_en vbn_cp vbp vctrl vdd vss chargepump_acq
 
 * loop filter
 xlf vctrl preset vpreset vdd vss loop_filter
