@@ -514,9 +514,8 @@ Shortest gated output phase (%) (buffer)               49.7       49.4       49.
 Output duty cycle at 6 GHz (%) (buffer)                50.3       49.5       50.6
 =====================================================  =========  =========  =========
 
-The acquisition leaf (``chargepump_acq``) is measured by the pump bench but
-is not yet in the analog top, which keeps four copies of the tracking pump
-(design notes, Closing the loop).
+The acquisition pump in the analog top is one leaf (``chargepump_acq``)
+with four times the tracking pump's sources and switches.
 
 Logic
 ~~~~~

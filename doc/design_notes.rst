@@ -119,14 +119,12 @@ Single transistor run
   run of commit bccfc21, which used the former logic top.
 
 Time and size
-  The analog top holds 887 FinFETs: PFD with its replica chain 326, divider
-  197, five pump copies 180, output gate and buffer 68, oscillator 54, bias
-  and ring bias 30, pump DAC 22, filter switches 6 and the ring's footer
-  filter 4. The one-leaf acquisition pump takes 108 FinFETs, 6 resistors and
-  90 capacitors out, leaving 779, 11 and 747, but with it the lock run at tt
-  gave a sign error (below), so the analog top keeps the four copies. The
-  settling run simulates the 568 of ``niara_core`` and 40 in the bench's
-  drivers, and the lock run the whole top and 60 in the drivers.
+  The analog top holds 827 FinFETs: PFD with its replica chain 326, divider
+  197, tracking and acquisition pumps 120, output gate and buffer 68,
+  oscillator 54, bias and ring bias 30, pump DAC 22, filter switches 6 and
+  the ring's footer filter 4. The settling run simulates the 508 of
+  ``niara_core`` and 12 in the bench's drivers, and the lock run the whole
+  top and 16 in the drivers.
 
   The run at tt (``signoff sim signoff/niara.toml loop --corner tt -j 1``,
   commit 86b18b3) took 21.2 minutes while other benches shared the eight
@@ -573,8 +571,40 @@ Settling run stalls with the one-leaf acquisition pump
   ps, so the row holds by a small margin either way. The leaf puts 24
   amplifier input fins on ``vctrl`` where the copies put 96, and its
   settling run ended at -8.7 ps against -7.7 ps, so the static phase offset
-  moved by about 1 ps. That was not traced further. The analog top keeps the
-  four copies until the row holds with the leaf.
+  moved by about 1 ps. That was not traced further. The analog top kept the
+  four copies until the row held with the leaf.
+
+  The pump's steering now overlaps at both edges (pump notes, Net charge in
+  lock), which took the tracking pump's net charge in lock from 0.07 to
+  0.12 fC down to 0.015 to 0.040 fC, and the acquisition leaf's from 0.32
+  to 0.49 fC down to 0.10 to 0.15 fC. With that leaf change and the
+  one-leaf acquisition pump in the analog top (commit 330dc11), the loop
+  bench (``signoff sim signoff/niara.toml loop --corner C``, the three
+  corners side by side) printed, against the four copies with the old
+  steering (commit 7889d16, Bench sizing above):
+
+  =====================  ========  ========  ========  ========  ========  ========
+  Figure                 tt        tt        ss        ss        ff        ff
+                         copies    leaf      copies    leaf      copies    leaf
+  =====================  ========  ========  ========  ========  ========  ========
+  ``flag_cycles``        24        24        28        27        22        22
+  ``settle_cycles``      11        11        14        13        9         10
+  first move (ps)        0.06      0.19      0.39      0.17      0.23      0.78
+  ``sign_errors``        0         0         0         0         0         0
+  ``count_errors``       0         0         0         0         0         0
+  ``power_mw``           1.6352    1.6076    1.3224    1.3081    2.2060    2.1225
+  ``min_phase_pct``      46.829    46.831    47.792    47.798    45.954    45.962
+  ``agreement_pct``      3.34      2.89      6.72      4.92      12.17     3.28
+  cycle 40 error (ps)    -9.4      -7.5      -0.5      -4.3      -18.1     -11.2
+  CPU-s, bench           2,258     1,957     2,227     2,007     2,238     1,988
+  =====================  ========  ========  ========  ========  ========  ========
+
+  Every row holds at every corner, with the first move after the 20 ps step
+  three times the row's 0.05 ps at tt and ss. The ff settling run no longer
+  walks to -18.1 ps by cycle 40, and the model, which takes the fitted lock
+  charge, now follows it within 3.3 % of the 50 ps step. The bench takes
+  about 4 CPU-minutes less at each corner, with 60 FinFETs fewer in the
+  pumps.
 
 Settling run stalls at ff
   With the four pump copies, the settling run at ff stopped with "Timestep

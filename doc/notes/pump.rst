@@ -79,9 +79,9 @@ The leaf replaces four copies of ``chargepump`` in parallel, which were used bec
 ``m=4`` on an X line does not scale the OSDI FinFETs (see the design notes). It holds 60
 FinFETs, 2 resistors and 4 capacitors, against 240, 8 and 16 for the copies, so the
 transistor loop loses 180 FinFETs, 6 resistors, 12 capacitors and 114 wire capacitors.
-The analog top of the loop went back to the four copies (Design notes, Settling run
-stalls with the one-leaf acquisition pump), so the loop runs five copies of
-``chargepump``, and a change to that leaf reaches every pump in the loop.
+The analog top holds the tracking leaf and this leaf, one each (design notes, Settling
+run stalls with the one-leaf acquisition pump, for the runs that kept the four copies
+there until the steering below).
 
 Against the four copies, the pump bench gives the same 1 ns mismatch and leakage within
 0.2 points at every corner. The 100 ps mismatch moved from 3.45, 4.63 and 3.24 % to 1.89,
