@@ -10,7 +10,7 @@ leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(addprefix build/xschem/,$(addsuffix .spice,$(leaves)))
 rtl := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl test check loop loop-full behavioural signoff clean
+.PHONY: all netlist rtl test check loop loop-full loop-hold behavioural signoff clean
 
 all: netlist rtl
 
@@ -45,6 +45,11 @@ loop: all
 CORNER ?= tt
 loop-full: all
 	NIARA_LOOP_FORM=full signoff sim $(CONFIG) loop --corner $(CORNER) --out build/work/loop-full-$(CORNER)
+
+# run the settling run alone over 100 cycles at one corner (ff unless CORNER is given), outside CI
+loop-hold: CORNER = ff
+loop-hold: all
+	NIARA_LOOP_FORM=long signoff sim $(CONFIG) loop --corner $(CORNER) --out build/work/loop-hold-$(CORNER)
 
 # close the loop on behavioural blocks, to size the filter
 behavioural:

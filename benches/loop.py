@@ -50,6 +50,10 @@ SIGN_TOLERANCE = 0.05e-12
 FULL_CYCLES = 32
 FULL_PRELOAD = 8
 
+# settling run carried on past the hold peak, outside CI
+LONG_CYCLES = 100
+LONG_MINUTES = 150
+
 # model rows: bandwidth cases over the frequency plan, spur fractions at NI = 20
 MODEL_CASES = (("16 + 1/256", 16, 256), ("20 + 1/64", 20, 1024), ("23 + 255/256", 23, 65280), ("24", 24, 0))
 JITTER_CASE = "20 + 1/64"
@@ -457,7 +461,7 @@ def watched_low(waves, vdd, after, names):
 
 
 def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table, delay, sources,
-                 code=calibration.REFERENCE_CODE):
+                 code=calibration.REFERENCE_CODE, cycles=SETTLE_CYCLES, name="settle", minutes=60):
     """Behavioural oscillator and divider around the transistor core: flag and settle cycles."""
     fit = {"table": table, "step": SETTLE_STEP}
     start = table_frequency(table, vctrl)
@@ -484,12 +488,12 @@ def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table
 
     # close the loop with the reference 50 ps ahead of the divider at the PFD
     first = divider[0] - PHASE_STEP - path
-    stop = first + (SETTLE_CYCLES + 0.5) * T_REF
+    stop = first + (cycles + 0.5) * T_REF
     image = compile_logic(folder, "logic_settle", sources, NI=N, MANUAL_BAND=band, ENABLE=1, MODEL_DIVIDER=1,
                           DIVIDER_DELAY=delay_ps, PUMP_CODE=code)
-    waves, log, seconds, points = simulate(folder, "settle", deck(
-        header, netlist, band, vctrl, rest_on, stop, "settle.txt", image, reference_edges(first, SETTLE_CYCLES),
-        behavioural=fit), COLUMNS)
+    waves, log, seconds, points = simulate(folder, name, deck(
+        header, netlist, band, vctrl, rest_on, stop, f"{name}.txt", image, reference_edges(first, cycles),
+        behavioural=fit), COLUMNS, minutes)
     boot = boot_state(log, band)
     return {"waves": waves, "seconds": seconds, "points": points, "boot": boot, "start_error": start_error,
             "step": fit["step"]}
@@ -554,6 +558,8 @@ def main():
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the logic's sources")
     parser.add_argument("--full", action="store_true", default=os.environ.get("NIARA_LOOP_FORM") == "full",
                         help="the single 32-cycle transistor run in place of the two runs")
+    parser.add_argument("--long", action="store_true", default=os.environ.get("NIARA_LOOP_FORM") == "long",
+                        help=f"the settling run alone over {LONG_CYCLES} cycles, with its hold and the model's")
     parser.add_argument("--model", action="store_true", help="the model rows alone: block fit, then the model")
     parser.add_argument("--compare-full", type=Path, metavar="RUN",
                         help="compare the model with a kept full transistor run's folder, outside signoff")
@@ -568,7 +574,12 @@ def main():
         model_bench(folder, header, netlist, vdd, corner)
         return
     sources = sorted(arguments.rtl.glob("*.sv"))
-    form = "single full transistor run" if arguments.full else "settling run and lock run"
+    if arguments.full:
+        form = "single full transistor run"
+    elif arguments.long:
+        form = f"settling run alone over {LONG_CYCLES} cycles"
+    else:
+        form = "settling run and lock run"
     print(f"loop bench at {corner}, {vdd} V, {form}", flush=True)
     began = time.monotonic()
 
@@ -587,6 +598,34 @@ def main():
         print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
         return
 
+    if arguments.long:
+        code, table, delay, (rest_model,), blocks = settling_setup(folder, header, netlist, vdd, band, vctrl, searched,
+                                                                    ((True, True),))
+        settled = settling_run(folder, header, netlist, vdd, band, vctrl, None, rest_model, table, delay, sources,
+                               code, cycles=LONG_CYCLES, name="settle_long", minutes=LONG_MINUTES)
+        fit = model.LoopFit(corner=corner, vdd=vdd, f_ref=F_REF, bands={band: table}, divider_delay=delay, **blocks)
+        report_long(settled, fit, band, vctrl, vdd, code)
+        print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
+        return
+
+    code, table, delay, (rest, rest_on, rest_model), blocks = settling_setup(
+        folder, header, netlist, vdd, band, vctrl, searched, ((False, False), (True, False), (True, True)))
+
+    # run the settling run and the lock run side by side
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        settle_job = pool.submit(settling_run, folder, header, netlist, vdd, band, vctrl, rest, rest_model, table,
+                                 delay, sources, code)
+        locked = lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, 1, rest=rest, rest_on=rest_on,
+                          code=code)
+        settled = settle_job.result()
+    report(settled, locked, vdd)
+    fit = model.LoopFit(corner=corner, vdd=vdd, f_ref=F_REF, bands={band: table}, divider_delay=delay, **blocks)
+    compare(settled, fit, band, vctrl, vdd, code=code)
+    print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
+
+
+def settling_setup(folder, header, netlist, vdd, band, vctrl, searched, variants):
+    """Pump code, oscillator table, divider delay, rest points and model blocks for the settling run."""
     # fit the behavioural oscillator and divider at this corner, the lock point's own run in the table
     low, high = 0.15, vdd - 0.15
     table_points = {round(vctrl, 6): searched[(band, vctrl)]}
@@ -601,10 +640,10 @@ def main():
         code = code_job.result()
         print(f"pump_code = {code}")
         rest_job = pool.submit(rest_points, folder, header, netlist, band, vctrl,
-                               ((False, False), (True, False), (True, True)), code=code)
+                               variants, code=code)
         table_points.update(zip(voltages, (job.result() for job in table_jobs)))
         delay = delay_job.result()
-        rest, rest_on, rest_model = rest_job.result()
+        rests = rest_job.result()
         blocks = blocks_job.result()
     voltages = sorted(table_points)
     frequencies = [table_points[value] for value in voltages]
@@ -612,18 +651,7 @@ def main():
         print(f"band {band}: table point {value:.4f} V, {frequency / 1e9:.5f} GHz", flush=True)
     table = frequency_table(voltages, frequencies)
     print(f"divider delay {1e12 * delay:.1f} ps after the oscillator edge", flush=True)
-
-    # run the settling run and the lock run side by side
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        settle_job = pool.submit(settling_run, folder, header, netlist, vdd, band, vctrl, rest, rest_model, table,
-                                 delay, sources, code)
-        locked = lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, 1, rest=rest, rest_on=rest_on,
-                          code=code)
-        settled = settle_job.result()
-    report(settled, locked, vdd)
-    fit = model.LoopFit(corner=corner, vdd=vdd, f_ref=F_REF, bands={band: table}, divider_delay=delay, **blocks)
-    compare(settled, fit, band, vctrl, vdd, code=code)
-    print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
+    return code, table, delay, rests, blocks
 
 
 def model_blocks(folder, header, netlist, vdd, band, vctrl):
@@ -657,6 +685,7 @@ def compare(settled, fit, band, vctrl, vdd, cycles=SETTLE_CYCLES, name="settling
     print(f"agreement_pct = {agreement:.2f}")
     print(f"  largest difference over {errors.size} cycles between the model (fit of this run: table, pump, "
           f"detector, divider, filter) and the {name}, in percent of {1e12 * PHASE_STEP:.0f} ps")
+    return run["errors"]
 
 
 def compare_full(run, fit_path, table_log):
@@ -712,6 +741,59 @@ def report_full(full, vdd):
     print(f"start_vctrl = {full['vctrl']:.5f}")
     print(f"full_ms_per_point = {1e3 * full['seconds'] / full['points']:.3f}")
     print(f"full_points = {full['points']}")
+
+
+def report_long(settled, fit, band, vctrl, vdd, code):
+    """The long settling run's phase error, its hold against the model's on the same case, and the agreement."""
+    waves = settled["waves"]
+    t = waves["time"]
+    reference = loop_measure.crossings(t, waves["ref"], vdd / 2)
+    divider = loop_measure.crossings(t, waves["div"], vdd / 2)
+    errors = loop_measure.phase_errors(reference, divider)[:LONG_CYCLES]
+    print(f"long settling run: boot done at {settled['boot']['ps']} ps with acq_en {settled['boot']['acq_en']}, "
+          f"{settled['points']} points in {settled['seconds']:.0f} s, "
+          f"{1e3 * settled['seconds'] / settled['points']:.2f} ms a point", flush=True)
+    print("long settling run phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in errors))
+    if errors.size < LONG_CYCLES:
+        raise SystemExit(f"loop: the long settling run gives {errors.size} cycles of phase error, not {LONG_CYCLES}")
+    watched_low(waves, vdd, 0.5e-9, ("preset", "bias_pd", "lor"))
+    if settled["boot"]["acq_en"] != "1" or 1e-12 * settled["boot"]["ps"] >= reference[0]:
+        raise SystemExit("loop: the long settling run did not start with the acquisition pump on")
+    lock_rise = loop_measure.crossings(t, waves["lock"], vdd / 2)
+    flag = loop_measure.flag_cycles(reference, lock_rise[0] if lock_rise.size else None)
+    acq_fall = loop_measure.crossings(t, waves["acq_en"], vdd / 2, rising=False)
+    if flag is None:
+        raise SystemExit("loop: the lock flag never rose in the long settling run")
+    if acq_fall.size == 0 or acq_fall[0] < lock_rise[0]:
+        raise SystemExit("loop: acq_en did not fall after lock in the long settling run")
+    acq_off = loop_measure.flag_cycles(reference, acq_fall[0])
+    if np.any(lock_rise > acq_fall[0]) or acq_fall.size > 1:
+        print(f"long settling run: lock rose {lock_rise.size} times and acq_en fell {acq_fall.size} times", flush=True)
+
+    # the model on the same case, the acquisition pump off where the run's acq_en fell
+    model_errors = compare(settled, fit, band, vctrl, vdd, cycles=LONG_CYCLES, name="long settling run", code=code)
+    run_settle, run_hold, run_peak = hold_window(errors)
+    model_settle, model_hold, model_peak = hold_window(model_errors)
+    print("cycle, run and model phase error (ps), from the acquisition pump's switch:")
+    for cycle in range(max(1, acq_off - 1), LONG_CYCLES + 1):
+        print(f"  {cycle:3d}  {1e12 * errors[cycle - 1]:7.1f}  {1e12 * model_errors[cycle - 1]:7.1f}")
+
+    print("figure, run")
+    print(f"flag_cycles = {flag}")
+    print(f"acq_off_cycle = {acq_off}")
+    for name, settle, hold, peak in (("long", run_settle, run_hold, run_peak),
+                                     ("long_model", model_settle, model_hold, model_peak)):
+        if settle is None:
+            print(f"{name}_hold_ps is not given: no settling within {SETTLE_CYCLES} cycles")
+        else:
+            print(f"{name}_settle_cycles = {settle}")
+            print(f"{name}_hold_ps = {1e12 * hold:.2f}")
+        print(f"{name}_hold_peak_cycle = {peak}")
+    print(f"  largest 8-cycle mean |phase error| from the settle cycle to cycle {LONG_CYCLES}, settle cycle over the "
+          f"first {SETTLE_CYCLES}; the model with the acquisition pump off at cycle {acq_off}")
+    print(f"settle_start_error_pct = {settled['start_error']:.4f}")
+    print(f"long_ms_per_point = {1e3 * settled['seconds'] / settled['points']:.3f}")
+    print(f"long_points = {settled['points']}")
 
 
 def report(settled, locked, vdd):
@@ -825,22 +907,36 @@ def hold_run(fit, band, vctrl, code):
           f"{'none' if detector.acq_off_edge is None else detector.acq_off_edge + 1}, lock "
           f"{'held' if detector.lock else 'lost'} at the end", flush=True)
     print("hold phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in errors), flush=True)
+    settle, hold, peak = hold_window(errors)
+    if settle is None:
+        print(f"hold: the 8-cycle mean did not stay below {1e12 * SETTLE_LIMIT:.0f} ps within {SETTLE_CYCLES} "
+              f"cycles, so hold_ps is not given", flush=True)
+        return {"hold": None, "settle": None, "peak": peak, "errors": errors}
+    print(f"hold: settled at cycle {settle} over the first {SETTLE_CYCLES}, largest 8-cycle mean "
+          f"{1e12 * hold:.2f} ps in the window ending at cycle {peak}, largest |phase error| "
+          f"{1e12 * np.max(np.abs(errors[settle - 1:])):.2f} ps at cycle "
+          f"{settle + int(np.argmax(np.abs(errors[settle - 1:])))}",
+          flush=True)
+    return {"hold": hold, "settle": settle, "peak": peak, "errors": errors}
+
+
+def hold_window(errors):
+    """Settle cycle over the settling run's length, then the largest 8-cycle mean |phase error| and the cycle
+    that ends its window, over the windows that start at the settle cycle or later.
+
+    An unsettled run gives no settle cycle and no mean, and the peak over every window.
+    """
+    errors = np.asarray(errors, dtype=float)
     means = np.convolve(np.abs(errors), np.ones(8) / 8, mode="valid")
     ends = np.arange(8, errors.size + 1)
     settle = loop_measure.settle_cycles(errors[:SETTLE_CYCLES], SETTLE_LIMIT)
     if settle is None:
-        print(f"hold: the 8-cycle mean did not stay below {1e12 * SETTLE_LIMIT:.0f} ps within {SETTLE_CYCLES} "
-              f"cycles, so hold_ps is not given", flush=True)
-        return {"hold": None, "settle": None, "peak": int(ends[np.argmax(means)]), "errors": errors}
+        return None, None, int(ends[np.argmax(means)])
+
     # windows that start at the settle cycle, so that the settling itself is not counted
     after = ends - 8 >= settle - 1
     peak = int(ends[after][np.argmax(means[after])])
-    print(f"hold: settled at cycle {settle} over the first {SETTLE_CYCLES}, largest 8-cycle mean "
-          f"{1e12 * means[ends == peak][0]:.2f} ps in the window ending at cycle {peak}, largest |phase error| "
-          f"{1e12 * np.max(np.abs(errors[settle - 1:])):.2f} ps at cycle "
-          f"{settle + int(np.argmax(np.abs(errors[settle - 1:])))}",
-          flush=True)
-    return {"hold": float(means[ends == peak][0]), "settle": settle, "peak": peak, "errors": errors}
+    return settle, float(means[ends == peak][0]), peak
 
 
 def model_bench(folder, header, netlist, vdd, corner):
