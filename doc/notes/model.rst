@@ -296,6 +296,62 @@ The acquisition loop misses 45 deg at ss (42.6 deg at 20 + 1/64, crossover
 6.93 MHz). It meets 45 deg at tt (49.6 deg) and ff (53.1 deg). The loop
 filter and the pump are unchanged, so ``model_acq_margin`` fails at ss.
 
+Long settling run
+-----------------
+
+The loop bench's settling run ends at cycle 40, while the model's hold at
+ff peaks in the window that ends at cycle 59. The long form of the loop
+bench carries the same settling run on to cycle 100 so that the transistor
+detector, pumps, filter and bias can be seen through the peak. It runs
+outside CI. Start it with::
+
+    make loop-hold                 # ff
+    make loop-hold CORNER=tt
+
+which runs ``NIARA_LOOP_FORM=long signoff sim signoff/niara.toml loop``
+into ``build/work/loop-hold-CORNER`` (``--long`` selects the same form when
+you run ``benches/loop.py`` by hand). The set-up is the one of the CI form:
+the lock point search, the calibration's pump code, the oscillator table,
+the divider delay, the rest point with the behavioural divider and the
+model's block figures. The settling deck is the CI deck with 100 reference
+edges in place of 40 (``settle_long.sp``), and the lock run is left out.
+
+The bench prints the run's phase error by cycle, the model's on the same
+case and the two side by side from the acquisition pump's switch on. The
+model runs as it does for ``agreement_pct``, so the acquisition pump goes
+off at the reference edge where the run's ``acq_en`` fell.
+
+=============================  =========================================================
+Figure                         Meaning
+=============================  =========================================================
+``flag_cycles``                reference cycles until ``lock`` rises
+``acq_off_cycle``              reference cycles until ``acq_en`` falls
+``long_settle_cycles``         settle cycle of the run, over its first 40 cycles
+``long_hold_ps``               largest 8-cycle mean \|phase error\| of the run, windows
+                               from the settle cycle to cycle 100
+``long_hold_peak_cycle``       cycle that ends that window
+``long_model_hold_ps``         the same for the model on the loop bench's fit
+``long_model_hold_peak_cycle`` cycle that ends the model's window
+``agreement_pct``              largest difference of model and run over 100 cycles, in
+                               percent of 50 ps
+=============================  =========================================================
+
+The hold is counted as ``hold_ps`` is counted (``hold_window`` in
+``benches/loop.py``, which the model bench uses too), but up to cycle 100
+and not 200. Note that ``long_model_hold_ps`` is not the model bench's
+``hold_ps``: the model bench fits its own oscillator rows and switches the
+acquisition pump at the lock rule's flag, while the long form takes the
+loop bench's table and the run's own switch. ``signoff sim`` checks the
+loop bench's rows against what this form prints, so ``flag_cycles`` and
+``agreement_pct`` are judged on their rows, and the rows whose figures come
+from the lock run have no figure and fail. ``tests/test_loop_long.py``
+checks the hold window and the report on a synthetic run drawn from the
+model.
+
+The CI form's settling and probe decks were built from the same inputs
+before and after this form was added and are the same text. The CI form
+was not rerun.
+
 Results
 -------
 
