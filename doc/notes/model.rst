@@ -352,6 +352,43 @@ The CI form's settling and probe decks were built from the same inputs
 before and after this form was added and are the same text. The CI form
 was not rerun.
 
+The long form ran once at ff on commit ab8302e with
+``NIARA_LOOP_FORM=long signoff sim signoff/niara.toml loop --corner ff --out OUT``
+under ``/usr/bin/time``, with other simulations on the machine (load
+average 3 to 14 on the 8 cores). It took 41.9 CPU-minutes (2497 s user, 17
+s system) and 40.8 minutes of wall time, of which the settling deck took
+2289 s for 142,011 points (16.1 ms a point). The case is band 9 at
+0.37745 V with pump code 5, the band and code of the model bench's settling
+case at ff. ``lock`` rose and ``acq_en`` fell at cycle 22.
+
+=========================  ==========  ==========================  ================
+Figure                     Run         Model, loop bench's fit     Model bench
+=========================  ==========  ==========================  ================
+settle cycle               9           9
+largest 8-cycle mean (ps)  19.32       14.31                       14.22 (200 cyc.)
+window ends at cycle       51          57                          59
+largest \|error\| (ps)     20.0 (51)   14.4 (53)
+error at cycle 100 (ps)    -10.1       -6.0
+=========================  ==========  ==========================  ================
+
+``agreement_pct`` over the 100 cycles is 12.17, against 20 on its row. The
+tail of the two phase errors (ps, the reference leading):
+
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Cycle  22     30     36     40     45     51     55     60     70     80     90     100
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Run    -8.7   -12.3  -16.5  -18.1  -19.2  -20.0  -19.2  -19.2  -17.2  -15.5  -11.2  -10.1
+Model  -5.2   -7.6   -10.9  -12.4  -13.7  -14.3  -14.3  -14.0  -12.5  -10.4  -8.1   -6.0
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The run follows the model's shape, a slow swing after the acquisition pump
+turns off that peaks near cycle 51 and decays by cycle 100, but it lies 3
+to 6 ps further from zero over the whole tail. Its hold of 19.32 ps is
+0.68 ps under the 20 ps settle limit and 5.1 ps over the model bench's
+``hold_ps``, close to the 6 ps by which the ff ``hold_ps`` was judged to
+read low. The run's phase error moves in steps of about 1 ps (it holds
+-19.2 ps for nine cycles), so its figures are good to about a picosecond.
+
 Results
 -------
 
