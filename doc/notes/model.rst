@@ -321,20 +321,20 @@ case and the two side by side from the acquisition pump's switch on. The
 model runs as it does for ``agreement_pct``, so the acquisition pump goes
 off at the reference edge where the run's ``acq_en`` fell.
 
-=============================  =========================================================
-Figure                         Meaning
-=============================  =========================================================
-``flag_cycles``                reference cycles until ``lock`` rises
-``acq_off_cycle``              reference cycles until ``acq_en`` falls
-``long_settle_cycles``         settle cycle of the run, over its first 40 cycles
-``long_hold_ps``               largest 8-cycle mean \|phase error\| of the run, windows
-                               from the settle cycle to cycle 100
-``long_hold_peak_cycle``       cycle that ends that window
-``long_model_hold_ps``         the same for the model on the loop bench's fit
-``long_model_hold_peak_cycle`` cycle that ends the model's window
-``agreement_pct``              largest difference of model and run over 100 cycles, in
-                               percent of 50 ps
-=============================  =========================================================
+===============================  =========================================================
+Figure                           Meaning
+===============================  =========================================================
+``flag_cycles``                  reference cycles until ``lock`` rises
+``acq_off_cycle``                reference cycles until ``acq_en`` falls
+``long_settle_cycles``           settle cycle of the run, over its first 40 cycles
+``long_hold_ps``                 largest 8-cycle mean \|phase error\| of the run, windows
+                                 from the settle cycle to cycle 100
+``long_hold_peak_cycle``         cycle that ends that window
+``long_model_hold_ps``           the same for the model on the loop bench's fit
+``long_model_hold_peak_cycle``   cycle that ends the model's window
+``agreement_pct``                largest difference of model and run over 100 cycles, in
+                                 percent of 50 ps
+===============================  =========================================================
 
 The hold is counted as ``hold_ps`` is counted (``hold_window`` in
 ``benches/loop.py``, which the model bench uses too), but up to cycle 100
