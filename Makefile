@@ -10,7 +10,7 @@ leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(addprefix build/xschem/,$(addsuffix .spice,$(leaves)))
 rtl := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl test check loop loop-full crossings behavioural signoff clean
+.PHONY: all netlist rtl test check loop loop-full loop-hold crossings behavioural signoff clean
 
 all: netlist rtl
 
@@ -53,6 +53,11 @@ crossings: all
 	signoff sim $(CONFIG) model --corner ss --at rscale=0.8 --at cscale=0.8 --out build/work/crossing-ss-low || status=1; \
 	signoff sim $(CONFIG) model --corner ff --at rscale=1.2 --at cscale=1.2 --out build/work/crossing-ff-high || status=1; \
 	exit $$status
+
+# run the settling run alone over 100 cycles at one corner (ff unless CORNER is given), outside CI
+loop-hold: CORNER = ff
+loop-hold: all
+	NIARA_LOOP_FORM=long signoff sim $(CONFIG) loop --corner $(CORNER) --out build/work/loop-hold-$(CORNER)
 
 # close the loop on behavioural blocks, to size the filter
 behavioural:

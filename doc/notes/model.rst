@@ -296,6 +296,99 @@ The acquisition loop misses 45 deg at ss (42.6 deg at 20 + 1/64, crossover
 6.93 MHz). It meets 45 deg at tt (49.6 deg) and ff (53.1 deg). The loop
 filter and the pump are unchanged, so ``model_acq_margin`` fails at ss.
 
+Long settling run
+-----------------
+
+The loop bench's settling run ends at cycle 40, while the model's hold at
+ff peaks in the window that ends at cycle 59. The long form of the loop
+bench carries the same settling run on to cycle 100 so that the transistor
+detector, pumps, filter and bias can be seen through the peak. It runs
+outside CI. Start it with::
+
+    make loop-hold                 # ff
+    make loop-hold CORNER=tt
+
+which runs ``NIARA_LOOP_FORM=long signoff sim signoff/niara.toml loop``
+into ``build/work/loop-hold-CORNER`` (``--long`` selects the same form when
+you run ``benches/loop.py`` by hand). The set-up is the one of the CI form:
+the lock point search, the calibration's pump code, the oscillator table,
+the divider delay, the rest point with the behavioural divider and the
+model's block figures. The settling deck is the CI deck with 100 reference
+edges in place of 40 (``settle_long.sp``), and the lock run is left out.
+
+The bench prints the run's phase error by cycle, the model's on the same
+case and the two side by side from the acquisition pump's switch on. The
+model runs as it does for ``agreement_pct``, so the acquisition pump goes
+off at the reference edge where the run's ``acq_en`` fell.
+
+===============================  =========================================================
+Figure                           Meaning
+===============================  =========================================================
+``flag_cycles``                  reference cycles until ``lock`` rises
+``acq_off_cycle``                reference cycles until ``acq_en`` falls
+``long_settle_cycles``           settle cycle of the run, over its first 40 cycles
+``long_hold_ps``                 largest 8-cycle mean \|phase error\| of the run, windows
+                                 from the settle cycle to cycle 100
+``long_hold_peak_cycle``         cycle that ends that window
+``long_model_hold_ps``           the same for the model on the loop bench's fit
+``long_model_hold_peak_cycle``   cycle that ends the model's window
+``agreement_pct``                largest difference of model and run over 100 cycles, in
+                                 percent of 50 ps
+===============================  =========================================================
+
+The hold is counted as ``hold_ps`` is counted (``hold_window`` in
+``benches/loop.py``, which the model bench uses too), but up to cycle 100
+and not 200. Note that ``long_model_hold_ps`` is not the model bench's
+``hold_ps``: the model bench fits its own oscillator rows and switches the
+acquisition pump at the lock rule's flag, while the long form takes the
+loop bench's table and the run's own switch. ``signoff sim`` checks the
+loop bench's rows against what this form prints, so ``flag_cycles`` and
+``agreement_pct`` are judged on their rows, and the rows whose figures come
+from the lock run have no figure and fail. ``tests/test_loop_long.py``
+checks the hold window and the report on a synthetic run drawn from the
+model.
+
+The CI form's settling and probe decks were built from the same inputs
+before and after this form was added and are the same text. The CI form
+was not rerun.
+
+The long form ran once at ff on commit ab8302e with
+``NIARA_LOOP_FORM=long signoff sim signoff/niara.toml loop --corner ff --out OUT``
+under ``/usr/bin/time``, with other simulations on the machine (load
+average 3 to 14 on the 8 cores). It took 41.9 CPU-minutes (2497 s user, 17
+s system) and 40.8 minutes of wall time, of which the settling deck took
+2289 s for 142,011 points (16.1 ms a point). The case is band 9 at
+0.37745 V with pump code 5, the band and code of the model bench's settling
+case at ff. ``lock`` rose and ``acq_en`` fell at cycle 22.
+
+=========================  ==========  ==========================  ================
+Figure                     Run         Model, loop bench's fit     Model bench
+=========================  ==========  ==========================  ================
+settle cycle               9           9
+largest 8-cycle mean (ps)  19.32       14.31                       14.22 (200 cyc.)
+window ends at cycle       51          57                          59
+largest \|error\| (ps)     20.0 (51)   14.4 (53)
+error at cycle 100 (ps)    -10.1       -6.0
+=========================  ==========  ==========================  ================
+
+``agreement_pct`` over the 100 cycles is 12.17, against 20 on its row. The
+tail of the two phase errors (ps, the reference leading):
+
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Cycle  22     30     36     40     45     51     55     60     70     80     90     100
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Run    -8.7   -12.3  -16.5  -18.1  -19.2  -20.0  -19.2  -19.2  -17.2  -15.5  -11.2  -10.1
+Model  -5.2   -7.6   -10.9  -12.4  -13.7  -14.3  -14.3  -14.0  -12.5  -10.4  -8.1   -6.0
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The run follows the model's shape, a slow swing after the acquisition pump
+turns off that peaks near cycle 51 and decays by cycle 100, but it lies 3
+to 6 ps further from zero over the whole tail. Its hold of 19.32 ps is
+0.68 ps under the 20 ps settle limit and 5.1 ps over the model bench's
+``hold_ps``, close to the 6 ps by which the ff ``hold_ps`` was judged to
+read low. The run's phase error moves in steps of about 1 ps (it holds
+-19.2 ps for nine cycles), so its figures are good to about a picosecond.
+
 Results
 -------
 
