@@ -3,7 +3,9 @@ NIARA bias start-up, unit current and vpreset load
 * supply ramp and power-down control
 vsupply vdd 0 pwl(0 0 100n {vdd})
 vpdin pdin 0 pwl(0 {vdd} 1 {vdd})
-rpd pdin pdsrc 1k
+* 500 Ohm, because with 1 kOhm the wake run stalled 22 ps into the pd edge at tt and ff once the pumps
+* had their steering gates, at every grid and integration method tried
+rpd pdin pdsrc 500
 cpd pdsrc 0 1f
 npdp pd pdsrc vdd vdd pmos_lvt nfin=2 l=21n
 npdn pd pdsrc 0 0 nmos_lvt nfin=2 l=21n

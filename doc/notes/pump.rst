@@ -1150,6 +1150,15 @@ ngspice stalls on the ``pd`` edges
   transient with 1 ps time points across the ``pd`` edge (Bench sizing), started from zero
   with ``pd`` high, because the operating point with ``pd`` high does not converge at ff.
 
+  With the pumps' steering gates added (Net charge in lock), the wake run stopped at ff
+  in the CI run of commit c0bd234, and by hand at tt, with "Timestep too small; time =
+  1.00022e-07" and trouble at ``pdsrc``, 22 ps into the 50 ps ``pd`` edge. A 0.5 ps grid,
+  Gear integration, 2 fF at ``pdsrc`` or a 60 ps edge each still stopped at some corner. The
+  ``pd`` source now drives through 500 Ohm in place of 1 kOhm, which runs at every corner
+  and gives the same figures: wake_us 0.134028, 0.152918 and 0.092306 at tt, ss and ff
+  against 0.134027, 0.152917 and 0.0923061 (``signoff sim signoff/niara.toml bias --corner
+  C``).
+
 ``vbn`` slewed too slowly at power-up
   A 2 pF capacitor on ``vbn`` with the pump filters behind it gave startup_us 0.345 in
   ``signoff sim signoff/niara.toml bias --corner tt``. The capacitor was removed, the

@@ -182,7 +182,11 @@ takes under a minute. Each change and its runs are in the block's notes
 
 `make loop-full CORNER=tt` (or ss, ff) runs the single 32-cycle transistor
 loop at one corner outside CI, in about an hour. The datasheet gives its
-figures at three corners and the run that made them.
+figures at three corners and the run that made them. `make loop-hold` runs
+the settling run alone over 100 cycles at ff (`CORNER=` picks another), in
+about 42 CPU-minutes, and `make crossings` runs the model bench at the two
+passive crossings, in about 13. Both are outside CI, and the datasheet
+gives their runs.
 
 ## Tree
 
