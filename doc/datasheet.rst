@@ -198,7 +198,7 @@ Start-up
 A cold start runs the logic (``niara_logic`` in Icarus under cocotb) around
 the loop model fitted at the corner, from reset release to the lock flag.
 The times below are from the ``model`` bench of the CI run of commit
-9308e7c, case 20 + 1/64 at tt. All counts are reference cycles of 4 ns.
+77e538e, case 20 + 1/64 at tt. All counts are reference cycles of 4 ns.
 
 =========================  ========  ==========  ===================================
 Phase                      Starts    Cycles      Note
@@ -216,12 +216,12 @@ Lock flag                  10.17 µs
 =========================  ========  ==========  ===================================
 
 =============================================  ==========  ==========  ==========  ========
-Case (model bench, CI run of commit 9308e7c)   tt          ss          ff          Limit
+Case (model bench, CI run of commit 77e538e)   tt          ss          ff          Limit
 =============================================  ==========  ==========  ==========  ========
 NI = 16                                        9.94 µs     9.62 µs     10.14 µs    20 µs
 NI = 20 + 1/64                                 10.17 µs    10.17 µs    9.91 µs     20 µs
-NI = 24                                        10.09 µs    11.83 µs    9.55 µs     20 µs
-End band just meets the target                             12.29 µs    10.58 µs    20 µs
+NI = 24                                        10.09 µs    11.82 µs    9.55 µs     20 µs
+End band just meets the target                             12.28 µs    10.58 µs    20 µs
                                                            (band 0,    (band 15,
                                                            NI = 24)    NI = 16)
 Target 10 % beyond the end band                            cal_fail    cal_fail
@@ -286,7 +286,7 @@ table. The ``model`` bench fits it at its own corner from oscillator, pump,
 bias, detector and divider runs, then gives the rows. The bandwidth is the
 closed-loop -3 dB frequency of the jitter transfer with the tracking pump
 alone, the crossover that of the open loop, and the detector gain is taken
-at each corner's clip point. Figures from the CI run of commit 9308e7c.
+at each corner's clip point. Figures from the CI run of commit 77e538e.
 
 ==============  =========================  =========================  =========================
 NI + F          tt: BW, crossover, PM      ss: BW, crossover, PM      ff: BW, crossover, PM
@@ -349,7 +349,7 @@ the filter resistor is 4kTR, the modulator error is a seeded MASH 1-1-1
 run through the PFD clipped at the corner's clip point, and the reference
 is a -150 dBc/Hz floor. Every source is shaped by the model's tracking loop
 and integrated from 10 kHz to 100 MHz at 5.00390625 GHz (20 + 1/64).
-Figures in ps rms from the ``model`` bench of the CI run of commit 9308e7c.
+Figures in ps rms from the ``model`` bench of the CI run of commit 77e538e.
 
 ========================  ========  ========  ========  ========
 Source                    Budget    tt        ss        ff
@@ -379,21 +379,21 @@ Fractional spur
 The model runs 8192 cycles (after 1024 to settle) with the dither on and
 the fitted pump mismatch and leakage, and the largest line of the output
 phase spectrum away from the carrier gives the spur in dBc. Figures from the
-``model`` bench of the CI run of commit 9308e7c, at NI = 20.
+``model`` bench of the CI run of commit 77e538e, at NI = 20.
 
 ==============  ====================  ====================  ====================
 F               tt                    ss                    ff
 ==============  ====================  ====================  ====================
-1/256           -62.9 at 0.98 MHz     -71.1 at 6.84 MHz     -56.6 at 0.98 MHz
-1/128           -60.7 at 1.95 MHz     -68.0 at 7.81 MHz     -55.0 at 1.95 MHz
+1/256           -63.0 at 0.98 MHz     -70.5 at 0.98 MHz     -56.7 at 0.98 MHz
+1/128           -61.0 at 1.95 MHz     -67.8 at 1.95 MHz     -55.0 at 1.95 MHz
 1/64            -62.4 at 31.3 MHz     -64.8 at 31.3 MHz     -58.0 at 31.3 MHz
 1/16            -65.3 at 78.1 MHz     -67.9 at 78.1 MHz     -60.4 at 78.1 MHz
 1/4             -66.2 at 125 MHz      -71.6 at 125 MHz      -61.2 at 125 MHz
 1/3             -68.4 at 83.3 MHz     -72.6 at 83.3 MHz     -62.3 at 83.3 MHz
 1/2             -66.7 at 125 MHz      -69.5 at 125 MHz      -61.0 at 125 MHz
-1 - 1/256       -68.2 at 7.81 MHz     -69.0 at 7.81 MHz     -60.8 at 0.98 MHz
-16/65536        -59.7 at 61.0 kHz     -61.4 at 61.0 kHz     -57.0 at 61.0 kHz
-Worst           -59.7                 -61.4                 -55.0
+1 - 1/256       -68.1 at 0.98 MHz     -69.0 at 7.81 MHz     -60.7 at 0.98 MHz
+16/65536        -59.4 at 61.0 kHz     -61.5 at 61.0 kHz     -56.6 at 61.0 kHz
+Worst           -59.4                 -61.5                 -55.0
 ==============  ====================  ====================  ====================
 
 The limit is -35 dBc.
@@ -411,8 +411,9 @@ transistors, started in lock with the lock count preloaded with 14, through
 the acquisition-to-tracking switch and a 20 ps reference step at the
 seventh edge. Both runs take the pump code that the calibration chooses at
 the corner. The settling run lasts 40 reference cycles, the window of the
-lock rows. The figures are from the CI run of commit 9308e7c, on six cores
-(the two-core run printed the same figures).
+lock rows. The figures are from the CI run of commit 77e538e, on six
+cores. The acquisition pump is one leaf, and the pumps' steering makes
+before it breaks (pump notes, Net charge in lock).
 
 =========================================  ========  ========  ========  =========  ========
 Figure                                     tt        ss        ff        Limit      Run
@@ -420,28 +421,32 @@ Figure                                     tt        ss        ff        Limit  
 Lock band                                  4         1         9
 Pump code                                  5         7         5
 Start frequency error (%)                  +0.0041   -0.0091   +0.0136   0.1        settling
-Cycles to the lock flag                    24        28        22        40         settling
-Cycles to 8-cycle mean below 20 ps         11        14        9         40         settling
-Model against the run (%)                  4.02      6.65      11.80     20         settling
+Cycles to the lock flag                    24        27        22        40         settling
+Cycles to 8-cycle mean below 20 ps         11        13        10        40         settling
+Model against the run (%)                  2.89      4.92      3.28      20         settling
 Settling step limit (ps)                   3         3         3                    settling
-Start frequency error (%)                  -0.0021   -0.0018   -0.0117   0.1        lock
+Start frequency error (%)                  -0.0023   -0.0017   -0.0137   0.1        lock
 Divider periods not of 24 cycles           0         0         0         0          lock
 Corrections of the wrong sign              0         0         0         0          lock
+First move after the 20 ps step (ps)       0.19      0.17      0.78      0.05       lock
 Shortest output phase across the switch    46.8 %    47.8 %    46.0 %    40 %       lock
-IP supply power in lock (mW)               1.64      1.32      2.20      40 (tt)    lock
-Points, ms a point (settling)              57,119,   56,331,   58,087,
-                                           29.0      29.5      28.5
-Points, ms a point (lock)                  19,471,   21,049,   20,563,
-                                           66.9      64.7      74.0
-Bench time under CI load (minutes)         34.4      34.2      33.1
+IP supply power in lock (mW)               1.61      1.31      2.12      40 (tt)    lock
+Points, ms a point (settling)              57,348,   56,365,   58,345,
+                                           25.3      25.7      25.0
+Points, ms a point (lock)                  19,473,   21,049,   20,617,
+                                           62.8      60.5      67.6
+Bench CPU under CI load (minutes)          35.2      35.4      35.0
 =========================================  ========  ========  ========  =========  ========
 
-In track the phase error at ff walks from -12 ps to -18 ps over the last
-ten cycles of the settling run, which the model shows more weakly (to
--12 ps), and the agreement's largest difference falls in cycle 37:
-the charge that acquisition leaves on C1 is worked off slowly. With the
-pump code at 2, which the calibration alone would choose at ff, the walk
-passed 20 ps, so the code is held at 5 or above.
+In track the phase error at ff walks from -4 ps to -12 ps over the last
+fifteen cycles of the settling run, and the model follows it within 3.3 %
+of the 50 ps start. The charge that acquisition leaves on C1 is worked off
+slowly, over about R C1. Before the pumps' steering was changed, the ff
+walk reached -18 ps by cycle 40, and the settling run carried on to cycle
+100 (``make loop-hold``, commit ab8302e) peaked at -20.0 ps at cycle 51
+(model notes, Long settling run). With the pump code at 2, which the
+calibration alone would choose at ff, the walk passed 20 ps, so the code
+is held at 5 or above.
 
 The power is that of the IP's own supply over the last four reference
 cycles, in track. It excludes the logic, which is simulated in Verilog, and
@@ -474,12 +479,12 @@ Bench time (minutes)                       62.6      62.0      62.7
 .. image:: loop_lock.png
 
 The plot is the settling run at tt from the six-core CI run of commit
-9308e7c (``tools/plot_lock.py`` on its ``settle.txt``).
+77e538e (``tools/plot_lock.py`` on its ``settle.txt``).
 
 Block figures
 -------------
 
-Each figure is from the CI run of commit 9308e7c, bench as given. The pump
+Each figure is from the CI run of commit 77e538e, bench as given. The pump
 figures are at code 5, except the mismatch, which is the worst over codes 2,
 5 and 11.
 
@@ -493,10 +498,11 @@ K_vco at 6.0 GHz (GHz/V) (vco)                         6.73       3.21       11.
 Oscillator power at 6.0 GHz (mW) (vco)                 1.08       0.73       1.54
 Tracking pump up (µA) (pump)                           12.4       14.7       12.4
 Tracking pump down (µA) (pump)                         12.4       14.7       12.4
-Tracking pump mismatch, 1 ns pulses (%) (pump)         0.99       0.76       1.63
+Tracking pump mismatch, 1 ns pulses (%) (pump)         1.20       0.94       1.42
 Tracking pump leakage parked (nA) (pump)               0.03       0.74       0.05
+Tracking pump net charge in lock (fC) (pump)           0.024      0.015      0.040
 Acquisition leaf, current over tracking (pump)         4.00       4.00       3.99-4.00
-Acquisition leaf mismatch (%) (pump)                   1.06       0.67       1.64
+Acquisition leaf mismatch (%) (pump)                   1.06       0.81       1.35
 Acquisition leaf leakage parked (nA) (pump)            0.11       2.97       0.18
 Preset settle to 5 mV (µs) (preset)                    0.31       0.44       0.21
 vpreset_high step (mV) (preset)                        76.2       101.2      61.2
@@ -522,7 +528,7 @@ Logic
 
 The ``logic`` bench runs every testbench in ``tests/rtl/`` in Icarus, and
 thirteen cases of the logic closed around the loop model under cocotb (the
-design notes, Logic, list them): in the CI run of commit 9308e7c no check
+design notes, Logic, list them): in the CI run of commit 77e538e no check
 failed, no output was unknown after reset,
 and ``lor`` within 3.99 reference periods at the worst divider rate
 (120 MHz) of the loss-of-reference testbench, 3.45 in the top-level bench.

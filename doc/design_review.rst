@@ -250,18 +250,16 @@ is not built yet and stands in ``signoff/pending``.
      - low
      - One acquisition pump leaf with four times the sources and switches
        and one amplifier.
-     - Built and checked by the ``pump`` bench (``pump_mismatch_acq``,
-       ``pump_leak_acq``, ``pump_acq_ratio_low`` and ``pump_acq_ratio_high``):
-       ``chargepump_acq`` saves 108 FinFETs, 6 resistors and 12 capacitors
-       against the four copies. Put into the analog top (loop bench runs of
-       commit 7564f30 at tt and ff), it ran the settling run through at both
-       corners, and the earlier stall was traced to the co-simulation's
-       step-back rather than the leaf. The tt lock run then gave one
-       correction of the wrong sign (the first cycle after the 20 ps step
-       moved 0.03 ps, under the bench's 0.05 ps tolerance), so the analog
-       top keeps the four copies (``acq_leaf_in_loop`` in
-       ``signoff/pending``). The whole loop bench took 35.3 CPU-minutes at
-       tt with the leaf against 42.2 with the copies.
+     - Built and in the analog top. The ``pump`` bench checks it
+       (``pump_mismatch_acq``, ``pump_leak_acq``, ``pump_acq_ratio_low``
+       and ``pump_acq_ratio_high``). With the one leaf the tt lock run first
+       gave a correction 0.03 ps short of the bench's 0.05 ps (commit
+       7564f30), so the copies stayed. Once the pumps' steering overlapped
+       at both edges (LM-3), the leaf went in (commit 330dc11): the first
+       move after the 20 ps step is 0.19, 0.17 and 0.78 ps at tt, ss and
+       ff, every loop row holds, and the loop bench takes about 4
+       CPU-minutes less a corner (design notes, Settling run stalls with
+       the one-leaf acquisition pump; CI run of commit 77e538e).
    * - FL-6
      - The lock-count preload is a pin of the logic top and serves only a
        run started in lock.
@@ -335,9 +333,17 @@ is not built yet and stands in ``signoff/pending``.
      - Judge the hold in the model over 200 cycles at every corner and
        crossing with the pump's lock charge, make the pump switch bumpless,
        then remove the code floor.
-     - Pending (``lock_hold``, ``gain_crossing_ff_high``). The settling
-       run now lasts 40 cycles, so the lock rows' whole window is inside
-       it (CI run of commit 9308e7c).
+     - Partly built. The model bench runs the settling case for 200
+       cycles with the logic's lock rule and the fitted lock charge, and
+       the row ``model_hold`` holds it under 20 ps: 10.33, 9.64 and
+       10.08 ps at tt, ss and ff (CI run of commit 77e538e), 7.11 and
+       14.75 ps at the passive crossings (``make crossings``, commit
+       301df60). ``make loop-hold`` ran the transistor settling run to
+       cycle 100 at ff before the pump change (commit ab8302e): 19.32 ps at
+       cycle 51 against the model's 14.31, the gap that the lock charge
+       made (model notes, Long settling run). The bumpless switch and the
+       code floor's removal are not done (``lock_hold``,
+       ``gain_crossing_ff_high``).
    * - LM-2
      - Both pumps run in acquisition, five times the tracking current,
        while the calibration sets only the tracking crossover. At ff with R
@@ -346,7 +352,12 @@ is not built yet and stands in ``signoff/pending``.
      - medium
      - Print the acquisition loop's crossover and phase margin in the
        model at every corner and crossing, and hold it at 45° or more.
-     - Pending (``acq_loop_margin``).
+     - Row built, missed at ss. The model bench prints the acquisition
+       loop's crossover and margin over the plan, and ``model_acq_margin``
+       holds it at 45°: 49.6, 42.6 and 53.1° at tt, ss and ff (CI run of
+       commit 77e538e), 53.2° at ss with R and C 20 % low and 32.3° at ff
+       with R and C 20 % high (``make crossings``, commit 301df60). The
+       filter is not yet changed for it (``niara:spec:model_acq_margin``).
    * - LM-3
      - The tracking pump's net charge in lock (``trk_lock_charge_fc``) is
        printed with no limit, and the model takes the pump from its DC
@@ -354,8 +365,16 @@ is not built yet and stands in ``signoff/pending``.
      - medium
      - Fit the net charge against pulse width into the model and bound it
        in a row of the pump bench.
-     - Pending (``pump_lock_charge``). The sized pump bench prints 0.072,
-       0.089 and 0.120 fC at tt, ss and ff (CI run of commit 9308e7c).
+     - Built, missed at ff. The charge came from the out switches'
+       channel charge, split unequally because each side broke one edge
+       before making the other. The steering now makes before it breaks at
+       both edges (pump notes, Net charge in lock), and the row
+       ``pump_lock_charge`` holds it at 0.025 fC, 3 ps at the least code-2
+       current: 0.024, 0.015 and 0.040 fC at tt, ss and ff, against 0.072,
+       0.089 and 0.120 before (CI runs of commits 77e538e and 9308e7c). At
+       ff the down pulse outlasts the up pulse (``niara:spec:pump_lock_charge``).
+       The model fits the charge against pulse width at the chosen code and
+       adds it in every cycle.
    * - LM-4
      - CI took 256 to 300 CPU-minutes (37.6 to 48.1 minutes on 8 cores),
        about 130 to 150 minutes on the project's two-core machines, over
@@ -364,12 +383,15 @@ is not built yet and stands in ``signoff/pending``.
      - Size every bench to its purpose, aim the model's planted fault at
        the shortest run, and record a two-core run.
      - Open (``ci_two_cores``). The pump, preset, bias, buffer,
-       oscillator and model benches were sized (README, CI time), and the
-       model's fault reruns one bench. The CI run of commit 9308e7c took
-       119.0 minutes and 233 CPU-minutes on two cores and 52.7 minutes
-       and 250 CPU-minutes on six: the transistor loop, half of it, keeps
-       its step limits, because every longer step tried stalled at some
-       corner (design notes, Bench sizing).
+       oscillator and model benches were sized (README, CI time), the
+       model's fault reruns one bench and the logic's fault the
+       loss-of-reference testbench alone, and the loop bench holds still
+       inputs through a resistor and has the one-leaf acquisition pump.
+       The two-core CI run of commit c0bd234 took 114.1 minutes and 223
+       CPU-minutes (119.0 and 233 for commit 9308e7c), and the six-core
+       run of commit 77e538e 49.8 minutes and 230. The transistor loop,
+       nearly half of it, keeps its step limits, because every longer step
+       tried stalled at some corner (design notes, Bench sizing).
    * - LM-5
      - Repeats left by the calibration and the model: the divider-side
        gated count in the band search and the calibration, the divider deck

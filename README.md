@@ -35,10 +35,11 @@ loss-of-lock and loss-of-reference handling, programmed over APB.
 
 ## Results
 
-Every figure below comes from the CI run of commit 9308e7c (`.ci/run` in a
-fresh clone with an empty HOME, 2026-12-21), run twice side by side, once on
-two cores (`taskset -c 0,1`) and once on six (`taskset -c 2-7`), which
-printed the same figures. The figures are of the schematics (no layout is
+Every figure below comes from the CI run of commit 77e538e (`.ci/run` in a
+fresh clone with an empty HOME, on six cores, `taskset -c 2-7`,
+2026-12-21). The CI runs of commit c0bd234 on two cores and on six, which
+differ from it only in the bias bench's `pd` source, printed the same
+figures for every other bench. The figures are of the schematics (no layout is
 drawn on ASAP7). tt is 0.70 V and 25 C, ss 0.665 V and 125 C with R and C
 20 % high, ff 0.735 V and -40 C with R and C 20 % low. A row marked pending
 stands in `signoff/pending` with its reason.
@@ -48,28 +49,32 @@ stands in `signoff/pending` with its reason.
 | vco_low: lowest frequency of the slowest band (GHz) | ≤ 4.0 | 2.80 | 2.03 | 3.50 | met |
 | vco_high: highest frequency of the fastest band (GHz) | ≥ 6.0 | 9.19 | 7.06 | 11.33 | met |
 | band_overlap: worst seam (%) | ≥ 5 | 24.5 | 9.11 | 45.0 | met |
-| lock_tt_flag, lock_flag: cycles to the lock flag (settling run) | ≤ 40 | 24 | 28 | 22 | met |
-| lock_tt_settle, lock_settle: cycles to 8-cycle mean below 20 ps (settling run) | ≤ 40 | 11 | 14 | 9 | met |
-| power: IP supply in lock at 6.0 GHz (mW) (lock run) | ≤ 40 (tt) | 1.64 | 1.32 | 2.20 | met |
+| lock_tt_flag, lock_flag: cycles to the lock flag (settling run) | ≤ 40 | 24 | 27 | 22 | met |
+| lock_tt_settle, lock_settle: cycles to 8-cycle mean below 20 ps (settling run) | ≤ 40 | 11 | 13 | 10 | met |
+| power: IP supply in lock at 6.0 GHz (mW) (lock run) | ≤ 40 (tt) | 1.61 | 1.31 | 2.12 | met |
 | switch_phase: shortest output phase across the pump switch (%) (lock run) | ≥ 40 | 46.8 | 47.8 | 46.0 | met |
 | loop_count_errors, loop_sign_errors (lock run) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | gate_phase: shortest output phase through gating (%) | ≥ 40 | 49.7 | 49.4 | 49.3 | met |
 | logic_bench: failed checks of the logic bench | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | met |
 | loss_of_reference: reference periods to lor and parked pumps | ≤ 4 | 3.99 | | | met |
-| cold_start: cold start to lock, logic around the model (µs) | ≤ 20 | 10.17 | 12.29 | 10.58 | met |
+| cold_start: cold start to lock, logic around the model (µs) | ≤ 20 | 10.17 | 12.28 | 10.58 | met |
 | bandwidth: closed-loop -3 dB, tracking, over the plan (MHz) | 1 to 4 | 2.27 to 2.59 | 2.14 to 2.70 | 2.93 to 3.10 | met |
 | phase_margin: tracking loop, over the plan (deg) | ≥ 45 | 60.8 | 63.6 | 57.6 | met |
 | jitter: 10 kHz to 100 MHz at 20 + 1/64, estimate (ps rms) | ≤ 5 (stretch 3.5) | 2.72 | 3.01 | 2.50 | met, stretch met |
-| spur: worst fractional spur, 1/256 to 1/2 (dBc) | ≤ -35 | -59.7 | -61.4 | -55.0 | met |
-| agreement: model against the settling run (%) | ≤ 20 | 4.02 | 6.65 | 11.80 | met |
+| spur: worst fractional spur, 1/256 to 1/2 (dBc) | ≤ -35 | -59.4 | -61.5 | -55.0 | met |
+| agreement: model against the settling run (%) | ≤ 20 | 2.89 | 4.92 | 3.28 | met |
 | setup_slack, hold_slack, route_violations | see the specification | | | | pending (flow not built) |
 | duty_stretch_low, duty_stretch_high | stretch | | | | not measured |
 
-The agreement at ff reads 11.80 % against 11.46 % in the run before the
-sizing, because the settling run and the comparison now span 40 cycles,
-and at ff the run drifts to -18 ps in its last cycles while the model
-reaches -12 ps. Every other figure of the table is unchanged.
+Against the CI run of commit 9308e7c, the pumps' steering now makes before
+it breaks at both edges, which cut the tracking pump's net charge in lock
+from 0.07 to 0.12 fC to 0.015 to 0.040 fC, and the acquisition pump is one
+leaf. The ff settling run no longer walks to -18 ps by cycle 40 (it ends at
+-11 ps), so the agreement at ff fell from 11.80 to 3.28 %, and the model,
+which now carries the fitted charge, follows the run at every corner. The
+flag and settle cycles at ss and ff moved by one, the power by up to 4 %,
+and the spur and cold start by under 0.4 dB and 0.01 µs.
 
 The loop rows come from the `loop` bench in two runs, each named beside its
 figure by the bench. The settling run closes the transistor PFD, pumps,
@@ -105,11 +110,14 @@ from the waveform of the settling run at tt in the six-core CI run above
 PICTURE` from the oscillator bench's table, as the oscillator notes say.
 
 The project's own rows (`signoff/parts/*.toml`) guard the design review's
-findings at block level, and all pass at every corner: among them the PFD's
-clip point (1.546 to 1.571 T_vco over the bands and corners, against 1.3 to
-1.7), its lock window W_lock (30 to 32.5 ps) and flag errors (0), and the
-divider's ratio errors (0) at 10 % above band 0's top. The datasheet lists
-the block figures.
+findings at block level: among them the PFD's clip point (1.546 to 1.571
+T_vco over the bands and corners, against 1.3 to 1.7), its lock window
+W_lock (30 to 32.5 ps) and flag errors (0), the divider's ratio errors (0)
+at 10 % above band 0's top, and the model's 200-cycle hold of the settling
+case (10.33, 9.64 and 10.08 ps at tt, ss and ff, against 20). Two are
+missed and stand in `signoff/pending`: the tracking pump's net charge in
+lock at ff (0.040 against 0.025 fC) and the acquisition loop's phase margin
+at ss (42.6 against 45°). The datasheet lists the block figures.
 
 ## Running it
 
@@ -139,46 +147,51 @@ logic testbenches and the cocotb cases run inside it as the `logic` bench.
 
 ## CI time
 
-The CI run above took 119.0 minutes on two cores and 52.7 minutes on six,
-the two side by side on separate cores, with 233 and 250 CPU-minutes (user
-and system time of the whole `.ci/run`, measured by `/usr/bin/time`). That
-is over the aim of 30 minutes on 8 cores and past the 90 minutes that two
-cores allow, and inside CI's 120-minute limit by one minute only. The
-benches were sized, but the transistor loop, half of the CPU time, could not
-be made shorter without a step limit that stalls (design notes, Bench
-sizing), so CI does not yet fit two cores within 90 minutes, and that
-stands in `signoff/pending` (`ci_two_cores`). The 8-core time of this
-commit was not measured.
+The last CI runs do not fit two cores within 90 minutes. The two-core run
+of commit c0bd234 (`taskset -c 0,1`, fresh clone, empty HOME) took 114.1
+minutes and 223 CPU-minutes (user and system time of the whole `.ci/run`,
+measured by `/usr/bin/time`). It stopped with SIGNOFF FAIL, because the
+bias bench's wake run stalled at ff with the pumps' new steering gates, and
+every other bench printed the figures above. The six-core run of the same
+commit beside it took 44.3 minutes and 224 CPU-minutes and failed the same
+way. The six-core run of commit 77e538e, with the bias bench's `pd` source
+mended, took 49.8 minutes and 230 CPU-minutes and ended SIGNOFF OPEN (exit
+0). Each six-core run shared its cores with a 100-cycle loop run (`make
+loop-hold`) for part of its time. The CI run of commit 9308e7c took 119.0 minutes and 233 CPU-minutes
+on two cores. The aim is 30 minutes on 8 cores and 170 CPU-minutes, so
+`ci_two_cores` stands in `signoff/pending`. The 8-core time was not
+measured.
 
-The table gives each bench's CPU-minutes at one corner. The first column
-was measured at tt on the benches before sizing (commit 2bbda3b), each bench
-alone under `/usr/bin/time` but with other simulations sharing the machine.
-The others sum the CPU time of each bench's processes, sampled every 2 s
-from `/proc`, in the two-core CI run above. The plain decks (`preset`,
-`bias`) were not sampled there, and their figures come from the runs in the
-pump notes. In the two-core run every bench took under half its budget in
-`signoff/parts/` (the loop bench 33 to 42 minutes a corner against 125).
-In the six-core run the logic bench took 10.1 minutes against 20, and its
-budget has since been raised to 30 minutes.
+The table gives each bench's CPU-minutes at one corner, the sum of its
+processes' CPU time sampled every 2 s from `/proc` in the two-core run of
+commit c0bd234. The first column was measured at tt before any sizing
+(commit 2bbda3b). In that run every bench took under half its budget in
+`signoff/parts/` (the loop bench 32 to 35 CPU-minutes a corner against 125
+minutes). CPU time a point rises with the load on the machine, so the same
+bench reads up to a fifth higher in a loaded run (the PFD bench read 7 to 8
+CPU-minutes a corner in the run of commit 9308e7c and 9 to 10 here).
 
 | Bench | Before, tt | tt | ss | ff | What changed |
 |---|---|---|---|---|---|
-| `loop` | 42.2 | 41.5 | 41.3 | 41.6 | tuning table from the lock point and two runs, shared rest decks; the settling run now spans 40 cycles (36 before) |
-| `model` | 6.9 | 6.3 | 6.8 | 7.7 | shorter band 15, detector and divider runs; the divider deck shared with the loop bench |
-| `pfd` | not changed | 6.8 | 7.7 | 7.1 | not changed: its 1 ps step limit and nine-period cycle are held by the stalls and figure moves in the PFD notes |
-| `mmd` | not changed | 4.7 | 4.5 | 6.5 | not changed: each ratio already runs one cycle (divider notes, Bench sizing) |
-| `buffer` | 5.7 | 3.4 | 2.8 | 3.3 | probe decks find their operating point by source stepping alone |
-| `vco` | 3.1 | 2.6 | 3.0 | 2.7 | each run sized from the interpolated period |
-| `pump` | 10.7 | 1.8 | 2.2 | 2.4 | pulse schedule cut to the output tails, 50 ps step limit with 2 ps points at each input edge |
+| `loop` | 42.2 | 34.7 | 34.5 | 32.1 | tuning table from the lock point and two runs, shared rest decks, still inputs held through 2 kOhm, one-leaf acquisition pump; the settling run spans 40 cycles (36 before) |
+| `model` | 6.9 | 6.2 | 5.8 | 7.2 | shorter band 15, detector and divider runs; the divider deck shared with the loop bench; the 200-cycle hold and the lock-charge deck added |
+| `pfd` | not changed | 9.3 | 10.5 | 9.7 | not changed: its 1 ps step limit and nine-period cycle are held by the stalls and figure moves in the PFD notes |
+| `mmd` | not changed | 4.6 | 4.8 | 9.3 | not changed: each ratio already runs one cycle (divider notes, Bench sizing) |
+| `buffer` | 5.7 | 3.5 | 3.7 | 4.6 | probe decks find their operating point by source stepping alone |
+| `vco` | 3.1 | 2.3 | 3.0 | 2.4 | each run sized from the interpolated period |
+| `pump` | 10.7 | 3.5 | 3.5 | 3.5 | pulse schedule cut to the output tails, 50 ps step limit with 2 ps points at each input edge; the steering gates added 24 FinFETs a leaf |
 | `preset` | 7.6 | 0.86 | 0.88 | 0.89 | 200 ps step limit (20 ps before) |
 | `bias` | 2.4 | 0.22 | 0.25 | 0.25 | wake run at 100 ps with 1 ps points across the `pd` edge |
-| `logic` | 6.9 | 5.1 | | | one gated-count module; no corners |
+| `logic` | 6.9 | 6.7 | | | one gated-count module; no corners |
+| `lor` | | 0.22 | | | the loss-of-reference testbench alone, for the planted logic fault |
 
-The two planted faults rerun the `model` bench at tt (the fault's row is the
-bandwidth at tt) and the `logic` bench, 4.4 and 6.1 CPU-minutes in the same
-run. The loop bench alone is half of the CI's CPU time. pytest
-takes under a minute. Each change and its runs are in the block's notes
-(Bench sizing).
+The `preset` and `bias` decks were not sampled, and their figures come from
+the runs in the pump notes. The two planted faults rerun the `model` bench
+at tt (the fault's row is the bandwidth at tt) and the `lor` bench, 4.3 and
+0.15 CPU-minutes in the same run. The loop bench alone is nearly half of
+the CI's CPU time, and its settling and lock runs keep their 3 and 2 ps step
+limits, because every longer step tried stalled at some corner (design
+notes, Bench sizing). pytest takes under a minute.
 
 `make loop-full CORNER=tt` (or ss, ff) runs the single 32-cycle transistor
 loop at one corner outside CI, in about an hour. The datasheet gives its
