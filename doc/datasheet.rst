@@ -443,8 +443,20 @@ fifteen cycles of the settling run, and the model follows it within 3.3 %
 of the 50 ps start. The charge that acquisition leaves on C1 is worked off
 slowly, over about R C1. Before the pumps' steering was changed, the ff
 walk reached -18 ps by cycle 40, and the settling run carried on to cycle
-100 (``make loop-hold``, commit ab8302e) peaked at -20.0 ps at cycle 51
-(model notes, Long settling run). With the pump code at 2, which the
+100 (``make loop-hold``, commit ab8302e) peaked at -20.0 ps at cycle 51.
+With the present pumps (``make loop-hold`` on commit 77e538e) the ff run's
+largest 8-cycle mean after settling is 14.54 ps, in the window ending at
+cycle 58, against 14.52 ps for the model on the run's own fit (model notes,
+Long settling run):
+
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Cycle  22     30     40     45     58     70     80     90     100
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Run    -5.2   -7.7   -11.2  -14.5  -14.5  -12.3  -8.7   -6.9   -4.9
+Model  -5.3   -7.7   -12.6  -13.9  -14.4  -12.7  -10.6  -8.3   -6.1
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+With the pump code at 2, which the
 calibration alone would choose at ff, the walk passed 20 ps, so the code
 is held at 5 or above.
 

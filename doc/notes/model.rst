@@ -389,6 +389,28 @@ to 6 ps further from zero over the whole tail. Its hold of 19.32 ps is
 read low. The run's phase error moves in steps of about 1 ps (it holds
 -19.2 ps for nine cycles), so its figures are good to about a picosecond.
 
+That run had the four acquisition copies and the pumps' old steering. The
+same command on commit 77e538e, with the steering that makes before it
+breaks and the one-leaf acquisition pump, took 39.0 CPU-minutes beside a
+six-core CI run (142,093 points in 2,894 s for the settling deck). The lock
+flag rose and ``acq_en`` fell at cycle 22, the run settled at cycle 10, and
+its hold is 14.54 ps in the window ending at cycle 58, against 14.52 ps at
+cycle 57 for the model on the loop bench's fit. ``agreement_pct`` over the
+100 cycles is 6.38.
+
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Cycle  22     30     36     40     45     51     58     60     70     80     90     100
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Run    -5.2   -7.7   -11.1  -11.2  -14.5  -14.5  -14.5  -14.5  -12.3  -8.7   -6.9   -4.9
+Model  -5.3   -7.7   -11.0  -12.6  -13.9  -14.5  -14.4  -14.2  -12.7  -10.6  -8.3   -6.1
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+With the lock charge cut, the model on the run's own fit and switch now
+follows the transistors through the peak. The model bench's ``hold_ps`` at
+ff in the CI run of the same commit reads 10.08 ps, 4.5 ps under the run,
+because that bench fits its own oscillator rows and switches the
+acquisition pump by the lock rule, and that difference was not traced.
+
 Results
 -------
 
