@@ -717,8 +717,11 @@ boilerplate of shape alone. The rest are kept for these reasons:
   written in the PFD bench and in the model fit's detector deck. Both
   load the detector as the analog top does, and a shared text would tie
   the bench to the model's module.
-- The loop bench's printed reports for the two-run and the single form
-  repeat their print statements.
+- The loop bench's printed reports for the two-run, the single and the
+  long form repeat their print statements and the phase-error reading of
+  the settling run (``report``, ``report_full`` and ``report_long``). The
+  long form came after the last CI run, and a shared reader would change
+  the CI form's code after that run, so the merge waits for the next one.
 - ``niara/pump_measure.py`` and ``niara/phase_measure.py`` keep their own
   wrdata readers, with their own error types, which their tests of garbled
   input expect. They are the next to go through ``niara.spice.read_wrdata``.
