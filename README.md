@@ -158,16 +158,22 @@ way. The six-core run of commit 77e538e, with the bias bench's `pd` source
 mended, took 49.8 minutes and 230 CPU-minutes and ended SIGNOFF OPEN (exit
 0). Each six-core run shared its cores with a 100-cycle loop run (`make
 loop-hold`) for part of its time. The CI run of commit 9308e7c took 119.0 minutes and 233 CPU-minutes
-on two cores. The aim is 30 minutes on 8 cores and 170 CPU-minutes, so
-`ci_two_cores` stands in `signoff/pending`. The 8-core time was not
-measured.
+on two cores. A fresh-clone run of commit 23d3aa5 on all 8 cores, alone on
+the machine (`HOME=$(mktemp -d) CI=true bash .ci/run`), took 38.8 minutes
+and 230 CPU-minutes, ended SIGNOFF OPEN (exit 0) and printed the same
+figures as the run of commit 77e538e. The aim is 30 minutes on 8 cores and
+170 CPU-minutes, so `ci_two_cores` stands in `signoff/pending`.
 
 The table gives each bench's CPU-minutes at one corner, the sum of its
 processes' CPU time sampled every 2 s from `/proc` in the two-core run of
 commit c0bd234. The first column was measured at tt before any sizing
 (commit 2bbda3b). In that run every bench took under half its budget in
 `signoff/parts/` (the loop bench 32 to 35 CPU-minutes a corner against 125
-minutes). CPU time a point rises with the load on the machine, so the same
+minutes), and so did every bench in the 8-core run of commit 23d3aa5 (the
+loop bench 27 minutes, the buffer bench at ff 8.2 against 20). In the
+six-core run of commit 77e538e, which shared its cores with a 100-cycle
+loop run, the buffer bench at ff took 10.4 minutes, just over half of its
+20. CPU time a point rises with the load on the machine, so the same
 bench reads up to a fifth higher in a loaded run (the PFD bench read 7 to 8
 CPU-minutes a corner in the run of commit 9308e7c and 9 to 10 here).
 
