@@ -10,7 +10,7 @@ leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(addprefix build/xschem/,$(addsuffix .spice,$(leaves)))
 rtl := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl test check loop loop-full loop-hold crossings behavioural signoff clean
+.PHONY: all netlist rtl test check loop loop-full loop-hold crossings wire-loads temperature behavioural signoff clean
 
 all: netlist rtl
 
@@ -58,6 +58,29 @@ crossings: all
 loop-hold: CORNER = ff
 loop-hold: all
 	NIARA_LOOP_FORM=long signoff sim $(CONFIG) loop --corner $(CORNER) --out build/work/loop-hold-$(CORNER)
+
+# rerun every transistor bench with the wire load on each local net doubled, outside CI
+# The table compares it with the last whole run in build/signoff/niara.
+JOBS ?= $(shell nproc)
+WIRE_BENCHES := bias preset pump vco mmd pfd buffer model loop
+wire-loads: all
+	@status=0; \
+	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --at cwire=0.3e-15 -j $(JOBS) --out build/work/wire-loads || status=1; \
+	$(PYTHON) tools/margins.py build/signoff/niara/spec/values.csv build/work/wire-loads/spec/values.csv \
+	    --labels "0.15 fF" "0.3 fF" > build/work/wire-loads/margins.rst || status=1; \
+	exit $$status
+
+# run the block benches at the temperature crossings, outside CI
+TEMPERATURE_BENCHES := bias preset pump vco mmd pfd buffer
+temperature: all
+	@status=0; \
+	signoff sim $(CONFIG) $(TEMPERATURE_BENCHES) --corner ss --at temp=-40 -j $(JOBS) --out build/work/temperature-ss-cold || status=1; \
+	signoff sim $(CONFIG) $(TEMPERATURE_BENCHES) --corner ff --at temp=125 --at vdd=0.665 -j $(JOBS) --out build/work/temperature-ff-hot || status=1; \
+	$(PYTHON) tools/margins.py build/signoff/niara/spec/values.csv build/work/temperature-ss-cold/spec/values.csv \
+	    --labels "ss, 25 C" "ss, -40 C" --corners ss > build/work/temperature-ss-cold/margins.rst || status=1; \
+	$(PYTHON) tools/margins.py build/signoff/niara/spec/values.csv build/work/temperature-ff-hot/spec/values.csv \
+	    --labels "ff, 25 C" "ff, 125 C, 0.665 V" --corners ff > build/work/temperature-ff-hot/margins.rst || status=1; \
+	exit $$status
 
 # close the loop on behavioural blocks, to size the filter
 behavioural:
