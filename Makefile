@@ -77,9 +77,9 @@ temperature: all
 	signoff sim $(CONFIG) $(TEMPERATURE_BENCHES) --corner ss --at temp=-40 -j $(JOBS) --out build/work/temperature-ss-cold || status=1; \
 	signoff sim $(CONFIG) $(TEMPERATURE_BENCHES) --corner ff --at temp=125 --at vdd=0.665 -j $(JOBS) --out build/work/temperature-ff-hot || status=1; \
 	$(PYTHON) tools/margins.py build/signoff/niara/spec/values.csv build/work/temperature-ss-cold/spec/values.csv \
-	    --labels "ss, 25 C" "ss, -40 C" --corners ss > build/work/temperature-ss-cold/margins.rst || status=1; \
+	    --labels "ss, 125 C" "ss, -40 C" --corners ss > build/work/temperature-ss-cold/margins.rst || status=1; \
 	$(PYTHON) tools/margins.py build/signoff/niara/spec/values.csv build/work/temperature-ff-hot/spec/values.csv \
-	    --labels "ff, 25 C" "ff, 125 C, 0.665 V" --corners ff > build/work/temperature-ff-hot/margins.rst || status=1; \
+	    --labels "ff, -40 C, 0.735 V" "ff, 125 C, 0.665 V" --corners ff > build/work/temperature-ff-hot/margins.rst || status=1; \
 	exit $$status
 
 # close the loop on behavioural blocks, to size the filter
