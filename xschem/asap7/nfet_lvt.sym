@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist nmos_lvt nfin=@nfin l=@l"
-template="name=N1 nfin=2 l=21n"
+format="N@name @pinlist nmos_lvt nfin=@nfin l=@l"
+template="name=MN1 nfin=2 l=21n"
 }
 V {}
 S {}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=pmos
-format="@name @pinlist pmos_lvt nfin=@nfin l=@l"
-template="name=N1 nfin=2 l=21n"
+format="N@name @pinlist pmos_lvt nfin=@nfin l=@l"
+template="name=MP1 nfin=2 l=21n"
 }
 V {}
 S {}
