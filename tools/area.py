@@ -2,6 +2,7 @@
 """Area estimate by block"""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -20,7 +21,7 @@ OVERHEAD = 2.0
 CAP_FINS = 100
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "k": 1e3, "m": 1e-3}
 TOP = "niara_analog"
-ROOT_MODELS = Path("/opt/pdk/asap7/models/ngspice")
+ROOT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
 
 CAP_DECK = """MOS capacitor density
 .include {models}
