@@ -23,6 +23,10 @@ class LoopFit:
     the window, which the band bank's binary-weighted capacitors make nearly exact. lock_charge is
     the tracking pump's net charge (C, positive into vctrl) when its up and down pulses run together
     for the reset delay, as they do in every cycle that the window does not clip.
+
+    acq_branch_r and acq_branch_c give the loop filter's acquisition branch, a resistor and capacitor that
+    acq_en connects from vctrl to ground, as ratios to R and C1, so that they follow rscale and cscale.
+    The netlist holds them, but the fit takes them as designed, as it takes acq_ratio.
     """
 
     corner: str
@@ -44,6 +48,8 @@ class LoopFit:
     vpreset_high: float = None
     window_period: float = None
     acq_ratio: float = 4.0
+    acq_branch_r: float = 3.0
+    acq_branch_c: float = 0.3
     lock_charge: float = 0.0
     pump_code: int = 0
     pump_codes: dict = field(default_factory=dict)
@@ -59,6 +65,12 @@ class LoopFit:
         self.check()
 
     def check(self):
+        for name in ("acq_branch_r", "acq_branch_c"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+                raise ModelError(f"the fit's {name} is {value!r}, not zero or a positive number")
+        if (self.acq_branch_r > 0) != (self.acq_branch_c > 0):
+            raise ModelError("the acquisition branch needs both its resistor and its capacitor, or neither")
         if not (isinstance(self.lock_charge, (int, float)) and math.isfinite(self.lock_charge)):
             raise ModelError(f"the fit's lock_charge is {self.lock_charge!r}, not a number")
         for name in ("f_ref", "r", "c1", "c2", "t_rst", "delta_t", "w_lock", "vdd") + (
@@ -250,6 +262,51 @@ class Filter:
         return mean * span + current * span * span / (2 * self.total) + relaxed * self.c1 / self.total
 
 
+class BranchFilter:
+    """The filter with the acquisition branch connected: R3 and C3 from vctrl to ground beside R and C1.
+
+    The state is vctrl, the C1 node and the C3 node. Its matrix has one zero eigenvalue, the total charge,
+    and two real decays, so a constant current has a closed form in its eigenvectors.
+    """
+
+    def __init__(self, r, c1, c2, r3, c3):
+        self.r, self.c1, self.c2, self.r3, self.c3 = r, c1, c2, r3, c3
+        matrix = np.array([[-(1 / r + 1 / r3) / c2, 1 / (r * c2), 1 / (r3 * c2)],
+                           [1 / (r * c1), -1 / (r * c1), 0.0],
+                           [1 / (r3 * c3), 0.0, -1 / (r3 * c3)]])
+        rates, vectors = np.linalg.eig(matrix)
+        if np.max(np.abs(rates.imag)) > 1e-6 * np.max(np.abs(rates.real)):
+            raise ModelError("the acquisition filter has complex eigenvalues")
+        rates = rates.real
+        rates[np.argmin(np.abs(rates))] = 0.0
+        self.rates = rates
+        self.vectors = vectors.real
+        self.inverse = np.linalg.inv(self.vectors)
+        self.drive = self.inverse @ np.array([1 / c2, 0.0, 0.0])
+
+    def _integrals(self, span):
+        first = np.array([span if rate == 0 else math.expm1(rate * span) / rate for rate in self.rates])
+        second = np.array([span * span / 2 if rate == 0 else (value - span) / rate
+                           for rate, value in zip(self.rates, first)])
+        return first, second
+
+    def step(self, state, current, span):
+        """vctrl, the C1 node and the C3 node a span after the start of a constant current."""
+        modes = self.inverse @ np.asarray(state, dtype=float)
+        first, _ = self._integrals(span)
+        return tuple(float(value) for value in
+                     self.vectors @ (np.exp(self.rates * span) * modes + first * self.drive * current))
+
+    def vctrl_at(self, state, current, span):
+        return self.step(state, current, span)[0]
+
+    def area(self, state, current, span):
+        """Integral of vctrl over a span of constant current."""
+        modes = self.inverse @ np.asarray(state, dtype=float)
+        first, second = self._integrals(span)
+        return float(self.vectors[0] @ (first * modes + second * self.drive * current))
+
+
 class Loop:
     """The loop edge by edge: reference and divider edges, the tri-state PFD with its window, the pumps,
     the filter and the oscillator.
@@ -261,7 +318,10 @@ class Loop:
     def __init__(self, fit, vctrl, vc1, band, reference, ratio=24, phase=0.0, time=0.0):
         self.fit = fit
         self.filter = Filter(fit.r, fit.c1, fit.c2)
+        self.branch = (BranchFilter(fit.r, fit.c1, fit.c2, fit.acq_branch_r * fit.r, fit.acq_branch_c * fit.c1)
+                       if fit.acq_branch_r else None)
         self.vctrl, self.vc1 = float(vctrl), float(vc1)
+        self.vc3 = float(vc1)
         self.band = int(band)
         self.reference = iter(reference)
         self.time = float(time)
@@ -322,7 +382,7 @@ class Loop:
 
     def _hold_preset(self):
         level = self.fit.vpreset_high if self.preset_high else self.fit.vpreset
-        self.vctrl = self.vc1 = level
+        self.vctrl = self.vc1 = self.vc3 = level
 
     # pumps
     def current(self):
@@ -339,6 +399,22 @@ class Loop:
         if self.acq:
             current += self.fit.acq_ratio * (up * self.up - dn * self.dn)
         return current
+
+    # filter, with the acquisition branch while the acquisition pump is on
+    def _filter_step(self, current, span):
+        if self.acq and self.branch is not None:
+            return self.branch.step((self.vctrl, self.vc1, self.vc3), current, span)
+        return self.filter.step(self.vctrl, self.vc1, current, span) + (self.vc3,)
+
+    def _filter_area(self, current, span):
+        if self.acq and self.branch is not None:
+            return self.branch.area((self.vctrl, self.vc1, self.vc3), current, span)
+        return self.filter.area(self.vctrl, self.vc1, current, span)
+
+    def _filter_vctrl_at(self, current, span):
+        if self.acq and self.branch is not None:
+            return self.branch.vctrl_at((self.vctrl, self.vc1, self.vc3), current, span)
+        return self.filter.vctrl_at(self.vctrl, self.vc1, current, span)
 
     # oscillator and filter over one span of constant current
     def _rate(self, vctrl):
@@ -358,13 +434,13 @@ class Loop:
         frequency, slope = self._rate(self.vctrl)
         if self.preset:
             return frequency * span
-        return frequency * span + slope * (self.filter.area(self.vctrl, self.vc1, current, span) - self.vctrl * span)
+        return frequency * span + slope * (self._filter_area(current, span) - self.vctrl * span)
 
     def _pieces(self, current, span):
         """Split a span so that vctrl moves at most 2 mV in each piece."""
         if self.preset or span <= 0:
             return [span]
-        end, _ = self.filter.step(self.vctrl, self.vc1, current, span)
+        end = self._filter_step(current, span)[0]
         count = min(400, max(1, math.ceil(abs(end - self.vctrl) / 2e-3)))
         return [span / count] * count
 
@@ -373,7 +449,7 @@ class Loop:
         self.phase += gained
         self.total_phase += gained
         if not self.preset:
-            self.vctrl, self.vc1 = self.filter.step(self.vctrl, self.vc1, current, span)
+            self.vctrl, self.vc1, self.vc3 = self._filter_step(current, span)
             self.charge += current * span
         self.time += span
 
@@ -389,7 +465,7 @@ class Loop:
             if self.preset:
                 rate = frequency
             else:
-                rate = frequency + slope * (self.filter.vctrl_at(self.vctrl, self.vc1, current, guess) - self.vctrl)
+                rate = frequency + slope * (self._filter_vctrl_at(current, guess) - self.vctrl)
             correction = error / rate
             guess = min(max(guess - correction, 0.0), span)
             if abs(correction) < 1e-17:
@@ -711,12 +787,16 @@ class Linear:
     current: float
 
 
-def linear(fit, band, vctrl, ratio, code=None, gain=1.0, points=4000):
+def linear(fit, band, vctrl, ratio, code=None, gain=1.0, points=4000, acquisition=None):
     """Open and closed-loop transfer of the tracking loop at a lock point.
 
     The detector's mean current per second of phase error is g I_trk / T_ref, the filter is R-C1-C2, the
     oscillator integrates K_vco, and the sampling and divider delays appear as exp(-s (T_ref/2 + d)).
     ratio may be fractional (the mean division ratio).
+
+    gain counts the pump current in tracking currents. A detector gain never exceeds 1, so a larger gain
+    holds the acquisition pump, and the acquisition branch then joins the filter unless acquisition says
+    otherwise.
     """
     t_ref = 1 / fit.f_ref
     up, dn = fit.pump(vctrl, code)
@@ -731,6 +811,9 @@ def linear(fit, band, vctrl, ratio, code=None, gain=1.0, points=4000):
     s = 2j * np.pi * frequencies
     tau = fit.r * fit.c1 * fit.c2 / (fit.c1 + fit.c2)
     impedance = (1 + s * fit.r * fit.c1) / (s * (fit.c1 + fit.c2) * (1 + s * tau))
+    if (gain > 1 if acquisition is None else acquisition) and fit.acq_branch_r:
+        branch = fit.acq_branch_r * fit.r + 1 / (s * fit.acq_branch_c * fit.c1)
+        impedance = 1 / (1 / impedance + 1 / branch)
     delay = np.exp(-s * (t_ref / 2 + fit.divider_delay))
     open_loop = current * impedance * kvco / (ratio * s) * delay
     closed = open_loop / (1 + open_loop)

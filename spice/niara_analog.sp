@@ -18,8 +18,9 @@ xpfd ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd
 xcp_trk up_trk dn_trk trk_en vbn_cp vbp vctrl vdd vss chargepump
 xcp_acq up dn acq_en vbn_cp vbp vctrl vdd vss chargepump_acq
 
-* loop filter
+* loop filter, with its acquisition branch on while acq_en is high
 xlf vctrl preset vpreset vdd vss loop_filter
+xlf_acq vctrl acq_en preset vpreset vdd vss loop_filter_acq
 
 .ends niara_core
 

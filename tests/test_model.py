@@ -48,6 +48,62 @@ def test_filter_matches_state_space():
         np.trapezoid(samples, times), rel=1e-7)
 
 
+def test_branch_filter_matches_state_space():
+    print("constant current into the filter with the acquisition branch against the matrix exponential")
+    r, c1, c2, r3, c3, current, span = 2.7e3, 100e-12, 5e-12, 8.1e3, 30e-12, 60e-6, 3e-9
+    a = np.array([[-(1 / r + 1 / r3) / c2, 1 / (r * c2), 1 / (r3 * c2)],
+                  [1 / (r * c1), -1 / (r * c1), 0.0],
+                  [1 / (r3 * c3), 0.0, -1 / (r3 * c3)]])
+    augmented = np.zeros((4, 4))
+    augmented[:3, :3] = a
+    augmented[0, 3] = current / c2
+    start = np.array([0.30, 0.32, 0.31])
+    expected = (linalg.expm(augmented * span) @ np.append(start, 1.0))[:3]
+    branch = model.BranchFilter(r, c1, c2, r3, c3)
+    assert np.allclose(branch.step(start, current, span), expected, rtol=0, atol=1e-9)
+
+    # the integral of vctrl against a fine sum
+    times = np.linspace(0, span, 20001)
+    samples = [branch.vctrl_at(start, current, t) for t in times]
+    assert branch.area(start, current, span) == pytest.approx(np.trapezoid(samples, times), rel=1e-7)
+
+
+def test_branch_takes_charge_only_in_acquisition():
+    print("a pulse in acquisition leaves part of its charge on C3, and tracking leaves C3 alone")
+    fit = typed_fit()
+    loop = model.Loop(fit, 0.35, 0.35, 4, [1e-6], ratio=24)
+    loop.set_controls(acq=True)
+    loop.vctrl, loop.vc1, loop.vc3 = loop._filter_step(50e-6, 1e-9)
+    loop.vctrl, loop.vc1, loop.vc3 = loop._filter_step(0.0, 200e-9)
+    total = fit.c2 * loop.vctrl + fit.c1 * loop.vc1 + fit.acq_branch_c * fit.c1 * loop.vc3
+    assert total - (fit.c2 + fit.c1 + fit.acq_branch_c * fit.c1) * 0.35 == pytest.approx(50e-15, rel=1e-6)
+    assert loop.vc3 > 0.35
+    held = loop.vc3
+    loop.set_controls(acq=False)
+    loop.vctrl, loop.vc1, loop.vc3 = loop._filter_step(50e-6, 1e-9)
+    assert loop.vc3 == held
+
+
+def test_branch_ratios_match_the_leaf():
+    print("the fit's acquisition branch against xschem/leaves/loop_filter_acq.py and loop_filter.py")
+    leaves = {}
+    for name in ("loop_filter", "loop_filter_acq"):
+        text = (ROOT / "xschem" / "leaves" / f"{name}.py").read_text()
+        namespace = {}
+        exec(compile(text, name, "exec"), namespace)
+        leaves[name] = {part[0]: part for part in namespace["parts"]}
+
+    def value(part):
+        number = part[4].split("*")[0]
+        return float(number[:-1]) * {"k": 1e3, "p": 1e-12}[number[-1]]
+
+    # The branch's switch adds about 0.5k at tt, mid-rail.
+    resistance = value(leaves["loop_filter_acq"]["R3"]) + 0.5e3
+    assert resistance / value(leaves["loop_filter"]["R1"]) == pytest.approx(model.LoopFit.acq_branch_r, rel=0.02)
+    assert value(leaves["loop_filter_acq"]["C3"]) / value(leaves["loop_filter"]["C1"]) == pytest.approx(
+        model.LoopFit.acq_branch_c, rel=1e-9)
+
+
 def test_divider_edge_after_ratio_periods():
     print("divider edge after exactly 24 periods with the pumps off")
     fit = typed_fit()

@@ -128,12 +128,20 @@ def test_lock_schedule_windows_apart():
 
 
 def test_acquisition_loop_crosses_higher():
-    print("both pumps on: the crossover rises and the margin falls against the tracking loop")
+    print("both pumps on: the crossover rises, and the acquisition branch holds the margin")
     fit = typed_fit(c2=12e-12)
+    bare = typed_fit(c2=12e-12, acq_branch_r=0.0, acq_branch_c=0.0)
     vctrl = fit.lock_vctrl(4, 6e9)
     tracking = model.linear(fit, 4, vctrl, 24)
     acquiring = model.linear(fit, 4, vctrl, 24, gain=1 + fit.acq_ratio)
+    unbranched = model.linear(bare, 4, vctrl, 24, gain=1 + fit.acq_ratio)
     print(f"tracking {tracking.crossover_hz / 1e6:.2f} MHz {tracking.phase_margin_deg:.1f} deg, acquisition "
-          f"{acquiring.crossover_hz / 1e6:.2f} MHz {acquiring.phase_margin_deg:.1f} deg")
+          f"{acquiring.crossover_hz / 1e6:.2f} MHz {acquiring.phase_margin_deg:.1f} deg, without the branch "
+          f"{unbranched.crossover_hz / 1e6:.2f} MHz {unbranched.phase_margin_deg:.1f} deg")
     assert acquiring.crossover_hz > 2 * tracking.crossover_hz
-    assert acquiring.phase_margin_deg < tracking.phase_margin_deg
+    assert unbranched.phase_margin_deg < tracking.phase_margin_deg
+    assert acquiring.phase_margin_deg > unbranched.phase_margin_deg + 5
+
+    # an explicit mode overrides the gain's reading
+    assert model.linear(fit, 4, vctrl, 24, gain=1 + fit.acq_ratio, acquisition=False).phase_margin_deg == \
+        pytest.approx(unbranched.phase_margin_deg)
