@@ -14,7 +14,6 @@ from scipy.interpolate import PchipInterpolator
 WINDOW = 256
 BASE = 6
 REFERENCE_CODE = 5
-MIN_CODE = 5
 GAIN_Q16 = 15
 CODES = 16
 F_REF = 250e6
@@ -24,7 +23,7 @@ class CalibrationError(ValueError):
     pass
 
 
-def choose_code(count_low, count_high, base=BASE, gain_q16=GAIN_Q16, min_code=MIN_CODE):
+def choose_code(count_low, count_high, base=BASE, gain_q16=GAIN_Q16):
     """The code that rtl/gain_code.sv chooses from the two counts, by the same integer steps."""
     for value in (count_low, count_high):
         if not isinstance(value, (int, np.integer)) or not 0 <= value < 2048:
@@ -32,9 +31,9 @@ def choose_code(count_low, count_high, base=BASE, gain_q16=GAIN_Q16, min_code=MI
     rise = int(count_high) - int(count_low)
     if rise <= 0:
         return CODES - 1
-    total = rise * 16 * (2 * (base + min_code) + 1)
+    total = rise * 16 * (2 * base + 1)
     goal = int(count_low) * 2 * gain_q16
-    code = min_code
+    code = 0
     while code < CODES - 1 and total < goal:
         code += 1
         total += 32 * rise

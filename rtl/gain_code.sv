@@ -3,8 +3,7 @@
 
 module gain_code #(
     parameter int BASE     = 6,
-    parameter int GAIN_Q16 = 15,
-    parameter int MIN_CODE = 5
+    parameter int GAIN_Q16 = 15
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -25,11 +24,8 @@ module gain_code #(
 
     // The code is the one whose pump scale (BASE + code) lies nearest
     // GAIN_Q16 / 16 x count_low / (count_high - count_low). Codes are tried one
-    // a cycle from MIN_CODE up, so no divider is needed. A count that did not
-    // rise gives the largest code.
-    // The search starts at MIN_CODE because below it the tracking loop at the
-    // fast corner keeps the acquisition's integral charge for tens of cycles
-    // after the pump switch, and its phase error walks out past 20 ps.
+    // a cycle from 0 up, so no divider is needed. A count that did not rise
+    // gives the largest code.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             running <= 1'b0;
@@ -41,8 +37,8 @@ module gain_code #(
         end else begin
             done <= 1'b0;
             if (start) begin
-                code    <= 4'(MIN_CODE);
-                total   <= 24'(rise) * 24'(16 * (2 * (BASE + MIN_CODE) + 1));
+                code    <= '0;
+                total   <= 24'(rise) * 24'(16 * (2 * BASE + 1));
                 stride  <= 24'(rise) * 24'd32;
                 goal    <= 24'(count_low) * 24'(2 * GAIN_Q16);
                 running <= rise > 0;

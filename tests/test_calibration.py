@@ -20,7 +20,7 @@ module gain_code_harness;
     logic done;
     int file, low, high, waited;
 
-    gain_code #(.BASE({base}), .GAIN_Q16({gain}), .MIN_CODE({floor})) dut (.*);
+    gain_code #(.BASE({base}), .GAIN_Q16({gain})) dut (.*);
 
     always #2000 clk = !clk;
 
@@ -46,13 +46,13 @@ endmodule
 """
 
 
-def rtl_codes(folder, pairs, base=cal.BASE, gain=cal.GAIN_Q16, floor=cal.MIN_CODE):
+def rtl_codes(folder, pairs, base=cal.BASE, gain=cal.GAIN_Q16):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not installed, so the RTL cannot be compared"
     listing = folder / "pairs.txt"
     listing.write_text("".join(f"{low} {high}\n" for low, high in pairs))
     harness = folder / "gain_code_harness.sv"
-    harness.write_text(HARNESS.replace("{base}", str(base)).replace("{gain}", str(gain)).replace("{floor}", str(floor))
+    harness.write_text(HARNESS.replace("{base}", str(base)).replace("{gain}", str(gain))
                        .replace("{pairs}", str(listing)))
     image = folder / "harness.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-o", image, "-s", "gain_code_harness",
@@ -77,14 +77,10 @@ def test_rtl_and_python_choose_the_same_codes(tmp_path):
             if doubled % (2 * cal.GAIN_Q16) == 0 and doubled // (2 * cal.GAIN_Q16) < 2048 - rise:
                 low = doubled // (2 * cal.GAIN_Q16)
                 pairs.append((low, low + rise))
-    print(f"comparing {len(pairs)} count pairs with no floor and with the product's floor", flush=True)
-    expected = [cal.choose_code(low, high, min_code=0) for low, high in pairs]
-    (tmp_path / "bare").mkdir()
-    assert rtl_codes(tmp_path / "bare", pairs, floor=0) == expected
+    print(f"comparing {len(pairs)} count pairs", flush=True)
+    expected = [cal.choose_code(low, high) for low, high in pairs]
+    assert rtl_codes(tmp_path, pairs) == expected
     assert len(set(expected)) == 16, "the pairs do not reach every code"
-    floored = [cal.choose_code(low, high) for low, high in pairs]
-    assert rtl_codes(tmp_path, pairs) == floored
-    assert min(floored) == cal.MIN_CODE and floored == [max(code, cal.MIN_CODE) for code in expected]
 
 
 def test_code_known_answers():
@@ -94,17 +90,15 @@ def test_code_known_answers():
     assert cal.choose_code(256, 266) == 15
     assert cal.choose_code(256, 256) == 15
     assert cal.choose_code(256, 200) == 15
-    # 15/16 x 256 / 40 = 6 = BASE + 0, held at the floor
-    assert cal.choose_code(256, 296, min_code=0) == 0
-    assert cal.choose_code(256, 296) == cal.MIN_CODE
+    # 15/16 x 256 / 40 = 6 = BASE + 0
+    assert cal.choose_code(256, 296) == 0
     # A doubled rise halves the scale: 12 becomes 6, so the code falls by 6.
-    assert cal.choose_code(256, 276) - cal.choose_code(256, 296, min_code=0) == 6
+    assert cal.choose_code(256, 276) - cal.choose_code(256, 296) == 6
     # the halfway point between codes 5 and 6 (scale 11.5) rounds down
     assert cal.choose_code(368, 398) == 5
     assert cal.choose_code(369, 399) == 6
-    # 15/16 x 256 / 26 = 9.2 rounds to code 3 with no floor
-    assert cal.choose_code(256, 282, min_code=0) == 3
-    assert cal.choose_code(256, 282) == cal.MIN_CODE
+    # 15/16 x 256 / 26 = 9.2 rounds to code 3
+    assert cal.choose_code(256, 282) == 3
 
 
 def test_code_follows_the_counts_in_both_orders():

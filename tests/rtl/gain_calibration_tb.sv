@@ -11,7 +11,6 @@ module gain_calibration_tb;
     localparam int  FALL_CYCLES = 128;
     localparam int  BASE = 6;
     localparam int  GAIN_Q16 = 15;
-    localparam int  MIN_CODE = 5;
 
     // steps, in the order of the design's own enumeration
     localparam int IDLE     = 0;
@@ -64,14 +63,14 @@ module gain_calibration_tb;
     always @(negedge preset_high) high_fell = cycle;
     always @(posedge done) done_cycle = cycle;
 
-    // the code rule: the largest code from MIN_CODE on whose scale less one half lies below the target
+    // the code rule: the largest code whose scale less one half lies below the target
     // GAIN_Q16 / 16 x low / (high - low), in integers so that ties are exact
     function automatic int expected_code(input int low, input int high);
         int best;
         if (high <= low)
             return 15;
-        best = MIN_CODE;
-        for (int c = MIN_CODE + 1; c < 16; c++)
+        best = 0;
+        for (int c = 1; c < 16; c++)
             if (16 * (2 * (BASE + c) - 1) * (high - low) < 2 * GAIN_Q16 * low)
                 best = c;
         return best;
@@ -139,8 +138,8 @@ module gain_calibration_tb;
         judge("high divider rate", 270.0e6, 0.06);
         judge("small step gives the largest code", 250.0e6, 0.005);
         check(code == 4'd15, "a step of 0.5 % saturates at code 15");
-        judge("large step gives the floor code", 250.0e6, 0.3);
-        check(code == 4'(MIN_CODE), "a step of 30 % gives the floor code");
+        judge("large step gives the smallest code", 250.0e6, 0.3);
+        check(code == 4'd0, "a step of 30 % gives code 0");
 
         // counts that do not rise give the largest code
         $display("no rise");
