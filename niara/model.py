@@ -546,14 +546,27 @@ class Loop:
         self.window_end = None
 
 
+HANDOVER_HALF = 32
+HANDOVER_CYCLES = 64
+
+
+def handover_pulse(cycle):
+    """Whether the sequencer pulses the acquisition pump on a cycle of its hand-over, counted from 0 at
+    the first cycle after acquisition: every second cycle, then every fourth, then never."""
+    if cycle < HANDOVER_HALF:
+        return cycle % 2 == 1
+    return cycle < HANDOVER_CYCLES and cycle % 4 == 3
+
+
 class LockDetect:
     """The integer-mode lock flag and the acquisition pump's enable as the logic clocks them.
 
     Each reference edge takes the PFD result of the cycle two edges back, because near and clip pass
     two falling-edge flops. Sixteen near results in a row set lock on the edge that sees the
     sixteenth, and the sequencer's output register drops acq_en one edge later, with lock on its
-    pin. For the first 128 cycles in lock only a clip counts as a miss, then any cycle out of near
-    does, and four misses in the last sixteen cycles clear lock.
+    pin. acq_en then pulses on the hand-over's cycles, unless the lock count was preloaded. For the
+    first 128 cycles in lock only a clip counts as a miss, then any cycle out of near does, and four
+    misses in the last sixteen cycles clear lock.
     """
 
     RUN = 16
@@ -570,6 +583,8 @@ class LockDetect:
         self.flag_edge = None
         self.acq_off_edge = None
         self.edges = 0
+        self.skip_handover = bool(preload)
+        self.handover = HANDOVER_CYCLES
 
     def edge(self, result):
         """One rising reference edge; result is (clip, near) of the cycle two edges back, or None before
@@ -595,7 +610,12 @@ class LockDetect:
             self.settle = 0
 
         # the sequencer registers acq_en and lock from the detector's flag before this edge
-        self.acq = not lock_before
+        if not lock_before:
+            self.acq = True
+            self.handover = 0
+        else:
+            self.acq = not self.skip_handover and handover_pulse(self.handover)
+            self.handover = min(self.handover + 1, HANDOVER_CYCLES)
         if lock_before and self.flag_edge is None:
             self.flag_edge = self.edges
         if not self.acq and self.acq_off_edge is None:
@@ -684,8 +704,8 @@ def cycles(fit, band, vctrl, count, ni, frac=0, dither=True, ratios=None, code=N
     reference leads). noise may hold "reference" (s rms on each reference edge), "oscillator" (periods rms
     of phase added each cycle) and "charge" (C rms into the filter each cycle), drawn from seed.
     The acquisition pump, when on, goes off at the first reference edge at or after acq_until (s from the
-    first reference edge). With lock, a LockDetect, the acquisition pump follows the logic's lock flag
-    instead. Returns per cycle the phase error (s), vctrl at the reference edge and the output phase
+    first reference edge) and then pulses on the sequencer's hand-over cycles. With lock, a LockDetect,
+    the acquisition pump follows the logic's lock flag instead. Returns per cycle the phase error (s), vctrl at the reference edge and the output phase
     (periods) against the ideal N.F at the reference edge.
     """
     t_ref = 1 / fit.f_ref
@@ -718,11 +738,16 @@ def cycles(fit, band, vctrl, count, ni, frac=0, dither=True, ratios=None, code=N
     reference_index = divider_index = 0
     refs, divs = [], []
     results, seen = [], None
+    handover = None
     for _ in range(4 * count + 16):
         kind, when = loop.next_edge()
         if kind == "ref":
-            if acq_until is not None and loop.acq and when - edges[0] >= acq_until - 1e-15:
+            if handover is not None:
+                loop.set_controls(acq=handover_pulse(handover))
+                handover += 1
+            elif acq_until is not None and loop.acq and when - edges[0] >= acq_until - 1e-15:
                 loop.set_controls(acq=False)
+                handover = 1
             if lock is not None:
                 if loop.flags[2] is not None and loop.flags[2] != seen:
                     seen = loop.flags[2]

@@ -141,6 +141,7 @@ module niara_logic (
         .freq_write   (freq_write),
         .lor          (lor_ref),
         .lock_raw     (lock_raw),
+        .skip_handover(lock_preload != 4'd0),
         .search_start (search_start),
         .search_pause (search_pause),
         .search_band  (search_band),

@@ -13,6 +13,7 @@ module sequencer (
     input  logic       freq_write,
     input  logic       lor,
     input  logic       lock_raw,
+    input  logic       skip_handover,
 
     output logic       search_start,
     output logic       search_pause,
@@ -39,6 +40,8 @@ module sequencer (
     localparam int PRESET_CYCLES  = 625;
     localparam int ACQUIRE_CYCLES = 2000;
     localparam int GATE_QUIET     = 4;
+    localparam int HANDOVER_HALF  = 32;
+    localparam int HANDOVER_CYCLES = 64;
     localparam logic [3:0] PRESET_BAND = 4'd8;
 
     localparam logic [2:0] MODE_OFF      = 3'd0;
@@ -67,6 +70,9 @@ module sequencer (
     logic        lock_valid;
     logic        enter_acquire;
     logic        clocked;
+    logic        acquiring;
+    logic        handing;
+    logic [6:0]  handover;
 
     // count the cycles since clk_en fell
     always_ff @(posedge clk or negedge rst_n)
@@ -136,6 +142,25 @@ module sequencer (
     assign entering      = next_state != state || restart;
     assign enter_acquire = (next_state == ACQUIRE || next_state == MANUAL) && entering;
     assign clocked       = next_state == ACQUIRE || next_state == TRACK || next_state == MANUAL;
+    assign acquiring     = next_state == ACQUIRE || (next_state == MANUAL && !lock_valid);
+
+    // The acquisition pump leaves in steps after lock: every second cycle for
+    // HANDOVER_HALF cycles, then every fourth up to HANDOVER_CYCLES. The filter
+    // keeps the charge that the pump put on C1 while the error was corrected,
+    // and the tracking pump alone would work it off through a phase error five
+    // times the size. A preloaded lock count skips the steps, because its run
+    // starts from the settled control voltage.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            handover <= 7'(HANDOVER_CYCLES);
+        else if (acquiring)
+            handover <= '0;
+        else if (handover != 7'(HANDOVER_CYCLES))
+            handover <= handover + 7'd1;
+
+    assign handing = !skip_handover && (next_state == TRACK || next_state == MANUAL)
+                  && (handover < 7'(HANDOVER_HALF) ? handover[0] == 1'b1
+                                                   : handover < 7'(HANDOVER_CYCLES) && handover[1:0] == 2'd3);
 
     // step the state
     always_ff @(posedge clk or negedge rst_n)
@@ -239,7 +264,7 @@ module sequencer (
             lor_enable   <= next_state != OFF && next_state != FAILED;
             cal_fail     <= next_state == FAILED;
             freeze       <= next_state == HOLD;
-            acq_en       <= next_state == ACQUIRE || (next_state == MANUAL && !lock_valid);
+            acq_en       <= acquiring || handing;
             trk_en       <= next_state == ACQUIRE || next_state == TRACK || next_state == MANUAL;
             modulator_on <= fractional && (next_state == ACQUIRE || next_state == TRACK
                                            || next_state == MANUAL || next_state == HOLD && modulator_on);

@@ -66,8 +66,26 @@ def test_lock_rule_matches_rtl(tmp_path):
     assert found == rtl
     assert sum(np.diff([0] + rtl) > 0) >= 2 and sum(np.diff([0] + rtl) < 0) >= 2
 
-    # the sequencer's register drops acq_en one edge after the detector's lock
-    assert acquiring == [True] + [not value for value in rtl[:-1]]
+    # the sequencer's register drops acq_en one edge after the detector's lock, then hands over in steps
+    expected, cycle = [], model.HANDOVER_CYCLES
+    for before in [0] + rtl[:-1]:
+        expected.append(not before or model.handover_pulse(cycle))
+        cycle = 0 if not before else min(cycle + 1, model.HANDOVER_CYCLES)
+    assert acquiring == expected
+    assert sum(acquiring[index] and not acquiring[index - 1] for index in range(1, len(acquiring))) > 2
+
+
+def test_handover_pattern():
+    print("acquisition pulses of the hand-over: 16 every second cycle, 8 every fourth, none after")
+    pulses = [model.handover_pulse(cycle) for cycle in range(model.HANDOVER_CYCLES + 10)]
+    assert not pulses[0]
+    assert sum(pulses[:model.HANDOVER_HALF]) == 16 and sum(pulses[model.HANDOVER_HALF:]) == 8
+    assert not any(pulses[model.HANDOVER_CYCLES:])
+
+    # a preloaded lock count drops acq_en once
+    detector = model.LockDetect(preload=15)
+    acquiring = [detector.edge((False, True)) for _ in range(80)]
+    assert acquiring.index(False) == 1 and not any(acquiring[1:])
 
 
 def test_settling_case_hands_over_at_the_flag():

@@ -8,7 +8,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import ReadOnly, Timer
 
-from niara.model import Loop, LoopFit
+from niara.model import HANDOVER_CYCLES, Loop, LoopFit
 
 PICO = 1e-12
 CTRL, FREQ, LOCK, STATUS, TEST = 0x00, 0x04, 0x08, 0x0C, 0x10
@@ -404,7 +404,8 @@ async def cold_start(harness, case):
 
 
 async def hold_lock(harness, case, cycles):
-    """Stay in lock with acq_en low for a number of reference cycles."""
+    """Stay in lock with acq_en low for a number of reference cycles, after the acquisition pump's hand-over."""
+    await harness.run_cycles(HANDOVER_CYCLES)
     start = harness.ref_cycles
     watch = {"drop": None}
 

@@ -12,6 +12,7 @@ module niara_logic_tb;
     localparam int SEARCH_LIMIT = 3000;
     localparam int LOCK_LIMIT = 1500;
     localparam int GAP_PERIODS = 20;
+    localparam int HANDOVER_CYCLES = 64;
     localparam real LOR_LIMIT = 4.0;
     localparam real REF_GHZ = 0.25;
 
@@ -104,9 +105,15 @@ module niara_logic_tb;
 
     int acq_rise = 0;
     int lock_rise = 0;
+    int acquisitions = 0;
 
     always @(acq_en)
         acq_toggles++;
+
+    // An acquisition starts with lock low, while the hand-over's pulses come in lock.
+    always @(posedge acq_en)
+        #1 if (!lock)
+            acquisitions++;
 
     always @(posedge acq_en)
         acq_rise = edges;
@@ -213,7 +220,7 @@ module niara_logic_tb;
             PRESET:   ok = !acq_en && !trk_en && preset_en && !clk_en && !bias_pd;
             SEARCH:   ok = !acq_en && !trk_en && preset_en && !clk_en && !bias_pd;
             ACQUIRE:  ok = acq_en && trk_en && !preset_en && clk_en && !bias_pd;
-            TRACK:    ok = !acq_en && trk_en && !preset_en && clk_en && !bias_pd && lock;
+            TRACK:    ok = trk_en && !preset_en && clk_en && !bias_pd && lock;
             CAL_FAIL: ok = !acq_en && !trk_en && !preset_en && !clk_en && !bias_pd && cal_fail;
             MANUAL:   ok = trk_en && !preset_en && clk_en && !bias_pd;
             default:  ok = 1'b0;
@@ -307,10 +314,13 @@ module niara_logic_tb;
         check(lor === 1'b0, $sformatf("%s: lor low once the reference returns", name));
     endtask
 
-    // check that the loop locks and stays locked with no pump toggling
+    // check that the loop locks and stays locked with no pump toggling once
+    // the acquisition pump has handed over
     task automatic hold_lock(input string name, input int span);
         int toggles;
         bit held;
+        repeat (HANDOVER_CYCLES) @(posedge ref_clk);
+        check(!acq_en, $sformatf("%s: acquisition pump off after the hand-over", name));
         toggles = acq_toggles;
         held = 1'b1;
         repeat (span) begin
@@ -443,8 +453,9 @@ module niara_logic_tb;
             if (k) begin
                 set_frequency(20, 0, error);
                 wait_mode(TRACK, PRESET_CYCLES + SEARCH_LIMIT + LOCK_LIMIT, waited);
+                repeat (HANDOVER_CYCLES) @(posedge ref_clk);
             end
-            toggles = acq_toggles;
+            toggles = acquisitions;
             stub.jammed = 1'b1;
             for (waited = 0; waited < 200 && lock; waited++)
                 @(posedge ref_clk);
@@ -453,7 +464,7 @@ module niara_logic_tb;
             check(mode == ACQUIRE, $sformatf("%s: loss of lock returns to acquire (mode %0d)", name, mode));
             stub.jammed = 1'b0;
             wait_mode(TRACK, LOCK_LIMIT, waited);
-            check(waited >= 0 && acq_toggles - toggles == 2, $sformatf("%s: lock again", name));
+            check(waited >= 0 && acquisitions - toggles == 1, $sformatf("%s: lock again after one acquisition", name));
         end
 
         // reference gap in track, then loss of lock

@@ -18,7 +18,7 @@ module sequencer_tb;
     logic       rst_n;
     logic       enable = 1'b0, manual_en = 1'b0, skip_preset = 1'b0, fractional = 1'b0;
     logic [3:0] manual_band = 4'd0;
-    logic       freq_write = 1'b0, lor = 1'b0, lock_raw = 1'b0;
+    logic       freq_write = 1'b0, lor = 1'b0, lock_raw = 1'b0, skip_handover = 1'b0;
     logic       search_start, search_pause;
     logic [3:0] search_band = 4'd8;
     logic       search_done = 1'b0, search_end = 1'b0;
@@ -38,6 +38,8 @@ module sequencer_tb;
     logic [3:0] last_band;
     logic       last_preset, last_clk_en;
     int         mode_entry;
+    int         handover = 64;
+    int         handover_pulses;
 
     sequencer dut (.*);
 
@@ -77,6 +79,12 @@ module sequencer_tb;
                 open_in_preset++;
             if (mode != last_mode)
                 mode_entry = cycle;
+            if (mode == ACQUIRE || (mode == MANUAL && !lock))
+                handover = -1;
+            else if (handover < 64)
+                handover++;
+            if (acq_en && (mode == TRACK || (mode == MANUAL && lock)))
+                handover_pulses++;
 
             mode_cycles[mode]++;
             if (!table_row_ok()) begin
@@ -92,6 +100,13 @@ module sequencer_tb;
             last_clk_en = clk_en;
         end
 
+    // acquisition pulse of the hand-over on a cycle after acquisition, counted from 0
+    function automatic bit handover_pulse(input int count);
+        if (skip_handover || count < 0)
+            return 1'b0;
+        return count < 32 ? count % 2 == 1 : count < 64 && count % 4 == 3;
+    endfunction
+
     // one row of the mode table
     // The output gate opens one cycle after acquisition starts, so clk_en is
     // judged from the second cycle of a mode on.
@@ -106,11 +121,12 @@ module sequencer_tb;
             SEARCH:   return common && !acq_en && !trk_en && preset_en && !clk_en && !modulator_on && lor_enable;
             ACQUIRE:  return common && acq_en && trk_en && !preset_en && (clk_en || !settled)
                              && modulator_on == fractional && !lock && lor_enable;
-            TRACK:    return common && !acq_en && trk_en && !preset_en && clk_en && lock
+            TRACK:    return common && acq_en == handover_pulse(handover) && trk_en && !preset_en && clk_en && lock
                              && modulator_on == fractional && lor_enable;
             HOLD:     return common && !acq_en && !trk_en && lor_enable;
             CAL_FAIL: return common && !acq_en && !trk_en && !preset_en && !clk_en && !modulator_on && !lor_enable;
-            default:  return common && !preset_en && acq_en == (trk_en && !lock) && (trk_en || !clk_en)
+            default:  return common && !preset_en && acq_en == (trk_en && (!lock || handover_pulse(handover)))
+                             && (trk_en || !clk_en)
                              && modulator_on == (fractional && trk_en) && lor_enable;
         endcase
     endfunction
@@ -243,7 +259,10 @@ module sequencer_tb;
         @(negedge clk) lock_raw = 1'b1;
         tick(1);
         check(mode == TRACK && lock && !acq_en && trk_en, "lock: track with the acquisition pump off");
-        tick(20);
+        handover_pulses = 0;
+        tick(70);
+        check(handover_pulses == 24, $sformatf("hand-over: 24 acquisition pulses in track (%0d)", handover_pulses));
+        check(!acq_en, "hand-over ends with the acquisition pump off");
         @(negedge clk) lock_raw = 1'b0;
         tick(1);
         check(mode == ACQUIRE && !lock && acq_en && clk_en, "loss of lock: acquire, gate kept open");
@@ -280,8 +299,12 @@ module sequencer_tb;
         expect_mode(PRESET, 2100, 2000, "first timeout");
         reach_acquire(4'd10, 1'b0);
         tick(10);
+        skip_handover = 1'b1;
+        handover_pulses = 0;
         lock_raw = 1'b1;
         tick(10);
+        check(handover_pulses == 0, "a preloaded lock count skips the hand-over");
+        skip_handover = 1'b0;
         lock_raw = 1'b0;
         tick(1);
         check(mode == ACQUIRE, "lock lost again");
