@@ -227,6 +227,53 @@ falls 36 cycles after the step in ``step_0p5_percent_early`` (window cycle 5,
 before), and ``hold_24_integer`` holds lock and ``acq_en`` low for 10^4 cycles
 after lock at 9.83 µs.
 
+Pump hand-over
+--------------
+
+When lock rises, the sequencer hands the acquisition pump over to the
+tracking pump in steps. ``acq_en`` falls on the edge that raises ``lock``, as
+before, and then comes back on single cycles while ``lock`` stays high:
+
+================================  ===========================================
+Cycle from the edge raising lock  ``acq_en``
+================================  ===========================================
+0                                 low
+1 to 31                           high on odd cycles (16 pulses)
+32 to 63                          high on cycles 35, 39, ... 63 (8 pulses)
+64 on                             low
+================================  ===========================================
+
+In acquisition both pumps (five tracking currents) put charge on C1 while the
+phase error is corrected. Switched off at once, the tracking pump alone must
+take that charge back through a phase error five times the size, and the
+error walks out over the loop's slow mode (about R·C1, 40 to 90 cycles). The
+steps lower the mean acquisition current over 64 cycles, so most of the
+charge is gone before the tracking pump is left alone. The model notes
+(Acquisition branch and hand-over) give the figures.
+
+The count (``handover`` in ``sequencer``) is cleared on every cycle of
+acquisition (acquire, or manual without lock) and stops at 64. A reference
+gap in track resumes in acquire, so the next lock starts a new hand-over. A
+nonzero ``lock_preload`` skips the pulses (``skip_handover``), because the
+loop bench's lock run, the only user of the preload, starts at the settled
+control voltage and reads the output through one ``acq_en`` fall.
+
+The loop-gain calibration tries codes from 0 up. It started at code 5
+before, because below it the ff settling run walked past 20 ps after the
+pump switch. With the hand-over and the filter's acquisition branch the
+model holds the error under 8 ps at code 2 (ff) and code 0 (ff with R and C
+20 % high).
+
+The testbenches follow the hand-over:
+
+- ``sequencer_tb`` takes the mode table in track and manual with the
+  hand-over's pulses, counts 24 pulses after the first lock with
+  ``acq_en`` low after them, and checks that ``skip_handover`` leaves none.
+- ``niara_logic_tb`` holds lock with ``acq_en`` steady once the hand-over
+  is over, and counts acquisitions (``acq_en`` rising with ``lock`` low) in
+  place of ``acq_en`` edges for a loss of lock and a new lock.
+- The cocotb closed loop starts each hold after the hand-over.
+
 Crossings
 ---------
 

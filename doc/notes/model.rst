@@ -411,6 +411,87 @@ ff in the CI run of the same commit reads 10.08 ps, 4.5 ps under the run,
 because that bench fits its own oscillator rows and switches the
 acquisition pump by the lock rule, and that difference was not traced.
 
+Acquisition branch and hand-over
+--------------------------------
+
+Two changes keep the phase error from walking after the acquisition pump
+turns off, and keep the acquisition loop's phase margin at 45 deg with both
+pumps on.
+
+The loop filter has an acquisition branch (``loop_filter_acq``), placed in
+the analog top beside ``loop_filter``. While ``acq_en`` is high, R3 and C3
+sit from ``vctrl`` to ground beside R and C1:
+
+=========  ==============  ===================================================
+Part       Value           Purpose
+=========  ==============  ===================================================
+R3         7.6k·rscale     with the switch, three times R
+N3, N4     16 fins each    switch, 0.33k (ff) to 0.76k (ss) at 0.35 V
+C3         30p·cscale      0.3 C1, keeps its share of the charge when the
+                           switch opens
+R4         10 MΩ           keeper, holds C3 at ``vctrl`` while the switch is
+                           open, so that it joins with no step
+N7, N8     8 fins each     preset of C3 to ``vpreset`` with C1
+=========  ==============  ===================================================
+
+The branch lowers the filter's resistance at the acquisition crossover
+(about 6 MHz), where the five tracking currents put it, and moves the C2
+pole up with it. The model takes the branch as designed, as it takes the
+acquisition pump's ratio: ``acq_branch_r`` = 3 and ``acq_branch_c`` = 0.3 of
+the fit's R and C1, so that they follow rscale and cscale.
+``tests/test_model.py`` checks both against the two leaf descriptions. While
+``acq`` is on, ``Loop`` steps the filter with the branch (``BranchFilter``,
+closed form in the eigenvectors of the three-node network) and carries the
+C3 node. ``linear`` joins the branch when its gain exceeds 1, that is when
+the acquisition pump is counted in, or when ``acquisition=True`` is given.
+
+The sequencer hands the acquisition pump over in steps (logic notes, Pump
+hand-over). ``LockDetect`` pulses ``acq`` on the same cycles, and
+``cycles(acq_until=...)``, which the loop bench's agreement and long run use,
+follows the hand-over from the ``acq_en`` fall that it is given.
+
+Each attempt below ran the model bench's hold case (``hold_run``: 50 ps
+ahead, the calibration's code with no floor, 200 cycles, the logic's lock
+rule) on saved fits: tt, ss and ff from the CI run of commit 23d3aa5, and
+the passive crossings from the unchanged model bench on commit f305248
+(``--corner ss --at rscale=0.8 --at cscale=0.8`` and ``--corner ff --at
+rscale=1.2 --at cscale=1.2``). The codes were 5, 8, 2, 11 and 0. Figures are
+``hold_ps`` in ps, then the lowest acquisition phase margin over the four
+bandwidth cases in degrees.
+
+=================================  =====  =====  =====  ======  =======  =============================
+Attempt                            tt     ss     ff     ss low  ff high  Margin (tt ss ff low high)
+=================================  =====  =====  =====  ======  =======  =============================
+switch at lock (as built)          10.33  9.64   13.72  11.87   8.49     49.6 42.5 57.4 53.2 44.8
+R × 0.7 while ``acq_en`` is high   14.94  13.79  19.33  15.40   10.17    59.6 55.1 61.3 60.4 56.8
+R × 0.45 while ``acq_en`` is high  21.06  19.23  26.18  20.77   15.37    59.5 62.3 53.1 55.7 62.3
+``acq_en`` held 16 cycles longer   7.78   9.31   8.70   8.47    8.49     as built
+``acq_en`` held 48 cycles longer   6.95   9.31   5.85   6.52    8.49     as built
+hand-over in steps                 6.95   9.31   6.13   6.52    8.49     as built
+R3 and C3 branch                   11.15  10.14  14.65  12.45   6.61     59.6 53.7 63.9 61.7 55.7
+branch and hand-over (kept)        5.55   5.66   7.43   5.88    4.83     59.6 53.7 63.9 61.7 55.7
+=================================  =====  =====  =====  ======  =======  =============================
+
+A lower R in acquisition fixes the margin but makes the walk worse. The
+charge that acquisition leaves on C1 for a given phase correction grows as
+the proportional path shrinks, and the tracking pump must take it back.
+Holding ``acq_en`` longer works, but the loop bench's 40-cycle settling run
+needs ``acq_en`` to fall inside it, after the flag at cycle 22 to 28. The
+steps keep that fall and take the charge off over the next 64 cycles. The
+branch then adds the margin, and C3 carries its share of the charge away.
+
+With the kept pair, the error no longer walks after the switch. Below, the
+first figure is the \|phase error\| at the first cycle with ``acq_en`` low
+and the second the largest 8-cycle mean after it, with the cycle that ends
+its window:
+
+==========================  ===============  ===============  ===============  ===============  ===============
+Case                        tt               ss               ff               ss low           ff high
+==========================  ===============  ===============  ===============  ===============  ===============
+switch at lock              5.4, 10.3 (68)   7.2, 9.6 (80)    5.6, 13.7 (60)   4.0, 11.9 (58)   7.4, 6.1 (65)
+branch and hand-over        4.9, 5.5 (40)    5.7, 5.5 (132)   5.5, 7.4 (40)    5.5, 5.9 (38)    5.0, 4.6 (32)
+==========================  ===============  ===============  ===============  ===============  ===============
+
 Results
 -------
 
