@@ -404,17 +404,20 @@ async def cold_start(harness, case):
 
 
 async def hold_lock(harness, case, cycles):
-    """Stay in lock with acq_en low for a number of reference cycles, after the acquisition pump's hand-over."""
-    await harness.run_cycles(HANDOVER_CYCLES)
+    """Stay in lock through the acquisition pump's hand-over, then with acq_en low for a number of reference
+    cycles."""
     start = harness.ref_cycles
     watch = {"drop": None}
 
+    # The hand-over's last pulse may land a cycle or two past HANDOVER_CYCLES from here, by where the
+    # case took over from the cold start.
     def check(h):
-        if watch["drop"] is None and (not h.output("lock") or h.output("acq_en")):
+        handing = h.ref_cycles - start <= HANDOVER_CYCLES + 2
+        if watch["drop"] is None and (not h.output("lock") or (h.output("acq_en") and not handing)):
             watch["drop"] = h.ref_cycles - start
 
     harness.watchers.append(check)
-    await harness.run_cycles(cycles)
+    await harness.run_cycles(HANDOVER_CYCLES + cycles)
     harness.watchers.remove(check)
     if watch["drop"] is not None:
         raise CaseFailure(f"lock or acq_en changed {watch['drop']} cycles into a {cycles}-cycle hold")

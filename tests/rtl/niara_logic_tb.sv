@@ -319,10 +319,13 @@ module niara_logic_tb;
     task automatic hold_lock(input string name, input int span);
         int toggles;
         bit held;
-        repeat (HANDOVER_CYCLES) @(posedge ref_clk);
+        held = 1'b1;
+        repeat (HANDOVER_CYCLES) begin
+            @(posedge ref_clk);
+            held &= lock === 1'b1;
+        end
         check(!acq_en, $sformatf("%s: acquisition pump off after the hand-over", name));
         toggles = acq_toggles;
-        held = 1'b1;
         repeat (span) begin
             @(posedge ref_clk);
             held &= lock === 1'b1;
