@@ -272,7 +272,35 @@ The testbenches follow the hand-over:
 - ``niara_logic_tb`` holds lock with ``acq_en`` steady once the hand-over
   is over, and counts acquisitions (``acq_en`` rising with ``lock`` low) in
   place of ``acq_en`` edges for a loss of lock and a new lock.
-- The cocotb closed loop starts each hold after the hand-over.
+- The cocotb closed loop watches ``lock`` through the hand-over and
+  ``acq_en`` after it.
+
+The logic bench (``signoff sim signoff/niara.toml logic --corner tt``) ran
+on commit 40c654c at a load average of 50 to 70 on the 8 cores. Every Icarus
+testbench passed except ``mash111_tb``, which reached the bench's 600 s limit
+at 600 s of wall time (the CI run of commit 23d3aa5 took 275 s). Run alone on
+the same commit it printed 67 passed, 0 failed, in 192 CPU-s. The bench hit
+its own 30-minute limit after four of the thirteen closed-loop cases, and
+the other nine were run with the bench's ``coldstart.run_cases`` on the same
+fit. All thirteen passed. Against the CI run of commit 23d3aa5, only these
+figures moved:
+
+=========================  ====================  ====================
+Case                       Before                After
+=========================  ====================  ====================
+hold_20_3_4_no_dither      lock 10.162 µs        lock 10.418 µs
+hold_24_integer            lock 9.830 µs         lock 9.834 µs
+step_0p5_percent_early     dropped in 36 cycles  dropped in 33 cycles
+step_0p5_percent_late      dropped in 39 cycles  dropped in 33 cycles
+reference_gap_in_lock      lor in 2.074 periods  lor in 2.049 periods
+search_gaps_24             lock 13.574 µs        lock 13.558 µs
+retune_16_to_24            relock 9.856 µs       relock 9.828 µs
+=========================  ====================  ====================
+
+The first lock at 20 + 3/4 comes one 64-cycle clip window later, because the
+acquisition branch changes the approach. With the hold checks of commit
+afed1e2, ``niara_logic_tb`` printed 207 passed, 0 failed, and the case at
+20 + 3/4 passed again with ``lock`` watched through the hand-over.
 
 Crossings
 ---------
