@@ -530,6 +530,12 @@ expected in the case 10 % beyond band 15, as before, so it gives no
 ``coldstart_us``. The figures left blank at tt and ss were not reached.
 Their code and tracking loop are unchanged.
 
+The branch and the hand-over have not been run on transistors. The loop
+bench at ff (``signoff sim signoff/niara.toml loop --corner ff``) was started
+on commit 40c654c and stopped after 33 minutes of wall time, still in its
+start and settling runs, which at that load would have needed about two
+hours.
+
 Results
 -------
 
