@@ -492,7 +492,7 @@ switch at lock              5.4, 10.3 (68)   7.2, 9.6 (80)    5.6, 13.7 (60)   4
 branch and hand-over        4.9, 5.5 (40)    5.7, 5.5 (132)   5.5, 7.4 (40)    5.5, 5.9 (38)    5.0, 4.6 (32)
 ==========================  ===============  ===============  ===============  ===============  ===============
 
-The model bench ran on commit 40c654c at a load average of 30 to 70 on the
+The model bench ran with the code of commit 40c654c at a load average of 30 to 70 on the
 8 cores. At tt and ss (``signoff sim signoff/niara.toml model --corner
 CORNER``) it reached its 30-minute limit in the spur runs, after the rows
 below, at 5.0 CPU-minutes each. At ff and the two crossings the bench's own
@@ -532,7 +532,7 @@ Their code and tracking loop are unchanged.
 
 The branch and the hand-over have not been run on transistors. The loop
 bench at ff (``signoff sim signoff/niara.toml loop --corner ff``) was started
-on commit 40c654c and stopped after 33 minutes of wall time, still in its
+with the code of commit 40c654c and stopped after 33 minutes of wall time, still in its
 start and settling runs, which at that load would have needed about two
 hours.
 
