@@ -519,8 +519,8 @@ jitter_ps              2.721           3.012           2.503   2.802   2.691   2
 CPU-minutes            6.2     5.0     5.8     5.0     7.2     7.8     7.4     7.2     8.0     7.9
 =====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-Every row that the model bench holds is met where it printed, and
-``bw_mhz`` at ff with R and C 20 % high falls from 4.46 to 2.43 MHz, inside
+Every row that the model bench holds is met at tt, ss and ff where it
+printed, and ``bw_mhz`` at ff with R and C 20 % high falls from 4.46 to 2.43 MHz, inside
 4 MHz, with the calibration at code 0. The code floor's removal moves the
 ff figures: code 2 in place of 5 lowers the tracking current, so the
 tracking phase margin falls to 54.3 deg and the jitter estimate rises to
