@@ -227,6 +227,81 @@ falls 36 cycles after the step in ``step_0p5_percent_early`` (window cycle 5,
 before), and ``hold_24_integer`` holds lock and ``acq_en`` low for 10^4 cycles
 after lock at 9.83 µs.
 
+Pump hand-over
+--------------
+
+When lock rises, the sequencer hands the acquisition pump over to the
+tracking pump in steps. ``acq_en`` falls on the edge that raises ``lock``, as
+before, and then comes back on single cycles while ``lock`` stays high:
+
+================================  ===========================================
+Cycle from the edge raising lock  ``acq_en``
+================================  ===========================================
+0                                 low
+1 to 31                           high on odd cycles (16 pulses)
+32 to 63                          high on cycles 35, 39, ... 63 (8 pulses)
+64 on                             low
+================================  ===========================================
+
+In acquisition both pumps (five tracking currents) put charge on C1 while the
+phase error is corrected. Switched off at once, the tracking pump alone must
+take that charge back through a phase error five times the size, and the
+error walks out over the loop's slow mode (about R·C1, 40 to 90 cycles). The
+steps lower the mean acquisition current over 64 cycles, so most of the
+charge is gone before the tracking pump is left alone. The model notes
+(Acquisition branch and hand-over) give the figures.
+
+The count (``handover`` in ``sequencer``) is cleared on every cycle of
+acquisition (acquire, or manual without lock) and stops at 64. A reference
+gap in track resumes in acquire, so the next lock starts a new hand-over. A
+nonzero ``lock_preload`` skips the pulses (``skip_handover``), because the
+loop bench's lock run, the only user of the preload, starts at the settled
+control voltage and reads the output through one ``acq_en`` fall.
+
+The loop-gain calibration tries codes from 0 up. It started at code 5
+before, because below it the ff settling run walked past 20 ps after the
+pump switch. With the hand-over and the filter's acquisition branch the
+model holds the error under 8 ps at code 2 (ff) and code 0 (ff with R and C
+20 % high).
+
+The testbenches follow the hand-over:
+
+- ``sequencer_tb`` takes the mode table in track and manual with the
+  hand-over's pulses, counts 24 pulses after the first lock with
+  ``acq_en`` low after them, and checks that ``skip_handover`` leaves none.
+- ``niara_logic_tb`` holds lock with ``acq_en`` steady once the hand-over
+  is over, and counts acquisitions (``acq_en`` rising with ``lock`` low) in
+  place of ``acq_en`` edges for a loss of lock and a new lock.
+- The cocotb closed loop watches ``lock`` through the hand-over and
+  ``acq_en`` after it.
+
+The logic bench (``signoff sim signoff/niara.toml logic --corner tt``) ran
+on commit 40c654c at a load average of 50 to 70 on the 8 cores. Every Icarus
+testbench passed except ``mash111_tb``, which reached the bench's 600 s limit
+at 600 s of wall time (the CI run of commit 23d3aa5 took 275 s). Run alone on
+the same commit it printed 67 passed, 0 failed, in 192 CPU-s. The bench hit
+its own 30-minute limit after four of the thirteen closed-loop cases, and
+the other nine were run with the bench's ``coldstart.run_cases`` on the same
+fit. All thirteen passed. Against the CI run of commit 23d3aa5, only these
+figures moved:
+
+=========================  ====================  ====================
+Case                       Before                After
+=========================  ====================  ====================
+hold_20_3_4_no_dither      lock 10.162 µs        lock 10.418 µs
+hold_24_integer            lock 9.830 µs         lock 9.834 µs
+step_0p5_percent_early     dropped in 36 cycles  dropped in 33 cycles
+step_0p5_percent_late      dropped in 39 cycles  dropped in 33 cycles
+reference_gap_in_lock      lor in 2.074 periods  lor in 2.049 periods
+search_gaps_24             lock 13.574 µs        lock 13.558 µs
+retune_16_to_24            relock 9.856 µs       relock 9.828 µs
+=========================  ====================  ====================
+
+The first lock at 20 + 3/4 comes one 64-cycle clip window later, because the
+acquisition branch changes the approach. With the hold checks of commit
+afed1e2, ``niara_logic_tb`` printed 207 passed, 0 failed, and the case at
+20 + 3/4 passed again with ``lock`` watched through the hand-over.
+
 Crossings
 ---------
 
