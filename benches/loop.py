@@ -17,8 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from niara import loop_measure, model, model_fit, spice  # noqa: E402
-from niara.oscillator import (frequency_table, lock_point, oscillator_frequency, table_frequency,  # noqa: E402
-                              vco_frequency)
+from niara.oscillator import (GEAR, frequency_table, lock_point, oscillator_frequency, retune,  # noqa: E402
+                              table_frequency, vco_frequency)
 from niara.phase_measure import min_phase_pct  # noqa: E402
 from niara import calibration  # noqa: E402
 
@@ -39,7 +39,8 @@ TABLE_OFFSETS = (-0.03, 0.03)
 
 # lock run on the whole transistor deck
 LOCK_CYCLES = 10
-START_AFTER = 2e-9
+START_AFTER = 1.5e-9
+START_READ = 3e-9
 START_STOP = 5.5e-9
 LOCK_PRELOAD = 14
 STEP_CYCLE = 7
@@ -124,9 +125,11 @@ def reference_edges(first, cycles, step_cycle=None, step=0.0):
     return edges
 
 
-def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behavioural=None):
+def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behavioural=None, first_edge=None):
     """The loop deck: the analog top in transistors, or its core around a behavioural oscillator and
-    divider, with the logic through d_cosim and bench drivers and loads."""
+    divider, with the logic through d_cosim and bench drivers and loads.
+
+    With first_edge, the run ends at the first rising divider edge after that time, or at stop."""
     title = "NIARA settling run" if behavioural else "NIARA loop on transistors"
     lines = [f"{title} at N = {N}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / 'spice' / (level + '.sp')}" for level in LEVELS]
@@ -239,10 +242,26 @@ def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behaviour
         # at the control voltage, against 25 pA of pump leakage), 10 pA and 10 uV absolute
         # tolerances and a 3 ps step limit run through at every corner.
         lines.append(".option rshunt=1e12 abstol=1e-11 vntol=1e-5")
+
+    # A latch on the divider input ends the run 20 ps after its first rising edge. It starts low
+    # whatever the divider's rest level, so a divider that rests high is not read as an edge.
+    control = []
+    if first_edge is not None:
+        lines += [
+            "afirst_in [div_clk] [d_first_in] clock_adc",
+            "afirst_one d_first_one first_one",
+            "afirst d_first_one d_first_in null null d_first null first_latch",
+            "afirst_out [d_first] [first] first_dac",
+            ".model first_one d_pullup",
+            ".model first_latch d_dff(ic=0 clk_delay=1p set_delay=1p reset_delay=1p rise_delay=20p fall_delay=1p)",
+            ".model first_dac dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)",
+        ]
+        control.append(f"stop when v(first) > 0.5 when time > {first_edge:.6e}")
     lines += [
         ".option method=gear",
         f".tran 1p {stop:.6e} 0 {behavioural['step'] if behavioural else '2p'}",
         ".control",
+        *control,
         "run",
         "rusage traniter trantime tranpoints",
         f"wrdata {data} {probes}",
@@ -256,11 +275,14 @@ COLUMNS = ("ref", "div", "vctrl", "acq_en", "trk_en", "lock", "preset", "bias_pd
 TRANSISTOR_COLUMNS = COLUMNS + ("vco", "clk_out", "i_vdd")
 
 
-def simulate(folder, name, text, columns, minutes=60):
+def simulate(folder, name, text, columns, minutes=60, first_edge=False):
     """Run one deck and return its waveforms, log, wall time and time points."""
     start = time.monotonic()
-    log = spice.run(text, folder, name, minutes)
+    log = spice.run(text, folder, name, minutes, rows=not first_edge)
     seconds = time.monotonic() - start
+    # A run ended by its stop condition prints no count of data rows.
+    if first_edge and not re.search(r"condition met: stop|No\. of Data Rows\s*:\s*[1-9]", log):
+        raise spice.SimulationError(f"{name} neither met its stop condition nor finished")
     waves = spice.read_wrdata(Path(folder) / f"{name}.txt", columns)
     points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
     return waves, log, seconds, int(points[1]) if points else len(waves["time"])
@@ -477,7 +499,8 @@ def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table
     probe = 1.0e-9
     stop = probe + 2 * N / F_TARGET
     waves, log, seconds, points = simulate(folder, "settle_probe", deck(
-        header, netlist, band, vctrl, rest_on, stop, "settle_probe.txt", image, [probe], behavioural=fit), COLUMNS)
+        header, netlist, band, vctrl, rest_on, stop, "settle_probe.txt", image, [probe], behavioural=fit,
+        first_edge=probe + 0.1e-9), COLUMNS, first_edge=True)
     divider = loop_measure.crossings(waves["time"], waves["div"], vdd / 2)
     reference = loop_measure.crossings(waves["time"], waves["ref"], vdd / 2)
     if divider.size == 0 or reference.size == 0:
@@ -516,10 +539,19 @@ def lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, workers,
     if rest is None or rest_on is None:
         rest, rest_on = rest_points(folder, header, netlist, band, vctrl, ((False, False), (True, False)), workers,
                                     code=code)
+
+    # retune the lock point with the deck's own integration
+    try:
+        vctrl = retune(folder, header, netlist, vdd, band, vctrl, slope, GEAR, F_TARGET)
+    except spice.SimulationError as error:
+        print(f"start point: kept at {vctrl:.5f} V, the retune failed ({error})", flush=True)
+
+    # The start run ends at the first divider edge after START_READ, the frequency read from START_AFTER.
     for attempt in range(3):
         waves, log, seconds, points = simulate(folder, "loop_start",
                                                deck(header, netlist, band, vctrl, rest, stop, "loop_start.txt",
-                                                    start_image, [probe]), TRANSISTOR_COLUMNS)
+                                                    start_image, [probe], first_edge=START_READ),
+                                               TRANSISTOR_COLUMNS, first_edge=True)
         start_frequency = vco_frequency(waves, vdd, after=START_AFTER)
         start_error = 100 * (start_frequency / F_TARGET - 1)
         print(f"start run at vctrl {vctrl:.5f} V: {start_frequency / 1e9:.5f} GHz, {start_error:+.4f} % "

@@ -24,6 +24,12 @@ SECANT_RUNS = 6
 PERIOD_STEP = 0.09
 RELATIVE_GAIN = 1.2
 
+# Integration method and step limit of an oscillator run. The searches integrate by trapezoids at
+# 1 ps. The loop's transistor decks need Gear at 2 ps, which runs the same ring 0.02 % (ff) to
+# 0.13 % (ss) slower, so the loop bench retunes its start point with GEAR.
+TRAPEZOIDAL = ("trap", "1p")
+GEAR = ("gear", "2p")
+
 
 def vco_frequency(waves, vdd, after=1.0e-9):
     """Mean frequency of the oscillator from its rising edges after the start-up transient."""
@@ -54,8 +60,9 @@ C3 cp vss {cwire} m=1
 """
 
 
-def oscillator_deck(header, netlist, band, vctrl, stop, data):
+def oscillator_deck(header, netlist, band, vctrl, stop, data, integration=TRAPEZOIDAL):
     """The oscillator with its bias and its real loads: divider input, output buffer and the gate's input."""
+    method, limit = integration
     bits = "\n".join(f"vband{bit} b{bit} 0 {{{'vdd' if (band >> bit) & 1 else '0'}}}" for bit in range(4))
     return f"""NIARA oscillator at the loop's loads
 .include {header}
@@ -73,8 +80,8 @@ xin vco_p ck0 vdd_ip 0 mmd_inbuf
 xob vco_p vco_n clk clk_out_int vdd_ip 0 outbuf
 xgate clk clk_en vdd_ip 0 gate_input
 {GATE_INPUT}.ic v(vco_p)=0 v(vco_n)={{vdd}}
-.option method=trap
-.tran 1p {stop:.6e} 0 1p
+.option method={method}
+.tran 1p {stop:.6e} 0 {limit}
 .control
 run
 wrdata {data} v(vco_p)
@@ -92,7 +99,7 @@ def run_length(period=None):
     return SETTLE + max(MEASURED, EDGES * MARGIN * period)
 
 
-def oscillator_frequency(folder, header, netlist, vdd, band, vctrl, name, period=None):
+def oscillator_frequency(folder, header, netlist, vdd, band, vctrl, name, period=None, integration=TRAPEZOIDAL):
     """Frequency of the loaded oscillator at one band and control voltage, from its edges after SETTLE.
 
     period, a guess of the oscillator period, sizes the run. A run that makes too few edges is
@@ -100,7 +107,7 @@ def oscillator_frequency(folder, header, netlist, vdd, band, vctrl, name, period
     """
     stop = run_length(period)
     for attempt in range(2):
-        spice.run(oscillator_deck(header, netlist, band, vctrl, stop, f"{name}.txt"), folder, name)
+        spice.run(oscillator_deck(header, netlist, band, vctrl, stop, f"{name}.txt", integration), folder, name)
         waves = spice.read_wrdata(Path(folder) / f"{name}.txt", ("vco",))
         try:
             return vco_frequency(waves, vdd, after=SETTLE)
@@ -245,6 +252,26 @@ def lock_point(folder, header, netlist, vdd, target=6.0e9, workers=1, found=None
             return band, vctrl, slope
         vctrl += (target - frequency) / slope
     raise spice.SimulationError("the lock point search did not converge")
+
+
+def retune(folder, header, netlist, vdd, band, vctrl, slope, integration, target=6.0e9, name="osc_retune"):
+    """Control voltage for target under another integration, by secant from a lock point and its slope."""
+    low, high = 0.15, vdd - 0.15
+    points = []
+    for step in range(SECANT_RUNS):
+        frequency = oscillator_frequency(folder, header, netlist, vdd, band, vctrl, f"{name}{step}", period=1 / target,
+                                         integration=integration)
+        print(f"band {band}: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz with {integration[0]} at "
+              f"{integration[1]}s", flush=True)
+        if abs(frequency / target - 1) < TOLERANCE:
+            return vctrl
+        points.append((vctrl, frequency))
+        if len(points) > 1:
+            (v0, f0), (v1, f1) = points[-2:]
+            if v1 != v0 and (f1 - f0) / (v1 - v0) > 0:
+                slope = (f1 - f0) / (v1 - v0)
+        vctrl = float(np.clip(vctrl + (target - frequency) / slope, low, high))
+    raise spice.SimulationError(f"the retune of band {band} with {integration[0]} did not converge")
 
 
 def frequency_table(voltages, frequencies):
