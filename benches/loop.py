@@ -125,6 +125,21 @@ def reference_edges(first, cycles, step_cycle=None, step=0.0):
     return edges
 
 
+# A latch on the divider input ends a run 20 ps after the divider's first rising edge. It starts low
+# whatever the divider's rest level, so a divider that rests high is not read as an edge.
+FIRST_EDGE_LATCH = """afirst_in [div_clk] [d_first_in] clock_adc
+afirst_one d_first_one first_one
+afirst d_first_one d_first_in null null d_first null first_latch
+afirst_out [d_first] [first] first_dac
+.model first_one d_pullup
+.model first_latch d_dff(ic=0 clk_delay=1p set_delay=1p reset_delay=1p rise_delay=20p fall_delay=1p)
+.model first_dac dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)"""
+
+
+def first_edge_stop(after):
+    return f"stop when v(first) > 0.5 when time > {after:.6e}"
+
+
 def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behavioural=None, first_edge=None):
     """The loop deck: the analog top in transistors, or its core around a behavioural oscillator and
     divider, with the logic through d_cosim and bench drivers and loads.
@@ -243,20 +258,10 @@ def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behaviour
         # tolerances and a 3 ps step limit run through at every corner.
         lines.append(".option rshunt=1e12 abstol=1e-11 vntol=1e-5")
 
-    # A latch on the divider input ends the run 20 ps after its first rising edge. It starts low
-    # whatever the divider's rest level, so a divider that rests high is not read as an edge.
     control = []
     if first_edge is not None:
-        lines += [
-            "afirst_in [div_clk] [d_first_in] clock_adc",
-            "afirst_one d_first_one first_one",
-            "afirst d_first_one d_first_in null null d_first null first_latch",
-            "afirst_out [d_first] [first] first_dac",
-            ".model first_one d_pullup",
-            ".model first_latch d_dff(ic=0 clk_delay=1p set_delay=1p reset_delay=1p rise_delay=20p fall_delay=1p)",
-            ".model first_dac dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)",
-        ]
-        control.append(f"stop when v(first) > 0.5 when time > {first_edge:.6e}")
+        lines.append(FIRST_EDGE_LATCH)
+        control.append(first_edge_stop(first_edge))
     lines += [
         ".option method=gear",
         f".tran 1p {stop:.6e} 0 {behavioural['step'] if behavioural else '2p'}",

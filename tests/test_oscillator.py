@@ -230,6 +230,41 @@ def test_lock_point_fails_off_the_bands_or_on_a_dead_control(monkeypatch):
         lock_point("folder", "header", "netlist", 0.7)
 
 
+class GearRing(Ring):
+    """The same ring, run slower by a fixed share under Gear."""
+
+    def __init__(self, share=-1.1e-3, **shape):
+        super().__init__(**shape)
+        self.share = share
+
+    def __call__(self, folder, header, netlist, vdd, band, vctrl, name, period=None,
+                 integration=oscillator.TRAPEZOIDAL):
+        self.runs.append((band, vctrl, name, integration))
+        return self.frequency(band, vctrl) * (1 + self.share * (integration == oscillator.GEAR))
+
+
+@pytest.mark.parametrize("share", [-1.4e-3, -0.2e-3, 0.5e-3])
+def test_retune_finds_the_lock_point_under_gear(monkeypatch, share):
+    print(f"ring {1e2 * share:+.2f} % under Gear, retuned from the trapezoidal lock point")
+    model = GearRing(share)
+    monkeypatch.setattr(oscillator, "oscillator_frequency", model)
+    band, vctrl, slope = lock_point("folder", "header", "netlist", 0.7)
+    model.runs.clear()
+    retuned = oscillator.retune("folder", "header", "netlist", 0.7, band, vctrl, slope, oscillator.GEAR)
+    assert model(None, None, None, 0.7, band, retuned, "check", integration=oscillator.GEAR) == pytest.approx(
+        6.0e9, rel=oscillator.TOLERANCE)
+    assert len(model.runs) <= 4
+    assert all(run[3] == oscillator.GEAR for run in model.runs)
+
+
+def test_oscillator_deck_takes_its_integration():
+    print("trapezoidal by default, Gear when asked")
+    default = oscillator.oscillator_deck("h", "n", 4, 0.38, 2e-9, "osc.txt")
+    gear = oscillator.oscillator_deck("h", "n", 4, 0.38, 2e-9, "osc.txt", oscillator.GEAR)
+    assert ".option method=trap" in default and re.search(r"^\.tran 1p \S+ 0 1p$", default, re.M)
+    assert ".option method=gear" in gear and re.search(r"^\.tran 1p \S+ 0 2p$", gear, re.M)
+
+
 def fake_runs(monkeypatch, period):
     """Replace ngspice by a sine of the given period, run to the stop time of each deck."""
     stops = []
