@@ -97,9 +97,13 @@ Settling run
 
 Lock run
   The whole analog top starts at the locked control voltage and C1 node.
-  A start run of 5.5 ns with the logic left off (pumps parked) checks the
-  frequency from 2 ns on, which must be within 0.1 %, and a second start
-  run is made at a corrected voltage when the error exceeds 0.05 %. The run
+  The lock point is first retuned on the oscillator deck with the lock
+  run's own integration, Gear at 2 ps (Start error of the whole deck,
+  below). A start run with the logic left off (pumps parked) then checks
+  the frequency from 1.5 ns on, which must be within 0.1 %. It ends 20 ps
+  after the first rising divider edge past 3 ns, or at 5.5 ns if no such
+  edge comes, and a second start run is made at a corrected voltage when
+  the error exceeds 0.05 %. The run
   then starts phase aligned on the first divider edge, with the lock count
   preloaded to 14, so that lock and the pump switch fall at about the fifth
   reference edge. The reference is delayed by 20 ps from the eighth edge on. ``count_errors``
@@ -364,6 +368,87 @@ Bench sizing
   ``agreement_pct`` there by 0.7 points. Under the load
   of the three corners and other work (load average 8 to 14), the bench took
   2,247, 2,218 and 2,227 s of user and system time at tt, ss and ff.
+
+  With the lock point retuned under Gear (Start error of the whole deck,
+  below), the first start run lands within 0.05 % at every corner, so the
+  second start run is no longer made. The start run and the settling probe
+  were then cut to what is read from them. A ``d_dff`` latch on the
+  divider input, behind its own ADC bridge, arms an ngspice stop
+  condition, and each run ends 20 ps after the first rising divider edge
+  past a given time. The latch starts low, so a divider that rests high at
+  time zero is not read as an edge (``tests/test_loop_start.py``). The
+  start run reads its frequency from 1.5 ns and ends after the first edge
+  past 3 ns, which is at 3.0 ns where the divider rests low (tt, ff) and
+  about 3.8 ns where it rests high (ss). It keeps 5.5 ns as its longest
+  run. The settling probe ends at about 4.0 ns in place of 9.0 ns. Neither
+  stop changes the waveform before it, so the first divider edge and the
+  reference path are those of the full-length runs.
+
+  The start deck of the tt CI run of commit 23d3aa5 (the second one, at
+  0.37951 V), rerun by hand with the latch, took 1,529 points in place of
+  2,783. It read -0.0026 % from 1.5 ns, against -0.0023 % from 2 ns over
+  5.5 ns, with the same first divider edge (0.5959 ns) and reference path
+  (8.82 ps).
+
+  The bench with these changes (``signoff sim signoff/niara.toml loop
+  --corner C``, the three corners side by side) made the runs below. The
+  before columns are the CI run of commit 23d3aa5.
+
+  ==============================  ========  ========  ========  ========  ========  ========
+  Run or figure                   tt        tt        ss        ss        ff        ff
+                                  before    after     before    after     before    after
+  ==============================  ========  ========  ========  ========  ========  ========
+  settling probe (points)         3,079     1,394     3,054     1,397     3,166     1,417
+  probe's first divider edge      4.0036    4.0036    4.0301    4.0301    3.9864    3.9864
+  (ns)
+  retune runs (Gear, 2 ps)        none      2         none      2         none      1
+  start runs (points)             2,785,    1,529     2,784,    1,942     2,818     1,551
+                                  2,783               2,784
+  first start run's error (%)     -0.1097   -0.0039   -0.1502   -0.0073   -0.0137   -0.0154
+  ``start_vctrl`` (V)             0.37951   0.37950   0.40342   0.40327   0.37745   0.37745
+  start run's first divider       0.5959    0.5959    3.7922    3.7925    0.5727    0.5727
+  edge (ns)
+  ==============================  ========  ========  ========  ========  ========  ========
+
+  The runs left out come to 5,724 points at tt, 5,283 at ss and 3,016 at
+  ff. At the CPU time a point of an unloaded machine (17 ms for the probe,
+  about 42 ms for a start run), that is about 3.3, 3.0 and 1.4
+  CPU-minutes, less two or three oscillator runs of about 5 CPU-seconds
+  each for the retune.
+
+  The settling run's cost was then measured on the tt settling deck of the
+  same CI run, cut to 16 ns and rerun by hand with one part replaced at a
+  time. The seven decks ran side by side under the same load (load average
+  about 45 on the 8 cores), so their CPU times are good to about 5 %.
+  ngspice's own count (``rusage all``) put 80 % of the transient's time in
+  loading the matrix, that is in evaluating the devices, 5 % in factoring
+  it, 1 % in solving it and 4 % in the truncation error check, at 2.3
+  Newton iterations a point. About 10 % is left for the rest, the
+  event-driven parts included.
+
+  ===============================================  ======  =======  =======
+  Deck                                             Points  CPU (s)  FinFETs
+  ===============================================  ======  =======  =======
+  as the bench writes it                           5,552   80.1     524
+  divider as an XSPICE ``d_fdiv``, so that no      5,543   85.9     524
+  oscillator edge enters ``d_cosim``
+  logic taken out, its outputs held by sources     5,521   84.1     524
+  PFD's band banks taken out                       5,650   67.7     444
+  pumps taken out                                  5,516   59.8     404
+  bias as three sources                            5,552   74.7     496
+  four bench drivers as behavioural copies         5,566   75.0     508
+  ===============================================  ======  =======  =======
+
+  The co-simulation costs nothing that can be measured, and the time
+  follows the number of FinFETs. The band banks hold 15 % of them and took
+  16 % of the time, and the pumps 23 % and 25 %. The four bench drivers
+  are the only bench part left. The reference and divider drivers shape
+  the edges that the PFD times. The two enable drivers could be held
+  through 2 kOhm as the still inputs are, for about 1.5 % of each long run,
+  but the acquisition enable's edge is the pump switch that
+  ``min_phase_pct`` reads, so they were kept. No safe cut was found, and
+  the settling run's time stays set by its 3 ps limit and the 508 FinFETs
+  of ``niara_core``.
 
 Loop filter from the measured oscillator gain
   The plan's filter (R = 5 kOhm, C1 = 65 pF, C2 = 4 pF) was sized for K_vco
@@ -671,9 +756,42 @@ Control voltage pulled down before the first reference edge
   paired with the first divider edge.
 
 Start error of the whole deck
-  At tt the lock point of the loaded oscillator (0.37853 V) gives -0.108 %
-  in the whole transistor deck, over the 0.1 % limit, so the bench makes a
-  second start run at the corrected voltage.
+  At tt the lock point of the loaded oscillator (0.37853 V) gave -0.108 %
+  in the whole transistor deck, over the 0.1 % limit, so the bench made a
+  second start run at the corrected voltage. In the CI run of commit
+  23d3aa5 the first start run read -0.1097 % at tt and -0.1502 % at ss, and
+  both corners needed the second run, of about 2,800 points at the 2 ps
+  limit.
+
+  The cause is the integration. The lock point search runs the oscillator
+  deck by trapezoids at a 1 ps limit, while the transistor decks of the
+  loop need Gear at 2 ps, which slows the ring. The search's last deck at
+  each corner of that CI run was rerun by hand with one change at a time:
+
+  ========================================  ========  ========  ========
+  Deck, error from 6.0 GHz (%)              tt        ss        ff
+  ========================================  ========  ========  ========
+  search deck, trapezoidal at 1 ps          +0.0041   -0.0090   +0.0128
+  search deck, Gear at 2 ps                 -0.1084   -0.1418   -0.0075
+  Gear at 2 ps with the ring's filter       -0.1148   -0.1490   stopped
+  whole deck, first start run (CI)          -0.1097   -0.1502   -0.0137
+  ========================================  ========  ========  ========
+
+  Gear accounts for nearly all of the error, and the ring's footer filter,
+  which the oscillator deck leaves out, for another 0.006 to 0.007 %. The
+  remaining loads, supply and rest points of the whole deck add less than
+  0.01 %. At ff the Gear deck with the filter stopped with "Timestep too
+  small" at 0.96 ns, on the bias's power-down node.
+
+  The bench now retunes the lock point before the start run. It runs the
+  oscillator deck with Gear at 2 ps at the searched point, moves the
+  control voltage by the search's slope, and repeats until the error is
+  within the search's tolerance (0.02 %), which took two runs of about 5
+  CPU-seconds each at tt. The retune leaves the filter out, so that it runs
+  at every corner. At tt it gave 0.37951 V, where the second start run of
+  the CI run had been made. The settling run keeps the searched point and
+  the trapezoidal table, because its behavioural oscillator stands for the
+  ring itself.
 
 Divider level at time zero read as an edge
   With the pumps on from 56 ps, vctrl in the lock run fell from 0.3795 V to
