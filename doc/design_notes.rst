@@ -399,21 +399,19 @@ Bench sizing
                                   before    after     before    after     before    after
   ==============================  ========  ========  ========  ========  ========  ========
   settling probe (points)         3,079     1,394     3,054     1,397     3,166     1,417
-  probe's first divider edge      4.0036    4.0036    4.0301    4.0301    3.9864    3.9864
-  (ns)
+  probe's first edge (ns)         4.0036    4.0036    4.0301    4.0301    3.9864    3.9864
   retune runs (Gear, 2 ps)        none      2         none      2         none      1
   start runs (points)             2,785,    1,529     2,784,    1,942     2,818     1,551
                                   2,783               2,784
   first start run's error (%)     -0.1097   -0.0039   -0.1502   -0.0073   -0.0137   -0.0154
   ``start_vctrl`` (V)             0.37951   0.37950   0.40342   0.40327   0.37745   0.37745
-  start run's first divider       0.5959    0.5959    3.7922    3.7925    0.5727    0.5727
-  edge (ns)
+  start run's first edge (ns)     0.5959    0.5959    3.7922    3.7925    0.5727    0.5727
   ==============================  ========  ========  ========  ========  ========  ========
 
   The runs left out come to 5,724 points at tt, 5,283 at ss and 3,016 at
   ff. At the CPU time a point of an unloaded machine (17 ms for the probe,
   about 42 ms for a start run), that is about 3.3, 3.0 and 1.4
-  CPU-minutes, less two or three oscillator runs of about 5 CPU-seconds
+  CPU-minutes, less one or two oscillator runs of about 5 CPU-seconds
   each for the retune.
 
   The settling run's cost was then measured on the tt settling deck of the
