@@ -408,6 +408,15 @@ Bench sizing
   start run's first edge (ns)     0.5959    0.5959    3.7922    3.7925    0.5727    0.5727
   ==============================  ========  ========  ========  ========  ========  ========
 
+  The settling decks that these benches wrote are those of the CI run,
+  byte for byte apart from the folder paths, at every corner, so the
+  settling run and the figures read from it do not move. The lock decks
+  differ only in the start voltage and, with the start run's first
+  divider edge, in the reference edges: by 11 µV and 0.7 fs at tt, by
+  0.149 mV and 0.32 ps at ss, and in the last digit of the edge times at
+  ff. At ss the lower start voltage makes the oscillator start 0.006 %
+  slower than before.
+
   The runs left out come to 5,724 points at tt, 5,283 at ss and 3,016 at
   ff. At the CPU time a point of an unloaded machine (17 ms for the probe,
   about 42 ms for a start run), that is about 3.3, 3.0 and 1.4
