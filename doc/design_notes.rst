@@ -426,6 +426,18 @@ Bench sizing
   CPU-minutes, less one or two oscillator runs of about 5 CPU-seconds
   each for the retune.
 
+  The lock run keeps its ten reference edges. ``sign_errors`` needs two
+  cycles after the step at the eighth edge, the bench fails unless
+  ``acq_en`` falls two cycles before the end, and ``power_mw`` is read over
+  the last four cycles, so a shorter run would drop a row or move its
+  window. The set-up repeats no run that costs time. The calibration's
+  preset levels and the model's bias point are two operating points each
+  (under 0.2 CPU-seconds). The other set-up decks of the tt CI run,
+  rerun by hand at a load average of about 45, took 77 CPU-seconds for the
+  divider run, 62 for the detector steps, 24 for the pump currents, 17 for
+  each PFD settle and about 9 for each oscillator run, and none of them
+  repeats another.
+
   The settling run's cost was then measured on the tt settling deck of the
   same CI run, cut to 16 ns and rerun by hand with one part replaced at a
   time. The seven decks ran side by side under the same load (load average
