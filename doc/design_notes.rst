@@ -420,11 +420,26 @@ Bench sizing
   ff. At ss the lower start voltage makes the oscillator start 0.006 %
   slower than before.
 
-  The runs left out come to 5,724 points at tt, 5,283 at ss and 3,016 at
-  ff. At the CPU time a point of an unloaded machine (17 ms for the probe,
-  about 42 ms for a start run), that is about 3.3, 3.0 and 1.4
-  CPU-minutes, less one or two oscillator runs of about 5 CPU-seconds
-  each for the retune.
+  The tt decks of the probe and the start run, before (CI run of commit
+  23d3aa5) and after (the bench above), were rerun by hand side by side at
+  a load average of 35 to 45:
+
+  =====================  ======  ========  =============================
+  Deck                   Points  CPU (s)   Read from it
+  =====================  ======  ========  =============================
+  settling probe before  3,079   48.4      edge 4.003591 ns, path
+                                           8.784 ps
+  settling probe after   1,394   27.2      the same
+  start run before       2,783   135.1     -0.0023 %, edge 0.5959 ns
+  start run after        1,529   90.7      -0.0039 %, edge 0.5959 ns
+  =====================  ======  ========  =============================
+
+  With the first start run left out and the Gear retune added (two or
+  three oscillator runs of about 5 CPU-seconds), the bench saves about 3.2
+  CPU-minutes at tt, 2.9 at ss and 1.0 at ff, against 34.7, 34.5 and 32.1
+  in the two-core CI run of commit 23d3aa5. The setup of the start run
+  (its operating point and first nanosecond) costs more than its length
+  suggests, so the shorter start run saves a third of its time, not half.
 
   The lock run keeps its ten reference edges. ``sign_errors`` needs two
   cycles after the step at the eighth edge, the bench fails unless
