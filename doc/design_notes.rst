@@ -434,12 +434,11 @@ Bench sizing
   start run after        1,529   90.7      -0.0039 %, edge 0.5959 ns
   =====================  ======  ========  =============================
 
-  With the first start run left out and the Gear retune added (two or
-  three oscillator runs of about 5 CPU-seconds), the bench saves about 3.2
+  With the first start run left out and the Gear retune added (one or
+  two oscillator runs of about 5 CPU-seconds), the bench saves about 3.2
   CPU-minutes at tt, 2.9 at ss and 1.0 at ff, against 34.7, 34.5 and 32.1
-  in the two-core CI run of commit 23d3aa5. The setup of the start run
-  (its operating point and first nanosecond) costs more than its length
-  suggests, so the shorter start run saves a third of its time, not half.
+  in the two-core CI run of commit 23d3aa5. The shorter start run has 55 %
+  of the points and took 67 % of the CPU time.
 
   The lock run keeps its ten reference edges. ``sign_errors`` needs two
   cycles after the step at the eighth edge, the bench fails unless
