@@ -436,7 +436,8 @@ Bench sizing
 
   With the first start run left out and the Gear retune added (one or
   two oscillator runs of about 5 CPU-seconds), the bench saves about 3.2
-  CPU-minutes at tt, 2.9 at ss and 1.0 at ff, against 34.7, 34.5 and 32.1
+  CPU-minutes at tt, 2.9 at ss and 1.0 at ff (estimated from these tt
+  decks and the points at each corner), against 34.7, 34.5 and 32.1
   in the two-core CI run of commit 23d3aa5. The shorter start run has 55 %
   of the points and took 67 % of the CPU time.
 
@@ -466,8 +467,7 @@ Bench sizing
   Deck                                             Points  CPU (s)  FinFETs
   ===============================================  ======  =======  =======
   as the bench writes it                           5,552   80.1     524
-  divider as an XSPICE ``d_fdiv``, so that no      5,543   85.9     524
-  oscillator edge enters ``d_cosim``
+  divider as a ``d_fdiv`` outside ``d_cosim``      5,543   85.9     524
   logic taken out, its outputs held by sources     5,521   84.1     524
   PFD's band banks taken out                       5,650   67.7     444
   pumps taken out                                  5,516   59.8     404
@@ -475,7 +475,9 @@ Bench sizing
   four bench drivers as behavioural copies         5,566   75.0     508
   ===============================================  ======  =======  =======
 
-  The co-simulation costs nothing that can be measured, and the time
+  In the second deck the divider is an XSPICE ``d_fdiv`` at the measured
+  delay, so that no oscillator edge enters the co-simulation. The
+  co-simulation costs nothing that can be measured, and the time
   follows the number of FinFETs. The band banks hold 15 % of them and took
   16 % of the time, and the pumps 23 % and 25 %. The four bench drivers
   are the only bench part left. The reference and divider drivers shape
