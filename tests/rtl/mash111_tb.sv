@@ -246,27 +246,102 @@ module mash111_tb;
         check(same, "a frozen run resumes the free-running sequence");
     endtask
 
-    // time the dither LFSR until its state repeats
+    // The period is found from the LFSR's step matrix, read from the design,
+    // because clocking through all 8.4 million states takes minutes in Icarus.
+    // The seed's period is exactly 2^23 - 1 when the seed returns after
+    // 2^23 - 1 steps and not after (2^23 - 1) / 47 or (2^23 - 1) / 178481.
+    typedef logic [22:0] lfsr_state;
+    typedef logic [22:0][22:0] lfsr_matrix;
+
+    localparam int     LFSR_SAMPLES = 256;
+    localparam int     TRAJECTORY_CYCLES = 4096;
+    localparam longint LFSR_FACTOR_LOW = 47;
+    localparam longint LFSR_FACTOR_HIGH = 178481;
+
+    lfsr_state loaded;
+
+    // multiply a state by the matrix
+    function automatic lfsr_state apply(input lfsr_matrix matrix, input lfsr_state state);
+        lfsr_state result = '0;
+        for (int k = 0; k < 23; k++)
+            if (state[k])
+                result ^= matrix[k];
+        return result;
+    endfunction
+
+    // advance a state by a number of steps through repeated squaring
+    function automatic lfsr_state advance(input lfsr_matrix matrix, input lfsr_state state,
+                                          input longint steps);
+        lfsr_matrix square = matrix;
+        lfsr_matrix next;
+        lfsr_state  result = state;
+        for (longint left = steps; left > 0; left >>= 1) begin
+            if (left[0])
+                result = apply(square, result);
+            for (int k = 0; k < 23; k++)
+                next[k] = apply(square, square[k]);
+            square = next;
+        end
+        return result;
+    endfunction
+
+    // load a state into the design's LFSR and read the state one edge later
+    task automatic lfsr_step(input lfsr_state state, output lfsr_state following);
+        @(negedge clk);
+        loaded = state;
+        force dut.lfsr = loaded;
+        #1 release dut.lfsr;
+        @(negedge clk);
+        following = dut.lfsr;
+    endtask
+
+    // find the LFSR's period from the seed
     task automatic lfsr_period();
-        logic [22:0] seed;
-        longint      started, period;
+        lfsr_state  seed, state, following, expected;
+        lfsr_state  trajectory [TRAJECTORY_CYCLES];
+        lfsr_matrix matrix;
+        int         linear_misses, trajectory_misses;
+        bit         full;
+
+        // record the free-running sequence from the seed
         start(5'd20, 16'd1024, 1'b1);
         @(negedge clk);
-        seed    = dut.lfsr;
-        started = $time;
-        @(negedge clk);
+        seed = dut.lfsr;
+        for (int n = 0; n < TRAJECTORY_CYCLES; n++) begin
+            @(negedge clk);
+            trajectory[n] = dut.lfsr;
+        end
 
-        // wait for the seed to return or for the full period to pass
-        fork
-            wait (dut.lfsr == seed);
-            #((LFSR_PERIOD + 1) * PERIOD);
-        join_any
-        disable fork;
-        @(negedge clk);
+        // read the matrix column by column
+        for (int k = 0; k < 23; k++) begin
+            lfsr_step(lfsr_state'(1) << k, following);
+            matrix[k] = following;
+        end
 
-        period = ($time - started) / PERIOD;
-        $display("  seed %h returns after %0d cycles", seed, period);
-        check(seed != 0 && period == LFSR_PERIOD, "dither LFSR has the full 2^23 - 1 period");
+        // check the matrix on random states and on the recorded sequence
+        linear_misses = 0;
+        for (int n = 0; n < LFSR_SAMPLES; n++) begin
+            state = lfsr_state'($urandom);
+            lfsr_step(state, following);
+            if (following !== apply(matrix, state))
+                linear_misses++;
+        end
+        trajectory_misses = 0;
+        expected = seed;
+        for (int n = 0; n < TRAJECTORY_CYCLES; n++) begin
+            expected = apply(matrix, expected);
+            if (trajectory[n] !== expected)
+                trajectory_misses++;
+        end
+
+        // test the period against the factors of 2^23 - 1
+        full = advance(matrix, seed, LFSR_PERIOD) === seed
+            && advance(matrix, seed, LFSR_PERIOD / LFSR_FACTOR_LOW) !== seed
+            && advance(matrix, seed, LFSR_PERIOD / LFSR_FACTOR_HIGH) !== seed;
+        $display("  seed %h, %0d of %0d random states and %0d of %0d cycles off the step matrix",
+                 seed, linear_misses, LFSR_SAMPLES, trajectory_misses, TRAJECTORY_CYCLES);
+        check(linear_misses == 0 && trajectory_misses == 0, "dither LFSR follows a linear step");
+        check(seed != 0 && full, "dither LFSR has the full 2^23 - 1 period");
     endtask
 
     initial begin
