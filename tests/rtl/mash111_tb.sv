@@ -258,6 +258,8 @@ module mash111_tb;
     localparam longint LFSR_FACTOR_LOW = 47;
     localparam longint LFSR_FACTOR_HIGH = 178481;
 
+    // Icarus refuses to force from an automatic variable, so the state to load
+    // is kept in a static one.
     lfsr_state loaded;
 
     // multiply a state by the matrix
