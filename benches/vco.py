@@ -26,6 +26,11 @@ SPAN_PERIODS = SKIP_PERIODS + AVERAGE_PERIODS + 0.6
 # A guessed period may be up to 6 % short before the ninth edge falls past the stop.
 GUESS_MARGIN = 1.02
 ATTEMPTS = 3
+# The time step follows the guessed period, between 1 ps (the fastest points, as before) and 2 ps, so a
+# point never gets fewer than 128 steps a period.
+STEPS_PER_PERIOD = 128
+FINEST_STEP = 1e-12
+COARSEST_STEP = 2e-12
 FIRST_GUESS_HZ = 1.5e9
 PROBES = ("v(out_p)", "v(out_n)", "i(vring)")
 
@@ -44,15 +49,15 @@ def window(vdd):
 
 
 def deck(env, runs):
-    """One transient for each (band, index, vctrl, stop), the band set by its code sources."""
+    """One transient for each (band, index, vctrl, stop, step), the band set by its code sources."""
     first = runs[0][0]
     bits = "\n".join(f"Vb{k} b{k} 0 {{{'vdd' if (first >> k) & 1 else '0'}}}" for k in range(4))
     vdd = float(env["SIGNOFF_VDD"])
     control = []
-    for band, index, vctrl, stop in runs:
+    for band, index, vctrl, stop, step in runs:
         control += [f"alter vb{k} dc={vdd if (band >> k) & 1 else 0:g}" for k in range(4)]
         control += [f"alter vctl dc={vctrl:.4f}",
-                    f"tran 1p {stop:.4g} 0 1p",
+                    f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                     f"wrdata b{band}_v{index}.txt {' '.join(PROBES)}",
                     "destroy all"]
     return f"""* vco bands {' '.join(str(band) for band in sorted({run[0] for run in runs}))}
@@ -135,10 +140,12 @@ def period_guess(results, band, index):
 
 def run_points(env, name, wanted, points, vdd, results):
     """Run the (band, index) points in one ngspice process, and rerun longer any that ended too early."""
-    stops = {point: SPAN_PERIODS * period_guess(results, *point) for point in wanted}
+    guesses = {point: period_guess(results, *point) for point in wanted}
+    stops = {point: SPAN_PERIODS * guess for point, guess in guesses.items()}
+    steps = {point: min(COARSEST_STEP, max(FINEST_STEP, guess / STEPS_PER_PERIOD)) for point, guess in guesses.items()}
     waiting = list(wanted)
     for attempt in range(ATTEMPTS):
-        runs = [(band, index, points[index], stops[(band, index)]) for band, index in waiting]
+        runs = [(band, index, points[index], stops[(band, index)], steps[(band, index)]) for band, index in waiting]
         spice.run(deck(env, runs), env["SIGNOFF_DIR"], name if attempt == 0 else f"{name}_again{attempt}")
         short = []
         for band, index in waiting:

@@ -298,6 +298,56 @@ bench before also took 186 s of CPU time through ``signoff sim`` at a lower
 load. The time budget of 15 minutes stays more than three times the slowest
 corner (ss, 206 s).
 
+Time step by point
+~~~~~~~~~~~~~~~~~~
+
+Every transient ran at a 1 ps step, which the step control nearly always
+takes in full (the median step of the tt runs was 1 ps). The slower points
+do not need it. The step now follows the period that sizes each transient,
+at 128 steps a period, and is held between 1 ps and 2 ps. Points above
+about 7.8 GHz keep 1 ps, and band 15 and the window bottom of the slow bands
+run at 2 ps.
+
+Two tt decks of the bench, run alone with ``ngspice -b`` at each step, show
+how far a step moves a frequency:
+
+=========================  ==========  ==========  ==========  ==========
+Point                      0.5 ps      1 ps        1.5 ps      2 ps
+=========================  ==========  ==========  ==========  ==========
+band 2, 0.15 V (GHz)       5.62374     5.62385     5.62386     5.62377
+band 2, 0.55 V (GHz)       7.84391     7.84320     7.84163     7.83981
+band 15, 0.15 V (GHz)      --          2.79726     2.79723     2.79723
+=========================  ==========  ==========  ==========  ==========
+
+Band 15 at 3 ps and 4 ps gave 2.79718 and 2.79710 GHz. The error grows
+fastest at the window top, where the edges are steepest, and 1.5 ps there
+(85 steps a period) already moves the frequency by 0.02 %, hence the floor of
+128 steps a period.
+
+The bench before (commit f305248) and after were run with
+``signoff sim signoff/niara.toml vco --corner tt --out OUT`` under
+``/usr/bin/time``, with the machine at a load average of about 40:
+
+=====================  ==========  ==========
+Figure                 Before      After
+=====================  ==========  ==========
+f_low_ghz              2.7973      2.7972
+f_high_ghz             9.1941      9.1941
+overlap_pct            24.525      24.525
+kvco_ghz_per_v         6.7345      6.7345
+kvco_bottom_ghz_per_v  1.7477      1.7477
+kvco_top_ghz_per_v     3.4096      3.4096
+lock_band              4           4
+lock_vctrl             0.3797      0.3797
+power_mw               1.0795      1.0795
+CPU time               151 s       123 s
+=====================  ==========  ==========
+
+The same 45 points were run. Point by point, the frequencies moved by
+-0.013 % (band 14 at 0.55 V) to +0.002 %, within the 0.020 % that bounds
+the error of the 1 ps step above, and the ring power by 0.012 % at most.
+The CPU time at tt fell by 19 %.
+
 K_vco along the window
 ----------------------
 
