@@ -324,29 +324,37 @@ fastest at the window top, where the edges are steepest, and 1.5 ps there
 (85 steps a period) already moves the frequency by 0.02 %, hence the floor of
 128 steps a period.
 
-The bench before (commit f305248) and after were run with
+The bench before (commit f305248) and after were run at tt with
 ``signoff sim signoff/niara.toml vco --corner tt --out OUT`` under
-``/usr/bin/time``, with the machine at a load average of about 40:
+``/usr/bin/time``, with the machine at a load average of about 40. At ss,
+the bench after was run the same way and is compared with the CI run of
+commit 23d3aa5, whose leaves are the same.
 
-=====================  ==========  ==========
-Figure                 Before      After
-=====================  ==========  ==========
-f_low_ghz              2.7973      2.7972
-f_high_ghz             9.1941      9.1941
-overlap_pct            24.525      24.525
-kvco_ghz_per_v         6.7345      6.7345
-kvco_bottom_ghz_per_v  1.7477      1.7477
-kvco_top_ghz_per_v     3.4096      3.4096
-lock_band              4           4
-lock_vctrl             0.3797      0.3797
-power_mw               1.0795      1.0795
-CPU time               151 s       123 s
-=====================  ==========  ==========
+=====================  ==========  ==========  ==========  ==========
+Figure                 tt before   tt after    ss before   ss after
+=====================  ==========  ==========  ==========  ==========
+f_low_ghz              2.7973      2.7972      2.0268      2.0268
+f_high_ghz             9.1941      9.1941      7.0612      7.0609
+overlap_pct            24.525      24.525      9.109       9.106
+kvco_ghz_per_v         6.7345      6.7332      3.2088      3.2084
+kvco_bottom_ghz_per_v  1.7477      1.7476      1.7646      1.7641
+kvco_top_ghz_per_v     3.4096      3.4094      2.4184      2.4196
+lock_band              4           4           1           1
+lock_vctrl             0.3797      0.3797      0.3950      0.3951
+power_mw               1.0795      1.0795      0.7316      0.7316
+CPU time               151 s       123 s       180 s (CI)  130 s
+=====================  ==========  ==========  ==========  ==========
 
-The same 45 points were run. Point by point, the frequencies moved by
--0.013 % (band 14 at 0.55 V) to +0.002 %, within the 0.020 % that bounds
-the error of the 1 ps step above, and the ring power by 0.012 % at most.
-The CPU time at tt fell by 19 %.
+The same points were run (45 at tt, 42 at ss), none of them twice. Point
+by point, the frequencies moved by -0.013 % to +0.002 % at tt and by
+-0.012 % to -0.001 % at ss, within the 0.020 % that bounds the error of the
+1 ps step, and the ring power by 0.016 % at most. Every figure moved by less
+than its tolerance in the table of the first sizing round, the largest
+being ``kvco_top_ghz_per_v`` at ss (0.0012 GHz/V against 0.0070). The CPU
+time at tt fell by 19 %. The ss time before is that of the two-core CI run,
+which ran under other load, so only the tt pair is a like-for-like measure.
+The time budget of 15 minutes stays more than three times the slowest
+corner.
 
 K_vco along the window
 ----------------------
