@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from niara import spice, waveform
+from niara.oscillator import GATE_INPUT
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -148,8 +149,9 @@ def isf_deck(header, netlist, band, vctrl, vbn, node, period, data, count=KICKS,
              instance(text, "mmd_inbuf", "xin", {"in": "vco_p", "ck": "ck0", "vdd": "vdd", "vss": "0"}),
              instance(text, "outbuf", "xob", {"in_p": "vco_p", "in_n": "vco_n", "clk": "clk", "out": "clk_out_int",
                                               "vdd": "vdd", "vss": "0"}),
-             instance(text, "clkgate", "xgate", {"clk": "clk", "clk_en": "0", "out": "clk_out", "vdd": "vdd",
-                                                 "vss": "0"})]
+             # The clock gate is cut to its input stage, as in the oscillator decks. Its flip-flops load
+             # only the gate's own inner clock and took a third of each run.
+             "xgate clk 0 vdd 0 gate_input"]
     body = "\n".join(loads)
     return f"""NIARA ring impulse sensitivity
 .include {header}
@@ -160,8 +162,7 @@ vctl vctrl 0 {vctrl:.6f}
 {bits}
 {body}
 xvco vctrl b0 b1 b2 b3 vbn_ring vco_p vco_n vdd 0 s1_p s1_n tail1 vco_probe
-cload clk_out 0 20f
-{kick}
+{GATE_INPUT}{kick}
 .ic v(vco_p)=0 v(vco_n)={{vdd}}
 .option method=trap
 .tran {ISF_STEP} {stop:.6e} 0 {ISF_STEP}
