@@ -156,7 +156,6 @@ class Harness:
         self.ratio_next = None
         self.watchers = []
         self.optional = [name for name in OPTIONAL_OUTPUTS if hasattr(dut, name)]
-        self.watched = [(name, getattr(dut, name)) for name in OUTPUTS + tuple(self.optional) + ("mode",)]
         self.events = {}
         self.steps = []
         self.counting = None
@@ -167,10 +166,11 @@ class Harness:
         heapq.heappush(self.heap, (time, self.sequence, kind, value))
         self.sequence += 1
 
-    # Handles are found once, because looking each output up by name on every
-    # event took a fifth of a case's run time.
     def read_outputs(self):
-        return {name: int(handle.value) for name, handle in self.watched}
+        dut = self.dut
+        values = {name: int(getattr(dut, name).value) for name in OUTPUTS + tuple(self.optional)}
+        values["mode"] = int(dut.mode.value)
+        return values
 
     # hand the logic's outputs to the model
     def apply(self, values):
