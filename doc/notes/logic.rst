@@ -740,3 +740,37 @@ at 10.166 µs in ``cold_start_20_1_64`` and ``lor`` at 2.074 periods in
 the loaded machine, which gave 7.02 min for an earlier run with the first
 version of the watch and 6.72 min for the shared counter alone.
 
+The LFSR period check of ``mash111_tb`` clocked the modulator until the
+seed came back, 8.4 million cycles in Icarus. Without it the testbench
+takes 18 CPU-s, and under a load average of 50 the whole testbench passed
+the 600 s that the bench allows a testbench and was counted as a failure. The testbench now reads the LFSR's step matrix from the design
+(each unit state is forced into ``dut.lfsr`` and read back one clock
+later) and checks it on 256 random states and on the 4096 states that
+follow the seed in a free run. The seed's period is exactly 2^23 - 1 when
+the matrix power 2^23 - 1 returns the seed and the powers (2^23 - 1) / 47
+and (2^23 - 1) / 178481 do not. The check was run on copies of
+``rtl/mash111.sv`` with the feedback taken from other bits in place of
+``lfsr[17]``. Bit 13 (also maximal) passes, and bits 11 and 20, whose
+periods from state 1 are 126945 and 7864305, fail the period check.
+
+Both runs below were made with
+``signoff sim signoff/niara.toml logic --corner tt --out OUT`` under
+``/usr/bin/time`` at a load average of 40 to 55. The run before (commit
+f305248) stopped ``mash111_tb`` at 600 s, so its CPU time is short of a
+whole run. The two-core CI run of commit 23d3aa5 gives the whole bench
+before.
+
+====================  ============  ============  ============
+Run                   CPU           failures      model cases
+====================  ============  ============  ============
+CI, 23d3aa5           6.7 min       0             13 of 13 pass
+before, f305248       5.7 min       1 (time-out)  13 of 13 pass
+after                 3.8 min       0             13 of 13 pass
+====================  ============  ============  ============
+
+Every other testbench printed the same lines, ``mash111_tb`` printed the same
+lines up to the LFSR check and found the same seed (``79261b``), and the 13
+model cases gave the same verdicts, times and cycle counts.
+``unknown_outputs`` stayed 0 and ``lor_periods`` 3.993. The cases took 122
+and 124 CPU-s inside the simulator before and after. The bench's budget of
+30 minutes stays over three times its CPU time.
