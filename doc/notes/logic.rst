@@ -741,9 +741,10 @@ the loaded machine, which gave 7.02 min for an earlier run with the first
 version of the watch and 6.72 min for the shared counter alone.
 
 The LFSR period check of ``mash111_tb`` clocked the modulator until the
-seed came back, 8.4 million cycles in Icarus. Without it the testbench
-takes 18 CPU-s, and under a load average of 50 the whole testbench passed
-the 600 s that the bench allows a testbench and was counted as a failure. The testbench now reads the LFSR's step matrix from the design
+seed came back, 8.4 million cycles in Icarus. The rest of the testbench
+takes about 20 CPU-s alone, and under a load average of 50 the whole
+testbench passed the 600 s that the bench allows a testbench and was
+counted as a failure. The testbench now reads the LFSR's step matrix from the design
 (each unit state is forced into ``dut.lfsr`` and read back one clock
 later) and checks it on 256 random states and on the 4096 states that
 follow the seed in a free run. The seed's period is exactly 2^23 - 1 when
@@ -772,5 +773,6 @@ Every other testbench printed the same lines, ``mash111_tb`` printed the same
 lines up to the LFSR check and found the same seed (``79261b``), and the 13
 model cases gave the same verdicts, times and cycle counts.
 ``unknown_outputs`` stayed 0 and ``lor_periods`` 3.993. The cases took 122
-and 124 CPU-s inside the simulator before and after. The bench's budget of
+and 124 CPU-s inside the simulator before and after. The testbench alone
+took 18 CPU-s with the new check. The bench's budget of
 30 minutes stays over three times its CPU time.
