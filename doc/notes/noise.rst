@@ -22,8 +22,8 @@ Impulse sensitivity
 ~~~~~~~~~~~~~~~~~~~
 
 The ring is run as in the IP: the ``vco`` subcircuit with its divider input
-buffer, output buffer and gate with 20 fF behind it, at the jitter point's
-band and ``vctrl``. The first stage is swapped for a copy of ``ring_stage``
+buffer, output buffer and the input stage of the clock gate, as in the
+model's oscillator decks, at the jitter point's band and ``vctrl``. The first stage is swapped for a copy of ``ring_stage``
 whose tail node is a port, so a kick can reach it. ``vctrl`` and the footer
 bias ``vbn_ring`` are held at their operating points, the latter taken from
 the bias deck below. Three transients run, up to two at a time, with trap
@@ -531,6 +531,37 @@ few percent low. Fewer kicks would save about a fifth of the estimate's time
 at 16 kicks, but they would move the figure further down, so the count was
 not lowered. The four estimates from 8 to 16 kicks took 301 CPU-s in all, and
 the two at 24 and 32 kicks took 339 CPU-s.
+
+Ring loads in the ISF runs
+--------------------------
+
+The ISF runs carried the whole ``clkgate`` with ``clk_en`` low and 20 fF on
+its output. Its two flip-flops are clocked by the gate's own inverted and
+buffered clock, so they load only nodes inside the gate, two stages away
+from the ring. They now run with the gate's input stage alone
+(``gate_input``), which the model's oscillator decks already use for the
+same load, and the 20 fF goes with the gate's output.
+
+The estimate was run at tt on the fit of the model bench run of commit
+f305248, at that run's jitter point (band 6, 0.33192 V, pump code 5), once
+with each deck, both at the same time on the shared machine, through
+``noise.jitter`` from a short script:
+
+==========================  ===========  ===========
+Figure                      Whole gate   Input stage
+==========================  ===========  ===========
+ring (ps)                   2.0808       2.0808
+ring footer bias (ps)       0.5351       0.5351
+pump (ps)                   0.5907       0.5907
+filter resistor (ps)        1.3628       1.3628
+modulator (ps)              0.7610       0.7610
+total (ps)                  2.7211       2.7211
+unkicked period (ps)        199.856      199.856
+CPU time of the estimate    127 s        85 s
+==========================  ===========  ===========
+
+Every line that the estimate prints came out the same, and the spectrum by
+source moved by 0.001 dB at most.
 
 Design failures met
 -------------------
