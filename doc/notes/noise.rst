@@ -563,6 +563,15 @@ CPU time of the estimate    127 s        85 s
 Every line that the estimate prints came out the same, and the spectrum by
 source moved by 0.001 dB at most.
 
+The estimate with the input stage alone was also run at ss, on the fit of
+the CI run of commit 23d3aa5 (band 2, 0.29418 V, pump code 8), and at ff, on
+the fit of the model bench run of commit f305248 (band 14, 0.37592 V, pump
+code 5). Against the same runs' own estimates with the whole gate, every
+part at ss came out the same to 0.0001 ps (3.0118 ps in all). At ff the ring
+part rose from 1.5093 to 1.5094 ps and the total from 2.5035 to 2.5036 ps,
+which the bench prints as 2.504 ps in place of 2.503. The estimate took 80
+and 84 CPU-s.
+
 Design failures met
 -------------------
 
