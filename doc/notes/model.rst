@@ -587,6 +587,54 @@ so the side-by-side runs above are the measure of the sizing. The slowest
 corner, ff, took 7.4 CPU-minutes, and the bench's ``minutes`` stays at 30,
 over three times that.
 
+A second round measured the bench of commit f305248 at tt and ff, with
+``signoff sim signoff/niara.toml model --corner CORNER --out OUT`` under
+``/usr/bin/time``, both at once on a machine at a load average of 30 to 50:
+
+=====================  ========  ========
+CPU-s                  tt        ff
+=====================  ========  ========
+pump                   21        13
+oscillator rows        53        57
+oscillator at cases    46        51
+detector and divider   110       120
+lock charge            26        27
+spur                   19        18
+cold start             13        25
+jitter                 124       125
+whole command          419       443
+=====================  ========  ========
+
+The jitter estimate was the largest part, and almost all of it is the three
+ISF runs. They carried the whole clock gate, whose flip-flops load only the
+gate's inner clock. They now carry the gate's input stage, as the
+oscillator decks here do, which took the estimate from 127 to 85 CPU-s at
+tt with every printed figure the same. At ff the jitter moved by 0.0001 ps,
+across a rounding step (2.503 to 2.504 ps). The noise notes give the
+figures at the three corners.
+
+RESULT_AFTER
+
+These were measured and not changed:
+
+- The ring decks' 1 ps step. The oscillator bench shows that a step of
+  128 to the period moves single frequencies by up to 0.013 %. Across the
+  24 mV of a local row that is up to 0.4 % of the slope, and the bandwidth
+  would move with it.
+- The divider run at ratio 13 and the detector run, sized in the first
+  round.
+- The spur part (19 CPU-s) is the cycle model's own Python loop in
+  ``niara/model.py``, nine fractions of 9216 cycles.
+- The cold-start cases. Reading the logic's outputs through handles found
+  once saved no measurable CPU time over the logic bench's 13 cases (122
+  and 124 CPU-s), so the harness is unchanged.
+
+The loop bench's divider run is the same deck at ratio 24, 9.6 ns long. At
+the loop bench's tt lock point (band 4, 0.378554 V), the same deck at ratio
+13 gives a delay of 68.276 ps in 44.5 CPU-s, against 68.248 ps in 76.2 CPU-s
+at ratio 24, run side by side with ``model_fit.divider_delay``. The loop
+bench still runs ratio 24.
+
 Planted fault
 ~~~~~~~~~~~~~
 
@@ -622,6 +670,16 @@ CPU time (s)                   403       430       440
 The bandwidth row (1 to 4 MHz) was missed at every corner, by 1.36 MHz or
 more, and it was the only row missed. The fault was not run through
 ``signoff run``.
+
+In the second round the patch was applied the same way to a copy of commit
+5d1ff03, and the model bench was run there at each corner with the
+committed 30 minutes. At a load average of about 50 all three runs passed
+the 30 minutes and were stopped before they printed their figures, but each
+had printed its cases. The tracking pump at vdd/2 and every case's
+bandwidth came out as in the table above, the lowest case at 4.582, 4.399
+and 5.761 MHz at tt, ss and ff, so the bandwidth row is still missed at
+every corner. The CPU times of these stopped runs (5.1 to 5.2 CPU-minutes
+each) are not those of a whole run.
 
 Design failures met
 -------------------
