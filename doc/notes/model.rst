@@ -613,7 +613,28 @@ tt with every printed figure the same. At ff the jitter moved by 0.0001 ps,
 across a rounding step (2.503 to 2.504 ps). The noise notes give the
 figures at the three corners.
 
-RESULT_AFTER
+The bench with this change was run at tt the same way, on a copy whose
+model bench had ``minutes = 90``, because the first attempt, at a load
+average of about 50, passed the 30 minutes and was stopped. Every line
+that the bench printed, the cases, the hold, the spurs, the cold starts and
+the estimate included, came out the same as before, apart from the times.
+
+=====================  ==========  ==========
+CPU-s at tt            Before      After
+=====================  ==========  ==========
+pump                   21          17
+oscillator rows        53          56
+oscillator at cases    46          50
+detector and divider   110         115
+lock charge            26          21
+spur                   19          17
+cold start             13          12
+jitter                 124         79
+whole command          419         372
+=====================  ==========  ==========
+
+The whole command fell from 7.0 to 6.2 CPU-minutes. The parts other than
+the jitter moved by up to a fifth with the load, as in the first round.
 
 These were measured and not changed:
 
