@@ -636,6 +636,12 @@ whole command          419         372
 The whole command fell from 7.0 to 6.2 CPU-minutes. The parts other than
 the jitter moved by up to a fifth with the load, as in the first round.
 
+At ff, run the same way, the jitter part took 70 CPU-s against 125 and the
+whole command 388 CPU-s (6.5 CPU-minutes) against 443. Every printed line
+came out the same except the ring's white level (7.607e+04 to 7.608e+04),
+the footer bias gain (11.111 to 11.112 GHz/V) and ``jitter_ps`` (2.503 to
+2.504 ps), the 0.0001 ps move that the noise notes give.
+
 These were measured and not changed:
 
 - The ring decks' 1 ps step. The oscillator bench shows that a step of
@@ -700,7 +706,10 @@ had printed its cases. The tracking pump at vdd/2 and every case's
 bandwidth came out as in the table above, the lowest case at 4.582, 4.399
 and 5.761 MHz at tt, ss and ff, so the bandwidth row is still missed at
 every corner. The CPU times of these stopped runs (5.1 to 5.2 CPU-minutes
-each) are not those of a whole run.
+each) are not those of a whole run. With the ISF change, the fault was
+run again at tt on a copy with ``minutes = 90``. It printed ``bw_mhz`` =
+5.3624, which misses the bandwidth row and ``bandwidth_tt`` as before, and
+took 376 CPU-s.
 
 Design failures met
 -------------------
