@@ -709,7 +709,8 @@ every corner. The CPU times of these stopped runs (5.1 to 5.2 CPU-minutes
 each) are not those of a whole run. With the ISF change, the fault was
 run again at tt on a copy with ``minutes = 90``. It printed ``bw_mhz`` =
 5.3624, which misses the bandwidth row and ``bandwidth_tt`` as before, and
-took 376 CPU-s.
+took 376 CPU-s. It also missed ``model_acq_margin`` (33.52 deg), as the CI
+fault run of commit 23d3aa5 did.
 
 Design failures met
 -------------------
