@@ -27,6 +27,7 @@ START_PERIODS = 30
 SKIP_INTERVALS = 2
 PLACEMENT_PERIODS = 3
 OUT_LOAD = 1e-15
+DATA_EDGE = 10e-12
 STEP_LIMIT = 5e-12
 # The 6 and 2 GHz runs stalled at tt with a 5 ps limit. The 2 GHz run ran at
 # 4 ps, but the 6 GHz run stalled at ff with 2.5 ps, so it starts at 2 ps.
@@ -90,8 +91,8 @@ def deck(env, freq, words, stop, step, power=False):
         for at, word in words[1:]:
             value = (word >> bit) & 1
             if value != level:
-                points.append(f"{at - 10e-12:.6e} {{{'vdd' if level else '0'}}}")
-                points.append(f"{at + 10e-12:.6e} {{{'vdd' if value else '0'}}}")
+                points.append(f"{at - DATA_EDGE:.6e} {{{'vdd' if level else '0'}}}")
+                points.append(f"{at + DATA_EDGE:.6e} {{{'vdd' if value else '0'}}}")
                 level = value
         sources.append(f"vd{bit} d{bit} 0 pwl({' '.join(points)})")
     data = "\n".join(sources)
@@ -163,7 +164,7 @@ def simulate(env, name, freq, words, stop, power=False, largest=STEP_LIMIT):
         sys.exit(f"mmd: {name} stopped at {wave['time'][-1]:.3e} s of {stop:.3e} s")
     print(f"mmd: {name} simulated {stop * 1e9:.2f} ns with a {step * 1e12:.2f} ps step limit "
           f"in {time.time() - begun:.0f} s", file=sys.stderr)
-    return wave
+    return wave, step
 
 
 def edges_after_start(wave, vdd):
@@ -187,9 +188,10 @@ def band0_top(env, vdd):
 
 
 def first_interval(env, freq, vdd):
-    """Index and start of the first output interval that counts the start ratio."""
+    """Index and start of the first output interval that counts the start ratio, the run's stop and step limit."""
     period = 1.0 / freq
-    wave = simulate(env, "start", freq, [(0.0, START_RATIO)], START_PERIODS * period)
+    stop = START_PERIODS * period
+    wave, step = simulate(env, "start", freq, [(0.0, START_RATIO)], stop)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < 2:
         sys.exit(f"mmd: {out_edges.size} output edges in the start run")
@@ -198,7 +200,7 @@ def first_interval(env, freq, vdd):
     found = [index for index in range(SKIP_INTERVALS, counts.size) if counts[index] == START_RATIO]
     if not found:
         sys.exit(f"mmd: no interval of {START_RATIO} in the start run")
-    return found[0], out_edges[found[0]]
+    return found[0], out_edges[found[0]], stop, step
 
 
 def schedule(first, start_edge, period, plan):
@@ -230,9 +232,13 @@ def ratio_run(env, freq, vdd):
     plan = main_plan()
 
     # locate the first counted interval, then run the plan from it
-    first, start_edge = first_interval(env, freq, vdd)
+    first, start_edge, start_stop, start_step = first_interval(env, freq, vdd)
     words, intervals, stop = schedule(first, start_edge, period, plan)
-    wave = simulate(env, "ratios", freq, words, stop)
+
+    # Up to its first data change the ratio deck is the start deck, so a limit that stalled the
+    # start run stalls the ratio run at the same instant. Start from the limit that ran.
+    largest = start_step if start_stop < words[1][0] - DATA_EDGE else STEP_LIMIT
+    wave, _ = simulate(env, "ratios", freq, words, stop, largest=largest)
     t = wave["time"]
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + 3:
@@ -263,7 +269,7 @@ def ratio_run(env, freq, vdd):
 def power(env, vdd):
     period = 1.0 / POWER_FREQ
     stop = (17 + POWER_RATIO) * period
-    wave = simulate(env, "power", POWER_FREQ, [(0.0, POWER_RATIO)], stop, power=True, largest=POWER_STEP_LIMIT)
+    wave, _ = simulate(env, "power", POWER_FREQ, [(0.0, POWER_RATIO)], stop, power=True, largest=POWER_STEP_LIMIT)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + 2:
         sys.exit(f"mmd: {out_edges.size} output edges in the power run")
@@ -277,7 +283,7 @@ def power(env, vdd):
 def slow(env, vdd):
     period = 1.0 / SLOW_FREQ
     stop = (16 + SLOW_CYCLES * SLOW_RATIO + 1) * period
-    wave = simulate(env, "slow", SLOW_FREQ, [(0.0, SLOW_RATIO)], stop, power=True, largest=SLOW_STEP_LIMIT)
+    wave, _ = simulate(env, "slow", SLOW_FREQ, [(0.0, SLOW_RATIO)], stop, power=True, largest=SLOW_STEP_LIMIT)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + SLOW_CYCLES + 1:
         sys.exit(f"mmd: {out_edges.size} output edges in the slow run")
