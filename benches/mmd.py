@@ -148,7 +148,7 @@ def simulate(env, name, freq, words, stop, power=False, largest=STEP_LIMIT):
     limits = step_limits(freq, largest)
     for attempt, step in enumerate(limits):
         try:
-            spice.run(deck(env, freq, words, stop, step, power), folder, name, minutes=20)
+            spice.run(deck(env, freq, words, stop, step, power), folder, name)
             break
         except spice.SimulationError:
             log = folder / f"{name}.log"
