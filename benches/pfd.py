@@ -33,6 +33,9 @@ SETTLE = 0.3e-9
 # and its flags are read at the falling reference edge, half a cycle in, so the rest of the cycle
 # would add only idle time.
 LAST_CYCLE = 0.6
+# A step shorter than one VCO period launches the chain only briefly, so the cycle after it lasts
+# 0.6 of a full one (0.9 ns at 6.0 GHz). Long steps keep the full cycle before the next edge.
+SHORT_CYCLE = 0.6
 EDGE = 20 * PS
 NEAR_STEPS = [0, 20, -20, 30, -30, 40, -40]
 LONG_STEPS = [200, 400]
@@ -122,27 +125,35 @@ def cycle_time(tvco):
     return max(SHORTEST_CYCLE, PERIODS_PER_CYCLE * tvco)
 
 
-def clock_source(name, node, rises, width):
+def cycle_times(phases, tvco):
+    """Time from each reference edge to the next, shortened after steps of less than one VCO period."""
+    period = cycle_time(tvco)
+    return [SHORT_CYCLE * period if abs(phase) < tvco else period for phase in phases]
+
+
+def clock_source(name, node, rises, widths):
     """Inverted clock with one high pulse of the given width at each rise, knots on a 10 fs grid."""
     knots = [(0.0, VDD)]
-    for rise in rises:
+    for rise, width in zip(rises, widths):
         fall = rise + width
         knots += [(rise, VDD), (rise + EDGE, 0.0), (fall, 0.0), (fall + EDGE, VDD)]
     text = " ".join(f"{round(t * 1e14) / 1e14:.7e} {v:.4f}" for t, v in knots)
     return f"{name} {node} 0 pwl({text})\n"
 
 
-def pfd_deck(phases, name, bias, point, period):
+def pfd_deck(phases, cycles, name, bias, point):
     # Start from zero (uic): the operating point of the latches and the chain fails at ff, -40 C,
     # and the warm-up cycle sets every latch before the steps that count.
     start = SETTLE + max(0.0, -min(phases))
-    stop = start + (len(phases) - 1 + LAST_CYCLE) * period
+    rises = [start + sum(cycles[:cycle]) for cycle in range(len(phases))]
+    stop = rises[-1] + LAST_CYCLE * cycles[-1]
     probes = " ".join(f"v({net})" for net in NETS)
     return (f"* phase detector steps\n{include(HEADER)}{include(NETLIST)}"
             f'.include "{ROOT / "spice/pfd.sp"}"\n{supplies(bias, point)}{LOADS}'
-            + clock_source("vref", "refs", [start + cycle * period for cycle in range(len(phases))], period / 2)
-            # The feedback pulse lasts a quarter period, so that long steps of opposite sign keep the knots in order.
-            + clock_source("vfb", "fbs", [start + cycle * period + phase for cycle, phase in enumerate(phases)], period / 4) +
+            + clock_source("vref", "refs", rises, [cycle / 2 for cycle in cycles])
+            # The feedback pulse lasts a quarter cycle, so that long steps of opposite sign keep the knots in order.
+            + clock_source("vfb", "fbs", [rise + phase for rise, phase in zip(rises, phases)],
+                           [cycle / 4 for cycle in cycles]) +
             "rref refs refr 500\nrfb fbs fbr 500\n"
             "xinr refr ref vdd vss clock_in\nxinf fbr fb vdd vss clock_in\n"
             "xdut ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd\n"
@@ -160,11 +171,16 @@ def simulate_steps(phases, name, bias, point, tvco):
     # because the band-bank nodes behind open switches start from their DC values. It leads with
     # the feedback, so that no long pulse of the other sign follows while the chain recovers.
     warmup = [-FAR * tvco]
-    period = cycle_time(tvco)
-    print(f"pfd: {name}, band {point.band}, {len(phases)} cycles of {period * 1e9:.2f} ns", flush=True)
-    run(pfd_deck(warmup + phases, name, bias, point, period), HERE, name)
+    cycles = cycle_times(warmup + phases, tvco)
+    short = sum(cycle < max(cycles) for cycle in cycles)
+    print(f"pfd: {name}, band {point.band}, {len(phases)} cycles of {max(cycles) * 1e9:.2f} ns, "
+          f"{short} of them cut to {min(cycles) * 1e9:.2f} ns", flush=True)
+    run(pfd_deck(warmup + phases, cycles, name, bias, point), HERE, name)
     waves = read_wrdata(HERE / f"{name}.txt", NETS)
-    steps = pm.step_table(waves, VDD / 2, period, first=len(warmup))
+
+    # Read each cycle within half the shortest cycle of its reference edge (0.45 ns against the
+    # 400 ps step at 6.0 GHz). A cycle that this misses stops the bench below.
+    steps = pm.step_table(waves, VDD / 2, min(cycles), first=len(warmup))
     if len(steps) != len(phases):
         raise SimulationError(f"{name}: {len(steps)} of {len(phases)} cycles were read")
     return steps
