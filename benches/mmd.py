@@ -33,6 +33,10 @@ STEP_LIMIT = 5e-12
 # 4 ps, but the 6 GHz run stalled at ff with 2.5 ps, so it starts at 2 ps.
 POWER_STEP_LIMIT = 2e-12
 SLOW_STEP_LIMIT = 4e-12
+RETRY_LIMITS = (2e-12, 1e-12)
+# Only the count is read from the 2 GHz run, so it may also retry at 3 ps. At ff it stalled at
+# 4 ps and ran at 3 ps with 32 % fewer time points than at 2 ps.
+SLOW_RETRY_LIMITS = (3e-12, 2e-12, 1e-12)
 PROBES = ("v(vin)", "v(xdut.ck0)", "v(xdut.o0)", "v(out)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(p4)", "i(vdut)")
 
 # Every ratio once, each step across the extension boundary or several bits wide
@@ -73,10 +77,10 @@ def main_plan():
     return plan
 
 
-def step_limits(freq, largest=STEP_LIMIT):
-    """Step limits to try in turn: 25 a cycle up to largest, then 2 ps and 1 ps."""
+def step_limits(freq, largest=STEP_LIMIT, retries=RETRY_LIMITS):
+    """Step limits to try in turn: 25 a cycle up to largest, then the tighter retry limits."""
     first = min(1.0 / freq / 25, largest)
-    return [first] + [limit for limit in (2e-12, 1e-12) if limit < 0.9 * first]
+    return [first] + [limit for limit in retries if limit < 0.9 * first]
 
 
 def deck(env, freq, words, stop, step, power=False):
@@ -139,13 +143,13 @@ wrdata wave.txt {saved}
 """
 
 
-def simulate(env, name, freq, words, stop, power=False, largest=STEP_LIMIT):
+def simulate(env, name, freq, words, stop, power=False, largest=STEP_LIMIT, retries=RETRY_LIMITS):
     folder = Path(env["SIGNOFF_DIR"]) / name
     begun = time.time()
 
     # Retry with a tighter step limit on a stall, because the solver has stopped
     # on the drive inverter's output with the looser limits.
-    limits = step_limits(freq, largest)
+    limits = step_limits(freq, largest, retries)
     for attempt, step in enumerate(limits):
         try:
             spice.run(deck(env, freq, words, stop, step, power), folder, name)
@@ -283,7 +287,8 @@ def power(env, vdd):
 def slow(env, vdd):
     period = 1.0 / SLOW_FREQ
     stop = (16 + SLOW_CYCLES * SLOW_RATIO + 1) * period
-    wave, _ = simulate(env, "slow", SLOW_FREQ, [(0.0, SLOW_RATIO)], stop, power=True, largest=SLOW_STEP_LIMIT)
+    wave, _ = simulate(env, "slow", SLOW_FREQ, [(0.0, SLOW_RATIO)], stop, power=True, largest=SLOW_STEP_LIMIT,
+                       retries=SLOW_RETRY_LIMITS)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + SLOW_CYCLES + 1:
         sys.exit(f"mmd: {out_edges.size} output edges in the slow run")
