@@ -241,7 +241,8 @@ def ratio_run(env, freq, vdd):
 
     # Up to its first data change the ratio deck is the start deck, so a limit that stalled the
     # start run stalls the ratio run at the same instant. Start from the limit that ran.
-    largest = start_step if start_stop < words[1][0] - DATA_EDGE else STEP_LIMIT
+    first_change = min(at for (at, word), (_, before) in zip(words[1:], words) if word != before)
+    largest = start_step if start_stop < first_change - DATA_EDGE else STEP_LIMIT
     wave, _ = simulate(env, "ratios", freq, words, stop, largest=largest)
     t = wave["time"]
     clock_edges, out_edges = edges_after_start(wave, vdd)
