@@ -139,7 +139,10 @@ cycles.
 The runs at the test frequency limit the step to 1/25 of the input period,
 or 5 ps at most, the 6 GHz run to 2 ps and the 2 GHz run to 4 ps. If ngspice
 stops with "Timestep too small", the run is repeated with the next tighter
-limit (2 ps, then 1 ps), and the log names the limit used.
+limit (2 ps, then 1 ps), and the log names the limit used. The 2 GHz run,
+whose count is all that is read, tries 3 ps before 2 ps. The ratio deck is
+the start deck up to its first data change, so the ratio run starts from the
+limit on which the start run ran.
 
 ======================  ===========================================================
 Figure                  Meaning
@@ -296,8 +299,56 @@ ratio run holds every ratio once and the two modulator runs of row
 ``mmd_ratio_errors``, and the power and 2 GHz runs each count a single
 output cycle after the start-up.
 
+In CI the bench took about twice as much CPU time at ff as at tt and ss. The
+circuit is not the cause. At ff the start, ratio and 2 GHz runs stall at their
+first step limit ("Timestep too small" on node ``sr``, at 1.38366 ns with
+3.2 ps and at 2.856 ns with 4 ps) and run again from zero at 2 ps. At 2 ps
+the ratio run writes 34,133 time points against 23,723 at tt, and the 2 GHz
+run 11,799 against 6,134, and the stalled attempts come on top. The start
+and ratio runs stall at the same instant, because the ratio deck is the start
+deck up to its first data change (2.71 ns at ff, after the 2.40 ns of the
+start run).
+
+A third round cuts the stalls that can be cut without moving a figure. No
+deck changes at tt or ss, where nothing stalls.
+
+* The ratio run starts from the limit on which the start run ran, whenever
+  the start run ends before the first data change. At ff it no longer
+  repeats the stall at 3.2 ps.
+* The 2 GHz run tries 3 ps before 2 ps, because only its count is read. At
+  ff the CI deck, run by hand at 3 ps, wrote 8,019 time points and counted
+  [6, 8, 28] as at 2 ps.
+
+The ratio and power runs keep 2 ps at ff, because their delay and power
+figures come from 2 ps runs and another limit moves their last digits.
+
+@@RUNS@@
+
+These settings were tried by hand on the CI decks and left out, because none
+of them removes the stall:
+
+* ``minbreak=1e-14`` let the ff start deck run through at 3.199 ps with 14 %
+  fewer time points, but the ff ratio deck then stalled at 4.27 ns, and the
+  tt power deck still stalled at 1.134 ns with 5 ps.
+* ``chgtol=1e-18``, which lets the truncation error set the step, had not
+  finished the ff start deck after several times the CPU time of the deck
+  without it.
+* A 1 fF capacitor on ``sr`` ran the ff start deck through at 3.199 ps, where
+  the deck without it stalls, but with 1,507 time points against 1,093 at
+  3.2 ps.
+* A 10 ps limit for the 2 GHz run stalled within the first input edge at tt
+  and ff.
+
 Design failures
 ---------------
+
+Run limit in wall time
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bench gave each ngspice run 20 minutes of wall time. On a machine shared
+with about 50 other simulations the ratio run passed that limit at tt and ff,
+and the bench failed although the run was sound. The bench now leaves the
+limit to ``niara.spice.run``.
 
 No DC operating point
 ~~~~~~~~~~~~~~~~~~~~~

@@ -164,13 +164,16 @@ value.
 acquisition pumps, drawn as one copy of the pump's input gate with four times
 the fins, and ``up_trk`` and ``dn_trk`` one copy each. ``clip`` and ``near``
 drive one small inverter each. Each step is one reference cycle of nine VCO
-periods, at least 1.5 ns, and the flags are read at its falling reference
-edge. A deck stops 0.6 cycle after its last reference edge, when every pulse
-of that cycle has ended. The chain has recovered from the longest
-step well before the next cycle, and the flags have settled well before they
-are read, so the 4 ns period of the loop is not needed. Long steps that the
-feedback leads come before those that the reference leads. The first cycle of
-every deck is a warm-up and is not counted.
+periods, at least 1.5 ns. A step of less than one VCO period launches the
+chain only briefly, so the cycle after it is cut to 0.6 of that length
+(0.9 ns at 6.0 GHz). The reference is high for the first half of each cycle,
+and the flags are read at its falling edge. A deck stops 0.6 cycle after its
+last reference edge, when every pulse of that cycle has ended. The chain has
+recovered from the longest step well before the next cycle, and the flags
+have settled well before they are read, so the 4 ns period of the loop is not
+needed. Long steps that the feedback leads come before those that the
+reference leads. The first cycle of every deck is a warm-up and is not
+counted.
 
 The measurement code is ``niara/pfd_measure.py`` (tests in
 ``tests/test_pfd_measure.py``). The bench prints its progress with the wall
@@ -440,6 +443,32 @@ runs of the bench, the frequency measured from 1.0 to 1.5 ns differs from
 that of 1 to 2 ns by at most 2.9e-5, but a run must also hold five periods
 after the start-up, which takes it to 1.83 ns at 6.0 GHz, so the run length
 was left as it is.
+
+A third round shortens the cycle after a short step. A step of less than one
+VCO period holds the launch for less than 200 ps, and the chain and the flags
+settle long before 0.9 ns, so the cycle after it lasts 0.6 of a full one.
+Long steps keep the full cycle, because they set the chain's recovery (design
+note 17). The coarse deck has seven short cycles of twelve, and the fine deck
+six of eleven. The tt coarse deck of the bench was run by hand with full and
+with short cycles. No pulse width moved by more than 0.03 ps (``dn_trk`` at
+−400 ps, 294.61 to 294.64 ps), every flag read the same, and the deck wrote
+14,188 time points in place of 18,388.
+
+@@RUNS@@
+
+These cuts were tried by hand on the same deck and left out:
+
+- A longer step limit. With short cycles, 1.25 and 1.5 ps wrote 20 % and
+  33 % fewer time points, but moved t_rst from 35.65 to 35.68 and 35.71 ps
+  and the clipped ``dn_trk`` at −400 ps from 294.64 to 294.73 and
+  294.82 ps, so ``dt_ps`` would print 295.7 and 295.8 in place of 295.6. At
+  2 ps t_rst was 35.81 ps. The detector decks keep 1 ps.
+- Short cycles of 0.7 ns. The same ``dn_trk`` moved by 0.07 ps, and the
+  400 ps step would fall outside the half cycle within which the bench reads
+  a cycle.
+- No warm-up in band 15, where every band switch is closed. The first launch
+  still gave a ``dn_trk`` of 305.3 ps against 484.8 ps after the warm-up, so
+  every deck keeps its warm-up.
 
 Device count
 ------------
