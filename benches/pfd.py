@@ -173,8 +173,8 @@ def simulate_steps(phases, name, bias, point, tvco):
     warmup = [-FAR * tvco]
     cycles = cycle_times(warmup + phases, tvco)
     short = sum(cycle < max(cycles) for cycle in cycles)
-    print(f"pfd: {name}, band {point.band}, {len(phases)} cycles of {max(cycles) * 1e9:.2f} ns, "
-          f"{short} of them cut to {min(cycles) * 1e9:.2f} ns", flush=True)
+    cut = f", {short} of them cut to {min(cycles) * 1e9:.2f} ns" if short else ""
+    print(f"pfd: {name}, band {point.band}, {len(phases)} cycles of {max(cycles) * 1e9:.2f} ns{cut}", flush=True)
     run(pfd_deck(warmup + phases, cycles, name, bias, point), HERE, name)
     waves = read_wrdata(HERE / f"{name}.txt", NETS)
 
