@@ -322,7 +322,37 @@ deck changes at tt or ss, where nothing stalls.
 The ratio and power runs keep 2 ps at ff, because their delay and power
 figures come from 2 ps runs and another limit moves their last digits.
 
-@@RUNS@@
+The bench before this round (commit f305248, exported to a folder of its own
+with the 20-minute limit of the design failure below dropped) and after it
+(commit 17ba106 at tt and ss, 7b10dd2 at ff, which differ only in how the
+first data change is found) were run side by side with ``/usr/bin/time signoff sim
+CONFIG mmd --corner CORNER``. CONFIG was a copy of ``signoff/niara.toml``
+with ``patience = 3``, because 30 to 70 other simulations shared the 8 cores
+and every ngspice run got about an eighth of a core. The wall time was
+therefore about eight times the CPU time, and the CPU time of a run is
+inflated by the load as well. The time points that each run wrote do not
+depend on the load.
+
+==================  ========  ========  ========  ============  ============
+Run                 tt        tt        ss        ff            ff
+                    before    after     after     before        after
+==================  ========  ========  ========  ============  ============
+start run           1,091     1,091     1,153     872 + 1,573   872 + 1,573
+ratio run           23,723    23,723    25,001    872 + 34,133  34,133
+power run           3,945     3,945     3,948     3,945         3,945
+2 GHz run           6,134     6,134     6,129     789 + 11,799  789 + 8,019
+user + sys          396 s     402 s     405 s     577 s         540 s
+==================  ========  ========  ========  ============  ============
+
+The rows give the time points of each run, with those of a stalled attempt
+first. At tt the two benches ran the same decks, printed the same digits for
+every figure and took 396 and 402 s of CPU time, which is the spread of the
+CPU time under that load. At ss every figure printed the same digits as the
+8-core CI run of commit 23d3aa5, and the CPU time was that of tt. At ff the
+ratio run no longer repeated the stall, the 2 GHz run ran at 3 ps, every
+figure printed the same digits as before, and the bench took 540 s of CPU
+time against 577 s, 6 % less. It still costs about a third more than at tt,
+because its start and ratio runs run at 2 ps.
 
 These settings were tried by hand on the CI decks and left out, because none
 of them removes the stall:

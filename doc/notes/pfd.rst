@@ -256,27 +256,24 @@ steps around the clip edge, with the 4 ps guard of the bench.
 Bench time
 ~~~~~~~~~~
 
-The bench prints the wall and simulator CPU time of each part. Run with
-``signoff sim signoff/niara.toml pfd --corner CORNER -j 1 --out
-build/work/speed-pfd-CORNER-after`` (``after2`` at tt) on commit a5ddf55
-(ss and ff on 8bacb2b, which changes only the error that a target outside
-the bands raises), with other simulations sharing the machine, the parts took
-these seconds of simulator CPU time. The whole runs took 424, 494 and 458 s
-of CPU time (user and system) and 432, 495 and 457 s of wall time at tt, ss
-and ff.
+The bench prints the wall and simulator CPU time of each part. Run on commit
+34eb6fb with ``signoff sim`` at each corner (the runs of the third round
+of Bench sizing, on a heavily loaded machine), the parts took these seconds
+of simulator CPU time.
 
-============  ===  ===  ===  =====================================================
-Part          tt   ss   ff   Note
-============  ===  ===  ===  =====================================================
-bias          0    0    0    1.2 µs at a 1 ns step
-lock point    32   28   42   five or six oscillator runs of 2 ns
-coarse steps  156  151  176  12 cycles of 1.5 ns, the last cut to 0.6 of a cycle
-fine steps    122  143  144  11 cycles of 1.5 ns, the same
-band ends     111  168  92   two oscillator runs and two decks of 3 cycles
-whole bench   421  490  454
-============  ===  ===  ===  =====================================================
+============  ===  =======  ===  =======================================================
+Part          tt   ss       ff   Note
+============  ===  =======  ===  =======================================================
+bias          1    1   0    1.2 µs at a 1 ns step
+lock point    35   36   45   five or six oscillator runs of 2 ns
+coarse steps  172  171   162  12 cycles of 1.5 ns, seven of them cut to 0.9 ns
+fine steps    156  153   156  11 cycles of 1.5 ns, six of them cut to 0.9 ns
+band ends     154  193   127  two oscillator runs and two decks of 3 cycles
+whole bench   518  554   490
+user + sys    530  566   501  the whole ``signoff sim`` command
+============  ===  =======  ===  =======================================================
 
-The budget in ``signoff/parts/pfd.toml`` is 35 minutes.
+The budget in ``signoff/parts/pfd.toml`` is 30 minutes.
 
 Bench sizing
 ~~~~~~~~~~~~
@@ -454,7 +451,42 @@ with short cycles. No pulse width moved by more than 0.03 ps (``dn_trk`` at
 −400 ps, 294.61 to 294.64 ps), every flag read the same, and the deck wrote
 14,188 time points in place of 18,388.
 
-@@RUNS@@
+The bench before this round (commit f305248, exported to a folder of its own)
+and after it (commit 34eb6fb) were run side by side at tt, and after it at ss
+and ff, with ``/usr/bin/time signoff sim CONFIG pfd --corner CORNER``. CONFIG
+was a copy of ``signoff/niara.toml`` with ``patience = 3``, because 30 to 70
+other simulations shared the 8 cores, every ngspice run got about an eighth
+of a core, and the 35-minute budget stopped the first run before at its band
+ends. The CPU time of each run is inflated by that load. The detector decks
+wrote these time points, which do not depend on the load, and the parts at
+tt took these seconds of simulator CPU time.
+
+============  ======  ======  =========  =========
+Deck or part  Before  After   CPU tt     CPU tt
+                              before     after
+============  ======  ======  =========  =========
+lock point                    34 s       35 s
+coarse steps  18,388  14,188  206 s      172 s
+fine steps    16,825  13,236  181 s      156 s
+band ends     12,314  12,314  160 s      154 s
+user + sys                    595 s      530 s
+============  ======  ======  =========  =========
+
+The time points are those at tt. At ff the coarse and fine decks wrote
+14,189 and 13,238 in place of 18,389 and 16,827. Before the round, the
+decks at tt were the same as those of the 8-core CI run of commit 23d3aa5,
+to the time point. At tt every figure printed the same digits as before
+except ``dt_skew_ps`` (1.958 to 1.924 ps) and ``clip_ps`` (259.9 to 260 ps,
+a shift of a few hundredths across the rounding). At ff only ``dt_skew_ps``
+(1.4 to 1.34 ps) and ``w_lock_skew_ps`` (2.3e-4 to 2.0e-4 ps) changed, against
+the CI run, and at ss only ``dt_skew_ps`` (2.725 to 2.724 ps) and
+``w_lock_skew_ps`` (2.3e-3 to 2.6e-3 ps). In the step table of the fine deck
+at tt, the −258 ps clip-edge step is placed 0.04 ps further out, and because
+it lies on the soft edge of the window its ``dn_trk`` moved by 0.23 ps and
+its ``up_trk`` by 0.14 ps.
+Every other width in the table moved by 0.03 ps or less, and every flag read
+the same. Every figure that a row reads printed the same digits at the
+three corners.
 
 These cuts were tried by hand on the same deck and left out:
 
