@@ -353,6 +353,8 @@ ratio run no longer repeated the stall, the 2 GHz run ran at 3 ps, every
 figure printed the same digits as before, and the bench took 540 s of CPU
 time against 577 s, 6 % less. It still costs about a third more than at tt,
 because its start and ratio runs run at 2 ps.
+The budget in ``signoff/parts/mmd.toml`` is now 30 minutes, more than three
+times the slowest run above (ff, 540 s).
 
 These settings were tried by hand on the CI decks and left out, because none
 of them removes the stall:
