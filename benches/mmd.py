@@ -27,11 +27,16 @@ START_PERIODS = 30
 SKIP_INTERVALS = 2
 PLACEMENT_PERIODS = 3
 OUT_LOAD = 1e-15
+DATA_EDGE = 10e-12
 STEP_LIMIT = 5e-12
 # The 6 and 2 GHz runs stalled at tt with a 5 ps limit. The 2 GHz run ran at
 # 4 ps, but the 6 GHz run stalled at ff with 2.5 ps, so it starts at 2 ps.
 POWER_STEP_LIMIT = 2e-12
 SLOW_STEP_LIMIT = 4e-12
+RETRY_LIMITS = (2e-12, 1e-12)
+# Only the count is read from the 2 GHz run, so it may also retry at 3 ps. At ff it stalled at
+# 4 ps and ran at 3 ps with 32 % fewer time points than at 2 ps.
+SLOW_RETRY_LIMITS = (3e-12, 2e-12, 1e-12)
 PROBES = ("v(vin)", "v(xdut.ck0)", "v(xdut.o0)", "v(out)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(p4)", "i(vdut)")
 
 # Every ratio once, each step across the extension boundary or several bits wide
@@ -72,10 +77,10 @@ def main_plan():
     return plan
 
 
-def step_limits(freq, largest=STEP_LIMIT):
-    """Step limits to try in turn: 25 a cycle up to largest, then 2 ps and 1 ps."""
+def step_limits(freq, largest=STEP_LIMIT, retries=RETRY_LIMITS):
+    """Step limits to try in turn: 25 a cycle up to largest, then the tighter retry limits."""
     first = min(1.0 / freq / 25, largest)
-    return [first] + [limit for limit in (2e-12, 1e-12) if limit < 0.9 * first]
+    return [first] + [limit for limit in retries if limit < 0.9 * first]
 
 
 def deck(env, freq, words, stop, step, power=False):
@@ -90,8 +95,8 @@ def deck(env, freq, words, stop, step, power=False):
         for at, word in words[1:]:
             value = (word >> bit) & 1
             if value != level:
-                points.append(f"{at - 10e-12:.6e} {{{'vdd' if level else '0'}}}")
-                points.append(f"{at + 10e-12:.6e} {{{'vdd' if value else '0'}}}")
+                points.append(f"{at - DATA_EDGE:.6e} {{{'vdd' if level else '0'}}}")
+                points.append(f"{at + DATA_EDGE:.6e} {{{'vdd' if value else '0'}}}")
                 level = value
         sources.append(f"vd{bit} d{bit} 0 pwl({' '.join(points)})")
     data = "\n".join(sources)
@@ -138,16 +143,16 @@ wrdata wave.txt {saved}
 """
 
 
-def simulate(env, name, freq, words, stop, power=False, largest=STEP_LIMIT):
+def simulate(env, name, freq, words, stop, power=False, largest=STEP_LIMIT, retries=RETRY_LIMITS):
     folder = Path(env["SIGNOFF_DIR"]) / name
     begun = time.time()
 
     # Retry with a tighter step limit on a stall, because the solver has stopped
     # on the drive inverter's output with the looser limits.
-    limits = step_limits(freq, largest)
+    limits = step_limits(freq, largest, retries)
     for attempt, step in enumerate(limits):
         try:
-            spice.run(deck(env, freq, words, stop, step, power), folder, name, minutes=20)
+            spice.run(deck(env, freq, words, stop, step, power), folder, name)
             break
         except spice.SimulationError:
             log = folder / f"{name}.log"
@@ -163,7 +168,7 @@ def simulate(env, name, freq, words, stop, power=False, largest=STEP_LIMIT):
         sys.exit(f"mmd: {name} stopped at {wave['time'][-1]:.3e} s of {stop:.3e} s")
     print(f"mmd: {name} simulated {stop * 1e9:.2f} ns with a {step * 1e12:.2f} ps step limit "
           f"in {time.time() - begun:.0f} s", file=sys.stderr)
-    return wave
+    return wave, step
 
 
 def edges_after_start(wave, vdd):
@@ -187,9 +192,10 @@ def band0_top(env, vdd):
 
 
 def first_interval(env, freq, vdd):
-    """Index and start of the first output interval that counts the start ratio."""
+    """Index and start of the first output interval that counts the start ratio, the run's stop and step limit."""
     period = 1.0 / freq
-    wave = simulate(env, "start", freq, [(0.0, START_RATIO)], START_PERIODS * period)
+    stop = START_PERIODS * period
+    wave, step = simulate(env, "start", freq, [(0.0, START_RATIO)], stop)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < 2:
         sys.exit(f"mmd: {out_edges.size} output edges in the start run")
@@ -198,7 +204,7 @@ def first_interval(env, freq, vdd):
     found = [index for index in range(SKIP_INTERVALS, counts.size) if counts[index] == START_RATIO]
     if not found:
         sys.exit(f"mmd: no interval of {START_RATIO} in the start run")
-    return found[0], out_edges[found[0]]
+    return found[0], out_edges[found[0]], stop, step
 
 
 def schedule(first, start_edge, period, plan):
@@ -230,9 +236,14 @@ def ratio_run(env, freq, vdd):
     plan = main_plan()
 
     # locate the first counted interval, then run the plan from it
-    first, start_edge = first_interval(env, freq, vdd)
+    first, start_edge, start_stop, start_step = first_interval(env, freq, vdd)
     words, intervals, stop = schedule(first, start_edge, period, plan)
-    wave = simulate(env, "ratios", freq, words, stop)
+
+    # Up to its first data change the ratio deck is the start deck, so a limit that stalled the
+    # start run stalls the ratio run at the same instant. Start from the limit that ran.
+    first_change = min(at for (at, word), (_, before) in zip(words[1:], words) if word != before)
+    largest = start_step if start_stop < first_change - DATA_EDGE else STEP_LIMIT
+    wave, _ = simulate(env, "ratios", freq, words, stop, largest=largest)
     t = wave["time"]
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + 3:
@@ -263,7 +274,7 @@ def ratio_run(env, freq, vdd):
 def power(env, vdd):
     period = 1.0 / POWER_FREQ
     stop = (17 + POWER_RATIO) * period
-    wave = simulate(env, "power", POWER_FREQ, [(0.0, POWER_RATIO)], stop, power=True, largest=POWER_STEP_LIMIT)
+    wave, _ = simulate(env, "power", POWER_FREQ, [(0.0, POWER_RATIO)], stop, power=True, largest=POWER_STEP_LIMIT)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + 2:
         sys.exit(f"mmd: {out_edges.size} output edges in the power run")
@@ -277,7 +288,8 @@ def power(env, vdd):
 def slow(env, vdd):
     period = 1.0 / SLOW_FREQ
     stop = (16 + SLOW_CYCLES * SLOW_RATIO + 1) * period
-    wave = simulate(env, "slow", SLOW_FREQ, [(0.0, SLOW_RATIO)], stop, power=True, largest=SLOW_STEP_LIMIT)
+    wave, _ = simulate(env, "slow", SLOW_FREQ, [(0.0, SLOW_RATIO)], stop, power=True, largest=SLOW_STEP_LIMIT,
+                       retries=SLOW_RETRY_LIMITS)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + SLOW_CYCLES + 1:
         sys.exit(f"mmd: {out_edges.size} output edges in the slow run")

@@ -139,7 +139,10 @@ cycles.
 The runs at the test frequency limit the step to 1/25 of the input period,
 or 5 ps at most, the 6 GHz run to 2 ps and the 2 GHz run to 4 ps. If ngspice
 stops with "Timestep too small", the run is repeated with the next tighter
-limit (2 ps, then 1 ps), and the log names the limit used.
+limit (2 ps, then 1 ps), and the log names the limit used. The 2 GHz run,
+whose count is all that is read, tries 3 ps before 2 ps. The ratio deck is
+the start deck up to its first data change, so the ratio run starts from the
+limit on which the start run ran.
 
 ======================  ===========================================================
 Figure                  Meaning
@@ -296,8 +299,88 @@ ratio run holds every ratio once and the two modulator runs of row
 ``mmd_ratio_errors``, and the power and 2 GHz runs each count a single
 output cycle after the start-up.
 
+In CI the bench took about twice as much CPU time at ff as at tt and ss. The
+circuit is not the cause. At ff the start, ratio and 2 GHz runs stall at their
+first step limit ("Timestep too small" on node ``sr``, at 1.38366 ns with
+3.2 ps and at 2.856 ns with 4 ps) and run again from zero at 2 ps. At 2 ps
+the ratio run writes 34,133 time points against 23,723 at tt, and the 2 GHz
+run 11,799 against 6,134, and the stalled attempts come on top. The start
+and ratio runs stall at the same instant, because the ratio deck is the start
+deck up to its first data change (2.71 ns at ff, after the 2.40 ns of the
+start run).
+
+A third round cuts the stalls that can be cut without moving a figure. No
+deck changes at tt or ss, where nothing stalls.
+
+* The ratio run starts from the limit on which the start run ran, whenever
+  the start run ends before the first data change. At ff it no longer
+  repeats the stall at 3.2 ps.
+* The 2 GHz run tries 3 ps before 2 ps, because only its count is read. At
+  ff the CI deck, run by hand at 3 ps, wrote 8,019 time points and counted
+  [6, 8, 28] as at 2 ps.
+
+The ratio and power runs keep 2 ps at ff, because their delay and power
+figures come from 2 ps runs and another limit moves their last digits.
+
+The bench before this round (commit f305248, exported to a folder of its own
+with the 20-minute limit of the design failure below dropped) and after it
+(commit 17ba106 at tt and ss, 7b10dd2 at ff, which differ only in how the
+first data change is found) were run side by side with ``/usr/bin/time signoff sim
+CONFIG mmd --corner CORNER``. CONFIG was a copy of ``signoff/niara.toml``
+with ``patience = 3``, because 30 to 70 other simulations shared the 8 cores
+and every ngspice run got about an eighth of a core. The wall time was
+therefore about eight times the CPU time, and the CPU time of a run is
+inflated by the load as well. The time points that each run wrote do not
+depend on the load.
+
+==================  ========  ========  ========  ============  ============
+Run                 tt        tt        ss        ff            ff
+                    before    after     after     before        after
+==================  ========  ========  ========  ============  ============
+start run           1,091     1,091     1,153     872 + 1,573   872 + 1,573
+ratio run           23,723    23,723    25,001    872 + 34,133  34,133
+power run           3,945     3,945     3,948     3,945         3,945
+2 GHz run           6,134     6,134     6,129     789 + 11,799  789 + 8,019
+user + sys          396 s     402 s     405 s     577 s         540 s
+==================  ========  ========  ========  ============  ============
+
+The rows give the time points of each run, with those of a stalled attempt
+first. At tt the two benches ran the same decks, printed the same digits for
+every figure and took 396 and 402 s of CPU time, which is the spread of the
+CPU time under that load. At ss every figure printed the same digits as the
+8-core CI run of commit 23d3aa5, and the CPU time was that of tt. At ff the
+ratio run no longer repeated the stall, the 2 GHz run ran at 3 ps, every
+figure printed the same digits as before, and the bench took 540 s of CPU
+time against 577 s, 6 % less. It still costs about a third more than at tt,
+because its start and ratio runs run at 2 ps.
+The budget in ``signoff/parts/mmd.toml`` is now 30 minutes, more than three
+times the slowest run above (ff, 540 s).
+
+These settings were tried by hand on the CI decks and left out, because none
+of them removes the stall:
+
+* ``minbreak=1e-14`` let the ff start deck run through at 3.199 ps with 14 %
+  fewer time points, but the ff ratio deck then stalled at 4.27 ns, and the
+  tt power deck still stalled at 1.134 ns with 5 ps.
+* ``chgtol=1e-18``, which lets the truncation error set the step, had not
+  finished the ff start deck after several times the CPU time of the deck
+  without it.
+* A 1 fF capacitor on ``sr`` ran the ff start deck through at 3.199 ps, where
+  the deck without it stalls, but with 1,507 time points against 1,093 at
+  3.2 ps.
+* A 10 ps limit for the 2 GHz run stalled within the first input edge at tt
+  and ff.
+
 Design failures
 ---------------
+
+Run limit in wall time
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bench gave each ngspice run 20 minutes of wall time. On a machine shared
+with about 50 other simulations the ratio run passed that limit at tt and ff,
+and the bench failed although the run was sound. The bench now leaves the
+limit to ``niara.spice.run``.
 
 No DC operating point
 ~~~~~~~~~~~~~~~~~~~~~
