@@ -280,7 +280,7 @@ COLUMNS = ("ref", "div", "vctrl", "acq_en", "trk_en", "lock", "preset", "bias_pd
 TRANSISTOR_COLUMNS = COLUMNS + ("vco", "clk_out", "i_vdd")
 
 
-def simulate(folder, name, text, columns, minutes=60, first_edge=False):
+def simulate(folder, name, text, columns, minutes=None, first_edge=False):
     """Run one deck and return its waveforms, log, wall time and time points."""
     start = time.monotonic()
     log = spice.run(text, folder, name, minutes, rows=not first_edge)
@@ -488,7 +488,7 @@ def watched_low(waves, vdd, after, names):
 
 
 def settling_run(folder, header, netlist, vdd, band, vctrl, rest, rest_on, table, delay, sources,
-                 code=calibration.REFERENCE_CODE, cycles=SETTLE_CYCLES, name="settle", minutes=60):
+                 code=calibration.REFERENCE_CODE, cycles=SETTLE_CYCLES, name="settle", minutes=None):
     """Behavioural oscillator and divider around the transistor core: flag and settle cycles."""
     fit = {"table": table, "step": SETTLE_STEP}
     start = table_frequency(table, vctrl)

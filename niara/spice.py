@@ -12,8 +12,11 @@ class SimulationError(RuntimeError):
     """A simulation that failed, aborted or left no data."""
 
 
-def run(deck_text, folder, name, minutes=60, rows=True):
+def run(deck_text, folder, name, minutes=None, rows=True):
     """Write the deck into folder, run ngspice on one thread, and return the log text.
+
+    A run ends by its own stop time. minutes sets a wall-clock limit only where a caller asks for
+    one; the bench's time-out in signoff catches a hang.
 
     ngspice can exit 0 after an aborted analysis, so the log must show the transient's data rows.
     """
@@ -26,7 +29,7 @@ def run(deck_text, folder, name, minutes=60, rows=True):
     with open(log, "w") as stream:
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                  env=environment, timeout=minutes * 60)
+                                  env=environment, timeout=None if minutes is None else minutes * 60)
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{deck} ran past {minutes} minutes") from None
     text = log.read_text(errors="replace")
@@ -36,7 +39,7 @@ def run(deck_text, folder, name, minutes=60, rows=True):
     return text
 
 
-def run_op(deck_text, folder, name, minutes=10):
+def run_op(deck_text, folder, name, minutes=None):
     """Run a deck whose only analysis is an operating point, and return the log text."""
     text = run(deck_text, folder, name, minutes, rows=False)
     if re.search(r"(?i)operating point .*failed|could not be simulated", text):
