@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from niara import model
+
 FINS = re.compile(r"\bnfin\s*=\s*(\d+)\b", re.I)
 MULTIPLIER = re.compile(r"\bm\s*=\s*(\d+)\b", re.I)
 OFFSET = re.compile(r"\bdelvtrand\s*=", re.I)
@@ -228,3 +230,95 @@ def offsets(text, title=True):
             body.append(line)
     walk(body, "", frozenset())
     return found
+
+
+# figures over the seeds
+UNITS = ("_ps", "_pct", "_fc", "_dbc", "_mv", "_ua")
+
+
+def _named(name, part):
+    for unit in UNITS:
+        if name.endswith(unit):
+            return f"{name[:-len(unit)]}_{part}{unit}"
+    return f"{name}_{part}"
+
+
+def summary(results, worst):
+    """Figures over the seeds: the worst of each, then its mean and standard deviation.
+
+    results holds one dict a seed. worst maps each name to how its worst is taken: "magnitude"
+    (largest absolute value), "highest", or "both" (the lowest and the highest, as NAME_min and
+    NAME_max with the unit kept last).
+    """
+    if not results:
+        raise ValueError("no seed gave figures")
+    figures = {"seeds": len(results)}
+    for name, kind in worst.items():
+        values = [result.get(name) for result in results]
+        if any(value is None for value in values):
+            raise ValueError(f"a seed gave no {name}")
+        values = np.asarray(values, dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"a seed gave a non-finite {name}")
+        if kind == "magnitude":
+            figures[name] = float(np.max(np.abs(values)))
+        elif kind == "highest":
+            figures[name] = float(np.max(values))
+        elif kind == "both":
+            figures[_named(name, "min")] = float(np.min(values))
+            figures[_named(name, "max")] = float(np.max(values))
+        else:
+            raise ValueError(f"{kind} is not a way to take the worst of {name}")
+        figures[_named(name, "mean")] = float(np.mean(values))
+        figures[_named(name, "std")] = float(np.std(values, ddof=1)) if values.size > 1 else 0.0
+    return figures
+
+
+def reference_spur(fit, band, vctrl, error, harmonics=8, points=8192, settle=40):
+    """Largest reference spur (dBc, harmonic) of the loop parked at a static phase error, from the model's filter.
+
+    Each reference cycle repeats the model's lock cycle: the leading pump alone for |error|, both pumps
+    for t_rst, the lock charge at the reset, and the leakage between, the tracking pulses ending at the
+    window. The filter runs settle cycles to its periodic state, and the last cycle's vctrl gives each
+    harmonic k a phase tone of K_vco V_k / (k f_ref) radians peak, two sidebands of half that.
+    """
+    period = 1 / fit.f_ref
+    up, dn = fit.pump(vctrl)
+    lead = abs(error)
+    window = fit.window(band, vctrl)
+    first = up if error > 0 else -dn
+    both = min(lead + fit.t_rst, window)
+    kick = fit.lock_charge if lead + fit.t_rst <= window else 0.0
+    if lead >= period / 2:
+        raise model.ModelError(f"a static error of {error:g} s is not a locked loop")
+    segments = [(0.0, min(lead, window), first, 0.0),
+                (min(lead, window), max(0.0, both - lead), up - dn, kick),
+                (both, period - both, 0.0, 0.0)]
+    filt = model.Filter(fit.r, fit.c1, fit.c2)
+    kvco = fit.gain(band, vctrl)
+
+    def cycle(state, times=None):
+        samples = []
+        for start, span, current, charge in segments:
+            current = current + fit.leakage
+            if times is not None:
+                inside = times[(times >= start) & (times < start + span)]
+                samples += [filt.vctrl_at(*state, current, t - start) for t in inside]
+            state = filt.step(*state, current, span)
+            state = (state[0] + charge / fit.c2, state[1])
+        return state, np.array(samples)
+
+    state = (float(vctrl), float(vctrl))
+    for _ in range(settle):
+        state, _ = cycle(state)
+    times = np.arange(points) * period / points
+    end, voltage = cycle(state, times)
+    if voltage.size != points:
+        raise model.ModelError("the spur's cycle lost samples")
+
+    # remove the drift of a cycle whose net charge is not exactly zero
+    voltage = voltage - (end[0] - state[0]) * times / period
+    spectrum = 2 * np.abs(np.fft.rfft(voltage)) / points
+    levels = [(20 * math.log10(max(kvco * spectrum[k] / (k * fit.f_ref), 1e-15) / 2), k)
+              for k in range(1, harmonics + 1)]
+    return max(levels)

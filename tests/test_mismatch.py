@@ -1,11 +1,12 @@
 """Tests of the seeded threshold mismatch"""
 
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from niara import mismatch
+from niara import mismatch, model
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGVT = 0.025
@@ -120,3 +121,63 @@ def test_garbled_decks_fail(tmp_path):
         mismatch.vary(flat_deck(2, 1), 1, -0.025)
     with pytest.raises(mismatch.DeckError):
         mismatch.inline(f"* t\n.include {tmp_path}/absent.spice\n.end\n")
+
+
+def parked_fit(charge, leakage=None, r=100.0):
+    # C1 is so large that vctrl relaxes onto a still node with tau = R C2
+    return model.LoopFit(corner="test", vdd=0.7, f_ref=250e6, bands={4: ([0.3, 0.4], [5.5e9, 6.5e9])},
+                         pump_vctrl=[0.3, 0.4], pump_up=[10e-6, 10e-6], pump_dn=[10e-6, 10e-6],
+                         leakage=-charge * 250e6 if leakage is None else leakage, r=r, c1=1e-6, c2=5e-12,
+                         t_rst=35e-12, delta_t=300e-12, w_lock=30e-12, divider_delay=0.0, vpreset=0.35,
+                         lock_charge=charge)
+
+
+def test_reference_spur_of_a_known_kick():
+    # A kick q into C2 that relaxes through R gives V_1 = 2 q R f_ref / |1 + j w tau|.
+    tau = 100.0 * 5e-12
+    expected = 20 * math.log10(10e9 * 5e-17 * 100.0 / math.hypot(1.0, 2 * math.pi * 250e6 * tau))
+    level, harmonic = mismatch.reference_spur(parked_fit(5e-17), 4, 0.35, 0.0)
+    print(f"kick of 0.05 fC: {level:.2f} dBc against {expected:.2f} dBc")
+    assert harmonic == 1
+    assert level == pytest.approx(expected, abs=0.05)
+    double, _ = mismatch.reference_spur(parked_fit(10e-17), 4, 0.35, 0.0)
+    assert double - level == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_reference_spur_follows_the_leading_pump():
+    # Equal pumps parked at +e or -e give mirrored waveforms, so the same spur.
+    fit = parked_fit(0.0, leakage=0.0)
+    ahead, _ = mismatch.reference_spur(fit, 4, 0.35, 2e-12)
+    behind, _ = mismatch.reference_spur(fit, 4, 0.35, -2e-12)
+    wider, _ = mismatch.reference_spur(fit, 4, 0.35, 4e-12)
+    assert ahead == pytest.approx(behind, abs=0.01)
+    assert wider - ahead == pytest.approx(20 * math.log10(2), abs=0.2)
+
+
+def test_reference_spur_refuses_a_full_cycle():
+    with pytest.raises(model.ModelError):
+        mismatch.reference_spur(parked_fit(5e-17), 4, 0.35, 5e-9)
+
+
+def test_summary_takes_the_worst_in_either_order():
+    rows = [{"offset_ps": 1.0, "clip_ratio": 1.5, "spur_dbc": -80.0},
+            {"offset_ps": -3.0, "clip_ratio": 1.4, "spur_dbc": -70.0},
+            {"offset_ps": 2.0, "clip_ratio": 1.6, "spur_dbc": -90.0}]
+    worst = {"offset_ps": "magnitude", "clip_ratio": "both", "spur_dbc": "highest"}
+    for order in (rows, rows[::-1]):
+        figures = mismatch.summary(order, worst)
+        assert figures["seeds"] == 3
+        assert figures["offset_ps"] == 3.0
+        assert figures["offset_mean_ps"] == pytest.approx(0.0)
+        assert figures["offset_std_ps"] == pytest.approx(np.std([1.0, -3.0, 2.0], ddof=1))
+        assert figures["clip_ratio_min"] == 1.4 and figures["clip_ratio_max"] == 1.6
+        assert figures["spur_dbc"] == -70.0
+
+
+def test_summary_refuses_missing_figures():
+    worst = {"offset_ps": "magnitude"}
+    for rows in ([], [{"offset_ps": 1.0}, {}], [{"offset_ps": float("nan")}]):
+        with pytest.raises(ValueError):
+            mismatch.summary(rows, worst)
+    with pytest.raises(ValueError):
+        mismatch.summary([{"offset_ps": 1.0}], {"offset_ps": "largest"})
