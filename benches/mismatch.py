@@ -3,9 +3,9 @@
 
 import importlib.util
 import os
-from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,6 +42,8 @@ LOCK_SHAPE = "both"
 # detector steps: aligned edges and the lock window on each side, then one clipped step a side
 NEAR_STEPS = (20, -20, 30, -30, 40, -40)
 LONG_STEP = 400
+# The near steps run on 0.75 ns cycles in place of the detector bench's 1.5 ns. On seed 1 at tt
+# every pulse width and flag of those steps matched the 1.5 ns cycles within 0.03 ps.
 NEAR_CYCLE = 0.75e-9
 MODEL_CYCLES = 1200
 MODEL_TAIL = 100
@@ -55,7 +57,7 @@ WORST = {"pump_mismatch_pct": "magnitude", "lock_charge_fc": "magnitude", "offse
 
 class Clock:
     def __init__(self):
-        self.start = self.last = self.now()
+        self.last = self.now()
 
     @staticmethod
     def now():
@@ -74,7 +76,7 @@ def varied(text, folder, seed, sigvt):
 
 
 # tracking pump
-def pump_deck(env, vctrl, seed, sigvt):
+def pump_deck(env, vctrl):
     vdd = float(env["SIGNOFF_VDD"])
     shapes = [shape for shape in pump.SHAPES if shape[0] == LOCK_SHAPE]
     pulses, stop = pump.schedule(shapes, pump.FIRST, pump.LEAD)
@@ -96,7 +98,7 @@ def pump_deck(env, vctrl, seed, sigvt):
 
 
 def pump_figures(env, folder, vctrl, seed, sigvt):
-    text, pulses = pump_deck(env, vctrl, seed, sigvt)
+    text, pulses = pump_deck(env, vctrl)
     run(varied(text, folder, seed, sigvt), folder, "pump", rows=False)
     sweeps = {name: pump_measure.read_sweep(folder / f"pump_{name}.txt", ["i(vtrk)"]) for name in ("up", "dn")}
     voltages = sweeps["up"]["sweep"]
@@ -121,6 +123,7 @@ def detector_figures(folder, seed, sigvt, point, tvco):
     settled = read_wrdata(folder / "bias.txt", ["vbp", "vbn_ring"])
     bias = pfd.Bias(float(settled["vbp"][-1]), float(settled["vbn_ring"][-1]))
 
+    # Both detector decks hold the same devices in the same order, so a seed gives them the same offsets.
     # near steps on short cycles, after a warm-up of their own size
     near = [0.0] + [step * PS for step in NEAR_STEPS]
     steps = detector_steps(folder, seed, sigvt, "near", near, -NEAR_STEPS[-1] * PS, NEAR_CYCLE, bias, point)
