@@ -28,9 +28,11 @@ out the original definitions. Instance names are not changed, so probes such
 as ``v(xdut.xs1.n3)`` and ``.ic`` lines still work. The draws follow the order
 of the devices, depth first through the instances, so the same seed on decks
 of the same structure gives the same offsets. Note that two decks of
-different structure get different draws for a leaf they share. In the mismatch
-bench this is the case for the ``bias`` leaf, which the pump deck and the
-detector's bias deck each draw on their own.
+different structure can give a leaf they share different draws. In the
+mismatch bench the ``bias`` leaf is the first instance of both the pump deck
+and the detector's bias deck, so it draws the same offsets in both, while the
+``ring_bias`` leaf draws different ones in the bias deck and the detector
+decks.
 
 ``vary`` refuses a deck that it cannot vary in full: an instance of a
 subcircuit that the text does not define, a fin count that is not a number, a
@@ -43,8 +45,11 @@ Bench
 The bench first finds the 6.0 GHz lock point of the loaded oscillator with
 ``niara.oscillator.lock_point``, without mismatch. In lock the loop holds the
 ring at 6.0 GHz whatever its offsets, so T_vco is taken as the nominal ring's
-period there. The ring's offsets would also move the lock ``vctrl`` a little,
-and that shift is left out of the pump and detector decks.
+period there. The lock ``vctrl`` is not moved for each seed. The ring's own
+offsets, and those of the bias that the ring shares with the detector's
+replica chain, would move it, and the chain would follow. This is left out, so
+the clip point of a seed whose bias runs slow or fast is further from 1.5
+T_vco than it would be in the locked loop (see Results).
 
 Seeds 1 to 20 then run, the same seeds at every corner, three at a time. Each
 seed runs these decks, built by the pump and detector benches' own functions
@@ -62,7 +67,10 @@ with the seed's offsets written in:
    ±20, ±30 and ±40 ps on 0.75 ns cycles, after a warm-up step of 40 ps. The
    second runs steps of ±400 ps on the detector bench's 1.5 ns cycle, after its
    ±2.2 T_vco warm-up. ``niara/pfd_measure.py`` gives t_rst, Δt on each side,
-   the clip point and W_lock, the last to the 10 ps of the near steps.
+   the clip point and W_lock. W_lock is the largest phase with ``near`` set,
+   as measured at the detector's inputs. The offsets of the input inverters
+   move each step by a picosecond or two, so a seed whose ``near`` fails at
+   the 30 ps step can read just under 20 ps.
 #. The loop model (``niara/model.py``), fitted from the decks above. Its lock
    run in integer mode at N = 24 gives the static phase offset, and
    ``mismatch.reference_spur`` gives the reference spur of the loop parked at
@@ -109,7 +117,7 @@ project's own limits for the same quantities.
 Row                        Figure                      Limit        Same limit as
 =========================  ==========================  ===========  ===============================================
 mismatch_pump              pump_mismatch_pct           max 2 %      ``pump_mismatch``
-mismatch_lock_charge       lock_charge_fc              max 0.025    ``pump_lock_charge``
+mismatch_lock_charge       lock_charge_fc              max 0.025 fC ``pump_lock_charge``
 mismatch_offset            offset_ps                   max 20 ps    phase error in lock (``lock_settle``)
 mismatch_clip_low          clip_ratio_min              min 1.3      ``pfd_clip_ratio``
 mismatch_clip_high         clip_ratio_max              max 1.7      ``pfd_clip_ratio``
@@ -127,7 +135,7 @@ The up/down mismatch of the tracking pump is far above its 2 % under the
 stated offsets. The cause is the pump's current mirrors. The up source
 ``N19`` (40 fins) follows the replica ``N21`` (8 fins), whose current is set by
 ``N24`` (5 fins), a copy of the down source ``N20`` (25 fins) at one fifth
-scale. All four are ``slvt`` devices at 42 nm carrying about 0.3 uA a fin, so
+scale. All four are ``slvt`` devices at 42 nm carrying 0.3 to 0.5 uA a fin, so
 they run in weak inversion, where the drain current moves by a factor of e for
 about 31 mV of threshold. The four offsets add to a sigma of about 16 mV on the
 up/down ratio, which is a current mismatch of about 50 % at one sigma.
@@ -142,5 +150,55 @@ The fix belongs to the pump and is not made here. Holding 2 % with these
 offsets needs mirror devices in strong inversion (longer, narrower channels at
 a larger overdrive) and a replica at full scale, or an up/down trim that the
 calibration sets. Note that a mismatch this large also moves the static phase
-offset past W_lock, so that ``near`` and the lock flag can never be set in
-integer mode.
+offset past W_lock in some seeds (seed 1 at tt: 40.5 ps against 20 ps), so
+that ``near`` and the lock flag would never be set in integer mode.
+
+Clip point and W_lock
+~~~~~~~~~~~~~~~~~~~~~
+
+At tt the clip point of four seeds lies above 1.7 T_vco and W_lock of five
+seeds reads under 20 ps. The largest clip points come with the seeds whose
+pump currents, and so whose bias currents, are lowest (seed 9 at 4.99 uA
+with 1.927, seed 16 at 6.04 uA with 1.869), which points at the bias that the
+chain shares with the ring. The bench does not move the lock ``vctrl`` for a
+seed, so part of this spread would be taken out by the loop. The cause has not
+been traced further, and no fix is made here.
+
+Results
+-------
+
+Run at tt on commit 8473300 with ``signoff sim signoff/niara.toml mismatch
+--corner tt --out /work/runs/work-mismatch/tt-w8`` and
+``NIARA_MISMATCH_WORKERS=8``. The lock point was band 4 at 0.3786 V, T_vco
+166.66 ps, K_vco 6.89 GHz/V. The ss and ff corners were not run.
+
+==========================  =======  =======  ================
+Figure (tt, 20 seeds)       Mean     Std      Worst
+==========================  =======  =======  ================
+Pump mismatch (%)           −0.53    36.8     81.4
+Lock charge (fC)            −0.058   0.192    0.376
+Static offset (ps)          8.64     20.7     63.0
+Reference spur (dBc)        −103.4   8.7      −89.7
+Clip point / T_vco          1.576    0.157    1.415 to 1.927
+W_lock (ps)                 27.0     6.3      18.6 to 39.6
+t_rst (ps)                  36.18    0.85     34.6 to 37.4
+==========================  =======  =======  ================
+
+Against the rows, ``mismatch_clip_low`` (1.415) and ``mismatch_w_lock_high``
+(39.6 ps) are met. ``mismatch_pump`` (81.4 %), ``mismatch_lock_charge``
+(0.376 fC), ``mismatch_offset`` (63.0 ps), ``mismatch_clip_high`` (1.927) and
+``mismatch_w_lock_low`` (18.6 ps) are missed. The tracking pump's current at
+the reference code ran from 4.9 to 38.6 uA over the seeds, against 12.47 uA
+without offsets, because the bias and ``pump_dac`` offsets move up and down
+together.
+
+Bench time
+----------
+
+The run at tt took 2904 s of CPU time (user and system, 48.4 CPU-minutes) and
+2756 s of wall time on 8 workers, with a load average of 35 to 70 on the 8
+cores. The lock point took 35 s of CPU time. Each seed took about 140 s, of
+which the two detector decks take nearly all, because they run 11 cycles at
+the detector bench's 1 ps step. A run on 3 workers is estimated at 20 to 30
+minutes of wall time, and ``minutes`` is set to 90 from that estimate, because
+ss and ff have not been run.
