@@ -113,17 +113,17 @@ t_rst_min_ps, t_rst_max_ps              reset delay
 The rows in ``signoff/parts/mismatch.toml`` hold the worst seed to the
 project's own limits for the same quantities.
 
-=========================  ==========================  ===========  ===============================================
-Row                        Figure                      Limit        Same limit as
-=========================  ==========================  ===========  ===============================================
-mismatch_pump              pump_mismatch_pct           max 2 %      ``pump_mismatch``
-mismatch_lock_charge       lock_charge_fc              max 0.025 fC ``pump_lock_charge``
-mismatch_offset            offset_ps                   max 20 ps    phase error in lock (``lock_settle``)
-mismatch_clip_low          clip_ratio_min              min 1.3      ``pfd_clip_ratio``
-mismatch_clip_high         clip_ratio_max              max 1.7      ``pfd_clip_ratio``
-mismatch_w_lock_low        w_lock_min_ps               min 20 ps    ``pfd_w_lock``
-mismatch_w_lock_high       w_lock_max_ps               max 45 ps    ``pfd_w_lock``
-=========================  ==========================  ===========  ===============================================
+=========================  ==========================  ============  ===============================================
+Row                        Figure                      Limit         Same limit as
+=========================  ==========================  ============  ===============================================
+mismatch_pump              pump_mismatch_pct           max 2 %       ``pump_mismatch``
+mismatch_lock_charge       lock_charge_fc              max 0.025 fC  ``pump_lock_charge``
+mismatch_offset            offset_ps                   max 20 ps     phase error in lock (``lock_settle``)
+mismatch_clip_low          clip_ratio_min              min 1.3       ``pfd_clip_ratio``
+mismatch_clip_high         clip_ratio_max              max 1.7       ``pfd_clip_ratio``
+mismatch_w_lock_low        w_lock_min_ps               min 20 ps     ``pfd_w_lock``
+mismatch_w_lock_high       w_lock_max_ps               max 45 ps     ``pfd_w_lock``
+=========================  ==========================  ============  ===============================================
 
 Design failures
 ---------------
