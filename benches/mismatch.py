@@ -41,10 +41,10 @@ PUMP_SPAN = 0.025
 LOCK_SHAPE = "both"
 # detector steps: aligned edges and the lock window on each side, then one clipped step a side
 NEAR_STEPS = (20, -20, 30, -30, 40, -40)
+WARMUP_STEP = 40
 LONG_STEP = 400
-# The near steps run on 0.75 ns cycles in place of the detector bench's 1.5 ns. On seed 1 at tt
-# every pulse width and flag of those steps matched the 1.5 ns cycles within 0.03 ps.
-NEAR_CYCLE = 0.75e-9
+# The near steps run on 0.5 ns cycles and the clipped steps on the detector bench's cycle, all in one deck.
+NEAR_CYCLE = 0.5e-9
 MODEL_CYCLES = 1200
 MODEL_TAIL = 100
 SETTLED = 20
@@ -118,36 +118,70 @@ def pump_figures(env, folder, vctrl, seed, sigvt):
 
 
 # detector
+def pulse_train(name, node, pulses):
+    knots = [(0.0, pfd.VDD)]
+    for rise, width in pulses:
+        knots += [(rise, pfd.VDD), (rise + pfd.EDGE, 0.0), (rise + width, 0.0), (rise + width + pfd.EDGE, pfd.VDD)]
+    text = " ".join(f"{round(t * 1e14) / 1e14:.7e} {v:.4f}" for t, v in knots)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def detector_schedule(tvco):
+    far_cycle = pfd.cycle_time(tvco)
+    near = [WARMUP_STEP * PS, 0.0] + [step * PS for step in NEAR_STEPS]
+    cycles = [(pfd.SETTLE + index * NEAR_CYCLE, phase, NEAR_CYCLE) for index, phase in enumerate(near)]
+    last = cycles[-1][0]
+    split = last + NEAR_CYCLE
+
+    # The feedback leads the first clipped step, so that no long pulse of the other sign follows it.
+    cycles += [(last + far_cycle, -LONG_STEP * PS, far_cycle), (last + 2 * far_cycle, LONG_STEP * PS, far_cycle)]
+    stop = cycles[-1][0] + pfd.LAST_CYCLE * far_cycle
+    return cycles, split, stop
+
+
+def detector_deck(cycles, stop, bias, point):
+    # Take the detector bench's deck and put in its own sources and stop time.
+    text = pfd.pfd_deck([0.0], "detector", bias, point, cycles[-1][2])
+    ref = pulse_train("vref", "refs", [(rise, period / 2) for rise, _, period in cycles])
+    fb = pulse_train("vfb", "fbs", [(rise + phase, period / 4) for rise, phase, period in cycles])
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("vref "):
+            line = ref
+        elif line.startswith("vfb "):
+            line = fb
+        elif line.startswith(".tran "):
+            line = f".tran 1p {stop:.4e} 0 1p uic"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def window_of(waves, low, high):
+    inside = (waves["time"] >= low) & (waves["time"] < high)
+    return {name: values[inside] for name, values in waves.items()}
+
+
 def detector_figures(folder, seed, sigvt, point, tvco):
     run(varied(pfd.bias_deck(), folder, seed, sigvt), folder, "bias")
     settled = read_wrdata(folder / "bias.txt", ["vbp", "vbn_ring"])
     bias = pfd.Bias(float(settled["vbp"][-1]), float(settled["vbn_ring"][-1]))
 
-    # Both detector decks hold the same devices in the same order, so a seed gives them the same offsets.
-    # near steps on short cycles, after a warm-up of their own size
-    near = [0.0] + [step * PS for step in NEAR_STEPS]
-    steps = detector_steps(folder, seed, sigvt, "near", near, -NEAR_STEPS[-1] * PS, NEAR_CYCLE, bias, point)
-
-    # long steps on the detector bench's cycle, feedback-led first
-    far = [-LONG_STEP * PS, LONG_STEP * PS]
-    steps += detector_steps(folder, seed, sigvt, "far", far, -pfd.FAR * tvco, pfd.cycle_time(tvco), bias, point)
+    cycles, split, stop = detector_schedule(tvco)
+    run(varied(detector_deck(cycles, stop, bias, point), folder, seed, sigvt), folder, "detector")
+    waves = read_wrdata(folder / "detector.txt", pfd.NETS)
+    near = pfd_measure.step_table(window_of(waves, 0.0, split), pfd.VDD / 2, NEAR_CYCLE, first=1)
+    far = pfd_measure.step_table(window_of(waves, split, stop + 1.0), pfd.VDD / 2, cycles[-1][2])
+    if len(near) != len(NEAR_STEPS) + 1 or len(far) != 2:
+        raise SimulationError(f"{folder}: {len(near)} near and {len(far)} clipped detector cycles were read, "
+                              f"expected {len(NEAR_STEPS) + 1} and 2")
+    steps = near + far
 
     t_rst = pfd_measure.reset_delay(steps)
     window = pfd_measure.window_width(steps, 2.0 * tvco)
     clip = pfd_measure.clip_point(window, t_rst)
     reach = pfd_measure.lock_window(steps)
     return {"bias": bias, "t_rst": t_rst, "window": window, "clip_ratio": clip / tvco, "w_lock": min(reach),
-            "reach": reach}
-
-
-def detector_steps(folder, seed, sigvt, name, phases, warmup, period, bias, point):
-    text = pfd.pfd_deck([warmup] + phases, name, bias, point, period)
-    run(varied(text, folder, seed, sigvt), folder, name)
-    waves = read_wrdata(folder / f"{name}.txt", pfd.NETS)
-    steps = pfd_measure.step_table(waves, pfd.VDD / 2, period, first=1)
-    if len(steps) != len(phases):
-        raise SimulationError(f"{folder}: {len(steps)} of {len(phases)} {name} detector cycles were read")
-    return steps
+            "reach": reach, "steps": steps}
 
 
 # loop model
