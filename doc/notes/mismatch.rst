@@ -63,14 +63,17 @@ with the seed's offsets written in:
    bench measures it.
 #. The bias and ring-bias leaves from a supply ramp (``benches/pfd.py``,
    ``bias_deck``), for the seed's ``vbp`` and ``vbn_ring``.
-#. Two detector decks (``pfd_deck``). The first runs aligned edges and steps of
-   ±20, ±30 and ±40 ps on 0.75 ns cycles, after a warm-up step of 40 ps. The
-   second runs steps of ±400 ps on the detector bench's 1.5 ns cycle, after its
-   ±2.2 T_vco warm-up. ``niara/pfd_measure.py`` gives t_rst, Δt on each side,
-   the clip point and W_lock. W_lock is the largest phase with ``near`` set,
-   as measured at the detector's inputs. The offsets of the input inverters
-   move each step by a picosecond or two, so a seed whose ``near`` fails at
-   the 30 ps step can read just under 20 ps.
+#. One detector deck, the detector bench's deck (``pfd_deck``) with its own
+   reference and feedback sources. It runs a warm-up step of 40 ps, then
+   aligned edges and steps of ±20, ±30 and ±40 ps on 0.5 ns cycles. It
+   then runs a step of −400 ps and one of +400 ps on the detector bench's
+   1.5 ns cycle, each 1.5 ns after the cycle before. The waveforms are cut
+   where the short cycles end and each part is read on its own cycle length.
+   ``niara/pfd_measure.py`` gives t_rst, Δt on each side, the clip point and
+   W_lock. W_lock is the largest phase with ``near`` set, as measured at the
+   detector's inputs. The offsets of the input inverters move each step by a
+   picosecond or two, so a seed whose ``near`` fails at the 30 ps step can
+   read just under 20 ps.
 #. The loop model (``niara/model.py``), fitted from the decks above. Its lock
    run in integer mode at N = 24 gives the static phase offset, and
    ``mismatch.reference_spur`` gives the reference spur of the loop parked at
@@ -79,10 +82,17 @@ with the seed's offsets written in:
 The model takes its tuning row from the lock point's oscillator runs, R, C1 and
 C2 from the netlist with the corner's scales, and the seed's pump table, t_rst,
 Δt and W_lock. The parked leakage and the divider delay are set to zero. The
-model adds the up and down currents over t_rst on its own while both pulses
-run, so it is given the pulse pair's charge less (I_up − I_dn) × 30 ps. The
 offset is the mean phase error of the last 100 of 400 cycles, and the run fails
 if the means of the first and last 20 of those differ by more than 0.05 ps.
+
+Note that the model counts the pump's up/down difference twice if it is given
+the measured lock charge as it stands. While both pulses run, ``Loop.current()``
+in ``niara/model.py`` adds (I_up − I_dn) over t_rst, and ``_reset()`` then adds
+the whole net charge of the pulse pair from the fit's ``lock_charge``, which
+already holds (I_up − I_dn) × 30 ps. The bench therefore gives the model the
+pulse pair's charge less (I_up − I_dn) × 30 ps, so that the difference is
+counted once, over t_rst. When the model is changed to count it once, this
+subtraction must be removed.
 
 The reference spur comes from the model's filter over one reference cycle in
 its periodic state: the leading pump alone for the offset, both pumps for
@@ -167,7 +177,8 @@ been traced further, and no fix is made here.
 Results
 -------
 
-Run at tt on commit 8473300 with ``signoff sim signoff/niara.toml mismatch
+The figures below come from the two-deck form of the detector. Run at tt on
+commit 8473300 with ``signoff sim signoff/niara.toml mismatch
 --corner tt --out /work/runs/work-mismatch/tt-w8`` and
 ``NIARA_MISMATCH_WORKERS=8``. The lock point was band 4 at 0.3786 V, T_vco
 166.66 ps, K_vco 6.89 GHz/V. The ss and ff corners were not run.
@@ -195,10 +206,73 @@ together.
 Bench time
 ----------
 
-The run at tt took 2904 s of CPU time (user and system, 48.4 CPU-minutes) and
-2756 s of wall time on 8 workers, with a load average of 35 to 70 on the 8
-cores. The lock point took 35 s of CPU time. Each seed took about 140 s, of
-which the two detector decks take nearly all, because they run 11 cycles at
-the detector bench's 1 ps step. A run on 3 workers is estimated at 20 to 30
-minutes of wall time, and ``minutes`` is set to 90 from that estimate, because
-ss and ff have not been run.
+Only the typical corner is run. Mismatch is a spread about the typical
+process, and the pump, detector and model benches hold the ss and ff corners
+without offsets, so every row in ``signoff/parts/mismatch.toml`` has
+``corners = ["tt"]``.
+
+The lock point takes about 36 s of CPU time. A seed of the first form took
+about 140 s, of which the detector took 118 s (68 s for the short-cycle deck
+and 50 s for the 1.5 ns deck, seed 5 at tt run by hand), the pump deck 4 s
+and the bias deck 0.3 s. The cost of a detector deck is set by its length. At
+a 1 ps step limit each picosecond of the deck costs about 10 ms of CPU time
+with the machine loaded, nearly all in device evaluation, and ngspice stops
+with "Timestep too small" at any longer limit (see Bench sizing).
+
+Bench sizing
+------------
+
+The two detector decks were merged into one, and the short cycles were cut
+from 0.75 to 0.5 ns. The near steps take the place of the clipped steps'
+own warm-up, so the deck runs 7.7 ns in place of 6.04 and 4.6 ns (7939
+timepoints against 10907 on the nominal deck).
+
+Both forms were run on the same lock point (band 4, 0.37855 V, T_vco
+166.66 ps) at tt, without offsets and with the offsets of seeds 9 and 10.
+The two forms must agree within 0.1 ps on t_rst and on W_lock, 1.5 ps on
+each side's Δt and 0.005 on the clip ratio. The seed 10 figures of the first
+form are those printed by its run at tt (Results), to the digits printed.
+
+===========  =====  ==========  ==================  ============  ==============
+Case         Form   t_rst (ps)  Δt up / dn (ps)     Clip / T_vco  W_lock (ps)
+===========  =====  ==========  ==================  ============  ==============
+No offsets   two    35.636      296.487 / 294.615   1.5596        29.997 / 29.999
+No offsets   one    35.633      296.489 / 294.793   1.5601        29.998 / 29.999
+Seed 9       two    37.191      359.191 / 357.460   1.9269        38.660 / 41.340
+Seed 9       one    37.188      359.218 / 358.929   1.9314        38.660 / 41.340
+Seed 10      two    36.4        not printed         1.657         29.8 / 30.2
+Seed 10      one    36.373      313.751 / 311.543   1.6577        29.790 / 30.209
+===========  =====  ==========  ==================  ============  ==============
+
+The down side of seed 9 moved by 1.47 ps. In the two-deck form the −400 ps
+step followed the −2.2 T_vco warm-up step 1.5 ns earlier, and the chain of a
+slow seed has not fully recovered from a long step by then. In the one-deck
+form it follows the ±40 ps steps. Seed 1 was not compared.
+
+These were tried and not kept:
+
+- A step limit of 2, 3, 5 or 20 ps, with ``minbreak`` of 1e-16 or 1e-15,
+  Gear integration, ``reltol=1e-4``, or a tighter ``vntol`` and ``abstol``.
+  Every run stopped with "Timestep too small" on ``vbn_ring``, between 3.6 ps
+  and 1.17 ns. The step grows to the limit during an edge, and once a step
+  fails none of the shorter retries converges.
+- A 20 ps limit with a source whose knots lie 1 ps apart around every clock
+  edge, to hold the step short only while the detector switches. The
+  breakpoints tripled the timepoints of the short-cycle deck (18817), and the
+  1.5 ns deck stopped with "Timestep too small" at 1.15 ns.
+- KLU in place of the default sparse solver, which cut no time, because the
+  matrix takes under 5 % of it.
+
+The target of about 10 CPU-s a seed is not reached, because the detector
+deck must still cover 7.7 ns at the 1 ps limit.
+
+The one-deck form was run at tt with ``signoff sim signoff/niara.toml mismatch
+--corner tt -j 1 --out /work/runs/work-mismatch/tt-one`` and
+``NIARA_MISMATCH_WORKERS=2``, with a load average of 18 to 24 on the 8 cores.
+It was stopped after seeds 1 to 6, so it gave no summary figures. The lock
+point took 41 s of CPU time and the six seeds about 650 s, about 108 s a seed
+against about 140 s in the first form. The whole command used 700 s of CPU
+time. Twenty seeds are estimated at about 37 CPU-minutes, and ``minutes`` is
+set to 115 from that estimate. Every figure of seeds 1 to 6 printed the same
+as in the first run, to the digits printed, except the clip ratio of seed 6
+(1.765 to 1.767) and t_rst of seed 3 (35.6 to 35.5 ps).
