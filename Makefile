@@ -10,7 +10,7 @@ leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(addprefix build/xschem/,$(addsuffix .spice,$(leaves)))
 rtl := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl test check loop loop-full loop-hold crossings wire-loads temperature behavioural signoff clean
+.PHONY: all netlist rtl test check loop loop-full loop-hold crossings wire-loads temperature mismatch behavioural signoff clean
 
 all: netlist rtl
 
@@ -81,6 +81,13 @@ temperature: all
 	$(PYTHON) tools/margins.py build/signoff/niara/spec/values.csv build/work/temperature-ff-hot/spec/values.csv \
 	    --labels "ff, -40 C, 0.735 V" "ff, 125 C, 0.665 V" --corners ff > build/work/temperature-ff-hot/margins.rst || status=1; \
 	exit $$status
+
+# run the mismatch bench over its 20 seeds at tt, outside CI, through a configuration that adds
+# its part to the project's
+mismatch: all
+	@mkdir -p build/work
+	@printf 'include = ["signoff/niara.toml", "signoff/parts/mismatch.toml"]\nname = "niara"\n' > build/work/niara-mismatch.toml
+	signoff sim build/work/niara-mismatch.toml mismatch --corner tt -j $(JOBS) --out build/work/mismatch
 
 # close the loop on behavioural blocks, to size the filter
 behavioural:
