@@ -88,9 +88,9 @@ def test_the_project_detector_gets_a_copy_per_stage():
     deck += "xdut ref fb vctrl vbn b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd 0 pfd\n.end\n"
     print("varying the detector level and its leaves")
     found = mismatch.offsets(mismatch.vary(mismatch.inline(deck), 5, SIGVT))
-    stages = [found[f"xdut.xs{k}.n1"][1] for k in range(1, 11)]
+    stages = [found[f"xdut.xs{k}.nn1"][1] for k in range(1, 11)]
     assert len(set(stages)) == 10
-    assert "xdut.xcore.n1" in found and "xdut.xb10.n1" in found
+    assert "xdut.xcore.nn1" in found and "xdut.xb10.nn1" in found
 
 
 def test_inline_keeps_the_header(tmp_path):
