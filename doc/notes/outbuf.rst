@@ -13,11 +13,17 @@ Differential to single-ended
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each ring output drives a 2-fin inverter. The two inverter outputs (``a`` and ``b``) are tied
-together by a pair of 1-fin inverters connected back to back, so one half cannot switch without
-pulling the other along. The edges therefore follow the crossing of ``in_p`` and ``in_n`` rather
-than the threshold of either input inverter. Two 3-fin inverters buffer ``a`` and ``b``. The one
-on ``a`` gives ``clk``, in phase with ``in_p``. The one on ``b`` gives the complementary clock on
-``out`` and is there to load ``a`` and ``b`` equally. You can leave ``out`` open.
+together by a pair of 2-fin inverters connected back to back, so one half cannot switch without
+pulling the other along. Two 3-fin inverters buffer ``a`` and ``b``. The one on ``a`` gives
+``clk``, in phase with ``in_p``. The one on ``b`` gives the complementary clock on ``out``, and a
+second back-to-back pair of 2-fin inverters ties ``clk`` and ``out``. You can leave ``out`` open.
+
+The two coupled pairs make the edges follow the crossing of ``in_p`` and ``in_n`` rather than the
+threshold of either input inverter. This matters because the ring's outputs are not centred on
+that threshold. The ring stage has a footer but no header, so its outputs cross near 0.44 V at tt
+and each output spends about 54.7 % of the period above vdd/2. Its edges are also unequal (about
+27 mV/ps rising and 19 mV/ps falling at tt). A single-ended inverter on one output would therefore
+give a duty cycle near 45 %, while the difference of the two outputs stays at 50.0 %.
 
 Gate and driver
 ~~~~~~~~~~~~~~~
@@ -68,7 +74,7 @@ clkgate ``out``             ``clk_out`` (20 fF)
 outbuf ``out``              open
 =========================== ==========================
 
-``outbuf`` has 12 FinFETs (24 fins) and ``clkgate`` has 56 FinFETs (166 fins), all lvt at the
+``outbuf`` has 16 FinFETs (36 fins) and ``clkgate`` has 56 FinFETs (166 fins), all lvt at the
 minimum length.
 
 Operation
@@ -88,12 +94,20 @@ Bench
 Run the bench with ``signoff sim signoff/niara.toml buffer --corner tt``. It runs 4.0 and
 6.0 GHz at every corner and adds 7.5 GHz at ff, near the top of the oscillator's range there.
 
-The stimulus is built as follows:
+At each frequency the bench first finds the lock point (band and ``vctrl``) with the shared
+search of the loaded oscillator in ``niara/oscillator.py``. It then runs the ring at that point
+with the loads it has in the analog top: its bias, the divider's input buffer on ``vco_p``,
+``outbuf``, and ``clkgate`` with ``clk_en`` high driving 20 fF. The ring starts from
+``vco_p`` = 0 and ``vco_n`` = vdd, and ``duty_pct``, ``duty_clk_pct``, ``delay_ps`` and
+``power_mw`` are taken over the 12 periods after 1 ns.
 
-- each ring phase is a pulse source with 20 ps edges, 1 kΩ of source resistance and a 2-fin
-  inverter,
-- ``clk_en`` comes from a PWL source with 25 ps edges through 1 kΩ and a 2-fin inverter,
-- ``out`` is loaded by 20 fF.
+The gate's probes and its gating run would cost several times more with the whole ring in them,
+so they replay the ring instead. The last whole period of ``in_p`` and ``in_n`` in the ring run,
+from one rising crossing of the two to the next, is repeated by PWL sources, and the measured
+ring period is used in place of the nominal one. The replay drives ``outbuf`` directly, because
+the recorded waveform already carries the load of ``outbuf``. Driven from the replay, the first
+cut of ``outbuf`` gave the same ``clk`` duty cycle as on the ring at tt (52.885 against 52.887 %).
+``clk_en`` comes from a PWL source with 25 ps edges through 1 kΩ and a 2-fin inverter.
 
 At each frequency the bench first bisects, in short runs, the time at which the first flop
 just captures a rising enable, and then a falling one. Each search ends with a bracket of
@@ -107,8 +121,7 @@ whole period if the decision is not there.
 
 The gating run then applies 48 toggles, each three periods plus 1/47 of a period after the
 last, so that rising and falling enables each sweep the whole period. Four more toggles sit at
-both ends of the two bisection brackets. The enable then stays high, and duty, delay and power
-are taken over the last 12 periods.
+both ends of the two bisection brackets. The enable then stays high for six more periods.
 
 ``min_phase_pct`` is the shortest high or low phase at ``out``, measured at vdd/2 from one period
 before the first toggle to the end, in percent of the period. A runt that passes vdd/4 or 3vdd/4
@@ -121,16 +134,55 @@ Figure              Meaning
 min_phase_pct       shortest output phase through gating, all frequencies (row gate_phase)
 en_hold_ps          least time from a falling edge of ``clk`` to a change of ``en``
 en_setup_ps         least time from a change of ``en`` to the next rising edge of ``clk``
-duty_pct            output duty cycle at 6 GHz, enable held high
-delay_ps            ``in_p`` rising to ``out`` rising at 6 GHz
-power_mw            supply power of both leaves with the 20 fF load at 6 GHz
+duty_pct            output duty cycle at 6 GHz on the ring, enable held high
+delay_ps            ``in_p`` rising to ``out`` rising at 6 GHz on the ring
+power_mw            supply power of both leaves with the 20 fF load at 6 GHz on the ring
+ring_power_mw       supply power of the ring and its bias at the same point
 =================== =======================================================================
 
 The same figures are printed for each frequency with a tag in the name (``min_phase_4g_pct``,
 ``duty_7g5_pct``), together with the duty cycle of ``clk`` alone (``duty_clk_6g_pct``).
 
+Duty bench
+----------
+
+Run the bench with ``signoff sim signoff/niara.toml duty --corner tt``. It finds the 6.0 GHz lock
+point as the buffer bench does and runs the same ring deck once without mismatch, from the
+ring's start, for 1 ns and then 6 periods. The last point of that run is the starting state of
+20 mismatch runs (seeds 1 to 20). Each of these adds ``delvtrand`` to every FinFET of the deck,
+drawn with a sigma of sigvt/sqrt(nfin) (``niara/mismatch.py``, one copy of each leaf per
+instance). A seed run lasts 6.25 periods and its duty cycle is measured over periods 2 to 6. At
+tt seed 1 read 0.05 % higher over periods 2 to 8 than over periods 8 to 14, because the bias
+settles slowly after the offsets are applied.
+
+=================== ============================================================================
+Figure              Meaning
+=================== ============================================================================
+duty_pct            the seed farther from 50 % of the two below, read by both stretch rows
+duty_low_pct        lowest duty cycle of ``clk_out`` over the seeds
+duty_high_pct       highest duty cycle of ``clk_out`` over the seeds
+duty_mean_pct       mean over the seeds
+duty_sigma_pct      standard deviation over the seeds
+duty_nominal_pct    duty cycle without mismatch
+duty_clk_nominal_pct duty cycle of ``clk`` without mismatch
+ring_power_mw       ring and bias supply power without mismatch
+buffer_power_mw     ``outbuf`` and ``clkgate`` supply power without mismatch
+=================== ============================================================================
+
+At tt, with six measured periods a seed, the bench printed ``duty_pct = 48.35`` (seed 18),
+``duty_high_pct = 51.57``, ``duty_mean_pct = 50.26``, ``duty_sigma_pct = 0.8275`` and
+``duty_nominal_pct = 50.46``. Both stretch rows are met there. The bench now measures four
+periods a seed, and it has not been run at ss and ff.
+
 Results
 -------
+
+Stand-in bench
+~~~~~~~~~~~~~~
+
+The tables below are from the earlier form of the bench, which drove the first cut of ``outbuf``
+from pulse sources with 20 ps edges through 1 kΩ and a 2-fin inverter. They are kept because
+the ring-driven bench has not yet been run at ss and ff.
 
 From ``signoff sim signoff/niara.toml buffer --corner CORNER`` for CORNER in tt, ss and ff:
 
@@ -265,6 +317,41 @@ was kept.
 
 Design failures
 ---------------
+
+Output duty cycle high on the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut coupled ``a`` and ``b`` with 1-fin inverters and had no pair after the 3-fin
+buffers. On the ring at the 6.0 GHz lock point (the duty bench's nominal deck), ``clk_out`` had a
+duty cycle of 53.09 % at tt, 52.11 % at ss and 53.90 % at ff, although the difference of the ring
+outputs was at 49.98, 50.00 and 49.97 %. The stand-in bench had reported 50.25, 49.49 and
+50.56 %, because its pulses switched between the rails at the input inverters' threshold. The
+cause is the ring's crossing level, near 0.44 V at tt and about 0.09 V above the input
+inverters' threshold, together with its unequal edges. The weak pair let each half of
+``outbuf`` switch near its own input's threshold crossing.
+
+Coupling at the strength of the input inverters makes both halves switch at the mean of the two
+single-ended crossings, and for two outputs of the same shape half a period apart the mean
+lies at the same place in both halves of the period. The second pair after the 3-fin buffers
+removes most of what the first leaves. With the replayed ring outputs of each corner:
+
+============================ ======== ======== ======== ========
+``outbuf`` coupling          tt       ss       ff       delay tt
+============================ ======== ======== ======== ========
+1 fin, none after (first)    53.08    52.10    53.89    47.1 ps
+2 fins, 1 fin after          50.69    49.82    51.08    54.0 ps
+2 fins, 2 fins after (kept)  50.47    49.62    50.82    55.2 ps
+3 fins, 2 fins after         50.34    49.49    50.70    62.0 ps
+============================ ======== ======== ======== ========
+
+The figures are the duty cycle of ``clk_out`` in percent. ``clk`` itself is at 50.31, 50.27
+and 50.35 % with the kept coupling. What remains at ``clk_out`` is the gate's own skew, which
+changes sign with the corner (+0.16 % at tt, -0.65 % at ss and +0.48 % at ff). The gate has not
+been changed for it.
+
+The coupling costs about 8 ps of delay and some power. On the ring at tt the two leaves draw
+0.1031 mW against 0.0939 mW before, and the ring and its bias 1.248 mW in both cases. The
+replayed runs at ss and ff gave 0.0796 to 0.0863 mW and 0.1134 to 0.1261 mW for the two leaves.
 
 Output duty cycle low at ss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
