@@ -75,10 +75,41 @@ wrdata wave_ring_{tag}.txt {saved}
 """
 
 
+def lock_point(env, freq, vdd):
+    folder, header, netlist = Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    try:
+        return oscillator.lock_point(folder, header, netlist, vdd, freq)[:2]
+    except spice.SimulationError as error:
+        if "lies outside the bands" not in str(error):
+            raise
+
+    # The shared search runs every band at mid-window, where at ff the slowest band is above
+    # 4.0 GHz. Its control voltage is then found below mid-window by secant.
+    band = oscillator.BANDS - 1
+    middle = vdd / 2
+    points = [(middle, oscillator.oscillator_frequency(folder, header, netlist, vdd, band, middle,
+                                                       "osc_slowest", period=1 / freq))]
+    vctrl = middle + (freq - points[0][1]) / (oscillator.RELATIVE_GAIN * points[0][1])
+    for step in range(oscillator.SECANT_RUNS):
+        vctrl = float(np.clip(vctrl, 0.15, middle))
+        frequency = oscillator.oscillator_frequency(folder, header, netlist, vdd, band, vctrl,
+                                                    f"osc_slowest{step}", period=1 / points[-1][1])
+        print(f"band {band}: vctrl {vctrl:.5f} V gives {frequency / 1e9:.5f} GHz", flush=True)
+        if abs(frequency / freq - 1) < oscillator.TOLERANCE:
+            return band, vctrl
+        (v0, f0), (v1, f1) = points[-1], (vctrl, frequency)
+        points.append((vctrl, frequency))
+        slope = (f1 - f0) / (v1 - v0) if v1 != v0 else 0.0
+        if slope <= 0:
+            sys.exit(f"buffer: band {band} does not speed up from {v0:.5f} V to {v1:.5f} V")
+        vctrl += (freq - frequency) / slope
+    sys.exit(f"buffer: no control voltage of band {band} gives {freq / 1e9:g} GHz")
+
+
 def ring_run(env, freq, vdd, tag):
     """Figures of the buffer on the ring at its lock point, and one period of the ring's outputs."""
     folder = Path(env["SIGNOFF_DIR"])
-    band, vctrl, _ = oscillator.lock_point(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, freq)
+    band, vctrl = lock_point(env, freq, vdd)
     window = (START, START + STEADY * (1 / freq))
     stop = window[1] + 0.25 / freq
     spice.run(ring_deck(env, band, vctrl, stop, tag), folder, f"buffer_ring_{tag}")
