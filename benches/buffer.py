@@ -118,13 +118,15 @@ def ring_run(env, freq, vdd, tag):
     if t[-1] < window[1]:
         sys.exit(f"buffer: ring run {tag} stopped at {t[-1]:.4e} s")
 
-    # take the last whole period between rising crossings of in_p over in_n
+    # The replayed period starts a quarter period after in_p rises past in_n. Started at the
+    # crossing, the coupled pairs in outbuf sit balanced and the probes' operating point fails at ff.
     at, direction = pm.crossings(t, wave["v(in_p)"] - wave["v(in_n)"], 0.0)
     rising = at[(direction > 0) & (at >= window[0]) & (at <= window[1])]
-    if rising.size < 3:
+    if rising.size < 4:
         sys.exit(f"buffer: ring run {tag} made {rising.size} periods")
     period = float(np.mean(np.diff(rising)))
-    first, last = rising[-2], rising[-2] + period
+    first = rising[-3] + period / 4
+    last = first + period
     inside = (t > first) & (t < last)
     times = np.concatenate([[0.0], t[inside] - first, [period]])
     shapes = {}

@@ -347,7 +347,10 @@ removes most of what the first leaves. With the replayed ring outputs of each co
 The figures are the duty cycle of ``clk_out`` in percent. ``clk`` itself is at 50.31, 50.27
 and 50.35 % with the kept coupling. What remains at ``clk_out`` is the gate's own skew, which
 changes sign with the corner (+0.16 % at tt, -0.65 % at ss and +0.48 % at ff). The gate has not
-been changed for it.
+been changed for it. In the same replayed runs, a 24-fin output stage after an 8-fin ``g3`` with
+a 4-fin series pull-down in the NAND gave 50.25, 49.78 and 50.49 % at ``clk_out`` (0.1063 mW at
+tt against 0.1018 mW), and a larger output stage alone moved every corner up. Neither has been
+run in the benches.
 
 The coupling costs about 8 ps of delay and some power. On the ring at tt the two leaves draw
 0.1031 mW against 0.0939 mW before, and the ring and its bias 1.248 mW in both cases. The
