@@ -95,16 +95,20 @@ Run the bench with ``signoff sim signoff/niara.toml buffer --corner tt``. It run
 6.0 GHz at every corner and adds 7.5 GHz at ff, near the top of the oscillator's range there.
 
 At each frequency the bench first finds the lock point (band and ``vctrl``) with the shared
-search of the loaded oscillator in ``niara/oscillator.py``. It then runs the ring at that point
+search of the loaded oscillator in ``niara/oscillator.py``. That search runs every band at
+mid-window, where at ff the slowest band is above 4.0 GHz. For such a target the bench runs the
+slowest band and finds its control voltage below mid-window by secant (0.283 V at ff). It then runs the ring at that point
 with the loads it has in the analog top: its bias, the divider's input buffer on ``vco_p``,
 ``outbuf``, and ``clkgate`` with ``clk_en`` high driving 20 fF. The ring starts from
 ``vco_p`` = 0 and ``vco_n`` = vdd, and ``duty_pct``, ``duty_clk_pct``, ``delay_ps`` and
 ``power_mw`` are taken over the 12 periods after 1 ns.
 
 The gate's probes and its gating run would cost several times more with the whole ring in them,
-so they replay the ring instead. The last whole period of ``in_p`` and ``in_n`` in the ring run,
-from one rising crossing of the two to the next, is repeated by PWL sources, and the measured
-ring period is used in place of the nominal one. The replay drives ``outbuf`` directly, because
+so they replay the ring instead. One whole period of ``in_p`` and ``in_n`` near the end of the
+ring run is repeated by PWL sources, and the measured ring period is used in place of the nominal
+one. The replayed period starts a quarter period after ``in_p`` rises past ``in_n``. Started at
+the crossing, both coupled pairs in ``outbuf`` sit balanced at time zero, and at ff the probes'
+operating point failed. The replay drives ``outbuf`` directly, because
 the recorded waveform already carries the load of ``outbuf``. Driven from the replay, the first
 cut of ``outbuf`` gave the same ``clk`` duty cycle as on the ring at tt (52.885 against 52.887 %).
 ``clk_en`` comes from a PWL source with 25 ps edges through 1 kΩ and a 2-fin inverter.
