@@ -30,6 +30,7 @@ NARROW = 16
 # Gmin stepping fails on the flops' operating point before source stepping finds it. The probes
 # go straight to source stepping, which saves about a third of each probe's CPU time.
 PROBE_OPTIONS = " gminsteps=0 noopiter"
+OPERATING_POINT = re.compile(r"operating point could not be simulated", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|unable to find definition|unknown model", re.I | re.M)
 
@@ -118,8 +119,10 @@ def ring_run(env, freq, vdd, tag):
     if t[-1] < window[1]:
         sys.exit(f"buffer: ring run {tag} stopped at {t[-1]:.4e} s")
 
-    # The replayed period starts a quarter period after in_p rises past in_n. Started at the
-    # crossing, the coupled pairs in outbuf sit balanced and the probes' operating point fails at ff.
+    # The replay holds its first quarter period at the level a quarter period after in_p rises
+    # past in_n, and repeats the recorded period from there, so in_p still rises at every whole
+    # period. Started at the crossing, the coupled pairs in outbuf sit balanced and the probes'
+    # operating point fails at ff.
     at, direction = pm.crossings(t, wave["v(in_p)"] - wave["v(in_n)"], 0.0)
     rising = at[(direction > 0) & (at >= window[0]) & (at <= window[1])]
     if rising.size < 4:
@@ -128,10 +131,11 @@ def ring_run(env, freq, vdd, tag):
     first = rising[-3] + period / 4
     last = first + period
     inside = (t > first) & (t < last)
-    times = np.concatenate([[0.0], t[inside] - first, [period]])
+    times = np.concatenate([[0.0, 0.0], t[inside] - first, [period]]) + period / 4
+    times[0] = 0.0
     shapes = {}
     for name in ("v(in_p)", "v(in_n)"):
-        values = np.interp(np.concatenate([[first], t[inside], [last]]), t, wave[name])
+        values = np.interp(np.concatenate([[first, first], t[inside], [last]]), t, wave[name])
         values[-1] = values[0]
         shapes[name] = list(zip(times, values))
 
@@ -149,7 +153,7 @@ def ring_run(env, freq, vdd, tag):
 
 def replay(name, shape):
     points = " ".join(f"{at:.6e} {value:.6f}" for at, value in shape)
-    return f"{name} pwl({points}) r=0"
+    return f"{name} pwl({points}) r={shape[1][0]:.6e}"
 
 
 def deck(env, ring, toggles, stop, saved, tag, options=""):
@@ -203,6 +207,11 @@ def simulate(env, ring, toggles, stop, saved, tag, options=""):
                           capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"buffer_{tag}.log").write_text(log)
+
+    # At ff the replayed ring leaves source stepping alone short of the operating point,
+    # so a probe that fails there is run again with gmin stepping.
+    if options and OPERATING_POINT.search(log):
+        return simulate(env, ring, toggles, stop, saved, tag)
     if done.returncode != 0 or ERROR.search(log):
         sys.exit(f"buffer: ngspice failed on {tag}, see {folder}/buffer_{tag}.log")
 

@@ -12,7 +12,7 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 PERIOD = 1 / 6.0e9
-SHAPE = [(0.0, 0.44), (PERIOD / 2, 0.7), (PERIOD, 0.44)]
+SHAPE = [(0.0, 0.7), (PERIOD / 4, 0.7), (PERIOD, 0.1), (5 * PERIOD / 4, 0.7)]
 RING = (PERIOD, {"v(in_p)": SHAPE, "v(in_n)": SHAPE})
 ALIGNED = [103.3e-12, 109.0e-12, 103.3e-12 + 10e-15, 109.0e-12 + 10e-15]
 
@@ -138,5 +138,5 @@ def test_only_probes_skip_gmin_stepping(monkeypatch):
 def test_ring_replay_repeats_one_period():
     line = bench.replay("vsp in_p 0", SHAPE)
     print(line)
-    assert line.startswith("vsp in_p 0 pwl(0.000000e+00 0.440000 ")
-    assert line.endswith(f"{PERIOD:.6e} 0.440000) r=0")
+    assert line.startswith("vsp in_p 0 pwl(0.000000e+00 0.700000 ")
+    assert line.endswith(f"{5 * PERIOD / 4:.6e} 0.700000) r={PERIOD / 4:.6e}")
