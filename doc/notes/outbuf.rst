@@ -173,10 +173,27 @@ ring_power_mw       ring and bias supply power without mismatch
 buffer_power_mw     ``outbuf`` and ``clkgate`` supply power without mismatch
 =================== ============================================================================
 
-At tt, with six measured periods a seed, the bench printed ``duty_pct = 48.35`` (seed 18),
-``duty_high_pct = 51.57``, ``duty_mean_pct = 50.26``, ``duty_sigma_pct = 0.8275`` and
-``duty_nominal_pct = 50.46``. Both stretch rows are met there. The bench now measures four
-periods a seed, and it has not been run at ss and ff.
+The bench was run outside ``signoff`` at each corner, with the environment that ``signoff sim
+signoff/niara.toml duty --corner CORNER`` sets up, because the shared machine ran at a load
+average of 30 to 70 and ``signoff`` stopped the runs at their 20 minute budget. The seeds that
+``signoff`` had finished by then gave the same figures to the printed digit.
+
+====== ======== ======== ========= ======== ========= ============ ============== ================
+Corner duty_pct low      high      mean     sigma     nominal      ring_power_mw  buffer_power_mw
+====== ======== ======== ========= ======== ========= ============ ============== ================
+tt     48.36    48.36    51.57     50.27    0.827     50.46        1.248          0.1031
+ss     47.46    47.46    50.96     49.34    0.952     49.63        0.913          0.0884
+ff     51.89    48.48    51.89     50.68    0.843     50.82        1.773          0.1232
+====== ======== ======== ========= ======== ========= ============ ============== ================
+
+Both stretch rows are met at tt and ff. At ss ``duty_stretch_low`` fails, with seed 1 at 47.89 %
+and seed 3 at 47.99 %. The nominal duty cycle at ss is 0.37 % under 50 %, from the gate's own
+skew, and the seeds spread it with a sigma of 0.95 %. Which devices set that spread has not been
+traced.
+
+The bench took 167, 163 and 182 s of CPU time at tt, ss and ff (user plus system time of
+``/usr/bin/time`` around the bench command). About 45 s of that is the lock point search, about
+10 s the nominal run, and the rest the 20 seeds.
 
 Results
 -------
