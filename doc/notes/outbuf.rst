@@ -198,6 +198,11 @@ The bench took 167, 163 and 182 s of CPU time at tt, ss and ff (user plus system
 Results
 -------
 
+Ring-driven bench
+~~~~~~~~~~~~~~~~~
+
+RING_RESULTS
+
 Stand-in bench
 ~~~~~~~~~~~~~~
 
@@ -222,10 +227,11 @@ within 0.01 % of the period. The least setup margin (36.2 ps at ss and 6 GHz) is
 path from the falling edge through the second flop, the latch and the ``en`` buffer, so at ss
 the margin would run out near 10.5 GHz.
 
-Wire load doubled
-~~~~~~~~~~~~~~~~~
+Stand-in bench, wire load doubled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff sim signoff/niara.toml buffer --corner CORNER --at cwire=0.3e-15``:
+From ``signoff sim signoff/niara.toml buffer --corner CORNER --at cwire=0.3e-15`` with the
+stand-in bench and the first cut of ``outbuf`` (not rerun since):
 
 ====== ============= ========== =========== ======== ======== ========
 Corner min_phase_pct en_hold_ps en_setup_ps duty_pct delay_ps power_mw
@@ -320,8 +326,25 @@ ss, probes only     107 s     94 s
 ff, probes only     150 s     135 s
 ==================  ========  ========
 
+Driving the bench from the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each frequency now adds a lock point search (about six oscillator runs of 2 ns) and one ring run
+of 1 ns and 12 periods. The gating run holds the enable high for 6 periods after its last toggle
+instead of 16, because duty, delay and power are now taken from the ring run. The probes
+replay the ring through PWL sources in place of three pulse-driven inverters.
+
+SIZING_RESULTS
+
 Bench failures met while sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff the probes first stopped with ``Timestep too small`` at the operating point. With the
+replayed ring and the coupled ``outbuf``, source stepping alone does not find it there, while
+gmin stepping does. A probe whose operating point fails is now run again with gmin stepping.
+A replay that started at the crossing of ``in_p`` and ``in_n`` failed the same way, and the
+4.0 GHz lock point at ff was out of reach of the shared search at first (see Bench).
+
 
 With ``signoff sim signoff/niara.toml buffer --corner tt``, a falling enable probed two periods
 in, one period after the enable rose, was found 0.76 ps early (145.905 ps against 146.664 ps at
@@ -397,4 +420,4 @@ A wire load of 0.3 fF is more than twice the gate capacitance of a 1-fin inverte
 on the path from the falling edge to ``en`` was slowed almost in proportion to the wire load.
 The flops and the latch now use 2 fins, the local clock inverters 4 fins and the ``en`` buffer
 3 fins. With that change the same command gives ``en_setup_6g_ps = 40.5`` at tt, and ss keeps
-25.3 ps with the doubled load (see Wire load doubled).
+25.3 ps with the doubled load (see Stand-in bench, wire load doubled).
