@@ -201,7 +201,22 @@ Results
 Ring-driven bench
 ~~~~~~~~~~~~~~~~~
 
-RING_RESULTS
+The ring-driven bench was run outside ``signoff`` at tt, ss and ff, with the environment
+that ``signoff sim signoff/niara.toml buffer --corner CORNER`` sets up, because the shared
+machine ran at a load average of 30 to 70. None of the three runs had finished when these notes
+were written. The 4.0 GHz figures of tt and ss were printed:
+
+====== ============= ========== =========== ======== ============ ======== ======== =============
+Corner min_phase_pct en_hold_ps en_setup_ps duty_pct duty_clk_pct delay_ps power_mw ring_power_mw
+====== ============= ========== =========== ======== ============ ======== ======== =============
+tt     49.65         32.41      89.76       50.34    50.23        61.12    0.0704   1.213
+ss     49.89         43.50      78.14       49.90    50.21        76.36    0.0606   0.880
+====== ============= ========== =========== ======== ============ ======== ======== =============
+
+Against the stand-in bench at 4.0 GHz and tt, the shortest phase moved from 49.82 to 49.65 %,
+the hold margin from 32.86 to 32.41 ps, the setup margin from 89.71 to 89.76 ps, the delay from
+41.2 to 61.1 ps and the power from 0.0615 to 0.0704 mW. The delay now runs from the ring's own
+slower edge at ``in_p`` and includes the second coupled pair.
 
 Stand-in bench
 ~~~~~~~~~~~~~~
@@ -334,7 +349,14 @@ of 1 ns and 12 periods. The gating run holds the enable high for 6 periods after
 instead of 16, because duty, delay and power are now taken from the ring run. The probes
 replay the ring through PWL sources in place of three pulse-driven inverters.
 
-SIZING_RESULTS
+The bench as it was took 227.7 s of CPU time at tt in this work (3.8 CPU-minutes, ``signoff
+sim`` at a load average near 50), against 3.5, 3.7 and 4.6 CPU-minutes at tt, ss and ff in the
+last CI run. The ring-driven bench has no complete run yet, so its CPU time is not known. In
+the unfinished runs, the 4.0 GHz lock point and ring run took 167 s (tt) and 183 s (ss) of wall
+time, and the 4.0 GHz gating run at ss took 865 s of wall time, at a load average of 30 to 40.
+The replayed period holds one PWL point per simulated time point of the ring run (about one a
+picosecond), and every point is a breakpoint for ngspice, which is the likely cause of the
+slower gating run. Thinning the replay is the next step for the bench's CPU time.
 
 Bench failures met while sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
