@@ -223,7 +223,7 @@ Stand-in bench
 
 The tables below are from the earlier form of the bench, which drove the first cut of ``outbuf``
 from pulse sources with 20 ps edges through 1 kΩ and a 2-fin inverter. They are kept because
-the ring-driven bench has not yet been run at ss and ff.
+the ring-driven bench has no complete run yet.
 
 From ``signoff sim signoff/niara.toml buffer --corner CORNER`` for CORNER in tt, ss and ff:
 
