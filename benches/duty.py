@@ -18,8 +18,8 @@ SEEDS = range(1, 21)
 LOAD = 20e-15
 START = 1.0e-9
 # Each seed starts from the nominal run's last point, so its ring only has to settle the
-# offsets. The bias keeps moving slowly after that, and at tt seed 1's duty over periods 2 to 8
-# was 0.05 % above that over periods 8 to 14.
+# offsets. It still drifts slowly after that, and at tt seed 1's duty over periods 2 to 8 was
+# 0.05 % above that over periods 8 to 14.
 SETTLE = 2
 MEASURED = 4
 SAVED = ("v(vco_p)", "v(vco_n)", "v(clk)", "v(out)", "i(vring)", "i(vdut)")

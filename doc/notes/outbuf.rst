@@ -152,26 +152,26 @@ Duty bench
 
 Run the bench with ``signoff sim signoff/niara.toml duty --corner tt``. It finds the 6.0 GHz lock
 point as the buffer bench does and runs the same ring deck once without mismatch, from the
-ring's start, for 1 ns and then 6 periods. The last point of that run is the starting state of
+ring's start, for 1 ns and then 4 periods. The last point of that run is the starting state of
 20 mismatch runs (seeds 1 to 20). Each of these adds ``delvtrand`` to every FinFET of the deck,
 drawn with a sigma of sigvt/sqrt(nfin) (``niara/mismatch.py``, one copy of each leaf per
 instance). A seed run lasts 6.25 periods and its duty cycle is measured over periods 2 to 6. At
-tt seed 1 read 0.05 % higher over periods 2 to 8 than over periods 8 to 14, because the bias
-settles slowly after the offsets are applied.
+tt seed 1 read 0.05 % higher over periods 2 to 8 than over periods 8 to 14, so the seed runs
+still drift slowly after the offsets are applied.
 
-=================== ============================================================================
-Figure              Meaning
-=================== ============================================================================
-duty_pct            the seed farther from 50 % of the two below, read by both stretch rows
-duty_low_pct        lowest duty cycle of ``clk_out`` over the seeds
-duty_high_pct       highest duty cycle of ``clk_out`` over the seeds
-duty_mean_pct       mean over the seeds
-duty_sigma_pct      standard deviation over the seeds
-duty_nominal_pct    duty cycle without mismatch
+==================== ============================================================================
+Figure               Meaning
+==================== ============================================================================
+duty_pct             the seed farther from 50 % of the two below, read by both stretch rows
+duty_low_pct         lowest duty cycle of ``clk_out`` over the seeds
+duty_high_pct        highest duty cycle of ``clk_out`` over the seeds
+duty_mean_pct        mean over the seeds
+duty_sigma_pct       standard deviation over the seeds
+duty_nominal_pct     duty cycle without mismatch
 duty_clk_nominal_pct duty cycle of ``clk`` without mismatch
-ring_power_mw       ring and bias supply power without mismatch
-buffer_power_mw     ``outbuf`` and ``clkgate`` supply power without mismatch
-=================== ============================================================================
+ring_power_mw        ring and bias supply power without mismatch
+buffer_power_mw      ``outbuf`` and ``clkgate`` supply power without mismatch
+==================== ============================================================================
 
 The bench was run outside ``signoff`` at each corner, with the environment that ``signoff sim
 signoff/niara.toml duty --corner CORNER`` sets up, because the shared machine ran at a load
@@ -192,8 +192,8 @@ skew, and the seeds spread it with a sigma of 0.95 %. Which devices set that spr
 traced.
 
 The bench took 167, 163 and 182 s of CPU time at tt, ss and ff (user plus system time of
-``/usr/bin/time`` around the bench command). About 45 s of that is the lock point search, about
-10 s the nominal run, and the rest the 20 seeds.
+``/usr/bin/time`` around the bench command). The lock point search takes six or seven
+oscillator runs of 2 ns, and one of them at tt, run by hand, took 7.1 s of CPU time.
 
 Results
 -------
