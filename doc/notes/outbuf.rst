@@ -355,8 +355,12 @@ last CI run. The ring-driven bench has no complete run yet, so its CPU time is n
 the unfinished runs, the 4.0 GHz lock point and ring run took 167 s (tt) and 183 s (ss) of wall
 time, and the 4.0 GHz gating run at ss took 865 s of wall time, at a load average of 30 to 40.
 The replayed period holds one PWL point per simulated time point of the ring run (about one a
-picosecond), and every point is a breakpoint for ngspice, which is the likely cause of the
-slower gating run. Thinning the replay is the next step for the bench's CPU time.
+picosecond), and every point is a breakpoint for ngspice. The first 10 ns of the 4.0 GHz gating
+deck at tt, run by hand, took 87.7 s of CPU time and 44489 time points as the bench writes it,
+and 35.6 s and 17984 points with every fourth replay point kept. The thinned replay moved the
+edges of ``clk`` and ``out`` by up to 0.1 ps, more than the 0.03 ps resolution of the enable
+margins, so it is not in the bench. A replay with fewer breakpoints that keeps the edges is the
+next step for the bench's CPU time.
 
 Bench failures met while sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
