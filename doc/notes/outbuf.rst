@@ -204,13 +204,14 @@ Ring-driven bench
 The ring-driven bench was run outside ``signoff`` at tt, ss and ff, with the environment
 that ``signoff sim signoff/niara.toml buffer --corner CORNER`` sets up, because the shared
 machine ran at a load average of 30 to 70. None of the three runs had finished when these notes
-were written. The 4.0 GHz figures of tt and ss were printed:
+were written. Their 4.0 GHz figures were printed:
 
 ====== ============= ========== =========== ======== ============ ======== ======== =============
 Corner min_phase_pct en_hold_ps en_setup_ps duty_pct duty_clk_pct delay_ps power_mw ring_power_mw
 ====== ============= ========== =========== ======== ============ ======== ======== =============
 tt     49.65         32.41      89.76       50.34    50.23        61.12    0.0704   1.213
 ss     49.89         43.50      78.14       49.90    50.21        76.36    0.0606   0.880
+ff     49.39         25.10      97.28       50.61    50.30        53.09    0.0862   1.476
 ====== ============= ========== =========== ======== ============ ======== ======== =============
 
 Against the stand-in bench at 4.0 GHz and tt, the shortest phase moved from 49.82 to 49.65 %,
@@ -353,7 +354,8 @@ The bench as it was took 227.7 s of CPU time at tt in this work (3.8 CPU-minutes
 sim`` at a load average near 50), against 3.5, 3.7 and 4.6 CPU-minutes at tt, ss and ff in the
 last CI run. The ring-driven bench has no complete run yet, so its CPU time is not known. In
 the unfinished runs, the 4.0 GHz lock point and ring run took 167 s (tt) and 183 s (ss) of wall
-time, and the 4.0 GHz gating run at ss took 865 s of wall time, at a load average of 30 to 40.
+time, and the 4.0 GHz gating runs took 865 s (ss) and 837 s (ff) of wall time, at a load average of 30
+to 40.
 The replayed period holds one PWL point per simulated time point of the ring run (about one a
 picosecond), and every point is a breakpoint for ngspice. The first 10 ns of the 4.0 GHz gating
 deck at tt, run by hand, took 87.7 s of CPU time and 44489 time points as the bench writes it,
