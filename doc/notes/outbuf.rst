@@ -203,8 +203,11 @@ Ring-driven bench
 
 The ring-driven bench was run outside ``signoff`` at tt, ss and ff, with the environment
 that ``signoff sim signoff/niara.toml buffer --corner CORNER`` sets up, because the shared
-machine ran at a load average of 30 to 70. None of the three runs had finished when these notes
-were written. Their 4.0 GHz figures were printed:
+machine ran at a load average of 30 to 70. The tt run finished and printed ``min_phase_pct =
+49.53`` (row gate_phase, at least 40), ``en_hold_ps = 32.41``, ``en_setup_ps = 48.17``,
+``duty_pct = 50.46``, ``delay_ps = 55.2`` and ``power_mw = 0.1031`` at 6.0 GHz, against 49.74,
+32.86, 48.04, 50.25, 41.22 and 0.09221 from the stand-in. The ss and ff runs were stopped after
+their 4.0 GHz figures:
 
 ====== ============= ========== =========== ======== ============ ======== ======== =============
 Corner min_phase_pct en_hold_ps en_setup_ps duty_pct duty_clk_pct delay_ps power_mw ring_power_mw
@@ -352,9 +355,10 @@ replay the ring through PWL sources in place of three pulse-driven inverters.
 
 The bench as it was took 227.7 s of CPU time at tt in this work (3.8 CPU-minutes, ``signoff
 sim`` at a load average near 50), against 3.5, 3.7 and 4.6 CPU-minutes at tt, ss and ff in the
-last CI run. The ring-driven bench has no complete run yet, so its CPU time is not known. In
-the unfinished runs, the 4.0 GHz lock point and ring run took 167 s (tt) and 183 s (ss) of wall
-time, and the 4.0 GHz gating runs took 865 s (ss) and 837 s (ff) of wall time, at a load average of 30
+last CI run. The ring-driven bench took 1031.6 s of CPU time at tt (17.2 CPU-minutes, outside
+``signoff`` at a load average of 30 to 40), four to five times as much, so the bench misses its
+aim of at most a minute more a corner. Its times at ss and ff are not known. The 4.0 GHz lock
+point and ring run took 167 s (tt) and 183 s (ss) of wall time, and the 4.0 GHz gating runs took 865 s (ss) and 837 s (ff) of wall time, at a load average of 30
 to 40.
 The replayed period holds one PWL point per simulated time point of the ring run (about one a
 picosecond), and every point is a breakpoint for ngspice. The first 10 ns of the 4.0 GHz gating
