@@ -13,11 +13,17 @@ Differential to single-ended
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each ring output drives a 2-fin inverter. The two inverter outputs (``a`` and ``b``) are tied
-together by a pair of 1-fin inverters connected back to back, so one half cannot switch without
-pulling the other along. The edges therefore follow the crossing of ``in_p`` and ``in_n`` rather
-than the threshold of either input inverter. Two 3-fin inverters buffer ``a`` and ``b``. The one
-on ``a`` gives ``clk``, in phase with ``in_p``. The one on ``b`` gives the complementary clock on
-``out`` and is there to load ``a`` and ``b`` equally. You can leave ``out`` open.
+together by a pair of 2-fin inverters connected back to back, so one half cannot switch without
+pulling the other along. Two 3-fin inverters buffer ``a`` and ``b``. The one on ``a`` gives
+``clk``, in phase with ``in_p``. The one on ``b`` gives the complementary clock on ``out``, and a
+second back-to-back pair of 2-fin inverters ties ``clk`` and ``out``. You can leave ``out`` open.
+
+The two coupled pairs make the edges follow the crossing of ``in_p`` and ``in_n`` rather than the
+threshold of either input inverter. This matters because the ring's outputs are not centred on
+that threshold. The ring stage has a footer but no header, so its outputs cross near 0.44 V at tt
+and each output spends about 54.7 % of the period above vdd/2. Its edges are also unequal (about
+27 mV/ps rising and 19 mV/ps falling at tt). A single-ended inverter on one output would therefore
+give a duty cycle near 45 %, while the difference of the two outputs stays at 50.0 %.
 
 Gate and driver
 ~~~~~~~~~~~~~~~
@@ -68,7 +74,7 @@ clkgate ``out``             ``clk_out`` (20 fF)
 outbuf ``out``              open
 =========================== ==========================
 
-``outbuf`` has 12 FinFETs (24 fins) and ``clkgate`` has 56 FinFETs (166 fins), all lvt at the
+``outbuf`` has 16 FinFETs (36 fins) and ``clkgate`` has 56 FinFETs (166 fins), all lvt at the
 minimum length.
 
 Operation
@@ -88,12 +94,24 @@ Bench
 Run the bench with ``signoff sim signoff/niara.toml buffer --corner tt``. It runs 4.0 and
 6.0 GHz at every corner and adds 7.5 GHz at ff, near the top of the oscillator's range there.
 
-The stimulus is built as follows:
+At each frequency the bench first finds the lock point (band and ``vctrl``) with the shared
+search of the loaded oscillator in ``niara/oscillator.py``. That search runs every band at
+mid-window, where at ff the slowest band is above 4.0 GHz. For such a target the bench runs the
+slowest band and finds its control voltage below mid-window by secant (0.283 V at ff). It then runs the ring at that point
+with the loads it has in the analog top: its bias, the divider's input buffer on ``vco_p``,
+``outbuf``, and ``clkgate`` with ``clk_en`` high driving 20 fF. The ring starts from
+``vco_p`` = 0 and ``vco_n`` = vdd, and ``duty_pct``, ``duty_clk_pct``, ``delay_ps`` and
+``power_mw`` are taken over the 12 periods after 1 ns.
 
-- each ring phase is a pulse source with 20 ps edges, 1 kΩ of source resistance and a 2-fin
-  inverter,
-- ``clk_en`` comes from a PWL source with 25 ps edges through 1 kΩ and a 2-fin inverter,
-- ``out`` is loaded by 20 fF.
+The gate's probes and its gating run would cost several times more with the whole ring in them,
+so they replay the ring instead. One whole period of ``in_p`` and ``in_n`` near the end of the
+ring run is repeated by PWL sources, and the measured ring period is used in place of the nominal
+one. The replayed period starts a quarter period after ``in_p`` rises past ``in_n``. Started at
+the crossing, both coupled pairs in ``outbuf`` sit balanced at time zero, and at ff the probes'
+operating point failed. The replay drives ``outbuf`` directly, because
+the recorded waveform already carries the load of ``outbuf``. Driven from the replay, the first
+cut of ``outbuf`` gave the same ``clk`` duty cycle as on the ring at tt (52.885 against 52.887 %).
+``clk_en`` comes from a PWL source with 25 ps edges through 1 kΩ and a 2-fin inverter.
 
 At each frequency the bench first bisects, in short runs, the time at which the first flop
 just captures a rising enable, and then a falling one. Each search ends with a bracket of
@@ -107,8 +125,7 @@ whole period if the decision is not there.
 
 The gating run then applies 48 toggles, each three periods plus 1/47 of a period after the
 last, so that rising and falling enables each sweep the whole period. Four more toggles sit at
-both ends of the two bisection brackets. The enable then stays high, and duty, delay and power
-are taken over the last 12 periods.
+both ends of the two bisection brackets. The enable then stays high for six more periods.
 
 ``min_phase_pct`` is the shortest high or low phase at ``out``, measured at vdd/2 from one period
 before the first toggle to the end, in percent of the period. A runt that passes vdd/4 or 3vdd/4
@@ -121,16 +138,96 @@ Figure              Meaning
 min_phase_pct       shortest output phase through gating, all frequencies (row gate_phase)
 en_hold_ps          least time from a falling edge of ``clk`` to a change of ``en``
 en_setup_ps         least time from a change of ``en`` to the next rising edge of ``clk``
-duty_pct            output duty cycle at 6 GHz, enable held high
-delay_ps            ``in_p`` rising to ``out`` rising at 6 GHz
-power_mw            supply power of both leaves with the 20 fF load at 6 GHz
+duty_pct            output duty cycle at 6 GHz on the ring, enable held high
+delay_ps            ``in_p`` rising to ``out`` rising at 6 GHz on the ring
+power_mw            supply power of both leaves with the 20 fF load at 6 GHz on the ring
+ring_power_mw       supply power of the ring and its bias at the same point
 =================== =======================================================================
 
 The same figures are printed for each frequency with a tag in the name (``min_phase_4g_pct``,
 ``duty_7g5_pct``), together with the duty cycle of ``clk`` alone (``duty_clk_6g_pct``).
 
+Duty bench
+----------
+
+Run the bench with ``signoff sim signoff/niara.toml duty --corner tt``. It finds the 6.0 GHz lock
+point as the buffer bench does and runs the same ring deck once without mismatch, from the
+ring's start, for 1 ns and then 4 periods. The last point of that run is the starting state of
+20 mismatch runs (seeds 1 to 20). Each of these adds ``delvtrand`` to every FinFET of the deck,
+drawn with a sigma of sigvt/sqrt(nfin) (``niara/mismatch.py``, one copy of each leaf per
+instance). A seed run lasts 6.25 periods and its duty cycle is measured over periods 2 to 6. At
+tt seed 1 read 0.05 % higher over periods 2 to 8 than over periods 8 to 14, so the seed runs
+still drift slowly after the offsets are applied.
+
+==================== ============================================================================
+Figure               Meaning
+==================== ============================================================================
+duty_pct             the seed farther from 50 % of the two below, read by both stretch rows
+duty_low_pct         lowest duty cycle of ``clk_out`` over the seeds
+duty_high_pct        highest duty cycle of ``clk_out`` over the seeds
+duty_mean_pct        mean over the seeds
+duty_sigma_pct       standard deviation over the seeds
+duty_nominal_pct     duty cycle without mismatch
+duty_clk_nominal_pct duty cycle of ``clk`` without mismatch
+ring_power_mw        ring and bias supply power without mismatch
+buffer_power_mw      ``outbuf`` and ``clkgate`` supply power without mismatch
+==================== ============================================================================
+
+The bench was run outside ``signoff`` at each corner, with the environment that ``signoff sim
+signoff/niara.toml duty --corner CORNER`` sets up, because the shared machine ran at a load
+average of 30 to 70 and ``signoff`` stopped the runs at their 20 minute budget. The seeds that
+``signoff`` had finished by then gave the same figures to the printed digit.
+
+====== ======== ======== ========= ======== ========= ============ ============== ================
+Corner duty_pct low      high      mean     sigma     nominal      ring_power_mw  buffer_power_mw
+====== ======== ======== ========= ======== ========= ============ ============== ================
+tt     48.36    48.36    51.57     50.27    0.827     50.46        1.248          0.1031
+ss     47.46    47.46    50.96     49.34    0.952     49.63        0.913          0.0884
+ff     51.89    48.48    51.89     50.68    0.843     50.82        1.773          0.1232
+====== ======== ======== ========= ======== ========= ============ ============== ================
+
+Both stretch rows are met at tt and ff. At ss ``duty_stretch_low`` fails, with seed 1 at 47.89 %
+and seed 3 at 47.99 %. The nominal duty cycle at ss is 0.37 % under 50 %, from the gate's own
+skew, and the seeds spread it with a sigma of 0.95 %. Which devices set that spread has not been
+traced.
+
+The bench took 167, 163 and 182 s of CPU time at tt, ss and ff (user plus system time of
+``/usr/bin/time`` around the bench command). The lock point search takes six or seven
+oscillator runs of 2 ns, and one of them at tt, run by hand, took 7.1 s of CPU time.
+
 Results
 -------
+
+Ring-driven bench
+~~~~~~~~~~~~~~~~~
+
+The ring-driven bench was run outside ``signoff`` at tt, ss and ff, with the environment
+that ``signoff sim signoff/niara.toml buffer --corner CORNER`` sets up, because the shared
+machine ran at a load average of 30 to 70. The tt run finished and printed ``min_phase_pct =
+49.53`` (row gate_phase, at least 40), ``en_hold_ps = 32.41``, ``en_setup_ps = 48.17``,
+``duty_pct = 50.46``, ``delay_ps = 55.2`` and ``power_mw = 0.1031`` at 6.0 GHz, against 49.74,
+32.86, 48.04, 50.25, 41.22 and 0.09221 from the stand-in. The ss and ff runs were stopped after
+their 4.0 GHz figures:
+
+====== ============= ========== =========== ======== ============ ======== ======== =============
+Corner min_phase_pct en_hold_ps en_setup_ps duty_pct duty_clk_pct delay_ps power_mw ring_power_mw
+====== ============= ========== =========== ======== ============ ======== ======== =============
+tt     49.65         32.41      89.76       50.34    50.23        61.12    0.0704   1.213
+ss     49.89         43.50      78.14       49.90    50.21        76.36    0.0606   0.880
+ff     49.39         25.10      97.28       50.61    50.30        53.09    0.0862   1.476
+====== ============= ========== =========== ======== ============ ======== ======== =============
+
+Against the stand-in bench at 4.0 GHz and tt, the shortest phase moved from 49.82 to 49.65 %,
+the hold margin from 32.86 to 32.41 ps, the setup margin from 89.71 to 89.76 ps, the delay from
+41.2 to 61.1 ps and the power from 0.0615 to 0.0704 mW. The delay now runs from the ring's own
+slower edge at ``in_p`` and includes the second coupled pair.
+
+Stand-in bench
+~~~~~~~~~~~~~~
+
+The tables below are from the earlier form of the bench, which drove the first cut of ``outbuf``
+from pulse sources with 20 ps edges through 1 kΩ and a 2-fin inverter. They are kept because
+the ring-driven bench has no complete run yet.
 
 From ``signoff sim signoff/niara.toml buffer --corner CORNER`` for CORNER in tt, ss and ff:
 
@@ -149,10 +246,11 @@ within 0.01 % of the period. The least setup margin (36.2 ps at ss and 6 GHz) is
 path from the falling edge through the second flop, the latch and the ``en`` buffer, so at ss
 the margin would run out near 10.5 GHz.
 
-Wire load doubled
-~~~~~~~~~~~~~~~~~
+Stand-in bench, wire load doubled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff sim signoff/niara.toml buffer --corner CORNER --at cwire=0.3e-15``:
+From ``signoff sim signoff/niara.toml buffer --corner CORNER --at cwire=0.3e-15`` with the
+stand-in bench and the first cut of ``outbuf`` (not rerun since):
 
 ====== ============= ========== =========== ======== ======== ========
 Corner min_phase_pct en_hold_ps en_setup_ps duty_pct delay_ps power_mw
@@ -247,8 +345,38 @@ ss, probes only     107 s     94 s
 ff, probes only     150 s     135 s
 ==================  ========  ========
 
+Driving the bench from the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each frequency now adds a lock point search (about six oscillator runs of 2 ns) and one ring run
+of 1 ns and 12 periods. The gating run holds the enable high for 6 periods after its last toggle
+instead of 16, because duty, delay and power are now taken from the ring run. The probes
+replay the ring through PWL sources in place of three pulse-driven inverters.
+
+The bench as it was took 227.7 s of CPU time at tt in this work (3.8 CPU-minutes, ``signoff
+sim`` at a load average near 50), against 3.5, 3.7 and 4.6 CPU-minutes at tt, ss and ff in the
+last CI run. The ring-driven bench took 1031.6 s of CPU time at tt (17.2 CPU-minutes, outside
+``signoff`` at a load average of 30 to 40), four to five times as much, so the bench misses its
+aim of at most a minute more a corner. Its times at ss and ff are not known. The 4.0 GHz lock
+point and ring run took 167 s (tt) and 183 s (ss) of wall time, and the 4.0 GHz gating runs took 865 s (ss) and 837 s (ff) of wall time, at a load average of 30
+to 40.
+The replayed period holds one PWL point per simulated time point of the ring run (about one a
+picosecond), and every point is a breakpoint for ngspice. The first 10 ns of the 4.0 GHz gating
+deck at tt, run by hand, took 87.7 s of CPU time and 44489 time points as the bench writes it,
+and 35.6 s and 17984 points with every fourth replay point kept. The thinned replay moved the
+edges of ``clk`` and ``out`` by up to 0.1 ps, more than the 0.03 ps resolution of the enable
+margins, so it is not in the bench. A replay with fewer breakpoints that keeps the edges is the
+next step for the bench's CPU time.
+
 Bench failures met while sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff the probes first stopped with ``Timestep too small`` at the operating point. With the
+replayed ring and the coupled ``outbuf``, source stepping alone does not find it there, while
+gmin stepping does. A probe whose operating point fails is now run again with gmin stepping.
+A replay that started at the crossing of ``in_p`` and ``in_n`` failed the same way, and the
+4.0 GHz lock point at ff was out of reach of the shared search at first (see Bench).
+
 
 With ``signoff sim signoff/niara.toml buffer --corner tt``, a falling enable probed two periods
 in, one period after the enable rose, was found 0.76 ps early (145.905 ps against 146.664 ps at
@@ -265,6 +393,44 @@ was kept.
 
 Design failures
 ---------------
+
+Output duty cycle high on the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut coupled ``a`` and ``b`` with 1-fin inverters and had no pair after the 3-fin
+buffers. On the ring at the 6.0 GHz lock point (the duty bench's nominal deck), ``clk_out`` had a
+duty cycle of 53.09 % at tt, 52.11 % at ss and 53.90 % at ff, although the difference of the ring
+outputs was at 49.98, 50.00 and 49.97 %. The stand-in bench had reported 50.25, 49.49 and
+50.56 %, because its pulses switched between the rails at the input inverters' threshold. The
+cause is the ring's crossing level, near 0.44 V at tt and about 0.09 V above the input
+inverters' threshold, together with its unequal edges. The weak pair let each half of
+``outbuf`` switch near its own input's threshold crossing.
+
+Coupling at the strength of the input inverters makes both halves switch at the mean of the two
+single-ended crossings, and for two outputs of the same shape half a period apart the mean
+lies at the same place in both halves of the period. The second pair after the 3-fin buffers
+removes most of what the first leaves. With the replayed ring outputs of each corner:
+
+============================ ======== ======== ======== ========
+``outbuf`` coupling          tt       ss       ff       delay tt
+============================ ======== ======== ======== ========
+1 fin, none after (first)    53.08    52.10    53.89    47.1 ps
+2 fins, 1 fin after          50.69    49.82    51.08    54.0 ps
+2 fins, 2 fins after (kept)  50.47    49.62    50.82    55.2 ps
+3 fins, 2 fins after         50.34    49.49    50.70    62.0 ps
+============================ ======== ======== ======== ========
+
+The figures are the duty cycle of ``clk_out`` in percent. ``clk`` itself is at 50.31, 50.27
+and 50.35 % with the kept coupling. What remains at ``clk_out`` is the gate's own skew, which
+changes sign with the corner (+0.16 % at tt, -0.65 % at ss and +0.48 % at ff). The gate has not
+been changed for it. In the same replayed runs, a 24-fin output stage after an 8-fin ``g3`` with
+a 4-fin series pull-down in the NAND gave 50.25, 49.78 and 50.49 % at ``clk_out`` (0.1063 mW at
+tt against 0.1018 mW), and a larger output stage alone moved every corner up. Neither has been
+run in the benches.
+
+The coupling costs about 8 ps of delay and some power. On the ring at tt the two leaves draw
+0.1031 mW against 0.0939 mW before, and the ring and its bias 1.248 mW in both cases. The
+replayed runs at ss and ff gave 0.0796 to 0.0863 mW and 0.1134 to 0.1261 mW for the two leaves.
 
 Output duty cycle low at ss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -286,4 +452,4 @@ A wire load of 0.3 fF is more than twice the gate capacitance of a 1-fin inverte
 on the path from the falling edge to ``en`` was slowed almost in proportion to the wire load.
 The flops and the latch now use 2 fins, the local clock inverters 4 fins and the ``en`` buffer
 3 fins. With that change the same command gives ``en_setup_6g_ps = 40.5`` at tt, and ss keeps
-25.3 ps with the doubled load (see Wire load doubled).
+25.3 ps with the doubled load (see Stand-in bench, wire load doubled).
