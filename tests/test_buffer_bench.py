@@ -12,8 +12,6 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 PERIOD = 1 / 6.0e9
-SHAPE = [(0.0, 0.7), (PERIOD / 4, 0.7), (PERIOD, 0.1), (5 * PERIOD / 4, 0.7)]
-RING = (PERIOD, {"v(in_p)": SHAPE, "v(in_n)": SHAPE})
 ALIGNED = [103.3e-12, 109.0e-12, 103.3e-12 + 10e-15, 109.0e-12 + 10e-15]
 
 
@@ -67,9 +65,9 @@ class FakeFlop:
         self.decision = decision
         self.calls = 0
 
-    def __call__(self, env, ring, when, rising, vdd):
+    def __call__(self, env, freq, when, rising, vdd):
         self.calls += 1
-        origin = bench.PROBE * ring[0]
+        origin = bench.PROBE / freq
         return when - origin < self.decision
 
 
@@ -84,7 +82,7 @@ class FakeFlop:
 def test_bisection_brackets_decision(monkeypatch, rising, decision, near, calls):
     flop = FakeFlop(decision)
     monkeypatch.setattr(bench, "captured", flop)
-    early, late = bench.sampling_edge({}, RING, rising, 0.7, near=near)
+    early, late = bench.sampling_edge({}, 6.0e9, rising, 0.7, near=near)
     print(f"bracket {early * 1e12:.4f} to {late * 1e12:.4f} ps in {flop.calls} runs")
     assert early < decision <= late
     assert late - early == pytest.approx(PERIOD / 2 ** bench.BISECT, rel=1e-6)
@@ -95,7 +93,7 @@ def test_bisection_fails_without_decision(monkeypatch):
     flop = FakeFlop(2 * PERIOD)
     monkeypatch.setattr(bench, "captured", flop)
     with pytest.raises(SystemExit):
-        bench.sampling_edge({}, RING, True, 0.7)
+        bench.sampling_edge({}, 6.0e9, True, 0.7)
 
 
 def probe_wave(en_level, q1_level, freq=6.0e9):
@@ -113,7 +111,7 @@ def probe_wave(en_level, q1_level, freq=6.0e9):
 ])
 def test_probe_reads_first_flop(monkeypatch, rising, en, q1, expected):
     monkeypatch.setattr(bench, "simulate", lambda *args: probe_wave(en, q1))
-    assert bench.captured({}, RING, bench.PROBE / 6.0e9, rising, 0.7) == expected
+    assert bench.captured({}, 6.0e9, bench.PROBE / 6.0e9, rising, 0.7) == expected
 
 
 @pytest.mark.parametrize("rising, en", [(True, 1), (False, 0)])
@@ -121,22 +119,15 @@ def test_probe_refuses_wrong_gate_state(monkeypatch, rising, en):
     # the gate must be stopped before a rising enable and running before a falling one
     monkeypatch.setattr(bench, "simulate", lambda *args: probe_wave(en, 1 - en))
     with pytest.raises(SystemExit):
-        bench.captured({}, RING, bench.PROBE / 6.0e9, rising, 0.7)
+        bench.captured({}, 6.0e9, bench.PROBE / 6.0e9, rising, 0.7)
 
 
 def test_only_probes_skip_gmin_stepping(monkeypatch):
     env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
     decks = []
     monkeypatch.setattr(bench, "simulate", lambda *args: decks.append(bench.deck(env, *args[1:])) or probe_wave(0, 1))
-    bench.captured(env, RING, bench.PROBE / 6.0e9, True, 0.7)
-    gating = bench.deck(env, RING, [1e-9], 2e-9, ["v(out)"], "6g")
+    bench.captured(env, 6.0e9, bench.PROBE / 6.0e9, True, 0.7)
+    gating = bench.deck(env, 6.0e9, [1e-9], 2e-9, ["v(out)"], "6g")
     print(decks[0].splitlines()[3], "|", gating.splitlines()[3])
     assert ".option method=trap gminsteps=0 noopiter" in decks[0].splitlines()
     assert ".option method=trap" in gating.splitlines()
-
-
-def test_ring_replay_repeats_one_period():
-    line = bench.replay("vsp in_p 0", SHAPE)
-    print(line)
-    assert line.startswith("vsp in_p 0 pwl(0.000000e+00 0.700000 ")
-    assert line.endswith(f"{5 * PERIOD / 4:.6e} 0.700000) r={PERIOD / 4:.6e}")

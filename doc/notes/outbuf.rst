@@ -94,24 +94,12 @@ Bench
 Run the bench with ``signoff sim signoff/niara.toml buffer --corner tt``. It runs 4.0 and
 6.0 GHz at every corner and adds 7.5 GHz at ff, near the top of the oscillator's range there.
 
-At each frequency the bench first finds the lock point (band and ``vctrl``) with the shared
-search of the loaded oscillator in ``niara/oscillator.py``. That search runs every band at
-mid-window, where at ff the slowest band is above 4.0 GHz. For such a target the bench runs the
-slowest band and finds its control voltage below mid-window by secant (0.283 V at ff). It then runs the ring at that point
-with the loads it has in the analog top: its bias, the divider's input buffer on ``vco_p``,
-``outbuf``, and ``clkgate`` with ``clk_en`` high driving 20 fF. The ring starts from
-``vco_p`` = 0 and ``vco_n`` = vdd, and ``duty_pct``, ``duty_clk_pct``, ``delay_ps`` and
-``power_mw`` are taken over the 12 periods after 1 ns.
+The stimulus is built as follows:
 
-The gate's probes and its gating run would cost several times more with the whole ring in them,
-so they replay the ring instead. One whole period of ``in_p`` and ``in_n`` near the end of the
-ring run is repeated by PWL sources, and the measured ring period is used in place of the nominal
-one. The replayed period starts a quarter period after ``in_p`` rises past ``in_n``. Started at
-the crossing, both coupled pairs in ``outbuf`` sit balanced at time zero, and at ff the probes'
-operating point failed. The replay drives ``outbuf`` directly, because
-the recorded waveform already carries the load of ``outbuf``. Driven from the replay, the first
-cut of ``outbuf`` gave the same ``clk`` duty cycle as on the ring at tt (52.885 against 52.887 %).
-``clk_en`` comes from a PWL source with 25 ps edges through 1 kΩ and a 2-fin inverter.
+- each ring phase is a pulse source with 20 ps edges, 1 kΩ of source resistance and a 2-fin
+  inverter,
+- ``clk_en`` comes from a PWL source with 25 ps edges through 1 kΩ and a 2-fin inverter,
+- ``out`` is loaded by 20 fF.
 
 At each frequency the bench first bisects, in short runs, the time at which the first flop
 just captures a rising enable, and then a falling one. Each search ends with a bracket of
@@ -125,7 +113,8 @@ whole period if the decision is not there.
 
 The gating run then applies 48 toggles, each three periods plus 1/47 of a period after the
 last, so that rising and falling enables each sweep the whole period. Four more toggles sit at
-both ends of the two bisection brackets. The enable then stays high for six more periods.
+both ends of the two bisection brackets. The enable then stays high, and duty, delay and power
+are taken over the last 12 periods.
 
 ``min_phase_pct`` is the shortest high or low phase at ``out``, measured at vdd/2 from one period
 before the first toggle to the end, in percent of the period. A runt that passes vdd/4 or 3vdd/4
@@ -138,14 +127,22 @@ Figure              Meaning
 min_phase_pct       shortest output phase through gating, all frequencies (row gate_phase)
 en_hold_ps          least time from a falling edge of ``clk`` to a change of ``en``
 en_setup_ps         least time from a change of ``en`` to the next rising edge of ``clk``
-duty_pct            output duty cycle at 6 GHz on the ring, enable held high
-delay_ps            ``in_p`` rising to ``out`` rising at 6 GHz on the ring
-power_mw            supply power of both leaves with the 20 fF load at 6 GHz on the ring
-ring_power_mw       supply power of the ring and its bias at the same point
+duty_pct            output duty cycle at 6 GHz, enable held high
+delay_ps            ``in_p`` rising to ``out`` rising at 6 GHz
+power_mw            supply power of both leaves with the 20 fF load at 6 GHz
 =================== =======================================================================
 
 The same figures are printed for each frequency with a tag in the name (``min_phase_4g_pct``,
 ``duty_7g5_pct``), together with the duty cycle of ``clk`` alone (``duty_clk_6g_pct``).
+
+The ring-driven form of this bench, which finds the lock point at each frequency, runs the
+ring with its real loads for duty, delay and power and replays one recorded ring period through
+PWL sources for the probes and the gating run (branch ``work-duty``, commit 4800103), took 17.2
+CPU-minutes at tt against 3.8 for the form above, run outside ``signoff`` under a load average
+of 30 to 70. The replay puts about one PWL point per picosecond into the gating run. It gave
+``min_phase_pct`` 49.53 against 49.74 and ``duty_pct`` 50.46 at tt, and its ss and ff runs did
+not finish. It is not in CI, because CI's whole budget is 170 CPU-minutes. The duty cycle on the
+ring is judged by the duty bench below, and the gate's phases are still judged on the stand-in.
 
 Duty bench
 ----------
