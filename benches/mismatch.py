@@ -186,19 +186,16 @@ def detector_figures(folder, seed, sigvt, point, tvco):
 
 # loop model
 def seed_fit(base, pumped, detected):
-    # The model adds the up-down difference over t_rst on its own, so it takes only the rest of the pulse pair's charge.
-    difference = pumped["up"][1] - pumped["dn"][1]
-    switching = pumped["lock_charge"] - difference * pumped["width"]
     return model.LoopFit(**dict(base, pump_vctrl=pumped["vctrl"].tolist(), pump_up=pumped["up"].tolist(),
                                 pump_dn=pumped["dn"].tolist(), t_rst=detected["t_rst"],
                                 delta_t=float(np.mean(detected["window"])), w_lock=detected["w_lock"],
-                                lock_charge=switching))
+                                lock_charge=pumped["lock_charge"]))
 
 
 def model_figures(fit, band, vctrl):
     # start at the error where the leading pump's charge balances the pair's
     up, dn = fit.pump(vctrl)
-    net = fit.lock_charge + (up - dn) * fit.t_rst
+    net = fit.lock_charge
     guess = -net / up if net < 0 else -net / dn
     result = model.cycles(fit, band, vctrl, MODEL_CYCLES, N, 0, dither=False, trk=True, start_error=guess)
     errors = result["errors"][-MODEL_TAIL:]

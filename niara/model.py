@@ -539,8 +539,12 @@ class Loop:
         self.last_error = error
 
         # short-pulse charge of the tracking pump, left out where the window ended both pulses
+        # The DC currents have already given (up - dn) over the time both pulses were on, so only the
+        # rest of the pair's measured charge is added.
         if self.trk and not self.preset and not self.flags[0] and self.fit.lock_charge:
-            self.inject(self.fit.lock_charge)
+            up, dn = self.fit.pump(self.vctrl, self.code)
+            both = self.reset_at - max(self.up_start, self.dn_start)
+            self.inject(self.fit.lock_charge - (up - dn) * both)
         self.up = self.dn = False
         self.reset_at = None
         self.window_end = None

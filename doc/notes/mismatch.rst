@@ -85,14 +85,12 @@ C2 from the netlist with the corner's scales, and the seed's pump table, t_rst,
 offset is the mean phase error of the last 100 of 400 cycles, and the run fails
 if the means of the first and last 20 of those differ by more than 0.05 ps.
 
-Note that the model counts the pump's up/down difference twice if it is given
-the measured lock charge as it stands. While both pulses run, ``Loop.current()``
-in ``niara/model.py`` adds (I_up − I_dn) over t_rst, and ``_reset()`` then adds
-the whole net charge of the pulse pair from the fit's ``lock_charge``, which
-already holds (I_up − I_dn) × 30 ps. The bench therefore gives the model the
-pulse pair's charge less (I_up − I_dn) × 30 ps, so that the difference is
-counted once, over t_rst. When the model is changed to count it once, this
-subtraction must be removed.
+The bench gives the model each seed's measured lock charge as it stands. The model
+adds the pump's up/down difference over the time both pulses run from its DC
+currents, and at the reset it adds the rest of the pair's measured charge, so the
+difference is counted once. Before that was so, the model added the whole measured
+charge at the reset as well, and this bench gave it the charge less
+(I_up − I_dn) × 30 ps; the 20-seed run above was made that way.
 
 The reference spur comes from the model's filter over one reference cycle in
 its periodic state: the leading pump alone for the offset, both pumps for
