@@ -141,7 +141,7 @@ def detector_schedule(tvco):
 
 def detector_deck(cycles, stop, bias, point):
     # Take the detector bench's deck and put in its own sources and stop time.
-    text = pfd.pfd_deck([0.0], "detector", bias, point, cycles[-1][2])
+    text = pfd.pfd_deck([0.0], [cycles[-1][2]], "detector", bias, point)
     ref = pulse_train("vref", "refs", [(rise, period / 2) for rise, _, period in cycles])
     fb = pulse_train("vfb", "fbs", [(rise + phase, period / 4) for rise, phase, period in cycles])
     lines = []
