@@ -882,6 +882,42 @@ boilerplate of shape alone. The rest are kept for these reasons:
   wrdata readers, with their own error types, which their tests of garbled
   input expect. They are the next to go through ``niara.spice.read_wrdata``.
 
+Drawn leaves
+------------
+
+A drawn leaf is an xschem schematic placed by hand, with no description in
+``xschem/leaves/``. Its devices sit in their circuit with ``vdd`` along the
+top and ``vss`` along the bottom, its pins at the left and right edges, and
+the reason for each size beside its device. The wire loads of a drawn leaf
+are one ``{cwire}`` capacitor on each local net, kept in a labelled column
+at the right of the sheet. You must keep that column complete when you add a
+net, because no check counts the wire loads of a drawn leaf.
+
+Each drawn leaf was checked against the netlist that the last CI run built
+from its description, device for device, after ``make all``:
+
+.. code-block:: sh
+
+   python3 tools/netlist_compare.py CELL --old /work/ci-clone/build/xschem/CELL.spice \
+       --new build/xschem/CELL.spice
+
+===========  =====================================
+Cell         Output line
+===========  =====================================
+band_bank    ``band_bank: equal, 30 devices``
+ring_bias    ``ring_bias: equal, 4 devices``
+ring_filter  ``ring_filter: equal, 10 devices``
+pump_dac     ``pump_dac: equal, 37 devices``
+mmd_outbuf   ``mmd_outbuf: equal, 13 devices``
+mmd_retime   ``mmd_retime: equal, 22 devices``
+===========  =====================================
+
+Apart from the instance names, the netlist lines of these six leaves are the
+old ones, with the same pins in the same order. The transistors are named
+MP and MN by polarity. ``pump_dac`` and ``band_bank`` keep the old numbers
+(``N22`` became ``MN22``), and the other leaves are numbered afresh. The
+planted pump DAC fault now patches ``MN22`` in ``xschem/pump_dac.sch``.
+
 .. include:: notes/vco.rst
 .. include:: notes/pump.rst
 .. include:: notes/mmd.rst

@@ -53,7 +53,7 @@ ring_stage  N2, N4    nfet  96       inverter pull-down to the tail (rvt)
 ring_stage  N5 to N8  both  72       cross-coupled latch, 0.75 of the inverter (lvt)
 ring_stage  N9        nfet  36       fixed footer on ``vbn`` (slvt)
 ring_stage  N10       nfet  32       control footer on ``vctrl`` (slvt)
-band_bank   N1 to N8  nfet  8 to 64  band switches, 8 fins per unit (lvt, 21 nm)
+band_bank   MN1-MN8   nfet  8 to 64  band switches, 8 fins per unit (lvt, 21 nm)
 ==========  ========  ====  =======  ===============================================
 
 The ``vco`` subcircuit holds 54 FinFETs and 87 capacitors (30 + 24 devices,
