@@ -918,6 +918,23 @@ MP and MN by polarity. ``pump_dac`` and ``band_bank`` keep the old numbers
 (``N22`` became ``MN22``), and the other leaves are numbered afresh. The
 planted pump DAC fault now patches ``MN22`` in ``xschem/pump_dac.sch``.
 
+The benches that run these leaves were rerun at tt after the change, one at a
+time with ``-j 1``, and every figure they printed was unchanged. Only the run
+times moved.
+
+======  ============================================  ===========
+Bench   Compared with                                 CPU-minutes
+======  ============================================  ===========
+mmd     the last CI run                               6.8
+vco     the last CI run                               3.0
+pump    the last CI run                               4.2
+model   a run of the same commit before the drawings  7.4 (6.7)
+======  ============================================  ===========
+
+The model bench was compared with its own run before the change, because the
+model has changed since the last CI run. Its CPU time before the change is
+given in parentheses.
+
 .. include:: notes/vco.rst
 .. include:: notes/pump.rst
 .. include:: notes/mmd.rst
