@@ -10,7 +10,7 @@ leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(addprefix build/xschem/,$(addsuffix .spice,$(leaves)))
 rtl := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl test check loop loop-full loop-hold crossings behavioural signoff clean
+.PHONY: all netlist rtl test check loop loop-full loop-hold crossings behavioural flow signoff clean
 
 all: netlist rtl
 
@@ -62,6 +62,10 @@ loop-hold: all
 # close the loop on behavioural blocks, to size the filter
 behavioural:
 	$(PYTHON) benches/loop_behavioural.py
+
+# place and route the logic with the stock ORFS flow and time it at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/work/flow
 
 # run every sign-off configuration, whole
 signoff: all
