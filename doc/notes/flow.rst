@@ -154,13 +154,13 @@ cores, global placement without IOs took 98 s of CPU time with eight threads
 and 4 s with one, for the same result. The flow script therefore sets
 ``OMP_WAIT_POLICY=PASSIVE``, which took the same placement to 3 s. The largest
 remaining cost is pin access, which runs once before global routing and once
-in detailed routing. It took 228 s of wall time before global routing on a
-loaded machine.
+in detailed routing.
 
 The bench is new, so there is no earlier time to compare. In its first run,
 with eight cores under a load average of 50 to 70 from other simulations, the
 flow's stages up to global routing took 567 s of CPU time (9.4 CPU-minutes),
-and global routing's pin access alone took 290 s. That is about twice the five
+and the global-routing step took 299 s of it, 271 s of wall time being pin
+access. That is about twice the five
 CPU-minutes aimed at, before detailed routing and the two timing sessions.
 
 Planted fault
