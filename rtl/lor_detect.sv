@@ -54,13 +54,16 @@ module lor_detect (
         end
 
     // wait for a full history after reset
+    // filled is a flop because armed_fall samples armed on the falling edge,
+    // which leaves only the divider's high time (206 ps) for the path.
     always_ff @(posedge div_clk or negedge rst_n)
-        if (!rst_n)
-            fill <= '0;
-        else if (!filled)
-            fill <= fill + 5'd1;
-
-    assign filled = fill == HISTORY;
+        if (!rst_n) begin
+            fill   <= '0;
+            filled <= 1'b0;
+        end else if (!filled) begin
+            fill   <= fill + 5'd1;
+            filled <= fill == HISTORY - 1;
+        end
 
     // synchronise enable
     synchroniser enable_synchroniser (
