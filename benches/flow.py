@@ -136,7 +136,7 @@ def main():
         print("flow bench: the flow failed")
         return 1
 
-    odb = orfs / "results" / "asap7" / "niara_logic" / "base" / "5_route.odb"
+    odb = orfs / "results" / "asap7" / "niara_logic" / "base" / "5_2_route.odb"
     if not odb.is_file():
         print(f"flow bench: no routed database {odb}")
         return 1

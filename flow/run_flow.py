@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 FLOW_DIR = Path(__file__).resolve().parent
-STAGES = ["synth", "floorplan", "place", "cts", "route"]
+STAGES = ["synth", "floorplan", "place", "cts", "grt", "droute"]
+RESULTS = "results/asap7/niara_logic/base"
 
 
 def main():
@@ -21,8 +22,8 @@ def main():
     work = args.work.resolve()
     work.mkdir(parents=True, exist_ok=True)
 
-    # take the cores this process may use, which CI can limit to two
-    cores = len(os.sched_getaffinity(0))
+    # Use two threads at most, as on CI's two cores, so that a run here costs what it costs there.
+    cores = min(2, len(os.sched_getaffinity(0)))
 
     # Let idle OpenMP threads sleep. Their default spin took global placement from 4 s to
     # 98 s of CPU time while other benches shared the cores.
@@ -32,11 +33,16 @@ def main():
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={args.config.resolve()}",
                f"WORK_HOME={work}", f"NUM_CORES={cores}"]
 
+    # Stop at the detailed-routed database, because filler cells change neither the timing nor
+    # the routing.
+    targets = {stage: stage for stage in STAGES}
+    targets["droute"] = f"{work}/{RESULTS}/5_2_route.odb"
+
     for stage in STAGES:
         print(f"flow: {stage} on {cores} cores", flush=True)
         log = work / f"make_{stage}.log"
         with log.open("w") as output:
-            result = subprocess.run(command + [stage], cwd=work, env=environment,
+            result = subprocess.run(command + [targets[stage]], cwd=work, env=environment,
                                     stdout=output, stderr=subprocess.STDOUT)
         if result.returncode != 0:
             print(f"flow: {stage} failed (exit {result.returncode}), see {log}", flush=True)

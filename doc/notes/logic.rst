@@ -446,7 +446,7 @@ same way, the top gave 4025 cells both before and after the search and the
 calibration shared ``gated_count``, and 4055 cells with the same 665 flops
 once both detectors shared ``reference_gray`` (the difference is in the
 combinational mapping). The
-logic has not been through the OpenROAD flow.
+placed and routed logic is described in the logic flow notes.
 
 Design failures
 ---------------
@@ -484,6 +484,15 @@ logic and are still fixed. The lock detector waits for a valid flag through its
 synchroniser before it counts. The clock bridges of a ``d_cosim`` deck need a
 single threshold at vdd/2 and ``delay=1p``. Benches start ``rst_n`` unknown and
 drive it low, so the asynchronous resets run at time 0.
+
+**Half-cycle path into armed_fall.** ``armed_fall`` samples ``armed`` on the
+falling divider edge, which comes only the divider's high time (206 ps at
+606 MHz and NI = 16) after the rising one. ``armed`` was ``enable_sync &&
+filled`` with ``filled`` decoded from the 5-bit ``fill`` counter, and the
+placed logic missed setup on this path by about 80 ps at the slow library
+corner. ``filled`` is now a flop, set on the edge on which ``fill`` reaches
+18, so the path holds one AND gate between flops and the detector changes
+state on the same edges as before.
 
 Limitations
 -----------
