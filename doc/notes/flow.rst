@@ -18,14 +18,20 @@ Synthesis reads the SystemVerilog with Yosys's built-in ``read_slang`` and maps
 to the slow library (``CORNER = WC``). From the floorplan on, the flow loads
 both library corners (``CORNERS = slow fast``, the platform's WC and BC NLDM
 lists) and repairs setup and hold at both, with 10 ps of setup and 20 ps of
-hold margin. The core is filled to 45 % and placed at a density of 0.60.
+hold margin. The core is filled to 45 % and placed at a density of 0.60, with
+one free site on each side of every cell. Global placement is timing-driven
+but not routability-driven. Repair runs after placement and in the clock-tree
+step, and global routing repairs nothing of its own, so detailed routing can
+reuse the access points that global routing computed (``-no_pin_access``).
 
 To run the flow alone, give it a folder outside the repository::
 
     python3 flow/run_flow.py /tmp/niara-flow
 
-It sets ``NUM_CORES`` to the CPUs that the process may use, so it takes two on
-a two-core CI machine. Nothing that the flow writes is committed.
+It runs OpenROAD on two threads, or on one when the process may use only one
+CPU. It stops at the detailed-routed database (``5_2_route.odb``), because
+filler cells change neither the timing nor the routing. Nothing that the flow
+writes is committed.
 
 Clocks
 ------
@@ -80,7 +86,7 @@ Flow bench
 ----------
 
 The command bench ``flow`` (``benches/flow.py``) runs the flow in its own
-sign-off folder and times the routed database (``5_route.odb``) in OpenROAD's
+sign-off folder and times the routed database (``5_2_route.odb``) in OpenROAD's
 OpenSTA. Each corner is timed in its own session, with only that corner's
 libraries loaded, because two corners in one session can mix their clock
 latencies. Parasitics are extracted from the routed wires with the platform's
@@ -93,8 +99,8 @@ Figure                    Meaning
 ``setup_slack_ns``        worst setup and recovery slack over both corners
 ``hold_slack_ns``         worst hold and removal slack over both corners
 ``violations``            detailed routing's violation count
-``area_um2``              area of the placed cells, fillers left out
-``cells``                 cell count, fillers left out and tap cells included
+``area_um2``              area of the placed cells
+``cells``                 cell count, tap cells included
 ``utilisation_pct``       that area over the core area
 ========================  ========================================================
 
@@ -109,59 +115,103 @@ judged at tt alone, because the flow carries its own library corners.
 Results
 -------
 
-The bench's run of the routed logic (``signoff sim signoff/niara.toml flow
---corner tt``) had reached detailed routing when these notes were written, so
-it has printed no row figure yet. The flow's own reports of that run give the
-state before detailed routing. They time both corners in one session, on
-parasitics estimated from the global routes, with the SDC's derate:
+The bench was run on the flow folder of ``python3 flow/run_flow.py`` at commit
+fce3e45, whose flow, RTL and bench files are those of the bench now, after the
+flow in that folder had finished. The flow's steps were then up to date, so
+the bench timed the routed database and printed:
 
-==============================  ===============================================
-Figure                          After global routing
-==============================  ===============================================
-worst setup slack               -80.57 ps (slow, ``armed_fall``)
-setup TNS                       -94.73 ps
-hold, after repair              21.33 ps worst at the fast corner
-shortest div_clk period         1664.17 ps (600.90 MHz)
-shortest ref_clk period         2069.97 ps (483.10 MHz)
-design area                     675 um\ :sup:`2`, 49 % of the core
-synthesised cells               4588 (620.66 um\ :sup:`2`)
-==============================  ===============================================
+========================  ============  ============  ==========
+Figure                    Slow corner   Fast corner   Printed
+========================  ============  ============  ==========
+``setup_slack_ns``        0.0199        0.1082        0.0199
+``hold_slack_ns``         0.0470        0.0196        0.0196
+``violations``                                        0
+``area_um2``                                          668.23
+``cells``                                             5509
+``utilisation_pct``                                   49.4
+========================  ============  ============  ==========
 
-Repair after global routing found four setup endpoints and left two, both
-behind ``armed_fall``. The rows ``setup_slack`` and ``hold_slack`` will
-therefore miss until the RTL change below is made, and ``route_violations`` is
-not yet known.
+The worst setup paths at the slow corner are recovery checks from the divider
+domain's reset synchroniser (``div_reset[1]``) to the set and reset pins of the
+falling-edge flops in ``lor_detect`` (``span_fall``, 19.9 ps, and
+``armed_fall``, 40 ps), which get the 206 ps high time. The worst data path is
+from ``control.lor_enable`` into the modulator's accumulators (30 ps).
+Synthesis gave 4470 cells (612.21 um\ :sup:`2`), and detailed routing ended
+after four iterations with 913, 55, 9 and 0 violations.
 
 Design failures
 ---------------
 
-**Half-cycle path into armed_fall.** ``lor_detect`` computes ``armed`` as
-``enable_sync && filled``, where ``filled`` compares the 5-bit ``fill`` counter
-with 18, and ``armed_fall`` samples it on the falling divider edge. That leaves
+**Half-cycle path into armed_fall.** ``lor_detect`` computed ``armed`` as
+``enable_sync && filled``, where ``filled`` compared the 5-bit ``fill`` counter
+with 18, and ``armed_fall`` samples it on the falling divider edge. That left
 the 206 ps high time for the clock-to-output delay, the comparison and the
-setup time. At the slow corner the path needs about 250 ps, and the flow's
-repair stops at -80 ps on this endpoint after placement and after global
-routing. The cause is in the RTL. Registering ``filled`` (set when ``fill``
-reaches 17) leaves one AND gate between flops, and registering ``armed`` on the
-rising edge leaves none. Either change belongs to the logic, whose sequencing is
-being changed at the same time, so it is not made here.
+setup time. At the slow corner the path needed about 250 ps, and the flow's
+repair stopped at -80.57 ps on this endpoint after global routing (TNS
+-94.73 ps, both corners in one session on estimated parasitics). ``filled`` is
+now a flop in ``lor_detect`` (logic notes, Design failures). After the change,
+repair in the clock-tree step of the present flow found one setup endpoint and
+closed it (its report gave a worst setup slack of 13.6 ps and a worst hold
+slack of 20.1 ps).
+
+**Setup misses without timing-driven placement.** With
+``GPL_TIMING_DRIVEN = 0`` the placed logic entered the clock-tree step with 158
+setup endpoints (worst -238.5 ps at ``modulator.large`` in the repair report),
+and repair left -14.1 ps there. Timing-driven placement is therefore kept, and only
+the routability-driven mode is turned off.
 
 Bench sizing
 ------------
 
-OpenROAD's OpenMP threads spin while they wait. With other benches on the
-cores, global placement without IOs took 98 s of CPU time with eight threads
-and 4 s with one, for the same result. The flow script therefore sets
-``OMP_WAIT_POLICY=PASSIVE``, which took the same placement to 3 s. The largest
-remaining cost is pin access, which runs once before global routing and once
-in detailed routing.
+CPU time is user plus system time. The flow's own logs give it for every
+step, and ``/usr/bin/time`` gives it for the whole run. Every run here shared
+the 8 cores with other simulations at a load average of 30 to 60. The table
+compares the first settings (a run that reached detailed routing), a run with
+timing-driven placement turned off and no cell padding, and the present
+settings, in seconds of CPU time:
 
-The bench is new, so there is no earlier time to compare. In its first run,
-with eight cores under a load average of 50 to 70 from other simulations, the
-flow's stages up to global routing took 567 s of CPU time (9.4 CPU-minutes),
-and the global-routing step took 299 s of it, 271 s of wall time being pin
-access. That is about twice the five
-CPU-minutes aimed at, before detailed routing and the two timing sessions.
+===============================  ===============  ===============  ===============
+Step                             First settings,  No timing-driven  Present,
+                                 8 threads        placement, no     2 threads
+                                                  padding,
+                                                  2 threads
+===============================  ===============  ===============  ===============
+synthesis                        28               32               30
+floorplan                        38               44               36
+global placement                 68               38               52
+resizing, detailed placement     50               26               26
+clock tree and its repair        43               34               33
+global routing                   293              280              64
+of which pin access              237              259              46
+detailed routing                 not finished     not finished     1400
+of which pin access              272              none             none
+timing of both corners                                             30
+whole bench                                                        1702 (28.4 min)
+===============================  ===============  ===============  ===============
+
+What each setting saves, from these runs:
+
+* Reusing global routing's access points in detailed routing removes the
+  second pin access, which took 272 s in the first run.
+* One free site on each side of a cell cut pin access from 259 to 46 s,
+  because every cell became its own group (5168 groups against 3652).
+* Without repair in global routing, global routing less its pin access fell
+  from 56 to 18 s. Setup and hold are then repaired only after placement and
+  in the clock-tree step, and the routed database still meets both.
+* The metric reports, routability-driven placement, the padding and the change
+  from eight threads to two together took the steps from the floorplan to the clock tree
+  from 199 to 147 s. They were not measured one at a time.
+* Timing-driven placement costs about 17 s, but without it repair left
+  -14.1 ps (Design failures), so it is kept.
+* Stopping at ``5_2_route.odb`` leaves out filler placement, whose time was not
+  measured.
+
+The bench costs 28.4 CPU-minutes, far over the 6 CPU-minutes aimed at, and
+detailed routing is 82 % of it. Its first two iterations took 571 and 598 s,
+the third 174 s and the fourth 22 s. A lower iteration limit would only stop
+routing with violations left, so it is not used. Utilisation and the routing
+layers were not varied. The bench's time-out is 60 minutes, because the run
+above took 37 minutes of wall time at this load.
 
 Planted fault
 -------------
@@ -173,9 +223,10 @@ domain. No repair meets it, so the setup slack goes far below zero and the
 fault's row ``setup_slack`` fails.
 
 The patched copy was run with
-``signoff sim signoff/niara.toml flow --corner tt``. Its run was stopped in the
-clock-tree step to free the cores for the clean run, so the bench printed no
-figure for it. The flow's own report after detailed placement gave a worst setup
-slack of -398.37 ps at the slow corner (against -80.69 ps without the fault),
-and repair during the clock-tree step stood at -407 ps over 180 endpoints in
-the divider domain. The stages up to then took 308 s of CPU time.
+``signoff sim signoff/niara.toml flow --corner tt`` on the present settings.
+Repair in the clock-tree step stopped at -413.4 ps over 178 endpoints (against
+one endpoint, closed, without the fault). The steps up to global routing took
+589 s of CPU time, 295 s of it in the clock-tree repair and 85 s in the
+floorplan's repair. The run reached the bench's former time-out of 40 minutes
+in detailed routing, so the bench was started again in the same folder, where
+the flow resumed at detailed routing.
