@@ -115,10 +115,10 @@ judged at tt alone, because the flow carries its own library corners.
 Results
 -------
 
-The bench was run on the flow folder of ``python3 flow/run_flow.py`` at commit
-fce3e45, whose flow, RTL and bench files are those of the bench now, after the
-flow in that folder had finished. The flow's steps were then up to date, so
-the bench timed the routed database and printed:
+The figures below come from ``benches/flow.py`` run on the folder of a
+``flow/run_flow.py`` run of commit fce3e45, which holds the present flow, RTL
+and bench files. The flow had finished there, so the bench found every step up
+to date and timed the routed database:
 
 ========================  ============  ============  ==========
 Figure                    Slow corner   Fast corner   Printed

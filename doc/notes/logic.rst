@@ -492,7 +492,9 @@ filled`` with ``filled`` decoded from the 5-bit ``fill`` counter, and the
 placed logic missed setup on this path by about 80 ps at the slow library
 corner. ``filled`` is now a flop, set on the edge on which ``fill`` reaches
 18, so the path holds one AND gate between flops and the detector changes
-state on the same edges as before.
+state on the same edges as before. The logic bench still gives
+``lor_periods`` = 3.993 and no failure, and the planted span fault still fails
+``lor_detect_tb`` (27 failures).
 
 Limitations
 -----------
