@@ -229,4 +229,22 @@ one endpoint, closed, without the fault). The steps up to global routing took
 589 s of CPU time, 295 s of it in the clock-tree repair and 85 s in the
 floorplan's repair. The run reached the bench's former time-out of 40 minutes
 in detailed routing, so the bench was started again in the same folder, where
-the flow resumed at detailed routing.
+the flow resumed at detailed routing. It printed:
+
+========================  ============  ============  ==========
+Figure                    Slow corner   Fast corner   Printed
+========================  ============  ============  ==========
+``setup_slack_ns``        -0.4207       -0.2120       -0.4207
+``hold_slack_ns``         0.0495        0.0212        0.0212
+``violations``                                        0
+``area_um2``                                          674.50
+``cells``                                             5571
+``utilisation_pct``                                   49.9
+========================  ============  ============  ==========
+
+The row ``setup_slack`` therefore fails. Detailed routing took 1471 s and the
+timing 33 s, so a whole run of the fault costs about 2093 s (34.9 CPU-minutes).
+The CPU time of the detailed routing that the time-out stopped is not counted
+there. The fault's detailed routing ran at a load average of about 8 and the
+clean run's at 30 to 60, and the two took 1471 and 1400 s, so the load changed
+the CPU time little.
