@@ -246,5 +246,5 @@ The row ``setup_slack`` therefore fails. Detailed routing took 1471 s and the
 timing 33 s, so a whole run of the fault costs about 2093 s (34.9 CPU-minutes).
 The CPU time of the detailed routing that the time-out stopped is not counted
 there. The fault's detailed routing ran at a load average of about 8 and the
-clean run's at 30 to 60, and the two took 1471 and 1400 s, so the load changed
-the CPU time little.
+clean run's at 30 to 60. The two took 1471 and 1400 s, so the load does not
+seem to inflate the CPU time much, although the two netlists differ.
