@@ -170,24 +170,24 @@ compares the first settings (a run that reached detailed routing), a run with
 timing-driven placement turned off and no cell padding, and the present
 settings, in seconds of CPU time:
 
-===============================  ===============  ===============  ===============
-Step                             First settings,  No timing-driven  Present,
-                                 8 threads        placement, no     2 threads
-                                                  padding,
-                                                  2 threads
-===============================  ===============  ===============  ===============
-synthesis                        28               32               30
-floorplan                        38               44               36
-global placement                 68               38               52
-resizing, detailed placement     50               26               26
-clock tree and its repair        43               34               33
-global routing                   293              280              64
-of which pin access              237              259              46
-detailed routing                 not finished     not finished     1400
-of which pin access              272              none             none
-timing of both corners                                             30
-whole bench                                                        1702 (28.4 min)
-===============================  ===============  ===============  ===============
+===============================  ================  ================  ==============
+Step                             First settings,   No timing-driven  Present,
+                                 8 threads         placement, no     2 threads
+                                                   padding,
+                                                   2 threads
+===============================  ================  ================  ==============
+synthesis                        28                32                30
+floorplan                        38                44                36
+global placement                 68                38                52
+resizing, detailed placement     50                26                26
+clock tree and its repair        43                34                33
+global routing                   293               280               64
+of which pin access              237               259               46
+detailed routing                 not finished      not finished      1400
+of which pin access              272               none              none
+timing of both corners                                               30
+whole bench                                                          1702 (28.4 min)
+===============================  ================  ================  ==============
 
 What each setting saves, from these runs:
 
