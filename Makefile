@@ -10,7 +10,7 @@ leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(addprefix build/xschem/,$(addsuffix .spice,$(leaves)))
 rtl := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl test check loop loop-full loop-hold crossings wire-loads temperature mismatch behavioural signoff clean
+.PHONY: all netlist rtl test check loop loop-full loop-hold crossings wire-loads temperature mismatch flow behavioural signoff clean
 
 all: netlist rtl
 
@@ -92,6 +92,14 @@ mismatch: all
 # close the loop on behavioural blocks, to size the filter
 behavioural:
 	$(PYTHON) benches/loop_behavioural.py
+
+# place and route the logic with the stock ORFS flow and time it at the slow and fast corners
+# route and time the logic with the stock flow, and run its layout fault, outside CI, through a
+# configuration that adds the flow's part to the project's
+flow: all
+	@mkdir -p build/work
+	@printf 'include = ["signoff/niara.toml", "signoff/parts/flow.toml"]\nname = "niara"\n' > build/work/niara-flow.toml
+	signoff sim build/work/niara-flow.toml flow --corner tt --out build/work/flow
 
 # run every sign-off configuration, whole
 signoff: all
