@@ -30,7 +30,7 @@ eprobep dprobep 0 vbp 0 1
 iload vpreset 0 pwl(0 0 1.2u 0 1.21u 100u 1.5u 100u 1.51u -100u 1.8u -100u 1.81u 0)
 
 * time points every 1 ps across the pd edge of the wake run, placed there by its alter
-vgrid grid 0 pulse(0 1m 3u 1p 1p 0 2p 200)
+vgrid grid 0 pulse(0 1m 3u 1p 1p 1p 4p 100)
 rgrid grid 0 1k
 
 .option method=trap
@@ -63,15 +63,17 @@ echo "vpreset_v = $&vpre_final"
 echo "vpreset_load_mv = $&load_mv"
 echo "startup_us = $&startup"
 
-* Wake from power-down. ngspice stalls on the pd edge at step limits of 10 ps and above, and at ff
-* with a 2.5 ps grid, so the grid source puts time points every 1 ps from 50 ps before the edge to
-* 350 ps after it, and the step limit elsewhere is 100 ps.
+* Wake from power-down. ngspice stalls on the pd edge at step limits of 10 ps and above, so the grid
+* source puts time points every 1 ps from 50 ps before the edge to 350 ps after it, and the step
+* limit elsewhere is 100 ps. The grid pulse must have a non-zero width, because with a zero width
+* ngspice set none of its breakpoints, the steps grew to 13 ps across the edge and the run stalled
+* there at ss and -40 C.
 * The segment starts from zero with pd high, as the operating point with pd high fails at ff.
 let vddv = v(vdd)[length(v(vdd)) - 1]
 alter @vsupply[pwl] = [ 0 0 20e-9 $&vddv 1 $&vddv ]
 alter @vpdin[pwl] = [ 0 0 100e-9 0 100.05e-9 $&vddv 1 $&vddv ]
 alter @iload[pwl] = [ 0 0 1 0 ]
-alter @vgrid[pulse] = [ 0 1e-3 99.95e-9 1e-12 1e-12 0 2e-12 200 ]
+alter @vgrid[pulse] = [ 0 1e-3 99.95e-9 1e-12 1e-12 1e-12 4e-12 100 ]
 tran 5p 300n 0 100p uic
 let iu = -i(eprobe)/10
 meas tran vbn_pd find v(vbn) at=95n

@@ -23,7 +23,9 @@ SLOW_RATIO = 28
 SLOW_CYCLES = 1
 SOURCE_OHMS = 200
 START_RATIO = 13
-START_PERIODS = 30
+# At ss and -40 C the first output edge after the start from zero comes about
+# 14 periods in, so 30 periods ended before the first interval of 13.
+START_PERIODS = 40
 SKIP_INTERVALS = 2
 PLACEMENT_PERIODS = 3
 OUT_LOAD = 1e-15
