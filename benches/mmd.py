@@ -264,7 +264,10 @@ def ratio_run(env, freq, vdd):
 
 def power(env, vdd):
     period = 1.0 / POWER_FREQ
-    stop = (17 + POWER_RATIO) * period
+
+    # Run 8 periods past the counted cycle's end at tt, because the late first edge at ss and
+    # -40 C moves that end out by as much.
+    stop = (25 + POWER_RATIO) * period
     wave = simulate(env, "power", POWER_FREQ, [(0.0, POWER_RATIO)], stop, power=True, largest=POWER_STEP_LIMIT)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + 2:
