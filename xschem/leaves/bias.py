@@ -49,7 +49,7 @@ parts = [
     ("N22", "pfet_slvt", "oa", "oa", "vdd", 4, "42n", "mirror load"),
     ("N23", "pfet_slvt", "o1", "oa", "vdd", 4, "42n", "mirror load"),
     ("N24", "pfet_slvt", "vpreset", "o1", "vdd", 40, "21n", "40 fins: sources 250 uA"),
-    ("N25", "nfet_slvt", "vpreset", "vbn", "vss", 150, "42n", "150 uA sink: takes 100 uA with margin"),
+    ("N25", "nfet_slvt", "vpreset", "vbn", "vss", 120, "21n", "l = 21n: still sinks 100 uA at ss and -40 C, where a 42n sink of 150 fins fell short"),
     ("N26", "pfet_lvt", "o1", "pdb", "vdd", 2, "21n", "turns N24 off in power-down"),
     ("C2", "capa", "o1", "cz", "2p*cscale", "Miller compensation"),
     ("R5", "res", "cz", "vpreset", "500*rscale", "nulling resistor"),
