@@ -23,8 +23,9 @@ SLOW_RATIO = 28
 SLOW_CYCLES = 1
 SOURCE_OHMS = 200
 START_RATIO = 13
-# At ss and -40 C the first output edge after the start from zero comes about
-# 14 periods in, so 30 periods ended before the first interval of 13.
+# At ss and -40 C the first interval after the start from zero holds 14 input
+# periods where tt holds 6, so the start, power and slow runs each run 8 periods
+# longer than tt needs.
 START_PERIODS = 40
 SKIP_INTERVALS = 2
 PLACEMENT_PERIODS = 3
@@ -265,8 +266,8 @@ def ratio_run(env, freq, vdd):
 def power(env, vdd):
     period = 1.0 / POWER_FREQ
 
-    # Run 8 periods past the counted cycle's end at tt, because the late first edge at ss and
-    # -40 C moves that end out by as much.
+    # Stop 8 periods later than tt needs, because at ss and -40 C the first interval after the
+    # start from zero holds 14 input periods where tt holds 6.
     stop = (25 + POWER_RATIO) * period
     wave = simulate(env, "power", POWER_FREQ, [(0.0, POWER_RATIO)], stop, power=True, largest=POWER_STEP_LIMIT)
     clock_edges, out_edges = edges_after_start(wave, vdd)
@@ -281,7 +282,7 @@ def power(env, vdd):
 
 def slow(env, vdd):
     period = 1.0 / SLOW_FREQ
-    stop = (16 + SLOW_CYCLES * SLOW_RATIO + 1) * period
+    stop = (24 + SLOW_CYCLES * SLOW_RATIO + 1) * period
     wave = simulate(env, "slow", SLOW_FREQ, [(0.0, SLOW_RATIO)], stop, power=True, largest=SLOW_STEP_LIMIT)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + SLOW_CYCLES + 1:

@@ -1058,6 +1058,26 @@ runs before are ngspice runs of the unchanged deck behind the same header and ce
 caused for the preset and pump runs before the change.
 
 
+The wake transient stopped again at ss and -40 C, with "Timestep too small; time = 1.00022e-07"
+on ``pdsrc``. The grid source had a pulse width of zero, and with it ngspice set none of the
+grid's breakpoints, so the steps grew to 3, 6 and 13 ps across the ``pd`` edge. The grid
+pulse now rises for 1 ps, stays high for 1 ps and falls for 1 ps, with a 4 ps period, which
+again gives a time point every 1 ps. The figures did not move, and the wake now runs at ss
+and -40 C. Each column is one ``signoff sim signoff/niara.toml bias --corner CORNER -j 1``,
+before the change with the ``pd`` source as it was and after it on the same leaf.
+
+===============  =========  ========  ==============  ========  ========
+Figure           tt before  tt after  ss, -40 before  ss after  ff after
+===============  =========  ========  ==============  ========  ========
+vpreset_load_mv  1.6561     1.6561    162.14          3.8373    0.8963
+startup_us       0.189976   0.18998   0.2765          0.18248   0.14573
+wake_us          0.134028   0.13403   stalled         0.15292   0.092306
+CPU time         19.7 s     20.9 s    9.0 s           23.6 s    27.8 s
+===============  =========  ========  ==============  ========  ========
+
+The ss run at -40 C after the change gave wake_us 0.18382. The runs before the change at ss
+and ff were not repeated, and the last figures from them are those of the table above.
+
 Design notes
 ------------
 
@@ -1165,6 +1185,15 @@ ngspice stalls on the ``pd`` edges
   ``vbn`` reference current doubled to 20 uA and each pump filter capacitor halved. The
   same command now gives 0.190.
 
+The ``vpreset`` sink fell short at ss and -40 C
+  ``signoff sim signoff/niara.toml bias --corner ss --at temp=-40`` gave vpreset_load_mv
+  162.14, with a unit current of 0.622 uA. The class A sink ``N25`` (150 fins, l = 42n, on
+  ``vbn``) then carried about 93 uA, less than the 100 uA load, so ``vpreset`` rose until
+  the sink took it. Sourcing was within 1 mV. ``N25`` is now 120 fins at l = 21n, which
+  runs at a higher current a fin from the same ``vbn`` and has a lower gate load on it. The
+  same command gives 1.21 mV, and the corners give 1.18, 3.19 and 0.64 mV at tt, ss and ff
+  (1.66, 3.84 and 0.90 mV before).
+
 ``vpreset`` was still settling at ss
   With 2 pF on the divider (time constant 290 ns at ss) the bias bench measured ``vpreset``
   8 mV low at 1.15 us, and ``signoff sim signoff/niara.toml bias --corner ss`` reported
@@ -1195,5 +1224,10 @@ Open points
   to 4.3 ps at code 2, which the loop model should carry.
 - ``bias.startup_us`` is 0.190 us at tt against the 0.2 us budget, because of the
   start-up capacitors above.
+- At ss and -40 C ``bias.startup_us`` is 0.2765 us against 0.2 us, and the row
+  ``bias_startup_cold`` fails. The core is on about 20 ns after the end of the supply ramp,
+  and the rest is ``vbn`` settling with a time constant of about 37 ns, driven by ``N14`` at
+  four times the core current, which follows the unit current down to 0.62 uA. A start-up
+  whose ``vbn`` drive does not scale with the unit current has not been built.
 - Mismatch runs with seeded threshold offsets have not been made. The replica loop does
   not correct random offsets between the main and replica devices.
