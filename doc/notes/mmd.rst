@@ -89,8 +89,8 @@ Start-up
 
 The TSPC nodes have no defined DC state, so every deck that contains the
 divider must start the transient with ``uic``. From an all-zero start the
-first two output cycles have arbitrary lengths (6 and 8 input periods at tt),
-and the word on ``p[4:0]`` is in force from the third rising edge of ``out``.
+first two output cycles have arbitrary lengths (6 and 8 input periods at tt,
+14 and 8 at ss and -40 C), and the word on ``p[4:0]`` is in force from the third rising edge of ``out``.
 A loop run that must start in lock can set the retimed word with ``.ic`` on
 the ``q`` nodes of the five ``mmd_retime`` instances.
 
@@ -296,6 +296,29 @@ ratio run holds every ratio once and the two modulator runs of row
 ``mmd_ratio_errors``, and the power and 2 GHz runs each count a single
 output cycle after the start-up.
 
+The start, power and slow runs each count from the third output edge, and at
+ss and -40 C the first interval after the start from zero holds 14 input
+periods in place of 6. The start run counted 14 and 8 and ended before the
+first interval of 13, so the bench stopped there. The start run now lasts 40
+input periods (it lasted 30), the power run 49 (41) and the slow run 53 (45).
+At tt this adds 8 periods past the end of each counted cycle, which changes
+no earlier time point, so the figures should not move. The ratio run was not
+changed. The tt, ss and ff runs of the bench after this change are given in
+Crossings.
+
+Crossings
+---------
+
+The specification's corners put ss at 125 C and ff at -40 C. ss at -40 C lies
+inside the operating range and runs band 0 faster (8.093 GHz at the window
+top) against the slowest FinFETs, so the rows ``mmd_ratio_errors_cold``,
+``mmd_ratios_covered_cold`` and ``mmd_slow_errors_cold`` hold the divider there.
+Run it with::
+
+    signoff sim signoff/niara.toml mmd --corner ss --at temp=-40
+
+RESULTS_COLD
+
 Design failures
 ---------------
 
@@ -382,6 +405,17 @@ oscillator bench, so a change to the ring would leave it stale without a
 failure, and no other corner name could run. The bench now measures band 0 at
 the window top on the loaded oscillator at run time and fails when it gets
 no frequency.
+
+Apparent miscount at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block benches run at ss and -40 C stopped in the divider's start run,
+which counted 14 and 8 where 13 was set, at 8.902 GHz. The waveform showed
+cell 0 dividing by 2 at full swing and the word loaded on the second output
+edge, at 1.6 ns, so the interval of 13 was still due when the 30-period run
+ended. The 14 holds the 6 and 8 of the start from zero at tt with the edge
+between them missing. The divider itself was not changed. With the longer
+start, power and slow runs of Bench sizing it counted every ratio there.
 
 Solver stalls on the input drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

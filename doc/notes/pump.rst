@@ -635,7 +635,14 @@ Run each bench at one corner with, for example,
   ``preset`` high (the DR-9 case). ``preset_high`` is raised from 2.55 us to 3.15 us.
 ``bias``
   Power-up, then 100 uA sourced and sunk at ``vpreset``, then a wake from ``pd`` in a
-  second transient (see Bench sizing for the step limits).
+  second transient (see Bench sizing for the step limits). Its three rows are also held
+  at ss and -40 C (``bias_vpreset_load_cold``, ``bias_startup_cold``, ``bias_wake_cold``),
+  where the unit current is lowest. Run them with
+  ``signoff sim signoff/niara.toml bias --corner ss --at temp=-40``.
+
+The planted fault ``tests/faults/bias_startup_type.patch`` draws the start-up kick
+``N8`` as a pfet. The core still starts, but the kick keeps pulling on ``nb``, and the unit
+current settles at about twice its value. Row ``bias_startup`` must then fail at ff.
 
 .. list-table:: Figures printed
    :header-rows: 1
