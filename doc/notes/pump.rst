@@ -456,7 +456,7 @@ measured before use. Load the nodes with gates only. The tracking pump adds 0.5 
 ``vbn`` through its 40 kOhm filter, and the acquisition pump 2 pF through 10 kOhm.
 
 ``pd`` high stops the core, pulls ``vbn`` to ``vss``, ``vbp`` to ``vdd`` and opens the
-divider. The whole leaf draws 216 uA at tt, most of it in the ``vpreset`` output stage.
+divider. The whole leaf draws 279 uA at tt, most of it in the ``vpreset`` output stage.
 
 Second preset level
 ~~~~~~~~~~~~~~~~~~~
@@ -642,7 +642,8 @@ Run each bench at one corner with, for example,
 
 The planted fault ``tests/faults/bias_startup_type.patch`` draws the start-up kick
 ``N8`` as a pfet. The core still starts, but the kick keeps pulling on ``nb``, and the unit
-current settles at about twice its value. Row ``bias_startup`` must then fail at ff.
+current settles at two to three times its value. Row ``bias_startup`` must then fail at ff
+(1.14 us).
 
 .. list-table:: Figures printed
    :header-rows: 1
@@ -1199,7 +1200,9 @@ The ``vpreset`` sink fell short at ss and -40 C
   the sink took it. Sourcing was within 1 mV. ``N25`` is now 120 fins at l = 21n, which
   runs at a higher current a fin from the same ``vbn`` and has a lower gate load on it. The
   same command gives 1.21 mV, and the corners give 1.18, 3.19 and 0.64 mV at tt, ss and ff
-  (1.66, 3.84 and 0.90 mV before).
+  (1.66, 3.84 and 0.90 mV before). The leaf's supply current at tt rose from 216 uA to
+  279 uA, measured as the mean from 1.0 to 1.15 us in a scratch copy of the bias bench with
+  the leaf on its own supply source.
 
 ``vpreset`` was still settling at ss
   With 2 pF on the divider (time constant 290 ns at ss) the bias bench measured ``vpreset``
