@@ -317,7 +317,28 @@ Run it with::
 
     signoff sim signoff/niara.toml mmd --corner ss --at temp=-40
 
-RESULTS_COLD
+With the bench of Bench sizing this gave at ss and -40 C:
+
+======================  =========
+Figure                  ss, -40 C
+======================  =========
+``band0_top_ghz``       8.093
+``fin_ghz``             8.902
+``ratio_errors``        0
+``cycles_checked``      31
+``ratios_covered``      16
+``changes_misplaced``   0
+``delay_ps``            80.86
+``delay_spread_ps``     0.46
+``power_mw``            0.0139
+``slow_errors``         0
+``run_s``               603
+======================  =========
+
+The start run counted 14, 8 and 13 and the slow run 14, 8 and 28. The ratio
+run stalled at a 4.49 ps step limit and ran again at 2 ps, which takes most
+of the 597 s of CPU time. The bench before the change stopped in the start run
+after 33 s.
 
 Design failures
 ---------------
