@@ -302,9 +302,27 @@ periods in place of 6. The start run counted 14 and 8 and ended before the
 first interval of 13, so the bench stopped there. The start run now lasts 40
 input periods (it lasted 30), the power run 49 (41) and the slow run 53 (45).
 At tt this adds 8 periods past the end of each counted cycle, which changes
-no earlier time point, so the figures should not move. The ratio run was not
-changed. The tt, ss and ff runs of the bench after this change are given in
-Crossings.
+no earlier time point. The ratio run was not changed. The bench after the
+change printed the same figures as the bench before at tt and ss (the last
+table above), digit for digit except ``delay_spread_ps`` at tt, 0.4998 in
+place of 0.50 in the results. The ff corner was not run after the change.
+
+==================  ======  =====  ======  =====
+Run                 tt      tt     ss      ss
+                    before  after  before  after
+==================  ======  =====  ======  =====
+start run           10 s    11 s   10 s    19 s
+ratio run           234 s   248 s  191 s   306 s
+power run           36 s    56 s   30 s    37 s
+2 GHz run           52 s    75 s   36 s    46 s
+``run_s``           343 s   396 s  273 s   417 s
+==================  ======  =====  ======  =====
+
+The before columns are those of the last sizing round. The ratio run did not
+change and took 6 % and 60 % longer, so most of the difference is the load on
+the machine, which carried other designers' runs. ``signoff sim`` with
+``--corner tt`` or ``ss`` also ran the rows at -40 C at that corner, so each
+command took about 1,000 s of CPU time in all.
 
 Crossings
 ---------
