@@ -1202,7 +1202,9 @@ The ``vpreset`` sink fell short at ss and -40 C
   same command gives 1.21 mV, and the corners give 1.18, 3.19 and 0.64 mV at tt, ss and ff
   (1.66, 3.84 and 0.90 mV before). The leaf's supply current at tt rose from 216 uA to
   279 uA, measured as the mean from 1.0 to 1.15 us in a scratch copy of the bias bench with
-  the leaf on its own supply source.
+  the leaf on its own supply source. ``signoff sim signoff/niara.toml pump --corner tt``
+  before and after the change met every row with the same figures to four digits, except the
+  leakage (trk_leak_na 0.02763 to 0.02774, acq_leak_na 0.1094 to 0.1102).
 
 ``vpreset`` was still settling at ss
   With 2 pF on the divider (time constant 290 ns at ss) the bias bench measured ``vpreset``
