@@ -23,7 +23,10 @@ SLOW_RATIO = 28
 SLOW_CYCLES = 1
 SOURCE_OHMS = 200
 START_RATIO = 13
-START_PERIODS = 30
+# At ss and -40 C the first interval after the start from zero holds 14 input
+# periods where tt holds 6, so the start, power and slow runs each run 8 periods
+# longer than tt needs.
+START_PERIODS = 40
 SKIP_INTERVALS = 2
 PLACEMENT_PERIODS = 3
 OUT_LOAD = 1e-15
@@ -273,7 +276,10 @@ def ratio_run(env, freq, vdd):
 
 def power(env, vdd):
     period = 1.0 / POWER_FREQ
-    stop = (17 + POWER_RATIO) * period
+
+    # Stop 8 periods later than tt needs, because at ss and -40 C the first interval after the
+    # start from zero holds 14 input periods where tt holds 6.
+    stop = (25 + POWER_RATIO) * period
     wave, _ = simulate(env, "power", POWER_FREQ, [(0.0, POWER_RATIO)], stop, power=True, largest=POWER_STEP_LIMIT)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + 2:
@@ -287,7 +293,7 @@ def power(env, vdd):
 
 def slow(env, vdd):
     period = 1.0 / SLOW_FREQ
-    stop = (16 + SLOW_CYCLES * SLOW_RATIO + 1) * period
+    stop = (24 + SLOW_CYCLES * SLOW_RATIO + 1) * period
     wave, _ = simulate(env, "slow", SLOW_FREQ, [(0.0, SLOW_RATIO)], stop, power=True, largest=SLOW_STEP_LIMIT,
                        retries=SLOW_RETRY_LIMITS)
     clock_edges, out_edges = edges_after_start(wave, vdd)

@@ -89,8 +89,8 @@ Start-up
 
 The TSPC nodes have no defined DC state, so every deck that contains the
 divider must start the transient with ``uic``. From an all-zero start the
-first two output cycles have arbitrary lengths (6 and 8 input periods at tt),
-and the word on ``p[4:0]`` is in force from the third rising edge of ``out``.
+first two output cycles have arbitrary lengths (6 and 8 input periods at tt,
+14 and 8 at ss and -40 C), and the word on ``p[4:0]`` is in force from the third rising edge of ``out``.
 A loop run that must start in lock can set the retimed word with ``.ic`` on
 the ``q`` nodes of the five ``mmd_retime`` instances.
 
@@ -370,6 +370,67 @@ of them removes the stall:
   3.2 ps.
 * A 10 ps limit for the 2 GHz run stalled within the first input edge at tt
   and ff.
+The start, power and slow runs each count from the third output edge, and at
+ss and -40 C the first interval after the start from zero holds 14 input
+periods in place of 6. The start run counted 14 and 8 and ended before the
+first interval of 13, so the bench stopped there. The start run now lasts 40
+input periods (it lasted 30), the power run 49 (41) and the slow run 53 (45).
+At tt this adds 8 periods past the end of each counted cycle, which changes
+no earlier time point. The ratio run was not changed. The bench after the
+change printed the same figures as the bench before at tt and ss (the last
+table above), digit for digit except ``delay_spread_ps`` at tt, 0.4998 in
+place of 0.50 in the results. The ff corner was not run after the change.
+
+==================  ======  =====  ======  =====
+Run                 tt      tt     ss      ss
+                    before  after  before  after
+==================  ======  =====  ======  =====
+start run           10 s    11 s   10 s    19 s
+ratio run           234 s   248 s  191 s   306 s
+power run           36 s    56 s   30 s    37 s
+2 GHz run           52 s    75 s   36 s    46 s
+``run_s``           343 s   396 s  273 s   417 s
+==================  ======  =====  ======  =====
+
+The before columns are those of the last sizing round. The ratio run did not
+change and took 6 % and 60 % longer, so most of the difference is the load on
+the machine, which carried other designers' runs. ``signoff sim`` with
+``--corner tt`` or ``ss`` also ran the rows at -40 C at that corner, so each
+command took about 1,000 s of CPU time in all.
+
+Crossings
+---------
+
+The specification's corners put ss at 125 C and ff at -40 C. ss at -40 C lies
+inside the operating range and runs band 0 faster (8.093 GHz at the window
+top) against the slowest FinFETs, so the rows ``mmd_ratio_errors_cold``,
+``mmd_ratios_covered_cold`` and ``mmd_slow_errors_cold`` hold the divider there.
+Run it with::
+
+    signoff sim signoff/niara.toml mmd --corner ss --at temp=-40
+
+With the bench of Bench sizing this gave at ss and -40 C:
+
+======================  =========
+Figure                  ss, -40 C
+======================  =========
+``band0_top_ghz``       8.093
+``fin_ghz``             8.902
+``ratio_errors``        0
+``cycles_checked``      31
+``ratios_covered``      16
+``changes_misplaced``   0
+``delay_ps``            80.86
+``delay_spread_ps``     0.46
+``power_mw``            0.0139
+``slow_errors``         0
+``run_s``               603
+======================  =========
+
+The start run counted 14, 8 and 13 and the slow run 14, 8 and 28. The ratio
+run stalled at a 4.49 ps step limit and ran again at 2 ps, which takes most
+of the 597 s of CPU time. The bench before the change stopped in the start run
+after 33 s.
 
 Design failures
 ---------------
@@ -465,6 +526,17 @@ oscillator bench, so a change to the ring would leave it stale without a
 failure, and no other corner name could run. The bench now measures band 0 at
 the window top on the loaded oscillator at run time and fails when it gets
 no frequency.
+
+Apparent miscount at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block benches run at ss and -40 C stopped in the divider's start run,
+which counted 14 and 8 where 13 was set, at 8.902 GHz. The waveform showed
+cell 0 dividing by 2 at full swing and the word loaded on the second output
+edge, at 1.6 ns, so the interval of 13 was still due when the 30-period run
+ended. The 14 holds the 6 and 8 of the start from zero at tt with the edge
+between them missing. The divider itself was not changed. With the longer
+start, power and slow runs of Bench sizing it counted every ratio there.
 
 Solver stalls on the input drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -485,7 +485,7 @@ measured before use. Load the nodes with gates only. The tracking pump adds 0.5 
 ``vbn`` through its 40 kOhm filter, and the acquisition pump 2 pF through 10 kOhm.
 
 ``pd`` high stops the core, pulls ``vbn`` to ``vss``, ``vbp`` to ``vdd`` and opens the
-divider. The whole leaf draws 216 uA at tt, most of it in the ``vpreset`` output stage.
+divider. The whole leaf draws 279 uA at tt, most of it in the ``vpreset`` output stage.
 
 Second preset level
 ~~~~~~~~~~~~~~~~~~~
@@ -664,7 +664,15 @@ Run each bench at one corner with, for example,
   ``preset`` high (the DR-9 case). ``preset_high`` is raised from 2.55 us to 3.15 us.
 ``bias``
   Power-up, then 100 uA sourced and sunk at ``vpreset``, then a wake from ``pd`` in a
-  second transient (see Bench sizing for the step limits).
+  second transient (see Bench sizing for the step limits). Its three rows are also held
+  at ss and -40 C (``bias_vpreset_load_cold``, ``bias_startup_cold``, ``bias_wake_cold``),
+  where the unit current is lowest. Run them with
+  ``signoff sim signoff/niara.toml bias --corner ss --at temp=-40``.
+
+The planted fault ``tests/faults/bias_startup_type.patch`` draws the start-up kick
+``N8`` as a pfet. The core still starts, but the kick keeps pulling on ``nb``, and the unit
+current settles at two to three times its value. Row ``bias_startup`` must then fail at ff
+(1.14 us).
 
 .. list-table:: Figures printed
    :header-rows: 1
@@ -1087,6 +1095,26 @@ runs before are ngspice runs of the unchanged deck behind the same header and ce
 caused for the preset and pump runs before the change.
 
 
+The wake transient stopped again at ss and -40 C, with "Timestep too small; time = 1.00022e-07"
+on ``pdsrc``. The grid source had a pulse width of zero, and with it ngspice set none of the
+grid's breakpoints, so the steps grew to 3, 6 and 13 ps across the ``pd`` edge. The grid
+pulse now rises for 1 ps, stays high for 1 ps and falls for 1 ps, with a 4 ps period, which
+again gives a time point every 1 ps. The figures did not move, and the wake now runs at ss
+and -40 C. Each column is one ``signoff sim signoff/niara.toml bias --corner CORNER -j 1``,
+before the change with the ``pd`` source as it was and after it on the same leaf.
+
+===============  =========  ========  ==============  ========  ========
+Figure           tt before  tt after  ss, -40 before  ss after  ff after
+===============  =========  ========  ==============  ========  ========
+vpreset_load_mv  1.6561     1.6561    162.14          3.8373    0.8963
+startup_us       0.189976   0.18998   0.2765          0.18248   0.14573
+wake_us          0.134028   0.13403   stalled         0.15292   0.092306
+CPU time         19.7 s     20.9 s    9.0 s           23.6 s    27.8 s
+===============  =========  ========  ==============  ========  ========
+
+The ss run at -40 C after the change gave wake_us 0.18382. The runs before the change at ss
+and ff were not repeated, and the last figures from them are those of the table above.
+
 Design notes
 ------------
 
@@ -1194,6 +1222,19 @@ ngspice stalls on the ``pd`` edges
   ``vbn`` reference current doubled to 20 uA and each pump filter capacitor halved. The
   same command now gives 0.190.
 
+The ``vpreset`` sink fell short at ss and -40 C
+  ``signoff sim signoff/niara.toml bias --corner ss --at temp=-40`` gave vpreset_load_mv
+  162.14, with a unit current of 0.622 uA. The class A sink ``N25`` (150 fins, l = 42n, on
+  ``vbn``) then carried about 93 uA, less than the 100 uA load, so ``vpreset`` rose until
+  the sink took it. Sourcing was within 1 mV. ``N25`` is now 120 fins at l = 21n, which
+  runs at a higher current a fin from the same ``vbn`` and has a lower gate load on it. The
+  same command gives 1.21 mV, and the corners give 1.18, 3.19 and 0.64 mV at tt, ss and ff
+  (1.66, 3.84 and 0.90 mV before). The leaf's supply current at tt rose from 216 uA to
+  279 uA, measured as the mean from 1.0 to 1.15 us in a scratch copy of the bias bench with
+  the leaf on its own supply source. ``signoff sim signoff/niara.toml pump --corner tt``
+  before and after the change met every row with the same figures to four digits, except the
+  leakage (trk_leak_na 0.02763 to 0.02774, acq_leak_na 0.1094 to 0.1102).
+
 ``vpreset`` was still settling at ss
   With 2 pF on the divider (time constant 290 ns at ss) the bias bench measured ``vpreset``
   8 mV low at 1.15 us, and ``signoff sim signoff/niara.toml bias --corner ss`` reported
@@ -1224,5 +1265,10 @@ Open points
   to 4.3 ps at code 2, which the loop model should carry.
 - ``bias.startup_us`` is 0.190 us at tt against the 0.2 us budget, because of the
   start-up capacitors above.
+- At ss and -40 C ``bias.startup_us`` is 0.2765 us against 0.2 us, and the row
+  ``bias_startup_cold`` fails. The core is on about 20 ns after the end of the supply ramp,
+  and the rest is ``vbn`` settling with a time constant of about 37 ns, driven by ``N14`` at
+  four times the core current, which follows the unit current down to 0.62 uA. A start-up
+  whose ``vbn`` drive does not scale with the unit current has not been built.
 - Mismatch runs with seeded threshold offsets have not been made. The replica loop does
   not correct random offsets between the main and replica devices.
