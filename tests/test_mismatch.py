@@ -90,7 +90,7 @@ def test_the_project_detector_gets_a_copy_per_stage():
     found = mismatch.offsets(mismatch.vary(mismatch.inline(deck), 5, SIGVT))
     stages = [found[f"xdut.xs{k}.nn1"][1] for k in range(1, 11)]
     assert len(set(stages)) == 10
-    assert "xdut.xcore.nn1" in found and "xdut.xb10.nn1" in found
+    assert "xdut.xcore.nn1" in found and "xdut.xb10.nmn1" in found
 
 
 def test_inline_keeps_the_header(tmp_path):
