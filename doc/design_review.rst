@@ -211,7 +211,11 @@ is not built yet and stands in ``signoff/pending``.
      - Draw each leaf in xschem as a designer would, split leaves of more
        than about 40 devices, delete the generator and show that the
        netlists are unchanged device for device.
-     - Pending (``drawn_leaves``).
+     - Partly built. Six leaves are drawn in xschem (``band_bank``,
+       ``ring_bias``, ``ring_filter``, ``pump_dac``, ``mmd_outbuf`` and
+       ``mmd_retime``), and ``tools/netlist_compare.py`` finds each netlist
+       equal, device for device, to the generated one (design notes, Drawn
+       leaves). The other fourteen are still generated (``drawn_leaves``).
    * - FL-3
      - One transistor loop run takes about 40 minutes a corner, over the 30
        minutes for which the specification allows a single run.
@@ -275,7 +279,14 @@ is not built yet and stands in ``signoff/pending``.
        but on ASAP7 the layout is the logic's routed block.
      - low
      - The layout fault goes with the logic's OpenROAD flow.
-     - The pending row ``fault_layout`` now says so.
+     - Built outside CI. The flow (``flow/``, ``make flow``) routes the
+       logic on ASAP7 with 0 routing violations, +0.0199 ns of setup and
+       +0.0196 ns of hold slack at the slow and fast corners with the 5 %
+       derate (run by hand on commit 3bf6829), and the layout fault
+       ``tests/faults/flow_crossing_units.patch`` (a crossing bound in ns
+       where the flow reads ps) gave -0.421 ns on a patched copy. The flow
+       costs about 28 CPU-minutes and its fault 35, so CI leaves its part
+       out (``fault_layout`` and the three flow rows in ``signoff/pending``).
    * - FL-8
      - The PFD and divider benches took their operating point from
        per-corner constants typed from earlier runs, and the PFD bench fell
@@ -312,7 +323,16 @@ is not built yet and stands in ``signoff/pending``.
      - medium
      - Drive the buffer and duty benches from the ring at the lock point
        with its real loads, and correct the skew at its cause.
-     - Pending (``duty_bench``).
+     - Built. The ring's outputs sit above vdd/2 for about 54.7 % of the
+       period, and the output buffer's 1-fin coupling pair let each half
+       switch at its own input's threshold. The coupling pair is now 2 fins
+       and a second 2-fin pair couples ``clk`` and ``out``, so ``clk``
+       follows the ring's crossing (50.3 % at every corner, outbuf notes).
+       The new ``duty`` bench runs the ring at the lock point with its real
+       loads over 20 mismatch seeds and prints the worst duty cycle for the
+       stretch rows. The buffer bench's gate phases are still judged on the
+       stand-in, because its ring-driven form took 17.2 CPU-minutes at tt
+       (``buffer_bench_ring`` in ``signoff/pending``).
    * - FL-11
      - The loop run released the logic's reset 0.5 ns into the run, so the
        acquisition pump came on only at the third reference edge and the
@@ -333,17 +353,21 @@ is not built yet and stands in ``signoff/pending``.
      - Judge the hold in the model over 200 cycles at every corner and
        crossing with the pump's lock charge, make the pump switch bumpless,
        then remove the code floor.
-     - Partly built. The model bench runs the settling case for 200
-       cycles with the logic's lock rule and the fitted lock charge, and
-       the row ``model_hold`` holds it under 20 ps: 10.33, 9.64 and
-       10.08 ps at tt, ss and ff (CI run of commit 77e538e), 7.11 and
-       14.75 ps at the passive crossings (``make crossings``, commit
-       301df60). ``make loop-hold`` ran the transistor settling run to
-       cycle 100 at ff before the pump change (commit ab8302e): 19.32 ps at
-       cycle 51 against the model's 14.31, the gap that the lock charge
-       made (model notes, Long settling run). The bumpless switch and the
-       code floor's removal are not done (``lock_hold``,
-       ``gain_crossing_ff_high``).
+     - Built. The model bench runs the settling case for 200 cycles with
+       the logic's lock rule and the fitted lock charge (row ``model_hold``).
+       The switch is bumpless: while ``acq_en`` is high the loop filter
+       connects an acquisition branch (R3 = 3R with C3 = 0.3 C1, leaf
+       ``loop_filter_acq``), and after lock the sequencer hands ``acq_en``
+       back in single cycles, every second cycle to cycle 32 and every
+       fourth to cycle 64. The code floor is gone. The model's hold fell
+       from 10.33, 9.64 and 10.08 ps to 5.55, 5.66 and 7.28 ps at tt, ss
+       and ff (model notes, Acquisition branch and hand-over), 6.27 and
+       4.62 ps at the passive crossings (``make crossings``, commit
+       9897063), where ff with R and C 20 % high now gives 2.43 MHz. The
+       transistor settling run at ff with code 2 stays between -2.3 and
+       -5.6 ps from cycle 17 to 40 (loop bench at ff on commit b3b65f9).
+       The 100-cycle transistor run was not repeated after the change
+       (``lock_hold``).
    * - LM-2
      - Both pumps run in acquisition, five times the tracking current,
        while the calibration sets only the tracking crossover. At ff with R
@@ -352,12 +376,12 @@ is not built yet and stands in ``signoff/pending``.
      - medium
      - Print the acquisition loop's crossover and phase margin in the
        model at every corner and crossing, and hold it at 45° or more.
-     - Row built, missed at ss. The model bench prints the acquisition
-       loop's crossover and margin over the plan, and ``model_acq_margin``
-       holds it at 45°: 49.6, 42.6 and 53.1° at tt, ss and ff (CI run of
-       commit 77e538e), 53.2° at ss with R and C 20 % low and 32.3° at ff
-       with R and C 20 % high (``make crossings``, commit 301df60). The
-       filter is not yet changed for it (``niara:spec:model_acq_margin``).
+     - Built. The acquisition branch of LM-1 places the acquisition loop's
+       zero for the acquisition current. ``model_acq_margin`` gives 59.6,
+       53.7 and 63.9° at tt, ss and ff (model bench runs on the branch, model
+       notes), and 61.7 and 55.7° at the passive crossings (``make
+       crossings``, commit 9897063), against 49.6, 42.6, 53.1 and 32.3°
+       before.
    * - LM-3
      - The tracking pump's net charge in lock (``trk_lock_charge_fc``) is
        printed with no limit, and the model takes the pump from its DC
@@ -374,7 +398,10 @@ is not built yet and stands in ``signoff/pending``.
        0.089 and 0.120 before (CI runs of commits 77e538e and 9308e7c). At
        ff the down pulse outlasts the up pulse (``niara:spec:pump_lock_charge``).
        The model fits the charge against pulse width at the chosen code and
-       adds it in every cycle.
+       adds it in every cycle, less the up/down difference that its DC
+       currents already give while both pulses run. Gate chains of equal
+       depth on both sides were tried and not kept (0.0186, 0.0274 and
+       0.0321 fC, pump notes).
    * - LM-4
      - CI took 256 to 300 CPU-minutes (37.6 to 48.1 minutes on 8 cores),
        about 130 to 150 minutes on the project's two-core machines, over
@@ -413,4 +440,13 @@ is not built yet and stands in ``signoff/pending``.
      - high
      - Mend the divider and the bias at their cause, and keep ss at -40 C
        as rows on the short benches that failed there.
-     - Pending (``corner_crossings``).
+     - Built for the bias and the divider. The divider did not miscount:
+       at ss and -40 C its first interval after the start from zero holds
+       14 input periods, so the bench's start run ended too early; its runs
+       are now 8 periods longer and the divider meets every row there. The
+       bias's ``vpreset`` sink is 120 fins at l = 21n and takes 100 µA there
+       (1.21 mV), and the wake run's time grid is mended. The rows
+       ``*_cold`` hold both benches at ss and -40 C in CI. The start-up
+       still takes 0.2765 µs there (``niara:spec:bias_startup_cold``), and
+       the whole crossing run (``make temperature``) has not been run
+       (``corner_crossings``).
