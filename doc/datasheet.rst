@@ -272,8 +272,12 @@ Phase margin           57.6° least                 model bench (table below)
 The pump code holds I_cp x K_vco/f_vco near constant: after the band search
 the logic counts the divider at vpreset and at vpreset_high (one bias unit
 higher, 61 to 101 mV over the corners) and chooses the code from the two
-counts. The code is held at 5 or above, because with a smaller tracking
-current the ff loop walks out past 20 ps after the pump switch.
+counts. Any code from 0 to 15 can be chosen. While ``acq_en`` is high the
+loop filter adds an acquisition branch (R3 = 3R in series with C3 = 0.3 C1)
+beside R and C1, which places the acquisition loop's zero for its five-fold
+current, and after lock the logic hands ``acq_en`` back in single cycles
+(every second cycle up to cycle 32, every fourth up to cycle 64), so the
+error does not walk after the switch.
 
 Loop model
 ~~~~~~~~~~
@@ -305,30 +309,33 @@ Passive crossings
 CI does not run the passive crossings. ``make crossings`` runs the model
 bench at ss with R and C 20 % low and at ff with R and C 20 % high
 (``signoff sim signoff/niara.toml model --corner ss --at rscale=0.8 --at
-cscale=0.8``, and the same at ff with 1.2). Its run of commit 301df60 gave:
+cscale=0.8``, and the same at ff with 1.2). Its run of commit 9897063 gave:
 
 ===============================  ==================  ==================
 Figure                           ss, R and C -20 %   ff, R and C +20 %
 ===============================  ==================  ==================
-Tracking bandwidth (MHz)         2.88 to 3.07        3.95 to 4.46, missed
-Tracking phase margin            57.3°               61.7°
-Acquisition crossover, margin    8.68 MHz, 53.2°     9.59 MHz, 32.3°, missed
-Hold over 200 cycles (ps)        7.11 (cycle 52)     14.75 (cycle 18)
-Cold start, slowest (µs)         11.23               failed (below)
-Pump code at 6.0 GHz             11                  5 (the floor)
-Lock charge (fC), offset (ps)    -0.130, +3.9        0.066, -8.1
+Tracking bandwidth (MHz)         2.88 to 3.07        2.17 to 2.43
+Tracking phase margin            57.3°               63.6°
+Acquisition crossover, margin    6.98 MHz, 61.7°     5.49 MHz, 55.7°
+Hold over 200 cycles (ps)        6.27 (cycle 38)     4.62 (cycle 29)
+Cold start, slowest (µs)         11.15               failed (below)
+Jitter estimate (ps rms)         2.69                3.86
+Pump code at 6.0 GHz             10 to 11            0
+Lock charge (fC), offset (ps)    +0.028, -0.9        -0.018, +4.0
 ===============================  ==================  ==================
 
-At ff with R and C 20 % high the calibration asks for a code under the
-floor of 5, so the tracking bandwidth passes 4 MHz in three of the four
-cases (``gain_crossing_ff_high`` in ``signoff/pending``), and the
-acquisition loop, at five times that current, keeps 32.3 to 34.8° of
-phase margin. Every cold start locks there, but the case with a target
-10 % beyond band 15 (``ni16_band15_10pct_long``) locks where ``cal_fail`` is
-expected (``coldstart_cal_fail_crossing``), because the model extends the
-tuning rows linearly past the control window. At ss with R and C 20 % low
-every row is met, and its case with a target 10 % beyond band 0 ends in
-``cal_fail``.
+With the code floor gone, the calibration takes ff with R and C 20 % high
+down to code 0 and holds the tracking bandwidth under 4 MHz (it was 3.95 to
+4.46 MHz with the floor at 5, run of commit 301df60), and the acquisition
+branch keeps the acquisition loop above 45° (32.3° before). The jitter
+estimate there rises to 3.86 ps, over the 3.5 ps stretch goal
+(``jitter_stretch_ff_high``), because the smaller pump current lets more of
+the filter resistor's noise through. Every cold start locks there, but the
+case with a target 10 % beyond band 15 (``ni16_band15_10pct_long``) locks
+where ``cal_fail`` is expected (``coldstart_cal_fail_crossing``), because
+the model extends the tuning rows linearly past the control window. At ss
+with R and C 20 % low every row is met, and its case with a target 10 %
+beyond band 0 ends in ``cal_fail``.
 
 The ``loop`` bench runs the same model on its own settling run's case and
 prints ``agreement_pct``: the largest difference between the model's and
@@ -544,14 +551,80 @@ design notes, Logic, list them): in the CI run of commit 77e538e no check
 failed, no output was unknown after reset,
 and ``lor`` within 3.99 reference periods at the worst divider rate
 (120 MHz) of the loss-of-reference testbench, 3.45 in the top-level bench.
-Yosys maps the logic top to 3972 cells with no latch (``read_slang`` and
-``synth``, run by hand on commit bea0b89); the placed and routed area waits
-for the flow.
+The stock OpenROAD flow (``flow/``, ``make flow``, platform asap7) maps,
+places, routes and times the logic top at 250 MHz. ``div_clk`` is
+constrained at 606 MHz with a 206 ps high time, the fastest band at the
+preset voltage over NI = 16 in search at ff, and the crossings between the
+two clocks as the synchronisers intend (flow notes). Its run by hand on
+commit 3bf6829 gave:
+
+==========================================  ==============
+Figure                                      Value
+==========================================  ==============
+Setup slack, slow and fast, 5 % derate      +0.0199 ns
+Hold slack, slow and fast, 5 % derate       +0.0196 ns
+Detailed-routing violations                 0
+Cells (placed, with taps), synthesised      5509, 4470
+Cell area                                   668 µm²
+Utilisation                                 49.4 %
+==========================================  ==============
+
+The flow costs about 28 CPU-minutes and its layout fault about 35, so CI
+does not run it (the three flow rows stand in ``signoff/pending``).
+
+Mismatch
+--------
+
+Mismatch is the specification's threshold offset: each FinFET gets
+``delvtrand`` drawn with sigma 25 mV / sqrt(nfin) from a fixed seed. The
+``mismatch`` bench (``make mismatch``, outside CI, about 37 CPU-minutes)
+runs 20 seeds at tt, each a pump DC sweep and lock-charge pulse, one
+detector deck and the loop model on that seed's fit. Its run of commit
+9261192 gave:
+
+===========================  ========  ========  ================  ==========
+Figure                       Mean      Sigma     Worst             Limit
+===========================  ========  ========  ================  ==========
+Pump up/down mismatch (%)    -0.53     36.8      81.4              2
+Pump lock charge (fC)        -0.059    0.192     0.376             0.025
+Static offset, model (ps)    8.27      18.0      54.2              20
+Reference spur, model (dBc)  -81.3     11.5      -69.0
+Clip point over T_vco        1.577     0.158     1.415 to 1.932    1.3 to 1.7
+W_lock (ps)                  27.0      6.3       18.6 to 39.6      20 to 45
+Reset delay t_rst (ps)       36.18     0.85      34.6 to 37.4
+===========================  ========  ========  ================  ==========
+
+Five of the seven rows are missed. The tracking pump's mirrors and the
+bias core run in weak inversion on a few fins each, so one seed moves the
+pump current by up to a factor of two and its up/down balance by tens of
+percent, and the clip point follows the bias current. The pump and bias
+need larger devices in stronger inversion, or a trim, before mismatch is
+met (mismatch notes, and each row in ``signoff/pending``).
+
+Duty cycle
+----------
+
+DUTY_TABLE
+
+Temperature crossing
+--------------------
+
+COLD_TABLE
+
+Area
+----
+
+The area is an estimate by block: FinFETs at the kit's fin and gate
+pitches, capacitors as MOS capacitors at a density measured on the kit's
+model, both doubled for wells, contacts and spacing, and the logic's core
+from the flow. Resistors are not counted, because the kit has none.
+``python3 tools/area.py`` writes the table.
+
+.. include:: area.rst
 
 Not yet given
 -------------
 
-Area, the wire-load report, the corner crossings, the duty cycle under
-mismatch and the logic's placed and routed timing come with the logic's
-flow and the corner runs. Each stands in ``signoff/pending``, with the
-shortfalls of what is built.
+The wire-load report (``make wire-loads``) and the whole temperature
+crossing run (``make temperature``) are built but have not been run. Each
+stands in ``signoff/pending``, with the shortfalls of what is built.
