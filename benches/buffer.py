@@ -30,6 +30,7 @@ NARROW = 16
 PROBE_OPTIONS = " gminsteps=0 noopiter"
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|unable to find definition|unknown model", re.I | re.M)
+OPERATING_POINT = re.compile(r"operating point could not be simulated", re.I)
 
 
 def environment():
@@ -98,6 +99,11 @@ def simulate(env, freq, toggles, stop, saved, tag, options=""):
                           capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"buffer_{tag}.log").write_text(log)
+
+    # At ff the coupled output buffer leaves source stepping alone short of the operating point,
+    # so a probe that fails there is run again with gmin stepping.
+    if options and OPERATING_POINT.search(log):
+        return simulate(env, freq, toggles, stop, saved, tag)
     if done.returncode != 0 or ERROR.search(log):
         sys.exit(f"buffer: ngspice failed on {tag}, see {folder}/buffer_{tag}.log")
 
