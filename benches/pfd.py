@@ -113,11 +113,14 @@ def supplies(bias, point):
 
 
 def bias_deck():
+    # Hold the step at 1 ns. With 2 ns the ramp stopped at 69 ns at ff ("Timestep too small" on
+    # xbias.pdb) once the vpreset sink became a 21 nm device, and 1 ns gives the same voltages
+    # within 10 nV at tt and ss.
     return (f"* bias for the ring and the window chain\n{include(HEADER)}{include(NETLIST)}"
             "vdd vdd 0 pwl(0 0 100n {vdd})\nvpd pd 0 0\n"
             "xbias pd 0 vbn vbp vpreset vdd 0 bias\n"
             "xring_bias vbp vbn_ring vdd 0 ring_bias\n"
-            ".tran 1n 1.2u 0 2n uic\n"
+            ".tran 1n 1.2u 0 1n uic\n"
             ".control\nrun\nwrdata bias.txt v(vbp) v(vbn_ring)\n.endc\n.end\n")
 
 
