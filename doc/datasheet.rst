@@ -604,12 +604,58 @@ met (mismatch notes, and each row in ``signoff/pending``).
 Duty cycle
 ----------
 
-DUTY_TABLE
+The ``duty`` bench finds the 6.0 GHz lock point at its corner, runs the
+ring there with its real loads (its bias, the divider's input buffer, the
+output buffer and the clock gate driving 20 fF) and then 20 mismatch seeds
+from the nominal run's last point. ``duty_pct`` is the seed farthest from
+50 %, so that both stretch rows judge it. CI run of commit 9ac6d1a:
+
+=====================================  ========  ========  ========
+Figure                                 tt        ss        ff
+=====================================  ========  ========  ========
+Nominal duty at ``clk_out`` (%)        50.46     49.63     50.82
+Nominal duty at ``clk`` (%)            50.30     50.26     50.34
+Lowest and highest of 20 seeds (%)     48.36,    47.46,    48.48,
+                                       51.57     50.96     51.89
+Mean, sigma (%)                        50.27,    49.34,    50.68,
+                                       0.83      0.95      0.84
+Ring and bias power (mW)               1.292     0.955     1.822
+Output buffer and gate power (mW)      0.103     0.088     0.123
+=====================================  ========  ========  ========
+
+The stretch goal of 48 to 52 % is met at tt and ff and missed at ss by one
+seed (47.46 %). The ring's outputs sit above vdd/2 for about 54.7 % of the
+period, and the output buffer's coupled pairs make ``clk`` follow their
+crossing. The rest of the skew at ``clk_out`` is the clock gate's own
+(+0.16, -0.65 and +0.48 % at tt, ss and ff, outbuf notes).
 
 Temperature crossing
 --------------------
 
-COLD_TABLE
+ss at -40 C lies inside the operating range but outside the specification's
+corners: the ring runs fastest there against the slowest FinFETs, and the
+bias's unit current is lowest (0.62 µA against 0.98 at tt). The bias and
+divider benches keep rows there (the ``_cold`` rows in
+``signoff/parts/pump.toml`` and ``signoff/parts/mmd.toml``). CI run of commit
+9ac6d1a:
+
+==========================================  ===========  ==========
+Figure                                      ss, -40 C    Limit
+==========================================  ===========  ==========
+vpreset shift at 100 µA (mV)                1.21         5
+Bias start-up (µs)                          0.2765       0.2, missed
+Bias wake from power-down (µs)              0.184        0.2
+Divider test frequency (GHz)                8.90
+Divider ratio errors, 13 to 28              0            0
+Divider slow-input errors                   0            0
+Divider clock-to-out (ps)                   80.9
+==========================================  ===========  ==========
+
+The start-up misses by 77 ns, because ``vbn`` settles with a time constant
+of about 37 ns driven at four times the core current, which follows the
+unit current down (``niara:spec:bias_startup_cold`` in ``signoff/pending``).
+The whole crossing run of the block benches, with ff at 125 C and 0.665 V
+(``make temperature``), has not been run.
 
 Area
 ----

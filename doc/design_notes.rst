@@ -756,6 +756,15 @@ Settling run stalls at ff
   limit, because ``signoff`` voids a run whose output names an ngspice
   error, so a rerun could not give a figure.
 
+  The stop came back in the CI run of commit 953a5e8, at 59.9 ns of the ff
+  settling run ("Timestep too small ... cause unrecorded"), after the
+  bias's ``vpreset`` sink became a 120-fin 21 nm device. That change moved
+  ``vpreset_high`` at ff by 0.5 mV, the calibration's high count from 279
+  to 278 and the pump code from 2 to 3. The same bench at ff on commit
+  b3b65f9, with the old sink and code 2, ran through and met every loop
+  row. The ff loop rows stand in ``signoff/pending`` until a setting is
+  found that runs through at every corner and code.
+
 Rest point of the PFD at a 0.2 ps step
   The PFD's rest point comes from 4 ns of transient saved from 3.99 ns.
   With a start time and no step limit, ngspice limits the step to a

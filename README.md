@@ -35,46 +35,58 @@ loss-of-lock and loss-of-reference handling, programmed over APB.
 
 ## Results
 
-Every figure below comes from the CI run of commit 77e538e (`.ci/run` in a
-fresh clone with an empty HOME, on six cores, `taskset -c 2-7`,
-2026-12-21). The CI runs of commit c0bd234 on two cores and on six, which
-differ from it only in the bias bench's `pd` source, printed the same
-figures for every other bench. The figures are of the schematics (no layout is
-drawn on ASAP7). tt is 0.70 V and 25 C, ss 0.665 V and 125 C with R and C
-20 % high, ff 0.735 V and -40 C with R and C 20 % low. A row marked pending
-stands in `signoff/pending` with its reason.
+Every figure below comes from the CI run of commit 9ac6d1a (`.ci/run` in a
+fresh clone with an empty HOME, on all 8 cores, 2026-12-21), unless a row
+names another run. The figures are of the schematics (no layout is drawn on
+ASAP7). tt is 0.70 V and 25 C, ss 0.665 V and 125 C with R and C 20 % high,
+ff 0.735 V and -40 C with R and C 20 % low. A row marked pending stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | vco_low: lowest frequency of the slowest band (GHz) | ≤ 4.0 | 2.80 | 2.03 | 3.50 | met |
 | vco_high: highest frequency of the fastest band (GHz) | ≥ 6.0 | 9.19 | 7.06 | 11.33 | met |
 | band_overlap: worst seam (%) | ≥ 5 | 24.5 | 9.11 | 45.0 | met |
-| lock_tt_flag, lock_flag: cycles to the lock flag (settling run) | ≤ 40 | 24 | 27 | 22 | met |
-| lock_tt_settle, lock_settle: cycles to 8-cycle mean below 20 ps (settling run) | ≤ 40 | 11 | 13 | 10 | met |
-| power: IP supply in lock at 6.0 GHz (mW) (lock run) | ≤ 40 (tt) | 1.61 | 1.31 | 2.12 | met |
-| switch_phase: shortest output phase across the pump switch (%) (lock run) | ≥ 40 | 46.8 | 47.8 | 46.0 | met |
-| loop_count_errors, loop_sign_errors (lock run) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| gate_phase: shortest output phase through gating (%) | ≥ 40 | 49.7 | 49.4 | 49.3 | met |
+| lock_tt_flag, lock_flag: cycles to the lock flag (settling run) | ≤ 40 | 25 | 27 | 24 (a) | met at tt and ss, ff pending |
+| lock_tt_settle, lock_settle: cycles to 8-cycle mean below 20 ps (settling run) | ≤ 40 | 13 | 14 | 12 (a) | met at tt and ss, ff pending |
+| power: IP supply in lock at 6.0 GHz (mW) (lock run) | ≤ 40 (tt) | 1.66 | 1.37 | 2.08 (a) | met |
+| switch_phase: shortest output phase across the pump switch (%) (lock run) | ≥ 40 | 49.4 | 49.6 | 46.0 (a) | met at tt and ss, ff pending |
+| loop_count_errors, loop_sign_errors (lock run) | 0 | 0, 0 | 0, 0 | 0, 0 (a) | met at tt and ss, ff pending |
+| agreement: model against the settling run (%) | ≤ 20 | 6.60 | 4.38 | 10.53 (a) | met at tt and ss, ff pending |
+| gate_phase: shortest output phase through gating (%) | ≥ 40 | 49.8 | 49.3 | 49.3 | met |
 | logic_bench: failed checks of the logic bench | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | met |
 | loss_of_reference: reference periods to lor and parked pumps | ≤ 4 | 3.99 | | | met |
-| cold_start: cold start to lock, logic around the model (µs) | ≤ 20 | 10.17 | 12.28 | 10.58 | met |
-| bandwidth: closed-loop -3 dB, tracking, over the plan (MHz) | 1 to 4 | 2.27 to 2.59 | 2.14 to 2.70 | 2.93 to 3.10 | met |
-| phase_margin: tracking loop, over the plan (deg) | ≥ 45 | 60.8 | 63.6 | 57.6 | met |
-| jitter: 10 kHz to 100 MHz at 20 + 1/64, estimate (ps rms) | ≤ 5 (stretch 3.5) | 2.72 | 3.01 | 2.50 | met, stretch met |
-| spur: worst fractional spur, 1/256 to 1/2 (dBc) | ≤ -35 | -59.4 | -61.5 | -55.0 | met |
-| agreement: model against the settling run (%) | ≤ 20 | 2.89 | 4.92 | 3.28 | met |
-| setup_slack, hold_slack, route_violations | see the specification | | | | pending (flow not built) |
-| duty_stretch_low, duty_stretch_high | stretch | | | | not measured |
+| cold_start: cold start to lock, logic around the model (µs) | ≤ 20 | 10.35 | 12.27 | 11.54 | met |
+| bandwidth: closed-loop -3 dB, tracking, over the plan (MHz) | 1 to 4 | 2.27 to 2.59 | 2.24 to 2.70 | 2.29 to 2.42 | met |
+| phase_margin: tracking loop, over the plan (deg) | ≥ 45 | 60.8 | 63.7 | 53.3 | met |
+| jitter: 10 kHz to 100 MHz at 20 + 1/64, estimate (ps rms) | ≤ 5 (stretch 3.5) | 2.72 | 3.01 | 2.80 | met, stretch met |
+| spur: worst fractional spur, 1/256 to 1/2 (dBc) | ≤ -35 | -59.4 | -61.5 | -56.6 | met |
+| setup_slack, hold_slack (ns), route_violations | ≥ 0, ≥ 0, 0 | +0.0199, +0.0196, 0 (b) | | | pending (flow outside CI) |
+| duty_stretch_low, duty_stretch_high: worst of 20 mismatch seeds (%) | 48 to 52, stretch | 48.36 | 47.46 | 51.89 | low missed at ss (stretch) |
 
-Against the CI run of commit 9308e7c, the pumps' steering now makes before
-it breaks at both edges, which cut the tracking pump's net charge in lock
-from 0.07 to 0.12 fC to 0.015 to 0.040 fC, and the acquisition pump is one
-leaf. The ff settling run no longer walks to -18 ps by cycle 40 (it ends at
--11 ps), so the agreement at ff fell from 11.80 to 3.28 %, and the model,
-which now carries the fitted charge, follows the run at every corner. The
-flag and settle cycles at ss and ff moved by one, the power by up to 4 %,
-and the spur and cold start by under 0.4 dB and 0.01 µs.
+(a) At ff the settling run stops with "Timestep too small" at 59.9 ns in
+this run, the simulator stall of the design notes (Settling run stalls at
+ff), which came back when the bias's `vpreset` sink changed and the ff pump
+code went from 2 to 3; the loop bench then stops, and its ff rows stand in
+`signoff/pending`. The ff figures are those of the loop bench at ff on
+commit b3b65f9 (code 2, `signoff sim signoff/niara.toml loop --corner ff`),
+before that change.
+(b) The flow run by hand on commit 3bf6829 (`flow/run_flow.py` and
+`benches/flow.py`); CI leaves the flow out for its cost.
+
+Against the CI run of commit 77e538e, the acquisition-to-tracking switch
+is bumpless: while `acq_en` is high the loop filter adds a branch (R3 = 3R
+with C3 = 0.3 C1) that places the acquisition loop's zero, and after lock
+the logic hands `acq_en` back in single cycles. The settling runs at tt and
+ss now stay within 5 ps of lock from cycle 17 on (they ended at -7.5 and
+-4.3 ps before), the code floor is gone (code 2 or 3 at ff), and the
+output buffer's coupling makes `clk` follow the ring's crossing, so the
+shortest output phase across the pump switch rose from 46.8 to 49.4 % at
+tt. The flag and settle cycles at tt moved from 24 and 11 to 25 and 13,
+because the hand-over holds `acq_en` longer. The tt power rose by 0.05 mW,
+most of it the bias's larger `vpreset` sink, and the ff phase margin fell
+from 57.6 to 53.3° with the smaller ff code.
 
 The loop rows come from the `loop` bench in two runs, each named beside its
 figure by the bench. The settling run closes the transistor PFD, pumps,
@@ -110,14 +122,15 @@ from the waveform of the settling run at tt in the six-core CI run above
 PICTURE` from the oscillator bench's table, as the oscillator notes say.
 
 The project's own rows (`signoff/parts/*.toml`) guard the design review's
-findings at block level: among them the PFD's clip point (1.546 to 1.571
-T_vco over the bands and corners, against 1.3 to 1.7), its lock window
-W_lock (30 to 32.5 ps) and flag errors (0), the divider's ratio errors (0)
-at 10 % above band 0's top, and the model's 200-cycle hold of the settling
-case (10.33, 9.64 and 10.08 ps at tt, ss and ff, against 20). Two are
-missed and stand in `signoff/pending`: the tracking pump's net charge in
-lock at ff (0.040 against 0.025 fC) and the acquisition loop's phase margin
-at ss (42.6 against 45°). The datasheet lists the block figures.
+findings at block level: among them the PFD's clip point, its lock window
+W_lock and flag errors, the divider's ratio errors at 10 % above band 0's
+top, the model's 200-cycle hold of the settling case (5.55, 5.72 and
+7.28 ps at tt, ss and ff, against 20), the acquisition loop's phase margin
+(59.6, 53.7 and 64.2°, against 45), and the bias and divider at ss and
+-40 C. Two are missed and stand in `signoff/pending`: the tracking pump's
+net charge in lock at ff (0.040 against 0.025 fC) and the bias start-up at
+ss and -40 C (0.2765 against 0.2 µs). The datasheet lists the block figures,
+mismatch, the crossings and area.
 
 ## Running it
 
