@@ -256,17 +256,20 @@ Quantity               Value                       Source
 Tracking pump          (6 + code)/11 x 12.4 µA     pump bench, tt, code 5
                        at tt, code 5 to 15
 Acquisition pump       4 x tracking                pump bench
-Pump code at 6.0 GHz   5 (tt), 7 to 8 (ss), 5      gain calibration (loop and
+Pump code at 6.0 GHz   5 (tt), 8 (ss), 2 to 3      gain calibration (loop and
                        (ff)                        model benches)
 Filter                 R 2.7 kΩ, C1 100 pF,        design notes (pump notes,
                        C2 5 pF                     Loop-gain calibration)
+Acquisition branch     R3 7.6 kΩ and a 16-fin      model notes (Acquisition
+                       switch, C3 30 pF, while     branch and hand-over)
+                       acq_en is high
 Footer bias filter     500 kΩ into 20 pF,          noise notes
                        bypassed in preset
 K_vco at 6.0 GHz       6.7 GHz/V (tt), 3.2 (ss),   oscillator bench
                        11.9 (ff)
-Closed-loop BW         2.1 to 3.1 MHz over the     model bench (table below)
+Closed-loop BW         2.2 to 2.7 MHz over the     model bench (table below)
 (tracking)             corners and the plan
-Phase margin           57.6° least                 model bench (table below)
+Phase margin           53.3° least                 model bench (table below)
 =====================  ==========================  ============================
 
 The pump code holds I_cp x K_vco/f_vco near constant: after the band search
