@@ -293,18 +293,21 @@ table. The ``model`` bench fits it at its own corner from oscillator, pump,
 bias, detector and divider runs, then gives the rows. The bandwidth is the
 closed-loop -3 dB frequency of the jitter transfer with the tracking pump
 alone, the crossover that of the open loop, and the detector gain is taken
-at each corner's clip point. Figures from the CI run of commit 77e538e.
+at each corner's clip point. Figures from the CI run of commit 9ac6d1a.
 
 ==============  =========================  =========================  =========================
 NI + F          tt: BW, crossover, PM      ss: BW, crossover, PM      ff: BW, crossover, PM
 ==============  =========================  =========================  =========================
-16 + 1/256      2.54, 1.71 MHz, 61.9°      2.47, 1.65 MHz, 64.0°      2.93, 1.97 MHz, 57.6°
-20 + 1/64       2.59, 1.75 MHz, 62.0°      2.70, 1.78 MHz, 64.0°      3.10, 2.08 MHz, 58.5°
-23 + 255/256    2.27, 1.54 MHz, 60.8°      2.15, 1.45 MHz, 63.6°      3.10, 2.08 MHz, 58.4°
-24              2.27, 1.54 MHz, 60.8°      2.14, 1.44 MHz, 63.6°      3.10, 2.08 MHz, 58.5°
+16 + 1/256      2.32, 1.57 MHz, 61.0°      2.65, 1.76 MHz, 64.0°      2.29, 1.53 MHz, 53.3°
+20 + 1/64       2.59, 1.75 MHz, 62.0°      2.70, 1.78 MHz, 64.0°      2.42, 1.62 MHz, 54.4°
+23 + 255/256    2.27, 1.54 MHz, 60.8°      2.26, 1.51 MHz, 63.7°      2.41, 1.61 MHz, 54.3°
+24              2.27, 1.54 MHz, 60.8°      2.24, 1.51 MHz, 63.7°      2.41, 1.62 MHz, 54.3°
 ==============  =========================  =========================  =========================
 
-The limits are 1 to 4 MHz and 45° at least.
+The limits are 1 to 4 MHz and 45° at least. The acquisition loop, with
+both pumps and the acquisition branch, has its lowest margin at 59.6, 53.7
+and 64.2° (crossover 6.00, 5.97 and 5.31 MHz) at tt, ss and ff, against
+45°.
 
 Passive crossings
 ~~~~~~~~~~~~~~~~~
@@ -421,54 +424,43 @@ transistors, started in lock with the lock count preloaded with 14, through
 the acquisition-to-tracking switch and a 20 ps reference step at the
 seventh edge. Both runs take the pump code that the calibration chooses at
 the corner. The settling run lasts 40 reference cycles, the window of the
-lock rows. The figures are from the CI run of commit 77e538e, on six
-cores. The acquisition pump is one leaf, and the pumps' steering makes
-before it breaks (pump notes, Net charge in lock).
+lock rows. The tt and ss figures are from the CI run of commit 9ac6d1a, on
+8 cores. In that run the ff settling run stopped with "Timestep too small"
+at 59.9 ns (design notes, Settling run stalls at ff), and the ff figures are
+those of the bench at ff on commit b3b65f9, with the bias's old ``vpreset``
+sink, on which the calibration chose code 2 in place of 3.
 
 =========================================  ========  ========  ========  =========  ========
 Figure                                     tt        ss        ff        Limit      Run
 =========================================  ========  ========  ========  =========  ========
 Lock band                                  4         1         9
-Pump code                                  5         7         5
-Start frequency error (%)                  +0.0041   -0.0091   +0.0136   0.1        settling
-Cycles to the lock flag                    24        27        22        40         settling
-Cycles to 8-cycle mean below 20 ps         11        13        10        40         settling
-Model against the run (%)                  2.89      4.92      3.28      20         settling
+Pump code                                  5         8         2
+Start frequency error (%)                  +0.0040   -0.0090   +0.0136   0.1        settling
+Cycles to the lock flag                    25        27        24        40         settling
+Cycles to 8-cycle mean below 20 ps         13        14        12        40         settling
+Model against the run (%)                  6.60      4.38      10.53     20         settling
 Settling step limit (ps)                   3         3         3                    settling
-Start frequency error (%)                  -0.0023   -0.0017   -0.0137   0.1        lock
+Start frequency error (%)                  -0.0039   -0.0069   -0.0155   0.1        lock
 Divider periods not of 24 cycles           0         0         0         0          lock
 Corrections of the wrong sign              0         0         0         0          lock
-First move after the 20 ps step (ps)       0.19      0.17      0.78      0.05       lock
-Shortest output phase across the switch    46.8 %    47.8 %    46.0 %    40 %       lock
-IP supply power in lock (mW)               1.61      1.31      2.12      40 (tt)    lock
-Points, ms a point (settling)              57,348,   56,365,   58,345,
-                                           25.3      25.7      25.0
-Points, ms a point (lock)                  19,473,   21,049,   20,617,
-                                           62.8      60.5      67.6
-Bench CPU under CI load (minutes)          35.2      35.4      35.0
+First move after the 20 ps step (ps)       0.18      0.56      0.53      0.05       lock
+Shortest output phase across the switch    49.4 %    49.6 %    46.0 %    40 %       lock
+IP supply power in lock (mW)               1.66      1.37      2.08      40 (tt)    lock
+Points, ms a point (settling)              57,518,   56,454,   58,654,
+                                           23.0      23.5      22.4
+Points, ms a point (lock)                  19,477,   21,049,   20,622,
+                                           57.8      54.1      57.6
 =========================================  ========  ========  ========  =========  ========
 
-In track the phase error at ff walks from -4 ps to -12 ps over the last
-fifteen cycles of the settling run, and the model follows it within 3.3 %
-of the 50 ps start. The charge that acquisition leaves on C1 is worked off
-slowly, over about R C1. Before the pumps' steering was changed, the ff
-walk reached -18 ps by cycle 40, and the settling run carried on to cycle
-100 (``make loop-hold``, commit ab8302e) peaked at -20.0 ps at cycle 51.
-With the present pumps (``make loop-hold`` on commit 77e538e) the ff run's
-largest 8-cycle mean after settling is 14.54 ps, in the window ending at
-cycle 58, against 14.52 ps for the model on the run's own fit (model notes,
-Long settling run):
-
-=====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-Cycle  22     30     40     45     58     70     80     90     100
-=====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-Run    -5.2   -7.7   -11.2  -14.5  -14.5  -12.3  -8.7   -6.9   -4.9
-Model  -5.3   -7.7   -12.6  -13.9  -14.4  -12.7  -10.6  -8.3   -6.1
-=====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-
-With the pump code at 2, which the
-calibration alone would choose at ff, the walk passed 20 ps, so the code
-is held at 5 or above.
+With the acquisition branch and the stepped hand-over the error no longer
+walks after ``acq_en`` falls: from cycle 17 to 40 the settling run stays
+between -1.0 and -4.8 ps at tt, +1.9 and -4.3 ps at ss and -0.7 and
+-5.6 ps at ff, and ends at -2.8, -4.3 and -4.9 ps (-7.5, -4.3 and -11.2 ps
+at cycle 40 with the switch before). The model on each run's own fit follows within 10.5 %. The
+100-cycle settling run (``make loop-hold``) was run at ff with the switch
+before (commit 77e538e): its largest 8-cycle mean after settling was
+14.54 ps at cycle 58, against 14.52 ps for the model. It has not been
+repeated with the present switch (``lock_hold`` in ``signoff/pending``).
 
 The power is that of the IP's own supply over the last four reference
 cycles, in track. It excludes the logic, which is simulated in Verilog, and
@@ -478,9 +470,8 @@ The single transistor run (``make loop-full CORNER=tt``, and ss and ff) is
 kept outside CI. It is the whole analog top in transistors for 32 reference
 cycles from the locked control voltage with a 50 ps phase error, the logic in
 acquire from the first edge and the lock count preloaded with 8. It was run
-with the bench as it stands in commit a4c0d26 (the full run's decks do not
-depend on the settling run's settings changed there) and gave these
-figures. Its rows that need
+with the bench as it stands in commit a4c0d26, before the acquisition
+branch and the stepped hand-over, and gave these figures. Its rows that need
 the lock run (corrections of the wrong sign, divider periods) and the model
 (agreement) are not printed, so the make target ends with an error after the
 figures.
@@ -500,13 +491,13 @@ Bench time (minutes)                       62.6      62.0      62.7
 
 .. image:: loop_lock.png
 
-The plot is the settling run at tt from the six-core CI run of commit
-77e538e (``tools/plot_lock.py`` on its ``settle.txt``).
+The plot is the settling run at tt from the CI run of commit 9ac6d1a
+(``tools/plot_lock.py`` on its ``settle.txt``).
 
 Block figures
 -------------
 
-Each figure is from the CI run of commit 77e538e, bench as given. The pump
+Each figure is from the CI run of commit 9ac6d1a, bench as given. The pump
 figures are at code 5, except the mismatch, which is the worst over codes 2,
 5 and 11.
 
@@ -516,20 +507,20 @@ Figure (bench)                                         tt         ss         ff
 Lowest frequency (GHz) (vco)                           2.80       2.03       3.50
 Highest frequency (GHz) (vco)                          9.19       7.06       11.33
 Worst band seam (%) (vco)                              24.5       9.11       45.0
-K_vco at 6.0 GHz (GHz/V) (vco)                         6.73       3.21       11.89
+K_vco at 6.0 GHz (GHz/V) (vco)                         6.73       3.21       11.88
 Oscillator power at 6.0 GHz (mW) (vco)                 1.08       0.73       1.54
 Tracking pump up (µA) (pump)                           12.4       14.7       12.4
 Tracking pump down (µA) (pump)                         12.4       14.7       12.4
 Tracking pump mismatch, 1 ns pulses (%) (pump)         1.20       0.94       1.42
 Tracking pump leakage parked (nA) (pump)               0.03       0.74       0.05
 Tracking pump net charge in lock (fC) (pump)           0.024      0.015      0.040
-Acquisition leaf, current over tracking (pump)         4.00       4.00       3.99-4.00
+Acquisition leaf, current over tracking (pump)         4.00       4.00       4.00
 Acquisition leaf mismatch (%) (pump)                   1.06       0.81       1.35
 Acquisition leaf leakage parked (nA) (pump)            0.11       2.97       0.18
-Preset settle to 5 mV (µs) (preset)                    0.31       0.44       0.21
-vpreset_high step (mV) (preset)                        76.2       101.2      61.2
+Preset settle to 5 mV (µs) (preset)                    0.31       0.45       0.21
+vpreset_high step (mV) (preset)                        75.8       95.7       61.1
 Bias start-up (µs) (bias)                              0.19       0.18       0.15
-vpreset shift at 100 µA (mV) (bias)                    1.66       3.84       0.90
+vpreset shift at 100 µA (mV) (bias)                    1.18       3.19       0.64
 T_vco at the lock point (ps) (pfd)                     166.7      166.7      166.6
 Reset delay t_rst (ps) (pfd)                           35.7       48.0       27.8
 Δt (ps) (pfd)                                          295.6      306.4      287.9
@@ -537,9 +528,10 @@ Clip point Δt - t_rst over T_vco (pfd)                 1.560      1.551      1.
 W_lock (ps) (pfd)                                      30         30         32.5
 Divider test frequency, band 0 top + 10 % (GHz) (mmd)  10.11      7.75       12.50
 Divider ratio errors, 13 to 28 (mmd)                   0          0          0
-Divider clock-to-out (ps) (mmd)                        71.4       95.8       54.8
-Shortest gated output phase (%) (buffer)               49.7       49.4       49.3
-Output duty cycle at 6 GHz (%) (buffer)                50.3       49.5       50.6
+Divider clock-to-out (ps) (mmd)                        70.5       95.8       54.8
+Shortest gated output phase (%) (buffer)               49.8       49.3       49.3
+Output duty cycle at 6 GHz, stand-in (%) (buffer)      50.2       49.4       50.6
+Output buffer and gate power at 6 GHz (mW) (buffer)    0.099      0.086      0.116
 =====================================================  =========  =========  =========
 
 The acquisition pump in the analog top is one leaf (``chargepump_acq``)

@@ -364,7 +364,7 @@ is not built yet and stands in ``signoff/pending``.
        and ff (model notes, Acquisition branch and hand-over), 6.27 and
        4.62 ps at the passive crossings (``make crossings``, commit
        9897063), where ff with R and C 20 % high now gives 2.43 MHz. The
-       transistor settling run at ff with code 2 stays between -2.3 and
+       transistor settling run at ff with code 2 stays between -0.7 and
        -5.6 ps from cycle 17 to 40 (loop bench at ff on commit b3b65f9).
        The 100-cycle transistor run was not repeated after the change
        (``lock_hold``).
@@ -410,15 +410,15 @@ is not built yet and stands in ``signoff/pending``.
      - Size every bench to its purpose, aim the model's planted fault at
        the shortest run, and record a two-core run.
      - Open (``ci_two_cores``). The pump, preset, bias, buffer,
-       oscillator and model benches were sized (README, CI time), the
-       model's fault reruns one bench and the logic's fault the
-       loss-of-reference testbench alone, and the loop bench holds still
-       inputs through a resistor and has the one-leaf acquisition pump.
-       The two-core CI run of commit c0bd234 took 114.1 minutes and 223
-       CPU-minutes (119.0 and 233 for commit 9308e7c), and the six-core
-       run of commit 77e538e 49.8 minutes and 230. The transistor loop,
-       nearly half of it, keeps its step limits, because every longer step
-       tried stalled at some corner (design notes, Bench sizing).
+       oscillator, model, PFD, logic and loop benches were sized (README,
+       CI time), the model's fault reruns one bench and the logic's fault the
+       loss-of-reference testbench alone. The 8-core CI run of commit
+       9ac6d1a took 40.9 minutes and 252 CPU-minutes, over 125 minutes on two
+       cores; the two-core runs of commits 9308e7c and c0bd234 took 119.0 and
+       114.1 minutes (233 and 223 CPU-minutes). The transistor loop, about
+       100 CPU-minutes of it, keeps its step limits, because every longer step
+       tried stalled at some corner (design notes, Bench sizing), and the new
+       duty bench and cold divider rows outweighed this session's cuts.
    * - LM-5
      - Repeats left by the calibration and the model: the divider-side
        gated count in the band search and the calibration, the divider deck

@@ -172,57 +172,48 @@ Runs outside CI, each recorded in the datasheet where it has been run:
 
 ## CI time
 
-The last CI runs do not fit two cores within 90 minutes. The two-core run
-of commit c0bd234 (`taskset -c 0,1`, fresh clone, empty HOME) took 114.1
-minutes and 223 CPU-minutes (user and system time of the whole `.ci/run`,
-measured by `/usr/bin/time`). It stopped with SIGNOFF FAIL, because the
-bias bench's wake run stalled at ff with the pumps' new steering gates, and
-every other bench printed the figures above. The six-core run of the same
-commit beside it took 44.3 minutes and 224 CPU-minutes and failed the same
-way. The six-core run of commit 77e538e, with the bias bench's `pd` source
-mended, took 49.8 minutes and 230 CPU-minutes and ended SIGNOFF OPEN (exit
-0). Each six-core run shared its cores with a 100-cycle loop run (`make
-loop-hold`) for part of its time. The CI run of commit 9308e7c took 119.0 minutes and 233 CPU-minutes
-on two cores. A fresh-clone run of commit 23d3aa5 on all 8 cores, alone on
-the machine (`HOME=$(mktemp -d) CI=true bash .ci/run`), took 38.8 minutes
-and 230 CPU-minutes, ended SIGNOFF OPEN (exit 0) and printed the same
-figures as the run of commit 77e538e. The aim is 30 minutes on 8 cores and
-170 CPU-minutes, so `ci_two_cores` stands in `signoff/pending`.
+CI does not fit two cores. The fresh-clone CI run of commit 9ac6d1a on all
+8 cores (`HOME= .ci/run`, alone on the machine) took 40.9 minutes and 252
+CPU-minutes (user and system time of the whole `.ci/run`, from
+`/usr/bin/time`) and ended SIGNOFF OPEN (exit 0), with the faults 3 of 3
+caught. At that CPU time two cores need over 125 minutes, past CI's 120 and
+the project's 90. The six-core run of commit 953a5e8 (`taskset -c 2-7`)
+took 53.5 minutes and 234 CPU-minutes and ended SIGNOFF FAIL, on the
+buffer and PFD benches at ff and the ff settling stall, which the commits
+after it mended or listed. The two-core run of the same commit beside it
+(`taskset -c 0,1`) was stopped after 62 minutes and 114 CPU-minutes, once
+the six-core run had shown those failures. The earlier two-core runs took
+114.1 minutes and 223 CPU-minutes (commit c0bd234) and 119.0 and 233
+(commit 9308e7c). `ci_two_cores` stands in `signoff/pending`.
 
 The table gives each bench's CPU-minutes at one corner, the sum of its
-processes' CPU time sampled every 2 s from `/proc` in the two-core run of
-commit c0bd234. The first column was measured at tt before any sizing
-(commit 2bbda3b). In that run every bench took under half its budget in
-`signoff/parts/` (the loop bench 32 to 35 CPU-minutes a corner against 125
-minutes), and so did every bench in the 8-core run of commit 23d3aa5 (the
-loop bench 27 minutes, the buffer bench at ff 8.2 against 20). In the
-six-core run of commit 77e538e, which shared its cores with a 100-cycle
-loop run, the buffer bench at ff took 10.4 minutes, just over half of its
-20. CPU time a point rises with the load on the machine, so the same
-bench reads up to a fifth higher in a loaded run (the PFD bench read 7 to 8
-CPU-minutes a corner in the run of commit 9308e7c and 9 to 10 here).
+processes' CPU time sampled every 2 s from `/proc` in the 8-core run of
+commit 9ac6d1a, beside the two-core run of commit c0bd234. Every bench ran
+inside half its budget in `signoff/parts/`.
 
-| Bench | Before, tt | tt | ss | ff | What changed |
-|---|---|---|---|---|---|
-| `loop` | 42.2 | 34.7 | 34.5 | 32.1 | tuning table from the lock point and two runs, shared rest decks, still inputs held through 2 kOhm, one-leaf acquisition pump; the settling run spans 40 cycles (36 before) |
-| `model` | 6.9 | 6.2 | 5.8 | 7.2 | shorter band 15, detector and divider runs; the divider deck shared with the loop bench; the 200-cycle hold and the lock-charge deck added |
-| `pfd` | not changed | 9.3 | 10.5 | 9.7 | not changed: its 1 ps step limit and nine-period cycle are held by the stalls and figure moves in the PFD notes |
-| `mmd` | not changed | 4.6 | 4.8 | 9.3 | not changed: each ratio already runs one cycle (divider notes, Bench sizing) |
-| `buffer` | 5.7 | 3.5 | 3.7 | 4.6 | probe decks find their operating point by source stepping alone |
-| `vco` | 3.1 | 2.3 | 3.0 | 2.4 | each run sized from the interpolated period |
-| `pump` | 10.7 | 3.5 | 3.5 | 3.5 | pulse schedule cut to the output tails, 50 ps step limit with 2 ps points at each input edge; the steering gates added 24 FinFETs a leaf |
-| `preset` | 7.6 | 0.86 | 0.88 | 0.89 | 200 ps step limit (20 ps before) |
-| `bias` | 2.4 | 0.22 | 0.25 | 0.25 | wake run at 100 ps with 1 ps points across the `pd` edge |
-| `logic` | 6.9 | 6.7 | | | one gated-count module; no corners |
-| `lor` | | 0.22 | | | the loss-of-reference testbench alone, for the planted logic fault |
+| Bench | c0bd234: tt, ss, ff | 9ac6d1a: tt, ss, ff | What changed |
+|---|---|---|---|
+| `loop` | 34.7, 34.5, 32.1 | 34.5, 35.2, 28.2 (a) | one start run, ended at the first divider edge; the acquisition branch and hand-over in the decks |
+| `model` | 6.2, 5.8, 7.2 | 6.4, 7.0, 8.4 | the acquisition branch, the hand-over and the hold at code 0 to 15; ISF runs with the gate's input stage only |
+| `pfd` | 9.3, 10.5, 9.7 | 8.5, 9.0, 8.1 | short cycles after steps under one VCO period |
+| `mmd` | 4.6, 4.8, 9.3 | 14.2, 6.7, 9.0, and 10.0 at ss and -40 C | runs 8 periods longer for ss and -40 C; the tt 2 GHz run stalls at 4 ps and reruns |
+| `buffer` | 3.5, 3.7, 4.6 | 4.6, 4.6, 7.3 | the coupled output buffer; ff probes rerun with gmin stepping |
+| `duty` | new | 2.7, 2.6, 2.9 | the ring at the lock point over 20 mismatch seeds |
+| `vco` | 2.3, 3.0, 2.4 | 1.5, 1.5, 1.9 | each point's step from its period |
+| `pump` | 3.5, 3.5, 3.5 | 3.7, 3.7, 3.5 | not changed |
+| `logic` | 6.7 | 3.8 | the MASH testbench checks the LFSR's period from its step matrix |
+| `lor` | 0.22 | 0.15 | not changed |
 
-The `preset` and `bias` decks were not sampled, and their figures come from
-the runs in the pump notes. The two planted faults rerun the `model` bench
-at tt (the fault's row is the bandwidth at tt) and the `lor` bench, 4.3 and
-0.15 CPU-minutes in the same run. The loop bench alone is nearly half of
-the CI's CPU time, and its settling and lock runs keep their 3 and 2 ps step
-limits, because every longer step tried stalled at some corner (design
-notes, Bench sizing). pytest takes under a minute.
+(a) The ff loop bench stopped at its settling run's stall, so its figure
+is short of a whole run (about 37 CPU-minutes on commit b3b65f9).
+
+The `preset` and `bias` decks were not sampled. The three planted faults
+rerun the `model` bench at tt (4.5 CPU-minutes), the `lor` bench (0.17) and
+the `bias` bench. The loop bench alone is about 100 of the 252
+CPU-minutes, and its settling and lock runs keep their 3 and 2 ps step
+limits. The mismatch bench (about 37 CPU-minutes at tt) and the flow (about
+28, and 35 for its fault) run outside CI for their cost. pytest takes
+under a minute.
 
 `make loop-full CORNER=tt` (or ss, ff) runs the single 32-cycle transistor
 loop at one corner outside CI, in about an hour. The datasheet gives its
