@@ -449,4 +449,7 @@ is not built yet and stands in ``signoff/pending``.
        ``*_cold`` hold both benches at ss and -40 C in CI. The start-up
        still takes 0.2765 µs there (``niara:spec:bias_startup_cold``), and
        the whole crossing run (``make temperature``) has not been run
-       (``corner_crossings``).
+       (``corner_crossings``). The circuit fault
+       ``tests/faults/bias_startup_type.patch`` (the bias start-up kick drawn
+       as a pfet, which leaves the unit current two to three times high) is
+       caught by ``bias_startup`` at ff in the CI run of commit 9ac6d1a.
