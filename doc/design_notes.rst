@@ -420,6 +420,30 @@ Bench sizing
   ff. At ss the lower start voltage makes the oscillator start 0.006 %
   slower than before.
 
+  The tt and ss lock decks of these benches were then run by hand to the
+  end (about 760 CPU-seconds each, at a load average of about 30), and
+  their waveforms read as the bench reads them:
+
+  =====================  ========  ========  ========  ========
+  Figure                 tt        tt        ss        ss
+                         before    after     before    after
+  =====================  ========  ========  ========  ========
+  ``count_errors``       0         0         0         0
+  ``sign_errors``        0         0         0         0
+  first move (ps)        0.19      0.23      0.17      0.52
+  ``power_mw``           1.6076    1.6041    1.3081    1.3078
+  ``min_phase_pct``      46.831    46.831    47.798    47.792
+  cycle 7 error (ps)     1.78      2.02      0.29      1.98
+  lock run points        19,473    19,475    21,049    21,053
+  =====================  ========  ========  ========  ========
+
+  The lower start voltage lets the phase error drift further before the
+  20 ps step (by 0.24 ps at tt and 1.7 ps at ss by cycle 7), which moves
+  the error after the step towards zero, so the first move grew at both
+  corners. The ff lock deck and the three settling decks were not run to
+  the end, because the settling decks are those of the CI run and the ff
+  lock deck differs from it by less than 1 fs in its edges.
+
   The tt decks of the probe and the start run, before (CI run of commit
   23d3aa5) and after (the bench above), were rerun by hand side by side at
   a load average of 35 to 45:
