@@ -394,8 +394,8 @@ Bench sizing
   --corner C``, the three corners side by side) made the runs below. The
   before columns are the CI run of commit 23d3aa5. The machine ran at a
   load average of 50 to 70, and the three benches were stopped by hand
-  during their settling and lock runs, so the lock run's figures and the
-  bench's CPU time with these changes were not measured.
+  during their settling and lock runs, so the bench printed no figure and
+  its whole CPU time with these changes was not measured.
 
   ==============================  ========  ========  ========  ========  ========  ========
   Run or figure                   tt        tt        ss        ss        ff        ff
