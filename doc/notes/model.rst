@@ -501,23 +501,23 @@ netlist that signoff had written for the same corner, with no time limit.
 The figures before are from the CI run of commit 23d3aa5 (tt, ss, ff) and the
 unchanged bench on commit f305248 (crossings).
 
-=====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-Figure                 tt      tt      ss      ss      ff      ff      ss low  ss low  ff high ff high
-                       before  after   before  after   before  after   before  after   before  after
-=====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-settling case code     5       5       8       8       5       2       11      11      5       0
-bw_mhz                 2.593   2.593   2.697   2.697   3.103   2.501   3.073   3.073   4.458   2.425
-pm_deg                 60.80   60.8    63.55   63.6    57.64   54.32   57.34   57.34   61.74   63.61
-acq_pm_deg             49.56   59.6    42.55   53.7    53.08   63.94   53.24   61.71   32.33   55.74
-acq_crossover_mhz      7.261   6.00    6.927   5.97    8.789   5.557   8.682   6.985   9.592   5.485
-hold_ps                10.33   5.55    9.64    5.66    10.08   7.28    11.87   5.88    12.30   4.61
-hold_peak_cycle        68      40      80      29      55      40      58      38      18      29
-lock_offset_ps         0.797   0.80    -0.412  -0.41   0.690   1.374   -0.937  -0.937  1.691   3.977
-spur_dbc               -59.38          -61.47          -55.02  -56.54  -56.77  -56.77  -56.21  -55.91
-coldstart_us           10.170          12.282          10.582  11.522  11.158  11.158  none    none
-jitter_ps              2.721           3.012           2.503   2.802   2.691   2.691   3.067   3.861
-CPU-minutes            6.2     5.0     5.8     5.0     7.2     7.8     7.4     7.2     8.0     7.9
-=====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+=====================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+Figure                 tt       tt       ss       ss       ff       ff       ss low   ss low   ff high  ff high
+                       before   after    before   after    before   after    before   after    before   after
+=====================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+settling case code     5        5        8        8        5        2        11       11       5        0
+bw_mhz                 2.593    2.593    2.697    2.697    3.103    2.501    3.073    3.073    4.458    2.425
+pm_deg                 60.80    60.8     63.55    63.6     57.64    54.32    57.34    57.34    61.74    63.61
+acq_pm_deg             49.56    59.6     42.55    53.7     53.08    63.94    53.24    61.71    32.33    55.74
+acq_crossover_mhz      7.261    6.00     6.927    5.97     8.789    5.557    8.682    6.985    9.592    5.485
+hold_ps                10.33    5.55     9.64     5.66     10.08    7.28     11.87    5.88     12.30    4.61
+hold_peak_cycle        68       40       80       29       55       40       58       38       18       29
+lock_offset_ps         0.797    0.80     -0.412   -0.41    0.690    1.374    -0.937   -0.937   1.691    3.977
+spur_dbc               -59.38            -61.47            -55.02   -56.54   -56.77   -56.77   -56.21   -55.91
+coldstart_us           10.170            12.282            10.582   11.522   11.158   11.158   none     none
+jitter_ps              2.721             3.012             2.503    2.802    2.691    2.691    3.067    3.861
+CPU-minutes            6.2      5.0      5.8      5.0      7.2      7.8      7.4      7.2      8.0      7.9
+=====================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
 
 Every row that the model bench holds is met at tt, ss and ff where it
 printed, and ``bw_mhz`` at ff with R and C 20 % high falls from 4.46 to 2.43 MHz, inside

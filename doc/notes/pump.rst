@@ -383,14 +383,14 @@ The pump bench gave the figures below (ss and ff run through the bench's own com
 the header and cells that ``signoff sim`` wrote, because the machine's load made the
 ``signoff`` runs reach the bench's 12-minute limit). Every other pump row held.
 
-=========================  ================  ================  ================
-Figure                     tt, before/after  ss, before/after  ff, before/after
-=========================  ================  ================  ================
-``trk_lock_charge_fc``     0.0240 / 0.0186   0.0149 / 0.0274   0.0401 / 0.0321
-``trk_mismatch_pct``       1.197 / 0.683     0.943 / 0.672     1.421 / 0.908
-``trk_short_mismatch_pct`` 2.27 / 1.17       0.66 / 2.01       6.65 / 4.67
-CPU-minutes                3.30 / 4.05       3.38 / 3.91       3.77 / 4.11
-=========================  ================  ================  ================
+==========================  ================  ================  ================
+Figure                      tt, before/after  ss, before/after  ff, before/after
+==========================  ================  ================  ================
+``trk_lock_charge_fc``      0.0240 / 0.0186   0.0149 / 0.0274   0.0401 / 0.0321
+``trk_mismatch_pct``        1.197 / 0.683     0.943 / 0.672     1.421 / 0.908
+``trk_short_mismatch_pct``  2.27 / 1.17       0.66 / 2.01       6.65 / 4.67
+CPU-minutes                 3.30 / 4.05       3.38 / 3.91       3.77 / 4.11
+==========================  ================  ================  ================
 
 The row then failed at ss and ff in place of ff alone, so the leaf was not changed. In every
 structure compared, a single up pulse at code 2 at the top of the window at ff gave 3.1 to
