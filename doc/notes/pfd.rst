@@ -261,19 +261,19 @@ The bench prints the wall and simulator CPU time of each part. Run on commit
 of Bench sizing, on a heavily loaded machine), the parts took these seconds
 of simulator CPU time.
 
-============  ===  =======  ===  =======================================================
-Part          tt   ss       ff   Note
-============  ===  =======  ===  =======================================================
-bias          1    1   0    1.2 µs at a 1 ns step
+============  ===  ===  ===  ================================================
+Part          tt   ss   ff   Note
+============  ===  ===  ===  ================================================
+bias          1    1    1    1.2 µs at a 1 ns step
 lock point    35   36   45   five or six oscillator runs of 2 ns
-coarse steps  172  171   162  12 cycles of 1.5 ns, seven of them cut to 0.9 ns
-fine steps    156  153   156  11 cycles of 1.5 ns, six of them cut to 0.9 ns
-band ends     154  193   127  two oscillator runs and two decks of 3 cycles
-whole bench   518  554   490
-user + sys    530  566   501  the whole ``signoff sim`` command
-============  ===  =======  ===  =======================================================
+coarse steps  172  171  162  12 cycles of 1.5 ns, seven of them cut to 0.9 ns
+fine steps    156  153  156  11 cycles of 1.5 ns, six of them cut to 0.9 ns
+band ends     154  193  127  two oscillator runs and two decks of 3 cycles
+whole bench   518  554  490
+user + sys    530  566  501  the whole ``signoff sim`` command
+============  ===  ===  ===  ================================================
 
-The budget in ``signoff/parts/pfd.toml`` is 30 minutes.
+The budget in ``signoff/parts/pfd.toml`` is 35 minutes.
 
 Bench sizing
 ~~~~~~~~~~~~
