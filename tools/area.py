@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+from margins import rst_table  # noqa: E402
 from netlist_compare import read_subckts  # noqa: E402
 
 FIN_PITCH = 27e-9
@@ -123,18 +124,11 @@ def main():
 
     # rst simple table
     header = ("Block", "Instances", "FinFETs (um2)", "Capacitors (um2)", "Total (um2)")
-    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
     print(f".. Written by tools/area.py: FinFETs at {FIN_PITCH * 1e9:.0f} nm fin pitch and {GATE_PITCH * 1e9:.0f} nm "
           f"gate pitch, capacitors at {density * 1e3:.1f} fF/um2 ({per_fin * 1e15:.4f} fF a fin, nmos_lvt at "
           f"{args.vdd} V, tt), both times {OVERHEAD:g} for wells, contacts and spacing.")
     print()
-    print(rule)
-    print("  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
-    print(rule)
-    for row in rows:
-        print("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
-    print(rule)
+    rst_table(header, rows)
 
 
 if __name__ == "__main__":

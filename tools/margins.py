@@ -49,6 +49,18 @@ def limit_text(row):
     return f"max {row['max']:g}"
 
 
+def rst_table(header, rows):
+    """Print rows of strings as an rst simple table."""
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    print(rule)
+    print("  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
+    print(rule)
+    for row in rows:
+        print("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
+    print(rule)
+
+
 def cell(value):
     return "not measured" if value is None else f"{value:.4g}"
 
@@ -87,17 +99,9 @@ def main():
                           cell(None if first is None else margin(row, first)),
                           cell(None if second is None else margin(row, second))))
 
-    # rst simple table
-    widths = [max(len(str(item[column])) for item in [header] + lines) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
     print(f".. Written by tools/margins.py from {args.base} and {args.rerun}.")
     print()
-    print(rule)
-    print("  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
-    print(rule)
-    for line in lines:
-        print("  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip())
-    print(rule)
+    rst_table(header, lines)
 
 
 if __name__ == "__main__":
