@@ -4,7 +4,7 @@
 Block                                         Instances  FinFETs (um2)  Capacitors (um2)  Total (um2)
 ============================================  =========  =============  ================  ===========
 band_bank                                     13         18.2           112.4             130.6
-bias                                          1          3.2            563.5             566.7
+bias                                          1          2.6            563.5             566.1
 chargepump                                    1          3.4            186.4             189.8
 chargepump_acq                                1          11.4           694.9             706.3
 clkgate                                       1          1.0            0.0               1.0
@@ -22,7 +22,7 @@ pump_dac                                      1          0.7            42.4    
 ring_bias                                     1          0.2            0.0               0.2
 ring_filter                                   1          0.0            1694.9            1694.9
 ring_stage                                    14         90.6           0.0               90.6
-analog, total                                            133.3          14734.8           14868.0
+analog, total                                            132.7          14734.8           14867.4
 logic (flow core, make flow, commit 3bf6829)                                              1353.0
-IP, total                                                                                 16221.0
+IP, total                                                                                 16220.4
 ============================================  =========  =============  ================  ===========
