@@ -188,8 +188,12 @@ the six-core run had shown those failures. The earlier two-core runs took
 
 The table gives each bench's CPU-minutes at one corner, the sum of its
 processes' CPU time sampled every 2 s from `/proc` in the 8-core run of
-commit 9ac6d1a, beside the two-core run of commit c0bd234. Every bench ran
-inside half its budget in `signoff/parts/`.
+commit 9ac6d1a, beside the two-core run of commit c0bd234. In that run every
+bench ran inside half its budget in `signoff/parts/` except the divider
+bench at tt, which took 15.1 minutes of wall time against 30, because its
+2 GHz run stalled at 4 ps and ran again at a smaller step. The settling
+and lock runs of the loop bench took 25.7 to 26.4 minutes a corner against
+125.
 
 | Bench | c0bd234: tt, ss, ff | 9ac6d1a: tt, ss, ff | What changed |
 |---|---|---|---|
