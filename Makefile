@@ -9,10 +9,19 @@ CONFIG := signoff/niara.toml
 leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(addprefix build/xschem/,$(addsuffix .spice,$(leaves)))
 rtl := $(wildcard rtl/*.sv)
+CC ?= cc
+GUARD := build/ngspice/retry_guard.osdi
 
-.PHONY: all netlist rtl test check loop loop-full loop-hold crossings wire-loads temperature mismatch flow behavioural signoff clean
+.PHONY: all netlist rtl guard test check loop loop-full loop-hold crossings wire-loads temperature mismatch flow behavioural signoff clean
 
-all: netlist rtl
+all: netlist rtl guard
+
+# the retry guard that every ngspice run loads after the kit's BSIM-CMG (design notes, Simulator stops)
+guard: $(GUARD)
+
+$(GUARD): ngspice/retry_guard.c
+	@mkdir -p $(@D)
+	$(CC) -O2 -std=c11 -Wall -Wextra -Werror -fPIC -shared -o $@ $< -ldl
 
 # netlist every leaf
 netlist: $(netlists)

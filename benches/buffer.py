@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from niara import phase_measure as pm  # noqa: E402
+from niara import spice  # noqa: E402
 
 LOAD = 20e-15
 CLOCK_EDGE = 20e-12
@@ -96,7 +97,7 @@ def simulate(env, freq, toggles, stop, saved, tag, options=""):
     folder = Path(env["SIGNOFF_DIR"])
     (folder / f"buffer_{tag}.sp").write_text(deck(env, freq, toggles, stop, saved, tag, options))
     done = subprocess.run(["ngspice", "-b", f"buffer_{tag}.sp"], cwd=folder,
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=spice.environment())
     log = done.stdout + done.stderr
     (folder / f"buffer_{tag}.log").write_text(log)
 
@@ -106,6 +107,7 @@ def simulate(env, freq, toggles, stop, saved, tag, options=""):
         return simulate(env, freq, toggles, stop, saved, tag)
     if done.returncode != 0 or ERROR.search(log):
         sys.exit(f"buffer: ngspice failed on {tag}, see {folder}/buffer_{tag}.log")
+    spice.count_restarts(log, f"{folder}/buffer_{tag}.log")
 
     # an aborted run can exit 0, so check that the record reaches the end
     wave = pm.read_columns(folder / f"wave_{tag}.txt")

@@ -632,6 +632,7 @@ def main():
         full = lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, WORKERS, cycles=FULL_CYCLES,
                         lead=PHASE_STEP, preload=FULL_PRELOAD, step_cycle=None, step=0.0, code=code)
         report_full(full, vdd)
+        print(spice.restarts_line())
         print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
         return
 
@@ -642,6 +643,7 @@ def main():
                                code, cycles=LONG_CYCLES, name="settle_long", minutes=LONG_MINUTES)
         fit = model.LoopFit(corner=corner, vdd=vdd, f_ref=F_REF, bands={band: table}, divider_delay=delay, **blocks)
         report_long(settled, fit, band, vctrl, vdd, code)
+        print(spice.restarts_line())
         print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
         return
 
@@ -658,6 +660,7 @@ def main():
     report(settled, locked, vdd)
     fit = model.LoopFit(corner=corner, vdd=vdd, f_ref=F_REF, bands={band: table}, divider_delay=delay, **blocks)
     compare(settled, fit, band, vctrl, vdd, code=code)
+    print(spice.restarts_line())
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
 
 
@@ -1118,6 +1121,7 @@ def model_bench(folder, header, netlist, vdd, corner):
     for part, seconds in timer.parts.items():
         print(f"cpu seconds, {part}: {seconds:.0f}")
     print(f"model_cpu_s = {timer.now():.0f}")
+    print(spice.restarts_line())
 
 
 if __name__ == "__main__":

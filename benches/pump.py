@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from niara import pump_measure as pm  # noqa: E402
+from niara import spice  # noqa: E402
 from niara.calibration import REFERENCE_CODE  # noqa: E402
 
 POINTS = 5
@@ -178,11 +179,12 @@ def run(text, folder, name):
     deck.write_text(text)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+                              env=spice.environment())
     output = log.read_text(errors="replace")
     found = ERROR.search(output)
     if done.returncode != 0 or found:
         sys.exit(f"pump: {name} failed ({found.group(0).strip() if found else f'exit {done.returncode}'}); see {log}")
+    spice.count_restarts(output, str(log))
 
 
 def code_figures(folder, levels, code):

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,64 @@ import numpy as np
 
 class SimulationError(RuntimeError):
     """A simulation that failed, aborted or left no data."""
+
+
+# The retry guard (ngspice/retry_guard.c) prints this line when ngspice exits.
+RESTARTS = re.compile(r"(?m)^retry_guard_restarts = (\d+)\s*$")
+_restarts = {"count": 0, "runs": 0}
+_restarts_lock = threading.Lock()
+
+
+def count_restarts(text, where="log"):
+    """Add the retry guard's restart count in an ngspice log to this process's tally, and return it.
+
+    Every ngspice run of the project loads the guard, so a log without its line is a run that did not
+    load it (or ended before ngspice's exit), and fails.
+    """
+    found = RESTARTS.findall(text)
+    if len(found) != 1:
+        raise SimulationError(f"{where}: the retry guard printed {len(found)} restart counts, not one; "
+                              "is build/ngspice/retry_guard.osdi loaded after the kit's BSIM-CMG?")
+    with _restarts_lock:
+        _restarts["count"] += int(found[0])
+        _restarts["runs"] += 1
+    return int(found[0])
+
+
+def restarts_line():
+    """The bench's figure: step attempts in which the retry guard acted, over all its ngspice runs."""
+    with _restarts_lock:
+        return f"retry_guard_restarts = {_restarts['count']}"
+
+
+ROOT = Path(__file__).resolve().parent.parent
+GUARD = ROOT / "build" / "ngspice" / "retry_guard.osdi"
+
+
+def environment():
+    """ngspice's environment: one thread, and a start file that loads the kit's BSIM-CMG and then the retry guard.
+
+    Under signoff the start file is signoff's (SPICE_USERINIT_DIR), which loads both through the
+    configuration's [spice] osdi. Outside signoff the project writes its own, in build/ngspice/init.
+    """
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if given:
+        return dict(os.environ, OMP_NUM_THREADS="1")
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    for needed in (kit, GUARD):
+        if not needed.exists():
+            raise SimulationError(f"{needed} is missing; every ngspice run loads the kit's BSIM-CMG and the retry guard")
+    folder = GUARD.parent / "init"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", f"osdi '{kit}'",
+             f"osdi '{GUARD}'"]
+    start = folder / ".spiceinit"
+    text = "\n".join(lines) + "\n"
+    if not start.exists() or start.read_text() != text:
+        spare = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        spare.write_text(text)
+        os.replace(spare, start)
+    return dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
 
 
 def run(deck_text, folder, name, minutes=None, rows=True):
@@ -25,17 +84,17 @@ def run(deck_text, folder, name, minutes=None, rows=True):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as stream:
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                  env=environment, timeout=None if minutes is None else minutes * 60)
+                                  env=environment(), timeout=None if minutes is None else minutes * 60)
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{deck} ran past {minutes} minutes") from None
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited {done.returncode} on {deck}; see {log}")
     check_log(text, str(log), rows)
+    count_restarts(text, str(log))
     return text
 
 
