@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from niara import loop_measure, model, model_fit, spice  # noqa: E402
-from niara.oscillator import (GEAR, frequency_table, lock_point, oscillator_frequency, retune,  # noqa: E402
+from niara.oscillator import (frequency_table, lock_point, oscillator_frequency, retune,  # noqa: E402
                               table_frequency, vco_frequency)
 from niara.phase_measure import min_phase_pct  # noqa: E402
 from niara import calibration  # noqa: E402
@@ -33,11 +33,15 @@ START_ERROR_LIMIT = 0.1
 WORKERS = int(os.environ.get("NIARA_LOOP_WORKERS", str(min(3, len(os.sched_getaffinity(0))))))
 
 # settling run
+# Its limit is set by the co-simulated logic, which meets "time reversal" from a 5 ps limit on.
 SETTLE_CYCLES = 40
 SETTLE_STEP = "3p"
 TABLE_OFFSETS = (-0.03, 0.03)
 
 # lock run on the whole transistor deck
+# 50 points a cycle of the 6.0 GHz ring, whose periods the count figures read
+LOCK_STEP = "3.3p"
+LOCK_INTEGRATION = ("trap", LOCK_STEP)
 LOCK_CYCLES = 10
 START_AFTER = 1.5e-9
 START_READ = 3e-9
@@ -157,6 +161,8 @@ def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behaviour
         "Nbn1 m a vss vss nmos_lvt nfin=2 l=21n",
         "Nbp2 y m vdd vdd pmos_lvt nfin=4 l=21n",
         "Nbn2 y m vss vss nmos_lvt nfin=4 l=21n",
+        "Cm m vss {cwire}",
+        "Cy y vss {cwire}",
         ".ends bench_driver",
     ]
 
@@ -165,7 +171,7 @@ def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behaviour
 
     # reference through a source impedance and a receiver
     lines += [reference_source(edges, stop), "rref ref_src ref_in 200", "cref ref_in 0 1f",
-              "xref_rx ref_in ref vdd_b 0 bench_driver"]
+              "cwire_ref ref_in 0 {cwire}", "xref_rx ref_in ref vdd_b 0 bench_driver"]
 
     # logic
     outputs = ["d_r4", "d_r3", "d_r2", "d_r1", "d_r0", "d_b3", "d_b2", "d_b1", "d_b0", "d_preset", "d_acq",
@@ -219,7 +225,8 @@ def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behaviour
     lines += ["vpreset preset_a 0 0", "vpreset_high preset_high_a 0 0", "vpd pd_a 0 0"]
     still += [("preset_a", "preset"), ("preset_high_a", "preset_high"), ("pd_a", "pd")]
     for source, port in still:
-        lines += [f"bhold_{port} {port}_held 0 v=v({source})", f"rhold_{port} {port}_held {port} {STILL_SOURCE}"]
+        lines += [f"bhold_{port} {port}_held 0 v=v({source})", f"rhold_{port} {port}_held {port} {STILL_SOURCE}",
+                  f"cwire_{port} {port} 0 {{cwire}}"]
 
     # the IP, its output load and the logic's input loads
     if behavioural:
@@ -251,20 +258,14 @@ def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behaviour
     probes = "v(ref) v(div_clk) v(vctrl) v(acq_en) v(trk_en) v(lock) v(preset_l) v(biaspd_l) v(lor)"
     if not behavioural:
         probes += " v(xip.vco_p) v(clk_out) i(vip)"
-    else:
-        # At ff the settling run stopped with "Timestep too small" on a reference edge, at some edge
-        # for nearly every step limit and solver option tried. A 1 TOhm shunt on every node (0.4 pA
-        # at the control voltage, against 25 pA of pump leakage), 10 pA and 10 uV absolute
-        # tolerances and a 3 ps step limit run through at every corner.
-        lines.append(".option rshunt=1e12 abstol=1e-11 vntol=1e-5")
 
     control = []
     if first_edge is not None:
         lines.append(FIRST_EDGE_LATCH)
         control.append(first_edge_stop(first_edge))
     lines += [
-        ".option method=gear",
-        f".tran 1p {stop:.6e} 0 {behavioural['step'] if behavioural else '2p'}",
+        f".option method={LOCK_INTEGRATION[0]}",
+        f".tran 1p {stop:.6e} 0 {behavioural['step'] if behavioural else LOCK_INTEGRATION[1]}",
         ".control",
         *control,
         "run",
@@ -547,7 +548,7 @@ def lock_run(folder, header, netlist, vdd, band, vctrl, slope, sources, workers,
 
     # retune the lock point with the deck's own integration
     try:
-        vctrl = retune(folder, header, netlist, vdd, band, vctrl, slope, GEAR, F_TARGET)
+        vctrl = retune(folder, header, netlist, vdd, band, vctrl, slope, LOCK_INTEGRATION, F_TARGET)
     except spice.SimulationError as error:
         print(f"start point: kept at {vctrl:.5f} V, the retune failed ({error})", flush=True)
 

@@ -786,8 +786,60 @@ Settling run stalls at ff
   ``vpreset_high`` at ff by 0.5 mV, the calibration's high count from 279
   to 278 and the pump code from 2 to 3. The same bench at ff on commit
   b3b65f9, with the old sink and code 2, ran through and met every loop
-  row. The ff loop rows stand in ``signoff/pending`` until a setting is
-  found that runs through at every corner and code.
+  row.
+
+  The stop's cause was in the simulator (Simulator stops and the retry
+  guard, below). With the retry guard loaded and the deck unchanged, the ff
+  settling run of commit 1c69e6b went through the old stop: the guard acted
+  once, at 59.94 ns, where an iterate reached -15.2 V, and the bench met
+  every loop row at ff with code 3 (flag 23, settle 12 cycles, switch phase
+  48.91 %, agreement 9.23 %, 0 count and 0 sign errors). The shunt, the
+  tolerances and Gear were then taken out of the settling deck (Step limits
+  from the cycle, below).
+
+Step limits from the cycle
+  With the retry guard, the loop decks take their limits from the signals
+  they are read on, not from past stops. The lock run and its start run
+  use trapezoidal integration at 3.3 ps, 50 points a cycle of the 6.0 GHz
+  ring whose periods ``count_errors`` reads, in place of Gear at 2 ps, and
+  the lock point is retuned under that integration. The settling run keeps
+  3 ps, because the co-simulated logic meets "time reversal" from a 5 ps
+  limit on, but drops the 1 TOhm shunt, the 10 pA and 10 µV tolerances and
+  Gear, which only moved the old stop. The bench's drivers, the reference
+  receiver's input and the still inputs behind their 2 kOhm now carry the
+  ``{cwire}`` wire load of every local net.
+
+  Both columns are ``signoff sim signoff/niara.toml loop --corner ff``,
+  one run each with five other benches sharing the 8 cores (AMD EPYC),
+  before (commit 1c69e6b, the old limits with the guard loaded) and after
+  (the commit that added this section).
+
+  ==========================  ===============  ===============
+  Run or figure               ff before        ff after
+  ==========================  ===============  ===============
+  settling run (points)       58606, 3 ps      57182, 3 ps
+  lock run (points)           20560, 2 ps      13005, 3.3 ps
+  start run (points)          1555             972
+  guard restarts              2                67
+  bench, user + sys           1021 s           952 s
+  bench, wall                 9.5 min          9.0 min
+  ``flag_cycles``             23               23
+  ``settle_cycles``           12               11
+  ``start_error_pct``         -0.0161          +0.0014
+  ``count_errors``            0                0
+  ``sign_errors``             0                0
+  ``power_mw``                2.1437           2.1399
+  ``min_phase_pct``           48.911           48.903
+  ``agreement_pct``           9.23             10.83
+  ==========================  ===============  ===============
+
+  The lock run takes 37 % fewer points, but the guard acts in 67 of its
+  step attempts against none before, and each such attempt runs Newton to
+  its iteration limit, so a point costs 23.7 ms against 19.6 ms. The
+  settling run settles one cycle sooner and agrees with the model to 10.83 %
+  against 9.23 %, from the dropped shunt and tolerances and the change of
+  integration. The start run now reads +0.0014 % against -0.0161 %, because
+  the retune integrates as the deck does.
 
 Rest point of the PFD at a 0.2 ps step
   The PFD's rest point comes from 4 ns of transient saved from 3.99 ns.
@@ -876,6 +928,75 @@ Divider level at time zero read as an edge
   enables high through the boot, did not change the drop. The PFD is now
   settled after one reset edge with its divider input at the divider's own
   rest level (low for the behavioural divider).
+
+Simulator stops and the retry guard
+-----------------------------------
+
+Every "Timestep too small" stop met on the ASAP7 decks (PFD, divider,
+settling and lock decks, and the stand-ins above) has one cause, in ngspice
+45 and not in the circuit. The kit's BSIM-CMG has no voltage limiting, and
+ngspice limits the junction and gate voltages of its built-in MOSFETs only.
+On a fast edge at a node of little capacitance, Newton can then run away:
+on the probe deck below the iterates of a failing step reached 10 V, then
+1e4 V and more, then NaN. When the step fails, ngspice keeps the last
+iterate as the start of its retry at an eighth of the step. Its OSDI load
+linearises every OSDI device around that iterate, and the built-in
+capacitors read it too, so once it holds NaN every retry starts from NaN and
+ends in NaN, down to the minimum step, and the run stops. The node named in
+the message is stale. Gear, gmin, ``rshunt``, KLU, ``minbreak``, tolerances
+and smaller step limits only moved the stop, which is why it came and went
+with small numerical changes.
+
+The retry guard (``ngspice/retry_guard.c``, built by ``make`` into
+``build/ngspice/retry_guard.osdi``) removes the cause. It is an OSDI library
+that adds no device. Every ngspice run loads it after the kit's BSIM-CMG:
+under ``signoff`` through ``[spice] osdi`` in ``signoff/niara.toml``, and
+outside it through the start file that ``niara.spice.environment`` writes.
+On load it finds the kit's ``bsimcmg_va`` descriptor among the loaded
+libraries, checks the OSDI version (0.4) and descriptor size (360 bytes) it
+was written for, and wraps the descriptor's ``eval``. The wrapper keeps a
+copy of the solution accepted at each time point. At the first evaluation of
+each Newton iteration of a transient step, if the incoming iterate holds a
+non-finite value or a BSIM-CMG node beyond 10 V, it writes that copy back,
+so the iteration starts again from the last accepted solution. A step that
+runs away therefore ends on a finite iterate, and its retry starts from the
+last accepted solution instead of NaN. Nothing else changes. Where it does
+not act, ngspice computes every value exactly as without it.
+
+Two forms were tried first on the probe deck. Putting the solution back only
+at the start of a retry did not help, because the built-in capacitors load
+before the OSDI devices and had already read the NaN iterate, so the first
+solve of the retry was NaN again. A 3 V threshold acted on iterates that
+Newton would have brought back: in the probe deck at a 10 ps limit, 18 of
+632 accepted steps had an iterate between 3 and 5.4 V, and none above, while
+every step that ended non-finite passed 10 V first.
+
+The guard fails the run where it cannot act: no ``bsimcmg_va`` descriptor
+loaded, another OSDI version or descriptor size, a BSIM-CMG evaluation from
+a second thread (it needs ``num_threads=1``), or a solution vector whose size
+it cannot read. At exit it prints ``retry_guard_restarts = N``, the number
+of step attempts in which it acted. ``niara.spice`` fails any run whose log
+lacks that line, and every bench prints the sum over its runs as the figure
+``retry_guard_restarts``.
+
+The probe deck (``tests/cases/retry_guard_stop.sp``) is a three-inverter
+chain at ff and -40 C with a 0.15 fF wire load on every net, driven by 1 ps
+edges. ``tests/test_retry_guard.py`` runs it in CI:
+
+==========================  ======================  ==========================
+Run                         Without the guard       With the guard
+==========================  ======================  ==========================
+20 ps limit                 "Timestep too small"    runs through, 2 restarts;
+                            at 1.92 ns              edges within 0.65 ps of
+                                                    a 1 ps run
+5 ps limit                  runs through            0 restarts, output
+                                                    byte-identical
+==========================  ======================  ==========================
+
+The same chain with no load on any net runs through with the guard too, but
+with 38 and 40 restarts at 5 and 20 ps limits, and without it some of its
+accepted points lay far outside the rails. Bench-only nodes therefore carry
+their wire load like every net of the IP.
 
 Repeated code
 -------------
