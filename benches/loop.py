@@ -634,6 +634,7 @@ def main():
                         lead=PHASE_STEP, preload=FULL_PRELOAD, step_cycle=None, step=0.0, code=code)
         report_full(full, vdd)
         print(spice.restarts_line())
+        print(spice.cpu_line())
         print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
         return
 
@@ -645,6 +646,7 @@ def main():
         fit = model.LoopFit(corner=corner, vdd=vdd, f_ref=F_REF, bands={band: table}, divider_delay=delay, **blocks)
         report_long(settled, fit, band, vctrl, vdd, code)
         print(spice.restarts_line())
+        print(spice.cpu_line())
         print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
         return
 
@@ -662,6 +664,7 @@ def main():
     fit = model.LoopFit(corner=corner, vdd=vdd, f_ref=F_REF, bands={band: table}, divider_delay=delay, **blocks)
     compare(settled, fit, band, vctrl, vdd, code=code)
     print(spice.restarts_line())
+    print(spice.cpu_line())
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
 
 

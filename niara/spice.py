@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
 from pathlib import Path
@@ -33,6 +34,13 @@ def count_restarts(text, where="log"):
         _restarts["count"] += int(found[0])
         _restarts["runs"] += 1
     return int(found[0])
+
+
+def cpu_line():
+    """The bench's figure: user and system CPU seconds of the bench and every simulator it has run."""
+    used = sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
+    return f"bench_cpu_s = {used:.0f}"
 
 
 def restarts_line():
