@@ -8,7 +8,11 @@ with nothing simulated. The first closed loop was then reviewed in the same
 way, on its netlists, waveforms, datasheet and a whole CI run, which added
 eleven findings (FL-1 to FL-11). The logic, the loop model and the
 loop-gain calibration were then reviewed as they landed, with a whole CI
-run, which added six more (LM-1 to LM-6). This table keeps every finding in the
+run, which added six more (LM-1 to LM-6). The corners work was reviewed on
+main at commit 7f8a7c7 with a whole CI run in a fresh clone, ``make flow``,
+``make temperature`` and the benches with doubled wire loads, and its
+trimmed pump was reviewed before it is built, which added fourteen more
+(CW-1 to CW-14). This table keeps every finding in the
 project's terms, with the test or run that covers it. A cover marked pending
 is not built yet and stands in ``signoff/pending``.
 
@@ -453,3 +457,107 @@ is not built yet and stands in ``signoff/pending``.
        ``tests/faults/bias_startup_type.patch`` (the bias start-up kick drawn
        as a pfet, which leaves the unit current two to three times high) is
        caught by ``bias_startup`` at ff in the CI run of commit 9ac6d1a.
+   * - CW-1
+     - Lock is never flagged in some parts: the tracking pump's up source
+       follows a 1/5-scale replica through weak-inversion mirrors, 37 % up/down
+       mismatch at one sigma, static offsets past W_lock.
+     - high
+     - Full-scale replica and sources sized for matching, with an up/down
+       trim set off the loop before lock (CW-9 to CW-14).
+     - Open (mismatch work, ``mismatch_pump``, ``mismatch_offset``).
+   * - CW-2
+     - The same mismatch folds the modulator's noise (5.55 ps at 74 %).
+     - high
+     - The trim of CW-1, and the jitter estimate at each seed's pump.
+     - Open (mismatch work).
+   * - CW-3
+     - The loop-gain calibration counts across a preset step that one 1-fin
+       device sets, so one sigma moves the loop gain by up to two times.
+     - high
+     - Build the step from the pump's own current, or from 64 fins or more.
+     - Open (mismatch work).
+   * - CW-4
+     - Every "Timestep too small" stop has one cause in ngspice 45: BSIM-CMG
+       has no voltage limiting, and a failed step's diverged iterate starts
+       every retry from NaN. The ff loop rows had no figure in CI, and the
+       step limits that the stops forced cost most of CI's time.
+     - high
+     - A remedy at the cause, loaded through the configuration, failing
+       where it cannot act and counting its restarts; step limits from the
+       cycle; wire loads on bench-only nodes.
+     - Built: the retry guard (``ngspice/retry_guard.c``, design notes,
+       Simulator stops and the retry guard), loaded by every ngspice run.
+       ``tests/test_retry_guard.py`` runs a deck that stops without it and
+       runs through with it, and a deck on which it does not act with
+       byte-identical output. Every bench prints ``retry_guard_restarts``.
+       The loop bench at ff met every loop row on commit 1c69e6b (flag 23,
+       settle 12 cycles) and with limits from the cycle on commit 980b62e
+       (flag 23, settle 11). @@CI-CW4@@
+   * - CW-5
+     - ``make wire-loads`` stops at once, because the bias and preset decks
+       never use ``{cwire}``; with them left out, doubled wire loads make
+       the divider miscount at its test frequency at ff and at -40 C.
+     - medium
+     - Let every deck take ``cwire``, and mend the divider's speed where a
+       margin closes.
+     - @@CI-CW5@@
+   * - CW-6
+     - CPU time is not comparable between machines: the same work took 98
+       CPU-minutes on one 8-core machine and 252 on another, and the README
+       named no CPU.
+     - medium
+     - Give the CPU model beside every time and CPU figure, and record the
+       two-core run on the machine at hand.
+     - @@CI-CW6@@
+   * - CW-7
+     - In fractional mode the acquisition pump, gated on alternate cycles
+       during the hand-over, samples the modulator's error.
+     - low
+     - Step the acquisition current down through the DAC, or hand over in
+       integer mode.
+     - Open (mismatch work).
+   * - CW-8
+     - The filter's branch switch moves 0.11 to 0.15 fC at each ``acq_en``
+       pulse and no run or model covers it; the pump bench does not run the
+       codes that the calibration picks at the crossings.
+     - low
+     - Carry the branch charge in the model, and bench codes 0 and 15.
+     - Open (mismatch work).
+   * - CW-9
+     - The acquisition pump keeps its own 1/20-scale replica, so its up/down
+       mismatch alone can hold the offset past W_lock.
+     - high
+     - The same full-scale replica and matched sources, and a trim off the
+       loop for both pumps.
+     - Open (mismatch work).
+   * - CW-10
+     - A part that needs the trim loses lock before a trim after lock can
+       finish, and neither ``cal_fail`` nor a trim flag is raised.
+     - high
+     - Trim before lock, off the loop, with its own timeout and flag.
+     - Open (mismatch work).
+   * - CW-11
+     - Starting the modulator after an integer-mode trim is a frequency step
+       that the clipped tracking loop cannot follow.
+     - high
+     - Trim while the pumps are parked (preset and search).
+     - Open (mismatch work).
+   * - CW-12
+     - The calibration cannot see the pump's own current: the mirror from
+       the DAC's diode to the pump's down source adds about 20 % sigma of
+       loop gain.
+     - high
+     - Build the step from the pump's own source current.
+     - Open (mismatch work).
+   * - CW-13
+     - A decision from which edge leads cannot resolve a 2 % step inside the
+       cold-start budget.
+     - medium
+     - Measure the net current off the loop with a long overlap of both
+       pulses, and give the model's trim the loop's noise.
+     - Open (mismatch work).
+   * - CW-14
+     - Nulling which edge leads zeroes the offset, not the current mismatch.
+     - low
+     - Trim the current ratio off the loop.
+     - Open (mismatch work).
