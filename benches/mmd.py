@@ -31,16 +31,18 @@ SKIP_INTERVALS = 2
 PLACEMENT_PERIODS = 3
 OUT_LOAD = 1e-15
 DATA_EDGE = 10e-12
-STEP_LIMIT = 5e-12
-# The 6 and 2 GHz runs stalled at tt with a 5 ps limit. The 2 GHz run ran at
-# 4 ps, but the 6 GHz run stalled at ff with 2.5 ps, so it starts at 2 ps.
-POWER_STEP_LIMIT = 2e-12
-SLOW_STEP_LIMIT = 4e-12
-RETRY_LIMITS = (2e-12, 1e-12)
-# Only the count is read from the 2 GHz run, so it may also retry at 3 ps. At ff it stalled at
-# 4 ps and ran at 3 ps with 32 % fewer time points than at 2 ps.
-SLOW_RETRY_LIMITS = (3e-12, 2e-12, 1e-12)
-PROBES = ("v(vin)", "v(xdut.ck0)", "v(xdut.o0)", "v(out)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(p4)", "i(vdut)")
+# Counts and power need only whole input edges, so 50 points an input period
+COUNT_POINTS = 50
+# The delay figures are read to a tenth of a picosecond, so 200 points an input period
+TIMING_POINTS = 200
+# 50 points a period of 6 GHz, 3.33 ps
+POWER_STEP_LIMIT = 1.0 / POWER_FREQ / COUNT_POINTS
+# 50 points a period of 2 GHz, 10 ps
+SLOW_STEP_LIMIT = 1.0 / SLOW_FREQ / COUNT_POINTS
+START_PROBES = ("v(vin)", "v(xdut.ck0)", "v(xdut.o0)", "v(out)")
+RATIO_PROBES = ("v(vin)", "v(out)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(p4)")
+POWER_PROBES = ("v(vin)", "v(out)", "i(vdut)")
+SLOW_PROBES = ("v(vin)", "v(out)")
 
 # Every ratio once, each step across the extension boundary or several bits wide
 RATIO_PASS = (13, 28, 14, 27, 15, 16, 26, 17, 25, 18, 24, 19, 23, 20, 22, 21)
@@ -80,13 +82,12 @@ def main_plan():
     return plan
 
 
-def step_limits(freq, largest=STEP_LIMIT, retries=RETRY_LIMITS):
-    """Step limits to try in turn: 25 a cycle up to largest, then the tighter retry limits."""
-    first = min(1.0 / freq / 25, largest)
-    return [first] + [limit for limit in retries if limit < 0.9 * first]
+def step_limit(freq, points):
+    """Step limit that gives points time points an input period at freq."""
+    return 1.0 / freq / points
 
 
-def deck(env, freq, words, stop, step, power=False):
+def deck(env, freq, words, stop, step, probes):
     period = 1.0 / freq
     edge = 0.2 * period
 
@@ -103,7 +104,6 @@ def deck(env, freq, words, stop, step, power=False):
                 level = value
         sources.append(f"vd{bit} d{bit} 0 pwl({' '.join(points)})")
     data = "\n".join(sources)
-    saved = "v(vin) v(out) i(vdut)" if power else " ".join(PROBES)
 
     return f"""* mmd at {freq / 1e9:g} GHz
 .include {env['SIGNOFF_HEADER']}
@@ -117,6 +117,7 @@ vdut vdd 0 {{vdd}}
 * ring stand-in: pulse, source resistance and an output inverter
 vclk src 0 pulse(0 {{vdd}} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.6e} {period:.6e})
 rsrc src sr {SOURCE_OHMS * 1.0:g}
+csr sr 0 {{cwire}}
 N1 vin sr vb vb pmos_lvt nfin=3 l=21n
 N2 vin sr 0 0 nmos_lvt nfin=3 l=21n
 cvin vin 0 {{cwire}}
@@ -134,44 +135,36 @@ xdut vin p0 p1 p2 p3 p4 out vdd 0 mmd
 * phase detector input and wire on div_clk
 N3 fbb out vb vb pmos_lvt nfin=2 l=21n
 N4 fbb out 0 0 nmos_lvt nfin=2 l=21n
+cfbb fbb 0 {{cwire}}
 cout out 0 {OUT_LOAD:g}
 
 * Start from zero with uic because the floating TSPC nodes leave no DC solution.
 .tran {step / 2:.3e} {stop:.6e} 0 {step:.3e} uic
 .control
 run
-wrdata wave.txt {saved}
+wrdata wave.txt {' '.join(probes)}
 .endc
 .end
 """
 
 
-def simulate(env, name, freq, words, stop, power=False, largest=STEP_LIMIT, retries=RETRY_LIMITS):
+def simulate(env, name, freq, words, stop, step, probes):
     folder = Path(env["SIGNOFF_DIR"]) / name
     begun = time.time()
 
-    # Retry with a tighter step limit on a stall, because the solver has stopped
-    # on the drive inverter's output with the looser limits.
-    limits = step_limits(freq, largest, retries)
-    for attempt, step in enumerate(limits):
-        try:
-            spice.run(deck(env, freq, words, stop, step, power), folder, name)
-            break
-        except spice.SimulationError:
-            log = folder / f"{name}.log"
-            stalled = log.exists() and "Timestep too small" in log.read_text(errors="replace")
-            if not stalled or attempt == len(limits) - 1:
-                raise
-            log.rename(folder / f"{name}_stalled_{attempt}.log")
-            print(f"mmd: {name} stalled with a {step * 1e12:.2f} ps step limit, retrying", file=sys.stderr)
+    # A stop fails the bench. It is never rerun with a tighter limit, which would hide it.
+    try:
+        spice.run(deck(env, freq, words, stop, step, probes), folder, name)
+    except spice.SimulationError as error:
+        sys.exit(f"mmd: the {name} run at {freq / 1e9:.4g} GHz with a {step * 1e12:.2f} ps step limit "
+                 f"stopped ({error})")
 
-    names = ["v(vin)", "v(out)", "i(vdut)"] if power else list(PROBES)
-    wave = spice.read_wrdata(folder / "wave.txt", names)
+    wave = spice.read_wrdata(folder / "wave.txt", list(probes))
     if wave["time"][-1] < stop * 0.999:
         sys.exit(f"mmd: {name} stopped at {wave['time'][-1]:.3e} s of {stop:.3e} s")
     print(f"mmd: {name} simulated {stop * 1e9:.2f} ns with a {step * 1e12:.2f} ps step limit "
           f"in {time.time() - begun:.0f} s", file=sys.stderr)
-    return wave, step
+    return wave
 
 
 def edges_after_start(wave, vdd):
@@ -194,20 +187,27 @@ def band0_top(env, vdd):
     return top
 
 
-def first_interval(env, freq, vdd):
-    """Index and start of the first output interval that counts the start ratio, the run's stop and step limit."""
+def start_run(env, freq, vdd):
+    """First output interval that counts the start ratio (index and start), and the delay of each edge after start-up."""
     period = 1.0 / freq
     stop = START_PERIODS * period
-    wave, step = simulate(env, "start", freq, [(0.0, START_RATIO)], stop)
+    wave = simulate(env, "start", freq, [(0.0, START_RATIO)], stop, step_limit(freq, TIMING_POINTS), START_PROBES)
+    t = wave["time"]
     clock_edges, out_edges = edges_after_start(wave, vdd)
-    if out_edges.size < 2:
+    if out_edges.size < SKIP_INTERVALS + 1:
         sys.exit(f"mmd: {out_edges.size} output edges in the start run")
     counts = mm.interval_counts(clock_edges, out_edges)
     print(f"mmd: start run counted {counts.tolist()}", file=sys.stderr)
     found = [index for index in range(SKIP_INTERVALS, counts.size) if counts[index] == START_RATIO]
     if not found:
         sys.exit(f"mmd: no interval of {START_RATIO} in the start run")
-    return found[0], out_edges[found[0]], stop, step
+
+    # input edge to output edge, for the edges after the start-up cycles
+    mid = vdd / 2
+    chain = [mm.rising_edges(t, wave["v(xdut.o0)"], mid), mm.rising_edges(t, wave["v(xdut.ck0)"], mid), clock_edges]
+    delay = mm.chain_delay(out_edges[SKIP_INTERVALS:], chain)
+    print(f"mmd: start run delays {np.round(delay * 1e12, 3).tolist()} ps", file=sys.stderr)
+    return found[0], out_edges[found[0]], delay
 
 
 def schedule(first, start_edge, period, plan):
@@ -233,20 +233,14 @@ def contains(sequence, part):
     return any(sequence[index:index + len(part)] == part for index in range(len(sequence) - len(part) + 1))
 
 
-def ratio_run(env, freq, vdd):
+def ratio_run(env, freq, vdd, first, start_edge):
     period = 1.0 / freq
     mid = vdd / 2
     plan = main_plan()
 
-    # locate the first counted interval, then run the plan from it
-    first, start_edge, start_stop, start_step = first_interval(env, freq, vdd)
+    # run the plan from the first counted interval of the start run
     words, intervals, stop = schedule(first, start_edge, period, plan)
-
-    # Up to its first data change the ratio deck is the start deck, so a limit that stalled the
-    # start run stalls the ratio run at the same instant. Start from the limit that ran.
-    first_change = min(at for (at, word), (_, before) in zip(words[1:], words) if word != before)
-    largest = start_step if start_stop < first_change - DATA_EDGE else STEP_LIMIT
-    wave, _ = simulate(env, "ratios", freq, words, stop, largest=largest)
+    wave = simulate(env, "ratios", freq, words, stop, step_limit(freq, COUNT_POINTS), RATIO_PROBES)
     t = wave["time"]
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + 3:
@@ -266,12 +260,8 @@ def ratio_run(env, freq, vdd):
     changes = [at for at, _ in words[1:]]
     misplaced = mm.misplaced_changes(changes, out_edges, intervals, PLACEMENT_PERIODS * period)
     planned = contains(expected.tolist(), plan)
-
-    chain = [mm.rising_edges(t, wave["v(xdut.o0)"], mid), mm.rising_edges(t, wave["v(xdut.ck0)"], mid), clock_edges]
-    delay = mm.chain_delay(out_edges[SKIP_INTERVALS:], chain)
     return {"errors": errors, "checked": counts.size, "ratios": len(set(expected.tolist()) & set(range(13, 29))),
-            "misplaced": misplaced, "planned": planned,
-            "delay": float(np.mean(delay)), "delay_spread": float(np.ptp(delay))}
+            "misplaced": misplaced, "planned": planned}
 
 
 def power(env, vdd):
@@ -280,7 +270,7 @@ def power(env, vdd):
     # Stop 8 periods later than tt needs, because at ss and -40 C the first interval after the
     # start from zero holds 14 input periods where tt holds 6.
     stop = (25 + POWER_RATIO) * period
-    wave, _ = simulate(env, "power", POWER_FREQ, [(0.0, POWER_RATIO)], stop, power=True, largest=POWER_STEP_LIMIT)
+    wave = simulate(env, "power", POWER_FREQ, [(0.0, POWER_RATIO)], stop, POWER_STEP_LIMIT, POWER_PROBES)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + 2:
         sys.exit(f"mmd: {out_edges.size} output edges in the power run")
@@ -294,8 +284,7 @@ def power(env, vdd):
 def slow(env, vdd):
     period = 1.0 / SLOW_FREQ
     stop = (24 + SLOW_CYCLES * SLOW_RATIO + 1) * period
-    wave, _ = simulate(env, "slow", SLOW_FREQ, [(0.0, SLOW_RATIO)], stop, power=True, largest=SLOW_STEP_LIMIT,
-                       retries=SLOW_RETRY_LIMITS)
+    wave = simulate(env, "slow", SLOW_FREQ, [(0.0, SLOW_RATIO)], stop, SLOW_STEP_LIMIT, SLOW_PROBES)
     clock_edges, out_edges = edges_after_start(wave, vdd)
     if out_edges.size < SKIP_INTERVALS + SLOW_CYCLES + 1:
         sys.exit(f"mmd: {out_edges.size} output edges in the slow run")
@@ -318,14 +307,15 @@ def main():
     print(f"band0_top_ghz = {top / 1e9:.4g}")
     print(f"fin_ghz = {freq / 1e9:.4g}")
 
-    # every ratio and the modulator runs at the test frequency
-    result = ratio_run(env, freq, vdd)
+    # delay and the first counted interval, then every ratio and the modulator runs
+    first, start_edge, delay = start_run(env, freq, vdd)
+    result = ratio_run(env, freq, vdd, first, start_edge)
     print(f"ratio_errors = {result['errors']}")
     print(f"cycles_checked = {result['checked']}")
     print(f"ratios_covered = {result['ratios']}")
     print(f"changes_misplaced = {result['misplaced']}")
-    print(f"delay_ps = {result['delay'] * 1e12:.4g}")
-    print(f"delay_spread_ps = {result['delay_spread'] * 1e12:.4g}")
+    print(f"delay_ps = {np.mean(delay) * 1e12:.4g}")
+    print(f"delay_spread_ps = {np.ptp(delay) * 1e12:.4g}")
 
     print(f"power_mw = {power(env, vdd):.4g}")
 
@@ -337,6 +327,7 @@ def main():
     if result["misplaced"] or not result["planned"]:
         sys.exit(f"mmd: {result['misplaced']} ratio changes fell within {PLACEMENT_PERIODS} input periods "
                  "of an output edge, or the planned sequence was not in force")
+    print(spice.restarts_line())
 
 
 if __name__ == "__main__":
