@@ -31,9 +31,9 @@ SKIP_INTERVALS = 2
 PLACEMENT_PERIODS = 3
 OUT_LOAD = 1e-15
 DATA_EDGE = 10e-12
-# Counts and power need only whole input edges, so 50 points an input period
+# Counts and a cycle's mean power need only clean edges, so 50 points an input period
 COUNT_POINTS = 50
-# The delay figures are read to a tenth of a picosecond, so 200 points an input period
+# The delay figures are read in picoseconds, so 200 points an input period
 TIMING_POINTS = 200
 # 50 points a period of 6 GHz, 3.33 ps
 POWER_STEP_LIMIT = 1.0 / POWER_FREQ / COUNT_POINTS

@@ -104,7 +104,11 @@ Run the bench at one corner with::
 ``benches/mmd.py`` drives ``in`` from a pulse source through 200 ohm and an
 inverter, which stands in for the ring's output stage. A register of five
 ``mmd_retime`` flip-flops, clocked by ``out`` as the logic is, drives
-``p[4:0]``, and ``out`` is loaded by an inverter and 1 fF.
+``p[4:0]``, and ``out`` is loaded by an inverter and 1 fF. The node between
+the 200 ohm resistor and the drive inverter and the output of the load
+inverter carry a wire load of ``{cwire}`` each, as every net of the leaves
+does, so a run with doubled wire loads moves them too. ``out`` keeps its 1 fF,
+which holds the phase detector's wire.
 
 The test frequency is found first. The bench runs the loaded oscillator (the
 deck of ``niara/oscillator.py``) in band 0 with ``vctrl`` at vdd - 0.15 V and
@@ -123,7 +127,9 @@ register's data presented in the middle of each output cycle:
 * six cycles of a MASH 1-1-1 at NI = 24 and F = 52429/65536 (23 to 26).
 
 A short run at ratio 13 first finds the first output cycle that counts the
-word, and the data changes are timed from its edges. After the ratio run the
+word, and the data changes are timed from its edges. The same run gives the
+delay from an input edge to the rising edge of ``out``, over its output
+edges after the two start-up cycles. After the ratio run the
 bench checks that every change fell at least three input periods from an
 output edge and that the planned sequence was in force. Otherwise it fails,
 because the run would not have tested what it claims.
@@ -136,29 +142,28 @@ ratio 28, below the slowest band, checks that the TSPC nodes hold through the
 longest clock phases. It counts the first output cycle after the two start-up
 cycles.
 
-The runs at the test frequency limit the step to 1/25 of the input period,
-or 5 ps at most, the 6 GHz run to 2 ps and the 2 GHz run to 4 ps. If ngspice
-stops with "Timestep too small", the run is repeated with the next tighter
-limit (2 ps, then 1 ps), and the log names the limit used. The 2 GHz run,
-whose count is all that is read, tries 3 ps before 2 ps. The ratio deck is
-the start deck up to its first data change, so the ratio run starts from the
-limit on which the start run ran.
+Each run limits its step to a fixed fraction of its own input period, 1/200
+for the start run, which gives the delay, and 1/50 for the ratio, power and
+2 GHz runs, which count cycles or average the supply (Step limits from the
+cycle). A run that stops fails the bench with the run's name and limit, and
+no run is repeated with a tighter limit.
 
-======================  ===========================================================
-Figure                  Meaning
-======================  ===========================================================
-``band0_top_ghz``       loaded oscillator in band 0, ``vctrl`` at vdd - 0.15 V
-``fin_ghz``             test frequency, 1.1 times ``band0_top_ghz``
-``ratio_errors``        cycles whose count differs from the ratio in force (row ``mmd_ratio_errors``, at most 0)
-``cycles_checked``      cycles compared
-``ratios_covered``      distinct ratios of 13 to 28 seen (row ``mmd_ratios_covered``, at least 16)
-``changes_misplaced``   data changes within three input periods of an output edge (must be 0)
-``delay_ps``            input edge to ``out`` rising edge
-``delay_spread_ps``     spread of ``delay_ps`` over the checked cycles
-``power_mw``            divider supply at 6 GHz, ratio 24
-``slow_errors``         miscounted cycles at 2 GHz, ratio 28 (row ``mmd_slow_errors``, at most 0)
-``run_s``               bench run time
-======================  ===========================================================
+========================  ===========================================================
+Figure                    Meaning
+========================  ===========================================================
+``band0_top_ghz``         loaded oscillator in band 0, ``vctrl`` at vdd - 0.15 V
+``fin_ghz``               test frequency, 1.1 times ``band0_top_ghz``
+``ratio_errors``          cycles whose count differs from the ratio in force (row ``mmd_ratio_errors``, at most 0)
+``cycles_checked``        cycles compared
+``ratios_covered``        distinct ratios of 13 to 28 seen (row ``mmd_ratios_covered``, at least 16)
+``changes_misplaced``     data changes within three input periods of an output edge (must be 0)
+``delay_ps``              input edge to ``out`` rising edge, start run
+``delay_spread_ps``       spread of ``delay_ps`` over the start run's edges after start-up
+``power_mw``              divider supply at 6 GHz, ratio 24
+``slow_errors``           miscounted cycles at 2 GHz, ratio 28 (row ``mmd_slow_errors``, at most 0)
+``run_s``                 bench run time
+``retry_guard_restarts``  step attempts in which the retry guard acted, over all the bench's ngspice runs
+========================  ===========================================================
 
 Results
 -------
@@ -370,6 +375,7 @@ of them removes the stall:
   3.2 ps.
 * A 10 ps limit for the 2 GHz run stalled within the first input edge at tt
   and ff.
+
 The start, power and slow runs each count from the third output edge, and at
 ss and -40 C the first interval after the start from zero holds 14 input
 periods in place of 6. The start run counted 14 and 8 and ended before the
@@ -431,6 +437,122 @@ The start run counted 14, 8 and 13 and the slow run 14, 8 and 28. The ratio
 run stalled at a 4.49 ps step limit and ran again at 2 ps, which takes most
 of the 597 s of CPU time. The bench before the change stopped in the start run
 after 33 s.
+
+Step limits from the cycle
+--------------------------
+
+The step limits of the bench were set by past stalls, with a rerun at a
+tighter limit whenever a run stopped with "Timestep too small". The stalls
+came from the solver, not the circuit (Design failures, Solver stalls on the
+input drive), and the retry guard now lets a run go on past them. Each run's limit
+now follows from the input period of that run, 50 time points a period where
+the run gives counts or an average and 200 where it gives a delay in
+picoseconds. A run that still stops fails the bench.
+
+==========  ==================================  ============================================  ======================  ==================
+Run         Figures read                        Limit before                                  Limit after             Reason
+==========  ==================================  ============================================  ======================  ==================
+oscillator  ``band0_top_ghz``                   1 ps                                          1 ps                    oscillator model
+start       first counted cycle, and now the    1/25 period, at most 5 ps (3.96 ps at tt),    1/200 period (0.49 ps)  delay in ps
+            delay figures                       reruns at 2 and 1 ps
+ratios      counts, ratios, placement           as the start run, reruns at 2 and 1 ps        1/50 period (1.98 ps)   counts
+power       ``power_mw`` and its count          2 ps, rerun at 1 ps                           3.33 ps (6 GHz)         average of a cycle
+2 GHz       ``slow_errors``                     4 ps, reruns at 3, 2 and 1 ps                 10 ps (2 GHz)           counts
+==========  ==================================  ============================================  ======================  ==================
+
+The limits after are those at tt. The test frequency sets them for the start
+and ratio runs, so they are 0.65 and 2.58 ps at ss, 0.56 and 2.25 ps at ss
+and -40 C, and 0.40 and 1.60 ps at ff. The delay figures came from the ratio
+run before and come from the start run now. At 200 points a period the
+ratio run would need at least 130,000 time points at tt, three times the
+40,597 it needs now (estimated from its length, not run). Power is a
+charge over one output cycle of 24 input periods and needs no finer step
+than a count. The oscillator run belongs to the oscillator model and was not
+changed here. The node behind the source resistor (``sr``) and the load
+inverter's output (``fbb``) now carry ``{cwire}``. The 10 ps limit of the
+2 GHz run, which stalled within the first input edge before the guard (Bench
+sizing), now runs through at every corner, with 15 to 247 restarts.
+
+Each column is one run of ``/usr/bin/time -f "%U %S" signoff sim
+signoff/niara.toml mmd --corner CORNER --out build/work/RUN``, before on
+commit 1c69e6b and after on commit 9bea3bc. ``signoff sim`` runs the rows at
+-40 C at the corner named too, so every command ran the bench twice side by
+side. At ff, which the specification already puts at -40 C, both benches
+printed the same digits, and the table gives one. The CPU is an AMD EPYC with
+8 cores (``lscpu``), which other simulations shared during the runs. No run
+of the bench before stalled, because the retry guard was already loaded.
+
+========================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+Figure                    tt       tt       tt -40   tt -40   ss       ss       ss -40   ss -40   ff       ff
+                          before   after    before   after    before   after    before   after    before   after
+========================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+``band0_top_ghz``         9.192    9.192    9.8      9.8      7.043    7.043    8.094    8.094    11.37    11.37
+``fin_ghz``               10.11    10.11    10.78    10.78    7.747    7.747    8.903    8.903    12.5     12.5
+``ratio_errors``          0        0        0        0        0        0        0        0        0        0
+``cycles_checked``        31       31       31       31       31       31       31       31       31       31
+``ratios_covered``        16       16       16       16       16       16       16       16       16       16
+``changes_misplaced``     0        0        0        0        0        0        0        0        0        0
+``delay_ps``              71.63    70.04    66.27    64.88    95.84    94.13    81.93    80.42    55.23    54.22
+``delay_spread_ps``       0.5029   0.0002   0.3401   0.0002   0.5144   0.0008   0.4729   0.0004   0.4388   0.0001
+``power_mw``              0.01721  0.01725  0.01703  0.01706  0.01485  0.01491  0.01393  0.01399  0.02142  0.02152
+``slow_errors``           0        0        0        0        0        0        0        0        0        0
+``run_s``                 191      260      166      274      161      241      165      245      152      257
+``retry_guard_restarts``  5        56       28       162      0        15       42       67       24       247
+========================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+
+The bench before printed no restart count, so its column holds the sum of
+the counts in its logs. Every row is met before and after, at every corner
+and at -40 C. The counts and the test frequency did not move.
+
+* ``delay_ps`` fell by 1.01 to 1.71 ps. At tt the start run at 3.96 ps gives
+  71.55 ps, the same deck without the two new capacitors at 0.49 ps gives
+  70.07 ps, and the bench 70.04 ps. So the step limit moves the delay by
+  -1.48 ps, the mean over two edges of ratio 13 in place of the 31 checked
+  cycles by -0.08 ps, and the wire loads on ``sr`` and ``fbb`` by -0.03 ps.
+  At ss the start run at 5 ps gives 95.75 ps against 94.13 ps, and at ff at
+  3.2 ps 55.16 ps against 54.22 ps.
+* ``delay_spread_ps`` now spans the start run's two edges after start-up,
+  which end cycles of the same length, and is below 0.001 ps. Its 0.34 to
+  0.51 ps before were the spread over the ratio run's cycles at a step limit
+  of 3.2 to 5 ps.
+* ``power_mw`` rose by 0.2 to 0.5 % with the 3.33 ps limit in place of 2 ps.
+  At tt the power deck without the two new capacitors gives 0.017254 mW, as
+  the bench does.
+
+The time points are the data rows that ngspice reports for each run. The
+run rows of the last table are the seconds that the corner's bench printed
+for each run.
+
+==========  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+Run         tt       tt      tt -40   tt -40  ss       ss      ss -40   ss -40  ff       ff
+            before   after   before   after   before   after   before   after   before   after
+==========  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+oscillator  2,008    2,008   2,008    2,008   2,008    2,008   2,008    2,008   2,008    2,008
+start       2,123    8,489   1,465    8,493   1,533    8,493   1,464    8,493   1,449    8,489
+ratios      34,587   40,597  23,883   40,629  24,999   40,654  24,208   41,128  23,781   40,680
+power       4,713    3,047   4,713    3,047   4,716    3,047   4,713    3,047   4,713    3,047
+2 GHz       7,222    3,417   7,226    3,643   7,217    3,325   7,220    3,429   7,248    3,842
+==========  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+
+===================================  =======  =======  =======  =======  =======  =======
+Command                              tt       tt       ss       ss       ff       ff
+                                     before   after    before   after    before   after
+===================================  =======  =======  =======  =======  =======  =======
+user + sys, both benches             350 s    524 s    328 s    487 s    301 s    519 s
+wall                                 192 s    275 s    166 s    246 s    153 s    266 s
+start run, corner's bench            8 s      32 s     6 s      32 s     6 s      33 s
+ratio run, corner's bench            137 s    190 s    111 s    176 s    100 s    164 s
+power run, corner's bench            18 s     12 s     17 s     14 s     16 s     14 s
+2 GHz run, corner's bench            24 s     23 s     23 s     16 s     27 s     42 s
+===================================  =======  =======  =======  =======  =======  =======
+
+The bench now takes half to three quarters as much CPU time again as before. The rule asks for
+more points a period than the 25 that the start and ratio runs used, and at
+200 points a period the start run needs four to six times the time points it
+had. The power and 2 GHz runs, whose limits rose, gain back part of it. At
+ff the 2 GHz run took longer with half the time points, because the guard
+restarted 247 step attempts there. Each command took at most 275 s of wall
+time on this machine, about a sixth of the bench's 30-minute budget.
 
 Design failures
 ---------------
@@ -500,9 +622,9 @@ A hand deck at ss, 125 C, with a 1 or 2 GHz input and a step limit of one
 fiftieth of the period (10 to 20 ps) stopped with "Timestep too small" on the
 drive inverter's input. With a 2 ps limit it ran, and ratio 28 counted right
 at 2 GHz. The ff power run of the bench (6 GHz, -40 C) later stalled the same
-way with a 2.5 ps limit and ran with 1 ps. The bench now limits the step to
-2.5 ps at the test frequency and above, and to 1 ps for the power and 2 GHz
-runs.
+way with a 2.5 ps limit and ran with 1 ps. The bench then limited the step
+to 2.5 ps at the test frequency and above, and to 1 ps for the power and
+2 GHz runs.
 
 Bench over its time budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -552,4 +674,12 @@ without the resistor stalled earlier, at 3.46 ns on the inverter output. No
 setting was found that removes the stall, so the 6 and 2 GHz runs start at a 2
 ps limit and every run steps down to 1 ps on a stall. The bench first looked
 for the message in the exception rather than in the log, so the first stalled
-power run ended the bench. It now reads the log.
+power run ended the bench. It then read the log.
+
+These stalls, and the two above, had one cause, which the design review traces
+in finding CW-4. The kit's BSIM-CMG has no voltage limiting, a Newton iterate
+runs away on a fast edge, and every retry at a smaller step starts from its
+non-finite values. The retry guard that every ngspice run now loads puts back
+the last accepted solution instead. With it the bench runs each deck at the
+limit that its figures call for and has no reruns (Step limits from the
+cycle).
