@@ -3,9 +3,7 @@ NIARA bias start-up, unit current and vpreset load
 * supply ramp and power-down control
 vsupply vdd 0 pwl(0 0 100n {vdd})
 vpdin pdin 0 pwl(0 {vdd} 1 {vdd})
-* 500 Ohm, because with 1 kOhm the wake run stalled 22 ps into the pd edge at tt and ff once the pumps
-* had their steering gates, at every grid and integration method tried
-rpd pdin pdsrc 500
+rpd pdin pdsrc 1k
 cpd pdsrc 0 1f
 npdp pd pdsrc vdd vdd pmos_lvt nfin=2 l=21n
 npdn pd pdsrc 0 0 nmos_lvt nfin=2 l=21n
@@ -26,20 +24,25 @@ eprobe dprobe 0 vbn 0 1
 nprobep dprobep vbp vdd vdd pmos_slvt nfin=10 l=42n
 eprobep dprobep 0 vbp 0 1
 
+* wire loads on the bench's own nodes
+cwpd pdsrc 0 {cwire}
+cwprobe dprobe 0 {cwire}
+cwprobep dprobep 0 {cwire}
+
 * vpreset load: sources 100 uA, then sinks 100 uA
 iload vpreset 0 pwl(0 0 1.2u 0 1.21u 100u 1.5u 100u 1.51u -100u 1.8u -100u 1.81u 0)
-
-* time points every 1 ps across the pd edge of the wake run, placed there by its alter
-vgrid grid 0 pulse(0 1m 3u 1p 1p 1p 4p 100)
-rgrid grid 0 1k
 
 .option method=trap
 
 .control
 set num_threads=1
 
+* Each figure is one crossing time of a settling waveform, so both runs take 200 points over the
+* shortest of them, the wake at ff (92 ns).
+let limit = 0.46n
+
 * power-up and load steps
-tran 1n 2u 0 1n uic
+tran 1n 2u 0 $&limit uic
 let iu = -i(eprobe)/10
 let iup = i(eprobep)/10
 meas tran iu_final find iu at=1.15u
@@ -63,18 +66,13 @@ echo "vpreset_v = $&vpre_final"
 echo "vpreset_load_mv = $&load_mv"
 echo "startup_us = $&startup"
 
-* Wake from power-down. ngspice stalls on the pd edge at step limits of 10 ps and above, so the grid
-* source puts time points every 1 ps from 50 ps before the edge to 350 ps after it, and the step
-* limit elsewhere is 100 ps. The grid pulse must have a non-zero width, because with a zero width
-* ngspice set none of its breakpoints, the steps grew to 13 ps across the edge and the run stalled
-* there at ss and -40 C.
-* The segment starts from zero with pd high, as the operating point with pd high fails at ff.
+* Wake from power-down. The segment starts from zero with pd high, as the operating point with pd
+* high fails at ff.
 let vddv = v(vdd)[length(v(vdd)) - 1]
 alter @vsupply[pwl] = [ 0 0 20e-9 $&vddv 1 $&vddv ]
 alter @vpdin[pwl] = [ 0 0 100e-9 0 100.05e-9 $&vddv 1 $&vddv ]
 alter @iload[pwl] = [ 0 0 1 0 ]
-alter @vgrid[pulse] = [ 0 1e-3 99.95e-9 1e-12 1e-12 1e-12 4e-12 100 ]
-tran 5p 300n 0 100p uic
+tran 1n 300n 0 $&limit uic
 let iu = -i(eprobe)/10
 meas tran vbn_pd find v(vbn) at=95n
 meas tran vbp_pd find v(vbp) at=95n

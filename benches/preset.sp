@@ -13,6 +13,8 @@ npre1n preset1 preset0 0 0 nmos_lvt nfin=2 l=21n
 cpreset1 preset1 0 1f
 npre2p preset preset1 vdd vdd pmos_lvt nfin=3 l=21n
 npre2n preset preset1 0 0 nmos_lvt nfin=2 l=21n
+cwpre0 preset0 0 {cwire}
+cwpre1 preset1 0 {cwire}
 
 xlf vctrl preset vpreset vdd 0 loop_filter
 
@@ -25,6 +27,8 @@ nhigh1n high1 high0 0 0 nmos_lvt nfin=2 l=21n
 chigh1 high1 0 1f
 nhigh2p high high1 vdd vdd pmos_lvt nfin=3 l=21n
 nhigh2n high high1 0 0 nmos_lvt nfin=2 l=21n
+cwhigh0 high0 0 {cwire}
+cwhigh1 high1 0 {cwire}
 
 * next stages: both pumps parked, VCO footers on vctrl and vbn
 xtrk 0 0 0 vbn vbp vctrl vdd 0 chargepump
@@ -33,13 +37,15 @@ nfootc vfoot vctrl 0 0 nmos_slvt nfin=24 l=42n
 nfootb vfoot vbn 0 0 nmos_slvt nfin=24 l=42n
 vfoot vfoot 0 {vdd/2}
 
-* Limit the step to 200 ps, because at 1 ns ngspice stalls on the bias start-up at ff.
 .option method=trap
-.tran 10p 3.75u 0 200p uic
 
 .control
 set num_threads=1
-run
+
+* Each figure is one crossing time of a settling waveform, so the run takes 200 points over the
+* shortest of them, the settling after preset_high falls at ff (128 ns).
+let limit = 0.64n
+tran 10p 3.75u 0 $&limit uic
 let errv = abs(v(vctrl) - v(vpreset))
 let errc = abs(v(xlf.c1) - v(vpreset))
 let errmax = errv

@@ -16,9 +16,6 @@ from niara.calibration import REFERENCE_CODE  # noqa: E402
 
 POINTS = 5
 EDGE = 20e-12
-STEP = 50e-12
-GRID = 2e-12
-GRID_SPAN = (10e-12, 80e-12)
 QUIET = (0.2e-9, 0.7e-9)
 FIRST = 1e-9
 LEAD = 0.3e-9
@@ -30,6 +27,18 @@ SHAPES = [
     ("dn_short", 100e-12, False, True, 1.5e-9),
     ("both", 30e-12, True, True, 1.5e-9),
 ]
+
+# Time points from the settling that the charges read. A charge is an integral over its settling, not
+# one crossing time, so 50 points over each settling are enough.
+POINTS_PER_SETTLE = 50
+# The output current settles within 2 % of its new level 45 to 57 ps after each input edge, so the
+# grid source puts a time point every 1 ps from 10 ps before the edge to 80 ps after it.
+SWITCH_SETTLE = 50e-12
+GRID = SWITCH_SETTLE / POINTS_PER_SETTLE
+GRID_SPAN = (10e-12, 80e-12)
+# Between edges the windows read the output's tail, which follows the shorter pulses for 1.5 ns, so
+# the step limit there is 30 ps.
+STEP = min(wait for *_, wait in SHAPES) / POINTS_PER_SETTLE
 
 
 def schedule(shapes, first, lead):
@@ -101,8 +110,10 @@ def circuit(env, up_wave, dn_wave, en_level):
             lines += [
                 f"r{signal}{pump} {signal}in {signal}{pump}0 1k",
                 f"c{signal}{pump} {signal}{pump}0 0 1f",
+                f"cw{signal}{pump} {signal}{pump}0 0 {{cwire}}",
                 f"x{signal}{pump}1 {signal}{pump}0 {signal}{pump}1 vdd 0 drive_inv",
                 f"c{signal}{pump}1 {signal}{pump}1 0 1f",
+                f"cw{signal}{pump}1 {signal}{pump}1 0 {{cwire}}",
                 f"x{signal}{pump}2 {signal}{pump}1 {signal}{pump} vdd 0 {last}",
             ]
     lines += [
@@ -144,9 +155,8 @@ def pulse_deck(env, levels, folder):
     lines = ["NIARA pump bench, charge per pulse over the control window"]
     lines += circuit(env, pwl(PULSES, 0, vdd), pwl(PULSES, 1, vdd), vdd)
 
-    # The charge of a pulse follows how finely its edges are resolved, while the spans between edges
-    # need no fine step. The breakpoints of this source, which drives only its own resistor, put time
-    # points every 2 ps from just before each input edge until the switching is over.
+    # The breakpoints of this source, which drives only its own resistor, put the time points of the
+    # switching, while the spans between edges run at the step limit.
     lines += ["", f"vgrid grid 0 {time_grid(PULSES)}", "rgrid grid 0 1k"]
     lines += [".control", "set num_threads=1"]
     for code in CODES:
@@ -261,6 +271,7 @@ def main():
 
     for name, value in figures(folder, levels).items():
         print(f"{name} = {value:.6g}")
+    print(spice.restarts_line())
     print(f"pump: done in {time.time() - began:.0f} s", flush=True)
 
 

@@ -26,12 +26,15 @@ SPAN_PERIODS = SKIP_PERIODS + AVERAGE_PERIODS + 0.6
 # A guessed period may be up to 6 % short before the ninth edge falls past the stop.
 GUESS_MARGIN = 1.02
 ATTEMPTS = 3
-# The time step follows the guessed period, between 1 ps (the fastest points, as before) and 2 ps, so a
-# point never gets fewer than 128 steps a period.
-STEPS_PER_PERIOD = 128
-FINEST_STEP = 1e-12
-COARSEST_STEP = 2e-12
 FIRST_GUESS_HZ = 1.5e9
+# A frequency is an average over whole periods, which takes 50 points a period. Guessed periods run
+# up to 9 % long (the middle points, interpolated across the S-shaped curve), so the step limit is
+# the guess over 55.
+STEPS_PER_PERIOD = 50
+GUESS_EXCESS = 1.1
+# The slowest band has no slower band to guess from, so its steps follow 7.5 GHz, above its window
+# top at every corner (6.04 GHz at ff).
+SLOWEST_BAND_HZ = 7.5e9
 PROBES = ("v(out_p)", "v(out_n)", "i(vring)")
 
 
@@ -138,11 +141,23 @@ def period_guess(results, band, index):
     return min(bound, GUESS_MARGIN * estimate)
 
 
-def run_points(env, name, wanted, points, vdd, results):
-    """Run the (band, index) points in one ngspice process, and rerun longer any that ended too early."""
+def step_limit(band, guess):
+    """Step limit of a point from its guessed period."""
+    period = guess / GUESS_EXCESS
+    if band == BANDS[-1]:
+        period = min(period, 1.0 / SLOWEST_BAND_HZ)
+    return period / STEPS_PER_PERIOD
+
+
+def run_points(env, name, wanted, points, vdd, results, spacing):
+    """Run the (band, index) points in one ngspice process, and rerun longer any that ended too early.
+
+    A rerun is for a guessed period that was too short for the periods a figure reads, and keeps the step.
+    spacing gets each point's steps a period, from its measured frequency.
+    """
     guesses = {point: period_guess(results, *point) for point in wanted}
     stops = {point: SPAN_PERIODS * guess for point, guess in guesses.items()}
-    steps = {point: min(COARSEST_STEP, max(FINEST_STEP, guess / STEPS_PER_PERIOD)) for point, guess in guesses.items()}
+    steps = {point: step_limit(point[0], guess) for point, guess in guesses.items()}
     waiting = list(wanted)
     for attempt in range(ATTEMPTS):
         runs = [(band, index, points[index], stops[(band, index)], steps[(band, index)]) for band, index in waiting]
@@ -151,6 +166,7 @@ def run_points(env, name, wanted, points, vdd, results):
         for band, index in waiting:
             try:
                 results[(band, index)] = measure(env["SIGNOFF_DIR"], band, index, vdd, stops[(band, index)])
+                spacing[(band, index)] = 1.0 / (results[(band, index)][0] * steps[(band, index)])
             except ValueError as error:
                 if attempt == ATTEMPTS - 1:
                     raise
@@ -173,22 +189,22 @@ def main():
     middle = 0.5 * (points[0] + points[-1])
     top = POINTS - 1
     begun = time.time()
-    results = {}
+    results, spacing = {}, {}
 
     # sweep both window ends, slowest band first
     for band in reversed(BANDS):
         if (band + 1, 0) in results:
-            run_points(env, f"vco_b{band}", [(band, 0), (band, top)], points, vdd, results)
+            run_points(env, f"vco_b{band}", [(band, 0), (band, top)], points, vdd, results, spacing)
         else:
-            run_points(env, f"vco_b{band}", [(band, 0)], points, vdd, results)
-            run_points(env, f"vco_b{band}_top", [(band, top)], points, vdd, results)
+            run_points(env, f"vco_b{band}", [(band, 0)], points, vdd, results, spacing)
+            run_points(env, f"vco_b{band}_top", [(band, top)], points, vdd, results, spacing)
         print(f"band {band:2d}: {results[(band, 0)][0] / 1e9:.3f} to {results[(band, top)][0] / 1e9:.3f} GHz"
               f" ({time.time() - begun:.0f} s)", flush=True)
 
     # add the middle to every band that spans 6.0 GHz
     reaching = vm.reaches(tuning_of(results, points), TARGET_GHZ)
     if reaching:
-        run_points(env, "vco_middle", [(band, POINTS // 2) for band in reaching], points, vdd, results)
+        run_points(env, "vco_middle", [(band, POINTS // 2) for band in reaching], points, vdd, results, spacing)
         print(f"middle of bands {', '.join(map(str, reaching))} ({time.time() - begun:.0f} s)", flush=True)
 
     # fill the lock bands, or every band if a curve does not rise or bands cross
@@ -199,7 +215,7 @@ def main():
         full = list(BANDS)
     rest = [(band, index) for band in full for index in range(POINTS) if (band, index) not in results]
     if rest:
-        run_points(env, "vco_fill", rest, points, vdd, results)
+        run_points(env, "vco_fill", rest, points, vdd, results, spacing)
         print(f"all {POINTS} points of bands {', '.join(map(str, full))} ({time.time() - begun:.0f} s)", flush=True)
     rows = sorted((band, points[index], freq / 1e9, power * 1e3) for (band, index), (freq, power) in results.items())
     table = Path(env["SIGNOFF_DIR"]) / f"vco_table_{env['SIGNOFF_CORNER']}.csv"
@@ -233,6 +249,9 @@ def main():
     print(f"lock_band = {band}")
     print(f"lock_vctrl = {vctrl:.4f}")
     print(f"power_mw = {power:.4f}")
+    print(spice.restarts_line())
+    fewest = min(spacing, key=spacing.get)
+    print(f"fewest steps a period: {spacing[fewest]:.1f}, band {fewest[0]} point {fewest[1]}", flush=True)
     print(f"done in {time.time() - begun:.0f} s", flush=True)
 
 
