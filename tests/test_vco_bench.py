@@ -150,3 +150,27 @@ def test_guessed_periods_shorten_the_runs(monkeypatch, tmp_path, capsys):
     print("guessed", guessed, "bounded", sum(stop for _, _, stop in bounded))
     assert "running longer" not in out
     assert guessed < 0.97 * sum(stop for _, _, stop in bounded)
+
+
+def test_step_limit_follows_the_guessed_period():
+    bench = load_bench()
+    guess = 1 / 6e9
+    print("steps a guessed period", guess / bench.step_limit(3, guess))
+    assert guess / bench.step_limit(3, guess) == pytest.approx(bench.STEPS_PER_PERIOD * bench.GUESS_EXCESS)
+
+    # the slowest band is held to the steps of SLOWEST_BAND_HZ whatever its guess
+    slowest = bench.BANDS[-1]
+    step = bench.step_limit(slowest, 1 / bench.FIRST_GUESS_HZ)
+    print("slowest band step", step)
+    assert step == pytest.approx(1 / (bench.SLOWEST_BAND_HZ * bench.STEPS_PER_PERIOD))
+
+
+def test_sweep_reports_its_fewest_steps_a_period(monkeypatch, tmp_path, capsys):
+    bench = load_bench()
+    fake_ngspice(bench, monkeypatch, tmp_path)
+    bench.main()
+    out = capsys.readouterr().out
+    line = next(line for line in out.splitlines() if line.startswith("fewest steps a period"))
+    print(line)
+    assert float(line.split(":")[1].split(",")[0]) > 0
+    assert "retry_guard_restarts = " in out

@@ -664,7 +664,7 @@ Run each bench at one corner with, for example,
   ``preset`` high (the DR-9 case). ``preset_high`` is raised from 2.55 us to 3.15 us.
 ``bias``
   Power-up, then 100 uA sourced and sunk at ``vpreset``, then a wake from ``pd`` in a
-  second transient (see Bench sizing for the step limits). Its three rows are also held
+  second transient (see Step limits from the cycle). Its three rows are also held
   at ss and -40 C (``bias_vpreset_load_cold``, ``bias_startup_cold``, ``bias_wake_cold``),
   where the unit current is lowest. Run them with
   ``signoff sim signoff/niara.toml bias --corner ss --at temp=-40``.
@@ -1114,6 +1114,200 @@ CPU time         19.7 s     20.9 s    9.0 s           23.6 s    27.8 s
 
 The ss run at -40 C after the change gave wake_us 0.18382. The runs before the change at ss
 and ff were not repeated, and the last figures from them are those of the table above.
+Step limits from the cycle
+--------------------------
+
+With the retry guard loaded, a runaway Newton iterate no longer stops a run, so each step
+limit of the three benches now follows the settling that its figures read, and the limits
+and tricks that only a stall forced are gone. A run that still stops fails its bench. Each
+bench prints the guard's restart count as ``retry_guard_restarts``.
+
+The runs below were ``signoff sim signoff/niara.toml BENCH --corner CORNER --out
+build/work/RUN`` under ``/usr/bin/time -f "%U %S"``, before on commit 1c69e6b and after
+on commit c1d230e, one at a time on the 8-core AMD EPYC (``lscpu``) of the shared machine.
+CPU time is user plus system time. Time points are the data rows that ngspice reports, or
+for the pump the rows of its wrdata files. The single runs that chose the limits were
+scratch decks of each bench behind the header and cells of the ff run before, run alone
+with ``ngspice -b``.
+
+=======  ===============================================  ================================================
+Bench    Before                                           After
+=======  ===============================================  ================================================
+pump     50 ps, a point every 2 ps across each edge       30 ps, a point every 1 ps across each edge
+preset   200 ps, because 1 ns stalled at ff               0.64 ns, 200 points over 128 ns
+bias     1 ns power-up, 100 ps wake with a point every    0.46 ns in both runs, 200 points over 92 ns
+         1 ps across the ``pd`` edge, ``pd`` through 500  with ``pd`` through 1 kOhm
+         Ohm
+=======  ===============================================  ================================================
+
+The bench-only nodes of all three now carry ``{cwire}``: the first two nodes of each driver
+chain in the pump bench and the preset deck, and the ``pd`` source node behind its resistor
+and both probe drains in the bias deck. The nets that reach a leaf already carry the
+leaf's own wire load. ``signoff sim signoff/niara.toml bias --corner tt --at
+cwire=0.3e-15`` and the same for ``preset`` now run (columns "tt, 0.3 fF" below), where
+before they stopped with "the deck of bench bias never uses {cwire}".
+
+Pump
+~~~~
+
+A pulse's charge is set at its edges. After each input edge the output current is within
+2 % of its new level 45 to 57 ps later (ff, code 2, 0.585 V, from a 0.5 ps run). The
+charges are integrals over that settling, not one crossing time, so 50 points over it are
+enough, and the grid source now puts a time point every 1 ps from 10 ps before to 80 ps after
+each input edge. Between edges the windows read the output's tail, which they follow for
+1.5 ns after the shorter pulses, so the limit there is 30 ps. The grid stays because it is
+not a stall remedy. A uniform limit of 5 ps or more now runs through, with 16 to 34
+restarts, but it reads charges far off, as the single runs show at ff, code 2 and 0.585 V,
+the point that sets the tracking pump's figures at ff.
+
+===============================  ======  ========  =========  =========  =========  =========  =========  ========
+Run (ff)                         Points  Restarts  trk 1 ns   trk 100ps  trk both   acq 1 ns   acq 100ps  acq both
+===============================  ======  ========  =========  =========  =========  =========  =========  ========
+0.5 ps uniform (reference)       26127   0         -1.431 %   -6.23 %    -0.0355    -1.315 %   -5.71 %    -0.131
+1 ps uniform                     13098   0         -1.436 %   -6.28 %    -0.0356    -1.297 %   -5.61 %    -0.148
+2 ps uniform                     6584    0         -1.391 %   -6.05 %    -0.0367    -1.263 %   -5.03 %    -0.111
+5 ps uniform                     2705    16        -1.802 %   -16.03 %   -0.0381    -2.750 %   -8.35 %    +0.036
+10 ps uniform                    1433    28        -1.208 %   -5.24 %    -0.0897    -1.831 %   -9.25 %    -0.292
+20 ps uniform                    812     30        -1.696 %   -3.78 %    -0.0808    -2.294 %   -5.62 %    -0.341
+2 ps grid, 50 ps (bench before)  2188    0         -1.422 %   -6.65 %    -0.0401    -1.349 %   -5.30 %    -0.150
+1 ps grid, 50 ps                 4046    0         -1.438 %   -6.24 %    -0.0352    -1.326 %   -5.79 %    -0.133
+1 ps grid, 30 ps (bench now)     4202    0         -1.438 %   -6.24 %    -0.0352    -1.326 %   -5.79 %    -0.134
+0.5 ps grid, 50 ps               7787    0         -1.434 %   -6.25 %    -0.0352    -1.318 %   -5.75 %    -0.131
+1 ps grid, 20 ps to 150 ps       6610    0         -1.436 %   -6.29 %    -0.0355    -1.329 %   -5.76 %    -0.133
+===============================  ======  ========  =========  =========  =========  =========  =========  ========
+
+The charges are in fC. The bench now agrees with the 0.5 ps runs within 0.012 points on
+the 1 ns mismatch, 0.09 points on the 100 ps mismatch and 0.003 fC on the 30 ps charges.
+The 2 ps grid was 0.0046 fC high on the tracking pump's 30 ps charge (13 %) and 0.42
+points high on its 100 ps mismatch. A wider grid span and a 0.5 ps grid changed the charges
+by less than 0.001 fC on the tracking pump.
+
+=======================  ==========  ==========  ==========  ==========
+Figure                   ff before   ff after    tt after    ss after
+=======================  ==========  ==========  ==========  ==========
+trk_i_up_ua              12.359      12.356      12.352      14.689
+trk_i_dn_ua              12.390      12.393      12.391      14.732
+trk_i_min_ua             11.311      11.308      11.359      13.381
+trk_i_max_ua             12.757      12.754      12.696      15.068
+trk_mismatch_pct         1.4215      1.4373      1.1888      0.9412
+trk_short_mismatch_pct   6.654       6.248       2.273       0.696
+trk_lock_charge_fc       0.04014     0.03545     0.02337     0.01554
+trk_lock_offset_ps       4.300       4.029       2.649       0.686
+trk_leak_na              0.045702    0.045702    0.027740    0.742375
+acq_i_up_ua              49.430      49.433      49.417      58.784
+acq_i_dn_ua              49.534      49.535      49.536      58.920
+acq_i_min_ua             45.222      45.211      45.420      53.522
+acq_i_max_ua             51.012      50.990      50.757      60.262
+acq_mismatch_pct         1.3491      1.3077      1.0525      0.8143
+acq_short_mismatch_pct   5.297       5.620       2.514       0.958
+acq_lock_charge_fc       0.1503      0.1390      0.0957      0.1153
+acq_lock_offset_ps       4.199       4.128       2.859       1.273
+acq_leak_na              0.181785    0.181785    0.110163    2.969500
+acq_ratio_min            3.9962      3.9966      3.9969      3.9989
+acq_ratio_max            4.0028      4.0044      4.0043      4.0049
+retry_guard_restarts     0           0           0           0
+Time points              32,820      63,030      63,030      63,030
+CPU time                 85.8 s      153.5 s     160.2 s     166.2 s
+=======================  ==========  ==========  ==========  ==========
+
+Every figure that moved at ff moved by the step error of the bench before, as the single
+runs show. ``trk_lock_charge_fc`` fell by 0.0047 fC and its offset by 0.27 ps.
+``acq_lock_charge_fc`` fell by 0.011 fC and ``trk_short_mismatch_pct`` by 0.41 points,
+while ``acq_short_mismatch_pct`` rose by 0.32 points. ``trk_mismatch_pct`` rose by 0.016
+points and ``acq_mismatch_pct`` fell by 0.041.
+The currents moved by 0.05 % at most and the leakage, a DC sweep, not at all. Row
+``pump_lock_charge`` is still missed at ff (0.0355 fC against 0.025), as the open item on
+it says, and is met at tt (0.0234 fC) and ss (0.0155 fC). Every other row is met at the
+three corners. The bench costs more than before, because the grid has twice the points,
+but its slowest corner (ss, 166 s) stays inside a quarter of its 12-minute budget. The
+mismatch bench builds its pump deck from this bench's grid and step, so it now runs at the
+same limits. It has not been run again.
+
+Preset
+~~~~~~
+
+Each figure is one crossing time of a settling waveform, so the run takes 200 points over
+the shortest of them, the settling after ``preset_high`` falls at ff (128 ns), which gives
+0.64 ns. The 200 ps limit was set for a stall at 1 ns on the bias start-up at ff, and
+the run now goes through at 2.5 ns with two restarts. Single runs at ff:
+
+==========  ======  ========  =========  ==============  =============  =============
+Limit       Points  Restarts  settle_us  high_step_mv    high_settle    low_settle
+==========  ======  ========  =========  ==============  =============  =============
+0.1 ns      37538   0         0.211473   61.0666         139.721 ns     127.960 ns
+0.2 ns      18791   0         0.211473   61.0666         139.729 ns     127.959 ns
+0.64 ns     5905    0         0.211473   61.0663         139.642 ns     127.953 ns
+1 ns        3797    0         0.211469   61.0677         139.652 ns     127.945 ns
+2.5 ns      1553    2         0.211441   61.0716         139.649 ns     127.835 ns
+==========  ======  ========  =========  ==============  =============  =============
+
+===============  ==========  ==========  ==========  ==========  ==========
+Figure           ff before   ff after    tt after    ss after    tt, 0.3 fF
+===============  ==========  ==========  ==========  ==========  ==========
+error_mv         2.3959e-05  2.4414e-05  2.8315e-05  3.0196e-05  2.8145e-05
+vctrl_error_mv   2.3959e-05  2.4414e-05  2.8315e-05  3.0196e-05  2.8145e-05
+settle_us        0.211473    0.211473    0.30825     0.44831     0.30828
+high_step_mv     61.0666     61.0663     75.826      95.663      75.826
+high_settle_ns   139.722     139.642     264.01      543.60      263.64
+low_settle_ns    127.960     127.953     231.71      403.44      231.74
+restarts         0           0           0           0           0
+Time points      18,791      5,905       5,905       5,905       5,905
+CPU time         29.2 s      9.4 s       9.4 s       12.6 s      9.5 s
+===============  ==========  ==========  ==========  ==========  ==========
+
+The settling times at ff moved by 0.08 ns at most, the step error of 0.64 ns against the
+0.1 ns run. The error at 2.5 us is a few tens of nanovolts, the numerical floor of the
+run, and moved by 0.5 nV. Every row is met at the three corners and at tt with the wire
+loads doubled, and the CPU time at ff fell by 68 %.
+
+Bias
+~~~~
+
+The start-up and the wake are each one crossing of a 2 % band, so both runs take 200 points
+over the shortest of them, the wake at ff (92 ns), which gives 0.46 ns. The wake's grid
+source, its 100 ps limit and the 500 Ohm ``pd`` drive were each set for a stall at the
+``pd`` edge, and are gone. The ``pd`` source drives through 1 kOhm, as the other benches'
+drivers do. Where the 1 kOhm drive once stalled, the guard now restarts once or twice at the end of
+the ``pd`` edge (100.05 ns) at ff and at tt, and not at ss, and the run goes on. The power-up run's 1 ns limit was
+not a stall remedy. It is now 0.46 ns, because at 1.8 ns (50 points) the wake read 3 % late.
+Single runs at ff of the deck as it is now:
+
+==========  ==============  ========  ===========  ===========
+Limit       Points          Restarts  startup_us   wake_us
+==========  ==============  ========  ===========  ===========
+0.1 ns      20029 + 3022    1         0.145629     0.0922865
+0.5 ns      4031 + 627      1         0.145656     0.0923076
+1 ns        2033 + 330      1         0.145728     0.0924140
+1.8 ns      1147 + 200      1         0.145776     0.0951562
+3 ns        703 + 139       2         0.146199     0.0974078
+==========  ==============  ========  ===========  ===========
+
+``signoff sim`` runs the bench twice at each corner, once more at -40 C for the three
+``_cold`` rows. The ff before and ff after columns are both of those runs, which are the
+same point at ff. The time points are those of the power-up and wake runs, and the restarts
+and CPU time are for both runs together.
+
+================  ============  ============  ===========  ===========  ==========  ===========
+Figure            ff before     ff after      tt after     ss after     ss, -40 C   tt, 0.3 fF
+================  ============  ============  ===========  ===========  ==========  ===========
+unit_ua           0.97605       0.97605       0.98462      1.1362       0.62183     0.98462
+vpreset_load_mv   0.6419        0.6419        1.1765       3.1903       1.2147      1.1765
+startup_us        0.145722      0.145652      0.189936     0.182486     0.276449    0.190006
+wake_us           0.0922881     0.092215      0.134016     0.153049     0.18383     0.13441
+pd_vbn_mv         0.0071338     0.0071323     0.042014     0.83032      0.026159    0.041807
+restarts          0             2             4            0            (with ss)   1
+Time points       2033 + 4781   4378 + 679    4378 + 682   4378 + 674   4378 + 674  4378 + 674
+CPU time          22.4 s        14.6 s        17.8 s       20.3 s       (with ss)   15.4 s
+================  ============  ============  ===========  ===========  ==========  ===========
+
+At ff the start-up moved by -0.07 ns and the wake by -0.07 ns, within 0.08 % of the 0.1 ns
+run. The other figures moved in their fourth digit or not at all. Rows ``bias_vpreset_load``,
+``bias_startup`` and ``bias_wake`` are met at the three corners and at tt with the wire loads
+doubled. At ss and -40 C ``bias_startup_cold`` is still missed at 0.2764 us against 0.2 us,
+as its open item says, which is the figure it had with the grid (0.2765 us). Note that
+``signoff sim`` at tt also runs the ``_cold`` rows at tt and -40 C, where the start-up reads
+0.204 us, and then exits 1. That point is not one of the rows' corners, and the deck before
+the change gives the same 0.204 us there.
 
 Design notes
 ------------

@@ -81,7 +81,8 @@ Bench
 The command bench ``vco`` (``benches/vco.py``) measures the 16 bands at seven
 ``vctrl`` points spread evenly across the window, and it runs only the points
 that its figures read. Each point is a transient with trap integration and a
-1 ps maximum step, kicked by an initial condition on the outputs. The first
+step limit of 50 points a period (see Step limits from the cycle), kicked by
+an initial condition on the outputs. The first
 four periods after the first rising crossing of ``out_p - out_n`` are skipped,
 and the frequency is averaged over the next four whole periods. The power is
 averaged over the same four periods. The ring draws from its own supply, so
@@ -355,6 +356,73 @@ time at tt fell by 19 %. The ss time before is that of the two-core CI run,
 which ran under other load, so only the tt pair is a like-for-like measure.
 The time budget of 15 minutes stays more than three times the slowest
 corner.
+
+Step limits from the cycle
+--------------------------
+
+Every frequency figure is an average over four whole periods of the ring, so
+each point now runs at 50 points a period of its own ring. The step limit is
+the point's guessed period over 55, because the guesses run up to 9 % long
+(the middle points, whose period is interpolated across the S-shaped curve).
+Band 15 has no slower band to guess from, and its first point starts from
+1.5 GHz, so its limit is held at or below that of 7.5 GHz, which lies above
+the top of band 15 at every corner (6.04 GHz at ff). The bench prints the
+fewest steps that any point took over its measured period, and the retry
+guard's restart count as ``retry_guard_restarts``. A point whose transient
+stops fails the bench. The rerun twice as long of a point that ended with
+too few periods stays, because it sizes the run length and keeps the step.
+No point was run again in the runs below.
+
+======  ============================  ==================================================
+Run     Step limit                    Reason
+======  ============================  ==================================================
+Before  guess / 128, 1 ps to 2 ps     128 steps a period, 0.02 % on the frequency
+After   guess / 55, 1.6 ps to 9.0 ps  50 points a period of a guess up to 9 % long
+======  ============================  ==================================================
+
+Before, the 1 ps floor gave the points above 7.8 GHz fewer than 128 steps a
+period (88 at the top of band 0 at ff). After, the limits ran from 1.6 ps to
+5.2 ps at ff, 2.0 ps to 6.5 ps at tt and 2.6 ps to 9.0 ps at ss.
+
+The runs were ``signoff sim signoff/niara.toml vco --corner CORNER --out
+build/work/RUN`` under ``/usr/bin/time -f "%U %S"``, before on commit 1c69e6b
+and after on commit c1d230e, one at a time on the 8-core AMD EPYC (``lscpu``)
+of the shared machine. CPU time is user plus system time. Time points are the
+rows of the transients' wrdata files, which hold every accepted point.
+
+=====================  ==========  ==========  ==========  ==========
+Figure                 ff before   ff after    tt after    ss after
+=====================  ==========  ==========  ==========  ==========
+f_low_ghz              3.5038      3.5043      2.7972      2.0267
+f_high_ghz             11.3347     11.3303     9.1898      7.0568
+overlap_pct            45.024      44.902      24.447      9.079
+kvco_ghz_per_v         11.8847     11.8459     7.7232      3.2013
+kvco_bottom_ghz_per_v  1.8384      1.8191      1.8531      1.7590
+kvco_top_ghz_per_v     4.5174      4.5174      3.6487      2.4161
+lock_band              8           8           3           1
+lock_vctrl             0.3610      0.3610      0.3201      0.3961
+power_mw               1.5369      1.5365      1.0005      0.7320
+retry_guard_restarts   0           0           0           0
+Fewest steps a period  88.2        50.5        52.7        52.7
+Transients             53          53          45          42
+Time points            59,525      27,888      24,002      22,997
+CPU time               58.3 s      45.4 s      32.2 s      43.3 s
+=====================  ==========  ==========  ==========  ==========
+
+Every row is met at the three corners. At ff the time points fell by 53 %
+but the CPU time only by 22 %, because each of the 19 ngspice runs also loads
+the kit and the cells. The fewest steps a period of the run before come from its
+table and decks, because that bench did not print them. The bench uses 45 s of its 15-minute budget at the
+slowest corner, ff.
+
+Point by point at ff, the frequencies moved by -0.068 % to +0.115 %, against
+0.02 % for the step before. The window bottom runs fast (+0.09 % to +0.11 %)
+and the window top slow (-0.04 % to -0.06 %), so the figures that take the
+difference of two near frequencies move most. ``kvco_bottom_ghz_per_v`` fell
+by 1.0 %, because the 133 MHz between the two lowest points of band 8 lost
+1.4 MHz. ``overlap_pct`` fell by 0.12 points, because the bottom of band 0
+rose by 0.09 % and the top of band 1 fell by 0.04 %. The ring power moved by
+0.04 % at most. The tt and ss columns have no run before to compare with.
 
 K_vco along the window
 ----------------------
