@@ -11,7 +11,7 @@ import numpy as np
 from niara import loop_measure, pfd_measure, spice
 from niara.pump_measure import pulse_charge
 from niara.model import LoopFit, ModelError
-from niara.oscillator import GATE_INPUT
+from niara.oscillator import FASTEST_RING, GATE_INPUT, cycle_limit
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 250e6
@@ -37,6 +37,15 @@ PFD_CYCLE = 1.0e-9
 PFD_STEP = 400e-12
 PFD_TAIL = 0.75
 ACQ_COPIES = 4
+
+# Step limits. The oscillator rows read frequencies, so each ring deck takes 50 points a cycle of
+# its fastest ring (cycle_limit's default). The detector steps, the divider delay and the lock
+# charge are picosecond timing figures, so they take 200 points a cycle of the 6.0 GHz ring: 0.833 ps.
+TIMING_STEP = cycle_limit(6.0e9, 200)
+# Highest frequency expected of a ring, for its deck's limit: band 15 runs at 0.42 to 0.43 of band 0
+# at the same vctrl at tt, and a case ring within 1.5 % of the provisional fit.
+SLOW_CEILING = 0.5
+FIT_CEILING = 1.05
 
 
 class Timer:
@@ -100,7 +109,7 @@ def bias_line(text, name, suffix="", high="0", pd="pd", supply="vdd"):
 
 
 # oscillator
-def ring_deck(header, netlist, rings, stop, data):
+def ring_deck(header, netlist, rings, stop, data, limit):
     """Loaded rings side by side on one bias, each at its own band and control voltage.
 
     Each ring carries the loads it has in the IP: the divider's input buffer, the output buffer and
@@ -126,7 +135,7 @@ def ring_deck(header, netlist, rings, stop, data):
                   f".ic v(vco_p{index})=0 v(vco_n{index})={{vdd}}"]
         probes.append(f"v(vco_p{index})")
     lines.append(GATE_INPUT)
-    lines += [".option method=trap", f".tran 1p {stop:.6e} 0 1p", ".control", "run",
+    lines += [".option method=trap", f".tran 1p {stop:.6e} 0 {limit}", ".control", "run",
               f"wrdata {data} {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -136,23 +145,11 @@ def ring_stop(lowest):
     return max(OSCILLATOR_STOP, OSCILLATOR_FROM + EDGE_PERIODS / lowest)
 
 
-def ring_frequencies(folder, header, netlist, vdd, rings, name, stop):
-    """Frequency of each loaded ring in one deck, rerun once at the longest stop if a ring falls short.
-
-    A deck whose operating point fails is split in two, because four rings with their own bias at ff
-    and -40 C failed where each half converged.
-    """
+def ring_frequencies(folder, header, netlist, vdd, rings, name, stop, limit):
+    """Frequency of each loaded ring in one deck, rerun once at the longest stop if a ring falls short."""
     names = [f"vco{index}" for index in range(len(rings))]
     for attempt in (stop, LONGEST_STOP):
-        try:
-            spice.run(ring_deck(header, netlist, rings, attempt, f"{name}.txt"), folder, name)
-        except spice.SimulationError as error:
-            if len(rings) == 1:
-                raise
-            print(f"{name}: {error}; splitting the deck", flush=True)
-            half = len(rings) // 2
-            return (ring_frequencies(folder, header, netlist, vdd, rings[:half], f"{name}a", stop)
-                    + ring_frequencies(folder, header, netlist, vdd, rings[half:], f"{name}b", stop))
+        spice.run(ring_deck(header, netlist, rings, attempt, f"{name}.txt", limit), folder, name)
         waves = spice.read_wrdata(Path(folder) / f"{name}.txt", names)
         edges = [loop_measure.crossings(waves["time"], waves[column], vdd / 2) for column in names]
         edges = [found[found > OSCILLATOR_FROM] for found in edges]
@@ -164,14 +161,19 @@ def ring_frequencies(folder, header, netlist, vdd, rings, name, stop):
     raise spice.SimulationError(f"{name}: a ring made fewer than four edges by {1e9 * LONGEST_STOP:.1f} ns")
 
 
-def measure_rings(folder, header, netlist, vdd, rings, tag, workers, expected):
-    """Frequencies of many (band, vctrl) rings, a few to a deck, each deck as long as its slowest expected ring."""
+def measure_rings(folder, header, netlist, vdd, rings, tag, workers, expected, fastest):
+    """Frequencies of many (band, vctrl) rings, a few to a deck.
+
+    Each deck runs as long as its slowest expected ring needs, at the step limit of the highest
+    frequency that its rings can reach (fastest).
+    """
     order = sorted(range(len(rings)), key=lambda index: expected[index])
     groups = [order[start:start + RINGS_PER_DECK] for start in range(0, len(order), RINGS_PER_DECK)]
     found = [None] * len(rings)
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         jobs = [pool.submit(ring_frequencies, folder, header, netlist, vdd, [rings[index] for index in group],
-                            f"{tag}{number}", ring_stop(min(expected[index] for index in group)))
+                            f"{tag}{number}", ring_stop(min(expected[index] for index in group)),
+                            cycle_limit(max(fastest[index] for index in group)))
                 for number, group in enumerate(groups)]
         for group, job in zip(groups, jobs):
             for index, frequency in zip(group, job.result()):
@@ -333,6 +335,7 @@ N1 m a vdd vdd pmos_lvt nfin=3 l=21n
 N2 m a vss vss nmos_lvt nfin=2 l=21n
 N3 y m vdd vdd pmos_lvt nfin=3 l=21n
 N4 y m vss vss nmos_lvt nfin=2 l=21n
+C1 m vss {{cwire}}
 .ends
 vip vdd 0 {{vdd}}
 vpd pd 0 0
@@ -343,14 +346,16 @@ vlow low 0 0
 vpulse pulse_src 0 {wave}
 rpulse_up pulse_src up_in 1k
 cpulse_up up_in 0 1f
+cwire_up up_in 0 {{cwire}}
 xdrive_up up_in up vdd 0 lock_drive
 rpulse_dn pulse_src dn_in 1k
 cpulse_dn dn_in 0 1f
+cwire_dn dn_in 0 {{cwire}}
 xdrive_dn dn_in dn vdd 0 lock_drive
 {pump}
 vout out 0 {vctrl:.5f}
 .option method=trap
-.tran 1p {stop:.6e} 0 1p
+.tran 1p {stop:.6e} 0 {limit}
 .control
 set num_threads=1
 run
@@ -375,8 +380,8 @@ def lock_charge(folder, header, netlist, vdd, code, vctrl):
     of LOCK_WIDTHS, the output held at vctrl.
 
     Both inputs see one pulse source through matched drivers, as the PFD's reset ends both pulses at once.
-    The step is held at 1 ps, because a 2 ps step moved these charges of a few hundredths of a fC by
-    up to half their value.
+    The run takes the timing limit, because a 2 ps step moved these charges of a few hundredths of a
+    fC by up to half their value.
     """
     text = Path(netlist).read_text()
     pulses, stop = lock_schedule()
@@ -393,7 +398,8 @@ def lock_charge(folder, header, netlist, vdd, code, vctrl):
     pump = place(text, "chargepump", "xtrk", {"up": "up", "dn": "dn", "en": "high", "vbn": bias_net, "vbp": "vbp",
                                               "out": "out", "vdd": "vdd", "vss": "0"})
     deck = LOCK_CHARGE.format(header=header, netlist=netlist, bias=bias_line(text, "xbias"), dac=dac, wave=wave,
-                              pump=pump, vctrl=vctrl, stop=stop, data="model_lock.txt")
+                              pump=pump, vctrl=vctrl, stop=stop, limit=TIMING_STEP,
+                              data="model_lock.txt")
     spice.run(deck, folder, "model_lock")
     waves = spice.read_wrdata(Path(folder) / "model_lock.txt", ["current"])
 
@@ -432,10 +438,14 @@ N3 y a x vss nmos_lvt nfin=4 l=21n
 N4 x vdd vss vss nmos_lvt nfin=4 l=21n
 N5 z y vdd vdd pmos_lvt nfin=3 l=21n
 N6 z y vss vss nmos_lvt nfin=2 l=21n
+C1 y vss {{cwire}}
+C2 x vss {{cwire}}
+C3 z vss {{cwire}}
 .ends
 .subckt flag_in a vdd vss
 N1 y a vdd vdd pmos_lvt nfin=1 l=21n
 N2 y a vss vss nmos_lvt nfin=1 l=21n
+C1 y vss {{cwire}}
 .ends
 .subckt clock_in a y vdd vss
 N1 y a vdd vdd pmos_lvt nfin=2 l=21n
@@ -443,6 +453,8 @@ N2 y a vss vss nmos_lvt nfin=2 l=21n
 .ends
 {ref}{fb}rref refs refr 500
 rfb fbs fbr 500
+crefr refr 0 {{cwire}}
+cfbr fbr 0 {{cwire}}
 xinr refr ref vdd vss clock_in
 xinf fbr fb vdd vss clock_in
 xdut ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd
@@ -450,8 +462,8 @@ xdut ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd
 xltd dn_trk vdd vss pump_in
 xlc clip vdd vss flag_in
 xln near vdd vss flag_in
-.option method=trap minbreak=1e-16
-.tran 1p {stop:.4e} 0 1p uic
+.option method=trap
+.tran 1p {stop:.4e} 0 {limit} uic
 .control
 run
 wrdata {data} v(ref) v(fb) v(up) v(dn) v(up_trk) v(dn_trk) v(clip) v(near) v(xdut.xwin.flag) v(xdut.xwin.lock_late)
@@ -487,7 +499,7 @@ def detector_steps(folder, header, netlist, vdd, bias, band, vctrl, tvco):
         ref=clock_source("vref", "refs", rises, PFD_CYCLE / 2, vdd),
         fb=clock_source("vfb", "fbs", [rise + phase for rise, phase in zip(rises, phases)], PFD_CYCLE / 4, vdd),
         loads="".join(f"xla{copy} up vdd vss pump_in\nxlb{copy} dn vdd vss pump_in\n" for copy in range(ACQ_COPIES)),
-        stop=stop, data="model_pfd.txt")
+        stop=stop, limit=TIMING_STEP, data="model_pfd.txt")
     spice.run(text, folder, "model_pfd")
     waves = spice.read_wrdata(Path(folder) / "model_pfd.txt", DETECTOR_NETS)
     return detector_figures(waves, vdd)
@@ -543,10 +555,11 @@ xob vco_p vco_n clk clk_out_int vdd_ip 0 outbuf
 xgate clk clk_en clk_out vdd_ip 0 clkgate
 cload clk_out 0 20f
 cdiv div_clk 0 1f
+* The divider has no operating point without a shunt: gmin and source stepping both fail at tt.
 .option rshunt=1e9
 .ic v(vco_p)=0 v(vco_n)={{vdd}}
 .option method=trap
-.tran 1p {stop:.6e} 0 2p
+.tran 1p {stop:.6e} 0 {limit}
 .control
 run
 wrdata {data} v(vco_p) v(div_clk)
@@ -564,7 +577,7 @@ def divider_delay(folder, header, netlist, vdd, band, vctrl, ratio, frequency, n
     text = DIVIDER.format(header=header, netlist=netlist, root=ROOT, vctrl=vctrl, sources="\n".join(sources),
                           bias=bias_line(cells, "xbias", supply="vdd_ip"),
                           ring_bias="\n".join(footer_bias(cells, supply="vdd_ip")),
-                          stop=stop, data=f"{name}.txt")
+                          stop=stop, limit=TIMING_STEP, data=f"{name}.txt")
     spice.run(text, folder, name)
     waves = spice.read_wrdata(Path(folder) / f"{name}.txt", ("vco", "div"))
     oscillator = loop_measure.crossings(waves["time"], waves["vco"], vdd / 2)
@@ -667,9 +680,11 @@ def measure(folder, header, netlist, vdd, corner, targets, workers=1, timer=None
 
     def end_rows():
         fast = measure_rings(folder, header, netlist, vdd, [(ROW_BANDS[0], vctrl) for vctrl in voltages],
-                             "model_rows_fast", workers, [2.5 * SLOWEST_ROW] * len(voltages))
+                             "model_rows_fast", workers, [2.5 * SLOWEST_ROW] * len(voltages),
+                             [FASTEST_RING] * len(voltages))
         slow = measure_rings(folder, header, netlist, vdd, [(ROW_BANDS[-1], vctrl) for vctrl in voltages],
-                             "model_rows_slow", workers, [SLOW_SHARE * frequency for frequency in fast])
+                             "model_rows_slow", workers, [SLOW_SHARE * frequency for frequency in fast],
+                             [SLOW_CEILING * frequency for frequency in fast])
         return fast + slow
 
     found = timer.run("oscillator rows", end_rows)
@@ -704,7 +719,8 @@ def measure(folder, header, netlist, vdd, corner, targets, workers=1, timer=None
         rings = [(band, vctrl + offset) for band, vctrl in local for offset in (-LOCAL_STEP, LOCAL_STEP)]
         expected = [float(table.frequency(band, vctrl)) for band, vctrl in rings]
         found = timer.run("oscillator at the cases", measure_rings, folder, header, netlist, vdd, rings,
-                          f"model_local{round_index}_", workers, expected)
+                          f"model_local{round_index}_", workers, expected,
+                          [FIT_CEILING * frequency for frequency in expected])
         for index, (band, vctrl) in enumerate(local):
             row = [vctrl - LOCAL_STEP, vctrl + LOCAL_STEP]
             measured = found[2 * index:2 * index + 2]

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from niara import spice, waveform
-from niara.oscillator import GATE_INPUT
+from niara.oscillator import GATE_INPUT, cycle_limit
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -31,7 +31,9 @@ KICK_SPACING = 2
 KICK_START = 0.8e-9
 RECOVERY = 1.2
 SPREAD_LIMIT = 0.01
-ISF_STEP = "1p"
+# The kicks move edges by femtoseconds, a timing figure, so the runs take 200 points a cycle of the
+# ring at the jitter point: 0.999 ps.
+ISF_STEP = cycle_limit(F_OUT, 200)
 
 # device noise fit
 NOISE_FREQUENCIES = "dec 1 1e3 1e9"
@@ -165,7 +167,7 @@ xvco vctrl b0 b1 b2 b3 vbn_ring vco_p vco_n vdd 0 s1_p s1_n tail1 vco_probe
 {GATE_INPUT}{kick}
 .ic v(vco_p)=0 v(vco_n)={{vdd}}
 .option method=trap
-.tran {ISF_STEP} {stop:.6e} 0 {ISF_STEP}
+.tran 1p {stop:.6e} 0 {ISF_STEP}
 .control
 run
 wrdata {data} v(vco_p) v(vco_n) v(s1_p) v(s1_n) v(tail1) v(vbn_ring)

@@ -24,11 +24,28 @@ SECANT_RUNS = 6
 PERIOD_STEP = 0.09
 RELATIVE_GAIN = 1.2
 
-# Integration method and step limit of an oscillator run. The searches integrate by trapezoids at
-# 1 ps. The loop's transistor decks need Gear at 2 ps, which runs the same ring 0.02 % (ff) to
+# Frequency figures take at least 50 points a cycle of their fastest ring. The fastest ring of the
+# bands is band 0 at the window top at ff (11.3 GHz).
+FREQUENCY_POINTS = 50
+FASTEST_RING = 11.5e9
+
+# The lock point's secant stops within TOLERANCE, so its runs keep 1 ps (167 points a cycle at
+# 6.0 GHz, 87 at the fastest ring). At 50 points a cycle the lock point's ring read 6.5e-4 (tt) to
+# 7.7e-4 (ss) slow against 0.5 ps, over three times TOLERANCE, where 1 ps reads it within 5e-5.
+OSCILLATOR_STEP = "1p"
+
+# Integration method and step limit of an oscillator run. The searches integrate by trapezoids.
+# The loop's transistor lock run integrates by Gear at 2 ps, which runs the same ring 0.02 % (ff) to
 # 0.13 % (ss) slower, so the loop bench retunes its start point with GEAR.
-TRAPEZOIDAL = ("trap", "1p")
+TRAPEZOIDAL = ("trap", OSCILLATOR_STEP)
 GEAR = ("gear", "2p")
+
+
+def cycle_limit(frequency, points=FREQUENCY_POINTS):
+    """Step limit for a number of points a cycle at a frequency, in ngspice's units, floored to 1 fs."""
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"no step limit for a frequency of {frequency!r} Hz")
+    return f"{np.floor(1e15 / (points * frequency)) / 1e3:.3f}p"
 
 
 def vco_frequency(waves, vdd, after=1.0e-9):
@@ -43,7 +60,8 @@ def vco_frequency(waves, vdd, after=1.0e-9):
 # The clock gate's input stage: its clock inverters and the enable NAND, with the enable low as
 # the gate's flip-flops leave it when clk_en is low. It stands in for the whole gate, whose 56
 # devices took a third of every run's time. On bands 4 at tt, 0 at ff and 2 at ss the frequency
-# moved by at most 3e-6 against the whole gate.
+# moved by at most 3e-6 against the whole gate. Every net of the stage keeps its wire load, the
+# NAND's too, although here it drives nothing.
 GATE_INPUT = """.subckt gate_input clk en vdd vss
 N1 cn clk vdd vdd pmos_lvt nfin=4 l=21n
 N2 cn clk vss vss nmos_lvt nfin=4 l=21n
@@ -56,6 +74,8 @@ N8 gs en vss vss nmos_lvt nfin=5 l=21n
 C1 cn vss {cwire} m=1
 C2 clk vss {cwire} m=1
 C3 cp vss {cwire} m=1
+C4 g1 vss {cwire} m=1
+C5 gs vss {cwire} m=1
 .ends gate_input
 """
 
@@ -103,7 +123,7 @@ def oscillator_frequency(folder, header, netlist, vdd, band, vctrl, name, period
     """Frequency of the loaded oscillator at one band and control voltage, from its edges after SETTLE.
 
     period, a guess of the oscillator period, sizes the run. A run that makes too few edges is
-    repeated once, sized from the edges that it did make.
+    repeated once, longer, sized from the edges that it did make.
     """
     stop = run_length(period)
     for attempt in range(2):

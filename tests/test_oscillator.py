@@ -265,6 +265,21 @@ def test_oscillator_deck_takes_its_integration():
     assert ".option method=gear" in gear and re.search(r"^\.tran 1p \S+ 0 2p$", gear, re.M)
 
 
+@pytest.mark.parametrize("frequency, points, limit", [(6.0e9, 50, "3.333p"), (11.5e9, 50, "1.739p"),
+                                                      (6.0e9, 200, "0.833p"), (2.5e9, 50, "8.000p")])
+def test_cycle_limit_floors_to_a_femtosecond(frequency, points, limit):
+    print(f"{points} points a cycle at {frequency / 1e9:.1f} GHz")
+    assert oscillator.cycle_limit(frequency, points) == limit
+    assert float(limit[:-1]) * 1e-12 * points * frequency <= 1
+
+
+def test_cycle_limit_refuses_a_dead_ring():
+    print("no limit for a zero or non-finite frequency")
+    for frequency in (0.0, -1e9, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            oscillator.cycle_limit(frequency)
+
+
 def fake_runs(monkeypatch, period):
     """Replace ngspice by a sine of the given period, run to the stop time of each deck."""
     stops = []
@@ -317,7 +332,7 @@ def test_gate_input_is_the_input_stage_of_the_clkgate_leaf():
     assert ".subckt clkgate clk clk_en out vdd vss" in leaf
     whole = elements(leaf)
     stage = elements(oscillator.GATE_INPUT)
-    assert len(stage) == 11
+    assert len(stage) == 13
     for element in stage:
         assert element in whole, f"{element} is not in the clkgate leaf"
     clocked = [nodes for kind, nodes in whole if kind == "N" and nodes.split()[1] == "clk"]
