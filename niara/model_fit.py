@@ -42,9 +42,9 @@ ACQ_COPIES = 4
 # its fastest ring (cycle_limit's default). The detector steps, the divider delay and the lock
 # charge are picosecond timing figures, so they take 200 points a cycle of the 6.0 GHz ring: 0.833 ps.
 TIMING_STEP = cycle_limit(6.0e9, 200)
-# Highest frequency expected of a ring, for its deck's limit: band 15 runs at 0.42 to 0.43 of band 0
-# at the same vctrl at tt, and a case ring within 1.5 % of the provisional fit.
-SLOW_CEILING = 0.5
+# Highest frequency expected of a ring, for its deck's limit. Band 15 runs at 0.42 (tt) to 0.53 (ff)
+# of band 0 at the same vctrl, and a case ring at most 0.5 % above the provisional fit.
+SLOW_CEILING = 0.6
 FIT_CEILING = 1.05
 
 
