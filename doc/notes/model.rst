@@ -237,8 +237,9 @@ two-inverter drivers, and the charge of each pulse pair is the charge into
 the held output less the idle current, as the pump bench takes it. The
 charge at t_rst is interpolated between the pulsed widths, because it does
 not follow a straight line in the width. Every model run of the bench takes
-this one charge, including the cases at other codes and lock points. The deck runs at a 1 ps step. At
-2 ps the charges, a few hundredths of a fC, moved by up to half their value.
+this one charge, including the cases at other codes and lock points. The deck runs at the 0.833 ps
+timing limit (Step limits from the cycle). At 2 ps the charges, a few hundredths of a fC, moved by up
+to half their value.
 
 The acquisition loop is the linear loop with detector gain g + 4, since the
 acquisition pump carries four tracking currents and has no window. It is
@@ -787,6 +788,181 @@ the loop bench's tt lock point (band 4, 0.378554 V), the same deck at ratio
 at ratio 24, run side by side with ``model_fit.divider_delay``. The loop
 bench still runs ratio 24.
 
+Step limits from the cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's ngspice runs load the retry guard, which puts back the last
+accepted solution when a BSIM-CMG iterate runs away, so no step limit has to
+hold off a stall any longer. Each transient's limit is now set from the
+signal that its figure reads, with trap integration throughout. A
+frequency figure takes 50 points a cycle of the fastest ring in its deck, and
+a timing figure takes 200 points a cycle of the ring it is timed against.
+
+=====================  ============  ==============  ====================================================
+Deck                   Before        After           Reason
+=====================  ============  ==============  ====================================================
+band 0 rows            1 ps          1.739 ps        frequency, 50 points a cycle of the fastest ring of
+                                                     the bands (``FASTEST_RING``, 11.5 GHz, band 0 at the
+                                                     window top at ff)
+band 15 rows           1 ps          2.93 to 4.73    frequency, 50 points a cycle of 0.6 of band 0's
+                                     ps              fastest ring in the deck (``SLOW_CEILING``)
+rows at the cases      1 ps          3.11 to 4.65    frequency, 50 points a cycle of 1.05 times the
+                                     ps              provisional fit's fastest ring in the deck
+                                                     (``FIT_CEILING``)
+detector               1 ps,         0.833 ps        timing, 200 points a cycle of the 6.0 GHz ring
+                       ``minbreak``                  (``TIMING_STEP``), whose replica times the window
+divider                2 ps          0.833 ps        timing, the same, for the delay after the ring's edge
+lock charge            1 ps          0.833 ps        timing, the same, for a charge set by picosecond
+                                                     edges
+ISF runs               1 ps          0.999 ps        timing, 200 points a cycle at the jitter point
+                                                     (noise notes)
+=====================  ============  ==============  ====================================================
+
+In every ring deck of the runs below, the fastest ring made 50.6 to 84.7
+points a cycle (band 0 at the window top at ff is the 50.6). The
+detector's ``minbreak=1e-16`` was a workaround for a stall at a corner of
+the feedback source. Without it the detector run gives the same t_rst, Δt
+and W_lock to 1 fs at tt. The split of a ring deck whose run failed, which
+the operating point of four band 0 rings at ff once needed, is gone. The ff
+runs below start those four rings in one deck, and a deck that still fails
+now stops the bench with ngspice's message.
+
+The divider deck keeps ``rshunt=1e9``. It is no step trick: without it the
+divider has no operating point at tt (gmin and source stepping both fail),
+and the run had not left the transient's operating point after 10 minutes.
+
+The bench-only nodes of the decks now carry the wire load ``{cwire}``, so
+that a rerun with doubled wire loads moves them too. They are the internal
+nets of the load inverters and flag loads of the detector deck, the two
+clock inputs behind their 500 Ohm resistors, the drivers' internal net and
+the RC nodes of the lock charge deck, and the enable NAND's nets of the
+clock gate's input stage (``gate_input``) in every oscillator deck. The
+oscillator runs of the lock point search, which the loop, PFD, divider,
+duty and mismatch benches share, keep 1 ps (see below).
+
+The runs were made with
+``signoff sim signoff/niara.toml model --corner C --out OUT`` under
+``/usr/bin/time``, one at a time, on commit 1c69e6b (before) and commit
+d0779ed (after), on a machine with an AMD EPYC CPU (``lscpu``) of 8 cores
+shared with other work. Every row is met before and after at every corner.
+
+======================  =========  =========  =========  =========  =========  =========
+Figure                  tt before  tt after   ss before  ss after   ff before  ff after
+======================  =========  =========  =========  =========  =========  =========
+bw_mhz                  2.5929     2.5807     2.6970     2.6935     2.4149     2.4061
+crossover_mhz           1.7496     1.7416     1.7817     1.7796     1.6167     1.6106
+pm_deg                  60.80      60.76      63.72      63.60      53.30      53.30
+acq_pm_deg              59.58      59.66      53.70      53.72      64.19      64.21
+acq_crossover_mhz       6.0025     5.9754     5.9723     5.9662     5.3284     5.3049
+hold_ps                 5.55       5.52       5.72       5.68       7.28       7.22
+hold_peak_cycle         40         40         28         28         40         40
+lock_charge_fc          -0.0099    -0.0120    0.0101     0.0105     -0.0126    -0.0162
+lock_offset_ps          0.797      0.966      -0.504     -0.526     1.374      1.773
+spur_dbc                -59.39     -59.27     -61.50     -61.49     -56.55     -56.35
+coldstart_us            10.346     10.286     12.274     12.250     11.538     11.130
+jitter_ps               2.722      2.732      3.013      3.029      2.803      2.810
+clip_over_tvco          1.5713     1.5717     1.5551     1.5557     1.5845     1.5857
+w_lock_ps               29.31      29.33      24.05      24.07      32.61      32.64
+retry_guard_restarts    0          10         0          0          0          85
+time points             52,399     53,882     52,906     53,898     52,563     54,172
+model_cpu_s             162        154        171        165        204        198
+CPU-s, command          164.0      155.8      172.7      166.6      205.7      200.1
+wall time (s)           135        116        138        126        169        162
+======================  =========  =========  =========  =========  =========  =========
+
+The time points are the accepted points of every transient, counted from
+its wrdata file. The CPU time is user plus system time of the whole
+command. The slowest corner, ff, took 2.7 minutes of wall time against the
+bench's 30.
+
+The points moved from the ring decks to the timing decks:
+
+===================  =========  =========  =========  =========  =========  =========
+Points               tt before  tt after   ss before  ss after   ff before  ff after
+===================  =========  =========  =========  =========  =========  =========
+band 0 rows          1,364      789        1,364      789        1,364      789
+band 15 rows         2,377      672        2,678      574        2,304      835
+rows at the cases    3,986      1,160      4,192      1,274      4,221      1,286
+detector             4,518      5,401      4,518      5,401      4,520      5,402
+divider              2,701      6,471      2,701      6,471      2,701      6,471
+lock charge          9,645      11,566     9,645      11,566     9,645      11,566
+ISF runs             27,808     27,823     27,808     27,823     27,808     27,823
+===================  =========  =========  =========  =========  =========  =========
+
+The CPU time by part followed. The oscillator rows and the rows at the
+cases fell from 53, 53 and 53 CPU-s to 23, 23 and 41 at tt, ss and ff, and
+the detector and divider rose from 39, 42 and 44 to 60, 65 and 56, most of it
+the divider's 2.4 times as many points.
+
+The guard acted only in the ring decks at the longer limits: 10 restarts at
+tt (4 in the band 15 rows, 6 in the rows at the cases) and 85 at ff (18 and
+67). Every run went through.
+
+Each figure's shift and its cause:
+
+- ``bw_mhz``, ``crossover_mhz`` and ``acq_crossover_mhz`` fell by 0.1 to
+  0.5 %. At 50 points a cycle a ring reads 5e-4 to 6e-4 slow at 6 GHz, more
+  at its faster end, so the two points of a case row 24 mV apart give a
+  slope 0.4 % lower (band 4 at tt: 5.9475 and 6.1109 GHz before, 5.9445 and
+  6.1072 after, K_vco 6.81 to 6.78 GHz/V). The bench sizing above foresaw
+  this shift of the 1 ps decks. Holding them at 1 ps would cost 12 to 30
+  CPU-s a corner.
+- The case lock points moved by -0.2 to +1.0 mV of ``vctrl`` for the same
+  reason. At ss this moved the two cases in band 1 (0.4007 and 0.4010 V
+  before, 0.4017 and 0.4020 V after) off a node of the band's merged table
+  at 0.401 V, where the centred gain is the mean of two segments (3.70 and
+  3.50 GHz/V), into the segment beside it.
+  Their K_vco fell from 3.60 to 3.48 GHz/V and their bandwidths from 2.240
+  and 2.255 to 2.165 and 2.184 MHz. ``bw_mhz`` reads the highest case there,
+  so it moved by 0.13 %.
+- The phase margins moved by up to 0.12°, and the hold and spur by 0.06 ps
+  and 0.2 dB. ``coldstart_us`` at ff fell by 0.41 us: its slowest case, band
+  15 at 4 GHz, searched and calibrated as before and then acquired about 100
+  reference cycles sooner. Its acquisition, at the edge of band 15, moves
+  with the small changes of the band 15 rows.
+- ``jitter_ps`` rose by 0.007 to 0.016 ps. The ISF runs at 0.999 ps against
+  1 ps add 0.001 ps at tt (noise notes), and the rest follows the jitter
+  case's lock point and K_vco.
+- t_rst fell by 0.18 to 0.27 ps (tt 35.65 to 35.44, ss 47.93 to 47.66, ff
+  27.78 to 27.60 ps), almost all from the wire loads on the detector deck's
+  own loads and clock inputs. With them, the deck at 1 ps gives within
+  0.03 ps of the 0.833 ps figure, and 0.833 ps gives within 0.03 ps of
+  0.5 ps. Δt moved by -0.17 to +0.01 ps, mostly with the lock point's
+  ``vctrl`` (at tt the old deck gives 297.53 and 297.38 ps at 0.3787 and
+  0.3792 V). W_lock rose by 0.02 to 0.04 ps and ``clip_over_tvco`` by
+  0.0012 at most.
+- ``lock_charge_fc`` and ``lock_offset_ps``. The charges of a few
+  hundredths of a fC move with the wire loads on the drivers and with the
+  step. At ff, with the new deck, the charge at t_rst is -0.0272, -0.0162 and
+  -0.0196 fC at 1, 0.833 and 0.5 ps (-0.0124 with the old deck at 1 ps), so
+  the figure scatters by about 0.005 fC either way, 0.5 ps of offset. At ss
+  the 15 ps pulse pair, which the figure does not use, went from +0.117 to
+  -0.012 fC with the wire loads on the drivers.
+- The divider delay, which no row reads, fell by 0.3 to 0.6 ps (tt 68.27 to
+  67.89, ss 90.35 to 90.06, ff 53.49 to 52.93 ps). At 2 ps the edge read
+  late. At tt, with the deck as it was, 2 and 0.833 ps gave 68.27 and
+  67.89 ps.
+
+The oscillator runs that find the lock point are shared with the loop,
+PFD, divider, duty and mismatch benches and keep 1 ps, 167 points a cycle at
+6.0 GHz and 87 at the fastest ring. The secant stops within 2e-4 of its
+target, and at 50 points a cycle (3.333 ps) the lock point's ring read
+6.5e-4 slow at tt and 7.7e-4 at ss against 0.5 ps (8.8e-5 at ff), where 1 ps
+reads it within 5.1e-5. A search at 50 points a cycle put the lock point
+0.59 mV higher at tt and 1.25 mV at ss, where a 1 ps run gave 6.0043 and
+6.0039 GHz. The search was run from a short script before and after,
+at each corner:
+
+==========  ====  ================  ================  ================  ================
+Corner      Band  vctrl before (V)  vctrl after (V)   Before (GHz)      After (GHz)
+==========  ====  ================  ================  ================  ================
+tt          4     0.378506          0.378506          6.000239          6.000238
+ss          1     0.400815          0.400815          5.999459          5.999458
+ff          9     0.377420          0.377420          6.000817          6.000818
+==========  ====  ================  ================  ================  ================
+
+The wire loads on the clock gate's input stage move the ring by 2e-7.
+
 Planted fault
 ~~~~~~~~~~~~~
 
@@ -859,7 +1035,8 @@ Design failures met
 - An oscillator deck that does not start. At ff and -40 C the operating
   point of four band 0 rings, each with its own bias, failed ("timestep too
   small" at the bias's ``pdb``), while one ring and the other three each
-  converged. A deck that fails is now split in two and run again.
+  converged. A deck that failed was split in two and run again. With the
+  retry guard the four rings run through in one deck, so the split is gone.
 - A fixed window. With Δt held at its 6.0 GHz value, the window at 5.0 GHz
   cut the tracking pulses at 1.49 T_vco, and the spur at 20 + 1/256 came out
   at -34.4 dBc. The chain part of the window now follows the period, as the

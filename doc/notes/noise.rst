@@ -27,7 +27,8 @@ model's oscillator decks, at the jitter point's band and ``vctrl``. The first st
 whose tail node is a port, so a kick can reach it. ``vctrl`` and the footer
 bias ``vbn_ring`` are held at their operating points, the latter taken from
 the bias deck below. Three transients run, up to two at a time, with trap
-integration and a 1 ps step:
+integration and a 0.999 ps step limit, 200 points a cycle (Step limits from
+the cycle):
 
 - 20 kicks on ``s1_n``, a stage output,
 - 20 kicks on the stage 1 tail,
@@ -571,6 +572,47 @@ part at ss came out the same to 0.0001 ps (3.0118 ps in all). At ff the ring
 part rose from 1.5093 to 1.5094 ps and the total from 2.5035 to 2.5036 ps,
 which the bench prints as 2.504 ps in place of 2.503. The estimate took 80
 and 84 CPU-s.
+
+Step limits from the cycle
+--------------------------
+
+The ISF runs read edge shifts of a few hundred femtoseconds, a timing
+figure, so their limit is 200 points a cycle at the jitter point
+(``ISF_STEP``, 0.999 ps at 5.0039 GHz) in place of 1 ps. The kicks' 1 ps
+edges are corners of their source, so ngspice steps onto them at any limit.
+The ring's input stage of the clock gate (``gate_input``) now carries the
+wire loads of its NAND's nets too, as in the ``clkgate`` leaf.
+
+The model bench was run before (commit 1c69e6b) and after (commit d0779ed)
+with ``signoff sim signoff/niara.toml model --corner C --out OUT`` (model
+notes, Step limits from the cycle). The three ISF runs took 9,358, 9,092
+and 9,358 time points before and 9,361, 9,101 and 9,361 after at every
+corner, with no retry guard restarts, and the estimate took 31 to 34 CPU-s
+after against 34 to 38 before.
+
+=====================  =========  =========  =========  =========  =========  =========
+Jitter (ps)            tt before  tt after   ss before  ss after   ff before  ff after
+=====================  =========  =========  =========  =========  =========  =========
+ring                   2.0814     2.0994     2.7120     2.7311     1.7678     1.7846
+ring footer bias       0.5352     0.5329     0.2158     0.2163     0.8997     0.9028
+pump                   0.5908     0.5889     0.3971     0.3965     0.6789     0.6771
+filter resistor        1.3629     1.3592     0.9986     0.9977     1.6687     1.6645
+modulator              0.7609     0.7573     0.7191     0.7170     0.8197     0.8146
+reference              0.0554     0.0553     0.0544     0.0543     0.0563     0.0562
+total                  2.7216     2.7317     3.0127     3.0291     2.8027     2.8099
+=====================  =========  =========  =========  =========  =========  =========
+
+To tell the limit from the rest, the estimate was run again from a short
+script through ``noise.jitter``, on the fit of the tt run before and at its
+jitter point (band 6, 0.3319 V, pump code 5), with the code after. At 1 ps
+it gave 2.7217 ps, so the gate input's wire loads add 0.0001 ps. At 0.999 ps
+it gave 2.7227 ps, so the limit adds 0.0010 ps. The rest of the move, up to
+0.016 ps over the corners, follows the jitter point itself. The model's ring
+decks now read the ring up to 6e-4 slow, so the jitter point's ``vctrl``
+rose by 0.3 mV at tt and 0.8 mV at ss and by 0.2 mV at ff (model notes). The
+20 kicks then fall at other phases of the ISF (the largest shift on
+``s1_n`` went from 933 to 1000 fs at tt), and the ring part moves by up to
+1 %, inside the scatter from one kick count to the next (Kick count).
 
 Design failures met
 -------------------
