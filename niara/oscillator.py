@@ -35,10 +35,9 @@ FASTEST_RING = 11.5e9
 OSCILLATOR_STEP = "1p"
 
 # Integration method and step limit of an oscillator run. The searches integrate by trapezoids.
-# The loop's transistor lock run integrates by Gear at 2 ps, which runs the same ring 0.02 % (ff) to
-# 0.13 % (ss) slower, so the loop bench retunes its start point with GEAR.
+# A deck that integrates otherwise runs the same ring slightly slower or faster, so the loop bench
+# retunes its start point under its lock run's own integration (retune).
 TRAPEZOIDAL = ("trap", OSCILLATOR_STEP)
-GEAR = ("gear", "2p")
 
 
 def cycle_limit(frequency, points=FREQUENCY_POINTS):

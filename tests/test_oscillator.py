@@ -12,6 +12,8 @@ from niara.oscillator import (band_period, band_probes, bracket, frequency_table
 from niara.spice import SimulationError
 
 PS = 1e-12
+# an integration other than the searches', as a deck of the loop bench may use
+OTHER_INTEGRATION = ("gear", "2p")
 GATE_NETLIST = Path(__file__).resolve().parents[1] / "build" / "xschem" / "clkgate.spice"
 
 
@@ -240,7 +242,7 @@ class GearRing(Ring):
     def __call__(self, folder, header, netlist, vdd, band, vctrl, name, period=None,
                  integration=oscillator.TRAPEZOIDAL):
         self.runs.append((band, vctrl, name, integration))
-        return self.frequency(band, vctrl) * (1 + self.share * (integration == oscillator.GEAR))
+        return self.frequency(band, vctrl) * (1 + self.share * (integration == OTHER_INTEGRATION))
 
 
 @pytest.mark.parametrize("share", [-1.4e-3, -0.2e-3, 0.5e-3])
@@ -250,17 +252,17 @@ def test_retune_finds_the_lock_point_under_gear(monkeypatch, share):
     monkeypatch.setattr(oscillator, "oscillator_frequency", model)
     band, vctrl, slope = lock_point("folder", "header", "netlist", 0.7)
     model.runs.clear()
-    retuned = oscillator.retune("folder", "header", "netlist", 0.7, band, vctrl, slope, oscillator.GEAR)
-    assert model(None, None, None, 0.7, band, retuned, "check", integration=oscillator.GEAR) == pytest.approx(
+    retuned = oscillator.retune("folder", "header", "netlist", 0.7, band, vctrl, slope, OTHER_INTEGRATION)
+    assert model(None, None, None, 0.7, band, retuned, "check", integration=OTHER_INTEGRATION) == pytest.approx(
         6.0e9, rel=oscillator.TOLERANCE)
     assert len(model.runs) <= 4
-    assert all(run[3] == oscillator.GEAR for run in model.runs)
+    assert all(run[3] == OTHER_INTEGRATION for run in model.runs)
 
 
 def test_oscillator_deck_takes_its_integration():
     print("trapezoidal by default, Gear when asked")
     default = oscillator.oscillator_deck("h", "n", 4, 0.38, 2e-9, "osc.txt")
-    gear = oscillator.oscillator_deck("h", "n", 4, 0.38, 2e-9, "osc.txt", oscillator.GEAR)
+    gear = oscillator.oscillator_deck("h", "n", 4, 0.38, 2e-9, "osc.txt", OTHER_INTEGRATION)
     assert ".option method=trap" in default and re.search(r"^\.tran 1p \S+ 0 1p$", default, re.M)
     assert ".option method=gear" in gear and re.search(r"^\.tran 1p \S+ 0 2p$", gear, re.M)
 
