@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 from niara import pfd_measure as pm  # noqa: E402
 from niara.oscillator import band_period, lock_point, oscillator_frequency  # noqa: E402
-from niara.spice import SimulationError, read_wrdata, run  # noqa: E402
+from niara.spice import SimulationError, read_wrdata, restarts_line, run  # noqa: E402
 
 Bias = namedtuple("Bias", "vbp vbn")
 Point = namedtuple("Point", "band vctrl")
@@ -37,6 +37,16 @@ LAST_CYCLE = 0.6
 # 0.6 of a full one (0.9 ns at 6.0 GHz). Long steps keep the full cycle before the next edge.
 SHORT_CYCLE = 0.6
 EDGE = 20 * PS
+
+# step limits, trapezoidal integration
+# The detector figures are picosecond widths of pulses that come once a reference cycle, and the
+# shortest cycle of any deck is a cut one of 0.9 ns, so 200 points a cycle give 4.5 ps.
+TIMING_POINTS = 200
+STEP_LIMIT = SHORT_CYCLE * SHORTEST_CYCLE / TIMING_POINTS
+# The bias deck reads only the levels it settles to, so its step follows the 100 ns supply ramp.
+RAMP = 100e-9
+RAMP_POINTS = 50
+BIAS_STEP = RAMP / RAMP_POINTS
 NEAR_STEPS = [0, 20, -20, 30, -30, 40, -40]
 LONG_STEPS = [200, 400]
 FAR = 2.2
@@ -113,14 +123,11 @@ def supplies(bias, point):
 
 
 def bias_deck():
-    # Hold the step at 1 ns. With 2 ns the ramp stopped at 69 ns at ff ("Timestep too small" on
-    # xbias.pdb) once the vpreset sink became a 21 nm device, and 1 ns gives the same voltages
-    # within 10 nV at tt and ss.
     return (f"* bias for the ring and the window chain\n{include(HEADER)}{include(NETLIST)}"
-            "vdd vdd 0 pwl(0 0 100n {vdd})\nvpd pd 0 0\n"
+            f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})\nvpd pd 0 0\n"
             "xbias pd 0 vbn vbp vpreset vdd 0 bias\n"
             "xring_bias vbp vbn_ring vdd 0 ring_bias\n"
-            ".tran 1n 1.2u 0 1n uic\n"
+            f".option method=trap\n.tran {BIAS_STEP:.4e} 1.2u 0 {BIAS_STEP:.4e} uic\n"
             ".control\nrun\nwrdata bias.txt v(vbp) v(vbn_ring)\n.endc\n.end\n")
 
 
@@ -163,9 +170,7 @@ def pfd_deck(phases, cycles, name, bias, point):
             + f"xla up vdd vss pump_in{PUMP_INPUTS}\nxlb dn vdd vss pump_in{PUMP_INPUTS}\n" +
             "xltu up_trk vdd vss pump_in\nxltd dn_trk vdd vss pump_in\n"
             "xlc clip vdd vss flag_in\nxln near vdd vss flag_in\n"
-            # Set minbreak to 1e-16 s. With the default, ngspice cut its step to 1.25e-24 s at a
-            # corner of the feedback source and aborted the run.
-            f".option method=trap minbreak=1e-16\n.tran 1p {stop:.4e} 0 1p uic\n"
+            f".option method=trap\n.tran {STEP_LIMIT:.4e} {stop:.4e} 0 {STEP_LIMIT:.4e} uic\n"
             f".control\nrun\nwrdata {name}.txt {probes}\n.endc\n.end\n")
 
 
@@ -205,7 +210,8 @@ def main():
     if not (HEADER and NETLIST):
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the header and the netlist")
     clock = Clock()
-    print(f"pfd: corner {CORNER or 'unnamed'}, {VDD} V", flush=True)
+    print(f"pfd: corner {CORNER or 'unnamed'}, {VDD} V, detector decks at a {STEP_LIMIT / PS:.1f} ps step limit",
+          flush=True)
 
     # bias of the ring and the chain
     bias = settled_bias()
@@ -291,6 +297,7 @@ def main():
     clock.lap("whole bench", clock.start)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(restarts_line())
 
 
 if __name__ == "__main__":
