@@ -68,12 +68,18 @@ N3 y a x vss nmos_lvt nfin=4 l=21n
 N4 x vdd vss vss nmos_lvt nfin=4 l=21n
 N5 z y vdd vdd pmos_lvt nfin=3 l=21n
 N6 z y vss vss nmos_lvt nfin=2 l=21n
+C1 y vss {cwire} m=1
+C2 x vss {cwire} m=1
+C3 z vss {cwire} m=1
 """
 # The four pump inputs on up and on dn switch together, so each set is one copy with four times
-# the fins. On the first 4 ns of the tt coarse deck this moved no edge by 0.01 fs and cut the
-# simulator time by a fifth.
+# the fins and four wire loads on each net. On the first 4 ns of the tt coarse deck this moved no
+# edge by 0.01 fs and cut the simulator time by a fifth.
 PUMP_INPUTS = 4
 WIDE_PUMP_INPUT = re.sub(r"nfin=(\d+)", lambda found: f"nfin={PUMP_INPUTS * int(found.group(1))}", PUMP_INPUT)
+WIDE_PUMP_INPUT = re.sub(r"\bm=1\b", f"m={PUMP_INPUTS}", WIDE_PUMP_INPUT)
+
+# bench loads, each net with its wire load
 LOADS = f"""
 .subckt pump_in a vdd vss
 {PUMP_INPUT}.ends
@@ -82,6 +88,7 @@ LOADS = f"""
 .subckt flag_in a vdd vss
 N1 y a vdd vdd pmos_lvt nfin=1 l=21n
 N2 y a vss vss nmos_lvt nfin=1 l=21n
+C1 y vss {{cwire}} m=1
 .ends
 .subckt clock_in a y vdd vss
 N1 y a vdd vdd pmos_lvt nfin=2 l=21n
@@ -164,7 +171,7 @@ def pfd_deck(phases, cycles, name, bias, point):
             # The feedback pulse lasts a quarter cycle, so that long steps of opposite sign keep the knots in order.
             + clock_source("vfb", "fbs", [rise + phase for rise, phase in zip(rises, phases)],
                            [cycle / 4 for cycle in cycles]) +
-            "rref refs refr 500\nrfb fbs fbr 500\n"
+            "rref refs refr 500\nrfb fbs fbr 500\ncrefr refr 0 {cwire}\ncfbr fbr 0 {cwire}\n"
             "xinr refr ref vdd vss clock_in\nxinf fbr fb vdd vss clock_in\n"
             "xdut ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd\n"
             + f"xla up vdd vss pump_in{PUMP_INPUTS}\nxlb dn vdd vss pump_in{PUMP_INPUTS}\n" +
