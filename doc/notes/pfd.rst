@@ -163,7 +163,10 @@ value.
 2-fin inverter each. ``up`` and ``dn`` each drive the input gates of the four
 acquisition pumps, drawn as one copy of the pump's input gate with four times
 the fins, and ``up_trk`` and ``dn_trk`` one copy each. ``clip`` and ``near``
-drive one small inverter each. Each step is one reference cycle of nine VCO
+drive one small inverter each. Every net of these loads, and the two clock
+nodes behind the 500 Ω resistors, carries the wire load ``{cwire}``, four of
+them on each net of the merged pump copy, so a rerun with ``--at cwire=...``
+changes the bench's own nets as it does the leaves'. Each step is one reference cycle of nine VCO
 periods, at least 1.5 ns. A step of less than one VCO period launches the
 chain only briefly, so the cycle after it is cut to 0.6 of that length
 (0.9 ns at 6.0 GHz). The reference is high for the first half of each cycle,
@@ -175,29 +178,35 @@ needed. Long steps that the feedback leads come before those that the
 reference leads. The first cycle of every deck is a warm-up and is not
 counted.
 
+The detector decks integrate by trapezoids with a 4.5 ps step limit, 200
+points of the shortest reference cycle (0.9 ns), and the bias deck with a
+2 ns limit, 50 points over its 100 ns supply ramp. The section Step limits
+from the cycle gives the reasons and what the limits cost in accuracy.
+
 The measurement code is ``niara/pfd_measure.py`` (tests in
 ``tests/test_pfd_measure.py``). The bench prints its progress with the wall
 and simulator CPU time of each part, and these figures.
 
-===================  ===========================================================================
-Figure               Meaning
-===================  ===========================================================================
-band, vctrl_v        6.0 GHz lock point of the loaded oscillator
-vbn_ring_v           settled footer bias of the ring and the chain
-tvco_ps              ring period at the lock point
-t_rst_ps             wider of ``up`` and ``dn`` with aligned edges
-dt_ps                Δt, the mean width of the clipped ``up_trk`` and ``dn_trk``
-dt_skew_ps           difference of the two clipped widths
-clip_ps              clip point Δt − t_rst
-clip_over_tvco       clip point over T_vco at the lock point
-clip_ratio_min, max  smallest and largest clip point over T_vco in the lock band and bands 0 and 15
-w_lock_ps            largest phase error below which every cycle sets ``near``, worse side
-w_lock_skew_ps       difference between the two sides
-pfd_flag_errors      cycles with a wrong ``clip`` or ``near``
-pfd_gain_errors      steps where up − dn (or the tracking pair) falls with the phase or has the wrong sign
-gain_slope           slope of up − dn width against phase within ±200 ps
-cycles               counted cycles
-===================  ===========================================================================
+====================  ===========================================================================
+Figure                Meaning
+====================  ===========================================================================
+band, vctrl_v         6.0 GHz lock point of the loaded oscillator
+vbn_ring_v            settled footer bias of the ring and the chain
+tvco_ps               ring period at the lock point
+t_rst_ps              wider of ``up`` and ``dn`` with aligned edges
+dt_ps                 Δt, the mean width of the clipped ``up_trk`` and ``dn_trk``
+dt_skew_ps            difference of the two clipped widths
+clip_ps               clip point Δt − t_rst
+clip_over_tvco        clip point over T_vco at the lock point
+clip_ratio_min, max   smallest and largest clip point over T_vco in the lock band and bands 0 and 15
+w_lock_ps             largest phase error below which every cycle sets ``near``, worse side
+w_lock_skew_ps        difference between the two sides
+pfd_flag_errors       cycles with a wrong ``clip`` or ``near``
+pfd_gain_errors       steps where up − dn (or the tracking pair) falls with the phase or has the wrong sign
+gain_slope            slope of up − dn width against phase within ±200 ps
+cycles                counted cycles
+retry_guard_restarts  step attempts in which the retry guard put back the last accepted solution
+====================  ===========================================================================
 
 The clip point at bands 0 and 15 takes t_rst from the lock band, because the
 core does not see the band.
@@ -211,69 +220,215 @@ window of its side.
 Results
 -------
 
-Each corner was run on commit 3baec3b with
-``signoff sim signoff/niara.toml pfd --corner CORNER -j 1 --out build/work/pfd-pfd-CORNER-b``
+Each corner was run on commit a88633b with
+``signoff sim signoff/niara.toml pfd --corner CORNER --out build/work/after-CORNER``
 (CORNER is tt, ss or ff). The band and ``vctrl`` are the 6.0 GHz lock points
 that the bench found, and T_vco is the loaded oscillator's period there.
 
 ======  ====  ======  ========  =====  =====  =====  =====  ======  =============  ======  =====  =====  =====
 Corner  Band  vctrl   vbn_ring  T_vco  t_rst  Δt     Clip   Clip/T  Clip/T, bands  W_lock  Flags  Gain   Slope
 ======  ====  ======  ========  =====  =====  =====  =====  ======  =============  ======  =====  =====  =====
-tt      4     0.3785  0.483     166.7  35.7   295.6  259.9  1.560   1.557..1.562   30      0      0      1.001
-ss      1     0.4010  0.552     166.7  48.0   306.4  258.5  1.551   1.546..1.571   30      0      0      1.002
-ff      9     0.3775  0.429     166.6  27.8   287.9  260.1  1.561   1.557..1.571   32.5    0      0      1.001
+tt      4     0.3785  0.483     166.7  36.3   298.2  261.9  1.571   1.569..1.571   32.5    0      0      1.002
+ss      1     0.4008  0.552     166.7  48.3   308.4  260.1  1.560   1.556..1.574   30      0      0      1.003
+ff      9     0.3774  0.429     166.6  28.9   290.1  261.2  1.567   1.564..1.589   32.5    0      0      1.000
 ======  ====  ======  ========  =====  =====  =====  =====  ======  =============  ======  =====  =====  =====
 
 Times are in picoseconds and voltages in volts. "Clip" is Δt − t_rst,
 "Clip/T, bands" spans the lock band and bands 0 and 15 at the lock ``vctrl``,
-"Flags" is ``pfd_flag_errors`` and "Gain" is ``pfd_gain_errors``.
+"Flags" is ``pfd_flag_errors`` and "Gain" is ``pfd_gain_errors``. The
+detector decks ran at the 4.5 ps step limit, which at ff puts every width
+0.6 to 3.2 ps above a run at 1 ps (Step limits from the cycle).
 
 The bands at the lock ``vctrl`` give these points.
 
 ======  ====  =====  =====  =====  ======
 Corner  Band  T_vco  Δt     Clip   Clip/T
 ======  ====  =====  =====  =====  ======
-tt      0     123.1  227.3  191.6  1.557
-tt      15    288.1  485.8  450.2  1.562
-ss      0     149.4  279.0  231.1  1.546
-ss      15    422.9  712.1  664.1  1.571
-ff      0     108.5  198.1  170.4  1.571
-ff      15    205.4  347.6  319.8  1.557
+tt      0     123.0  229.6  193.3  1.571
+tt      15    288.1  488.3  452.0  1.569
+ss      0     149.4  280.9  232.6  1.556
+ss      15    422.9  713.9  665.6  1.574
+ff      0     108.5  201.3  172.4  1.589
+ff      15    205.4  350.3  321.4  1.564
 ======  ====  =====  =====  =====  ======
 
-The clip point is 1.55 to 1.57 T_vco over bands and corners. Δt moves with
-t_rst (287.9 ps at ff to 306.4 ps at ss), so the clip point stays within
-2 ps of 259 ps at 6.0 GHz. The clip point is above the 1.5 T_vco of the plan
-by about 10 ps, because a chain stage lasts 0.167 T_vco and the fixed gates
+The clip point is 1.56 to 1.59 T_vco over bands and corners. Δt moves with
+t_rst (290.1 ps at ff to 308.4 ps at ss), so the clip point stays within
+1 ps of 261 ps at 6.0 GHz. The clip point is above the 1.5 T_vco of the plan
+by 10 to 12 ps, because a chain stage lasts 0.167 T_vco and the fixed gates
 around it add a little, and it lies inside the 1.3 to 1.7 of the rows with
 room on both sides.
 
 W_lock is 30 to 32.5 ps at the three corners, because two chain stages
 (56 ps) set it and the gates on either side of the comparison slow down
-together. Every ``clip`` agrees with the pulse length at the ±5 and ±9 ps
-steps around the clip edge, with the 4 ps guard of the bench.
+together. Every ``clip`` agrees with the pulse length at the ±5 ps steps
+around the clip edge, with the 4 ps guard of the bench.
 
 Bench time
 ~~~~~~~~~~
 
-The bench prints the wall and simulator CPU time of each part. Run on commit
-34eb6fb with ``signoff sim`` at each corner (the runs of the third round
-of Bench sizing, on a heavily loaded machine), the parts took these seconds
-of simulator CPU time.
+The bench prints the wall and simulator CPU time of each part. In the runs of
+Results, on an AMD EPYC of 8 cores (``lscpu``) shared with other
+simulations, the parts took these seconds of simulator CPU time.
 
 ============  ===  ===  ===  ================================================
 Part          tt   ss   ff   Note
 ============  ===  ===  ===  ================================================
-bias          1    1    1    1.2 µs at a 1 ns step
-lock point    35   36   45   five or six oscillator runs of 2 ns
-coarse steps  172  171  162  12 cycles of 1.5 ns, seven of them cut to 0.9 ns
-fine steps    156  153  156  11 cycles of 1.5 ns, six of them cut to 0.9 ns
-band ends     154  193  127  two oscillator runs and two decks of 3 cycles
-whole bench   518  554  490
-user + sys    530  566  501  the whole ``signoff sim`` command
+bias          0    0    0    1.2 µs at a 2 ns step
+lock point    17   22   30   five or six oscillator runs of 2 ns
+coarse steps  21   18   35   12 cycles of 1.5 ns, seven of them cut to 0.9 ns
+fine steps    15   26   27   11 cycles of 1.5 ns, six of them cut to 0.9 ns
+band ends     28   24   27   two oscillator runs and two decks of 3 cycles
+whole bench   81   90   119
+user + sys    82   92   121  the whole ``signoff sim`` command
 ============  ===  ===  ===  ================================================
 
-The budget in ``signoff/parts/pfd.toml`` is 35 minutes.
+The budget in ``signoff/parts/pfd.toml`` is 35 minutes, and the bench uses
+at most a tenth of it. The oscillator runs were not changed, so the lock
+point's spread between the corners (17 to 30 s) is that of the machine's load.
+
+Step limits from the cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every ngspice run of the bench loads the retry guard after the kit's
+BSIM-CMG (design review, CW-4). Where a Newton iterate runs away, the guard
+puts back the last accepted solution before the retry, so the "Timestep too
+small" stops of design notes 13 and 16 no longer end a run. The limits that
+those stops forced are now set from the signals that the figures read, and
+the bench prints ``retry_guard_restarts``. A run that still stops fails the
+bench with ngspice's message and its log. Nothing is rerun at a smaller
+step.
+
+=================  ======================  ======================  ==========================================
+Deck               Before                  After                   Reason for the limit after
+=================  ======================  ======================  ==========================================
+detector           1 ps, ``minbreak``      4.5 ps, default         The widths are picosecond figures of
+                   1e-16 s                 ``minbreak``            pulses that come once a reference cycle,
+                                                                   and 200 points of the shortest cycle
+                                                                   (0.9 ns) give 4.5 ps.
+bias               1 ns                    2 ns                    The deck gives only the levels it settles
+                                                                   to, so 50 points span the 100 ns ramp.
+oscillator runs    1 ps                    1 ps                    Set in ``niara.oscillator``, shared by
+                                                                   the loop and divider benches.
+=================  ======================  ======================  ==========================================
+
+The detector decks are ``coarse``, ``fine``, ``band0`` and ``band15``.
+
+The 1 ps limit and ``minbreak`` came from the fine deck's stop at a
+1.25e-24 s step (design note 13) and the stops at 2 to 5 ps (design note 16),
+and the 1 ns bias step from a stop of the ramp at 69 ns at ff with 2 ns.
+Every deck integrates by trapezoids.
+
+The bench before the change (commit 1c69e6b) and after it (commit a88633b)
+were run at each corner, each into its own folder, with ``/usr/bin/time -f
+"%U %S" signoff sim signoff/niara.toml pfd --corner CORNER --out
+build/work/RUN`` (RUN is before-CORNER or after-CORNER). The ff corner was
+also run on commit ab711ac, which has the new limits but not yet the wire
+loads on the bench's own nets (``step-ff``). The machine is an AMD EPYC of
+8 cores (``lscpu``), shared with other simulations at a load average of
+about 6, so the CPU times carry that load. The time points do not.
+
+====================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                tt before   tt after    ss before   ss after    ff before   ff, limit   ff after
+                                                                                  only
+====================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+band                  4           4           1           1           9           9           9
+vctrl_v               0.3785      0.3785      0.4008      0.4008      0.3774      0.3774      0.3774
+vbn_ring_v            0.4827      0.4827      0.5523      0.5523      0.4285      0.4285      0.4285
+tvco_ps               166.7       166.7       166.7       166.7       166.6       166.6       166.6
+t_rst_ps              35.65       36.32       47.95       48.26       27.78       29.25       28.93
+dt_ps                 295.6       298.2       306.4       308.4       287.9       290.6       290.1
+dt_skew_ps            1.924       0.6536      2.723       2.064       1.341       0.3689      0.8316
+clip_ps               260         261.9       258.5       260.1       260.1       261.4       261.2
+clip_over_tvco        1.560       1.571       1.551       1.560       1.561       1.569       1.567
+clip_ratio_min        1.557       1.569       1.546       1.556       1.557       1.566       1.564
+clip_ratio_max        1.562       1.571       1.571       1.574       1.571       1.592       1.589
+w_lock_ps             30          32.5        30          30          32.5        32.5        32.5
+w_lock_skew_ps        2.502       0.001616    0.00256     0.003876    0.0001987   0.00348     0.003465
+pfd_flag_errors       0           0           0           0           0           0           0
+pfd_gain_errors       0           0           0           0           0           0           0
+gain_slope            1.001       1.002       1.002       1.003       1.001       1.000       1.000
+cycles                21          21          21          21          21          21          21
+retry_guard_restarts  0           0           0           0           0           168         124
+====================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+Every row is met at every corner, before and after. The bench before did not
+print ``retry_guard_restarts``, and its count is the sum over the runs' logs.
+The figures moved for these reasons.
+
+- ``t_rst_ps`` (+0.31 to +1.15 ps), ``dt_ps`` (+2.0 to +2.6 ps),
+  ``clip_ps`` (+1.1 to +1.9 ps) and the three clip ratios (+0.003 to
+  +0.018) moved with the step limit. The edges come out late by an amount
+  that grows faster than the limit (the sweep below), and a clipped width
+  carries the error of both its edges and of the chain. ``clip_ratio_max``
+  at ff moved most, in band 0 (1.571 to 1.589), the fastest band.
+- ``w_lock_ps`` at tt rose from 30 to 32.5 ps, because the +32.5 ps step now
+  sets ``near``. The fine deck of the tt run after, rerun by hand at 1 ps,
+  clears ``near`` at +32.5 ps, as before, so the step limit moved it and the
+  wire loads did not. At +32.5 ps the race between the end of the pulse
+  and ``lock_late`` is closer than the error of the 4.5 ps limit.
+  ``w_lock_skew_ps`` at tt fell from 2.5 ps to 0.002 ps for the same reason.
+- ``dt_skew_ps`` fell by 0.5 to 1.3 ps. At 4.5 ps the widths scatter by
+  about ±0.7 ps from step to step (``up`` at ff reads 27.1 to 28.4 ps where
+  the feedback leads, against 26.71 ps at every such step at 1 ps), which is
+  as large as the skew itself.
+- ``gain_slope`` moved by 0.001 and ``w_lock_skew_ps`` at ss and ff by a few
+  femtoseconds, within their spread.
+- ``band``, ``vctrl_v``, ``tvco_ps`` and ``vbn_ring_v`` printed the same
+  digits. The oscillator runs did not change, and the 2 ns bias step moved
+  ``vbp`` and ``vbn_ring`` by at most 30 nV.
+- The wire loads on the bench's own nets moved the widths of the ff coarse
+  deck by −0.15 to +0.05 ps at the 1 ps limit (the deck of ``after-ff``
+  rerun by hand at 1 ps, against that of ``step-ff``). At 4.5 ps the
+  difference between ``step-ff`` and ``after-ff`` is mostly the scatter.
+  They also cut the guard's restarts at ff from 168 to 124. At tt and ss the
+  guard did not act.
+
+The ngspice runs wrote these time points, and the whole command took these
+seconds of CPU time (user and system).
+
+====================  ==========  ==========  ==========  ==========  ==========  ==========
+Deck                  tt before   tt after    ss before   ss after    ff before   ff after
+====================  ==========  ==========  ==========  ==========  ==========  ==========
+bias                  1,214       614         1,214       614         1,214       614
+coarse                14,188      3,363       14,188      3,357       14,189      3,467
+fine                  13,238      3,140       13,253      3,141       13,238      3,245
+band0                 4,554       1,073       4,612       1,086       4,522       1,086
+band15                7,760       1,787       11,210      2,566       5,651       1,336
+oscillator runs       14,489      14,489      15,096      15,096      16,091      16,091
+restarts              0           0           0           0           0           124
+user + sys            206.5 s     82.2 s      207.2 s     92.1 s      199.0 s     121.0 s
+====================  ==========  ==========  ==========  ==========  ==========  ==========
+
+The detector decks wrote 4.1 to 4.4 times fewer points, and the bench took
+0.40 to 0.61 of its CPU time. At ff the guard's restarts cost part of the
+saving. The step-ff run took 103.1 s.
+
+The coarse deck of ``step-ff`` was rerun by hand at other limits, with
+``niara.spice.run`` and the bench's step table. The shifts are against the
+1 ps run, over every width of the 11 steps.
+
+=====  ===========  ========  ======  ======================  ===============
+Limit  Time points  Restarts  CPU     t_rst (aligned ``up``)  Width shifts
+=====  ===========  ========  ======  ======================  ===============
+0.5    28,089       0         123 s   27.73                   −0.11 to −0.03
+1      14,189       0         67 s    27.78
+2      7,265        14        49 s    27.96                   +0.13 to +0.57
+3      5,042        47        33 s    28.33                   +0.32 to +1.40
+4.5    3,470        64        26 s    29.25                   +0.56 to +3.20
+=====  ===========  ========  ======  ======================  ===============
+
+Limits are in picoseconds, widths in picoseconds. The 1 ps limit was within
+0.11 ps of the 0.5 ps run, so it stands for the converged widths. The
+largest shift at every limit is the clipped ``dn_trk`` at −400 ps. At 1 ps
+the deck needed no restart and no ``minbreak``.
+
+These were not run. No rerun with ``--at cwire=0.3e-15`` was made after the
+change. The detector decks still start from ``uic``, which design note 7
+brought in against a failed operating point at ff and −40 °C. It was kept
+because the warm-up cycle needs it as well, and it was not tried without.
+The oscillator runs keep the 1 ps limit of ``niara.oscillator``. The rule of
+50 points a cycle would give 2.2 ps there, from band 0 at ff (9.2 GHz).
 
 Bench sizing
 ~~~~~~~~~~~~
@@ -494,7 +649,8 @@ These cuts were tried by hand on the same deck and left out:
   33 % fewer time points, but moved t_rst from 35.65 to 35.68 and 35.71 ps
   and the clipped ``dn_trk`` at −400 ps from 294.64 to 294.73 and
   294.82 ps, so ``dt_ps`` would print 295.7 and 295.8 in place of 295.6. At
-  2 ps t_rst was 35.81 ps. The detector decks keep 1 ps.
+  2 ps t_rst was 35.81 ps. The detector decks kept 1 ps then, and now run
+  at 4.5 ps (Step limits from the cycle).
 - Short cycles of 0.7 ns. The same ``dn_trk`` moved by 0.07 ps, and the
   400 ps step would fall outside the half cycle within which the bench reads
   a cycle.
@@ -611,8 +767,9 @@ Each failure below was met during the design, with its cause and its fix.
    same instant, and moving every knot by 0.1 ps moves the stop with it (tt
    deck alone, run by hand). A 0.9 ps step limit passes, and so does
    ``minbreak=1e-16`` at the 1 ps step. The bench first used the 0.9 ps limit
-   (commit 5c7cc8c), which made the detector decks about 60 % slower, and now
-   sets ``minbreak``.
+   (commit 5c7cc8c), which made the detector decks about 60 % slower, and then
+   set ``minbreak``. With the retry guard the decks need neither, and the
+   bench has dropped ``minbreak`` (Step limits from the cycle).
 #. **Feedback knots before time zero.** With the deck starting 0.3 ns before
    the first reference edge, the warm-up step that the feedback leads put the
    first feedback corner before zero, and the core saw no aligned cycle. Every
@@ -628,7 +785,9 @@ Each failure below was met during the design, with its cause and its fix.
    ``itl4=50`` stop as well, and with ``vbn_ring`` held by a source the run
    stops on ``refr`` in place of ``vbn_ring``. Once a step fails to
    converge, none of the retries at an eighth of the step converges down to
-   the minimum step. The detector decks keep the 1 ps limit.
+   the minimum step. The detector decks kept the 1 ps limit until the retry
+   guard of design review CW-4 put back the last accepted solution before
+   each retry. They now run at 4.5 ps (Step limits from the cycle).
 #. **Shorter reference cycle.** A cycle of six VCO periods, at least 1 ns,
    with the reference high for 0.75 ns as before, made the tt bench 24 %
    cheaper. The clipped widths grew by 0.45 to 0.78 ps and the full pulses
