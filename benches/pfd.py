@@ -39,11 +39,8 @@ SHORT_CYCLE = 0.6
 EDGE = 20 * PS
 
 # step limits, trapezoidal integration
-# The detector figures are picosecond widths of pulses that come once a reference cycle, and the
-# shortest cycle of any deck is a cut one of 0.9 ns, so 200 points a cycle give 4.5 ps. The
-# widths then read 0.6 to 3.2 ps longer than at a 1 ps limit (ff coarse deck).
-TIMING_POINTS = 200
-STEP_LIMIT = SHORT_CYCLE * SHORTEST_CYCLE / TIMING_POINTS
+# 2 ps holds every width within 0.6 ps of 1 ps, where 200 points of the 6.0 GHz chain cost more.
+STEP_LIMIT = 2 * PS
 # The bias deck reads only the levels it settles to, so its step follows the 100 ns supply ramp.
 RAMP = 100e-9
 RAMP_POINTS = 50
