@@ -178,10 +178,10 @@ needed. Long steps that the feedback leads come before those that the
 reference leads. The first cycle of every deck is a warm-up and is not
 counted.
 
-The detector decks integrate by trapezoids with a 4.5 ps step limit, 200
-points of the shortest reference cycle (0.9 ns), and the bias deck with a
-2 ns limit, 50 points over its 100 ns supply ramp. The section Step limits
-from the cycle gives the reasons and what the limits cost in accuracy.
+The detector decks integrate by trapezoids with a 2 ps step limit, which
+keeps the widths within 0.6 ps of a 1 ps run, and the bias deck with a 2 ns
+limit, 50 points over its 100 ns supply ramp. The section Step limits from
+the cycle gives the reasons and what the limits cost in accuracy.
 
 The measurement code is ``niara/pfd_measure.py`` (tests in
 ``tests/test_pfd_measure.py``). The bench prints its progress with the wall
@@ -220,42 +220,44 @@ window of its side.
 Results
 -------
 
-Each corner was run on commit a88633b with
-``signoff sim signoff/niara.toml pfd --corner CORNER --out build/work/after-CORNER``
+Each corner was run on commit 0b487c1 with
+``signoff sim signoff/niara.toml pfd --corner CORNER --out build/work/2ps-CORNER``
 (CORNER is tt, ss or ff). The band and ``vctrl`` are the 6.0 GHz lock points
 that the bench found, and T_vco is the loaded oscillator's period there.
 
 ======  ====  ======  ========  =====  =====  =====  =====  ======  =============  ======  =====  =====  =====
 Corner  Band  vctrl   vbn_ring  T_vco  t_rst  Δt     Clip   Clip/T  Clip/T, bands  W_lock  Flags  Gain   Slope
 ======  ====  ======  ========  =====  =====  =====  =====  ======  =============  ======  =====  =====  =====
-tt      4     0.3785  0.483     166.7  36.3   298.2  261.9  1.571   1.569..1.571   32.5    0      0      1.002
-ss      1     0.4008  0.552     166.7  48.3   308.4  260.1  1.560   1.556..1.574   30      0      0      1.003
-ff      9     0.3774  0.429     166.6  28.9   290.1  261.2  1.567   1.564..1.589   32.5    0      0      1.000
+tt      4     0.3785  0.483     166.7  35.6   296.0  260.4  1.562   1.561..1.564   32.5    0      0      1.001
+ss      1     0.4008  0.552     166.7  47.8   306.8  259.0  1.554   1.550..1.572   30      0      0      1.001
+ff      9     0.3774  0.429     166.6  27.8   288.4  260.6  1.564   1.559..1.575   32.5    0      0      1.001
 ======  ====  ======  ========  =====  =====  =====  =====  ======  =============  ======  =====  =====  =====
 
 Times are in picoseconds and voltages in volts. "Clip" is Δt − t_rst,
 "Clip/T, bands" spans the lock band and bands 0 and 15 at the lock ``vctrl``,
 "Flags" is ``pfd_flag_errors`` and "Gain" is ``pfd_gain_errors``. The
-detector decks ran at the 4.5 ps step limit, which at ff puts every width
-0.6 to 3.2 ps above a run at 1 ps (Step limits from the cycle).
+detector decks ran at the 2 ps step limit, which puts the widths 0.07 to
+0.58 ps above a run at 1 ps. At tt, W_lock reads 32.5 ps at 2 ps and 30 ps
+at 1 ps, because ``near`` turns within a fraction of a picosecond of the
++32.5 ps step (Step limits from the cycle).
 
 The bands at the lock ``vctrl`` give these points.
 
 ======  ====  =====  =====  =====  ======
 Corner  Band  T_vco  Δt     Clip   Clip/T
 ======  ====  =====  =====  =====  ======
-tt      0     123.0  229.6  193.3  1.571
-tt      15    288.1  488.3  452.0  1.569
-ss      0     149.4  280.9  232.6  1.556
-ss      15    422.9  713.9  665.6  1.574
-ff      0     108.5  201.3  172.4  1.589
-ff      15    205.4  350.3  321.4  1.564
+tt      0     123.0  227.7  192.1  1.561
+tt      15    288.1  486.2  450.6  1.564
+ss      0     149.4  279.4  231.6  1.550
+ss      15    422.9  712.4  664.7  1.572
+ff      0     108.5  198.7  170.9  1.575
+ff      15    205.4  348.2  320.3  1.559
 ======  ====  =====  =====  =====  ======
 
-The clip point is 1.56 to 1.59 T_vco over bands and corners. Δt moves with
-t_rst (290.1 ps at ff to 308.4 ps at ss), so the clip point stays within
-1 ps of 261 ps at 6.0 GHz. The clip point is above the 1.5 T_vco of the plan
-by 10 to 12 ps, because a chain stage lasts 0.167 T_vco and the fixed gates
+The clip point is 1.55 to 1.58 T_vco over bands and corners. Δt moves with
+t_rst (288.4 ps at ff to 306.8 ps at ss), so the clip point stays within
+1 ps of 260 ps at 6.0 GHz. The clip point is above the 1.5 T_vco of the plan
+by 9 to 11 ps, because a chain stage lasts 0.167 T_vco and the fixed gates
 around it add a little, and it lies inside the 1.3 to 1.7 of the rows with
 room on both sides.
 
@@ -269,23 +271,23 @@ Bench time
 
 The bench prints the wall and simulator CPU time of each part. In the runs of
 Results, on an AMD EPYC of 8 cores (``lscpu``) shared with other
-simulations, the parts took these seconds of simulator CPU time.
+simulations at a load average of about 2, the parts took these seconds of
+simulator CPU time.
 
 ============  ===  ===  ===  ================================================
 Part          tt   ss   ff   Note
 ============  ===  ===  ===  ================================================
 bias          0    0    0    1.2 µs at a 2 ns step
-lock point    17   22   30   five or six oscillator runs of 2 ns
-coarse steps  21   18   35   12 cycles of 1.5 ns, seven of them cut to 0.9 ns
-fine steps    15   26   27   11 cycles of 1.5 ns, six of them cut to 0.9 ns
-band ends     28   24   27   two oscillator runs and two decks of 3 cycles
-whole bench   81   90   119
-user + sys    82   92   121  the whole ``signoff sim`` command
+lock point    17   18   19   five or six oscillator runs of 2 ns
+coarse steps  36   38   31   12 cycles of 1.5 ns, seven of them cut to 0.9 ns
+fine steps    33   34   31   11 cycles of 1.5 ns, six of them cut to 0.9 ns
+band ends     39   42   37   two oscillator runs and two decks of 3 cycles
+whole bench   125  131  119
+user + sys    127  133  121  the whole ``signoff sim`` command
 ============  ===  ===  ===  ================================================
 
 The budget in ``signoff/parts/pfd.toml`` is 35 minutes, and the bench uses
-at most a tenth of it. The oscillator runs were not changed, so the lock
-point's spread between the corners (17 to 30 s) is that of the machine's load.
+less than a tenth of it.
 
 Step limits from the cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -293,19 +295,19 @@ Step limits from the cycle
 Every ngspice run of the bench loads the retry guard after the kit's
 BSIM-CMG (design review, CW-4). Where a Newton iterate runs away, the guard
 puts back the last accepted solution before the retry, so the "Timestep too
-small" stops of design notes 13 and 16 no longer end a run. The limits that
-those stops forced are now set from the signals that the figures read, and
-the bench prints ``retry_guard_restarts``. A run that still stops fails the
-bench with ngspice's message and its log. Nothing is rerun at a smaller
-step.
+small" stops of design note 16 no longer end a run. The limits that those
+stops forced have been replaced, and the bench prints
+``retry_guard_restarts``. A run that still stops fails the bench with
+ngspice's message and its log. Nothing is rerun at a smaller step.
 
 =================  ======================  ======================  ==========================================
 Deck               Before                  After                   Reason for the limit after
 =================  ======================  ======================  ==========================================
-detector           1 ps, ``minbreak``      4.5 ps, default         The widths are picosecond figures of
-                   1e-16 s                 ``minbreak``            pulses that come once a reference cycle,
-                                                                   and 200 points of the shortest cycle
-                                                                   (0.9 ns) give 4.5 ps.
+detector           1 ps, ``minbreak``      2 ps, default           The widths checked stay within 0.6 ps of
+                   1e-16 s                 ``minbreak``            a 1 ps run. The rule of 200 points a cycle
+                                                                   of the 6.0 GHz chain gives 0.83 ps,
+                                                                   which costs more than the 1 ps it would
+                                                                   replace.
 bias               1 ns                    2 ns                    The deck gives only the levels it settles
                                                                    to, so 50 points span the 100 ns ramp.
 oscillator runs    1 ps                    1 ps                    Set in ``niara.oscillator``, shared by
@@ -313,76 +315,104 @@ oscillator runs    1 ps                    1 ps                    Set in ``niar
 =================  ======================  ======================  ==========================================
 
 The detector decks are ``coarse``, ``fine``, ``band0`` and ``band15``.
+Every deck integrates by trapezoids. The 1 ps limit and ``minbreak`` came
+from the fine deck's stop at a 1.25e-24 s step (design note 13) and the stops
+at 2 to 5 ps (design note 16), and the 1 ns bias step from a stop of the
+ramp at 69 ns at ff with 2 ns.
 
-The 1 ps limit and ``minbreak`` came from the fine deck's stop at a
-1.25e-24 s step (design note 13) and the stops at 2 to 5 ps (design note 16),
-and the 1 ns bias step from a stop of the ramp at 69 ns at ff with 2 ns.
-Every deck integrates by trapezoids.
+The detector limit is not set by the rule of 200 points a cycle. The widths,
+Δt and W_lock are picosecond edge times of the pulses of the core and the
+window, and the window's replica chain runs at the ring's 6.0 GHz.
+At that signal the rule gives 0.83 ps, finer than the 1 ps it would replace
+and dearer. The first limit tried took the reference as the signal,
+200 points of the shortest reference cycle of 0.9 ns, which is 4.5 ps (The
+4.5 ps trial, below). Its width errors, up to 3.2 ps, were larger than the
+2.5 ps grid that W_lock is read on. The bench therefore takes 2 ps, the
+longest limit of the hand sweep below whose widths all stay within 0.6 ps of
+the 1 ps run.
 
-The bench before the change (commit 1c69e6b) and after it (commit a88633b)
+Before and after
+^^^^^^^^^^^^^^^^
+
+The bench before the change (commit 1c69e6b) and after it (commit 0b487c1)
 were run at each corner, each into its own folder, with ``/usr/bin/time -f
 "%U %S" signoff sim signoff/niara.toml pfd --corner CORNER --out
-build/work/RUN`` (RUN is before-CORNER or after-CORNER). The ff corner was
-also run on commit ab711ac, which has the new limits but not yet the wire
-loads on the bench's own nets (``step-ff``). The machine is an AMD EPYC of
-8 cores (``lscpu``), shared with other simulations at a load average of
-about 6, so the CPU times carry that load. The time points do not.
+build/work/RUN`` (RUN is before-CORNER or 2ps-CORNER). Between the two
+commits the bench also dropped ``minbreak``, moved the bias deck to a 2 ns
+step, gave its own nets their wire loads and began to print its restart
+count. The machine is an AMD EPYC of 8 cores (``lscpu``), shared with other
+simulations. The runs before met a load average of about 6 and the runs
+after one of about 2, so the CPU times carry part of that difference. The
+time points do not.
 
-====================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-Figure                tt before   tt after    ss before   ss after    ff before   ff, limit   ff after
-                                                                                  only
-====================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-band                  4           4           1           1           9           9           9
-vctrl_v               0.3785      0.3785      0.4008      0.4008      0.3774      0.3774      0.3774
-vbn_ring_v            0.4827      0.4827      0.5523      0.5523      0.4285      0.4285      0.4285
-tvco_ps               166.7       166.7       166.7       166.7       166.6       166.6       166.6
-t_rst_ps              35.65       36.32       47.95       48.26       27.78       29.25       28.93
-dt_ps                 295.6       298.2       306.4       308.4       287.9       290.6       290.1
-dt_skew_ps            1.924       0.6536      2.723       2.064       1.341       0.3689      0.8316
-clip_ps               260         261.9       258.5       260.1       260.1       261.4       261.2
-clip_over_tvco        1.560       1.571       1.551       1.560       1.561       1.569       1.567
-clip_ratio_min        1.557       1.569       1.546       1.556       1.557       1.566       1.564
-clip_ratio_max        1.562       1.571       1.571       1.574       1.571       1.592       1.589
-w_lock_ps             30          32.5        30          30          32.5        32.5        32.5
-w_lock_skew_ps        2.502       0.001616    0.00256     0.003876    0.0001987   0.00348     0.003465
-pfd_flag_errors       0           0           0           0           0           0           0
-pfd_gain_errors       0           0           0           0           0           0           0
-gain_slope            1.001       1.002       1.002       1.003       1.001       1.000       1.000
-cycles                21          21          21          21          21          21          21
-retry_guard_restarts  0           0           0           0           0           168         124
-====================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+The shift column gives after less before. Shifts of ``t_rst_ps``,
+``dt_ps`` and ``clip_ps`` are taken from the step tables of the wrdata
+files, to 0.01 ps, and the others from the printed digits.
+
+====================  ========  ========  =======  ========  ========  =======  =========  ========  =======
+Figure                tt        tt        Shift    ss        ss        Shift    ff         ff        Shift
+                      before    after              before    after              before     after
+====================  ========  ========  =======  ========  ========  =======  =========  ========  =======
+band                  4         4         0        1         1         0        9          9         0
+vctrl_v               0.3785    0.3785    0        0.4008    0.4008    0        0.3774     0.3774    0
+vbn_ring_v            0.4827    0.4827    0        0.5523    0.5523    0        0.4285     0.4285    0
+tvco_ps               166.7     166.7     0        166.7     166.7     0        166.6      166.6     0
+t_rst_ps              35.65     35.62     −0.03    47.95     47.78     −0.17    27.78      27.81     +0.03
+dt_ps                 295.6     296       +0.39    306.4     306.8     +0.32    287.9      288.4     +0.54
+dt_skew_ps            1.924     1.845     −0.079   2.723     2.686     −0.037   1.341      1.153     −0.188
+clip_ps               260       260.4     +0.42    258.5     259       +0.49    260.1      260.6     +0.51
+clip_over_tvco        1.560     1.562     +0.002   1.551     1.554     +0.003   1.561      1.564     +0.003
+clip_ratio_min        1.557     1.561     +0.004   1.546     1.550     +0.004   1.557      1.559     +0.002
+clip_ratio_max        1.562     1.564     +0.002   1.571     1.572     +0.001   1.571      1.575     +0.004
+w_lock_ps             30        32.5      +2.5     30        30        0        32.5       32.5      0
+w_lock_skew_ps        2.502     0.00267   −2.499   0.00256   0.002873  +0.0003  0.0001987  0.001508  +0.0013
+pfd_flag_errors       0         0         0        0         0         0        0          0         0
+pfd_gain_errors       0         0         0        0         0         0        0          0         0
+gain_slope            1.001     1.001     0        1.002     1.001     −0.001   1.001      1.001     0
+cycles                21        21        0        21        21        0        21         21        0
+retry_guard_restarts  0         0         0        0         0         0        0          0         0
+====================  ========  ========  =======  ========  ========  =======  =========  ========  =======
 
 Every row is met at every corner, before and after. The bench before did not
 print ``retry_guard_restarts``, and its count is the sum over the runs' logs.
 The figures moved for these reasons.
 
-- ``t_rst_ps`` (+0.31 to +1.15 ps), ``dt_ps`` (+2.0 to +2.6 ps),
-  ``clip_ps`` (+1.1 to +1.9 ps) and the three clip ratios (+0.003 to
-  +0.018) moved with the step limit. The edges come out late by an amount
-  that grows faster than the limit (the sweep below), and a clipped width
-  carries the error of both its edges and of the chain. ``clip_ratio_max``
-  at ff moved most, in band 0 (1.571 to 1.589), the fastest band.
+- ``t_rst_ps``, ``dt_ps``, ``clip_ps`` and the three clip ratios moved with
+  the step limit and the wire loads together. Each deck below, rerun by hand
+  at 1 ps with the wire loads in place, reads every width of the 2 ps run
+  higher by 0.17 to 0.58 ps (ff coarse), 0.07 to 0.31 ps (ss coarse) and
+  0.13 to 0.35 ps (tt fine). The wire loads alone, at 1 ps, moved the widths
+  by −0.15 to +0.05 ps at ff and −0.26 to +0.03 ps at ss. The two nearly
+  cancel in ``t_rst_ps``, which read 47.95 ps before, 47.69 ps with the
+  wire loads at 1 ps and 47.78 ps at 2 ps at ss, and 27.78, 27.63 and
+  27.81 ps at ff. At tt the wire loads were not run apart from the limit.
+  Over every width of the four decks, the runs after read −0.21 to +0.63 ps
+  against the runs before. The largest shift at each corner is a clipped
+  tracking pulse, at −400 ps or at a clip-edge step, which carries the error
+  of both its edges and of the chain.
 - ``w_lock_ps`` at tt rose from 30 to 32.5 ps, because the +32.5 ps step now
-  sets ``near``. The fine deck of the tt run after, rerun by hand at 1 ps,
-  clears ``near`` at +32.5 ps, as before, so the step limit moved it and the
-  wire loads did not. At +32.5 ps the race between the end of the pulse
-  and ``lock_late`` is closer than the error of the 4.5 ps limit.
-  ``w_lock_skew_ps`` at tt fell from 2.5 ps to 0.002 ps for the same reason.
-- ``dt_skew_ps`` fell by 0.5 to 1.3 ps. At 4.5 ps the widths scatter by
-  about ±0.7 ps from step to step (``up`` at ff reads 27.1 to 28.4 ps where
-  the feedback leads, against 26.71 ps at every such step at 1 ps), which is
-  as large as the skew itself.
-- ``gain_slope`` moved by 0.001 and ``w_lock_skew_ps`` at ss and ff by a few
-  femtoseconds, within their spread.
+  sets ``near``. The fine deck of ``2ps-tt``, rerun by hand at 1 ps, clears
+  ``near`` at +32.5 ps and gives the same flags everywhere else. With
+  ``flag`` and ``lock_late`` probed at half the supply, at that step
+  ``lock_late`` falls 3.72 ps before
+  ``flag`` at 2 ps and 3.86 ps before it at 1 ps, and the flag register's
+  decision lies between the two. The +32.5 ps step therefore sits within
+  0.14 ps of the point where ``near`` turns, and the step limit decides
+  which of the two grid points W_lock reads. The 2 ps limit does not undo
+  this shift of the 4.5 ps trial. ``w_lock_skew_ps`` at tt fell from 2.5 ps
+  to 0.003 ps for the same reason. Both readings lie inside the 20 to 45 ps
+  of the row.
+- ``dt_skew_ps`` fell by 0.04 to 0.19 ps, because the clipped ``dn_trk`` at
+  −400 ps grew more than the clipped ``up_trk`` at +400 ps (+0.63 against
+  +0.44 ps at ff, +0.42 against +0.35 ps at tt).
+- ``gain_slope`` at ss moved by 0.001 and ``w_lock_skew_ps`` at ss and ff by
+  a few femtoseconds, within their spread.
 - ``band``, ``vctrl_v``, ``tvco_ps`` and ``vbn_ring_v`` printed the same
   digits. The oscillator runs did not change, and the 2 ns bias step moved
   ``vbp`` and ``vbn_ring`` by at most 30 nV.
-- The wire loads on the bench's own nets moved the widths of the ff coarse
-  deck by −0.15 to +0.05 ps at the 1 ps limit (the deck of ``after-ff``
-  rerun by hand at 1 ps, against that of ``step-ff``). At 4.5 ps the
-  difference between ``step-ff`` and ``after-ff`` is mostly the scatter.
-  They also cut the guard's restarts at ff from 168 to 124. At tt and ss the
-  guard did not act.
+- The guard acted in none of the runs after. It acted 124 times at ff in the
+  4.5 ps trial, and 14 times in the ff coarse deck at 2 ps without the
+  bench's wire loads (the hand sweep below).
 
 The ngspice runs wrote these time points, and the whole command took these
 seconds of CPU time (user and system).
@@ -391,18 +421,66 @@ seconds of CPU time (user and system).
 Deck                  tt before   tt after    ss before   ss after    ff before   ff after
 ====================  ==========  ==========  ==========  ==========  ==========  ==========
 bias                  1,214       614         1,214       614         1,214       614
-coarse                14,188      3,363       14,188      3,357       14,189      3,467
-fine                  13,238      3,140       13,253      3,141       13,238      3,245
-band0                 4,554       1,073       4,612       1,086       4,522       1,086
-band15                7,760       1,787       11,210      2,566       5,651       1,336
+coarse                14,188      7,226       14,188      7,281       14,189      7,228
+fine                  13,238      6,755       13,253      6,769       13,238      6,755
+band0                 4,554       2,317       4,612       2,346       4,522       2,301
+band15                7,760       3,922       11,210      5,651       5,651       2,864
 oscillator runs       14,489      14,489      15,096      15,096      16,091      16,091
-restarts              0           0           0           0           0           124
-user + sys            206.5 s     82.2 s      207.2 s     92.1 s      199.0 s     121.0 s
+restarts              0           0           0           0           0           0
+user + sys            206.5 s     127.1 s     207.2 s     133.4 s     199.0 s     120.8 s
 ====================  ==========  ==========  ==========  ==========  ==========  ==========
 
-The detector decks wrote 4.1 to 4.4 times fewer points, and the bench took
-0.40 to 0.61 of its CPU time. At ff the guard's restarts cost part of the
-saving. The step-ff run took 103.1 s.
+The detector decks wrote 1.95 to 1.98 times fewer points, and the bench took
+0.61 to 0.64 of the CPU time before. Part of that saving may come from the
+lighter load.
+
+The 4.5 ps trial
+^^^^^^^^^^^^^^^^
+
+The detector decks first ran at 4.5 ps, 200 points of the shortest
+reference cycle, on commit a88633b, with the same command into
+``build/work/after-CORNER``. The ff corner was also run on commit ab711ac,
+which had the 4.5 ps limit but not yet the wire loads on the bench's own
+nets (``step-ff``). These runs met a load average of about 6. Every row was
+met, with these figures.
+
+====================  ==========  ==========  ==========  ==========
+Figure                tt          ss          ff          ff, limit
+                                                          only
+====================  ==========  ==========  ==========  ==========
+t_rst_ps              36.32       48.26       28.93       29.25
+dt_ps                 298.2       308.4       290.1       290.6
+dt_skew_ps            0.6536      2.064       0.8316      0.3689
+clip_ps               261.9       260.1       261.2       261.4
+clip_over_tvco        1.571       1.560       1.567       1.569
+clip_ratio_min        1.569       1.556       1.564       1.566
+clip_ratio_max        1.571       1.574       1.589       1.592
+w_lock_ps             32.5        30          32.5        32.5
+w_lock_skew_ps        0.001616    0.003876    0.003465    0.00348
+pfd_flag_errors       0           0           0           0
+pfd_gain_errors       0           0           0           0
+gain_slope            1.002       1.003       1.000       1.000
+retry_guard_restarts  0           0           124         168
+coarse, fine points   3,363       3,357       3,467       3,470
+                      3,140       3,141       3,245       3,255
+band0, band15 points  1,073       1,086       1,086       1,097
+                      1,787       2,566       1,336       1,350
+user + sys            82.2 s      92.1 s      121.0 s     103.1 s
+====================  ==========  ==========  ==========  ==========
+
+The band, ``vctrl_v``, ``vbn_ring_v``, ``tvco_ps`` and ``cycles`` rows were
+the same as in the runs before. Over every width of the four decks, the
+4.5 ps runs read 0.0 to 3.5 ps above the runs before. ``dt_ps`` rose by 2.0
+to 2.6 ps, ``clip_ps`` by 1.1 to 1.9 ps, and ``clip_ratio_max`` at ff by
+0.018, in band 0, the fastest band. At 4.5 ps the widths scatter by about
+±0.7 ps from step to step (``up`` at ff reads 27.1 to 28.4 ps where the
+feedback leads, against 26.71 ps at every such step at 1 ps), which is as
+large as the skew itself, so ``dt_skew_ps`` fell by 0.5 to 1.3 ps. W_lock at
+tt read 32.5 ps for the reason given above. The guard acted at ff only, and
+its restarts took part of the saving there.
+
+Hand sweep of the limit
+^^^^^^^^^^^^^^^^^^^^^^^
 
 The coarse deck of ``step-ff`` was rerun by hand at other limits, with
 ``niara.spice.run`` and the bench's step table. The shifts are against the
@@ -422,6 +500,27 @@ Limits are in picoseconds, widths in picoseconds. The 1 ps limit was within
 0.11 ps of the 0.5 ps run, so it stands for the converged widths. The
 largest shift at every limit is the clipped ``dn_trk`` at −400 ps. At 1 ps
 the deck needed no restart and no ``minbreak``.
+
+The decks of the runs after were rerun by hand at 1 ps in the same way,
+with the wire loads in place, against their 2 ps widths.
+
+==================  ===========  ===========  ================  ==============================
+Deck                Points 1 ps  Points 2 ps  Width shifts      Flags
+==================  ===========  ===========  ================  ==============================
+ff coarse           14,189       7,228        +0.17 to +0.58    the same
+ss coarse           14,188       7,281        +0.07 to +0.31    the same
+tt fine             13,215       6,755        +0.13 to +0.35    ``near`` at +32.5 ps differs
+==================  ===========  ===========  ================  ==============================
+
+None of these runs needed a restart. The ff coarse deck is that of
+``after-ff`` at 1 ps, which is the same deck as that of ``2ps-ff`` but for
+the limit. The tt fine deck at 1 ps with the default ``minbreak`` stopped at
+8.32 ns with "Timestep too small ... timestep = 1.25e-24" on ``vb3``, with
+no restart of the guard, so it was run with ``minbreak=1e-16`` as in the
+bench before. The guard does not act on this stop of design note 13. The
+2 ps decks of the three corners ran through, but the stop depends on where
+the source corners fall against the steps, so a deck with other knots may
+still meet it, and the bench then fails with ngspice's message.
 
 These were not run. No rerun with ``--at cwire=0.3e-15`` was made after the
 change. The detector decks still start from ``uic``, which design note 7
@@ -650,7 +749,7 @@ These cuts were tried by hand on the same deck and left out:
   and the clipped ``dn_trk`` at −400 ps from 294.64 to 294.73 and
   294.82 ps, so ``dt_ps`` would print 295.7 and 295.8 in place of 295.6. At
   2 ps t_rst was 35.81 ps. The detector decks kept 1 ps then, and now run
-  at 4.5 ps (Step limits from the cycle).
+  at 2 ps (Step limits from the cycle).
 - Short cycles of 0.7 ns. The same ``dn_trk`` moved by 0.07 ps, and the
   400 ps step would fall outside the half cycle within which the bench reads
   a cycle.
@@ -768,8 +867,11 @@ Each failure below was met during the design, with its cause and its fix.
    deck alone, run by hand). A 0.9 ps step limit passes, and so does
    ``minbreak=1e-16`` at the 1 ps step. The bench first used the 0.9 ps limit
    (commit 5c7cc8c), which made the detector decks about 60 % slower, and then
-   set ``minbreak``. With the retry guard the decks need neither, and the
-   bench has dropped ``minbreak`` (Step limits from the cycle).
+   set ``minbreak``. The bench has since dropped ``minbreak`` and runs the
+   detector decks at 2 ps, where no deck stopped at the three corners. The
+   retry guard does not act on this stop. The tt fine deck of the 2 ps
+   bench, rerun by hand at 1 ps, stopped here again with no restart (Step
+   limits from the cycle).
 #. **Feedback knots before time zero.** With the deck starting 0.3 ns before
    the first reference edge, the warm-up step that the feedback leads put the
    first feedback corner before zero, and the core saw no aligned cycle. Every
@@ -787,7 +889,7 @@ Each failure below was met during the design, with its cause and its fix.
    converge, none of the retries at an eighth of the step converges down to
    the minimum step. The detector decks kept the 1 ps limit until the retry
    guard of design review CW-4 put back the last accepted solution before
-   each retry. They now run at 4.5 ps (Step limits from the cycle).
+   each retry. They now run at 2 ps (Step limits from the cycle).
 #. **Shorter reference cycle.** A cycle of six VCO periods, at least 1 ns,
    with the reference high for 0.75 ns as before, made the tt bench 24 %
    cheaper. The clipped widths grew by 0.45 to 0.78 ps and the full pulses
