@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 from niara import pfd_measure as pm  # noqa: E402
 from niara.oscillator import band_period, lock_point, oscillator_frequency  # noqa: E402
-from niara.spice import SimulationError, read_wrdata, run  # noqa: E402
+from niara.spice import SimulationError, read_wrdata, restarts_line, run  # noqa: E402
 
 Bias = namedtuple("Bias", "vbp vbn")
 Point = namedtuple("Point", "band vctrl")
@@ -37,6 +37,15 @@ LAST_CYCLE = 0.6
 # 0.6 of a full one (0.9 ns at 6.0 GHz). Long steps keep the full cycle before the next edge.
 SHORT_CYCLE = 0.6
 EDGE = 20 * PS
+
+# step limits, trapezoidal integration
+# 2 ps holds every width within 0.6 ps of 1 ps, where 200 points of the 6.0 GHz chain cost more.
+STEP_LIMIT = 2 * PS
+# The bias deck reads only the levels it settles to, so its step follows the 100 ns supply ramp.
+RAMP = 100e-9
+RAMP_POINTS = 50
+BIAS_STEP = RAMP / RAMP_POINTS
+
 NEAR_STEPS = [0, 20, -20, 30, -30, 40, -40]
 LONG_STEPS = [200, 400]
 FAR = 2.2
@@ -58,12 +67,18 @@ N3 y a x vss nmos_lvt nfin=4 l=21n
 N4 x vdd vss vss nmos_lvt nfin=4 l=21n
 N5 z y vdd vdd pmos_lvt nfin=3 l=21n
 N6 z y vss vss nmos_lvt nfin=2 l=21n
+C1 y vss {cwire} m=1
+C2 x vss {cwire} m=1
+C3 z vss {cwire} m=1
 """
 # The four pump inputs on up and on dn switch together, so each set is one copy with four times
-# the fins. On the first 4 ns of the tt coarse deck this moved no edge by 0.01 fs and cut the
-# simulator time by a fifth.
+# the fins and four wire loads on each net. On the first 4 ns of the tt coarse deck this moved no
+# edge by 0.01 fs and cut the simulator time by a fifth.
 PUMP_INPUTS = 4
 WIDE_PUMP_INPUT = re.sub(r"nfin=(\d+)", lambda found: f"nfin={PUMP_INPUTS * int(found.group(1))}", PUMP_INPUT)
+WIDE_PUMP_INPUT = re.sub(r"\bm=1\b", f"m={PUMP_INPUTS}", WIDE_PUMP_INPUT)
+
+# bench loads, each net with its wire load
 LOADS = f"""
 .subckt pump_in a vdd vss
 {PUMP_INPUT}.ends
@@ -72,6 +87,7 @@ LOADS = f"""
 .subckt flag_in a vdd vss
 N1 y a vdd vdd pmos_lvt nfin=1 l=21n
 N2 y a vss vss nmos_lvt nfin=1 l=21n
+C1 y vss {{cwire}} m=1
 .ends
 .subckt clock_in a y vdd vss
 N1 y a vdd vdd pmos_lvt nfin=2 l=21n
@@ -113,14 +129,11 @@ def supplies(bias, point):
 
 
 def bias_deck():
-    # Hold the step at 1 ns. With 2 ns the ramp stopped at 69 ns at ff ("Timestep too small" on
-    # xbias.pdb) once the vpreset sink became a 21 nm device, and 1 ns gives the same voltages
-    # within 10 nV at tt and ss.
     return (f"* bias for the ring and the window chain\n{include(HEADER)}{include(NETLIST)}"
-            "vdd vdd 0 pwl(0 0 100n {vdd})\nvpd pd 0 0\n"
+            f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})\nvpd pd 0 0\n"
             "xbias pd 0 vbn vbp vpreset vdd 0 bias\n"
             "xring_bias vbp vbn_ring vdd 0 ring_bias\n"
-            ".tran 1n 1.2u 0 1n uic\n"
+            f".option method=trap\n.tran {BIAS_STEP:.4e} 1.2u 0 {BIAS_STEP:.4e} uic\n"
             ".control\nrun\nwrdata bias.txt v(vbp) v(vbn_ring)\n.endc\n.end\n")
 
 
@@ -157,15 +170,13 @@ def pfd_deck(phases, cycles, name, bias, point):
             # The feedback pulse lasts a quarter cycle, so that long steps of opposite sign keep the knots in order.
             + clock_source("vfb", "fbs", [rise + phase for rise, phase in zip(rises, phases)],
                            [cycle / 4 for cycle in cycles]) +
-            "rref refs refr 500\nrfb fbs fbr 500\n"
+            "rref refs refr 500\nrfb fbs fbr 500\ncrefr refr 0 {cwire}\ncfbr fbr 0 {cwire}\n"
             "xinr refr ref vdd vss clock_in\nxinf fbr fb vdd vss clock_in\n"
             "xdut ref fb vctrl vbn_ring b0 b1 b2 b3 up dn up_trk dn_trk clip near vdd vss pfd\n"
             + f"xla up vdd vss pump_in{PUMP_INPUTS}\nxlb dn vdd vss pump_in{PUMP_INPUTS}\n" +
             "xltu up_trk vdd vss pump_in\nxltd dn_trk vdd vss pump_in\n"
             "xlc clip vdd vss flag_in\nxln near vdd vss flag_in\n"
-            # Set minbreak to 1e-16 s. With the default, ngspice cut its step to 1.25e-24 s at a
-            # corner of the feedback source and aborted the run.
-            f".option method=trap minbreak=1e-16\n.tran 1p {stop:.4e} 0 1p uic\n"
+            f".option method=trap\n.tran {STEP_LIMIT:.4e} {stop:.4e} 0 {STEP_LIMIT:.4e} uic\n"
             f".control\nrun\nwrdata {name}.txt {probes}\n.endc\n.end\n")
 
 
@@ -205,7 +216,8 @@ def main():
     if not (HEADER and NETLIST):
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the header and the netlist")
     clock = Clock()
-    print(f"pfd: corner {CORNER or 'unnamed'}, {VDD} V", flush=True)
+    print(f"pfd: corner {CORNER or 'unnamed'}, {VDD} V, detector decks at a {STEP_LIMIT / PS:.1f} ps step limit",
+          flush=True)
 
     # bias of the ring and the chain
     bias = settled_bias()
@@ -291,6 +303,7 @@ def main():
     clock.lap("whole bench", clock.start)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(restarts_line())
 
 
 if __name__ == "__main__":
