@@ -2,8 +2,6 @@
 # Output buffer and clock gate bench
 
 import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -26,12 +24,12 @@ STEADY = 12
 PROBE = 2
 BISECT = 14
 NARROW = 16
-# Gmin stepping fails on the flops' operating point before source stepping finds it. The probes
-# go straight to source stepping, which saves about a third of each probe's CPU time.
-PROBE_OPTIONS = " gminsteps=0 noopiter"
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
-                   r"timestep too small|unable to find definition|unknown model", re.I | re.M)
-OPERATING_POINT = re.compile(r"operating point could not be simulated", re.I)
+# Step limit: every figure is a picosecond timing figure, so each deck takes 200 points in a
+# period of its own clock (1.25 ps at 4.0 GHz, 0.83 ps at 6.0 GHz, 0.67 ps at 7.5 GHz).
+POINTS_PER_PERIOD = 200
+# The sources of every deck start from the same levels, whatever the frequency, so one operating
+# point serves them all. Its ideal source nodes are left out of the starting state.
+SOURCE_NODES = ("vdd", "vdrv", "sp", "sn", "se")
 
 
 def environment():
@@ -42,9 +40,21 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def deck(env, freq, toggles, stop, saved, tag, options=""):
+def step_limit(freq):
+    return 1.0 / (POINTS_PER_PERIOD * freq)
+
+
+def deck(env, freq, toggles, stop, saved, tag, analysis=None):
     period = 1.0 / freq
     high = period / 2 - CLOCK_EDGE
+    limit = step_limit(freq)
+    start = "\n".join(f".ic v({node})={value:.9e}" for node, value in sorted(env.get("start", {}).items()))
+    if analysis is None:
+        analysis = f"{start}\n.tran {limit:.6e} {stop:.12e} 0 {limit:.6e}"
+        keep = f"set wr_singlescale\nset wr_vecnames\nrun\nwrdata wave_{tag}.txt {' '.join(saved)}"
+    else:
+        keep = f"{analysis}\nset filetype=ascii\nwrite {tag}.raw"
+        analysis = ""
 
     # enable source, inverted by the bench inverter
     points = ["0 {vdd}"]
@@ -57,7 +67,7 @@ def deck(env, freq, toggles, stop, saved, tag, options=""):
     return f"""* buffer at {freq / 1e9:g} GHz
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
-.option method=trap{options}
+.option method=trap
 
 vbench vdrv 0 {{vdd}}
 vdut vdd 0 {{vdd}}
@@ -67,6 +77,8 @@ vsp sp 0 pulse(0 {{vdd}} {period / 2:.12e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {hi
 vsn sn 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.12e} {period:.12e})
 rsp sp spr {SOURCE_OHMS:g}
 rsn sn snr {SOURCE_OHMS:g}
+cspr spr 0 {{cwire}}
+csnr snr 0 {{cwire}}
 N1 in_p spr vdrv vdrv pmos_lvt nfin=2 l=21n
 N2 in_p spr 0 0 nmos_lvt nfin=2 l=21n
 N3 in_n snr vdrv vdrv pmos_lvt nfin=2 l=21n
@@ -75,6 +87,7 @@ N4 in_n snr 0 0 nmos_lvt nfin=2 l=21n
 * enable from the reference domain
 ven se 0 pwl({' '.join(points)})
 rse se ser {SOURCE_OHMS:g}
+cser ser 0 {{cwire}}
 N5 clk_en ser vdrv vdrv pmos_lvt nfin=2 l=21n
 N6 clk_en ser 0 0 nmos_lvt nfin=2 l=21n
 
@@ -82,37 +95,38 @@ xbuf in_p in_n clk clkb vdd 0 outbuf
 xgate clk clk_en out vdd 0 clkgate
 cload out 0 {LOAD:g}
 
-.tran 0.5p {stop:.12e} 0 1p
+{analysis}
 .control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata wave_{tag}.txt {' '.join(saved)}
+{keep}
 .endc
 .end
 """
 
 
-def simulate(env, freq, toggles, stop, saved, tag, options=""):
+def operating_point(env):
+    """Node voltages of the shared starting point, found once with ngspice's usual order of methods."""
     folder = Path(env["SIGNOFF_DIR"])
-    (folder / f"buffer_{tag}.sp").write_text(deck(env, freq, toggles, stop, saved, tag, options))
-    done = subprocess.run(["ngspice", "-b", f"buffer_{tag}.sp"], cwd=folder,
-                          capture_output=True, text=True, env=spice.environment())
-    log = done.stdout + done.stderr
-    (folder / f"buffer_{tag}.log").write_text(log)
+    try:
+        spice.run_op(deck(env, 6.0e9, [], 0.0, [], "start", analysis="op"), folder, "buffer_start")
+        state = spice.read_raw_last(folder / "start.raw")
+    except spice.SimulationError as error:
+        sys.exit(f"buffer: no operating point for the starting state ({error})")
+    return {node: value for node, value in state.items()
+            if "#" not in node and "(" not in node and node not in SOURCE_NODES}
 
-    # At ff the coupled output buffer leaves source stepping alone short of the operating point,
-    # so a probe that fails there is run again with gmin stepping.
-    if options and OPERATING_POINT.search(log):
-        return simulate(env, freq, toggles, stop, saved, tag)
-    if done.returncode != 0 or ERROR.search(log):
-        sys.exit(f"buffer: ngspice failed on {tag}, see {folder}/buffer_{tag}.log")
-    spice.count_restarts(log, f"{folder}/buffer_{tag}.log")
+
+def simulate(env, freq, toggles, stop, saved, tag):
+    folder = Path(env["SIGNOFF_DIR"])
+    try:
+        spice.run(deck(env, freq, toggles, stop, saved, tag), folder, f"buffer_{tag}")
+    except spice.SimulationError as error:
+        sys.exit(f"buffer: ngspice failed on {tag} ({error})")
 
     # an aborted run can exit 0, so check that the record reaches the end
     wave = pm.read_columns(folder / f"wave_{tag}.txt")
     if wave["time"][-1] < stop * (1 - 1e-9):
         sys.exit(f"buffer: {tag} stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
+    env["points"] = env.get("points", 0) + wave["time"].size
     return wave
 
 
@@ -123,7 +137,7 @@ def captured(env, freq, when, rising, vdd):
     period = 1.0 / freq
     toggles = [when] if rising else [period / 4, when]
     check = (PROBE + 1.5) * period
-    wave = simulate(env, freq, toggles, check + 10e-12, ["v(xgate.q1)", "v(xgate.en)"], "probe", PROBE_OPTIONS)
+    wave = simulate(env, freq, toggles, check + 10e-12, ["v(xgate.q1)", "v(xgate.en)"], "probe")
 
     # The running gate loads clk and moves the decision by 0.8 ps, so the gate must pass
     # pulses at a falling decision and be stopped at a rising one, as in the gating run.
@@ -213,10 +227,12 @@ def run(env, freq, vdd, tag):
 
     # find where the first flop decides, for each enable direction
     begun = time.time()
+    env["points"] = 0
     rise = sampling_edge(env, freq, True, vdd)
     fall = sampling_edge(env, freq, False, vdd, near=rise[0])
     print(f"buffer: {tag} decision at {rise[0] * 1e12:.3f} ps (enable) and {fall[0] * 1e12:.3f} ps "
-          f"(disable) into the period, found in {time.time() - begun:.0f} s", file=sys.stderr)
+          f"(disable) into the period, found in {time.time() - begun:.0f} s and {env['points']} time points "
+          f"at a step limit of {step_limit(freq) * 1e12:.3f} ps", file=sys.stderr)
 
     # sweep, then toggles on both sides of each decision
     begun = time.time()
@@ -224,9 +240,10 @@ def run(env, freq, vdd, tag):
     steady = (toggles[-1] + 4 * period, toggles[-1] + (4 + STEADY) * period)
     stop = steady[1] + period / 4
     saved = ["v(in_p)", "v(in_n)", "v(clk)", "v(clk_en)", "v(out)", "i(vdut)", "v(xgate.en)"]
+    env["points"] = 0
     wave = simulate(env, freq, toggles, stop, saved, tag)
-    print(f"buffer: {tag} gating run of {len(toggles)} toggles took {time.time() - begun:.0f} s",
-          file=sys.stderr)
+    print(f"buffer: {tag} gating run of {len(toggles)} toggles took {time.time() - begun:.0f} s and "
+          f"{env['points']} time points", file=sys.stderr)
     return measure(wave, freq, toggles, steady, vdd)
 
 
@@ -238,6 +255,8 @@ def main():
         freqs.append(7.5e9)
 
     begun = time.time()
+    env["start"] = operating_point(env)
+    print(f"buffer: starting state of {len(env['start'])} nodes found", file=sys.stderr)
     results = {}
     for freq in freqs:
         tag = f"{freq / 1e9:g}".replace(".", "g")
@@ -255,6 +274,7 @@ def main():
     print(f"duty_pct = {nominal['duty_pct']:.4g}")
     print(f"delay_ps = {nominal['delay_ps']:.4g}")
     print(f"power_mw = {nominal['power_mw']:.4g}")
+    print(spice.restarts_line())
     print(f"run_s = {time.time() - begun:.0f}")
 
 

@@ -22,6 +22,10 @@ START = 1.0e-9
 # 0.05 % above that over periods 8 to 14.
 SETTLE = 2
 MEASURED = 4
+# Step limit: the duty cycle is a picosecond timing figure, so 200 points in a period of the
+# 6.0 GHz output (0.83 ps).
+POINTS_PER_PERIOD = 200
+STEP_LIMIT = 1 / (POINTS_PER_PERIOD * TARGET)
 SAVED = ("v(vco_p)", "v(vco_n)", "v(clk)", "v(out)", "i(vring)", "i(vdut)")
 
 
@@ -60,7 +64,7 @@ xgate clk clk_en out vdd 0 clkgate
 cload out 0 {LOAD:g}
 {initial}
 .option method=trap
-.tran 1p {stop:.6e} 0 1p
+.tran {STEP_LIMIT:.6e} {stop:.6e} 0 {STEP_LIMIT:.6e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -74,8 +78,12 @@ run
 def simulate(env, text, name):
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(exist_ok=True)
-    spice.run(text, folder, "duty")
+    try:
+        spice.run(text, folder, "duty")
+    except spice.SimulationError as error:
+        sys.exit(f"duty: ngspice failed on {name} ({error})")
     wave = pm.read_columns(folder / "wave.txt")
+    print(f"duty: {name} ran {wave['time'].size} time points", file=sys.stderr, flush=True)
     return wave, folder
 
 
@@ -135,6 +143,7 @@ def main():
     print(f"ring_power_mw = {nominal['ring_power']:.4g}")
     print(f"buffer_power_mw = {nominal['buffer_power']:.4g}")
     print(f"seeds = {len(duties)}")
+    print(spice.restarts_line())
     print(f"run_s = {time.time() - begun:.0f}")
 
 

@@ -122,12 +122,35 @@ def test_probe_refuses_wrong_gate_state(monkeypatch, rising, en):
         bench.captured({}, 6.0e9, bench.PROBE / 6.0e9, rising, 0.7)
 
 
-def test_only_probes_skip_gmin_stepping(monkeypatch):
-    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+@pytest.mark.parametrize("freq", [4.0e9, 6.0e9, 7.5e9])
+def test_decks_share_start_and_limit(monkeypatch, freq):
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "start": {"clk": 0.5, "xgate.q1": 0.7}}
     decks = []
     monkeypatch.setattr(bench, "simulate", lambda *args: decks.append(bench.deck(env, *args[1:])) or probe_wave(0, 1))
-    bench.captured(env, 6.0e9, bench.PROBE / 6.0e9, True, 0.7)
-    gating = bench.deck(env, 6.0e9, [1e-9], 2e-9, ["v(out)"], "6g")
-    print(decks[0].splitlines()[3], "|", gating.splitlines()[3])
-    assert ".option method=trap gminsteps=0 noopiter" in decks[0].splitlines()
-    assert ".option method=trap" in gating.splitlines()
+    bench.captured(env, freq, bench.PROBE / freq, True, 0.7)
+    gating = bench.deck(env, freq, [1e-9], 2e-9, ["v(out)"], "gating")
+    limit = 1 / (200 * freq)
+    for text in (decks[0], gating):
+        lines = text.splitlines()
+        tran = next(line for line in lines if line.startswith(".tran")).split()
+        print(f"{freq / 1e9:g} GHz: {' '.join(tran)}")
+        assert float(tran[1]) == pytest.approx(limit, rel=1e-6)
+        assert float(tran[4]) == pytest.approx(limit, rel=1e-6)
+        assert ".ic v(clk)=5.000000000e-01" in lines
+        assert ".ic v(xgate.q1)=7.000000000e-01" in lines
+        assert ".option method=trap" in lines
+
+
+def test_source_nodes_carry_wire_load():
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    lines = bench.deck(env, 6.0e9, [1e-9], 2e-9, ["v(out)"], "gating").splitlines()
+    loads = {line.split()[1] for line in lines if line.startswith("c") and line.split()[-1] == "{cwire}"}
+    print("wire loads on", sorted(loads))
+    assert loads == {"spr", "snr", "ser"}
+
+
+def test_start_deck_is_an_operating_point():
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "start": {"clk": 0.5}}
+    lines = bench.deck(env, 6.0e9, [], 0.0, [], "start", analysis="op").splitlines()
+    assert "op" in lines and "write start.raw" in lines
+    assert not any(line.startswith((".tran", ".ic")) for line in lines)
