@@ -116,6 +116,16 @@ last, so that rising and falling enables each sweep the whole period. Four more 
 both ends of the two bisection brackets. The enable then stays high, and duty, delay and power
 are taken over the last 12 periods.
 
+Every probe and gating deck starts from one operating point, which the bench finds once with
+ngspice's usual order of methods (gmin stepping, then source stepping). The sources of every
+deck have the same levels at time zero, whatever the frequency, so the point is the same for
+all of them. The bench stops with an error if it is not found. Each deck integrates by
+trapezoids with a step limit of 1/200 of its period (1.25 ps at 4.0 GHz, 0.83 ps at 6.0 GHz
+and 0.67 ps at 7.5 GHz). The three source nodes behind the 1 kΩ resistors carry the wire load
+``{cwire}``, so a rerun with ``--at cwire=0.3e-15`` moves them too. The bench prints
+``retry_guard_restarts``, the number of step attempts in which the retry guard acted over all
+its runs.
+
 ``min_phase_pct`` is the shortest high or low phase at ``out``, measured at vdd/2 from one period
 before the first toggle to the end, in percent of the period. A runt that passes vdd/4 or 3vdd/4
 and turns back without reaching vdd/2 counts as a phase of its width at that level. The bench
@@ -152,7 +162,11 @@ point as the buffer bench does and runs the same ring deck once without mismatch
 ring's start, for 1 ns and then 4 periods. The last point of that run is the starting state of
 20 mismatch runs (seeds 1 to 20). Each of these adds ``delvtrand`` to every FinFET of the deck,
 drawn with a sigma of sigvt/sqrt(nfin) (``niara/mismatch.py``, one copy of each leaf per
-instance). A seed run lasts 6.25 periods and its duty cycle is measured over periods 2 to 6. At
+instance). A seed run lasts 6.25 periods and its duty cycle is measured over periods 2 to 6.
+Every run integrates by trapezoids with a step limit of 1/200 of the 6.0 GHz period (0.83 ps),
+and the bench prints ``retry_guard_restarts``. Every net of the deck other than the supplies is a
+port of a leaf and carries its wire load there, so the bench adds none of its own. The lock
+point search runs the shared oscillator deck, which keeps its own 1 ps limit. At
 tt seed 1 read 0.05 % higher over periods 2 to 8 than over periods 8 to 14, so the seed runs
 still drift slowly after the offsets are applied.
 
@@ -268,7 +282,7 @@ periods before the first one instead of eight. A change of ``clk_en`` reaches ``
 two periods and the output then stays low for about three periods after each disable, so every
 stop is still counted. The probes start the enable in the third period instead of the fifth,
 the bisection takes 14 steps instead of 18, and the falling search starts from a sixteenth of a
-period. The maximum time step stays at 1 ps.
+period. The maximum time step stayed at 1 ps.
 
 The 18-step bracket (about 1 fs) was finer than the gating run can reproduce. In the 4 and
 6 GHz gating runs of the earlier bench at tt, both falling bracket toggles were captured at
@@ -308,8 +322,9 @@ of the margins of equal ``en`` edges within one run) and one printed digit for `
 ``power_mw``, which repeat exactly from period to period. ``worst_at_ns`` marks which of many equal phases came out shortest and moves with
 the schedule.
 
-The probes now take their operating point by source stepping alone (``.option gminsteps=0
-noopiter``), and the gating runs keep the default. At tt, gmin stepping failed on the flops in
+The probes then took their operating point by source stepping alone (``.option gminsteps=0
+noopiter``), and the gating runs kept the default. One shared operating point has since
+replaced both (see Step limits from the cycle). At tt, gmin stepping failed on the flops in
 every probe before source stepping found the operating point. A 6 GHz probe deck of the tt
 run, run by hand, took 2.1 s of CPU time as it was and 1.4 s without gmin stepping, and the
 same deck cut off after 10 ps, nearly all of it operating point, took 1.0 s. At ss and ff gmin stepping succeeds and the probes
@@ -370,7 +385,8 @@ Bench failures met while sizing
 
 At ff the probes first stopped with ``Timestep too small`` at the operating point. With the
 replayed ring and the coupled ``outbuf``, source stepping alone does not find it there, while
-gmin stepping does. A probe whose operating point fails is now run again with gmin stepping.
+gmin stepping does. A probe whose operating point failed was then run again with gmin stepping,
+until the shared operating point of Step limits from the cycle replaced it.
 A replay that started at the crossing of ``in_p`` and ``in_n`` failed the same way, and the
 4.0 GHz lock point at ff was out of reach of the shared search at first (see Bench).
 
@@ -387,6 +403,161 @@ period, and the bench checks the state of ``en`` half a period before each decis
 With ``--corner tt``, a maximum time step of 2 ps halved the number of time points but moved ``en_hold_4g_ps``
 by 0.23 ps, ``delay_4g_ps`` by 0.30 ps and ``min_phase_4g_pct`` by 0.02 %, so the 1 ps step
 was kept.
+
+Step limits from the cycle
+--------------------------
+
+Both benches now take their step limit from the signal. Apart from the averaged powers, the
+figures they print are timing figures read to fractions of a picosecond (phases, margins, delay
+and duty cycle), so each deck takes 200 points in a period of the clock it runs. The before runs are of commit 1c69e6b, which already loads
+the retry guard, and the after runs of commit 890ea3d.
+
+======================== ======= ======= ===============================================
+Deck                     Before  After   Reason for the limit after
+======================== ======= ======= ===============================================
+buffer, 4.0 GHz          1 ps    1.25 ps 200 points a period of the 4.0 GHz clock
+buffer, 6.0 GHz          1 ps    0.83 ps 200 points a period of the 6.0 GHz clock
+buffer, 7.5 GHz (ff)     1 ps    0.67 ps 200 points a period of the 7.5 GHz clock
+duty, nominal and seeds  1 ps    0.83 ps 200 points a period of the 6.0 GHz output
+duty, lock point search  1 ps    1 ps    the shared oscillator deck, not changed here
+======================== ======= ======= ===============================================
+
+The buffer bench kept 1 ps in Bench sizing because 2 ps moved its figures by up to 0.3 ps. The
+duty bench used 1 ps, the step of 1 ps or less that Notes on signoff, ngspice and the kit gave
+for ASAP7 before the retry guard.
+Every deck integrates by trapezoids, as before. The buffer bench's three source nodes behind
+1 kΩ now carry ``{cwire}``. No run stopped, and neither bench reruns a deck at a smaller step.
+
+Operating point of the buffer probes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The probes took their operating point by source stepping alone, and at ff source stepping
+failed in all 84 probes. ngspice then found the point by its transient operating point, in
+which the retry guard acted once in each probe, so the bench's rerun with gmin stepping never
+ran. A 7.5 GHz probe deck of the ff run, run by hand, spent 0.84 s of CPU time on its
+operating point this way and 0.20 s with gmin stepping. At a 1 ps limit, outside ``signoff``
+and at different loads, the whole ff bench took 243.9 s of CPU time with the old operating
+point and 171.3 s with the shared one described below.
+
+The failure comes from ``clkgate``, not from the coupled ``outbuf``. At ff source stepping
+succeeds on the deck without ``clkgate`` and fails on ``clkgate`` driven straight from
+``in_p``. On ``clkgate`` alone, driven by ideal sources, it fails with ``clk`` high and
+``clk_en`` low and succeeds with either input at the other level. At time zero both pulse
+sources are low, so ``in_p`` and ``in_n`` are both high and ``outbuf`` rests at its balanced
+point, with ``clk`` at 0.54 V at ff.
+
+Every source of the bench has the same level at time zero in every deck, whatever the
+frequency. The bench therefore finds one operating point with ngspice's usual order of methods
+and starts every probe and gating deck from it through ``.ic``. Gmin stepping found it at every
+corner. The probes' options and their rerun are gone. The probes now start from the same state
+as the gating runs, which at a 1 ps limit moved the ff decisions by 0.03 to 0.06 ps and no
+figure by more than 0.01.
+
+Figures
+~~~~~~~
+
+The runs are ``signoff sim signoff/niara.toml BENCH --corner CORNER``, except the before runs
+at tt and ss. Those ran the bench of commit 1c69e6b outside ``signoff``, with the header and
+cells that ``signoff sim`` wrote for the after run. The bench of commit 1c69e6b prints no
+restart count, so its counts are summed from the ngspice logs of a second run of the same
+bench that kept every log. That run printed the same figures.
+
+====== ====== ============= ========== =========== ======== ======== ======== ========
+Corner Run    min_phase_pct en_hold_ps en_setup_ps duty_pct delay_ps power_mw restarts
+====== ====== ============= ========== =========== ======== ======== ======== ========
+ff     before 49.29         25.23      39.47       50.56    33.67    0.1156   84
+ff     after  49.30         25.15      39.51       50.56    33.62    0.1156   0
+tt     before 49.78         32.51      48.53       50.21    44.44    0.09923  0
+tt     after  49.78         32.49      48.55       50.21    44.40    0.0992   0
+ss     before 49.32         43.58      36.91       49.38    60.85    0.08627  0
+ss     after  49.32         43.56      36.92       49.38    60.83    0.08626  0
+====== ====== ============= ========== =========== ======== ======== ======== ========
+
+Row gate_phase (``min_phase_pct``, at least 40 %) is met at every corner, before and after.
+
+====== ====== ======== ===== ===== ===== ====== ======= ===== ========== ============ ========
+Corner Run    duty_pct low   high  mean  sigma  nominal clk   ring_power buffer_power restarts
+====== ====== ======== ===== ===== ===== ====== ======= ===== ========== ============ ========
+ff     before 51.89    48.48 51.89 50.68 0.8424 50.82   50.34 1.822      0.1232       0
+ff     after  51.89    48.48 51.89 50.68 0.8436 50.82   50.34 1.822      0.1232       0
+tt     before 48.36    48.36 51.57 50.27 0.827  50.46   50.30 1.292      0.1031       0
+tt     after  48.36    48.36 51.57 50.27 0.827  50.46   50.30 1.292      0.1031       0
+ss     before 47.46    47.46 50.96 49.34 0.9521 49.63   50.26 0.9553     0.08844      0
+ss     after  47.46    47.46 50.96 49.34 0.9521 49.63   50.27 0.9553     0.08843      0
+====== ====== ======== ===== ===== ===== ====== ======= ===== ========== ============ ========
+
+The duty columns are ``duty_pct``, ``duty_low_pct``, ``duty_high_pct``, ``duty_mean_pct``,
+``duty_sigma_pct``, ``duty_nominal_pct`` and ``duty_clk_nominal_pct`` in percent, and the
+powers are ``ring_power_mw`` and ``buffer_power_mw`` in mW. The stretch rows duty_stretch_low
+(at least 48 %) and duty_stretch_high (at most 52 %) are met at tt and ff. Row
+duty_stretch_low fails at ss with 47.46 %, before and after. At ff the highest seed, 51.89 %,
+lies 0.11 % inside duty_stretch_high.
+
+Shifts
+~~~~~~
+
+The buffer figures moved with the step limit, by 0.08 ps at most. To tell the causes apart,
+the ff bench was also run outside ``signoff`` at a 1 ps limit without the source wire loads,
+and at the new limits without them. The shared operating point alone moved ``en_hold_4g_ps``
+by +0.01 ps and nothing else. The source wire loads alone moved no figure by more than one
+printed digit. The step limits moved the rest, as follows at ff.
+
+========= =========== ============== =============== ==============
+Frequency Limit (ps)  en_hold (ps)   en_setup (ps)   delay (ps)
+========= =========== ============== =============== ==============
+4.0 GHz   1 to 1.25   +0.05          -0.05           +0.07
+6.0 GHz   1 to 0.83   -0.06          +0.03           -0.04
+7.5 GHz   1 to 0.67   -0.08          +0.04           -0.08
+========= =========== ============== =============== ==============
+
+The 7.5 GHz run also moved ``min_phase_7g5_pct`` from 49.29 to 49.30 %, and it sets
+``min_phase_pct`` and ``en_hold_ps`` at ff. At tt and ss the 4.0 GHz hold margins and delays
+moved by +0.02 to +0.07 ps and the 6.0 GHz ones by -0.02 to -0.04 ps, while the setup margins
+moved the other way by 0.01 to 0.03 ps. There the row figures follow the 6.0 GHz run. The powers
+moved by 0.05 % at most. At a 1 ps limit the ff delay came out 33.67 ps at all three
+frequencies. With the limit set from the period it reads 33.73, 33.62 and 33.59 ps, falling as
+the step shrinks, so the shift is the integration error of the coarser step. ``worst_at_7g5_ns``
+moved from 2.517 to 12.25 ns because another of many equal phases came out shortest.
+
+The duty figures moved by one printed digit or less. The seeds' duty cycles moved by at most
+0.006 % at ff, 0.003 % at tt and 0.002 % at ss, which moved ``duty_sigma_pct`` at ff and the
+last digit of two figures at ss.
+
+Time points and CPU time
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Time points are the accepted points of every transient, counted as the data rows of the
+ngspice logs. CPU time is user plus system time of ``/usr/bin/time`` around the bench, on an
+AMD EPYC (``lscpu``) with 8 cores shared with other work. Each before and after pair below ran
+back to back at a load average of 1 to 3, before outside ``signoff`` with the same
+environment and after through ``signoff sim``.
+
+====== ====== ================= ================= ============ ===========
+Bench  Corner Points before     Points after      CPU before   CPU after
+====== ====== ================= ================= ============ ===========
+buffer ff     165,616           179,362           212.6 s      167.5 s
+buffer tt     124,144           119,578           123.2 s      124.9 s
+buffer ss     124,161           119,573           120.5 s      125.4 s
+duty   ff     34,765            39,266            78.8 s       91.6 s
+duty   tt     32,757            37,258            76.8 s       82.0 s
+duty   ss     32,757            37,258            73.2 s       80.1 s
+====== ====== ================= ================= ============ ===========
+
+The buffer's points split into probes and gating runs as 59,741 and 105,875 before and 64,741
+and 114,621 after at ff, and as 44,663 and 79,481 before and 43,091 and 76,487 after at tt. The
+probes now take about 21,500 points at each frequency, where they took 26,400 at 4.0 GHz,
+18,200 at 6.0 GHz and 15,100 at 7.5 GHz. The duty bench's points are the lock point search
+(12,048 at ff and 10,040 at tt and ss, the same before and after), the nominal run (1,717
+before, 2,058 after) and the 20 seeds (21,000 before, 25,160 after).
+
+At ff the buffer bench takes 8 % more points and 21 % less CPU time, because its probes no
+longer fail source stepping. At tt and ss it takes 4 % fewer points and about the same time.
+The duty bench takes 13 to 14 % more points and 7 to 16 % more CPU time. The first
+``signoff sim`` runs at ff, at a heavier load, gave 223.1 s before and 199.3 s after for the
+buffer and 103.3 s before and 89.6 s after for the duty bench. The same duty seed deck, run by
+hand four times, took 2.5 to 3.9 s at 1 ps and 2.6 to 5.2 s at 0.83 ps, so one CPU figure can
+be off by some 30 %. The longest run, 199 s for the buffer at ff, is 11 % of the bench's 30
+minutes, and the duty bench's longest, 92 s, is 8 % of its 20.
 
 Design failures
 ---------------
