@@ -275,6 +275,7 @@ def main():
     print(f"delay_ps = {nominal['delay_ps']:.4g}")
     print(f"power_mw = {nominal['power_mw']:.4g}")
     print(spice.restarts_line())
+    print(spice.cpu_line())
     print(f"run_s = {time.time() - begun:.0f}")
 
 

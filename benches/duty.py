@@ -144,6 +144,7 @@ def main():
     print(f"buffer_power_mw = {nominal['buffer_power']:.4g}")
     print(f"seeds = {len(duties)}")
     print(spice.restarts_line())
+    print(spice.cpu_line())
     print(f"run_s = {time.time() - begun:.0f}")
 
 

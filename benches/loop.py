@@ -1126,6 +1126,7 @@ def model_bench(folder, header, netlist, vdd, corner):
         print(f"cpu seconds, {part}: {seconds:.0f}")
     print(f"model_cpu_s = {timer.now():.0f}")
     print(spice.restarts_line())
+    print(spice.cpu_line())
 
 
 if __name__ == "__main__":

@@ -16,6 +16,7 @@ import numpy as np  # noqa: E402
 from niara import mismatch, model, model_fit  # noqa: E402
 from niara import pfd_measure  # noqa: E402
 from niara import pump_measure  # noqa: E402
+from niara import spice  # noqa: E402
 from niara.calibration import REFERENCE_CODE  # noqa: E402
 from niara.oscillator import lock_point  # noqa: E402
 from niara.spice import SimulationError, read_wrdata, run  # noqa: E402
@@ -263,6 +264,8 @@ def main():
 
     for name, value in mismatch.summary(results, WORST).items():
         print(f"{name} = {value:.6g}")
+    print(spice.restarts_line())
+    print(spice.cpu_line())
 
 
 if __name__ == "__main__":

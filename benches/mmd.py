@@ -328,6 +328,7 @@ def main():
         sys.exit(f"mmd: {result['misplaced']} ratio changes fell within {PLACEMENT_PERIODS} input periods "
                  "of an output edge, or the planned sequence was not in force")
     print(spice.restarts_line())
+    print(spice.cpu_line())
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 from niara import pfd_measure as pm  # noqa: E402
 from niara.oscillator import band_period, lock_point, oscillator_frequency  # noqa: E402
-from niara.spice import SimulationError, read_wrdata, restarts_line, run  # noqa: E402
+from niara.spice import SimulationError, cpu_line, read_wrdata, restarts_line, run  # noqa: E402
 
 Bias = namedtuple("Bias", "vbp vbn")
 Point = namedtuple("Point", "band vctrl")
@@ -304,6 +304,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(restarts_line())
+    print(cpu_line())
 
 
 if __name__ == "__main__":

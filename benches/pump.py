@@ -272,6 +272,7 @@ def main():
     for name, value in figures(folder, levels).items():
         print(f"{name} = {value:.6g}")
     print(spice.restarts_line())
+    print(spice.cpu_line())
     print(f"pump: done in {time.time() - began:.0f} s", flush=True)
 
 

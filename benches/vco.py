@@ -250,6 +250,7 @@ def main():
     print(f"lock_vctrl = {vctrl:.4f}")
     print(f"power_mw = {power:.4f}")
     print(spice.restarts_line())
+    print(spice.cpu_line())
     fewest = min(spacing, key=spacing.get)
     print(f"fewest steps a period: {spacing[fewest]:.1f}, band {fewest[0]} point {fewest[1]}", flush=True)
     print(f"done in {time.time() - begun:.0f} s", flush=True)

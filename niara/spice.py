@@ -117,7 +117,8 @@ def run_op(deck_text, folder, name, minutes=None):
 def check_log(text, where="log", rows=True):
     """Raise unless the log shows no error and, for a transient, a finished analysis."""
     for line in text.splitlines():
-        if re.match(r"\s*(Error|.*\bfatal\b|doAnalyses: TRAN:  Timestep too small)", line, re.I):
+        if re.match(r"\s*(Error|.*\bfatal\b|doAnalyses: TRAN:  Timestep too small|.*simulation\(s\) aborted|"
+                    r".*unable to find definition|.*unknown model)", line, re.I):
             raise SimulationError(f"{where}: {line.strip()}")
     if rows and not re.search(r"No\. of Data Rows\s*:\s*[1-9]", text):
         raise SimulationError(f"{where}: the analysis left no data rows")
