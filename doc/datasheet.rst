@@ -293,21 +293,24 @@ table. The ``model`` bench fits it at its own corner from oscillator, pump,
 bias, detector and divider runs, then gives the rows. The bandwidth is the
 closed-loop -3 dB frequency of the jitter transfer with the tracking pump
 alone, the crossover that of the open loop, and the detector gain is taken
-at each corner's clip point. Figures from the CI run of commit 9ac6d1a.
+at each corner's clip point. Figures from the CI run of commit c7ed6f1.
 
 ==============  =========================  =========================  =========================
 NI + F          tt: BW, crossover, PM      ss: BW, crossover, PM      ff: BW, crossover, PM
 ==============  =========================  =========================  =========================
-16 + 1/256      2.32, 1.57 MHz, 61.0°      2.65, 1.76 MHz, 64.0°      2.29, 1.53 MHz, 53.3°
-20 + 1/64       2.59, 1.75 MHz, 62.0°      2.70, 1.78 MHz, 64.0°      2.42, 1.62 MHz, 54.4°
-23 + 255/256    2.27, 1.54 MHz, 60.8°      2.26, 1.51 MHz, 63.7°      2.41, 1.61 MHz, 54.3°
-24              2.27, 1.54 MHz, 60.8°      2.24, 1.51 MHz, 63.7°      2.41, 1.62 MHz, 54.3°
+16 + 1/256      2.31, 1.56 MHz, 61.0°      2.68, 1.77 MHz, 64.0°      2.29, 1.53 MHz, 53.3°
+20 + 1/64       2.58, 1.74 MHz, 62.0°      2.69, 1.78 MHz, 64.0°      2.41, 1.61 MHz, 54.3°
+23 + 255/256    2.26, 1.53 MHz, 60.8°      2.18, 1.47 MHz, 63.6°      2.39, 1.60 MHz, 54.2°
+24              2.26, 1.53 MHz, 60.8°      2.17, 1.46 MHz, 63.6°      2.40, 1.60 MHz, 54.2°
 ==============  =========================  =========================  =========================
 
 The limits are 1 to 4 MHz and 45° at least. The acquisition loop, with
-both pumps and the acquisition branch, has its lowest margin at 59.6, 53.7
-and 64.2° (crossover 6.00, 5.97 and 5.31 MHz) at tt, ss and ff, against
-45°.
+both pumps and the acquisition branch, has its lowest margin at 59.7, 53.7
+and 64.2° (crossover 5.98, 5.97 and 5.30 MHz) at tt, ss and ff, against
+45°. At ss the two band-1 cases read 3 % less K_vco than in the CI run of
+commit 9ac6d1a (2.24 and 2.26 MHz then), because the oscillator runs at
+the cases now take 50 points a cycle and moved off a node of the fitted
+table (model notes).
 
 Passive crossings
 ~~~~~~~~~~~~~~~~~
@@ -424,39 +427,39 @@ transistors, started in lock with the lock count preloaded with 14, through
 the acquisition-to-tracking switch and a 20 ps reference step at the
 seventh edge. Both runs take the pump code that the calibration chooses at
 the corner. The settling run lasts 40 reference cycles, the window of the
-lock rows. The tt and ss figures are from the CI run of commit 9ac6d1a, on
-8 cores. In that run the ff settling run stopped with "Timestep too small"
-at 59.9 ns (design notes, Settling run stalls at ff), and the ff figures are
-those of the bench at ff on commit b3b65f9, with the bias's old ``vpreset``
-sink, on which the calibration chose code 2 in place of 3.
+lock rows. The figures are from the CI run of commit c7ed6f1 (8 cores, AMD
+EPYC), with the retry guard loaded in every run (design notes, Simulator
+stops and the retry guard). The settling run integrates by trapezoids at
+3 ps, and the lock run at 3.3 ps, 50 points a cycle of the 6.0 GHz ring.
 
 =========================================  ========  ========  ========  =========  ========
 Figure                                     tt        ss        ff        Limit      Run
 =========================================  ========  ========  ========  =========  ========
 Lock band                                  4         1         9
-Pump code                                  5         8         2
-Start frequency error (%)                  +0.0040   -0.0090   +0.0136   0.1        settling
-Cycles to the lock flag                    25        27        24        40         settling
-Cycles to 8-cycle mean below 20 ps         13        14        12        40         settling
-Model against the run (%)                  6.60      4.38      10.53     20         settling
+Pump code                                  5         8         3
+Start frequency error (%)                  +0.0040   -0.0091   +0.0137   0.1        settling
+Cycles to the lock flag                    25        27        23        40         settling
+Cycles to 8-cycle mean below 20 ps         13        14        11        40         settling
+Model against the run (%)                  8.26      6.03      10.83     20         settling
 Settling step limit (ps)                   3         3         3                    settling
-Start frequency error (%)                  -0.0039   -0.0069   -0.0155   0.1        lock
+Start frequency error (%)                  -0.0004   -0.0061   +0.0014   0.1        lock
 Divider periods not of 24 cycles           0         0         0         0          lock
 Corrections of the wrong sign              0         0         0         0          lock
-First move after the 20 ps step (ps)       0.18      0.56      0.53      0.05       lock
-Shortest output phase across the switch    49.4 %    49.6 %    46.0 %    40 %       lock
-IP supply power in lock (mW)               1.66      1.37      2.08      40 (tt)    lock
-Points, ms a point (settling)              57,518,   56,454,   58,654,
-                                           23.0      23.5      22.4
-Points, ms a point (lock)                  19,477,   21,049,   20,622,
-                                           57.8      54.1      57.6
+First move after the 20 ps step (ps)       0.30      0.57      0.97      0.05       lock
+Shortest output phase across the switch    49.5 %    49.5 %    48.9 %    40 %       lock
+IP supply power in lock (mW)               1.67      1.37      2.14      40 (tt)    lock
+Points, ms a point (settling)              56,465,   56,443,   57,182,
+                                           10.1      10.2      10.3
+Points, ms a point (lock)                  11,877,   12,821,   13,005,
+                                           36.4      34.1      35.5
+Retry guard restarts (both runs)           1         0         68
 =========================================  ========  ========  ========  =========  ========
 
 With the acquisition branch and the stepped hand-over the error no longer
 walks after ``acq_en`` falls: from cycle 17 to 40 the settling run stays
-between -1.0 and -4.8 ps at tt, +1.9 and -4.3 ps at ss and -0.7 and
--5.6 ps at ff, and ends at -2.8, -4.3 and -4.9 ps (-7.5, -4.3 and -11.2 ps
-at cycle 40 with the switch before). The model on each run's own fit follows within 10.5 %. The
+between -1.9 and -4.9 ps at tt, +0.9 and -5.5 ps at ss and -2.5 and
+-6.0 ps at ff, and ends at -1.9, -4.2 and -6.0 ps (-7.5, -4.3 and -11.2 ps
+at cycle 40 with the switch before). The model on each run's own fit follows within 10.9 %. The
 100-cycle settling run (``make loop-hold``) was run at ff with the switch
 before (commit 77e538e): its largest 8-cycle mean after settling was
 14.54 ps at cycle 58, against 14.52 ps for the model. It has not been
@@ -491,44 +494,47 @@ Bench time (minutes)                       62.6      62.0      62.7
 
 .. image:: loop_lock.png
 
-The plot is the settling run at tt from the CI run of commit 9ac6d1a
+The plot is the settling run at tt from the CI run of commit c7ed6f1
 (``tools/plot_lock.py`` on its ``settle.txt``).
 
 Block figures
 -------------
 
-Each figure is from the CI run of commit 9ac6d1a, bench as given. The pump
-figures are at code 5, except the mismatch, which is the worst over codes 2,
-5 and 11.
+Each figure is from the CI run of commit c7ed6f1, bench as given, with each
+bench's step limits set from its cycle (each block's notes, Step limits
+from the cycle). The pump figures are at code 5, except the mismatch, which
+is the worst over codes 2, 5 and 11. At tt the oscillator bench's 6.0 GHz
+point now lies in band 3, so its K_vco and power are read there (oscillator
+notes).
 
 =====================================================  =========  =========  =========
 Figure (bench)                                         tt         ss         ff
 =====================================================  =========  =========  =========
 Lowest frequency (GHz) (vco)                           2.80       2.03       3.50
 Highest frequency (GHz) (vco)                          9.19       7.06       11.33
-Worst band seam (%) (vco)                              24.5       9.11       45.0
-K_vco at 6.0 GHz (GHz/V) (vco)                         6.73       3.21       11.88
-Oscillator power at 6.0 GHz (mW) (vco)                 1.08       0.73       1.54
+Worst band seam (%) (vco)                              24.4       9.08       44.9
+K_vco at 6.0 GHz (GHz/V) (vco)                         7.72       3.20       11.85
+Oscillator power at 6.0 GHz (mW) (vco)                 1.00       0.73       1.54
 Tracking pump up (µA) (pump)                           12.4       14.7       12.4
 Tracking pump down (µA) (pump)                         12.4       14.7       12.4
-Tracking pump mismatch, 1 ns pulses (%) (pump)         1.20       0.94       1.42
+Tracking pump mismatch, 1 ns pulses (%) (pump)         1.19       0.94       1.44
 Tracking pump leakage parked (nA) (pump)               0.03       0.74       0.05
-Tracking pump net charge in lock (fC) (pump)           0.024      0.015      0.040
+Tracking pump net charge in lock (fC) (pump)           0.023      0.016      0.035
 Acquisition leaf, current over tracking (pump)         4.00       4.00       4.00
-Acquisition leaf mismatch (%) (pump)                   1.06       0.81       1.35
+Acquisition leaf mismatch (%) (pump)                   1.05       0.81       1.31
 Acquisition leaf leakage parked (nA) (pump)            0.11       2.97       0.18
 Preset settle to 5 mV (µs) (preset)                    0.31       0.45       0.21
 vpreset_high step (mV) (preset)                        75.8       95.7       61.1
 Bias start-up (µs) (bias)                              0.19       0.18       0.15
 vpreset shift at 100 µA (mV) (bias)                    1.18       3.19       0.64
 T_vco at the lock point (ps) (pfd)                     166.7      166.7      166.6
-Reset delay t_rst (ps) (pfd)                           35.7       48.0       27.8
-Δt (ps) (pfd)                                          295.6      306.4      287.9
-Clip point Δt - t_rst over T_vco (pfd)                 1.560      1.551      1.561
-W_lock (ps) (pfd)                                      30         30         32.5
+Reset delay t_rst (ps) (pfd)                           35.6       47.8       27.8
+Δt (ps) (pfd)                                          296.0      306.8      288.4
+Clip point Δt - t_rst over T_vco (pfd)                 1.562      1.554      1.564
+W_lock (ps) (pfd)                                      32.5       30         32.5
 Divider test frequency, band 0 top + 10 % (GHz) (mmd)  10.11      7.75       12.50
 Divider ratio errors, 13 to 28 (mmd)                   0          0          0
-Divider clock-to-out (ps) (mmd)                        70.5       95.8       54.8
+Divider clock-to-out (ps) (mmd)                        70.0       94.1       54.2
 Shortest gated output phase (%) (buffer)               49.8       49.3       49.3
 Output duty cycle at 6 GHz, stand-in (%) (buffer)      50.2       49.4       50.6
 Output buffer and gate power at 6 GHz (mW) (buffer)    0.099      0.086      0.116

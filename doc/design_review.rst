@@ -500,7 +500,12 @@ is not built yet and stands in ``signoff/pending``.
      - medium
      - Let every deck take ``cwire``, and mend the divider's speed where a
        margin closes.
-     - @@CI-CW5@@
+     - Partly built. Every bench-only node of the bias and preset decks, and
+       of every command bench, carries ``{cwire}``, and the bias and preset
+       decks ran with ``--at cwire=0.3e-15`` at tt with every row met on
+       commit c1d230e (pump notes). The whole doubled-wire-load run (``make
+       wire-loads``) has not been run (``wire_load_report``), so the
+       divider's margin there is not known yet.
    * - CW-6
      - CPU time is not comparable between machines: the same work took 98
        CPU-minutes on one 8-core machine and 252 on another, and the README

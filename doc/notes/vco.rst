@@ -409,6 +409,15 @@ Time points            59,525      27,888      24,002      22,997
 CPU time               58.3 s      45.4 s      32.2 s      43.3 s
 =====================  ==========  ==========  ==========  ==========
 
+At tt the bench's lock point moved from band 4 (0.380 V, 6.73 GHz/V in the
+CI run of commit 9ac6d1a) to band 3 (0.3201 V, 7.72 GHz/V). Both bands are
+lock candidates there, and the bench takes the one whose 6.0 GHz point lies
+nearest mid-window, a choice that the small frequency shifts of the 50-point
+limit turned. The loop and model benches
+take their lock band from their own search (band 4 at tt in the CI run of
+commit c7ed6f1), so only this bench's ``kvco_ghz_per_v`` and ``power_mw``
+moved with it.
+
 Every row is met at the three corners. At ff the time points fell by 53 %
 but the CPU time only by 22 %, because each of the 19 ngspice runs also loads
 the kit and the cells. The fewest steps a period of the run before come from its

@@ -35,45 +35,53 @@ loss-of-lock and loss-of-reference handling, programmed over APB.
 
 ## Results
 
-Every figure below comes from the CI run of commit 9ac6d1a (`.ci/run` in a
-fresh clone with an empty HOME, on all 8 cores, 2026-12-21), unless a row
-names another run. The figures are of the schematics (no layout is drawn on
-ASAP7). tt is 0.70 V and 25 C, ss 0.665 V and 125 C with R and C 20 % high,
-ff 0.735 V and -40 C with R and C 20 % low. A row marked pending stands in
-`signoff/pending` with its reason.
+Every figure below comes from the CI run of commit c7ed6f1 (`.ci/run` in a
+fresh clone with an empty HOME, on all 8 cores of an AMD EPYC, 2026-12-22),
+unless a row names another run. The figures are of the schematics (no layout
+is drawn on ASAP7). tt is 0.70 V and 25 C, ss 0.665 V and 125 C with R and C
+20 % high, ff 0.735 V and -40 C with R and C 20 % low. A row marked pending
+stands in `signoff/pending` with its reason. Every ngspice run loads the
+retry guard (design notes, Simulator stops and the retry guard), and no
+bench stopped with "Timestep too small".
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | vco_low: lowest frequency of the slowest band (GHz) | ≤ 4.0 | 2.80 | 2.03 | 3.50 | met |
 | vco_high: highest frequency of the fastest band (GHz) | ≥ 6.0 | 9.19 | 7.06 | 11.33 | met |
-| band_overlap: worst seam (%) | ≥ 5 | 24.5 | 9.11 | 45.0 | met |
-| lock_tt_flag, lock_flag: cycles to the lock flag (settling run) | ≤ 40 | 25 | 27 | 24 (a) | met at tt and ss, ff pending |
-| lock_tt_settle, lock_settle: cycles to 8-cycle mean below 20 ps (settling run) | ≤ 40 | 13 | 14 | 12 (a) | met at tt and ss, ff pending |
-| power: IP supply in lock at 6.0 GHz (mW) (lock run) | ≤ 40 (tt) | 1.66 | 1.37 | 2.08 (a) | met |
-| switch_phase: shortest output phase across the pump switch (%) (lock run) | ≥ 40 | 49.4 | 49.6 | 46.0 (a) | met at tt and ss, ff pending |
-| loop_count_errors, loop_sign_errors (lock run) | 0 | 0, 0 | 0, 0 | 0, 0 (a) | met at tt and ss, ff pending |
-| agreement: model against the settling run (%) | ≤ 20 | 6.60 | 4.38 | 10.53 (a) | met at tt and ss, ff pending |
+| band_overlap: worst seam (%) | ≥ 5 | 24.4 | 9.08 | 44.9 | met |
+| lock_tt_flag, lock_flag: cycles to the lock flag (settling run) | ≤ 40 | 25 | 27 | 23 | met |
+| lock_tt_settle, lock_settle: cycles to 8-cycle mean below 20 ps (settling run) | ≤ 40 | 13 | 14 | 11 | met |
+| power: IP supply in lock at 6.0 GHz (mW) (lock run) | ≤ 40 (tt) | 1.67 | 1.37 | 2.14 | met |
+| switch_phase: shortest output phase across the pump switch (%) (lock run) | ≥ 40 | 49.5 | 49.5 | 48.9 | met |
+| loop_count_errors, loop_sign_errors (lock run) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| agreement: model against the settling run (%) | ≤ 20 | 8.26 | 6.03 | 10.83 | met |
 | gate_phase: shortest output phase through gating (%) | ≥ 40 | 49.8 | 49.3 | 49.3 | met |
 | logic_bench: failed checks of the logic bench | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | met |
 | loss_of_reference: reference periods to lor and parked pumps | ≤ 4 | 3.99 | | | met |
-| cold_start: cold start to lock, logic around the model (µs) | ≤ 20 | 10.35 | 12.27 | 11.54 | met |
-| bandwidth: closed-loop -3 dB, tracking, over the plan (MHz) | 1 to 4 | 2.27 to 2.59 | 2.24 to 2.70 | 2.29 to 2.42 | met |
-| phase_margin: tracking loop, over the plan (deg) | ≥ 45 | 60.8 | 63.7 | 53.3 | met |
-| jitter: 10 kHz to 100 MHz at 20 + 1/64, estimate (ps rms) | ≤ 5 (stretch 3.5) | 2.72 | 3.01 | 2.80 | met, stretch met |
-| spur: worst fractional spur, 1/256 to 1/2 (dBc) | ≤ -35 | -59.4 | -61.5 | -56.6 | met |
-| setup_slack, hold_slack (ns), route_violations | ≥ 0, ≥ 0, 0 | +0.0199, +0.0196, 0 (b) | | | pending (flow outside CI) |
+| cold_start: cold start to lock, logic around the model (µs) | ≤ 20 | 10.29 | 12.25 | 11.13 | met |
+| bandwidth: closed-loop -3 dB, tracking, over the plan (MHz) | 1 to 4 | 2.26 to 2.58 | 2.17 to 2.69 | 2.29 to 2.41 | met |
+| phase_margin: tracking loop, over the plan (deg) | ≥ 45 | 60.8 | 63.6 | 53.3 | met |
+| jitter: 10 kHz to 100 MHz at 20 + 1/64, estimate (ps rms) | ≤ 5 (stretch 3.5) | 2.73 | 3.03 | 2.81 | met, stretch met |
+| spur: worst fractional spur, 1/256 to 1/2 (dBc) | ≤ -35 | -59.3 | -61.5 | -56.4 | met |
+| setup_slack, hold_slack (ns), route_violations | ≥ 0, ≥ 0, 0 | +0.0199, +0.0196, 0 (a) | | | pending (flow outside CI) |
 | duty_stretch_low, duty_stretch_high: worst of 20 mismatch seeds (%) | 48 to 52, stretch | 48.36 | 47.46 | 51.89 | low missed at ss (stretch) |
 
-(a) At ff the settling run stops with "Timestep too small" at 59.9 ns in
-this run, the simulator stall of the design notes (Settling run stalls at
-ff), which came back when the bias's `vpreset` sink changed and the ff pump
-code went from 2 to 3; the loop bench then stops, and its ff rows stand in
-`signoff/pending`. The ff figures are those of the loop bench at ff on
-commit b3b65f9 (code 2, `signoff sim signoff/niara.toml loop --corner ff`),
-before that change.
-(b) The flow run by hand on commit 3bf6829 (`flow/run_flow.py` and
+(a) The flow run by hand on commit 3bf6829 (`flow/run_flow.py` and
 `benches/flow.py`); CI leaves the flow out for its cost.
+
+Against the CI run of commit 9ac6d1a, the ff loop rows are back in CI: that
+run's ff settling run stopped with "Timestep too small" at 59.9 ns, a stop
+whose cause lay in ngspice (design notes, Simulator stops and the retry
+guard), and with the retry guard the same deck runs through. Every bench's
+step limit now comes from the cycle of the signal its figures read, in place
+of the limits that past stops forced, and the bench-only nodes carry their
+wire load. The figures moved by the step error of each change, recorded in
+each bench's notes (Step limits from the cycle): the PFD's widths by -0.2 to
++0.6 ps at 2 ps against 1 ps (W_lock at tt reads 32.5 in place of 30 ps),
+the pump's lock charge at ff from 0.040 to 0.035 fC with 1 ps points at the
+input edges, the divider's clock-to-out by -1.0 to -1.7 ps, and the
+bandwidths by -0.1 to -0.5 %, at ss up to 3 % in the band-1 cases.
 
 Against the CI run of commit 77e538e, the acquisition-to-tracking switch
 is bumpless: while `acq_en` is high the loop filter adds a branch (R3 = 3R
@@ -116,7 +124,7 @@ run's case for the agreement row. The datasheet gives every case.
 ![Settling run at N = 24, tt](doc/loop_lock.png)
 
 The plot is generated by `python3 tools/plot_lock.py WAVEFORM doc/loop_lock.png`
-from the waveform of the settling run at tt in the six-core CI run above
+from the waveform of the settling run at tt in the CI run of commit c7ed6f1
 (`build/signoff/niara/spec/loop/tt/settle.txt`). The tuning curves
 (`doc/vco_tuning.png`) are generated by `python3 benches/vco.py --plot TABLE
 PICTURE` from the oscillator bench's table, as the oscillator notes say.
@@ -124,12 +132,12 @@ PICTURE` from the oscillator bench's table, as the oscillator notes say.
 The project's own rows (`signoff/parts/*.toml`) guard the design review's
 findings at block level: among them the PFD's clip point, its lock window
 W_lock and flag errors, the divider's ratio errors at 10 % above band 0's
-top, the model's 200-cycle hold of the settling case (5.55, 5.72 and
-7.28 ps at tt, ss and ff, against 20), the acquisition loop's phase margin
-(59.6, 53.7 and 64.2°, against 45), and the bias and divider at ss and
+top, the model's 200-cycle hold of the settling case (5.52, 5.68 and
+7.22 ps at tt, ss and ff, against 20), the acquisition loop's phase margin
+(59.7, 53.7 and 64.2°, against 45), and the bias and divider at ss and
 -40 C. Two are missed and stand in `signoff/pending`: the tracking pump's
-net charge in lock at ff (0.040 against 0.025 fC) and the bias start-up at
-ss and -40 C (0.2765 against 0.2 µs). The datasheet lists the block figures,
+net charge in lock at ff (0.035 against 0.025 fC) and the bias start-up at
+ss and -40 C (0.2764 against 0.2 µs). The datasheet lists the block figures,
 mismatch, the crossings and area.
 
 ## Running it
