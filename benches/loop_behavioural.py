@@ -24,6 +24,7 @@ def main():
     if settle is None:
         sys.exit("behavioural loop: never settled below 20 ps")
     print(f"settle_cycles = {settle}")
+    print(spice.restarts_line())
 
 
 if __name__ == "__main__":

@@ -459,11 +459,17 @@ With the acquisition branch and the stepped hand-over the error no longer
 walks after ``acq_en`` falls: from cycle 17 to 40 the settling run stays
 between -1.9 and -4.9 ps at tt, +0.9 and -5.5 ps at ss and -2.5 and
 -6.0 ps at ff, and ends at -1.9, -4.2 and -6.0 ps (-7.5, -4.3 and -11.2 ps
-at cycle 40 with the switch before). The model on each run's own fit follows within 10.9 %. The
-100-cycle settling run (``make loop-hold``) was run at ff with the switch
-before (commit 77e538e): its largest 8-cycle mean after settling was
-14.54 ps at cycle 58, against 14.52 ps for the model. It has not been
-repeated with the present switch (``lock_hold`` in ``signoff/pending``).
+at cycle 40 with the switch before). The model on each run's own fit
+follows within 10.9 %.
+
+The 100-cycle settling run (``make loop-hold``, ff, the corner where the
+model's 200-cycle hold peaks highest) was run on commit 81978da with the
+present switch. Its largest 8-cycle mean after settling is 5.81 ps at cycle
+41, against 9.07 ps at cycle 39 for the model on the run's own fit, and
+from cycle 17 to 100 the error stays between -2.0 and -6.0 ps, ending at
+-3.0 ps (model -4.0 ps). The guard acted in 93 step attempts of its
+139,797 points. With the switch before (commit 77e538e) the same run
+peaked at 14.54 ps at cycle 58.
 
 The power is that of the IP's own supply over the last four reference
 cycles, in track. It excludes the logic, which is simulated in Verilog, and

@@ -317,8 +317,7 @@ is not built yet and stands in ``signoff/pending``.
        cores. With the model bench and its fault, the CI run of commit
        3f6d0e6 took 48.1 minutes on 8 cores and 300 CPU-minutes, every bench
        under half its budget; on two cores that is about 150 minutes, over
-       CI's 120 (``ci_two_cores`` in ``signoff/pending``). The sizing that
-       followed is under LM-4.
+       CI's 120. The sizing that followed is under LM-4 and CW-4.
    * - FL-10
      - The buffer bench drives the output stage from pulse sources, whose
        duty cycle (50.3 % at tt) is not the ring's (53.2 % at tt in the
@@ -370,8 +369,9 @@ is not built yet and stands in ``signoff/pending``.
        9897063), where ff with R and C 20 % high now gives 2.43 MHz. The
        transistor settling run at ff with code 2 stays between -0.7 and
        -5.6 ps from cycle 17 to 40 (loop bench at ff on commit b3b65f9).
-       The 100-cycle transistor run was not repeated after the change
-       (``lock_hold``).
+       The 100-cycle transistor run at ff (``make loop-hold`` on commit
+       81978da) peaks at 5.81 ps at cycle 41, against 9.07 ps for the model,
+       and ends at -3.0 ps (datasheet, Loop).
    * - LM-2
      - Both pumps run in acquisition, five times the tracking current,
        while the calibration sets only the tracking crossover. At ff with R
@@ -413,16 +413,17 @@ is not built yet and stands in ``signoff/pending``.
      - high
      - Size every bench to its purpose, aim the model's planted fault at
        the shortest run, and record a two-core run.
-     - Open (``ci_two_cores``). The pump, preset, bias, buffer,
-       oscillator, model, PFD, logic and loop benches were sized (README,
-       CI time), the model's fault reruns one bench and the logic's fault the
-       loss-of-reference testbench alone. The 8-core CI run of commit
-       9ac6d1a took 40.9 minutes and 252 CPU-minutes, over 125 minutes on two
-       cores; the two-core runs of commits 9308e7c and c0bd234 took 119.0 and
-       114.1 minutes (233 and 223 CPU-minutes). The transistor loop, about
-       100 CPU-minutes of it, keeps its step limits, because every longer step
-       tried stalled at some corner (design notes, Bench sizing), and the new
-       duty bench and cold divider rows outweighed this session's cuts.
+     - Built. The pump, preset, bias, buffer, oscillator, model, PFD, logic
+       and loop benches were sized (README, CI time), the model's fault
+       reruns one bench and the logic's fault the loss-of-reference
+       testbench alone. The two-core runs of commits 9308e7c and c0bd234
+       took 119.0 and 114.1 minutes (233 and 223 CPU-minutes) on another
+       machine. With the retry guard and the step limits from the cycle
+       (CW-4), the CI run of commit c7ed6f1 on an 8-core AMD EPYC took 18.2
+       minutes and 117.4 CPU-minutes, and the same run under ``taskset -c
+       0,1`` in a fresh clone with an empty HOME took 60.6 minutes and 117.4
+       CPU-minutes, with the same figures, every bench inside half its
+       budget.
    * - LM-5
      - Repeats left by the calibration and the model: the divider-side
        gated count in the band search and the calibration, the divider deck
@@ -492,7 +493,16 @@ is not built yet and stands in ``signoff/pending``.
        byte-identical output. Every bench prints ``retry_guard_restarts``.
        The loop bench at ff met every loop row on commit 1c69e6b (flag 23,
        settle 12 cycles) and with limits from the cycle on commit 980b62e
-       (flag 23, settle 11). @@CI-CW4@@
+       (flag 23, settle 11). In the CI run of commit c7ed6f1 every loop row
+       is met at all three corners and no bench stopped; the guard acted in
+       1, 0 and 68 step attempts of the loop bench at tt, ss and ff, up to
+       247 in the divider bench at ff, and never in the PFD, pump,
+       oscillator, buffer or duty benches. Every bench's limit now comes from
+       the cycle of the signal its figures read, each recorded with its
+       figures before and after in its notes (Step limits from the cycle):
+       the PFD at 2 ps, where the rule at the reference cycle (4.5 ps) left
+       a step error over its 2.5 ps W_lock grid, moved its widths by -0.2 to
+       +0.6 ps.
    * - CW-5
      - ``make wire-loads`` stops at once, because the bias and preset decks
        never use ``{cwire}``; with them left out, doubled wire loads make
@@ -513,7 +523,13 @@ is not built yet and stands in ``signoff/pending``.
      - medium
      - Give the CPU model beside every time and CPU figure, and record the
        two-core run on the machine at hand.
-     - @@CI-CW6@@
+     - Built. The README gives the CPU model (AMD EPYC, 8 cores) beside
+       every CI time and CPU figure, and each command bench prints its own
+       CPU seconds (``bench_cpu_s``). On this machine the CI run of commit
+       c7ed6f1 took 18.2 minutes and 117.4 CPU-minutes on 8 cores and 60.6
+       minutes on two (``taskset -c 0,1``, fresh clone, empty HOME). The
+       figures of the runs of commit 9ac6d1a and before come from another
+       machine whose CPU was not recorded.
    * - CW-7
      - In fractional mode the acquisition pump, gated on alternate cycles
        during the hand-over, samples the modulator's error.

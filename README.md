@@ -180,60 +180,65 @@ Runs outside CI, each recorded in the datasheet where it has been run:
 
 ## CI time
 
-CI does not fit two cores. The fresh-clone CI run of commit 9ac6d1a on all
-8 cores (`HOME= .ci/run`, alone on the machine) took 40.9 minutes and 252
-CPU-minutes (user and system time of the whole `.ci/run`, from
-`/usr/bin/time`) and ended SIGNOFF OPEN (exit 0), with the faults 3 of 3
-caught. At that CPU time two cores need over 125 minutes, past CI's 120 and
-the project's 90. The six-core run of commit 953a5e8 (`taskset -c 2-7`)
-took 53.5 minutes and 234 CPU-minutes and ended SIGNOFF FAIL, on the
-buffer and PFD benches at ff and the ff settling stall, which the commits
-after it mended or listed. The two-core run of the same commit beside it
-(`taskset -c 0,1`) was stopped after 62 minutes and 114 CPU-minutes, once
-the six-core run had shown those failures. The earlier two-core runs took
-114.1 minutes and 223 CPU-minutes (commit c0bd234) and 119.0 and 233
-(commit 9308e7c). `ci_two_cores` stands in `signoff/pending`.
+CI fits two cores. Both runs below are `.ci/run` on commit c7ed6f1 in a fresh
+clone with an empty HOME (`HOME=$(mktemp -d) CI=true bash .ci/run` under
+`/usr/bin/time`), on an 8-core AMD EPYC (`lscpu`: AMD EPYC, family 25,
+model 1, one thread a core, KVM). CPU-minutes are the user and system time
+of the whole `.ci/run`. Both ended exit 0 and SIGNOFF OPEN with 55 of 60
+spec items met, every failure on `signoff/pending`, and the faults 3 of 3
+caught, and they printed the same figures digit for digit.
 
-The table gives each bench's CPU-minutes at one corner, the sum of its
-processes' CPU time sampled every 2 s from `/proc` in the 8-core run of
-commit 9ac6d1a, beside the two-core run of commit c0bd234. In that run every
-bench ran inside half its budget in `signoff/parts/` except the divider
-bench at tt, which took 15.1 minutes of wall time against 30, because its
-2 GHz run stalled at 4 ps and ran again at a smaller step. The settling
-and lock runs of the loop bench took 25.7 to 26.4 minutes a corner against
-125.
-
-| Bench | c0bd234: tt, ss, ff | 9ac6d1a: tt, ss, ff | What changed |
+| Run | Cores | Wall time | CPU-minutes |
 |---|---|---|---|
-| `loop` | 34.7, 34.5, 32.1 | 34.5, 35.2, 28.2 (a) | one start run, ended at the first divider edge; the acquisition branch and hand-over in the decks |
-| `model` | 6.2, 5.8, 7.2 | 6.4, 7.0, 8.4 | the acquisition branch, the hand-over and the hold at code 0 to 15; ISF runs with the gate's input stage only |
-| `pfd` | 9.3, 10.5, 9.7 | 8.5, 9.0, 8.1 | short cycles after steps under one VCO period |
-| `mmd` | 4.6, 4.8, 9.3 | 14.2, 6.7, 9.0, and 10.0 at ss and -40 C | runs 8 periods longer for ss and -40 C; the tt 2 GHz run stalls at 4 ps and reruns |
-| `buffer` | 3.5, 3.7, 4.6 | 4.6, 4.6, 7.3 | the coupled output buffer; ff probes rerun with gmin stepping |
-| `duty` | new | 2.7, 2.6, 2.9 | the ring at the lock point over 20 mismatch seeds |
-| `vco` | 2.3, 3.0, 2.4 | 1.5, 1.5, 1.9 | each point's step from its period |
-| `pump` | 3.5, 3.5, 3.5 | 3.7, 3.7, 3.5 | not changed |
-| `logic` | 6.7 | 3.8 | the MASH testbench checks the LFSR's period from its step matrix |
-| `lor` | 0.22 | 0.15 | not changed |
+| `.ci/run`, alone on the machine | all 8 | 18.2 minutes | 117.4 |
+| `taskset -c 0,1 .ci/run` | 2 (0 and 1) | 60.6 minutes | 117.4 |
 
-(a) The ff loop bench stopped at its settling run's stall, so its figure
-is short of a whole run (about 37 CPU-minutes on commit b3b65f9).
+The two-core run shared the machine, on the other six cores, with a
+100-cycle settling run (`make loop-hold`). CPU time differs up to 2.6 times
+between the machines this project gets: the CI run of commit 9ac6d1a on
+another 8-core machine, whose CPU was not recorded, took 40.9 minutes and
+252 CPU-minutes, and the same work as that commit took 98 CPU-minutes on an
+AMD EPYC like this one (design review, CW-6). The limits of 170 CPU-minutes
+and 90 minutes on two cores hold on this machine. On a machine as slow as
+that of commit 9ac6d1a, 2.6 times slower for the same work, this run would
+take about 300 CPU-minutes, over both limits.
 
-The `preset` and `bias` decks were not sampled. The three planted faults
-rerun the `model` bench at tt (4.5 CPU-minutes), the `lor` bench (0.17) and
-the `bias` bench. The loop bench alone is about 100 of the 252
-CPU-minutes, and its settling and lock runs keep their 3 and 2 ps step
-limits. The mismatch bench (about 37 CPU-minutes at tt) and the flow (about
-28, and 35 for its fault) run outside CI for their cost. pytest takes
-under a minute.
+The table gives each command bench's CPU-minutes at one corner from its own
+figure `bench_cpu_s` (user and system time of the bench and of every
+simulator it ran, from `getrusage`), in the 8-core run of commit c7ed6f1,
+beside the figures sampled from `/proc` in the run of commit 9ac6d1a on the
+other machine, which are not comparable in size. Every bench finished
+inside half its budget in `signoff/parts/` at every corner in both runs of
+commit c7ed6f1: the loop bench took 12.6 of 125 minutes on 8 cores and
+17.5 on two, the divider bench 5.2 and 5.1 of 30, the pump bench 4.4 and
+2.9 of 12.
+
+| Bench | 9ac6d1a: tt, ss, ff | c7ed6f1: tt, ss, ff | What changed |
+|---|---|---|---|
+| `loop` | 34.5, 35.2, 28.2 (a) | 15.9, 16.1, 17.1 | the retry guard; the lock run by trapezoids at 3.3 ps in place of Gear at 2 ps; the settling run without its shunt and tolerances |
+| `model` | 6.4, 7.0, 8.4 | 3.1, 3.2, 3.9 | ring decks at 50 points a cycle, detector, divider and lock-charge decks at 0.83 ps |
+| `pfd` | 8.5, 9.0, 8.1 | 2.2, 2.8, 2.8 | detector decks at 2 ps in place of 1 ps, the default `minbreak` |
+| `mmd` | 14.2, 6.7, 9.0, and 10.0 at ss and -40 C | 4.6, 4.6, 5.0, and 4.9 at ss and -40 C | no rerun after a stall; the start run at 200 points an input period for the delay, the ratio runs at 50 |
+| `buffer` | 4.6, 4.6, 7.3 | 2.1, 2.2, 3.3 | 200 points a period of each deck's clock; one shared operating point in place of the ff probes' fallback |
+| `duty` | 2.7, 2.6, 2.9 | 1.5, 1.5, 1.7 | 200 points a period at 6.0 GHz |
+| `vco` | 1.5, 1.5, 1.9 | 0.6, 0.5, 0.7 | 50 points a guessed period |
+| `pump` | 3.7, 3.7, 3.5 | 3.2, 3.1, 3.1 | a 30 ps limit with 1 ps points at the input edges, in place of 50 ps with 2 ps points |
+
+(a) In that run the ff loop bench stopped at its settling run's stall.
+
+The logic, `lor`, bias and preset benches print no CPU figure. With the
+three planted faults (the model bench at tt, the `lor` bench and the bias
+bench), pytest and the builds they took the remaining 8 CPU-minutes of the
+117.4. The mismatch bench and the flow run outside CI for their cost.
 
 `make loop-full CORNER=tt` (or ss, ff) runs the single 32-cycle transistor
-loop at one corner outside CI, in about an hour. The datasheet gives its
+loop at one corner outside CI, in about an hour on the other machine. The datasheet gives its
 figures at three corners and the run that made them. `make loop-hold` runs
 the settling run alone over 100 cycles at ff (`CORNER=` picks another), in
-about 42 CPU-minutes, and `make crossings` runs the model bench at the two
-passive crossings, in about 13. Both are outside CI, and the datasheet
-gives their runs.
+about 22 CPU-minutes on the AMD EPYC above (commit 81978da), and `make
+crossings` runs the model bench at the two passive crossings, in about 13
+CPU-minutes (measured on the other machine, not since). Both are outside
+CI, and the datasheet gives their runs.
 
 ## Tree
 
