@@ -16,7 +16,7 @@ class SimulationError(RuntimeError):
 
 # The retry guard (ngspice/retry_guard.c) prints this line when ngspice exits.
 RESTARTS = re.compile(r"(?m)^retry_guard_restarts = (\d+)\s*$")
-_restarts = {"count": 0, "runs": 0}
+_restarts = {"count": 0}
 _restarts_lock = threading.Lock()
 
 
@@ -32,7 +32,6 @@ def count_restarts(text, where="log"):
                               "is build/ngspice/retry_guard.osdi loaded after the kit's BSIM-CMG?")
     with _restarts_lock:
         _restarts["count"] += int(found[0])
-        _restarts["runs"] += 1
     return int(found[0])
 
 
