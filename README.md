@@ -193,14 +193,17 @@ caught, and they printed the same figures digit for digit.
 | `.ci/run`, alone on the machine | all 8 | 18.2 minutes | 117.4 |
 | `taskset -c 0,1 .ci/run` | 2 (0 and 1) | 60.6 minutes | 117.4 |
 | `.ci/run` of commit 11ec581, alone on the machine | all 8 | 22.4 minutes | 145.0 |
+| `.ci/run` of commit 8bdef03, alone on the machine | all 8 | 22.5 minutes | 149.6 |
 
 The two-core run shared the machine, on the other six cores, with a
-100-cycle settling run (`make loop-hold`). The last run, of commit 11ec581,
-which changed only documents and the pending list after c7ed6f1, printed
-the same figures and ended the same way, but took 24 % more CPU time in
-every bench alike (the loop bench 1195 to 1301 CPU-seconds a corner against
-951 to 1028), so the same machine's speed moves from run to run by about a
-quarter. CPU time differs up to 2.6 times
+100-cycle settling run (`make loop-hold`). The runs of commits 11ec581 and
+8bdef03, which changed only documents, the pending list and an unread
+counter after c7ed6f1, printed the same figures and ended the same way, but
+took 24 and 27 % more CPU time in every bench alike (the loop bench 1195 to
+1301 CPU-seconds a corner against 951 to 1028), so the same machine's speed
+moves from run to run by about a quarter. In the slowest of them, 8bdef03,
+every bench still finished inside half its budget, the pump bench the
+closest at 5.4 of 12 minutes. CPU time differs up to 2.6 times
 between the machines this project gets: the CI run of commit 9ac6d1a on
 another 8-core machine, whose CPU was not recorded, took 40.9 minutes and
 252 CPU-minutes, and the same work as that commit took 98 CPU-minutes on an
