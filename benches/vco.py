@@ -15,9 +15,6 @@ BANDS = range(16)
 POINTS = 7
 MARGIN = 0.15
 TARGET_GHZ = 6.0
-# vbn comes from a diode-connected slvt nfet (one fin, 42 nm) carrying the constant-gm
-# current, as the bias block is assumed to build it.
-BIAS_CURRENT = 20e-6
 # The tail nodes need about four periods after the kick to reach their running level, so
 # those periods are skipped and the figure does not depend on how long the transient ran.
 SKIP_PERIODS = 4
@@ -74,11 +71,13 @@ Vload vdd_load 0 {{vdd}}
 Vctl vctrl 0 {runs[0][2]:.4f}
 {bits}
 
-* bias mirror input
-Ibias vdd_load vbn {BIAS_CURRENT:g}
-Nbias vbn vbn 0 0 nmos_slvt nfin=1 l=42n
+* footer bias as the analog core wires it, filter bypass open as in lock
+Vpd pd 0 0
+Xbias pd 0 vbn vbp vpreset vdd_load 0 bias
+Xring_bias vbp vbn_rb vdd_load 0 ring_bias
+Xring_filter vbn_rb 0 vbn_ring vdd_load 0 ring_filter
 
-Xvco vctrl b0 b1 b2 b3 vbn out_p out_n vdd_ring 0 vco
+Xvco vctrl b0 b1 b2 b3 vbn_ring out_p out_n vdd_ring 0 vco
 
 * divider input and output buffer on out_p, buffer and dummy on out_n
 Nl1 div out_p vdd_load vdd_load pmos_lvt nfin=3 l=21n
