@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {Ring bias} -240 -330 0 0 0.5 0.5 {}
-T {20 units of vbp into a one-fin diode, so vbn_ring sets the ring footers at 20 uA} -240 -280 0 0 0.25 0.25 {}
+T {20 units of vbp into a weak-inversion rvt diode: its threshold falls with temperature as the unit current rises,} -240 -280 0 0 0.25 0.25 {}
+T {so vbn_ring stays between 0.42 and 0.48 V from -40 to 125 C and the ring's floor no longer follows the unit current} -240 -255 0 0 0.25 0.25 {}
 T {20 fins: 20 uA from the 1 uA} 80 -150 0 0 0.2 0.2 {}
 T {a fin of vbp} 80 -128 0 0 0.2 0.2 {}
-T {one fin at 42n, the density} 80 50 0 0 0.2 0.2 {}
-T {the ring footers are sized for} 80 72 0 0 0.2 0.2 {}
+T {4 fins rvt at 42n: 5 uA a fin sets vbn_ring} 80 50 0 0 0.2 0.2 {}
+T {near 0.44 V, rising 0.25 mV/K} 80 72 0 0 0.2 0.2 {}
 T {wire loads} 470 -190 0 0 0.25 0.25 {}
 N -240 -200 20 -200 {lab=vdd}
 N -240 160 20 160 {lab=vss}
@@ -29,7 +30,7 @@ C {opin.sym} 260 0 0 0 {name=p2 lab=vbn_ring}
 C {iopin.sym} -240 -200 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -240 160 0 1 {name=p4 lab=vss}
 C {asap7/pfet_slvt.sym} 0 -120 2 1 {name=MP1 nfin=20 l=42n}
-C {asap7/nfet_slvt.sym} 0 80 0 0 {name=MN1 nfin=1 l=42n}
+C {asap7/nfet_rvt.sym} 0 80 0 0 {name=MN1 nfin=4 l=42n}
 C {capa.sym} 520 -100 0 0 {name=C1 value=\{cwire\} m=1}
 C {lab_pin.sym} 520 -130 0 0 {name=l1 sig_type=std_logic lab=vbn_ring}
 C {lab_pin.sym} 520 -70 0 0 {name=l2 sig_type=std_logic lab=vss}
