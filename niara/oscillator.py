@@ -188,6 +188,21 @@ def bracket(frequencies, target):
     return first, last
 
 
+def end_band(frequencies, target):
+    """The end band that holds target off the control voltage run, or None.
+
+    Band 0 run below target, or band 15 run above it, leaves no pair of bands around the target
+    there, and the lock point lies in that end band further along the window, where the logic's
+    band search also leaves the loop.
+    """
+    last_band = BANDS - 1
+    if 0 in frequencies and frequencies[0] < target:
+        return 0
+    if last_band in frequencies and frequencies[last_band] > target:
+        return last_band
+    return None
+
+
 def band_probes(frequencies, target):
     """Bands to run next in the search for the adjacent pair of bands around target, empty once found.
 
@@ -235,8 +250,10 @@ def lock_point(folder, header, netlist, vdd, target=6.0e9, workers=1, found=None
     runs = {} if found is None else found
     bands = {}
 
-    # find the pair of bands around the target at mid-window
+    # find the pair of bands around the target at mid-window, or the end band beyond it
     for _ in range(BANDS):
+        if end_band(bands, target) is not None:
+            break
         try:
             probes = band_probes(bands, target)
         except ValueError as error:
@@ -250,7 +267,9 @@ def lock_point(folder, header, netlist, vdd, target=6.0e9, workers=1, found=None
             print(f"band {band:2d}: {frequency / 1e9:.4f} GHz at {middle:.3f} V", flush=True)
     else:
         raise spice.SimulationError("the band search did not converge")
-    band = min(bracket(bands, target), key=lambda code: abs(bands[code] - target))
+    band = end_band(bands, target)
+    if band is None:
+        band = min(bracket(bands, target), key=lambda code: abs(bands[code] - target))
 
     # refine by secant on the loaded oscillator
     points = [(middle, bands[band])]
@@ -258,6 +277,9 @@ def lock_point(folder, header, netlist, vdd, target=6.0e9, workers=1, found=None
     vctrl = middle + (target - points[0][1]) / slope
     for step in range(SECANT_RUNS):
         vctrl = float(np.clip(vctrl, low, high))
+        if vctrl == points[-1][0] and vctrl in (low, high):
+            raise spice.SimulationError(f"{target / 1e9:.3f} GHz lies beyond band {band} at the window "
+                                        f"{'top' if vctrl == high else 'bottom'} ({vctrl:.3f} V)")
         frequency = oscillator_frequency(folder, header, netlist, vdd, band, vctrl, f"osc_refine{step}",
                                          period=1 / points[-1][1])
         runs[(band, vctrl)] = frequency

@@ -222,11 +222,24 @@ def test_lock_point_takes_the_nearer_band(monkeypatch):
     assert band == 3
 
 
+@pytest.mark.parametrize("target, band, side", [(8.5e9, 0, 1), (3.0e9, 15, -1)])
+def test_lock_point_moves_along_an_end_band(monkeypatch, target, band, side):
+    print(f"{target / 1e9} GHz, beyond band {band} at mid-window but inside the window")
+    model = Ring()
+    monkeypatch.setattr(oscillator, "oscillator_frequency", model)
+    found, vctrl, _ = lock_point("folder", "header", "netlist", 0.7, target=target)
+    assert found == band
+    assert side * (vctrl - 0.35) > 0.05
+    assert model.frequency(band, vctrl) == pytest.approx(target, rel=oscillator.TOLERANCE)
+
+
 def test_lock_point_fails_off_the_bands_or_on_a_dead_control(monkeypatch):
-    print("target above band 0, and a ring that does not tune")
+    print("targets beyond band 0 at the window top and band 15 at the bottom, and a ring that does not tune")
     monkeypatch.setattr(oscillator, "oscillator_frequency", Ring())
-    with pytest.raises(SimulationError, match="outside the bands at 0.350 V"):
-        lock_point("folder", "header", "netlist", 0.7, target=9.0e9)
+    with pytest.raises(SimulationError, match="beyond band 0 at the window top"):
+        lock_point("folder", "header", "netlist", 0.7, target=10.0e9)
+    with pytest.raises(SimulationError, match="beyond band 15 at the window bottom"):
+        lock_point("folder", "header", "netlist", 0.7, target=2.0e9)
     monkeypatch.setattr(oscillator, "oscillator_frequency", Ring(gain=0.0, bend=0.0))
     with pytest.raises(SimulationError, match="does not speed up"):
         lock_point("folder", "header", "netlist", 0.7)
