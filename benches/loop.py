@@ -36,6 +36,10 @@ WORKERS = int(os.environ.get("NIARA_LOOP_WORKERS", str(min(3, len(os.sched_getaf
 # Its limit is set by the co-simulated logic, which meets "time reversal" from a 5 ps limit on.
 SETTLE_CYCLES = 40
 SETTLE_STEP = "3p"
+# The XSPICE build keeps breakpoints as close as 1e-10 of the step limit, and a step set between two of
+# them is too short for the FinFET Newton solve, which stops the run with "Timestep too small" and no
+# retry guard restart. Merge breakpoints closer than 0.1 fs, far below any edge the runs read.
+MIN_BREAK = "1e-16"
 TABLE_OFFSETS = (-0.03, 0.03)
 
 # lock run on the whole transistor deck
@@ -264,7 +268,7 @@ def deck(header, netlist, band, vctrl, rest, stop, data, image, edges, behaviour
         lines.append(FIRST_EDGE_LATCH)
         control.append(first_edge_stop(first_edge))
     lines += [
-        f".option method={LOCK_INTEGRATION[0]}",
+        f".option method={LOCK_INTEGRATION[0]} minbreak={MIN_BREAK}",
         f".tran 1p {stop:.6e} 0 {behavioural['step'] if behavioural else LOCK_INTEGRATION[1]}",
         ".control",
         *control,
