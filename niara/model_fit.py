@@ -556,8 +556,10 @@ xgate clk clk_en clk_out vdd_ip 0 clkgate
 cload clk_out 0 20f
 cdiv div_clk 0 1f
 * The divider has no operating point without a shunt: gmin and source stepping both fail at tt.
+* Kick the ring with its divider input high. With the input low, the divider's floating TSPC nodes
+* leave no operating point at ff and 125 C even with the shunt.
 .option rshunt=1e9
-.ic v(vco_p)=0 v(vco_n)={{vdd}}
+.ic v(vco_p)={{vdd}} v(vco_n)=0
 .option method=trap
 .tran 1p {stop:.6e} 0 {limit}
 .control
