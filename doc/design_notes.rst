@@ -578,8 +578,10 @@ Ring stalled on the bias block's vbn
   but the bias block's ``vbn`` is a 20-fin diode at 1 uA a fin (0.22 V). With
   that ``vbn`` the ring at band 0 and 0.15 V did not start, and the PFD
   replica ran at 3.3 to 3.7 GHz. A leaf of its own, ``ring_bias``, mirrors
-  20 units from ``vbp`` into a one-fin diode and feeds ``vbn_ring`` to the
-  ring and to the replica chain.
+  20 units from ``vbp`` into a diode and feeds ``vbn_ring`` to the ring and
+  to the replica chain. The diode was one slvt fin at first and is four rvt
+  fins in weak inversion now (oscillator notes, Floor above 4.0 GHz at ff and
+  125 °C).
 
 No operating point for the whole loop
   ngspice finds no operating point for the whole netlist. The divider's TSPC
@@ -997,6 +999,21 @@ The same chain with no load on any net runs through with the guard too, but
 with 38 and 40 restarts at 5 and 20 ps limits, and without it some of its
 accepted points lay far outside the rails. Bench-only nodes therefore carry
 their wire load like every net of the IP.
+
+A second stop has another cause and the guard does not act on it. ngspice is
+built with XSPICE, which keeps breakpoints as close together as ten times the
+minimum step (1e-10 of the step limit, 3e-22 s at 3 ps) and sets no floor on
+the step taken between two of them. A step that short is too short for the
+Newton solve of the FinFETs, and its retry at an eighth of it ends the run
+with "Timestep too small" and a step of 1.25e-12 times the limit, with no
+restart of the guard. The settling run at ss stopped this way at 91.97 ns,
+7 ps into a reference edge, on the bridge output that ngspice named
+``aout#branch_1_5`` (``signoff sim signoff/niara.toml loop --corner ss``, run
+before this remedy on the footer bias of commit 151b828). The same deck
+with ``minbreak=1e-16``, which merges breakpoints closer than 0.1 fs, ran
+through, and its output up to the stop was byte-identical. The loop bench's
+settling and lock decks therefore set ``minbreak=1e-16``. The PFD notes record
+the same stop on a detector deck at a 1 ps limit.
 
 Repeated code
 -------------

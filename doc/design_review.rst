@@ -12,7 +12,8 @@ run, which added six more (LM-1 to LM-6). The corners work was reviewed on
 main at commit 7f8a7c7 with a whole CI run in a fresh clone, ``make flow``,
 ``make temperature`` and the benches with doubled wire loads, and its
 trimmed pump was reviewed before it is built, which added fourteen more
-(CW-1 to CW-14). This table keeps every finding in the
+(CW-1 to CW-14). A run of the oscillator on the IP's own footer bias at ff
+and 125 °C added one more (OC-1). This table keeps every finding in the
 project's terms, with the test or run that covers it. A cover marked pending
 is not built yet and stands in ``signoff/pending``.
 
@@ -582,3 +583,9 @@ is not built yet and stands in ``signoff/pending``.
      - low
      - Trim the current ratio off the loop.
      - Open (mismatch work).
+   * - OC-1
+     - At ff, 125 °C and 0.735 V band 15 ran at 4.18 GHz, because the
+       footer followed the unit current up.
+     - high
+     - Footer biased from a weak-inversion rvt diode.
+     - ``vco_low_hot`` (3.58 GHz, commit 151b828).

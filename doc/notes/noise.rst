@@ -292,7 +292,7 @@ builds up over the filter's time constant after ``preset`` falls. The step
 that the switch's charge leaves on 20 pF is below 1 µV at every corner.
 
 The node is slow to settle from power-up because the bypass puts 20 pF on the
-one-fin diode of ``ring_bias``. Without the filter the same node is within
+diode of ``ring_bias``. Without the filter the same node is within
 0.1 mV at ss after 45 ns. At the start of the search it is still 0.33 mV low
 at ss, which moves the ring by 1.3 MHz (0.025 %), against one count of the
 search's 256-cycle window (0.4 %).

@@ -32,7 +32,7 @@ Port       Dir   Meaning
 =========  ====  ==========================================================
 vctrl      in    control voltage from the loop filter, 0.15 V to vdd - 0.15 V
 b0 to b3   in    band code, b0 least significant, high adds capacitance
-vbn        in    bias block's nfet mirror voltage
+vbn        in    footer bias, ``vbn_ring`` from ``ring_bias`` and ``ring_filter``
 out_p      out   oscillator output, rising with ``out_n`` falling
 out_n      out   complementary output
 vdd, vss   --    supply
@@ -64,16 +64,22 @@ BSIM-CMG devices in ngspice 45. Two instances of a two-fin nfet, one with
 ``m=4``, drew the same current. Each bank switch is therefore drawn with its
 own fin count.
 
-Bias assumption
----------------
+Footer bias
+-----------
 
-``vbn`` is the gate voltage of a diode-connected slvt nfet, 1 fin at 42 nm,
-that carries 20 µA. This is about 0.48 V at tt. The fixed footer mirrors it
-36 to 1. The bench holds the 20 µA constant over corners. A bias current
-that follows absolute temperature over the resistor spread is 1.12 times as
-large at ss, and it starves the ring less there. In a run of bands 0 and 1
-alone, that current cut the worst ss seam from 9.7 % to 7.8 %. The bias
-block's diode must match this one, or the footer must be resized.
+``vbn`` is ``vbn_ring``, which ``ring_bias`` makes from the bias block's
+``vbp`` and ``ring_filter`` smooths. Twenty fins of ``vbp`` carry 20 µA of
+the constant-gm unit current into a diode-connected rvt nfet of four fins
+at 42 nm. The diode runs in weak inversion at 5 µA a fin, where the fall of
+its threshold with temperature almost cancels the rise of the unit current,
+which is proportional to absolute temperature and to 1/R. ``vbn_ring``
+therefore stays between 0.42 and 0.48 V over every corner and crossing of
+supply and temperature, rising 0.25 mV/K. The fixed footer is biased by that
+voltage, not by a copy of the unit current, so the floor of each band stays
+nearly flat from -40 to 125 °C.
+
+The footer gates draw only leakage, so the 500 kΩ of ``ring_filter`` drops
+well under 1 mV and ``vbn_ring`` equals the diode voltage.
 
 Bench
 -----
@@ -86,8 +92,9 @@ an initial condition on the outputs. The first
 four periods after the first rising crossing of ``out_p - out_n`` are skipped,
 and the frequency is averaged over the next four whole periods. The power is
 averaged over the same four periods. The ring draws from its own supply, so
-the power is that of the ring and banks alone. ``vbn`` comes from an ideal
-20 µA source into the diode described above. ``out_p`` drives a divider input
+the power is that of the ring and banks alone. ``vbn`` comes from the IP's own
+chain (``bias``, ``ring_bias``, ``ring_filter`` with its bypass open), wired
+as in ``niara_core`` and supplied from the load supply. ``out_p`` drives a divider input
 and an output buffer inverter, and ``out_n`` drives a buffer inverter and a
 dummy, each 3 pfet and 2 nfet fins.
 
@@ -140,34 +147,52 @@ bench with an error, because the band search relies on the order.
 Results
 -------
 
-Each corner was run with ``signoff sim signoff/niara.toml vco --corner CORNER``.
-Slow and cold (ss models, 0.665 V, -40 °C, ``rscale`` and ``cscale`` 1.2)
-is no corner of the specification. It was run by hand, with the same bench
-and cells, from a header written for it.
+Each corner was run with ``signoff sim signoff/niara.toml vco --corner
+tt,ss,ff -j 3`` on commit 151b828, with the footer biased by the IP's own
+chain.
 
-==========  ========  =========  =======  ==============  ====  ==========  =======  ========
-Corner      f_low     f_high     Overlap  K_vco at 6 GHz  Band  lock_vctrl  Power    Run time
-==========  ========  =========  =======  ==============  ====  ==========  =======  ========
-tt          2.80 GHz  9.19 GHz   24.5 %   6.73 GHz/V      4     0.380 V     1.08 mW  151 s
-ss          2.03 GHz  7.06 GHz   9.11 %   3.21 GHz/V      1     0.395 V     0.73 mW  207 s
-ff          3.50 GHz  11.33 GHz  45.0 %   11.89 GHz/V     8     0.361 V     1.54 mW  221 s
-ss, -40 °C  2.23 GHz  8.60 GHz   15.3 %   7.00 GHz/V      2     0.345 V     0.76 mW  238 s
-==========  ========  =========  =======  ==============  ====  ==========  =======  ========
+======  ========  =========  =======  ==============  ====  ==========  =======
+Corner  f_low     f_high     Overlap  K_vco at 6 GHz  Band  lock_vctrl  Power
+======  ========  =========  =======  ==============  ====  ==========  =======
+tt      2.51 GHz  8.95 GHz   32.2 %   8.40 GHz/V      3     0.366 V     1.00 mW
+ss      1.80 GHz  6.81 GHz   17.0 %   5.76 GHz/V      0     0.336 V     0.65 mW
+ff      3.51 GHz  11.33 GHz  44.7 %   11.83 GHz/V     8     0.360 V     1.54 mW
+======  ========  =========  =======  ==============  ====  ==========  =======
 
-The tt, ss and ff rows are the runs of 6686497 listed under Bench sizing.
-The slow and cold row was run with the earlier form of the bench, which
-averaged every period after the first.
+The range must hold over the whole operating range, not only at the three
+corners. The bench was run at every crossing of supply (0.665 and 0.735 V)
+and temperature (-40 and 125 °C) with each corner's transistors, R and C,
+on the same commit with ``signoff sim signoff/niara.toml vco --corner
+tt,ss,ff --at temp=-40,125 --at vdd=0.665,0.735 -j 5``. The project row
+``vco_low_hot`` holds ``f_low_ghz`` at ff and 125 °C (0.735 V) in CI.
 
-The worst seam is between bands 0 and 1 at every corner, because the unit
-step is largest against the smallest node capacitance there. The run times
-are on one core. With the wire load doubled
-(``signoff sim signoff/niara.toml vco --corner tt --at cwire=0.3e-15``,
-earlier bench), f_high falls to 8.95 GHz, f_low to 2.78 GHz, and the worst seam is 25.0 %.
+=======  ======  =======  ========  =========  =======
+Corner   Supply  Temp.    f_low     f_high     Overlap
+=======  ======  =======  ========  =========  =======
+tt       0.665   -40 °C   2.42 GHz  9.10 GHz   34.6 %
+tt       0.735   -40 °C   2.60 GHz  10.43 GHz  43.4 %
+tt       0.665   125 °C   2.44 GHz  7.64 GHz   20.3 %
+tt       0.735   125 °C   2.69 GHz  8.64 GHz   25.4 %
+ss       0.665   -40 °C   1.78 GHz  8.10 GHz   31.1 %
+ss       0.735   -40 °C   1.93 GHz  9.38 GHz   40.5 %
+ss       0.665   125 °C   1.80 GHz  6.81 GHz   17.0 %
+ss       0.735   125 °C   2.00 GHz  7.76 GHz   22.2 %
+ff       0.665   -40 °C   3.29 GHz  10.00 GHz  36.6 %
+ff       0.735   -40 °C   3.51 GHz  11.33 GHz  44.7 %
+ff       0.665   125 °C   3.28 GHz  8.35 GHz   22.8 %
+ff       0.735   125 °C   3.58 GHz  9.37 GHz   27.5 %
+=======  ======  =======  ========  =========  =======
+
+The slowest band reaches 4.0 GHz with at least 10.6 % to spare (ff, 125 °C,
+0.735 V), band 0 reaches 6.0 GHz with 13.5 % to spare (ss, 125 °C, 0.665 V),
+and the worst seam is 17.0 % (ss, 125 °C, 0.665 V). The worst seam is between
+bands 0 and 1 everywhere, because the unit step is largest against the
+smallest node capacitance there.
 
 .. image:: ../vco_tuning.png
 
-The plot shows the tt table of the earlier bench, which holds every point of
-every band. You make it with
+The plot shows the tt table of the run above, which holds all seven points
+of the lock candidates and the window ends of every other band. You make it with
 ``python3 benches/vco.py --plot build/signoff/niara.sim.vco/spec/vco/tt/vco_table_tt.csv doc/vco_tuning.png``
 after the tt run.
 
@@ -438,21 +463,21 @@ K_vco along the window
 
 The control footer is in weak inversion at the bottom of the window, so the
 tuning curve is S-shaped. The table gives K_vco/f of the lock band between
-adjacent points, by the middle of each interval.
+adjacent points, by the middle of each interval, from the tables of the
+corner runs under Results (bands 3, 0 and 8 at tt, ss and ff).
 
-===========  =========  =========  =========  =========  =========  =========
-Corner       0.18 V     0.25 V     0.31 V     0.38 V     0.45 V     0.52 V
-===========  =========  =========  =========  =========  =========  =========
-tt           0.35 /V    0.98 /V    1.30 /V    1.11 /V    0.77 /V    0.51 /V
-ss           0.34 /V    0.63 /V    0.76 /V    0.68 /V    0.53 /V    0.39 /V
-ff           0.40 /V    1.57 /V    2.10 /V    1.66 /V    1.03 /V    0.60 /V
-ss, -40 °C   0.13 /V    0.65 /V    1.17 /V    1.14 /V    0.84 /V    0.56 /V
-===========  =========  =========  =========  =========  =========  =========
+======  ======  ======  ======  ======  ======  ======
+Corner  0.18 V  0.25 V  0.32 V  0.38 V  0.45 V  0.52 V
+======  ======  ======  ======  ======  ======  ======
+tt      0.45/V  1.24/V  1.62/V  1.37/V  0.93/V  0.60/V
+ss      0.48/V  0.90/V  1.07/V  0.94/V  0.70/V  0.50/V
+ff      0.40/V  1.56/V  2.09/V  1.65/V  1.02/V  0.60/V
+======  ======  ======  ======  ======  ======  ======
 
 At ss the points sit slightly lower, because the window ends at 0.515 V. In
 lock the band search leaves ``vctrl`` near mid-window, where K_vco is near its
-peak. The loop filter must be sized from the measured lock-point slope, which
-is 0.53 f_vco per volt at ss, 1.12 at tt and 1.98 at ff.
+peak. The loop is sized from the measured lock-point slope, which is 0.96
+f_vco per volt at ss, 1.40 at tt and 1.97 at ff.
 
 Design failures
 ---------------
@@ -478,6 +503,23 @@ Band 0 too fast and the ss seam open
     22 %. The unit capacitor was then reduced by a quarter, for a 9 % worst
     seam at ss.
 
+Floor above 4.0 GHz at ff and 125 °C
+    The bench first fed the footer from an ideal 20 µA into a one-fin slvt
+    diode, held constant over corners. The IP feeds it from the constant-gm
+    unit current, which follows absolute temperature and 1/R, and the
+    one-fin diode in strong inversion turned that into a gate voltage of
+    0.429 V at ff and -40 °C and 0.579 V at ff and 125 °C. There the fixed
+    footer alone held band 15 at 4.14 GHz with ``vctrl`` at 0 V, and at
+    4.184 GHz at the window bottom, so NI = 16 could not be reached (bench
+    on the IP's chain, commit 2425f52). Cutting the fixed footer, or the
+    ring bias current, lowered the floor but raised K_vco at every corner
+    (tt 7.3 to 11.6 GHz/V at 12 of 20 bias fins, in trial decks built as
+    the model's ring decks and not kept), and a fixed gate voltage ran too fast at ff and -40 °C, because
+    the ff footer carries more current at the same voltage. The diode is
+    now four rvt fins in weak inversion (see Footer bias), which gives
+    3.577 GHz at ff and 125 °C and leaves ff and -40 °C as it was
+    (3.512 GHz, commit 151b828).
+
 Binary switches not binary
     The first bank model scaled bits 1 to 3 with ``m=`` on the instance.
     Band 8 then ran faster than band 7, because the switch did not grow with
@@ -491,6 +533,8 @@ K_vco spread over corners
     slopes moved only from 2.8 to 2.7, and the ss seam fell to about 5 %,
     so the resistor was left out. Weak-inversion bias current partly offsets the
     spread, because I·R is 1.34 at 125 °C and 0.78 at -40 °C.
+    The footer bias of commit 151b828 (below) raised the lock-point slope
+    at tt and ss, and the spread fell to 2.1 times.
 
 Bench run time
     The first bench swept nine points with a 0.3 ns start-up skip and ran
