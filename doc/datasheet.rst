@@ -60,11 +60,10 @@ is launched through a replica of the core's reset path, so it opens t_rst
 late, and it closes after ten replica ring stages on the ring's own vctrl,
 footer bias and band code, so it follows T_vco over bands and corners.
 
-The PFD bench gives a clip point of 1.560, 1.551 and 1.561 T_vco at the lock
-point (tt, ss, ff) and 1.546 to 1.571 over bands 0 and 15 and the lock band
-(``signoff sim signoff/niara.toml pfd --corner CORNER`` on commit 3baec3b).
-At c = 1.55 to 1.56 about 1.5 % of the modulator's cycles clip and g is
-0.985.
+The PFD bench gives a clip point of 1.561, 1.549 and 1.568 T_vco at the lock
+point (tt, ss, ff) and 1.549 to 1.579 over bands 0 and 15 and the lock band
+(CI run of commit e02c313). At c = 1.55 to 1.57 about 1.5 % of the
+modulator's cycles clip and g is 0.985.
 
 Ports
 -----
@@ -198,7 +197,7 @@ Start-up
 A cold start runs the logic (``niara_logic`` in Icarus under cocotb) around
 the loop model fitted at the corner, from reset release to the lock flag.
 The times below are from the ``model`` bench of the CI run of commit
-77e538e, case 20 + 1/64 at tt. All counts are reference cycles of 4 ns.
+e02c313, case 20 + 1/64 at tt. All counts are reference cycles of 4 ns.
 
 =========================  ========  ==========  ===================================
 Phase                      Starts    Cycles      Note
@@ -216,19 +215,26 @@ Lock flag                  10.17 µs
 =========================  ========  ==========  ===================================
 
 =============================================  ==========  ==========  ==========  ========
-Case (model bench, CI run of commit 77e538e)   tt          ss          ff          Limit
+Case (model bench, CI run of commit e02c313)   tt          ss          ff          Limit
 =============================================  ==========  ==========  ==========  ========
-NI = 16                                        9.94 µs     9.62 µs     10.14 µs    20 µs
-NI = 20 + 1/64                                 10.17 µs    10.17 µs    9.91 µs     20 µs
-NI = 24                                        10.09 µs    11.82 µs    9.55 µs     20 µs
-End band just meets the target                             12.28 µs    10.58 µs    20 µs
+NI = 16                                        10.24 µs    10.31 µs    10.17 µs    20 µs
+NI = 20 + 1/64                                 10.17 µs    10.43 µs    10.16 µs    20 µs
+NI = 24                                        10.25 µs    11.28 µs    9.84 µs     20 µs
+End band just meets the target                             12.51 µs    11.23 µs    20 µs
                                                            (band 0,    (band 15,
                                                            NI = 24)    NI = 16)
 Target 10 % beyond the end band                            cal_fail    cal_fail
-                                                           at 18.53    at 17.36
+                                                           at 18.54    at 17.36
                                                            µs          µs
-Pump code chosen (NI = 16 / 20 + 1/64 / 24)    5 / 5 / 5   8 / 8 / 9   5 / 5 / 5
+Pump code chosen (NI = 16 / 20 + 1/64 / 24)    3 / 3 / 2   4 / 5 / 4   3 / 2 / 2
 =============================================  ==========  ==========  ==========  ========
+
+At ff, 125 C and 0.735 V, inside the operating range but outside the
+corners, the cold start at NI = 16 locks in band 15 in 10.08 µs at pump
+code 3, and the other cases lock within 10.53 µs, except that the case with
+a target 10 % beyond band 15 locks where ``cal_fail`` is expected
+(``coldstart_cal_fail_crossing`` in ``signoff/pending``; ``signoff sim
+signoff/niara.toml model --corner ff --at temp=125`` on commit 260e23a).
 
 The end-band cases scale the fitted band table so that band 0 runs at
 exactly 6.0 GHz at the top of the control window (ss) or band 15 at exactly
@@ -256,8 +262,8 @@ Quantity               Value                       Source
 Tracking pump          (6 + code)/11 x 12.4 µA     pump bench, tt, code 5
                        at tt, code 5 to 15
 Acquisition pump       4 x tracking                pump bench
-Pump code at 6.0 GHz   5 (tt), 8 (ss), 2 to 3      gain calibration (loop and
-                       (ff)                        model benches)
+Pump code at 6.0 GHz   3 (tt), 4 to 5 (ss), 2 to   gain calibration (loop and
+                       3 (ff)                      model benches)
 Filter                 R 2.7 kΩ, C1 100 pF,        design notes (pump notes,
                        C2 5 pF                     Loop-gain calibration)
 Acquisition branch     R3 7.6 kΩ and a 16-fin      model notes (Acquisition
@@ -265,11 +271,11 @@ Acquisition branch     R3 7.6 kΩ and a 16-fin      model notes (Acquisition
                        acq_en is high
 Footer bias filter     500 kΩ into 20 pF,          noise notes
                        bypassed in preset
-K_vco at 6.0 GHz       6.7 GHz/V (tt), 3.2 (ss),   oscillator bench
-                       11.9 (ff)
-Closed-loop BW         2.2 to 2.7 MHz over the     model bench (table below)
+K_vco at 6.0 GHz       8.4 GHz/V (tt), 5.8 (ss),   oscillator bench
+                       11.8 (ff)
+Closed-loop BW         2.2 to 2.8 MHz over the     model bench (table below)
 (tracking)             corners and the plan
-Phase margin           53.3° least                 model bench (table below)
+Phase margin           54.2° least                 model bench (table below)
 =====================  ==========================  ============================
 
 The pump code holds I_cp x K_vco/f_vco near constant: after the band search
@@ -293,24 +299,22 @@ table. The ``model`` bench fits it at its own corner from oscillator, pump,
 bias, detector and divider runs, then gives the rows. The bandwidth is the
 closed-loop -3 dB frequency of the jitter transfer with the tracking pump
 alone, the crossover that of the open loop, and the detector gain is taken
-at each corner's clip point. Figures from the CI run of commit c7ed6f1.
+at each corner's clip point. Figures from the CI run of commit e02c313.
 
 ==============  =========================  =========================  =========================
 NI + F          tt: BW, crossover, PM      ss: BW, crossover, PM      ff: BW, crossover, PM
 ==============  =========================  =========================  =========================
-16 + 1/256      2.31, 1.56 MHz, 61.0°      2.68, 1.77 MHz, 64.0°      2.29, 1.53 MHz, 53.3°
-20 + 1/64       2.58, 1.74 MHz, 62.0°      2.69, 1.78 MHz, 64.0°      2.41, 1.61 MHz, 54.3°
-23 + 255/256    2.26, 1.53 MHz, 60.8°      2.18, 1.47 MHz, 63.6°      2.39, 1.60 MHz, 54.2°
-24              2.26, 1.53 MHz, 60.8°      2.17, 1.46 MHz, 63.6°      2.40, 1.60 MHz, 54.2°
+16 + 1/256      2.20, 1.49 MHz, 60.4°      2.75, 1.81 MHz, 64.0°      2.39, 1.60 MHz, 54.2°
+20 + 1/64       2.63, 1.78 MHz, 62.1°      2.32, 1.56 MHz, 63.8°      2.58, 1.73 MHz, 55.6°
+23 + 255/256    2.40, 1.62 MHz, 61.4°      2.79, 1.83 MHz, 64.0°      2.52, 1.69 MHz, 55.2°
+24              2.40, 1.63 MHz, 61.4°      2.79, 1.83 MHz, 64.0°      2.52, 1.69 MHz, 55.2°
 ==============  =========================  =========================  =========================
 
 The limits are 1 to 4 MHz and 45° at least. The acquisition loop, with
-both pumps and the acquisition branch, has its lowest margin at 59.7, 53.7
-and 64.2° (crossover 5.98, 5.97 and 5.30 MHz) at tt, ss and ff, against
-45°. At ss the two band-1 cases read 3 % less K_vco than in the CI run of
-commit 9ac6d1a (2.24 and 2.26 MHz then), because the oscillator runs at
-the cases now take 50 points a cycle and moved off a node of the fitted
-table (model notes).
+both pumps and the acquisition branch, has its lowest margin at 59.3, 53.1
+and 63.7° (crossover 6.09, 6.12 and 5.77 MHz) at tt, ss and ff, against
+45°. At ff, 125 C and 0.735 V (run of commit 260e23a above) the tracking
+bandwidth is at most 3.32 MHz with 58.9° of margin.
 
 Passive crossings
 ~~~~~~~~~~~~~~~~~
@@ -318,33 +322,31 @@ Passive crossings
 CI does not run the passive crossings. ``make crossings`` runs the model
 bench at ss with R and C 20 % low and at ff with R and C 20 % high
 (``signoff sim signoff/niara.toml model --corner ss --at rscale=0.8 --at
-cscale=0.8``, and the same at ff with 1.2). Its run of commit 9897063 gave:
+cscale=0.8``, and the same at ff with 1.2). Its run of commit e02c313 gave:
 
 ===============================  ==================  ==================
 Figure                           ss, R and C -20 %   ff, R and C +20 %
 ===============================  ==================  ==================
-Tracking bandwidth (MHz)         2.88 to 3.07        2.17 to 2.43
-Tracking phase margin            57.3°               63.6°
-Acquisition crossover, margin    6.98 MHz, 61.7°     5.49 MHz, 55.7°
-Hold over 200 cycles (ps)        6.27 (cycle 38)     4.62 (cycle 29)
-Cold start, slowest (µs)         11.15               failed (below)
-Jitter estimate (ps rms)         2.69                3.86
-Pump code at 6.0 GHz             10 to 11            0
-Lock charge (fC), offset (ps)    +0.028, -0.9        -0.018, +4.0
+Tracking bandwidth (MHz)         3.39 to 3.44        2.14 to 2.32
+Tracking phase margin            59.5°               63.6°
+Acquisition crossover, margin    7.87 MHz, 60.1°     5.28 MHz, 56.5°
+Hold over 200 cycles (ps)        5.27 (cycle 22)     4.59 (cycle 29)
+Cold start, slowest (µs)         11.25               failed (below)
+Jitter estimate (ps rms)         2.83                3.33
+Pump code at 6.0 GHz             8 to 10             1
+Lock charge (fC), offset (ps)    +0.025, -0.9        -0.021, +4.0
 ===============================  ==================  ==================
 
-With the code floor gone, the calibration takes ff with R and C 20 % high
-down to code 0 and holds the tracking bandwidth under 4 MHz (it was 3.95 to
-4.46 MHz with the floor at 5, run of commit 301df60), and the acquisition
-branch keeps the acquisition loop above 45° (32.3° before). The jitter
-estimate there rises to 3.86 ps, over the 3.5 ps stretch goal
-(``jitter_stretch_ff_high``), because the smaller pump current lets more of
-the filter resistor's noise through. Every cold start locks there, but the
-case with a target 10 % beyond band 15 (``ni16_band15_10pct_long``) locks
-where ``cal_fail`` is expected (``coldstart_cal_fail_crossing``), because
-the model extends the tuning rows linearly past the control window. At ss
-with R and C 20 % low every row is met, and its case with a target 10 %
-beyond band 0 ends in ``cal_fail``.
+The calibration holds the tracking bandwidth under 4 MHz at both crossings,
+with code 1 at ff with R and C 20 % high and codes 8 to 10 at ss with R and
+C 20 % low, and the acquisition branch keeps the acquisition loop above
+45°. The jitter estimate at ff with R and C 20 % high is 3.33 ps, under the
+3.5 ps stretch goal. Every cold start locks there, but the case with a
+target 10 % beyond band 15 (``ni16_band15_10pct_long``) locks where
+``cal_fail`` is expected (``coldstart_cal_fail_crossing``), because the
+model extends the tuning rows linearly past the control window. At ss with
+R and C 20 % low every row is met, and its case with a target 10 % beyond
+band 0 ends in ``cal_fail``.
 
 The ``loop`` bench runs the same model on its own settling run's case and
 prints ``agreement_pct``: the largest difference between the model's and
@@ -365,21 +367,26 @@ the filter resistor is 4kTR, the modulator error is a seeded MASH 1-1-1
 run through the PFD clipped at the corner's clip point, and the reference
 is a -150 dBc/Hz floor. Every source is shaped by the model's tracking loop
 and integrated from 10 kHz to 100 MHz at 5.00390625 GHz (20 + 1/64).
-Figures in ps rms from the ``model`` bench of the CI run of commit 77e538e.
+Figures in ps rms from the ``model`` bench of the CI run of commit e02c313.
 
 ========================  ========  ========  ========  ========
 Source                    Budget    tt        ss        ff
 ========================  ========  ========  ========  ========
-Ring                      1.5       2.08      2.71      1.51
-Footer bias (filtered)              0.54      0.22      0.66
-Pump                      1.0 with  0.59      0.40      0.63
-Filter resistor           the pump  1.36      1.00      1.44
-Modulator, folded         0.8       0.76      0.72      1.04
+Ring                      1.5       2.26      2.94      1.76
+Footer bias (filtered)              0.51      0.29      0.67
+Pump                      1.0 with  0.66      0.42      0.70
+Filter resistor           the pump  1.67      1.25      1.75
+Modulator, folded         0.8       0.77      0.66      0.87
 Reference                           0.06      0.05      0.06
-Total                     2.5       2.72      3.01      2.50
+Total                     2.5       3.03      3.30      2.80
 ========================  ========  ========  ========  ========
 
-The limit is 5 ps and the stretch goal 3.5 ps. The divider and output
+The limit is 5 ps and the stretch goal 3.5 ps. Against the CI run of
+commit c7ed6f1 (2.73, 3.03 and 2.81 ps) the estimate rose by 0.3 ps at tt
+and ss, because the footer bias of commit 151b828 raised the oscillator
+gain there (8.4 and 5.8 GHz/V at 6.0 GHz, against 6.7 and 3.2), so the ring's
+own noise and the filter resistor's reach the output with more gain. At ff,
+125 C and 0.735 V the estimate is 2.36 ps (run of commit 260e23a). The divider and output
 buffers (0.3 ps in the budget), band switches and the detector's own jitter
 are not in the estimate.
 
@@ -387,7 +394,7 @@ are not in the estimate.
 
 The plot is the ss estimate by source, drawn by ``python3 tools/plot_noise.py``
 from the tables that the ``model`` bench wrote in the CI run of commit
-3f6d0e6, which printed the same figures.
+e02c313.
 
 Fractional spur
 ~~~~~~~~~~~~~~~
@@ -395,21 +402,21 @@ Fractional spur
 The model runs 8192 cycles (after 1024 to settle) with the dither on and
 the fitted pump mismatch and leakage, and the largest line of the output
 phase spectrum away from the carrier gives the spur in dBc. Figures from the
-``model`` bench of the CI run of commit 77e538e, at NI = 20.
+``model`` bench of the CI run of commit e02c313, at NI = 20.
 
 ==============  ====================  ====================  ====================
 F               tt                    ss                    ff
 ==============  ====================  ====================  ====================
-1/256           -63.0 at 0.98 MHz     -70.5 at 0.98 MHz     -56.7 at 0.98 MHz
-1/128           -61.0 at 1.95 MHz     -67.8 at 1.95 MHz     -55.0 at 1.95 MHz
-1/64            -62.4 at 31.3 MHz     -64.8 at 31.3 MHz     -58.0 at 31.3 MHz
-1/16            -65.3 at 78.1 MHz     -67.9 at 78.1 MHz     -60.4 at 78.1 MHz
-1/4             -66.2 at 125 MHz      -71.6 at 125 MHz      -61.2 at 125 MHz
-1/3             -68.4 at 83.3 MHz     -72.6 at 83.3 MHz     -62.3 at 83.3 MHz
-1/2             -66.7 at 125 MHz      -69.5 at 125 MHz      -61.0 at 125 MHz
-1 - 1/256       -68.1 at 0.98 MHz     -69.0 at 7.81 MHz     -60.7 at 0.98 MHz
-16/65536        -59.4 at 61.0 kHz     -61.5 at 61.0 kHz     -56.6 at 61.0 kHz
-Worst           -59.4                 -61.5                 -55.0
+1/256           -62.2 at 0.98 MHz     -72.5 at 7.81 MHz     -57.0 at 0.98 MHz
+1/128           -61.0 at 1.95 MHz     -69.4 at 7.81 MHz     -56.6 at 1.95 MHz
+1/64            -62.2 at 31.3 MHz     -66.1 at 31.3 MHz     -60.0 at 31.3 MHz
+1/16            -65.2 at 78.1 MHz     -69.2 at 78.1 MHz     -62.4 at 78.1 MHz
+1/4             -70.2 at 125 MHz      -70.6 at 125 MHz      -63.1 at 125 MHz
+1/3             -71.2 at 83.3 MHz     -71.8 at 83.3 MHz     -64.6 at 83.3 MHz
+1/2             -66.6 at 125 MHz      -70.2 at 125 MHz      -63.6 at 125 MHz
+1 - 1/256       -64.9 at 0.98 MHz     -69.9 at 7.81 MHz     -61.2 at 0.98 MHz
+16/65536        -58.8 at 61.0 kHz     -61.3 at 61.0 kHz     -56.4 at 61.0 kHz
+Worst           -58.8                 -61.3                 -56.4
 ==============  ====================  ====================  ====================
 
 The limit is -35 dBc.
@@ -427,44 +434,48 @@ transistors, started in lock with the lock count preloaded with 14, through
 the acquisition-to-tracking switch and a 20 ps reference step at the
 seventh edge. Both runs take the pump code that the calibration chooses at
 the corner. The settling run lasts 40 reference cycles, the window of the
-lock rows. The figures are from the CI run of commit c7ed6f1 (8 cores, AMD
+lock rows. The figures are from the CI run of commit e02c313 (8 cores, AMD
 EPYC), with the retry guard loaded in every run (design notes, Simulator
 stops and the retry guard). The settling run integrates by trapezoids at
 3 ps, and the lock run at 3.3 ps, 50 points a cycle of the 6.0 GHz ring.
+Both merge breakpoints closer than 0.1 fs (``minbreak``, design notes).
 
 =========================================  ========  ========  ========  =========  ========
 Figure                                     tt        ss        ff        Limit      Run
 =========================================  ========  ========  ========  =========  ========
-Lock band                                  4         1         9
-Pump code                                  5         8         3
-Start frequency error (%)                  +0.0040   -0.0091   +0.0137   0.1        settling
-Cycles to the lock flag                    25        27        23        40         settling
-Cycles to 8-cycle mean below 20 ps         13        14        11        40         settling
-Model against the run (%)                  8.26      6.03      10.83     20         settling
+Lock band                                  3         0         8
+Pump code                                  3         5         3
+Start frequency error (%)                  +0.0097   +0.0005   +0.0048   0.1        settling
+Cycles to the lock flag                    24        25        23        40         settling
+Cycles to 8-cycle mean below 20 ps         12        12        11        40         settling
+Model against the run (%)                  10.36     5.08      10.35     20         settling
 Settling step limit (ps)                   3         3         3                    settling
-Start frequency error (%)                  -0.0004   -0.0061   +0.0014   0.1        lock
+Start frequency error (%)                  -0.0062   -0.0120   +0.0171   0.1        lock
 Divider periods not of 24 cycles           0         0         0         0          lock
 Corrections of the wrong sign              0         0         0         0          lock
-First move after the 20 ps step (ps)       0.30      0.57      0.97      0.05       lock
-Shortest output phase across the switch    49.5 %    49.5 %    48.9 %    40 %       lock
-IP supply power in lock (mW)               1.67      1.37      2.14      40 (tt)    lock
-Points, ms a point (settling)              56,465,   56,443,   57,182,
-                                           10.1      10.2      10.3
-Points, ms a point (lock)                  11,877,   12,821,   13,005,
-                                           36.4      34.1      35.5
-Retry guard restarts (both runs)           1         0         68
+First move after the 20 ps step (ps)       0.36      0.75      0.68      0.05       lock
+Shortest output phase across the switch    49.5 %    49.6 %    48.9 %    40 %       lock
+IP supply power in lock (mW)               1.54      1.23      2.09      40 (tt)    lock
+Points, ms a point (settling)              56,467,   56,401,   57,230,
+                                           7.6       7.8       7.7
+Points, ms a point (lock)                  11,887,   12,815,   13,043,
+                                           25.3      25.3      26.0
+Retry guard restarts (both runs)           1         0         58
 =========================================  ========  ========  ========  =========  ========
 
 With the acquisition branch and the stepped hand-over the error no longer
 walks after ``acq_en`` falls: from cycle 17 to 40 the settling run stays
-between -1.9 and -4.9 ps at tt, +0.9 and -5.5 ps at ss and -2.5 and
--6.0 ps at ff, and ends at -1.9, -4.2 and -6.0 ps (-7.5, -4.3 and -11.2 ps
-at cycle 40 with the switch before). The model on each run's own fit
-follows within 10.9 %.
+between -1.9 and -5.9 ps at tt, -4.0 and -9.0 ps at ss and -1.7 and
+-3.8 ps at ff, and ends at -3.0, -5.0 and -2.0 ps. The model on each run's
+own fit follows within 10.4 %. At ss the lock point now lies in band 0, at
+0.336 V, because band 0 runs just under 6.0 GHz at mid-window there, so
+the lock point search moves along that end band as the logic's band search
+does.
 
 The 100-cycle settling run (``make loop-hold``, ff, the corner where the
 model's 200-cycle hold peaks highest) was run on commit 81978da with the
-present switch. Its largest 8-cycle mean after settling is 5.81 ps at cycle
+present switch, before the footer bias of commit 151b828, and has not been
+run since. Its largest 8-cycle mean after settling is 5.81 ps at cycle
 41, against 9.07 ps at cycle 39 for the model on the run's own fit, and
 from cycle 17 to 100 the error stays between -2.0 and -6.0 ps, ending at
 -3.0 ps (model -4.0 ps). The guard acted in 93 step attempts of its
@@ -500,27 +511,32 @@ Bench time (minutes)                       62.6      62.0      62.7
 
 .. image:: loop_lock.png
 
-The plot is the settling run at tt from the CI run of commit c7ed6f1
+The plot is the settling run at tt from the CI run of commit e02c313
 (``tools/plot_lock.py`` on its ``settle.txt``).
 
 Block figures
 -------------
 
-Each figure is from the CI run of commit c7ed6f1, bench as given, with each
+Each figure is from the CI run of commit e02c313, bench as given, with each
 bench's step limits set from its cycle (each block's notes, Step limits
 from the cycle). The pump figures are at code 5, except the mismatch, which
-is the worst over codes 2, 5 and 11. At tt the oscillator bench's 6.0 GHz
-point now lies in band 3, so its K_vco and power are read there (oscillator
-notes).
+is the worst over codes 2, 5 and 11. The oscillator bench biases the ring's
+footer from the IP's own chain (``bias``, ``ring_bias``, ``ring_filter``),
+and its 6.0 GHz point lies in band 3 at tt and band 0 at ss. At ff and
+125 C the slowest band reaches 3.58 GHz at the window bottom (project row
+``vco_low_hot``), and over every crossing of supply and temperature with
+each corner's transistors, R and C the range is 3.58 GHz at most to
+6.81 GHz at least, with seams of 17.0 % or more (oscillator notes,
+Results).
 
 =====================================================  =========  =========  =========
 Figure (bench)                                         tt         ss         ff
 =====================================================  =========  =========  =========
-Lowest frequency (GHz) (vco)                           2.80       2.03       3.50
-Highest frequency (GHz) (vco)                          9.19       7.06       11.33
-Worst band seam (%) (vco)                              24.4       9.08       44.9
-K_vco at 6.0 GHz (GHz/V) (vco)                         7.72       3.20       11.85
-Oscillator power at 6.0 GHz (mW) (vco)                 1.00       0.73       1.54
+Lowest frequency (GHz) (vco)                           2.51       1.80       3.51
+Highest frequency (GHz) (vco)                          8.95       6.81       11.33
+Worst band seam (%) (vco)                              32.2       17.0       44.7
+K_vco at 6.0 GHz (GHz/V) (vco)                         8.40       5.76       11.83
+Oscillator power at 6.0 GHz (mW) (vco)                 1.00       0.65       1.54
 Tracking pump up (µA) (pump)                           12.4       14.7       12.4
 Tracking pump down (µA) (pump)                         12.4       14.7       12.4
 Tracking pump mismatch, 1 ns pulses (%) (pump)         1.19       0.94       1.44
@@ -535,12 +551,12 @@ Bias start-up (µs) (bias)                              0.19       0.18       0.
 vpreset shift at 100 µA (mV) (bias)                    1.18       3.19       0.64
 T_vco at the lock point (ps) (pfd)                     166.7      166.7      166.6
 Reset delay t_rst (ps) (pfd)                           35.6       47.8       27.8
-Δt (ps) (pfd)                                          296.0      306.8      288.4
-Clip point Δt - t_rst over T_vco (pfd)                 1.562      1.554      1.564
-W_lock (ps) (pfd)                                      32.5       30         32.5
-Divider test frequency, band 0 top + 10 % (GHz) (mmd)  10.11      7.75       12.50
+Δt (ps) (pfd)                                          295.7      305.9      289.1
+Clip point Δt - t_rst over T_vco (pfd)                 1.561      1.549      1.568
+W_lock (ps) (pfd)                                      30         27.5       32.5
+Divider test frequency, band 0 top + 10 % (GHz) (mmd)  9.86       7.49       12.48
 Divider ratio errors, 13 to 28 (mmd)                   0          0          0
-Divider clock-to-out (ps) (mmd)                        70.0       94.1       54.2
+Divider clock-to-out (ps) (mmd)                        70.1       94.2       54.2
 Shortest gated output phase (%) (buffer)               49.8       49.3       49.3
 Output duty cycle at 6 GHz, stand-in (%) (buffer)      50.2       49.4       50.6
 Output buffer and gate power at 6 GHz (mW) (buffer)    0.099      0.086      0.116
@@ -615,23 +631,23 @@ The ``duty`` bench finds the 6.0 GHz lock point at its corner, runs the
 ring there with its real loads (its bias, the divider's input buffer, the
 output buffer and the clock gate driving 20 fF) and then 20 mismatch seeds
 from the nominal run's last point. ``duty_pct`` is the seed farthest from
-50 %, so that both stretch rows judge it. CI run of commit 9ac6d1a:
+50 %, so that both stretch rows judge it. CI run of commit e02c313:
 
 =====================================  ========  ========  ========
 Figure                                 tt        ss        ff
 =====================================  ========  ========  ========
-Nominal duty at ``clk_out`` (%)        50.46     49.63     50.82
-Nominal duty at ``clk`` (%)            50.30     50.26     50.34
-Lowest and highest of 20 seeds (%)     48.36,    47.46,    48.48,
-                                       51.57     50.96     51.89
-Mean, sigma (%)                        50.27,    49.34,    50.68,
-                                       0.83      0.95      0.84
-Ring and bias power (mW)               1.292     0.955     1.822
-Output buffer and gate power (mW)      0.103     0.088     0.123
+Nominal duty at ``clk_out`` (%)        50.49     49.69     50.83
+Nominal duty at ``clk`` (%)            50.33     50.32     50.35
+Lowest and highest of 20 seeds (%)     48.26,    47.39,    48.46,
+                                       51.67     51.10     51.90
+Mean, sigma (%)                        50.29,    49.40,    50.67,
+                                       0.86      0.99      0.85
+Ring and bias power (mW)               1.217     0.872     1.764
+Output buffer and gate power (mW)      0.104     0.089     0.124
 =====================================  ========  ========  ========
 
 The stretch goal of 48 to 52 % is met at tt and ff and missed at ss by one
-seed (47.46 %). The ring's outputs sit above vdd/2 for about 54.7 % of the
+seed (47.39 %). The ring's outputs sit above vdd/2 for about 54.7 % of the
 period, and the output buffer's coupled pairs make ``clk`` follow their
 crossing. The rest of the skew at ``clk_out`` is the clock gate's own
 (+0.16, -0.65 and +0.48 % at tt, ss and ff, outbuf notes).
@@ -644,7 +660,7 @@ corners: the ring runs fastest there against the slowest FinFETs, and the
 bias's unit current is lowest (0.62 µA against 0.98 at tt). The bias and
 divider benches keep rows there (the ``_cold`` rows in
 ``signoff/parts/pump.toml`` and ``signoff/parts/mmd.toml``). CI run of commit
-9ac6d1a:
+e02c313:
 
 ==========================================  ===========  ==========
 Figure                                      ss, -40 C    Limit
@@ -652,10 +668,10 @@ Figure                                      ss, -40 C    Limit
 vpreset shift at 100 µA (mV)                1.21         5
 Bias start-up (µs)                          0.2765       0.2, missed
 Bias wake from power-down (µs)              0.184        0.2
-Divider test frequency (GHz)                8.90
+Divider test frequency (GHz)                8.92
 Divider ratio errors, 13 to 28              0            0
 Divider slow-input errors                   0            0
-Divider clock-to-out (ps)                   80.9
+Divider clock-to-out (ps)                   80.4
 ==========================================  ===========  ==========
 
 The start-up misses by 77 ns, because ``vbn`` settles with a time constant

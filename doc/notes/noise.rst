@@ -470,7 +470,7 @@ ss and ff. Before the filter the totals were 24.29, 8.42 and 30.88 ps
    ``python3 tools/plot_noise.py build/signoff/niara/spec/model/tt tt
    doc/noise_tt.png`` from the model bench of the CI run of commit 3f6d0e6
    (2.72 ps in all). ``doc/noise_ss.png`` is the same plot at ss, the worst
-   corner (3.01 ps).
+   corner, from the CI run of commit e02c313 (3.30 ps).
 
 Kick count
 ----------

@@ -35,7 +35,7 @@ loss-of-lock and loss-of-reference handling, programmed over APB.
 
 ## Results
 
-Every figure below comes from the CI run of commit c7ed6f1 (`.ci/run` in a
+Every figure below comes from the CI run of commit e02c313 (`.ci/run` in a
 fresh clone with an empty HOME, on all 8 cores of an AMD EPYC, 2026-12-22),
 unless a row names another run. The figures are of the schematics (no layout
 is drawn on ASAP7). tt is 0.70 V and 25 C, ss 0.665 V and 125 C with R and C
@@ -46,55 +46,45 @@ bench stopped with "Timestep too small".
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| vco_low: lowest frequency of the slowest band (GHz) | ≤ 4.0 | 2.80 | 2.03 | 3.50 | met |
-| vco_high: highest frequency of the fastest band (GHz) | ≥ 6.0 | 9.19 | 7.06 | 11.33 | met |
-| band_overlap: worst seam (%) | ≥ 5 | 24.4 | 9.08 | 44.9 | met |
-| lock_tt_flag, lock_flag: cycles to the lock flag (settling run) | ≤ 40 | 25 | 27 | 23 | met |
-| lock_tt_settle, lock_settle: cycles to 8-cycle mean below 20 ps (settling run) | ≤ 40 | 13 | 14 | 11 | met |
-| power: IP supply in lock at 6.0 GHz (mW) (lock run) | ≤ 40 (tt) | 1.67 | 1.37 | 2.14 | met |
-| switch_phase: shortest output phase across the pump switch (%) (lock run) | ≥ 40 | 49.5 | 49.5 | 48.9 | met |
+| vco_low: lowest frequency of the slowest band (GHz) | ≤ 4.0 | 2.51 | 1.80 | 3.51 | met |
+| vco_low_hot: the same at ff and 125 C (GHz) | ≤ 4.0 | | | 3.58 | met |
+| vco_high: highest frequency of the fastest band (GHz) | ≥ 6.0 | 8.95 | 6.81 | 11.33 | met |
+| band_overlap: worst seam (%) | ≥ 5 | 32.2 | 17.0 | 44.7 | met |
+| lock_tt_flag, lock_flag: cycles to the lock flag (settling run) | ≤ 40 | 24 | 25 | 23 | met |
+| lock_tt_settle, lock_settle: cycles to 8-cycle mean below 20 ps (settling run) | ≤ 40 | 12 | 12 | 11 | met |
+| power: IP supply in lock at 6.0 GHz (mW) (lock run) | ≤ 40 (tt) | 1.54 | 1.23 | 2.09 | met |
+| switch_phase: shortest output phase across the pump switch (%) (lock run) | ≥ 40 | 49.5 | 49.6 | 48.9 | met |
 | loop_count_errors, loop_sign_errors (lock run) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| agreement: model against the settling run (%) | ≤ 20 | 8.26 | 6.03 | 10.83 | met |
+| agreement: model against the settling run (%) | ≤ 20 | 10.36 | 5.08 | 10.35 | met |
 | gate_phase: shortest output phase through gating (%) | ≥ 40 | 49.8 | 49.3 | 49.3 | met |
 | logic_bench: failed checks of the logic bench | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | met |
 | loss_of_reference: reference periods to lor and parked pumps | ≤ 4 | 3.99 | | | met |
-| cold_start: cold start to lock, logic around the model (µs) | ≤ 20 | 10.29 | 12.25 | 11.13 | met |
-| bandwidth: closed-loop -3 dB, tracking, over the plan (MHz) | 1 to 4 | 2.26 to 2.58 | 2.17 to 2.69 | 2.29 to 2.41 | met |
-| phase_margin: tracking loop, over the plan (deg) | ≥ 45 | 60.8 | 63.6 | 53.3 | met |
-| jitter: 10 kHz to 100 MHz at 20 + 1/64, estimate (ps rms) | ≤ 5 (stretch 3.5) | 2.73 | 3.03 | 2.81 | met, stretch met |
-| spur: worst fractional spur, 1/256 to 1/2 (dBc) | ≤ -35 | -59.3 | -61.5 | -56.4 | met |
+| cold_start: cold start to lock, logic around the model (µs) | ≤ 20 | 10.25 | 12.51 | 11.23 | met |
+| bandwidth: closed-loop -3 dB, tracking, over the plan (MHz) | 1 to 4 | 2.20 to 2.63 | 2.32 to 2.79 | 2.39 to 2.58 | met |
+| phase_margin: tracking loop, over the plan (deg) | ≥ 45 | 60.4 | 63.8 | 54.2 | met |
+| jitter: 10 kHz to 100 MHz at 20 + 1/64, estimate (ps rms) | ≤ 5 (stretch 3.5) | 3.03 | 3.30 | 2.80 | met, stretch met |
+| spur: worst fractional spur, 1/256 to 1/2 (dBc) | ≤ -35 | -58.8 | -61.3 | -56.4 | met |
 | setup_slack, hold_slack (ns), route_violations | ≥ 0, ≥ 0, 0 | +0.0199, +0.0196, 0 (a) | | | pending (flow outside CI) |
-| duty_stretch_low, duty_stretch_high: worst of 20 mismatch seeds (%) | 48 to 52, stretch | 48.36 | 47.46 | 51.89 | low missed at ss (stretch) |
+| duty_stretch_low, duty_stretch_high: worst of 20 mismatch seeds (%) | 48 to 52, stretch | 48.26 | 47.39 | 51.90 | low missed at ss (stretch) |
 
 (a) The flow run by hand on commit 3bf6829 (`flow/run_flow.py` and
 `benches/flow.py`); CI leaves the flow out for its cost.
 
-Against the CI run of commit 9ac6d1a, the ff loop rows are back in CI: that
-run's ff settling run stopped with "Timestep too small" at 59.9 ns, a stop
-whose cause lay in ngspice (design notes, Simulator stops and the retry
-guard), and with the retry guard the same deck runs through. Every bench's
-step limit now comes from the cycle of the signal its figures read, in place
-of the limits that past stops forced, and the bench-only nodes carry their
-wire load. The figures moved by the step error of each change, recorded in
-each bench's notes (Step limits from the cycle): the PFD's widths by -0.2 to
-+0.6 ps at 2 ps against 1 ps (W_lock at tt reads 32.5 in place of 30 ps),
-the pump's lock charge at ff from 0.040 to 0.035 fC with 1 ps points at the
-input edges, the divider's clock-to-out by -1.0 to -1.7 ps, and the
-bandwidths by -0.1 to -0.5 %, at ss up to 3 % in the band-1 cases.
-
-Against the CI run of commit 77e538e, the acquisition-to-tracking switch
-is bumpless: while `acq_en` is high the loop filter adds a branch (R3 = 3R
-with C3 = 0.3 C1) that places the acquisition loop's zero, and after lock
-the logic hands `acq_en` back in single cycles. The settling runs at tt and
-ss now stay within 5 ps of lock from cycle 17 on (they ended at -7.5 and
--4.3 ps before), the code floor is gone (code 2 or 3 at ff), and the
-output buffer's coupling makes `clk` follow the ring's crossing, so the
-shortest output phase across the pump switch rose from 46.8 to 49.4 % at
-tt. The flag and settle cycles at tt moved from 24 and 11 to 25 and 13,
-because the hand-over holds `acq_en` longer. The tt power rose by 0.05 mW,
-most of it the bias's larger `vpreset` sink, and the ff phase margin fell
-from 57.6 to 53.3° with the smaller ff code.
+The output covers 4.0 to 6.0 GHz over the whole operating range, not only
+at the three corners. The ring's fixed footer is biased from a weak-inversion
+diode whose threshold drift cancels the rise of the constant-gm unit current
+with temperature, so band 15's floor stays flat from -40 to 125 C. The
+oscillator bench, run at every crossing of supply (0.665, 0.735 V) and
+temperature (-40, 125 C) with each corner's transistors, R and C on commit
+151b828, gives band 15 at 3.58 GHz at most (ff, 0.735 V, 125 C), band 0 at
+6.81 GHz at least (ss, 0.665 V, 125 C) and seams of 17.0 % or more
+(oscillator notes, Results). CI holds ff at 125 C as the project row
+`vco_low_hot`. Against the CI run of commit c7ed6f1, the oscillator gain
+at the lock point rose at tt and ss (8.4 and 5.8 GHz/V, from 6.7 and 3.2),
+so the calibration picks lower pump codes there (3 and 4 to 5, from 5 and
+8 to 9) and the jitter estimate rose by 0.3 ps, and the ss lock point moved
+into band 0.
 
 The loop rows come from the `loop` bench in two runs, each named beside its
 figure by the bench. The settling run closes the transistor PFD, pumps,
@@ -124,7 +114,7 @@ run's case for the agreement row. The datasheet gives every case.
 ![Settling run at N = 24, tt](doc/loop_lock.png)
 
 The plot is generated by `python3 tools/plot_lock.py WAVEFORM doc/loop_lock.png`
-from the waveform of the settling run at tt in the CI run of commit c7ed6f1
+from the waveform of the settling run at tt in the CI run of commit e02c313
 (`build/signoff/niara/spec/loop/tt/settle.txt`). The tuning curves
 (`doc/vco_tuning.png`) are generated by `python3 benches/vco.py --plot TABLE
 PICTURE` from the oscillator bench's table, as the oscillator notes say.
@@ -132,10 +122,10 @@ PICTURE` from the oscillator bench's table, as the oscillator notes say.
 The project's own rows (`signoff/parts/*.toml`) guard the design review's
 findings at block level: among them the PFD's clip point, its lock window
 W_lock and flag errors, the divider's ratio errors at 10 % above band 0's
-top, the model's 200-cycle hold of the settling case (5.52, 5.68 and
-7.22 ps at tt, ss and ff, against 20), the acquisition loop's phase margin
-(59.7, 53.7 and 64.2°, against 45), and the bias and divider at ss and
--40 C. Two are missed and stand in `signoff/pending`: the tracking pump's
+top, the model's 200-cycle hold of the settling case (4.90, 6.55 and
+6.73 ps at tt, ss and ff, against 20), the acquisition loop's phase margin
+(59.3, 53.1 and 63.7°, against 45), the bias and divider at ss and -40 C,
+and the oscillator's floor at ff and 125 C. Two are missed and stand in `signoff/pending`: the tracking pump's
 net charge in lock at ff (0.035 against 0.025 fC) and the bias start-up at
 ss and -40 C (0.2764 against 0.2 µs). The datasheet lists the block figures,
 mismatch, the crossings and area.
@@ -194,6 +184,7 @@ caught, and they printed the same figures digit for digit.
 | `taskset -c 0,1 .ci/run` | 2 (0 and 1) | 60.6 minutes | 117.4 |
 | `.ci/run` of commit 11ec581, alone on the machine | all 8 | 22.4 minutes | 145.0 |
 | `.ci/run` of commit 8bdef03, alone on the machine | all 8 | 22.5 minutes | 149.6 |
+| `.ci/run` of commit e02c313, alone on the machine | all 8 | 14.5 minutes | 93.4 |
 
 The two-core run shared the machine, on the other six cores, with a
 100-cycle settling run (`make loop-hold`). The runs of commits 11ec581 and
@@ -201,7 +192,13 @@ The two-core run shared the machine, on the other six cores, with a
 counter after c7ed6f1, printed the same figures and ended the same way, but
 took 24 and 27 % more CPU time in every bench alike (the loop bench 1195 to
 1301 CPU-seconds a corner against 951 to 1028), so the same machine's speed
-moves from run to run by about a quarter. In the slowest of them, 8bdef03,
+moves from run to run by about a quarter. The run of commit e02c313, after
+the footer bias change, ended exit 0 and SIGNOFF OPEN with 56 of 61 spec
+items met (the new row `vco_low_hot` among them), every failure on
+`signoff/pending` and the faults 3 of 3 caught. It took 93.4 CPU-minutes,
+less than any run above, although its oscillator bench now simulates the
+bias chain too, so the machine ran faster that day; its loop bench took
+724 to 786 CPU-seconds a corner. In the slowest of them, 8bdef03,
 every bench still finished inside half its budget, the pump bench the
 closest at 5.4 of 12 minutes. CPU time differs up to 2.6 times
 between the machines this project gets: the CI run of commit 9ac6d1a on
