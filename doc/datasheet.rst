@@ -570,7 +570,7 @@ Logic
 
 The ``logic`` bench runs every testbench in ``tests/rtl/`` in Icarus, and
 thirteen cases of the logic closed around the loop model under cocotb (the
-design notes, Logic, list them): in the CI run of commit 77e538e no check
+design notes, Logic, list them): in the CI run of commit e02c313 no check
 failed, no output was unknown after reset,
 and ``lor`` within 3.99 reference periods at the worst divider rate
 (120 MHz) of the loss-of-reference testbench, 3.45 in the top-level bench.
