@@ -214,7 +214,7 @@ def band_probes(frequencies, target):
     if 0 not in frequencies:
         return [0]
     periods = _periods(frequencies)
-    if frequencies[0] < target or frequencies.get(last_band, 0.0) > target:
+    if end_band(frequencies, target) is not None:
         raise ValueError(f"{target / 1e9:.3f} GHz lies outside the bands")
     first, last = bracket(frequencies, target)
     if last is not None and last - first == 1:
