@@ -185,6 +185,7 @@ caught, and they printed the same figures digit for digit.
 | `.ci/run` of commit 11ec581, alone on the machine | all 8 | 22.4 minutes | 145.0 |
 | `.ci/run` of commit 8bdef03, alone on the machine | all 8 | 22.5 minutes | 149.6 |
 | `.ci/run` of commit e02c313, alone on the machine | all 8 | 14.5 minutes | 93.4 |
+| `.ci/run` of commit 49b0137, alone on the machine | all 8 | 15.9 minutes | 102.3 |
 
 The two-core run shared the machine, on the other six cores, with a
 100-cycle settling run (`make loop-hold`). The runs of commits 11ec581 and
@@ -198,7 +199,11 @@ items met (the new row `vco_low_hot` among them), every failure on
 `signoff/pending` and the faults 3 of 3 caught. It took 93.4 CPU-minutes,
 less than any run above, although its oscillator bench now simulates the
 bias chain too, so the machine ran faster that day; its loop bench took
-724 to 786 CPU-seconds a corner. In the slowest of them, 8bdef03,
+724 to 786 CPU-seconds a corner. The run of commit 49b0137, which changed
+only documents, the pending list and a shared check in the band search
+after e02c313, printed the same figures in 102.3 CPU-minutes; its slowest
+bench against its budget was the pump bench, 3.7 of 12 minutes. In the
+slowest of them, 8bdef03,
 every bench still finished inside half its budget, the pump bench the
 closest at 5.4 of 12 minutes. CPU time differs up to 2.6 times
 between the machines this project gets: the CI run of commit 9ac6d1a on
